@@ -1,0 +1,32 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+LANE_RUN = build/signoff/rx.sim.lane/spec/lane/tt
+
+.PHONY: all model lane test unit-tests tables clean
+
+all: model
+
+model:
+	$(MAKE) -C model
+
+lane: model
+	$(SIGNOFF) sim signoff/rx.toml lane --corner tt
+	$(PYTHON) benches/eye_plot.py $(LANE_RUN) doc/lane_eye_tt.png
+
+unit-tests: model
+	bash tests/run_unit_tests.sh
+
+test: unit-tests
+	$(SIGNOFF) run signoff/rx.toml
+
+tables: build/tables/header.sp
+	ngspice -b benches/tables/gmid.sp
+	ngspice -b benches/tables/comparator_delay.sp
+
+build/tables/header.sp:
+	mkdir -p build/tables
+	printf '%s\n' '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm' '.temp 25' \
+	  '.param vdd=0.7 rscale=1.0 cscale=1.0 cwire=0.15e-15 sigvt_fin=0.030' > $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,572 @@
+#include "commands.hpp"
+#include "measure.hpp"
+#include "prbs.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(bool condition, const std::string& name)
+{
+    if (condition) {
+        ++passed;
+    } else {
+        ++failed;
+        std::cout << "FAIL " << name << "\n";
+    }
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& name)
+{
+    bool near = std::fabs(value - expected) <= tolerance;
+    if (!near)
+        std::cout << "  " << name << ": got " << value << ", expected " << expected << "\n";
+    check(near, name);
+}
+
+void check_fails(const std::function<void()>& action, const std::string& name)
+{
+    bool threw = false;
+    try {
+        action();
+    } catch (const InputError&) {
+        threw = true;
+    }
+    check(threw, name);
+}
+
+std::string cases_folder;
+std::string runs_folder;
+
+std::string case_file(const std::string& name) { return cases_folder + "/" + name; }
+
+// prbs
+
+void test_prbs()
+{
+    auto bits = prbs7_bits(0x45, 300);
+    bool recurrence = true, periodic = true;
+    for (std::size_t n = 7; n < bits.size(); ++n)
+        recurrence = recurrence && bits[n] == (bits[n - 6] ^ bits[n - 7]);
+    for (std::size_t n = 127; n < bits.size(); ++n)
+        periodic = periodic && bits[n] == bits[n - 127];
+    int ones = 0;
+    for (std::size_t n = 0; n < 127; ++n)
+        ones += bits[n];
+    check(recurrence && periodic && ones == 64, "prbs7 recurrence, period 127 and 64 ones");
+
+    // seed bit i is b(-1-i): b(0) = b(-6) xor b(-7), b(1) = b(-5) xor b(-6)
+    unsigned seed = 0x45;
+    check(bits[0] == (((seed >> 5) ^ (seed >> 6)) & 1u) && bits[1] == (((seed >> 4) ^ (seed >> 5)) & 1u),
+          "prbs7 seed bit order");
+    check_fails([] { prbs7_bits(0, 10); }, "prbs7 zero seed fails");
+}
+
+// measurements
+
+void test_crossings()
+{
+    // 0 to 0.7 V in 20 ps from 100 ps, back down from 300 ps, on uneven steps
+    std::vector<double> time = {0, 50e-12, 100e-12, 103e-12, 120e-12, 200e-12, 300e-12, 317e-12, 320e-12, 400e-12};
+    std::vector<double> value;
+    for (double t : time) {
+        double up = std::clamp((t - 100e-12) / 20e-12, 0.0, 1.0);
+        double down = std::clamp((t - 300e-12) / 20e-12, 0.0, 1.0);
+        value.push_back(0.7 * (up - down));
+    }
+    auto crossings = threshold_crossings(Waveform{time, value}, 0.35, 0.07);
+    check(crossings.size() == 2 && crossings[0].rising && !crossings[1].rising, "crossings rising then falling");
+    if (crossings.size() == 2) {
+        check_near(crossings[0].time, 110e-12, 0.1e-12, "rising crossing of a ramp");
+        check_near(crossings[1].time, 310e-12, 0.1e-12, "falling crossing of a ramp");
+    }
+
+    // ringing across the threshold inside the hysteresis band gives one edge, at its last crossing
+    std::vector<double> ring_time = {0, 10e-12, 20e-12, 30e-12, 40e-12, 50e-12};
+    std::vector<double> ring_value = {0, 0.4, 0.3, 0.4, 0.7, 0.7};
+    auto ring = threshold_crossings(Waveform{ring_time, ring_value}, 0.35, 0.07);
+    check(ring.size() == 1 && ring[0].rising && std::fabs(ring[0].time - 25e-12) < 0.1e-12,
+          "ringing near the threshold gives one edge");
+}
+
+void test_span_measurements()
+{
+    // uneven steps; the spike at 5 s lies outside the span [1, 4]
+    std::vector<double> time = {0, 1, 1.5, 4, 5};
+    std::vector<double> value = {0, 2, 2, 2, 10};
+    Waveform wave{time, value};
+    check_near(time_weighted_mean(wave, 0, 4), 1.75, 1e-12, "time-weighted mean on uneven steps");
+    check_near(integral(wave, 0.5, 4), 0.5 * 1.5 + 3 * 2.0, 1e-12, "integral from an interpolated start");
+    check_near(peak_to_peak(wave, 0.5, 4), 1.0, 1e-12, "peak-to-peak within the span only");
+    check_near(peak_to_peak(wave, 0.5, 4.5), 5.0, 1e-12, "peak-to-peak with an interpolated end");
+    check_fails([&] { wave.at(6); }, "waveform outside its time fails");
+}
+
+Table energy_table(double pad_offset)
+{
+    Table table;
+    table.source = "energy";
+    table.names = {"time", "avdd", "i_avdd", "vrefh", "i_vrefh", "vrefl", "i_vrefl", "vdeth", "i_vdeth",
+                   "vdetl", "i_vdetl", "ibias", "i_bias", "padp", "padn", "vtcm"};
+    std::vector<double> time = {0, 0.3e-9, 1e-9, 2e-9};
+    std::vector<double> current = {2e-3, 2e-3, 4e-3, 4e-3};
+    table.columns.assign(table.names.size(), std::vector<double>(time.size()));
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        std::vector<double> row = {time[i], 0.7, current[i], 0.525, 10e-6, 0.375, -10e-6, 0.398, 1e-6,
+                                   0.270, -1e-6, 0.3, 20e-6, 0.5 + pad_offset, 0.5 - pad_offset, 0.5};
+        for (std::size_t c = 0; c < row.size(); ++c)
+            table.columns[c][i] = row[c];
+    }
+    return table;
+}
+
+void test_energy()
+{
+    // AVDD current ramps 2 to 4 mA between 0.3 and 1 ns; the pads sit 0.2 V either side of VTCM
+    Table table = energy_table(0.2);
+    double references = 0.525 * 10e-6 - 0.375 * 10e-6 + 0.398 * 1e-6 - 0.270 * 1e-6 + 0.3 * 20e-6;
+    double termination = 2 * 0.04 / 50;
+    double avdd_charge = 2e-3 * 0.3e-9 + 3e-3 * 0.7e-9 + 4e-3 * 1e-9;
+    double expected = (0.7 * avdd_charge + (references + termination) * 2e-9) / 16;
+    check_near(energy_per_bit(table, 50, 0, 2e-9, 16), expected, 1e-6 * expected, "energy integral per bit");
+
+    Table quiet_pads = energy_table(0);
+    double without_pads = energy_per_bit(quiet_pads, 50, 0, 2e-9, 16);
+    check_near(expected - without_pads, termination * 2e-9 / 16, 1e-9 * expected, "termination power term");
+}
+
+// link arithmetic
+
+void test_worst_pick()
+{
+    Worst forward = least_of({0.12, 0.09, 0.15, 0.10}, {48, 49, 50, 51});
+    Worst backward = least_of({0.10, 0.15, 0.09, 0.12}, {51, 50, 49, 48});
+    check(forward.index == 49 && backward.index == 49 && forward.value == 0.09 && backward.value == 0.09,
+          "least margin picked in both orders");
+    Worst negative = least_of({0.05, -0.02, -0.01}, {1, 2, 3});
+    check(negative.index == 2 && negative.value == -0.02, "least margin among negative values");
+}
+
+void test_alignment()
+{
+    auto sent = prbs7_bits(0x21, 200);
+    std::vector<uint8_t> decided(37, 1);
+    decided.insert(decided.end(), sent.begin(), sent.end());
+    decided[37 + 60] ^= 1;
+    decided[37 + 100] ^= 1;
+    Alignment alignment = align_latency(sent, decided, 48, 128);
+    check(alignment.latency == 37 && alignment.errors == 2, "latency found with two errors");
+
+    // a decided stream holding two periods past the counted bits aligns at the lesser latency
+    auto long_run = prbs7_bits(0x21, 500);
+    std::vector<uint8_t> repeated(37, 1);
+    repeated.insert(repeated.end(), long_run.begin(), long_run.end());
+    check(align_latency(sent, repeated, 48, 128).latency == 37, "tied latencies resolve to the least");
+
+    std::vector<uint8_t> inverted = decided;
+    for (auto& bit : inverted)
+        bit ^= 1;
+    check_fails([&] { align_latency(sent, inverted, 48, 128); }, "inverted data fails alignment");
+    check_fails([&] { align_latency(sent, std::vector<uint8_t>(100, 0), 48, 128); }, "too few decided bits fail");
+}
+
+ClockTiming test_timing(double tx_start, double clock_start, double clock_delay)
+{
+    return ClockTiming{tx_start, clock_start, clock_delay, 125e-12};
+}
+
+void test_phase()
+{
+    Pulse pulse;
+    for (int i = 0; i <= 1000; ++i) {
+        pulse.time.push_back(i * 1e-12);
+        pulse.value.push_back(0.1 * std::exp(-std::pow((i - 330) / 60.0, 2)));
+    }
+    Peak peak = pulse_peak(pulse);
+    check_near(peak.time, 330e-12, 0.01e-12, "pulse peak time");
+
+    // 200 + 330 - 100 - 40 = 390 ps, which wraps to 15 ps
+    auto timing = test_timing(200e-12, 100e-12, 40e-12);
+    check_near(phase_of_tau(peak.time, timing), 15e-12, 1e-15, "phase with a known offset, wrapped");
+    check_near(tau_of_phase(15e-12, peak.time, timing), 330e-12, 1e-15, "tau of a phase nearest the peak");
+    check_near(tau_of_phase(80e-12, peak.time, timing), 270e-12, 1e-15, "tau of a later phase, one ui back");
+
+    // 0 + 330 - 400 - 40 = -110 ps, which wraps up to 15 ps
+    check_near(phase_of_tau(330e-12, test_timing(0, 400e-12, 40e-12)), 15e-12, 1e-15, "negative phase wraps up");
+    check_near(whole_picosecond_phase(124.7e-12, 125e-12), 0, 1e-18, "phase rounding wraps 125 ps to 0");
+    check_near(whole_picosecond_phase(61.4e-12, 125e-12), 61e-12, 1e-18, "phase rounds to whole ps");
+}
+
+void test_dfe_codes()
+{
+    check(dfe_code(0.140) == 3 && dfe_code(0.060) == 1 && dfe_code(-0.060) == -1 && dfe_code(-0.080) == -2,
+          "dfe codes round to 50 mV, both signs");
+    check(dfe_code(0.300) == 3 && dfe_code(-0.400) == -3, "dfe codes clamp at 3 steps");
+
+    // rounding each tap would give 50 + 0 mV; rounding the sum gives 100 mV
+    double h1 = 0.074, h2 = 0.024;
+    check(dfe_code(h1 + h2) == 2 && dfe_code(h1) + dfe_code(h2) == 1, "sum rounded, not the taps");
+
+    check(selected_comparator(2, 1, 1, 1) == 5 && selected_comparator(2, 1, 0, 0) == 1 &&
+              selected_comparator(2, 1, 1, 0) == 4 && selected_comparator(2, 1, 0, 1) == 2,
+          "dfe selection for the four histories");
+    check(selected_comparator(3, -3, 0, 1) == 6 && selected_comparator(-3, 0, 1, 1) == 0,
+          "dfe selection with negative codes");
+}
+
+void test_levels()
+{
+    std::array<double, 7> taps = {0.375, 0.400, 0.425, 0.450, 0.475, 0.500, 0.525};
+    Thresholds thresholds = ladder_thresholds(taps);
+    check_near(thresholds[0], -0.150, 1e-12, "lowest ladder threshold");
+    check_near(thresholds[6], 0.150, 1e-12, "highest ladder threshold");
+    check(thermometer(0.060, thresholds) == 0x1f && thermometer(-0.2, thresholds) == 0 &&
+              thermometer(-0.120, thresholds) == 0x01,
+          "thermometer code");
+
+    Cursors cursors{-1, {-0.008, 0.130, 0.100, 0.040}};
+    std::vector<int> symbols = {1, -1, 1, 1};
+    // y(2) = h_pre a(3) + h0 a(2) + h1 a(1) + h2 a(0)
+    check_near(received_level(cursors, symbols, 2), -0.008 + 0.130 - 0.100 + 0.040, 1e-12, "received level");
+    // before bit 0 only the pre-cursor of bit 0 reaches y(-1)
+    check_near(received_level(cursors, symbols, -1), -0.008, 1e-12, "received level before bit 0");
+    check_near(bit_margin(0, -0.1, 0.05), 0.15, 1e-12, "margin of a zero bit");
+    check_near(bit_margin(1, -0.1, 0.05), -0.15, 1e-12, "margin of a wrong one bit");
+}
+
+// inputs
+
+void test_inputs()
+{
+    check(read_named_values(case_file("named_good.txt")).get("vdd_v") == 0.7, "named values read");
+    check_fails([] { read_named_values(case_file("named_garbled.txt")).get("vdd_v"); }, "garbled named value fails");
+    check_fails([] { read_named_values(case_file("named_no_equals.txt")); }, "named line without '=' fails");
+    check_fails([] { read_named_values(case_file("named_empty.txt")); }, "empty named file fails");
+    check_fails([] { read_named_values(case_file("no_such_file.txt")); }, "missing named file fails");
+    check_fails([] { read_named_values(case_file("named_good.txt")).get("t0_v"); }, "missing name fails");
+    check_fails([] { read_link_settings(read_named_values(case_file("named_good.txt"))); },
+                "chars without the ladder taps fail");
+
+    Table table = read_table_with_header(case_file("table_good.dat"));
+    check(table.rows() == 3 && table.column("q0_0")[2] == 0.7, "table read by column name");
+    check_fails([] { read_table_with_header(case_file("table_missing_column.dat")).column("q0_0"); },
+                "missing column fails");
+    check_fails([] { read_table_with_header(case_file("table_garbled.dat")); }, "garbled table number fails");
+    check_fails([] { read_table_with_header(case_file("table_short_row.dat")); }, "short table row fails");
+    check_fails([] {
+        Table backwards = read_table_with_header(case_file("table_time_backwards.dat"));
+        require_increasing(backwards.column("time"), backwards.source);
+    }, "time going backwards fails");
+    check_fails([] { read_table_with_header(case_file("table_header_only.dat")); }, "table without rows fails");
+    check_fails([] { read_table_with_header(case_file("table_no_header.dat")); }, "table without header fails");
+    check_fails([] { read_table_with_header(case_file("table_empty.dat")); }, "empty table fails");
+    check_fails([] { read_table_with_header(case_file("no_such_file.dat")); }, "missing table fails");
+
+    check(read_pulse(case_file("pulse_good.txt")).value.size() == 3, "pulse read");
+    check_fails([] { read_pulse(case_file("pulse_garbled.txt")); }, "garbled pulse fails");
+}
+
+// synthetic link: h_pre -8, h0 130, h1 100, h2 40, h3 10 mV at a tau of 330 ps at gain code 4
+
+constexpr double synthetic_tau = 330e-12;
+constexpr double ui = 125e-12;
+const std::array<double, 5> synthetic_cursors = {-0.008, 0.130, 0.100, 0.040, 0.010};
+
+double synthetic_pulse(double t, double scale)
+{
+    std::array<double, 8> knot_time, knot_value = {0, 0, 0, 0, 0, 0, 0, 0};
+    for (int i = 0; i < 8; ++i)
+        knot_time[i] = synthetic_tau + (i - 2) * ui;
+    for (int j = 0; j < 5; ++j)
+        knot_value[j + 1] = synthetic_cursors[j] * scale;
+    if (t <= knot_time[0] || t >= knot_time[7])
+        return 0;
+    int i = 0;
+    while (t > knot_time[i + 1])
+        ++i;
+    double fraction = (t - knot_time[i]) / ui;
+    return knot_value[i] + fraction * (knot_value[i + 1] - knot_value[i]);
+}
+
+void write_synthetic_folder(const std::string& folder, long counted_bits)
+{
+    std::filesystem::create_directories(folder);
+    for (int code = 0; code < 8; ++code) {
+        std::ofstream pulse(folder + "/pulse_g" + std::to_string(code) + ".txt");
+        pulse << "# synthetic pulse response\n";
+        double scale = (0.090 + 0.010 * code) / 0.130;
+        for (int i = 0; i <= 1200; ++i)
+            pulse << i * 1e-12 << " " << synthetic_pulse(i * 1e-12, scale) << "\n";
+    }
+    std::ofstream chars(folder + "/chars.txt");
+    chars << "ui_s = 1.25e-10\ntx_start_s = 2e-10\nclock_start_s = 1e-10\nclock_delay_s = 4e-11\n"
+             "vdd_v = 0.7\nr_term_ohm = 50\nwarmup_bits = 48\ncounted_bits = " << counted_bits << "\n"
+             "prbs_seed = 37\nphase_ps = 15\ngain_code = 4\n";
+    for (int k = 0; k < 7; ++k)
+        chars << "t" << k << "_v = " << 0.375 + 0.025 * k << "\n";
+}
+
+unsigned long whole_word_bits(long first, long last)
+{
+    return 32ul * static_cast<unsigned long>((last + 1) / 32 - (first + 31) / 32);
+}
+
+double analytic_margin()
+{
+    // residual of each DFE threshold against h1 a + h2 b, worst over the four histories
+    double h1 = synthetic_cursors[2], h2 = synthetic_cursors[3];
+    double sum_residual = std::fabs(h1 + h2 - 0.150);
+    double diff_residual = std::fabs(h1 - h2 - 0.050);
+    return synthetic_cursors[1] - std::max(sum_residual, diff_residual) - std::fabs(synthetic_cursors[0]) -
+           std::fabs(synthetic_cursors[4]);
+}
+
+void test_model_end_to_end()
+{
+    std::string folder = runs_folder + "/model_case";
+    write_synthetic_folder(folder, 384);
+
+    ModelResult result = run_model(folder, {});
+    check(result.gain_code == 4, "model picks the gain code nearest 130 mV");
+    check_near(result.phase, 15e-12, 1e-18, "model phase");
+    check_near(result.tau, synthetic_tau, 1e-15, "model tau at the pulse peak");
+    check_near(result.cursors[2], 0.100, 1e-9, "model h1");
+    check(result.dfe_sum == 3 && result.dfe_diff == 1, "model dfe codes");
+    check(result.bit_errors == 0 && result.bits_compared == 384, "model with the logic error free");
+    check_near(result.margin.value, analytic_margin(), 1e-3, "model margin against the analytic one");
+    check(result.checker.bits == whole_word_bits(48 + result.latency, 431 + result.latency) &&
+              result.checker.errors == 0,
+          "logic checker counts the whole words of the counted bits without errors");
+
+    ModelOptions forced;
+    forced.dfe_codes = std::array<int, 2>{0, 0};
+    ModelResult without_dfe = run_model(folder, forced);
+    check(without_dfe.bit_errors > 0 && without_dfe.margin.value < 0 && without_dfe.checker.errors > 0,
+          "model without dfe makes errors");
+
+    ModelOptions late;
+    late.phase = 40e-12;
+    ModelResult late_result = run_model(folder, late);
+    check_near(late_result.tau, 355e-12, 1e-15, "model tau of a forced phase");
+
+    ModelOptions outside;
+    outside.phase = 125e-12;
+    check_fails([&] { run_model(folder, outside); }, "model with a phase of 125 ps fails");
+
+    std::ostringstream text;
+    report_model(result, text);
+    bool only_figures = true;
+    std::istringstream lines(text.str());
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind("#", 0) != 0 && line.find(" = ") == std::string::npos)
+            only_figures = false;
+    check(only_figures && text.str().find("model_margin_mv = 102.00") != std::string::npos,
+          "model report prints figures and notes only");
+
+    std::filesystem::remove(folder + "/pulse_g7.txt");
+    check_fails([&] { run_model(folder, {}); }, "model with a pulse file missing fails");
+}
+
+// Synthetic lane.dat: ideal latches and clocks placed as the transistor lane places them. Slice s
+// samples at clock_start + clock_delay + phase + (s + 4m) ui, its outputs change 60 ps later, and
+// clk2g rises 2.5 ui after slice 0's outputs change.
+struct SyntheticLane {
+    ClockTiming timing{200e-12, 100e-12, 40e-12, 125e-12};
+    double phase = 15e-12;
+    double latch_delay = 60e-12;
+    double edge = 10e-12;
+    double step = 5e-12;
+    double ripple_frequency = 250e6;
+
+    double slice_sample(int slice, long m) const
+    {
+        return timing.clock_start + timing.clock_delay + phase + (slice + 4 * m) * timing.ui;
+    }
+
+    static double square(double t, double first_rise, double period, double width, double edge)
+    {
+        double x = t - first_rise + edge / 2;
+        x -= period * std::floor(x / period);
+        if (x < edge)
+            return x / edge;
+        if (x < width)
+            return 1;
+        if (x < width + edge)
+            return 1 - (x - width) / edge;
+        return 0;
+    }
+};
+
+void write_synthetic_lane(const std::string& folder, long counted_bits, const Cursors& cursors)
+{
+    SyntheticLane lane;
+    const double vdd = 0.7;
+    std::array<double, 7> taps = {0.375, 0.400, 0.425, 0.450, 0.475, 0.500, 0.525};
+    Thresholds thresholds = ladder_thresholds(taps);
+    long sent_count = 48 + counted_bits + 16;
+    auto bits = prbs7_bits(37, static_cast<std::size_t>(sent_count));
+    std::vector<int> symbols;
+    for (auto bit : bits)
+        symbols.push_back(symbol_of(bit));
+
+    // bit n is sampled at tx_start + n ui + tau
+    auto bit_time = [&](long n) { return lane.timing.tx_start + n * ui + synthetic_tau; };
+    auto bit_at_time = [&](double t) { return std::lround((t - lane.timing.tx_start - synthetic_tau) / ui); };
+    const double end = bit_time(48 + counted_bits + 8);
+
+    std::ofstream dat(folder + "/lane.dat");
+    dat << "time clk2g";
+    for (int s = 0; s < 4; ++s)
+        for (int k = 0; k < 7; ++k)
+            dat << " q" << s << "_" << k;
+    dat << " ctlep ctlen cks0 cks1 cks2 cks3 t0 t1 t2 t3 t4 t5 t6 padp padn vtcm avdd i_avdd i_vrefh i_vrefl"
+           " i_vdeth i_vdetl i_bias vrefh vrefl vdeth vdetl ibias\n";
+
+    const double four_ui = 4 * ui;
+    const double clock_rise = lane.slice_sample(0, 0) + lane.latch_delay + lane.edge / 2 + 2.5 * ui;
+    char number[32];
+    for (long i = 0; i * lane.step <= end; ++i) {
+        double t = i * lane.step;
+        std::vector<double> row = {t, vdd * SyntheticLane::square(t, clock_rise, four_ui, 2 * ui, lane.edge)};
+
+        // latch outputs: the code of the slice's latest sample, ramped over one edge
+        for (int s = 0; s < 4; ++s) {
+            long m = static_cast<long>(std::floor((t - lane.slice_sample(s, 0) - lane.latch_delay) / four_ui));
+            double change = lane.slice_sample(s, m) + lane.latch_delay;
+            auto code_of = [&](long sample) {
+                if (sample < 0)
+                    return uint8_t{0};
+                return thermometer(received_level(cursors, symbols, bit_at_time(lane.slice_sample(s, sample))), thresholds);
+            };
+            uint8_t now = code_of(m), before = code_of(m - 1);
+            double fraction = std::clamp((t - change) / lane.edge, 0.0, 1.0);
+            for (int k = 0; k < 7; ++k) {
+                double old_level = (before >> k) & 1, new_level = (now >> k) & 1;
+                row.push_back(vdd * (old_level + fraction * (new_level - old_level)));
+            }
+        }
+
+        // CTLE output flat for 40 ps either side of each sampling instant
+        long n = static_cast<long>(std::floor((t - bit_time(0)) / ui));
+        double into = t - bit_time(n);
+        double y = received_level(cursors, symbols, n);
+        if (into > 40e-12) {
+            double next = received_level(cursors, symbols, n + 1);
+            y += (next - y) * std::min(1.0, (into - 40e-12) / (ui - 80e-12));
+        }
+        row.push_back(0.45 + y / 2);
+        row.push_back(0.45 - y / 2);
+
+        for (int s = 0; s < 4; ++s)
+            row.push_back(vdd * SyntheticLane::square(t, lane.slice_sample(s, 0), four_ui, 2 * ui, lane.edge));
+        for (double tap : taps)
+            row.push_back(tap);
+
+        double ripple = std::sin(2 * M_PI * lane.ripple_frequency * t);
+        row.insert(row.end(), {0.55 + 0.02 * ripple, 0.45 - 0.02 * ripple, 0.5, vdd + 0.015 * ripple, 10e-3,
+                               10e-6, -10e-6, 1e-6, -1e-6, 20e-6, 0.525, 0.375, 0.398, 0.270, 0.3});
+        for (std::size_t c = 0; c < row.size(); ++c) {
+            std::snprintf(number, sizeof number, c == 0 ? "%.6e" : "%.9e", row[c]);
+            dat << (c ? " " : "") << number;
+        }
+        dat << "\n";
+    }
+}
+
+void test_lane_end_to_end()
+{
+    std::string folder = runs_folder + "/lane_case";
+    write_synthetic_folder(folder, 128);
+    ModelResult model = run_model(folder, {});
+    write_model_files(folder, model);
+    Pulse pulse = read_pulse(folder + "/pulse_g4.txt");
+    write_synthetic_lane(folder, 128, cursors_of(pulse, model.tau, ui));
+
+    LaneResult lane = run_lane(folder);
+    check(lane.bit_errors == 0 && lane.bits_compared == 128, "lane on synthetic waveforms error free");
+    check_near(lane.margin.value, model.margin.value, 0.01e-3, "lane margin equals the model's");
+    // equal margins tie, so the worst bits are compared by their margins
+    const BitRecord& model_worst = lane.bits[static_cast<std::size_t>(model.margin.index - 48)];
+    check_near(model_worst.margin, lane.margin.value, 0.01e-3, "lane margin at the model's worst bit");
+    check_near(lane.model_margin_error_pct, 0, 0.01, "lane model error near zero");
+    check_near(lane.supply_ripple, 0.030, 0.01e-3, "lane supply ripple");
+    check_near(lane.pad_mean, 0.100, 0.01e-3, "lane pad mean");
+    double power = 0.7 * 10e-3 + 0.525 * 10e-6 - 0.375 * 10e-6 + 0.398e-6 - 0.270e-6 + 0.3 * 20e-6 +
+                   2 * (0.05 * 0.05 + 0.02 * 0.02 / 2) / 50;
+    check_near(lane.energy_per_bit, power * ui, 1e-3 * power * ui, "lane energy per bit");
+    // slices 1 and 3 change 1.5 ui before the edge that captures them
+    check_near(lane.capture_window, 1.5 * ui, 0.1e-12, "lane capture window");
+    check(lane.checker.bits == whole_word_bits(48 + lane.latency, 175 + lane.latency) && lane.checker.errors == 0,
+          "lane checker counts the whole words of the counted bits without errors");
+
+    std::filesystem::copy_file(folder + "/lane.dat", folder + "/lane_full.dat",
+                               std::filesystem::copy_options::overwrite_existing);
+    {
+        std::ifstream full(folder + "/lane_full.dat");
+        std::ofstream cut(folder + "/lane.dat");
+        std::string line;
+        for (int i = 0; i < 4000 && std::getline(full, line); ++i)
+            cut << line << "\n";
+    }
+    check_fails([&] { run_lane(folder); }, "lane with a short lane.dat fails");
+
+    {
+        std::ifstream full(folder + "/lane_full.dat");
+        std::ofstream renamed(folder + "/lane.dat");
+        std::string line;
+        std::getline(full, line);
+        line.replace(line.find(" ctlen "), 7, " ctln ");
+        renamed << line << "\n" << full.rdbuf();
+    }
+    check_fails([&] { run_lane(folder); }, "lane without the ctlen column fails");
+
+    std::filesystem::remove(folder + "/lane.dat");
+    check_fails([&] { run_lane(folder); }, "lane without lane.dat fails");
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::cerr << "usage: test_model CASES_FOLDER RUNS_FOLDER\n";
+        return 2;
+    }
+    cases_folder = argv[1];
+    runs_folder = argv[2];
+
+    const std::vector<std::pair<const char*, void (*)()>> groups = {
+        {"prbs", test_prbs},
+        {"crossings", test_crossings},
+        {"span measurements", test_span_measurements},
+        {"energy", test_energy},
+        {"worst pick", test_worst_pick},
+        {"alignment", test_alignment},
+        {"phase", test_phase},
+        {"dfe codes", test_dfe_codes},
+        {"levels", test_levels},
+        {"inputs", test_inputs},
+        {"model end to end", test_model_end_to_end},
+        {"lane end to end", test_lane_end_to_end},
+    };
+    for (const auto& [name, group] : groups) {
+        try {
+            group();
+        } catch (const std::exception& failure) {
+            std::cout << "FAIL " << name << ": unexpected exception: " << failure.what() << "\n";
+            ++failed;
+        }
+    }
+
+    std::cout << "model: " << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# runs every unit test; a test that prints no closing line counts as failed
+set -u
+cd "$(dirname "$0")/.."
+
+suites=(
+  "model|build/model/test_model tests/cases build/model/test_runs"
+  "rtl|bash tests/rtl/run_rtl_test.sh"
+  "channel|python3 tests/test_channel.py"
+  "lane script|python3 tests/test_lane_script.py"
+)
+
+passed=0
+failed=0
+for entry in "${suites[@]}"; do
+  name=${entry%%|*}
+  command=${entry#*|}
+  output=$($command 2>&1)
+  status=$?
+  printf '%s\n' "$output"
+  line=$(printf '%s\n' "$output" | grep -E '^[a-z ]+: [0-9]+ passed, [0-9]+ failed$' | tail -n 1)
+  if [ -z "$line" ]; then
+    echo "# $name: no closing line, counted as one failure"
+    failed=$((failed + 1))
+    continue
+  fi
+  counts=$(printf '%s\n' "$line" | sed -E 's/.*: ([0-9]+) passed, ([0-9]+) failed/\1 \2/')
+  passed=$((passed + ${counts% *}))
+  failed=$((failed + ${counts#* }))
+  if [ "$status" -ne 0 ] && [ "${counts#* }" -eq 0 ]; then
+    echo "# $name: exit $status with no failed case, counted as one failure"
+    failed=$((failed + 1))
+  fi
+done
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
