@@ -19,12 +19,14 @@ unit-tests: model
 test: unit-tests
 	$(SIGNOFF) run signoff/rx.toml
 
+# gm/ID and comparator delay tables at tt, the sizing references quoted in circuits/
 tables: build/tables/header.sp
-	ngspice -b benches/tables/gmid.sp
-	ngspice -b benches/tables/comparator_delay.sp
+	SPICE_USERINIT_DIR=build/tables ngspice -b benches/tables/gmid.sp
+	SPICE_USERINIT_DIR=build/tables ngspice -b benches/tables/comparator_delay.sp
 
 build/tables/header.sp:
 	mkdir -p build/tables
+	printf '%s\n' 'set num_threads=1' 'osdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi' > build/tables/.spiceinit
 	printf '%s\n' '.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm' '.temp 25' \
 	  '.param vdd=0.7 rscale=1.0 cscale=1.0 cwire=0.15e-15 sigvt_fin=0.030' > $@
 

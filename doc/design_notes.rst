@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each entry is a design failure met while building the lane, with its cause and the fix. Figures
+are from schematic runs at the corner named, on the nominal devices.
+
+Front end
+---------
+
+Bias OTA in weak inversion
+   The first five-transistor OTA of ``rx_ctle_bias`` used an lvt input pair in deep weak
+   inversion, which put its tail node at 0.24 V. At ss the output-side input device fell into
+   triode (60 mV across it), the OTA gain dropped to about 6 and the CTLE output common mode
+   sat 8.6 mV low. An rvt pair at 0.6 µA a fin brings the tail node to 0.14 V and the error to
+   3.5 mV.
+
+Gain code range set at tt only
+   The gain code was first sized for ±20 % of main cursor at tt. With R and C each moving
+   ±15 %, the degeneration time constants move ±32 % and the termination moves too, so at a
+   fixed code the main cursor comes out about 1.12 times the tt value at ss and 0.80 times at
+   ff, the opposite way to the supply effect alone. Code 7 at ff gave only 118 mV. The unit
+   admittance ratio was cut from 8 to 4 and the overall gain raised, so the code for 130 mV
+   lands near 1 at ss, 3 at tt and 6 at ff.
+
+Skin-effect tail after one degeneration section
+   A single Rs ∥ Cs between the sources left 25 to 30 mV of tail from h3 onwards, which the
+   2-tap DFE can't remove. A second, low-frequency R ∥ C section (930 ps) in series with the
+   first flattens the skin-effect tail, and the pre-cursor plus tail is now 4 to 12 mV.
+
+Time step too small at ss
+   Transients at ss aborted at about 40 fs when ideal sources drove the gain-code and
+   calibration gates directly. Every static code bit is now driven through 1 kΩ, which also
+   stands for the logic's output driver.
+
+Comparator and references
+-------------------------
+
+Trim DAC too costly to simulate
+   The first trim DAC hung MOS varactors on the integrating nodes, each plate driven by a
+   NAND and two inverters that decoded sign and magnitude, which gave 120 devices a comparator.
+   With 29 comparators the lane cost 38 ms of CPU for every picosecond simulated, about 36 minutes
+   a corner, and with a 5 ps step the strapped varactors made the matrix singular. Each bit is
+   now a capacitor on the integrating node behind two series switches, one on the magnitude bit
+   and one on the sign, so the comparator has 50 devices and the lane runs at about 15 ms a
+   picosecond. The trim measured at tt moves the threshold by 0.75 mV at code 1, 32 mV at code
+   16 and 49 mV at code 31, in either direction with the sign.
+
+Ladder and string capacitors sized for a guessed kickback
+   The ladder and detector string were first sized for 2 fC of kickback an input, which needed
+   20 pF a ladder tap and 7 pF on the string tap, and the string then took 26 ns to settle one
+   code. The comparator measured 0.39 fC an input at tt and 0.56 fC at ff, so the capacitors
+   went to 8 pF and 2 pF, and one code now settles in 11 ns at tt.
+
+Calibration short fought the string
+   With the calibration switch closed, the selector tree still drove the tap up to 80 mV away
+   from the half supply, so the detector comparator's inputs were not shorted exactly. The two
+   root switches of the tree now open in calibration, and the tap then equals the half supply.
+
+Simulation settings
+-------------------
+
+Time step and solver
+   With a 5 ps step limit the lane stopped with "timestep too small" at the channel's T line
+   and at floating nodes of switched trim branches. A 2 ps limit runs cleanly and moved the CTLE
+   output by under 0.9 mV against a 1 ps limit over the same 3.3 ns. The KLU solver cut the CPU
+   time by a further quarter.
+
+Logic and model
+---------------
+
+Reset without a falling edge
+   The registers on ``clk_word`` stayed unknown when ``rst_n`` started low, because an
+   asynchronous reset acts only on its edge in simulation and ``clk_word`` does not run during
+   reset. Every testbench and the model now start ``rst_n`` high and pull it low.
+
+Capture-edge fault not seen by the first stimulus
+   The first logic test changed all four slices before the rising edge of ``clk_2g``, so a
+   capture of slices 2 and 3 on the wrong edge still passed. The test now delays the slices by
+   two different amounts, each of which catches one wrong edge.
+
+Checker counted idle words
+   The lane comparison first cleared the PRBS7 checker at a fixed symbol count. The checker
+   sees a bit about 150 symbols after its capture, so idle words from before the pattern were
+   counted as errors on a clean link. The counters are now read after every word and only the
+   whole words inside the counted bits are kept.
+
+Zero taps could not fail on a mild channel
+   With cursors of 130, 70 and 20 mV the eye is open without any DFE, so a test that expects
+   errors with the taps at zero could never fail. Those tests use cursors of 130, 110 and
+   40 mV, where the DFE is needed.
