@@ -3,11 +3,11 @@
 * reference select
 ncal_inv_n cal_bar cal_en vss vss nmos_lvt l=20n nfin=1 $ static control, minimum size
 ncal_inv_p cal_bar cal_en avdd avdd pmos_lvt l=20n nfin=1 $ static control, minimum size
-nsel_refp_n refp cal_bar gate_refp vss nmos_lvt l=20n nfin=2 $ 2 fins settle the 20 ff gate node within a cycle, no dc current
+nsel_refp_n refp cal_bar gate_refp vss nmos_lvt l=20n nfin=2 $ 2 fins settle the 20 ff gate node in 1 ns after cal_en moves, no dc current
 nsel_refp_p refp cal_en gate_refp avdd pmos_lvt l=20n nfin=2 $ carries the 0.45 v level that the nmos half barely passes
 nsel_calp_n rcal cal_en gate_refp vss nmos_lvt l=20n nfin=2 $ same as the mission switch
 nsel_calp_p rcal cal_bar gate_refp avdd pmos_lvt l=20n nfin=2 $ same as the mission switch
-nsel_refn_n refn cal_bar gate_refn vss nmos_lvt l=20n nfin=2 $ 2 fins settle the 20 ff gate node within a cycle, no dc current
+nsel_refn_n refn cal_bar gate_refn vss nmos_lvt l=20n nfin=2 $ 2 fins settle the 20 ff gate node in 1 ns after cal_en moves, no dc current
 nsel_refn_p refn cal_en gate_refn avdd pmos_lvt l=20n nfin=2 $ carries the 0.45 v level that the nmos half barely passes
 nsel_caln_n rcal cal_en gate_refn vss nmos_lvt l=20n nfin=2 $ same as the mission switch
 nsel_caln_p rcal cal_bar gate_refn avdd pmos_lvt l=20n nfin=2 $ same as the mission switch
@@ -17,10 +17,20 @@ cgate_refn gate_refn vss {20f*cscale} $ matches cgate_refp
 * input pairs, one tail each
 ntail_sig tail_sig clk vss vss nmos_lvt l=20n nfin=3 $ 95 ua a pair puts the inputs at gm/id 22, clk to q 40 ps at 2 mv tt
 ntail_ref tail_ref clk vss vss nmos_lvt l=20n nfin=3 $ own tail, so the signal common mode moves only its own pair
-ninp intp inp tail_sig vss nmos_slvt l=20n nfin=24 $ vt sigma 6.1 mv, comparator sigma 13.5 mv against 52 mv of trim; slvt works down to 0.30 v
+ninp intp inp tail_sig vss nmos_slvt l=20n nfin=24 $ vt sigma 6.1 mv, comparator sigma 13.5 mv with the latch; slvt still works at 0.30 v common mode
 ninn intn inn tail_sig vss nmos_slvt l=20n nfin=24 $ matches ninp
 nrefn intp gate_refn tail_ref vss nmos_slvt l=20n nfin=24 $ equal to the signal pair for a threshold gain of 1.00
 nrefp intn gate_refp tail_ref vss nmos_slvt l=20n nfin=24 $ matches nrefn
+
+* kickback cancellation
+cneut_inp inp intn {0.3f*cscale} $ about the gate-drain overlap of ninp, turns the differential kick into common mode
+cneut_inn inn intp {0.3f*cscale} $ matches cneut_inp
+cneut_refn gate_refn intn {0.3f*cscale} $ matches cneut_inp on the reference pair
+cneut_refp gate_refp intp {0.3f*cscale} $ matches cneut_inp on the reference pair
+cclock_inp inp clk {0.45f*cscale} $ the rising clock returns the charge the tail edge draws; slice thresholds 151 and 101 mv for 150 and 100 at tt
+cclock_inn inn clk {0.45f*cscale} $ matches cclock_inp
+cclock_refp gate_refp clk {0.45f*cscale} $ same on the reference gates, 146 mv at 150 without it
+cclock_refn gate_refn clk {0.45f*cscale} $ matches cclock_refp
 
 * latch
 nlat_p latp latn intp vss nmos_lvt l=20n nfin=8 $ referred to the input at 0.43x, 4.5 mv sigma; 12 fins gain nothing

@@ -50,6 +50,7 @@ xslice3 ctlep ctlen vrefl t1 t2 t3 t4 t5 vrefh ck3 cks3 cal_en q3_0 q3_1 q3_2 q3
 xdet avdd vdeth vdetl dc5 dc4 dc3 dc2 dc1 dc0 cks0 cal_en trds trd4 trd3 trd2 trd1 trd0 det_out
 + vss rx_detector
 
-* logic clock from phase 180
-xclk2g ck2 clk2g avdd vss rx_clock_buffer
+* logic clock from phase 270
+* phase 180 left slice 1 only 80 ps of setup at tt, phase 270 centres both captures
+xclk2g ck3 clk2g avdd vss rx_clock_buffer
 .ends rx_front_end

@@ -56,7 +56,8 @@ differential threshold is (k − 3) × 50 mV.
 pairs, 24-fin slvt inputs, buffered outputs that are both low in reset, and a 6-bit
 sign-magnitude trim of switched capacitors on the integrating nodes. A low trim sign raises the
 threshold. ``rx_sr_latch`` holds each decision for the whole 500 ps cycle. Each slice has one
-``rx_clock_buffer``, and a fifth buffer on phase 180 gives the logic its ``clk_2g``.
+``rx_clock_buffer``, and a fifth buffer on phase 270 gives the logic its ``clk_2g``, which puts
+both capture edges near the middle of the latch outputs' valid windows.
 
 Supply-noise detector
 ---------------------
@@ -162,8 +163,39 @@ one wrong bit counts as three errors.
 Results
 -------
 
-RESULTS_TABLE
+The lane figures come from one run of ``make lane`` at tt (``signoff sim signoff/rx.toml lane
+--corner tt``), schematic, nominal devices, 384 PRBS7 bits counted after 48 UI of warm-up.
 
-Figures from the ``lane`` bench are schematic figures at tt with nominal devices, taken from
-``signoff sim signoff/rx.toml lane --corner tt``. The error count covers only the bits counted.
-Devices are silent in transient, so the run says nothing about the error rate under noise.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Bit errors in 384 bits compared
+     - 0
+     - lane, schematic
+   * - Sample margin, least over the counted bits
+     - 127.2 mV
+     - lane, schematic
+   * - Sample margin on the same bits
+     - 128.8 mV
+     - lane, model
+   * - Front-end energy
+     - 0.29 pJ/bit
+     - lane, schematic
+   * - Supply ripple during the counted bits
+     - 40.4 mVpp
+     - lane, schematic
+   * - Mean differential pad voltage
+     - 2.8 mV
+     - lane, schematic
+   * - Differential return loss, worst to 8 GHz
+     - 14.1 dB
+     - rl deck at tt, schematic
+   * - Pad common mode at the end of the 8 192 UI settling step
+     - 1.0 mV (centre tap 0.50 V)
+     - powerup deck at tt, schematic
+
+The error count covers only the bits counted. Devices are silent in transient, so the run says
+nothing about the error rate under noise.

@@ -27,6 +27,14 @@ Skin-effect tail after one degeneration section
    2-tap DFE can't remove. A second, low-frequency R ∥ C section (930 ps) in series with the
    first flattens the skin-effect tail, and the pre-cursor plus tail is now 4 to 12 mV.
 
+Pad common mode at power-up
+   The centre tap is fed by a 14 kΩ divider, and the pads reach it through the two 100 nF
+   board capacitors, so the pad common mode starts at 0 V and settles with a time constant of
+   about 3 ms. The ``powerup`` deck (tt, schematic) reads 1.0 mV at the end of the 8 192 UI
+   settling step and reaches 5 mV from the final value after 13.2 ms. Every other bench starts
+   from a settled operating point and can't show it. A low-impedance drive of the centre tap
+   during settling is needed and is not built yet.
+
 Time step too small at ss
    Transients at ss aborted at about 40 fs when ideal sources drove the gain-code and
    calibration gates directly. Every static code bit is now driven through 1 kΩ, which also
@@ -67,6 +75,14 @@ Time step and solver
 
 Logic and model
 ---------------
+
+Capture edge too early with the logic clock on phase 180
+   With ``clk_2g`` taken from bench phase 180, the rising edge that captures slices 0 and 1
+   came 79.9 ps after the last change of a slice 1 latch at tt (lane run at tt, 384 bits), so
+   a slower corner would eat into the 80 ps that the capture needs. Slice 1 is sampled 125 ps
+   before that edge and its latch needs about 45 ps, so the edge sat near the start of the
+   shared valid window. ``clk_2g`` now comes from phase 270, which puts both edges near the
+   middle of the windows of the slices that they capture.
 
 Reset without a falling edge
    The registers on ``clk_word`` stayed unknown when ``rst_n`` started low, because an

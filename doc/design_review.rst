@@ -103,7 +103,9 @@ Second review
      - major
      - Open. A low-impedance drive of the centre tap during settling, smaller board
        capacitors and a longer settling step are the candidates.
-     - Power-up run of termination and channel, see the design notes. Listed as pending.
+     - The ``powerup`` deck (tt, schematic) shows the case: the pad common mode is 1.0 mV at
+       the end of the 8 192 UI settling step and comes within 5 mV of the centre tap only after
+       13.2 ms. Its goal of 8 192 UI is unmet and listed as pending.
    * - 2
      - The ripple period is 32 UI and PRBS7 repeats every 127 UI, so 381 counted bits meet
        each pattern at only three adjacent ripple phases.
@@ -123,7 +125,8 @@ Second review
      - major
      - The threshold registers hold h1 + h2 and h1 − h2, each rounded on its own, so each
        threshold is at most 25 mV from the exact sum.
-     - Unit test of the model's rounding (h1 = 70, h2 = 20 mV); ``lane`` margin_mv.
+     - Unit test of the model's rounding (h1 = 74 mV, h2 = 24 mV gives 100 mV, not 50 mV);
+       ``lane`` margin_mv.
    * - 5
      - An offset trimmed with all four inputs at one common mode does not hold at the outer
        thresholds, where the two pairs sit 150 mV apart.

@@ -18,7 +18,31 @@ package RLC ─► AVDD ─► rx_divider ─► rx_comparator (spare) ◄─ rx
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic runs on nominal devices (no mismatch, trims at zero) at tt,
+except where the model is named. The lane figures come from one run of `make lane`
+(`signoff sim signoff/rx.toml lane --corner tt`), which counted 384 PRBS7 bits after 48 UI of
+warm-up. Devices are silent in transient, so zero errors in 384 bits says nothing about the
+error rate under noise.
+
+| figure | value | source |
+|---|---|---|
+| bits compared | 384 | lane, schematic |
+| bit errors | 0 | lane, schematic |
+| sample margin, least over the counted bits | 127.2 mV | lane, schematic |
+| sample margin on the same bits | 128.8 mV | lane, model |
+| model against transistor margin | 1.3 % | lane |
+| front-end energy | 0.29 pJ/bit | lane, schematic |
+| supply ripple during the counted bits | 40.4 mVpp | lane, schematic |
+| mean differential pad voltage | 2.8 mV | lane, schematic |
+| least capture window of the logic | 204.8 ps | lane, schematic |
+| CPU time of the lane deck | 2.14 s a simulated bit | lane |
+| CTLE gain code, sampling phase | 3, 123 ps | lane, model from tt pulse responses |
+| main cursor, h1, h2 | 135.7, 2.0, −0.6 mV | lane, model from tt pulse responses |
+| differential return loss, worst to 8 GHz | 14.1 dB | `signoff sim signoff/rx.toml rl --corner tt`, schematic |
+
+The ss and ff lane runs and every other row are run by `make test`, and what is not met yet is
+listed in `signoff/pending`. The eye of the tt run is in `doc/lane_eye_tt.png`, and the
+channel's loss and pulse response are in `doc/channel.png`.
 
 ## Set-up
 
