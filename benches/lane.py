@@ -308,8 +308,9 @@ def main():
             sys.stderr.write(pick.stderr)
             raise LaneError("the model failed to pick a phase")
         picked = float(read_figures(pick.stdout)["phase_ps"])
-        if abs(picked - float(recorded)) > 1.0:
-            print(f"# note: the model now picks phase {picked:g} ps against the recorded {recorded} ps")
+        move = (picked - float(recorded) + 62.5) % 125 - 62.5
+        if abs(move) > 1.0:
+            print(f"# note: the model now picks phase {picked:g} ps against the recorded {recorded} ps, {move:+g} ps away")
     result = subprocess.run([str(binary), "model", str(folder), "--phase-ps", recorded], capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:

@@ -163,39 +163,58 @@ one wrong bit counts as three errors.
 Results
 -------
 
-The lane figures come from one run of ``make lane`` at tt (``signoff sim signoff/rx.toml lane
---corner tt``), schematic, nominal devices, 384 PRBS7 bits counted after 48 UI of warm-up.
+The lane figures come from one run of ``make test`` in a clean clone, whose ``signoff run``
+ran the lane at every corner on the schematic with nominal devices and counted 384 PRBS7 bits
+after 48 UI of warm-up. The return loss comes from the ``rl`` deck of the same run, also on
+the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Source
+     - tt
+     - ss
+     - ff
    * - Bit errors in 384 bits compared
      - 0
-     - lane, schematic
-   * - Sample margin, least over the counted bits
-     - 127.2 mV
-     - lane, schematic
-   * - Sample margin on the same bits
-     - 128.8 mV
-     - lane, model
+     - 0
+     - 0
+   * - CTLE gain code
+     - 3
+     - 1
+     - 6
+   * - Sample margin, schematic
+     - 121.1 mV
+     - 113.5 mV
+     - 103.0 mV
+   * - Sample margin on the same bits, model
+     - 124.6 mV
+     - 115.3 mV
+     - 107.1 mV
    * - Front-end energy
-     - 0.29 pJ/bit
-     - lane, schematic
+     - 0.30 pJ/bit
+     - 0.24 pJ/bit
+     - 0.40 pJ/bit
    * - Supply ripple during the counted bits
      - 40.4 mVpp
-     - lane, schematic
+     - 40.4 mVpp
+     - 40.5 mVpp
    * - Mean differential pad voltage
      - 2.8 mV
-     - lane, schematic
+     - 3.1 mV
+     - 2.5 mV
    * - Differential return loss, worst to 8 GHz
      - 14.1 dB
-     - rl deck at tt, schematic
-   * - Pad common mode at the end of the 8 192 UI settling step
-     - 1.0 mV (centre tap 0.50 V)
-     - powerup deck at tt, schematic
+     - 13.1 dB
+     - 14.1 dB
+
+The CTLE equalises the channel almost fully, with h1 at 4.6 mV (tt), −2.3 mV (ss) and 16.9 mV
+(ff) in the model's pulse responses, so both DFE thresholds round to zero at every corner and
+the 25 mV tap-rounding budget is not spent.
+
+The pad common mode at power-up comes within 5 mV of the centre tap only 13.2 ms after the
+supply rises (``signoff sim signoff/rx.toml powerup --corner tt``, schematic), far past the
+8 192 UI settling step, so that row is open.
 
 The error count covers only the bits counted. Devices are silent in transient, so the run says
 nothing about the error rate under noise.

@@ -105,7 +105,7 @@ Second review
        capacitors and a longer settling step are the candidates.
      - The ``powerup`` deck (tt, schematic) shows the case: the pad common mode is 1.0 mV at
        the end of the 8 192 UI settling step and comes within 5 mV of the centre tap only after
-       13.2 ms. Its goal of 8 192 UI is unmet and listed as pending.
+       13.2 ms. Its row powerup_settle (at most 8 192 UI) is unmet and listed as pending.
    * - 2
      - The ripple period is 32 UI and PRBS7 repeats every 127 UI, so 381 counted bits meet
        each pattern at only three adjacent ripple phases.

@@ -18,31 +18,38 @@ package RLC ─► AVDD ─► rx_divider ─► rx_comparator (spare) ◄─ rx
 
 ## Results
 
-All figures are from schematic runs on nominal devices (no mismatch, trims at zero) at tt,
-except where the model is named. The lane figures come from one run of `make lane`
-(`signoff sim signoff/rx.toml lane --corner tt`), which counted 384 PRBS7 bits after 48 UI of
-warm-up. Devices are silent in transient, so zero errors in 384 bits says nothing about the
-error rate under noise.
+All figures are from schematic runs on nominal devices (no mismatch, trims at zero). The lane
+figures come from one run of `make test` in a clean clone, whose `signoff run signoff/rx.toml`
+ran the lane at each corner and counted 384 PRBS7 bits after 48 UI of warm-up. Devices are
+silent in transient, so zero errors in 384 bits says nothing about the error rate under noise.
 
-| figure | value | source |
+| figure at tt | value | source |
 |---|---|---|
 | bits compared | 384 | lane, schematic |
 | bit errors | 0 | lane, schematic |
-| sample margin, least over the counted bits | 127.2 mV | lane, schematic |
-| sample margin on the same bits | 128.8 mV | lane, model |
-| model against transistor margin | 1.3 % | lane |
-| front-end energy | 0.29 pJ/bit | lane, schematic |
+| sample margin, least over the counted bits | 121.1 mV | lane, schematic |
+| sample margin on the same bits | 124.6 mV | lane, model |
+| model against transistor margin | 2.9 % | lane |
+| front-end energy | 0.30 pJ/bit | lane, schematic |
 | supply ripple during the counted bits | 40.4 mVpp | lane, schematic |
 | mean differential pad voltage | 2.8 mV | lane, schematic |
-| least capture window of the logic | 204.8 ps | lane, schematic |
-| CPU time of the lane deck | 2.14 s a simulated bit | lane |
+| least capture window of the logic | 197.9 ps | lane, schematic |
+| CPU time of the lane deck | 2.17 s a simulated bit | lane |
 | CTLE gain code, sampling phase | 3, 123 ps | lane, model from tt pulse responses |
-| main cursor, h1, h2 | 135.7, 2.0, −0.6 mV | lane, model from tt pulse responses |
-| differential return loss, worst to 8 GHz | 14.1 dB | `signoff sim signoff/rx.toml rl --corner tt`, schematic |
+| main cursor, h1, h2 | 134.1, 4.6, −0.7 mV | lane, model from tt pulse responses |
+| differential return loss, worst to 8 GHz | 14.1 dB | rl deck, schematic |
+| pad common mode within 5 mV of the centre tap after power-up | 13.2 ms, against 8 192 UI (1.02 µs), unmet | powerup deck, schematic |
 
-The ss and ff lane runs and every other row are run by `make test`, and what is not met yet is
-listed in `signoff/pending`. The eye of the tt run is in `doc/lane_eye_tt.png`, and the
-channel's loss and pulse response are in `doc/channel.png`.
+The same run at the other corners, with the phase fixed at tt and the gain code picked from
+each corner's own pulse responses:
+
+| corner | gain code | errors / bits | margin, schematic | margin, model | energy | ripple | pad mean | return loss |
+|---|---|---|---|---|---|---|---|---|
+| ss | 1 | 0 / 384 | 113.5 mV | 115.3 mV | 0.24 pJ/bit | 40.4 mVpp | 3.1 mV | 13.1 dB |
+| ff | 6 | 0 / 384 | 103.0 mV | 107.1 mV | 0.40 pJ/bit | 40.5 mVpp | 2.5 mV | 14.1 dB |
+
+What is not met yet is listed in `signoff/pending`. The eye of the tt run is in
+`doc/lane_eye_tt.png`, and the channel's loss and pulse response are in `doc/channel.png`.
 
 ## Set-up
 
