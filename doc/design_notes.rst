@@ -4,6 +4,21 @@ Design notes
 Each entry is a design failure met while building the lane, with its cause and the fix. Figures
 are from schematic runs at the corner named, on the nominal devices.
 
+Bench parts
+-----------
+
+Ladder fit lost its line character
+   With the series L and shunt C of each trace section left free, the fit shrank them to
+   0.2 pH and 0.02 fF and the ladder became a lumped equaliser. L and C are now fixed at 10 ps
+   of 50 Ω line a section, and only the skin and dielectric branches are fitted, with the
+   reflection held below −20 dB.
+
+Logic load with a repeating PWL
+   The first logic load was a current source with a repeating PWL, which ngspice refuses
+   ("unknown parameter (r)"). As a voltage PWL driving a controlled source, the time step
+   collapsed at the repeat point at 0.735 V and the run never ended. A PULSE plus a one-off PWL
+   step in series now drive the controlled current source.
+
 Front end
 ---------
 
