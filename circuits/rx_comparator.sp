@@ -11,11 +11,11 @@ nsel_refn_n refn cal_bar gate_refn vss nmos_lvt l=20n nfin=2 $ 2 fins settle the
 nsel_refn_p refn cal_en gate_refn avdd pmos_lvt l=20n nfin=2 $ carries the 0.45 v level that the nmos half barely passes
 nsel_caln_n rcal cal_en gate_refn vss nmos_lvt l=20n nfin=2 $ same as the mission switch
 nsel_caln_p rcal cal_bar gate_refn avdd pmos_lvt l=20n nfin=2 $ same as the mission switch
-cgate_refp gate_refp vss {20f*cscale} $ holds the gate through kickback behind the switch: threshold 150.2 mv at 150 mv (145 mv with 10 ff)
+cgate_refp gate_refp vss {20f*cscale} $ holds the gate through kickback behind the switch; 10 ff lost 3 % of a 150 mv threshold
 cgate_refn gate_refn vss {20f*cscale} $ matches cgate_refp
 
 * input pairs, one tail each
-ntail_sig tail_sig clk vss vss nmos_lvt l=20n nfin=3 $ 95 ua a pair puts the inputs at gm/id 22, clk to q 40 ps at 2 mv tt
+ntail_sig tail_sig clk vss vss nmos_lvt l=20n nfin=3 $ 95 ua a pair puts the inputs at gm/id 22, clk to q 43 ps at 2 mv tt, 60 ps ss
 ntail_ref tail_ref clk vss vss nmos_lvt l=20n nfin=3 $ own tail, so the signal common mode moves only its own pair
 ninp intp inp tail_sig vss nmos_slvt l=20n nfin=24 $ vt sigma 6.1 mv, comparator sigma 13.5 mv with the latch; slvt still works at 0.30 v common mode
 ninn intn inn tail_sig vss nmos_slvt l=20n nfin=24 $ matches ninp
@@ -33,9 +33,9 @@ cclock_refp gate_refp clk {0.45f*cscale} $ same on the reference gates, 146 mv a
 cclock_refn gate_refn clk {0.45f*cscale} $ matches cclock_refp
 
 * latch
-nlat_p latp latn intp vss nmos_lvt l=20n nfin=8 $ referred to the input at 0.43x, 4.5 mv sigma; 12 fins gain nothing
+nlat_p latp latn intp vss nmos_lvt l=20n nfin=8 $ referred to the input at 0.49x, 5.2 mv sigma; 12 fins gain nothing
 nlat_n latn latp intn vss nmos_lvt l=20n nfin=8 $ matches nlat_p
-nlat_pp latp latn avdd avdd pmos_lvt l=20n nfin=4 $ restores the high side, referred to the input at 0.05x
+nlat_pp latp latn avdd avdd pmos_lvt l=20n nfin=4 $ restores the high side, referred to the input at 0.04x
 nlat_pn latn latp avdd avdd pmos_lvt l=20n nfin=4 $ matches nlat_pp
 
 * reset
@@ -58,42 +58,42 @@ ntrs_inv_n trs_bar trs vss vss nmos_lvt l=20n nfin=1 $ static control, minimum s
 ntrs_inv_p trs_bar trs avdd avdd pmos_lvt l=20n nfin=1 $ static control, minimum size
 
 * trim bit 0
-ctrim_p0 intp plate_p0 {0.12f*cscale} $ one unit, 0.75 mv at tt
+ctrim_p0 intp plate_p0 {0.12f*cscale} $ one unit, 0.64 mv at tt in the slice
 nbit_p0 plate_p0 tr0 foot_p0 vss nmos_lvt l=20n nfin=1 $ 1 fin puts 5 ps on the 0.12 ff unit
 nside_p0 foot_p0 trs_bar vss vss nmos_lvt l=20n nfin=1 $ in series with the bit switch, selects the side by the sign
-ctrim_n0 intn plate_n0 {0.12f*cscale} $ one unit, 0.75 mv at tt
+ctrim_n0 intn plate_n0 {0.12f*cscale} $ one unit, 0.64 mv at tt in the slice
 nbit_n0 plate_n0 tr0 foot_n0 vss nmos_lvt l=20n nfin=1 $ 1 fin puts 5 ps on the 0.12 ff unit
 nside_n0 foot_n0 trs vss vss nmos_lvt l=20n nfin=1 $ in series with the bit switch, selects the side by the sign
 
 * trim bit 1
-ctrim_p1 intp plate_p1 {0.24f*cscale} $ two units
+ctrim_p1 intp plate_p1 {0.24f*cscale} $ two units, 1.7 mv
 nbit_p1 plate_p1 tr1 foot_p1 vss nmos_lvt l=20n nfin=1 $ 1 fin, 10 ps on two units
 nside_p1 foot_p1 trs_bar vss vss nmos_lvt l=20n nfin=1 $ in series with the bit switch, selects the side by the sign
-ctrim_n1 intn plate_n1 {0.24f*cscale} $ two units
+ctrim_n1 intn plate_n1 {0.24f*cscale} $ two units, 1.7 mv
 nbit_n1 plate_n1 tr1 foot_n1 vss nmos_lvt l=20n nfin=1 $ 1 fin, 10 ps on two units
 nside_n1 foot_n1 trs vss vss nmos_lvt l=20n nfin=1 $ in series with the bit switch, selects the side by the sign
 
 * trim bit 2
-ctrim_p2 intp plate_p2 {0.48f*cscale} $ four units
+ctrim_p2 intp plate_p2 {0.48f*cscale} $ four units, 3.9 mv
 nbit_p2 plate_p2 tr2 foot_p2 vss nmos_lvt l=20n nfin=1 $ 1 fin, 20 ps on four units
 nside_p2 foot_p2 trs_bar vss vss nmos_lvt l=20n nfin=1 $ in series with the bit switch, selects the side by the sign
-ctrim_n2 intn plate_n2 {0.48f*cscale} $ four units
+ctrim_n2 intn plate_n2 {0.48f*cscale} $ four units, 3.9 mv
 nbit_n2 plate_n2 tr2 foot_n2 vss nmos_lvt l=20n nfin=1 $ 1 fin, 20 ps on four units
 nside_n2 foot_n2 trs vss vss nmos_lvt l=20n nfin=1 $ in series with the bit switch, selects the side by the sign
 
 * trim bit 3
-ctrim_p3 intp plate_p3 {0.96f*cscale} $ eight units
+ctrim_p3 intp plate_p3 {0.96f*cscale} $ eight units, 10.7 mv; the plate wire spoils the binary weights
 nbit_p3 plate_p3 tr3 foot_p3 vss nmos_lvt l=20n nfin=2 $ 2 fins keep the eight-unit branch at 20 ps
 nside_p3 foot_p3 trs_bar vss vss nmos_lvt l=20n nfin=2 $ in series with the bit switch, selects the side by the sign
-ctrim_n3 intn plate_n3 {0.96f*cscale} $ eight units
+ctrim_n3 intn plate_n3 {0.96f*cscale} $ eight units, 10.7 mv; the plate wire spoils the binary weights
 nbit_n3 plate_n3 tr3 foot_n3 vss nmos_lvt l=20n nfin=2 $ 2 fins keep the eight-unit branch at 20 ps
 nside_n3 foot_n3 trs vss vss nmos_lvt l=20n nfin=2 $ in series with the bit switch, selects the side by the sign
 
 * trim bit 4
-ctrim_p4 intp plate_p4 {1.92f*cscale} $ sixteen units, 32 mv at tt; code 31 reaches 49 mv
+ctrim_p4 intp plate_p4 {1.92f*cscale} $ sixteen units, 24.4 mv; code 31 reaches 39.4 mv at tt, 31.5 mv at ff
 nbit_p4 plate_p4 tr4 foot_p4 vss nmos_lvt l=20n nfin=4 $ 4 fins keep the sixteen-unit branch at 20 ps
 nside_p4 foot_p4 trs_bar vss vss nmos_lvt l=20n nfin=4 $ in series with the bit switch, selects the side by the sign
-ctrim_n4 intn plate_n4 {1.92f*cscale} $ sixteen units, 32 mv at tt; code 31 reaches 49 mv
+ctrim_n4 intn plate_n4 {1.92f*cscale} $ sixteen units, 24.4 mv; code 31 reaches 39.4 mv at tt, 31.5 mv at ff
 nbit_n4 plate_n4 tr4 foot_n4 vss nmos_lvt l=20n nfin=4 $ 4 fins keep the sixteen-unit branch at 20 ps
 nside_n4 foot_n4 trs vss vss nmos_lvt l=20n nfin=4 $ in series with the bit switch, selects the side by the sign
 

@@ -1,7 +1,7 @@
 .subckt rx_ctle inp inn outp outn vbn g0 g1 g2 cal_en avdd vss
 
 * loads and input pair
-rload_p avdd outp {278*rscale} $ 0.25 v drop at 0.9 ma puts the output cm at 0.45 v; pole at 18 ghz with the 32 ff output node
+rload_p avdd outp {278*rscale} $ 0.25 v drop at 0.9 ma puts the output cm at 0.45 v; pole near 10 ghz with the 56 ff of 28 comparators in evaluation
 rload_n avdd outn {278*rscale} $ as rload_p
 nin_p outn inp srcp vss nmos_slvt l=20n nfin=192 $ 4.7 ua/fin, gm/id 14.2, gm 12.9 ms; slvt holds the sources at 0.23 v for the tails
 nin_n outp inn srcn vss nmos_slvt l=20n nfin=192 $ as nin_p

@@ -65,8 +65,28 @@ Trim DAC too costly to simulate
    a corner, and with a 5 ps step the strapped varactors made the matrix singular. Each bit is
    now a capacitor on the integrating node behind two series switches, one on the magnitude bit
    and one on the sign, so the comparator has 50 devices and the lane runs at about 15 ms a
-   picosecond. The trim measured at tt moves the threshold by 0.75 mV at code 1, 32 mV at code
-   16 and 49 mV at code 31, in either direction with the sign.
+   picosecond. In a block run of one slice at tt the bit weights are 0.64, 1.7, 3.9, 10.7 and
+   24.4 mV and code 31 reaches 39.4 mV (31.5 mV at ff). The weights are not binary, because the
+   wire capacitance on each floating plate adds to the small capacitors, and the range at ff is
+   only about 2.2 sigma of offset. Re-weighting is left to the offset bench.
+
+Comparator integration too fast
+   With 16-fin tails the whole decision happened during the clock edge, and the reference gates
+   behind their select switches were kicked by 140 mV, so a 50 mV threshold read 29.7 mV. The
+   tails are now 3 fins and each reference gate carries 20 fF.
+
+Kickback of seven comparators on one node
+   One comparator alone tripped where it should, but seven on a 278 Ω source tripped at 111 and
+   166 mV for the 100 and 150 mV thresholds, because the tail edges draw gate charge from the
+   shared signal node while every reference gate sits on its own stiff node. Neutralising
+   capacitors of 0.3 fF to the opposite integrating node and 0.45 fF from each input and
+   reference gate to the clock bring the slice to 101 and 151 mV at tt. A single comparator on
+   its own now reads 159 mV at 150 mV, which does not matter for the detector, whose reference
+   inputs share one node.
+
+Clock edges slowed by the neutralising capacitors
+   The clock capacitors raised each comparator's clock pin to 2.6 fF and the buffer's edges to
+   32 ps. The buffer's output stage grew to 32 and 40 fins, for 14.7 ps edges at tt.
 
 Ladder and string capacitors sized for a guessed kickback
    The ladder and detector string were first sized for 2 fC of kickback an input, which needed
