@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a design failure met while building the lane, with its cause and the fix. Figures
-are from schematic runs at the corner named, on the nominal devices.
+are from schematic runs at the corner named, on the nominal devices. Where an entry names the
+``lane``, ``rl`` or ``powerup`` bench, the figure comes from that bench of ``signoff/rx.toml``.
+Every other figure comes from a block testbench run while the block was designed. Those
+testbenches are not kept in the repository, so those figures can't be rerun from it.
 
 Bench parts
 -----------
