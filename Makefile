@@ -9,8 +9,12 @@ all: model
 model:
 	$(MAKE) -C model
 
+# the bench's own log is followed while it runs, since signoff sim prints only at the end
 lane: model
-	$(SIGNOFF) sim signoff/rx.toml lane --corner tt
+	mkdir -p build
+	$(SIGNOFF) sim signoff/rx.toml lane --corner tt > build/lane_tt.log 2>&1 & sim=$$!; \
+	  tail --pid=$$sim -n +1 -F $(LANE_RUN)/command.log 2>/dev/null; \
+	  wait $$sim; status=$$?; cat build/lane_tt.log; exit $$status
 	$(PYTHON) benches/eye_plot.py $(LANE_RUN) doc/lane_eye_tt.png
 
 unit-tests: model

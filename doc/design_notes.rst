@@ -1,11 +1,12 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the lane, with its cause and the fix. Figures
-are from schematic runs at the corner named, on the nominal devices. Where an entry names the
-``lane``, ``rl`` or ``powerup`` bench, the figure comes from that bench of ``signoff/rx.toml``.
-Every other figure comes from a block testbench run while the block was designed. Those
-testbenches are not kept in the repository, so those figures can't be rerun from it.
+Each entry is a design failure met while building the receiver, with its cause and the fix. Figures
+are from schematic runs at the corner named. The entries of the first lane are on nominal devices,
+and their block testbenches were not kept, so those figures can't be rerun from the repository.
+The entries of the self-training cut name their run: a bench of ``signoff/rx.toml`` through
+``signoff sim``, or a block testbench kept under ``benches/blocks/``, with the mismatch seed where
+one was drawn.
 
 Bench parts
 -----------
@@ -142,3 +143,105 @@ Zero taps could not fail on a mild channel
    With cursors of 130, 70 and 20 mV the eye is open without any DFE, so a test that expects
    errors with the taps at zero could never fail. Those tests use cursors of 130, 110 and
    40 mV, where the DFE is needed.
+
+Self-training cut
+-----------------
+
+Trim DAC weights and reach
+   Trim bits built from one capacitor each came out super-binary (0.6, 1.9, 4.1, 11.6 and 27.2 mV
+   at tt) with 33.3 mV at code 31 at ff, because a fixed plate wire and fixed switch fins weigh more
+   on the small bits. Each bit is now 2\ :sup:`k` unit cells of capacitor, switch fins and plate
+   strap, so every parasitic scales with the weight. Units of 0.3 and 0.4 fF first reached only 28
+   and 38 mV at ff because of the series plate capacitance, and code 31 fell below code 16 at tt
+   until the integrating-node reset grew from 2 to 6 fins (``benches/blocks/comparator_trim.py``,
+   nominal devices).
+
+Outer thresholds lost after a trim at zero
+   With both input pairs at gm/ID near 22, a pair is almost fully steered at 150 mV, so an offset
+   trimmed at zero threshold is multiplied at the outer thresholds. With mismatch seed 1 at tt,
+   comparators 13 and 20 never tripped below 350 mV, and others missed ±150 mV by 12 to 64 mV
+   (``offset`` bench, tt, ss and ff). Each input device now has its own clocked tail, and 3 kΩ
+   between the sources of each pair keeps the pair linear past ±175 mV. Single 3-fin tails left 8
+   to 10 mV between the error at ±150 mV and at zero, because the tail switches in triode steer a
+   current that changes with the pair's steering. Stacks of two 6-fin devices halve that mismatch,
+   and the worst difference over slice 0 of seeds 1 and 2 is 5.7 mV at tt, 7.8 mV at ss and 5.5 mV
+   at ff (``benches/blocks/comparator_levels.py``). The pair gain fell to about 0.4, so the trim
+   unit went to 0.4 fF. Reach at code ±31 is 102 mV at ff, the weakest corner.
+
+Trimmed offset above the limit
+   The ``offset`` bench with the degenerated comparator reads 16.9 mV at tt, against at most 12 mV
+   (seeds 1 and 2, 58 comparators). Most of the worst residuals sit at ±100 and ±150 mV, where one
+   trim code moves the trip up to 27 % more than at zero (comparator 27 of seed 1 at tt: code +6,
+   found at zero, moves the +150 mV trip by 36.7 mV and leaves 16.9 mV). The SAR also ends on the
+   code just above the trip, so up to one whole step of 4 to 6 mV is left rather than half. The
+   three recorded attempts are the first comparator (04:50 tt, three comparators without a trip),
+   single 3-fin tails (05:23 ff, 19.4 mV) and stacked tails (05:39 tt, 16.9 mV). The row stays open.
+   A trim taken at each comparator's own threshold, or a trim whose step does not depend on the
+   threshold, is the next step.
+
+Bias loop common mode with mismatch
+   With mismatch seed 2 the CTLE output common mode sits 35 to 48 mV below the ladder midpoint
+   (406.6 mV against 450 mV at tt), about 20 mV of it from the bias OTA and 14 mV from the replica
+   tail (``benches/blocks/ctle_offset.py --seed 2``). An OTA four times larger moved it only to
+   413.2 mV. Seed 1, which the lane runs, is 9 mV low at tt. The replica needs a redesign and a
+   loop-stability run, which is not done yet.
+
+CTLE offset DAC
+   The first DAC of single 1-fin legs reached 43.8 mV at ss, and 2-fin legs then gave steps up to
+   11.5 mV with seed 1. Legs that are stacks of two devices at 4.8 µA a unit reach 65.6 mV at ss,
+   the weakest corner, with steps under 5.4 mV (``benches/blocks/ctle_offset.py``).
+
+Centre tap with the fast charge
+   Leakage of lvt switches into the 14 kΩ centre-tap divider lifted the centre tap by up to 15 mV at
+   ss with the drive off. The divider is now 1.4 kΩ with rvt switches. The first drive put 11 mV,
+   then 36 mV spikes on the pads when it opened, because one leg switch opened a few ns after the
+   other. A coupling switch now opens first and gate resistors open the legs about 10 ns later.
+   The ``powerup`` deck then reads 80 411, 103 160 and 66 511 UI at tt, ss and ff. It first aborted at
+   ss and ff on the trace's lossless line at microsecond steps, so it keeps only the trace's DC path.
+
+Operating point outside the rails
+   Twice in about 400 operating points of the termination, ngspice returned a solution with an
+   inner node of an OSDI device near −11 kV and no warning, once showing as a centre tap of
+   5.9·10\ :sup:`18` V. ``benches/blocks/ctle_offset.py`` now rejects a point whose centre tap is off.
+
+Two answers for the SR latch
+   A comparator deck with its SR latch spent over 10 minutes in the transient operating point,
+   because the latch holds either state through reset. A starting guess of q low and qb high lets
+   the same deck finish in 11 CPU s.
+
+Larger steps stop with mismatch
+   With mismatch on, comparator decks stop with "Timestep too small" at a 5 or 10 ps step limit,
+   and a 3 ps limit moved a trip by 0.59 mV against 2 ps. Trips use 2 ps, which agrees with 1 ps
+   within 0.2 mV. The lane first stopped above 2 ps at the trace side of the board coupling, under
+   the start-up step of the logic load and then under kickback. A source of no consequence with
+   corners every 2 ps through the first 200 ps and ``chgtol=1e-16`` with ``rshunt=1e9`` let the lane
+   run at 5 ps, which stays within 0.23 mV of 2 ps at the sampling instants, but saves only 28 %
+   of the CPU time.
+
+Pulse decks cost more than the lane
+   Eight pulse decks of the whole front end at a 2 ps step over 8 ns cost about 275 CPU s each.
+   Each pulse is now a fine run at a 10 ps step over 3 ns spliced to a coarse run at a 40 ps step for
+   the tail, at about 85 CPU s a gain code. The two runs differ by 0.30 to 0.55 mV before the joint,
+   growing with the gain code, and the bench fails past 1 mV.
+
+Sign-sign LMS rests on the flash cells
+   Sign-sign LMS settles where as many flash levels lie above the expected level as below it, the
+   median of a value that takes only the cell centres. With little residual ISI the data level
+   reads 125 mV for true levels from about 110 to 140 mV (model, synthetic channels), so a gain
+   step that stops at the first code past 130 mV can pass over every code. The gain step now scans
+   all eight codes and keeps the one nearest 130 mV, the higher code on a tie. On the project's
+   channel at tt it keeps code 4, where the data level is 144 mV.
+
+Saturated patterns hide h1
+   Once h0 + h1 − |h2| passes the 150 mV comparator, the patterns with d1 = d0 saturate the flash
+   and the skip rule leaves only a bound from them, while the other patterns measure h0 − h1 ± h2.
+   h0 and h1 then can't be told apart, and the estimates rest near (150 + h2 + h0 − h1) / 2. Four
+   logic bench cases miss for this (large h1, both rounding edges, saturated flash). A sign-data
+   update on the level error with residual ISI as dither, or an error slicer at the expected level,
+   is needed and not built.
+
+Calibration with data present
+   With the transmitter ignoring ``idle_request`` and the CTLE output short leaking a tenth of the
+   data, the comparator trims came out up to 8 mV off and the CTLE offset trim pinned at code 31,
+   error 4 (``logic`` bench, case data_during_calibration). This is the case of DR-10, and the
+   sequencer reports it.

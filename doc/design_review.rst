@@ -134,3 +134,102 @@ Second review
      - The trimmed offset is defined as the trip voltage less the nominal threshold, measured
        with each comparator on its own ladder taps after trim.
      - None yet (the ``offset`` bench is not built). Listed as pending.
+
+Review of the first lane and the changed plan
+---------------------------------------------
+
+The first transistor lane was read and run once more (a clean-clone CI run, every leaf netlist, the
+lane, pulse and chars decks at tt, the eye at tt and the pulse responses at all eight gain codes), which
+found R-1 to R-7. The plan as changed by them (trim DAC reach and weights, a CTLE offset step, the
+centre-tap fast charge, the training budget) was then read by one more reviewer, who found DR-10 to
+DR-14. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - Trim code 31 reached only 31.5 mV at ff against 13.5 mV sigma of comparator offset, so about
+       two draws in three of 58 comparators left one outside the range, and the bit weights left
+       holes of 4.5 and 7.5 mV.
+     - blocker
+     - Each trim bit is now 2\ :sup:`k` unit cells of capacitor, switch fins and plate strap, so the
+       weights stay binary. Code 31 reaches 76.6 mV at ff, the corner with the smallest steps.
+     - ``offset`` trim_reach_mv and trim_largest_gap_mv at every corner.
+   * - R-2
+     - The CTLE's split tails give about 9.7 mV sigma of output offset, which no calibration saw.
+     - major
+     - A second calibration step trims a 6-bit current-steering offset DAC in ``rx_ctle`` on the
+       pooled decisions of the four zero-threshold comparators, with the far transmitter idle.
+     - ``model`` and ``lane`` with mismatch at every corner; the model prints the trained CTLE code.
+   * - R-3
+     - The pad common mode took 13.2 ms to settle through the 14 kΩ centre tap and 2 × 100 nF.
+     - major
+     - A switched 50 Ω Thévenin drive of the centre tap during the 131 072 UI settle step, board
+       coupling of 10 nF (a board requirement), and a 1.4 kΩ resting divider.
+     - ``powerup`` pad_cm_settle_ui at every corner.
+   * - R-4
+     - h1 is 3 to 8 mV at every gain code at tt, so neither the unrolled DFE nor the LMS carries the
+       margin in the lane.
+     - major
+     - A logic case on a channel whose h1 is large.
+     - ``logic`` case large_h1, which prints the margin with the trained taps and with the
+       thresholds held at zero.
+   * - R-5
+     - The lane's decks are strings inside the bench script, so no designer can open and rerun one.
+     - minor
+     - Not taken up in this cut.
+     - None yet.
+   * - R-6
+     - Three corners of four ngspice workers each ran 14 simulations on 8 cores, and the pulse decks
+       cost more than the lane.
+     - minor
+     - Every ngspice run of every bench takes one of as many core slots as the machine has cores.
+       The lane runs as three segments side by side, each with its own warm-up, and each pulse
+       response is a fine run over its span spliced to a coarse run for its tail.
+     - CI wall time in the README.
+   * - R-7
+     - On a channel with a short package trace added, the model and the transistors disagreed by
+       up to 44 mV on single bits, and by up to 19 mV on the project's own channel, hidden because
+       the least margin falls on flat tops.
+     - major
+     - The model's terms for full-swing, clocked operation are not built in this cut.
+     - ``lane`` y_error_rms_mv and y_error_worst_mv at every corner. The recorded late-phase run is
+       none yet.
+   * - DR-10
+     - No on-die short removes the far transmitter's data, so with data present the comparator SAR
+       follows the pattern and trims to the wrong code with no error raised.
+     - blocker
+     - ``idle_request`` asks the far transmitter for electrical idle through the CTLE offset trim,
+       and the bench transmitter obeys it.
+     - ``model`` training with the transmitter idle during calibration; ``logic`` case
+       data_during_calibration, listed with the trims that it finds.
+   * - DR-11
+     - The model had no CTLE offset and no offset-DAC step, so the lane's CTLE code meant nothing.
+     - major
+     - The model takes the CTLE's offset for the seed at each gain code and the DAC's output at
+       each code from the corner's own block runs.
+     - ``model`` and ``lane`` at every corner with mismatch.
+   * - DR-12
+     - A gain criterion on the fraction of ones above 150 mV counts h1 as data level.
+     - major
+     - The gain step keeps the code whose adapted h0 lies nearest 130 mV.
+     - ``logic`` case large_h1 (a listed miss, see below).
+   * - DR-13
+     - The CTLE trim on a majority of four comparators took 7 168 UI against a 1 792 UI time-out,
+       and no time-out allowed for the latency from latch to counter.
+     - major
+     - 256 pooled decisions over 64 cycles a step, two words discarded after every code change,
+       and every time-out is its step plus the latency and a margin. The time-outs sum to
+       873 352 UI.
+     - ``model`` train_ui; the RTL test's time-out cases at their exact UI.
+   * - DR-14
+     - The power-up row would have needed about 100 000 UI of the whole lane deck.
+     - minor
+     - A small ``powerup`` deck of the termination, drive, board coupling and trace DC path.
+     - ``powerup`` CPU time in the CI log.

@@ -1,6 +1,8 @@
 #pragma once
 
+#include "blocks.hpp"
 #include "link.hpp"
+#include "link_bench.hpp"
 #include "logic_driver.hpp"
 #include "text_input.hpp"
 
@@ -13,67 +15,78 @@
 constexpr int gain_codes = 8;
 constexpr double target_main_cursor = 130 * millivolt;
 
-struct LinkSettings {
-    ClockTiming timing;
-    std::array<double, 7> taps;
-    double vdd;
-    double termination;
-    long warmup_bits;
-    long counted_bits;
-    unsigned seed;
+// the margin past 2^20 UI shows a hang as such
+constexpr long training_limit_ui = (1L << 20) + (1L << 16);
+
+struct BlockNeeds {
+    bool pulses;
+    bool detector;
+    bool dac;
 };
 
-LinkSettings read_link_settings(const NamedValues& chars);
-
-struct BitRecord {
-    long index;
-    uint8_t sent;
-    uint8_t decided;
-    double y;
-    double threshold;
-    double margin;
-    double sample_time;
-};
+// block models of a bench folder, without the pulses and phase that the caller reads
+Blocks read_blocks(const std::string& folder, const LinkSettings& settings, const BlockNeeds& needs);
 
 struct ModelOptions {
     std::optional<double> phase;
-    std::optional<std::array<int, 2>> dfe_codes;
 };
 
 struct ModelResult {
-    int gain_code;
     double phase;
     double tau;
+    TrimSteps steps;
+    TrainingRun training;
+    TrainedCodes codes;
     std::array<double, 5> cursors;
-    int dfe_sum;
-    int dfe_diff;
-    bool dfe_forced;
-    long bit_errors;
-    long bits_compared;
-    Worst margin;
-    long latency;
-    CheckerCounts checker;
-    std::vector<BitRecord> bits;
+    std::array<double, comparator_count> residual;
+    bool checked;
+    std::string check_failure;
+    CheckRun check;
 };
 
 ModelResult run_model(const std::string& folder, const ModelOptions& options);
 void report_model(const ModelResult& result, std::ostream& out);
 void write_model_files(const std::string& folder, const ModelResult& result);
 
+struct TrimResult {
+    TrimSteps steps;
+    TrainingRun training;
+    std::array<int, comparator_count> trim;
+    std::array<double, comparator_count> residual;
+};
+
+TrimResult run_trim(const std::string& folder);
+void report_trim(const TrimResult& result, std::ostream& out);
+void write_trim_codes(const std::string& folder, const TrimResult& result);
+
+// codes.txt as the model writes it and the lane reads it
+struct LaneCodes {
+    std::array<int, comparator_count> trim;
+    int ctle_offset;
+    int gain_code;
+    int dfe_sum;
+    int dfe_diff;
+    int det_code;
+};
+
+LaneCodes read_lane_codes(const std::string& path);
+
 struct LaneResult {
     long bit_errors;
     long bits_compared;
     Worst margin;
+    double model_margin;
     double model_margin_error_pct;
+    double y_error_rms;
+    double y_error_worst;
+    long y_error_worst_bit;
     double energy_per_bit;
     double supply_ripple;
     double pad_mean;
     double capture_window;
     double hold_window;
     CheckerCounts checker;
-    long latency;
-    double span_begin;
-    double span_end;
+    std::vector<long> latency;
     std::vector<BitRecord> bits;
 };
 
@@ -81,8 +94,29 @@ struct LaneResult {
 std::vector<double> receiver_power(const Table& table, double termination);
 double energy_per_bit(const Table& table, double termination, double begin, double end, long bits);
 
+// rms and worst (largest magnitude, signed) of transistor y less model y over the bits
+struct YError {
+    double rms;
+    double worst;
+    long worst_index;
+};
+
+YError y_error(const std::vector<BitRecord>& bits);
+
+// the folder that holds codes.txt and the block files for the lane in folder
+std::string shared_folder(const std::string& folder);
+
 LaneResult run_lane(const std::string& folder);
 void report_lane(const LaneResult& result, std::ostream& out);
 void write_lane_bits(const std::string& folder, const LaneResult& result);
+
+struct LogicCase {
+    std::string name;
+    bool passed;
+    std::string detail;
+};
+
+std::vector<LogicCase> run_logic_bench(const std::string& folder, std::ostream& log);
+void report_logic(const std::vector<LogicCase>& cases, std::ostream& out);
 
 void print_figure(std::ostream& out, const std::string& name, double value, int decimals);

@@ -5,13 +5,16 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <fstream>
 #include <limits>
+#include <sstream>
 
 namespace {
 
 constexpr double sample_search_limit = 40 * picosecond;
 constexpr int flush_cycles = 96;
+constexpr long sent_past_counted = 8;
 
 std::string q_name(int slice, int comparator)
 {
@@ -137,12 +140,117 @@ CaptureWindows capture_windows(const LaneColumns& columns, const std::vector<Cro
 
 }
 
-LaneResult run_lane(const std::string& folder)
+LaneCodes read_lane_codes(const std::string& path)
 {
-    NamedValues chars = read_named_values(folder + "/chars.txt");
-    LinkSettings settings = read_link_settings(chars);
-    NamedValues model = read_named_values(folder + "/model.txt");
-    Table table = read_table_with_header(folder + "/lane.dat");
+    NamedValues named = read_named_values(path);
+    LaneCodes codes{};
+    auto code = [&](const std::string& name, long low, long high) {
+        long value = named.get_integer(name);
+        if (value < low || value > high)
+            throw InputError(path + ": " + name + " = " + std::to_string(value) + " lies outside " +
+                             std::to_string(low) + ".." + std::to_string(high));
+        return static_cast<int>(value);
+    };
+    for (int c = 0; c < comparator_count; ++c)
+        codes.trim[c] = code("trim_" + std::to_string(c), -trim_limit, trim_limit);
+    codes.ctle_offset = code("ctle_offset", -trim_limit, trim_limit);
+    codes.gain_code = code("gain_code", 0, gain_codes - 1);
+    codes.dfe_sum = code("dfe_sum", -4, 3);
+    codes.dfe_diff = code("dfe_diff", -4, 3);
+    codes.det_code = code("det_code", 0, 63);
+    return codes;
+}
+
+YError y_error(const std::vector<BitRecord>& bits)
+{
+    if (bits.empty())
+        throw InputError("no bits to compare the model's y with");
+    std::vector<double> differences;
+    std::vector<long> indices;
+    double sum = 0;
+    for (const auto& bit : bits) {
+        differences.push_back(bit.y - bit.model_y);
+        indices.push_back(bit.index);
+        sum += differences.back() * differences.back();
+    }
+    Worst worst = largest_magnitude(differences, indices);
+    return YError{std::sqrt(sum / static_cast<double>(bits.size())), worst.value, worst.index};
+}
+
+namespace {
+
+constexpr long segment_index_stride = 100000;
+
+struct Segment {
+    std::string folder;
+    unsigned seed;
+    long warmup_bits;
+    long counted_bits;
+};
+
+// segments.txt rows "folder prbs_seed warmup_bits counted_bits", or DIR alone without the file
+std::vector<Segment> lane_segments(const std::string& folder, const LinkSettings& settings)
+{
+    std::string path = folder + "/segments.txt";
+    std::ifstream file(path);
+    if (!file)
+        return {Segment{folder, settings.seed, settings.warmup_bits, settings.counted_bits}};
+
+    std::vector<Segment> segments;
+    std::string line;
+    for (int number = 1; std::getline(file, line); ++number) {
+        auto first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '#')
+            continue;
+        std::istringstream words(line);
+        std::string name, seed, warmup, counted, extra;
+        std::string where = path + " line " + std::to_string(number);
+        if (!(words >> name >> seed >> warmup >> counted) || (words >> extra))
+            throw InputError(where + " needs four fields: folder prbs_seed warmup_bits counted_bits");
+        Segment segment{folder + "/" + name, 0, 0, 0};
+        double seed_value = parse_number(seed, where), warmup_value = parse_number(warmup, where),
+               counted_value = parse_number(counted, where);
+        if (seed_value < 1 || seed_value > 0x7f || seed_value != std::floor(seed_value))
+            throw InputError(where + ": prbs_seed must be a nonzero 7-bit value");
+        if (warmup_value < 8 || warmup_value > 126 || counted_value < 1 || warmup_value != std::floor(warmup_value) ||
+            counted_value != std::floor(counted_value))
+            throw InputError(where + ": need whole warmup_bits from 8 to 126 and counted_bits >= 1");
+        segment.seed = static_cast<unsigned>(seed_value);
+        segment.warmup_bits = static_cast<long>(warmup_value);
+        segment.counted_bits = static_cast<long>(counted_value);
+        segments.push_back(segment);
+    }
+    if (segments.empty())
+        throw InputError(path + " lists no segments");
+    return segments;
+}
+
+struct LaneContext {
+    LinkSettings settings;
+    LaneCodes codes;
+    Blocks blocks;
+    Cursors cursors;
+    double phase;
+    double tau;
+};
+
+struct SegmentResult {
+    long bit_errors;
+    long latency;
+    CheckerCounts checker;
+    double energy;
+    double supply_ripple;
+    double pad_mean;
+    CaptureWindows windows;
+    double span_begin;
+    double span_end;
+    std::vector<BitRecord> bits;
+};
+
+SegmentResult run_segment(const LaneContext& context, const Segment& segment)
+{
+    const LinkSettings& settings = context.settings;
+    Table table = read_table_with_header(segment.folder + "/lane.dat");
     LaneColumns columns(table);
     const auto& avdd = table.column("avdd");
     require_increasing(columns.time, table.source);
@@ -151,20 +259,10 @@ LaneResult run_lane(const std::string& folder)
     const double half = settings.vdd / 2;
     const double hysteresis = 0.1 * settings.vdd;
 
-    // codes of the model run, which the deck must have used
-    int gain_code = static_cast<int>(model.get_integer("gain_code"));
-    long phase_ps = model.get_integer("phase_ps");
-    double tau = model.get("tau_ps") * picosecond;
-    int sum_code = static_cast<int>(model.get_integer("dfe_sum"));
-    int diff_code = static_cast<int>(model.get_integer("dfe_diff"));
-    double model_margin = model.get("model_margin_mv") * millivolt;
-    if (chars.get_integer("gain_code") != gain_code || chars.get("phase_ps") != static_cast<double>(phase_ps))
-        throw InputError("gain_code or phase_ps of " + chars.source + " differs from " + model.source);
-
-    LaneResult result{};
-    const long first = settings.warmup_bits;
-    const long count = settings.counted_bits;
-    result.span_begin = settings.timing.tx_start + first * ui + tau - ui / 2;
+    SegmentResult result{};
+    const long first = segment.warmup_bits;
+    const long count = segment.counted_bits;
+    result.span_begin = settings.timing.tx_start + first * ui + context.tau - ui / 2;
     result.span_end = result.span_begin + count * ui;
     // One clock cycle past the counted span is needed so that the last counted bits are
     // captured from the waveform rather than from the flush.
@@ -179,11 +277,12 @@ LaneResult run_lane(const std::string& folder)
     if (clock_edges.empty())
         throw InputError("clk2g never crosses vdd/2");
 
-    // logic run on the clk2g edges
+    // logic run on the clk2g edges, with the DFE codes written over the sequencer's
     LogicDriver logic;
     logic.set_mode(modes::prbs_check);
     logic.reset();
-    logic.program(sum_code, diff_code, gain_code);
+    logic.write_register(registers::dfe_sum, static_cast<unsigned>(context.codes.dfe_sum) & 7u);
+    logic.write_register(registers::dfe_diff, static_cast<unsigned>(context.codes.dfe_diff) & 7u);
     for (int s = 0; s < 4; ++s)
         logic.set_therm(s, digitise_slice(columns, s, columns.time.front(), half));
     logic.set_clock(columns.clock.front() > half);
@@ -199,12 +298,11 @@ LaneResult run_lane(const std::string& folder)
         logic.set_clock(!logic.clock());
 
     // alignment and errors
-    std::vector<uint8_t> sent = prbs7_bits(settings.seed, static_cast<std::size_t>(first + count));
+    std::vector<uint8_t> sent = prbs7_bits(segment.seed, static_cast<std::size_t>(first + count));
     std::vector<uint8_t> decided = logic.decided_bits();
     Alignment alignment = align_latency(sent, decided, first, count);
     result.latency = alignment.latency;
     result.bit_errors = alignment.errors;
-    result.bits_compared = count;
     result.checker = logic.checker_counts_within(first + alignment.latency, first + count - 1 + alignment.latency);
 
     // sampling instants: rising edges of every slice's comparator clock
@@ -216,40 +314,122 @@ LaneResult run_lane(const std::string& folder)
     if (sample_times.empty())
         throw InputError("no comparator clock crosses vdd/2");
 
-    // transistor margin
-    std::vector<double> margins;
-    std::vector<long> indices;
+    // Transistor and model levels of the same bits. The transmitter sits at 0 V before bit 0 and
+    // sends PRBS past the counted bits, which the pre-cursors of the last ones reach.
+    std::vector<int> symbols;
+    for (uint8_t bit : prbs7_bits(segment.seed, static_cast<std::size_t>(first + count + sent_past_counted)))
+        symbols.push_back(symbol_of(bit));
+    double model_offset = context.blocks.ctle.output_offset(context.codes.gain_code, context.codes.ctle_offset);
+
     for (long n = first; n < first + count; ++n) {
         auto decision = [&](long m) { return decided[static_cast<std::size_t>(m + alignment.latency)]; };
-        double nominal = settings.timing.tx_start + n * ui + tau;
+        double nominal = settings.timing.tx_start + n * ui + context.tau;
         double t = sample_times[nearest_index(sample_times, nominal)];
         if (std::fabs(t - nominal) > sample_search_limit)
             throw InputError("no comparator clock edge within 40 ps of bit " + std::to_string(n) + " at " +
                              std::to_string(nominal / picosecond) + " ps");
 
         double y = columns.wave(columns.ctlep).at(t) - columns.wave(columns.ctlen).at(t);
-        int k = selected_comparator(sum_code, diff_code, decision(n - 1), decision(n - 2));
+        int k = selected_comparator(context.codes.dfe_sum, context.codes.dfe_diff, decision(n - 1), decision(n - 2));
+        int c = levels_per_slice * slice_of_bit(n, settings.timing, context.phase, context.tau) + k;
+        double offset = context.blocks.residual_offset(c, context.codes.trim[c]);
         double threshold = columns.wave(*columns.taps[k]).at(t) - columns.wave(*columns.taps[6 - k]).at(t);
         uint8_t bit = sent[static_cast<std::size_t>(n)];
-        double margin = bit_margin(bit, y, threshold);
-        result.bits.push_back({n, bit, decision(n), y, threshold, margin, t});
-        margins.push_back(margin);
-        indices.push_back(n);
+        double margin = offset_margin(bit, y, threshold, offset);
+        double model_y = model_offset + received_level(context.cursors, symbols, n);
+        result.bits.push_back({n, bit, decision(n), y, threshold, offset, margin, model_y, t});
     }
-    result.margin = least_of(margins, indices);
-    if (result.margin.value == 0)
-        throw InputError("transistor margin is exactly zero, so the model's error in percent is undefined");
-    result.model_margin_error_pct = 100 * std::fabs(model_margin - result.margin.value) / std::fabs(result.margin.value);
 
     // supply, pads, energy and capture timing over the counted span
     const double begin = result.span_begin, end = result.span_end;
     std::vector<double> pad_difference = difference(table.column("padp"), table.column("padn"));
     result.supply_ripple = peak_to_peak(columns.wave(avdd), begin, end);
     result.pad_mean = time_weighted_mean(columns.wave(pad_difference), begin, end);
-    result.energy_per_bit = energy_per_bit(table, settings.termination, begin, end, count);
-    CaptureWindows windows = capture_windows(columns, clock_edges, half, hysteresis, begin, end);
-    result.capture_window = windows.setup;
-    result.hold_window = windows.hold;
+    result.energy = energy_per_bit(table, settings.termination, begin, end, count) * static_cast<double>(count);
+    result.windows = capture_windows(columns, clock_edges, half, hysteresis, begin, end);
+    return result;
+}
+
+}
+
+// A segment folder that holds only its chars.txt and lane.dat takes the model's files from the
+// bench folder above it.
+std::string shared_folder(const std::string& folder)
+{
+    namespace fs = std::filesystem;
+    fs::path path = fs::absolute(folder).lexically_normal();
+    if (!path.has_filename())
+        path = path.parent_path();
+    fs::path parent = path.parent_path();
+    if (!fs::exists(path / "codes.txt") && fs::exists(parent / "codes.txt"))
+        return parent.string();
+    return folder;
+}
+
+LaneResult run_lane(const std::string& folder)
+{
+    std::string shared = shared_folder(folder);
+    NamedValues chars = read_named_values(folder + "/chars.txt");
+    NamedValues model = read_named_values(shared + "/model.txt");
+    LaneContext context{};
+    context.settings = read_link_settings(chars);
+    context.codes = read_lane_codes(shared + "/codes.txt");
+    context.blocks = read_blocks(shared, context.settings, {false, false, true});
+    context.phase = model.get("phase_ps") * picosecond;
+    context.tau = model.get("tau_ps") * picosecond;
+    Pulse pulse = read_pulse(shared + "/pulse_g" + std::to_string(context.codes.gain_code) + ".txt");
+    context.cursors = cursors_of(pulse, context.tau, context.settings.timing.ui);
+    if (chars.has("phase_ps") && chars.get("phase_ps") != model.get("phase_ps"))
+        throw InputError("phase_ps of " + chars.source + " differs from " + model.source);
+    if (chars.has("gain_code") && chars.get_integer("gain_code") != context.codes.gain_code)
+        throw InputError("gain_code of " + chars.source + " differs from codes.txt");
+
+    std::vector<Segment> segments = lane_segments(folder, context.settings);
+    bool indexed = segments.size() > 1 || segments.front().folder != folder;
+
+    LaneResult result{};
+    result.capture_window = result.hold_window = std::numeric_limits<double>::infinity();
+    double energy = 0, pad_sum = 0;
+    for (std::size_t i = 0; i < segments.size(); ++i) {
+        SegmentResult part = run_segment(context, segments[i]);
+        long count = segments[i].counted_bits;
+        result.bit_errors += part.bit_errors;
+        result.bits_compared += count;
+        result.latency.push_back(part.latency);
+        result.checker.bits += part.checker.bits;
+        result.checker.errors += part.checker.errors;
+        energy += part.energy;
+        pad_sum += part.pad_mean * static_cast<double>(count);
+        result.supply_ripple = std::max(result.supply_ripple, part.supply_ripple);
+        result.capture_window = std::min(result.capture_window, part.windows.setup);
+        result.hold_window = std::min(result.hold_window, part.windows.hold);
+        for (BitRecord bit : part.bits) {
+            if (indexed)
+                bit.index += static_cast<long>(i) * segment_index_stride;
+            result.bits.push_back(bit);
+        }
+    }
+    result.energy_per_bit = energy / static_cast<double>(result.bits_compared);
+    result.pad_mean = pad_sum / static_cast<double>(result.bits_compared);
+
+    // transistor and model margins over the same bits, both against the transistor decisions
+    std::vector<double> margins, model_margins;
+    std::vector<long> indices;
+    for (const auto& bit : result.bits) {
+        margins.push_back(bit.margin);
+        model_margins.push_back(offset_margin(bit.sent, bit.model_y, bit.threshold, bit.offset));
+        indices.push_back(bit.index);
+    }
+    result.margin = least_of(margins, indices);
+    result.model_margin = least_of(model_margins, indices).value;
+    if (result.margin.value == 0)
+        throw InputError("transistor margin is exactly zero, so the model's error in percent is undefined");
+    result.model_margin_error_pct = 100 * std::fabs(result.model_margin - result.margin.value) / std::fabs(result.margin.value);
+
+    YError error = y_error(result.bits);
+    result.y_error_rms = error.rms;
+    result.y_error_worst = error.worst;
+    result.y_error_worst_bit = error.worst_index;
     return result;
 }
 
@@ -259,7 +439,11 @@ void report_lane(const LaneResult& result, std::ostream& out)
     print_figure(out, "bits_compared", static_cast<double>(result.bits_compared), 0);
     print_figure(out, "margin_mv", result.margin.value / millivolt, 2);
     print_figure(out, "margin_worst_bit", static_cast<double>(result.margin.index), 0);
+    print_figure(out, "model_margin_mv", result.model_margin / millivolt, 2);
     print_figure(out, "model_margin_error_pct", result.model_margin_error_pct, 2);
+    print_figure(out, "y_error_rms_mv", result.y_error_rms / millivolt, 2);
+    print_figure(out, "y_error_worst_mv", result.y_error_worst / millivolt, 2);
+    print_figure(out, "y_error_worst_bit", static_cast<double>(result.y_error_worst_bit), 0);
     print_figure(out, "energy_pj_per_bit", result.energy_per_bit / 1e-12, 4);
     print_figure(out, "supply_ripple_mvpp", result.supply_ripple / millivolt, 2);
     print_figure(out, "pad_mean_mv", result.pad_mean / millivolt, 3);
@@ -268,25 +452,31 @@ void report_lane(const LaneResult& result, std::ostream& out)
     print_figure(out, "checker_errors", static_cast<double>(result.checker.errors), 0);
 
     char line[200];
-    std::snprintf(line, sizeof line,
-                  "# counted span %.1f to %.1f ps, latency %ld symbols, least hold after a capturing edge %.1f ps\n",
-                  result.span_begin / picosecond, result.span_end / picosecond, result.latency,
-                  result.hold_window / picosecond);
+    out << "# latency of each segment, symbols:";
+    for (long latency : result.latency)
+        out << " " << latency;
+    out << "\n";
+    std::snprintf(line, sizeof line, "# least hold after a capturing edge %.1f ps\n", result.hold_window / picosecond);
     out << line;
-    out << "# comparator offset and common-mode threshold error are taken as zero in the margin\n";
+    out << "# margins subtract each selected comparator's residual offset for its trim in codes.txt\n";
 }
 
 void write_lane_bits(const std::string& folder, const LaneResult& result)
 {
     std::ofstream bits(folder + "/lane_bits.txt");
+    std::ofstream levels(folder + "/lane_levels.txt");
     bits << "# index sent decided y_mv t_sel_mv margin_mv sample_ps\n";
-    char line[160];
+    levels << "# index y_mv model_y_mv offset_mv\n";
+    char line[200];
     for (const auto& bit : result.bits) {
         std::snprintf(line, sizeof line, "%ld %d %d %.3f %.3f %.3f %.3f\n", bit.index, bit.sent, bit.decided,
                       bit.y / millivolt, bit.threshold / millivolt, bit.margin / millivolt,
                       bit.sample_time / picosecond);
         bits << line;
+        std::snprintf(line, sizeof line, "%ld %.3f %.3f %.3f\n", bit.index, bit.y / millivolt,
+                      bit.model_y / millivolt, bit.offset / millivolt);
+        levels << line;
     }
-    if (!bits)
-        throw InputError("cannot write " + folder + "/lane_bits.txt");
+    if (!bits || !levels)
+        throw InputError("cannot write " + folder + "/lane_bits.txt and lane_levels.txt");
 }

@@ -67,6 +67,13 @@ double whole_picosecond_phase(double phase, double ui)
     return wrap(std::round(phase / picosecond) * picosecond, ui);
 }
 
+int slice_of_bit(long n, const ClockTiming& timing, double phase, double tau)
+{
+    double t = timing.tx_start + n * timing.ui + tau;
+    long m = std::lround((t - timing.clock_start - timing.clock_delay - phase) / timing.ui);
+    return static_cast<int>(((m % 4) + 4) % 4);
+}
+
 double Cursors::at(int j) const
 {
     if (j < first || j >= first + static_cast<int>(value.size()))
@@ -138,6 +145,11 @@ double bit_margin(uint8_t bit, double y, double threshold)
     return (bit ? 1.0 : -1.0) * (y - threshold);
 }
 
+double offset_margin(uint8_t bit, double y, double threshold, double offset)
+{
+    return bit_margin(bit, y - offset, threshold);
+}
+
 Worst least_of(const std::vector<double>& values, const std::vector<long>& indices)
 {
     if (values.empty() || values.size() != indices.size())
@@ -147,6 +159,17 @@ Worst least_of(const std::vector<double>& values, const std::vector<long>& indic
         if (values[i] < values[least])
             least = i;
     return Worst{values[least], indices[least]};
+}
+
+Worst largest_magnitude(const std::vector<double>& values, const std::vector<long>& indices)
+{
+    if (values.empty() || values.size() != indices.size())
+        throw InputError("no values to pick the largest from");
+    std::size_t largest = 0;
+    for (std::size_t i = 1; i < values.size(); ++i)
+        if (std::fabs(values[i]) > std::fabs(values[largest]))
+            largest = i;
+    return Worst{values[largest], indices[largest]};
 }
 
 Alignment align_latency(const std::vector<uint8_t>& sent, const std::vector<uint8_t>& decided,

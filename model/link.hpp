@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+struct NamedValues;
+
 constexpr double millivolt = 1e-3;
 constexpr double picosecond = 1e-12;
 constexpr double dfe_step = 50 * millivolt;
@@ -36,11 +38,41 @@ struct ClockTiming {
     double ui;
 };
 
+using Thresholds = std::array<double, 7>;
+
+struct LinkSettings {
+    ClockTiming timing;
+    std::array<double, 7> taps;
+    double vdd;
+    double termination;
+    long warmup_bits;
+    long counted_bits;
+    unsigned seed;
+};
+
+LinkSettings read_link_settings(const NamedValues& chars);
+
+// offset is the selected comparator's residual offset, model_y the model's level for the bit
+struct BitRecord {
+    long index;
+    uint8_t sent;
+    uint8_t decided;
+    double y;
+    double threshold;
+    double offset;
+    double margin;
+    double model_y;
+    double sample_time;
+};
+
 // Sampling phase of the bench clocks that puts a comparator clock edge at tau after the start of
 // a bit, in [0, ui). Clocks step by one UI because the four 2 GHz phases interleave at 8 GBd.
 double phase_of_tau(double tau, const ClockTiming& timing);
 double tau_of_phase(double phase, double target_tau, const ClockTiming& timing);
 double whole_picosecond_phase(double phase, double ui);
+
+// slice (0..3) whose comparators sample bit n, from the clock timing of the bench
+int slice_of_bit(long n, const ClockTiming& timing, double phase, double tau);
 
 // c_j = p(tau + j ui) for every j where the pulse is defined
 struct Cursors {
@@ -57,8 +89,6 @@ int dfe_code(double volts);
 // y(n) = sum over k of a(k) c_(n-k), a(k) = 0 outside the symbols sent
 double received_level(const Cursors& cursors, const std::vector<int>& symbols, long n);
 
-using Thresholds = std::array<double, 7>;
-
 Thresholds ladder_thresholds(const std::array<double, 7>& taps);
 uint8_t thermometer(double y, const Thresholds& thresholds);
 
@@ -67,12 +97,18 @@ int selected_comparator(int sum_code, int diff_code, uint8_t previous, uint8_t b
 
 double bit_margin(uint8_t bit, double y, double threshold);
 
+// distance of y from the trip point threshold + offset, positive on the side of the bit
+double offset_margin(uint8_t bit, double y, double threshold, double offset);
+
 struct Worst {
     double value;
     long index;
 };
 
 Worst least_of(const std::vector<double>& values, const std::vector<long>& indices);
+
+// value of the largest magnitude, with its sign
+Worst largest_magnitude(const std::vector<double>& values, const std::vector<long>& indices);
 
 struct Alignment {
     long latency;

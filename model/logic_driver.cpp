@@ -43,16 +43,20 @@ void LogicDriver::set_clock(bool level)
     // checker's counters are read after the same rise, so they include that word.
     if (!word_clock_before && logic.clk_word) {
         ++rises;
-        if (valid_before) {
+        if (recording && valid_before) {
             words.push_back(data_before);
             counts_after_word.push_back(read_checker());
         }
     }
 }
 
+// The flops on clk_word see no clock edge while the divider is held in reset, so rst_n is taken
+// high first, so that its falling edge clears them like any asynchronous reset.
 void LogicDriver::reset()
 {
     auto& logic = ports->logic;
+    logic.rst_n = 1;
+    logic.eval();
     logic.rst_n = 0;
     logic.eval();
     for (int i = 0; i < 8; ++i)
@@ -61,6 +65,71 @@ void LogicDriver::reset()
     logic.eval();
     words.clear();
     counts_after_word.clear();
+}
+
+void LogicDriver::set_reset(bool asserted)
+{
+    ports->logic.rst_n = !asserted;
+    ports->logic.eval();
+}
+
+void LogicDriver::start_recording()
+{
+    recording = true;
+    words.clear();
+    counts_after_word.clear();
+}
+
+void LogicDriver::begin_write(unsigned address, unsigned value)
+{
+    auto& logic = ports->logic;
+    logic.reg_addr = address & 0x3fu;
+    logic.reg_wdata = value & 0xffffu;
+    logic.reg_we = 1;
+    logic.eval();
+}
+
+void LogicDriver::end_write()
+{
+    ports->logic.reg_we = 0;
+    ports->logic.eval();
+}
+
+unsigned LogicDriver::read_register(unsigned address)
+{
+    auto& logic = ports->logic;
+    unsigned kept = logic.reg_addr;
+    logic.reg_addr = address & 0x3fu;
+    logic.eval();
+    unsigned value = logic.reg_rdata;
+    logic.reg_addr = kept;
+    logic.eval();
+    return value;
+}
+
+LogicOutputs LogicDriver::outputs() const
+{
+    const auto& logic = ports->logic;
+    LogicOutputs out{};
+    for (int c = 0; c < 29; ++c) {
+        unsigned code = 0;
+        for (int b = 0; b < 6; ++b) {
+            int bit = 6 * c + b;
+            code |= ((logic.trim_code[bit / 32] >> (bit % 32)) & 1u) << b;
+        }
+        out.trim[c] = (code & 0x20u) ? -static_cast<int>(code & 0x1fu) : static_cast<int>(code & 0x1fu);
+    }
+    out.gain_code = logic.ctle_gain & 7;
+    out.cal_en = logic.cal_en;
+    out.cal_input = logic.cal_input;
+    out.det_code = logic.det_code & 0x3f;
+    unsigned offset = logic.ctle_offset & 0x3fu;
+    out.ctle_offset = (offset & 0x20u) ? -static_cast<int>(offset & 0x1fu) : static_cast<int>(offset & 0x1fu);
+    out.fast_charge = logic.fast_charge;
+    out.idle_request = logic.idle_request;
+    out.trained = logic.trained;
+    out.error = logic.error & 0xf;
+    return out;
 }
 
 void LogicDriver::set_mode(unsigned mode)
@@ -142,10 +211,16 @@ void LogicDriver::set_therm(int slice, uint8_t code)
     }
 }
 
-void LogicDriver::cycle(const std::array<uint8_t, 4>& codes)
+void LogicDriver::set_det_out(bool level)
+{
+    ports->logic.det_out = level;
+}
+
+void LogicDriver::cycle(const std::array<uint8_t, 4>& codes, bool det_out)
 {
     if (clock_level)
         set_clock(false);
+    set_det_out(det_out);
     set_therm(0, codes[0]);
     set_therm(1, codes[1]);
     set_clock(true);

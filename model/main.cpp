@@ -8,7 +8,9 @@ namespace {
 int usage()
 {
     std::cerr << "usage: ilmora model DIR [--phase-ps P]\n"
-                 "       ilmora lane DIR\n";
+                 "       ilmora trim DIR\n"
+                 "       ilmora lane DIR\n"
+                 "       ilmora logic DIR\n";
     return 2;
 }
 
@@ -33,12 +35,17 @@ int main(int argc, char** argv)
             ModelResult result = run_model(folder, options);
             report_model(result, std::cout);
             write_model_files(folder, result);
-        } else if (command == "lane") {
-            if (argc != 3)
-                return usage();
+        } else if (command == "trim" && argc == 3) {
+            TrimResult result = run_trim(folder);
+            report_trim(result, std::cout);
+            write_trim_codes(folder, result);
+        } else if (command == "lane" && argc == 3) {
             LaneResult result = run_lane(folder);
             report_lane(result, std::cout);
             write_lane_bits(folder, result);
+        } else if (command == "logic" && argc == 3) {
+            std::vector<LogicCase> cases = run_logic_bench(folder, std::cout);
+            report_logic(cases, std::cout);
         } else {
             return usage();
         }

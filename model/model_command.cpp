@@ -1,17 +1,11 @@
 #include "commands.hpp"
 #include "prbs.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 
 namespace {
-
-// Idle line before bit 0, PRBS bits sent past the counted ones, then idle line again while the
-// logic pipeline drains. The PRBS tail stays under one period, so the latency search has a
-// single best answer.
-constexpr long idle_symbols = 24;
-constexpr long tail_bits = 64;
-constexpr long drain_symbols = 256;
 
 std::vector<Pulse> read_pulses(const std::string& folder)
 {
@@ -31,113 +25,128 @@ double sampling_phase(const Pulse& pulse, const ClockTiming& timing, const Model
     return whole_picosecond_phase(phase_of_tau(pulse_peak(pulse).time, timing), timing.ui);
 }
 
+void print_trim_sums(const TrimSteps& steps, std::ostream& out)
+{
+    char line[200];
+    std::snprintf(line, sizeof line,
+                  "# trim shift of +31: %.2f mV as the sum of the bit weights, %.2f mV measured\n"
+                  "# trim shift of -31: %.2f mV as the sum of the bit weights, %.2f mV measured\n",
+                  steps.shift(trim_limit) / millivolt, steps.measured_plus_31 / millivolt,
+                  steps.shift(-trim_limit) / millivolt, steps.measured_minus_31 / millivolt);
+    out << line;
+}
+
+}
+
+Blocks read_blocks(const std::string& folder, const LinkSettings& settings, const BlockNeeds& needs)
+{
+    Blocks blocks{};
+    blocks.ladder = ladder_thresholds(settings.taps);
+    blocks.vdd = settings.vdd;
+    blocks.trips = read_comparators(folder + "/comparators.txt");
+    blocks.steps = read_trim_steps(folder + "/trim_steps.txt");
+    blocks.ctle = read_ctle(folder, needs.dac);
+    if (needs.detector)
+        blocks.detector = read_detector(folder + "/detector.txt");
+    return blocks;
 }
 
 ModelResult run_model(const std::string& folder, const ModelOptions& options)
 {
     LinkSettings settings = read_link_settings(read_named_values(folder + "/chars.txt"));
+    Blocks blocks = read_blocks(folder, settings, {true, true, true});
     std::vector<Pulse> pulses = read_pulses(folder);
-    const double ui = settings.timing.ui;
 
+    // the phase is fixed before training, at the peak of the pulse nearest the target data level
     ModelResult result{};
+    result.steps = blocks.steps;
+    const Pulse& nearest = pulses[static_cast<std::size_t>(gain_code_nearest(pulses, target_main_cursor))];
+    result.phase = sampling_phase(nearest, settings.timing, options);
+    result.tau = tau_of_phase(result.phase, pulse_peak(nearest).time, settings.timing);
+    for (const Pulse& pulse : pulses)
+        blocks.cursors.push_back(cursors_of(pulse, result.tau, settings.timing.ui));
 
-    // gain, phase and cursors
-    result.gain_code = gain_code_nearest(pulses, target_main_cursor);
-    const Pulse& pulse = pulses[static_cast<std::size_t>(result.gain_code)];
-    result.phase = sampling_phase(pulse, settings.timing, options);
-    result.tau = tau_of_phase(result.phase, pulse_peak(pulse).time, settings.timing);
-
-    Cursors cursors = cursors_of(pulse, result.tau, ui);
+    // training from reset, then the check on the lane's bits
+    LinkBench bench(blocks, settings.seed);
+    result.training = bench.train(training_limit_ui);
+    result.codes = bench.read_codes();
+    const Cursors& cursors = blocks.cursors[static_cast<std::size_t>(result.codes.gain_code)];
     for (int j = -1; j <= 3; ++j)
         result.cursors[static_cast<std::size_t>(j + 1)] = cursors.at(j);
-    double h1 = cursors.at(1), h2 = cursors.at(2);
+    for (int c = 0; c < comparator_count; ++c)
+        result.residual[c] = c == detector_comparator ? blocks.trip(c, result.codes.trim[c], true)
+                                                      : blocks.residual_offset(c, result.codes.trim[c]);
 
-    // dfe codes
-    result.dfe_sum = dfe_code(h1 + h2);
-    result.dfe_diff = dfe_code(h1 - h2);
-    if (options.dfe_codes) {
-        result.dfe_sum = (*options.dfe_codes)[0];
-        result.dfe_diff = (*options.dfe_codes)[1];
-        result.dfe_forced = true;
+    // a check that can't align its bits counts every bit wrong rather than stopping the bench
+    result.checked = result.training.trained;
+    if (result.checked) {
+        try {
+            result.check = bench.prbs_check(settings, result.phase, result.tau);
+        } catch (const InputError& failure) {
+            result.checked = false;
+            result.check_failure = failure.what();
+            result.check.bit_errors = result.check.bits_compared = settings.counted_bits;
+        }
     }
-
-    // received levels and thermometer codes
-    const long first = settings.warmup_bits;
-    const long count = settings.counted_bits;
-    const long sent_count = first + count + tail_bits;
-    std::vector<uint8_t> bits = prbs7_bits(settings.seed, static_cast<std::size_t>(sent_count));
-    std::vector<int> symbols;
-    for (uint8_t bit : bits)
-        symbols.push_back(symbol_of(bit));
-
-    Thresholds thresholds = ladder_thresholds(settings.taps);
-    long stream_length = (idle_symbols + sent_count + drain_symbols + 3) / 4 * 4;
-    std::vector<double> levels(static_cast<std::size_t>(stream_length));
-    std::vector<uint8_t> codes(static_cast<std::size_t>(stream_length));
-    for (long i = 0; i < stream_length; ++i) {
-        levels[static_cast<std::size_t>(i)] = received_level(cursors, symbols, i - idle_symbols);
-        codes[static_cast<std::size_t>(i)] = thermometer(levels[static_cast<std::size_t>(i)], thresholds);
-    }
-
-    // logic run
-    LogicDriver logic;
-    logic.set_mode(modes::prbs_check);
-    logic.reset();
-    logic.program(result.dfe_sum, result.dfe_diff, result.gain_code);
-
-    for (long i = 0; i < stream_length; i += 4) {
-        std::size_t s = static_cast<std::size_t>(i);
-        logic.cycle({codes[s], codes[s + 1], codes[s + 2], codes[s + 3]});
-    }
-
-    // alignment, errors and margins
-    std::vector<uint8_t> decided = logic.decided_bits();
-    Alignment alignment = align_latency(bits, decided, first, count);
-    result.latency = alignment.latency;
-    result.bit_errors = alignment.errors;
-    result.bits_compared = count;
-    result.checker = logic.checker_counts_within(first + alignment.latency, first + count - 1 + alignment.latency);
-
-    std::vector<double> margins;
-    std::vector<long> indices;
-    for (long n = first; n < first + count; ++n) {
-        auto decision = [&](long m) { return decided[static_cast<std::size_t>(m + alignment.latency)]; };
-        double y = levels[static_cast<std::size_t>(n + idle_symbols)];
-        int selected = selected_comparator(result.dfe_sum, result.dfe_diff, decision(n - 1), decision(n - 2));
-        double threshold = thresholds[static_cast<std::size_t>(selected)];
-        double margin = bit_margin(bits[static_cast<std::size_t>(n)], y, threshold);
-        double sample_time = settings.timing.tx_start + n * ui + result.tau;
-        result.bits.push_back({n, bits[static_cast<std::size_t>(n)], decision(n), y, threshold, margin, sample_time});
-        margins.push_back(margin);
-        indices.push_back(n);
-    }
-    result.margin = least_of(margins, indices);
     return result;
 }
 
 void report_model(const ModelResult& result, std::ostream& out)
 {
-    out << "# note: gain code taken as the pulse peak nearest 130 mV, in place of the sequencer's gain step\n";
-    out << "# note: comparator offset and common-mode threshold error are taken as zero\n";
     out << "# note: phase rounded to whole ps, tau is the instant of that phase nearest the pulse peak\n";
-    if (result.dfe_forced)
-        out << "# note: dfe codes forced, not taken from the cursors\n";
-    print_figure(out, "gain_code", result.gain_code, 0);
+    print_trim_sums(result.steps, out);
     print_figure(out, "phase_ps", result.phase / picosecond, 0);
     print_figure(out, "tau_ps", result.tau / picosecond, 1);
+    print_figure(out, "train_ui", static_cast<double>(result.training.ui), 0);
+    print_figure(out, "train_error", result.training.error, 0);
+    print_figure(out, "trained", result.training.trained, 0);
+    out << "# sequencer step when training stopped: " << result.training.last_step << "\n";
+
+    const TrainedCodes& codes = result.codes;
+    print_figure(out, "gain_code", codes.gain_code, 0);
+    print_figure(out, "ctle_offset", codes.ctle_offset, 0);
+    print_figure(out, "dfe_sum", codes.dfe_sum, 0);
+    print_figure(out, "dfe_diff", codes.dfe_diff, 0);
+    print_figure(out, "det_code", std::round(codes.det_baseline), 0);
+    print_figure(out, "det_baseline", codes.det_baseline, 3);
+    for (int c = 0; c < comparator_count; ++c)
+        print_figure(out, "trim_" + std::to_string(c), codes.trim[c], 0);
+    std::vector<double> residuals(result.residual.begin(), result.residual.begin() + detector_comparator);
+    std::vector<long> comparators;
+    for (int c = 0; c < detector_comparator; ++c)
+        comparators.push_back(c);
+    Worst worst = largest_magnitude(residuals, comparators);
+    print_figure(out, "residual_offset_worst_mv", worst.value / millivolt, 2);
+    print_figure(out, "residual_offset_worst_comparator", static_cast<double>(worst.index), 0);
+    for (const GainTrial& trial : result.training.gain_trace)
+        print_figure(out, "h0_gain" + std::to_string(trial.gain_code) + "_mv", trial.h0 / millivolt, 2);
+    print_figure(out, "h0_estimate_mv", codes.h0 / millivolt, 2);
+    print_figure(out, "h1_estimate_mv", codes.h1 / millivolt, 2);
+    print_figure(out, "h2_estimate_mv", codes.h2 / millivolt, 2);
     print_figure(out, "h_pre_mv", result.cursors[0] / millivolt, 2);
     print_figure(out, "h0_mv", result.cursors[1] / millivolt, 2);
     print_figure(out, "h1_mv", result.cursors[2] / millivolt, 2);
     print_figure(out, "h2_mv", result.cursors[3] / millivolt, 2);
     print_figure(out, "h3_mv", result.cursors[4] / millivolt, 2);
-    print_figure(out, "dfe_sum", result.dfe_sum, 0);
-    print_figure(out, "dfe_diff", result.dfe_diff, 0);
-    print_figure(out, "model_bit_errors", static_cast<double>(result.bit_errors), 0);
-    print_figure(out, "model_bits_compared", static_cast<double>(result.bits_compared), 0);
-    print_figure(out, "model_margin_mv", result.margin.value / millivolt, 2);
-    print_figure(out, "model_worst_bit", static_cast<double>(result.margin.index), 0);
-    out << "# latency " << result.latency << " symbols, checker " << result.checker.bits << " bits and "
-        << result.checker.errors << " errors\n";
+
+    if (!result.training.trained) {
+        out << "# training did not end trained, so no PRBS check ran\n";
+        return;
+    }
+    if (!result.checked) {
+        out << "# PRBS check failed: " << result.check_failure << "\n";
+        print_figure(out, "bit_errors", static_cast<double>(result.check.bit_errors), 0);
+        print_figure(out, "bits_compared", static_cast<double>(result.check.bits_compared), 0);
+        return;
+    }
+    const CheckRun& check = result.check;
+    print_figure(out, "margin_mv", check.margin.value / millivolt, 2);
+    print_figure(out, "worst_bit", static_cast<double>(check.margin.index), 0);
+    print_figure(out, "bit_errors", static_cast<double>(check.bit_errors), 0);
+    print_figure(out, "bits_compared", static_cast<double>(check.bits_compared), 0);
+    print_figure(out, "checker_bits", static_cast<double>(check.checker.bits), 0);
+    print_figure(out, "checker_errors", static_cast<double>(check.checker.errors), 0);
+    out << "# latency " << check.latency << " symbols\n";
 }
 
 void write_model_files(const std::string& folder, const ModelResult& result)
@@ -147,14 +156,70 @@ void write_model_files(const std::string& folder, const ModelResult& result)
     if (!summary)
         throw InputError("cannot write " + folder + "/model.txt");
 
+    const TrainedCodes& codes = result.codes;
+    std::ofstream written(folder + "/codes.txt");
+    written << "# codes of the model's training, sign-magnitude codes as signed values\n";
+    for (int c = 0; c < comparator_count; ++c)
+        written << "trim_" << c << " = " << codes.trim[c] << "\n";
+    written << "ctle_offset = " << codes.ctle_offset << "\ngain_code = " << codes.gain_code << "\ndfe_sum = "
+            << codes.dfe_sum << "\ndfe_diff = " << codes.dfe_diff << "\ndet_code = " << std::lround(codes.det_baseline)
+            << "\ntrain_ui = " << result.training.ui << "\ntrain_error = " << result.training.error << "\n";
+    if (!written)
+        throw InputError("cannot write " + folder + "/codes.txt");
+
     std::ofstream bits(folder + "/model_bits.txt");
     bits << "# index bit y_mv t_sel_mv margin_mv\n";
-    char line[128];
-    for (const auto& bit : result.bits) {
-        std::snprintf(line, sizeof line, "%ld %d %.3f %.3f %.3f\n", bit.index, bit.sent,
-                      bit.y / millivolt, bit.threshold / millivolt, bit.margin / millivolt);
+    char line[160];
+    for (const auto& bit : result.check.bits) {
+        std::snprintf(line, sizeof line, "%ld %d %.3f %.3f %.3f\n", bit.index, bit.sent, bit.y / millivolt,
+                      bit.threshold / millivolt, bit.margin / millivolt);
         bits << line;
     }
     if (!bits)
         throw InputError("cannot write " + folder + "/model_bits.txt");
+}
+
+TrimResult run_trim(const std::string& folder)
+{
+    LinkSettings settings = read_link_settings(read_named_values(folder + "/chars.txt"));
+    Blocks blocks = read_blocks(folder, settings, {false, false, false});
+
+    TrimResult result{};
+    result.steps = blocks.steps;
+    LinkBench bench(blocks, settings.seed);
+    result.training = bench.train(training_limit_ui, steps::comparator_trim);
+    TrainedCodes codes = bench.read_codes();
+    result.trim = codes.trim;
+    for (int c = 0; c < comparator_count; ++c)
+        result.residual[c] = c == detector_comparator ? blocks.trip(c, codes.trim[c], true)
+                                                      : blocks.residual_offset(c, codes.trim[c]);
+    return result;
+}
+
+void report_trim(const TrimResult& result, std::ostream& out)
+{
+    print_trim_sums(result.steps, out);
+    print_figure(out, "trim_error", result.training.error, 0);
+    print_figure(out, "trim_ui", static_cast<double>(result.training.ui), 0);
+    out << "# sequencer step when the trim run stopped: " << result.training.last_step << "\n";
+    for (int c = 0; c < comparator_count; ++c)
+        print_figure(out, "trim_" + std::to_string(c), result.trim[c], 0);
+    out << "# residual offset in mission (detector: trip in calibration), mV:";
+    char number[16];
+    for (int c = 0; c < comparator_count; ++c) {
+        std::snprintf(number, sizeof number, " %.2f", result.residual[c] / millivolt);
+        out << number;
+    }
+    out << "\n";
+}
+
+void write_trim_codes(const std::string& folder, const TrimResult& result)
+{
+    std::ofstream written(folder + "/codes.txt");
+    written << "# comparator trims of the model's trim step, signed\n";
+    for (int c = 0; c < comparator_count; ++c)
+        written << "trim_" << c << " = " << result.trim[c] << "\n";
+    written << "trim_error = " << result.training.error << "\ntrim_ui = " << result.training.ui << "\n";
+    if (!written)
+        throw InputError("cannot write " + folder + "/codes.txt");
 }

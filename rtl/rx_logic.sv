@@ -5,14 +5,15 @@ module rx_logic (
   input  logic [6:0]   therm1,
   input  logic [6:0]   therm2,
   input  logic [6:0]   therm3,
-  // verilator lint_off UNUSEDSIGNAL
-  // the detector is read by the noise scan, which this cut does not contain
   input  logic         det_out,
-  // verilator lint_on UNUSEDSIGNAL
   output logic [173:0] trim_code,
   output logic [2:0]   ctle_gain,
   output logic         cal_en,
+  output logic         cal_input,
   output logic [5:0]   det_code,
+  output logic [5:0]   ctle_offset,
+  output logic         fast_charge,
+  output logic         idle_request,
   output logic [31:0]  data,
   output logic         data_valid,
   output logic         clk_word,
@@ -26,27 +27,21 @@ module rx_logic (
 );
 
   localparam logic [1:0] PRBS_CHECK = 2'd1;
+  localparam logic [1:0] NOISE_SCAN = 2'd2;
 
   logic [27:0]       symbols;
+  logic              detection;
   logic [223:0]      word;
+  logic [7:0]        detections;
   logic signed [2:0] tap_sum;
   logic signed [2:0] tap_diff;
-  logic              check_clear;
-  logic [31:0]       bit_count;
-  logic [31:0]       error_count;
-
-  // sequencer, trim and adaptation outputs held off
-  assign trim_code = '0;
-  assign cal_en    = 1'b0;
-  assign trained   = 1'b0;
-  assign error     = '0;
 
   rx_capture capture (
-    .clk_2g, .rst_n, .therm0, .therm1, .therm2, .therm3, .symbols
+    .clk_2g, .rst_n, .therm0, .therm1, .therm2, .therm3, .det_out, .symbols, .detection
   );
 
   rx_deserialiser deserialiser (
-    .clk_2g, .rst_n, .symbols, .word, .clk_word
+    .clk_2g, .rst_n, .symbols, .detection, .word, .detections, .clk_word
   );
 
   rx_dfe dfe (
@@ -66,16 +61,72 @@ module rx_logic (
       data_valid <= fill == 2'd3;
     end
 
+  // training
+  logic [3:0]         step;
+  logic               comparators_active, offset_active;
+  logic               trim_start, trim_count, trim_decide;
+  logic               comparators_done, comparators_fail, offset_done, offset_fail;
+  logic               baseline_start, baseline_done, baseline_in_range;
+  logic               lms_start, lms_final, lms_finished;
+  logic signed [11:0] h0, h1, h2;
+  logic signed [2:0]  trained_sum, trained_diff;
+  logic [2:0]         trained_gain;
+
+  rx_sequencer sequencer (
+    .clk_word, .rst_n, .comparators_done, .comparators_fail, .offset_done, .offset_fail,
+    .baseline_done, .baseline_in_range, .lms_finished, .h0, .step, .comparators_active,
+    .offset_active, .trim_start, .trim_count, .trim_decide, .baseline_start, .lms_start,
+    .lms_final, .gain(trained_gain), .fast_charge, .idle_request, .cal_en, .cal_input,
+    .trained, .error
+  );
+
+  rx_trim trim (
+    .clk_word, .rst_n, .word, .detections, .comparators_active, .offset_active,
+    .start(trim_start), .count(trim_count), .decide(trim_decide), .trim_code, .ctle_offset,
+    .comparators_done, .comparators_fail, .offset_done, .offset_fail
+  );
+
+  rx_lms lms (
+    .clk_word, .rst_n, .start(lms_start), .final_run(lms_final), .word, .data, .data_valid,
+    .h0, .h1, .h2, .tap_sum(trained_sum), .tap_diff(trained_diff), .finished(lms_finished)
+  );
+
+  // a mode restarts its own counters when it is entered
+  logic       scan_enable;
+  logic [1:0] mode_before;
+  logic       check_clear;
+  logic       check_restart;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) mode_before <= '0;
+    else        mode_before <= mode;
+
+  assign check_restart = mode == PRBS_CHECK && mode_before != PRBS_CHECK;
+  assign scan_enable   = mode == NOISE_SCAN && trained;
+
+  logic [15:0]        det_baseline;
+  logic signed [15:0] droop;
+  logic [15:0]        sweeps;
+
+  rx_detector detector (
+    .clk_word, .rst_n, .detections, .baseline_start, .scan_enable, .det_code,
+    .baseline(det_baseline), .baseline_done, .baseline_in_range, .droop, .sweeps
+  );
+
+  logic [31:0] bit_count;
+  logic [31:0] error_count;
+
   rx_prbs_checker prbs_checker (
     .clk_word, .rst_n, .data, .data_valid,
-    .enable(mode == PRBS_CHECK), .clear(check_clear),
+    .enable(mode == PRBS_CHECK), .clear(check_clear), .restart(check_restart),
     .bit_count, .error_count
   );
 
   rx_registers registers (
     .clk_word, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .bit_count, .error_count, .trained, .error,
-    .tap_sum, .tap_diff, .ctle_gain, .det_code, .check_clear
+    .bit_count, .error_count, .step, .trained, .error, .trained_sum, .trained_diff,
+    .trained_gain, .det_code, .ctle_offset, .det_baseline, .h0(16'(h0)), .h1(16'(h1)),
+    .h2(16'(h2)), .droop, .sweeps, .trim_code, .tap_sum, .tap_diff, .ctle_gain, .check_clear
   );
 
 endmodule

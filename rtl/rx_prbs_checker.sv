@@ -5,6 +5,7 @@ module rx_prbs_checker (
   input  logic        data_valid,
   input  logic        enable,
   input  logic        clear,
+  input  logic        restart,
   output logic [31:0] bit_count,
   output logic [31:0] error_count
 );
@@ -53,6 +54,9 @@ module rx_prbs_checker (
     end else if (clear) begin
       bit_count   <= '0;
       error_count <= '0;
+    end else if (restart) begin
+      bit_count   <= counting ? 32'd32 : '0;
+      error_count <= counting ? 32'(mismatches) : '0;
     end else if (counting) begin
       bit_count   <= bit_sum[32]   ? '1 : bit_sum[31:0];
       error_count <= error_sum[32] ? '1 : error_sum[31:0];

@@ -8,6 +8,8 @@ suites=(
   "rtl|bash tests/rtl/run_rtl_test.sh"
   "channel|python3 tests/test_channel.py"
   "lane script|python3 tests/test_lane_script.py"
+  "mismatch|python3 tests/test_mismatch.py"
+  "blocks|python3 tests/test_blocks.py"
 )
 
 passed=0

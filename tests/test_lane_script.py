@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import contextlib
+import io
 import sys
 import tempfile
 from pathlib import Path
@@ -99,6 +101,197 @@ def _():
 def _():
     lines = lane.code_ties("g", 5, 3)
     expect(lines == ["rg0 g0 avdd 1k", "rg1 g1 0 1k", "rg2 g2 avdd 1k"], f"code 5 is 101: {lines}")
+    expect_raises(lane.code_ties, "g", 8, 3)
+
+
+@case("prbs7 state carries the stream on")
+def _():
+    expect(lane.prbs7_state(0x7F, 0) == 0x7F, "no steps, no change")
+    expect(lane.prbs7_state(0x7F, 1) == 0x7E, "x^7 + x^6 + 1 from all ones shifts in a zero")
+    expect(lane.prbs7_state(0x7F, 2) == 0x7C, "and another")
+    expect(lane.prbs7_state(0x7F, 127) == 0x7F, "period 127")
+    stream = lane.prbs7(0x7F, 300)
+    expect(lane.prbs7(lane.prbs7_state(0x7F, 131), 100) == stream[131:231], "continues the stream")
+    expect_raises(lane.prbs7_state, 0, 3)
+
+
+@case("segments split one stream")
+def _():
+    plan = lane.segment_plan(3, 128, 48, 0x7F)
+    expect([s["start"] for s in plan] == [0, 128, 256], f"warm-ups start every 128 bits: {plan}")
+    expect([s["state"] for s in plan] == [0x7F, 0x7E, 0x7C], "states after 0, 128 and 256 bits")
+    expect([s["first"] for s in plan] == [48, 176, 304], "counting starts after each warm-up")
+    stream = lane.prbs7(0x7F, 48 + 3 * 128)
+    counted = []
+    for segment in plan:
+        bits = lane.prbs7(segment["state"], 48 + segment["count"])
+        expect(bits[:48] == stream[segment["start"]:segment["start"] + 48], "warm-up from the stream")
+        counted += bits[48:]
+    expect(counted == stream[48:], "the segments count stream bits 48 to 431, each once")
+    expect(sum(s["count"] for s in lane.segment_plan()) >= 381, "at least three PRBS7 periods counted")
+    expect_raises(lane.segment_plan, 3, 127, 48, 0x7F)
+    expect_raises(lane.segment_plan, 2, 254, 48, 0x7F)
+
+
+@case("signed codes tied sign-magnitude")
+def _():
+    pins = lane.trim_pins(9)
+    expect(pins == ["tr1_2s", "tr1_24", "tr1_23", "tr1_22", "tr1_21", "tr1_20"], f"comparator 9 is slice 1, k 2: {pins}")
+    expect(lane.trim_pins(28) == ["trds", "trd4", "trd3", "trd2", "trd1", "trd0"], "comparator 28 is the detector")
+    lines = lane.sign_magnitude_ties(pins, -5)
+    expect(lines == ["rtr1_2s tr1_2s avdd 1k", "rtr1_24 tr1_24 0 1k", "rtr1_23 tr1_23 0 1k",
+                     "rtr1_22 tr1_22 avdd 1k", "rtr1_21 tr1_21 0 1k", "rtr1_20 tr1_20 avdd 1k"], f"-5 is 1 00101: {lines}")
+    lines = lane.sign_magnitude_ties(["os5", "os4", "os3", "os2", "os1", "os0"], 20)
+    expect([line.split()[2] for line in lines] == ["0", "avdd", "0", "avdd", "0", "0"], f"+20 is 0 10100: {lines}")
+    expect(lane.sign_magnitude_ties(["a", "b", "c", "d", "e", "f"], 0)[0].split()[2] == "0", "zero has no sign")
+    expect_raises(lane.sign_magnitude_ties, pins, 32)
+    expect_raises(lane.sign_magnitude_ties, pins, -32)
+
+
+@case("front end ties every code pin once")
+def _():
+    codes = lane.static_codes(6, 33)
+    codes["trims"][9], codes["trims"][28], codes["ctle_offset"] = -5, 31, -1
+    text = lane.front_end(codes)
+    ties = {line.split()[1]: line.split()[2] for line in text.split("\n") if line.startswith("r")}
+    expect(ties["tr1_2s"] == "avdd" and ties["tr1_22"] == "avdd" and ties["tr1_20"] == "avdd", "trim -5")
+    expect(ties["tr1_24"] == "0" and ties["tr0_2s"] == "0", "only comparator 9 carries it")
+    expect(all(ties[f"trd{b}"] == ("0" if b == "s" else "avdd") for b in "s43210"), "detector trim +31")
+    expect(ties["os5"] == "avdd" and ties["os0"] == "avdd" and ties["os1"] == "0", "ctle offset -1")
+    expect([ties[f"g{b}"] for b in "210"] == ["avdd", "avdd", "0"], "gain code 6")
+    expect([ties[f"dc{b}"] for b in "543210"] == ["avdd", "0", "0", "0", "0", "avdd"], "detector code 33")
+    expect(all(ties[name] == "0" for name in ("cal_en", "cal_input", "fast_charge")), "calibration off")
+    pins = text.split("\n")[0].split()[1:-1]
+    expect(len(pins) == len(set(pins)) and len(ties) == 3 + 6 + 6 + 29 * 6 + 3, "one tie a pin")
+    expect(all(name in pins for name in ties), "every tie reaches a port")
+
+
+@case("codes file read and refused")
+def _():
+    good = [f"trim_{c} = {c - 14}" for c in range(29)] + \
+        ["ctle_offset = -3", "gain_code = 4", "dfe_sum = 1", "dfe_diff = 0", "det_code = 30",
+         "train_ui = 700000", "train_error = 0"]
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "codes.txt"
+        path.write_text("# trained\n" + "\n".join(good) + "\n")
+        codes = lane.read_codes(path)
+        expect(codes["trims"][0] == -14 and codes["trims"][28] == 14 and codes["ctle_offset"] == -3, "values")
+        expect(codes["gain_code"] == 4 and codes["det_code"] == 30, "unsigned codes")
+        for broken in (good[:5] + good[6:], [line.replace("= -3", "= -3.5") for line in good],
+                       [line.replace("= 4", "= 8") for line in good], good + ["trim_3 = 1"],
+                       good + ["stray words"], [line.replace("trim_20 = 6", "trim_20 = 32") for line in good]):
+            path.write_text("\n".join(broken) + "\n")
+            expect_raises(lane.read_codes, path)
+        expect_raises(lane.read_codes, Path(folder) / "missing.txt")
+
+
+@case("pulse splice")
+def _():
+    fine = ([n * 1e-12 for n in range(3001)], [0.1 * (n % 7) for n in range(3001)])
+    coarse = ([n * 10e-12 for n in range(801)], [0.1 * (n * 10 % 7) + 0.0002 for n in range(801)])
+    coarse_flat = ([n * 10e-12 for n in range(801)], [0.05] * 801)
+    fine_flat = ([n * 1e-12 for n in range(3001)], [0.0502] * 3001)
+    times, values, joint = lane.splice_pulse(fine_flat, coarse_flat, 3e-9, 0.5e-9, 0.5e-3)
+    expect(abs(joint - 0.2e-3) < 1e-9, f"0.2 mV apart: {joint}")
+    expect(times[3000] == 3e-9 and values[3000] == 0.0502, "fine up to and at the joint")
+    expect(abs(times[3001] - 3.01e-9) < 1e-18 and values[3001] == 0.05, "coarse after the joint")
+    expect(len(times) == 3001 + 500 and all(b > a for a, b in zip(times, times[1:])), "one increasing time axis")
+    expect_raises(lane.splice_pulse, fine_flat, ([t for t in coarse_flat[0]], [0.0496] * 801), 3e-9, 0.5e-9, 0.5e-3)
+    expect_raises(lane.splice_pulse, fine_flat, coarse_flat, 3.5e-9, 0.5e-9, 0.5e-3)
+    expect_raises(lane.splice_pulse, fine, coarse, 3e-9, 0.5e-9, 0.5e-3)
+    expect(abs(lane.pulse_baseline([0, 1e-10, 2e-10, 4e-10], [0.01, 0.03, 0.02, 0.5], 3) - 0.02) < 1e-12,
+           "baseline over the samples before the pulse")
+    expect_raises(lane.pulse_baseline, [4e-10, 5e-10], [0.0, 0.0], 3)
+
+
+@case("interpolation inside a table")
+def _():
+    expect(abs(lane.interpolate([0.0, 1.0, 3.0], [0.0, 2.0, 0.0], 2.0) - 1.0) < 1e-12, "falling segment")
+    expect(abs(lane.interpolate([0.0, 1.0, 3.0], [0.0, 2.0, 0.0], 0.25) - 0.5) < 1e-12, "rising segment")
+    expect_raises(lane.interpolate, [0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+@case("segments file for one lane comparison")
+def _():
+    with tempfile.TemporaryDirectory() as folder:
+        lane.write_segments(Path(folder), lane.segment_plan(3, 128, 48, 0x7F))
+        rows = [line.split() for line in (Path(folder) / "segments.txt").read_text().split("\n")
+                if line and not line.startswith("#")]
+        expect(rows == [["segment0", "127", "48", "128"], ["segment1", "126", "48", "128"],
+                        ["segment2", "124", "48", "128"]], f"folder, state, warm-up, count: {rows}")
+
+
+@case("lane comparison must print its figures")
+def _():
+    with tempfile.TemporaryDirectory() as folder:
+        script = Path(folder) / "ilmora"
+        figures = "".join(f"{name} = 1.5\\n" for name in lane.LANE_FIGURES)
+        script.write_text(f"#!/bin/sh\nprintf '{figures}'\n")
+        script.chmod(0o755)
+        with contextlib.redirect_stdout(io.StringIO()) as printed:
+            expect(lane.compare(script, folder)["y_error_worst_mv"] == "1.5", "figures read back")
+        expect("margin_mv = 1.5" in printed.getvalue(), "figures passed through")
+        script.write_text(f"#!/bin/sh\nprintf '{figures}' | grep -v y_error_rms\n")
+        with contextlib.redirect_stdout(io.StringIO()):
+            expect_raises(lane.compare, script, folder)
+        script.write_text(f"#!/bin/sh\nprintf '{figures}'\nexit 1\n")
+        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+            expect_raises(lane.compare, script, folder)
+
+
+@case("start-up breakpoints")
+def _():
+    lines = lane.startup_breakpoints().split("\n")
+    corners = lines[0][lines[0].index("(") + 1:-1].split()
+    times, values = [float(x) for x in corners[0::2]], corners[1::2]
+    expect(len(times) == 101 and times[0] == 0.0 and abs(times[-1] - 200e-12) < 1e-18, "0 to 200 ps")
+    expect(all(abs(b - a - 2e-12) < 1e-18 for a, b in zip(times, times[1:])), "every 2 ps")
+    expect(values[:3] == ["0", "1", "0"], "a corner at every point")
+    expect(lines[1] == "rstartup startup 0 1k", "loaded, and tied to nothing of the lane")
+
+
+@case("a stop on timestep too small reruns at the fallback step")
+def _():
+    calls = []
+
+    def fake_run(path, label):
+        calls.append(path.read_text())
+        if "step 5p" in calls[-1]:
+            path.with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+            raise lane.LaneError("ngspice failed")
+        if "step 7p" in calls[-1]:
+            path.with_suffix(".log").write_text("Error: unknown subckt\n")
+            raise lane.LaneError("ngspice failed")
+        return "DONE", 12.5
+
+    real_run = lane.run_ngspice
+    lane.run_ngspice = fake_run
+    try:
+        with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(io.StringIO()) as printed:
+            path = Path(folder) / "run" / "deck.sp"
+            deck = lambda step: f"* step {step}\n"  # noqa: E731
+            expect(lane.run_deck(path, deck, "10p") == 12.5 and calls == ["* step 10p\n"], "a run that passes")
+            expect(lane.run_deck(path, deck, "5p") == 12.5, "the rerun's seconds")
+            expect(calls[1:] == ["* step 5p\n", f"* step {lane.FALLBACK_STEP}\n"], f"rerun at the fallback: {calls}")
+            expect("runs again at 2p" in printed.getvalue(), "the rerun is printed")
+            expect_raises(lane.run_deck, path, deck, "7p")
+            expect(len(calls) == 4, "any other failure is not rerun")
+            path.with_suffix(".log").unlink()
+            expect_raises(lane.run_deck, path, lambda step: "* step 5p\n", lane.FALLBACK_STEP)
+    finally:
+        lane.run_ngspice = real_run
+
+
+@case("recorded phase read and refused")
+def _():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "phase.txt"
+        path.write_text("123\n# note\n")
+        expect(lane.recorded_phase(path) == 123.0, "first word")
+        for text in ("", "late\n", "125\n", "-1\n"):
+            path.write_text(text)
+            expect_raises(lane.recorded_phase, path)
+        expect_raises(lane.recorded_phase, Path(folder) / "missing.txt")
 
 
 failed = [(name, error) for name, error in results if error]

@@ -1,4 +1,5 @@
 .include bench_trace.sp
+.include bench_coupling.sp
 
 .subckt bench_channel inp inn outp outn vss
 * transmitter pads and esd
@@ -9,9 +10,8 @@ ctxn inn vss 150f
 xtracep inp tracep vss bench_trace
 xtracen inn tracen vss bench_trace
 
-* board coupling, 10 us with the 100 ohm loop
-ccoupp tracep outp 100n
-ccoupn tracen outn 100n
+* board coupling
+xcoupling tracep tracen outp outn bench_coupling
 
 * receiver pads and esd
 crxp outp vss 150f

@@ -30,7 +30,11 @@ module test_rx_logic;
   logic [173:0] trim_code;
   logic [2:0]   ctle_gain;
   logic         cal_en;
+  logic         cal_input;
   logic [5:0]   det_code;
+  logic [5:0]   ctle_offset;
+  logic         fast_charge;
+  logic         idle_request;
   logic [31:0]  data;
   logic         data_valid;
   logic         clk_word;
@@ -93,9 +97,13 @@ module test_rx_logic;
     return int'(($time - HALF_PERIOD) / CLK_2G_PERIOD);
   endfunction
 
+  // the channel drives the slices until the training run hands them to the front-end model
+  bit channel_on = 1'b1;
+
   always @(posedge clk_2g)
-    for (int k = 0; k < 4; k++)
-      cycle_code[cycle_now()][k] = next_symbol($time + CLK_2G_PERIOD + (k < 2 ? 0 : HALF_PERIOD));
+    if (channel_on)
+      for (int k = 0; k < 4; k++)
+        cycle_code[cycle_now()][k] = next_symbol($time + CLK_2G_PERIOD + (k < 2 ? 0 : HALF_PERIOD));
 
   // Slice k settles slice_delay + k * 125 ps after the rising edge that starts its cycle and
   // holds for one clk_2g period. With a delay of 300 ps slices 2 and 3 change after the next
@@ -110,10 +118,10 @@ module test_rx_logic;
     therm = cycle < 0 ? '0 : cycle_code[cycle][k];
   endtask
 
-  always @(posedge clk_2g) drive_slice(0, therm0);
-  always @(posedge clk_2g) drive_slice(1, therm1);
-  always @(posedge clk_2g) drive_slice(2, therm2);
-  always @(posedge clk_2g) drive_slice(3, therm3);
+  always @(posedge clk_2g) if (channel_on) drive_slice(0, therm0);
+  always @(posedge clk_2g) if (channel_on) drive_slice(1, therm1);
+  always @(posedge clk_2g) if (channel_on) drive_slice(2, therm2);
+  always @(posedge clk_2g) if (channel_on) drive_slice(3, therm3);
 
   // decision log, read half a word after data changes
   int     received_count = 0;
@@ -149,7 +157,8 @@ module test_rx_logic;
       if ($isunknown(trim_code) || $isunknown(ctle_gain) || $isunknown(cal_en) ||
           $isunknown(det_code) || $isunknown(data) || $isunknown(data_valid) ||
           $isunknown(clk_word) || $isunknown(reg_rdata) || $isunknown(trained) ||
-          $isunknown(error))
+          $isunknown(error) || $isunknown(cal_input) || $isunknown(ctle_offset) ||
+          $isunknown(fast_charge) || $isunknown(idle_request))
         unknown_events++;
     end
 
@@ -179,6 +188,660 @@ module test_rx_logic;
   always @(posedge clk_word)
     if (mode == 2'd1 && data_valid)
       checked_words++;
+
+  // unit benches on their own clock
+  logic unit_clk = 1'b0;
+  logic unit_rst_n = 1'b1;
+
+  task automatic tick();
+    #5 unit_clk = 1'b1;
+    #5 unit_clk = 1'b0;
+  endtask
+
+  task automatic unit_reset();
+    unit_rst_n = 1'b0;
+    #1 unit_rst_n = 1'b1;
+  endtask
+
+  function automatic int signed_code(input logic [5:0] code);
+    return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
+  endfunction
+
+  // comparator noise, fixed seed
+  int noise_seed = 17;
+
+  function automatic real noise(input real sigma);
+    return sigma * real'($dist_normal(noise_seed, 0, 1000)) / 1000.0;
+  endfunction
+
+  // one comparator SAR against a comparator whose trip needs `trip` trim steps of 2 mV
+  logic       sar_start = 1'b0, sar_count = 1'b0, sar_decide = 1'b0;
+  logic [6:0] sar_ones = '0;
+  logic [5:0] sar_code;
+  logic       sar_done, sar_fail;
+
+  rx_sar #(.SAMPLES(64)) unit_sar (
+    .clk_word(unit_clk), .rst_n(unit_rst_n), .start(sar_start), .count(sar_count),
+    .decide(sar_decide), .ones(sar_ones), .code(sar_code), .done(sar_done), .fail(sar_fail)
+  );
+
+  task automatic run_sar(input real trip, output int code, output bit done, output bit fail,
+                         output int words);
+    sar_start = 1'b1;
+    tick();
+    sar_start = 1'b0;
+    words = 0;
+    while (!sar_done && words < 100) begin
+      sar_count = words % 10 >= 2;
+      sar_decide = words % 10 == 9;
+      sar_ones = '0;
+      for (int j = 0; j < 8; j++)
+        sar_ones += 7'((trip - signed_code(sar_code)) * 2.0 + noise(0.2) > 0.0);
+      tick();
+      words++;
+    end
+    sar_count = 1'b0;
+    sar_decide = 1'b0;
+    code = signed_code(sar_code);
+    done = sar_done;
+    fail = sar_fail;
+  endtask
+
+  task automatic check_sar();
+    real trips [8];
+    int  codes [8];
+    bit  fails [8];
+    int  code, words, wrong;
+    bit  done, fail;
+    string detail;
+    trips = '{13.4, -7.6, 0.5, -0.5, 30.8, 31.2, -30.8, -31.2};
+    codes = '{14, -7, 1, 0, 31, 31, -30, -31};
+    fails = '{0, 0, 0, 0, 0, 1, 0, 1};
+    unit_reset();
+    wrong = 0;
+    detail = "";
+    for (int i = 0; i < 8; i++) begin
+      run_sar(trips[i], code, done, fail, words);
+      if (!done || code != codes[i] || fail != fails[i] || words != 70)
+        wrong++;
+      detail = {detail, $sformatf(" %0.1f->%0d%s", trips[i], code, fail ? " fail" : "")};
+    end
+    report("sar", wrong == 0, $sformatf("%0d of 8 wrong, trip steps -> code:%s", wrong, detail));
+  endtask
+
+  // detector sweep against a half supply in mV, taps 270 mV + 2 mV a code
+  logic        detector_start = 1'b0, detector_scan = 1'b0;
+  logic [7:0]  detector_bits;
+  logic [5:0]  detector_code;
+  logic [15:0] detector_baseline, detector_sweeps;
+  logic        detector_done, detector_in_range;
+  logic signed [15:0] detector_droop;
+  real         half_supply_mv = 350.0;
+
+  assign detector_bits = {8{half_supply_mv - (270.0 + 2.0 * detector_code) > 0.8}};
+
+  rx_detector unit_detector (
+    .clk_word(unit_clk), .rst_n(unit_rst_n), .detections(detector_bits),
+    .baseline_start(detector_start), .scan_enable(detector_scan), .det_code(detector_code),
+    .baseline(detector_baseline), .baseline_done(detector_done),
+    .baseline_in_range(detector_in_range), .droop(detector_droop), .sweeps(detector_sweeps)
+  );
+
+  task automatic run_baseline(input real half_mv, output int baseline, output bit in_range,
+                              output int code);
+    int words;
+    half_supply_mv = half_mv;
+    detector_start = 1'b1;
+    tick();
+    detector_start = 1'b0;
+    words = 0;
+    while (!detector_done && words < 3000) begin
+      tick();
+      words++;
+    end
+    tick();
+    baseline = detector_done ? -1 : int'(detector_baseline);
+    in_range = detector_in_range;
+    code = detector_code;
+  endtask
+
+  task automatic check_detector();
+    real halves [6];
+    int  baselines [6];
+    bit  in_ranges [6];
+    int  baseline, code, wrong;
+    bit  in_range;
+    string detail;
+    halves = '{310.0, 284.5, 286.5, 382.5, 384.5, 350.5};
+    baselines = '{1280, 448, 512, 3584, 3648, 2560};
+    in_ranges = '{1, 0, 1, 1, 0, 1};
+    unit_reset();
+    wrong = 0;
+    detail = "";
+    for (int i = 0; i < 6; i++) begin
+      run_baseline(halves[i], baseline, in_range, code);
+      if (baseline != baselines[i] || in_range != in_ranges[i] || code != baselines[i] / 64)
+        wrong++;
+      detail = {detail, $sformatf(" %0.1f->%0d%s", halves[i], baseline, in_range ? "" : " out")};
+    end
+    report("baseline", wrong == 0,
+           $sformatf("%0d of 6 wrong, half supply mV -> 1/64 code:%s", wrong, detail));
+  endtask
+
+  task automatic check_noise_scan();
+    int droops [3], sweeps [3];
+    int restarted;
+    unit_reset();
+    half_supply_mv = 350.5;
+    detector_start = 1'b1;
+    tick();
+    detector_start = 1'b0;
+    repeat (2200) tick();
+
+    // 6 mV lower half supply is 12 mV of droop, 3 codes at 2 mV quantisation
+    half_supply_mv = 344.5;
+    detector_scan = 1'b1;
+    for (int i = 0; i < 3; i++) begin
+      while (int'(detector_sweeps) == i) tick();
+      droops[i] = detector_droop;
+      sweeps[i] = detector_sweeps;
+      half_supply_mv = i == 0 ? 352.5 : 350.5;
+    end
+    detector_scan = 1'b0;
+    tick();
+    tick();
+    detector_scan = 1'b1;
+    tick();
+    tick();
+    restarted = detector_sweeps;
+    detector_scan = 1'b0;
+    tick();
+    report("noise_scan", droops[0] == 48 && droops[1] == -16 && droops[2] == 0 &&
+           sweeps[0] == 1 && sweeps[1] == 2 && sweeps[2] == 3 && restarted == 0 &&
+           detector_code == 6'd40,
+           $sformatf("droop %0d, %0d, %0d (expected 48, -16, 0 in 0.25 mV), sweeps %0d %0d %0d, after re-entry %0d",
+                     droops[0], droops[1], droops[2], sweeps[0], sweeps[1], sweeps[2],
+                     restarted));
+  endtask
+
+  // sequencer against answering blocks, one tick a word
+  logic               seq_comparators_done = 1'b0, seq_comparators_fail = 1'b0;
+  logic               seq_offset_done = 1'b0, seq_offset_fail = 1'b0;
+  logic               seq_baseline_done = 1'b0, seq_baseline_in_range = 1'b0;
+  logic               seq_lms_finished = 1'b0;
+  logic signed [11:0] seq_h0 = '0;
+  logic [3:0]         seq_step, seq_error;
+  logic               seq_comparators_active, seq_offset_active, seq_trim_start, seq_trim_count;
+  logic               seq_trim_decide, seq_baseline_start, seq_lms_start, seq_lms_final;
+  logic [2:0]         seq_gain;
+  logic               seq_fast_charge, seq_idle_request, seq_cal_en, seq_cal_input, seq_trained;
+
+  rx_sequencer unit_sequencer (
+    .clk_word(unit_clk), .rst_n(unit_rst_n), .comparators_done(seq_comparators_done),
+    .comparators_fail(seq_comparators_fail), .offset_done(seq_offset_done),
+    .offset_fail(seq_offset_fail), .baseline_done(seq_baseline_done),
+    .baseline_in_range(seq_baseline_in_range), .lms_finished(seq_lms_finished), .h0(seq_h0),
+    .step(seq_step), .comparators_active(seq_comparators_active),
+    .offset_active(seq_offset_active), .trim_start(seq_trim_start),
+    .trim_count(seq_trim_count), .trim_decide(seq_trim_decide),
+    .baseline_start(seq_baseline_start), .lms_start(seq_lms_start),
+    .lms_final(seq_lms_final), .gain(seq_gain), .fast_charge(seq_fast_charge),
+    .idle_request(seq_idle_request), .cal_en(seq_cal_en), .cal_input(seq_cal_input),
+    .trained(seq_trained), .error(seq_error)
+  );
+
+  // Each block answers a fixed number of words after its step starts. A negative count never
+  // answers. h0 of each gain code is given in 0.25 mV.
+  int h0_by_gain [8];
+  int step_words [9];
+
+  task automatic set_h0(input int h0_0, input int h0_1, input int h0_2, input int h0_3,
+                        input int h0_4, input int h0_5, input int h0_6, input int h0_7);
+    h0_by_gain = '{h0_0, h0_1, h0_2, h0_3, h0_4, h0_5, h0_6, h0_7};
+  endtask
+
+  task automatic run_sequencer(input int trim_words, input bit trim_fail, input bit baseline_ok,
+                               input int stop_step, output int switch_faults,
+                               output int final_gain);
+    int words, lms_words;
+    bit lms_running;
+    unit_reset();
+    seq_comparators_fail = trim_fail;
+    seq_offset_fail = 1'b0;
+    seq_baseline_in_range = baseline_ok;
+    for (int i = 0; i < 9; i++)
+      step_words[i] = 0;
+    switch_faults = 0;
+    words = 0;
+    lms_running = 1'b0;
+    lms_words = 0;
+    while (int'(seq_step) < stop_step && words < 40000) begin
+      if (seq_fast_charge != (seq_step == 4'd1) || seq_idle_request != (seq_step <= 4'd4) ||
+          seq_cal_en != (seq_step == 4'd3) || seq_cal_input != (seq_step == 4'd3) ||
+          seq_trained)
+        switch_faults++;
+      step_words[seq_step]++;
+      seq_comparators_done = seq_step == 4'd3 && trim_words >= 0 &&
+                             step_words[3] > trim_words;
+      seq_offset_done = seq_step == 4'd4 && step_words[4] > 70;
+      seq_baseline_done = seq_step == 4'd5 && step_words[5] == 2176;
+      seq_lms_finished = 1'b0;
+      if (seq_lms_start) begin
+        lms_running = 1'b1;
+        lms_words = 0;
+      end else if (lms_running) begin
+        lms_words++;
+        if (lms_words == (seq_lms_final ? 16388 : 516)) begin
+          lms_running = 1'b0;
+          seq_lms_finished = 1'b1;
+          seq_h0 = 12'(h0_by_gain[seq_gain]);
+        end
+      end
+      tick();
+      words++;
+    end
+    seq_comparators_done = 1'b0;
+    seq_offset_done = 1'b0;
+    seq_baseline_done = 1'b0;
+    seq_lms_finished = 1'b0;
+    final_gain = seq_gain;
+  endtask
+
+  task automatic check_sequencer();
+    int faults, gain, case_faults;
+    int trim_timeout_ui, gain_timeout_ui;
+    string detail;
+
+    trim_timeout_ui = ((rx_training_pkg::TRIM_TIMEOUT_UI + 31) / 32 + 1) * 32;
+    gain_timeout_ui = ((rx_training_pkg::GAIN_TIMEOUT_UI + 31) / 32 + 1) * 32;
+
+    // every step ends well, code 3 is nearest 130 mV
+    set_h0(400, 440, 480, 515, 560, 600, 640, 680);
+    run_sequencer(70, 1'b0, 1'b1, 8, faults, gain);
+    report("sequence", seq_trained && seq_error == 4'd0 && faults == 0 && gain == 3 &&
+           step_words[1] * 32 == rx_training_pkg::SETTLE_UI &&
+           step_words[2] * 32 == rx_training_pkg::IDLE_UI,
+           $sformatf("trained %0d error %0d gain %0d, words a step %0d %0d %0d %0d %0d %0d %0d, switch faults %0d",
+                     seq_trained, seq_error, gain, step_words[1], step_words[2], step_words[3],
+                     step_words[4], step_words[5], step_words[6], step_words[7], faults));
+
+    // code 4 nearer above, code 0 nearest, a tie of codes 2 to 4 goes to 4
+    case_faults = 0;
+    set_h0(400, 440, 480, 500, 525, 600, 640, 680);
+    run_sequencer(70, 1'b0, 1'b1, 7, faults, gain);
+    if (gain != 4 || seq_error != 4'd0) case_faults++;
+    detail = $sformatf("nearer above: gain %0d", gain);
+    set_h0(530, 560, 600, 640, 680, 720, 760, 800);
+    run_sequencer(70, 1'b0, 1'b1, 7, faults, gain);
+    if (gain != 0 || seq_error != 4'd0) case_faults++;
+    detail = {detail, $sformatf(", code 0 nearest: gain %0d", gain)};
+    set_h0(400, 440, 500, 500, 500, 600, 640, 680);
+    run_sequencer(70, 1'b0, 1'b1, 7, faults, gain);
+    if (gain != 4 || seq_error != 4'd0) case_faults++;
+    detail = {detail, $sformatf(", tie: gain %0d", gain)};
+    report("gain_choice", case_faults == 0, detail);
+
+    // failures and time-outs, the first error stays
+    case_faults = 0;
+    set_h0(400, 440, 480, 515, 560, 600, 640, 680);
+    run_sequencer(70, 1'b1, 1'b0, 6, faults, gain);
+    if (seq_error != 4'd3 || seq_trained || seq_step != 4'd6) case_faults++;
+    detail = $sformatf("trim fail then baseline fail: error %0d", seq_error);
+    run_sequencer(70, 1'b0, 1'b0, 6, faults, gain);
+    if (seq_error != 4'd5 || seq_trained) case_faults++;
+    detail = {detail, $sformatf(", baseline fail: error %0d", seq_error)};
+    run_sequencer(-1, 1'b0, 1'b1, 4, faults, gain);
+    if (seq_error != 4'd11 || seq_trained ||
+        step_words[3] * 32 != trim_timeout_ui)
+      case_faults++;
+    detail = {detail, $sformatf(", trim never done: error %0d after %0d UI", seq_error,
+                                step_words[3] * 32)};
+    set_h0(0, 10, 20, 30, 40, 50, 60, 399);
+    run_sequencer(70, 1'b0, 1'b1, 7, faults, gain);
+    if (seq_error != 4'd14 || seq_trained || gain != 7 ||
+        step_words[6] * 32 != gain_timeout_ui)
+      case_faults++;
+    detail = {detail, $sformatf(", no code within 30 mV: error %0d after %0d UI, gain %0d",
+                                seq_error, step_words[6] * 32, gain)};
+    report("errors", case_faults == 0 && rx_training_pkg::TIMEOUT_SUM_UI < 2 ** 20,
+           $sformatf("%s, time-outs sum to %0d UI", detail, rx_training_pkg::TIMEOUT_SUM_UI));
+  endtask
+
+  // front-end model for the training run: 2 mV trim steps, CTLE offset 7.3 mV with a 1.5 mV
+  // DAC, data level 100 mV + 10 mV a gain code, h1 60 mV, h2 20 mV, half supply 350.5 mV
+  real        trip_steps [29];
+  real        model_h1_mv = 60.0;
+  real        model_h2_mv = 20.0;
+  real        model_half_mv = 350.5;
+  logic [6:0] model_lfsr = 7'h7F;
+  int         model_level_1 = -1;
+  int         model_level_2 = -1;
+
+  function automatic int expected_trim(input int c);
+    return int'($ceil(trip_steps[c]));
+  endfunction
+
+  initial
+    for (int c = 0; c < 29; c++)
+      if (c % 7 == 3)
+        trip_steps[c] = 2.0 * (c - 14) - 0.1;
+      else
+        trip_steps[c] = 2.0 * (c - 14) + (c % 2 == 1 ? 0.3 : -0.4);
+
+  function automatic bit model_comparator(input int c, input real input_mv,
+                                          input real threshold_mv);
+    real offset_mv;
+    offset_mv = -2.0 * trip_steps[c] + 2.0 * signed_code(trim_code[6 * c +: 6]);
+    return input_mv - threshold_mv > offset_mv + noise(0.2);
+  endfunction
+
+  function automatic logic [6:0] model_slice(input int s);
+    logic       bit_value;
+    int         level;
+    real        pad_mv, ctle_mv;
+    logic [6:0] code;
+    bit_value = model_lfsr[5] ^ model_lfsr[6];
+    model_lfsr = {model_lfsr[5:0], bit_value};
+    level = bit_value ? 1 : -1;
+    pad_mv = idle_request ? 0.0 : (100.0 + 10.0 * ctle_gain) * level + model_h1_mv * model_level_1 +
+             model_h2_mv * model_level_2 + noise(10.0);
+    model_level_2 = model_level_1;
+    model_level_1 = level;
+    ctle_mv = cal_input ? 0.0 : pad_mv + 7.3 - 1.5 * signed_code(ctle_offset);
+    for (int k = 0; k < 7; k++)
+      code[k] = model_comparator(7 * s + k, ctle_mv, cal_en ? 0.0 : (k - 3) * 50.0);
+    return code;
+  endfunction
+
+  // slices 2 and 3 change after the falling edge, so that one capture cycle holds all four
+  always @(posedge clk_2g)
+    if (!channel_on) begin
+      logic [6:0] code [4];
+      logic       detector;
+      for (int s = 0; s < 4; s++)
+        code[s] = model_slice(s);
+      detector = cal_en ? model_comparator(28, 0.0, 0.0) :
+                          model_comparator(28, model_half_mv, 270.0 + 2.0 * det_code);
+      #10;
+      therm0 = code[0];
+      therm1 = code[1];
+      det_out = detector;
+      #290;
+      therm2 = code[2];
+      therm3 = code[3];
+    end
+
+  task automatic check_training();
+    logic [15:0] value;
+    int words, trim_wrong, h0_mv, h1_mv, h2_mv;
+    bit ok;
+
+    channel_on = 1'b0;
+    mode = 2'd0;
+    #100 rst_n = 1'b0;
+    #1030 rst_n = 1'b1;
+    word_rise = -1;
+    words = 0;
+    while (dut.step != 4'd8 && words < 40000) begin
+      wait_words(1);
+      words++;
+    end
+
+    trim_wrong = 0;
+    for (int c = 0; c < 29; c++) begin
+      read_register(6'h20 + 6'(c), value);
+      if (signed_code(value[5:0]) != expected_trim(c) || value[5:0] != trim_code[6 * c +: 6])
+        trim_wrong++;
+    end
+    report("trained_trim", trim_wrong == 0 && trim_code[6 * 28 +: 6] == 6'o34 &&
+           trim_code[0 +: 6] == 6'o74,
+           $sformatf("%0d of 29 comparators off the code above their trip, TRIM_0 %0d TRIM_28 %0d",
+                     trim_wrong, signed_code(trim_code[0 +: 6]),
+                     signed_code(trim_code[6 * 28 +: 6])));
+
+    read_register(6'h06, value);
+    report("trained_ctle", value == 16'h0005 && ctle_offset == 6'd5,
+           $sformatf("CTLE_OFFSET %0d (expected 5, trip at 4.73 codes)",
+                     signed_code(value[5:0])));
+
+    ok = 1'b1;
+    read_register(6'h0C, value);   ok &= value == 16'h0810;
+    read_register(6'h07, value);   ok &= value == 16'd2560;
+    read_register(DET_CODE, value); ok &= value == 16'd40 && det_code == 6'd40;
+    read_register(CTLE_GAIN, value); ok &= value == 16'd3 && ctle_gain == 3'd3;
+    read_register(6'h0D, value);   h0_mv = $signed(value) / 4;
+    read_register(6'h0E, value);   h1_mv = $signed(value) / 4;
+    read_register(6'h0F, value);   h2_mv = $signed(value) / 4;
+    ok &= h0_mv >= 120 && h0_mv <= 140 && h1_mv >= 50 && h1_mv <= 70 && h2_mv >= 10 &&
+          h2_mv <= 30;
+    read_register(DFE_SUM, value); ok &= value == 16'd2;
+    read_register(DFE_DIFF, value); ok &= value == 16'd1;
+    ok &= trained && error == 4'd0 && !cal_en && !cal_input && !fast_charge && !idle_request;
+    report("training", ok,
+           $sformatf("%0d words (%0d UI), error %0d, gain %0d, h0 %0d h1 %0d h2 %0d mV, taps %0d/%0d, baseline code %0d",
+                     words, words * 32, error, ctle_gain, h0_mv, h1_mv, h2_mv, dut.tap_sum,
+                     dut.tap_diff, det_code));
+  endtask
+
+  // modes after training keep every code and restart only their own counters
+  task automatic check_modes();
+    logic [173:0] trims;
+    logic [5:0]   offset_code;
+    logic [2:0]   gain;
+    logic [15:0]  value, droop_read, sweeps_read;
+    logic [31:0]  bits_counted, errors_counted;
+    int sum, difference;
+    bit ok;
+
+    trims = trim_code;
+    offset_code = ctle_offset;
+    gain = ctle_gain;
+    sum = dut.tap_sum;
+    difference = dut.tap_diff;
+
+    mode = 2'd1;
+    wait_words(200);
+    read_counter(CHK_BITS_LO, bits_counted);
+    read_counter(CHK_ERRS_LO, errors_counted);
+    ok = bits_counted > 32 * 190 && bits_counted <= 32 * 200 && errors_counted == 0;
+    mode = 2'd2;
+    wait_words(10);
+    read_register(6'h11, sweeps_read);
+    ok &= sweeps_read == 16'd0 && det_code == 6'd0;
+    model_half_mv = 344.5;
+    while (int'(dut.sweeps) < 2) wait_words(1);
+    read_register(6'h10, droop_read);
+    read_register(6'h11, sweeps_read);
+    ok &= droop_read == 16'd48 && sweeps_read == 16'd2;
+    model_half_mv = 350.5;
+    mode = 2'd1;
+    wait_words(20);
+    read_counter(CHK_BITS_LO, bits_counted);
+    ok &= bits_counted <= 32 * 20;
+    mode = 2'd0;
+    wait_words(4);
+    ok &= det_code == 6'd40 && trim_code == trims && ctle_offset == offset_code &&
+          ctle_gain == gain && dut.tap_sum == sum && dut.tap_diff == difference && trained;
+    report("modes", ok,
+           $sformatf("checker %0d bits %0d errors, droop %0d, sweeps %0d, codes kept %0d",
+                     bits_counted, errors_counted, $signed(droop_read), sweeps_read,
+                     trim_code == trims && ctle_offset == offset_code && ctle_gain == gain));
+
+    // register writes override the trained values
+    write_register(CTLE_GAIN, 16'h0006);
+    write_register(DFE_SUM, 16'h0007);
+    read_register(DFE_SUM, value);
+    ok = ctle_gain == 3'd6 && dut.tap_sum == -3'sd1 && value == 16'h0007 &&
+         dut.tap_diff == difference;
+    read_register(6'h3D, value);
+    ok &= value == 16'h0000;
+    report("overrides", ok, $sformatf("ctle_gain %0d, tap_sum %0d", ctle_gain, dut.tap_sum));
+  endtask
+
+  // both trims through rx_trim, every comparator with its own trip, the word built bit by bit
+  logic [223:0] trim_word = '0;
+  logic [7:0]   trim_detections = '0;
+  logic         trim_comparators = 1'b0, trim_offset = 1'b0;
+  logic         trim_start = 1'b0, trim_count = 1'b0, trim_decide = 1'b0;
+  logic [173:0] unit_trim_code;
+  logic [5:0]   unit_ctle_offset;
+  logic         unit_comparators_done, unit_comparators_fail, unit_offset_done, unit_offset_fail;
+
+  rx_trim unit_trim (
+    .clk_word(unit_clk), .rst_n(unit_rst_n), .word(trim_word), .detections(trim_detections),
+    .comparators_active(trim_comparators), .offset_active(trim_offset), .start(trim_start),
+    .count(trim_count), .decide(trim_decide), .trim_code(unit_trim_code),
+    .ctle_offset(unit_ctle_offset), .comparators_done(unit_comparators_done),
+    .comparators_fail(unit_comparators_fail), .offset_done(unit_offset_done),
+    .offset_fail(unit_offset_fail)
+  );
+
+  // residual offset of comparator c after trim, 2 mV a step
+  function automatic real residual_mv(input int c);
+    return -2.0 * trip_steps[c] + 2.0 * signed_code(unit_trim_code[6 * c +: 6]);
+  endfunction
+
+  task automatic run_trim(input bit offset_step, output int words);
+    trim_comparators = !offset_step;
+    trim_offset = offset_step;
+    trim_start = 1'b1;
+    tick();
+    trim_start = 1'b0;
+    words = 0;
+    while (!(offset_step ? unit_offset_done : unit_comparators_done) && words < 100) begin
+      trim_count = words % 10 >= 2;
+      trim_decide = words % 10 == 9;
+      for (int i = 0; i < 32; i++)
+        for (int k = 0; k < 7; k++)
+          if (offset_step)
+            trim_word[7 * i + k] = k == 3 &&
+                                   7.3 - 1.5 * signed_code(unit_ctle_offset) >
+                                   residual_mv(7 * (i % 4) + 3) + noise(0.2);
+          else
+            trim_word[7 * i + k] = -residual_mv(7 * (i % 4) + k) > noise(0.2);
+      for (int j = 0; j < 8; j++)
+        trim_detections[j] = !offset_step && -residual_mv(28) > noise(0.2);
+      tick();
+      words++;
+    end
+    trim_count = 1'b0;
+    trim_decide = 1'b0;
+    trim_comparators = 1'b0;
+    trim_offset = 1'b0;
+  endtask
+
+  task automatic check_trim();
+    int words, offset_words, wrong;
+    unit_reset();
+    run_trim(1'b0, words);
+    wrong = 0;
+    for (int c = 0; c < 29; c++)
+      if (signed_code(unit_trim_code[6 * c +: 6]) != expected_trim(c))
+        wrong++;
+    report("trim", wrong == 0 && !unit_comparators_fail && words == 70,
+           $sformatf("%0d of 29 comparators off the code above their trip after %0d words, TRIM_0 %0d TRIM_28 %0d",
+                     wrong, words, signed_code(unit_trim_code[0 +: 6]),
+                     signed_code(unit_trim_code[6 * 28 +: 6])));
+
+    // the k = 3 comparators keep 0.2 mV, so the CTLE trip lies at 4.73 codes
+    run_trim(1'b1, offset_words);
+    report("ctle_trim", unit_ctle_offset == 6'd5 && !unit_offset_fail && offset_words == 70,
+           $sformatf("CTLE offset code %0d after %0d words (expected 5)",
+                     signed_code(unit_ctle_offset), offset_words));
+  endtask
+
+  // every register address against distinct inputs
+  logic [5:0]  map_address = '0;
+  logic [15:0] map_data;
+  logic [173:0] map_trims;
+  logic signed [2:0] map_sum, map_diff;
+  logic [2:0]  map_gain;
+  logic        map_clear;
+
+  initial
+    for (int c = 0; c < 29; c++)
+      map_trims[6 * c +: 6] = 6'(c + 3);
+
+  rx_registers unit_registers (
+    .clk_word(unit_clk), .rst_n(unit_rst_n), .reg_addr(map_address), .reg_wdata(16'd0),
+    .reg_we(1'b0), .reg_rdata(map_data), .bit_count(32'h1234_5678),
+    .error_count(32'h9ABC_DEF0), .step(4'd7), .trained(1'b1), .error(4'd9),
+    .trained_sum(3'sd3), .trained_diff(-3'sd2), .trained_gain(3'd5), .det_code(6'd41),
+    .ctle_offset(6'o45), .det_baseline(16'd2600), .h0(16'sd520), .h1(-16'sd60),
+    .h2(16'sd7), .droop(-16'sd16), .sweeps(16'd300), .trim_code(map_trims),
+    .tap_sum(map_sum), .tap_diff(map_diff), .ctle_gain(map_gain), .check_clear(map_clear)
+  );
+
+  function automatic logic [15:0] map_expected(input int address);
+    case (address)
+      'h01: return 16'h0003;
+      'h02: return 16'h0006;
+      'h03: return 16'h0005;
+      'h04: return 16'd41;
+      'h06: return 16'o45;
+      'h07: return 16'd2600;
+      'h08: return 16'h5678;
+      'h09: return 16'h1234;
+      'h0A: return 16'hDEF0;
+      'h0B: return 16'h9ABC;
+      'h0C: return 16'h0719;
+      'h0D: return 16'd520;
+      'h0E: return 16'hFFC4;
+      'h0F: return 16'd7;
+      'h10: return 16'hFFF0;
+      'h11: return 16'd300;
+      default: return address >= 'h20 && address <= 'h3C ? 16'(address - 'h20 + 3) : 16'h0000;
+    endcase
+  endfunction
+
+  task automatic check_register_map();
+    int wrong;
+    string detail;
+    unit_reset();
+    wrong = 0;
+    detail = "";
+    for (int address = 0; address < 64; address++) begin
+      map_address = 6'(address);
+      #1;
+      if (map_data !== map_expected(address)) begin
+        wrong++;
+        detail = {detail, $sformatf(" 0x%02h=%04h", address, map_data)};
+      end
+    end
+    report("register_map", wrong == 0, $sformatf("%0d of 64 addresses wrong%s", wrong, detail));
+  endtask
+
+  // mode changes on the untrained lane: codes stay, the checker restarts, no scan starts
+  task automatic check_mode_changes();
+    logic [173:0] trims;
+    logic [5:0]   offset_code, detector_code_before;
+    logic [15:0]  sweeps_read;
+    logic [31:0]  bits_first, bits_again;
+    bit ok;
+    set_taps(2, -1);
+    write_register(CTLE_GAIN, 16'h0004);
+    trims = trim_code;
+    offset_code = ctle_offset;
+    detector_code_before = det_code;
+    mode = 2'd1;
+    wait_words(12);
+    read_counter(CHK_BITS_LO, bits_first);
+    mode = 2'd2;
+    wait_words(6);
+    read_register(6'h11, sweeps_read);
+    ok = sweeps_read == 16'd0 && det_code == detector_code_before;
+    mode = 2'd1;
+    wait_words(3);
+    read_counter(CHK_BITS_LO, bits_again);
+    mode = 2'd0;
+    wait_words(2);
+    ok &= bits_first == 32 * 12 && bits_again == 32 * 3 && trim_code == trims &&
+          ctle_offset == offset_code && ctle_gain == 3'd4 && dut.tap_sum == 3'sd2 &&
+          dut.tap_diff == -3'sd1;
+    report("mode_changes", ok,
+           $sformatf("checker bits %0d then %0d after re-entry, sweeps %0d untrained, gain %0d taps %0d/%0d",
+                     bits_first, bits_again, sweeps_read, ctle_gain, dut.tap_sum, dut.tap_diff));
+  endtask
 
   int passed = 0;
   int failed = 0;
@@ -292,17 +955,17 @@ module test_rx_logic;
     // registers
     ok = ctle_gain == 3'd0 && det_code == 6'd0 && data_valid == 1'b0;
     write_register(CTLE_GAIN, 16'h0005);
-    write_register(DET_CODE, 16'h002B);
     write_register(DFE_SUM, 16'h0006);
     write_register(DFE_DIFF, 16'h0001);
-    ok &= ctle_gain == 3'd5 && det_code == 6'h2B;
+    ok &= ctle_gain == 3'd5;
     read_register(CTLE_GAIN, value); ok &= value == 16'h0005;
-    read_register(DET_CODE, value);  ok &= value == 16'h002B;
+    read_register(DET_CODE, value);  ok &= value == {10'd0, det_code};
     read_register(DFE_SUM, value);   ok &= value == 16'h0006;
     read_register(DFE_DIFF, value);  ok &= value == 16'h0001;
-    read_register(STATUS, value);    ok &= value == 16'h0000;
+    read_register(STATUS, value);    ok &= value == 16'h0100;
     read_register(6'h3F, value);     ok &= value == 16'h0000;
-    ok &= trim_code == '0 && cal_en == 1'b0 && trained == 1'b0 && error == 4'd0;
+    ok &= trim_code == '0 && cal_en == 1'b0 && cal_input == 1'b0 && trained == 1'b0 &&
+          error == 4'd0 && fast_charge && idle_request && ctle_offset == '0;
     report("registers", ok, $sformatf("ctle_gain %0d det_code 0x%0h", ctle_gain, det_code));
 
     // programmed taps on the 130/70/20 mV channel, one flipped bit fixes the alignment
@@ -373,6 +1036,8 @@ module test_rx_logic;
            $sformatf("errors: taps 0/3 %0d, 3/-1 %0d, -2/-1 %0d; on 130/110/40 taps 0/0 %0d, 3/1 %0d",
                      wrong_edge_diff, wrong_edge_sum, wrong_swapped, wrong_zero, wrong_heavy));
 
+    check_mode_changes();
+
     // checker on clean data, then with one flipped bit
     h1_mv = 70;
     h2_mv = 20;
@@ -411,6 +1076,20 @@ module test_rx_logic;
     report("checker_flip", ok,
            $sformatf("bits %0d (expected %0d), errors %0d (expected 3 for one flipped bit)",
                      bits_counted, expected_bits, errors_counted));
+
+    channel_on = 1'b0;
+    check_sar();
+    check_trim();
+    check_detector();
+    check_noise_scan();
+    check_sequencer();
+    check_register_map();
+
+    // the whole training against the front-end model takes about four minutes
+    if ($test$plusargs("training")) begin
+      check_training();
+      check_modes();
+    end
 
     // whole-run monitors
     report("word_clock", word_periods > 100 && word_clock_faults == 0,

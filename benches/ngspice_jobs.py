@@ -1,0 +1,117 @@
+"""ngspice runs shared by the command benches: core slots, run folders, end checks and tables."""
+
+import contextlib
+import fcntl
+import os
+import subprocess
+import threading
+import time
+from pathlib import Path
+
+
+class SimulationError(Exception):
+    pass
+
+
+_printing = threading.Lock()
+
+
+def say(text):
+    """One whole line at a time, since runs report from several threads."""
+    with _printing:
+        print(text, flush=True)
+
+
+def slot_count():
+    return int(os.environ.get("ILMORA_SLOTS", str(len(os.sched_getaffinity(0)))))
+
+
+def slot_folder():
+    return Path(os.environ.get("ILMORA_SLOT_DIR", f"/tmp/ilmora-slots-{os.getuid()}"))
+
+
+@contextlib.contextmanager
+def core_slot():
+    """Holds one of the machine's cores for one ngspice run.
+
+    Sign-off starts benches and corners side by side and each bench starts runs of its own, so every
+    run of every bench takes a lock on one of slot_count() files in one folder and the total stays at
+    the core count.
+    """
+    folder = slot_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    count = slot_count()
+    handles = [open(folder / f"slot{index}", "a") for index in range(count)]
+    held = None
+    try:
+        while held is None:
+            for handle in handles:
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    held = handle
+                    break
+                except BlockingIOError:
+                    continue
+            if held is None:
+                time.sleep(0.2)
+        yield
+    finally:
+        if held is not None:
+            fcntl.flock(held, fcntl.LOCK_UN)
+        for handle in handles:
+            handle.close()
+
+
+def run_ngspice(deck_path, label=None, quiet=False):
+    """Runs one deck in its own folder under a core slot; returns the log text and the CPU seconds used."""
+    deck_path = Path(deck_path)
+    label = label or deck_path.parent.name + "/" + deck_path.name
+    log_path = deck_path.with_suffix(".log")
+    with core_slot():
+        if not quiet:
+            say(f"# started {label}")
+        with open(log_path, "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+    seconds = usage.ru_utime + usage.ru_stime
+    code = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text(errors="replace")
+    if code != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
+        raise SimulationError(f"{label}: ngspice failed (exit {code}); see {log_path}")
+    if "DONE" not in text.split():
+        raise SimulationError(f"{label}: the analysis never reached its end; see {log_path}")
+    if not quiet:
+        say(f"# finished {label} in {seconds:.1f} CPU s")
+    return text, seconds
+
+
+def check_end(path, stop):
+    """An aborted transient can still exit 0, so the table must reach the stop time."""
+    with open(path, "rb") as table:
+        table.seek(0, os.SEEK_END)
+        table.seek(max(0, table.tell() - 4096))
+        last = table.read().decode(errors="replace").strip().split("\n")[-1].split()
+    try:
+        end = float(last[0])
+    except (IndexError, ValueError):
+        raise SimulationError(f"{path}: garbled last line") from None
+    if end < stop - 2e-12:
+        raise SimulationError(f"{path}: the transient stopped at {end:.4e} s of {stop:.4e} s")
+
+
+def read_table(path, columns):
+    """A wrdata table with a header line, as a dict of columns; every named column must be there."""
+    lines = Path(path).read_text().split("\n")
+    header = lines[0].split() if lines else []
+    if not header or header[0] != "time" or any(name not in header for name in columns):
+        raise SimulationError(f"{path}: expected columns time {' '.join(columns)}, found {' '.join(header)}")
+    try:
+        rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if any(len(row) != len(header) for row in rows):
+        raise SimulationError(f"{path}: a row does not have {len(header)} columns")
+    if len(rows) < 10:
+        raise SimulationError(f"{path}: only {len(rows)} rows")
+    return {name: [row[header.index(name)] for row in rows] for name in header}

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Offset bench: characterise, trim on the model, then measure every trimmed comparator on transistors."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import blocks
+from ngspice_jobs import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+SEEDS = [1, 2]
+CM_STEP = 0.015
+
+# lane timing, for the chars.txt that the model reads
+UI = 125e-12
+TX_START = 300e-12
+CLOCK_START = 500e-12
+WARMUP_BITS = 48
+COUNTED_BITS = 384
+PRBS_SEED = 0x7F
+
+
+class OffsetError(Exception):
+    pass
+
+
+def write_chars(folder, vdd, rscale, seed, result):
+    """The chars.txt that the model's trim reads, with this seed's taps and clock delay."""
+    lines = [f"ui_s = {UI:.6e}", f"tx_start_s = {TX_START:.6e}", f"clock_start_s = {CLOCK_START:.6e}",
+             f"clock_delay_s = {result['clock_delay']:.6e}", f"vdd_v = {vdd:g}", f"r_term_ohm = {50 * rscale:g}",
+             f"warmup_bits = {WARMUP_BITS}", f"counted_bits = {COUNTED_BITS}", f"prbs_seed = {PRBS_SEED}"]
+    lines += [f"t{k}_v = {tap:.6f}" for k, tap in enumerate(result["taps"])]
+    lines.append(f"mismatch_seed = {seed}")
+    (folder / "chars.txt").write_text("\n".join(lines) + "\n")
+
+
+def read_codes(path):
+    """The signed trims trim_0 .. trim_28 of a codes.txt."""
+    values = blocks.read_named(path)
+    codes = []
+    for c in range(blocks.DETECTOR + 1):
+        name = f"trim_{c}"
+        if name not in values:
+            raise OffsetError(f"{path}: no {name}")
+        code = values[name]
+        if code != int(code) or not -31 <= code <= 31:
+            raise OffsetError(f"{path}: {name} = {code:g} is not a code of -31..31")
+        codes.append(int(code))
+    return codes
+
+
+def trim_on_model(folder):
+    binary = ROOT / "build" / "model" / "ilmora"
+    if not binary.exists():
+        raise OffsetError(f"{binary} is missing; run make first")
+    (folder / "codes.txt").unlink(missing_ok=True)
+    result = subprocess.run([str(binary), "trim", str(folder)], capture_output=True, text=True)
+    (folder / "trim.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise OffsetError(f"the model's trim failed (exit {result.returncode}): {result.stderr.strip()[:400]}")
+    figures = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", result.stdout, re.M))
+    return read_codes(folder / "codes.txt"), figures
+
+
+def trained_plan(c, code, taps):
+    """The trained trip at the reference common mode, then 15 mV above and below it.
+
+    The outer thresholds multiply offset and trim alike, so the first trip gets the reach of the
+    untrimmed one.
+    """
+    nominal = blocks.nominal_threshold(c, taps)
+    return [blocks.segment(code=code, cm=0.0, start=nominal, step=0.1, decisions=11, settle=1),
+            blocks.segment(code=code, cm=CM_STEP, start=None, step=0.032, decisions=9, settle=1),
+            blocks.segment(code=code, cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1)]
+
+
+def measure_trained(env, folder, vdd, seed, codes, taps):
+    jobs = {c: (blocks.run_trip_deck, (env, folder / f"trained_comparator{c}", seed, c, trained_plan(c, codes[c], taps), vdd))
+            for c in range(blocks.DETECTOR + 1)}
+    results, errors = blocks.run_all(jobs, blocks.worker_count())
+    if errors:
+        raise OffsetError("; ".join(errors))
+    rows, seconds = {}, 0.0
+    for c, (trips, _, used) in results.items():
+        seconds += used
+        nominal = blocks.nominal_threshold(c, taps)
+        rows[c] = {"residual": trips[0] - nominal, "up": trips[1] - trips[0], "down": trips[2] - trips[0]}
+    return rows, seconds
+
+
+def run_seed(env, folder, vdd, rscale, seed):
+    """Characterise, trim on the model and measure the trained comparators of one mismatch seed."""
+    sub = folder / f"seed{seed}"
+    result = blocks.characterise_blocks(env, sub, vdd, seed)
+    write_chars(sub, vdd, rscale, seed, result)
+    codes, figures = trim_on_model(sub)
+    rows, seconds = measure_trained(env, sub, vdd, seed, codes, result["taps"])
+
+    shifts = result["shifts"]
+    gap, one_bit, side = blocks.largest_gap(shifts)
+    print(f"# seed {seed}: model trim_error {figures.get('trim_error', '?')}, trim_ui {figures.get('trim_ui', '?')}")
+    print(f"# seed {seed}: c code trip_mission_mv residual_mv cm_plus15_mv cm_minus15_mv")
+    for c in range(blocks.DETECTOR + 1):
+        row = rows[c]
+        print(f"#   {c:2d} {codes[c]:+3d} {result['trips'][c][0] * 1e3:8.3f} {row['residual'] * 1e3:7.3f} "
+              f"{row['up'] * 1e3:+7.3f} {row['down'] * 1e3:+7.3f}")
+    return {"rows": rows, "reach": blocks.trim_reach(shifts), "gap": (gap, one_bit, side, seed),
+            "seconds": result["cpu_seconds"] + seconds}
+
+
+def summarise(seeds):
+    """The bench figures over all seeds, in mV."""
+    rows = [row for seed in seeds for row in seed["rows"].values()]
+    slice_rows = [row for seed in seeds for c, row in seed["rows"].items() if c != blocks.DETECTOR]
+    if not rows or not slice_rows:
+        raise OffsetError("no comparator measured")
+    gap, one_bit, _, seed = max(seed["gap"] for seed in seeds)
+    if one_bit <= 0:
+        raise OffsetError(f"seed {seed}: the one-bit trim step is {one_bit * 1e3:.3f} mV")
+    return {"trimmed_offset_mv": max(abs(row["residual"]) for row in rows) * 1e3,
+            "comparators": len(rows),
+            "cm_threshold_error_mv": max(max(abs(row["up"]), abs(row["down"])) for row in slice_rows) * 1e3,
+            "trim_reach_mv": min(seed["reach"] for seed in seeds) * 1e3,
+            "trim_largest_gap_mv": gap * 1e3,
+            "trim_gap_over_step": gap / one_bit}
+
+
+def main():
+    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST")}
+    if not env["header"] or not env["netlist"]:
+        raise OffsetError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run through signoff sim or signoff run")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    rscale = float(os.environ.get("SIGNOFF_RSCALE", "1"))
+
+    # a seed that fails does not stop the other, so one run shows every failure
+    seeds, failures = [], []
+    for seed in SEEDS:
+        try:
+            seeds.append(run_seed(env, folder, vdd, rscale, seed))
+        except (OffsetError, blocks.BlocksError, SimulationError) as error:
+            print(f"# seed {seed} stopped: {error}", flush=True)
+            failures.append(f"seed {seed}: {error}")
+    if failures:
+        raise OffsetError("; ".join(failures))
+
+    figures = summarise(seeds)
+    worst_gap = max(seed["gap"] for seed in seeds)
+    print("# detector comparator: common mode of its whole input moved, not counted in cm_threshold_error_mv")
+    print(f"# largest trim gap on seed {worst_gap[3]}, one-bit step there {worst_gap[1] * 1e3:.3f} mV")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if name != "comparators" else f"{name} = {value}")
+    print(f"cpu_seconds = {sum(seed['seconds'] for seed in seeds):.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OffsetError, blocks.BlocksError, SimulationError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        sys.exit(1)

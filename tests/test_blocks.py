@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
+import offset  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+results = []
+
+
+def case(name):
+    def wrap(function):
+        try:
+            function()
+            results.append((name, None))
+        except Exception as error:  # a crash is a failure of the case
+            results.append((name, f"{type(error).__name__}: {error}"))
+        return function
+    return wrap
+
+
+def expect(condition, message):
+    if not condition:
+        raise AssertionError(message)
+
+
+def expect_raises(error_type, function, *args):
+    try:
+        function(*args)
+    except error_type:
+        return
+    raise AssertionError(f"no {error_type.__name__}")
+
+
+def servo(trip, start, step, count):
+    """The bench servo on an ideal comparator: decide, then step against the decision."""
+    pairs, x = [], start
+    for n in range(count):
+        decision = 1 if x > trip else 0
+        pairs.append((x, decision))
+        x += (-1 if decision else 1) * step / 2 ** n
+    return pairs
+
+
+@case("servo trip from a known threshold, both signs")
+def _():
+    for trip in (12.345e-3, -87.6e-3, 0.021e-3):
+        found = blocks.trip_from_decisions(servo(trip, 0.0, 0.05, 10))
+        expect(abs(found - trip) < 0.1e-3, f"trip {trip * 1e3:.3f} mV found at {found * 1e3:.3f} mV")
+    found = blocks.trip_from_decisions(servo(-3e-3, -0.1, 0.05, 10))
+    expect(abs(found + 3e-3) < 0.1e-3, "start away from zero")
+
+
+@case("servo trip is the middle of the closest pair")
+def _():
+    pairs = [(0.0, 1), (-0.010, 0), (-0.004, 1), (-0.007, 0), (-0.005, 1)]
+    expect(abs(blocks.trip_from_decisions(pairs) + 0.006) < 1e-12, "between -7 and -5 mV")
+    expect(abs(blocks.trip_from_decisions(list(reversed(pairs))) + 0.006) < 1e-12, "order does not matter")
+
+
+@case("servo out of reach or inconsistent fails")
+def _():
+    expect_raises(blocks.BlocksError, blocks.trip_from_decisions, servo(0.3, 0.0, 0.05, 9))
+    expect_raises(blocks.BlocksError, blocks.trip_from_decisions, servo(-0.3, 0.0, 0.05, 9))
+    expect_raises(blocks.BlocksError, blocks.trip_from_decisions, [])
+    expect_raises(blocks.BlocksError, blocks.trip_from_decisions, [(0.002, 0), (0.001, 1)])
+    small = blocks.trip_from_decisions([(0.0101, 0), (0.0100, 1), (0.02, 1), (0.0, 0)])
+    expect(abs(small - 0.01005) < 1e-9, "a 0.1 mV overlap is split in the middle")
+
+
+@case("decisions sampled at the edge and after it")
+def _():
+    vdd = 0.7
+    edges = [blocks.edge_time(n) for n in range(3)]
+    times = [0.0]
+    x = [0.010]
+    q = [0.0]
+    for n, edge in enumerate(edges):
+        level = vdd if n != 1 else 0.0
+        times += [edge + 50e-12, edge + 60e-12, edge + 300e-12, edge + 310e-12]
+        x += [x[-1], x[-1], x[-1], 0.010 - 0.005 * (n + 1)]
+        q += [q[-1], level, level, level]
+    times.append(edges[-1] + blocks.CYCLE)
+    x.append(x[-1])
+    q.append(q[-1])
+    pairs = blocks.decisions(times, x, q, 0, 3, vdd)
+    expect([d for _, d in pairs] == [1, 0, 1], f"decisions {pairs}")
+    expect([round(v * 1e3, 6) for v, _ in pairs] == [10.0, 5.0, 0.0], f"inputs {pairs}")
+    q_mid = [0.35 if t > edges[1] else value for t, value in zip(times, q)]
+    expect_raises(blocks.BlocksError, blocks.decisions, times, x, q_mid, 0, 3, vdd)
+    expect_raises(blocks.BlocksError, blocks.decisions, times, x, q, 0, 5, vdd)
+
+
+@case("servo schedule halves, resets and carries on")
+def _():
+    parts = [blocks.segment(start=0.05, step=0.04, decisions=3, settle=2),
+             blocks.segment(cal_en=1, start=None, step=0.01, decisions=2, settle=1)]
+    steps, resets, targets, firsts = blocks.servo_schedule(parts)
+    expect(steps == [0, 0, 0.04, 0.02, 0.01, 0, 0.01, 0.005], f"steps {steps}")
+    expect(resets == [1, 1, 0, 0, 0, 0, 0, 0], f"resets {resets}")
+    expect(targets == [0.05] * 8, f"targets {targets}")
+    expect(firsts == [2, 6], f"first decisions {firsts}")
+    expect_raises(blocks.BlocksError, blocks.servo_schedule, [blocks.segment(start=None)])
+
+
+@case("pwl holds each value and ramps at its change")
+def _():
+    text = blocks.step_pwl([0.0, 0.0, 0.7, 0.0], lambda slot: slot * 1e-9)
+    numbers = [float(v) for v in text[4:-1].split()]
+    expect(numbers == [0.0, 0.0, 2e-9, 0.0, 2.01e-9, 0.7, 3e-9, 0.7, 3.01e-9, 0.0], f"points {numbers}")
+
+
+@case("sign-magnitude codes")
+def _():
+    expect(blocks.sign_magnitude(-5) == (1, 5), "-5")
+    expect(blocks.sign_magnitude(31) == (0, 31), "+31")
+    expect(blocks.sign_magnitude(0) == (0, 0), "0 is positive")
+    expect_raises(blocks.BlocksError, blocks.sign_magnitude, 32)
+    expect_raises(blocks.BlocksError, blocks.sign_magnitude, -32)
+
+
+@case("comparator units as the lane numbers them")
+def _():
+    expect(blocks.comparator_place(0) == (0, 0, 100, 200, 10), "comparator 0")
+    expect(blocks.comparator_place(10) == (1, 3, 110, 210, 11), "comparator 10")
+    expect(blocks.comparator_place(27) == (3, 6, 127, 227, 13), "comparator 27")
+    expect(blocks.comparator_place(28) == (4, 0, 128, 228, 10), "detector on the slice 0 buffer")
+    expect_raises(blocks.BlocksError, blocks.comparator_place, 29)
+
+
+@case("nominal thresholds from the taps")
+def _():
+    taps = [0.375, 0.4, 0.425, 0.45, 0.475, 0.5, 0.525]
+    expect(abs(blocks.nominal_threshold(1, taps) + 0.1) < 1e-12, "level 1 is t1 - t5")
+    expect(abs(blocks.nominal_threshold(13, taps) - 0.15) < 1e-12, "slice 1 level 6 is t6 - t0")
+    expect(blocks.nominal_threshold(28, taps) == 0.0, "detector")
+
+
+def shifts_from(positive, negative):
+    shifts = {}
+    for bit in range(5):
+        shifts[1 << bit] = positive[bit]
+        shifts[-(1 << bit)] = negative[bit]
+    shifts[31] = sum(positive)
+    shifts[-31] = sum(negative)
+    return shifts
+
+
+@case("largest trim gap and reach, both orders")
+def _():
+    holey = [0.64e-3, 1.7e-3, 3.9e-3, 10.7e-3, 24.4e-3]
+    binary = [1e-3, 2e-3, 4e-3, 8e-3, 16e-3]
+    gap, one_bit, side = blocks.largest_gap(shifts_from(holey, [-w for w in binary]))
+    expect(abs(gap - 7.46e-3) < 1e-9 and side == 1 and abs(one_bit - 0.64e-3) < 1e-12, f"holes up: {gap}, {side}")
+    gap, one_bit, side = blocks.largest_gap(shifts_from(binary, [-w for w in holey]))
+    expect(abs(gap - 7.46e-3) < 1e-9 and side == -1, f"holes down: {gap}, {side}")
+    gap, one_bit, _ = blocks.largest_gap(shifts_from(binary, [-w for w in binary]))
+    expect(abs(gap - 1e-3) < 1e-12 and abs(one_bit - 1e-3) < 1e-12, "binary weights leave one-bit gaps")
+    short = [1e-3, 2e-3, 4e-3, 8e-3, 10e-3]
+    gap, _, _ = blocks.largest_gap(shifts_from(short, [-w for w in short]))
+    expect(abs(gap - 1e-3) < 1e-12, f"a step back is no gap: {gap}")
+    expect(abs(blocks.largest_reversal(shifts_from(short, [-w for w in binary])) - 5e-3) < 1e-12, "step back up")
+    expect(abs(blocks.largest_reversal(shifts_from(binary, [-w for w in short])) - 5e-3) < 1e-12, "step back down")
+    expect(blocks.largest_reversal(shifts_from(binary, [-w for w in binary])) == 0.0, "no step back")
+    expect(abs(blocks.trim_reach({31: 0.040, -31: -0.045}) - 0.040) < 1e-12, "smaller side up")
+    expect(abs(blocks.trim_reach({31: 0.045, -31: -0.040}) - 0.040) < 1e-12, "smaller side down")
+
+
+@case("result lines read, missing, garbled and repeated fail")
+def _():
+    names = blocks.DETECTOR_NAMES
+    values = blocks.read_results((CASES / "blocks_results_good.log").read_text(), names)
+    expect(values["tap63"] == 0.395615 and values["half"] == 0.35, f"values {values}")
+    expect_raises(blocks.BlocksError, blocks.read_results, (CASES / "blocks_results_good.log").read_text(), names + ["t3"])
+    expect_raises(blocks.BlocksError, blocks.read_results, (CASES / "blocks_results_garbled.log").read_text(), names)
+    expect_raises(blocks.BlocksError, blocks.read_results, (CASES / "blocks_results_twice.log").read_text(), names)
+    expect_raises(blocks.BlocksError, blocks.read_results, "", names)
+
+
+@case("operating points off the rails fail")
+def _():
+    good = {"vdd": 0.7, "t3": 0.45, "output_cm": 0.447, "offset_g0": -0.011, "dac-31": 0.078, "shorted": 0.0001}
+    expect(blocks.check_levels(dict(good), 0.7) == good, "a sane operating point passes")
+    for name, value in (("t3", 5.9e18), ("output_cm", -0.2), ("offset_g0", 0.5), ("dac5", -0.36), ("half", 0.0)):
+        expect_raises(blocks.BlocksError, blocks.check_levels, dict(good, **{name: value}), 0.7)
+
+
+@case("clock delay between half-supply crossings")
+def _():
+    times = [n * 1e-12 for n in range(1000)]
+    ramp = lambda start: [min(0.7, max(0.0, (t - start) / 25e-12 * 0.7)) for t in times]
+    table = {"time": times, "cksrc": ramp(487.5e-12), "ck": ramp(507.5e-12)}
+    expect(abs(blocks.clock_delay(table, 0.7) - 20e-12) < 0.01e-12, "20 ps")
+    table["ck"] = [0.0] * len(times)
+    expect_raises(blocks.BlocksError, blocks.clock_delay, table, 0.7)
+
+
+@case("trained codes read, missing, fractional, out of range and garbled fail")
+def _():
+    codes = offset.read_codes(CASES / "blocks_codes_good.txt")
+    expect(len(codes) == 29 and codes[5] == -5 and codes[4] == 4 and codes[28] == 28, f"codes {codes}")
+    expect_raises(offset.OffsetError, offset.read_codes, CASES / "blocks_codes_missing.txt")
+    expect_raises(offset.OffsetError, offset.read_codes, CASES / "blocks_codes_fraction.txt")
+    expect_raises(offset.OffsetError, offset.read_codes, CASES / "blocks_codes_range.txt")
+    expect_raises(blocks.BlocksError, offset.read_codes, CASES / "blocks_codes_garbled.txt")
+    expect_raises(FileNotFoundError, offset.read_codes, CASES / "blocks_codes_absent.txt")
+
+
+def seed_result(seed, residuals, cm, reach, gap):
+    rows = {c: {"residual": residuals.get(c, 0.001), "up": cm.get(c, 0.002), "down": -cm.get(c, 0.002)}
+            for c in range(29)}
+    return {"rows": rows, "reach": reach, "gap": (gap, 0.004, 1, seed), "seconds": 10.0}
+
+
+@case("offset figures pick the worst seed, both orders")
+def _():
+    first = seed_result(1, {5: -0.0093}, {13: 0.0071, 28: 0.050}, 0.061, 0.0045)
+    second = seed_result(2, {20: 0.0042}, {6: 0.0125}, 0.055, 0.0092)
+    for seeds in ([first, second], [second, first]):
+        figures = offset.summarise(seeds)
+        expect(abs(figures["trimmed_offset_mv"] - 9.3) < 1e-9, f"worst residual, magnitude: {figures}")
+        expect(figures["comparators"] == 58, "58 comparators")
+        expect(abs(figures["cm_threshold_error_mv"] - 12.5) < 1e-9, f"slice comparators only: {figures}")
+        expect(abs(figures["trim_reach_mv"] - 55.0) < 1e-9, "least reach")
+        expect(abs(figures["trim_largest_gap_mv"] - 9.2) < 1e-9, "largest gap")
+        expect(abs(figures["trim_gap_over_step"] - 2.3) < 1e-9, "gap over the one-bit step")
+    expect_raises(offset.OffsetError, offset.summarise, [])
+    expect_raises(offset.OffsetError, offset.summarise, [seed_result(1, {}, {}, 0.06, 0.004) | {"gap": (0.004, 0.0, 1, 1)}])
+
+
+@case("trip deck includes, seed and units")
+def _():
+    env = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
+    parts = [blocks.segment(start=0.0), blocks.segment(cal_en=1, code=-3, start=0.0)]
+    deck, stop, firsts = blocks.trip_deck(env, 2, 10, parts, 0.7)
+    lines = deck.split("\n")
+    order = [lines.index(".include /h/header.spice"), lines.index(f".include {blocks.MISMATCH}"),
+             lines.index(".include /h/cells.spice"), lines.index(".param mismatch_seed=2")]
+    expect(order == sorted(order), "header, mismatch, netlist, then the seed")
+    expect(any(line.startswith("xcomp inp inn t3 t3 t3 ") and line.endswith("unit=110") for line in lines), "comparator 10")
+    expect(any(line.endswith("rx_sr_latch unit=210") for line in lines), "its latch")
+    expect(any(line.endswith("rx_clock_buffer unit=11") for line in lines), "slice 1 buffer")
+    expect(firsts == [1, 12] and stop > blocks.edge_time(21), f"segments at {firsts}")
+    deck, _, _ = blocks.trip_deck(env, 1, 28, parts, 0.7)
+    expect("xcomp inp tap tap tap tap ck" in deck and "rsign sign tap" in deck, "detector inputs")
+
+
+@case("operating-point decks set every code")
+def _():
+    env = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
+    deck = blocks.ctle_deck(env, 1, 0.7)
+    expect(deck.count("\nop\n") == len(blocks.ctle_names()), "one op per result")
+    expect("alter vos5 dc = 0.7" in deck and "alter vcal_input dc = 0.7" in deck, "sign bit and short")
+    deck = blocks.detector_deck(env, 1, 0.7)
+    expect(deck.count("alter vc") == 6 and "alter vc5 dc = 0.7" in deck, "code 63 for the top tap")
+
+
+for name, failure in results:
+    print(f"{'pass' if failure is None else 'miss'}: {name}{'' if failure is None else ' - ' + failure}")
+failed = sum(1 for _, failure in results if failure is not None)
+print(f"blocks: {len(results) - failed} passed, {failed} failed")
+sys.exit(1 if failed else 0)
