@@ -37,27 +37,66 @@ Signal path
 -----------
 
 The pads are terminated by 2 × 50 Ω to a centre tap at 5/7 of AVDD (0.50 V at tt), set by a
-20 kΩ and 50 kΩ divider and decoupled by 1 pF. The board couples the trace to the pads through
-100 nF on each side.
+2 kΩ and 5 kΩ divider and decoupled by 10 pF. During the sequencer's settle step a switched
+70 Ω and 175 Ω divider (50 Ω Thévenin, about 2 mW) drives the centre tap through a coupling
+switch, so the uncharged 10 nF board capacitors bring the pad common mode within 5 mV of the centre
+tap inside the step. When ``fast_charge`` falls the coupling switch opens first and the two legs
+follow about 10 ns later.
 
 ``rx_ctle`` is one CML stage with a 192-fin slvt input pair, split 288-fin tails, 278 Ω loads
 and two degeneration sections between the sources. The first section (1.7 kΩ ∥ 93 fF) cancels
 the loss slope near Nyquist, and the second (1.3 kΩ ∥ 710 fF) flattens the skin-effect tail
 that the 2-tap DFE can't reach. The 3-bit gain code adds copies of the network at weights 1, 2
-and 4 through switches, and code 7 has the most gain. ``rx_ctle_bias`` holds the output common
-mode at the ladder midpoint with a replica half-stage and a five-transistor OTA fed by the 20 µA
-bias current.
+and 4 through switches, and code 7 has the most gain. A 6-bit sign-magnitude offset DAC sinks a
+current from one output and sources the same current into the other, about 2.5 mV a code at tt,
+and a positive code lowers outp − outn. ``cal_input`` closes a 65 Ω switch across the outputs.
+``rx_ctle_bias`` holds the output common mode at the ladder midpoint with a replica half-stage
+and a five-transistor OTA fed by the 20 µA bias current.
 
 ``rx_ladder`` is six 1.5 kΩ segments between VREFL (0.375 V) and VREFH (0.525 V), with 8 pF on
 every tap. Comparator k of each slice takes REFP = t\ :sub:`k` and REFN = t\ :sub:`6−k`, so its
 differential threshold is (k − 3) × 50 mV.
 
-``rx_comparator`` is a four-input StrongARM with separate tails for the signal and reference
-pairs, 24-fin slvt inputs, buffered outputs that are both low in reset, and a 6-bit
-sign-magnitude trim of switched capacitors on the integrating nodes. A low trim sign raises the
-threshold. ``rx_sr_latch`` holds each decision for the whole 500 ps cycle. Each slice has one
-``rx_clock_buffer``, and a fifth buffer on phase 270 gives the logic its ``clk_2g``, which puts
-both capture edges near the middle of the latch outputs' valid windows.
+``rx_comparator`` is a four-input StrongARM. Each of its four input devices has its own clocked
+tail, a stack of two 6-fin devices, and 3 kΩ joins the sources of each pair, so both pairs stay
+linear past ±175 mV and an offset trimmed at zero threshold holds at the outer thresholds to
+within 5.7 mV at tt. The outputs are buffered and both low in reset. A 6-bit sign-magnitude trim
+hangs binary unit cells of 0.4 fF on the integrating nodes, and a positive code raises the trip
+voltage. ``cal_en`` moves the reference pair onto t3. ``rx_sr_latch`` holds each decision for the
+whole 500 ps cycle. Each slice has one ``rx_clock_buffer``, and a fifth buffer on phase 270 gives
+the logic its ``clk_2g``, which puts both capture edges near the middle of the latch outputs'
+valid windows.
+
+Every transistor carries a threshold offset drawn from a fixed seed with sigma
+``sigvt_fin``/√nfin, and each block instance has its own draws, so a block simulated on its own
+has the same devices as in the whole lane.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim and offset DACs, schematic
+     - tt
+     - ss
+     - ff
+   * - Comparator trim, code ±31 (comparator 3, nominal)
+     - 126.9 / −128.8 mV
+     - 144.2 / −147.0 mV
+     - 102.2 / −103.3 mV
+   * - Comparator trim, code ±1
+     - 5.0 / −6.4 mV
+     - 5.8 / −8.1 mV
+     - 3.9 / −4.7 mV
+   * - CTLE offset DAC reach, nominal
+     - 77.4 mV
+     - 65.6 mV
+     - 87.9 mV
+   * - Clock to latch output at 2 mV
+     - 47.5 ps
+     - 65.9 ps
+     -
+
+The trim figures come from ``benches/blocks/comparator_trim.py`` and the CTLE DAC from
+``benches/blocks/ctle_offset.py``, each at the corner named.
 
 Supply-noise detector
 ---------------------
@@ -89,19 +128,23 @@ Logic
    * - det_out
      - in
      - 1
-     - detector comparator
+     - detector comparator, captured with slice 0
    * - trim_code
      - out
      - 29 × 6
-     - comparator trims, zero in this cut
-   * - ctle_gain
+     - comparator trims, comparator c = 7s + k at bits 6c + 5 … 6c, detector at c = 28
+   * - ctle_gain, ctle_offset
      - out
-     - 3
-     - CTLE gain code, from register 0x03
-   * - cal_en, det_code
+     - 3, 6
+     - CTLE gain code and offset DAC code
+   * - cal_en, cal_input, det_code
      - out
-     - 1, 6
-     - calibration switches (low in this cut), detector tap from register 0x04
+     - 1, 1, 6
+     - reference pairs onto t3 and detector input short, CTLE output short, detector tap
+   * - fast_charge, idle_request
+     - out
+     - 1, 1
+     - centre-tap drive, electrical idle asked of the far transmitter
    * - data, data_valid, clk_word
      - out
      - 32, 1, 1
@@ -117,7 +160,7 @@ Logic
    * - trained, error
      - out
      - 1, 4
-     - sequencer status, zero in this cut
+     - sequencer status
 
 Slices 0 and 1 are captured on the rising edge of ``clk_2g``, slices 2 and 3 on its falling
 edge, and all four again on the next rising edge. Eight cycles make one word. The DFE is loop
@@ -126,47 +169,224 @@ T(+1, +1) = SUM, T(−1, −1) = −SUM, T(+1, −1) = DIFF and T(−1, +1) = �
 SUM and DIFF are h1 + h2 and h1 − h2, each rounded on its own, so no threshold is more than
 25 mV from its exact value.
 
+Training
+~~~~~~~~
+
+After reset the sequencer trains the lane without help from the host. A step that fails or times
+out sets ``error`` if no earlier step has, and the sequence goes on so that the lane still carries
+data, but ``trained`` then stays low. ``trained`` rises at step 8 only if ``error`` is 0. One word is
+32 UI, and every length is in UI at 8 GBd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What runs
+     - Outputs high
+     - Length
+     - Time-out
+   * - 1 settle
+     - timer
+     - fast_charge, idle_request
+     - 131 072
+     - 132 152
+   * - 2 idle wait
+     - timer
+     - idle_request
+     - 4 096
+     - 5 176
+   * - 3 comparator trim
+     - 29 SARs, 7 decisions of 64 samples
+     - idle_request, cal_en, cal_input
+     - 2 240
+     - 3 320
+   * - 4 CTLE offset trim
+     - one SAR, 7 decisions of 256 pooled samples of the four k = 3 comparators
+     - idle_request
+     - 2 240
+     - 3 320
+   * - 5 detector baseline
+     - 64 codes of 256 samples
+     -
+     - 69 632
+     - 70 712
+   * - 6 gain
+     - 8 codes of 516 LMS update slots
+     -
+     - 132 096
+     - 133 176
+   * - 7 DFE adaptation
+     - 16 388 LMS update slots
+     -
+     - 524 416
+     - 525 496
+
+Each time-out is the step's length, plus the 56 UI from the comparator latch to the counting
+``clk_word`` edge, plus 1 024 UI for the handshakes between blocks. The time-outs sum to
+873 352 UI, below 2\ :sup:`20` UI. After every change of a trim, CTLE offset or detector code the
+first two words are discarded.
+
+Each SAR searches the signed code −31 … +31 in six decisions and sets the code just above the
+trip. A decision goes up when more than half its samples are ones. A seventh decision is taken at
+the final code, and the SAR fails only when it still asks for more trim at +31 or −31.
+
+The baseline is the count of samples above each detector tap summed over the 64 codes, in 1/64
+code, and must lie between codes 8 and 56. After it ``det_code`` rests at the nearest whole code.
+
+The gain step and the DFE adaptation run sign-sign LMS on estimates h0, h1 and h2 in 0.25 mV
+units, one symbol a word, against the flash level L = (n − 3.5) × 50 mV of a symbol with n ones.
+The expected level is E = h0·d0 + h1·d1 + h2·d2 with the DFE's decisions, and each estimate moves by
+its step times sign(L − E) times its own decision. A slot is skipped when n = 7 and E > 150 mV, or
+n = 0 and E < −150 mV. Each run starts from 130, 0 and 0 mV, takes steps of 1 mV for its first half
+(gain) or quarter (adaptation) and 0.25 mV after, and ends on the mean over its last 128 or 4 096
+slots. The gain step runs at every code and keeps the code whose h0 lies nearest 130 mV, the higher
+code on a tie, and fails unless some code lies within 30 mV. After the adaptation
+DFE_SUM = round(h1 + h2) and DFE_DIFF = round(h1 − h2) on the 50 mV grid, limited to ±3.
+
+The LMS estimate rests on the centre of a 50 mV flash cell when little residual ISI dithers it,
+and once h0 + h1 passes the 150 mV comparator it can't separate h0 from h1. On the project's
+channel h1 is a few mV and the taps round to zero, but a channel with a large h1 is not trained
+correctly, as the logic bench shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Meaning
+   * - 0
+     - no failure
+   * - 3
+     - a comparator trim ended at ±31 still asking for more
+   * - 4
+     - the CTLE offset trim ended at ±31 still asking for more
+   * - 5
+     - the detector baseline lies outside codes 8 to 56
+   * - 8 + step
+     - that step timed out; 14 is a gain step in which no code came within 30 mV of 130 mV
+
+Modes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - What runs besides the DFE data path
+   * - 0 mission
+     - nothing
+   * - 1 PRBS check
+     - checker counters, restarted on entry
+   * - 2 noise scan
+     - detector sweep, DROOP and SWEEPS, restarted on entry, once trained
+
+A mode change restarts only the entered mode's own counters and never touches a trained code. In
+noise scan the detector sweep repeats, and at the end of each sweep DROOP is set to
+2 × (baseline − mean) referred to the supply. DROOP is signed, so a supply above the baseline reads
+negative, and SWEEPS counts completed sweeps, one every 69 632 UI.
+
+The PRBS7 checker (x\ :sup:`7` + x\ :sup:`6` + 1) is self-synchronising on the decided bits, so
+one wrong bit counts as three errors.
+
+Registers
+~~~~~~~~~
+
+Registers are 16 bits wide, written on ``clk_word`` while ``reg_we`` is high, and read
+combinationally. Unlisted addresses read 0.
+
 .. list-table::
    :header-rows: 1
 
    * - Address
      - Register
-     - Bits
+     - Access
+     - Content
    * - 0x01
      - DFE_SUM
-     - [2:0], signed, 50 mV steps
+     - read, write
+     - signed 3-bit step of 50 mV; a write overrides the trained value until reset
    * - 0x02
      - DFE_DIFF
-     - [2:0], signed, 50 mV steps
+     - read, write
+     - as DFE_SUM
    * - 0x03
      - CTLE_GAIN
-     - [2:0]
+     - read, write
+     - gain code; a write overrides the trained value until reset
    * - 0x04
      - DET_CODE
-     - [5:0]
+     - read
+     - current detector tap
    * - 0x05
      - CHK_CTRL
-     - [0] clears the checker counters
+     - write
+     - bit 0 clears the checker counters
+   * - 0x06
+     - CTLE_OFFSET
+     - read
+     - sign-magnitude
+   * - 0x07
+     - DET_BASELINE
+     - read
+     - unsigned, 1/64 code
    * - 0x08, 0x09
      - CHK_BITS
-     - low and high halves, read only
+     - read
+     - bits checked, low and high halves
    * - 0x0A, 0x0B
      - CHK_ERRS
-     - low and high halves, read only
+     - read
+     - bit errors, low and high halves
    * - 0x0C
      - STATUS
-     - [4] trained, [3:0] error
+     - read
+     - [11:8] step, [4] trained, [3:0] error
+   * - 0x0D … 0x0F
+     - H0, H1, H2
+     - read
+     - signed estimates, 0.25 mV
+   * - 0x10
+     - DROOP
+     - read
+     - signed, 0.25 mV of supply
+   * - 0x11
+     - SWEEPS
+     - read
+     - completed noise-scan sweeps
+   * - 0x20 + c
+     - TRIM_c
+     - read
+     - trim of comparator c = 0 … 28, sign-magnitude
 
-The PRBS7 checker (x\ :sup:`7` + x\ :sup:`6` + 1) is self-synchronising on the decided bits, so
-one wrong bit counts as three errors.
+Board requirements
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Requirement
+   * - Board coupling
+     - 10 nF on each side, so the fast charge settles the pads inside the settle step
+   * - Far transmitter
+     - holds 0 V differential at its common mode while ``idle_request`` is high, because no on-die
+       short removes its data during calibration
+   * - VREFH, VREFL
+     - 0.525 V and 0.375 V from 20 Ω with 100 nF at the pin
+   * - VDETH, VDETL
+     - 0.398 V and 0.270 V from 20 Ω with 100 nF at the pin
+   * - Bias
+     - 20 µA into ``ibias``
+   * - Clocks
+     - four 2 GHz phases 125 ps apart, 0 to AVDD, through 50 Ω with 20 ps edges
 
 Results
 -------
 
-The lane figures come from one run of ``make test`` in a clean clone, whose ``signoff run``
-ran the lane at every corner on the schematic with nominal devices and counted 384 PRBS7 bits
-after 48 UI of warm-up. The return loss comes from the ``rl`` deck of the same run, also on
-the schematic.
+Every transistor carries its mismatch draw of seed 1, and the lane runs the codes that the logic
+found when it trained from reset on the model at the same corner. The lane figures come from
+``signoff sim signoff/rx.toml lane`` at each corner on the schematic, which counted 384 PRBS7 bits
+in three segments of 128, each after its own 48 UI of warm-up. The power-up and return-loss figures
+come from the ``powerup`` and ``rl`` decks through ``signoff sim``, also on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -175,46 +395,72 @@ the schematic.
      - tt
      - ss
      - ff
+   * - Training, UI from reset to trained, model
+     - 866 480
+     - 866 480
+     - 866 480
+   * - Training error code, model
+     - 0
+     - 0
+     - 0
+   * - Gain code, CTLE offset code, detector code, model
+     - 4, +2, 39
+     - 2, 0, 29
+     - 6, +2, 47
+   * - DFE sum and difference codes, model
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - Bit errors in 384 bits compared
      - 0
      - 0
      - 0
-   * - CTLE gain code
-     - 3
-     - 1
-     - 6
    * - Sample margin, schematic
-     - 121.1 mV
-     - 113.5 mV
-     - 103.0 mV
+     - 123.5 mV
+     - 123.8 mV
+     - 99.6 mV
    * - Sample margin on the same bits, model
-     - 124.6 mV
-     - 115.3 mV
-     - 107.1 mV
+     - 126.3 mV
+     - 124.5 mV
+     - 101.7 mV
+   * - CTLE output against the model, rms and worst
+     - 4.9, 13.0 mV
+     - 5.2, 23.2 mV
+     - 8.0, 18.7 mV
    * - Front-end energy
-     - 0.30 pJ/bit
-     - 0.24 pJ/bit
-     - 0.40 pJ/bit
+     - 0.36 pJ/bit
+     - 0.28 pJ/bit
+     - 0.46 pJ/bit
    * - Supply ripple during the counted bits
-     - 40.4 mVpp
-     - 40.4 mVpp
+     - 40.7 mVpp
      - 40.5 mVpp
+     - 40.9 mVpp
    * - Mean differential pad voltage
-     - 2.8 mV
-     - 3.1 mV
-     - 2.5 mV
+     - 2.6 mV
+     - 2.9 mV
+     - 2.3 mV
+   * - Least capture window of the logic
+     - 183.6 ps
+     - 163.9 ps
+     - 202.0 ps
+   * - Pad common mode within 5 mV after power-up
+     - 80 411 UI
+     - 103 160 UI
+     - 66 511 UI
    * - Differential return loss, worst to 8 GHz
      - 14.1 dB
-     - 13.1 dB
+     - 13.2 dB
      - 14.1 dB
 
-The CTLE equalises the channel almost fully, with h1 at 4.6 mV (tt), −2.3 mV (ss) and 16.9 mV
-(ff) in the model's pulse responses, so both DFE thresholds round to zero at every corner and
-the 25 mV tap-rounding budget is not spent.
+The CTLE equalises the channel almost fully, so h1 is a few mV (6.2 mV at tt in the model's pulse
+responses) and both DFE thresholds round to zero at every corner. The LMS reads the data level on
+the centre of a flash cell, so the gain step keeps a code whose data level lies above 130 mV
+(144 mV at tt).
 
-The pad common mode at power-up comes within 5 mV of the centre tap only 13.2 ms after the
-supply rises (``signoff sim signoff/rx.toml powerup --corner tt``, schematic), far past the
-8 192 UI settling step, so that row is open.
+The ``offset`` bench (tt, seeds 1 and 2, 58 comparators, schematic) reads 16.9 mV of worst offset
+after trim against the specification's 12 mV, which is unmet. Most of the worst residuals sit at
+the ±100 and ±150 mV thresholds, where one trim code moves the trip more than at zero, where the
+trim is found. The threshold moves by at most 2.6 mV at ±15 mV of common-mode difference.
 
 The error count covers only the bits counted. Devices are silent in transient, so the run says
 nothing about the error rate under noise.

@@ -18,35 +18,54 @@ package RLC ─► AVDD ─► rx_divider ─► rx_comparator (spare) ◄─ rx
 
 ## Results
 
-All figures are from schematic runs on nominal devices (no mismatch, trims at zero). The lane
-figures come from one run of `make test` in a clean clone, whose `signoff run signoff/rx.toml`
-ran the lane at each corner and counted 384 PRBS7 bits after 48 UI of warm-up. Devices are
+Every transistor carries a threshold offset drawn from mismatch seed 1 (the offset bench adds seed
+2), and the lane runs the codes that the real logic found when it trained from reset on the model.
+All analog figures are from the schematic, since nothing analog is drawn on ASAP7. The lane
+counts 384 PRBS7 bits in three segments of 128, each after its own 48 UI of warm-up. Devices are
 silent in transient, so zero errors in 384 bits says nothing about the error rate under noise.
 
-| figure at tt | value | source |
+The tt column comes from one `make lane` (`signoff sim signoff/rx.toml lane --corner tt`), the
+ss and ff columns from `signoff sim` of the lane at those corners, the offset figures from
+`signoff sim signoff/rx.toml offset --corner tt`, and the power-up and return-loss figures from
+`signoff sim` of those decks, all run on this cut before its CI run.
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| training, UI from reset to trained | 866 480 | 866 480 | 866 480 | model |
+| training error code | 0 | 0 | 0 | model |
+| gain code, CTLE offset code, detector code | 4, +2, 39 | 2, 0, 29 | 6, +2, 47 | model |
+| DFE sum and difference codes | 0, 0 | 0, 0 | 0, 0 | model |
+| bit errors / bits compared | 0 / 384 | 0 / 384 | 0 / 384 | lane, schematic |
+| sample margin, least over the counted bits | 123.5 mV | 123.8 mV | 99.6 mV | lane, schematic |
+| sample margin on the same bits | 126.3 mV | 124.5 mV | 101.7 mV | lane, model |
+| model against transistor margin | 2.3 % | 0.6 % | 2.1 % | lane |
+| CTLE output against the model at the sampling instants, rms and worst | 4.9, 13.0 mV | 5.2, 23.2 mV | 8.0, 18.7 mV | lane |
+| front-end energy | 0.36 pJ/bit | 0.28 pJ/bit | 0.46 pJ/bit | lane, schematic |
+| supply ripple during the counted bits | 40.7 mVpp | 40.5 mVpp | 40.9 mVpp | lane, schematic |
+| mean differential pad voltage | 2.6 mV | 2.9 mV | 2.3 mV | lane, schematic |
+| least capture window of the logic | 183.6 ps | 163.9 ps | 202.0 ps | lane, schematic |
+| worst residual comparator offset of the lane's draw, trained | 11.3 mV | 11.1 mV | 9.4 mV | model from block runs |
+| pad common mode within 5 mV of the centre tap after power-up | 80 411 UI | 103 160 UI | 66 511 UI | powerup deck, schematic |
+| differential return loss, worst to 8 GHz | 14.1 dB | 13.2 dB | 14.1 dB | rl deck, schematic |
+
+The margin of a bit is d·(y − T_sel) less the residual offset of the comparator that the DFE
+selected, with y the differential CTLE output at the sampling instant. The sampling phase is
+123 ps at every corner, picked at tt from the model's pulse response.
+
+| offset bench at tt, seeds 1 and 2, 58 comparators | value | source |
 |---|---|---|
-| bits compared | 384 | lane, schematic |
-| bit errors | 0 | lane, schematic |
-| sample margin, least over the counted bits | 121.1 mV | lane, schematic |
-| sample margin on the same bits | 124.6 mV | lane, model |
-| model against transistor margin | 2.9 % | lane |
-| front-end energy | 0.30 pJ/bit | lane, schematic |
-| supply ripple during the counted bits | 40.4 mVpp | lane, schematic |
-| mean differential pad voltage | 2.8 mV | lane, schematic |
-| least capture window of the logic | 197.9 ps | lane, schematic |
-| CPU time of the lane deck | 2.17 s a simulated bit | lane |
-| CTLE gain code, sampling phase | 3, 123 ps | lane, model from tt pulse responses |
-| main cursor, h1, h2 | 134.1, 4.6, −0.7 mV | lane, model from tt pulse responses |
-| differential return loss, worst to 8 GHz | 14.1 dB | rl deck, schematic |
-| pad common mode within 5 mV of the centre tap after power-up | 13.2 ms, against 8 192 UI (1.02 µs), unmet | powerup deck, schematic |
+| worst trimmed offset (limit 12 mV) | 16.9 mV, unmet | schematic |
+| worst threshold change at ±15 mV of common-mode difference | 2.6 mV | schematic |
+| trim reach, least of ±31 over both seeds | 131.3 mV | schematic |
+| largest gap between adjacent trim codes | 6.0 mV (1.14 one-bit steps) | schematic |
 
-The same run at the other corners, with the phase fixed at tt and the gain code picked from
-each corner's own pulse responses:
-
-| corner | gain code | errors / bits | margin, schematic | margin, model | energy | ripple | pad mean | return loss |
-|---|---|---|---|---|---|---|---|---|
-| ss | 1 | 0 / 384 | 113.5 mV | 115.3 mV | 0.24 pJ/bit | 40.4 mVpp | 3.1 mV | 13.1 dB |
-| ff | 6 | 0 / 384 | 103.0 mV | 107.1 mV | 0.40 pJ/bit | 40.5 mVpp | 2.5 mV | 14.1 dB |
+| CPU and time | value |
+|---|---|
+| lane deck at tt | 4.5 CPU s a simulated bit, 2 592 CPU s for three segments of 192 bits |
+| characterisation at tt (pulses, chars deck, comparators, CTLE, detector) | 1 530 CPU s |
+| offset bench at tt | 1 847 CPU s |
+| training and PRBS check on the model | under 1 CPU s |
+| clean-clone `.ci/run` on 8 cores | not measured on this cut yet |
 
 What is not met yet is listed in `signoff/pending`. The eye of the tt run is in
 `doc/lane_eye_tt.png`, and the channel's loss and pulse response are in `doc/channel.png`.
@@ -57,22 +76,28 @@ The machine needs ngspice 45 with the BSIM-CMG OSDI model, Verilator 5, Icarus V
 g++, Python 3 with NumPy, SciPy and Matplotlib, the ASAP7 kit under `$PDK_ROOT`, and the
 sign-off command `signoff`. `.ci/run` installs the packages and checks for the rest.
 
-    make lane     # the lane at tt: prints its figures and writes doc/lane_eye_tt.png
+    make lane     # the lane at tt: follows the bench's log, prints its figures, writes doc/lane_eye_tt.png
     make test     # what CI runs: unit tests, then signoff run signoff/rx.toml
 
 `signoff` is the project's sign-off tool. It runs every bench at the corners of
 `signoff/rx.limits.toml` and holds each figure to the specification's limits. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Rows not met yet, and parts not built yet, are listed
 with their reasons in `signoff/pending`, which `signoff run` prints, and a run with open items
-ends `SIGNOFF OPEN`.
+ends `SIGNOFF OPEN`. Every ngspice run of every bench takes one of as many core slots as the
+machine has cores, so benches and corners started side by side share the cores.
 
 ## State of this cut
 
-The lane runs with nominal devices: no mismatch is applied and every trim code is zero. The
-sequencer, offset trim, sign-sign LMS adaptation and noise scan are not built yet, so the model
-picks the CTLE gain code and the DFE thresholds from the corner's own pulse responses, and the
-lane writes them as static codes. The offset, detector, model, logic, reset and
-flow benches are not built yet. Each of these is listed in `signoff/pending`.
+The logic trains itself from reset: centre-tap fast charge, electrical idle asked of the far
+transmitter, trim of all 29 comparators and of the CTLE offset, detector baseline, gain step and
+sign-sign LMS of h0, h1 and h2, with time-outs, `trained` and `error`, and the three modes with
+the noise scan. The model trains the Verilated logic on block parameters from the corner's own
+runs, and the lane then runs the codes that it found.
+
+Open items, each in `signoff/pending`: the comparator offset after trim misses its 12 mV limit, the
+LMS can't train a channel whose h1 is large (four logic bench cases), the CTLE bias loop leaves a
+large common-mode error with mismatch seed 2, and the detector bench, the model's ripple, noise and
+error-rate terms, the doubled wire loads, the flow and its layout fault are not built.
 
 ## Layout of the repository
 
