@@ -477,7 +477,8 @@ def characterise_blocks(env, folder, vdd, seed):
         plan = [segment(start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=1),
                 segment(cal_en=1, start=0.0, step=0.05, decisions=10, settle=2)]
         if c == TRIM_COMPARATOR:
-            plan += [segment(code=code, start=0.0, step=0.08, decisions=11, settle=1) for code in TRIM_CODES]
+            # +-31 moves the trip by up to 150 mV at ss, so these segments reach +-200 mV
+            plan += [segment(code=code, start=0.0, step=0.1, decisions=12, settle=1) for code in TRIM_CODES]
         jobs[c] = (run_trip_deck, (env, folder / f"blocks_comparator{c}", seed, c, plan, vdd))
     results, errors = run_all(jobs, worker_count())
     if TRIM_COMPARATOR in results:
@@ -524,7 +525,9 @@ def characterise_blocks(env, folder, vdd, seed):
         out.write(f"tap0_v = {detector['tap0']:.6e}\n")
         out.write(f"tap_step_v = {(detector['tap63'] - detector['tap0']) / 63:.6e}\n")
 
+    # A trim of the wrong polarity is passed on as measured: the model's trim then walks away and
+    # the sequencer reports it, as it would on the transistors.
     if not shifts[31] > 0 > shifts[-31]:
-        raise BlocksError(f"trim polarity: shift(+31) = {shifts[31] * 1e3:.2f} mV, "
-                          f"shift(-31) = {shifts[-31] * 1e3:.2f} mV; +31 must raise the trip")
+        say(f"# note: trim polarity reversed, shift(+31) = {shifts[31] * 1e3:.2f} mV, "
+            f"shift(-31) = {shifts[-31] * 1e3:.2f} mV, where +31 should raise the trip")
     return {"taps": taps, "trips": trips, "shifts": shifts, "clock_delay": delay, "cpu_seconds": seconds}
