@@ -245,3 +245,20 @@ Calibration with data present
    data, the comparator trims came out up to 8 mV off and the CTLE offset trim pinned at code 31,
    error 4 (``logic`` bench, case data_during_calibration). This is the case of DR-10, and the
    sequencer reports it.
+
+Offset bench out of reach at ss
+   In the first clean-clone run of this cut the offset bench stopped at ss, because the servo of
+   the trim-step segments reached only ±160 mV from zero and comparator 3 of seed 2 trips past that
+   at code +31 (the trim moves about 150 mV at ss). Those segments now start with a 100 mV step and
+   take twelve decisions, which reaches ±200 mV to within 0.1 mV, and the ss run then reads
+   18.3 mV (``signoff sim signoff/rx.toml offset --corner ss``, schematic).
+
+Benches timed out waiting for cores
+   The same run stopped the offset bench at ff after its 40 minutes, most of them spent waiting for
+   a core slot while the three lanes ran. Every command bench now has 100 minutes.
+
+Trim polarity refused by the characterisation
+   The block characterisation refused a trim whose code +31 lowered the trip, so the planted fault
+   with the trim sign on the wrong side stopped the model bench instead of failing its training
+   row. The measured shifts are now passed on with a note, and the model's trim walks away and ends
+   with error 3, as the unit test of a reversed trim DAC shows.
