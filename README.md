@@ -65,7 +65,7 @@ selected, with y the differential CTLE output at the sampling instant. The sampl
 | characterisation at tt (pulses, chars deck, comparators, CTLE, detector) | 1 530 CPU s |
 | offset bench at tt | 1 847 CPU s |
 | training and PRBS check on the model | under 1 CPU s |
-| clean-clone `.ci/run` on 8 cores | 52 min for a first run, which ended SIGNOFF FAIL on three faults of the benches since mended (the offset bench's servo reach at ss, its 40 minute limit at ff, and a trim polarity check that stopped the model bench under the planted fault) |
+| clean-clone `.ci/run` on 8 cores, empty HOME | 59 min (3 561 s), ending SIGNOFF OPEN with the three faults caught |
 
 What is not met yet is listed in `signoff/pending`. The eye of the tt run is in
 `doc/lane_eye_tt.png`, and the channel's loss and pulse response are in `doc/channel.png`.
