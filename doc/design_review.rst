@@ -26,15 +26,15 @@ First review
      - Rounding is budgeted at 25 mV. LMS runs on fine estimates against the 3-bit flash
        value and freezes on the grid point held most often in a final window. The threshold
        registers hold the rounded sums h1 + h2 and h1 − h2 (see case 4 below).
-     - ``lane`` margin_mv at tt with taps picked by the model. The LMS and its logic case near
-       a cell edge are none yet.
+     - ``lane`` margin_mv at every corner with taps trained by the logic on the model; ``logic``
+       cases rounding_edge_below and rounding_edge_above, both listed misses.
    * - DR-2
      - The bias loop fixes the CTLE load drop at AVDD − 0.45 V, so gain and main cursor fall
        about 14 % at ss and the ss margin drops to about 40 mV.
      - blocker
      - A 3-bit CTLE gain code restores a 130 mV data level at every corner.
-     - ``lane`` at ss and ff in every CI run, with the code picked by the model from the
-       corner's own pulse responses. The sequencer's gain step and its trace are none yet.
+     - ``lane`` and ``model`` margin_mv at ss, with the gain code found by the sequencer's gain
+       step on the model; the ``model`` bench prints its trace.
    * - DR-3
      - The 100 nF board coupling capacitors charge in the operating point to the first bit,
        so the pads sit 0.4 V off for the whole run.
@@ -54,35 +54,38 @@ First review
      - major
      - ``trained`` only after every step succeeds, ``error`` holds the first failing step,
        adaptation ends after a fixed update count, the SAR takes one more decision.
-     - None yet (sequencer, trim and the ``model`` bench are not built).
+     - ``model`` train_ui and train_error at every corner; ``logic`` case trim_out_of_range; the
+       RTL test's SAR cases at 30.8 and 31.2 trim steps.
    * - DR-6
      - The detector comparator saw 80 mV in calibration, so trim either pinned the trip point
        or saturated.
      - major
      - In calibration a switch in ``rx_detector_string`` shorts the comparator's signal
        inputs (tap to half), and its reference pair sits on one node.
-     - The switch is built. The ``offset`` and ``detector`` benches that show it are none yet.
+     - ``offset`` includes the detector comparator at every corner. The ``detector`` bench is none
+       yet.
    * - DR-7
      - Droops 10 mV apart against a 10 mV limit let a stale register pass, and an unsigned
        register wraps a small negative reading.
      - major
      - Droops read in the order 0, 30, 60, 10, 40, 20, 50 mV, a signed droop register and a
        sweep counter.
-     - None yet.
+     - ``logic`` case noise_scan and the RTL test's noise-scan check. The ``detector`` bench is none
+       yet.
    * - DR-8
      - AVDD ripple moves the CTLE output common mode against the fixed taps, and a four-input
        StrongARM turns that into a threshold error of about ±15 %.
      - major
      - The offset bench measures each threshold at ±15 mV of common-mode difference, and the
        margin and the model subtract it.
-     - The transistor lane carries the ripple and so includes the effect in its decisions.
-       The offset bench and the model's term are none yet.
+     - ``offset`` cm_threshold_error_mv at every corner. The model's term is none yet.
    * - DR-9
      - Faults that rerun long rows at every corner put CI past 30 minutes.
      - major
      - One flow run at two corners, layout fault reruns only later flow steps, circuit faults
        aim at short benches.
-     - CI wall time in the CI log. No fault is built yet.
+     - CI wall time in the README. Three faults aim at the ``model``, ``powerup`` and ``reset``
+       rows; the layout fault is none yet.
 
 Second review
 -------------
