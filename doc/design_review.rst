@@ -104,11 +104,9 @@ Second review
        with the 2 × 100 nF board capacitors, which takes far longer than the 8 192 UI settling
        step, and every bench starts from a settled operating point.
      - major
-     - Open. A low-impedance drive of the centre tap during settling, smaller board
-       capacitors and a longer settling step are the candidates.
-     - The ``powerup`` deck (tt, schematic) shows the case: the pad common mode is 1.0 mV at
-       the end of the 8 192 UI settling step and comes within 5 mV of the centre tap only after
-       13.2 ms. Its row powerup_settle (at most 8 192 UI) is unmet and listed as pending.
+     - A switched 50 Ω drive of the centre tap during a 131 072 UI settle step and 10 nF board
+       coupling (R-3 below).
+     - ``powerup`` pad_cm_settle_ui at every corner, 66 511 to 103 160 UI (schematic).
    * - 2
      - The ripple period is 32 UI and PRBS7 repeats every 127 UI, so 381 counted bits meet
        each pattern at only three adjacent ripple phases.
@@ -122,7 +120,8 @@ Second review
      - major
      - The LMS update is skipped when the flash code is at either end and the expected level
        lies beyond the outer threshold on that side.
-     - None yet (adaptation is not built). Listed as pending.
+     - ``logic`` case saturated_flash, a listed miss: the skip rule is built but the saturated
+       patterns still hide h1.
    * - 4
      - Rounding each tap on its own to the grid can cost 50 mV in the worst pattern.
      - major
@@ -136,7 +135,7 @@ Second review
      - major
      - The trimmed offset is defined as the trip voltage less the nominal threshold, measured
        with each comparator on its own ladder taps after trim.
-     - None yet (the ``offset`` bench is not built). Listed as pending.
+     - ``offset`` trimmed_offset_mv at every corner, unmet and listed as pending.
 
 Review of the first lane and the changed plan
 ---------------------------------------------
