@@ -14,6 +14,7 @@ SLICES, LEVELS = 4, 7
 DETECTOR = SLICES * LEVELS
 TRIM_CODES = [-31, -16, -8, -4, -2, -1, 1, 2, 4, 8, 16, 31]
 TRIM_COMPARATOR = 3
+SCALE_CODE = 16
 DAC_CODES = range(-31, 32)
 GAIN_CODES = range(8)
 
@@ -135,13 +136,14 @@ def trip_deck(env, seed, c, segments, vdd):
              "* comparator and latch"]
     if c == DETECTOR:
         common = "{vdd/2}"
-        lines.append(f"xcomp inp tap tap tap tap ck cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn avdd 0 rx_comparator unit={unit}")
-        negative = "tap"
+        lines.append(f"xcomp inp tap tap tap calp caln ck cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn avdd 0 "
+                     f"rx_comparator unit={unit}")
+        negative, cal_taps = "tap", ("tap", "tap")
     else:
         common = f"{SLICE_CM}"
-        lines.append(f"xcomp inp inn t{level} t{6 - level} t3 ck cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn avdd 0 "
+        lines.append(f"xcomp inp inn t{level} t{6 - level} calp caln ck cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn avdd 0 "
                      f"rx_comparator unit={unit}")
-        negative = "inn"
+        negative, cal_taps = "inn", (f"t{level}", f"t{6 - level}")
     lines.append(f"xlatch outp outn q qb avdd 0 rx_sr_latch unit={latch_unit}")
 
     lines += ["", "* static codes as logic levels through 1 kohm"]
@@ -171,11 +173,19 @@ def trip_deck(env, seed, c, segments, vdd):
               f"bsign sign 0 v = {common} + v(cm) - v(x) / 2",
               f"rsigp sigp inp {SOURCE_OHM}",
               f"rsign sign {negative} {SOURCE_OHM}",
+              # in calibration the signal gates sit on the calibration inputs, so the servo moves
+              # those about the comparator's own taps, and x is then the trip less the tap difference
+              f"bcalsp calsp 0 v = v({cal_taps[0]}) + v(x) / 2",
+              f"bcalsn calsn 0 v = v({cal_taps[1]}) - v(x) / 2",
+              f"rcalsp calsp calp {SOURCE_OHM}",
+              f"rcalsn calsn caln {SOURCE_OHM}",
               "",
               # the latch holds its state through the reset phase, so the operating point has two
               # answers and the solver can wander between them
               f".nodeset v(q)=0 v(qb)={vdd:g}",
-              ".option klu",
+              # the signal gates sit behind switches, and without a shunt on every node the solver
+              # stalled where calibration hands the gates from one input to the other
+              ".option klu rshunt=1e9",
               f".tran 1p {stop:.6e} 0 {MAX_STEP}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
               "let x = v(x)", "let q = v(q)", "let ck = v(ck)", "let cksrc = v(cksrc)",
@@ -395,6 +405,26 @@ def nominal_threshold(c, taps):
     return taps[level] - taps[LEVELS - 1 - level]
 
 
+def trim_scales(trips, shifts):
+    """Shift of one comparator in calibration at +-SCALE_CODE over the reference comparator's.
+
+    trips holds the comparator's segments: mission, calibration at code 0, at +SCALE_CODE and at
+    -SCALE_CODE.
+    """
+    if len(trips) < 4:
+        raise BlocksError(f"{len(trips)} trips, expected the calibration trips at 0 and +-{SCALE_CODE}")
+    scales = []
+    for index, code in ((2, SCALE_CODE), (3, -SCALE_CODE)):
+        reference = shifts.get(code)
+        if not reference:
+            raise BlocksError(f"no reference shift at code {code}")
+        scale = (trips[index] - trips[1]) / reference
+        if not 0.5 < scale < 2.0:
+            raise BlocksError(f"trim scale {scale:.3f} at code {code} lies outside 0.5..2")
+        scales.append(scale)
+    return tuple(scales)
+
+
 def weights(shifts):
     """Bit weights of each side from the measured shifts at codes +-1, 2, 4, 8, 16."""
     return {side: [shifts[side * (1 << bit)] for bit in range(5)] for side in (1, -1)}
@@ -459,7 +489,7 @@ def run_all(jobs, workers):
 
 
 def worker_count():
-    return int(os.environ.get("BLOCKS_WORKERS", "2"))
+    return int(os.environ.get("BLOCKS_WORKERS", "4"))
 
 
 def characterise_blocks(env, folder, vdd, seed):
@@ -474,8 +504,12 @@ def characterise_blocks(env, folder, vdd, seed):
     # comparator 3 with its trim codes is the longest run, so it starts first
     for c in [TRIM_COMPARATOR] + [c for c in range(DETECTOR + 1) if c != TRIM_COMPARATOR]:
         # mismatch can move the outer thresholds far from the taps, so the mission trip gets the wider reach
+        # In calibration the trip is taken on the comparator's own taps, and again at +-16, because a
+        # code moves the outer thresholds up to 30 % further than the zero threshold it is measured at.
         plan = [segment(start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=1),
-                segment(cal_en=1, start=0.0, step=0.05, decisions=10, settle=2)]
+                segment(cal_en=1, start=0.0, step=0.05, decisions=10, settle=2),
+                segment(cal_en=1, code=SCALE_CODE, start=None, step=0.1, decisions=11, settle=1),
+                segment(cal_en=1, code=-SCALE_CODE, start=None, step=0.2, decisions=12, settle=1)]
         if c == TRIM_COMPARATOR:
             # +-31 moves the trip by up to 150 mV at ss, so these segments reach +-200 mV
             plan += [segment(code=code, start=0.0, step=0.1, decisions=12, settle=1) for code in TRIM_CODES]
@@ -483,7 +517,7 @@ def characterise_blocks(env, folder, vdd, seed):
     results, errors = run_all(jobs, worker_count())
     if TRIM_COMPARATOR in results:
         trips = results[TRIM_COMPARATOR][0]
-        shifts = {code: trip - trips[0] for code, trip in zip(TRIM_CODES, trips[2:])}
+        shifts = {code: trip - trips[0] for code, trip in zip(TRIM_CODES, trips[4:])}
         gap, one_bit, side = largest_gap(shifts)
         print(f"# {folder.name}: trim shift +31 {shifts[31] * 1e3:.2f} mV, -31 {shifts[-31] * 1e3:.2f} mV, one bit "
               f"{shifts[1] * 1e3:.3f} / {shifts[-1] * 1e3:.3f} mV, largest gap {gap * 1e3:.3f} mV "
@@ -495,18 +529,22 @@ def characterise_blocks(env, folder, vdd, seed):
     ctle, detector = check_levels(results["ctle"][0], vdd), check_levels(results["detector"][0], vdd)
     seconds = sum(result[-1] for result in results.values())
     taps = [ctle[f"t{k}"] for k in range(LEVELS)]
-    trips = {c: (results[c][0][0], results[c][0][1]) for c in range(DETECTOR + 1)}
+    # calibration trips as the differential on the comparator's own taps
+    trips = {c: (results[c][0][0], results[c][0][1] + nominal_threshold(c, taps)) for c in range(DETECTOR + 1)}
     base = trips[TRIM_COMPARATOR][0]
-    shifts = {code: trip - base for code, trip in zip(TRIM_CODES, results[TRIM_COMPARATOR][0][2:])}
+    shifts = {code: trip - base for code, trip in zip(TRIM_CODES, results[TRIM_COMPARATOR][0][4:])}
+    scales = {c: trim_scales(results[c][0], shifts) for c in range(DETECTOR + 1)}
     delay = clock_delay(results[0][1], vdd)
     print(f"# {folder.name}: CTLE output common mode {ctle['output_cm']:.4f} V, t3 {taps[3]:.4f} V; "
           f"trips are taken at {SLICE_CM} V", flush=True)
 
     with open(folder / "comparators.txt", "w") as out:
-        out.write(f"# mismatch seed {seed}, trim code 0; c slice level trip_mission_v trip_cal_v\n")
+        out.write(f"# mismatch seed {seed}, trim code 0; c slice level trip_mission_v trip_cal_v "
+                  f"trim_scale_plus trim_scale_minus\n")
         for c in range(DETECTOR + 1):
             slice_index, level = comparator_place(c)[:2]
-            out.write(f"{c} {slice_index} {level} {trips[c][0]:.6e} {trips[c][1]:.6e}\n")
+            out.write(f"{c} {slice_index} {level} {trips[c][0]:.6e} {trips[c][1]:.6e} "
+                      f"{scales[c][0]:.5f} {scales[c][1]:.5f}\n")
     with open(folder / "trim_steps.txt", "w") as out:
         out.write(f"# comparator {TRIM_COMPARATOR}, mismatch seed {seed}; code shift_v against code 0\n")
         for code in TRIM_CODES:

@@ -1,17 +1,25 @@
-.subckt rx_comparator inp inn refp refn rcal clk cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn avdd vss params: unit=0
+.subckt rx_comparator inp inn refp refn calp caln clk cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn avdd vss params: unit=0
 
-* reference select
+* input select
+* in calibration the signal gates take the comparator's own taps, so the trim is found at its own
+* threshold. a trim found at zero threshold moved the +-150 mv trips by up to 27 % more than at zero.
 ncal_inv_n cal_bar cal_en vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 1, 1)} $ static control, minimum size
 ncal_inv_p cal_bar cal_en avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 2, 1)} $ static control, minimum size
-nsel_refp_n refp cal_bar gate_refp vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 3, 2)} $ 2 fins settle the 20 ff gate node in 1 ns after cal_en moves, no dc current
-nsel_refp_p refp cal_en gate_refp avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 4, 2)} $ carries the 0.45 v level that the nmos half barely passes
-nsel_calp_n rcal cal_en gate_refp vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 5, 2)} $ same as the mission switch
-nsel_calp_p rcal cal_bar gate_refp avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 6, 2)} $ same as the mission switch
-nsel_refn_n refn cal_bar gate_refn vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 7, 2)} $ 2 fins settle the 20 ff gate node in 1 ns after cal_en moves, no dc current
-nsel_refn_p refn cal_en gate_refn avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 8, 2)} $ carries the 0.45 v level that the nmos half barely passes
-nsel_caln_n rcal cal_en gate_refn vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 9, 2)} $ same as the mission switch
-nsel_caln_p rcal cal_bar gate_refn avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 10, 2)} $ same as the mission switch
-cgate_refp gate_refp vss {20f*cscale} $ holds the gate through kickback behind the switch; 10 ff lost 3 % of a 150 mv threshold
+nsel_inp_n inp cal_bar gate_inp vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 57, 4)} $ in the signal path: a few kohm into 2 ff of gate, under 10 ps
+nsel_inp_p inp cal_en gate_inp avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 58, 4)} $ carries the 0.45 v common mode that the nmos half barely passes
+nsel_inn_n inn cal_bar gate_inn vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 59, 4)} $ matches nsel_inp_n
+nsel_inn_p inn cal_en gate_inn avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 60, 4)} $ matches nsel_inp_p
+nsel_calp_n calp cal_en gate_inp vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 61, 4)} $ as strong as the mission switch, so the clock kick on the gate recovers alike in both modes
+nsel_calp_p calp cal_bar gate_inp avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 62, 4)} $ as strong as the mission switch, so the clock kick on the gate recovers alike in both modes
+nsel_caln_n caln cal_en gate_inn vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 63, 4)} $ matches nsel_calp_n
+nsel_caln_p caln cal_bar gate_inn avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 64, 4)} $ matches nsel_calp_p
+
+* reference gates
+nref_refp_n refp avdd gate_refp vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 3, 2)} $ always on, with cgate_refp keeps the kickback off the ladder
+nref_refp_p refp vss gate_refp avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 4, 2)} $ carries the 0.45 v level that the nmos half barely passes
+nref_refn_n refn avdd gate_refn vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 7, 2)} $ matches nref_refp_n
+nref_refn_p refn vss gate_refn avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 8, 2)} $ matches nref_refp_p
+cgate_refp gate_refp vss {20f*cscale} $ holds the gate through kickback; 10 ff lost 3 % of a 150 mv threshold
 cgate_refn gate_refn vss {20f*cscale} $ matches cgate_refp
 
 * input pairs, each device on its own tail
@@ -22,8 +30,8 @@ nfoot_inp foot_inp clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 12, 
 ntail_inn src_inn clk foot_inn vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 13, 6)} $ matches ntail_inp
 nfoot_inn foot_inn clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 14, 6)} $ matches nfoot_inp
 rdeg_sig src_inp src_inn {3000*rscale} $ cuts the pair gain to 0.4x; 5 kohm tracked no better and raised the offset
-ninp intp inp src_inp vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 15, 24)} $ vt sigma 6.1 mv; slvt still works at 0.30 v common mode
-ninn intn inn src_inn vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 16, 24)} $ matches ninp
+ninp intp gate_inp src_inp vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 15, 24)} $ vt sigma 6.1 mv; slvt still works at 0.30 v common mode
+ninn intn gate_inn src_inn vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 16, 24)} $ matches ninp
 ntail_refn src_refn clk foot_refn vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 17, 6)} $ as ntail_inp, own tails so the signal common mode moves only its own pair
 nfoot_refn foot_refn clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 18, 6)} $ matches nfoot_inp
 ntail_refp src_refp clk foot_refp vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 19, 6)} $ matches ntail_refn
@@ -33,12 +41,12 @@ nrefn intp gate_refn src_refn vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit,
 nrefp intn gate_refp src_refp vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 22, 24)} $ matches nrefn
 
 * kickback cancellation
-cneut_inp inp intn {0.3f*cscale} $ about the gate-drain overlap of ninp, turns the differential kick into common mode
-cneut_inn inn intp {0.3f*cscale} $ matches cneut_inp
+cneut_inp gate_inp intn {0.3f*cscale} $ about the gate-drain overlap of ninp, turns the differential kick into common mode
+cneut_inn gate_inn intp {0.3f*cscale} $ matches cneut_inp
 cneut_refn gate_refn intn {0.3f*cscale} $ matches cneut_inp on the reference pair
 cneut_refp gate_refp intp {0.3f*cscale} $ matches cneut_inp on the reference pair
-cclock_inp inp clk {0.45f*cscale} $ the rising clock returns the charge the tail edges draw; nominal thresholds within 0.3 mv of the ladder at every level (tt)
-cclock_inn inn clk {0.45f*cscale} $ matches cclock_inp
+cclock_inp gate_inp clk {0.45f*cscale} $ the rising clock returns the charge the tail edges draw; nominal thresholds within 0.3 mv of the ladder at every level (tt)
+cclock_inn gate_inn clk {0.45f*cscale} $ matches cclock_inp
 cclock_refp gate_refp clk {0.45f*cscale} $ same on the reference gates
 cclock_refn gate_refn clk {0.45f*cscale} $ matches cclock_refp
 
@@ -67,6 +75,14 @@ nbuf_outn_p outn latn avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 34,
 * fins and plate strap, so every parasitic scales with the weight and the weights stay binary.
 ntrs_inv_n trs_bar trs vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 35, 1)} $ static control, minimum size
 ntrs_inv_p trs_bar trs avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 36, 1)} $ static control, minimum size
+
+* half step in calibration
+* the sar ends on the lowest code whose trip lies above its input, which left up to a whole step.
+* a trip raised by about half a step in calibration centres the mission trip on its threshold.
+ctrim_half intp plate_half {0.12f*cscale} $ 0.1 ff raised the calibration trip by 0.4 of a bit-0 step at ss and ff
+nhalf plate_half cal_en vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 65, 1)} $ on only in calibration
+ctrim_half_dummy intn plate_half_dummy {0.12f*cscale} $ the same floating load on intn, so mission stays balanced
+nhalf_dummy plate_half_dummy vss vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 66, 1)} $ always off, matches nhalf
 
 * trim bit 0
 ctrim_p0 intp plate_p0 {0.4f*cscale} $ one unit of 0.4 ff, 3.9 mv at ff and 5.8 mv at ss; the degenerated pairs need less than half the old 0.85 ff
@@ -113,7 +129,10 @@ cw_inp inp vss {cwire}
 cw_inn inn vss {cwire}
 cw_refp refp vss {cwire}
 cw_refn refn vss {cwire}
-cw_rcal rcal vss {cwire}
+cw_calp calp vss {cwire}
+cw_caln caln vss {cwire}
+cw_gate_inp gate_inp vss {cwire}
+cw_gate_inn gate_inn vss {cwire}
 cw_clk clk vss {cwire}
 cw_cal_en cal_en vss {cwire}
 cw_trs trs vss {cwire}
@@ -141,6 +160,8 @@ cw_intn intn vss {cwire}
 cw_latp latp vss {cwire}
 cw_latn latn vss {cwire}
 cw_trs_bar trs_bar vss {cwire}
+cw_plate_half plate_half vss {cwire}
+cw_plate_half_dummy plate_half_dummy vss {cwire}
 cw_plate_p0 plate_p0 vss {cwire}
 cw_foot_p0 foot_p0 vss {cwire}
 cw_plate_n0 plate_n0 vss {cwire}

@@ -59,10 +59,14 @@ differential threshold is (k − 3) × 50 mV.
 
 ``rx_comparator`` is a four-input StrongARM. Each of its four input devices has its own clocked
 tail, a stack of two 6-fin devices, and 3 kΩ joins the sources of each pair, so both pairs stay
-linear past ±175 mV and an offset trimmed at zero threshold holds at the outer thresholds to
-within 5.7 mV at tt. The outputs are buffered and both low in reset. A 6-bit sign-magnitude trim
+linear past ±175 mV. The outputs are buffered and both low in reset. A 6-bit sign-magnitude trim
 hangs binary unit cells of 0.4 fF on the integrating nodes, and a positive code raises the trip
-voltage. ``cal_en`` moves the reference pair onto t3. ``rx_sr_latch`` holds each decision for the
+voltage. The signal gates sit behind 4-fin transmission gates, and ``cal_en`` hands them from the
+CTLE output to the comparator's own taps (CALP, CALN), so each comparator is trimmed at its own
+threshold. A code moves the trip at ±150 mV up to 30 % further than at zero threshold, so a trim
+found at zero threshold did not hold at the outer thresholds. In calibration 0.12 fF more on the
+positive integrating node raises the trip by about half a bit-0 step, so the SAR, which ends on the
+code just above the trip, leaves the mission trip within about half a step of its threshold. ``rx_sr_latch`` holds each decision for the
 whole 500 ps cycle. Each slice has one ``rx_clock_buffer``, and a fifth buffer on phase 270 gives
 the logic its ``clk_2g``, which puts both capture edges near the middle of the latch outputs'
 valid windows.
@@ -140,7 +144,8 @@ Logic
    * - cal_en, cal_input, det_code
      - out
      - 1, 1, 6
-     - reference pairs onto t3 and detector input short, CTLE output short, detector tap
+     - signal gates onto the comparators' own taps and detector input short, CTLE output short,
+       detector tap
    * - fast_charge, idle_request
      - out
      - 1, 1
@@ -201,29 +206,29 @@ data, but ``trained`` then stays low. ``trained`` rises at step 8 only if ``erro
      - 2 240
      - 3 320
    * - 4 CTLE offset trim
-     - one SAR, 7 decisions of 256 pooled samples of the four k = 3 comparators
+     - two SARs, each of 7 decisions of 256 pooled samples, for c0 and then for the dither span
      - idle_request
-     - 2 240
-     - 3 320
+     - 4 480
+     - 5 560
    * - 5 detector baseline
      - 64 codes of 256 samples
      -
      - 69 632
      - 70 712
    * - 6 gain
-     - 8 codes of 516 LMS update slots
+     - 8 codes of 1 280 LMS words
      -
-     - 132 096
-     - 133 176
+     - 327 680
+     - 328 760
    * - 7 DFE adaptation
-     - 16 388 LMS update slots
+     - 10 240 LMS words
      -
-     - 524 416
-     - 525 496
+     - 327 680
+     - 328 760
 
 Each time-out is the step's length, plus the 56 UI from the comparator latch to the counting
 ``clk_word`` edge, plus 1 024 UI for the handshakes between blocks. The time-outs sum to
-873 352 UI, below 2\ :sup:`20` UI. After every change of a trim, CTLE offset or detector code the
+874 440 UI, below 2\ :sup:`20` UI. After every change of a trim, CTLE offset or detector code the
 first two words are discarded.
 
 Each SAR searches the signed code −31 … +31 in six decisions and sets the code just above the
@@ -233,20 +238,34 @@ the final code, and the SAR fails only when it still asks for more trim at +31 o
 The baseline is the count of samples above each detector tap summed over the 64 codes, in 1/64
 code, and must lie between codes 8 and 56. After it ``det_code`` rests at the nearest whole code.
 
-The gain step and the DFE adaptation run sign-sign LMS on estimates h0, h1 and h2 in 0.25 mV
-units, one symbol a word, against the flash level L = (n − 3.5) × 50 mV of a symbol with n ones.
-The expected level is E = h0·d0 + h1·d1 + h2·d2 with the DFE's decisions, and each estimate moves by
-its step times sign(L − E) times its own decision. A slot is skipped when n = 7 and E > 150 mV, or
-n = 0 and E < −150 mV. Each run starts from 130, 0 and 0 mV, takes steps of 1 mV for its first half
-(gain) or quarter (adaptation) and 0.25 mV after, and ends on the mean over its last 128 or 4 096
-slots. The gain step runs at every code and keeps the code whose h0 lies nearest 130 mV, the higher
-code on a tie, and fails unless some code lies within 30 mV. After the adaptation
-DFE_SUM = round(h1 + h2) and DFE_DIFF = round(h1 − h2) on the 50 mV grid, limited to ±3.
+The gain step and the DFE adaptation run sign-sign LMS in 0.25 mV units, one symbol a word,
+against the flash level L = (n − 3.5) × 50 mV of a symbol with n ones. The expected level is
+E = h\ :sub:`dc` + h0·d0 + h1·d1 + h2·d2 with the DFE's decisions, where h\ :sub:`dc` is the residual
+output offset. Each of h0, h1 and h2 moves by its step times sign(L − δ − E) times its own decision,
+and h\ :sub:`dc` by its step times the sign alone, where δ is the dither described below. Steps are
+1 mV for the first 256 words of a gain run or 2 048 words of the adaptation, and 0.25 mV after.
+Each run ends on the mean of h0, h1 and h2 over its last 1 024 or 8 192 words. The estimates are
+130, 0 and 0 mV after reset, and every run starts from the values that the one before it left. The
+gain step runs at every code and keeps the code whose h0 lies nearest 130 mV, the higher code on a
+tie, and fails unless some code lies within 30 mV. After the adaptation DFE_SUM = round(h1 + h2)
+and DFE_DIFF = round(h1 − h2) on the 50 mV grid, limited to ±3.
 
-The LMS estimate rests on the centre of a 50 mV flash cell when little residual ISI dithers it,
-and once h0 + h1 passes the 150 mV comparator it can't separate h0 from h1. On the project's
-channel h1 is a few mV and the taps round to zero, but a channel with a large h1 is not trained
-correctly, as the logic bench shows.
+Sign-sign LMS against a 3-bit flash rests on the cell centres unless the comparison is dithered,
+and the residual ISI of a well equalised channel is too small to do it. The CTLE offset DAC
+therefore adds a subtractive dither during steps 6 and 7. Step 4 first finds c0 with the four
+k = 3 comparators, then searches the code c50 that puts the output on the threshold of the four
+k = 4 comparators, or of the k = 2 comparators when c0 is negative, so that the side with more
+codes is used. The span N = \|c50 − c0\| is the number of codes in one 50 mV flash cell, and the
+step fails if either search ends at ±31 or N is below 8. During a run ``ctle_offset`` takes the
+codes c0 + j·s for j = 0 … N − 1, with s = sign(c50 − c0), in bit-reversed order of a counter so
+that any run of values covers the cell evenly. Each code is held for 16 words, and the first 4
+words after a change are not used. The LMS subtracts δ = j × 50 mV / N, so its flash error is
+uniform over one cell and independent of the level. Between runs and after step 7 the code is c0.
+
+The dither moves the output by up to 50 mV one way, so a level is measured without bias up to
+200 mV on one polarity and up to 150 mV on the other. A symbol is skipped when E, moved by 25 mV in
+the direction of the dither, lies beyond ±175 mV. At a gain code where h0 + h1 − \|h2\| passes
+200 mV the level h0 + h1 is bounded rather than measured, and h0 there reads low.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +277,8 @@ correctly, as the logic bench shows.
    * - 3
      - a comparator trim ended at ±31 still asking for more
    * - 4
-     - the CTLE offset trim ended at ±31 still asking for more
+     - the CTLE offset trim or the dither span search ended at ±31 still asking for more, or the
+       span came out below 8 codes
    * - 5
      - the detector baseline lies outside codes 8 to 56
    * - 8 + step
@@ -323,7 +343,7 @@ combinationally. Unlisted addresses read 0.
    * - 0x06
      - CTLE_OFFSET
      - read
-     - sign-magnitude
+     - sign-magnitude, the live code, which carries the dither during steps 6 and 7
    * - 0x07
      - DET_BASELINE
      - read
@@ -352,6 +372,11 @@ combinationally. Unlisted addresses read 0.
      - SWEEPS
      - read
      - completed noise-scan sweeps
+   * - 0x12
+     - DITHER_SPAN
+     - read
+     - span N of step 4 in CTLE offset DAC codes, signed, negative when c50 lies on the wrong side
+       of c0
    * - 0x20 + c
      - TRIM_c
      - read
@@ -453,9 +478,9 @@ come from the ``powerup`` and ``rl`` decks through ``signoff sim``, also on the 
      - 14.1 dB
 
 The CTLE equalises the channel almost fully, so h1 is a few mV (6.2 mV at tt in the model's pulse
-responses) and both DFE thresholds round to zero at every corner. The LMS reads the data level on
-the centre of a flash cell, so the gain step keeps a code whose data level lies above 130 mV
-(144 mV at tt).
+responses) and both DFE thresholds round to zero at every corner. The model figures of this table
+were made before the dithered LMS was built, and the ``model`` and ``lane`` benches have not been
+rerun with it.
 
 The ``offset`` bench (tt, seeds 1 and 2, 58 comparators, schematic) reads 16.9 mV of worst offset
 after trim against the specification's 12 mV, which is unmet. Most of the worst residuals sit at

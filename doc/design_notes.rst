@@ -174,17 +174,46 @@ Trimmed offset above the limit
    trim code moves the trip up to 27 % more than at zero (comparator 27 of seed 1 at tt: code +6,
    found at zero, moves the +150 mV trip by 36.7 mV and leaves 16.9 mV). The SAR also ends on the
    code just above the trip, so up to one whole step of 4 to 6 mV is left rather than half. The
-   three recorded attempts are the first comparator (04:50 tt, three comparators without a trip),
-   single 3-fin tails (05:23 ff, 19.4 mV) and stacked tails (05:39 tt, 16.9 mV). The row stays open.
-   A trim taken at each comparator's own threshold, or a trim whose step does not depend on the
-   threshold, is the next step.
+   three recorded attempts were the first comparator (three comparators without a trip), single
+   3-fin tails (19.4 mV at ff) and stacked tails (16.9 mV at tt).
+
+Trim at the comparator's own threshold
+   A trim found at zero threshold cancels the input pairs' offset, which holds at every threshold,
+   with a capacitor whose effect grows by the pair's gain ratio at the outer thresholds, so the
+   outer comparators kept part of their pair offset (``benches/blocks/comparator_levels.py``: at ss
+   the zero-threshold residual of comparator 6 of seed 1 came to 9.8 mV before quantisation).
+   Larger tails or 6 kΩ of degeneration cut the gain ratio only to 1.20 and 1.15. The signal gates
+   now sit behind 4-fin transmission gates, and in calibration they take the comparator's own taps,
+   so each comparator is trimmed at its own threshold. The calibration trip then lies within 2 mV of
+   the mission trip at tt and 3 mV at ff over slice 0 of both seeds, and the ``offset`` bench reads
+   8.1 mV at tt (``signoff sim signoff/rx.toml offset --corner tt``, schematic). The model takes each
+   comparator's trim scale from its calibration trips at ±16 over the reference comparator's steps.
+   With 1-fin calibration switches the trip in calibration lay up to 14.5 mV from the mission trip
+   at ss, because the clock's kick on the gate recovered more slowly behind the weaker switch, so the
+   calibration switches match the mission switches. That slip is kept as a planted fault of the
+   offset row. The trip decks first stalled where calibration hands the gates from one input to the
+   other, and run with a 1 GΩ shunt on every node, as the lane does.
+
+Trimmed residual all on one side
+   With the trim at each comparator's own threshold every residual was positive, up to 11.0 mV at
+   ss, because the SAR ends on the lowest code whose trip lies above its input and the outer
+   comparators' steps are 7 mV there (``signoff run``, offset bench at ss, schematic). A 0.12 fF
+   capacitor switched onto the positive integrating node in calibration only, with an equal
+   floating one on the negative node, raises the calibration trip by about half a bit-0 step. The
+   first try, 0.25 fF behind one switch, raised it by 1.4 steps, because a single switch charges its
+   capacitor faster than the two in series of a unit cell. The ss offset bench then reads 4.8 mV
+   (``signoff sim signoff/rx.toml offset --corner ss``, schematic).
 
 Bias loop common mode with mismatch
    With mismatch seed 2 the CTLE output common mode sits 35 to 48 mV below the ladder midpoint
    (406.6 mV against 450 mV at tt), about 20 mV of it from the bias OTA and 14 mV from the replica
    tail (``benches/blocks/ctle_offset.py --seed 2``). An OTA four times larger moved it only to
-   413.2 mV. Seed 1, which the lane runs, is 9 mV low at tt. The replica needs a redesign and a
-   loop-stability run, which is not done yet.
+   413.2 mV. Seed 1, which the lane runs, is 9 mV low at tt. A bias loop that senses the real
+   outputs through two 20 kΩ resistors, with stacked 256-fin OTA inputs and degenerated loads, held
+   both seeds within 6 mV of t3 at tt, ss and ff with at least 75 degrees of phase margin (block
+   runs of the common-mode loop, schematic). It was not adopted, because transients at ss took
+   about eight times longer and the offset DAC's reach at seed 2 fell from 78 to 64.5 mV at tt with
+   the lower tail bias. The row stays open.
 
 CTLE offset DAC
    The first DAC of single 1-fin legs reached 43.8 mV at ss, and 2-fin legs then gave steps up to
@@ -233,18 +262,17 @@ Sign-sign LMS rests on the flash cells
    channel at tt it keeps code 4, where the data level is 144 mV.
 
 Saturated patterns hide h1
-   Once h0 + h1 − |h2| passes the 150 mV comparator, the patterns with d1 = d0 saturate the flash
+   Once h0 + h1 − abs(h2) passes the 150 mV comparator, the patterns with d1 = d0 saturate the flash
    and the skip rule leaves only a bound from them, while the other patterns measure h0 − h1 ± h2.
    h0 and h1 then can't be told apart, and the estimates rest near (150 + h2 + h0 − h1) / 2. Four
-   logic bench cases miss for this (large h1, both rounding edges, saturated flash). A sign-data
-   update on the level error with residual ISI as dither, or an error slicer at the expected level,
-   is needed and not built.
+   logic bench cases missed for this (large h1, both rounding edges, saturated flash), until the
+   LMS was dithered through the CTLE offset DAC (below).
 
 Calibration with data present
    With the transmitter ignoring ``idle_request`` and the CTLE output short leaking a tenth of the
    data, the comparator trims came out up to 8 mV off and the CTLE offset trim pinned at code 31,
-   error 4 (``logic`` bench, case data_during_calibration). This is the case of DR-10, and the
-   sequencer reports it.
+   error 4 (``logic`` bench, case data_during_calibration). This is the case of DR-10. Since the
+   comparators are trimmed on their own taps, only the CTLE offset step sees the data.
 
 Offset bench out of reach at ss
    In the first clean-clone run of this cut the offset bench stopped at ss, because the servo of
@@ -262,3 +290,21 @@ Trim polarity refused by the characterisation
    with the trim sign on the wrong side stopped the model bench instead of failing its training
    row. The measured shifts are now passed on with a note, and the model's trim walks away and ends
    with error 3, as the unit test of a reversed trim DAC shows.
+
+No dither on clean channels
+   The LMS relied on residual ISI to dither the flash comparison, but a well equalised channel
+   leaves almost none, so the estimates rested on cell centres. h0 read 100 mV at several gain codes
+   and h1 + h2 read 41.5 mV against 89.9 mV, and the large-h1, rounding-edge and saturated-flash
+   cases missed (``logic`` bench, model). The CTLE offset DAC now adds a subtractive dither. Step 4
+   measures the span N of one flash cell in DAC codes against the k = 4 or k = 2 comparators, and
+   the LMS subtracts j × 50 mV / N for dither code c0 + j. The dither runs one way from c0, so
+   levels up to 200 mV are measured on one polarity. A level seen on one polarity only took up the
+   CTLE offset that c0 leaves (h1 + h2 read 1.25 to 2.5 mV high), so an offset term is adapted with
+   the taps. Short gain runs then read h0 of the large-h1 channel at 125.75 mV against 130 mV at
+   gain code 4, until each run started from the estimates of the one before. The bench's synthetic
+   DAC step went from 1.2 to 2.3 mV a code, because 1.2 mV can't reach a cell from c0. The logic
+   bench then passes all 16 cases: h1 + h2 reads 73.75 and 77.50 mV against 73 and 77 mV at the
+   rounding edges, the saturated flash reads h0, h1 and h2 within 0.25 mV, and the design review's
+   channel keeps gain code 4. With data during calibration the CTLE trim no longer pins at 31, so
+   that case now ends trained. Its comparator trims are within 1.93 mV, since the comparators are
+   trimmed on their own taps, while the CTLE offset code ends at 26 (``logic`` bench, model).

@@ -24,10 +24,11 @@ First review
        settles, so the frozen taps can be the far grid point.
      - blocker
      - Rounding is budgeted at 25 mV. LMS runs on fine estimates against the 3-bit flash
-       value and freezes on the grid point held most often in a final window. The threshold
-       registers hold the rounded sums h1 + h2 and h1 − h2 (see case 4 below).
+       value, dithered through the CTLE offset DAC, and the estimates are averaged over a final
+       window. The threshold registers hold the rounded sums h1 + h2 and h1 − h2 (see case 4
+       below).
      - ``lane`` margin_mv at every corner with taps trained by the logic on the model; ``logic``
-       cases rounding_edge_below and rounding_edge_above, both listed misses.
+       cases rounding_edge_below and rounding_edge_above.
    * - DR-2
      - The bias loop fixes the CTLE load drop at AVDD − 0.45 V, so gain and main cursor fall
        about 14 % at ss and the ss margin drops to about 40 mV.
@@ -120,8 +121,9 @@ Second review
      - major
      - The LMS update is skipped when the flash code is at either end and the expected level
        lies beyond the outer threshold on that side.
-     - ``logic`` case saturated_flash, a listed miss: the skip rule is built but the saturated
-       patterns still hide h1.
+     - ``logic`` case saturated_flash. With the skip rule alone the saturated patterns still hid
+       h1, and it passes since the LMS dithers through the CTLE offset DAC (h0, h1 and h2 within
+       0.25 mV, logic bench, model).
    * - 4
      - Rounding each tap on its own to the grid can cost 50 mV in the worst pattern.
      - major
@@ -134,8 +136,10 @@ Second review
        thresholds, where the two pairs sit 150 mV apart.
      - major
      - The trimmed offset is defined as the trip voltage less the nominal threshold, measured
-       with each comparator on its own ladder taps after trim.
-     - ``offset`` trimmed_offset_mv at every corner, unmet and listed as pending.
+       with each comparator on its own ladder taps after trim. A trim found at zero threshold left
+       up to 16.9 mV at tt, so in calibration each comparator's signal gates now take its own taps
+       and it is trimmed at its own threshold.
+     - ``offset`` trimmed_offset_mv at every corner.
 
 Review of the first lane and the changed plan
 ---------------------------------------------
@@ -208,9 +212,11 @@ DR-14. No requirement was eased.
        follows the pattern and trims to the wrong code with no error raised.
      - blocker
      - ``idle_request`` asks the far transmitter for electrical idle through the CTLE offset trim,
-       and the bench transmitter obeys it.
+       and the bench transmitter obeys it. The comparators' signal gates sit on their own taps
+       while they are trimmed, so only the CTLE offset step and the dither span see the data.
      - ``model`` training with the transmitter idle during calibration; ``logic`` case
-       data_during_calibration, listed with the trims that it finds.
+       data_during_calibration, listed with the trims that it finds (within 1.93 mV with data
+       present, while the CTLE offset step ends at code 26).
    * - DR-11
      - The model had no CTLE offset and no offset-DAC step, so the lane's CTLE code meant nothing.
      - major
@@ -221,14 +227,14 @@ DR-14. No requirement was eased.
      - A gain criterion on the fraction of ones above 150 mV counts h1 as data level.
      - major
      - The gain step keeps the code whose adapted h0 lies nearest 130 mV.
-     - ``logic`` case large_h1 (a listed miss, see below).
+     - ``logic`` cases large_h1 and dr12_channel, both at gain code 4.
    * - DR-13
      - The CTLE trim on a majority of four comparators took 7 168 UI against a 1 792 UI time-out,
        and no time-out allowed for the latency from latch to counter.
      - major
      - 256 pooled decisions over 64 cycles a step, two words discarded after every code change,
        and every time-out is its step plus the latency and a margin. The time-outs sum to
-       873 352 UI.
+       874 440 UI.
      - ``model`` train_ui; the RTL test's time-out cases at their exact UI.
    * - DR-14
      - The power-up row would have needed about 100 000 UI of the whole lane deck.

@@ -18,7 +18,8 @@ int whole_number(double value, const std::string& where)
 
 ComparatorTrips read_comparators(const std::string& path)
 {
-    Table table = read_table_without_header(path, {"c", "slice", "level", "trip_mission_v", "trip_cal_v"});
+    Table table = read_table_without_header(path, {"c", "slice", "level", "trip_mission_v", "trip_cal_v",
+                                                    "trim_scale_plus", "trim_scale_minus"});
     if (table.rows() != comparator_count)
         throw InputError(path + " has " + std::to_string(table.rows()) + " rows, expected " +
                          std::to_string(comparator_count));
@@ -40,6 +41,12 @@ ComparatorTrips read_comparators(const std::string& path)
         seen[c] = true;
         trips.mission[c] = table.columns[3][row];
         trips.cal[c] = table.columns[4][row];
+        trips.scale_plus[c] = table.columns[5][row];
+        trips.scale_minus[c] = table.columns[6][row];
+        // the outer thresholds move up to 30 % more a code than zero threshold does
+        for (double scale : {trips.scale_plus[c], trips.scale_minus[c]})
+            if (!(scale > 0.5 && scale < 2.0))
+                throw InputError(where + ": trim scale " + std::to_string(scale) + " lies outside 0.5..2");
     }
     return trips;
 }

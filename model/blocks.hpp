@@ -15,10 +15,22 @@ constexpr int detector_comparator = 28;
 constexpr int trim_limit = 31;
 constexpr int trim_bits = 5;
 
-// differential signal inputs at which each comparator turns from 0 to 1, trim code 0
+// differential inputs at which each comparator turns from 0 to 1, trim code 0. In calibration the
+// signal gates take the comparator's own taps, so cal is the trip on those inputs.
 struct ComparatorTrips {
     std::array<double, comparator_count> mission;
     std::array<double, comparator_count> cal;
+
+    // trim shift of this comparator over that of the comparator whose steps were measured
+    std::array<double, comparator_count> scale_plus = unity();
+    std::array<double, comparator_count> scale_minus = unity();
+
+    static std::array<double, comparator_count> unity()
+    {
+        std::array<double, comparator_count> ones;
+        ones.fill(1.0);
+        return ones;
+    }
 };
 
 ComparatorTrips read_comparators(const std::string& path);
@@ -76,7 +88,15 @@ struct Blocks {
     double detector_noise = 0;
 
     // trip point of comparator c at a trim code, in mission or in calibration
-    double trip(int c, int trim, bool cal) const { return (cal ? trips.cal[c] : trips.mission[c]) + steps.shift(trim); }
+    double trip(int c, int trim, bool cal) const { return (cal ? trips.cal[c] : trips.mission[c]) + trim_shift(c, trim); }
+
+    double trim_shift(int c, int trim) const
+    {
+        return (trim >= 0 ? trips.scale_plus[c] : trips.scale_minus[c]) * steps.shift(trim);
+    }
+
+    // the comparator's own tap difference, on its signal gates in calibration
+    double cal_input(int c) const { return c == detector_comparator ? 0.0 : ladder[c % levels_per_slice]; }
 
     // trip(code) less the nominal ladder threshold of a slice comparator
     double residual_offset(int c, int trim) const { return trip(c, trim, false) - ladder[c % levels_per_slice]; }

@@ -113,9 +113,12 @@ void LinkBench::step()
         long n = 4 * cycles + s;
         double y = level(n, codes);
         level_of_symbol.push_back(y);
-        for (int k = 0; k < levels_per_slice; ++k)
-            if (y + noise(blocks.slice_noise) > trips[levels_per_slice * s + k])
+        for (int k = 0; k < levels_per_slice; ++k) {
+            int c = levels_per_slice * s + k;
+            double input = codes.cal_en ? blocks.cal_input(c) : y;
+            if (input + noise(blocks.slice_noise) > trips[c])
                 therm[s] |= static_cast<uint8_t>(1u << k);
+        }
     }
 
     // the detector's inputs are shorted in calibration
@@ -178,6 +181,7 @@ TrainedCodes LinkBench::read_codes()
     for (int c = 0; c < comparator_count; ++c)
         codes.trim[c] = signed_of_sign_magnitude(driver.read_register(registers::trim_first + c));
     codes.ctle_offset = signed_of_sign_magnitude(driver.read_register(registers::ctle_offset));
+    codes.dither_span = static_cast<int16_t>(driver.read_register(registers::dither_span) & 0xffffu);
     codes.gain_code = static_cast<int>(driver.read_register(registers::ctle_gain) & 7u);
     codes.dfe_sum = signed3(driver.read_register(registers::dfe_sum));
     codes.dfe_diff = signed3(driver.read_register(registers::dfe_diff));

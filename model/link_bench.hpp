@@ -27,6 +27,7 @@ struct TrainingRun {
 struct TrainedCodes {
     std::array<int, comparator_count> trim;
     int ctle_offset;
+    int dither_span;
     int gain_code;
     int dfe_sum;
     int dfe_diff;

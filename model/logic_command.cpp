@@ -35,8 +35,9 @@ Cursors channel_cursors(const Channel& channel, int code)
 }
 
 // Blocks written in code, with comparator offsets of about 10 mV sigma from a fixed seed, a trim
-// DAC of 2 mV least step reaching about 62 mV, a CTLE offset DAC of -1.2 mV a code and a 2 mV
-// detector string.
+// DAC of 2 mV least step reaching about 62 mV, a CTLE offset DAC of -2.3 mV a code and a 2 mV
+// detector string. The DAC reaches about 71 mV, between the transistor DAC's reach at ss and
+// tt, and a 50 mV flash cell is not a whole number of its codes.
 Blocks synthetic_blocks(const Channel& channel)
 {
     Blocks blocks{};
@@ -52,7 +53,7 @@ Blocks synthetic_blocks(const Channel& channel)
         double offset = std::clamp(10 * mv * normal(draw), -40 * mv, 40 * mv);
         double nominal = c == detector_comparator ? 0.0 : blocks.ladder[c % levels_per_slice];
         blocks.trips.mission[c] = nominal + offset;
-        blocks.trips.cal[c] = offset + 0.5 * mv;
+        blocks.trips.cal[c] = nominal + offset + 0.5 * mv;
     }
 
     blocks.steps.positive = {1.96 * mv, 3.95 * mv, 7.9 * mv, 15.8 * mv, 31.5 * mv};
@@ -64,7 +65,7 @@ Blocks synthetic_blocks(const Channel& channel)
         blocks.ctle.offset[g] = 8 * mv - 0.5 * mv * g;
     blocks.ctle.shorted_offset = 1.5 * mv;
     for (int code = -trim_limit; code <= trim_limit; ++code)
-        blocks.ctle.dac[code] = blocks.ctle.offset[0] - 1.2 * mv * code;
+        blocks.ctle.dac[code] = blocks.ctle.offset[0] - 2.3 * mv * code;
 
     blocks.detector = DetectorModel{0.5, 0.270, 0.002};
     for (int g = 0; g < 8; ++g)
@@ -196,7 +197,7 @@ LogicCase nominal_training(std::ostream& log)
 
     double worst_trim = 0;
     for (int c = 0; c < comparator_count; ++c) {
-        double input = c == detector_comparator ? 0.0 : blocks.ctle.shorted_offset;
+        double input = blocks.cal_input(c);
         double error = blocks.trip(c, codes.trim[c], true) - input;
         if (std::fabs(error) > std::fabs(worst_trim))
             worst_trim = error;
@@ -240,7 +241,7 @@ LogicCase trim_out_of_range(std::ostream&)
 {
     Checks checks;
     Blocks blocks = synthetic_blocks(nominal_channel);
-    blocks.trips.cal[10] = 90 * mv;
+    blocks.trips.cal[10] = blocks.ladder[3] + 90 * mv;
     blocks.trips.mission[10] = blocks.ladder[3] + 90 * mv;
     LinkBench bench(blocks, 0x7f);
     TrainingRun run = bench.train(training_limit_ui);
@@ -254,8 +255,8 @@ LogicCase trim_at_full_scale(std::ostream&)
 {
     Checks checks;
     Blocks blocks = synthetic_blocks(nominal_channel);
-    double offset = blocks.ctle.shorted_offset - blocks.steps.shift(trim_limit) + 0.4 * blocks.steps.positive[0];
-    blocks.trips.cal[12] = offset;
+    double offset = -blocks.steps.shift(trim_limit) + 0.4 * blocks.steps.positive[0];
+    blocks.trips.cal[12] = blocks.ladder[5] + offset;
     blocks.trips.mission[12] = blocks.ladder[5] + offset;
     LinkBench bench(blocks, 0x7f);
     TrainingRun run = bench.train(training_limit_ui, steps::comparator_trim);
@@ -271,11 +272,11 @@ LogicCase ctle_offset_out_of_range(std::ostream&)
     Checks checks;
     Blocks blocks = synthetic_blocks(nominal_channel);
     for (double& offset : blocks.ctle.offset)
-        offset += 60 * mv;
+        offset += 90 * mv;
     LinkBench bench(blocks, 0x7f);
     TrainingRun run = bench.train(training_limit_ui);
     checks.note(training_note(run) + ", ctle_offset " + std::to_string(bench.read_codes().ctle_offset));
-    checks.expect(!run.trained && run.error == steps::ctle_trim, "error 4 for 60 mV of CTLE offset against a 37 mV DAC");
+    checks.expect(!run.trained && run.error == steps::ctle_trim, "error 4 for 98 mV of CTLE offset against a 71 mV DAC");
     return checks.result("ctle_offset_out_of_range");
 }
 
@@ -303,7 +304,9 @@ LogicCase gain_time_out(std::ostream&)
     return checks.result("gain_time_out");
 }
 
-// The short passes a tenth of the data, as the transistor short does. Listed with its outcome.
+// The comparators' signal gates sit on their taps during the trim, so only the CTLE offset step
+// and the dither span see the data. The short passes a tenth of it, as the transistor short does.
+// Listed with its outcome.
 LogicCase data_during_calibration(std::ostream& log)
 {
     Checks checks;
@@ -317,7 +320,7 @@ LogicCase data_during_calibration(std::ostream& log)
     log << "# data during calibration, comparator: trim found, ideal trim, trip less its calibration input (mV)\n#";
     double worst = 0;
     for (int c = 0; c < comparator_count; ++c) {
-        double input = c == detector_comparator ? 0.0 : blocks.ctle.shorted_offset;
+        double input = blocks.cal_input(c);
         double error = blocks.trip(c, codes.trim[c], true) - input;
         if (std::fabs(error) > std::fabs(worst))
             worst = error;
@@ -346,7 +349,15 @@ LogicCase large_h1(std::ostream& log)
     expect_trained(checks, run);
     TrainedCodes codes = bench.read_codes();
     checks.note(format("gain code %.0f, dfe_sum %.0f, dfe_diff %.0f", codes.gain_code, codes.dfe_sum, codes.dfe_diff));
-    checks.expect(codes.gain_code == nearest_gain_code(channel), "gain code with h0 nearest 130 mV");
+    int nearest = nearest_gain_code(channel);
+    checks.expect(codes.gain_code == nearest, "gain code with h0 nearest 130 mV");
+    if (codes.gain_code != nearest && nearest < 7) {
+        double scale = gain_scale(nearest + 1);
+        checks.note(format("h0 + h1 - h2 is %.0f mV at gain code %.0f with %.0f mV of pre-cursor and h3, at the "
+                           "200 mV edge of what the dithered flash measures, so h0 there reads low",
+                           (channel.h0 + channel.h1 - channel.h2) * scale / mv, nearest + 1,
+                           (std::fabs(channel.pre) + std::fabs(channel.h3)) * scale / mv));
+    }
     if (!run.trained)
         return checks.result("large_h1");
 
@@ -379,11 +390,58 @@ LogicCase rounding_edge(const std::string& name, const Channel& channel, std::os
     TrainedCodes codes = bench.read_codes();
     Cursors cursors = channel_cursors(channel, codes.gain_code);
     double h1 = cursors.at(1), h2 = cursors.at(2);
-    checks.note(format("h1 + h2 %.2f mV, estimate %.2f mV, dfe_sum %.0f", (h1 + h2) / mv, (codes.h1 + codes.h2) / mv,
-                       codes.dfe_sum));
+    checks.note(format("gain code %.0f, h1 + h2 %.2f mV, estimate %.2f mV, dfe_sum %.0f", codes.gain_code,
+                       (h1 + h2) / mv, (codes.h1 + codes.h2) / mv, codes.dfe_sum) +
+                format(", h1 - h2 %.2f mV, estimate %.2f mV, dfe_diff %.0f", (h1 - h2) / mv,
+                       (codes.h1 - codes.h2) / mv, codes.dfe_diff) +
+                format(", h0 %.2f/%.2f mV, dither span %.0f codes", codes.h0 / mv, cursors.at(0) / mv,
+                       codes.dither_span));
     checks.expect(codes.dfe_sum == dfe_code(h1 + h2), "dfe_sum selects the threshold nearer the true h1 + h2");
     checks.expect(codes.dfe_diff == dfe_code(h1 - h2), "dfe_diff selects the threshold nearer the true h1 - h2");
     return checks.result(name);
+}
+
+// threshold code whose level is no farther from value than any other, so either code of a tie
+bool nearest_threshold(int code, double value)
+{
+    double distance = std::fabs(code * 50 * mv - value);
+    for (int other = -3; other <= 3; ++other)
+        if (std::fabs(other * 50 * mv - value) < distance - 1e-9)
+            return false;
+    return true;
+}
+
+// The channel of finding DR-12 in the design review. Its h1 - h2 of 25 mV lies on a rounding
+// edge, where both neighbouring thresholds are equally near.
+LogicCase dr12_channel(std::ostream& log)
+{
+    Checks checks;
+    const Channel channel = {-8 * mv, 130 * mv, 45 * mv, 20 * mv, 5 * mv};
+    LinkBench bench(synthetic_blocks(channel), 0x7f);
+    TrainingRun run = bench.train(training_limit_ui);
+    log_gain_trace(log, "dr12_channel", run);
+    expect_trained(checks, run);
+    TrainedCodes codes = bench.read_codes();
+    Cursors cursors = channel_cursors(channel, codes.gain_code);
+    double h1 = cursors.at(1), h2 = cursors.at(2);
+    checks.note(format("gain code %.0f, h0 %.2f/%.2f mV (estimate/true)", codes.gain_code, codes.h0 / mv,
+                       cursors.at(0) / mv) +
+                format(", h1 + h2 %.2f/%.2f mV, dfe_sum %.0f", (codes.h1 + codes.h2) / mv, (h1 + h2) / mv,
+                       codes.dfe_sum) +
+                format(", h1 - h2 %.2f/%.2f mV, dfe_diff %.0f", (codes.h1 - codes.h2) / mv, (h1 - h2) / mv,
+                       codes.dfe_diff));
+    int expected_gain = nearest_gain_code(channel);
+    checks.expect(codes.gain_code == expected_gain,
+                  "gain code " + std::to_string(expected_gain) + " (h0 nearest 130 mV)");
+    checks.expect(nearest_threshold(codes.dfe_sum, h1 + h2), "dfe_sum selects the threshold nearer the true h1 + h2");
+    checks.expect(nearest_threshold(codes.dfe_diff, h1 - h2), "dfe_diff selects the threshold nearer the true h1 - h2");
+    if (run.trained) {
+        CheckRun check = bench.prbs_check(check_settings(), check_phase, check_tau);
+        checks.note(format("margin %.2f mV, %.0f bit errors", check.margin.value / mv,
+                           static_cast<double>(check.bit_errors)));
+        checks.expect(check.bit_errors == 0 && check.margin.value > 0, "PRBS check error free with a positive margin");
+    }
+    return checks.result("dr12_channel");
 }
 
 LogicCase saturated_flash(std::ostream& log)
@@ -573,6 +631,7 @@ std::vector<LogicCase> run_logic_bench(const std::string& folder, std::ostream& 
              return rounding_edge("rounding_edge_above", {-4 * mv, 130 * mv, 66 * mv, 11 * mv, 2 * mv}, out);
          }},
         {"saturated_flash", saturated_flash},
+        {"dr12_channel", dr12_channel},
         {"mode_changes", mode_changes},
         {"planted_errors", planted_errors},
         {"reset_mid_training", reset_mid_training},

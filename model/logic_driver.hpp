@@ -22,6 +22,7 @@ constexpr unsigned h1 = 0x0E;
 constexpr unsigned h2 = 0x0F;
 constexpr unsigned droop = 0x10;
 constexpr unsigned sweeps = 0x11;
+constexpr unsigned dither_span = 0x12;
 constexpr unsigned trim_first = 0x20;
 }
 

@@ -105,6 +105,7 @@ void report_model(const ModelResult& result, std::ostream& out)
     const TrainedCodes& codes = result.codes;
     print_figure(out, "gain_code", codes.gain_code, 0);
     print_figure(out, "ctle_offset", codes.ctle_offset, 0);
+    print_figure(out, "dither_span", codes.dither_span, 0);
     print_figure(out, "dfe_sum", codes.dfe_sum, 0);
     print_figure(out, "dfe_diff", codes.dfe_diff, 0);
     print_figure(out, "det_code", std::round(codes.det_baseline), 0);

@@ -242,6 +242,53 @@ void test_dfe_codes()
           "dfe selection with negative codes");
 }
 
+// Sign-sign LMS on one level rests on the median of the flash level with the dither taken off.
+// The flash reads (n - 3.5) x 50 mV for n thresholds below y, and the dither raises y by j steps.
+double dithered_rest(double y, int values, double step, double assumed_step)
+{
+    std::vector<double> seen;
+    for (int j = 0; j < values; ++j) {
+        int ones = 0;
+        for (int k = 0; k < 7; ++k)
+            ones += y + j * step > (k - 3) * 0.050;
+        seen.push_back((ones - 3.5) * 0.050 - j * assumed_step);
+    }
+    std::sort(seen.begin(), seen.end());
+    return (seen[static_cast<std::size_t>(values - 1) / 2] + seen[static_cast<std::size_t>(values) / 2]) / 2;
+}
+
+// worst and mean resting error over every level that the raised dither keeps inside +-200 mV
+struct RestErrors {
+    double worst;
+    double mean;
+};
+
+RestErrors rest_errors(int values, double step, double assumed_step)
+{
+    RestErrors errors{0, 0};
+    constexpr int levels = 3500;
+    for (int i = 0; i < levels; ++i) {
+        double y = -0.200 + i * 0.1e-3;
+        double error = std::fabs(dithered_rest(y, values, step, assumed_step) - y);
+        errors.worst = std::max(errors.worst, error);
+        errors.mean += error / levels;
+    }
+    return errors;
+}
+
+void test_dither()
+{
+    constexpr int span = 22;
+    const double step = 0.050 / span;
+    check(rest_errors(span, step, step).worst <= step / 2 + 1e-12,
+          "dither of exactly one cell rests within half a dither step of every level");
+    check_near(rest_errors(1, 0, 0).worst, 0.025, 0.1e-3, "no dither rests up to half a cell off");
+    check(rest_errors(span, step, -step).mean > 0.020, "dither added rather than subtracted rests far off");
+    double long_span = rest_errors(span, 1.2 * step, step).mean;
+    check(long_span > 3e-3 && long_span < 7e-3, "dither 20 % longer than one cell rests about 5 mV off");
+    check(rest_errors(span, 2 * step, step).mean > 10e-3, "dither of two cells taken as one rests far off");
+}
+
 void test_levels()
 {
     std::array<double, 7> taps = {0.375, 0.400, 0.425, 0.450, 0.475, 0.500, 0.525};
@@ -302,7 +349,9 @@ void test_block_readers()
     ComparatorTrips trips = read_comparators(case_file("model_comparators_good.txt"));
     // comparator 8 is slice 1 level 1, with (296 mod 23 - 11) mV = 9 mV of offset
     check_near(trips.mission[8], -0.100 + 0.009, 1e-9, "comparator trip in mission with its ladder threshold");
-    check_near(trips.cal[8], 0.0095, 1e-9, "comparator trip in calibration");
+    check_near(trips.cal[8], -0.100 + 0.0095, 1e-9, "comparator trip in calibration, on its own taps");
+    check(trips.scale_plus[0] == 1.25 && trips.scale_minus[0] == 1.2 && trips.scale_plus[8] == 1.0,
+          "trim scales of an outer and an inner comparator read per sign");
     check_near(trips.cal[28], ((28 * 37) % 23 - 11) * 1e-3 + 0.5e-3, 1e-9, "detector comparator row");
     check_fails([] { read_comparators(case_file("model_comparators_short.txt")); }, "comparators with 28 rows fail");
     check_fails([] { read_comparators(case_file("model_comparators_garbled.txt")); }, "garbled comparator row fails");
@@ -364,7 +413,15 @@ void test_offset_arithmetic()
     blocks.steps = read_trim_steps(case_file("model_trim_steps_good.txt"));
     // comparator 8 has 9 mV of offset, and trim -2 lowers its trip by 4.1 mV
     check_near(blocks.residual_offset(8, -2), 4.9e-3, 1e-9, "residual offset of a trimmed comparator");
-    check_near(blocks.trip(8, 1, true), 9.5e-3 + 1.9e-3, 1e-9, "trip in calibration with trim +1");
+    check_near(blocks.trip(8, 1, true), -0.100 + 9.5e-3 + 1.9e-3, 1e-9, "trip in calibration with trim +1");
+    check_near(blocks.trip(8, 1, true) - blocks.cal_input(8), 9.5e-3 + 1.9e-3, 1e-9,
+               "calibration input of a slice comparator is its own tap difference");
+    check_near(blocks.cal_input(detector_comparator), 0.0, 1e-15, "detector comparator calibrates at zero");
+    // comparator 0 sits at -150 mV, where its trim moves 1.25 times as far up and 1.2 times down
+    check_near(blocks.trip(0, 5, false) - blocks.trip(0, 0, false), 1.25 * (1.9e-3 + 7.8e-3), 1e-12,
+               "positive trim scaled at an outer threshold");
+    check_near(blocks.trip(0, -5, false) - blocks.trip(0, 0, false), 1.2 * blocks.steps.shift(-5), 1e-12,
+               "negative trim scaled at an outer threshold");
 
     // a raised trip point costs a one and helps a zero
     check_near(offset_margin(1, 0.060, 0.050, 0.004), 0.006, 1e-12, "margin of a one above a raised trip");
@@ -466,9 +523,9 @@ void write_synthetic_comparators(const std::string& folder, double offset_scale,
     for (int c = 0; c < comparator_count; ++c) {
         int slice = c == detector_comparator ? 4 : c / 7, level = c == detector_comparator ? 0 : c % 7;
         double nominal = c == detector_comparator ? 0.0 : (level - 3) * 0.050;
-        double offset = offset_scale * (trips.cal[c] - 0.5e-3) + common_offset;
-        comparators << c << " " << slice << " " << level << " " << nominal + offset << " " << offset + 0.5e-3 * offset_scale
-                    << "\n";
+        double offset = offset_scale * (trips.cal[c] - nominal - 0.5e-3) + common_offset;
+        comparators << c << " " << slice << " " << level << " " << nominal + offset << " "
+                    << nominal + offset + 0.5e-3 * offset_scale << " 1 1\n";
     }
 }
 
@@ -499,7 +556,7 @@ void write_synthetic_folder(const std::string& folder, long counted_bits, double
     ctle << "shorted_offset_v = " << ctle_offset / 2 << "\n";
     std::ofstream dac(folder + "/ctle_dac.txt");
     for (int code = -31; code <= 31; ++code)
-        dac << code << " " << ctle_offset - 1.5e-3 * code << "\n";
+        dac << code << " " << ctle_offset - 2.5e-3 * code << "\n";
     std::ofstream detector(folder + "/detector.txt");
     detector << "divider_ratio = 0.5\ntap0_v = 0.27\ntap_step_v = 0.002\n";
 }
@@ -556,14 +613,34 @@ void test_model_end_to_end()
           "small h1: model trains the logic from reset within 2^20 UI");
     check(small.training.gain_trace.size() == 8 && small.codes.gain_code == nearest_in_trace(small.training.gain_trace),
           "small h1: gain step scans every code and keeps the trace's nearest to 130 mV");
-    check(std::fabs(synthetic_cursors[1] * gain_scale(small.codes.gain_code) - 0.130) <= 0.025,
-          "small h1: data level at the trained gain code within half a flash cell of 130 mV");
+    check(std::fabs(synthetic_cursors[1] * gain_scale(small.codes.gain_code) - 0.130) <= 0.0055,
+          "small h1: data level at the trained gain code within half a gain step of 130 mV");
+    // 50 mV of flash cell at 2.5 mV a DAC code
+    check(small.codes.dither_span >= 19 && small.codes.dither_span <= 21,
+          "small h1: dither span of 20 codes read from the register");
     check(small.codes.dfe_sum == 0 && small.codes.dfe_diff == 0, "small h1: trained dfe codes round to zero");
     check(small.checked && small.check.bit_errors == 0 && small.check.bits_compared == 384,
           "small h1: model with the trained logic error free");
     if (small.checked)
         check_near(small.check.margin.value, analytic_margin_at(small.codes.gain_code, 0, 0), 4e-3,
                    "small h1: model margin against the analytic one");
+
+    // CTLE offset DACs whose 50 mV cell is too few codes, or out of reach from c0
+    auto write_dac = [&](double step) {
+        std::ofstream dac(small_folder + "/ctle_dac.txt");
+        for (int code = -31; code <= 31; ++code)
+            dac << code << " " << 2e-3 - step * code << "\n";
+    };
+    write_dac(8e-3);
+    ModelResult coarse = run_model(small_folder, {});
+    check(!coarse.training.trained && coarse.training.error == steps::ctle_trim && coarse.codes.dither_span >= 6 &&
+              coarse.codes.dither_span <= 7,
+          "CTLE DAC of 8 mV a code: span of 6 or 7 codes fails the CTLE offset step");
+    write_dac(1.2e-3);
+    ModelResult short_reach = run_model(small_folder, {});
+    check(!short_reach.training.trained && short_reach.training.error == steps::ctle_trim,
+          "CTLE DAC of 1.2 mV a code: span search pinned at -31 fails the CTLE offset step");
+    write_dac(2.5e-3);
 
     // large h1, where the flash saturates on half the patterns
     synthetic_cursors = large_h1_cursors;
@@ -573,13 +650,14 @@ void test_model_end_to_end()
     ModelResult result = run_model(folder, {});
     check(result.training.trained && result.training.error == 0 && result.training.ui <= (1L << 20),
           "model trains the logic from reset within 2^20 UI");
-    const std::string saturation = "sign-sign LMS against the flash value can't separate h0 from h1 once "
-                                   "h0 + h1 passes the 150 mV threshold";
+    const std::string saturation = "h0 + h1 - h2 is 190 mV at gain code 4 and 205 mV at code 5, with up to "
+                                   "19 mV of pre-cursor and h3 on top, past the 200 mV that the dithered flash "
+                                   "measures, so h0 reads low at code 5";
     listed_miss(result.codes.gain_code == 4, "training keeps the gain code whose h0 is nearest 130 mV", saturation);
     check_near(result.phase, 15e-12, 1e-18, "model phase");
     check_near(result.tau, synthetic_tau, 1e-15, "model tau at the pulse peak");
     listed_miss(std::fabs(result.cursors[2] - 0.100) <= 1e-9, "model h1 at the trained gain code", saturation);
-    listed_miss(result.codes.dfe_sum == 3 && result.codes.dfe_diff == 1, "trained dfe codes", saturation);
+    check(result.codes.dfe_sum == 3 && result.codes.dfe_diff == 1, "trained dfe codes");
     bool trimmed = true;
     for (int c = 0; c < detector_comparator; ++c)
         trimmed = trimmed && std::fabs(result.residual[c] - 0.5e-3) <= 2.5e-3;
@@ -587,11 +665,12 @@ void test_model_end_to_end()
     check(result.checked, "PRBS check ran after training");
     if (result.checked) {
         const CheckRun& run = result.check;
-        listed_miss(run.bit_errors == 0 && run.bits_compared == 384, "model with the logic error free", saturation);
-        listed_miss(std::fabs(run.margin.value - analytic_margin()) <= 4e-3, "model margin against the analytic one",
-                    saturation);
-        listed_miss(run.checker.bits == whole_word_bits(48 + run.latency, 431 + run.latency) && run.checker.errors == 0,
-                    "logic checker counts the whole words of the counted bits without errors", saturation);
+        check(run.bit_errors == 0 && run.bits_compared == 384, "model with the logic error free");
+        check_near(run.margin.value,
+                   analytic_margin_at(result.codes.gain_code, result.codes.dfe_sum, result.codes.dfe_diff), 4e-3,
+                   "model margin against the analytic one at the trained codes");
+        check(run.checker.bits == whole_word_bits(48 + run.latency, 431 + run.latency) && run.checker.errors == 0,
+              "logic checker counts the whole words of the counted bits without errors");
     }
 
     write_model_files(folder, result);
@@ -927,6 +1006,7 @@ int main(int argc, char** argv)
         {"alignment", test_alignment},
         {"phase", test_phase},
         {"dfe codes", test_dfe_codes},
+        {"dither", test_dither},
         {"levels", test_levels},
         {"inputs", test_inputs},
         {"block readers", test_block_readers},

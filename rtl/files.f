@@ -4,6 +4,7 @@ rtl/rx_deserialiser.sv
 rtl/rx_dfe.sv
 rtl/rx_sar.sv
 rtl/rx_trim.sv
+rtl/rx_dither.sv
 rtl/rx_lms.sv
 rtl/rx_detector.sv
 rtl/rx_sequencer.sv

@@ -71,24 +71,35 @@ module rx_logic (
   logic signed [11:0] h0, h1, h2;
   logic signed [2:0]  trained_sum, trained_diff;
   logic [2:0]         trained_gain;
+  logic [5:0]         offset_code, span, dither;
+  logic signed [6:0]  span_measured;
+  logic               offset_step_done, offset_step_fail, dither_up, dithering;
 
   rx_sequencer sequencer (
-    .clk_word, .rst_n, .comparators_done, .comparators_fail, .offset_done, .offset_fail,
-    .baseline_done, .baseline_in_range, .lms_finished, .h0, .step, .comparators_active,
-    .offset_active, .trim_start, .trim_count, .trim_decide, .baseline_start, .lms_start,
-    .lms_final, .gain(trained_gain), .fast_charge, .idle_request, .cal_en, .cal_input,
-    .trained, .error
+    .clk_word, .rst_n, .comparators_done, .comparators_fail, .offset_done(offset_step_done),
+    .offset_fail(offset_step_fail), .baseline_done, .baseline_in_range, .lms_finished, .h0,
+    .step, .comparators_active, .offset_active, .trim_start, .trim_count, .trim_decide,
+    .baseline_start, .lms_start, .lms_final, .gain(trained_gain), .fast_charge, .idle_request,
+    .cal_en, .cal_input, .trained, .error
   );
 
   rx_trim trim (
     .clk_word, .rst_n, .word, .detections, .comparators_active, .offset_active,
-    .start(trim_start), .count(trim_count), .decide(trim_decide), .trim_code, .ctle_offset,
-    .comparators_done, .comparators_fail, .offset_done, .offset_fail
+    .start(trim_start), .count(trim_count), .decide(trim_decide), .trim_code,
+    .ctle_offset(offset_code), .comparators_done, .comparators_fail, .offset_done, .offset_fail
+  );
+
+  rx_dither dither_control (
+    .clk_word, .rst_n, .word, .offset_active, .start(trim_start), .count(trim_count),
+    .decide(trim_decide), .offset_code, .offset_done, .offset_fail, .dithering, .dither,
+    .ctle_offset, .step_done(offset_step_done), .step_fail(offset_step_fail), .span_measured,
+    .span, .dither_up
   );
 
   rx_lms lms (
     .clk_word, .rst_n, .start(lms_start), .final_run(lms_final), .word, .data, .data_valid,
-    .h0, .h1, .h2, .tap_sum(trained_sum), .tap_diff(trained_diff), .finished(lms_finished)
+    .span, .dither_up, .dither, .dithering, .h0, .h1, .h2, .tap_sum(trained_sum),
+    .tap_diff(trained_diff), .finished(lms_finished)
   );
 
   // a mode restarts its own counters when it is entered
@@ -126,7 +137,8 @@ module rx_logic (
     .clk_word, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .bit_count, .error_count, .step, .trained, .error, .trained_sum, .trained_diff,
     .trained_gain, .det_code, .ctle_offset, .det_baseline, .h0(16'(h0)), .h1(16'(h1)),
-    .h2(16'(h2)), .droop, .sweeps, .trim_code, .tap_sum, .tap_diff, .ctle_gain, .check_clear
+    .h2(16'(h2)), .droop, .sweeps, .dither_span(16'(span_measured)), .trim_code, .tap_sum,
+    .tap_diff, .ctle_gain, .check_clear
   );
 
 endmodule

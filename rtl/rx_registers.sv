@@ -24,6 +24,7 @@ module rx_registers (
   input  logic signed [15:0] h2,
   input  logic signed [15:0] droop,
   input  logic [15:0]        sweeps,
+  input  logic signed [15:0] dither_span,
   input  logic [173:0]       trim_code,
   output logic signed [2:0]  tap_sum,
   output logic signed [2:0]  tap_diff,
@@ -48,6 +49,7 @@ module rx_registers (
   localparam logic [5:0] H2           = 6'h0F;
   localparam logic [5:0] DROOP        = 6'h10;
   localparam logic [5:0] SWEEPS       = 6'h11;
+  localparam logic [5:0] DITHER_SPAN  = 6'h12;
   localparam logic [5:0] TRIM_FIRST   = 6'h20;
   localparam logic [5:0] TRIM_LAST    = 6'h3C;
 
@@ -108,6 +110,7 @@ module rx_registers (
       H2:           reg_rdata = h2;
       DROOP:        reg_rdata = droop;
       SWEEPS:       reg_rdata = sweeps;
+      DITHER_SPAN:  reg_rdata = dither_span;
       default:
         if (reg_addr >= TRIM_FIRST && reg_addr <= TRIM_LAST)
           reg_rdata = {10'd0, trim_code[6 * comparator +: 6]};

@@ -58,8 +58,8 @@ module rx_sequencer
   assign baseline_start     = step == BASELINE && entry;
 
   // gain step, one short adaptation a code
-  // Every code is tried. The estimate rests near the centre of a 50 mV flash cell when little
-  // residual ISI dithers it, so several codes can tie, and a tie goes to the higher gain.
+  // Every code is tried, and the code whose data level lies nearest 130 mV is kept. Two
+  // codes can still tie on the 0.25 mV grid of the estimate, and a tie goes to the higher gain.
   logic                gain_advanced;
   logic [12:0]         distance;
   logic [12:0]         best_distance;

@@ -24,25 +24,30 @@ package rx_training_pkg;
   localparam int CODE_WORDS     = 32;
   localparam int SWEEP_WORDS    = DETECTOR_CODES * (DISCARD_WORDS + CODE_WORDS);
 
+  // CTLE offset dither, one value held for DITHER_WORDS words, of which the first LMS_DISCARD
+  // are not used. A span below SPAN_MIN codes means a DAC step far coarser than designed.
+  localparam int DITHER_WORDS = 16;
+  localparam int SPAN_MIN     = 8;
+
   // Sign-sign lms takes one symbol a word, since each update must close within one clk_word
-  // cycle. Coarse steps of 1 mV reach any data level or h1 from the 130 mV start within 256
-  // updates. Fine steps of 0.25 mV then dither by a step or two about the resting point, and
-  // the window mean holds that well inside the 25 mV rounding cell of the thresholds.
-  localparam int GAIN_UPDATES  = 512;
-  localparam int GAIN_COARSE   = 256;
-  localparam int GAIN_WINDOW   = 128;
-  localparam int ADAPT_UPDATES = 16384;
-  localparam int ADAPT_COARSE  = 4096;
-  localparam int ADAPT_WINDOW  = 4096;
+  // cycle. Each run starts from the estimates that the run before it left, and coarse steps of
+  // 1 mV close the change from one gain code to the next. Fine steps of 0.25 mV follow, and the
+  // estimates are averaged over a window of whole dither holds.
+  localparam int GAIN_WORDS   = 1280;
+  localparam int GAIN_COARSE  = 256;
+  localparam int GAIN_WINDOW  = 1024;
+  localparam int ADAPT_WORDS  = 10240;
+  localparam int ADAPT_COARSE = 2048;
+  localparam int ADAPT_WINDOW = 8192;
 
   // step lengths
   localparam int SETTLE_UI   = 131072;
   localparam int IDLE_UI     = 4096;
   localparam int TRIM_UI     = DECISIONS * SLOT_WORDS * WORD_UI;
-  localparam int OFFSET_UI   = DECISIONS * SLOT_WORDS * WORD_UI;
+  localparam int OFFSET_UI   = 2 * DECISIONS * SLOT_WORDS * WORD_UI;
   localparam int BASELINE_UI = SWEEP_WORDS * WORD_UI;
-  localparam int GAIN_UI     = 8 * (LMS_DISCARD + GAIN_UPDATES) * WORD_UI;
-  localparam int ADAPT_UI    = (LMS_DISCARD + ADAPT_UPDATES) * WORD_UI;
+  localparam int GAIN_UI     = 8 * GAIN_WORDS * WORD_UI;
+  localparam int ADAPT_UI    = ADAPT_WORDS * WORD_UI;
 
   // The margin covers the handshake words between steps, at most four a step.
   localparam int MARGIN_UI = 1024;
@@ -59,10 +64,13 @@ package rx_training_pkg;
                                   OFFSET_TIMEOUT_UI + BASELINE_TIMEOUT_UI + GAIN_TIMEOUT_UI +
                                   ADAPT_TIMEOUT_UI;
 
-  // estimates in 0.25 mV, flash levels 50 mV apart
-  // the gain step fails unless some code's data level lies within 30 mV of 130 mV
-  localparam int H0_TARGET   = 520;
-  localparam int H0_WINDOW   = 120;
-  localparam int OUTER_LEVEL = 600;
+  // Estimates are in 0.25 mV, and flash levels lie 50 mV apart. The gain step fails unless
+  // some code's data level lies within 30 mV of 130 mV. The dither moves the output by 0 to
+  // 50 mV one way, so a symbol is used only while its expected level, moved by half the dither,
+  // lies within 175 mV. The outer codes then act as 50 mV cells for every dither value.
+  localparam int H0_TARGET     = 520;
+  localparam int H0_WINDOW     = 120;
+  localparam int OUTER_LEVEL   = 700;
+  localparam int DITHER_CENTRE = 100;
 
 endpackage

@@ -239,12 +239,34 @@ def _():
     order = [lines.index(".include /h/header.spice"), lines.index(f".include {blocks.MISMATCH}"),
              lines.index(".include /h/cells.spice"), lines.index(".param mismatch_seed=2")]
     expect(order == sorted(order), "header, mismatch, netlist, then the seed")
-    expect(any(line.startswith("xcomp inp inn t3 t3 t3 ") and line.endswith("unit=110") for line in lines), "comparator 10")
+    expect(any(line.startswith("xcomp inp inn t3 t3 calp caln ck ") and line.endswith("unit=110") for line in lines),
+           "comparator 10")
+    expect("bcalsp calsp 0 v = v(t3) + v(x) / 2" in lines and "bcalsn calsn 0 v = v(t3) - v(x) / 2" in lines,
+           "calibration inputs moved about its own taps")
     expect(any(line.endswith("rx_sr_latch unit=210") for line in lines), "its latch")
     expect(any(line.endswith("rx_clock_buffer unit=11") for line in lines), "slice 1 buffer")
     expect(firsts == [1, 12] and stop > blocks.edge_time(21), f"segments at {firsts}")
     deck, _, _ = blocks.trip_deck(env, 1, 28, parts, 0.7)
-    expect("xcomp inp tap tap tap tap ck" in deck and "rsign sign tap" in deck, "detector inputs")
+    expect("xcomp inp tap tap tap calp caln ck" in deck and "rsign sign tap" in deck, "detector inputs")
+    expect("bcalsp calsp 0 v = v(tap) + v(x) / 2" in deck, "detector calibration inputs about its tap")
+    deck, _, _ = blocks.trip_deck(env, 1, 6, parts, 0.7)
+    expect("bcalsp calsp 0 v = v(t6) + v(x) / 2" in deck and "bcalsn calsn 0 v = v(t0) - v(x) / 2" in deck,
+           "comparator 6 calibrates on t6 and t0")
+
+
+@case("trim scales over the reference shifts, both signs")
+def _():
+    shifts = {16: 0.080, -16: -0.070}
+    # mission, calibration at 0, +16 and -16: the outer comparator moves 1.25 and 1.2 times as far
+    plus, minus = blocks.trim_scales([-0.150, -0.010, -0.010 + 0.100, -0.010 - 0.084], shifts)
+    expect(abs(plus - 1.25) < 1e-12 and abs(minus - 1.2) < 1e-12, f"scales {plus}, {minus}")
+    plus, minus = blocks.trim_scales([0.0, 0.002, 0.002 + 0.080, 0.002 - 0.070], shifts)
+    expect(abs(plus - 1.0) < 1e-12 and abs(minus - 1.0) < 1e-12, "reference comparator scales 1")
+    expect_raises(blocks.BlocksError, blocks.trim_scales, [0.0, 0.0, 0.0], shifts)
+    expect_raises(blocks.BlocksError, blocks.trim_scales, [0.0, 0.0, 0.08, -0.07], {16: 0.080})
+    # a comparator whose trim moves the wrong way is not a scale
+    expect_raises(blocks.BlocksError, blocks.trim_scales, [0.0, 0.0, -0.08, 0.07], shifts)
+    expect_raises(blocks.BlocksError, blocks.trim_scales, [0.0, 0.0, 0.40, -0.07], shifts)
 
 
 @case("operating-point decks set every code")

@@ -43,7 +43,7 @@ vcal cal_en 0 0
 {chr(10).join(f"v{pin} {pin} 0 0" for pin in ("trs", "tr4", "tr3", "tr2", "tr1", "tr0"))}
 
 vmeter avdd comparator_avdd 0
-xcomparator inp inn tap tap tap ck cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn comparator_avdd 0 rx_comparator unit={unit}
+xcomparator inp inn tap tap tap tap ck cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn comparator_avdd 0 rx_comparator unit={unit}
 xlatch outp outn q qb avdd 0 rx_sr_latch unit={unit + 100}
 """
 

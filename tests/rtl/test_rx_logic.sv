@@ -431,7 +431,8 @@ module test_rx_logic;
         lms_words = 0;
       end else if (lms_running) begin
         lms_words++;
-        if (lms_words == (seq_lms_final ? 16388 : 516)) begin
+        if (lms_words == (seq_lms_final ? rx_training_pkg::ADAPT_WORDS :
+                                          rx_training_pkg::GAIN_WORDS)) begin
           lms_running = 1'b0;
           seq_lms_finished = 1'b1;
           seq_h0 = 12'(h0_by_gain[seq_gain]);
@@ -768,7 +769,7 @@ module test_rx_logic;
     .error_count(32'h9ABC_DEF0), .step(4'd7), .trained(1'b1), .error(4'd9),
     .trained_sum(3'sd3), .trained_diff(-3'sd2), .trained_gain(3'd5), .det_code(6'd41),
     .ctle_offset(6'o45), .det_baseline(16'd2600), .h0(16'sd520), .h1(-16'sd60),
-    .h2(16'sd7), .droop(-16'sd16), .sweeps(16'd300), .trim_code(map_trims),
+    .h2(16'sd7), .droop(-16'sd16), .sweeps(16'd300), .dither_span(-16'sd5), .trim_code(map_trims),
     .tap_sum(map_sum), .tap_diff(map_diff), .ctle_gain(map_gain), .check_clear(map_clear)
   );
 
@@ -790,6 +791,7 @@ module test_rx_logic;
       'h0F: return 16'd7;
       'h10: return 16'hFFF0;
       'h11: return 16'd300;
+      'h12: return 16'hFFFB;
       default: return address >= 'h20 && address <= 'h3C ? 16'(address - 'h20 + 3) : 16'h0000;
     endcase
   endfunction

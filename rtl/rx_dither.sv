@@ -1,0 +1,89 @@
+module rx_dither
+  import rx_training_pkg::*;
+(
+  input  logic               clk_word,
+  input  logic               rst_n,
+  input  logic [223:0]       word,
+  input  logic               offset_active,
+  input  logic               start,
+  input  logic               count,
+  input  logic               decide,
+  input  logic [5:0]         offset_code,
+  input  logic               offset_done,
+  input  logic               offset_fail,
+  input  logic               dithering,
+  input  logic [5:0]         dither,
+  output logic [5:0]         ctle_offset,
+  output logic               step_done,
+  output logic               step_fail,
+  output logic signed [6:0]  span_measured,
+  output logic [5:0]         span,
+  output logic               dither_up
+);
+
+  function automatic logic signed [6:0] signed_code(input logic [5:0] code);
+    return code[5] ? -7'(code[4:0]) : 7'(code[4:0]);
+  endfunction
+
+  function automatic logic [5:0] sign_magnitude(input logic signed [6:0] value);
+    logic [4:0] magnitude;
+    magnitude = value < 0 ? 5'(-value) : 5'(value);
+    return {value < 0, magnitude};
+  endfunction
+
+  // The span is measured on the side of c0 with more DAC codes left. A negative code raises
+  // the output, so for c0 >= 0 the output is raised onto the +50 mV comparators (k = 4).
+  logic signed [6:0] centre;
+  logic [5:0]        pooled;
+
+  assign centre    = signed_code(offset_code);
+  assign dither_up = centre >= 0;
+
+  always_comb begin
+    logic [5:0] total;
+    total = '0;
+    for (int i = 0; i < 32; i++)
+      total = total + 6'(dither_up ? word[7 * i + 4] : word[7 * i + 2]);
+    pooled = total;
+  end
+
+  // span search, after the offset search has found c0
+  logic              searching;
+  logic [5:0]        span_code;
+  logic              span_done, span_fail;
+  logic signed [6:0] edge_code;
+  logic              span_valid;
+
+  assign searching = offset_active && offset_done && !offset_fail;
+
+  rx_sar #(.SAMPLES(OFFSET_SAMPLES)) span_sar (
+    .clk_word, .rst_n,
+    .start(offset_active && start),
+    .count(searching && count),
+    .decide(searching && decide),
+    .ones(9'(pooled)),
+    .code(span_code),
+    .done(span_done),
+    .fail(span_fail)
+  );
+
+  assign edge_code     = signed_code(span_code);
+  assign span_measured = dither_up ? centre - edge_code : edge_code - centre;
+  assign span_valid    = offset_done && !offset_fail && span_done && !span_fail &&
+                         span_measured >= 7'(SPAN_MIN);
+  assign span          = span_valid ? 6'(span_measured) : 6'd1;
+
+  assign step_done = offset_done && (offset_fail || span_done);
+  assign step_fail = offset_fail || !span_valid;
+
+  // Dither code j steps from c0 towards the span's edge, so every code used was reached by
+  // the search. Without a valid span the lms holds j at 0.
+  always_comb
+    if (searching && !span_done)
+      ctle_offset = span_code;
+    else if (dithering)
+      ctle_offset = sign_magnitude(dither_up ? centre - 7'(dither) : centre + 7'(dither));
+    else
+      ctle_offset = offset_code;
+
+endmodule

@@ -94,10 +94,13 @@ sign-sign LMS of h0, h1 and h2, with time-outs, `trained` and `error`, and the t
 the noise scan. The model trains the Verilated logic on block parameters from the corner's own
 runs, and the lane then runs the codes that it found.
 
-Open items, each in `signoff/pending`: the comparator offset after trim misses its 12 mV limit, the
-LMS can't train a channel whose h1 is large (four logic bench cases), the CTLE bias loop leaves a
-large common-mode error with mismatch seed 2, and the detector bench, the model's ripple, noise and
-error-rate terms, the doubled wire loads, the flow and its layout fault are not built.
+Each comparator is trimmed at its own threshold, with its signal gates on its own taps, and the
+LMS is dithered through the CTLE offset DAC, so that it measures levels finer than the 50 mV flash
+cells.
+
+Open items, each in `signoff/pending`: the CTLE bias loop leaves a large common-mode error with
+mismatch seed 2, and the detector bench, the model's ripple, noise and error-rate terms, the
+doubled wire loads, the flow and its layout fault are not built.
 
 ## Layout of the repository
 
