@@ -408,10 +408,10 @@ Results
 -------
 
 Every transistor carries its mismatch draw of seed 1, and the lane runs the codes that the logic
-found when it trained from reset on the model at the same corner. The lane figures come from
-``signoff sim signoff/rx.toml lane`` at each corner on the schematic, which counted 384 PRBS7 bits
-in three segments of 128, each after its own 48 UI of warm-up. The power-up and return-loss figures
-come from the ``powerup`` and ``rl`` decks through ``signoff sim``, also on the schematic.
+found when it trained from reset on the model at the same corner. Every figure comes from the
+clean-clone CI run of this cut (``signoff run signoff/rx.toml``) on the schematic, unless it says
+model. The lane counted 384 PRBS7 bits in three segments of 128, each after its own 48 UI of
+warm-up, and the offset bench measured 58 comparators of mismatch seeds 1 and 2.
 
 .. list-table::
    :header-rows: 1
@@ -421,53 +421,65 @@ come from the ``powerup`` and ``rl`` decks through ``signoff sim``, also on the 
      - ss
      - ff
    * - Training, UI from reset to trained, model
-     - 866 480
-     - 866 480
-     - 866 480
+     - 867 568
+     - 867 568
+     - 867 568
    * - Training error code, model
      - 0
      - 0
      - 0
    * - Gain code, CTLE offset code, detector code, model
-     - 4, +2, 39
-     - 2, 0, 29
-     - 6, +2, 47
+     - 3, +3, 40
+     - 2, +4, 32
+     - 6, +3, 49
+   * - Dither span in CTLE offset codes, model
+     - 18
+     - 23
+     - 17
    * - DFE sum and difference codes, model
      - 0, 0
      - 0, 0
-     - 0, 0
+     - 1, 0
    * - Bit errors in 384 bits compared
      - 0
      - 0
      - 0
    * - Sample margin, schematic
-     - 123.5 mV
-     - 123.8 mV
-     - 99.6 mV
+     - 103.8 mV
+     - 108.7 mV
+     - 84.8 mV
    * - Sample margin on the same bits, model
-     - 126.3 mV
-     - 124.5 mV
-     - 101.7 mV
+     - 112.4 mV
+     - 110.2 mV
+     - 95.1 mV
    * - CTLE output against the model, rms and worst
-     - 4.9, 13.0 mV
-     - 5.2, 23.2 mV
-     - 8.0, 18.7 mV
+     - 4.6, 12.0 mV
+     - 5.7, 20.9 mV
+     - 8.1, 18.5 mV
    * - Front-end energy
      - 0.36 pJ/bit
      - 0.28 pJ/bit
      - 0.46 pJ/bit
    * - Supply ripple during the counted bits
      - 40.7 mVpp
-     - 40.5 mVpp
-     - 40.9 mVpp
+     - 40.6 mVpp
+     - 40.8 mVpp
    * - Mean differential pad voltage
      - 2.6 mV
      - 2.9 mV
      - 2.3 mV
    * - Least capture window of the logic
-     - 183.6 ps
-     - 163.9 ps
-     - 202.0 ps
+     - 186.1 ps
+     - 161.9 ps
+     - 200.1 ps
+   * - Worst trimmed comparator offset, offset bench, seeds 1 and 2
+     - 5.6 mV
+     - 4.8 mV
+     - 3.6 mV
+   * - Threshold change at ±15 mV of common-mode difference
+     - 1.6 mV
+     - 2.1 mV
+     - 1.4 mV
    * - Pad common mode within 5 mV after power-up
      - 80 411 UI
      - 103 160 UI
@@ -477,15 +489,9 @@ come from the ``powerup`` and ``rl`` decks through ``signoff sim``, also on the 
      - 13.2 dB
      - 14.1 dB
 
-The CTLE equalises the channel almost fully, so h1 is a few mV (6.2 mV at tt in the model's pulse
-responses) and both DFE thresholds round to zero at every corner. The model figures of this table
-were made before the dithered LMS was built, and the ``model`` and ``lane`` benches have not been
-rerun with it.
-
-The ``offset`` bench (tt, seeds 1 and 2, 58 comparators, schematic) reads 16.9 mV of worst offset
-after trim against the specification's 12 mV, which is unmet. Most of the worst residuals sit at
-the ±100 and ±150 mV thresholds, where one trim code moves the trip more than at zero, where the
-trim is found. The threshold moves by at most 2.6 mV at ±15 mV of common-mode difference.
+The CTLE equalises the channel almost fully, so h1 is a few mV at tt and ss and both DFE
+thresholds round to zero there. At ff, gain code 6, h1 + h2 passes 25 mV and the DFE selects the
+±50 mV comparators after a pair of equal bits.
 
 The error count covers only the bits counted. Devices are silent in transient, so the run says
 nothing about the error rate under noise.

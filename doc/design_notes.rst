@@ -201,8 +201,8 @@ Trimmed residual all on one side
    capacitor switched onto the positive integrating node in calibration only, with an equal
    floating one on the negative node, raises the calibration trip by about half a bit-0 step. The
    first try, 0.25 fF behind one switch, raised it by 1.4 steps, because a single switch charges its
-   capacitor faster than the two in series of a unit cell. The ss offset bench then reads 4.8 mV
-   (``signoff sim signoff/rx.toml offset --corner ss``, schematic).
+   capacitor faster than the two in series of a unit cell. The offset bench of the CI run of this
+   cut then reads 5.6, 4.8 and 3.6 mV at tt, ss and ff (schematic).
 
 Bias loop common mode with mismatch
    With mismatch seed 2 the CTLE output common mode sits 35 to 48 mV below the ladder midpoint

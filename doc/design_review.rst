@@ -85,8 +85,9 @@ First review
      - major
      - One flow run at two corners, layout fault reruns only later flow steps, circuit faults
        aim at short benches.
-     - CI wall time in the README. Three faults aim at the ``model``, ``powerup`` and ``reset``
-       rows; the layout fault is none yet.
+     - CI wall time in the README. Four faults aim at the ``model``, ``powerup``, ``reset`` and
+       ``offset`` rows; the layout fault is none yet. The offset fault reruns the longest of them,
+       about 30 CPU minutes a corner.
 
 Second review
 -------------
@@ -165,7 +166,8 @@ DR-14. No requirement was eased.
        holes of 4.5 and 7.5 mV.
      - blocker
      - Each trim bit is now 2\ :sup:`k` unit cells of capacitor, switch fins and plate strap, so the
-       weights stay binary. Code 31 reaches 76.6 mV at ff, the corner with the smallest steps.
+       weights stay binary. The offset bench of the CI run of this cut reads a reach of 106.9 mV at
+       ff, the corner with the smallest steps, and a largest gap of 1.14 one-bit steps there.
      - ``offset`` trim_reach_mv and trim_largest_gap_mv at every corner.
    * - R-2
      - The CTLE's split tails give about 9.7 mV sigma of output offset, which no calibration saw.

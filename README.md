@@ -24,51 +24,54 @@ All analog figures are from the schematic, since nothing analog is drawn on ASAP
 counts 384 PRBS7 bits in three segments of 128, each after its own 48 UI of warm-up. Devices are
 silent in transient, so zero errors in 384 bits says nothing about the error rate under noise.
 
-The tt column comes from one `make lane` (`signoff sim signoff/rx.toml lane --corner tt`), the
-ss and ff columns from `signoff sim` of the lane at those corners, the offset figures from
-`signoff sim signoff/rx.toml offset --corner tt`, and the power-up and return-loss figures from
-`signoff sim` of those decks, all run on this cut before its CI run.
+Every figure below comes from the clean-clone CI run of this cut (`.ci/run`, which runs
+`signoff run signoff/rx.toml` at tt, ss and ff), on the schematic unless the source says model.
+The eye in `doc/lane_eye_tt.png` was drawn from that run's tt lane.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| training, UI from reset to trained | 866 480 | 866 480 | 866 480 | model |
+| training, UI from reset to trained | 867 568 | 867 568 | 867 568 | model |
 | training error code | 0 | 0 | 0 | model |
-| gain code, CTLE offset code, detector code | 4, +2, 39 | 2, 0, 29 | 6, +2, 47 | model |
-| DFE sum and difference codes | 0, 0 | 0, 0 | 0, 0 | model |
+| gain code, CTLE offset code, detector code | 3, +3, 40 | 2, +4, 32 | 6, +3, 49 | model |
+| dither span, CTLE offset codes for one 50 mV flash cell | 18 | 23 | 17 | model |
+| DFE sum and difference codes | 0, 0 | 0, 0 | 1, 0 | model |
 | bit errors / bits compared | 0 / 384 | 0 / 384 | 0 / 384 | lane, schematic |
-| sample margin, least over the counted bits | 123.5 mV | 123.8 mV | 99.6 mV | lane, schematic |
-| sample margin on the same bits | 126.3 mV | 124.5 mV | 101.7 mV | lane, model |
-| model against transistor margin | 2.3 % | 0.6 % | 2.1 % | lane |
-| CTLE output against the model at the sampling instants, rms and worst | 4.9, 13.0 mV | 5.2, 23.2 mV | 8.0, 18.7 mV | lane |
+| sample margin, least over the counted bits | 103.8 mV | 108.7 mV | 84.8 mV | lane, schematic |
+| sample margin on the same bits | 112.4 mV | 110.2 mV | 95.1 mV | lane, model |
+| model against transistor margin | 8.3 % | 1.4 % | 12.1 % | lane |
+| CTLE output against the model at the sampling instants, rms and worst | 4.6, 12.0 mV | 5.7, 20.9 mV | 8.1, 18.5 mV | lane |
 | front-end energy | 0.36 pJ/bit | 0.28 pJ/bit | 0.46 pJ/bit | lane, schematic |
-| supply ripple during the counted bits | 40.7 mVpp | 40.5 mVpp | 40.9 mVpp | lane, schematic |
+| supply ripple during the counted bits | 40.7 mVpp | 40.6 mVpp | 40.8 mVpp | lane, schematic |
 | mean differential pad voltage | 2.6 mV | 2.9 mV | 2.3 mV | lane, schematic |
-| least capture window of the logic | 183.6 ps | 163.9 ps | 202.0 ps | lane, schematic |
-| worst residual comparator offset of the lane's draw, trained | 11.3 mV | 11.1 mV | 9.4 mV | model from block runs |
+| least capture window of the logic | 186.1 ps | 161.9 ps | 200.1 ps | lane, schematic |
+| worst residual comparator offset of the lane's draw, trained | 3.1 mV | 4.2 mV | 3.5 mV | model from block runs |
 | pad common mode within 5 mV of the centre tap after power-up | 80 411 UI | 103 160 UI | 66 511 UI | powerup deck, schematic |
 | differential return loss, worst to 8 GHz | 14.1 dB | 13.2 dB | 14.1 dB | rl deck, schematic |
 
 The margin of a bit is d·(y − T_sel) less the residual offset of the comparator that the DFE
 selected, with y the differential CTLE output at the sampling instant. The sampling phase is
-123 ps at every corner, picked at tt from the model's pulse response.
+123 ps at every corner, picked at tt from the model's pulse response. The gain step reads the data
+level through the dither and keeps the code nearest 130 mV, which at tt is code 3, one below the
+code of the earlier cut, so the tt margin is about 20 mV smaller than before. At ff the LMS finds
+h1 + h2 above 25 mV, and the DFE selects the ±50 mV comparators after a pair of equal bits.
 
-| offset bench at tt, seeds 1 and 2, 58 comparators | value | source |
-|---|---|---|
-| worst trimmed offset (limit 12 mV) | 16.9 mV, unmet | schematic |
-| worst threshold change at ±15 mV of common-mode difference | 2.6 mV | schematic |
-| trim reach, least of ±31 over both seeds | 131.3 mV | schematic |
-| largest gap between adjacent trim codes | 6.0 mV (1.14 one-bit steps) | schematic |
+| offset bench, seeds 1 and 2, 58 comparators, schematic | tt | ss | ff |
+|---|---|---|---|
+| worst trimmed offset (limit 12 mV) | 5.6 mV | 4.8 mV | 3.6 mV |
+| worst threshold change at ±15 mV of common-mode difference | 1.6 mV | 2.1 mV | 1.4 mV |
+| trim reach, least of ±31 over both seeds | 130.0 mV | 147.5 mV | 106.9 mV |
+| largest gap between adjacent trim codes, in one-bit steps | 5.9 mV (1.00) | 7.2 mV (1.00) | 4.7 mV (1.14) |
 
 | CPU and time | value |
 |---|---|
-| lane deck at tt | 4.5 CPU s a simulated bit, 2 592 CPU s for three segments of 192 bits |
-| characterisation at tt (pulses, chars deck, comparators, CTLE, detector) | 1 530 CPU s |
-| offset bench at tt | 1 847 CPU s |
+| lane deck at tt | 3.0 CPU s a simulated bit, 1 729 CPU s for three segments of 192 bits |
+| characterisation at tt (pulses and chars deck 791 CPU s, comparators, CTLE, detector 583 CPU s) | 1 374 CPU s |
+| offset bench at tt | 1 813 CPU s |
 | training and PRBS check on the model | under 1 CPU s |
-| clean-clone `.ci/run` on 8 cores, empty HOME | 59 min (3 561 s), ending SIGNOFF OPEN with the three faults caught |
+| clean-clone `.ci/run` on 8 cores, empty HOME | 65 min (3 916 s), 236 unit tests passed, ending SIGNOFF OPEN with the four faults caught |
 
-What is not met yet is listed in `signoff/pending`. The eye of the tt run is in
-`doc/lane_eye_tt.png`, and the channel's loss and pulse response are in `doc/channel.png`.
+What is not met yet is listed in `signoff/pending`. The channel's loss and pulse response are in
+`doc/channel.png`.
 
 ## Set-up
 
