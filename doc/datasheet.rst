@@ -65,11 +65,12 @@ voltage. The signal gates sit behind 4-fin transmission gates, and ``cal_en`` ha
 CTLE output to the comparator's own taps (CALP, CALN), so each comparator is trimmed at its own
 threshold. A code moves the trip at ±150 mV up to 30 % further than at zero threshold, so a trim
 found at zero threshold did not hold at the outer thresholds. In calibration 0.12 fF more on the
-positive integrating node raises the trip by about half a bit-0 step, so the SAR, which ends on the
-code just above the trip, leaves the mission trip within about half a step of its threshold. ``rx_sr_latch`` holds each decision for the
-whole 500 ps cycle. Each slice has one ``rx_clock_buffer``, and a fifth buffer on phase 270 gives
-the logic its ``clk_2g``, which puts both capture edges near the middle of the latch outputs'
-valid windows.
+positive integrating node raises the trip by roughly half a bit-0 step (0.1 fF gave 0.4 of a step at
+ss and ff in ``benches/blocks/comparator_levels.py``), so the SAR, which ends on the code just above
+the trip, leaves the mission trip within about half a step of its threshold. ``rx_sr_latch`` holds
+each decision for the whole 500 ps cycle. Each slice has one ``rx_clock_buffer``, and a fifth buffer
+on phase 270 gives the logic its ``clk_2g``, which puts both capture edges near the middle of the
+latch outputs' valid windows.
 
 Every transistor carries a threshold offset drawn from a fixed seed with sigma
 ``sigvt_fin``/√nfin, and each block instance has its own draws, so a block simulated on its own
@@ -100,7 +101,9 @@ has the same devices as in the whole lane.
      -
 
 The trim figures come from ``benches/blocks/comparator_trim.py`` and the CTLE DAC from
-``benches/blocks/ctle_offset.py``, each at the corner named.
+``benches/blocks/ctle_offset.py``, each at the corner named. The trim figures were measured before
+the calibration switches were put in front of the signal gates and have not been rerun since. The
+reach and gap of this cut, from the ``offset`` bench, are under Results.
 
 Supply-noise detector
 ---------------------

@@ -182,7 +182,8 @@ Trim at the comparator's own threshold
    with a capacitor whose effect grows by the pair's gain ratio at the outer thresholds, so the
    outer comparators kept part of their pair offset (``benches/blocks/comparator_levels.py``: at ss
    the zero-threshold residual of comparator 6 of seed 1 came to 9.8 mV before quantisation).
-   Larger tails or 6 kΩ of degeneration cut the gain ratio only to 1.20 and 1.15. The signal gates
+   Tails of two 12-fin devices cut the gain ratio only to 1.20, 6 kΩ of degeneration to 1.18, and
+   both together to 1.15. The signal gates
    now sit behind 4-fin transmission gates, and in calibration they take the comparator's own taps,
    so each comparator is trimmed at its own threshold. The calibration trip then lies within 2 mV of
    the mission trip at tt and 3 mV at ff over slice 0 of both seeds, and the ``offset`` bench reads
@@ -191,8 +192,10 @@ Trim at the comparator's own threshold
    With 1-fin calibration switches the trip in calibration lay up to 14.5 mV from the mission trip
    at ss, because the clock's kick on the gate recovered more slowly behind the weaker switch, so the
    calibration switches match the mission switches. That slip is kept as a planted fault of the
-   offset row. The trip decks first stalled where calibration hands the gates from one input to the
-   other, and run with a 1 GΩ shunt on every node, as the lane does.
+   offset row. With slvt switches in front of the signal gates the trip decks found no operating
+   point by gmin or source stepping, so the switches are lvt. The decks then stalled where
+   calibration hands the gates from one input to the other, and run with a 1 GΩ shunt on every
+   node, as the lane does.
 
 Trimmed residual all on one side
    With the trim at each comparator's own threshold every residual was positive, up to 11.0 mV at
