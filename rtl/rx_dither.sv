@@ -25,12 +25,6 @@ module rx_dither
     return code[5] ? -7'(code[4:0]) : 7'(code[4:0]);
   endfunction
 
-  function automatic logic [5:0] sign_magnitude(input logic signed [6:0] value);
-    logic [4:0] magnitude;
-    magnitude = value < 0 ? 5'(-value) : 5'(value);
-    return {value < 0, magnitude};
-  endfunction
-
   // The span is measured on the side of c0 with more DAC codes left. A negative code raises
   // the output, so for c0 >= 0 the output is raised onto the +50 mV comparators (k = 4).
   logic signed [6:0] centre;

@@ -1,4 +1,6 @@
-module rx_sar #(
+module rx_sar
+  import rx_training_pkg::*;
+#(
   parameter int SAMPLES = 64,
   parameter int WIDTH   = $clog2(SAMPLES + 1)
 ) (
@@ -26,12 +28,6 @@ module rx_sar #(
     if (value > 8'sd31)
       value = 8'sd31;
     return 7'(value);
-  endfunction
-
-  function automatic logic [5:0] sign_magnitude(input logic signed [6:0] value);
-    logic [4:0] magnitude;
-    magnitude = value < 0 ? 5'(-value) : 5'(value);
-    return {value < 0, magnitude};
   endfunction
 
   logic [5:0]       below;

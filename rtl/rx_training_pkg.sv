@@ -73,4 +73,11 @@ package rx_training_pkg;
   localparam int OUTER_LEVEL   = 700;
   localparam int DITHER_CENTRE = 100;
 
+  // trim and offset codes are sign-magnitude, {sign, magnitude[4:0]}
+  function automatic logic [5:0] sign_magnitude(input logic signed [6:0] value);
+    logic [4:0] magnitude;
+    magnitude = value < 0 ? 5'(-value) : 5'(value);
+    return {value < 0, magnitude};
+  endfunction
+
 endpackage
