@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/tt
 
-.PHONY: all model lane test unit-tests tables clean
+.PHONY: all model lane lane-late test unit-tests tables clean wire2x wire2x-sims wire2x-table
 
 all: model
 
@@ -17,11 +17,61 @@ lane: model
 	  wait $$sim; status=$$?; cat build/lane_tt.log; exit $$status
 	$(PYTHON) benches/eye_plot.py $(LANE_RUN) doc/lane_eye_tt.png
 
+# recorded run of the lane at tt sampled 50 ps past the recorded phase, outside CI
+LANE_LATE_OUT = build/lane_late
+lane-late: model
+	mkdir -p build
+	$(SIGNOFF) sim signoff/rx_records.toml lane_late --corner tt --out $(LANE_LATE_OUT) > build/lane_late_tt.log 2>&1 & \
+	  sim=$$!; tail --pid=$$sim -n +1 -F $(LANE_LATE_OUT)/spec/lane_late/tt/command.log 2>/dev/null; \
+	  wait $$sim; status=$$?; cat build/lane_late_tt.log; exit $$status
+
 unit-tests: model
 	bash tests/run_unit_tests.sh
 
 test: unit-tests
 	$(SIGNOFF) run signoff/rx.toml
+
+WIRE2X_CONFIG = signoff/rx_wire2x.toml
+WIRE2X_CORNERS ?= tt_wire2x,ss_wire2x,ff_wire2x
+WIRE2X_BENCHES ?=
+WIRE2X_JOBS ?= 3
+WIRE2X_OUT ?= build/wire2x
+WIRE2X_BASE ?= build/signoff/rx
+WIRE2X_BASE_COMMIT ?= $(shell git rev-parse HEAD)
+
+# cwire doubled at every corner, against the last signoff run of signoff/rx.toml
+wire2x: model
+	$(MAKE) wire2x-sims
+	$(MAKE) wire2x-table
+
+# The decks take no core slots, so they run first, at most six ngspice runs together. Then every
+# command bench starts at once, because each of their ngspice runs waits for one of the machine's
+# core slots. A run record goes beside each bench folder, since signoff empties the folder.
+wire2x-sims:
+	$(PYTHON) benches/wire_table.py benches signoff/rx.toml --skipped
+	mkdir -p $(WIRE2X_OUT)
+	commit=$$(git rev-parse HEAD); changed=$$(git status --porcelain | awk '{print $$NF}' | tr '\n' ' '); \
+	for kind in deck command; do \
+	  benches=$$($(PYTHON) benches/wire_table.py benches signoff/rx.toml --kind $$kind --only "$(WIRE2X_BENCHES)") || exit 1; \
+	  for bench in $$benches; do \
+	    ( command="$(SIGNOFF) sim $(WIRE2X_CONFIG) $$bench --corner $(WIRE2X_CORNERS) -j $(WIRE2X_JOBS) --out $(WIRE2X_OUT)/$$bench"; \
+	      started=$$(date -u +%FT%TZ); start=$$(date +%s); \
+	      echo "wire2x: $$command"; \
+	      $$command > $(WIRE2X_OUT)/$$bench.log 2>&1; status=$$?; \
+	      seconds=$$(( $$(date +%s) - start )); \
+	      printf '%s\n' "bench = $$bench" "corners = $(WIRE2X_CORNERS)" "commit = $$commit" "changed = $$changed" \
+	        "command = $$command" "folder = $(WIRE2X_OUT)/$$bench" "started = $$started" "seconds = $$seconds" \
+	        "exit = $$status" > $(WIRE2X_OUT)/$$bench.run; \
+	      echo "wire2x: $$bench exit $$status after $$seconds s, log $(WIRE2X_OUT)/$$bench.log" ) & \
+	  done; \
+	  wait; \
+	done
+
+wire2x-table:
+	$(PYTHON) benches/wire_table.py table --base $(WIRE2X_BASE) --base-commit $(WIRE2X_BASE_COMMIT) \
+	  --runs $(WIRE2X_OUT) --out doc/wire_loads.rst
+	$(PYTHON) benches/wire_table.py readme --base $(WIRE2X_BASE) --base-commit $(WIRE2X_BASE_COMMIT) \
+	  --runs $(WIRE2X_OUT) > $(WIRE2X_OUT)/readme_rows.md
 
 # gm/ID and comparator delay tables at tt, the sizing references quoted in circuits/
 tables: build/tables/header.sp

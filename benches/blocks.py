@@ -1,6 +1,7 @@
 """Block characterisation for the model: comparator trips, trim steps, CTLE offsets and detector string."""
 
 import concurrent.futures
+import math
 import os
 import re
 from pathlib import Path
@@ -492,15 +493,23 @@ def worker_count():
     return int(os.environ.get("BLOCKS_WORKERS", "4"))
 
 
-def characterise_blocks(env, folder, vdd, seed):
-    """Writes comparators.txt, trim_steps.txt, ctle.txt, ctle_dac.txt and detector.txt into folder.
+def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
+    """Writes comparators.txt, trim_steps.txt, ctle.txt, ctle_dac.txt, detector.txt and the ripple, common-mode
+    threshold and noise files (supply_bench.txt, supply_scaled.txt, ripple.txt, comparator_cm.txt, noise.txt)
+    into folder; ripple_terms=False leaves out the ripple, common-mode threshold and noise runs.
 
     Returns the ladder taps, the trips, the trim shifts, the slice 0 clock delay and the CPU seconds.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = {"ctle": (run_static, (write_deck(folder, "ctle", ctle_deck(env, seed, vdd)), ctle_names())),
-            "detector": (run_static, (write_deck(folder, "detector", detector_deck(env, seed, vdd)), DETECTOR_NAMES))}
+    jobs = {}
+    if ripple_terms:
+        celsius = corner_celsius(env["header"])
+        jobs["supply_bench"] = (run_supply, (env, folder, seed, vdd, "bench", LOGIC_CURRENT))
+        jobs["supply_scaled"] = (run_supply, (env, folder, seed, vdd, "scaled", LOGIC_CURRENT * RIPPLE_TARGET / NOMINAL_RIPPLE))
+        jobs["noise"] = (run_noise, (env, folder, seed, vdd))
+    jobs["ctle"] = (run_static, (write_deck(folder, "ctle", ctle_deck(env, seed, vdd)), ctle_names()))
+    jobs["detector"] = (run_static, (write_deck(folder, "detector", detector_deck(env, seed, vdd)), DETECTOR_NAMES))
     # comparator 3 with its trim codes is the longest run, so it starts first
     for c in [TRIM_COMPARATOR] + [c for c in range(DETECTOR + 1) if c != TRIM_COMPARATOR]:
         # mismatch can move the outer thresholds far from the taps, so the mission trip gets the wider reach
@@ -513,6 +522,8 @@ def characterise_blocks(env, folder, vdd, seed):
         if c == TRIM_COMPARATOR:
             # +-31 moves the trip by up to 150 mV at ss, so these segments reach +-200 mV
             plan += [segment(code=code, start=0.0, step=0.1, decisions=12, settle=1) for code in TRIM_CODES]
+        if ripple_terms and c != DETECTOR:
+            plan += cm_plan(c)
         jobs[c] = (run_trip_deck, (env, folder / f"blocks_comparator{c}", seed, c, plan, vdd))
     results, errors = run_all(jobs, worker_count())
     if TRIM_COMPARATOR in results:
@@ -568,4 +579,425 @@ def characterise_blocks(env, folder, vdd, seed):
     if not shifts[31] > 0 > shifts[-31]:
         say(f"# note: trim polarity reversed, shift(+31) = {shifts[31] * 1e3:.2f} mV, "
             f"shift(-31) = {shifts[-31] * 1e3:.2f} mV, where +31 should raise the trip")
+
+    # ripple, common-mode threshold, noise and jitter terms
+    if not ripple_terms:
+        return {"taps": taps, "trips": trips, "shifts": shifts, "clock_delay": delay, "cpu_seconds": seconds}
+    bench, scaled = results["supply_bench"][0], results["supply_scaled"][0]
+    write_supply(folder, "bench", bench, bench["logic_current"])
+    write_supply(folder, "scaled", scaled, scaled["logic_current"])
+    write_ripple(folder, bench, scaled)
+    write_comparator_cm(folder, seed, {c: results[c][0] for c in range(DETECTOR)})
+    jitter_buffer, slew = buffer_jitter(bench["table"], vdd, celsius, (LEVELS + 1) * CLOCK_PIN_F)
+    noise = results["noise"][0]
+    write_noise(folder, noise, jitter_buffer, slew)
+    print(f"# {folder.name}: supply ripple {bench['ripple'] * 1e3:.2f} mVpp, scaled load {scaled['ripple'] * 1e3:.2f} mVpp; "
+          f"clock delay {bench['delay_mean'] * 1e12:.2f} ps, {bench['delay_slope'] * 1e12 * 1e-3:+.4f} ps/mV; "
+          f"noise {noise['comparator'] * 1e3:.3f} mV comparator, {noise['ctle'] * 1e3:.3f} mV CTLE over a "
+          f"{noise['window'] * 1e12:.1f} ps window; buffer jitter {jitter_buffer * 1e15:.1f} fs", flush=True)
+
     return {"taps": taps, "trips": trips, "shifts": shifts, "clock_delay": delay, "cpu_seconds": seconds}
+
+
+# supply ripple, noise and jitter terms
+SUPPLY_PARTS = [ROOT / "benches" / "parts" / name for name in ("bench_supply.sp", "bench_clocks.sp")]
+RIPPLE_PERIOD = 4e-9
+LOGIC_CURRENT = 80e-3
+RIPPLE_TARGET = 60e-3
+SUPPLY_STOP = 28e-9
+SUPPLY_FOLD = (8e-9, 24e-9)
+SUPPLY_GRID = 5e-12
+SUPPLY_STEP = "5p"
+SUPPLY_GAIN_CODE = 3
+# 200 uA across the 100 ohm termination, a 20 mV differential input that keeps the CTLE linear
+PROBE_CURRENT = 200e-6
+COMPARATOR_PIN_LOAD_F = 2e-15
+CM_STEP = 0.015
+
+# the integrating nodes fall about 0.2 V from the supply before the latch devices conduct, and the
+# noise is taken with them held halfway down
+REGENERATION_DROP = 0.2
+NOISE_FREQUENCIES = (1e6, 1e12)
+BOLTZMANN = 1.380649e-23
+# the bench's clock sources are ideal, so the jitter of a host's 2 GHz source is an assumption
+SOURCE_JITTER = 1.0e-12
+
+
+def supply_deck(env, seed, vdd, logic_current):
+    """Two CTLEs, the ladder and the four clock buffers on the bench supply with its logic load.
+
+    Both CTLEs carry the same units, so the same mismatch draws; one sits idle and one has a
+    differential current across its termination, so their difference is the gain at each instant.
+    """
+    lines = [f"* ctle and clock buffers on the bench supply, logic load {logic_current * 1e3:g} mA",
+             includes(env, seed).rstrip()]
+    lines += [f".include {path}" for path in SUPPLY_PARTS]
+    lines += [f"xsup avdd 0 bench_supply logic_current={logic_current:.6g}",
+              "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
+              "xrefb t6b t0b vdethb vdetlb ibiasb 0 bench_refs",
+              "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder", ""]
+    for name, bias in (("idle", "ibias"), ("probe", "ibiasb")):
+        lines += [f"* {name} ctle",
+                  f"xterm_{name} pad_{name}p pad_{name}n vtcm_{name} fast_charge avdd 0 rx_term unit=3",
+                  f"xctle_{name} pad_{name}p pad_{name}n out_{name}p out_{name}n vbn_{name} g0 g1 g2 cal_input "
+                  f"os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1",
+                  f"xbias_{name} vtcm_{name} t3 {bias} vbn_{name} avdd 0 rx_ctle_bias unit=2",
+                  f"cload_{name}p out_{name}p 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}",
+                  f"cload_{name}n out_{name}n 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}", ""]
+    lines += [f"iprobe pad_proben pad_probep {PROBE_CURRENT:.6g}", ""]
+    lines += ["* codes tied as the lane ties them"]
+    lines += [f"rg{bit} g{bit} {'avdd' if (SUPPLY_GAIN_CODE >> bit) & 1 else '0'} 1k" for bit in range(3)]
+    lines += [f"r{pin} {pin} 0 1k" for pin in ("os5", "os4", "os3", "os2", "os1", "os0", "cal_input", "fast_charge")]
+    lines += ["", "* clocks through the slice buffers, phase 0",
+              "xclk ck0 ck1 ck2 ck3 0 bench_clocks phase_ps=0"]
+    for k in range(SLICES):
+        pins = LEVELS + 1 if k == 0 else LEVELS
+        lines += [f"xbuffer{k} ck{k} cks{k} avdd 0 rx_clock_buffer unit={10 + k}",
+                  f"cpins{k} cks{k} 0 {pins * CLOCK_PIN_F:.4g}"]
+    # corners every 2 ps hold the first steps short through the start of the logic load, as in the lane
+    corners = " ".join(f"{n * 2e-12:.3e} {n % 2}" for n in range(101))
+    lines += ["", f"vstartup startup 0 pwl({corners})", "rstartup startup 0 1k",
+              ".option klu rshunt=1e9 chgtol=1e-16",
+              f".tran 1p {SUPPLY_STOP:.6e} 0 {SUPPLY_STEP}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run", "linearize",
+              "let avdd = v(avdd)", "let t3 = v(t3)",
+              "let cm = (v(out_idlep) + v(out_idlen)) / 2",
+              "let idle = v(out_idlep) - v(out_idlen)", "let probe = v(out_probep) - v(out_proben)",
+              "let input = v(pad_probep) - v(pad_proben)"]
+    lines += [f"let src{k} = v(xclk.source{k})" for k in range(SLICES)]
+    lines += [f"let cks{k} = v(cks{k})" for k in range(SLICES)]
+    columns = ["avdd", "t3", "cm", "idle", "probe", "input"] + [f"src{k}" for k in range(SLICES)] + \
+              [f"cks{k}" for k in range(SLICES)]
+    lines += [f"wrdata supply.txt {' '.join(columns)}", "echo DONE", ".endc", ".end", ""]
+    return "\n".join(lines), columns
+
+
+def rising_crossings(times, values, level):
+    found = []
+    for index in range(1, len(times)):
+        if values[index - 1] < level <= values[index]:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+def edge_delays(source_edges, buffered_edges, limit=100e-12):
+    """(source edge, delay) for each source edge with a buffered edge within limit after it."""
+    pairs = []
+    for edge in source_edges:
+        later = [b for b in buffered_edges if edge - 5e-12 <= b <= edge + limit]
+        if not later:
+            raise BlocksError(f"no buffered clock edge within {limit * 1e12:.0f} ps of the source edge at "
+                              f"{edge * 1e9:.4f} ns")
+        pairs.append((edge, later[0] - edge))
+    return pairs
+
+
+def delay_slope(groups):
+    """Common slope of delay against supply over groups of (supply, delay), each group its own intercept."""
+    numerator = denominator = 0.0
+    for points in groups:
+        if len(points) < 2:
+            raise BlocksError("a clock buffer needs two edges or more for a delay slope")
+        mean_supply = sum(s for s, _ in points) / len(points)
+        mean_delay = sum(d for _, d in points) / len(points)
+        numerator += sum((s - mean_supply) * (d - mean_delay) for s, d in points)
+        denominator += sum((s - mean_supply) ** 2 for s, _ in points)
+    if not denominator > 0:
+        raise BlocksError("the supply did not move over the clock edges, so no delay slope")
+    return numerator / denominator
+
+
+def resample(times, values, start, stop, step):
+    count = int(round((stop - start) / step))
+    return [sample(times, values, start + n * step) for n in range(count + 1)]
+
+
+def supply_terms(table, vdd, fold=SUPPLY_FOLD):
+    """Supply, CTLE common mode and gain on a uniform grid, the clock delay slope and the ripple."""
+    times = table["time"]
+    if times[-1] < fold[1]:
+        raise BlocksError(f"the supply run ends at {times[-1] * 1e9:.3f} ns, before {fold[1] * 1e9:.3f} ns")
+    inputs = [i for t, i in zip(times, table["input"]) if t >= fold[0]]
+    probe_input = sum(inputs) / len(inputs)
+    if not probe_input > 1e-3:
+        raise BlocksError(f"the probe CTLE sees {probe_input * 1e3:.3f} mV at its pads, expected about "
+                          f"{PROBE_CURRENT * 100 * 1e3:.0f} mV")
+    gain = [(p - i) / probe_input for p, i in zip(table["probe"], table["idle"])]
+    grid_stop = times[-1] - (times[-1] % SUPPLY_GRID)
+    rows = list(zip(*[resample(times, column, 0.0, grid_stop, SUPPLY_GRID)
+                      for column in (table["avdd"], table["cm"], gain)]))
+    grid = [n * SUPPLY_GRID for n in range(len(rows))]
+
+    in_fold = [row for t, row in zip(grid, rows) if fold[0] <= t < fold[1]]
+    ripple = max(r[0] for r in in_fold) - min(r[0] for r in in_fold)
+    groups = []
+    for k in range(SLICES):
+        source = rising_crossings(times, table[f"src{k}"], vdd / 2)
+        buffered = rising_crossings(times, table[f"cks{k}"], vdd / 2)
+        pairs = edge_delays([e for e in source if e >= 2e-9 and e + 100e-12 <= times[-1]], buffered)
+        groups.append([(sample(times, table["avdd"], edge + delay), delay) for edge, delay in pairs])
+    slope = delay_slope(groups)
+    delays = [d for group in groups for _, d in group]
+    t3 = sum(table["t3"][-200:]) / 200
+    return {"grid": grid, "rows": rows, "ripple": ripple, "probe_input": probe_input, "delay_slope": slope,
+            "delay_mean": sum(delays) / len(delays), "edges": len(delays), "t3": t3}
+
+
+def write_supply(folder, name, terms, logic_current):
+    with open(folder / f"supply_{name}.txt", "w") as out:
+        out.write(f"# bench supply with a {logic_current * 1e3:g} mA logic load, {terms['ripple'] * 1e3:.2f} mVpp over "
+                  f"{SUPPLY_FOLD[0] * 1e9:g} to {SUPPLY_FOLD[1] * 1e9:g} ns, gain code {SUPPLY_GAIN_CODE}, time from the deck start\n")
+        out.write("# time_s avdd_v ctle_cm_v ctle_gain\n")
+        for t, (avdd, cm, gain) in zip(terms["grid"], terms["rows"]):
+            out.write(f"{t:.6e} {avdd:.7e} {cm:.7e} {gain:.7e}\n")
+
+
+def held_comparator(netlist_text):
+    """rx_comparator with its integrating and latch nodes brought out as ports, for the noise run."""
+    match = re.search(r"^\.subckt\s+rx_comparator\s.*?^\.ends[^\n]*", netlist_text, re.S | re.M | re.I)
+    if not match:
+        raise BlocksError("no rx_comparator subcircuit in the netlist")
+    lines = match.group(0).split("\n")
+    words = lines[0].split()
+    cut = next((i for i, w in enumerate(words) if "=" in w or w.lower() == "params:"), len(words))
+    for node in ("intp", "intn", "latp", "latn"):
+        if node in words[2:cut]:
+            raise BlocksError(f"rx_comparator already has a port {node}")
+    if not any(re.search(rf"\s{node}\s", " " + line + " ") for line in lines[1:] for node in ("intp", "intn")):
+        raise BlocksError("rx_comparator has no nodes intp and intn")
+    words = words[:1] + ["rx_comparator_held"] + words[2:cut] + ["intp", "intn", "latp", "latn"] + words[cut:]
+    return "\n".join([" ".join(words)] + lines[1:-1] + [".ends rx_comparator_held"]) + "\n"
+
+
+def comparator_noise_deck(env, seed, vdd):
+    """.noise of one comparator in evaluation, its integrating nodes held halfway to regeneration.
+
+    The output is the difference of the currents into the held nodes, which the integrating nodes
+    would integrate. ngspice's .noise fails under KLU, so this deck runs without it.
+    """
+    held = Path(env["netlist"]).read_text(errors="replace")
+    return "\n".join([f"* comparator noise in evaluation, mismatch seed {seed}",
+                      includes(env, seed).rstrip(),
+                      held_comparator(held).rstrip(),
+                      "vavdd avdd 0 {vdd}", "vclock clock 0 {vdd}",
+                      f"vcm cm 0 {SLICE_CM}", "vinn inn cm 0", "vin inp inn dc 0 ac 1",
+                      f"vref ref 0 {SLICE_CM}",
+                      f"vholdp holdp 0 {{vdd - {REGENERATION_DROP / 2:g}}}",
+                      f"vholdn holdn 0 {{vdd - {REGENERATION_DROP / 2:g}}}",
+                      "vlatp latp 0 {vdd}", "vlatn latn 0 {vdd}",
+                      "xcomp inp inn ref ref ref ref clock 0 0 0 0 0 0 0 outp outn avdd 0 holdp holdn latp latn "
+                      "rx_comparator_held unit=100",
+                      "bcurrent current 0 v = i(vholdp) - i(vholdn)", "rcurrent current 0 1",
+                      ".control", "option numdgt=9",
+                      f"noise v(current) vin dec 20 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g}",
+                      "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+                      "wrdata noise.txt inoise_spectrum onoise_spectrum", "echo DONE", ".endc", ".end", ""])
+
+
+def ctle_noise_deck(env, seed, vdd):
+    """.noise of the CTLE's differential output at the operating point, gain code as the supply run."""
+    lines = [f"* ctle output noise, mismatch seed {seed}", includes(env, seed).rstrip(),
+             "vavdd avdd 0 {vdd}",
+             "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
+             "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder",
+             "xterm padt padn vtcm fast_charge avdd 0 rx_term unit=3",
+             "vin padp padt dc 0 ac 1",
+             "xctle padp padn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1",
+             "xbias vtcm t3 ibias vbn avdd 0 rx_ctle_bias unit=2",
+             f"cloadp outp 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}",
+             f"cloadn outn 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}"]
+    lines += [f"rg{bit} g{bit} {'avdd' if (SUPPLY_GAIN_CODE >> bit) & 1 else '0'} 1k" for bit in range(3)]
+    lines += [f"r{pin} {pin} 0 1k" for pin in ("os5", "os4", "os3", "os2", "os1", "os0", "cal_input", "fast_charge")]
+    lines += [".control", "option numdgt=9", "op", "let result = (v(outp) + v(outn)) / 2",
+              'echo "result output_cm $&result"',
+              f"noise v(outp,outn) vin dec 20 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g}",
+              "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+              "wrdata noise.txt onoise_spectrum", "echo DONE", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def integration_deck(env, seed, vdd):
+    """One comparator at zero input on its clock buffer: integrating nodes and clock over two cycles."""
+    stop = FIRST_EDGE + 2 * CYCLE
+    return "\n".join([f"* comparator integration time, mismatch seed {seed}", includes(env, seed).rstrip(),
+                      "vavdd avdd 0 {vdd}",
+                      "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
+                      "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder",
+                      f"vck cksrc 0 pulse(0 {{vdd}} {FIRST_EDGE - 12.5e-12:.6e} 25p 25p 225p 500p)",
+                      "rck cksrc ckin 50",
+                      "xclock ckin ck avdd 0 rx_clock_buffer unit=13",
+                      f"cpins ck 0 {(LEVELS - 1) * CLOCK_PIN_F:.4g}",
+                      "xcomp t3 t3 t3 t3 t3 t3 ck 0 0 0 0 0 0 0 outp outn avdd 0 rx_comparator unit=103",
+                      "xlatch outp outn q qb avdd 0 rx_sr_latch unit=203",
+                      f".nodeset v(q)=0 v(qb)={vdd:g}",
+                      ".option klu rshunt=1e9", f".tran 1p {stop:.6e} 0 {MAX_STEP}",
+                      ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+                      "let ck = v(ck)", "let intp = v(xcomp.intp)", "let intn = v(xcomp.intn)",
+                      "wrdata integration.txt ck intp intn", "echo DONE", ".endc", ".end", ""]), stop
+
+
+def integration_time(table, vdd, drop=REGENERATION_DROP):
+    """Clock edge (half supply) to the integrating nodes' mean falling drop below the supply, last cycle."""
+    times = table["time"]
+    mean = [(p + n) / 2 for p, n in zip(table["intp"], table["intn"])]
+    edges = rising_crossings(times, table["ck"], vdd / 2)
+    if not edges:
+        raise BlocksError("the comparator clock never rises through half supply")
+    edge = edges[-1]
+    for index in range(1, len(times)):
+        if times[index] > edge and mean[index - 1] > vdd - drop >= mean[index]:
+            fraction = (mean[index - 1] - (vdd - drop)) / (mean[index - 1] - mean[index])
+            return times[index - 1] + fraction * (times[index] - times[index - 1]) - edge
+    raise BlocksError(f"the integrating nodes never fall {drop * 1e3:.0f} mV after the clock edge")
+
+
+def window_integral(frequencies, density, window):
+    """Integral of density squared times sinc squared of an integration window, trapezoids on the given points.
+
+    A window of length T passes white noise of density S as S**2 / (2 T).
+    """
+    if len(frequencies) < 2 or len(frequencies) != len(density):
+        raise BlocksError("a noise spectrum needs two points or more")
+    if not window > 0:
+        raise BlocksError("the integration window must be positive")
+
+    def weight(f):
+        x = math.pi * f * window
+        return 1.0 if x == 0 else (math.sin(x) / x) ** 2
+
+    total = 0.0
+    for index in range(1, len(frequencies)):
+        f0, f1 = frequencies[index - 1], frequencies[index]
+        if not f1 > f0:
+            raise BlocksError("noise frequencies must rise")
+        total += 0.5 * (density[index - 1] ** 2 * weight(f0) + density[index] ** 2 * weight(f1)) * (f1 - f0)
+    return total
+
+
+def noise_columns(path, names):
+    """A wrdata noise table: a header of frequency and the vector names, then rows of numbers."""
+    lines = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    expected = ["frequency"] + [f"{name}_spectrum" for name in names]
+    if not lines or lines[0] != expected:
+        raise BlocksError(f"{path}: expected columns {' '.join(expected)}")
+    try:
+        rows = [[float(word) for word in line] for line in lines[1:]]
+    except ValueError as error:
+        raise BlocksError(f"{path}: {error}") from None
+    if len(rows) < 10 or any(len(row) != len(expected) for row in rows):
+        raise BlocksError(f"{path}: fewer than 10 rows, or a row without {len(expected)} numbers")
+    return [row[0] for row in rows], {name: [row[i + 1] for row in rows] for i, name in enumerate(names)}
+
+
+def comparator_noise(frequencies, inoise, onoise, window, reference=100e6):
+    """Input-referred rms noise: the output current's noise through the window over the low-frequency gain."""
+    gains = [o / i for i, o in zip(inoise, onoise) if i > 0]
+    if len(gains) != len(inoise):
+        raise BlocksError("an input-referred noise density of zero")
+    gain = sample(frequencies, gains, reference)
+    if not gain > 0:
+        raise BlocksError("no transconductance at the reference frequency")
+    return math.sqrt(window_integral(frequencies, onoise, window)) / gain
+
+
+def buffer_jitter(table, vdd, celsius, load):
+    """kT/C voltage noise of the clock load over the slew of the buffered edge at half supply."""
+    times, values = table["time"], table["cks0"]
+    slews = []
+    for index in range(1, len(times)):
+        if values[index - 1] < vdd / 2 <= values[index] and times[index] > 2e-9:
+            slews.append((values[index] - values[index - 1]) / (times[index] - times[index - 1]))
+    if not slews:
+        raise BlocksError("no buffered clock edge for the slew")
+    slew = sum(slews) / len(slews)
+    return math.sqrt(BOLTZMANN * (celsius + 273.15) / load) / slew, slew
+
+
+NOMINAL_RIPPLE = 40e-3
+
+
+def corner_celsius(header):
+    match = re.search(r"^\s*\.temp\s+(\S+)", Path(header).read_text(errors="replace"), re.M | re.I)
+    if not match:
+        raise BlocksError(f"{header}: no .temp line")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise BlocksError(f"{header}: .temp {match.group(1)} is not a number") from None
+
+
+def run_supply(env, folder, seed, vdd, name, logic_current):
+    text, columns = supply_deck(env, seed, vdd, logic_current)
+    path = write_deck(folder, f"supply_{name}", text)
+    _, seconds = run_ngspice(path, label=f"{folder.name}/blocks_supply_{name}")
+    check_end(path.parent / "supply.txt", SUPPLY_STOP)
+    table = read_table(path.parent / "supply.txt", columns)
+    try:
+        terms = supply_terms(table, vdd)
+    except BlocksError as error:
+        raise BlocksError(f"blocks_supply_{name}: {error}") from None
+    terms.update(logic_current=logic_current, table=table)
+    return terms, seconds
+
+
+def run_noise(env, folder, seed, vdd):
+    """Comparator and CTLE noise through the comparator's integration window."""
+    integration_text, stop = integration_deck(env, seed, vdd)
+    paths = [write_deck(folder, "integration", integration_text),
+             write_deck(folder, "noise_comparator", comparator_noise_deck(env, seed, vdd)),
+             write_deck(folder, "noise_ctle", ctle_noise_deck(env, seed, vdd))]
+    seconds = 0.0
+    for path in paths:
+        seconds += run_ngspice(path, label=f"{folder.name}/{path.parent.name}")[1]
+    try:
+        check_end(paths[0].parent / "integration.txt", stop)
+        window = integration_time(read_table(paths[0].parent / "integration.txt", ["ck", "intp", "intn"]), vdd)
+        frequencies, comparator = noise_columns(paths[1].parent / "noise.txt", ["inoise", "onoise"])
+        comparator_rms = comparator_noise(frequencies, comparator["inoise"], comparator["onoise"], window)
+        frequencies, ctle = noise_columns(paths[2].parent / "noise.txt", ["onoise"])
+        ctle_rms = math.sqrt(window_integral(frequencies, ctle["onoise"], window))
+    except (BlocksError, SimulationError) as error:
+        raise BlocksError(f"noise: {error}") from None
+    return {"window": window, "comparator": comparator_rms, "ctle": ctle_rms}, seconds
+
+
+def write_ripple(folder, bench, scaled):
+    lines = [f"# clock delay slope over {bench['edges']} edges of the four buffers, gain code {SUPPLY_GAIN_CODE}",
+             f"period_s = {RIPPLE_PERIOD:.6e}", f"fold_start_s = {SUPPLY_FOLD[0]:.6e}",
+             f"fold_end_s = {SUPPLY_FOLD[1]:.6e}", f"t3_v = {bench['t3']:.6e}",
+             f"clock_delay_s = {bench['delay_mean']:.6e}",
+             f"clock_delay_slope_s_per_v = {bench['delay_slope']:.6e}",
+             f"ripple_bench_v = {bench['ripple']:.6e}", f"ripple_scaled_v = {scaled['ripple']:.6e}",
+             f"logic_current_bench_a = {bench['logic_current']:.6e}",
+             f"logic_current_scaled_a = {scaled['logic_current']:.6e}"]
+    (folder / "ripple.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_noise(folder, noise, jitter_buffer, slew):
+    total = math.hypot(noise["comparator"], noise["ctle"])
+    jitter = math.hypot(SOURCE_JITTER, jitter_buffer)
+    lines = ["# comparator: .noise in evaluation with the integrating nodes held, through the integration window",
+             "# ctle: .noise of the differential output through the same window",
+             f"# jitter: {SOURCE_JITTER * 1e12:g} ps rms assumed for the host's clock source, buffer kT/C over a "
+             f"{slew * 1e-9:.2f} V/ns edge",
+             f"integration_time_s = {noise['window']:.6e}",
+             f"comparator_noise_v = {noise['comparator']:.6e}", f"ctle_noise_v = {noise['ctle']:.6e}",
+             f"noise_v = {total:.6e}", f"jitter_source_s = {SOURCE_JITTER:.6e}",
+             f"jitter_buffer_s = {jitter_buffer:.6e}", f"jitter_s = {jitter:.6e}"]
+    (folder / "noise.txt").write_text("\n".join(lines) + "\n")
+
+
+def cm_plan(c):
+    """Mission trips with the signal common mode CM_STEP above and below the taps."""
+    return [segment(cm=CM_STEP, start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=1),
+            segment(cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1)]
+
+
+def write_comparator_cm(folder, seed, trips):
+    with open(folder / "comparator_cm.txt", "w") as out:
+        out.write(f"# mismatch seed {seed}, trim code 0, signal common mode moved against the taps; "
+                  f"c cm_step_v trip_minus_v trip_zero_v trip_plus_v\n")
+        for c in range(DETECTOR):
+            zero, plus, minus = trips[c][0], trips[c][-2], trips[c][-1]
+            out.write(f"{c} {CM_STEP:.6e} {minus:.6e} {zero:.6e} {plus:.6e}\n")

@@ -20,6 +20,8 @@ TX_START = 300e-12
 CLOCK_START = 500e-12
 PRBS_SEED = 0x7F
 PRBS_PERIOD = 127
+# the bench supply's logic load switches every 4 ns
+RIPPLE_UI = 32
 MISMATCH_SEED = 1
 
 # three segments of 128 counted bits count stream bits 48 to 431, the bits of the one-piece lane,
@@ -50,6 +52,17 @@ PULSE_FINE_STEP = "10p"
 PULSE_COARSE_STEP = "40p"
 PULSE_SPLICE_OVERLAP = 0.5e-9
 PULSE_SPLICE_LIMIT = 1e-3
+
+# A lone half-swing pulse from an idle line with the clocks off misses the CTLE's compression at full
+# swing and the comparators' kickback, so the trained gain code's pulse is then fitted by least squares
+# to a full-swing PRBS7 run with the clocks running at the lane's phase, and the model trains again.
+# 64 fitted bits left 4 mV rms against the lane and missed the coarse run by 1.6 mV before the joint,
+# 96 bits 3.1 mV and 0.9 mV. Every code would cost eight such runs, so only the trained code is fitted,
+# and a second code when the fitted pulse moves the training to it.
+PULSE_FIT_FIRST = 8
+PULSE_FIT_ROWS = 96
+PULSE_FIT_STEP = 1e-12
+PULSE_FIT_CODES = 2
 
 GAIN_CODES = range(8)
 CHARACTERISATION_DETECTOR_CODE = 40
@@ -90,15 +103,56 @@ def segment_plan(segments=SEGMENTS, counted=SEGMENT_BITS, warmup=WARMUP_BITS, se
     """Segments of one continuous stream, each sending its warm-up from the stream's state there.
 
     Segment j counts stream bits warmup + j*counted onwards. Its own PRBS starts at stream bit j*counted.
+    Every segment's deck starts the bench supply afresh, so a segment starts on a whole number of ripple
+    periods and stream bit n sits at ripple phase n mod RIPPLE_UI in every segment.
     """
     if counted % PRBS_PERIOD == 0:
         raise LaneError(f"segments of {counted} bits would all send the same PRBS7 bits")
+    if counted % RIPPLE_UI:
+        raise LaneError(f"segments of {counted} bits do not start on whole ripple periods of {RIPPLE_UI} UI")
     plan = []
     for index in range(segments):
         start = index * counted
         plan.append({"index": index, "start": start, "state": prbs7_state(seed, start),
                      "first": start + warmup, "count": counted})
     return plan
+
+
+def pattern_of_bit(seed, n, reference=PRBS_SEED):
+    """Position in the PRBS7 period from the reference state of stream bit n of a stream from seed."""
+    target = prbs7_state(seed, n)
+    state = reference & 0x7F
+    for steps in range(PRBS_PERIOD):
+        if state == target:
+            return steps
+        state = prbs7_state(state, 1)
+    raise LaneError(f"PRBS7 state 0x{target:02x} is not on the sequence of 0x{reference:02x}")
+
+
+def chosen_state(path):
+    """The PRBS state and least-margin combination that the model chose, from its codes.txt."""
+    values = read_named(path)
+    chosen = {}
+    for name, low, high in (("prbs_seed", 1, 0x7F), ("coverage_pattern", 0, PRBS_PERIOD - 1),
+                            ("coverage_ripple_ui", 0, RIPPLE_UI - 1), ("coverage_bit", 0, 1 << 20)):
+        if name not in values:
+            raise LaneError(f"{path}: {name} is missing")
+        try:
+            chosen[name] = int(values[name])
+        except ValueError:
+            raise LaneError(f"{path}: {name} = {values[name]} is not an integer") from None
+        if not low <= chosen[name] <= high:
+            raise LaneError(f"{path}: {name} = {chosen[name]} lies outside {low}..{high}")
+    return chosen
+
+
+def carrying_bit(plan, seed, pattern, ripple):
+    """The first counted stream bit of the plan that carries the combination, or a failure."""
+    for segment in plan:
+        for n in range(segment["first"], segment["first"] + segment["count"]):
+            if n % RIPPLE_UI == ripple and pattern_of_bit(seed, n) == pattern:
+                return n
+    raise LaneError(f"no counted bit carries PRBS7 bit {pattern} at ripple phase {ripple} from state 0x{seed:02x}")
 
 
 def pattern_pwl(levels):
@@ -252,6 +306,19 @@ def pulse_deck(env, gain_code, stop, max_step):
             "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata pulse_raw.txt vdiff\necho DONE\n.endc\n.end\n")
 
 
+def fit_bits(first=PULSE_FIT_FIRST, rows=PULSE_FIT_ROWS):
+    return prbs7(PRBS_SEED, first + rows)
+
+
+def fit_deck(env, gain_code, phase_ps, max_step):
+    bits = fit_bits()
+    levels = [1.0 if bit else -1.0 for bit in bits]
+    return (f"* pulse fit run, gain code {gain_code}, full-swing PRBS7 with the clocks at phase {phase_ps:g} ps\n" +
+            includes(env) + bench(levels, phase_ps, True) + front_end(static_codes(gain_code)) +
+            transient(TX_START + len(bits) * UI, max_step) +
+            "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata pulse_raw.txt vdiff\necho DONE\n.endc\n.end\n")
+
+
 def chars_deck(env, max_step=MAX_STEP):
     stop = CLOCK_START + 4e-9
     return ("* clock delay and ladder taps\n" + includes(env) + bench([], 0, True) +
@@ -312,27 +379,101 @@ def interpolate(times, values, t):
     return values[low] + (values[high] - values[low]) * (t - times[low]) / (times[high] - times[low])
 
 
-def splice_pulse(fine, coarse, at, overlap=PULSE_SPLICE_OVERLAP, limit=PULSE_SPLICE_LIMIT):
+def splice_pulse(fine, coarse, at, overlap=PULSE_SPLICE_OVERLAP, limit=PULSE_SPLICE_LIMIT, rms=False):
     """Fine samples up to at, coarse samples after it; both (times, values) from the same start.
 
     Fails when the two runs differ by more than limit anywhere over the overlap before the joint,
-    so a coarse tail that has not caught up with the fine run never enters the model.
+    so a coarse tail that has not caught up with the fine run never enters the model. With rms the
+    rms difference over the overlap is held to limit instead, for a fine pulse that scatters.
     """
     fine_times, fine_values = fine
     coarse_times, coarse_values = coarse
     if fine_times[-1] < at or coarse_times[-1] <= at:
         raise LaneError(f"the splice at {at:.4e} s lies past the end of a run")
-    worst = 0.0
-    for t, v in zip(fine_times, fine_values):
-        if at - overlap <= t <= at:
-            worst = max(worst, abs(v - interpolate(coarse_times, coarse_values, t)))
+    differences = [v - interpolate(coarse_times, coarse_values, t)
+                   for t, v in zip(fine_times, fine_values) if at - overlap <= t <= at]
+    if not differences:
+        raise LaneError(f"no fine samples over the overlap before the splice at {at:.4e} s")
+    if rms:
+        worst = (sum(d * d for d in differences) / len(differences)) ** 0.5
+    else:
+        worst = max(abs(d) for d in differences)
     if worst > limit:
-        raise LaneError(f"fine and coarse pulse runs differ by {worst * 1e3:.3f} mV before the splice at "
-                        f"{at * 1e9:.3f} ns, against {limit * 1e3:.3f} mV")
-    times = [t for t in fine_times if t <= at] + [t for t in coarse_times if t > at]
-    values = [v for t, v in zip(fine_times, fine_values) if t <= at] + \
-             [v for t, v in zip(coarse_times, coarse_values) if t > at]
+        raise LaneError(f"fine and coarse pulse runs differ by {worst * 1e3:.3f} mV{' rms' if rms else ''} before "
+                        f"the splice at {at * 1e9:.3f} ns, against {limit * 1e3:.3f} mV")
+    # the two time axes can put one instant a rounding apart on either side of the joint
+    joint = max(t for t in fine_times if t <= at)
+    after = [(t, v) for t, v in zip(coarse_times, coarse_values) if t > at and t > joint + 0.1e-12]
+    times = [t for t in fine_times if t <= at] + [t for t, _ in after]
+    values = [v for t, v in zip(fine_times, fine_values) if t <= at] + [v for _, v in after]
     return times, values, worst
+
+
+def solve(matrix, vectors):
+    """x with matrix x = v for every v in vectors, by Gauss-Jordan elimination with partial pivoting."""
+    size = len(matrix)
+    rows = [list(map(float, matrix[i])) + [float(v[i]) for v in vectors] for i in range(size)]
+    scale = max((abs(x) for row in matrix for x in row), default=0.0)
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
+        if abs(rows[pivot][column]) <= 1e-12 * scale:
+            raise LaneError("the pulse fit's equations are singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        lead = rows[column][column]
+        rows[column] = [x / lead for x in rows[column]]
+        for r in range(size):
+            if r != column and rows[r][column] != 0.0:
+                factor = rows[r][column]
+                rows[r] = [x - factor * y for x, y in zip(rows[r], rows[column])]
+    return [[rows[i][size + k] for i in range(size)] for k in range(len(vectors))]
+
+
+def fit_pulse(times, values, symbols, first, count, span, known=None, lead=0, step=PULSE_FIT_STEP):
+    """Pulse on [lead*UI, span*UI) fitted by least squares to the response of a symbol stream from TX_START.
+
+    Bit n's level at TX_START + n*UI + tau is taken as c(tau) + sum over j of p(tau + j*UI)*a(n-j), over
+    the bits first .. first+count-1, at every tau on a grid of step within one UI; c takes the offset.
+    known(t), when given, is the pulse outside the fitted span, and its part of each level is taken off
+    first. Returns times, pulse values, the offset c averaged over the UI and the rms misfit over all
+    levels fitted.
+    """
+    fitted = span - lead
+    if lead < 0 or fitted < 1:
+        raise LaneError(f"no cursors to fit from {lead} to {span}")
+    if count < 2 * (fitted + 1):
+        raise LaneError(f"{count} bits are too few to fit {fitted} cursors and an offset")
+    if first < 0 or first + count > len(symbols):
+        raise LaneError(f"bits {first} to {first + count - 1} lie outside the {len(symbols)} sent")
+    if times[-1] < TX_START + (first + count) * UI - step:
+        raise LaneError(f"the fit run ends at {times[-1]:.4e} s, before its last bit")
+    steps = int(round(UI / step))
+    matrix = [[(symbols[n - j] if 0 <= n - j else 0) for j in range(lead, span)] + [1]
+              for n in range(first, first + count)]
+    gram = [[sum(row[a] * row[b] for row in matrix) for b in range(fitted + 1)] for a in range(fitted + 1)]
+    levels = []
+    for k in range(steps):
+        tau = k * step
+        level = []
+        for n in range(first, first + count):
+            y = interpolate(times, values, min(TX_START + n * UI + tau, times[-1]))
+            if known:
+                y -= sum(symbols[n - j] * known(tau + j * UI) for j in range(n + 1) if not lead <= j < span)
+            level.append(y)
+        levels.append(level)
+    projections = [[sum(row[a] * y for row, y in zip(matrix, level)) for a in range(fitted + 1)] for level in levels]
+    solutions = solve(gram, projections)
+
+    misfit = 0.0
+    for level, solution in zip(levels, solutions):
+        for row, y in zip(matrix, level):
+            misfit += (y - sum(a * x for a, x in zip(row, solution))) ** 2
+    pulse = {}
+    for k, solution in enumerate(solutions):
+        for j in range(fitted):
+            pulse[(lead + j) * steps + k] = solution[j]
+    fitted_times = [i * step for i in sorted(pulse)]
+    offset = sum(solution[fitted] for solution in solutions) / steps
+    return fitted_times, [pulse[i] for i in sorted(pulse)], offset, (misfit / (steps * count)) ** 0.5
 
 
 def pulse_baseline(times, values, code):
@@ -436,6 +577,64 @@ def write_pulse(folder, code, fine_folder, coarse_folder):
     return joint
 
 
+def tail_of(times, values, start, baseline):
+    """p(t) of a run whose pulse starts at start, baseline removed, zero outside the run."""
+    def tail(t):
+        at = start + t
+        return interpolate(times, values, at) - baseline if times[0] <= at <= times[-1] else 0.0
+    return tail
+
+
+def write_fitted_pulse(folder, code, fit_folder, coarse_folder):
+    """Fitted pulse up to PULSE_FINE_SPAN and the coarse run's tail after it into pulse_g{code}.txt.
+
+    The half-swing pulse moves to pulse_g{code}_half.txt. Time runs from the pulse start and the offset
+    is removed. Returns the fit's misfit and offset, the idle line's baseline and the largest difference
+    of fit and coarse run before the joint.
+    """
+    span = int(round(PULSE_FINE_SPAN / UI)) + 1
+    bits = fit_bits()
+    coarse = pulse_run(coarse_folder, TX_START + PULSE_SPAN)
+    baseline = pulse_baseline(*coarse, code)
+    fit_times, fit_values = pulse_run(fit_folder, TX_START + len(bits) * UI)
+    symbols = [1 if bit else -1 for bit in bits]
+    times, values, offset, misfit = fit_pulse(fit_times, fit_values, symbols, PULSE_FIT_FIRST, PULSE_FIT_ROWS, span,
+                                              tail_of(*coarse, TX_START, baseline))
+    fitted = ([TX_START + t for t in times], [v + baseline for v in values])
+    # the fitted cursors scatter by about misfit / sqrt(rows), 0.5 mV a point, so their peak
+    # difference from the coarse run over 500 points would fail on the scatter alone
+    try:
+        times, values, joint = splice_pulse(fitted, coarse, TX_START + PULSE_FINE_SPAN, rms=True)
+    except LaneError as error:
+        raise LaneError(f"pulse_g{code}: {error}") from None
+    path = folder / f"pulse_g{code}.txt"
+    if path.exists():
+        path.replace(folder / f"pulse_g{code}_half.txt")
+    with open(path, "w") as out:
+        out.write(f"# gain code {code}, time from pulse start, fitted over bits {PULSE_FIT_FIRST} to "
+                  f"{PULSE_FIT_FIRST + PULSE_FIT_ROWS - 1} of a full-swing PRBS7 run with the clocks running, "
+                  f"offset {offset * 1e3:.3f} mV removed, misfit {misfit * 1e3:.3f} mV rms\n")
+        out.write(f"# half-swing run after {PULSE_FINE_SPAN * 1e9:g} ns, baseline {baseline * 1e3:.3f} mV removed, "
+                  f"{joint * 1e3:.3f} mV rms apart before the joint\n")
+        for t, v in zip(times, values):
+            if t >= TX_START:
+                out.write(f"{t - TX_START:.6e} {v - baseline:.6e}\n")
+    return {"misfit": misfit, "offset": offset, "baseline": baseline, "joint": joint}
+
+
+def fit_gain_code(env, folder, phase_ps, code):
+    """Runs the clocked full-swing fit run of one gain code and writes its fitted pulse."""
+    run_folder = folder / f"pulse_g{code}" / "fit"
+    seconds = run_deck(run_folder / "pulse.sp", functools.partial(fit_deck, env, code, phase_ps), MAX_STEP,
+                       f"pulse_g{code}/fit")
+    fit = write_fitted_pulse(folder, code, run_folder, folder / f"pulse_g{code}" / "coarse")
+    print(f"# pulse_g{code}: fitted to a full-swing PRBS7 run with the clocks at {phase_ps:g} ps in {seconds:.1f} CPU s, "
+          f"misfit {fit['misfit'] * 1e3:.2f} mV rms, offset {fit['offset'] * 1e3:.2f} mV against "
+          f"{fit['baseline'] * 1e3:.2f} mV on the idle line, {fit['joint'] * 1e3:.3f} mV rms from the coarse run "
+          "before the joint", flush=True)
+    return fit
+
+
 def write_chars(folder, vdd, rscale, clock_delay, taps, phase_ps=None, gain_code=None,
                 seed=PRBS_SEED, counted=SEGMENTS * SEGMENT_BITS):
     lines = [f"ui_s = {UI:.6e}", f"tx_start_s = {TX_START:.6e}", f"clock_start_s = {CLOCK_START:.6e}",
@@ -479,6 +678,18 @@ def recorded_phase(path=RECORDED_PHASE):
     return phase
 
 
+def moved_phase(recorded, move_ps):
+    """The recorded phase moved by move_ps, wrapped into one UI.
+
+    A move of half a UI or more would put the model's sampling instant (the one nearest the pulse
+    peak) on the other side of the peak, so it fails rather than sample another bit.
+    """
+    ui_ps = round(UI * 1e12)
+    if not abs(move_ps) < ui_ps / 2:
+        raise LaneError(f"a phase move of {move_ps:g} ps is not within half a UI")
+    return (recorded + move_ps) % ui_ps
+
+
 def run_model(binary, folder, phase_ps=None):
     command = [str(binary), "model", str(folder)]
     if phase_ps is not None:
@@ -490,7 +701,12 @@ def run_model(binary, folder, phase_ps=None):
     return result.stdout
 
 
-def model_stage(folder, corner, stage):
+def model_stage(folder, corner, stage, phase_move_ps=0.0, fit=None):
+    """Trains the model at the recorded phase moved by phase_move_ps, and prints its figures.
+
+    fit(code), when given, replaces the pulse of the trained gain code by its fitted one, and the model
+    trains again, up to PULSE_FIT_CODES codes.
+    """
     binary = model_binary()
     recorded = recorded_phase()
     if corner == "tt":
@@ -501,7 +717,22 @@ def model_stage(folder, corner, stage):
         if abs(move) > 1.0:
             print(f"# note: the model now picks phase {picked} ps against the recorded {recorded:g} ps, "
                   f"{move:+g} ps away")
-    text = run_model(binary, folder, recorded)
+    if phase_move_ps:
+        print(f"# note: phase moved {phase_move_ps:+g} ps from the recorded {recorded:g} ps", flush=True)
+    phase_ps = moved_phase(recorded, phase_move_ps)
+    text = run_model(binary, folder, phase_ps)
+    fitted = []
+    while fit:
+        code = read_codes(folder / "codes.txt")["gain_code"]
+        if code in fitted:
+            break
+        if len(fitted) == PULSE_FIT_CODES:
+            print(f"# note: training ended on gain code {code} after the pulses of codes "
+                  f"{' '.join(map(str, fitted))} were fitted, and code {code} keeps its half-swing pulse")
+            break
+        fit(code)
+        fitted.append(code)
+        text = run_model(binary, folder, phase_ps)
     # the lane prints figures of the same names, so there the model's lines become comments
     if stage == "model":
         sys.stdout.write(text)
@@ -561,6 +792,8 @@ def compare(binary, folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("stage", choices=["model", "lane"])
+    parser.add_argument("--phase-move-ps", type=float, default=0.0,
+                        help="sampling phase moved from the recorded one, for recorded runs off the CI phase")
     args = parser.parse_args()
     env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST")}
     if not env["header"] or not env["netlist"]:
@@ -571,24 +804,31 @@ def main():
     rscale = float(os.environ.get("SIGNOFF_RSCALE", "1"))
 
     # characterisation
+    phase_ps = moved_phase(recorded_phase(), args.phase_move_ps)
     clock_delay, taps = characterise(env, folder, vdd)
     write_chars(folder, vdd, rscale, clock_delay, taps)
     print(f"# clock delay {clock_delay * 1e12:.2f} ps, ladder taps " +
           " ".join(f"{v:.4f}" for v in taps.values()), flush=True)
 
     # model
-    codes = model_stage(folder, corner, args.stage)
+    fit = functools.partial(fit_gain_code, env, folder, phase_ps)
+    codes = model_stage(folder, corner, args.stage, args.phase_move_ps, fit)
     if args.stage == "model":
         return 0
     if codes["train_error"]:
         print(f"# note: training ended with error {codes['train_error']}, and the lane runs its codes as they are")
 
     # lane
-    phase_ps = recorded_phase()
     chars = {"vdd": vdd, "rscale": rscale, "clock_delay": clock_delay, "taps": taps,
              "phase_ps": phase_ps, "gain_code": codes["gain_code"]}
     write_chars(folder, **chars)
-    plan = segment_plan()
+    # PRBS state that the model chose from its sweep of pattern and ripple phase
+    chosen = chosen_state(folder / "codes.txt")
+    plan = segment_plan(seed=chosen["prbs_seed"])
+    carrier = carrying_bit(plan, chosen["prbs_seed"], chosen["coverage_pattern"], chosen["coverage_ripple_ui"])
+    print(f"# PRBS state 0x{chosen['prbs_seed']:02x}: stream bit {carrier} carries the model's least-margin "
+          f"combination, PRBS7 bit {chosen['coverage_pattern']} at ripple phase {chosen['coverage_ripple_ui']} UI",
+          flush=True)
     seconds, simulated = run_segments(env, folder, plan, phase_ps, codes, chars)
     write_segments(folder, plan)
     figures = compare(model_binary(), folder)

@@ -94,7 +94,7 @@ def measure_trained(env, folder, vdd, seed, codes, taps):
 def run_seed(env, folder, vdd, rscale, seed):
     """Characterise, trim on the model and measure the trained comparators of one mismatch seed."""
     sub = folder / f"seed{seed}"
-    result = blocks.characterise_blocks(env, sub, vdd, seed)
+    result = blocks.characterise_blocks(env, sub, vdd, seed, ripple_terms=False)
     write_chars(sub, vdd, rscale, seed, result)
     codes, figures = trim_on_model(sub)
     rows, seconds = measure_trained(env, sub, vdd, seed, codes, result["taps"])

@@ -11,7 +11,7 @@ CPPFLAGS := -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILAT
             -DVM_COVERAGE=0 -DVM_SC=0 -DVM_TRACE=0 -DVM_TRACE_FST=0 -DVM_TRACE_VCD=0 -DVM_TRACE_SAIF=0
 LDLIBS := -pthread -latomic
 
-COMMON := prbs text_input measure link blocks logic_driver link_bench settings model_command lane_command logic_command
+COMMON := prbs text_input measure link blocks ripple coverage logic_driver link_bench settings model_command lane_command logic_command detector_command
 COMMON_OBJECTS := $(COMMON:%=$(BUILD)/obj/%.o)
 LOGIC_LIBRARIES := $(VERILATED)/libVrx_logic.a $(VERILATED)/libverilated.a
 

@@ -1,6 +1,7 @@
 #pragma once
 
 #include "blocks.hpp"
+#include "coverage.hpp"
 #include "link.hpp"
 #include "link_bench.hpp"
 #include "logic_driver.hpp"
@@ -31,6 +32,27 @@ struct ModelOptions {
     std::optional<double> phase;
 };
 
+struct BathtubPoint {
+    double shift;
+    double log10_error_rate;
+    double margin;
+};
+
+// the 4 064 pairs of PRBS7 pattern and ripple phase, and what they set
+struct CoverageResult {
+    int ripple_ui;
+    double ripple_bench;
+    double ripple_stretch;
+    std::vector<Combination> combinations;
+    Combination least;
+    Combination least_quiet;
+    SeedChoice seed;
+    Combination stretch_least;
+    NoiseFigures noise;
+    double log10_ber_ripple60;
+    std::vector<BathtubPoint> bathtub;
+};
+
 struct ModelResult {
     double phase;
     double tau;
@@ -39,13 +61,19 @@ struct ModelResult {
     TrainedCodes codes;
     std::array<double, 5> cursors;
     std::array<double, comparator_count> residual;
+    CoverageResult coverage;
     bool checked;
     std::string check_failure;
     CheckRun check;
 };
 
+// bathtub of the error-rate estimate, sampling instant moved by up to this either way
+constexpr double bathtub_reach = 60 * picosecond;
+constexpr double bathtub_step = 2 * picosecond;
+
 ModelResult run_model(const std::string& folder, const ModelOptions& options);
 void report_model(const ModelResult& result, std::ostream& out);
+void report_coverage(const CoverageResult& coverage, std::ostream& out);
 void write_model_files(const std::string& folder, const ModelResult& result);
 
 struct TrimResult {
@@ -80,6 +108,12 @@ struct LaneResult {
     double y_error_rms;
     double y_error_worst;
     long y_error_worst_bit;
+    double pulse_error_rms;
+    double pulse_error_worst;
+    long outer_bits;
+    double outer_error_rms;
+    double outer_error_worst;
+    long outer_error_worst_bit;
     double energy_per_bit;
     double supply_ripple;
     double pad_mean;
@@ -102,6 +136,7 @@ struct YError {
 };
 
 YError y_error(const std::vector<BitRecord>& bits);
+YError y_error(const std::vector<double>& y, const std::vector<double>& model_y, const std::vector<long>& indices);
 
 // the folder that holds codes.txt and the block files for the lane in folder
 std::string shared_folder(const std::string& folder);
@@ -118,5 +153,23 @@ struct LogicCase {
 
 std::vector<LogicCase> run_logic_bench(const std::string& folder, std::ostream& log);
 void report_logic(const std::vector<LogicCase>& cases, std::ostream& out);
+
+// static droops read through the noise scan, in this order so that a stale reading is far off
+constexpr int detector_droops_mv[] = {0, 30, 60, 10, 40, 20, 50};
+
+struct DroopReading {
+    double injected;
+    double read;
+};
+
+struct DetectorResult {
+    TrainingRun training;
+    int trim;
+    double baseline;
+    std::vector<DroopReading> readings;
+};
+
+DetectorResult run_detector(const std::string& folder);
+void report_detector(const DetectorResult& result, std::ostream& out);
 
 void print_figure(std::ostream& out, const std::string& name, double value, int decimals);

@@ -161,20 +161,32 @@ LaneCodes read_lane_codes(const std::string& path)
     return codes;
 }
 
-YError y_error(const std::vector<BitRecord>& bits)
+YError y_error(const std::vector<double>& y, const std::vector<double>& model_y, const std::vector<long>& indices)
 {
-    if (bits.empty())
+    if (y.empty())
         throw InputError("no bits to compare the model's y with");
+    if (model_y.size() != y.size() || indices.size() != y.size())
+        throw InputError("transistor and model levels of unequal counts");
     std::vector<double> differences;
-    std::vector<long> indices;
     double sum = 0;
-    for (const auto& bit : bits) {
-        differences.push_back(bit.y - bit.model_y);
-        indices.push_back(bit.index);
+    for (std::size_t i = 0; i < y.size(); ++i) {
+        differences.push_back(y[i] - model_y[i]);
         sum += differences.back() * differences.back();
     }
     Worst worst = largest_magnitude(differences, indices);
-    return YError{std::sqrt(sum / static_cast<double>(bits.size())), worst.value, worst.index};
+    return YError{std::sqrt(sum / static_cast<double>(y.size())), worst.value, worst.index};
+}
+
+YError y_error(const std::vector<BitRecord>& bits)
+{
+    std::vector<double> y, model_y;
+    std::vector<long> indices;
+    for (const auto& bit : bits) {
+        y.push_back(bit.y);
+        model_y.push_back(bit.model_y);
+        indices.push_back(bit.index);
+    }
+    return y_error(y, model_y, indices);
 }
 
 namespace {
@@ -232,6 +244,9 @@ struct LaneContext {
     Cursors cursors;
     double phase;
     double tau;
+    Cursors slopes;
+    RippleModel ripple;
+    ComparatorCommonMode common_mode;
 };
 
 struct SegmentResult {
@@ -332,12 +347,19 @@ SegmentResult run_segment(const LaneContext& context, const Segment& segment)
         double y = columns.wave(columns.ctlep).at(t) - columns.wave(columns.ctlen).at(t);
         int k = selected_comparator(context.codes.dfe_sum, context.codes.dfe_diff, decision(n - 1), decision(n - 2));
         int c = levels_per_slice * slice_of_bit(n, settings.timing, context.phase, context.tau) + k;
-        double offset = context.blocks.residual_offset(c, context.codes.trim[c]);
+        double residual = context.blocks.residual_offset(c, context.codes.trim[c]);
+        double cm_difference = (columns.wave(columns.ctlep).at(t) + columns.wave(columns.ctlen).at(t)) / 2 -
+                               columns.wave(*columns.taps[3]).at(t);
+        double offset = residual + context.common_mode.error(c, cm_difference);
         double threshold = columns.wave(*columns.taps[k]).at(t) - columns.wave(*columns.taps[6 - k]).at(t);
         uint8_t bit = sent[static_cast<std::size_t>(n)];
         double margin = offset_margin(bit, y, threshold, offset);
         double model_y = model_offset + received_level(context.cursors, symbols, n);
         result.bits.push_back({n, bit, decision(n), y, threshold, offset, margin, model_y, t});
+        BitRecord& record = result.bits.back();
+        record.model_slope = received_level(context.slopes, symbols, n);
+        record.residual = residual;
+        record.comparator = c;
     }
 
     // supply, pads, energy and capture timing over the counted span
@@ -379,6 +401,9 @@ LaneResult run_lane(const std::string& folder)
     context.tau = model.get("tau_ps") * picosecond;
     Pulse pulse = read_pulse(shared + "/pulse_g" + std::to_string(context.codes.gain_code) + ".txt");
     context.cursors = cursors_of(pulse, context.tau, context.settings.timing.ui);
+    context.slopes = slope_cursors(pulse, context.tau, context.settings.timing.ui);
+    context.ripple = read_ripple_model(shared);
+    context.common_mode = read_comparator_common_mode(shared + "/comparator_cm.txt");
     if (chars.has("phase_ps") && chars.get("phase_ps") != model.get("phase_ps"))
         throw InputError("phase_ps of " + chars.source + " differs from " + model.source);
     if (chars.has("gain_code") && chars.get_integer("gain_code") != context.codes.gain_code)
@@ -412,12 +437,18 @@ LaneResult run_lane(const std::string& folder)
     result.energy_per_bit = energy / static_cast<double>(result.bits_compared);
     result.pad_mean = pad_sum / static_cast<double>(result.bits_compared);
 
-    // transistor and model margins over the same bits, both against the transistor decisions
-    std::vector<double> margins, model_margins;
+    // Transistor and model margins over the same bits, both against the transistor decisions. The
+    // model takes the bench supply at each bit's sampling instant, and its own common mode.
+    std::vector<double> margins, model_margins, model_levels;
     std::vector<long> indices;
+    double ctle_offset = context.blocks.ctle.output_offset(context.codes.gain_code, context.codes.ctle_offset);
     for (const auto& bit : result.bits) {
         margins.push_back(bit.margin);
-        model_margins.push_back(offset_margin(bit.sent, bit.model_y, bit.threshold, bit.offset));
+        RippleState state = context.ripple.bench.at(bit.sample_time);
+        double model_y = ctle_offset + state.gain_ratio * (bit.model_y - ctle_offset + state.delay_shift * bit.model_slope);
+        double model_offset = bit.residual + context.common_mode.error(bit.comparator, state.cm_difference);
+        model_margins.push_back(offset_margin(bit.sent, model_y, bit.threshold, model_offset));
+        model_levels.push_back(model_y);
         indices.push_back(bit.index);
     }
     result.margin = least_of(margins, indices);
@@ -426,10 +457,33 @@ LaneResult run_lane(const std::string& folder)
         throw InputError("transistor margin is exactly zero, so the model's error in percent is undefined");
     result.model_margin_error_pct = 100 * std::fabs(result.model_margin - result.margin.value) / std::fabs(result.margin.value);
 
-    YError error = y_error(result.bits);
+    // y error of the model's level as the margin takes it, then of the superposed pulses alone, then
+    // over the bits where the DFE selected an outer comparator
+    std::vector<double> levels, outer_levels, outer_model_levels;
+    std::vector<long> outer_indices;
+    for (std::size_t i = 0; i < result.bits.size(); ++i) {
+        const BitRecord& bit = result.bits[i];
+        levels.push_back(bit.y);
+        if (bit.comparator % levels_per_slice != levels_per_slice / 2) {
+            outer_levels.push_back(bit.y);
+            outer_model_levels.push_back(model_levels[i]);
+            outer_indices.push_back(bit.index);
+        }
+    }
+    YError error = y_error(levels, model_levels, indices);
     result.y_error_rms = error.rms;
     result.y_error_worst = error.worst;
     result.y_error_worst_bit = error.worst_index;
+    YError pulses = y_error(result.bits);
+    result.pulse_error_rms = pulses.rms;
+    result.pulse_error_worst = pulses.worst;
+    result.outer_bits = static_cast<long>(outer_levels.size());
+    if (result.outer_bits) {
+        YError outer = y_error(outer_levels, outer_model_levels, outer_indices);
+        result.outer_error_rms = outer.rms;
+        result.outer_error_worst = outer.worst;
+        result.outer_error_worst_bit = outer.worst_index;
+    }
     return result;
 }
 
@@ -444,6 +498,12 @@ void report_lane(const LaneResult& result, std::ostream& out)
     print_figure(out, "y_error_rms_mv", result.y_error_rms / millivolt, 2);
     print_figure(out, "y_error_worst_mv", result.y_error_worst / millivolt, 2);
     print_figure(out, "y_error_worst_bit", static_cast<double>(result.y_error_worst_bit), 0);
+    print_figure(out, "dfe_outer_bits", static_cast<double>(result.outer_bits), 0);
+    if (result.outer_bits) {
+        print_figure(out, "y_error_dfe_outer_rms_mv", result.outer_error_rms / millivolt, 2);
+        print_figure(out, "y_error_dfe_outer_worst_mv", result.outer_error_worst / millivolt, 2);
+        print_figure(out, "y_error_dfe_outer_worst_bit", static_cast<double>(result.outer_error_worst_bit), 0);
+    }
     print_figure(out, "energy_pj_per_bit", result.energy_per_bit / 1e-12, 4);
     print_figure(out, "supply_ripple_mvpp", result.supply_ripple / millivolt, 2);
     print_figure(out, "pad_mean_mv", result.pad_mean / millivolt, 3);
@@ -459,6 +519,9 @@ void report_lane(const LaneResult& result, std::ostream& out)
     std::snprintf(line, sizeof line, "# least hold after a capturing edge %.1f ps\n", result.hold_window / picosecond);
     out << line;
     out << "# margins subtract each selected comparator's residual offset for its trim in codes.txt\n";
+    std::snprintf(line, sizeof line, "# y error of the superposed pulses and CTLE offset alone, without the supply: "
+                  "%.2f mV rms, %.2f mV worst\n", result.pulse_error_rms / millivolt, result.pulse_error_worst / millivolt);
+    out << line;
 }
 
 void write_lane_bits(const std::string& folder, const LaneResult& result)
@@ -466,7 +529,7 @@ void write_lane_bits(const std::string& folder, const LaneResult& result)
     std::ofstream bits(folder + "/lane_bits.txt");
     std::ofstream levels(folder + "/lane_levels.txt");
     bits << "# index sent decided y_mv t_sel_mv margin_mv sample_ps\n";
-    levels << "# index y_mv model_y_mv offset_mv\n";
+    levels << "# index y_mv model_y_mv offset_mv, model_y from the superposed pulses and CTLE offset alone\n";
     char line[200];
     for (const auto& bit : result.bits) {
         std::snprintf(line, sizeof line, "%ld %d %d %.3f %.3f %.3f %.3f\n", bit.index, bit.sent, bit.decided,

@@ -52,7 +52,8 @@ struct LinkSettings {
 
 LinkSettings read_link_settings(const NamedValues& chars);
 
-// offset is the selected comparator's residual offset, model_y the model's level for the bit
+// offset is the selected comparator's residual offset and common-mode threshold error, model_y the
+// model's level for the bit and model_slope its slope against the sampling instant
 struct BitRecord {
     long index;
     uint8_t sent;
@@ -63,6 +64,9 @@ struct BitRecord {
     double margin;
     double model_y;
     double sample_time;
+    double model_slope = 0;
+    double residual = 0;
+    int comparator = 0;
 };
 
 // Sampling phase of the bench clocks that puts a comparator clock edge at tau after the start of

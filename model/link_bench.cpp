@@ -100,6 +100,24 @@ double LinkBench::level(long n, const LogicOutputs& codes)
     return blocks.ctle.output_offset(codes.gain_code, codes.ctle_offset) + isi;
 }
 
+RippleState LinkBench::ripple_state(long n) const
+{
+    if (!ripple_on)
+        return RippleState{};
+    return ripple.supply->folded(ripple_first_sample + static_cast<double>(n - ripple_origin) * ripple_ui);
+}
+
+double LinkBench::slope_level(long n) const
+{
+    double slope = 0;
+    for (std::size_t i = 0; i < ripple.slopes.value.size(); ++i) {
+        long k = n - (ripple.slopes.first + static_cast<long>(i));
+        if (k >= 0 && k < static_cast<long>(sent.size()))
+            slope += sent[static_cast<std::size_t>(k)] * ripple.slopes.value[i];
+    }
+    return slope;
+}
+
 void LinkBench::step()
 {
     LogicOutputs codes = driver.outputs();
@@ -112,11 +130,19 @@ void LinkBench::step()
     for (int s = 0; s < slice_count; ++s) {
         long n = 4 * cycles + s;
         double y = level(n, codes);
+        RippleState state = ripple_state(n);
+        if (ripple_on && !codes.cal_input) {
+            double offset = blocks.ctle.output_offset(codes.gain_code, codes.ctle_offset);
+            y = offset + state.gain_ratio * (y - offset + state.delay_shift * slope_level(n));
+        }
         level_of_symbol.push_back(y);
         for (int k = 0; k < levels_per_slice; ++k) {
             int c = levels_per_slice * s + k;
             double input = codes.cal_en ? blocks.cal_input(c) : y;
-            if (input + noise(blocks.slice_noise) > trips[c])
+            double trip = trips[c];
+            if (ripple_on && !codes.cal_en)
+                trip += ripple.common_mode->error(c, state.cm_difference);
+            if (input + noise(blocks.slice_noise) > trip)
                 therm[s] |= static_cast<uint8_t>(1u << k);
         }
     }
@@ -202,6 +228,14 @@ CheckRun LinkBench::prbs_check(const LinkSettings& settings, double phase, doubl
     long idle = check_idle_symbols + ((bit0_slice - next_symbol() - check_idle_symbols) % 4 + 4) % 4;
     long bit0 = next_symbol() + idle;
     long record_from = bit0 - bit0_slice;
+    if (ripple.supply) {
+        if (!ripple.common_mode)
+            throw InputError("a rippled check needs the comparators' common-mode trips");
+        ripple_on = true;
+        ripple_origin = bit0;
+        ripple_first_sample = settings.timing.tx_start + tau;
+        ripple_ui = settings.timing.ui;
+    }
     const long first = settings.warmup_bits, count = settings.counted_bits;
     std::vector<uint8_t> bits = prbs7_bits(settings.seed, static_cast<std::size_t>(first + count + check_tail_bits));
     std::vector<int> stream(static_cast<std::size_t>(idle), 0);
@@ -218,6 +252,8 @@ CheckRun LinkBench::prbs_check(const LinkSettings& settings, double phase, doubl
     LogicOutputs held = driver.outputs();
     run_until_sent();
     driver.stop_recording();
+    bool rippled = ripple_on;
+    ripple_on = false;
 
     CheckRun run{};
     std::vector<uint8_t> decided = driver.decided_bits();
@@ -236,6 +272,8 @@ CheckRun LinkBench::prbs_check(const LinkSettings& settings, double phase, doubl
         int c = levels_per_slice * static_cast<int>((bit0 + n) % slice_count) + k;
         double threshold = blocks.ladder[k];
         double offset = blocks.residual_offset(c, held.trim[c]);
+        if (rippled)
+            offset += ripple.common_mode->error(c, ripple.supply->folded(settings.timing.tx_start + n * settings.timing.ui + tau).cm_difference);
         double margin = offset_margin(bits[static_cast<std::size_t>(n)], y, threshold, offset);
         double sample_time = settings.timing.tx_start + n * settings.timing.ui + tau;
         run.bits.push_back({n, bits[static_cast<std::size_t>(n)], decision(n), y, threshold, offset, margin, y,

@@ -2,6 +2,7 @@
 
 #include "blocks.hpp"
 #include "logic_driver.hpp"
+#include "ripple.hpp"
 
 #include <deque>
 #include <random>
@@ -49,6 +50,13 @@ struct CheckRun {
 // signed 16-bit register value in 0.25 mV units
 double quarter_millivolts(unsigned value);
 
+// supply ripple on the decisions of a PRBS check, each symbol at the deck time of its stream bit
+struct RippleDrive {
+    const SupplyRipple* supply = nullptr;
+    const ComparatorCommonMode* common_mode = nullptr;
+    Cursors slopes;
+};
+
 // The Verilated logic closed around the block models, one clk_2g cycle (four symbols) a step.
 // Codes that the logic drives after a cycle set the decisions of the next one.
 class LinkBench {
@@ -59,6 +67,7 @@ public:
     TransmitterRule rule = TransmitterRule::obeys_idle;
     double droop = 0;
     std::set<long> inverted_symbols;
+    RippleDrive ripple;
 
     LogicDriver& logic() { return driver; }
     void reset_logic();
@@ -87,6 +96,8 @@ private:
     void send_through(long index, bool idle_request);
     double level(long n, const LogicOutputs& codes);
     double noise(double sigma);
+    RippleState ripple_state(long n) const;
+    double slope_level(long n) const;
 
     LogicDriver driver;
     std::vector<int8_t> sent;
@@ -97,4 +108,8 @@ private:
     std::normal_distribution<double> normal{0.0, 1.0};
     long cycles = 0;
     long reset_cycle = 0;
+    bool ripple_on = false;
+    long ripple_origin = 0;
+    double ripple_first_sample = 0;
+    double ripple_ui = 0;
 };

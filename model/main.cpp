@@ -10,7 +10,8 @@ int usage()
     std::cerr << "usage: ilmora model DIR [--phase-ps P]\n"
                  "       ilmora trim DIR\n"
                  "       ilmora lane DIR\n"
-                 "       ilmora logic DIR\n";
+                 "       ilmora logic DIR\n"
+                 "       ilmora detector DIR\n";
     return 2;
 }
 
@@ -43,6 +44,8 @@ int main(int argc, char** argv)
             LaneResult result = run_lane(folder);
             report_lane(result, std::cout);
             write_lane_bits(folder, result);
+        } else if (command == "detector" && argc == 3) {
+            report_detector(run_detector(folder), std::cout);
         } else if (command == "logic" && argc == 3) {
             std::vector<LogicCase> cases = run_logic_bench(folder, std::cout);
             report_logic(cases, std::cout);

@@ -36,6 +36,58 @@ void print_trim_sums(const TrimSteps& steps, std::ostream& out)
     out << line;
 }
 
+CoverageInputs coverage_inputs(const Blocks& blocks, const ModelResult& result, const LinkSettings& settings,
+                               const ComparatorCommonMode& common_mode, const Pulse& pulse, double shift)
+{
+    CoverageInputs inputs{};
+    inputs.cursors = cursors_of(pulse, result.tau + shift, settings.timing.ui);
+    inputs.slopes = slope_cursors(pulse, result.tau + shift, settings.timing.ui);
+    inputs.ctle_offset = blocks.ctle.output_offset(result.codes.gain_code, result.codes.ctle_offset);
+    inputs.ladder = blocks.ladder;
+    for (int c = 0; c < slice_comparators; ++c)
+        inputs.residual[static_cast<std::size_t>(c)] = result.residual[static_cast<std::size_t>(c)];
+    inputs.common_mode = common_mode;
+    inputs.dfe_sum = result.codes.dfe_sum;
+    inputs.dfe_diff = result.codes.dfe_diff;
+    inputs.timing = settings.timing;
+    inputs.phase = result.phase;
+    inputs.tau = result.tau;
+    inputs.shift = shift;
+    return inputs;
+}
+
+// Every combination at the bench's ripple sets the lane's PRBS state, and at 60 mVpp the
+// error-rate estimate, with a bathtub of the estimate against the sampling instant.
+CoverageResult cover_combinations(const Blocks& blocks, const ModelResult& result, const LinkSettings& settings,
+                                  const RippleModel& ripple, const ComparatorCommonMode& common_mode,
+                                  const Pulse& pulse, const NoiseFigures& noise)
+{
+    CoverageResult coverage{};
+    coverage.noise = noise;
+    coverage.ripple_ui = ripple_period_ui(ripple.settings.period, settings.timing.ui);
+    coverage.ripple_bench = ripple.bench.peak_to_peak();
+    coverage.ripple_stretch = ripple.scaled.peak_to_peak();
+
+    CoverageInputs inputs = coverage_inputs(blocks, result, settings, common_mode, pulse, 0);
+    coverage.combinations = sweep_combinations(inputs, ripple.bench, coverage.ripple_ui);
+    coverage.least = least_margin(coverage.combinations);
+    coverage.least_quiet = least_margin(sweep_combinations(inputs, SupplyRipple{}, coverage.ripple_ui));
+    coverage.seed = choose_prbs_seed(coverage.least, settings.warmup_bits, settings.counted_bits, coverage.ripple_ui);
+
+    std::vector<Combination> stretch = sweep_combinations(inputs, ripple.scaled, coverage.ripple_ui);
+    coverage.stretch_least = least_margin(stretch);
+    coverage.log10_ber_ripple60 = log10_error_rate(stretch, noise.noise, noise.jitter);
+
+    int steps = static_cast<int>(std::lround(bathtub_reach / bathtub_step));
+    for (int i = -steps; i <= steps; ++i) {
+        double shift = i * bathtub_step;
+        CoverageInputs shifted = coverage_inputs(blocks, result, settings, common_mode, pulse, shift);
+        std::vector<Combination> moved = sweep_combinations(shifted, ripple.scaled, coverage.ripple_ui);
+        coverage.bathtub.push_back({shift, log10_error_rate(moved, noise.noise, noise.jitter), least_margin(moved).margin});
+    }
+    return coverage;
+}
+
 }
 
 Blocks read_blocks(const std::string& folder, const LinkSettings& settings, const BlockNeeds& needs)
@@ -77,11 +129,21 @@ ModelResult run_model(const std::string& folder, const ModelOptions& options)
         result.residual[c] = c == detector_comparator ? blocks.trip(c, result.codes.trim[c], true)
                                                       : blocks.residual_offset(c, result.codes.trim[c]);
 
+    // supply ripple, common-mode threshold error, noise and jitter
+    RippleModel ripple = read_ripple_model(folder);
+    ComparatorCommonMode common_mode = read_comparator_common_mode(folder + "/comparator_cm.txt");
+    NoiseFigures noise = read_noise(folder + "/noise.txt");
+    const Pulse& trained = pulses[static_cast<std::size_t>(result.codes.gain_code)];
+    result.coverage = cover_combinations(blocks, result, settings, ripple, common_mode, trained, noise);
+    LinkSettings check_settings = settings;
+    check_settings.seed = result.coverage.seed.seed;
+    bench.ripple = RippleDrive{&ripple.bench, &common_mode, slope_cursors(trained, result.tau, settings.timing.ui)};
+
     // a check that can't align its bits counts every bit wrong rather than stopping the bench
     result.checked = result.training.trained;
     if (result.checked) {
         try {
-            result.check = bench.prbs_check(settings, result.phase, result.tau);
+            result.check = bench.prbs_check(check_settings, result.phase, result.tau);
         } catch (const InputError& failure) {
             result.checked = false;
             result.check_failure = failure.what();
@@ -148,6 +210,51 @@ void report_model(const ModelResult& result, std::ostream& out)
     print_figure(out, "checker_bits", static_cast<double>(check.checker.bits), 0);
     print_figure(out, "checker_errors", static_cast<double>(check.checker.errors), 0);
     out << "# latency " << check.latency << " symbols\n";
+    report_coverage(result.coverage, out);
+}
+
+void report_coverage(const CoverageResult& coverage, std::ostream& out)
+{
+    char line[400];
+    const Combination& least = coverage.least;
+    out << "# margins above hold the bench's supply ripple, on the lane's PRBS state\n";
+    print_figure(out, "ripple_mvpp", coverage.ripple_bench / millivolt, 2);
+    print_figure(out, "coverage_combinations", static_cast<double>(coverage.combinations.size()), 0);
+    print_figure(out, "coverage_margin_mv", least.margin / millivolt, 2);
+    print_figure(out, "coverage_pattern", least.pattern, 0);
+    print_figure(out, "coverage_ripple_ui", least.ripple, 0);
+    print_figure(out, "coverage_comparator", least.comparator, 0);
+    print_figure(out, "prbs_seed", coverage.seed.seed, 0);
+    print_figure(out, "coverage_bit", static_cast<double>(coverage.seed.bit), 0);
+    std::snprintf(line, sizeof line,
+                  "# least-margin combination: PRBS7 bit %d from state 0x%02x at ripple phase %d UI of %d, bit %d "
+                  "on comparator %d; the lane starts from state 0x%02x so that stream bit %ld carries it\n",
+                  least.pattern, coverage_reference_state, least.ripple, coverage.ripple_ui, least.bit,
+                  least.comparator, coverage.seed.seed, coverage.seed.bit);
+    out << line;
+    std::snprintf(line, sizeof line,
+                  "# ripple terms there: CTLE gain %+.2f mV, sampling instant %+.3f mV, common-mode threshold "
+                  "error %+.2f mV\n",
+                  least.gain_term / millivolt, least.delay_term / millivolt, least.cm_error / millivolt);
+    out << line;
+    print_figure(out, "quiet_margin_mv", coverage.least_quiet.margin / millivolt, 2);
+    print_figure(out, "ripple_cost_mv", (coverage.least_quiet.margin - least.margin) / millivolt, 2);
+
+    const NoiseFigures& noise = coverage.noise;
+    out << "# error-rate estimate at 60 mVpp of ripple: the mean over the combinations of the Gaussian tail of each "
+           "margin against the noise and the jitter times the slope at the sampling instant\n";
+    std::snprintf(line, sizeof line,
+                  "# noise %.3f mV rms (comparator %.3f, CTLE %.3f, over a %.1f ps integration window), "
+                  "jitter %.3f ps rms (%.3f assumed for the clock source, %.4f for the buffer)\n",
+                  noise.noise / millivolt, noise.comparator / millivolt, noise.ctle / millivolt,
+                  noise.window / picosecond, noise.jitter / picosecond, noise.jitter_source / picosecond,
+                  noise.jitter_buffer / picosecond);
+    out << line;
+    print_figure(out, "ripple60_mvpp", coverage.ripple_stretch / millivolt, 2);
+    print_figure(out, "margin_ripple60_mv", coverage.stretch_least.margin / millivolt, 2);
+    print_figure(out, "noise_mv_rms", noise.noise / millivolt, 3);
+    print_figure(out, "jitter_ps_rms", noise.jitter / picosecond, 3);
+    print_figure(out, "log10_ber_ripple60", coverage.log10_ber_ripple60, 1);
 }
 
 void write_model_files(const std::string& folder, const ModelResult& result)
@@ -165,8 +272,32 @@ void write_model_files(const std::string& folder, const ModelResult& result)
     written << "ctle_offset = " << codes.ctle_offset << "\ngain_code = " << codes.gain_code << "\ndfe_sum = "
             << codes.dfe_sum << "\ndfe_diff = " << codes.dfe_diff << "\ndet_code = " << std::lround(codes.det_baseline)
             << "\ntrain_ui = " << result.training.ui << "\ntrain_error = " << result.training.error << "\n";
+    const CoverageResult& coverage = result.coverage;
+    written << "prbs_seed = " << coverage.seed.seed << "\ncoverage_pattern = " << coverage.least.pattern
+            << "\ncoverage_ripple_ui = " << coverage.least.ripple << "\ncoverage_bit = " << coverage.seed.bit << "\n";
     if (!written)
         throw InputError("cannot write " + folder + "/codes.txt");
+
+    char text[160];
+    std::ofstream bathtub(folder + "/bathtub.txt");
+    bathtub << "# model, error-rate estimate at " << std::lround(coverage.ripple_stretch / millivolt)
+            << " mVpp of ripple against the sampling instant; shift_ps log10_ber least_margin_mv\n";
+    for (const BathtubPoint& point : coverage.bathtub) {
+        std::snprintf(text, sizeof text, "%.1f %.3f %.3f\n", point.shift / picosecond, point.log10_error_rate,
+                      point.margin / millivolt);
+        bathtub << text;
+    }
+    std::ofstream combinations(folder + "/coverage.txt");
+    combinations << "# model, bench ripple; pattern ripple_ui bit comparator margin_mv gain_term_mv delay_term_mv "
+                    "cm_error_mv\n";
+    for (const Combination& c : coverage.combinations) {
+        std::snprintf(text, sizeof text, "%d %d %d %d %.3f %.3f %.4f %.3f\n", c.pattern, c.ripple, c.bit,
+                      c.comparator, c.margin / millivolt, c.gain_term / millivolt, c.delay_term / millivolt,
+                      c.cm_error / millivolt);
+        combinations << text;
+    }
+    if (!bathtub || !combinations)
+        throw InputError("cannot write " + folder + "/bathtub.txt and coverage.txt");
 
     std::ofstream bits(folder + "/model_bits.txt");
     bits << "# index bit y_mv t_sel_mv margin_mv\n";

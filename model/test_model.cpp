@@ -443,6 +443,13 @@ void test_offset_arithmetic()
           "worst y error signed and picked in both orders");
     check_fails([] { y_error({}); }, "y error of no bits fails");
 
+    // the model's own levels against the transistor's, a model level 5 mV high on the second bit
+    YError levels = y_error({0.130, -0.120, 0.010}, {0.131, -0.125, 0.010}, {4, 9, 2});
+    check_near(levels.rms, std::sqrt(26e-6 / 3), 1e-12, "y error rms of given levels");
+    check(std::fabs(levels.worst - 5e-3) < 1e-12 && levels.worst_index == 9, "transistor above model is positive");
+    check_fails([] { y_error({0.1, 0.2}, {0.1}, {0, 1}); }, "unequal level counts fail");
+    check_fails([] { y_error({0.1}, {0.1}, {}); }, "missing indices fail");
+
     // bit 0 is sampled 330 ps after tx_start, and slices sample from clock_start + delay + phase
     ClockTiming timing{200e-12, 100e-12, 40e-12, 125e-12};
     check(slice_of_bit(0, timing, 15e-12, 330e-12) == 3 && slice_of_bit(1, timing, 15e-12, 330e-12) == 0 &&
@@ -529,6 +536,51 @@ void write_synthetic_comparators(const std::string& folder, double offset_scale,
     }
 }
 
+// supply runs and block terms of the ripple, sine waves over the 4 ns period
+struct SyntheticSupply {
+    double avdd_amplitude = 0;
+    double cm_mean = 0.45;
+    double cm_amplitude = 0;
+    double gain_amplitude = 0;
+    double scaled_avdd_amplitude = 0.020;
+    double delay_slope = 0;
+    double cm_plus = 0;
+    double cm_minus = 0;
+};
+
+SyntheticSupply synthetic_supply;
+
+void write_supply_table(const std::string& path, double avdd_amplitude, double cm_amplitude, double gain_amplitude,
+                        double cm_mean)
+{
+    std::ofstream table(path);
+    table << "# synthetic supply run\n# time_s avdd_v ctle_cm_v ctle_gain\n";
+    for (int i = 0; i <= 2800; ++i) {
+        double t = i * 10e-12, wave = std::sin(2 * M_PI * t / 4e-9);
+        table << t << " " << 0.7 + avdd_amplitude * wave << " " << cm_mean + cm_amplitude * wave << " "
+              << 0.4 * (1 + gain_amplitude * wave) << "\n";
+    }
+}
+
+void write_synthetic_ripple(const std::string& folder, const SyntheticSupply& supply)
+{
+    write_supply_table(folder + "/supply_bench.txt", supply.avdd_amplitude, supply.cm_amplitude, supply.gain_amplitude,
+                       supply.cm_mean);
+    write_supply_table(folder + "/supply_scaled.txt", supply.scaled_avdd_amplitude, 0, 0, supply.cm_mean);
+    std::ofstream ripple(folder + "/ripple.txt");
+    ripple << "period_s = 4e-9\nfold_start_s = 8e-9\nfold_end_s = 24e-9\nt3_v = 0.45\nclock_delay_s = 2e-11\n"
+              "clock_delay_slope_s_per_v = " << supply.delay_slope << "\n";
+    std::ofstream common_mode(folder + "/comparator_cm.txt");
+    for (int c = 0; c < 28; ++c) {
+        double nominal = (c % 7 - 3) * 0.050;
+        common_mode << c << " 0.015 " << nominal + supply.cm_minus << " " << nominal << " " << nominal + supply.cm_plus
+                    << "\n";
+    }
+    std::ofstream noise(folder + "/noise.txt");
+    noise << "integration_time_s = 1.2e-11\ncomparator_noise_v = 1e-3\nctle_noise_v = 0\nnoise_v = 1e-3\n"
+             "jitter_source_s = 1e-12\njitter_buffer_s = 0\njitter_s = 1e-12\n";
+}
+
 void write_synthetic_folder(const std::string& folder, long counted_bits, double offset_scale = 1,
                             double common_offset = 0, double ctle_offset = 2e-3)
 {
@@ -559,6 +611,7 @@ void write_synthetic_folder(const std::string& folder, long counted_bits, double
         dac << code << " " << ctle_offset - 2.5e-3 * code << "\n";
     std::ofstream detector(folder + "/detector.txt");
     detector << "divider_ratio = 0.5\ntap0_v = 0.27\ntap_step_v = 0.002\n";
+    write_synthetic_ripple(folder, synthetic_supply);
 }
 
 unsigned long whole_word_bits(long first, long last)
@@ -600,6 +653,256 @@ int nearest_in_trace(const std::vector<GainTrial>& trace)
         }
     }
     return best;
+}
+
+// ripple terms
+
+SupplyTable sine_supply(double avdd_amplitude, double cm_mean, double cm_amplitude, double gain_amplitude)
+{
+    SupplyTable table;
+    table.source = "sine";
+    for (int i = 0; i <= 2800; ++i) {
+        double t = i * 10e-12, wave = std::sin(2 * M_PI * t / 4e-9);
+        table.time.push_back(t);
+        table.avdd.push_back(0.7 + avdd_amplitude * wave);
+        table.common_mode.push_back(cm_mean + cm_amplitude * wave);
+        table.gain.push_back(0.4 * (1 + gain_amplitude * wave));
+    }
+    return table;
+}
+
+void test_ripple_terms()
+{
+    RippleSettings settings{4e-9, 8e-9, 24e-9, 0.45, -10e-12};
+    SupplyRipple ripple(sine_supply(0.020, 0.44, 0.010, 0.05), settings, 1.0);
+    check_near(ripple.peak_to_peak(), 0.040, 0.05e-3, "supply ripple peak to peak over the fold");
+
+    // a quarter period in, every sine is at its crest
+    RippleState crest = ripple.at(9e-9);
+    check_near(crest.avdd_shift, 0.020, 1e-6, "supply shift at the crest");
+    check_near(crest.cm_difference, -0.010 + 0.010, 1e-6, "common-mode difference at the crest, t3 less 10 mV");
+    check_near(crest.gain_ratio, 1.05, 1e-5, "CTLE gain ratio at the crest");
+    check_near(crest.delay_shift, -10e-12 * 0.020, 1e-18, "clock delay shift at the crest, signed");
+    RippleState trough = ripple.folded(3e-9 + 40e-9);
+    check_near(trough.avdd_shift, -0.020, 1e-6, "folded supply shift in the trough, a later period");
+    check_near(trough.cm_difference, -0.020, 1e-6, "folded common-mode difference in the trough");
+    check_near(trough.gain_ratio, 0.95, 1e-5, "folded gain ratio in the trough");
+    check_near(ripple.folded(-1e-9).avdd_shift, -0.020, 1e-6, "folded supply before the run's start");
+
+    SupplyRipple doubled(sine_supply(0.020, 0.44, 0.010, 0.05), settings, 2.0);
+    RippleState big = doubled.at(9e-9);
+    check(std::fabs(big.avdd_shift - 0.040) < 1e-6 && std::fabs(big.cm_difference - 0.010) < 1e-6 &&
+              std::fabs(big.gain_ratio - 1.10) < 1e-5 && std::fabs(doubled.peak_to_peak() - 0.080) < 0.1e-3,
+          "a scaled supply scales the shifts and keeps the mean common-mode difference");
+    RippleState quiet = SupplyRipple{}.folded(9e-9);
+    check(quiet.avdd_shift == 0 && quiet.cm_difference == 0 && quiet.gain_ratio == 1 && quiet.delay_shift == 0,
+          "no supply run means no supply terms");
+
+    // files
+    std::string folder = runs_folder + "/ripple_case";
+    std::filesystem::create_directories(folder);
+    SyntheticSupply supply;
+    supply.avdd_amplitude = 0.020;
+    supply.scaled_avdd_amplitude = 0.025;
+    write_synthetic_ripple(folder, supply);
+    RippleModel model = read_ripple_model(folder);
+    check_near(model.bench.peak_to_peak(), 0.040, 0.05e-3, "bench ripple from supply_bench.txt");
+    check_near(model.scaled.peak_to_peak(), 0.060, 1e-9, "scaled ripple set to 60 mVpp");
+    check_near(model.scaled.at(9e-9).avdd_shift, 0.030, 0.05e-3, "scaled supply shift at the crest");
+
+    auto rewrite = [&](const std::string& name, const std::string& text) { std::ofstream(folder + "/" + name) << text; };
+    rewrite("ripple.txt", "period_s = 4e-9\nfold_start_s = 8e-9\nfold_end_s = 22e-9\nt3_v = 0.45\n"
+                          "clock_delay_slope_s_per_v = 0\n");
+    check_fails([&] { read_ripple_model(folder); }, "fold window of 3.5 periods fails");
+    rewrite("ripple.txt", "period_s = 4e-9\nfold_start_s = 8e-9\nfold_end_s = 24e-9\nt3_v = 0.45\n");
+    check_fails([&] { read_ripple_model(folder); }, "ripple.txt without the delay slope fails");
+    rewrite("ripple.txt", "period_s = 4e-9\nfold_start_s = 8e-9\nfold_end_s = 40e-9\nt3_v = 0.45\n"
+                          "clock_delay_slope_s_per_v = 0\n");
+    check_fails([&] { read_ripple_model(folder); }, "fold window past the supply run fails");
+    write_synthetic_ripple(folder, supply);
+    rewrite("supply_bench.txt", "0 0.7 0.45 0.4\n1e-9 0.7 0.45 zero\n");
+    check_fails([&] { read_ripple_model(folder); }, "garbled supply table fails");
+    rewrite("supply_bench.txt", "0 0.7 0.45 0.4\n0 0.7 0.45 0.4\n");
+    check_fails([&] { read_ripple_model(folder); }, "supply table with time standing still fails");
+    rewrite("supply_bench.txt", "0 0.7 0.75 0.4\n1e-9 0.7 0.45 0.4\n");
+    check_fails([&] { read_ripple_model(folder); }, "common mode above the supply fails");
+    write_supply_table(folder + "/supply_scaled.txt", 0, 0, 0, 0.45);
+    check_fails([&] { read_ripple_model(folder); }, "a scaled run whose supply does not move fails");
+    std::filesystem::remove(folder + "/supply_scaled.txt");
+    check_fails([&] { read_ripple_model(folder); }, "missing supply_scaled.txt fails");
+
+    // common-mode threshold error: +2 mV at +15 mV, -3 mV at -15 mV, linear beyond
+    supply.cm_plus = 0.002;
+    supply.cm_minus = -0.003;
+    write_synthetic_ripple(folder, supply);
+    ComparatorCommonMode trips = read_comparator_common_mode(folder + "/comparator_cm.txt");
+    check(std::fabs(trips.error(5, 0.015) - 0.002) < 1e-12 && std::fabs(trips.error(5, -0.015) + 0.003) < 1e-12 &&
+              std::fabs(trips.error(5, 0.030) - 0.004) < 1e-12 && std::fabs(trips.error(5, -0.0075) + 0.0015) < 1e-12 &&
+              trips.error(5, 0) == 0,
+          "common-mode threshold error on each side, signed, linear past the step");
+    check_fails([&] { trips.error(28, 0.01); }, "no common-mode trips for the detector comparator");
+    {
+        std::ifstream in(folder + "/comparator_cm.txt");
+        std::string first;
+        std::getline(in, first);
+        std::stringstream rest;
+        rest << in.rdbuf();
+        rewrite("comparator_cm.txt", rest.str());
+        check_fails([&] { read_comparator_common_mode(folder + "/comparator_cm.txt"); }, "27 common-mode rows fail");
+        rewrite("comparator_cm.txt", rest.str() + "1 0.015 -0.1 -0.1 -0.1\n");
+        check_fails([&] { read_comparator_common_mode(folder + "/comparator_cm.txt"); }, "repeated comparator fails");
+        rewrite("comparator_cm.txt", first + "\n" + rest.str());
+    }
+    ComparatorCommonMode cased = read_comparator_common_mode(case_file("model_comparator_cm_good.txt"));
+    check(std::fabs(cased.error(0, 0.015) + 0.018) < 1e-12 && std::fabs(cased.error(0, -0.015) - 0.018) < 1e-12 &&
+              std::fabs(cased.error(6, 0.0075) - 0.009) < 1e-12 && cased.error(3, 0.015) == 0,
+          "common-mode case: the -150 mV threshold moves out above the taps, +150 mV in between");
+    check_fails([] { read_comparator_common_mode(case_file("model_comparator_cm_garbled.txt")); },
+                "garbled common-mode case fails");
+
+    // noise and jitter
+    NoiseFigures cased_noise = read_noise(case_file("model_noise_good.txt"));
+    check(std::fabs(cased_noise.noise - 2.79664e-3) < 1e-8 && std::fabs(cased_noise.jitter - 1.000048e-12) < 1e-18 &&
+              std::fabs(cased_noise.window - 11.29401e-12) < 1e-17,
+          "noise case read");
+    check_fails([] { read_noise(case_file("model_noise_garbled.txt")); }, "garbled noise case fails");
+    NoiseFigures noise = read_noise(folder + "/noise.txt");
+    check(noise.noise == 1e-3 && noise.jitter == 1e-12 && noise.window == 1.2e-11, "noise.txt read");
+    rewrite("noise.txt", "integration_time_s = 1.2e-11\ncomparator_noise_v = 1e-3\nctle_noise_v = 1e-3\n"
+                         "noise_v = 1e-3\njitter_source_s = 1e-12\njitter_buffer_s = 0\njitter_s = 1e-12\n");
+    check_fails([&] { read_noise(folder + "/noise.txt"); }, "noise_v that is not the sum of its parts fails");
+    rewrite("noise.txt", "integration_time_s = 1.2e-11\ncomparator_noise_v = 1e-3\nctle_noise_v = 0\n"
+                         "noise_v = 1e-3\njitter_source_s = 1e-12\njitter_buffer_s = 0\n");
+    check_fails([&] { read_noise(folder + "/noise.txt"); }, "noise.txt without jitter_s fails");
+
+    // Gaussian tails, values from a 50-digit evaluation of erfc
+    check_near(log10_gaussian_tail(0), -0.301029995664, 1e-9, "log10 Q(0)");
+    check_near(log10_gaussian_tail(3), -2.86969903593, 1e-8, "log10 Q(3)");
+    check_near(log10_gaussian_tail(10), -23.1180534055, 1e-7, "log10 Q(10)");
+    check_near(log10_gaussian_tail(19.999), -88.5513880626, 1e-5, "log10 Q(19.999), below the switch");
+    check_near(log10_gaussian_tail(20.001), -88.5688030568, 1e-5, "log10 Q(20.001), above the switch");
+    check_near(log10_gaussian_tail(40), -349.437006459, 1e-5, "log10 Q(40), past erfc's underflow");
+    check_near(log10_gaussian_tail(-3), std::log10(1 - std::pow(10.0, -2.86969903593)), 1e-8,
+               "log10 Q(-3) of a negative margin");
+    check_near(log10_mean_of_powers({-3, -5}), -3.29670862188, 1e-9, "log10 mean of 1e-3 and 1e-5");
+    check_near(log10_mean_of_powers({-5, -3}), -3.29670862188, 1e-9, "log10 mean in the other order");
+    check_near(log10_mean_of_powers({-400, -402}), -400.29670862188 + 0.0, 0.01, "log10 mean far below double range");
+    check_fails([] { log10_mean_of_powers({}); }, "log10 mean of nothing fails");
+}
+
+// coverage
+
+CoverageInputs flat_inputs()
+{
+    CoverageInputs inputs{};
+    inputs.cursors = Cursors{0, {0.100}};
+    inputs.slopes = Cursors{0, {0.002 / 1e-12}};
+    inputs.ctle_offset = 0;
+    inputs.ladder = ladder_thresholds({0.375, 0.400, 0.425, 0.450, 0.475, 0.500, 0.525});
+    inputs.residual.fill(0.0);
+    for (int c = 0; c < 28; ++c) {
+        inputs.common_mode.step[c] = 0.015;
+        inputs.common_mode.zero[c] = 0;
+        inputs.common_mode.plus[c] = 0.003;
+        inputs.common_mode.minus[c] = -0.003;
+    }
+    inputs.timing = ClockTiming{200e-12, 100e-12, 40e-12, 125e-12};
+    inputs.phase = 15e-12;
+    inputs.tau = 330e-12;
+    return inputs;
+}
+
+void test_coverage()
+{
+    check(ripple_period_ui(4e-9, 125e-12) == 32, "32 UI in a 4 ns ripple period");
+    check_fails([] { ripple_period_ui(4.01e-9, 125e-12); }, "a ripple period of 32.08 UI fails");
+
+    // slope of a ramp pulse: 1 mV/ps between 100 and 400 ps
+    Pulse ramp{{0, 100e-12, 400e-12, 500e-12}, {0, 0, 0.3, 0}};
+    Cursors slopes = slope_cursors(ramp, 200e-12, 125e-12);
+    check_near(slopes.at(0), 1e-3 / 1e-12, 1e-3, "pulse slope on its ramp");
+    check_near(slopes.at(2), -3e-3 / 1e-12, 1e-3, "pulse slope on its fall, signed");
+
+    // main cursor only, zero threshold, common mode 10 mV under t3 plus ripple
+    CoverageInputs inputs = flat_inputs();
+    RippleSettings settings{4e-9, 8e-9, 24e-9, 0.45, -10e-12};
+    SupplyRipple supply(sine_supply(0.020, 0.44, 0.010, 0.05), settings, 1.0);
+    const int phases = 32;
+    std::vector<Combination> all = sweep_combinations(inputs, supply, phases);
+    check(all.size() == 4064, "127 patterns at 32 ripple phases");
+
+    // ripple phase 30 samples at 200 + 3750 + 330 ps, 280 ps past the crest at 4 ns + 1 ns
+    auto bits = prbs7_bits(coverage_reference_state, 127);
+    int one = 0, zero = 0;
+    while (!bits[static_cast<std::size_t>(one)])
+        ++one;
+    while (bits[static_cast<std::size_t>(zero)])
+        ++zero;
+    double t = 200e-12 + 30 * 125e-12 + 330e-12;
+    double wave = std::sin(2 * M_PI * t / 4e-9);
+    double gain = 1 + 0.05 * wave, cm = -0.010 + 0.010 * wave, delay = -10e-12 * 0.020 * wave;
+    double cm_error = cm >= 0 ? cm / 0.015 * 0.003 : -cm / 0.015 * -0.003;
+    double y = gain * (0.100 + delay * 0.002 / 1e-12);
+    Combination high = combination_margin(inputs, supply, one, 30, phases);
+    Combination low = combination_margin(inputs, supply, zero, 30, phases);
+    check_near(high.margin, y - cm_error, 2e-6, "margin of a one with gain, delay and common-mode terms");
+    check_near(low.margin, y + cm_error, 2e-6, "margin of a zero, the common-mode error on the other side");
+    check_near(high.gain_term, (gain - 1) * 0.100, 2e-6, "gain term of a one");
+    check_near(low.gain_term, -(gain - 1) * 0.100, 2e-6, "gain term of a zero, signed as y");
+    check_near(high.slope, gain * 0.002 / 1e-12, 1, "slope of a one");
+    check_near(low.slope, gain * 0.002 / 1e-12, 1, "slope of a zero, signed as the margin");
+    check(high.comparator == 7 * slice_of_bit(30, inputs.timing, inputs.phase, inputs.tau) + 3 &&
+              low.comparator == high.comparator,
+          "zero DFE codes select the zero-threshold comparator of the bit's slice");
+
+    Combination least = least_margin(all);
+    bool least_found = true;
+    for (const Combination& c : all)
+        least_found = least_found && c.margin >= least.margin;
+    check(least_found, "least margin over the sweep");
+    std::vector<Combination> pair = {high, low};
+    std::vector<Combination> reversed = {low, high};
+    check(least_margin(pair).pattern == least_margin(reversed).pattern &&
+              least_margin(pair).margin == std::min(high.margin, low.margin),
+          "least margin picked in both orders");
+    check_fails([] { least_margin({}); }, "least margin of nothing fails");
+
+    // the seed rule puts the combination on the counted bit of its phase nearest the middle
+    Combination target = all[static_cast<std::size_t>(100 * phases + 5)];
+    SeedChoice choice = choose_prbs_seed(target, 48, 384, phases);
+    check(choice.bit == 229, "counted bit of ripple phase 5 nearest the middle of bits 48 to 431");
+    auto stream = prbs7_bits(choice.seed, 240);
+    auto reference = prbs7_bits(coverage_reference_state, 254);
+    bool carried = true;
+    for (int back = 0; back < 10; ++back)
+        carried = carried && stream[static_cast<std::size_t>(229 - back)] == reference[static_cast<std::size_t>(100 - back)];
+    check(carried && pattern_of_bit(choice.seed, 229) == 100, "stream bit 229 and the bits before it carry pattern 100");
+    Combination late = target;
+    late.ripple = 31;
+    check(choose_prbs_seed(late, 48, 384, phases).bit == 255, "ripple phase 31 lands on bit 255, the nearer");
+    check(choose_prbs_seed(late, 48, 383, phases).bit == 223, "bits 223 and 255 tie about 239, the earlier taken");
+    check_fails([&] { choose_prbs_seed(target, 48, 3, phases); }, "no counted bit of the phase fails");
+    check(prbs7_state_after(0x7f, 127) == 0x7f && prbs7_state_after(0x7f, 1) == 0x7e,
+          "PRBS7 state after 1 and 127 steps");
+
+    // error rate: 3 sigma everywhere, then jitter times slope equal to the noise
+    std::vector<Combination> flat(10, high);
+    for (auto& c : flat) {
+        c.margin = 3e-3;
+        c.slope = 0;
+    }
+    check_near(log10_error_rate(flat, 1e-3, 1e-12), -2.86969903593, 1e-8, "error rate at 3 sigma of noise");
+    for (auto& c : flat) {
+        c.margin = 3e-3 * std::sqrt(2.0);
+        c.slope = -1e-3 / 1e-12;
+    }
+    check_near(log10_error_rate(flat, 1e-3, 1e-12), -2.86969903593, 1e-8,
+               "error rate with jitter times slope adding to the noise");
+    flat[3].margin = 0;
+    check_near(log10_error_rate(flat, 1e-3, 1e-12),
+               std::log10((9 * std::pow(10.0, -2.86969903593) + 0.5) / 10), 1e-8,
+               "error rate averages the combinations");
+    check_fails([&] { log10_error_rate(flat, 0, 1e-12); }, "error rate without noise fails");
 }
 
 void test_model_end_to_end()
@@ -673,7 +976,32 @@ void test_model_end_to_end()
               "logic checker counts the whole words of the counted bits without errors");
     }
 
+    // the sweep of pattern and ripple phase, and the check on the state that it chose
+    const CoverageResult& coverage = result.coverage;
+    check(coverage.combinations.size() == 4064 && coverage.ripple_ui == 32 && coverage.bathtub.size() == 61,
+          "model sweeps 4064 combinations and a bathtub of 61 instants");
+    if (result.checked) {
+        const CheckRun& run = result.check;
+        auto carried = std::find_if(run.bits.begin(), run.bits.end(),
+                                    [&](const BitRecord& bit) { return bit.index == coverage.seed.bit; });
+        check(carried != run.bits.end() && std::fabs(carried->margin - coverage.least.margin) < 0.01e-3,
+              "the check's bit on the chosen state has the sweep's least margin");
+        check_near(run.margin.value, coverage.least.margin, 0.01e-3, "check margin equals the sweep's least margin");
+    }
+    check(std::isfinite(coverage.log10_ber_ripple60) && coverage.log10_ber_ripple60 < -12,
+          "error-rate estimate of a wide-open eye below 1e-12");
+    auto lowest = std::min_element(coverage.bathtub.begin(), coverage.bathtub.end(),
+                                   [](const BathtubPoint& a, const BathtubPoint& b) { return a.log10_error_rate < b.log10_error_rate; });
+    check(std::fabs(lowest->shift) <= 20e-12 && coverage.bathtub.front().log10_error_rate > -3 &&
+              coverage.bathtub.back().log10_error_rate > -3,
+          "bathtub lowest near the pulse peak and open at half a UI either side");
+
     write_model_files(folder, result);
+    NamedValues chosen = read_named_values(folder + "/codes.txt");
+    check(chosen.get_integer("prbs_seed") == static_cast<long>(coverage.seed.seed) &&
+              chosen.get_integer("coverage_pattern") == coverage.least.pattern &&
+              chosen.get_integer("coverage_ripple_ui") == coverage.least.ripple,
+          "codes.txt holds the chosen PRBS state and combination");
     LaneCodes written = read_lane_codes(folder + "/codes.txt");
     check(written.trim == result.codes.trim && written.gain_code == result.codes.gain_code &&
               written.dfe_sum == result.codes.dfe_sum && written.ctle_offset == result.codes.ctle_offset,
@@ -698,6 +1026,30 @@ void test_model_end_to_end()
     check(only_figures && text.str().find("\nmargin_mv = ") != std::string::npos &&
               text.str().find("\ntrain_error = 0\n") != std::string::npos,
           "model report prints figures and notes only");
+
+    // ripple on the same link: gain, delay and a common mode 10 mV under t3 that moves the trips
+    SyntheticSupply rippled;
+    rippled.avdd_amplitude = 0.020;
+    rippled.cm_mean = 0.44;
+    rippled.cm_amplitude = 0.010;
+    rippled.gain_amplitude = 0.05;
+    rippled.delay_slope = -10e-12;
+    rippled.cm_plus = 0.002;
+    rippled.cm_minus = -0.002;
+    write_synthetic_ripple(folder, rippled);
+    ModelResult with_ripple = run_model(folder, {});
+    const CoverageResult& moved = with_ripple.coverage;
+    check(moved.least.margin < moved.least_quiet.margin - 1e-3 && moved.least_quiet.margin - moved.least.margin < 0.015,
+          "bench ripple costs margin, less than its gain and common-mode terms together");
+    if (with_ripple.checked)
+        check_near(with_ripple.check.margin.value, moved.least.margin, 0.01e-3,
+                   "rippled check on the chosen state reaches the sweep's least margin");
+    check(moved.log10_ber_ripple60 > coverage.log10_ber_ripple60, "ripple raises the error-rate estimate");
+    for (const char* name : {"comparator_cm.txt", "noise.txt", "supply_bench.txt", "ripple.txt"}) {
+        std::filesystem::rename(folder + "/" + name, folder + "/kept.txt");
+        check_fails([&] { run_model(folder, {}); }, std::string("model without ") + name + " fails");
+        std::filesystem::rename(folder + "/kept.txt", folder + "/" + name);
+    }
 
     std::filesystem::remove(folder + "/detector.txt");
     check_fails([&] { run_model(folder, {}); }, "model without detector.txt fails");
@@ -767,6 +1119,8 @@ struct SyntheticLane {
     }
 };
 
+double synthetic_lane_common_mode = 0.45;
+
 void write_synthetic_lane(const std::string& folder, long counted_bits, const Cursors& cursors)
 {
     SyntheticLane lane;
@@ -824,8 +1178,8 @@ void write_synthetic_lane(const std::string& folder, long counted_bits, const Cu
             double next = received_level(cursors, symbols, n + 1);
             y += (next - y) * std::min(1.0, (into - 40e-12) / (ui - 80e-12));
         }
-        row.push_back(0.45 + y / 2);
-        row.push_back(0.45 - y / 2);
+        row.push_back(synthetic_lane_common_mode + y / 2);
+        row.push_back(synthetic_lane_common_mode - y / 2);
 
         for (int s = 0; s < 4; ++s)
             row.push_back(vdd * SyntheticLane::square(t, lane.slice_sample(s, 0), four_ui, 2 * ui, lane.edge));
@@ -888,6 +1242,40 @@ void test_lane_end_to_end()
               std::fabs(offset.margin.value - plain) > 1e-3 && std::fabs(offset.bits.front().offset - 3e-3) < 1e-9,
           "lane margin subtracts the residual offset of a trimmed comparator");
     write_synthetic_comparators(folder, 0, 0);
+
+    // A common mode 10 mV under t3 on the transistors and in the model: -2 mV of threshold error
+    // lifts every one and lowers every zero, so the least margin falls by 2 mV on both.
+    SyntheticSupply low_cm;
+    low_cm.cm_mean = 0.44;
+    low_cm.cm_plus = 0.003;
+    low_cm.cm_minus = -0.003;
+    write_synthetic_ripple(folder, low_cm);
+    synthetic_lane_common_mode = 0.44;
+    write_synthetic_lane(folder, 128, cursors);
+    LaneResult low = run_lane(folder);
+    check_near(low.margin.value, plain - 2e-3, 0.01e-3, "lane margin with a common-mode threshold error of -2 mV");
+    check_near(low.model_margin, low.margin.value, 0.01e-3, "model margin with the same common-mode error");
+    synthetic_lane_common_mode = 0.45;
+    write_synthetic_lane(folder, 128, cursors);
+    LaneResult model_only = run_lane(folder);
+    check_near(model_only.margin.value, plain, 0.01e-3, "lane margin back on the taps' common mode");
+    check_near(model_only.model_margin, plain - 2e-3, 0.01e-3, "model margin keeps its own common-mode error");
+
+    // CTLE gain ripple of +-5 % in the model alone
+    SyntheticSupply gain_ripple;
+    gain_ripple.avdd_amplitude = 0.020;
+    gain_ripple.gain_amplitude = 0.05;
+    write_synthetic_ripple(folder, gain_ripple);
+    LaneResult rippled = run_lane(folder);
+    double largest = 0;
+    for (const auto& bit : rippled.bits)
+        largest = std::max(largest, std::fabs(bit.model_y));
+    check(std::fabs(rippled.model_margin - plain) > 0.1e-3 && std::fabs(rippled.model_margin - plain) <= 0.05 * largest,
+          "model margin moves with a gain ripple, by no more than 5 % of the largest level");
+    write_synthetic_ripple(folder, SyntheticSupply{});
+    std::filesystem::remove(folder + "/comparator_cm.txt");
+    check_fails([&] { run_lane(folder); }, "lane without comparator_cm.txt fails");
+    write_synthetic_ripple(folder, SyntheticSupply{});
 
     // the model's y moves with the CTLE offset code of codes.txt, the transistor y does not
     std::filesystem::copy_file(folder + "/ctle_dac.txt", folder + "/ctle_dac_kept.txt",
@@ -986,6 +1374,30 @@ void test_lane_end_to_end()
     check_fails([&] { run_lane(folder); }, "lane without lane.dat fails");
 }
 
+// noise scan of the detector through the real logic, droops in the bench's order
+void test_detector_droops()
+{
+    std::string folder = case_folder("detector_inputs");
+    DetectorResult result = run_detector(folder);
+    check(result.training.trained && result.training.error == 0, "detector run trains");
+    check(result.baseline >= 8 && result.baseline <= 56, "detector baseline between codes 8 and 56");
+    check(result.readings.size() == std::size(detector_droops_mv), "one reading a droop");
+    for (std::size_t i = 0; i < result.readings.size() && i < std::size(detector_droops_mv); ++i) {
+        const DroopReading& reading = result.readings[i];
+        std::string name = "detector reads " + std::to_string(detector_droops_mv[i]) + " mV";
+        check_near(reading.injected, detector_droops_mv[i] * millivolt, 1e-12, name + " injected");
+        check_near(reading.read, reading.injected, 1.5 * millivolt, name);
+    }
+
+    std::string broken = runs_folder + "/detector_broken";
+    std::filesystem::create_directories(broken);
+    for (const char* name : {"trim_steps.txt", "detector.txt"})
+        std::filesystem::copy_file(folder + "/" + name, broken + "/" + name,
+                                   std::filesystem::copy_options::overwrite_existing);
+    std::ofstream(broken + "/detector_comparator.txt") << "trip_mission_v = -0.013\ntrip_cal_v = x\n";
+    check_fails([&] { run_detector(broken); }, "detector run with a garbled trip fails");
+}
+
 }
 
 int main(int argc, char** argv)
@@ -1012,9 +1424,12 @@ int main(int argc, char** argv)
         {"block readers", test_block_readers},
         {"offset arithmetic", test_offset_arithmetic},
         {"bench levels", test_bench_levels},
+        {"ripple terms", test_ripple_terms},
+        {"coverage", test_coverage},
         {"model end to end", test_model_end_to_end},
         {"trim end to end", test_trim_end_to_end},
         {"lane end to end", test_lane_end_to_end},
+        {"detector droops", test_detector_droops},
     };
     for (const auto& [name, group] : groups) {
         try {

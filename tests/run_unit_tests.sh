@@ -10,6 +10,8 @@ suites=(
   "lane script|python3 tests/test_lane_script.py"
   "mismatch|python3 tests/test_mismatch.py"
   "blocks|python3 tests/test_blocks.py"
+  "detector|python3 tests/test_detector.py"
+  "wire table|python3 tests/test_wire_table.py"
 )
 
 passed=0

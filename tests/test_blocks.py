@@ -279,6 +279,182 @@ def _():
     expect(deck.count("alter vc") == 6 and "alter vc5 dc = 0.7" in deck, "code 63 for the top tap")
 
 
+def supply_table(slope=-10e-12, ripple=0.020, gain_ripple=0.05, stop=28e-9, step=1e-12):
+    """A bench-supply run as supply_deck writes it: sine supply, clocks whose delay follows the supply."""
+    import math
+    vdd, times = 0.7, [n * step for n in range(int(round(stop / step)) + 1)]
+    supply = [vdd + ripple * math.sin(2 * math.pi * t / 4e-9) for t in times]
+    table = {"time": times, "avdd": supply, "t3": [0.45] * len(times),
+             "cm": [0.44 + 0.5 * (a - vdd) for a in supply], "idle": [0.002] * len(times),
+             "input": [0.020] * len(times)}
+    table["probe"] = [0.002 + 0.020 * 0.4 * (1 + gain_ripple * (a - vdd) / ripple) for a in supply]
+    for k in range(4):
+        def clock(t, shift):
+            x = (t - 500e-12 - 125e-12 * k - shift) % 500e-12
+            return vdd * min(1.0, x / 25e-12) if x < 250e-12 else vdd * max(0.0, 1 - (x - 250e-12) / 25e-12)
+        table[f"src{k}"] = [clock(t, 0.0) for t in times]
+        # the buffered edge lags by 20 ps plus slope times the supply shift
+        table[f"cks{k}"] = [clock(t, 20e-12 + slope * (a - vdd)) for t, a in zip(times, supply)]
+    return table
+
+
+@case("supply run: ripple, gain, common mode and clock delay slope")
+def _():
+    for slope in (-10e-12, 25e-12):
+        terms = blocks.supply_terms(supply_table(slope=slope), 0.7)
+        expect(abs(terms["ripple"] - 0.040) < 0.1e-3, f"ripple {terms['ripple'] * 1e3:.3f} mVpp")
+        expect(abs(terms["delay_slope"] - slope) < 0.05 * abs(slope),
+               f"delay slope {terms['delay_slope'] * 1e12:.3f} ps/V against {slope * 1e12:g}")
+        expect(abs(terms["delay_mean"] - 20e-12) < 0.5e-12, "mean delay")
+        expect(abs(terms["probe_input"] - 0.020) < 1e-9, "probe input")
+    rows = dict(zip(terms["grid"], terms["rows"]))
+    crest = rows[min(rows, key=lambda t: abs(t - 9e-9))]
+    expect(abs(crest[0] - 0.720) < 1e-5 and abs(crest[1] - 0.450) < 1e-5, "supply and common mode at the crest")
+    expect(abs(crest[2] - 0.4 * 1.05) < 1e-5, "gain at the crest, 5 % up")
+    expect_raises(blocks.BlocksError, blocks.supply_terms, supply_table(stop=20e-9), 0.7)
+    expect_raises(blocks.BlocksError, blocks.delay_slope, [[(0.7, 20e-12), (0.7, 21e-12)]])
+    expect_raises(blocks.BlocksError, blocks.delay_slope, [[(0.7, 20e-12)]])
+    expect(abs(blocks.delay_slope([[(0.69, 30e-12), (0.71, 28e-12)], [(0.71, 8e-12), (0.69, 10e-12)]]) + 100e-12)
+           < 1e-15, "common slope over buffers with their own intercepts, either order")
+
+
+@case("clock edges paired with their buffered edges")
+def _():
+    expect(blocks.rising_crossings([0, 1, 2, 3], [0, 1, 0, 1], 0.5) == [0.5, 2.5], "rising only")
+    pairs = blocks.edge_delays([1e-9, 1.5e-9], [1.02e-9, 1.52e-9, 1.9e-9])
+    expect([round(d * 1e12, 6) for _, d in pairs] == [20.0, 20.0], "delays")
+    expect_raises(blocks.BlocksError, blocks.edge_delays, [1e-9, 2e-9], [1.02e-9])
+
+
+@case("noise through the integration window")
+def _():
+    import math
+    frequencies = [n * 1e9 for n in range(10001)]
+    white = [10e-9] * len(frequencies)
+    for window in (10e-12, 20e-12):
+        total = blocks.window_integral(frequencies, white, window)
+        expect(abs(math.sqrt(total) - 10e-9 / math.sqrt(2 * window)) < 0.01 * 10e-9 / math.sqrt(2 * window),
+               f"white noise through {window * 1e12:g} ps")
+    # output current noise over a transconductance of 0.5 mS
+    inoise = [20e-9] * len(frequencies)
+    onoise = [10e-12] * len(frequencies)
+    sigma = blocks.comparator_noise(frequencies, inoise, onoise, 10e-12, reference=1e9)
+    expect(abs(sigma - 10e-12 / 0.5e-3 / math.sqrt(20e-12)) < 0.01 * sigma, f"input-referred {sigma * 1e3:.4f} mV")
+    expect_raises(blocks.BlocksError, blocks.window_integral, [1e6], [1e-9], 10e-12)
+    expect_raises(blocks.BlocksError, blocks.window_integral, frequencies, white, 0)
+    expect_raises(blocks.BlocksError, blocks.window_integral, [2e6, 1e6], [1e-9, 1e-9], 10e-12)
+    expect_raises(blocks.BlocksError, blocks.comparator_noise, frequencies, [0.0] + inoise[1:], onoise, 10e-12)
+
+
+@case("noise tables read and refused")
+def _():
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "noise.txt"
+        rows = "".join(f" {1e6 * 10 ** (n / 20):.6e} {1e-8:.6e} {5e-12:.6e}\n" for n in range(20))
+        path.write_text(" frequency inoise_spectrum onoise_spectrum\n" + rows)
+        frequencies, columns = blocks.noise_columns(path, ["inoise", "onoise"])
+        expect(len(frequencies) == 20 and columns["onoise"][3] == 5e-12, "columns")
+        expect_raises(blocks.BlocksError, blocks.noise_columns, path, ["onoise"])
+        path.write_text(" frequency inoise_spectrum onoise_spectrum\n" + rows.replace("5.000000e-12", "x", 1))
+        expect_raises(blocks.BlocksError, blocks.noise_columns, path, ["inoise", "onoise"])
+        path.write_text(" frequency inoise_spectrum onoise_spectrum\n" + rows[:80])
+        expect_raises(blocks.BlocksError, blocks.noise_columns, path, ["inoise", "onoise"])
+
+
+@case("integration time from the clock edge to the regeneration start")
+def _():
+    times = [n * 1e-12 for n in range(1500)]
+    clock = [0.7 * min(1.0, max(0.0, (t - 1000e-12) / 20e-12)) for t in times]
+    # the clock crosses half supply at 1010 ps, and the nodes fall 20 mV a ps from 1015 ps
+    fall = [min(0.7, max(0.0, 0.7 - 0.02e12 * (t - 1015e-12))) for t in times]
+    window = blocks.integration_time({"time": times, "ck": clock, "intp": fall, "intn": fall}, 0.7)
+    expect(abs(window - 15e-12) < 0.01e-12, f"window {window * 1e12:.3f} ps")
+    expect_raises(blocks.BlocksError, blocks.integration_time,
+                  {"time": times, "ck": clock, "intp": [0.7] * 1500, "intn": [0.7] * 1500}, 0.7)
+    expect_raises(blocks.BlocksError, blocks.integration_time,
+                  {"time": times, "ck": [0.0] * 1500, "intp": fall, "intn": fall}, 0.7)
+
+
+@case("comparator with its integrating nodes as ports")
+def _():
+    netlist = (".subckt rx_other a b\nr1 a b 1\n.ends\n"
+               ".subckt rx_comparator inp inn clk outp outn avdd vss unit=0\n"
+               "ninp intp inp src vss nmos l=20n\nninn intn inn src vss nmos l=20n\n.ends rx_comparator\n")
+    held = blocks.held_comparator(netlist)
+    first = held.split("\n")[0].split()
+    expect(first == [".subckt", "rx_comparator_held", "inp", "inn", "clk", "outp", "outn", "avdd", "vss",
+                     "intp", "intn", "latp", "latn", "unit=0"], f"header {first}")
+    expect(held.strip().endswith(".ends rx_comparator_held") and "rx_other" not in held, "own subcircuit only")
+    expect_raises(blocks.BlocksError, blocks.held_comparator, ".subckt rx_other a b\n.ends\n")
+    expect_raises(blocks.BlocksError, blocks.held_comparator,
+                  ".subckt rx_comparator a intp vss\nr1 a intp 1\n.ends\n")
+    expect_raises(blocks.BlocksError, blocks.held_comparator, ".subckt rx_comparator a b\nr1 a b 1\n.ends\n")
+
+
+@case("buffer jitter from kT/C and the edge slew")
+def _():
+    import math
+    times = [n * 1e-12 for n in range(5000)]
+    edge = [0.7 * min(1.0, max(0.0, ((t % 500e-12) - 100e-12) / 20e-12)) for t in times]
+    jitter, slew = blocks.buffer_jitter({"time": times, "cks0": edge}, 0.7, 27.0, 20e-15)
+    expect(abs(slew - 0.7 / 20e-12) < 1e-3 * slew, "slew")
+    expected = math.sqrt(1.380649e-23 * 300.15 / 20e-15) / slew
+    expect(abs(jitter - expected) < 1e-6 * expected, f"jitter {jitter * 1e15:.3f} fs")
+    expect_raises(blocks.BlocksError, blocks.buffer_jitter, {"time": times, "cks0": [0.0] * 5000}, 0.7, 27.0, 20e-15)
+
+
+@case("corner temperature from the header")
+def _():
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        header = Path(folder) / "header.spice"
+        header.write_text("* tt\n.include models.pm\n.temp 100\n")
+        expect(blocks.corner_celsius(header) == 100.0, "temperature")
+        header.write_text("* tt\n.include models.pm\n")
+        expect_raises(blocks.BlocksError, blocks.corner_celsius, header)
+        header.write_text(".temp hot\n")
+        expect_raises(blocks.BlocksError, blocks.corner_celsius, header)
+
+
+@case("ripple and noise decks")
+def _():
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        netlist = Path(folder) / "cells.spice"
+        netlist.write_text(".subckt rx_comparator inp inn clk avdd vss unit=0\nn1 intp inp s vss n\n"
+                           "n2 intn inn s vss n\n.ends\n")
+        env = {"header": "/h/header.spice", "netlist": str(netlist)}
+        deck, columns = blocks.supply_deck(env, 1, 0.7, 0.12)
+        expect("bench_supply logic_current=0.12" in deck and deck.count(" rx_ctle unit=1") == 2, "two CTLEs on 120 mA")
+        expect("iprobe pad_proben pad_probep 0.0002" in deck and "rg0 g0 avdd 1k" in deck and "rg2 g2 0 1k" in deck,
+               "probe current and gain code 3 tied to the supply")
+        expect(all(f"cks{k}" in columns for k in range(4)) and "klu" in deck, "clock columns")
+        for text in (blocks.comparator_noise_deck(env, 1, 0.7), blocks.ctle_noise_deck(env, 1, 0.7)):
+            expect("noise v(" in text and "klu" not in text, ".noise without KLU")
+        expect("vholdp holdp 0 {vdd - 0.1}" in blocks.comparator_noise_deck(env, 1, 0.7), "nodes held 0.1 V down")
+
+
+@case("ripple files in the layout the model reads")
+def _():
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        trips = {c: [0.01 * c, 0.0, 0.0, 0.0, 0.01 * c + 0.002, 0.01 * c - 0.003] for c in range(blocks.DETECTOR)}
+        blocks.write_comparator_cm(folder, 1, trips)
+        rows = [line.split() for line in (folder / "comparator_cm.txt").read_text().split("\n")
+                if line.strip() and not line.startswith("#")]
+        expect(len(rows) == 28 and rows[5] == ["5", "1.500000e-02", "4.700000e-02", "5.000000e-02", "5.200000e-02"],
+               f"row of comparator 5: {rows[5]}")
+        blocks.write_noise(folder, {"window": 12e-12, "comparator": 3e-3, "ctle": 4e-3}, 0.0, 4e10)
+        values = blocks.read_named(folder / "noise.txt")
+        expect(abs(values["noise_v"] - 5e-3) < 1e-9 and values["jitter_s"] == blocks.SOURCE_JITTER,
+               "noise and jitter as root sums of squares")
+        plan = blocks.cm_plan(5)
+        expect(plan[0]["cm"] == blocks.CM_STEP and plan[1]["cm"] == -blocks.CM_STEP and plan[1]["start"] is None,
+               "common-mode segments above then below the taps")
+
+
 for name, failure in results:
     print(f"{'pass' if failure is None else 'miss'}: {name}{'' if failure is None else ' - ' + failure}")
 failed = sum(1 for _, failure in results if failure is not None)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import contextlib
 import io
+import math
 import sys
 import tempfile
 from pathlib import Path
@@ -199,6 +200,16 @@ def _():
     expect_raises(lane.splice_pulse, fine_flat, ([t for t in coarse_flat[0]], [0.0496] * 801), 3e-9, 0.5e-9, 0.5e-3)
     expect_raises(lane.splice_pulse, fine_flat, coarse_flat, 3.5e-9, 0.5e-9, 0.5e-3)
     expect_raises(lane.splice_pulse, fine, coarse, 3e-9, 0.5e-9, 0.5e-3)
+    below = ([n * 1e-12 if n != 3000 else math.nextafter(3e-9, 0.0) for n in range(3101)], [0.05] * 3101)
+    above = ([n * 10e-12 if n != 300 else math.nextafter(3e-9, 1.0) for n in range(801)], [0.05] * 801)
+    times, _, _ = lane.splice_pulse(below, above, 3e-9, 0.5e-9, 0.5e-3)
+    expect(all(b - a > 0.5e-12 for a, b in zip(times, times[1:])), "one instant a rounding apart kept once")
+    scattered = ([n * 1e-12 for n in range(3101)], [0.05 + (0.0008 if n % 100 == 0 else 0.0) for n in range(3101)])
+    expect_raises(lane.splice_pulse, scattered, coarse_flat, 3e-9, 0.5e-9, 0.5e-3)
+    _, _, rms = lane.splice_pulse(scattered, coarse_flat, 3e-9, 0.5e-9, 0.5e-3, True)
+    expect(abs(rms - 0.0008 * (6 / 501) ** 0.5) < 1e-9, f"rms over the overlap: {rms}")
+    offset = ([n * 1e-12 for n in range(3101)], [0.0506] * 3101)
+    expect_raises(lane.splice_pulse, offset, coarse_flat, 3e-9, 0.5e-9, 0.5e-3, True)
     expect(abs(lane.pulse_baseline([0, 1e-10, 2e-10, 4e-10], [0.01, 0.03, 0.02, 0.5], 3) - 0.02) < 1e-12,
            "baseline over the samples before the pulse")
     expect_raises(lane.pulse_baseline, [4e-10, 5e-10], [0.0, 0.0], 3)
@@ -292,6 +303,135 @@ def _():
             path.write_text(text)
             expect_raises(lane.recorded_phase, path)
         expect_raises(lane.recorded_phase, Path(folder) / "missing.txt")
+
+
+@case("lane state carries the model's least-margin combination")
+def _():
+    expect(lane.pattern_of_bit(0x7F, 0) == 0 and lane.pattern_of_bit(0x7F, 127) == 0, "reference state")
+    expect(lane.pattern_of_bit(lane.prbs7_state(0x7F, 5), 0) == 5, "a state 5 bits on")
+    expect(lane.pattern_of_bit(lane.prbs7_state(0x7F, 120), 10) == 3, "wraps at 127")
+    # PRBS7 bit 100 on stream bit 229, ripple phase 5, as the model's rule places it
+    seed = lane.prbs7_state(0x7F, (100 - 229) % 127)
+    plan = lane.segment_plan(seed=seed)
+    expect(lane.carrying_bit(plan, seed, 100, 5) == 229, "stream bit 229 carries it")
+    expect(lane.prbs7(seed, 230)[229] == lane.prbs7(0x7F, 101)[100], "the bit itself")
+    expect(lane.carrying_bit(plan, seed, 100, 6) == 102, "the same pattern at phase 6 on bit 102")
+    expect_raises(lane.carrying_bit, plan, seed, 100, 7)
+    expect_raises(lane.segment_plan, 3, 100, 48, 0x7F)
+
+
+@case("chosen state read and refused")
+def _():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "codes.txt"
+        good = "prbs_seed = 31\ncoverage_pattern = 24\ncoverage_ripple_ui = 0\ncoverage_bit = 224\n"
+        path.write_text(good)
+        chosen = lane.chosen_state(path)
+        expect(chosen == {"prbs_seed": 31, "coverage_pattern": 24, "coverage_ripple_ui": 0, "coverage_bit": 224},
+               "values")
+        for text in (good.replace("prbs_seed = 31", "prbs_seed = 0"), good.replace("= 24", "= 127"),
+                     good.replace("coverage_ripple_ui = 0", "coverage_ripple_ui = 32"),
+                     good.replace("31", "3l"), good.replace("coverage_bit = 224\n", "")):
+            path.write_text(text)
+            expect_raises(lane.chosen_state, path)
+        expect_raises(lane.chosen_state, Path(folder) / "missing.txt")
+
+
+def synthetic_run(pulse, symbols, offset, step=1e-12):
+    """Differential level of a symbol stream from TX_START through pulse(t), on a grid of step."""
+    times = [n * step for n in range(int(round((lane.TX_START + len(symbols) * lane.UI) / step)) + 1)]
+    values = []
+    for t in times:
+        level = offset
+        for k, a in enumerate(symbols):
+            level += a * pulse(t - lane.TX_START - k * lane.UI)
+        values.append(level)
+    return times, values
+
+
+def test_pulse(t):
+    # 60 mV peak at 400 ps, a negative post-cursor near 650 ps, then a slow 2 mV tail from 0.8 to 2 ns
+    return (0.060 * max(0.0, 1 - abs(t - 400e-12) / 150e-12) - 0.010 * max(0.0, 1 - abs(t - 650e-12) / 100e-12) +
+            0.002 * max(0.0, 1 - abs(t - 1.4e-9) / 0.6e-9))
+
+
+@case("pulse fit from a full-swing PRBS run")
+def _():
+    symbols = [1 if bit else -1 for bit in lane.prbs7(0x7F, 40)]
+    times, values = synthetic_run(test_pulse, symbols, 0.006)
+    fitted = lane.fit_pulse(times, values, symbols, 4, 36, 16, lambda t: test_pulse(t) if t >= 2e-9 else 0.0)
+    pulse_times, pulse, offset, misfit = fitted
+    expect(len(pulse_times) == 16 * 125 and abs(pulse_times[-1] - (2e-9 - 1e-12)) < 1e-18, "16 UI on a 1 ps grid")
+    worst = max(abs(v - test_pulse(t)) for t, v in zip(pulse_times, pulse))
+    expect(worst < 1e-9, f"pulse recovered within 1 nV, {worst:.3e} V off")
+    expect(abs(pulse[400] - 0.060) < 1e-9 and abs(pulse[650] + 0.010) < 1e-9, "peak and post-cursor with sign")
+    expect(abs(offset - 0.006) < 1e-9 and misfit < 1e-9, f"offset {offset} taken out, misfit {misfit}")
+
+    # the symbols of the other sign give the pulse of the other sign
+    flipped = lane.fit_pulse(times, values, [-a for a in symbols], 4, 36, 16,
+                             lambda t: -test_pulse(t) if t >= 2e-9 else 0.0)[1]
+    expect(abs(flipped[400] + 0.060) < 1e-9, "sign follows the symbols")
+
+    # the slow tail left out of the fit shows in the misfit and the cursors
+    _, short, _, short_misfit = lane.fit_pulse(times, values, symbols, 4, 36, 8)
+    expect(short_misfit > 1e-4 and abs(short[400] - 0.060) > 1e-5, "a tail beyond the span left unmodelled shows")
+
+
+@case("fitted pulse file of a gain code")
+def _():
+    def write_run(path, times, values):
+        path.mkdir(parents=True)
+        (path / "pulse_raw.txt").write_text("time vdiff\n" + "".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(times, values)))
+
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        symbols = [1 if bit else -1 for bit in lane.fit_bits()]
+        times, values = synthetic_run(test_pulse, symbols, 0.005, 5e-12)
+        write_run(folder / "fit", times, values)
+        coarse_times = [n * 40e-12 for n in range(int(round((lane.TX_START + lane.PULSE_SPAN) / 40e-12)) + 1)]
+        write_run(folder / "coarse", coarse_times, [0.006 + test_pulse(t - lane.TX_START) for t in coarse_times])
+        (folder / "pulse_g3.txt").write_text("half-swing pulse\n")
+
+        fit = lane.write_fitted_pulse(folder, 3, folder / "fit", folder / "coarse")
+        expect(abs(fit["offset"] - 0.005) < 1e-4 and abs(fit["baseline"] - 0.006) < 1e-9, f"offsets {fit}")
+        expect((folder / "pulse_g3_half.txt").read_text() == "half-swing pulse\n", "half-swing pulse kept")
+        rows = [line.split() for line in (folder / "pulse_g3.txt").read_text().split("\n")
+                if line.strip() and not line.startswith("#")]
+        pulse = {round(float(t) * 1e12): float(v) for t, v in rows}
+        expect(abs(pulse[400] - 0.060) < 2e-4 and abs(pulse[650] + 0.010) < 2e-4, "peak and post-cursor from the fit")
+        expect(abs(pulse[1400] - 0.002) < 2e-4 and max(pulse) >= 7999, "tail from the coarse run after the joint")
+
+        write_run(folder / "short", times[:2000], values[:2000])
+        expect_raises(lane.write_fitted_pulse, folder, 3, folder / "short", folder / "coarse")
+
+
+@case("pulse fit refuses what it cannot fit")
+def _():
+    symbols = [1 if bit else -1 for bit in lane.prbs7(0x7F, 40)]
+    times, values = synthetic_run(test_pulse, symbols, 0.0)
+    expect_raises(lane.fit_pulse, times, values, symbols, 4, 20, 16)
+    expect_raises(lane.fit_pulse, times, values, symbols, 4, 40, 8)
+    expect_raises(lane.fit_pulse, times[:3000], values[:3000], symbols, 4, 36, 8)
+    expect_raises(lane.fit_pulse, times, values, [1] * 40, 4, 36, 8)
+    expect_raises(lane.solve, [[1.0, 2.0], [2.0, 4.0]], [[1.0, 2.0]])
+    expect(lane.solve([[2.0, 1.0], [1.0, 3.0]], [[3.0, 5.0], [1.0, -2.0]]) == [[0.8, 1.4], [1.0, -1.0]],
+           "two right-hand sides")
+
+
+@case("tail of a run")
+def _():
+    tail = lane.tail_of([0.0, 1e-9, 2e-9], [0.010, 0.030, 0.010], 0.5e-9, 0.010)
+    expect(abs(tail(0.5e-9) - 0.020) < 1e-12 and abs(tail(1e-9) - 0.010) < 1e-12, "baseline removed, time shifted")
+    expect(tail(2e-9) == 0.0 and tail(-0.6e-9) == 0.0, "zero outside the run")
+
+
+@case("phase moved from the recorded one")
+def _():
+    expect(lane.moved_phase(123, 50) == 48, "wraps past one UI")
+    expect(lane.moved_phase(10, -20) == 115, "wraps below zero")
+    expect(lane.moved_phase(40, 0) == 40, "no move")
+    expect_raises(lane.moved_phase, 123, 62.5)
+    expect_raises(lane.moved_phase, 123, -70)
 
 
 failed = [(name, error) for name, error in results if error]

@@ -1,0 +1,473 @@
+#!/usr/bin/env python3
+"""Detector bench: characterise the detector, trim and read droops on the model, then read them on transistors."""
+
+import concurrent.futures
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import blocks
+from ngspice_jobs import SimulationError, check_end, read_table, run_ngspice, say
+
+ROOT = Path(__file__).resolve().parent.parent
+SEED = 1
+DROOPS_MV = [0, 30, 60, 10, 40, 20, 50]
+RIPPLE_VPP = 0.030
+PHASES = 8
+BITS = 6
+CODES = 1 << BITS
+
+# A code is held 60 ns from the end of its ramp to the clock edge, because the string settles in
+# 11 to 46 ns. The clock stays low meanwhile, so the solver takes long steps through the settling.
+FIRST_SEARCH = 5e-9
+CODE_RAMP = 100e-12
+HOLD = 60e-9
+CLOCK_RAMP = 25e-12
+CLOCK_HIGH = 225e-12
+READ_DELAY = 600e-12
+WINDOW_START = 450e-12
+WINDOW_END = 850e-12
+WINDOW_RAMP = 10e-12
+STEP = CODE_RAMP + HOLD + 1e-9
+SEARCH = BITS * STEP
+SUPPLY_RAMP = 400e-12
+# A run that stops on "timestep too small" is run again with both paces doubled. Some decisions
+# and first code changes stopped at the same instant at every max step from 1 ns to 400 ps, and
+# passed with a faster pace.
+PACE_SCALES = [1, 2, 4]
+MAX_STEP = "1n"
+
+# An idle sine on 1 pF paces the solver through each code change and each clock edge, because its
+# charge error holds the step to a few ps there. With trapezoidal integration the solver ended on
+# "timestep too small" wherever the root enables of the string switched or the comparator decided
+# or reset, at every step size. Gear integration with this pace runs through both, and without the
+# pace it failed at the first code change.
+CHANGE_PACE = (-20e-12, 300e-12, 12e9)
+RISE_PACE = (-20e-12, 130e-12, 50e9)
+FALL_PACE = (230e-12, 360e-12, 50e9)
+LEVEL_MARGIN = 0.2
+WORKERS = int(os.environ.get("DETECTOR_WORKERS", "2"))
+
+
+class DetectorError(Exception):
+    pass
+
+
+def supply_values(vdd, droop, ripple=True):
+    """AVDD at the eight phases of the ripple that the comparator samples, one search each.
+
+    The comparator samples every 500 ps, so a 250 MHz ripple is seen at eight phases 45 degrees apart.
+    """
+    amplitude = RIPPLE_VPP / 2 if ripple else 0.0
+    return [vdd - droop + amplitude * math.sin(2 * math.pi * k / PHASES) for k in range(PHASES)]
+
+
+def trial_code(decided, step):
+    """Code tried at a search step: the bits decided so far and the next bit down set."""
+    if not 0 <= step < BITS or len(decided) != step:
+        raise DetectorError(f"step {step} after {len(decided)} decisions")
+    code = sum(1 << (BITS - 1 - bit) for bit, above in enumerate(decided) if above)
+    return code | 1 << (BITS - 1 - step)
+
+
+def search_code(steps):
+    """Final code of one search from its (applied code, decision) steps, each code checked
+    against the decisions before it; a decision of 1 keeps the bit tried."""
+    if len(steps) != BITS:
+        raise DetectorError(f"{len(steps)} search steps, expected {BITS}")
+    decided = []
+    for step, (applied, above) in enumerate(steps):
+        expected = trial_code(decided, step)
+        if applied != expected:
+            raise DetectorError(f"step {step}: code {applied} applied where the search asks {expected}")
+        if above not in (0, 1):
+            raise DetectorError(f"step {step}: decision {above} is not 0 or 1")
+        decided.append(above)
+    return sum(1 << (BITS - 1 - bit) for bit, above in enumerate(decided) if above)
+
+
+def half_supply(codes, tap0, tap_step):
+    """Mean half supply over the searches of one reading: the tap between each code and the next.
+
+    A search ends on the highest code whose tap lies below the half supply, so the half supply lies
+    half a step above that tap on average, and the offset cancels against the baseline.
+    """
+    if not codes:
+        raise DetectorError("no codes")
+    if any(not 0 <= code < CODES for code in codes):
+        raise DetectorError(f"codes {codes} outside 0..{CODES - 1}")
+    if not tap_step > 0:
+        raise DetectorError(f"tap step {tap_step} is not positive")
+    return tap0 + tap_step * (sum(codes) / len(codes) + 0.5)
+
+
+def droop_reading(baseline_half, half):
+    """Droop referred to the supply, positive when the supply has fallen."""
+    return 2 * (baseline_half - half)
+
+
+def worst_error(readings):
+    """Signed reading error of largest magnitude over (injected, read) pairs, and its droop."""
+    if not readings:
+        raise DetectorError("no readings")
+    worst = None
+    for injected, read in readings:
+        error = read - injected
+        if worst is None or abs(error) > abs(worst[0]):
+            worst = (error, injected)
+    return worst
+
+
+def sensible(code):
+    """A search that ends at either end of the string has not found the trip."""
+    return 0 < code < CODES - 1
+
+
+# model
+
+def write_model_inputs(folder, vdd, seed, detector, trips, shifts, clock_delay):
+    with open(folder / "detector_comparator.txt", "w") as out:
+        out.write(f"# detector comparator, mismatch seed {seed}, trips in V at trim code 0\n")
+        out.write(f"trip_mission_v = {trips[0]:.6e}\ntrip_cal_v = {trips[1]:.6e}\n")
+        for name, index, code in (("plus", 2, blocks.SCALE_CODE), ("minus", 3, -blocks.SCALE_CODE)):
+            out.write(f"trim_scale_{name} = {(trips[index] - trips[1]) / shifts[code]:.5f}\n")
+        out.write(f"vdd_v = {vdd:g}\nclock_delay_s = {clock_delay:.6e}\n")
+    with open(folder / "trim_steps.txt", "w") as out:
+        out.write(f"# detector comparator, mismatch seed {seed}; code shift_v against code 0\n")
+        for code in blocks.TRIM_CODES:
+            out.write(f"{code} {shifts[code]:.6e}\n")
+    with open(folder / "detector.txt", "w") as out:
+        out.write(f"divider_ratio = {detector['half'] / detector['vdd']:.6f}\n")
+        out.write(f"tap0_v = {detector['tap0']:.6e}\n")
+        out.write(f"tap_step_v = {(detector['tap63'] - detector['tap0']) / 63:.6e}\n")
+
+
+def parse_model(text):
+    """Trim, baseline and the reading of each droop from the model's output."""
+    figures = {}
+    for line in text.split("\n"):
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise DetectorError(f"model figure {name} = '{value}' is not a number") from None
+    needed = ["detector_trim", "baseline_code", "sweeps_per_reading_ok"] + [f"reading_{d}_mv" for d in DROOPS_MV]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise DetectorError(f"the model printed no {' '.join(missing)}")
+    trim = figures["detector_trim"]
+    if trim != int(trim) or not -31 <= trim <= 31:
+        raise DetectorError(f"detector_trim = {trim:g} is not a code of -31..31")
+    if figures["sweeps_per_reading_ok"] != 1:
+        raise DetectorError("the model's sweep counter did not advance exactly once a reading")
+    return {"trim": int(trim), "baseline": figures["baseline_code"],
+            "readings": {d: figures[f"reading_{d}_mv"] * 1e-3 for d in DROOPS_MV}, "figures": figures}
+
+
+def run_model(folder):
+    binary = ROOT / "build" / "model" / "ilmora"
+    if not binary.exists():
+        raise DetectorError(f"{binary} is missing; run make first")
+    result = subprocess.run([str(binary), "detector", str(folder)], capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise DetectorError(f"the model's detector run failed (exit {result.returncode}): "
+                            f"{result.stderr.strip()[:400]}")
+    return parse_model(result.stdout)
+
+
+# transistors
+
+def search_start(search):
+    return FIRST_SEARCH + search * SEARCH
+
+
+def code_change(search, step):
+    return search_start(search) + step * STEP
+
+
+def clock_edge(search, step):
+    return code_change(search, step) + CODE_RAMP + HOLD
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.9g}" for t, v in points) + ")"
+
+
+def pulses(intervals, ramp):
+    """PWL of 0 with a 1 over each (start, end), ramps inside the interval."""
+    points = [(0.0, 0.0)]
+    for start, end in intervals:
+        points += [(start, 0.0), (start + ramp, 1.0), (end, 1.0), (end + ramp, 0.0)]
+    return pwl(points)
+
+
+def search_deck(env, seed, trim, supplies, vdd, pace_scale=1):
+    """The detector with its clock buffer, one search per supply value, the search run by the bench.
+
+    Each bit's pin is the logic level of the bit tried at its step and of the decision after it.
+    The decision is copied from the latch in a window after the clock edge and held on a capacitor.
+    """
+    searches = len(supplies)
+    stop = search_start(searches)
+    sign, magnitude = blocks.sign_magnitude(trim)
+    lines = [f"* detector searches, mismatch seed {seed}, trim {trim}",
+             blocks.includes(env, seed).rstrip(),
+             f".include {ROOT / 'circuits' / 'rx_detector.sp'}",
+             "xref vrefh vrefl vdeth vdetl ibias 0 bench_refs",
+             "",
+             "* supply, one value a search"]
+    points = [(0.0, supplies[0])]
+    for search in range(1, searches):
+        moment = search_start(search)
+        points += [(moment, supplies[search - 1]), (moment + SUPPLY_RAMP, supplies[search])]
+    lines += [f"vavdd avdd 0 {pwl(points)}", "",
+              "* one clock pulse a step through the slice 0 buffer"]
+    points = [(0.0, 0.0)]
+    for search in range(searches):
+        for step in range(BITS):
+            edge = clock_edge(search, step)
+            points += [(edge, 0.0), (edge + CLOCK_RAMP, vdd), (edge + CLOCK_RAMP + CLOCK_HIGH, vdd),
+                       (edge + 2 * CLOCK_RAMP + CLOCK_HIGH, 0.0)]
+    lines += [f"vck cksrc 0 {pwl(points)}", "rck cksrc ckin 50",
+              f"xclock ckin ck avdd 0 rx_clock_buffer unit=10",
+              f"cpins ck 0 {(blocks.LEVELS) * blocks.CLOCK_PIN_F:.4g} $ clock pins of slice 0 on the buffer",
+              "",
+              "xdet avdd vdeth vdetl c5 c4 c3 c2 c1 c0 ck cal_en trs tr4 tr3 tr2 tr1 tr0 q 0 rx_detector",
+              "cq q 0 1f",
+              "",
+              "* trim and calibration as logic levels through 1 kohm",
+              "rcal_en cal_en 0 1k",
+              f"rtrs trs {'avdd' if sign else '0'} 1k"]
+    lines += [f"rtr{bit} tr{bit} {'avdd' if (magnitude >> bit) & 1 else '0'} 1k" for bit in range(5)]
+    lines += ["", "* solver pace"]
+    paces = [("change", code_change, *CHANGE_PACE), ("rise", clock_edge, *RISE_PACE), ("fall", clock_edge, *FALL_PACE)]
+    for name, at, begin, end, frequency in paces:
+        frequency *= pace_scale
+        windows = [(at(search, step) + begin, at(search, step) + end) for search in range(searches) for step in range(BITS)]
+        lines += [f"v{name}window {name}window 0 {pulses(windows, WINDOW_RAMP)}",
+                  f"b{name}pace {name}pace 0 v = v({name}window) * sin({2 * math.pi * frequency:.6e} * time)",
+                  f"r{name}pace {name}pace {name}held 1",
+                  f"c{name}pace {name}held 0 1p"]
+    lines += ["", "* search"]
+    for bit in range(BITS):
+        step = BITS - 1 - bit
+        tried = [(code_change(s, step), code_change(s, step + 1)) for s in range(searches)]
+        kept = [(code_change(s, step + 1), search_start(s + 1)) for s in range(searches)] \
+            if step < BITS - 1 else []
+        windows = [(clock_edge(s, step) + WINDOW_START, clock_edge(s, step) + WINDOW_END) for s in range(searches)]
+        lines += [f"vtried{bit} tried{bit} 0 {pulses(tried, CODE_RAMP)}"]
+        lines += [f"vkept{bit} kept{bit} 0 {pulses(kept, CODE_RAMP)}"] if kept else [f"vkept{bit} kept{bit} 0 0"]
+        lines += [f"vwindow{bit} window{bit} 0 {pulses(windows, WINDOW_RAMP)}",
+                  # the copy pulls with a 10 ps time constant, so it equals the latch well inside a window
+                  f"bcopy{bit} 0 decided{bit} i = 1e-12 * v(window{bit}) * (v(q) / v(avdd) - v(decided{bit})) * 1e11",
+                  f"cdecided{bit} decided{bit} 0 1p",
+                  f"rdecided{bit} decided{bit} 0 1e15",
+                  f"bdrive{bit} drive{bit} 0 v = v(avdd) * (v(tried{bit}) + v(kept{bit}) * v(decided{bit}))",
+                  f"rdrive{bit} drive{bit} c{bit} 1k"]
+    lines += ["",
+              f".nodeset v(q)=0 v(xdet.det_outb)={vdd:g}",
+              # a shunt of 1 nS on every node stopped the first code change where 1 pS did not
+              ".option klu rshunt=1e12 method=gear",
+              f".tran 10p {stop:.6e} 0 {MAX_STEP}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+              "let q = v(q)", "let avdd = v(avdd)", "let tap = v(xdet.tap)", "let half = v(xdet.half)",
+              *[f"let c{bit} = v(c{bit})" for bit in range(BITS)],
+              "wrdata search.txt q avdd tap half " + " ".join(f"c{bit}" for bit in range(BITS)),
+              "echo DONE", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def level(table, name, moment):
+    """A logic level at one instant, as 0 or 1; a level between the rails fails."""
+    value = blocks.sample(table["time"], table[name], moment) / blocks.sample(table["time"], table["avdd"], moment)
+    if LEVEL_MARGIN < value < 1 - LEVEL_MARGIN:
+        raise DetectorError(f"{name} at {value:.2f} of the supply at {moment * 1e9:.3f} ns")
+    return 1 if value > 0.5 else 0
+
+
+def applied_code(table, moment):
+    return sum(level(table, f"c{bit}", moment) << bit for bit in range(BITS))
+
+
+def read_searches(table, searches, tap0, tap_step):
+    """Final code of each search, and the worst distance of the tap from its code's level at a clock edge."""
+    codes, settling = [], 0.0
+    for search in range(searches):
+        steps = []
+        for step in range(BITS):
+            settled = code_change(search, step) + CODE_RAMP + 50e-12
+            edge = clock_edge(search, step)
+            code = applied_code(table, settled)
+            if applied_code(table, edge) != code:
+                raise DetectorError(f"search {search} step {step}: the code moved during its hold")
+            steps.append((code, level(table, "q", edge + READ_DELAY)))
+            tap = blocks.sample(table["time"], table["tap"], edge)
+            settling = max(settling, abs(tap - (tap0 + tap_step * code)))
+        try:
+            codes.append(search_code(steps))
+        except DetectorError as error:
+            raise DetectorError(f"search {search}: {error}") from None
+    return codes, settling
+
+
+def run_search(env, folder, seed, trim, supply, vdd, tap0, tap_step):
+    """Runs one search, at a shorter step after a stop; returns its code, the settling figure and the CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "search.sp"
+    seconds, stops = 0.0, []
+    for scale in PACE_SCALES:
+        deck, stop = search_deck(env, seed, trim, [supply], vdd, scale)
+        path.write_text(deck)
+        try:
+            _, used = run_ngspice(path, label=f"{folder.parent.name}/{folder.name}", quiet=True)
+        except SimulationError as error:
+            stops.append(f"paces x{scale}: {error}")
+            say(f"# {folder.name}: stopped with the paces x{scale}, run again")
+            continue
+        seconds += used
+        table_path = folder / "search.txt"
+        check_end(table_path, stop)
+        table = read_table(table_path, ["q", "avdd", "tap", "half", *[f"c{bit}" for bit in range(BITS)]])
+        try:
+            codes, settling = read_searches(table, 1, tap0, tap_step)
+        except (DetectorError, blocks.BlocksError) as error:
+            raise DetectorError(f"{folder.name}: {error}") from None
+        return codes[0], settling, seconds, len(stops)
+    raise DetectorError(f"{folder.name}: every run stopped; " + "; ".join(stops))
+
+
+# characterisation
+
+def characterisation_plan():
+    """Mission and calibration trips at code 0, calibration at +-16, and mission at every trim code
+    that the model's trim steps need."""
+    plan = [blocks.segment(start=0.0, step=0.1, decisions=11, settle=1),
+            blocks.segment(cal_en=1, start=0.0, step=0.05, decisions=10, settle=2),
+            blocks.segment(cal_en=1, code=blocks.SCALE_CODE, start=None, step=0.1, decisions=11, settle=1),
+            blocks.segment(cal_en=1, code=-blocks.SCALE_CODE, start=None, step=0.2, decisions=12, settle=1)]
+    return plan + [blocks.segment(code=code, start=0.0, step=0.1, decisions=12, settle=1) for code in blocks.TRIM_CODES]
+
+
+def characterise(env, folder, vdd, seed):
+    jobs = {"detector": (blocks.run_static, (blocks.write_deck(folder, "detector", blocks.detector_deck(env, seed, vdd)),
+                                             blocks.DETECTOR_NAMES)),
+            "comparator": (blocks.run_trip_deck, (env, folder / "blocks_comparator28", seed, blocks.DETECTOR,
+                                                  characterisation_plan(), vdd))}
+    results, errors = blocks.run_all(jobs, WORKERS)
+    if errors:
+        raise DetectorError("; ".join(errors))
+    detector = blocks.check_levels(results["detector"][0], vdd)
+    trips, table, _ = results["comparator"]
+    shifts = {code: trip - trips[0] for code, trip in zip(blocks.TRIM_CODES, trips[4:])}
+    delay = blocks.clock_delay(table, vdd)
+    seconds = results["detector"][1] + results["comparator"][2]
+    return detector, trips, shifts, delay, seconds
+
+
+def main():
+    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST")}
+    if not env["header"] or not env["netlist"]:
+        raise DetectorError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run through signoff sim or signoff run")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # characterise and train on the model
+    detector, trips, shifts, delay, _ = characterise(env, folder, vdd, SEED)
+    write_model_inputs(folder, vdd, SEED, detector, trips, shifts, delay)
+    tap0 = detector["tap0"]
+    tap_step = (detector["tap63"] - detector["tap0"]) / 63
+    model = run_model(folder)
+    say(f"# detector comparator trips {trips[0] * 1e3:.3f} mV mission, {trips[1] * 1e3:.3f} mV calibration; "
+        f"trim {model['trim']:+d} from the model, baseline {model['baseline']:.3f} codes on the model")
+
+    # baseline and droops on transistors, one run a search
+    readings = [("baseline", supply_values(vdd, 0.0, ripple=False))]
+    readings += [(f"droop{d}", supply_values(vdd, d * 1e-3)) for d in DROOPS_MV]
+    jobs = {(name, k): (run_search, (env, folder / f"{name}_phase{k}", SEED, model["trim"], supply, vdd, tap0, tap_step))
+            for name, supplies in readings for k, supply in enumerate(supplies)}
+    results, errors = run_jobs(jobs)
+    searches = {}
+    for name, supplies in readings:
+        if all((name, k) in results for k in range(len(supplies))):
+            searches[name] = [results[(name, k)] for k in range(len(supplies))]
+            say(f"# {name}: codes {' '.join(str(code) for code, *_ in searches[name])}")
+    if "baseline" not in searches or not sensible_codes([code for code, *_ in searches["baseline"]]):
+        raise DetectorError("no baseline: " + "; ".join(errors or ["a baseline search ended at an end of the string"]))
+    return report(searches, errors, model, tap0, tap_step)
+
+
+def sensible_codes(codes):
+    return len(codes) == PHASES and all(sensible(code) for code in codes)
+
+
+def run_jobs(jobs):
+    """Runs (function, arguments) jobs two at a time; returns the results and every failure."""
+    results, errors = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in jobs.items()}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except (SimulationError, blocks.BlocksError, DetectorError) as error:
+                errors.append(str(error))
+    return results, errors
+
+
+def report(searches, errors, model, tap0, tap_step):
+    baseline_codes = [code for code, *_ in searches["baseline"]]
+    baseline_half = half_supply(baseline_codes, tap0, tap_step)
+    pairs, read = [], 0
+    print(f"# baseline codes {' '.join(str(c) for c in baseline_codes)}, half supply {baseline_half * 1e3:.2f} mV")
+    print("# droop_mv transistor_mv model_mv codes")
+    for droop in DROOPS_MV:
+        name = f"droop{droop}"
+        if name not in searches:
+            print(f"#   {droop:3d} not read")
+            continue
+        codes = [code for code, *_ in searches[name]]
+        if not sensible_codes(codes):
+            print(f"#   {droop:3d} codes {' '.join(str(c) for c in codes)} reach an end of the string, not counted")
+            continue
+        reading = droop_reading(baseline_half, half_supply(codes, tap0, tap_step))
+        pairs.append((droop * 1e-3, reading))
+        read += 1
+        print(f"#   {droop:3d} {reading * 1e3:7.2f} {model['readings'][droop] * 1e3:7.2f}   "
+              f"{' '.join(str(c) for c in codes)}")
+    for error in errors:
+        print(f"# failed: {error}")
+    if not pairs:
+        raise DetectorError("no droop was read")
+    worst, at = worst_error(pairs)
+    model_worst, model_at = worst_error([(d * 1e-3, r) for d, r in model["readings"].items()])
+    runs = [search for name in searches for search in searches[name]]
+    settling = max(search[1] for search in runs)
+    reruns = sum(search[3] for search in runs)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# worst transistor error at {at * 1e3:.0f} mV droop, worst model error at {model_at * 1e3:.0f} mV")
+    print(f"# tap against its code's level at the clock edges, worst {settling * 1e3:.3f} mV")
+    print(f"# search runs that stopped and were run again with faster paces: {reruns}")
+    print(f"reading_error_mv = {abs(worst) * 1e3:.3f}")
+    print(f"droops = {read}")
+    print(f"baseline_code = {sum(baseline_codes) / len(baseline_codes):.3f}")
+    print(f"model_reading_error_mv = {abs(model_worst) * 1e3:.3f}")
+    print(f"model_baseline_code = {model['baseline']:.3f}")
+    print(f"detector_trim = {model['trim']}")
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (DetectorError, blocks.BlocksError, SimulationError) as error:
+        print(f"detector: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import detector  # noqa: E402
+import ngspice_jobs  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+results = []
+
+
+def case(name):
+    def wrap(function):
+        try:
+            function()
+            results.append((name, None))
+        except Exception as error:  # a crash is a failure of the case
+            results.append((name, f"{type(error).__name__}: {error}"))
+        return function
+    return wrap
+
+
+def expect(condition, message):
+    if not condition:
+        raise AssertionError(message)
+
+
+def expect_raises(error_type, function, *args):
+    try:
+        function(*args)
+    except error_type:
+        return
+    raise AssertionError(f"no {error_type.__name__}")
+
+
+def ideal_search(trip):
+    """The search against a comparator that reads 1 at every code up to trip."""
+    decided, steps = [], []
+    for step in range(detector.BITS):
+        code = detector.trial_code(decided, step)
+        above = 1 if code <= trip else 0
+        steps.append((code, above))
+        decided.append(above)
+    return steps
+
+
+@case("reading of a known droop, referred to the supply")
+def _():
+    tap0, step = 0.270, 0.002
+    baseline = detector.half_supply([40] * 8, tap0, step)
+    expect(abs(baseline - 0.351) < 1e-12, f"baseline half supply {baseline}")
+    half = detector.half_supply([32, 33] * 4, tap0, step)
+    expect(abs(half - 0.336) < 1e-12, f"half supply {half}")
+    reading = detector.droop_reading(baseline, half)
+    expect(abs(reading - 0.030) < 1e-9, f"30 mV droop read as {reading * 1e3:.3f} mV")
+    rise = detector.droop_reading(baseline, detector.half_supply([45] * 8, tap0, step))
+    expect(abs(rise + 0.020) < 1e-9, f"a 20 mV rise read as {rise * 1e3:.3f} mV")
+
+
+@case("reading uses the characterised step")
+def _():
+    baseline = detector.half_supply([40] * 8, 0.2704, 0.0019876)
+    half = detector.half_supply([25] * 8, 0.2704, 0.0019876)
+    expect(abs(detector.droop_reading(baseline, half) - 0.0596280) < 1e-9, "15 codes of 1.9876 mV, doubled")
+
+
+@case("reading rejects codes it cannot use")
+def _():
+    expect_raises(detector.DetectorError, detector.half_supply, [], 0.27, 0.002)
+    expect_raises(detector.DetectorError, detector.half_supply, [64], 0.27, 0.002)
+    expect_raises(detector.DetectorError, detector.half_supply, [-1], 0.27, 0.002)
+    expect_raises(detector.DetectorError, detector.half_supply, [30], 0.27, 0.0)
+    expect(not detector.sensible(0) and not detector.sensible(63) and detector.sensible(1) and detector.sensible(62),
+           "a search that ends on either end of the string is not a reading")
+
+
+@case("worst error in either order, either sign")
+def _():
+    pairs = [(0.0, 0.001), (0.030, 0.0335), (0.060, 0.058)]
+    for order in (pairs, list(reversed(pairs))):
+        error, at = detector.worst_error(order)
+        expect(abs(error - 0.0035) < 1e-12 and at == 0.030, f"worst {error} at {at}")
+    pairs = [(0.010, 0.004), (0.020, 0.023)]
+    for order in (pairs, list(reversed(pairs))):
+        error, at = detector.worst_error(order)
+        expect(abs(error + 0.006) < 1e-12 and at == 0.010, f"worst {error} at {at}")
+    expect_raises(detector.DetectorError, detector.worst_error, [])
+
+
+@case("search finds every trip code")
+def _():
+    for trip in range(detector.CODES):
+        steps = ideal_search(trip)
+        expect(steps[0][0] == 32, "the first step tries code 32")
+        expect(detector.search_code(steps) == trip, f"trip {trip} found as {detector.search_code(steps)}")
+
+
+@case("search decision logic rejects a wrong step")
+def _():
+    steps = ideal_search(37)
+    expect([code for code, _ in steps] == [32, 48, 40, 36, 38, 37], f"codes {steps}")
+    wrong = list(steps)
+    wrong[2] = (56, wrong[2][1])
+    expect_raises(detector.DetectorError, detector.search_code, wrong)
+    swapped = [(code, 1 - above) if n == 1 else (code, above) for n, (code, above) in enumerate(steps)]
+    expect_raises(detector.DetectorError, detector.search_code, swapped)
+    expect_raises(detector.DetectorError, detector.search_code, steps[:5])
+    expect_raises(detector.DetectorError, detector.search_code, steps[:5] + [(37, 2)])
+
+
+@case("supply values across the ripple")
+def _():
+    values = detector.supply_values(0.7, 0.030)
+    expect(len(values) == 8, "eight phases")
+    expect(abs(sum(values) / 8 - 0.670) < 1e-12, "mean is the drooped supply")
+    expect(abs(max(values) - min(values) - 0.030) < 1e-12, "30 mVpp")
+    expect(all(value == 0.7 for value in detector.supply_values(0.7, 0.0, ripple=False)), "quiet baseline")
+
+
+def synthetic_table(codes_of_steps, decisions, tap0, tap_step, vdd=0.7, moved=None):
+    """Search waveforms as the deck writes them, piecewise flat between the instants read."""
+    rows = [(0.0, 0, 0)]
+    for index, (code, above) in enumerate(zip(codes_of_steps, decisions)):
+        search, step = divmod(index, detector.BITS)
+        start = detector.code_change(search, step) + detector.CODE_RAMP
+        edge = detector.clock_edge(search, step)
+        late = code if moved != index else code ^ 1
+        rows += [(start, code, rows[-1][2]), (edge - 1e-9, code, rows[-1][2]), (edge, late, rows[-1][2]),
+                 (edge + 300e-12, late, above), (edge + 900e-12, late, above)]
+    table = {"time": [], "q": [], "avdd": [], "tap": [], "half": []}
+    for bit in range(detector.BITS):
+        table[f"c{bit}"] = []
+    for moment, code, above in rows:
+        table["time"].append(moment)
+        table["q"].append(above * vdd)
+        table["avdd"].append(vdd)
+        table["tap"].append(tap0 + tap_step * code)
+        table["half"].append(vdd / 2)
+        for bit in range(detector.BITS):
+            table[f"c{bit}"].append(vdd * ((code >> bit) & 1))
+    return table
+
+
+@case("searches read from the waveforms")
+def _():
+    steps = ideal_search(37) + ideal_search(12)
+    table = synthetic_table([code for code, _ in steps], [above for _, above in steps], 0.27, 0.002)
+    codes, settling = detector.read_searches(table, 2, 0.27, 0.002)
+    expect(codes == [37, 12], f"codes {codes}")
+    expect(settling < 1e-12, f"settling {settling}")
+
+
+@case("a search whose code moves in its hold or whose latch is undecided fails")
+def _():
+    steps = ideal_search(37)
+    codes, decisions = [code for code, _ in steps], [above for _, above in steps]
+    table = synthetic_table(codes, decisions, 0.27, 0.002, moved=3)
+    expect_raises(detector.DetectorError, detector.read_searches, table, 1, 0.27, 0.002)
+    table = synthetic_table(codes, decisions, 0.27, 0.002)
+    table["q"] = [0.35] * len(table["q"])
+    expect_raises(detector.DetectorError, detector.read_searches, table, 1, 0.27, 0.002)
+
+
+@case("search table garbled or short fails")
+def _():
+    expect_raises(ngspice_jobs.SimulationError, ngspice_jobs.read_table, CASES / "detector_search_garbled.txt",
+                  ["q", "avdd", "tap", "half", *[f"c{bit}" for bit in range(detector.BITS)]])
+    expect_raises(ngspice_jobs.SimulationError, ngspice_jobs.read_table, CASES / "detector_search_missing.txt",
+                  ["q", "avdd", "tap", "half", *[f"c{bit}" for bit in range(detector.BITS)]])
+
+
+@case("model output read, and a garbled or incomplete one fails")
+def _():
+    model = detector.parse_model((CASES / "detector_model_good.txt").read_text())
+    expect(model["trim"] == -3 and abs(model["baseline"] - 39.672) < 1e-9, f"trim and baseline {model}")
+    expect(abs(model["readings"][60] - 0.0605) < 1e-12 and abs(model["readings"][0]) < 1e-12, "readings in volts")
+    for name in ("garbled", "missing", "sweeps", "trim"):
+        text = (CASES / f"detector_model_{name}.txt").read_text()
+        expect_raises(detector.DetectorError, detector.parse_model, text)
+    expect_raises(detector.DetectorError, detector.parse_model, "")
+
+
+for name, failure in results:
+    print(f"{'pass' if failure is None else 'miss'}: {name}{'' if failure is None else ' - ' + failure}")
+failed = sum(1 for _, failure in results if failure is not None)
+print(f"detector: {len(results) - failed} passed, {failed} failed")
+sys.exit(1 if failed else 0)
