@@ -21,7 +21,7 @@ lane: model
 LANE_LATE_OUT = build/lane_late
 lane-late: model
 	mkdir -p build
-	$(SIGNOFF) sim signoff/rx_records.toml lane_late --corner tt --out $(LANE_LATE_OUT) > build/lane_late_tt.log 2>&1 & \
+	$(SIGNOFF) sim sweeps/rx_records.toml lane_late --corner tt --out $(LANE_LATE_OUT) > build/lane_late_tt.log 2>&1 & \
 	  sim=$$!; tail --pid=$$sim -n +1 -F $(LANE_LATE_OUT)/spec/lane_late/tt/command.log 2>/dev/null; \
 	  wait $$sim; status=$$?; cat build/lane_late_tt.log; exit $$status
 
@@ -31,7 +31,7 @@ unit-tests: model
 test: unit-tests
 	$(SIGNOFF) run signoff/rx.toml
 
-WIRE2X_CONFIG = signoff/rx_wire2x.toml
+WIRE2X_CONFIG = sweeps/rx_wire2x.toml
 WIRE2X_CORNERS ?= tt_wire2x,ss_wire2x,ff_wire2x
 WIRE2X_BENCHES ?=
 WIRE2X_JOBS ?= 3

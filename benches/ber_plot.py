@@ -10,17 +10,9 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from eye_plot import figures  # noqa: E402
 
 FLOOR = -40
-
-
-def figures(path):
-    values = {}
-    for line in Path(path).read_text().split("\n"):
-        if " = " in line and not line.startswith("#"):
-            name, value = line.split(" = ", 1)
-            values[name.strip()] = value.strip()
-    return values
 
 
 def bathtub(path):

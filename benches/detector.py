@@ -35,10 +35,10 @@ WINDOW_RAMP = 10e-12
 STEP = CODE_RAMP + HOLD + 1e-9
 SEARCH = BITS * STEP
 SUPPLY_RAMP = 400e-12
-# A run that stops on "timestep too small" is run again with both paces doubled. Some decisions
+# A run that stops on "timestep too small" is run again with every pace doubled. Some decisions
 # and first code changes stopped at the same instant at every max step from 1 ns to 400 ps, and
 # passed with a faster pace.
-PACE_SCALES = [1, 2, 4]
+PACE_SCALES = [1, 2, 4, 8]
 MAX_STEP = "1n"
 
 # An idle sine on 1 pF paces the solver through each code change and each clock edge, because its

@@ -272,7 +272,7 @@ def write_rst(path, tables, runs, base, skipped, unbuilt, command):
         "Every local net of the schematic carries the estimated wire load ``cwire`` (0.15 fF), and",
         "a net between blocks carries it once for each block instance that it reaches. Nothing analog",
         "is drawn on ASAP7, so the benches are run again with ``cwire`` doubled to 0.30 fF at each",
-        "locked corner (``tt_wire2x``, ``ss_wire2x`` and ``ff_wire2x`` in ``signoff/rx_wire2x.toml``),",
+        "locked corner (``tt_wire2x``, ``ss_wire2x`` and ``ff_wire2x`` in ``sweeps/rx_wire2x.toml``),",
         "and every row is compared with the last run of ``signoff/rx.toml``. Rows that the",
         "specification holds at the typical corner alone are in the tt table only. A change is the",
         "figure at 2x less the figure at 1x.",
@@ -362,7 +362,7 @@ def main(argv=None):
     listing.add_argument("--skipped", action="store_true", help="print the benches without corners and why")
     for name in ("table", "readme"):
         sub = commands.add_parser(name)
-        sub.add_argument("--config", default="signoff/rx_wire2x.toml")
+        sub.add_argument("--config", default="sweeps/rx_wire2x.toml")
         sub.add_argument("--base", default="build/signoff/rx", help="folder of the 1x signoff run")
         sub.add_argument("--base-commit", required=True)
         sub.add_argument("--runs", default="build/wire2x", help="folder of the 2x runs")

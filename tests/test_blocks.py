@@ -3,35 +3,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from harness import case, expect, expect_raises, finish, results  # noqa: E402,F401
 import blocks  # noqa: E402
 import offset  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-results = []
-
-
-def case(name):
-    def wrap(function):
-        try:
-            function()
-            results.append((name, None))
-        except Exception as error:  # a crash is a failure of the case
-            results.append((name, f"{type(error).__name__}: {error}"))
-        return function
-    return wrap
-
-
-def expect(condition, message):
-    if not condition:
-        raise AssertionError(message)
-
-
-def expect_raises(error_type, function, *args):
-    try:
-        function(*args)
-    except error_type:
-        return
-    raise AssertionError(f"no {error_type.__name__}")
 
 
 def servo(trip, start, step, count):
@@ -455,8 +431,4 @@ def _():
                "common-mode segments above then below the taps")
 
 
-for name, failure in results:
-    print(f"{'pass' if failure is None else 'miss'}: {name}{'' if failure is None else ' - ' + failure}")
-failed = sum(1 for _, failure in results if failure is not None)
-print(f"blocks: {len(results) - failed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish("blocks")

@@ -7,25 +7,8 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from harness import case, expect, finish  # noqa: E402
 import lane  # noqa: E402
-
-results = []
-
-
-def case(name):
-    def wrap(function):
-        try:
-            function()
-            results.append((name, None))
-        except Exception as error:  # a crash is a failure of the case
-            results.append((name, f"{type(error).__name__}: {error}"))
-        return function
-    return wrap
-
-
-def expect(condition, message):
-    if not condition:
-        raise AssertionError(message)
 
 
 def expect_raises(function, *args):
@@ -434,8 +417,4 @@ def _():
     expect_raises(lane.moved_phase, 123, -70)
 
 
-failed = [(name, error) for name, error in results if error]
-for name, error in failed:
-    print(f"# failed: {name}: {error}")
-print(f"lane script: {len(results) - len(failed)} passed, {len(failed)} failed")
-sys.exit(1 if failed else 0)
+finish("lane script")
