@@ -114,6 +114,63 @@ the ripple frequency. ``rx_detector_string`` is 64 × 100 Ω between VDETL (0.27
 calibration the tree's root opens and a switch joins the tap to the half supply. The spare
 comparator on the slice 0 clock compares the half supply with the tap.
 
+The detector comparator is trimmed with the others, on its shorted inputs. The baseline is then
+taken once on a quiet supply, and in noise scan every sweep of the 64 codes gives a droop referred
+to the supply, 2 × (baseline − mean half supply), in the signed register DROOP. Because the
+baseline is read by the same comparator, string and divider, their offsets cancel in the droop.
+After a code change the string's tap settles in 11 to 46 ns, well inside the 256 samples (128 ns)
+that each code is held.
+
+The ``detector`` bench reads the baseline and seven static droops, in the order 0, 30, 60, 10,
+40, 20 and 50 mV, with mismatch seed 1 and the trim that the logic found on the model. On
+transistors a reading is the trip code at eight supply values, AVDD = VDD − droop + 15 mV ·
+sin(2πk/8), which are the phases of a 30 mVpp ripple at 250 MHz that a 2 GHz clock sees. Each trip
+code comes from a 6-step search over the code that holds every code for 60 ns with the comparator
+clock low, then clocks the comparator once through the slice 0 clock buffer. The mean half supply
+is VDETL + step × (mean code + ½), with the string's tap 0 and step from its own characterisation.
+The same droops go through the real logic's noise scan on the model, with the ripple sampled at
+the comparator's own instants and 1 mV rms of comparator noise, and the model's reading is the
+DROOP register. The bench fails unless the sweep counter advances once per reading.
+
+.. list-table::
+   :header-rows: 1
+
+.. list-table:: Droop readings at tt, schematic and model
+   :header-rows: 1
+
+   * - Droop
+     - Transistors
+     - Model
+     - Trip codes at the eight supply values
+   * - 0 mV
+     - 0.99 mV
+     - 0.00 mV
+     - 40 42 44 42 40 37 36 37
+   * - 30 mV
+     - 29.32 mV
+     - 30.25 mV
+     - 33 35 36 35 33 30 29 30
+   * - 60 mV
+     - 58.14 mV
+     - 60.25 mV
+     - 25 28 29 28 25 23 22 23
+   * - 10 mV
+     - 10.43 mV
+     - 10.00 mV
+     - 37 40 41 40 37 35 34 35
+   * - 40 mV
+     - 38.76 mV
+     - 40.25 mV
+     - 30 33 34 33 30 28 26 28
+   * - 20 mV
+     - 19.88 mV
+     - 20.00 mV
+     - 35 38 39 38 35 32 31 32
+   * - 50 mV
+     - 49.19 mV
+     - 50.25 mV
+     - 28 30 31 30 28 25 24 25
+
 Logic
 -----
 
@@ -407,14 +464,125 @@ Board requirements
    * - Clocks
      - four 2 GHz phases 125 ps apart, 0 to AVDD, through 50 Ω with 20 ps edges
 
+Link model
+----------
+
+The model is a bit-by-bit link simulator around the Verilated ``rx_logic``. Every parameter comes
+from ngspice runs that the same bench makes at the same corner and mismatch seed. The channel and
+CTLE enter as one pulse response per gain code. The logic trains first on pulses from a lone
+half-swing pulse with the clocks off, and the trained code's pulse is then fitted by least squares
+to a clocked, full-swing PRBS7 run of 104 bits at the lane's phase, because the CTLE's compression
+and the comparators' kickback change h1 and h2 by several mV. The logic trains again on the fitted
+pulse, and a second code is fitted if the training moves to it.
+
+The supply ripple enters through a transient of the bench supply with its 250 MHz logic load
+feeding copies of the termination, CTLE, bias loop, ladder and clock buffers. At each bit's
+sampling instant the model scales the CTLE output by its gain against AVDD, moves the sampling
+instant by the clock buffers' delay against AVDD, and adds each comparator's threshold change at
+the common-mode difference between the CTLE output and the ladder's midpoint tap. The bias loop
+holds the common mode at DC but not at 250 MHz, where it moves about 0.4 mV per mV of AVDD.
+
+PRBS7 repeats every 127 UI and the ripple every 32 UI, so the model sweeps all 4 064 combinations
+of pattern and ripple phase with the trained codes. The lane then starts its PRBS7 from the state
+that puts the least-margin combination on the counted bit nearest the middle of its stream.
+
+The error-rate estimate is the mean over the 4 064 combinations of Q(m/σ) at 60 mVpp of ripple,
+where m is the combination's margin and σ the root sum of squares of the noise and of the jitter
+times the slope of the bit's level. The noise is the comparator's input-referred noise from
+``.noise`` with its clock high and its integrating nodes held 0.1 V under AVDD, weighted by the
+integration window (11.3 ps at tt), plus the CTLE's output noise through the same window. The
+regeneration noise of the latch is not counted. The bench clock sources are ideal, so 1 ps rms of
+jitter is assumed for the host's 2 GHz clocks, and the buffers add about 0.01 ps. The estimate
+rests on Gaussian noise and on the model's margins, and no rate this low can be shown by counting
+bits. ``doc/ber_bathtub_tt.png`` (generated by ``benches/ber_plot.py`` from the ``model`` bench at
+tt) shows the estimate against the sampling instant.
+
+* - Detector bench, mismatch seed 1
+     - tt
+     - ss
+     - ff
+   * - Baseline code, transistors / model
+     - 40 / 40.8
+     - 30 / 31.2
+     - 48 / 48.9
+   * - Detector trim code, model
+     - 3
+     - 3
+     - 4
+   * - Droops read (limit 7)
+     - 7
+     - 7
+     - 7
+   * - Worst reading error, transistors (limit 10 mV)
+     - 1.86 mV
+     - 1.82 mV
+     - 1.93 mV
+   * - Worst reading error, model
+     - 0.25 mV
+     - 0.25 mV
+     - 0.75 mV
+   * - CPU
+     - 1646 s
+     - 1514 s
+     - 2728 s
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench, mismatch seed 1
+     - tt
+     - ss
+     - ff
+   * - Least margin of the 4 064 combinations, bench ripple
+     - 106.2 mV
+     - 107.9 mV
+     - 91.6 mV
+   * - The same without the supply terms
+     - 108.7 mV
+     - 112.0 mV
+     - 93.7 mV
+   * - Least-margin combination, PRBS7 bit and ripple UI
+     - 66, 29
+     - 116, 29
+     - 18, 27
+   * - Lane's PRBS7 starting state, stream bit of the combination
+     - 0x71, 253
+     - 0x65, 253
+     - 0x05, 251
+   * - Least margin at 60 mVpp ripple
+     - 104.9 mV
+     - 106.3 mV
+     - 90.6 mV
+   * - Assumed noise, rms (comparator and CTLE)
+     - 2.80 mV
+     - 3.03 mV
+     - 2.75 mV
+   * - Assumed jitter, rms
+     - 1.0 ps
+     - 1.0 ps
+     - 1.0 ps
+   * - Estimated error rate at 60 mVpp, log10
+     - −290
+     - −270
+     - −216
+
+The model's agreement is also kept at a sampling phase 50 ps late (``make lane-late``, the tt lane
+with the phase at 48 ps), where the pulse's slope and pre-cursor are large. In that run on commit
+868f469 the transistors made no errors in 384 bits, with a margin of 62.2 mV against the model's
+61.6 mV on the same bits (1.03 %). The CTLE output differed from the model by 7.8 mV rms and
+29.7 mV at worst, on the first bit after a run of six or more, where the CTLE's compression after
+long runs is not modelled. The training kept both DFE codes at zero there, so the ±50 mV
+comparators took no bit.
+
 Results
 -------
 
 Every transistor carries its mismatch draw of seed 1, and the lane runs the codes that the logic
 found when it trained from reset on the model at the same corner. Every figure comes from the
-clean-clone CI run of this cut (``signoff run signoff/rx.toml``) on the schematic, unless it says
-model. The lane counted 384 PRBS7 bits in three segments of 128, each after its own 48 UI of
-warm-up, and the offset bench measured 58 comparators of mismatch seeds 1 and 2.
+clean-clone CI run of commit 54fb868 (``signoff run signoff/rx.toml``) on the schematic, unless it
+says model. The lane counted 384 PRBS7 bits in three segments of 128, each after its own 48 UI of
+warm-up, and the offset bench measured 58 comparators of mismatch seeds 1 and 2. The same rows
+with ``cwire`` doubled are in the wire-load table, and the crossed corners in their own table.
 
 .. list-table::
    :header-rows: 1
@@ -423,78 +591,152 @@ warm-up, and the offset bench measured 58 comparators of mismatch seeds 1 and 2.
      - tt
      - ss
      - ff
-   * - Training, UI from reset to trained, model
+     - Source
+   * - Training, UI from reset to trained
      - 867 568
      - 867 568
      - 867 568
-   * - Training error code, model
+     - model
+   * - Training error code
      - 0
      - 0
      - 0
-   * - Gain code, CTLE offset code, detector code, model
-     - 3, +3, 40
-     - 2, +4, 32
-     - 6, +3, 49
-   * - Dither span in CTLE offset codes, model
+     - model
+   * - Gain code
+     - 3
+     - 2
+     - 6
+     - model
+   * - CTLE offset code
+     - 3
+     - 4
+     - 3
+     - model
+   * - Detector baseline code
+     - 40
+     - 32
+     - 49
+     - model
+   * - Dither span, CTLE offset codes for one 50 mV flash cell
      - 18
      - 23
      - 17
-   * - DFE sum and difference codes, model
-     - 0, 0
-     - 0, 0
-     - 1, 0
+     - model
+   * - DFE sum and difference codes
+     - 0
+     - 0
+     - 0
+     - model
+   * - Least margin over the 4 064 pattern and ripple-phase combinations
+     - 106.2 mV
+     - 107.9 mV
+     - 91.6 mV
+     - model
+   * - Estimated error rate at 60 mVpp ripple, log10
+     - −290.4
+     - −269.6
+     - −216.0
+     - model, estimate
+   * - Assumed noise, rms
+     - 2.80 mV
+     - 3.03 mV
+     - 2.75 mV
+     - model, from .noise
    * - Bit errors in 384 bits compared
      - 0
      - 0
      - 0
-   * - Sample margin, schematic
-     - 103.8 mV
-     - 108.7 mV
-     - 84.8 mV
-   * - Sample margin on the same bits, model
-     - 112.4 mV
-     - 110.2 mV
-     - 95.1 mV
-   * - CTLE output against the model, rms and worst
-     - 4.6, 12.0 mV
-     - 5.7, 20.9 mV
-     - 8.1, 18.5 mV
+     - lane, schematic
+   * - Sample margin, least over the counted bits
+     - 106.4 mV
+     - 110.0 mV
+     - 89.1 mV
+     - lane, schematic
+   * - Sample margin on the same bits
+     - 106.2 mV
+     - 107.8 mV
+     - 91.5 mV
+     - lane, model
+   * - Model against transistor margin
+     - 0.2 %
+     - 2.0 %
+     - 2.8 %
+     - lane
+   * - CTLE output against the model, rms
+     - 2.9 mV
+     - 3.9 mV
+     - 3.4 mV
+     - lane
+   * - CTLE output against the model, worst
+     - 9.6 mV
+     - 12.2 mV
+     - 11.7 mV
+     - lane
    * - Front-end energy
-     - 0.36 pJ/bit
+     - 0.35 pJ/bit
      - 0.28 pJ/bit
      - 0.46 pJ/bit
+     - lane, schematic
    * - Supply ripple during the counted bits
      - 40.7 mVpp
      - 40.6 mVpp
-     - 40.8 mVpp
-   * - Mean differential pad voltage
-     - 2.6 mV
-     - 2.9 mV
-     - 2.3 mV
+     - 40.9 mVpp
+     - lane, schematic
    * - Least capture window of the logic
-     - 186.1 ps
+     - 187.2 ps
      - 161.9 ps
      - 200.1 ps
-   * - Worst trimmed comparator offset, offset bench, seeds 1 and 2
+     - lane, schematic
+   * - Worst trimmed offset, seeds 1 and 2
      - 5.6 mV
      - 4.8 mV
      - 3.6 mV
+     - offset, schematic
    * - Threshold change at ±15 mV of common-mode difference
      - 1.6 mV
      - 2.1 mV
      - 1.4 mV
-   * - Pad common mode within 5 mV after power-up
+     - offset, schematic
+   * - Trim reach, least of ±31 over both seeds
+     - 130.0 mV
+     - 147.5 mV
+     - 106.9 mV
+     - offset, schematic
+   * - Largest trim gap, one-bit steps
+     - 1.00
+     - 1.00
+     - 1.14
+     - offset, schematic
+   * - Detector reading error, worst of seven droops
+     - 1.9 mV
+     - 1.8 mV
+     - 1.9 mV
+     - detector, schematic
+   * - Detector droops read
+     - 7
+     - 7
+     - 7
+     - detector, schematic
+   * - Detector reading error on the model
+     - 0.25 mV
+     - 0.25 mV
+     - 0.75 mV
+     - detector, model
+   * - Pad common mode within 5 mV of the centre tap after power-up
      - 80 411 UI
      - 103 160 UI
      - 66 511 UI
+     - powerup deck, schematic
    * - Differential return loss, worst to 8 GHz
      - 14.1 dB
      - 13.2 dB
      - 14.1 dB
+     - rl deck, schematic
 
 The CTLE equalises the channel almost fully, so h1 is a few mV at tt and ss and both DFE
-thresholds round to zero there. At ff, gain code 6, h1 + h2 passes 25 mV and the DFE selects the
-±50 mV comparators after a pair of equal bits.
+thresholds round to zero there. At ff, gain code 6, the fitted pulse gives h1 + h2 = 19 mV, which
+also rounds to zero. The half-swing pulse of the earlier cut had put it past 25 mV, so the DFE
+then selected the ±50 mV comparators after a pair of equal bits.
 
 The error count covers only the bits counted. Devices are silent in transient, so the run says
 nothing about the error rate under noise.

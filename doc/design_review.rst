@@ -47,8 +47,9 @@ First review
      - A full 64-code, 256-sample detector sweep on transistors takes hours a corner.
      - blocker
      - On transistors each reading is the trip code at eight supply values across the ripple,
-       found by a 6-step search.
-     - None yet (the ``detector`` bench is not built).
+       found by a 6-step search whose steps each hold their code for 60 ns.
+     - ``detector`` reading_error_mv and droops at every corner, with its CPU seconds (1 436 CPU s
+       at tt, above the plan's 2 min a corner).
    * - DR-5
      - The training row could not fail: the time-outs sum below the limit, a dithering LMS
        never ends, a SAR ending on ±31 flags good comparators, and no bench printed the error.
@@ -63,23 +64,26 @@ First review
      - major
      - In calibration a switch in ``rx_detector_string`` shorts the comparator's signal
        inputs (tap to half), and its reference pair sits on one node.
-     - ``offset`` includes the detector comparator at every corner. The ``detector`` bench is none
-       yet.
+     - ``offset`` includes the detector comparator at every corner; ``detector`` prints the
+       baseline code on transistors and on the model.
    * - DR-7
      - Droops 10 mV apart against a 10 mV limit let a stale register pass, and an unsigned
        register wraps a small negative reading.
      - major
      - Droops read in the order 0, 30, 60, 10, 40, 20, 50 mV, a signed droop register and a
        sweep counter.
-     - ``logic`` case noise_scan and the RTL test's noise-scan check. The ``detector`` bench is none
-       yet.
+     - ``detector`` reading_error_mv in that order on transistors; its model half reads the signed
+       droop register of the real logic and fails unless the sweep counter advances once per
+       reading; ``logic`` case noise_scan and the RTL test's noise-scan check.
    * - DR-8
      - AVDD ripple moves the CTLE output common mode against the fixed taps, and a four-input
        StrongARM turns that into a threshold error of about ±15 %.
      - major
      - The offset bench measures each threshold at ±15 mV of common-mode difference, and the
        margin and the model subtract it.
-     - ``offset`` cm_threshold_error_mv at every corner. The model's term is none yet.
+     - ``offset`` cm_threshold_error_mv at every corner. The model takes each comparator's trip at
+       ±15 mV of common-mode difference, and ``lane`` and ``model`` subtract it at each bit's
+       common mode under the ripple.
    * - DR-9
      - Faults that rerun long rows at every corner put CI past 30 minutes.
      - major
@@ -113,9 +117,11 @@ Second review
      - The ripple period is 32 UI and PRBS7 repeats every 127 UI, so 381 counted bits meet
        each pattern at only three adjacent ripple phases.
      - major
-     - Open. The model must sweep all 4 064 pattern and ripple-phase combinations and the
-       lane's PRBS seed must be chosen so that its counted bits hold the worst one.
-     - None yet (the model carries no ripple). Listed as pending.
+     - The model sweeps all 4 064 pattern and ripple-phase combinations at each corner, and the
+       lane starts its PRBS7 from the state that puts the least-margin combination on a counted
+       bit nearest the middle of the stream.
+     - ``model`` coverage figures at every corner; the lane checks that a counted bit carries the
+       combination before it runs.
    * - 3
      - Saturated flash codes bias sign-sign LMS, so h1 + h2 drifts low and the outer
        threshold is 40 mV off.
@@ -206,9 +212,13 @@ DR-14. No requirement was eased.
        up to 44 mV on single bits, and by up to 19 mV on the project's own channel, hidden because
        the least margin falls on flat tops.
      - major
-     - The model's terms for full-swing, clocked operation are not built in this cut.
-     - ``lane`` y_error_rms_mv and y_error_worst_mv at every corner. The recorded late-phase run is
-       none yet.
+     - After training, the trained code's pulse is fitted to a clocked full-swing PRBS7 run at the
+       lane's phase, and the model trains again on it.
+     - ``lane`` y_error_rms_mv and y_error_worst_mv at every corner; ``make lane-late``, the tt
+       lane 50 ps late, recorded in the datasheet (62.2 mV transistor against 61.6 mV model
+       margin, 0 errors in 384 bits). The compression after long runs is not modelled, and the
+       late run trains both DFE codes to zero, so no transistor run yet shows the agreement where
+       the ±50 mV comparators carry the margin.
    * - DR-10
      - No on-die short removes the far transmitter's data, so with data present the comparator SAR
        follows the pattern and trims to the wrong code with no error raised.

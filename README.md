@@ -21,54 +21,65 @@ package RLC ─► AVDD ─► rx_divider ─► rx_comparator (spare) ◄─ rx
 Every transistor carries a threshold offset drawn from mismatch seed 1 (the offset bench adds seed
 2), and the lane runs the codes that the real logic found when it trained from reset on the model.
 All analog figures are from the schematic, since nothing analog is drawn on ASAP7. The lane
-counts 384 PRBS7 bits in three segments of 128, each after its own 48 UI of warm-up. Devices are
-silent in transient, so zero errors in 384 bits says nothing about the error rate under noise.
+counts 384 PRBS7 bits in three segments of 128, each after its own 48 UI of warm-up, and starts
+its PRBS7 where the counted bits hold the model's least-margin combination of pattern and ripple
+phase. Devices are silent in transient, so zero errors in 384 bits says nothing about the error
+rate under noise, and the model's error rate is an estimate with the noise and jitter printed
+beside it.
 
-Every figure below comes from the clean-clone CI run of this cut (`.ci/run`, which runs
-`signoff run signoff/rx.toml` at tt, ss and ff), on the schematic unless the source says model.
-The eye in `doc/lane_eye_tt.png` was drawn from that run's tt lane.
+The tt, ss and ff columns come from the clean-clone CI run of commit 54fb868 (`.ci/run`, which
+runs `signoff run signoff/rx.toml`). The 2× columns come from `make wire2x` on commit 868f469,
+with `cwire` doubled at every corner (the wire-load configuration then sat under `signoff/`); the
+code between the two commits differs only in the detector bench's last solver fallback, the test
+harness and the place of the sweep configurations. `doc/wire_loads.rst` has every row at both
+loads, and `doc/crossed_corners.rst` the crossed corners. The eye in `doc/lane_eye_tt.png` and the
+bathtub in `doc/ber_bathtub_tt.png` were drawn from the tt runs of the CI run.
 
-| figure | tt | ss | ff | source |
-|---|---|---|---|---|
-| training, UI from reset to trained | 867 568 | 867 568 | 867 568 | model |
-| training error code | 0 | 0 | 0 | model |
-| gain code, CTLE offset code, detector code | 3, +3, 40 | 2, +4, 32 | 6, +3, 49 | model |
-| dither span, CTLE offset codes for one 50 mV flash cell | 18 | 23 | 17 | model |
-| DFE sum and difference codes | 0, 0 | 0, 0 | 1, 0 | model |
-| bit errors / bits compared | 0 / 384 | 0 / 384 | 0 / 384 | lane, schematic |
-| sample margin, least over the counted bits | 103.8 mV | 108.7 mV | 84.8 mV | lane, schematic |
-| sample margin on the same bits | 112.4 mV | 110.2 mV | 95.1 mV | lane, model |
-| model against transistor margin | 8.3 % | 1.4 % | 12.1 % | lane |
-| CTLE output against the model at the sampling instants, rms and worst | 4.6, 12.0 mV | 5.7, 20.9 mV | 8.1, 18.5 mV | lane |
-| front-end energy | 0.36 pJ/bit | 0.28 pJ/bit | 0.46 pJ/bit | lane, schematic |
-| supply ripple during the counted bits | 40.7 mVpp | 40.6 mVpp | 40.8 mVpp | lane, schematic |
-| mean differential pad voltage | 2.6 mV | 2.9 mV | 2.3 mV | lane, schematic |
-| least capture window of the logic | 186.1 ps | 161.9 ps | 200.1 ps | lane, schematic |
-| worst residual comparator offset of the lane's draw, trained | 3.1 mV | 4.2 mV | 3.5 mV | model from block runs |
-| pad common mode within 5 mV of the centre tap after power-up | 80 411 UI | 103 160 UI | 66 511 UI | powerup deck, schematic |
-| differential return loss, worst to 8 GHz | 14.1 dB | 13.2 dB | 14.1 dB | rl deck, schematic |
+| figure | tt | ss | ff | tt 2× | ss 2× | ff 2× | source |
+|---|---|---|---|---|---|---|---|
+| training, UI from reset to trained | 867 568 | 867 568 | 867 568 | 867 568 | 867 568 | 867 568 | model |
+| training error code | 0 | 0 | 0 | 0 | 0 | 0 | model |
+| gain code | 3 | 2 | 6 | 3 | 2 | 6 | model |
+| CTLE offset code | 3 | 4 | 3 | 3 | 2 | 3 | model |
+| detector baseline code | 40 | 32 | 49 | 40 | 31 | 48 | model |
+| dither span, CTLE offset codes for one 50 mV flash cell | 18 | 23 | 17 | 19 | 21 | 17 | model |
+| DFE sum and difference codes | 0 | 0 | 0 | 0 | 0 | 0 | model |
+| least margin over the 4 064 pattern and ripple-phase combinations | 106.2 mV | 107.9 mV | 91.6 mV | 103.0 mV | 105.5 mV | 89.5 mV | model |
+| estimated error rate at 60 mVpp ripple, log10 | −290.4 | −269.6 | −216.0 | −309.3 | −308.6 | −232.4 | model, estimate |
+| assumed noise, rms | 2.80 mV | 3.03 mV | 2.75 mV | 2.57 mV | 2.77 mV | 2.54 mV | model, from .noise |
+| bit errors in 384 bits compared | 0 | 0 | 0 | 0 | not run | not run | lane, schematic |
+| sample margin, least over the counted bits | 106.4 mV | 110.0 mV | 89.1 mV | 101.2 mV | not run | not run | lane, schematic |
+| sample margin on the same bits | 106.2 mV | 107.8 mV | 91.5 mV | 102.9 mV | not run | not run | lane, model |
+| model against transistor margin | 0.2 % | 2.0 % | 2.8 % | 1.7 % | not run | not run | lane |
+| CTLE output against the model, rms | 2.9 mV | 3.9 mV | 3.4 mV | 3.3 mV | not run | not run | lane |
+| CTLE output against the model, worst | 9.6 mV | 12.2 mV | 11.7 mV | 9.2 mV | not run | not run | lane |
+| front-end energy | 0.35 pJ/bit | 0.28 pJ/bit | 0.46 pJ/bit | 0.38 pJ/bit | not run | not run | lane, schematic |
+| supply ripple during the counted bits | 40.7 mVpp | 40.6 mVpp | 40.9 mVpp | 40.6 mVpp | not run | not run | lane, schematic |
+| least capture window of the logic | 187.2 ps | 161.9 ps | 200.1 ps | 172.9 ps | not run | not run | lane, schematic |
+| worst trimmed offset, seeds 1 and 2 | 5.6 mV | 4.8 mV | 3.6 mV | 3.6 mV | 4.0 mV | 3.0 mV | offset, schematic |
+| threshold change at ±15 mV of common-mode difference | 1.6 mV | 2.1 mV | 1.4 mV | 1.6 mV | 2.5 mV | 1.2 mV | offset, schematic |
+| trim reach, least of ±31 over both seeds | 130.0 mV | 147.5 mV | 106.9 mV | 71.2 mV | 80.1 mV | 56.9 mV | offset, schematic |
+| largest trim gap, one-bit steps | 1.00 | 1.00 | 1.14 | 1.64 | 1.76 | 1.71 | offset, schematic |
+| detector reading error, worst of seven droops | 1.9 mV | 1.8 mV | 1.9 mV | 1.9 mV | 1.8 mV | 2.4 mV | detector, schematic |
+| detector droops read | 7 | 7 | 7 | 7 | 7 | 7 | detector, schematic |
+| detector reading error on the model | 0.25 mV | 0.25 mV | 0.75 mV | 0.50 mV | 0.50 mV | 0.75 mV | detector, model |
+| pad common mode within 5 mV of the centre tap after power-up | 80 411 UI | 103 160 UI | 66 511 UI | 80 411 UI | 103 160 UI | 66 511 UI | powerup deck, schematic |
+| differential return loss, worst to 8 GHz | 14.1 dB | 13.2 dB | 14.1 dB | 14.1 dB | 13.2 dB | 14.1 dB | rl deck, schematic |
 
 The margin of a bit is d·(y − T_sel) less the residual offset of the comparator that the DFE
-selected, with y the differential CTLE output at the sampling instant. The sampling phase is
-123 ps at every corner, picked at tt from the model's pulse response. The gain step reads the data
-level through the dither and keeps the code nearest 130 mV, which at tt is code 3, one below the
-code of the earlier cut, so the tt margin is about 20 mV smaller than before. At ff the LMS finds
-h1 + h2 above 25 mV, and the DFE selects the ±50 mV comparators after a pair of equal bits.
-
-| offset bench, seeds 1 and 2, 58 comparators, schematic | tt | ss | ff |
-|---|---|---|---|
-| worst trimmed offset (limit 12 mV) | 5.6 mV | 4.8 mV | 3.6 mV |
-| worst threshold change at ±15 mV of common-mode difference | 1.6 mV | 2.1 mV | 1.4 mV |
-| trim reach, least of ±31 over both seeds | 130.0 mV | 147.5 mV | 106.9 mV |
-| largest gap between adjacent trim codes, in one-bit steps | 5.9 mV (1.00) | 7.2 mV (1.00) | 4.7 mV (1.14) |
+selected and its threshold change at the bit's common-mode difference, with y the differential
+CTLE output at the sampling instant. The sampling phase is 123 ps at every corner, picked at tt
+from the model's pulse response. With the trained code's pulse fitted to a clocked full-swing run,
+the DFE codes train to zero at every corner, and the model agrees with the transistors within a
+few percent.
 
 | CPU and time | value |
 |---|---|
-| lane deck at tt | 3.0 CPU s a simulated bit, 1 729 CPU s for three segments of 192 bits |
-| characterisation at tt (pulses and chars deck 791 CPU s, comparators, CTLE, detector 583 CPU s) | 1 374 CPU s |
-| offset bench at tt | 1 813 CPU s |
-| training and PRBS check on the model | under 1 CPU s |
-| clean-clone `.ci/run` on 8 cores, empty HOME | 65 min (3 916 s), 236 unit tests passed, ending SIGNOFF OPEN with the four faults caught |
+| lane deck at tt, three segments of 192 bits | 2 550 CPU s (6.6 CPU s a counted bit) |
+| offset bench at tt | 1 976 CPU s |
+| detector bench at tt, ss, ff | 1 646, 1 514, 2 728 CPU s |
+| training and PRBS check on the model, with the 4 064-combination sweep | a few CPU s |
+| clean-clone `.ci/run` on 8 cores, empty HOME | 388 unit tests passed; the benches took 5 828 s (97 min) before the four faults, with the wire-load and late-phase runs sharing the cores for the first 45 min |
 
 What is not met yet is listed in `signoff/pending`. The channel's loss and pulse response are in
 `doc/channel.png`.
@@ -97,13 +108,24 @@ sign-sign LMS of h0, h1 and h2, with time-outs, `trained` and `error`, and the t
 the noise scan. The model trains the Verilated logic on block parameters from the corner's own
 runs, and the lane then runs the codes that it found.
 
-Each comparator is trimmed at its own threshold, with its signal gates on its own taps, and the
-LMS is dithered through the CTLE offset DAC, so that it measures levels finer than the 50 mV flash
-cells.
+The supply-noise detector reads seven static droops on transistors in the `detector` bench. The
+model carries the supply ripple, each comparator's threshold against common-mode difference, the
+comparator and CTLE noise and a stated jitter. It sweeps all 4 064 combinations of PRBS7 pattern
+and ripple phase, and the lane's PRBS7 starts where its counted bits hold the least-margin one.
+The trained gain code's pulse is fitted to a clocked full-swing PRBS7 run.
+
+Longer runs are make targets outside CI, and their results are recorded in `doc/`:
+
+    make lane-late   # the tt lane with the sampling phase 50 ps late
+    make wire2x      # every bench with cwire doubled at every corner, then doc/wire_loads.rst
+
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are
+run by hand with `signoff sim sweeps/rx_crossed.toml BENCH --corner NAME`, and
+`doc/crossed_corners.rst` holds their results. The configurations under `sweeps/` include
+`signoff/rx.toml` and add corners or benches, so the locked corners stay as they are.
 
 Open items, each in `signoff/pending`: the CTLE bias loop leaves a large common-mode error with
-mismatch seed 2, and the detector bench, the model's ripple, noise and error-rate terms, the
-doubled wire loads, the flow and its layout fault are not built.
+mismatch seed 2, and the flow and its layout fault are not built.
 
 ## Layout of the repository
 
@@ -114,5 +136,6 @@ doubled wire loads, the flow and its layout fault are not built.
 | `rtl/` | `rx_logic` and its modules |
 | `model/` | the C++ model and lane comparison, with their tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `sweeps/` | configurations of the runs outside CI: crossed corners, doubled wire loads, late phase |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | unit tests; `tests/cases/` holds inputs written for them |
