@@ -48,8 +48,8 @@ First review
      - blocker
      - On transistors each reading is the trip code at eight supply values across the ripple,
        found by a 6-step search whose steps each hold their code for 60 ns.
-     - ``detector`` reading_error_mv and droops at every corner, with its CPU seconds (1 436 CPU s
-       at tt, above the plan's 2 min a corner).
+     - ``detector`` reading_error_mv and droops at every corner, with its CPU seconds (1 514 to
+       2 728 CPU s a corner in the CI run of commit 54fb868, above the plan's 2 min).
    * - DR-5
      - The training row could not fail: the time-outs sum below the limit, a dithering LMS
        never ends, a SAR ending on ±31 flags good comparators, and no bench printed the error.
