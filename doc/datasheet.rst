@@ -574,6 +574,224 @@ with the phase at 48 ps), where the pulse's slope and pre-cursor are large. In t
 long runs is not modelled. The training kept both DFE codes at zero there, so the ±50 mV
 comparators took no bit.
 
+Wire loads
+----------
+
+Nothing analog is drawn on ASAP7, so every bench is run again with ``cwire`` doubled to 0.30 fF at
+each locked corner (``make wire2x``, corners ``tt_wire2x``, ``ss_wire2x`` and ``ff_wire2x`` of
+``sweeps/rx_wire2x.toml``). The 1x columns come from the clean-clone CI run of commit 54fb868 and
+the 2x columns from ``make wire2x`` on commit 868f469, whose bench code differs only in the
+detector's last solver fallback. The lane ran at tt_wire2x only, and its runs at ss_wire2x and
+ff_wire2x are still open. Every row that was run holds at 2x. The trim reach falls to 56.9 mV at
+ff, below the design review's 4.5-sigma reach, while the trimmed offset still meets its row.
+
+.. list-table:: Figures at 1x and 2x wire load, schematic unless model
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt 2x
+     - ss 2x
+     - ff 2x
+   * - Training, UI from reset to trained (model)
+     - 867 568
+     - 867 568
+     - 867 568
+     - 867 568
+     - 867 568
+     - 867 568
+   * - Training error code (model)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Gain code (model)
+     - 3
+     - 2
+     - 6
+     - 3
+     - 2
+     - 6
+   * - CTLE offset code (model)
+     - 3
+     - 4
+     - 3
+     - 3
+     - 2
+     - 3
+   * - Detector baseline code (model)
+     - 40
+     - 32
+     - 49
+     - 40
+     - 31
+     - 48
+   * - Dither span, CTLE offset codes for one 50 mV flash cell (model)
+     - 18
+     - 23
+     - 17
+     - 19
+     - 21
+     - 17
+   * - DFE sum and difference codes (model)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Least margin over the 4 064 pattern and ripple-phase combinations (model)
+     - 106.2 mV
+     - 107.9 mV
+     - 91.6 mV
+     - 103.0 mV
+     - 105.5 mV
+     - 89.5 mV
+   * - Estimated error rate at 60 mVpp ripple, log10 (model, estimate)
+     - −290.4
+     - −269.6
+     - −216.0
+     - −309.3
+     - −308.6
+     - −232.4
+   * - Assumed noise, rms (model, from .noise)
+     - 2.80 mV
+     - 3.03 mV
+     - 2.75 mV
+     - 2.57 mV
+     - 2.77 mV
+     - 2.54 mV
+   * - Bit errors in 384 bits compared (lane, schematic)
+     - 0
+     - 0
+     - 0
+     - 0
+     - not run
+     - not run
+   * - Sample margin, least over the counted bits (lane, schematic)
+     - 106.4 mV
+     - 110.0 mV
+     - 89.1 mV
+     - 101.2 mV
+     - not run
+     - not run
+   * - Sample margin on the same bits (lane, model)
+     - 106.2 mV
+     - 107.8 mV
+     - 91.5 mV
+     - 102.9 mV
+     - not run
+     - not run
+   * - Model against transistor margin (lane)
+     - 0.2 %
+     - 2.0 %
+     - 2.8 %
+     - 1.7 %
+     - not run
+     - not run
+   * - CTLE output against the model, rms (lane)
+     - 2.9 mV
+     - 3.9 mV
+     - 3.4 mV
+     - 3.3 mV
+     - not run
+     - not run
+   * - CTLE output against the model, worst (lane)
+     - 9.6 mV
+     - 12.2 mV
+     - 11.7 mV
+     - 9.2 mV
+     - not run
+     - not run
+   * - Front-end energy (lane, schematic)
+     - 0.35 pJ/bit
+     - 0.28 pJ/bit
+     - 0.46 pJ/bit
+     - 0.38 pJ/bit
+     - not run
+     - not run
+   * - Supply ripple during the counted bits (lane, schematic)
+     - 40.7 mVpp
+     - 40.6 mVpp
+     - 40.9 mVpp
+     - 40.6 mVpp
+     - not run
+     - not run
+   * - Least capture window of the logic (lane, schematic)
+     - 187.2 ps
+     - 161.9 ps
+     - 200.1 ps
+     - 172.9 ps
+     - not run
+     - not run
+   * - Worst trimmed offset, seeds 1 and 2 (offset, schematic)
+     - 5.6 mV
+     - 4.8 mV
+     - 3.6 mV
+     - 3.6 mV
+     - 4.0 mV
+     - 3.0 mV
+   * - Threshold change at ±15 mV of common-mode difference (offset, schematic)
+     - 1.6 mV
+     - 2.1 mV
+     - 1.4 mV
+     - 1.6 mV
+     - 2.5 mV
+     - 1.2 mV
+   * - Trim reach, least of ±31 over both seeds (offset, schematic)
+     - 130.0 mV
+     - 147.5 mV
+     - 106.9 mV
+     - 71.2 mV
+     - 80.1 mV
+     - 56.9 mV
+   * - Largest trim gap, one-bit steps (offset, schematic)
+     - 1.00
+     - 1.00
+     - 1.14
+     - 1.64
+     - 1.76
+     - 1.71
+   * - Detector reading error, worst of seven droops (detector, schematic)
+     - 1.9 mV
+     - 1.8 mV
+     - 1.9 mV
+     - 1.9 mV
+     - 1.8 mV
+     - 2.4 mV
+   * - Detector droops read (detector, schematic)
+     - 7
+     - 7
+     - 7
+     - 7
+     - 7
+     - 7
+   * - Detector reading error on the model (detector, model)
+     - 0.25 mV
+     - 0.25 mV
+     - 0.75 mV
+     - 0.50 mV
+     - 0.50 mV
+     - 0.75 mV
+   * - Pad common mode within 5 mV of the centre tap after power-up (powerup deck)
+     - 80 411 UI
+     - 103 160 UI
+     - 66 511 UI
+     - 80 411 UI
+     - 103 160 UI
+     - 66 511 UI
+   * - Differential return loss, worst to 8 GHz (rl deck)
+     - 14.1 dB
+     - 13.2 dB
+     - 14.1 dB
+     - 14.1 dB
+     - 13.2 dB
+     - 14.1 dB
+
 Results
 -------
 

@@ -31,8 +31,8 @@ The tt, ss and ff columns come from the clean-clone CI run of commit 54fb868 (`.
 runs `signoff run signoff/rx.toml`). The 2× columns come from `make wire2x` on commit 868f469,
 with `cwire` doubled at every corner (the wire-load configuration then sat under `signoff/`); the
 code between the two commits differs only in the detector bench's last solver fallback, the test
-harness and the place of the sweep configurations. `doc/wire_loads.rst` has every row at both
-loads, and `doc/crossed_corners.rst` the crossed corners. The eye in `doc/lane_eye_tt.png` and the
+harness and the place of the sweep configurations. The datasheet's wire-load section has the same
+figures, and `doc/crossed_corners.rst` the crossed corners. The eye in `doc/lane_eye_tt.png` and the
 bathtub in `doc/ber_bathtub_tt.png` were drawn from the tt runs of the CI run.
 
 | figure | tt | ss | ff | tt 2× | ss 2× | ff 2× | source |
@@ -117,7 +117,8 @@ The trained gain code's pulse is fitted to a clocked full-swing PRBS7 run.
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 
     make lane-late   # the tt lane with the sampling phase 50 ps late
-    make wire2x      # every bench with cwire doubled at every corner, then doc/wire_loads.rst
+    make wire2x      # every bench with cwire doubled at every corner, then doc/wire_loads.rst against
+                     # the last signoff run
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are
 run by hand with `signoff sim sweeps/rx_crossed.toml BENCH --corner NAME`, and
