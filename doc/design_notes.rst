@@ -332,9 +332,11 @@ Detector search stopped on a time step too small
 Detector bench above its CPU budget
    A search costs about 20 CPU s, because the string's 280 devices are evaluated at every solver
    step, so a corner took 1 646, 1 514 and 2 728 CPU s at tt, ss and ff in the clean-clone CI run
-   of commit 54fb868, against the 2 min of the bench table. At ff 17 searches stopped twice and passed at four times the pace. The 60 ns hold
-   is not the cost: at every clock edge the tap was within 0.15 mV of its code's level. The bench
-   has 100 minutes like the other command benches.
+   of commit 54fb868, against the 2 min of the bench table. At ff 17 searches stopped twice and
+   passed at four times the pace. The bench has 100 minutes like the other command benches. At the
+   clock edges of that run the tap lay within 0.15, 1.42 and 0.005 mV of its code's level at tt, ss
+   and ff. At ss that is 0.7 of a 2 mV step, and whether it is settling or the string's step from a
+   straight line was not separated, so a longer hold at ss is untried.
 
 Pulse response from a lone half-swing pulse
    The model's pulses came from a lone half-swing pulse on an idle line with the comparator clocks
