@@ -28,8 +28,12 @@ lane-late: model
 unit-tests: model
 	bash tests/run_unit_tests.sh
 
+# every corner of every fault runs side by side (four faults of three corners); the core slots of
+# benches/ngspice_jobs.py still hold ngspice to the machine's cores
+SIGNOFF_JOBS ?= 12
+
 test: unit-tests
-	$(SIGNOFF) run signoff/rx.toml
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/rx.toml
 
 WIRE2X_CONFIG = sweeps/rx_wire2x.toml
 WIRE2X_CORNERS ?= tt_wire2x,ss_wire2x,ff_wire2x
