@@ -619,6 +619,18 @@ CM_STEP = 0.015
 REGENERATION_DROP = 0.2
 NOISE_FREQUENCIES = (1e6, 1e12)
 BOLTZMANN = 1.380649e-23
+# The hand estimate counts only the four input devices and the two degeneration resistors, so a
+# .noise result outside this factor of it means the deck or its window is wrong.
+HAND_FACTOR = 2.0
+LADDER_DECOUPLING_F = 8e-12
+GAIN_PROBE = 4e-3
+INPUT_DEVICES = ("ninp", "ninn", "nrefn", "nrefp")
+DEGENERATION = ("rdeg_sig", "rdeg_ref")
+LATCH_DRAINS = ("nlat_p", "nlat_pp", "nreset_latp")
+LATCH_GATES = ("nlat_n", "nlat_pn", "nbuf_outp_n", "nbuf_outp_p")
+COMPARATOR_METHOD = (".noise at the integration phase (clock high, integrating nodes held 0.1 V under AVDD, "
+                     "latch nodes held at AVDD), the differential current weighted by sinc squared of the "
+                     "integration window and referred to the input by its low-frequency transconductance")
 # the bench's clock sources are ideal, so the jitter of a host's 2 GHz source is an assumption
 SOURCE_JITTER = 1.0e-12
 
@@ -770,11 +782,30 @@ def held_comparator(netlist_text):
     return "\n".join([" ".join(words)] + lines[1:-1] + [".ends rx_comparator_held"]) + "\n"
 
 
+def operating_point_names():
+    return ([f"gm_{name}" for name in INPUT_DEVICES] + [f"r_{name}" for name in DEGENERATION] +
+            [f"cdd_{name}" for name in LATCH_DRAINS] + [f"cjdt_{name}" for name in LATCH_DRAINS] +
+            [f"cgg_{name}" for name in LATCH_GATES] + ["c_wire_latp", "current_p", "current_n"])
+
+
+def operating_point_lines():
+    lines = [f"let result = @n.xcomp.{name}[gm]\necho \"result gm_{name} $&result\"" for name in INPUT_DEVICES]
+    lines += [f"let result = @r.xcomp.{name}[resistance]\necho \"result r_{name} $&result\"" for name in DEGENERATION]
+    lines += [f"let result = @n.xcomp.{name}[cdd]\necho \"result cdd_{name} $&result\"" for name in LATCH_DRAINS]
+    lines += [f"let result = @n.xcomp.{name}[cjdt]\necho \"result cjdt_{name} $&result\"" for name in LATCH_DRAINS]
+    lines += ["let result = @c.xcomp.cw_latp[capacitance]", 'echo "result c_wire_latp $&result"']
+    lines += [f"let result = @n.xcomp.{name}[cgg]\necho \"result cgg_{name} $&result\"" for name in LATCH_GATES]
+    lines += ["let result = i(vholdp)", 'echo "result current_p $&result"',
+              "let result = i(vholdn)", 'echo "result current_n $&result"']
+    return lines
+
+
 def comparator_noise_deck(env, seed, vdd):
     """.noise of one comparator in evaluation, its integrating nodes held halfway to regeneration.
 
     The output is the difference of the currents into the held nodes, which the integrating nodes
-    would integrate. ngspice's .noise fails under KLU, so this deck runs without it.
+    would integrate. ngspice's .noise fails under KLU, so this deck runs without it. The operating
+    point prints what the hand estimates need.
     """
     held = Path(env["netlist"]).read_text(errors="replace")
     return "\n".join([f"* comparator noise in evaluation, mismatch seed {seed}",
@@ -789,7 +820,7 @@ def comparator_noise_deck(env, seed, vdd):
                       "xcomp inp inn ref ref ref ref clock 0 0 0 0 0 0 0 outp outn avdd 0 holdp holdn latp latn "
                       "rx_comparator_held unit=100",
                       "bcurrent current 0 v = i(vholdp) - i(vholdn)", "rcurrent current 0 1",
-                      ".control", "option numdgt=9",
+                      ".control", "option numdgt=9", "op", *operating_point_lines(),
                       f"noise v(current) vin dec 20 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g}",
                       "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                       "wrdata noise.txt inoise_spectrum onoise_spectrum", "echo DONE", ".endc", ".end", ""])
@@ -817,28 +848,47 @@ def ctle_noise_deck(env, seed, vdd):
     return "\n".join(lines)
 
 
+INTEGRATION_COLUMNS = ["ck", "intp", "intn", "probep", "proben"]
+
+
 def integration_deck(env, seed, vdd):
-    """One comparator at zero input on its clock buffer: integrating nodes and clock over two cycles."""
+    """Two equal comparators on one clock buffer, one at zero input and one at GAIN_PROBE, over two cycles.
+
+    Both carry the same unit, so the same mismatch draws, and their difference at the end of the
+    window is the gain from the input to the integrating nodes.
+    """
     stop = FIRST_EDGE + 2 * CYCLE
-    return "\n".join([f"* comparator integration time, mismatch seed {seed}", includes(env, seed).rstrip(),
+    return "\n".join([f"* comparator integration time and gain, mismatch seed {seed}", includes(env, seed).rstrip(),
                       "vavdd avdd 0 {vdd}",
                       "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
                       "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder",
                       f"vck cksrc 0 pulse(0 {{vdd}} {FIRST_EDGE - 12.5e-12:.6e} 25p 25p 225p 500p)",
                       "rck cksrc ckin 50",
                       "xclock ckin ck avdd 0 rx_clock_buffer unit=13",
-                      f"cpins ck 0 {(LEVELS - 1) * CLOCK_PIN_F:.4g}",
+                      f"cpins ck 0 {(LEVELS - 2) * CLOCK_PIN_F:.4g}",
                       "xcomp t3 t3 t3 t3 t3 t3 ck 0 0 0 0 0 0 0 outp outn avdd 0 rx_comparator unit=103",
                       "xlatch outp outn q qb avdd 0 rx_sr_latch unit=203",
-                      f".nodeset v(q)=0 v(qb)={vdd:g}",
+                      f"vprobep probe_inp t3 dc {GAIN_PROBE / 2:g}",
+                      f"vproben probe_inn t3 dc {-GAIN_PROBE / 2:g}",
+                      "xprobe probe_inp probe_inn t3 t3 t3 t3 ck 0 0 0 0 0 0 0 probe_outp probe_outn avdd 0 "
+                      "rx_comparator unit=103",
+                      "xprobe_latch probe_outp probe_outn probe_q probe_qb avdd 0 rx_sr_latch unit=203",
+                      f".nodeset v(q)=0 v(qb)={vdd:g} v(probe_q)={vdd:g} v(probe_qb)=0",
                       ".option klu rshunt=1e9", f".tran 1p {stop:.6e} 0 {MAX_STEP}",
                       ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
                       "let ck = v(ck)", "let intp = v(xcomp.intp)", "let intn = v(xcomp.intn)",
-                      "wrdata integration.txt ck intp intn", "echo DONE", ".endc", ".end", ""]), stop
+                      "let probep = v(xprobe.intp)", "let proben = v(xprobe.intn)",
+                      f"wrdata integration.txt {' '.join(INTEGRATION_COLUMNS)}", "echo DONE", ".endc", ".end",
+                      ""]), stop
 
 
 def integration_time(table, vdd, drop=REGENERATION_DROP):
     """Clock edge (half supply) to the integrating nodes' mean falling drop below the supply, last cycle."""
+    return integration_end(table, vdd, drop)[1]
+
+
+def integration_end(table, vdd, drop=REGENERATION_DROP):
+    """(instant, window) of the zero-input comparator's integration in the last cycle."""
     times = table["time"]
     mean = [(p + n) / 2 for p, n in zip(table["intp"], table["intn"])]
     edges = rising_crossings(times, table["ck"], vdd / 2)
@@ -848,8 +898,25 @@ def integration_time(table, vdd, drop=REGENERATION_DROP):
     for index in range(1, len(times)):
         if times[index] > edge and mean[index - 1] > vdd - drop >= mean[index]:
             fraction = (mean[index - 1] - (vdd - drop)) / (mean[index - 1] - mean[index])
-            return times[index - 1] + fraction * (times[index] - times[index - 1]) - edge
+            end = times[index - 1] + fraction * (times[index] - times[index - 1])
+            return end, end - edge
     raise BlocksError(f"the integrating nodes never fall {drop * 1e3:.0f} mV after the clock edge")
+
+
+def integration_gain(table, vdd, probe=GAIN_PROBE, drop=REGENERATION_DROP):
+    """Differential integrating-node voltage per volt of input at the end of the window.
+
+    A positive input draws more current through intp, so the probe's intp - intn must fall below
+    the zero-input comparator's.
+    """
+    end = integration_end(table, vdd, drop)[0]
+    times = table["time"]
+    zero = sample(times, table["intp"], end) - sample(times, table["intn"], end)
+    probed = sample(times, table["probep"], end) - sample(times, table["proben"], end)
+    gain = (zero - probed) / probe
+    if not gain > 0:
+        raise BlocksError(f"the probe input moved the integrating nodes the wrong way ({gain:.3g} V/V)")
+    return gain
 
 
 def window_integral(frequencies, density, window):
@@ -901,6 +968,56 @@ def comparator_noise(frequencies, inoise, onoise, window, reference=100e6):
     return math.sqrt(window_integral(frequencies, onoise, window)) / gain
 
 
+def comparator_hand_estimate(point, kelvin, window):
+    """Thermal noise of the four input devices (4kT/gm each) and the two degeneration resistors (4kTR
+    each, as an input source), through the window's noise bandwidth of 1 / (2 T)."""
+    if not window > 0 or not kelvin > 0:
+        raise BlocksError("the hand estimate needs a positive window and temperature")
+    density = 0.0
+    for name in INPUT_DEVICES:
+        gm = point[f"gm_{name}"]
+        if not gm > 0:
+            raise BlocksError(f"input device {name} has gm {gm:.3g} S at the integration phase")
+        density += 4 * BOLTZMANN * kelvin / gm
+    for name in DEGENERATION:
+        resistance = point[f"r_{name}"]
+        if not resistance > 0:
+            raise BlocksError(f"degeneration {name} reads {resistance:.3g} ohm")
+        density += 4 * BOLTZMANN * kelvin * resistance
+    return math.sqrt(density / (2 * window))
+
+
+def latch_capacitance(point):
+    """Device, junction and wire capacitance on latp at the operating point."""
+    devices = [point[f"cdd_{name}"] for name in LATCH_DRAINS] + [point[f"cgg_{name}"] for name in LATCH_GATES]
+    if not all(value > 0 for value in devices):
+        raise BlocksError("a latch node device capacitance at the operating point is not positive")
+    others = [point[f"cjdt_{name}"] for name in LATCH_DRAINS] + [point["c_wire_latp"]]
+    if not all(value >= 0 for value in others):
+        raise BlocksError("a latch node junction or wire capacitance is negative")
+    return sum(devices) + sum(others)
+
+
+def latch_noise(capacitance, kelvin, gain):
+    """kT/C of both latch nodes referred to the input through the integration gain."""
+    if not capacitance > 0 or not gain > 0:
+        raise BlocksError("the latch noise needs a positive capacitance and gain")
+    return math.sqrt(2 * BOLTZMANN * kelvin / capacitance) / gain
+
+
+def ladder_noise(kelvin, decoupling=LADDER_DECOUPLING_F):
+    """kT/C of the two taps that a comparator's reference takes."""
+    return math.sqrt(2 * BOLTZMANN * kelvin / decoupling)
+
+
+def check_hand_estimate(noise, hand, factor=HAND_FACTOR):
+    ratio = noise / hand
+    if not 1 / factor <= ratio <= factor:
+        raise BlocksError(f"comparator noise {noise * 1e3:.3f} mV from .noise is {ratio:.2f} times the hand estimate "
+                          f"of {hand * 1e3:.3f} mV, outside a factor of {factor:g}")
+    return ratio
+
+
 def buffer_jitter(table, vdd, celsius, load):
     """kT/C voltage noise of the clock load over the slew of the buffered edge at half supply."""
     times, values = table["time"], table["cks0"]
@@ -942,24 +1059,36 @@ def run_supply(env, folder, seed, vdd, name, logic_current):
 
 
 def run_noise(env, folder, seed, vdd):
-    """Comparator and CTLE noise through the comparator's integration window."""
+    """Comparator and CTLE noise through the comparator's integration window, with the hand estimates."""
+    kelvin = corner_celsius(env["header"]) + 273.15
     integration_text, stop = integration_deck(env, seed, vdd)
     paths = [write_deck(folder, "integration", integration_text),
              write_deck(folder, "noise_comparator", comparator_noise_deck(env, seed, vdd)),
              write_deck(folder, "noise_ctle", ctle_noise_deck(env, seed, vdd))]
     seconds = 0.0
+    logs = []
     for path in paths:
-        seconds += run_ngspice(path, label=f"{folder.name}/{path.parent.name}")[1]
+        text, used = run_ngspice(path, label=f"{folder.name}/{path.parent.name}")
+        logs.append(text)
+        seconds += used
     try:
         check_end(paths[0].parent / "integration.txt", stop)
-        window = integration_time(read_table(paths[0].parent / "integration.txt", ["ck", "intp", "intn"]), vdd)
+        table = read_table(paths[0].parent / "integration.txt", INTEGRATION_COLUMNS)
+        window = integration_time(table, vdd)
+        gain = integration_gain(table, vdd)
+        point = read_results(logs[1], operating_point_names())
         frequencies, comparator = noise_columns(paths[1].parent / "noise.txt", ["inoise", "onoise"])
         comparator_rms = comparator_noise(frequencies, comparator["inoise"], comparator["onoise"], window)
+        hand = comparator_hand_estimate(point, kelvin, window)
+        ratio = check_hand_estimate(comparator_rms, hand)
+        capacitance = latch_capacitance(point)
         frequencies, ctle = noise_columns(paths[2].parent / "noise.txt", ["onoise"])
         ctle_rms = math.sqrt(window_integral(frequencies, ctle["onoise"], window))
     except (BlocksError, SimulationError) as error:
         raise BlocksError(f"noise: {error}") from None
-    return {"window": window, "comparator": comparator_rms, "ctle": ctle_rms}, seconds
+    return {"window": window, "comparator": comparator_rms, "ctle": ctle_rms, "hand": hand, "ratio": ratio,
+            "gain": gain, "latch_capacitance": capacitance, "latch": latch_noise(capacitance, kelvin, gain),
+            "reference": ladder_noise(kelvin)}, seconds
 
 
 def write_ripple(folder, bench, scaled):
@@ -977,13 +1106,23 @@ def write_ripple(folder, bench, scaled):
 def write_noise(folder, noise, jitter_buffer, slew):
     total = math.hypot(noise["comparator"], noise["ctle"])
     jitter = math.hypot(SOURCE_JITTER, jitter_buffer)
-    lines = ["# comparator: .noise in evaluation with the integrating nodes held, through the integration window",
-             "# ctle: .noise of the differential output through the same window",
+    lines = ["# ctle: .noise of the differential output through the comparator's integration window",
+             "# comparator_hand_v: 4kT/gm of the four input devices and 4kTR of the two degeneration resistors at "
+             "the same operating point, over the same window",
+             "# latch_noise_v: kT/C of both latch nodes (device, junction and wire capacitance at the operating "
+             "point) over the integration gain, a hand estimate",
+             f"# reference_noise_v: kT/C of two {LADDER_DECOUPLING_F * 1e12:g} pF ladder tap decouplings, a hand "
+             "estimate",
              f"# jitter: {SOURCE_JITTER * 1e12:g} ps rms assumed for the host's clock source, buffer kT/C over a "
              f"{slew * 1e-9:.2f} V/ns edge",
+             f"comparator_method = {COMPARATOR_METHOD}",
              f"integration_time_s = {noise['window']:.6e}",
              f"comparator_noise_v = {noise['comparator']:.6e}", f"ctle_noise_v = {noise['ctle']:.6e}",
-             f"noise_v = {total:.6e}", f"jitter_source_s = {SOURCE_JITTER:.6e}",
+             f"noise_v = {total:.6e}",
+             f"comparator_hand_v = {noise['hand']:.6e}", f"hand_factor = {HAND_FACTOR:g}",
+             f"integration_gain = {noise['gain']:.6e}", f"latch_capacitance_f = {noise['latch_capacitance']:.6e}",
+             f"latch_noise_v = {noise['latch']:.6e}", f"reference_noise_v = {noise['reference']:.6e}",
+             f"jitter_source_s = {SOURCE_JITTER:.6e}",
              f"jitter_buffer_s = {jitter_buffer:.6e}", f"jitter_s = {jitter:.6e}"]
     (folder / "noise.txt").write_text("\n".join(lines) + "\n")
 

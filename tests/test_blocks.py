@@ -352,6 +352,84 @@ def _():
                   {"time": times, "ck": [0.0] * 1500, "intp": fall, "intn": fall}, 0.7)
 
 
+@case("integration gain from the probe comparator, sign checked")
+def _():
+    times = [n * 1e-12 for n in range(1500)]
+    clock = [0.7 * min(1.0, max(0.0, (t - 1000e-12) / 20e-12)) for t in times]
+    fall = [min(0.7, max(0.0, 0.7 - 0.02e12 * (t - 1015e-12))) for t in times]
+    # the probe's intp falls 3.2 mV further than its intn by the end of the window, 0.8 V/V on 4 mV
+    spread = [0.0032 * min(1.0, max(0.0, (t - 1010e-12) / 15e-12)) for t in times]
+    table = {"time": times, "ck": clock, "intp": fall, "intn": fall,
+             "probep": [f - d / 2 for f, d in zip(fall, spread)], "proben": [f + d / 2 for f, d in zip(fall, spread)]}
+    gain = blocks.integration_gain(table, 0.7, probe=4e-3)
+    expect(abs(gain - 0.8) < 1e-6, f"gain {gain:.4f}")
+    expect(abs(blocks.integration_gain(table, 0.7, probe=2e-3) - 1.6) < 1e-6, "half the probe, twice the gain")
+    swapped = dict(table, probep=table["proben"], proben=table["probep"])
+    expect_raises(blocks.BlocksError, blocks.integration_gain, swapped, 0.7)
+
+
+def operating_point(gm=1.5e-3, resistance=3000.0):
+    point = {f"gm_{name}": gm for name in blocks.INPUT_DEVICES}
+    point.update({f"r_{name}": resistance for name in blocks.DEGENERATION})
+    point.update({f"cdd_{name}": 0.05e-15 for name in blocks.LATCH_DRAINS})
+    point.update({f"cjdt_{name}": 0.0 for name in blocks.LATCH_DRAINS})
+    point.update({f"cgg_{name}": 0.1e-15 for name in blocks.LATCH_GATES})
+    point.update(c_wire_latp=0.15e-15, current_p=-1.9e-4, current_n=-1.9e-4)
+    return point
+
+
+@case("hand estimates of the comparator, latch and ladder noise")
+def _():
+    import math
+    kt4 = 4 * 1.380649e-23 * 300.0
+    # four devices at 1.5 mS and two 3 kohm resistors over 10 ps
+    expected = math.sqrt(kt4 * (4 / 1.5e-3 + 2 * 3000) / (2 * 10e-12))
+    hand = blocks.comparator_hand_estimate(operating_point(), 300.0, 10e-12)
+    expect(abs(hand - expected) < 1e-9 * expected and abs(hand - 2.679e-3) < 0.001e-3, f"hand {hand * 1e3:.4f} mV")
+    doubled = blocks.comparator_hand_estimate(operating_point(), 300.0, 20e-12)
+    expect(abs(hand / doubled - math.sqrt(2)) < 1e-9, "twice the window, the noise down by root 2")
+    unequal = operating_point()
+    unequal["gm_nrefp"] = 0.75e-3
+    expect(blocks.comparator_hand_estimate(unequal, 300.0, 10e-12) > hand, "a weaker device raises the estimate")
+    expect_raises(blocks.BlocksError, blocks.comparator_hand_estimate, operating_point(gm=0.0), 300.0, 10e-12)
+    expect_raises(blocks.BlocksError, blocks.comparator_hand_estimate, operating_point(resistance=-1.0), 300.0, 10e-12)
+    expect_raises(blocks.BlocksError, blocks.comparator_hand_estimate, operating_point(), 300.0, 0.0)
+    expect_raises(KeyError, blocks.comparator_hand_estimate, {"gm_ninp": 1e-3}, 300.0, 10e-12)
+
+    # 3 x 0.05 + 4 x 0.1 + 0.15 fF = 0.7 fF on latp; kT/C of both nodes at a gain of 0.5
+    capacitance = blocks.latch_capacitance(operating_point())
+    expect(abs(capacitance - 0.7e-15) < 1e-24, f"latch capacitance {capacitance * 1e15:.3f} fF")
+    latch = blocks.latch_noise(capacitance, 300.0, 0.5)
+    expect(abs(latch - math.sqrt(2 * 1.380649e-23 * 300.0 / 0.7e-15) / 0.5) < 1e-12 and abs(latch - 6.88e-3) < 0.01e-3,
+           f"latch noise {latch * 1e3:.3f} mV")
+    expect(abs(blocks.latch_noise(capacitance, 300.0, 1.0) - latch / 2) < 1e-15, "twice the gain halves it")
+    negative = operating_point()
+    negative["cgg_nlat_n"] = -0.1e-15
+    expect_raises(blocks.BlocksError, blocks.latch_capacitance, negative)
+    expect_raises(blocks.BlocksError, blocks.latch_noise, capacitance, 300.0, 0.0)
+    ladder = blocks.ladder_noise(300.0)
+    expect(abs(ladder - math.sqrt(2 * 1.380649e-23 * 300.0 / 8e-12)) < 1e-15, f"ladder noise {ladder * 1e6:.2f} uV")
+
+    # the check holds .noise within the factor either way
+    expect(abs(blocks.check_hand_estimate(3e-3, 2e-3) - 1.5) < 1e-12, "ratio of 1.5 passes")
+    expect(abs(blocks.check_hand_estimate(1.2e-3, 2e-3) - 0.6) < 1e-12, "ratio of 0.6 passes")
+    expect_raises(blocks.BlocksError, blocks.check_hand_estimate, 4.2e-3, 2e-3)
+    expect_raises(blocks.BlocksError, blocks.check_hand_estimate, 0.9e-3, 2e-3)
+    expect_raises(blocks.BlocksError, blocks.check_hand_estimate, 20e-3, 2e-3)
+
+
+@case("operating point of the noise deck read from its log")
+def _():
+    names = blocks.operating_point_names()
+    text = "\n".join(f"result {name} 1.5e-3" for name in names)
+    expect(set(blocks.read_results(text, names)) == set(names), "every operating-point figure read")
+    lines = blocks.operating_point_lines()
+    expect(all(f"result {name} " in "\n".join(lines) for name in names), "every figure printed by the deck")
+    expect_raises(blocks.BlocksError, blocks.read_results, text.replace("result gm_nrefp", "result gm_other"), names)
+    expect_raises(blocks.BlocksError, blocks.read_results, text.replace("result r_rdeg_ref 1.5e-3", "result r_rdeg_ref x"),
+                  names)
+
+
 @case("comparator with its integrating nodes as ports")
 def _():
     netlist = (".subckt rx_other a b\nr1 a b 1\n.ends\n"
@@ -408,7 +486,14 @@ def _():
         expect(all(f"cks{k}" in columns for k in range(4)) and "klu" in deck, "clock columns")
         for text in (blocks.comparator_noise_deck(env, 1, 0.7), blocks.ctle_noise_deck(env, 1, 0.7)):
             expect("noise v(" in text and "klu" not in text, ".noise without KLU")
-        expect("vholdp holdp 0 {vdd - 0.1}" in blocks.comparator_noise_deck(env, 1, 0.7), "nodes held 0.1 V down")
+        held = blocks.comparator_noise_deck(env, 1, 0.7)
+        expect("vholdp holdp 0 {vdd - 0.1}" in held and "vclock clock 0 {vdd}" in held and "vlatp latp 0 {vdd}" in held,
+               "clock high, integrating nodes held 0.1 V down, latch nodes held at the supply")
+        expect(held.index("\nop\n") < held.index("noise v(current)"), "operating point printed before .noise")
+        deck, _ = blocks.integration_deck(env, 1, 0.7)
+        expect(deck.count("rx_comparator unit=103") == 2 and "vprobep probe_inp t3 dc 0.002" in deck and
+               "vproben probe_inn t3 dc -0.002" in deck, "two equal comparators, the probe 4 mV apart on t3")
+        expect(f"cpins ck 0 {5 * blocks.CLOCK_PIN_F:.4g}" in deck, "seven comparator loads on the clock")
 
 
 @case("ripple files in the layout the model reads")
@@ -422,10 +507,18 @@ def _():
                 if line.strip() and not line.startswith("#")]
         expect(len(rows) == 28 and rows[5] == ["5", "1.500000e-02", "4.700000e-02", "5.000000e-02", "5.200000e-02"],
                f"row of comparator 5: {rows[5]}")
-        blocks.write_noise(folder, {"window": 12e-12, "comparator": 3e-3, "ctle": 4e-3}, 0.0, 4e10)
-        values = blocks.read_named(folder / "noise.txt")
+        blocks.write_noise(folder, {"window": 12e-12, "comparator": 3e-3, "ctle": 4e-3, "hand": 2.5e-3, "gain": 0.8,
+                                    "latch_capacitance": 0.7e-15, "latch": 4e-3, "reference": 3e-5}, 0.0, 4e10)
+        text = (folder / "noise.txt").read_text()
+        method = [line for line in text.split("\n") if line.startswith("comparator_method = ")]
+        expect(len(method) == 1 and method[0].endswith(blocks.COMPARATOR_METHOD), "method written once")
+        (folder / "numbers.txt").write_text("\n".join(line for line in text.split("\n") if line not in method))
+        values = blocks.read_named(folder / "numbers.txt")
         expect(abs(values["noise_v"] - 5e-3) < 1e-9 and values["jitter_s"] == blocks.SOURCE_JITTER,
                "noise and jitter as root sums of squares")
+        expect(values["comparator_hand_v"] == 2.5e-3 and values["hand_factor"] == blocks.HAND_FACTOR and
+               values["latch_noise_v"] == 4e-3 and values["integration_gain"] == 0.8 and
+               values["reference_noise_v"] == 3e-5, "hand estimates written")
         plan = blocks.cm_plan(5)
         expect(plan[0]["cm"] == blocks.CM_STEP and plan[1]["cm"] == -blocks.CM_STEP and plan[1]["start"] is None,
                "common-mode segments above then below the taps")
