@@ -36,6 +36,7 @@ struct BathtubPoint {
     double shift;
     double log10_error_rate;
     double margin;
+    double m_over_sigma;
 };
 
 // the 4 064 pairs of PRBS7 pattern and ripple phase, and what they set
@@ -49,6 +50,9 @@ struct CoverageResult {
     SeedChoice seed;
     Combination stretch_least;
     NoiseFigures noise;
+    std::vector<BudgetTerm> budget;
+    double budget_total;
+    double m_over_sigma;
     double log10_ber_ripple60;
     std::vector<BathtubPoint> bathtub;
 };
@@ -74,6 +78,8 @@ constexpr double bathtub_step = 2 * picosecond;
 ModelResult run_model(const std::string& folder, const ModelOptions& options);
 void report_model(const ModelResult& result, std::ostream& out);
 void report_coverage(const CoverageResult& coverage, std::ostream& out);
+// "below 1e-12 at m/sigma = N" past the target, the rate itself short of it
+std::string rate_statement(double m_over_sigma, double log10_rate);
 void write_model_files(const std::string& folder, const ModelResult& result);
 
 struct TrimResult {

@@ -2,7 +2,10 @@
 #include "prbs.hpp"
 #include "text_input.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <limits>
 
 int ripple_period_ui(double period, double ui)
 {
@@ -145,14 +148,70 @@ int pattern_of_bit(unsigned seed, long n)
     throw InputError("PRBS7 state " + std::to_string(target) + " is not on the sequence");
 }
 
-double log10_error_rate(const std::vector<Combination>& combinations, double noise, double jitter)
+namespace {
+
+double combination_sigma(const Combination& combination, double noise, double jitter)
+{
+    return std::hypot(noise, jitter * combination.slope);
+}
+
+void require_noise(double noise, double jitter, double budget)
 {
     if (!(noise > 0) || !(jitter >= 0))
         throw InputError("the error rate needs noise above zero and jitter not below it");
+    if (!(budget >= 0))
+        throw InputError("the margin budget must not be negative");
+}
+
+}
+
+double log10_error_rate(const std::vector<Combination>& combinations, double noise, double jitter, double budget)
+{
+    require_noise(noise, jitter, budget);
     std::vector<double> tails;
-    for (const Combination& combination : combinations) {
-        double sigma = std::hypot(noise, jitter * combination.slope);
-        tails.push_back(log10_gaussian_tail(combination.margin / sigma));
-    }
+    for (const Combination& combination : combinations)
+        tails.push_back(log10_gaussian_tail((combination.margin - budget) / combination_sigma(combination, noise, jitter)));
     return log10_mean_of_powers(tails);
+}
+
+double least_margin_over_sigma(const std::vector<Combination>& combinations, double noise, double jitter,
+                               double budget)
+{
+    require_noise(noise, jitter, budget);
+    if (combinations.empty())
+        throw InputError("no combinations for m/sigma");
+    double least = std::numeric_limits<double>::infinity();
+    for (const Combination& combination : combinations)
+        least = std::min(least, (combination.margin - budget) / combination_sigma(combination, noise, jitter));
+    return least;
+}
+
+std::vector<BudgetTerm> margin_budget(const NoiseFigures& noise)
+{
+    char latch[200];
+    std::snprintf(latch, sizeof latch,
+                  "hand estimate, kT/C of %.2f fF on each latch node over the integration gain of %.3f",
+                  noise.latch_capacitance / 1e-15, noise.gain);
+    return {
+        {"latch regeneration noise", noise.latch, target_m_over_sigma * noise.latch, latch},
+        {"reference noise", noise.reference, target_m_over_sigma * noise.reference,
+         "hand estimate, kT/C of the two ladder tap decouplings that a comparator takes"},
+        {"residual ISI past the pulse span", 0, residual_isi_budget,
+         "hand estimate, baseline wander of the board coupling over PRBS7 and the pulse past 64 UI"},
+        {"comparator offset drift over 0 to 100 C after one trim", 0, comparator_drift_budget,
+         "largest trip change of ten trimmed comparators from 0 to 100 C, tt models, seed 1, trims held"},
+        {"CTLE offset drift over 0 to 100 C after one trim", 0, ctle_drift_budget,
+         "output offset change from 0 to 100 C at gain code 3 and offset code 3, tt models, seed 1"},
+    };
+}
+
+double budget_total(const std::vector<BudgetTerm>& terms)
+{
+    double total = 0;
+    for (const BudgetTerm& term : terms) {
+        if (!(term.margin >= 0) || !(term.rms >= 0))
+            throw InputError("budget term " + term.name + " is negative");
+        total += term.margin;
+    }
+    return total;
 }

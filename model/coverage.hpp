@@ -4,6 +4,7 @@
 #include "ripple.hpp"
 
 #include <cstdint>
+#include <string>
 #include <vector>
 
 constexpr int prbs_period = 127;
@@ -72,6 +73,30 @@ SeedChoice choose_prbs_seed(const Combination& combination, long first, long cou
 // pattern and ripple phase of stream bit n of a stream that starts at seed
 int pattern_of_bit(unsigned seed, long n);
 
-// log10 of the mean over the combinations of Q(margin / sigma), sigma the root sum of squares of
-// the noise and the jitter times the slope at the sampling instant
-double log10_error_rate(const std::vector<Combination>& combinations, double noise, double jitter);
+// log10 of the mean over the combinations of Q((margin - budget) / sigma), sigma the root sum of
+// squares of the noise and the jitter times the slope at the sampling instant
+double log10_error_rate(const std::vector<Combination>& combinations, double noise, double jitter,
+                        double budget = 0);
+
+// least (margin - budget) / sigma over the combinations
+double least_margin_over_sigma(const std::vector<Combination>& combinations, double noise, double jitter,
+                               double budget = 0);
+
+// Q(7.03) is 1e-12. A rate beyond it is quoted as below 1e-12 at the printed m/sigma.
+constexpr double target_m_over_sigma = 7.03;
+
+// A random term of rms r takes target_m_over_sigma * r off every margin, which at 1e-12 is never
+// less than adding it to sigma in quadrature. A fixed term takes its own size.
+struct BudgetTerm {
+    std::string name;
+    double rms;
+    double margin;
+    std::string source;
+};
+
+constexpr double residual_isi_budget = 0.5 * millivolt;
+constexpr double comparator_drift_budget = 9.0 * millivolt;
+constexpr double ctle_drift_budget = 2.1 * millivolt;
+
+std::vector<BudgetTerm> margin_budget(const NoiseFigures& noise);
+double budget_total(const std::vector<BudgetTerm>& terms);

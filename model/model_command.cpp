@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <iomanip>
 
 namespace {
 
@@ -76,14 +77,20 @@ CoverageResult cover_combinations(const Blocks& blocks, const ModelResult& resul
 
     std::vector<Combination> stretch = sweep_combinations(inputs, ripple.scaled, coverage.ripple_ui);
     coverage.stretch_least = least_margin(stretch);
-    coverage.log10_ber_ripple60 = log10_error_rate(stretch, noise.noise, noise.jitter);
+    coverage.budget = margin_budget(noise);
+    coverage.budget_total = budget_total(coverage.budget);
+    double budget = coverage.budget_total;
+    coverage.m_over_sigma = least_margin_over_sigma(stretch, noise.noise, noise.jitter, budget);
+    coverage.log10_ber_ripple60 = log10_error_rate(stretch, noise.noise, noise.jitter, budget);
 
     int steps = static_cast<int>(std::lround(bathtub_reach / bathtub_step));
     for (int i = -steps; i <= steps; ++i) {
         double shift = i * bathtub_step;
         CoverageInputs shifted = coverage_inputs(blocks, result, settings, common_mode, pulse, shift);
         std::vector<Combination> moved = sweep_combinations(shifted, ripple.scaled, coverage.ripple_ui);
-        coverage.bathtub.push_back({shift, log10_error_rate(moved, noise.noise, noise.jitter), least_margin(moved).margin});
+        coverage.bathtub.push_back({shift, log10_error_rate(moved, noise.noise, noise.jitter, budget),
+                                    least_margin(moved).margin,
+                                    least_margin_over_sigma(moved, noise.noise, noise.jitter, budget)});
     }
     return coverage;
 }
@@ -241,20 +248,63 @@ void report_coverage(const CoverageResult& coverage, std::ostream& out)
     print_figure(out, "ripple_cost_mv", (coverage.least_quiet.margin - least.margin) / millivolt, 2);
 
     const NoiseFigures& noise = coverage.noise;
-    out << "# error-rate estimate at 60 mVpp of ripple: the mean over the combinations of the Gaussian tail of each "
-           "margin against the noise and the jitter times the slope at the sampling instant\n";
-    std::snprintf(line, sizeof line,
-                  "# noise %.3f mV rms (comparator %.3f, CTLE %.3f, over a %.1f ps integration window), "
-                  "jitter %.3f ps rms (%.3f assumed for the clock source, %.4f for the buffer)\n",
-                  noise.noise / millivolt, noise.comparator / millivolt, noise.ctle / millivolt,
-                  noise.window / picosecond, noise.jitter / picosecond, noise.jitter_source / picosecond,
-                  noise.jitter_buffer / picosecond);
+    out << "# assumed terms of the error-rate estimate at 60 mVpp of ripple\n";
+    out << "# comparator noise method: " << noise.method << "\n";
+    std::snprintf(line, sizeof line, "# comparator noise %.3f mV rms over a %.1f ps window, %.2f times the hand "
+                                     "estimate of %.3f mV (4kT/gm of the input devices, 4kTR of the degeneration), "
+                                     "limit %g times\n",
+                  noise.comparator / millivolt, noise.window / picosecond, noise.comparator / noise.hand,
+                  noise.hand / millivolt, noise.hand_factor);
     out << line;
-    print_figure(out, "ripple60_mvpp", coverage.ripple_stretch / millivolt, 2);
-    print_figure(out, "margin_ripple60_mv", coverage.stretch_least.margin / millivolt, 2);
+    std::snprintf(line, sizeof line, "# CTLE noise %.3f mV rms: .noise of the differential output through the same "
+                                     "window\n", noise.ctle / millivolt);
+    out << line;
+    std::snprintf(line, sizeof line, "# jitter %.3f ps rms: %.3f ps assumed for the host's clock source, %.4f ps kT/C "
+                                     "of the clock buffer load\n",
+                  noise.jitter / picosecond, noise.jitter_source / picosecond, noise.jitter_buffer / picosecond);
+    out << line;
+    std::snprintf(line, sizeof line, "# supply ripple %.1f mVpp: the bench supply run with its logic load raised, "
+                                     "scaled to 60 mVpp and folded onto one period\n",
+                  coverage.ripple_stretch / millivolt);
+    out << line;
+    print_figure(out, "comparator_noise_mv_rms", noise.comparator / millivolt, 3);
+    print_figure(out, "comparator_noise_hand_mv_rms", noise.hand / millivolt, 3);
+    print_figure(out, "ctle_noise_mv_rms", noise.ctle / millivolt, 3);
     print_figure(out, "noise_mv_rms", noise.noise / millivolt, 3);
     print_figure(out, "jitter_ps_rms", noise.jitter / picosecond, 3);
+    print_figure(out, "ripple60_mvpp", coverage.ripple_stretch / millivolt, 2);
+
+    out << "# margin budget for terms the model does not carry, taken off every margin; a random term takes "
+           "7.03 times its rms\n";
+    for (const BudgetTerm& term : coverage.budget) {
+        if (term.rms > 0)
+            std::snprintf(line, sizeof line, "# %s: %.3f mV rms, %.2f mV (%s)\n", term.name.c_str(),
+                          term.rms / millivolt, term.margin / millivolt, term.source.c_str());
+        else
+            std::snprintf(line, sizeof line, "# %s: %.2f mV (%s)\n", term.name.c_str(), term.margin / millivolt,
+                          term.source.c_str());
+        out << line;
+    }
+    print_figure(out, "margin_ripple60_mv", coverage.stretch_least.margin / millivolt, 2);
+    print_figure(out, "margin_budget_mv", coverage.budget_total / millivolt, 2);
+    print_figure(out, "margin_after_budget_mv", (coverage.stretch_least.margin - coverage.budget_total) / millivolt, 2);
+
+    out << "# the estimate is the mean over the combinations of Q(m/sigma), m the margin less the budget and sigma "
+           "the root sum of squares of the noise and the jitter times the slope at the sampling instant\n";
+    print_figure(out, "m_over_sigma", coverage.m_over_sigma, 2);
     print_figure(out, "log10_ber_ripple60", coverage.log10_ber_ripple60, 1);
+    out << "# " << rate_statement(coverage.m_over_sigma, coverage.log10_ber_ripple60) << "\n";
+}
+
+std::string rate_statement(double m_over_sigma, double log10_rate)
+{
+    char text[120];
+    if (m_over_sigma > target_m_over_sigma)
+        std::snprintf(text, sizeof text, "estimated error rate below 1e-12 at m/sigma = %.1f", m_over_sigma);
+    else
+        std::snprintf(text, sizeof text, "estimated error rate 1e%.1f at m/sigma = %.2f, above 1e-12", log10_rate,
+                      m_over_sigma);
+    return text;
 }
 
 void write_model_files(const std::string& folder, const ModelResult& result)
@@ -281,10 +331,12 @@ void write_model_files(const std::string& folder, const ModelResult& result)
     char text[160];
     std::ofstream bathtub(folder + "/bathtub.txt");
     bathtub << "# model, error-rate estimate at " << std::lround(coverage.ripple_stretch / millivolt)
-            << " mVpp of ripple against the sampling instant; shift_ps log10_ber least_margin_mv\n";
+            << " mVpp of ripple against the sampling instant, margin budget " << std::fixed << std::setprecision(2)
+            << coverage.budget_total / millivolt
+            << " mV; shift_ps log10_ber least_margin_mv m_over_sigma\n";
     for (const BathtubPoint& point : coverage.bathtub) {
-        std::snprintf(text, sizeof text, "%.1f %.3f %.3f\n", point.shift / picosecond, point.log10_error_rate,
-                      point.margin / millivolt);
+        std::snprintf(text, sizeof text, "%.1f %.3f %.3f %.3f\n", point.shift / picosecond, point.log10_error_rate,
+                      point.margin / millivolt, point.m_over_sigma);
         bathtub << text;
     }
     std::ofstream combinations(folder + "/coverage.txt");

@@ -154,6 +154,25 @@ NoiseFigures read_noise(const std::string& path)
         throw InputError(path + ": noise_v is not the root sum of squares of the comparator and CTLE noise");
     if (std::fabs(std::hypot(noise.jitter_source, noise.jitter_buffer) - noise.jitter) > 1e-3 * noise.jitter + 1e-18)
         throw InputError(path + ": jitter_s is not the root sum of squares of its parts");
+
+    // method and hand estimates
+    if (!named.has("comparator_method") || named.values.at("comparator_method").empty())
+        throw InputError(path + " lacks comparator_method");
+    noise.method = named.values.at("comparator_method");
+    noise.hand = named.get("comparator_hand_v");
+    noise.hand_factor = named.get("hand_factor");
+    noise.gain = named.get("integration_gain");
+    noise.latch_capacitance = named.get("latch_capacitance_f");
+    noise.latch = named.get("latch_noise_v");
+    noise.reference = named.get("reference_noise_v");
+    if (!(noise.hand > 0) || !(noise.hand_factor > 1) || !(noise.gain > 0) || !(noise.latch_capacitance > 0) ||
+        !(noise.latch > 0) || !(noise.reference >= 0))
+        throw InputError(path + ": the hand estimates, gain and latch capacitance must be above zero and "
+                                "hand_factor above one");
+    double ratio = noise.comparator / noise.hand;
+    if (!(ratio <= noise.hand_factor && ratio >= 1 / noise.hand_factor))
+        throw InputError(path + ": comparator_noise_v is " + std::to_string(ratio) +
+                         " times the hand estimate, outside hand_factor");
     return noise;
 }
 

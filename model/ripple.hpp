@@ -100,6 +100,13 @@ struct NoiseFigures {
     double jitter_source;
     double jitter_buffer;
     double jitter;
+    std::string method;
+    double hand;
+    double hand_factor;
+    double gain;
+    double latch_capacitance;
+    double latch;
+    double reference;
 };
 
 NoiseFigures read_noise(const std::string& path);

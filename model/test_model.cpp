@@ -562,6 +562,13 @@ void write_supply_table(const std::string& path, double avdd_amplitude, double c
     }
 }
 
+const std::string noise_extras = "comparator_method = synthetic\ncomparator_hand_v = 0.8e-3\nhand_factor = 2\n"
+                                 "integration_gain = 0.9\nlatch_capacitance_f = 1e-15\nlatch_noise_v = 0.2e-3\n"
+                                 "reference_noise_v = 0\n";
+const std::string synthetic_noise = "integration_time_s = 1.2e-11\ncomparator_noise_v = 1e-3\nctle_noise_v = 0\n"
+                                    "noise_v = 1e-3\njitter_source_s = 1e-12\njitter_buffer_s = 0\njitter_s = 1e-12\n" +
+                                    noise_extras;
+
 void write_synthetic_ripple(const std::string& folder, const SyntheticSupply& supply)
 {
     write_supply_table(folder + "/supply_bench.txt", supply.avdd_amplitude, supply.cm_amplitude, supply.gain_amplitude,
@@ -577,8 +584,7 @@ void write_synthetic_ripple(const std::string& folder, const SyntheticSupply& su
                     << "\n";
     }
     std::ofstream noise(folder + "/noise.txt");
-    noise << "integration_time_s = 1.2e-11\ncomparator_noise_v = 1e-3\nctle_noise_v = 0\nnoise_v = 1e-3\n"
-             "jitter_source_s = 1e-12\njitter_buffer_s = 0\njitter_s = 1e-12\n";
+    noise << synthetic_noise;
 }
 
 void write_synthetic_folder(const std::string& folder, long counted_bits, double offset_scale = 1,
@@ -762,18 +768,46 @@ void test_ripple_terms()
 
     // noise and jitter
     NoiseFigures cased_noise = read_noise(case_file("model_noise_good.txt"));
-    check(std::fabs(cased_noise.noise - 2.79664e-3) < 1e-8 && std::fabs(cased_noise.jitter - 1.000048e-12) < 1e-18 &&
-              std::fabs(cased_noise.window - 11.29401e-12) < 1e-17,
+    check(std::fabs(cased_noise.noise - 2.777731e-3) < 1e-8 && std::fabs(cased_noise.jitter - 1.000048e-12) < 1e-18 &&
+              std::fabs(cased_noise.window - 11.56334e-12) < 1e-17,
           "noise case read");
+    check(cased_noise.method.rfind(".noise at the integration phase", 0) == 0 &&
+              std::fabs(cased_noise.hand - 2.475235e-3) < 1e-9 && std::fabs(cased_noise.latch - 3.855471e-3) < 1e-9 &&
+              std::fabs(cased_noise.gain - 0.8546434) < 1e-6,
+          "noise case: method, hand estimate, latch noise and gain read");
     check_fails([] { read_noise(case_file("model_noise_garbled.txt")); }, "garbled noise case fails");
+    check_fails([] { read_noise(case_file("model_noise_no_method.txt")); }, "noise case without its method fails");
+    check_fails([] { read_noise(case_file("model_noise_hand_far.txt")); },
+                "noise case at 2.2 times its hand estimate fails");
     NoiseFigures noise = read_noise(folder + "/noise.txt");
     check(noise.noise == 1e-3 && noise.jitter == 1e-12 && noise.window == 1.2e-11, "noise.txt read");
     rewrite("noise.txt", "integration_time_s = 1.2e-11\ncomparator_noise_v = 1e-3\nctle_noise_v = 1e-3\n"
-                         "noise_v = 1e-3\njitter_source_s = 1e-12\njitter_buffer_s = 0\njitter_s = 1e-12\n");
+                         "noise_v = 1e-3\njitter_source_s = 1e-12\njitter_buffer_s = 0\njitter_s = 1e-12\n" +
+                             noise_extras);
     check_fails([&] { read_noise(folder + "/noise.txt"); }, "noise_v that is not the sum of its parts fails");
     rewrite("noise.txt", "integration_time_s = 1.2e-11\ncomparator_noise_v = 1e-3\nctle_noise_v = 0\n"
-                         "noise_v = 1e-3\njitter_source_s = 1e-12\njitter_buffer_s = 0\n");
+                         "noise_v = 1e-3\njitter_source_s = 1e-12\njitter_buffer_s = 0\n" + noise_extras);
     check_fails([&] { read_noise(folder + "/noise.txt"); }, "noise.txt without jitter_s fails");
+
+    // the hand estimate within a factor of 2 either way, and every hand figure required
+    auto with_hand = [&](const std::string& hand) {
+        std::string text = synthetic_noise;
+        text.replace(text.find("comparator_hand_v = 0.8e-3"), 26, "comparator_hand_v = " + hand);
+        rewrite("noise.txt", text);
+        return read_noise(folder + "/noise.txt").hand;
+    };
+    check(with_hand("0.55e-3") == 0.55e-3 && with_hand("1.9e-3") == 1.9e-3, "hand estimates within a factor of 2 read");
+    check_fails([&] { with_hand("0.45e-3"); }, ".noise at 2.2 times the hand estimate fails");
+    check_fails([&] { with_hand("2.1e-3"); }, ".noise at 0.48 times the hand estimate fails");
+    for (const char* name : {"comparator_method", "comparator_hand_v", "hand_factor", "integration_gain",
+                             "latch_capacitance_f", "latch_noise_v", "reference_noise_v"}) {
+        std::string text = synthetic_noise;
+        std::size_t start = text.find(name);
+        text.erase(start, text.find('\n', start) - start + 1);
+        rewrite("noise.txt", text);
+        check_fails([&] { read_noise(folder + "/noise.txt"); }, std::string("noise.txt without ") + name + " fails");
+    }
+    rewrite("noise.txt", synthetic_noise);
 
     // Gaussian tails, values from a 50-digit evaluation of erfc
     check_near(log10_gaussian_tail(0), -0.301029995664, 1e-9, "log10 Q(0)");
@@ -903,6 +937,49 @@ void test_coverage()
                std::log10((9 * std::pow(10.0, -2.86969903593) + 0.5) / 10), 1e-8,
                "error rate averages the combinations");
     check_fails([&] { log10_error_rate(flat, 0, 1e-12); }, "error rate without noise fails");
+
+    // m/sigma and the budget: margins of 50 and 40 mV, 3 mV of noise, 10 mV of budget
+    std::vector<Combination> two(2, high);
+    two[0].margin = 50e-3;
+    two[1].margin = 40e-3;
+    for (auto& c : two)
+        c.slope = 0;
+    check_near(least_margin_over_sigma(two, 3e-3, 1e-12, 10e-3), 10.0, 1e-12, "m/sigma of the least margin less the budget");
+    std::vector<Combination> swapped = {two[1], two[0]};
+    check_near(least_margin_over_sigma(swapped, 3e-3, 1e-12, 10e-3), 10.0, 1e-12, "m/sigma picked in both orders");
+    check_near(least_margin_over_sigma(two, 3e-3, 1e-12), 40.0 / 3, 1e-12, "m/sigma without a budget");
+    check_near(least_margin_over_sigma(two, 6e-3, 1e-12, 10e-3), 5.0, 1e-12, "twice the noise halves m/sigma");
+    two[1].slope = 4e-3 / 1e-12;
+    check_near(least_margin_over_sigma(two, 3e-3, 1e-12, 10e-3), 6.0, 1e-12, "jitter times slope adds to sigma");
+    two[1].slope = 0;
+    check_near(log10_error_rate(two, 3e-3, 1e-12, 10e-3),
+               std::log10((std::pow(10.0, log10_gaussian_tail(40.0 / 3)) + std::pow(10.0, log10_gaussian_tail(10))) / 2),
+               1e-9, "error rate takes the budget off every margin");
+    check_near(log10_error_rate(two, 3e-3, 1e-12, 41e-3),
+               std::log10((std::pow(10.0, log10_gaussian_tail(3)) + 1 - std::pow(10.0, log10_gaussian_tail(1.0 / 3))) / 2),
+               1e-9, "a budget past a margin gives that combination a tail above one half");
+    check_fails([&] { least_margin_over_sigma(two, 3e-3, 1e-12, -1e-3); }, "a negative budget fails");
+    check_fails([&] { least_margin_over_sigma({}, 3e-3, 1e-12, 0); }, "m/sigma of nothing fails");
+
+    NoiseFigures figures{};
+    figures.latch = 2e-3;
+    figures.reference = 0.1e-3;
+    figures.latch_capacitance = 1e-15;
+    figures.gain = 0.9;
+    std::vector<BudgetTerm> terms = margin_budget(figures);
+    check(terms.size() == 5 && terms[0].name == "latch regeneration noise", "five budget terms, latch noise first");
+    check_near(terms[0].margin, 7.03 * 2e-3, 1e-12, "a random term takes 7.03 times its rms");
+    check_near(terms[1].margin, 7.03 * 0.1e-3, 1e-12, "reference noise taken the same way");
+    check_near(budget_total(terms), 7.03 * 2.1e-3 + residual_isi_budget + comparator_drift_budget + ctle_drift_budget,
+               1e-12, "budget total");
+    check_near(budget_total(terms), 26.363e-3, 1e-6, "budget total of 2 mV latch and 0.1 mV reference noise, in mV");
+    terms[2].margin = -1e-3;
+    check_fails([&] { budget_total(terms); }, "a negative budget term fails");
+
+    check(rate_statement(26.14, -150) == "estimated error rate below 1e-12 at m/sigma = 26.1",
+          "a rate beyond 1e-12 quoted as below it at its m/sigma");
+    check(rate_statement(6.5, -10.39) == "estimated error rate 1e-10.4 at m/sigma = 6.50, above 1e-12",
+          "a rate short of 1e-12 quoted as the rate");
 }
 
 void test_model_end_to_end()
