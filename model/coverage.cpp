@@ -197,7 +197,8 @@ std::vector<BudgetTerm> margin_budget(const NoiseFigures& noise)
         {"reference noise", noise.reference, target_m_over_sigma * noise.reference,
          "hand estimate, kT/C of the two ladder tap decouplings that a comparator takes"},
         {"residual ISI past the pulse span", 0, residual_isi_budget,
-         "hand estimate, baseline wander of the board coupling over PRBS7 and the pulse past 64 UI"},
+         "worst PRBS7 sum of the cursors from 64 UI to 30 ns of a 30 ns pulse run at tt, gain code 3, and the "
+         "PRBS7 mean level that the board coupling removes"},
         {"comparator offset drift over 0 to 100 C after one trim", 0, comparator_drift_budget,
          "largest trip change of ten trimmed comparators from 0 to 100 C, tt models, seed 1, trims held"},
         {"CTLE offset drift over 0 to 100 C after one trim", 0, ctle_drift_budget,

@@ -94,7 +94,7 @@ struct BudgetTerm {
     std::string source;
 };
 
-constexpr double residual_isi_budget = 0.5 * millivolt;
+constexpr double residual_isi_budget = 4.5 * millivolt;
 constexpr double comparator_drift_budget = 9.0 * millivolt;
 constexpr double ctle_drift_budget = 2.1 * millivolt;
 

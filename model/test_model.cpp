@@ -972,7 +972,7 @@ void test_coverage()
     check_near(terms[1].margin, 7.03 * 0.1e-3, 1e-12, "reference noise taken the same way");
     check_near(budget_total(terms), 7.03 * 2.1e-3 + residual_isi_budget + comparator_drift_budget + ctle_drift_budget,
                1e-12, "budget total");
-    check_near(budget_total(terms), 26.363e-3, 1e-6, "budget total of 2 mV latch and 0.1 mV reference noise, in mV");
+    check_near(budget_total(terms), 30.363e-3, 1e-6, "budget total of 2 mV latch and 0.1 mV reference noise, in mV");
     terms[2].margin = -1e-3;
     check_fails([&] { budget_total(terms); }, "a negative budget term fails");
 
