@@ -410,3 +410,59 @@ Trim reach halved by doubled wire loads
    every cell's share of the node. The split between the two was not examined, and the weights
    were not changed, since layout on ASAP7 is only estimated. The reach at doubled load stays
    listed as open.
+
+Error-rate estimate and comparator noise
+----------------------------------------
+
+Estimate held only comparator and CTLE noise
+   The first estimate took Q(m/σ) with 2.8 mV of comparator and CTLE noise and 1 ps of assumed
+   jitter, which put log10 of the rate at −290 at tt with m/σ near 36. Latch regeneration noise,
+   reference noise, ISI past the pulse's 64 UI and the drift of the trimmed offsets over
+   temperature were not in it. The estimate now takes a stated margin budget off every margin,
+   prints m/σ beside the rate, and documents quote a rate past 1e-12 as below 1e-12 at the
+   printed m/σ. At tt the budget is 42.9 mV, of which the latch's kT/C is 27.1 mV
+   (``signoff sim signoff/rx.toml model --corner tt``, model).
+
+Comparator noise deck checked against the plan
+   A ``.noise`` of the StrongARM at a static clock has no integration window, so the deck holds
+   the clock high (tails on), the integrating nodes 0.1 V under AVDD and the latch nodes at AVDD
+   (latch cut), and weights the current spectrum by the window of a transient. That was already
+   the built deck. What it lacked was a check, so the bench now fails when ``.noise`` and a hand
+   estimate (4kT/gm of the four input devices and 4kTR of the two degeneration resistors over the
+   window's noise bandwidth) differ by more than a factor of 2. At tt the ratio is 1.09. The hand
+   estimate shares the deck's operating point and window, so it catches a wrong spectrum or gain
+   but not a wrong linearisation point. The clock is still rising through the window, which the
+   full-clock operating point does not see. The integration deck now carries a second comparator
+   in place of one lumped 2.6 fF clock pin, which moved the window at tt from 11.3 to 11.6 ps.
+
+Latch noise larger than the integration noise
+   The degeneration resistors cut the pair's gain, and the probe comparator of the integration
+   deck (4 mV on the same mismatch draw) reads 0.855 V/V from the input to the integrating nodes
+   at the end of the window at tt. kT/C of the 0.76 fF on each latch node over that gain is
+   3.9 mV rms at the input, more than the 2.7 mV of the integration phase. The offsets agree with
+   a low gain, because the latch pair is the largest part of the untrimmed offset. This is a hand
+   estimate and is budgeted at 7.03 times its rms rather than added to σ. Raising the gain to the
+   integrating nodes was not tried.
+
+Trimmed thresholds drift over temperature
+   The trim is found once, at whatever temperature the part starts. Ten comparators of seed 1
+   were tripped at 0 and 100 °C with their tt codes held (trip decks of ``benches/blocks.py`` on
+   the tt header and netlist of a ``model`` bench run, with ``.temp`` changed, run by hand). The
+   trimmed trips of the four zero-threshold comparators moved −4.1, +3.9, −1.6 and +1.5 mV, and
+   those of the six outer ones up to 9.0 mV (comparator 12, +100 mV threshold), in either
+   direction. The trim's shift at ±31 moved by about 2 %. The CTLE's output offset at gain code 3
+   and offset code 3 moved 2.1 mV over the same range. The budget takes 9.0 and 2.1 mV.
+
+CTLE offset trimmed at gain code 0
+   The offset DAC is trimmed at gain code 0 and runs at the trained code. The model takes the
+   CTLE's output offset at every gain code and the DAC's steps at gain code 0. At tt the DAC's
+   shift at code 3 is −7.44 mV at gain code 0 and −7.41 mV at gain code 3, so the DAC acts after
+   the gain and nothing is budgeted for it (CTLE operating points run by hand on the tt header).
+
+ISI past the pulse span
+   The pulse decks stop at 8 ns, 64 UI after the pulse. A 30 ns run of the coarse pulse deck at
+   tt, gain code 3 (run by hand) shows a slow tail of up to 0.26 mV a cursor that does not die out
+   by 30 ns, and its worst sum over PRBS7 from 64 UI on is 3.3 mV. The 40 ps step of the coarse
+   run may carry part of that tail. PRBS7's mean level (1.2 mV through the pulse's DC sum) stays
+   in the model but would be removed by the board coupling in a long run. The budget takes
+   4.5 mV for both.
