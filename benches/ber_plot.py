@@ -54,7 +54,7 @@ def main(run, corner, output):
     ratio.axhline(TARGET, color="tab:red", linewidth=0.8, linestyle="--", label="m/σ = 7.03, 1e-12")
     ratio.axhline(0, color="grey", linewidth=0.5)
     ratio.set_ylabel("least m/σ, after the budget")
-    ratio.legend(loc="lower right", fontsize=8)
+    ratio.legend(loc="upper right", fontsize=8)
     ratio.set_title(f"model at {corner}, 60 mVpp ripple, noise {model['noise_mv_rms']} mV rms, "
                     f"jitter {model['jitter_ps_rms']} ps rms, budget {budget:.1f} mV", fontsize=9)
     ratio.text(0.3, 0.05, f"estimate at the lane's instant: {rate_text(m_over_sigma, log10_ber)}",
