@@ -429,7 +429,8 @@ Comparator noise deck checked against the plan
    (latch cut), and weights the current spectrum by the window of a transient. That was already
    the built deck. What it lacked was a check, so the bench now fails when ``.noise`` and a hand
    estimate (4kT/gm of the four input devices and 4kTR of the two degeneration resistors over the
-   window's noise bandwidth) differ by more than a factor of 2. At tt the ratio is 1.09. The hand
+   window's noise bandwidth) differ by more than a factor of 2. At tt the ratio is 1.09, and the
+   noise decks run alone on the ss and ff headers with the tt netlist give 1.13 and 1.07. The hand
    estimate shares the deck's operating point and window, so it catches a wrong spectrum or gain
    but not a wrong linearisation point. The clock is still rising through the window, which the
    full-clock operating point does not see. The integration deck now carries a second comparator
