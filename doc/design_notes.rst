@@ -439,7 +439,8 @@ Comparator noise deck checked against the plan
 Latch noise larger than the integration noise
    The degeneration resistors cut the pair's gain, and the probe comparator of the integration
    deck (4 mV on the same mismatch draw) reads 0.855 V/V from the input to the integrating nodes
-   at the end of the window at tt. kT/C of the 0.76 fF on each latch node over that gain is
+   at the end of the window at tt, the same within 0.3 % for probes of 1 to 8 mV, so the latch has
+   not started to regenerate there. kT/C of the 0.76 fF on each latch node over that gain is
    3.9 mV rms at the input, more than the 2.7 mV of the integration phase. The offsets agree with
    a low gain, because the latch pair is the largest part of the untrimmed offset. This is a hand
    estimate and is budgeted at 7.03 times its rms rather than added to σ. Raising the gain to the
