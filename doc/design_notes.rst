@@ -416,7 +416,7 @@ Error-rate estimate and comparator noise
 
 Estimate held only comparator and CTLE noise
    The first estimate took Q(m/σ) with 2.8 mV of comparator and CTLE noise and 1 ps of assumed
-   jitter, which put log10 of the rate at −290 at tt with m/σ near 36. Latch regeneration noise,
+   jitter, which put the rate far below 1e-12 at tt, at m/σ near 36. Latch regeneration noise,
    reference noise, ISI past the pulse's 64 UI and the drift of the trimmed offsets over
    temperature were not in it. The estimate now takes a stated margin budget off every margin,
    prints m/σ beside the rate, and documents quote a rate past 1e-12 as below 1e-12 at the
@@ -441,8 +441,8 @@ Latch noise larger than the integration noise
    deck (4 mV on the same mismatch draw) reads 0.855 V/V from the input to the integrating nodes
    at the end of the window at tt, the same within 0.3 % for probes of 1 to 8 mV, so the latch has
    not started to regenerate there. kT/C of the 0.76 fF on each latch node over that gain is
-   3.9 mV rms at the input, more than the 2.7 mV of the integration phase. The offsets agree with
-   a low gain, because the latch pair is the largest part of the untrimmed offset. This is a hand
+   3.9 mV rms at the input, more than the 2.7 mV of the integration phase. The untrimmed offset
+   agrees with a low gain, since the latch pair is its largest part. This is a hand
    estimate and is budgeted at 7.03 times its rms rather than added to σ. Raising the gain to the
    integrating nodes was not tried.
 
