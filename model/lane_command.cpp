@@ -298,6 +298,7 @@ SegmentResult run_segment(const LaneContext& context, const Segment& segment)
     logic.reset();
     logic.write_register(registers::dfe_sum, static_cast<unsigned>(context.codes.dfe_sum) & 7u);
     logic.write_register(registers::dfe_diff, static_cast<unsigned>(context.codes.dfe_diff) & 7u);
+    logic.write_register(registers::check_control, registers::check_untrained);
     for (int s = 0; s < 4; ++s)
         logic.set_therm(s, digitise_slice(columns, s, columns.time.front(), half));
     logic.set_clock(columns.clock.front() > half);

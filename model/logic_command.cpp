@@ -7,6 +7,8 @@
 #include <functional>
 #include <sstream>
 
+#include <sys/resource.h>
+
 namespace {
 
 constexpr double mv = millivolt;
@@ -75,6 +77,23 @@ Blocks synthetic_blocks(const Channel& channel)
     return blocks;
 }
 
+// gain step of 8 codes of 1 280 words, and its time-out
+constexpr long gain_step_ui = 8 * 1280 * 32;
+constexpr long gain_timeout_ui = gain_step_ui + 56 + 1024;
+
+// data level given at each gain code, the other cursors scaled with it
+Blocks blocks_with_levels(const Channel& channel, const std::array<double, 8>& h0)
+{
+    Blocks blocks = synthetic_blocks(channel);
+    for (int g = 0; g < 8; ++g) {
+        double scale = h0[static_cast<std::size_t>(g)] / channel.h0;
+        blocks.cursors[static_cast<std::size_t>(g)] =
+            Cursors{-1, {channel.pre * scale, channel.h0 * scale, channel.h1 * scale, channel.h2 * scale,
+                         channel.h3 * scale}};
+    }
+    return blocks;
+}
+
 constexpr double check_phase = 15e-12;
 constexpr double check_tau = 330e-12;
 
@@ -132,6 +151,17 @@ void log_gain_trace(std::ostream& log, const std::string& name, const TrainingRu
     for (const GainTrial& trial : run.gain_trace)
         log << format(" g%.0f %.2f mV", trial.gain_code, trial.h0 / mv);
     log << "\n";
+}
+
+// model.txt writes one line a code of the trace, so no code may come back
+void expect_codes_once(Checks& checks, const TrainingRun& run)
+{
+    std::vector<int> codes;
+    for (const GainTrial& trial : run.gain_trace)
+        codes.push_back(trial.gain_code);
+    std::sort(codes.begin(), codes.end());
+    checks.expect(codes.size() == 8 && std::adjacent_find(codes.begin(), codes.end()) == codes.end(),
+                  "gain trace holds each of the 8 codes once");
 }
 
 void expect_trained(Checks& checks, const TrainingRun& run)
@@ -293,15 +323,21 @@ LogicCase baseline_out_of_range(std::ostream&)
     return checks.result("baseline_out_of_range");
 }
 
-LogicCase gain_time_out(std::ostream&)
+// The gain step must end on its own error when the scan ends, well before its time-out.
+LogicCase gain_without_data(std::ostream& log)
 {
     Checks checks;
     LinkBench bench(synthetic_blocks(nominal_channel), 0x7f);
     bench.rule = TransmitterRule::always_idle;
+    TrainingRun before = bench.train(training_limit_ui, steps::detector_baseline);
     TrainingRun run = bench.train(training_limit_ui);
-    checks.note(training_note(run));
-    checks.expect(!run.trained && run.error == 8 + steps::gain, "error 14 with the transmitter idle throughout");
-    return checks.result("gain_time_out");
+    log_gain_trace(log, "gain_without_data", run);
+    long gain_ui = run.ui - before.ui;
+    checks.note(training_note(run) + ", gain step ended after " + std::to_string(gain_ui) + " UI");
+    checks.expect(!run.trained && run.error == steps::gain, "error 6 with the transmitter idle throughout");
+    expect_codes_once(checks, run);
+    checks.expect(gain_ui < gain_timeout_ui, "gain step fails when its scan ends, before its time-out");
+    return checks.result("gain_without_data");
 }
 
 // The comparators' signal gates sit on their taps during the trim, so only the CTLE offset step
@@ -329,7 +365,8 @@ LogicCase data_during_calibration(std::ostream& log)
     log << "\n";
     checks.note(training_note(run) + format(", worst trim error %.2f mV, CTLE offset code %.0f", worst / mv,
                                             codes.ctle_offset));
-    checks.expect(run.trained || run.error != 0, "training ends, trained or with an error code");
+    checks.expect(!run.trained && run.error == errors::line_not_idle,
+                  "error 2, the pooled fraction flat between c0 - 2 and c0 + 2");
     return checks.result("data_during_calibration");
 }
 
@@ -411,6 +448,21 @@ bool nearest_threshold(int code, double value)
     return true;
 }
 
+// share of the eight patterns of d0, d1 and d2 whose expected level, moved by 25 mV the way the
+// dither goes, lies beyond 175 mV, where the lms skips the update
+double skipped_fraction(const Cursors& cursors, bool dither_up)
+{
+    int skipped = 0;
+    for (int pattern = 0; pattern < 8; ++pattern) {
+        double expected = 0;
+        for (int j = 0; j < 3; ++j)
+            expected += (pattern >> j & 1 ? 1 : -1) * cursors.at(j);
+        expected += dither_up ? 25 * mv : -25 * mv;
+        skipped += std::fabs(expected) > 175 * mv;
+    }
+    return skipped / 8.0;
+}
+
 // The channel of finding DR-12 in the design review. Its h1 - h2 of 25 mV lies on a rounding
 // edge, where both neighbouring thresholds are equally near.
 LogicCase dr12_channel(std::ostream& log)
@@ -433,6 +485,9 @@ LogicCase dr12_channel(std::ostream& log)
     int expected_gain = nearest_gain_code(channel);
     checks.expect(codes.gain_code == expected_gain,
                   "gain code " + std::to_string(expected_gain) + " (h0 nearest 130 mV)");
+    double skipped = skipped_fraction(cursors, codes.ctle_offset >= 0);
+    checks.note(format("skip rule drops %.1f %% of the patterns", 100 * skipped));
+    checks.expect(skipped >= 0.25, "skip rule drops at least a quarter of the updates");
     checks.expect(nearest_threshold(codes.dfe_sum, h1 + h2), "dfe_sum selects the threshold nearer the true h1 + h2");
     checks.expect(nearest_threshold(codes.dfe_diff, h1 - h2), "dfe_diff selects the threshold nearer the true h1 - h2");
     if (run.trained) {
@@ -561,6 +616,103 @@ LogicCase reset_mid_training(std::ostream&)
     return checks.result("reset_mid_training");
 }
 
+// The checker must count from the rise of trained alone with the mode held at PRBS check from reset.
+LogicCase checker_from_reset(std::ostream&)
+{
+    Checks checks;
+    LinkBench bench(synthetic_blocks(nominal_channel), 0x7f);
+    LogicDriver& logic = bench.logic();
+    logic.set_mode(modes::prbs_check);
+    bench.reset_logic();
+    TrainingRun run = bench.train(training_limit_ui);
+    expect_trained(checks, run);
+    if (!run.trained)
+        return checks.result("checker_from_reset");
+
+    unsigned long bits_at_rise = read_checker_bits(logic), errors_at_rise = read_checker_errors(logic);
+    constexpr long words = 400;
+    run_cycles(bench, 8 * words);
+    unsigned long bits = read_checker_bits(logic), errors = read_checker_errors(logic);
+    checks.note(format("checker %.0f bits %.0f errors when trained rose, %.0f bits %.0f errors after 400 words",
+                       static_cast<double>(bits_at_rise), static_cast<double>(errors_at_rise),
+                       static_cast<double>(bits), static_cast<double>(errors)));
+    checks.expect(bits_at_rise <= 32 * 16 && errors_at_rise == 0, "counters hold at most 16 words when trained rises");
+    checks.expect(bits >= 32 * (words - 16) && bits <= 32 * (words + 16), "every word counted after the rise");
+    checks.expect(errors == 0, "no errors on the clean link");
+    return checks.result("checker_from_reset");
+}
+
+double margin_note(Checks& checks, LinkBench& bench)
+{
+    CheckRun check = bench.prbs_check(check_settings(), check_phase, check_tau);
+    checks.note(format("margin with the trained taps %.2f mV, %.0f bit errors", check.margin.value / mv,
+                       static_cast<double>(check.bit_errors)));
+    checks.expect(check.bit_errors == 0, "PRBS check error free");
+    return check.margin.value;
+}
+
+std::string taps_note(const TrainedCodes& codes)
+{
+    return format("gain code %.0f, h0 %.2f, h1 %.2f, h2 %.2f mV", codes.gain_code, codes.h0 / mv, codes.h1 / mv,
+                  codes.h2 / mv) +
+           format(", dfe_sum %.0f, dfe_diff %.0f", codes.dfe_sum, codes.dfe_diff);
+}
+
+// No code brings h0 within 30 mV of 130 mV, but code 7 (h0 94.8, h1 80.0, h2 12.3 mV) leaves
+// 77 mV past the rounding of h1 + h2 and h1 - h2, above the 62 mV that the gain step asks for.
+LogicCase low_h0_large_h1(std::ostream& log)
+{
+    Checks checks;
+    const Channel channel = {-6 * mv, 77 * mv, 65 * mv, 10 * mv, 4 * mv};
+    LinkBench bench(synthetic_blocks(channel), 0x7f);
+    TrainingRun run = bench.train(training_limit_ui);
+    log_gain_trace(log, "low_h0_large_h1", run);
+    expect_trained(checks, run);
+    TrainedCodes codes = bench.read_codes();
+    checks.note(taps_note(codes));
+    checks.expect(codes.gain_code == 7, "gain code 7, the code with the most data level past the rounding");
+    expect_codes_once(checks, run);
+    if (!run.trained)
+        return checks.result("low_h0_large_h1");
+    double margin = margin_note(checks, bench);
+    checks.expect(margin >= 50 * mv, "margin of at least 50 mV with the trained taps");
+    return checks.result("low_h0_large_h1");
+}
+
+// At code 7 h0 is 77.5 mV, but h1 + h2 of 73.8 mV rounds to 50 mV and loses 23.8 mV, so no code
+// leaves 62 mV.
+LogicCase no_usable_gain(std::ostream& log)
+{
+    Checks checks;
+    const Channel channel = {-4 * mv, 63 * mv, 49 * mv, 11 * mv, 3 * mv};
+    LinkBench bench(synthetic_blocks(channel), 0x7f);
+    TrainingRun run = bench.train(training_limit_ui);
+    log_gain_trace(log, "no_usable_gain", run);
+    TrainedCodes codes = bench.read_codes();
+    checks.note(training_note(run) + ", " + taps_note(codes));
+    checks.expect(!run.trained && run.error == steps::gain, "error 6, no gain code usable");
+    expect_codes_once(checks, run);
+    return checks.result("no_usable_gain");
+}
+
+// Adjacent codes 3 and 4 with a true h0 of 110 and 132 mV, where an undithered estimate would rest
+// on the 100 and 150 mV flash levels.
+LogicCase adjacent_gain_codes(std::ostream& log)
+{
+    Checks checks;
+    const Channel channel = {-6 * mv, 130 * mv, 30 * mv, 12 * mv, 4 * mv};
+    const std::array<double, 8> levels = {70 * mv, 82 * mv, 96 * mv, 110 * mv, 132 * mv, 150 * mv, 166 * mv, 180 * mv};
+    LinkBench bench(blocks_with_levels(channel, levels), 0x7f);
+    TrainingRun run = bench.train(training_limit_ui);
+    log_gain_trace(log, "adjacent_gain_codes", run);
+    expect_trained(checks, run);
+    TrainedCodes codes = bench.read_codes();
+    checks.note(taps_note(codes));
+    checks.expect(codes.gain_code == 4, "gain code 4 (h0 132 mV) kept over code 3 (h0 110 mV)");
+    checks.expect(std::fabs(codes.h0 - 132 * mv) <= 4 * mv, "h0 estimate within 4 mV of 132 mV");
+    return checks.result("adjacent_gain_codes");
+}
+
 // Droops in an order where a stale reading is at least 30 mV off. Each reading is taken after
 // the sweep counter has advanced twice at the new droop, so one whole sweep saw it.
 LogicCase noise_scan(std::ostream& log)
@@ -621,7 +773,7 @@ std::vector<LogicCase> run_logic_bench(const std::string& folder, std::ostream& 
         {"trim_at_full_scale", trim_at_full_scale},
         {"ctle_offset_out_of_range", ctle_offset_out_of_range},
         {"baseline_out_of_range", baseline_out_of_range},
-        {"gain_time_out", gain_time_out},
+        {"gain_without_data", gain_without_data},
         {"data_during_calibration", data_during_calibration},
         {"large_h1", large_h1},
         {"rounding_edge_below", [](std::ostream& out) {
@@ -632,6 +784,10 @@ std::vector<LogicCase> run_logic_bench(const std::string& folder, std::ostream& 
          }},
         {"saturated_flash", saturated_flash},
         {"dr12_channel", dr12_channel},
+        {"adjacent_gain_codes", adjacent_gain_codes},
+        {"low_h0_large_h1", low_h0_large_h1},
+        {"no_usable_gain", no_usable_gain},
+        {"checker_from_reset", checker_from_reset},
         {"mode_changes", mode_changes},
         {"planted_errors", planted_errors},
         {"reset_mid_training", reset_mid_training},
@@ -666,4 +822,12 @@ void report_logic(const std::vector<LogicCase>& cases, std::ostream& out)
         failures += !logic_case.passed;
     print_figure(out, "failures", static_cast<double>(failures), 0);
     print_figure(out, "cases", static_cast<double>(cases.size()), 0);
+
+    double seconds = 0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage usage{};
+        getrusage(who, &usage);
+        seconds += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    }
+    print_figure(out, "cpu_seconds", seconds, 1);
 }

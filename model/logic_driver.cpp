@@ -50,19 +50,23 @@ void LogicDriver::set_clock(bool level)
     }
 }
 
-// The flops on clk_word see no clock edge while the divider is held in reset, so rst_n is taken
-// high first, so that its falling edge clears them like any asynchronous reset.
+// Verilated flops start at zero, and the reset synchronisers drive their domains' resets only
+// through an edge. rst_n is therefore released first and the clock run until both synchronisers
+// are high, so that the falling edge below clears every flop as an asynchronous reset does.
 void LogicDriver::reset()
 {
     auto& logic = ports->logic;
     logic.rst_n = 1;
     logic.eval();
+    for (int edge = 0; edge < 64; ++edge)
+        set_clock(!clock_level);
     logic.rst_n = 0;
     logic.eval();
     for (int i = 0; i < 8; ++i)
         set_clock(!clock_level);
     logic.rst_n = 1;
     logic.eval();
+    released_at = rises;
     words.clear();
     counts_after_word.clear();
 }
@@ -147,9 +151,12 @@ void LogicDriver::run_to_word_rise()
         throw InputError("clk_word did not rise within 32 cycles of clk_2g");
 }
 
+// the clk_word domain leaves reset on the second rise of clk_word after release
 void LogicDriver::write_register(unsigned address, unsigned value)
 {
     auto& logic = ports->logic;
+    while (rises - released_at < 2)
+        run_to_word_rise();
     run_to_word_rise();
     logic.reg_addr = address & 0x3fu;
     logic.reg_wdata = value & 0xffffu;

@@ -14,6 +14,7 @@ constexpr unsigned checker_bits_high = 0x09;
 constexpr unsigned checker_errors_low = 0x0A;
 constexpr unsigned checker_errors_high = 0x0B;
 constexpr unsigned check_control = 0x05;
+constexpr unsigned check_untrained = 0x2;
 constexpr unsigned ctle_offset = 0x06;
 constexpr unsigned det_baseline = 0x07;
 constexpr unsigned status = 0x0C;
@@ -41,6 +42,11 @@ constexpr int detector_baseline = 5;
 constexpr int gain = 6;
 constexpr int adaptation = 7;
 constexpr int done = 8;
+}
+
+// raised in the CTLE offset step when the line was not idle during calibration
+namespace errors {
+constexpr int line_not_idle = 2;
 }
 
 // codes and switches that the logic drives into the front end, trims as signed values
@@ -115,6 +121,7 @@ private:
     bool clock_level = false;
     bool recording = true;
     long rises = 0;
+    long released_at = 0;
     std::vector<uint32_t> words;
     std::vector<CheckerCounts> counts_after_word;
 };

@@ -1,4 +1,5 @@
 rtl/rx_training_pkg.sv
+rtl/rx_reset_sync.sv
 rtl/rx_capture.sv
 rtl/rx_deserialiser.sv
 rtl/rx_dfe.sv

@@ -17,7 +17,8 @@ module rx_lms
   output logic signed [11:0] h2,
   output logic signed [2:0]  tap_sum,
   output logic signed [2:0]  tap_diff,
-  output logic               finished
+  output logic               finished,
+  output logic               balanced
 );
 
   // One symbol a word is used, rotating through all 32 positions. Its flash code is taken
@@ -124,6 +125,29 @@ module rx_lms
       dither <= reversed(next_turn, span_bits);
     end
 
+  // An idle line gives decisions of one sign, which moves h0 and the offset together to any value,
+  // so a run counts only when each sign makes up a quarter of the updates in its last window.
+  logic [13:0] updates, positive;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      updates  <= '0;
+      positive <= '0;
+      balanced <= 1'b0;
+    end else if (start) begin
+      updates  <= '0;
+      positive <= '0;
+      balanced <= 1'b0;
+    end else if (running) begin
+      if (slot == last_slot)
+        balanced <= updates != '0 && 16'(positive) * 16'd4 >= 16'(updates) &&
+                    16'(updates - positive) * 16'd4 >= 16'(updates);
+      else if (averaging && updating) begin
+        updates  <= updates + 14'd1;
+        positive <= positive + 14'(d0);
+      end
+    end
+
   function automatic logic signed [11:0] stepped(input logic signed [11:0] value,
                                                  input logic up, input logic coarse_step);
     logic signed [12:0] next;
@@ -190,15 +214,6 @@ module rx_lms
     end
 
   // thresholds follow the estimates, h1 + h2 and h1 - h2 each rounded to the 50 mV grid
-  function automatic logic signed [2:0] grid_step(input logic signed [12:0] value);
-    logic [12:0] magnitude;
-    logic [1:0]  steps;
-    magnitude = value < 0 ? 13'(-value) : 13'(value);
-    steps = magnitude >= 13'd500 ? 2'd3 : magnitude >= 13'd300 ? 2'd2 :
-            magnitude >= 13'd100 ? 2'd1 : 2'd0;
-    return value < 0 ? -3'(steps) : 3'(steps);
-  endfunction
-
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
       tap_sum  <= '0;

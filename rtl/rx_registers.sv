@@ -29,7 +29,8 @@ module rx_registers (
   output logic signed [2:0]  tap_sum,
   output logic signed [2:0]  tap_diff,
   output logic [2:0]         ctle_gain,
-  output logic               check_clear
+  output logic               check_clear,
+  output logic               check_untrained
 );
 
   localparam logic [5:0] DFE_SUM      = 6'h01;
@@ -60,15 +61,18 @@ module rx_registers (
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
-      written_sum  <= '0;
-      written_diff <= '0;
-      written_gain <= '0;
-      sum_written  <= 1'b0;
-      diff_written <= 1'b0;
-      gain_written <= 1'b0;
-      check_clear  <= 1'b0;
+      written_sum     <= '0;
+      written_diff    <= '0;
+      written_gain    <= '0;
+      sum_written     <= 1'b0;
+      diff_written    <= 1'b0;
+      gain_written    <= 1'b0;
+      check_clear     <= 1'b0;
+      check_untrained <= 1'b0;
     end else begin
       check_clear <= reg_we && reg_addr == CHK_CTRL && reg_wdata[0];
+      if (reg_we && reg_addr == CHK_CTRL && reg_wdata[1])
+        check_untrained <= 1'b1;
       if (reg_we)
         case (reg_addr)
           DFE_SUM:   begin written_sum  <= reg_wdata[2:0]; sum_written  <= 1'b1; end
@@ -97,7 +101,7 @@ module rx_registers (
       DFE_DIFF:     reg_rdata = {13'd0, tap_diff};
       CTLE_GAIN:    reg_rdata = {13'd0, ctle_gain};
       DET_CODE:     reg_rdata = {10'd0, det_code};
-      CHK_CTRL:     reg_rdata = {15'd0, check_clear};
+      CHK_CTRL:     reg_rdata = {14'd0, check_untrained, check_clear};
       CTLE_OFFSET:  reg_rdata = {10'd0, ctle_offset};
       DET_BASELINE: reg_rdata = det_baseline;
       CHK_BITS_LO:  reg_rdata = bits_low;

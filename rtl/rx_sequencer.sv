@@ -7,10 +7,14 @@ module rx_sequencer
   input  logic               comparators_fail,
   input  logic               offset_done,
   input  logic               offset_fail,
+  input  logic               offset_flat,
   input  logic               baseline_done,
   input  logic               baseline_in_range,
   input  logic               lms_finished,
+  input  logic               lms_balanced,
   input  logic signed [11:0] h0,
+  input  logic signed [11:0] h1,
+  input  logic signed [11:0] h2,
   output logic [3:0]         step,
   output logic               comparators_active,
   output logic               offset_active,
@@ -38,6 +42,9 @@ module rx_sequencer
   localparam logic [3:0] ADAPT    = 4'd7;
   localparam logic [3:0] DONE     = 4'd8;
 
+  // The line was not idle in the CTLE offset step, which is what the idle wait asks for.
+  localparam logic [3:0] NOT_IDLE = IDLE;
+
   if (TIMEOUT_SUM_UI >= 2 ** 20) begin : timeout_check
     $error("training time-outs sum to %0d UI", TIMEOUT_SUM_UI);
   end
@@ -58,20 +65,38 @@ module rx_sequencer
   assign baseline_start     = step == BASELINE && entry;
 
   // gain step, one short adaptation a code
-  // Every code is tried, and the code whose data level lies nearest 130 mV is kept. Two
-  // codes can still tie on the 0.25 mV grid of the estimate, and a tie goes to the higher gain.
-  logic                gain_advanced;
-  logic [12:0]         distance;
-  logic [12:0]         best_distance;
-  logic [2:0]          best_gain;
-  logic                nearest;
-  logic                gain_scanned;
+  // Every code is tried, and among those whose decisions were balanced the code whose data level
+  // lies nearest 130 mV is kept if it lies within 30 mV. Otherwise the code that leaves the most
+  // data level past the rounding of h1 + h2 and h1 - h2 is kept, if that level reaches 62 mV.
+  // Ties go to the higher gain.
+  logic               gain_advanced;
+  logic               found, found_now;
+  logic [12:0]        distance, best_distance;
+  logic [2:0]         best_gain;
+  logic               nearest;
+  logic [12:0]        sum_loss, diff_loss;
+  logic signed [13:0] usable, best_usable;
+  logic [2:0]         usable_gain;
+  logic               more_usable;
+  logic               gain_scanned, in_window, usable_enough, gain_failed;
+  logic [2:0]         kept_gain;
 
   assign lms_start    = (step == GAIN && (entry || gain_advanced)) || (step == ADAPT && entry);
   assign lms_final    = step == ADAPT;
   assign distance     = h0 >= 12'(H0_TARGET) ? 13'(h0) - 13'(H0_TARGET) : 13'(H0_TARGET) - 13'(h0);
-  assign nearest      = gain == 3'd0 || distance <= best_distance;
-  assign gain_scanned = lms_finished && gain == 3'd7;
+  assign nearest      = lms_balanced && (!found || distance <= best_distance);
+  assign sum_loss     = rounding_loss(13'(h1) + 13'(h2));
+  assign diff_loss    = rounding_loss(13'(h1) - 13'(h2));
+  assign usable       = 14'(h0) - 14'(sum_loss >= diff_loss ? sum_loss : diff_loss);
+  assign more_usable  = lms_balanced && (!found || usable >= best_usable);
+  assign found_now    = found || lms_balanced;
+  assign gain_scanned = step == GAIN && lms_finished && gain == 3'd7;
+
+  assign in_window     = found_now && (nearest ? distance : best_distance) <= 13'(H0_WINDOW);
+  assign usable_enough = found_now && (more_usable ? usable : best_usable) >= 14'(USABLE_MIN);
+  assign kept_gain     = in_window || !usable_enough ? (nearest ? gain : best_gain) :
+                         (more_usable ? gain : usable_gain);
+  assign gain_failed   = !in_window && !usable_enough;
 
   // step end, failure and time-out
   logic        step_done, step_failed, timed_out;
@@ -107,8 +132,9 @@ module rx_sequencer
         timeout     = 20'(BASELINE_TIMEOUT_UI);
       end
       GAIN: begin
-        step_done = gain_scanned && (nearest ? distance : best_distance) <= 13'(H0_WINDOW);
-        timeout   = 20'(GAIN_TIMEOUT_UI);
+        step_done   = gain_scanned;
+        step_failed = gain_failed;
+        timeout     = 20'(GAIN_TIMEOUT_UI);
       end
       ADAPT: begin
         step_done = lms_finished;
@@ -123,7 +149,8 @@ module rx_sequencer
     if (step_done || timed_out) begin
       next_step = step + 4'd1;
       if (error == 4'd0)
-        next_error = timed_out ? 4'd8 + step : step_failed ? step : 4'd0;
+        next_error = timed_out ? 4'd8 + step : !step_failed ? 4'd0 :
+                     step == OFFSET && offset_flat ? NOT_IDLE : step;
     end
   end
 
@@ -137,6 +164,9 @@ module rx_sequencer
       gain_advanced <= 1'b0;
       best_distance <= '0;
       best_gain     <= '0;
+      best_usable   <= '0;
+      usable_gain   <= '0;
+      found         <= 1'b0;
     end else begin
       step          <= next_step;
       error         <= next_error;
@@ -153,12 +183,16 @@ module rx_sequencer
           best_distance <= distance;
           best_gain     <= gain;
         end
+        if (more_usable) begin
+          best_usable <= usable;
+          usable_gain <= gain;
+        end
+        found <= found_now;
         if (gain != 3'd7) begin
           gain          <= gain + 3'd1;
           gain_advanced <= 1'b1;
-        end else if (!nearest) begin
-          gain <= best_gain;
-        end
+        end else
+          gain <= kept_gain;
       end
     end
 

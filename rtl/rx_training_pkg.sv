@@ -24,6 +24,13 @@ package rx_training_pkg;
   localparam int CODE_WORDS     = 32;
   localparam int SWEEP_WORDS    = DETECTOR_CODES * (DISCARD_WORDS + CODE_WORDS);
 
+  // The CTLE offset step checks that the pooled fraction of ones falls by 40 points (103 of 256
+  // samples) from c0 - 2 to c0 + 2. At tt the comparator noise is 2.8 mV rms and the DAC step
+  // 2.8 mV, 2.2 mV at ss with 3.0 mV of noise. With the trip anywhere between c0 - 1 and c0 an
+  // idle line moves the fraction by at least 70 points, while data at 130 mV moves it by a few.
+  localparam int STEEP_CODES = 2;
+  localparam int STEEP_ONES  = 103;
+
   // CTLE offset dither, one value held for DITHER_WORDS words, of which the first LMS_DISCARD
   // are not used. A span below SPAN_MIN codes means a DAC step far coarser than designed.
   localparam int DITHER_WORDS = 16;
@@ -44,7 +51,7 @@ package rx_training_pkg;
   localparam int SETTLE_UI   = 131072;
   localparam int IDLE_UI     = 4096;
   localparam int TRIM_UI     = DECISIONS * SLOT_WORDS * WORD_UI;
-  localparam int OFFSET_UI   = 2 * DECISIONS * SLOT_WORDS * WORD_UI;
+  localparam int OFFSET_UI   = (2 * DECISIONS + 2) * SLOT_WORDS * WORD_UI;
   localparam int BASELINE_UI = SWEEP_WORDS * WORD_UI;
   localparam int GAIN_UI     = 8 * GAIN_WORDS * WORD_UI;
   localparam int ADAPT_UI    = ADAPT_WORDS * WORD_UI;
@@ -70,8 +77,30 @@ package rx_training_pkg;
   // lies within 175 mV. The outer codes then act as 50 mV cells for every dither value.
   localparam int H0_TARGET     = 520;
   localparam int H0_WINDOW     = 120;
+  localparam int USABLE_MIN    = 248;
   localparam int OUTER_LEVEL   = 700;
   localparam int DITHER_CENTRE = 100;
+
+  // The checker waits this many words after trained rises, because words decided under the
+  // last dither values are still in the pipeline.
+  localparam int CHECK_WAIT = 8;
+
+  // h1 + h2 or h1 - h2 rounded to the 50 mV grid, at most three steps either way
+  function automatic logic signed [2:0] grid_step(input logic signed [12:0] value);
+    logic [12:0] magnitude;
+    logic [1:0]  steps;
+    magnitude = value < 0 ? 13'(-value) : 13'(value);
+    steps = magnitude >= 13'd500 ? 2'd3 : magnitude >= 13'd300 ? 2'd2 :
+            magnitude >= 13'd100 ? 2'd1 : 2'd0;
+    return value < 0 ? -3'(steps) : 3'(steps);
+  endfunction
+
+  function automatic logic [12:0] rounding_loss(input logic signed [12:0] value);
+    logic [12:0] magnitude, level;
+    magnitude = value < 0 ? 13'(-value) : 13'(value);
+    level     = 13'd200 * 13'(grid_step(13'(magnitude)));
+    return magnitude >= level ? magnitude - level : level - magnitude;
+  endfunction
 
   // trim and offset codes are sign-magnitude, {sign, magnitude[4:0]}
   function automatic logic [5:0] sign_magnitude(input logic signed [6:0] value);

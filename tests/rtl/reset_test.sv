@@ -2,8 +2,9 @@
 
 module reset_test;
 
-  localparam int HALF_PERIOD  = 250;
-  localparam int RESET_CYCLES = 64;
+  localparam int HALF_PERIOD    = 250;
+  localparam int RESET_CYCLES   = 64;
+  localparam int RELEASE_CYCLES = 512;
 
   logic         clk_2g = 1'b0;
   logic         rst_n = 1'b1;
@@ -41,16 +42,13 @@ module reset_test;
       outputs_checked++;
       if (value[i] !== 1'b0 && value[i] !== 1'b1) begin
         unknown_outputs++;
-        $display("unknown %s[%0d] = %b", name, i, value[i]);
+        if (unknown_outputs <= 20)
+          $display("unknown %s[%0d] = %b at %0t ps", name, i, value[i], $time);
       end
     end
   endtask
 
-  initial begin
-    #100 rst_n = 1'b0;
-    repeat (RESET_CYCLES) @(posedge clk_2g);
-    #1;
-
+  task automatic check_ports();
     check_bits("trim_code", trim_code, 174);
     check_bits("ctle_gain", 174'(ctle_gain), 3);
     check_bits("cal_en", 174'(cal_en), 1);
@@ -64,9 +62,28 @@ module reset_test;
     check_bits("clk_word", 174'(clk_word), 1);
     check_bits("trained", 174'(trained), 1);
     check_bits("error", 174'(error), 4);
+  endtask
+
+  initial begin
+    #100 rst_n = 1'b0;
+    repeat (RESET_CYCLES) @(posedge clk_2g);
+    #1;
+
+    // held in reset, every register address
+    check_ports();
     for (int address = 0; address < 64; address++) begin
       reg_addr = 6'(address);
       #1 check_bits($sformatf("reg_rdata@0x%02h", address), 174'(reg_rdata), 16);
+    end
+
+    // released, every output in the middle of each cycle, one register address a cycle
+    rst_n = 1'b1;
+    for (int cycle = 0; cycle < RELEASE_CYCLES; cycle++) begin
+      reg_addr = 6'(cycle);
+      @(negedge clk_2g);
+      #1;
+      check_ports();
+      check_bits($sformatf("reg_rdata@0x%02h", reg_addr), 174'(reg_rdata), 16);
     end
 
     $display("unknown_outputs = %0d", unknown_outputs);

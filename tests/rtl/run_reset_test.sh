@@ -40,10 +40,11 @@ run_case() {
   fi
 }
 
-# The case design leaves one output bit without reset, so the check must find exactly one.
+# The case design leaves one output bit without reset. It is unknown in reset and at the first
+# check after release, before its clock has run, so the check must find exactly two.
 run_case unreset_output tests/cases/reset_unreset_output.sv || exit 2
-if [ "$unknown" != 1 ] || [ "$checked" != 1256 ]; then
-  echo "reset: the check found $unknown unknown of $checked in the case with one unreset output (expected 1 of 1256)" >&2
+if [ "$unknown" != 2 ] || [ "$checked" != 128232 ]; then
+  echo "reset: the check found $unknown unknown of $checked in the case with one unreset output (expected 2 of 128232)" >&2
   exit 1
 fi
 if [ "${1:-}" = "--self-test" ]; then
@@ -53,3 +54,10 @@ fi
 
 run_case rx_logic $(sed 's/#.*//' rtl/files.f) || exit 2
 cat "$build/rx_logic.log" | grep -v '^reset_test.sv\|\$finish'
+
+# CPU of this shell and its children, from the second line of times, which must run in this shell
+times > "$build/times.txt"
+awk 'NR == 2 {
+  split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+  printf "cpu_seconds = %.1f\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2]
+}' "$build/times.txt"

@@ -368,8 +368,8 @@ module test_rx_logic;
   logic               seq_comparators_done = 1'b0, seq_comparators_fail = 1'b0;
   logic               seq_offset_done = 1'b0, seq_offset_fail = 1'b0;
   logic               seq_baseline_done = 1'b0, seq_baseline_in_range = 1'b0;
-  logic               seq_lms_finished = 1'b0;
-  logic signed [11:0] seq_h0 = '0;
+  logic               seq_lms_finished = 1'b0, seq_lms_balanced = 1'b0, seq_offset_flat = 1'b0;
+  logic signed [11:0] seq_h0 = '0, seq_h1 = '0, seq_h2 = '0;
   logic [3:0]         seq_step, seq_error;
   logic               seq_comparators_active, seq_offset_active, seq_trim_start, seq_trim_count;
   logic               seq_trim_decide, seq_baseline_start, seq_lms_start, seq_lms_final;
@@ -379,8 +379,10 @@ module test_rx_logic;
   rx_sequencer unit_sequencer (
     .clk_word(unit_clk), .rst_n(unit_rst_n), .comparators_done(seq_comparators_done),
     .comparators_fail(seq_comparators_fail), .offset_done(seq_offset_done),
-    .offset_fail(seq_offset_fail), .baseline_done(seq_baseline_done),
-    .baseline_in_range(seq_baseline_in_range), .lms_finished(seq_lms_finished), .h0(seq_h0),
+    .offset_fail(seq_offset_fail), .offset_flat(seq_offset_flat),
+    .baseline_done(seq_baseline_done), .baseline_in_range(seq_baseline_in_range),
+    .lms_finished(seq_lms_finished), .lms_balanced(seq_lms_balanced), .h0(seq_h0), .h1(seq_h1),
+    .h2(seq_h2),
     .step(seq_step), .comparators_active(seq_comparators_active),
     .offset_active(seq_offset_active), .trim_start(seq_trim_start),
     .trim_count(seq_trim_count), .trim_decide(seq_trim_decide),
@@ -391,13 +393,21 @@ module test_rx_logic;
   );
 
   // Each block answers a fixed number of words after its step starts. A negative count never
-  // answers. h0 of each gain code is given in 0.25 mV.
+  // answers. h0 of each gain code is given in 0.25 mV, with h1 and h2 the same at every code.
+  // The lms never finishes at the stalled code, and every run is balanced unless told.
   int h0_by_gain [8];
   int step_words [9];
+  int stalled_gain = -1;
+  bit runs_balanced = 1'b1;
+  bit offset_flat = 1'b0;
 
   task automatic set_h0(input int h0_0, input int h0_1, input int h0_2, input int h0_3,
                         input int h0_4, input int h0_5, input int h0_6, input int h0_7);
     h0_by_gain = '{h0_0, h0_1, h0_2, h0_3, h0_4, h0_5, h0_6, h0_7};
+    seq_h1 = '0;
+    seq_h2 = '0;
+    stalled_gain = -1;
+    runs_balanced = 1'b1;
   endtask
 
   task automatic run_sequencer(input int trim_words, input bit trim_fail, input bit baseline_ok,
@@ -407,7 +417,8 @@ module test_rx_logic;
     bit lms_running;
     unit_reset();
     seq_comparators_fail = trim_fail;
-    seq_offset_fail = 1'b0;
+    seq_offset_fail = offset_flat;
+    seq_offset_flat = offset_flat;
     seq_baseline_in_range = baseline_ok;
     for (int i = 0; i < 9; i++)
       step_words[i] = 0;
@@ -432,9 +443,11 @@ module test_rx_logic;
       end else if (lms_running) begin
         lms_words++;
         if (lms_words == (seq_lms_final ? rx_training_pkg::ADAPT_WORDS :
-                                          rx_training_pkg::GAIN_WORDS)) begin
+                                          rx_training_pkg::GAIN_WORDS) &&
+            (seq_lms_final || int'(seq_gain) != stalled_gain)) begin
           lms_running = 1'b0;
           seq_lms_finished = 1'b1;
+          seq_lms_balanced = runs_balanced;
           seq_h0 = 12'(h0_by_gain[seq_gain]);
         end
       end
@@ -445,16 +458,18 @@ module test_rx_logic;
     seq_offset_done = 1'b0;
     seq_baseline_done = 1'b0;
     seq_lms_finished = 1'b0;
+    offset_flat = 1'b0;
     final_gain = seq_gain;
   endtask
 
   task automatic check_sequencer();
     int faults, gain, case_faults;
-    int trim_timeout_ui, gain_timeout_ui;
+    int trim_timeout_ui, gain_timeout_ui, gain_words;
     string detail;
 
     trim_timeout_ui = ((rx_training_pkg::TRIM_TIMEOUT_UI + 31) / 32 + 1) * 32;
     gain_timeout_ui = ((rx_training_pkg::GAIN_TIMEOUT_UI + 31) / 32 + 1) * 32;
+    gain_words      = rx_training_pkg::GAIN_TIMEOUT_UI / 32 - 8;
 
     // every step ends well, code 3 is nearest 130 mV
     set_h0(400, 440, 480, 515, 560, 600, 640, 680);
@@ -497,15 +512,52 @@ module test_rx_logic;
       case_faults++;
     detail = {detail, $sformatf(", trim never done: error %0d after %0d UI", seq_error,
                                 step_words[3] * 32)};
-    set_h0(0, 10, 20, 30, 40, 50, 60, 399);
+    offset_flat = 1'b1;
+    run_sequencer(70, 1'b0, 1'b1, 5, faults, gain);
+    if (seq_error != 4'd2 || seq_trained) case_faults++;
+    detail = {detail, $sformatf(", CTLE offset flat: error %0d", seq_error)};
+    set_h0(0, 10, 20, 30, 40, 50, 60, 240);
     run_sequencer(70, 1'b0, 1'b1, 7, faults, gain);
-    if (seq_error != 4'd14 || seq_trained || gain != 7 ||
-        step_words[6] * 32 != gain_timeout_ui)
+    if (seq_error != 4'd6 || seq_trained || step_words[6] >= gain_words)
       case_faults++;
-    detail = {detail, $sformatf(", no code within 30 mV: error %0d after %0d UI, gain %0d",
-                                seq_error, step_words[6] * 32, gain)};
+    detail = {detail, $sformatf(", no code usable: error %0d after %0d UI", seq_error,
+                                step_words[6] * 32)};
+    set_h0(520, 520, 520, 520, 520, 520, 520, 520);
+    runs_balanced = 1'b0;
+    run_sequencer(70, 1'b0, 1'b1, 7, faults, gain);
+    if (seq_error != 4'd6 || seq_trained) case_faults++;
+    detail = {detail, $sformatf(", decisions of one sign: error %0d", seq_error)};
+    set_h0(400, 440, 480, 515, 560, 600, 640, 680);
+    stalled_gain = 5;
+    run_sequencer(70, 1'b0, 1'b1, 7, faults, gain);
+    if (seq_error != 4'd14 || seq_trained || step_words[6] * 32 != gain_timeout_ui)
+      case_faults++;
+    detail = {detail, $sformatf(", lms stalled: error %0d after %0d UI", seq_error,
+                                step_words[6] * 32)};
     report("errors", case_faults == 0 && rx_training_pkg::TIMEOUT_SUM_UI < 2 ** 20,
            $sformatf("%s, time-outs sum to %0d UI", detail, rx_training_pkg::TIMEOUT_SUM_UI));
+
+    // Outside the window the code with the most data level past the rounding is kept if it
+    // reaches 62 mV. At code 7, h0 of 75 mV keeps 65 mV past h1 = h2 = 30 mV and only 51 mV
+    // past h1 = 60, h2 = 14 mV, where h1 + h2 rounds from 74 to 50 mV.
+    case_faults = 0;
+    set_h0(0, 10, 20, 30, 40, 50, 60, 300);
+    seq_h1 = 12'sd120;
+    seq_h2 = 12'sd120;
+    run_sequencer(70, 1'b0, 1'b1, 7, faults, gain);
+    if (gain != 7 || seq_error != 4'd0) case_faults++;
+    detail = $sformatf("h1 = h2 = 30 mV: gain %0d error %0d", gain, seq_error);
+    set_h0(0, 10, 20, 30, 40, 50, 60, 300);
+    seq_h1 = 12'sd240;
+    seq_h2 = 12'sd56;
+    run_sequencer(70, 1'b0, 1'b1, 7, faults, gain);
+    if (seq_error != 4'd6) case_faults++;
+    detail = {detail, $sformatf(", h1 60 h2 14 mV: error %0d", seq_error)};
+    set_h0(200, 230, 300, 396, 390, 380, 260, 200);
+    run_sequencer(70, 1'b0, 1'b1, 7, faults, gain);
+    if (gain != 3 || seq_error != 4'd0) case_faults++;
+    detail = {detail, $sformatf(", best of a falling trace: gain %0d", gain)};
+    report("gain_usable", case_faults == 0, detail);
   endtask
 
   // front-end model for the training run: 2 mV trim steps, CTLE offset 7.3 mV with a 1.5 mV
@@ -813,7 +865,7 @@ module test_rx_logic;
     report("register_map", wrong == 0, $sformatf("%0d of 64 addresses wrong%s", wrong, detail));
   endtask
 
-  // mode changes on the untrained lane: codes stay, the checker restarts, no scan starts
+  // mode changes on the untrained lane: codes stay, the checker counts nothing, no scan starts
   task automatic check_mode_changes();
     logic [173:0] trims;
     logic [5:0]   offset_code, detector_code_before;
@@ -837,11 +889,11 @@ module test_rx_logic;
     read_counter(CHK_BITS_LO, bits_again);
     mode = 2'd0;
     wait_words(2);
-    ok &= bits_first == 32 * 12 && bits_again == 32 * 3 && trim_code == trims &&
+    ok &= bits_first == 0 && bits_again == 0 && trim_code == trims &&
           ctle_offset == offset_code && ctle_gain == 3'd4 && dut.tap_sum == 3'sd2 &&
           dut.tap_diff == -3'sd1;
     report("mode_changes", ok,
-           $sformatf("checker bits %0d then %0d after re-entry, sweeps %0d untrained, gain %0d taps %0d/%0d",
+           $sformatf("checker bits %0d then %0d untrained, sweeps %0d untrained, gain %0d taps %0d/%0d",
                      bits_first, bits_again, sweeps_read, ctle_gain, dut.tap_sum, dut.tap_diff));
   endtask
 
@@ -875,6 +927,22 @@ module test_rx_logic;
     read_register(low, low_half);
     read_register(low + 6'd1, high_half);
     value = {high_half, low_half};
+  endtask
+
+  task automatic release_reset(input int delay, output int to_word, output int to_valid);
+    @(posedge clk_2g);
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk_2g);
+    #(delay) rst_n = 1'b1;
+    word_rise = -1;
+    to_word = 0;
+    to_valid = 0;
+    while (!data_valid && to_valid < 100) begin
+      @(posedge clk_2g);
+      #1 to_valid++;
+      if (clk_word && to_word == 0)
+        to_word = to_valid;
+    end
   endtask
 
   task automatic wait_words(input int count);
@@ -938,8 +1006,9 @@ module test_rx_logic;
 
   initial begin
     logic [15:0] value;
-    logic [31:0] bits_counted, errors_counted;
+    logic [31:0] bits_counted, errors_counted, bits_first, bits_again;
     int window_start, window_end, second_start, matching, expected_bits;
+    int to_word [3], to_valid [3];
     int wrong, off_reference, reference_total, settings;
     int wrong_swapped, wrong_zero, wrong_heavy, wrong_edge_diff, wrong_edge_sum;
     longint latency_first, latency_last, first_bit, last_bit;
@@ -950,9 +1019,11 @@ module test_rx_logic;
       $dumpvars(0, test_rx_logic);
     end
 
-    // asynchronous reset needs a falling edge, because clk_word stops while it is held
+    // Asynchronous reset needs a falling edge, because clk_word stops while it is held. The
+    // clk_word domain leaves reset on the second clk_word edge after release.
     #100 rst_n = 1'b0;
     #1030 rst_n = 1'b1;
+    wait_words(3);
 
     // registers
     ok = ctle_gain == 3'd0 && det_code == 6'd0 && data_valid == 1'b0;
@@ -1040,10 +1111,33 @@ module test_rx_logic;
 
     check_mode_changes();
 
-    // checker on clean data, then with one flipped bit
+    // The checker counts from the eighth word after trained rises, and trained is forced here
+    // because this lane is not trained.
     h1_mv = 70;
     h2_mv = 20;
     set_taps(2, 1);
+    mode = 2'd1;
+    wait_words(SETTLE_WORDS);
+    force dut.trained = 1'b1;
+    wait_words(7);
+    read_counter(CHK_BITS_LO, bits_counted);
+    ok = bits_counted == 0;
+    wait_words(13);
+    read_counter(CHK_BITS_LO, bits_first);
+    read_counter(CHK_ERRS_LO, errors_counted);
+    ok &= bits_first == 32 * 13 && errors_counted == 0;
+    mode = 2'd0;
+    wait_words(4);
+    mode = 2'd1;
+    wait_words(3);
+    read_counter(CHK_BITS_LO, bits_again);
+    mode = 2'd0;
+    ok &= bits_again == 32 * 3;
+    report("checker_trained", ok,
+           $sformatf("%0d bits 7 words after trained rose, %0d bits %0d errors 13 words later, %0d bits 3 words after re-entry",
+                     bits_counted, bits_first, errors_counted, bits_again));
+
+    // checker on clean data, then with one flipped bit
     wait_words(SETTLE_WORDS);
     write_register(CHK_CTRL, 16'h0001);
     wait_words(2);
@@ -1078,6 +1172,7 @@ module test_rx_logic;
     report("checker_flip", ok,
            $sformatf("bits %0d (expected %0d), errors %0d (expected 3 for one flipped bit)",
                      bits_counted, expected_bits, errors_counted));
+    release dut.trained;
 
     channel_on = 1'b0;
     check_sar();
@@ -1092,6 +1187,19 @@ module test_rx_logic;
       check_training();
       check_modes();
     end
+
+    // Reset released just after a rising edge of clk_2g, at a falling edge and just before a
+    // rising edge. Each synchroniser holds its domain for two edges, so clk_word first rises on
+    // the sixth rising edge of clk_2g and data_valid on the 46th.
+    ok = 1'b1;
+    for (int i = 0; i < 3; i++) begin
+      release_reset(i == 0 ? 1 : i == 1 ? HALF_PERIOD : CLK_2G_PERIOD - 1, to_word[i],
+                    to_valid[i]);
+      ok &= to_word[i] == 6 && to_valid[i] == 46;
+    end
+    report("reset_release", ok,
+           $sformatf("rising edges of clk_2g to clk_word %0d %0d %0d, to data_valid %0d %0d %0d",
+                     to_word[0], to_word[1], to_word[2], to_valid[0], to_valid[1], to_valid[2]));
 
     // whole-run monitors
     report("word_clock", word_periods > 100 && word_clock_faults == 0,
