@@ -187,7 +187,8 @@ Logic
    * - clk_2g, rst_n
      - in
      - 1
-     - logic clock, asynchronous active-low reset
+     - logic clock, active-low reset, asserted asynchronously and released through a two-stage
+       synchroniser in each clock domain
    * - therm0 … therm3
      - in
      - 7
@@ -237,6 +238,12 @@ T(+1, +1) = SUM, T(−1, −1) = −SUM, T(+1, −1) = DIFF and T(−1, +1) = �
 SUM and DIFF are h1 + h2 and h1 − h2, each rounded on its own, so no threshold is more than
 25 mV from its exact value.
 
+Reset acts at once on every flop. On release the ``clk_2g`` domain leaves reset on the second
+rising edge of ``clk_2g``, so ``clk_word`` first rises on the sixth, and the ``clk_word`` domain
+leaves reset on the second rising edge of ``clk_word``. A register write must therefore wait for
+the third ``clk_word`` edge after release, and ``data_valid`` first rises on the 46th rising edge
+of ``clk_2g``.
+
 Training
 ~~~~~~~~
 
@@ -269,10 +276,11 @@ data, but ``trained`` then stays low. ``trained`` rises at step 8 only if ``erro
      - 2 240
      - 3 320
    * - 4 CTLE offset trim
-     - two SARs, each of 7 decisions of 256 pooled samples, for c0 and then for the dither span
+     - a SAR of 7 decisions of 256 pooled samples for c0, the steepness check at c0 ± 2, and a
+       SAR of 7 decisions for the dither span
      - idle_request
-     - 4 480
-     - 5 560
+     - 5 120
+     - 6 200
    * - 5 detector baseline
      - 64 codes of 256 samples
      -
@@ -291,7 +299,7 @@ data, but ``trained`` then stays low. ``trained`` rises at step 8 only if ``erro
 
 Each time-out is the step's length, plus the 56 UI from the comparator latch to the counting
 ``clk_word`` edge, plus 1 024 UI for the handshakes between blocks. The time-outs sum to
-874 440 UI, below 2\ :sup:`20` UI. After every change of a trim, CTLE offset or detector code the
+875 080 UI, below 2\ :sup:`20` UI. After every change of a trim, CTLE offset or detector code the
 first two words are discarded.
 
 Each SAR searches the signed code −31 … +31 in six decisions and sets the code just above the
@@ -308,10 +316,23 @@ output offset. Each of h0, h1 and h2 moves by its step times sign(L − δ − E
 and h\ :sub:`dc` by its step times the sign alone, where δ is the dither described below. Steps are
 1 mV for the first 256 words of a gain run or 2 048 words of the adaptation, and 0.25 mV after.
 Each run ends on the mean of h0, h1 and h2 over its last 1 024 or 8 192 words. The estimates are
-130, 0 and 0 mV after reset, and every run starts from the values that the one before it left. The
-gain step runs at every code and keeps the code whose h0 lies nearest 130 mV, the higher code on a
-tie, and fails unless some code lies within 30 mV. After the adaptation DFE_SUM = round(h1 + h2)
-and DFE_DIFF = round(h1 − h2) on the 50 mV grid, limited to ±3.
+130, 0 and 0 mV after reset, and every run starts from the values that the one before it left.
+After the adaptation DFE_SUM = round(h1 + h2) and DFE_DIFF = round(h1 − h2) on the 50 mV grid,
+limited to ±3.
+
+The gain step runs at every code and keeps the code whose h0 lies nearest 130 mV, the higher code
+on a tie, if it lies within 30 mV. Otherwise it keeps the code with the largest usable level
+U = h0 − max(\|S − round(S)\|, \|D − round(D)\|), where S = h1 + h2, D = h1 − h2 and the rounding
+is that of DFE_SUM and DFE_DIFF, provided U is at least 62 mV. When no code qualifies, the step
+fails with error 6 as soon as the last code has run. The 62 mV is the specification's 50 mV margin
+plus the 12 mV budget for the trimmed comparator offset, which the logic cannot see but whose
+limit is a row of its own. The pre-cursor, h3 onwards and ripple lines of the margin budget (27 to
+36 mV) are left out, because they depend on the channel and the board, and the margin rows hold
+them. A code inside the 30 mV window has U of at least 75 mV while \|S\| and \|D\| stay below 175 mV,
+so it also passes the rule. A run
+counts only when each sign of d0 makes up at least a quarter of the updates in its last window,
+because on an idle line the decisions take one sign and h0 and h\ :sub:`dc` then move together to
+any value (about 91 mV at every code in the logic bench).
 
 Sign-sign LMS against a 3-bit flash rests on the cell centres unless the comparison is dithered,
 and the residual ISI of a well equalised channel is too small to do it. The CTLE offset DAC
@@ -330,6 +351,18 @@ The dither moves the output by up to 50 mV one way, so a level is measured witho
 the direction of the dither, lies beyond ±175 mV. At a gain code where h0 + h1 − \|h2\| passes
 200 mV the level h0 + h1 is bounded rather than measured, and h0 there reads low.
 
+Between the two searches step 4 checks that the line is idle. It takes 256 pooled samples of the
+four k = 3 comparators at c0 − 2 and at c0 + 2 (clamped to ±31), and fails with error 2 unless the
+fraction of ones falls by at least 40 points (103 samples) from the first code to the second. On
+an idle line the fraction follows the comparator noise across the trip. In the model at tt (the
+``model`` bench at tt on commit 7ab33f8) the noise is 2.80 mV rms and the smallest step of the
+offset DAC is 1.8 mV. The trip lies between c0 − 1 and c0, so at least one step separates it
+from c0 − 2 and three from c0 + 2, and the fraction falls by at least
+Φ(1.8 / 2.8) + Φ(5.4 / 2.8) − 1, which is 71 points. With the ss figures of the results table
+(3.03 mV of noise, 23 codes a flash cell, so smallest steps near 1.5 mV) it falls by at least 63
+points. With data on the line almost no sample lies within four codes of the trip, the fraction
+stays near one half at both codes, and the step fails.
+
 .. list-table::
    :header-rows: 1
 
@@ -337,6 +370,9 @@ the direction of the dither, lies beyond ±175 mV. At a gain code where h0 + h1 
      - Meaning
    * - 0
      - no failure
+   * - 2
+     - in step 4 the pooled fraction of ones fell by less than 40 points from c0 − 2 to c0 + 2,
+       so the line was not idle during calibration
    * - 3
      - a comparator trim ended at ±31 still asking for more
    * - 4
@@ -344,8 +380,10 @@ the direction of the dither, lies beyond ±175 mV. At a gain code where h0 + h1 
        span came out below 8 codes
    * - 5
      - the detector baseline lies outside codes 8 to 56
+   * - 6
+     - no gain code was usable
    * - 8 + step
-     - that step timed out; 14 is a gain step in which no code came within 30 mV of 130 mV
+     - that step timed out
 
 Modes
 ~~~~~
@@ -358,7 +396,7 @@ Modes
    * - 0 mission
      - nothing
    * - 1 PRBS check
-     - checker counters, restarted on entry
+     - checker counters, restarted on entry and when counting begins after training
    * - 2 noise scan
      - detector sweep, DROOP and SWEEPS, restarted on entry, once trained
 
@@ -368,7 +406,10 @@ noise scan the detector sweep repeats, and at the end of each sweep DROOP is set
 negative, and SWEEPS counts completed sweeps, one every 69 632 UI.
 
 The PRBS7 checker (x\ :sup:`7` + x\ :sup:`6` + 1) is self-synchronising on the decided bits, so
-one wrong bit counts as three errors.
+one wrong bit counts as three errors. It counts only on a trained lane, from the eighth word after
+``trained`` rises, because words decided under the last dither values are still in the pipeline
+until then, and its counters restart at that word. A host that writes the codes itself sets bit 1
+of CHK_CTRL, and the checker then counts in PRBS check without training.
 
 Registers
 ~~~~~~~~~
@@ -401,8 +442,9 @@ combinationally. Unlisted addresses read 0.
      - current detector tap
    * - 0x05
      - CHK_CTRL
-     - write
-     - bit 0 clears the checker counters
+     - read, write
+     - bit 0 clears the checker counters, bit 1 lets the checker count before training ends and
+       holds until reset
    * - 0x06
      - CTLE_OFFSET
      - read

@@ -410,3 +410,27 @@ Trim reach halved by doubled wire loads
    every cell's share of the node. The split between the two was not examined, and the weights
    were not changed, since layout on ASAP7 is only estimated. The reach at doubled load stays
    listed as open.
+
+Logic repairs of the third review round
+---------------------------------------
+
+An idle line passed the gain step's fallback
+   With the transmitter idle throughout, the gain step adapted h0 to about 91 mV at every code
+   (logic bench, case ``gain_without_data``). The decisions then take one sign, so h0 and the
+   offset estimate receive the same updates and settle together wherever the flash level puts
+   their sum. The 30 mV window had rejected 91 mV only by 9 mV, and the new usable-level rule
+   accepted it. A gain run now counts only when each sign of d0 makes up a quarter of the updates
+   in its last window, and the case ends in error 6 at the end of the scan.
+
+Register writes lost after the reset synchroniser
+   With the reset released through synchronisers, the model's lane and ``program()`` wrote the
+   DFE codes on the second ``clk_word`` edge after release, the edge on which the word domain
+   leaves reset, and the writes were dropped (``test_model``, lane end to end, bit errors on the
+   synthetic waveforms). The driver now waits for two ``clk_word`` rises after release before it
+   writes. Verilated flops also start at zero, so the synchronisers' outputs never fell on the
+   first reset, and the driver now runs the clock with ``rst_n`` high before it pulls it low.
+
+Checker silent on a lane whose codes are written
+   Counting only on a trained lane left the lane bench's checker at zero bits, because the lane
+   runs a logic that is programmed rather than trained (``test_model``, lane checker counts). Bit
+   1 of CHK_CTRL lets the checker count without training, and the lane sets it.
