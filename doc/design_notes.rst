@@ -427,8 +427,7 @@ Register writes lost after the reset synchroniser
    DFE codes on the second ``clk_word`` edge after release, the edge on which the word domain
    leaves reset, and the writes were dropped (``test_model``, lane end to end, bit errors on the
    synthetic waveforms). The driver now waits for two ``clk_word`` rises after release before it
-   writes. Verilated flops also start at zero, so the synchronisers' outputs never fell on the
-   first reset, and the driver now runs the clock with ``rst_n`` high before it pulls it low.
+   writes.
 
 Checker silent on a lane whose codes are written
    Counting only on a trained lane left the lane bench's checker at zero bits, because the lane
