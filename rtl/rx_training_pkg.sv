@@ -24,10 +24,10 @@ package rx_training_pkg;
   localparam int CODE_WORDS     = 32;
   localparam int SWEEP_WORDS    = DETECTOR_CODES * (DISCARD_WORDS + CODE_WORDS);
 
-  // The CTLE offset step checks that the pooled fraction of ones falls by 40 points (103 of 256
-  // samples) from c0 - 2 to c0 + 2. At tt the comparator noise is 2.8 mV rms and the DAC step
-  // 2.8 mV, 2.2 mV at ss with 3.0 mV of noise. With the trip anywhere between c0 - 1 and c0 an
-  // idle line moves the fraction by at least 70 points, while data at 130 mV moves it by a few.
+  // The CTLE offset step fails unless the pooled fraction of ones falls by 40 points (103 of 256
+  // samples) from c0 - 2 to c0 + 2. With 2.8 mV of noise and DAC steps of 1.8 mV at the least
+  // (tt, 3.0 mV and about 1.5 mV at ss) an idle line moves it by 63 points or more, and data at
+  // 130 mV by a few.
   localparam int STEEP_CODES = 2;
   localparam int STEEP_ONES  = 103;
 
@@ -71,10 +71,12 @@ package rx_training_pkg;
                                   OFFSET_TIMEOUT_UI + BASELINE_TIMEOUT_UI + GAIN_TIMEOUT_UI +
                                   ADAPT_TIMEOUT_UI;
 
-  // Estimates are in 0.25 mV, and flash levels lie 50 mV apart. The gain step fails unless
-  // some code's data level lies within 30 mV of 130 mV. The dither moves the output by 0 to
-  // 50 mV one way, so a symbol is used only while its expected level, moved by half the dither,
-  // lies within 175 mV. The outer codes then act as 50 mV cells for every dither value.
+  // Estimates are in 0.25 mV, and flash levels lie 50 mV apart. The gain step keeps a code whose
+  // data level lies within 30 mV of 130 mV, or else one that leaves 62 mV past the rounding of
+  // the DFE thresholds, the specification's 50 mV of margin plus 12 mV of trimmed offset. The
+  // dither moves the output by 0 to 50 mV one way, so a symbol is used only while its expected
+  // level, moved by half the dither, lies within 175 mV. The outer codes then act as 50 mV cells
+  // for every dither value.
   localparam int H0_TARGET     = 520;
   localparam int H0_WINDOW     = 120;
   localparam int USABLE_MIN    = 248;
