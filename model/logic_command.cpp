@@ -323,7 +323,7 @@ LogicCase baseline_out_of_range(std::ostream&)
     return checks.result("baseline_out_of_range");
 }
 
-// The gain step must end on its own error when the scan ends, well before its time-out.
+// The gain step must fail with its own error when the scan ends, before its time-out.
 LogicCase gain_without_data(std::ostream& log)
 {
     Checks checks;
@@ -487,7 +487,7 @@ LogicCase dr12_channel(std::ostream& log)
                   "gain code " + std::to_string(expected_gain) + " (h0 nearest 130 mV)");
     double skipped = skipped_fraction(cursors, codes.ctle_offset >= 0);
     checks.note(format("skip rule drops %.1f %% of the patterns", 100 * skipped));
-    checks.expect(skipped >= 0.25, "skip rule drops at least a quarter of the updates");
+    checks.expect(skipped >= 0.25, "skip rule drops at least a quarter of the patterns");
     checks.expect(nearest_threshold(codes.dfe_sum, h1 + h2), "dfe_sum selects the threshold nearer the true h1 + h2");
     checks.expect(nearest_threshold(codes.dfe_diff, h1 - h2), "dfe_diff selects the threshold nearer the true h1 - h2");
     if (run.trained) {
@@ -616,7 +616,7 @@ LogicCase reset_mid_training(std::ostream&)
     return checks.result("reset_mid_training");
 }
 
-// The checker must count from the rise of trained alone with the mode held at PRBS check from reset.
+// With the mode held at PRBS check from reset, the checker must count only after trained rises.
 LogicCase checker_from_reset(std::ostream&)
 {
     Checks checks;
@@ -695,8 +695,8 @@ LogicCase no_usable_gain(std::ostream& log)
     return checks.result("no_usable_gain");
 }
 
-// Adjacent codes 3 and 4 with a true h0 of 110 and 132 mV, where an undithered estimate would rest
-// on the 100 and 150 mV flash levels.
+// Adjacent codes 3 and 4 with a true h0 of 110 and 132 mV lie in one flash cell, so an undithered
+// estimate would read both as its 125 mV centre.
 LogicCase adjacent_gain_codes(std::ostream& log)
 {
     Checks checks;
