@@ -625,7 +625,7 @@ module test_rx_logic;
     end
 
   task automatic check_training();
-    logic [15:0] value;
+    logic [15:0] value, baseline_read;
     int words, trim_wrong, h0_mv, h1_mv, h2_mv;
     bit ok;
 
@@ -657,9 +657,12 @@ module test_rx_logic;
            $sformatf("CTLE_OFFSET %0d (expected 5, trip at 4.73 codes)",
                      signed_code(value[5:0])));
 
+    // The baseline holds 40 whole codes and about 6.7 % of the samples at code 40, where the
+    // detector's 0.8 mV residual offset leaves 0.3 mV against 0.2 mV of noise.
     ok = 1'b1;
     read_register(6'h0C, value);   ok &= value == 16'h0810;
-    read_register(6'h07, value);   ok &= value == 16'd2560;
+    read_register(6'h07, value);   ok &= value >= 16'd2562 && value <= 16'd2567;
+    baseline_read = value;
     read_register(DET_CODE, value); ok &= value == 16'd40 && det_code == 6'd40;
     read_register(CTLE_GAIN, value); ok &= value == 16'd3 && ctle_gain == 3'd3;
     read_register(6'h0D, value);   h0_mv = $signed(value) / 4;
@@ -671,9 +674,9 @@ module test_rx_logic;
     read_register(DFE_DIFF, value); ok &= value == 16'd1;
     ok &= trained && error == 4'd0 && !cal_en && !cal_input && !fast_charge && !idle_request;
     report("training", ok,
-           $sformatf("%0d words (%0d UI), error %0d, gain %0d, h0 %0d h1 %0d h2 %0d mV, taps %0d/%0d, baseline code %0d",
+           $sformatf("%0d words (%0d UI), error %0d, gain %0d, h0 %0d h1 %0d h2 %0d mV, taps %0d/%0d, baseline code %0d, DET_BASELINE %0d",
                      words, words * 32, error, ctle_gain, h0_mv, h1_mv, h2_mv, dut.tap_sum,
-                     dut.tap_diff, det_code));
+                     dut.tap_diff, det_code, baseline_read));
   endtask
 
   // modes after training keep every code and restart only their own counters
