@@ -806,6 +806,83 @@ module test_rx_logic;
                      signed_code(unit_ctle_offset), offset_words));
   endtask
 
+  // steepness check of the CTLE offset step through rx_dither, c0 given as found
+  logic [223:0] steep_word = '0;
+  logic         steep_offset = 1'b0, steep_start = 1'b0, steep_count = 1'b0;
+  logic         steep_decide = 1'b0;
+  logic [5:0]   steep_c0 = '0;
+  logic [5:0]   steep_code, steep_span;
+  logic         steep_done, steep_fail, steep_flat, steep_up;
+  logic signed [6:0] steep_measured;
+
+  rx_dither unit_dither (
+    .clk_word(unit_clk), .rst_n(unit_rst_n), .word(steep_word), .offset_active(steep_offset),
+    .start(steep_start), .count(steep_count), .decide(steep_decide), .offset_code(steep_c0),
+    .offset_done(1'b1), .offset_fail(1'b0), .dithering(1'b0), .dither(6'd0),
+    .ctle_offset(steep_code), .step_done(steep_done), .step_fail(steep_fail),
+    .step_flat(steep_flat), .span_measured(steep_measured), .span(steep_span),
+    .dither_up(steep_up)
+  );
+
+  // Ones of the k = 3 comparators over the 256 counted samples at each code, none at any other
+  // code. The first slot must hold c0 - 2 and the second c0 + 2, clamped to 31.
+  task automatic run_steep(input int c0, input int ones_low, input int ones_high,
+                           output bit passed, output bit flat, output int code_low,
+                           output int code_high);
+    int ones;
+    unit_reset();
+    steep_c0 = 6'({c0 < 0, 5'(c0 < 0 ? -c0 : c0)});
+    steep_offset = 1'b1;
+    steep_start = 1'b1;
+    tick();
+    steep_start = 1'b0;
+    code_low = 99;
+    code_high = 99;
+    for (int w = 0; w < 20; w++) begin
+      steep_count = w % 10 >= 2;
+      steep_decide = w % 10 == 9;
+      #1;
+      if (w == 5) code_low = signed_code(steep_code);
+      if (w == 15) code_high = signed_code(steep_code);
+      ones = signed_code(steep_code) == c0 - 2 ? ones_low :
+             signed_code(steep_code) == (c0 + 2 > 31 ? 31 : c0 + 2) ? ones_high : 0;
+      ones = ones / 8 + ((w % 10) - 2 < ones % 8 ? 1 : 0);
+      steep_word = '0;
+      for (int i = 0; i < 32; i++)
+        steep_word[7 * i + 3] = i < ones;
+      tick();
+    end
+    steep_count = 1'b0;
+    steep_decide = 1'b0;
+    passed = !steep_done && !steep_flat;
+    flat = steep_done && steep_fail && steep_flat;
+    steep_offset = 1'b0;
+  endtask
+
+  task automatic check_steepness();
+    bit passed, flat;
+    int low, high, faults;
+    string detail;
+    faults = 0;
+    run_steep(3, 180, 77, passed, flat, low, high);
+    if (!passed || low != 1 || high != 5) faults++;
+    detail = $sformatf("c0 3, 180 to 77 ones: %s at codes %0d and %0d", passed ? "passes" : "fails",
+                       low, high);
+    run_steep(3, 180, 78, passed, flat, low, high);
+    if (!flat) faults++;
+    detail = {detail, $sformatf(", 180 to 78: %s", flat ? "flat" : "passes")};
+    run_steep(3, 77, 180, passed, flat, low, high);
+    if (!flat) faults++;
+    detail = {detail, $sformatf(", 77 to 180: %s", flat ? "flat" : "passes")};
+    run_steep(-3, 200, 20, passed, flat, low, high);
+    if (!passed || low != -5 || high != -1) faults++;
+    detail = {detail, $sformatf(", c0 -3: codes %0d and %0d", low, high)};
+    run_steep(30, 200, 20, passed, flat, low, high);
+    if (!passed || low != 28 || high != 31) faults++;
+    detail = {detail, $sformatf(", c0 30: codes %0d and %0d", low, high)};
+    report("steepness", faults == 0, detail);
+  endtask
+
   // every register address against distinct inputs
   logic [5:0]  map_address = '0;
   logic [15:0] map_data;
@@ -1180,6 +1257,7 @@ module test_rx_logic;
     channel_on = 1'b0;
     check_sar();
     check_trim();
+    check_steepness();
     check_detector();
     check_noise_scan();
     check_sequencer();
