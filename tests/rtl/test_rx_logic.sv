@@ -1025,6 +1025,24 @@ module test_rx_logic;
     end
   endtask
 
+  // a write of 5 to CTLE_GAIN held over the given clk_word edge after a release
+  task automatic write_after_release(input int edge_number, output logic [2:0] gain);
+    @(posedge clk_2g);
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk_2g);
+    #1 rst_n = 1'b1;
+    word_rise = -1;
+    repeat (edge_number - 1) @(posedge clk_word);
+    @(negedge clk_word);
+    reg_addr = CTLE_GAIN;
+    reg_wdata = 16'h0005;
+    reg_we = 1'b1;
+    @(negedge clk_word);
+    reg_we = 1'b0;
+    reg_addr = '0;
+    gain = ctle_gain;
+  endtask
+
   task automatic wait_words(input int count);
     repeat (count) @(negedge clk_word);
   endtask
@@ -1089,6 +1107,7 @@ module test_rx_logic;
     logic [31:0] bits_counted, errors_counted, bits_first, bits_again;
     int window_start, window_end, second_start, matching, expected_bits;
     int to_word [3], to_valid [3];
+    logic [2:0] gain_second, gain_third;
     int wrong, off_reference, reference_total, settings;
     int wrong_swapped, wrong_zero, wrong_heavy, wrong_edge_diff, wrong_edge_sum;
     longint latency_first, latency_last, first_bit, last_bit;
@@ -1278,6 +1297,11 @@ module test_rx_logic;
                     to_valid[i]);
       ok &= to_word[i] == 6 && to_valid[i] == 46;
     end
+    write_after_release(2, gain_second);
+    write_after_release(3, gain_third);
+    report("reset_write", gain_second == 3'd0 && gain_third == 3'd5,
+           $sformatf("CTLE_GAIN written over clk_word edge 2 after release reads %0d, over edge 3 %0d",
+                     gain_second, gain_third));
     report("reset_release", ok,
            $sformatf("rising edges of clk_2g to clk_word %0d %0d %0d, to data_valid %0d %0d %0d",
                      to_word[0], to_word[1], to_word[2], to_valid[0], to_valid[1], to_valid[2]));
