@@ -499,7 +499,7 @@ Board requirements
      - 10 nF on each side, so the fast charge settles the pads inside the settle step
    * - Far transmitter
      - holds 0 V differential at its common mode while ``idle_request`` is high, because no on-die
-       short removes its data during calibration; training ends with error 2 when it does not
+       short removes its data during calibration. Training ends with error 2 when it does not.
    * - VREFH, VREFL
      - 0.525 V and 0.375 V from 20 Ω with 100 nF at the pin
    * - VDETH, VDETL
