@@ -28,11 +28,23 @@ WINDOW_FLAT = 90e-12
 WINDOW_RAMP = 10e-12
 WINDOW_AREA = WINDOW_FLAT + WINDOW_RAMP
 READ_DELAY = 330e-12
-MOVE_DELAY = 100e-12
+# the servo's step, reset and target change on the source clock's falling ramp, whose corners are
+# breakpoints already; every other breakpoint costs about four short steps after it
+MOVE_DELAY = 237.5e-12
+CLOCK_RAMP = 25e-12
 CONDITION_DELAY = 400e-12
-# 5 ps and 3 ps stalled on most comparators with mismatch, and 3 ps moved a trip by 0.6 mV against
-# 2 ps; 2 ps and 1 ps agreed to 0.2 mV
+# 5 ps and 3 ps stalled on most comparators with mismatch
 MAX_STEP = "2p"
+
+# solver pace
+# a trip deck needs its short step only from the rising edge to the end of regeneration (the
+# latches switch up to 125 ps after the source edge at ss) and through the reset after the falling
+# edge; windows are (start, end, pace frequency) about the source edge
+PACED_MAX_STEP = "20p"
+PACE_WINDOWS = [(-15e-12, 135e-12, 65e9), (240e-12, 340e-12, 65e9)]
+PACE_RAMP = 10e-12
+PACE_PHASES = 3
+PHASE_LEAD = 100e-12
 SOURCE_OHM = 280
 CLOCK_PIN_F = 2.6e-15
 UNDECIDED_MARGIN = 0.2
@@ -71,13 +83,13 @@ def edge_time(cycle):
     return FIRST_EDGE + cycle * CYCLE
 
 
-def step_pwl(values, change_at):
-    """PWL of a value held per slot, moving over 10 ps ramps at the times change_at(slot)."""
+def step_pwl(values, change_at, ramp=10e-12):
+    """PWL of a value held per slot, moving over a ramp at the times change_at(slot)."""
     points = [(0.0, values[0])]
     for slot in range(1, len(values)):
         if values[slot] != values[slot - 1]:
             moment = change_at(slot)
-            points += [(moment, values[slot - 1]), (moment + 10e-12, values[slot])]
+            points += [(moment, values[slot - 1]), (moment + ramp, values[slot])]
     return "pwl(" + " ".join(f"{t:.6e} {v:.9g}" for t, v in points) + ")"
 
 
@@ -108,90 +120,160 @@ def servo_schedule(segments):
     return steps, resets, targets, firsts
 
 
-def trip_deck(env, seed, c, segments, vdd):
-    """One comparator with its clock buffer and latch on the ladder, a servo finding its trip per segment.
+def comparator_servo(c, segments, vdd):
+    """Comparator c with its latch, code drives and servo, on the deck's clock ck and ladder.
 
-    The servo state x is the differential input behind the source resistors. In each segment it is
-    held at the start while the conditions settle, then moves by halving steps against each
-    latched decision.
+    The servo state x_c is the differential input behind the source resistors. In each segment it
+    is held at the start while the conditions settle, then moves by halving steps against each
+    latched decision. Returns the lines, the node sets, the stop time and the first decision cycles.
     """
-    slice_index, level, unit, latch_unit, clock_unit = comparator_place(c)
+    level, unit, latch_unit = comparator_place(c)[1:4]
     steps, resets, targets, firsts = servo_schedule(segments)
-    cycles = len(steps)
-    stop = edge_time(cycles - 1) + READ_DELAY + 50e-12
     starts = [first - part["settle"] for first, part in zip(firsts, segments)]
     on_cycle = lambda slot: edge_time(slot) + MOVE_DELAY
     on_segment = lambda slot: edge_time(starts[slot] - 1) + CONDITION_DELAY
-    pins = LEVELS + 1 if slice_index in (0, 4) else LEVELS
-    lines = [f"* comparator {c} trip servo, mismatch seed {seed}", includes(env, seed).rstrip(),
-             f"vavdd avdd 0 {{vdd}}",
-             "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
-             "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder",
-             "",
-             "* clock through the slice buffer",
-             f"vck cksrc 0 pulse(0 {{vdd}} {FIRST_EDGE - 12.5e-12:.6e} 25p 25p 225p 500p)",
-             "rck cksrc ckin 50",
-             f"xclock ckin ck avdd 0 rx_clock_buffer unit={clock_unit}",
-             f"cpins ck 0 {(pins - 1) * CLOCK_PIN_F:.4g} $ clock pins of the other comparators on the buffer",
-             "",
-             "* comparator and latch"]
+    node = lambda name: f"{name}_{c}"
     if c == DETECTOR:
-        common = "{vdd/2}"
-        lines.append(f"xcomp inp tap tap tap calp caln ck cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn avdd 0 "
-                     f"rx_comparator unit={unit}")
-        negative, cal_taps = "tap", ("tap", "tap")
+        common, negative = "{vdd/2}", node("tap")
+        references = cal_taps = (negative, negative)
     else:
-        common = f"{SLICE_CM}"
-        lines.append(f"xcomp inp inn t{level} t{6 - level} calp caln ck cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn avdd 0 "
-                     f"rx_comparator unit={unit}")
-        negative, cal_taps = "inn", (f"t{level}", f"t{6 - level}")
-    lines.append(f"xlatch outp outn q qb avdd 0 rx_sr_latch unit={latch_unit}")
+        common, negative = f"{SLICE_CM}", node("inn")
+        references = cal_taps = (f"t{level}", f"t{6 - level}")
+    trims = " ".join(node(pin) for pin in ("trs", "tr4", "tr3", "tr2", "tr1", "tr0"))
+    lines = [f"* comparator {c}",
+             f"xcomp{c} {node('inp')} {negative} {references[0]} {references[1]} {node('calp')} {node('caln')} ck "
+             f"{node('cal_en')} {trims} {node('outp')} {node('outn')} avdd 0 rx_comparator unit={unit}",
+             f"xlatch{c} {node('outp')} {node('outn')} {node('q')} {node('qb')} avdd 0 rx_sr_latch unit={latch_unit}"]
 
-    lines += ["", "* static codes as logic levels through 1 kohm"]
     drives = {"cal_en": [part["cal_en"] for part in segments]}
     bits = [sign_magnitude(part["code"]) for part in segments]
     drives["trs"] = [sign for sign, _ in bits]
     for bit in range(5):
         drives[f"tr{bit}"] = [(magnitude >> bit) & 1 for _, magnitude in bits]
     for pin, levels in drives.items():
-        lines.append(f"v{pin} d{pin} 0 {step_pwl([level * vdd for level in levels], on_segment)}")
-        lines.append(f"r{pin} d{pin} {pin} 1k")
+        lines.append(f"v{pin}_{c} d{pin}_{c} 0 {step_pwl([level * vdd for level in levels], on_segment)}")
+        lines.append(f"r{pin}_{c} d{pin}_{c} {node(pin)} 1k")
 
-    lines += ["", "* servo",
-              f"vwindow window 0 pulse(0 1 {FIRST_EDGE + WINDOW_START - WINDOW_RAMP / 2:.6e} {WINDOW_RAMP:.3g} "
-              f"{WINDOW_RAMP:.3g} {WINDOW_FLAT:.3g} {CYCLE:.3g})",
-              f"vstep step 0 {step_pwl(steps, on_cycle)}",
-              f"vreset reset 0 {step_pwl(resets, on_cycle)}",
-              f"vtarget target 0 {step_pwl(targets, on_cycle)}",
-              f"vcm cm 0 {step_pwl([part['cm'] for part in segments], on_segment)}",
-              # the state sits on 1 pF, because on a farad no step cut recovered from a stall.
-              # the reset pull has a 10 ps time constant, so the start is exact well inside one window
-              f"bservo 0 x i = 1e-12 * v(window) * (v(reset) * (v(target) - v(x)) * 1e11 + "
-              f"(v(q) > {vdd / 2:.6g} ? -1 : 1) * v(step) / {WINDOW_AREA:.6e})",
-              "cx x 0 1p",
-              "rx x target 1e15",
-              f"bsigp sigp 0 v = {common} + v(cm) + v(x) / 2",
-              f"bsign sign 0 v = {common} + v(cm) - v(x) / 2",
-              f"rsigp sigp inp {SOURCE_OHM}",
-              f"rsign sign {negative} {SOURCE_OHM}",
+    x = node("x")
+    lines += [f"vstep_{c} {node('step')} 0 {step_pwl(steps, on_cycle, CLOCK_RAMP)}",
+              f"vreset_{c} {node('reset')} 0 {step_pwl(resets, on_cycle, CLOCK_RAMP)}",
+              f"vtarget_{c} {node('target')} 0 {step_pwl(targets, on_cycle, CLOCK_RAMP)}",
+              f"vcm_{c} {node('cm')} 0 {step_pwl([part['cm'] for part in segments], on_segment)}",
+              f"bservo_{c} 0 {x} i = 1e-12 * v(window) * (v({node('reset')}) * (v({node('target')}) - v({x})) * 1e11 + "
+              f"(v({node('q')}) > {vdd / 2:.6g} ? -1 : 1) * v({node('step')}) / {WINDOW_AREA:.6e})",
+              f"cx_{c} {x} 0 1p",
+              f"rx_{c} {x} {node('target')} 1e15",
+              f"bsigp_{c} {node('sigp')} 0 v = {common} + v({node('cm')}) + v({x}) / 2",
+              f"bsign_{c} {node('sign')} 0 v = {common} + v({node('cm')}) - v({x}) / 2",
+              f"rsigp_{c} {node('sigp')} {node('inp')} {SOURCE_OHM}",
+              f"rsign_{c} {node('sign')} {negative} {SOURCE_OHM}",
               # in calibration the signal gates sit on the calibration inputs, so the servo moves
               # those about the comparator's own taps, and x is then the trip less the tap difference
-              f"bcalsp calsp 0 v = v({cal_taps[0]}) + v(x) / 2",
-              f"bcalsn calsn 0 v = v({cal_taps[1]}) - v(x) / 2",
-              f"rcalsp calsp calp {SOURCE_OHM}",
-              f"rcalsn calsn caln {SOURCE_OHM}",
-              "",
-              # the latch holds its state through the reset phase, so the operating point has two
-              # answers and the solver can wander between them
-              f".nodeset v(q)=0 v(qb)={vdd:g}",
+              f"bcalsp_{c} {node('calsp')} 0 v = v({cal_taps[0]}) + v({x}) / 2",
+              f"bcalsn_{c} {node('calsn')} 0 v = v({cal_taps[1]}) - v({x}) / 2",
+              f"rcalsp_{c} {node('calsp')} {node('calp')} {SOURCE_OHM}",
+              f"rcalsn_{c} {node('calsn')} {node('caln')} {SOURCE_OHM}", ""]
+    # the latch holds its state through the reset phase, so the operating point has two answers and
+    # the solver can wander between them
+    nodesets = [f"v({node('q')})=0", f"v({node('qb')})={vdd:g}"]
+    stop = edge_time(len(steps) - 1) + READ_DELAY + 50e-12
+    return lines, nodesets, stop, firsts
+
+
+def cycle_phase():
+    """A B-source expression of the time within the cycle in ps, with the clock edges at PHASE_LEAD."""
+    lead = FIRST_EDGE - PHASE_LEAD
+    return f"(time - {lead:.6e}) * 1e12 - {CYCLE * 1e12:g} * floor((time - {lead:.6e}) / {CYCLE:.6e})"
+
+
+def smooth_window(start, end, ramp=WINDOW_RAMP):
+    """A B-source expression of v(phase), 1 from start to end about the clock edge with smooth ramps and 0
+    elsewhere; its area is end - start - ramp. It sets no breakpoints."""
+    first, last = (start + PHASE_LEAD) * 1e12, (end + PHASE_LEAD) * 1e12
+    if not 0 <= first < last <= CYCLE * 1e12 or not last - first >= 2 * ramp * 1e12:
+        raise BlocksError(f"window {start * 1e12:g} to {end * 1e12:g} ps does not fit in one cycle")
+    rise = f"(v(phase) - {first:g}) / {ramp * 1e12:g}"
+    fall = f"({last:g} - v(phase)) / {ramp * 1e12:g}"
+    share = f"max(0, min(1, min({rise}, {fall})))"
+    return f"{share} * {share} * (3 - 2 * {share})"
+
+
+def pace_lines(windows=PACE_WINDOWS):
+    """Idle sines on 1 pF, switched on in each (start, end, frequency) window, whose charge error holds the
+    step short there. Three phases keep the error even over a period, because one sine let the step
+    grow at its zero crossings and threw the next step away."""
+    lines = ["* solver pace"]
+    for index, (start, end, frequency) in enumerate(windows):
+        lines.append(f"benvelope{index} envelope{index} 0 v = {smooth_window(start, end, PACE_RAMP)}")
+        for phase in range(PACE_PHASES):
+            name = f"{index}_{phase}"
+            shift = 2 * math.pi * phase / PACE_PHASES
+            lines += [f"bpace{name} pace{name} 0 v = v(envelope{index}) * sin({2 * math.pi * frequency:.6e} * time + {shift:.6f})",
+                      f"rpace{name} pace{name} paceheld{name} 1",
+                      f"cpace{name} paceheld{name} 0 1p"]
+    return lines + [""]
+
+
+def servo_deck(env, seed, plans, vdd, lumped_pins=0, paced=True):
+    """Comparators of one clock buffer on the ladder, each with its own latch and servo.
+
+    plans maps each comparator to its segments. The buffer drives their real clock pins and
+    lumped_pins more as capacitors. Returns the deck, the stop time and each comparator's first
+    decision cycles.
+    """
+    if not plans:
+        raise BlocksError("a servo deck needs a comparator")
+    clock_units = sorted({comparator_place(c)[4] for c in plans})
+    if len(clock_units) != 1:
+        raise BlocksError(f"comparators {sorted(plans)} sit on clock buffers {clock_units}, not on one")
+    body, nodesets, stops, firsts = [], [], [], {}
+    for c, segments in plans.items():
+        lines, sets, stop, firsts[c] = comparator_servo(c, segments, vdd)
+        body += lines
+        nodesets += sets
+        stops.append(stop)
+    stop = max(stops)
+    names = " ".join(str(c) for c in plans)
+    lines = [f"* comparator{'s' if len(plans) > 1 else ''} {names} trip servo, mismatch seed {seed}",
+             includes(env, seed).rstrip(),
+             "vavdd avdd 0 {vdd}",
+             "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
+             "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder",
+             "",
+             "* clock through the slice buffer",
+             f"vck cksrc 0 pulse(0 {{vdd}} {FIRST_EDGE - 12.5e-12:.6e} 25p 25p 225p 500p)",
+             "rck cksrc ckin 50",
+             f"xclock ckin ck avdd 0 rx_clock_buffer unit={clock_units[0]}"]
+    if lumped_pins:
+        lines.append(f"cpins ck 0 {lumped_pins * CLOCK_PIN_F:.4g} $ clock pins of the other comparators on the buffer")
+    lines += ["", "* time within the cycle in ps, the clock edge at the lead", f"bphase phase 0 v = {cycle_phase()}",
+              "", "* servo window"]
+    if paced:
+        lines.append(f"bwindow window 0 v = {smooth_window(WINDOW_START - WINDOW_RAMP / 2, WINDOW_START + WINDOW_FLAT + 1.5 * WINDOW_RAMP)}")
+    else:
+        lines.append(f"vwindow window 0 pulse(0 1 {FIRST_EDGE + WINDOW_START - WINDOW_RAMP / 2:.6e} {WINDOW_RAMP:.3g} "
+                     f"{WINDOW_RAMP:.3g} {WINDOW_FLAT:.3g} {CYCLE:.3g})")
+    lines.append("")
+    if paced:
+        lines += pace_lines()
+    columns = [f"{name}_{c}" for c in plans for name in ("x", "q")] + ["ck", "cksrc"]
+    lines += body
+    lines += [f".nodeset {' '.join(nodesets)}",
               # the signal gates sit behind switches, and without a shunt on every node the solver
               # stalled where calibration hands the gates from one input to the other
               ".option klu rshunt=1e9",
-              f".tran 1p {stop:.6e} 0 {MAX_STEP}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
-              "let x = v(x)", "let q = v(q)", "let ck = v(ck)", "let cksrc = v(cksrc)",
-              "wrdata trip.txt x q ck cksrc", "echo DONE", ".endc", ".end", ""]
+              f".tran 1p {stop:.6e} 0 {PACED_MAX_STEP if paced else MAX_STEP}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run"]
+    lines += [f"let {name} = v({name})" for name in columns]
+    lines += [f"wrdata trip.txt {' '.join(columns)}", "echo DONE", ".endc", ".end", ""]
     return "\n".join(lines), stop, firsts
+
+
+def trip_deck(env, seed, c, segments, vdd, paced=True):
+    """One comparator alone on its clock buffer, the other comparators' clock pins lumped."""
+    lumped = LEVELS if comparator_place(c)[0] in (0, 4) else LEVELS - 1
+    deck, stop, firsts = servo_deck(env, seed, {c: segments}, vdd, lumped_pins=lumped, paced=paced)
+    return deck, stop, firsts[c]
 
 
 def sample(times, values, moment):
@@ -243,8 +325,12 @@ def trip_from_decisions(pairs):
     return (low + high) / 2
 
 
-def segment_trips(table, segments, firsts, vdd):
-    times, x, q = table["time"], table["x"], table["q"]
+def segment_trips(table, segments, firsts, vdd, c=None):
+    """Trips of one servo's segments, read from its own columns x_c and q_c (x and q for c None)."""
+    suffix = "" if c is None else f"_{c}"
+    if "x" + suffix not in table or "q" + suffix not in table:
+        raise BlocksError(f"no columns x{suffix} and q{suffix} in the table")
+    times, x, q = table["time"], table["x" + suffix], table["q" + suffix]
     return [trip_from_decisions(decisions(times, x, q, first, part["decisions"], vdd))
             for first, part in zip(firsts, segments)]
 
@@ -265,23 +351,56 @@ def clock_delay(table, vdd):
     return crossings[1] - crossings[0]
 
 
-def run_trip_deck(env, folder, seed, c, segments, vdd):
-    """Writes, runs and reads one comparator's servo deck; returns the trip of each segment, the table
-    and the CPU seconds."""
+def clock_edges(table, vdd, low=0.1, high=0.9):
+    """Mean 10-90 % rise time and mean slope at half supply of the buffered clock's rising edges."""
+    times, values = table["time"], table["ck"]
+    starts, ends = rising_crossings(times, values, low * vdd), rising_crossings(times, values, high * vdd)
+    rises, slopes = [], []
+    for index in range(1, len(times)):
+        if not values[index - 1] < vdd / 2 <= values[index]:
+            continue
+        middle = times[index]
+        start = [t for t in starts if middle - 100e-12 < t <= middle]
+        end = [t for t in ends if middle - 5e-12 <= t < middle + 100e-12]
+        if start and end:
+            rises.append(end[0] - start[-1])
+            slopes.append((values[index] - values[index - 1]) / (times[index] - times[index - 1]))
+    if not rises:
+        raise BlocksError("the buffered clock has no whole rising edge")
+    return sum(rises) / len(rises), sum(slopes) / len(slopes)
+
+
+def run_servo_deck(env, folder, seed, plans, vdd, lumped_pins=0, paced=True):
+    """Writes, runs and reads a servo deck; returns each comparator's trips, the table and the CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "trip.sp"
-    deck, stop, firsts = trip_deck(env, seed, c, segments, vdd)
+    deck, stop, firsts = servo_deck(env, seed, plans, vdd, lumped_pins, paced)
     path.write_text(deck)
-    _, seconds = run_ngspice(path, label=f"{folder.parent.name}/{folder.name}")
+    label = f"{folder.parent.name}/{folder.name}"
+    _, seconds = run_ngspice(path, label=label)
     table_path = folder / "trip.txt"
     check_end(table_path, stop)
-    table = read_table(table_path, ["x", "q", "ck", "cksrc"])
+    table = read_table(table_path, [f"{name}_{c}" for c in plans for name in ("x", "q")] + ["ck", "cksrc"])
+    trips = {}
     try:
-        trips = segment_trips(table, segments, firsts, vdd)
+        for c, segments in plans.items():
+            trips[c] = segment_trips(table, segments, firsts[c], vdd, c)
+        rise, slope = clock_edges(table, vdd)
     except BlocksError as error:
-        raise BlocksError(f"{folder.parent.name}/{folder.name}: {error}") from None
-    say(f"# {folder.parent.name}/{folder.name}: trips " + " ".join(f"{trip * 1e3:.3f}" for trip in trips) + " mV")
+        raise BlocksError(f"{label}: {error}") from None
+    for c in plans:
+        say(f"# {label}: comparator {c} trips " + " ".join(f"{trip * 1e3:.3f}" for trip in trips[c]) + " mV")
+    say(f"# {label}: clock 10-90 % rise {rise * 1e12:.2f} ps, {slope * 1e-9:.2f} V/ns at half supply, "
+        f"{len(plans)} comparators and {lumped_pins} lumped pins on the buffer")
     return trips, table, seconds
+
+
+def run_trip_deck(env, folder, seed, c, segments, vdd):
+    """One comparator's servo deck; returns the trip of each segment, the table and the CPU seconds."""
+    lumped = LEVELS if comparator_place(c)[0] in (0, 4) else LEVELS - 1
+    trips, table, seconds = run_servo_deck(env, folder, seed, {c: segments}, vdd, lumped_pins=lumped)
+    table["x"], table["q"] = table[f"x_{c}"], table[f"q_{c}"]
+    return trips[c], table, seconds
 
 
 def logic_pins(*pins):
@@ -493,6 +612,46 @@ def worker_count():
     return int(os.environ.get("BLOCKS_WORKERS", "4"))
 
 
+def slice_comparators(slice_index):
+    """The comparators on a slice's clock buffer; slice 0's also clocks the detector comparator."""
+    if not 0 <= slice_index < SLICES:
+        raise BlocksError(f"no slice {slice_index}")
+    members = [slice_index * LEVELS + level for level in range(LEVELS)]
+    return members + [DETECTOR] if slice_index == 0 else members
+
+
+def comparator_plan(c, ripple_terms=True):
+    """Mission trip, calibration trips at codes 0 and +-SCALE_CODE, then the common-mode trips.
+
+    Mismatch can move the outer thresholds far from the taps, so the mission trip gets the wider
+    reach. A code moves the outer thresholds up to 30 % further than the zero threshold, so the
+    scale is taken in calibration on the comparator's own taps.
+    """
+    plan = [segment(start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=1),
+            segment(cal_en=1, start=0.0, step=0.05, decisions=10, settle=2),
+            segment(cal_en=1, code=SCALE_CODE, start=None, step=0.1, decisions=11, settle=1),
+            segment(cal_en=1, code=-SCALE_CODE, start=None, step=0.2, decisions=12, settle=1)]
+    if ripple_terms and c != DETECTOR:
+        plan += cm_plan(c)
+    return plan
+
+
+def trim_plan():
+    """Mission trips of the trim comparator at code 0 and at every code of TRIM_CODES.
+
+    +-31 moves the trip by up to 150 mV at ss, so the coded segments reach +-200 mV.
+    """
+    plan = [segment(start=nominal_threshold(TRIM_COMPARATOR, NOMINAL_TAPS), step=0.1, decisions=11, settle=1)]
+    return plan + [segment(code=code, start=0.0, step=0.1, decisions=12, settle=1) for code in TRIM_CODES]
+
+
+def trim_shifts(trips):
+    """Shift at each of TRIM_CODES against code 0, from the trips of trim_plan."""
+    if len(trips) != len(TRIM_CODES) + 1:
+        raise BlocksError(f"{len(trips)} trips, expected code 0 and {len(TRIM_CODES)} codes")
+    return {code: trip - trips[0] for code, trip in zip(TRIM_CODES, trips[1:])}
+
+
 def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
     """Writes comparators.txt, trim_steps.txt, ctle.txt, ctle_dac.txt, detector.txt and the ripple, common-mode
     threshold and noise files (supply_bench.txt, supply_scaled.txt, ripple.txt, comparator_cm.txt, noise.txt)
@@ -510,25 +669,15 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
         jobs["noise"] = (run_noise, (env, folder, seed, vdd))
     jobs["ctle"] = (run_static, (write_deck(folder, "ctle", ctle_deck(env, seed, vdd)), ctle_names()))
     jobs["detector"] = (run_static, (write_deck(folder, "detector", detector_deck(env, seed, vdd)), DETECTOR_NAMES))
-    # comparator 3 with its trim codes is the longest run, so it starts first
-    for c in [TRIM_COMPARATOR] + [c for c in range(DETECTOR + 1) if c != TRIM_COMPARATOR]:
-        # mismatch can move the outer thresholds far from the taps, so the mission trip gets the wider reach
-        # In calibration the trip is taken on the comparator's own taps, and again at +-16, because a
-        # code moves the outer thresholds up to 30 % further than the zero threshold it is measured at.
-        plan = [segment(start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=1),
-                segment(cal_en=1, start=0.0, step=0.05, decisions=10, settle=2),
-                segment(cal_en=1, code=SCALE_CODE, start=None, step=0.1, decisions=11, settle=1),
-                segment(cal_en=1, code=-SCALE_CODE, start=None, step=0.2, decisions=12, settle=1)]
-        if c == TRIM_COMPARATOR:
-            # +-31 moves the trip by up to 150 mV at ss, so these segments reach +-200 mV
-            plan += [segment(code=code, start=0.0, step=0.1, decisions=12, settle=1) for code in TRIM_CODES]
-        if ripple_terms and c != DETECTOR:
-            plan += cm_plan(c)
-        jobs[c] = (run_trip_deck, (env, folder / f"blocks_comparator{c}", seed, c, plan, vdd))
+    # the slice decks are the longest runs, so they start first
+    jobs = {**{("slice", k): (run_servo_deck, (env, folder / f"blocks_slice{k}", seed,
+                                               {c: comparator_plan(c, ripple_terms) for c in slice_comparators(k)}, vdd))
+               for k in range(SLICES)},
+            "trim": (run_trip_deck, (env, folder / "blocks_trim", seed, TRIM_COMPARATOR, trim_plan(), vdd)),
+            **jobs}
     results, errors = run_all(jobs, worker_count())
-    if TRIM_COMPARATOR in results:
-        trips = results[TRIM_COMPARATOR][0]
-        shifts = {code: trip - trips[0] for code, trip in zip(TRIM_CODES, trips[4:])}
+    if "trim" in results:
+        shifts = trim_shifts(results["trim"][0])
         gap, one_bit, side = largest_gap(shifts)
         print(f"# {folder.name}: trim shift +31 {shifts[31] * 1e3:.2f} mV, -31 {shifts[-31] * 1e3:.2f} mV, one bit "
               f"{shifts[1] * 1e3:.3f} / {shifts[-1] * 1e3:.3f} mV, largest gap {gap * 1e3:.3f} mV "
@@ -540,12 +689,12 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
     ctle, detector = check_levels(results["ctle"][0], vdd), check_levels(results["detector"][0], vdd)
     seconds = sum(result[-1] for result in results.values())
     taps = [ctle[f"t{k}"] for k in range(LEVELS)]
+    measured = {c: trips for k in range(SLICES) for c, trips in results[("slice", k)][0].items()}
     # calibration trips as the differential on the comparator's own taps
-    trips = {c: (results[c][0][0], results[c][0][1] + nominal_threshold(c, taps)) for c in range(DETECTOR + 1)}
-    base = trips[TRIM_COMPARATOR][0]
-    shifts = {code: trip - base for code, trip in zip(TRIM_CODES, results[TRIM_COMPARATOR][0][4:])}
-    scales = {c: trim_scales(results[c][0], shifts) for c in range(DETECTOR + 1)}
-    delay = clock_delay(results[0][1], vdd)
+    trips = {c: (measured[c][0], measured[c][1] + nominal_threshold(c, taps)) for c in range(DETECTOR + 1)}
+    shifts = trim_shifts(results["trim"][0])
+    scales = {c: trim_scales(measured[c], shifts) for c in range(DETECTOR + 1)}
+    delay = clock_delay(results[("slice", 0)][1], vdd)
     print(f"# {folder.name}: CTLE output common mode {ctle['output_cm']:.4f} V, t3 {taps[3]:.4f} V; "
           f"trips are taken at {SLICE_CM} V", flush=True)
 
@@ -587,7 +736,7 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
     write_supply(folder, "bench", bench, bench["logic_current"])
     write_supply(folder, "scaled", scaled, scaled["logic_current"])
     write_ripple(folder, bench, scaled)
-    write_comparator_cm(folder, seed, {c: results[c][0] for c in range(DETECTOR)})
+    write_comparator_cm(folder, seed, {c: measured[c] for c in range(DETECTOR)})
     jitter_buffer, slew = buffer_jitter(bench["table"], vdd, celsius, (LEVELS + 1) * CLOCK_PIN_F)
     noise = results["noise"][0]
     write_noise(folder, noise, jitter_buffer, slew)

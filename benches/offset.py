@@ -77,18 +77,26 @@ def trained_plan(c, code, taps):
             blocks.segment(code=code, cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1)]
 
 
+def trained_rows(trips, taps):
+    """Residual against the nominal threshold and the moves at +-CM_STEP of each comparator's trained trips."""
+    rows = {}
+    for c, (trip, up, down) in trips.items():
+        rows[c] = {"residual": trip - blocks.nominal_threshold(c, taps), "up": up - trip, "down": down - trip}
+    missing = [c for c in range(blocks.DETECTOR + 1) if c not in rows]
+    if missing:
+        raise OffsetError(f"comparators {missing} were not measured")
+    return rows
+
+
 def measure_trained(env, folder, vdd, seed, codes, taps):
-    jobs = {c: (blocks.run_trip_deck, (env, folder / f"trained_comparator{c}", seed, c, trained_plan(c, codes[c], taps), vdd))
-            for c in range(blocks.DETECTOR + 1)}
+    jobs = {k: (blocks.run_servo_deck, (env, folder / f"trained_slice{k}", seed,
+                                        {c: trained_plan(c, codes[c], taps) for c in blocks.slice_comparators(k)}, vdd))
+            for k in range(blocks.SLICES)}
     results, errors = blocks.run_all(jobs, blocks.worker_count())
     if errors:
         raise OffsetError("; ".join(errors))
-    rows, seconds = {}, 0.0
-    for c, (trips, _, used) in results.items():
-        seconds += used
-        nominal = blocks.nominal_threshold(c, taps)
-        rows[c] = {"residual": trips[0] - nominal, "up": trips[1] - trips[0], "down": trips[2] - trips[0]}
-    return rows, seconds
+    trips = {c: found for result in results.values() for c, found in result[0].items()}
+    return trained_rows(trips, taps), sum(result[2] for result in results.values())
 
 
 def run_seed(env, folder, vdd, rscale, seed):

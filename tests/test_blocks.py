@@ -215,19 +215,147 @@ def _():
     order = [lines.index(".include /h/header.spice"), lines.index(f".include {blocks.MISMATCH}"),
              lines.index(".include /h/cells.spice"), lines.index(".param mismatch_seed=2")]
     expect(order == sorted(order), "header, mismatch, netlist, then the seed")
-    expect(any(line.startswith("xcomp inp inn t3 t3 calp caln ck ") and line.endswith("unit=110") for line in lines),
-           "comparator 10")
-    expect("bcalsp calsp 0 v = v(t3) + v(x) / 2" in lines and "bcalsn calsn 0 v = v(t3) - v(x) / 2" in lines,
+    expect(any(line.startswith("xcomp10 inp_10 inn_10 t3 t3 calp_10 caln_10 ck ") and line.endswith("unit=110")
+               for line in lines), "comparator 10")
+    expect("bcalsp_10 calsp_10 0 v = v(t3) + v(x_10) / 2" in lines and "bcalsn_10 calsn_10 0 v = v(t3) - v(x_10) / 2" in lines,
            "calibration inputs moved about its own taps")
     expect(any(line.endswith("rx_sr_latch unit=210") for line in lines), "its latch")
     expect(any(line.endswith("rx_clock_buffer unit=11") for line in lines), "slice 1 buffer")
+    expect(any(line.startswith("cpins ck 0 1.56e-14") for line in lines), "six lumped pins beside it")
     expect(firsts == [1, 12] and stop > blocks.edge_time(21), f"segments at {firsts}")
     deck, _, _ = blocks.trip_deck(env, 1, 28, parts, 0.7)
-    expect("xcomp inp tap tap tap calp caln ck" in deck and "rsign sign tap" in deck, "detector inputs")
-    expect("bcalsp calsp 0 v = v(tap) + v(x) / 2" in deck, "detector calibration inputs about its tap")
+    expect("xcomp28 inp_28 tap_28 tap_28 tap_28 calp_28 caln_28 ck" in deck and "rsign_28 sign_28 tap_28" in deck,
+           "detector inputs")
+    expect("bcalsp_28 calsp_28 0 v = v(tap_28) + v(x_28) / 2" in deck, "detector calibration inputs about its tap")
     deck, _, _ = blocks.trip_deck(env, 1, 6, parts, 0.7)
-    expect("bcalsp calsp 0 v = v(t6) + v(x) / 2" in deck and "bcalsn calsn 0 v = v(t0) - v(x) / 2" in deck,
+    expect("bcalsp_6 calsp_6 0 v = v(t6) + v(x_6) / 2" in deck and "bcalsn_6 calsn_6 0 v = v(t0) - v(x_6) / 2" in deck,
            "comparator 6 calibrates on t6 and t0")
+
+
+@case("slice members and plans")
+def _():
+    expect(blocks.slice_comparators(0) == [0, 1, 2, 3, 4, 5, 6, 28], "slice 0 carries the detector comparator")
+    expect(blocks.slice_comparators(3) == [21, 22, 23, 24, 25, 26, 27], "slice 3")
+    expect_raises(blocks.BlocksError, blocks.slice_comparators, 4)
+    expect_raises(blocks.BlocksError, blocks.slice_comparators, -1)
+    plan = blocks.comparator_plan(20)
+    expect([part["cal_en"] for part in plan] == [0, 1, 1, 1, 0, 0] and abs(plan[0]["start"] - 0.15) < 1e-12, "comparator 20")
+    expect([part["code"] for part in plan] == [0, 0, 16, -16, 0, 0], "scale codes")
+    expect(len(blocks.comparator_plan(20, ripple_terms=False)) == 4, "no common-mode trips without ripple terms")
+    expect(len(blocks.comparator_plan(28)) == 4, "no common-mode trips for the detector comparator")
+    expect([part["code"] for part in blocks.trim_plan()] == [0] + blocks.TRIM_CODES, "code 0, then the trim codes")
+    shifts = blocks.trim_shifts([0.002] + [0.002 + 0.001 * code for code in blocks.TRIM_CODES])
+    expect(abs(shifts[-31] + 0.031) < 1e-12 and abs(shifts[4] - 0.004) < 1e-12, f"shifts {shifts}")
+    expect_raises(blocks.BlocksError, blocks.trim_shifts, [0.0] * len(blocks.TRIM_CODES))
+
+
+@case("slice deck: one buffer, each comparator on its own servo")
+def _():
+    env = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
+    short = [blocks.segment(start=0.0, decisions=3)]
+    long = [blocks.segment(start=0.0, decisions=3), blocks.segment(cal_en=1, start=0.0, decisions=4, settle=2)]
+    plans = {c: (long if c == 3 else short) for c in blocks.slice_comparators(0)}
+    deck, stop, firsts = blocks.servo_deck(env, 1, plans, 0.7)
+    lines = deck.split("\n")
+    expect(sum(line.startswith("xclock ") for line in lines) == 1 and "xclock ckin ck avdd 0 rx_clock_buffer unit=10" in lines,
+           "one slice 0 buffer")
+    expect(not any(line.startswith("cpins") for line in lines), "no lumped pins")
+    for c in plans:
+        comparator = [line for line in lines if line.startswith(f"xcomp{c} ")]
+        expect(len(comparator) == 1 and f" ck cal_en_{c} " in comparator[0] and comparator[0].endswith(f"unit={100 + c}"),
+               f"comparator {c} on the buffer")
+        servo = [line for line in lines if line.startswith(f"bservo_{c} ")]
+        expect(len(servo) == 1 and servo[0].startswith(f"bservo_{c} 0 x_{c} ") and f"v(q_{c})" in servo[0]
+               and f"v(step_{c})" in servo[0], f"servo {c} reads its own latch")
+        expect(f"xlatch{c} outp_{c} outn_{c} q_{c} qb_{c} avdd 0 rx_sr_latch unit={200 + c}" in lines, f"latch {c}")
+    expect(firsts[3] == [1, 6] and firsts[0] == [1], f"first decisions {firsts}")
+    expect(abs(stop - (blocks.edge_time(9) + blocks.READ_DELAY + 50e-12)) < 1e-15, "the longest schedule sets the stop")
+    written = next(line for line in lines if line.startswith("wrdata"))
+    expect(all(f" x_{c} q_{c}" in written for c in plans), "every servo written")
+    expect(any(line.startswith(".tran 1p ") and line.endswith(f" 0 {blocks.PACED_MAX_STEP}") for line in lines)
+           and sum(line.startswith("bpace") for line in lines) == len(blocks.PACE_WINDOWS) * blocks.PACE_PHASES,
+           "paced: a long step limit and three sines a window")
+    reference = blocks.servo_deck(env, 1, plans, 0.7, paced=False)[0].split("\n")
+    expect(any(line.startswith(".tran 1p ") and line.endswith(f" 0 {blocks.MAX_STEP}") for line in reference)
+           and not any(line.startswith("bpace") for line in reference) and any(line.startswith("vwindow") for line in reference),
+           "the fixed-step reference deck")
+    expect_raises(blocks.BlocksError, blocks.servo_deck, env, 1, {0: short, 7: short}, 0.7)
+    expect_raises(blocks.BlocksError, blocks.servo_deck, env, 1, {}, 0.7)
+    expect_raises(blocks.BlocksError, blocks.servo_deck, env, 1, {29: short}, 0.7)
+
+
+def servo_table(comparators, segments, vdd=0.7):
+    """An ideal comparator per servo: x held through each cycle and moved after its decision."""
+    steps, resets, targets, _ = blocks.servo_schedule(segments)
+    table = {"time": []}
+    for c in comparators:
+        table[f"x_{c}"], table[f"q_{c}"] = [], []
+    for c, trip in comparators.items():
+        x, decision = targets[0], 0
+        for n in range(len(steps)):
+            if resets[n]:
+                x = targets[n]
+            held, decision, before = x, (1 if x > trip else 0), decision
+            x = x + (-1 if decision else 1) * steps[n] if not resets[n] else x
+            table[f"x_{c}"] += [held, held, held, x]
+            table[f"q_{c}"] += [before * vdd, decision * vdd, decision * vdd, decision * vdd]
+    for n in range(len(steps)):
+        edge = blocks.edge_time(n)
+        table["time"] += [edge - 10e-12, edge + 50e-12, edge + 300e-12, edge + 400e-12]
+    return table
+
+
+@case("each servo is read from its own columns")
+def _():
+    segments = [blocks.segment(start=0.0, step=0.1, decisions=11), blocks.segment(start=None, step=0.02, decisions=9)]
+    firsts = blocks.servo_schedule(segments)[3]
+    table = servo_table({3: -0.0123, 28: 0.0456}, segments)
+    three = blocks.segment_trips(table, segments, firsts, 0.7, 3)
+    detector = blocks.segment_trips(table, segments, firsts, 0.7, 28)
+    expect(all(abs(trip + 0.0123) < 0.1e-3 for trip in three), f"comparator 3 at {three}")
+    expect(all(abs(trip - 0.0456) < 0.1e-3 for trip in detector), f"comparator 28 at {detector}")
+    swapped = dict(table, x_3=table["x_28"], q_3=table["q_28"], x_28=table["x_3"], q_28=table["q_3"])
+    expect(abs(blocks.segment_trips(swapped, segments, firsts, 0.7, 3)[0] - 0.0456) < 0.1e-3, "columns follow the name")
+    expect_raises(blocks.BlocksError, blocks.segment_trips, table, segments, firsts, 0.7, 5)
+    garbled = dict(table, q_3=[0.35] * len(table["q_3"]))
+    expect_raises(blocks.BlocksError, blocks.segment_trips, garbled, segments, firsts, 0.7, 3)
+
+
+@case("cycle phase and smooth windows")
+def _():
+    import math
+    def value(expression, **nodes):
+        for name, level in nodes.items():
+            expression = expression.replace(f"v({name})", repr(level))
+        return eval(expression, {"floor": math.floor, "max": max, "min": min})
+    lead = blocks.PHASE_LEAD * 1e12
+    for cycle, offset in ((0, 0.0), (7, 35e-12), (40, -60e-12)):
+        phase = value(blocks.cycle_phase().replace("time", repr(blocks.edge_time(cycle) + offset)))
+        expect(abs(phase - (lead + offset * 1e12)) < 1e-6, f"cycle {cycle}: phase {phase}")
+    window = blocks.smooth_window(-20e-12, 90e-12, 10e-12)
+    levels = {at: value(window, phase=lead + at) for at in (-100, -20, -15, -10, 35, 80, 85, 90, 250)}
+    expect(levels[-100] == 0 and levels[-20] == 0 and levels[90] == 0 and levels[250] == 0, f"closed outside {levels}")
+    expect(levels[-10] == 1 and levels[35] == 1 and levels[80] == 1, f"open inside {levels}")
+    expect(abs(levels[-15] - 0.5) < 1e-12 and abs(levels[85] - 0.5) < 1e-12, "half way up each ramp")
+    servo = blocks.smooth_window(blocks.WINDOW_START - blocks.WINDOW_RAMP / 2,
+                                 blocks.WINDOW_START + blocks.WINDOW_FLAT + 1.5 * blocks.WINDOW_RAMP)
+    area = sum(value(servo, phase=step / 10) for step in range(5000)) / 10 * 1e-12
+    expect(abs(area - blocks.WINDOW_AREA) < 0.01e-12, f"servo window area {area * 1e12:.3f} ps")
+    expect_raises(blocks.BlocksError, blocks.smooth_window, 90e-12, -20e-12)
+    expect_raises(blocks.BlocksError, blocks.smooth_window, -200e-12, 90e-12)
+    expect_raises(blocks.BlocksError, blocks.smooth_window, 0.0, 15e-12, 10e-12)
+
+
+@case("clock edge rate of the buffered clock")
+def _():
+    times = [n * 1e-12 for n in range(2000)]
+    for rise in (20e-12, 40e-12):
+        ramp = lambda t: 0.7 * min(1.0, max(0.0, ((t % 500e-12) - 100e-12) / rise)) if (t % 500e-12) < 300e-12 else 0.0
+        table = {"time": times, "ck": [ramp(t) for t in times]}
+        measured, slope = blocks.clock_edges(table, 0.7)
+        expect(abs(measured - 0.8 * rise) < 0.05e-12, f"10-90 % of a {rise * 1e12:g} ps ramp: {measured * 1e12:.3f} ps")
+        expect(abs(slope - 0.7 / rise) < 1e-3 * 0.7 / rise, f"slope {slope * 1e-9:.2f} V/ns")
+    expect_raises(blocks.BlocksError, blocks.clock_edges, {"time": times, "ck": [0.0] * len(times)}, 0.7)
 
 
 @case("trim scales over the reference shifts, both signs")
@@ -429,6 +557,20 @@ def _():
         plan = blocks.cm_plan(5)
         expect(plan[0]["cm"] == blocks.CM_STEP and plan[1]["cm"] == -blocks.CM_STEP and plan[1]["start"] is None,
                "common-mode segments above then below the taps")
+
+
+@case("trained trips become residuals and common-mode moves")
+def _():
+    taps = [0.375 + 0.025 * k for k in range(7)]
+    trips = {}
+    for c in range(29):
+        trip = blocks.nominal_threshold(c, taps) + 0.001 * c
+        trips[c] = (trip, trip + 0.002 + 0.0001 * c, trip - 0.003)
+    rows = offset.trained_rows(trips, taps)
+    expect(abs(rows[13]["residual"] - 0.013) < 1e-12, f"residual against the nominal threshold: {rows[13]}")
+    expect(abs(rows[13]["up"] - 0.0033) < 1e-12 and abs(rows[13]["down"] + 0.003) < 1e-12, f"moves: {rows[13]}")
+    expect(abs(rows[0]["residual"]) < 1e-12 and abs(rows[0]["up"] - 0.002) < 1e-12, f"comparator 0: {rows[0]}")
+    expect_raises(offset.OffsetError, offset.trained_rows, {c: trips[c] for c in range(28)}, taps)
 
 
 finish("blocks")
