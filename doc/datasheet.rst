@@ -479,6 +479,15 @@ and the comparators' kickback change h1 and h2 by several mV. The logic trains a
 pulse, and a second code is fitted if the training moves to it. The fit run holds every trim and
 the CTLE offset code at zero, and the offset that it fits is removed from the pulse.
 
+Each comparator's trips (mission, calibration at codes 0 and ±16, and the threshold at ±15 mV of
+common-mode difference) are found by a servo that moves its input by halving steps against its
+latched decisions, and a trip lies between the nearest inputs decided 0 and 1. The comparators of
+a slice are tripped together in one deck with their own clock buffer, so each sees the clock edge
+that its real neighbours give it (10 to 90 % in 25.7 ps on slice 0, which also clocks the detector
+comparator, and about 23 ps on the other slices at tt). The trim steps of comparator 3 come from a
+deck of their own. The solver holds a short step from 15 ps before to 135 ps after each rising
+source edge and from 240 to 340 ps after it, and takes up to 20 ps between.
+
 The supply ripple enters through a transient of the bench supply with its 250 MHz logic load
 feeding copies of the termination, CTLE, bias loop, ladder and clock buffers. At each bit's
 sampling instant the model scales the CTLE output by its gain against AVDD, moves the sampling
