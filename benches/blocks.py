@@ -48,6 +48,9 @@ PHASE_LEAD = 100e-12
 SOURCE_OHM = 280
 CLOCK_PIN_F = 2.6e-15
 UNDECIDED_MARGIN = 0.2
+# a deck's second decision after the operating point once fell 0.45 mV on the wrong side of a trip,
+# so the first segment of a plan discards two
+START_SETTLE = 2
 OVERLAP_LIMIT = 0.3e-3
 SLICE_CM = 0.45
 NOMINAL_TAPS = [0.375 + 0.025 * k for k in range(7)]
@@ -627,7 +630,7 @@ def comparator_plan(c, ripple_terms=True):
     reach. A code moves the outer thresholds up to 30 % further than the zero threshold, so the
     scale is taken in calibration on the comparator's own taps.
     """
-    plan = [segment(start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=1),
+    plan = [segment(start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=START_SETTLE),
             segment(cal_en=1, start=0.0, step=0.05, decisions=10, settle=2),
             segment(cal_en=1, code=SCALE_CODE, start=None, step=0.1, decisions=11, settle=1),
             segment(cal_en=1, code=-SCALE_CODE, start=None, step=0.2, decisions=12, settle=1)]
@@ -641,7 +644,7 @@ def trim_plan():
 
     +-31 moves the trip by up to 150 mV at ss, so the coded segments reach +-200 mV.
     """
-    plan = [segment(start=nominal_threshold(TRIM_COMPARATOR, NOMINAL_TAPS), step=0.1, decisions=11, settle=1)]
+    plan = [segment(start=nominal_threshold(TRIM_COMPARATOR, NOMINAL_TAPS), step=0.1, decisions=11, settle=START_SETTLE)]
     return plan + [segment(code=code, start=0.0, step=0.1, decisions=12, settle=1) for code in TRIM_CODES]
 
 

@@ -72,7 +72,7 @@ def trained_plan(c, code, taps):
     untrimmed one.
     """
     nominal = blocks.nominal_threshold(c, taps)
-    return [blocks.segment(code=code, cm=0.0, start=nominal, step=0.1, decisions=11, settle=1),
+    return [blocks.segment(code=code, cm=0.0, start=nominal, step=0.1, decisions=11, settle=blocks.START_SETTLE),
             blocks.segment(code=code, cm=CM_STEP, start=None, step=0.032, decisions=9, settle=1),
             blocks.segment(code=code, cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1)]
 

@@ -440,7 +440,7 @@ Trip decks stalled above a 2 ps step
    where both are paced short. A pace window ending 70 ps after the source edge stopped the deck
    at 87 ps, because near the trip the latches switch up to 97 ps after the source edge at tt
    (slice 0) and 125 ps at ss. The windows are now 15 ps before to 135 ps after the source edge
-   and 240 to 340 ps after it. Gear integration added
+   and 240 to 340 ps after it, and slice 0 at ss ran through them. Gear integration added
    points and moved the calibration trip at −16 of comparator 0 by 0.74 mV.
 
 One pace sine threw away a quarter of the steps

@@ -244,6 +244,9 @@ def _():
     expect(len(blocks.comparator_plan(20, ripple_terms=False)) == 4, "no common-mode trips without ripple terms")
     expect(len(blocks.comparator_plan(28)) == 4, "no common-mode trips for the detector comparator")
     expect([part["code"] for part in blocks.trim_plan()] == [0] + blocks.TRIM_CODES, "code 0, then the trim codes")
+    taps = [0.375 + 0.025 * k for k in range(7)]
+    firsts = [blocks.comparator_plan(20)[0], blocks.trim_plan()[0], offset.trained_plan(20, -4, taps)[0]]
+    expect(all(part["settle"] == 2 for part in firsts), "every plan discards two decisions after the operating point")
     shifts = blocks.trim_shifts([0.002] + [0.002 + 0.001 * code for code in blocks.TRIM_CODES])
     expect(abs(shifts[-31] + 0.031) < 1e-12 and abs(shifts[4] - 0.004) < 1e-12, f"shifts {shifts}")
     expect_raises(blocks.BlocksError, blocks.trim_shifts, [0.0] * len(blocks.TRIM_CODES))
