@@ -460,11 +460,34 @@ A 2 ps step is not the reference it was taken for
    trim deck. On slice 0 the paced deck and the same deck at a 2 ps step agree within 0.2 mV on 44
    of 46 trips, with 0.34 mV worst (the detector comparator's mission trip) and 0.10 mV rms.
 
+First decision after the operating point on the wrong side
+   In the first ``offset`` run with slice decks (``signoff sim signoff/rx.toml offset --corner
+   tt``, schematic) the trained deck of slice 0 with seed 1 stopped on an overlap of 0.34 mV for
+   comparator 1, above the 0.3 mV limit. Its first counted decision, the deck's second clock edge,
+   read 0 at 0.45 mV above a trip that every later decision put at −100.0 mV, and no other
+   segment of that run or of the tt characterisation showed an overlap. The ladder taps moved
+   less than 0.01 mV over those cycles, so the cause lies in the comparator's own start from the
+   operating point, and it was not found. The first segment of every plan now discards two
+   decisions, as the calibration segment already did.
+
 The CPU budget is not met
    Device evaluation takes 90 % of a deck's time (141.6 of 157.5 s on slice 0), so the cost
    follows solver iterations times comparators. Slice 0 took 44 354 iterations (154 CPU s) paced
    against 54 831 (203 CPU s) at 2 ps, and windows cut to tt's needs (20 ps before to 90 ps after
    the edge) took 38 590. The 29 comparators' trips of one characterisation cost 775 CPU s at tt
    (four slice decks and the trim deck), against 830 CPU s for the lone decks of the reference
-   ``model`` run under a similar load, far from the aim of about 250 CPU s. The real clock load
-   was wanted for its own sake, and it costs about what the seven lone decks cost.
+   ``model`` run under a similar load, far from the aim of about 250 CPU s. The ``offset`` bench
+   at tt took 1 683 CPU s (``signoff sim signoff/rx.toml offset --corner tt``, commit 27e04d6,
+   schematic) against 1 976 CPU s in the CI run of commit 54fb868 and its budget of 900 CPU s. The
+   real clock load was wanted for its own sake, and it costs about what the seven lone decks cost.
+   Fewer decisions or settle cycles a segment were not tried.
+
+Common-mode threshold change grew with the real clock load
+   In the same ``offset`` run the largest threshold change at ±15 mV of common-mode difference is
+   2.70 mV (comparator 20 of seed 1), against 1.6 mV in the CI run of commit 54fb868, and 2.4 to
+   2.5 mV on comparators 9, 10 and 23. The worst trimmed offset is 5.52 mV (comparator 0 of seed
+   1, code +5) against 5.6 mV, the trim reach 129.1 mV against 130.0 mV, and the largest trim gap
+   1.16 one-bit steps on seed 2 against 1.00. The slower clock edge of the real pins is the likely
+   cause of the first, and was not separated from the pace, whose error on slice 0 was within
+   0.2 mV on the common-mode segments. The model reads the common-mode trips of its own
+   characterisation, so its margin carries the change.

@@ -77,7 +77,7 @@ few percent.
 | CPU and time | value |
 |---|---|
 | lane deck at tt, three segments of 192 bits | 2 550 CPU s (6.6 CPU s a counted bit) |
-| offset bench at tt | 1 976 CPU s |
+| offset bench at tt | 1 976 CPU s in the CI run; 1 683 CPU s with trips by slice deck (`signoff sim signoff/rx.toml offset --corner tt`, commit 27e04d6, other runs sharing the cores) |
 | detector bench at tt, ss, ff | 1 646, 1 514, 2 728 CPU s |
 | training and PRBS check on the model, with the 4 064-combination sweep | a few CPU s |
 | clean-clone `.ci/run` on 8 cores, empty HOME, commit 54fb868 | exit 0 in 7 844 s (131 min): 388 unit tests passed, benches 5 828 s, the four faults caught in 1 844 s, ending SIGNOFF OPEN; the wire-load and late-phase runs shared the cores for its first 45 min |
