@@ -414,80 +414,82 @@ Trim reach halved by doubled wire loads
 Comparator trip decks
 ---------------------
 
-The entries of this section come from scratch runs at tt with mismatch seed 1 that called the
-deck builders of ``benches/blocks.py`` (``servo_deck`` and ``characterise_blocks``) on this
-commit, unless they name a bench. Those scripts were not kept. CPU seconds were taken on the shared
-8-core machine while other runs were going, and the same deck cost between 21 and 35 CPU s at
-different times, so solver iterations are quoted beside them.
+Where no bench is named, the entries of this section come from scratch runs with mismatch seed 1
+that called the deck builders of ``benches/blocks.py`` (``servo_deck`` and ``characterise_blocks``)
+on this branch, at tt where no corner is named. Those scripts were not kept. CPU seconds were taken on the shared 8-core machine while other runs were going, and the same deck cost
+between 21 and 35 CPU s at different times, so solver iterations are quoted beside them.
 
 Lumped clock pins gave the clock buffer a fast edge
-   A comparator's deck carried its six or seven neighbours as 2.6 fF each on the buffer output.
-   With the real pins of slice 0 (seven comparators and the detector comparator) the buffered
-   clock rises in 25.7 ps (10 to 90 %) at tt against 16.1 ps with the lumped pins, 22.9 to 23.3 ps
-   on the other slices and 37.2 ps on slice 0 at ss. With both decks at a 2 ps step, slice 0 moved
-   the mission trips of the lone decks by up to 2.0 mV (comparator 6) and the calibration trips at
-   ±16 by up to 10.9 mV (comparator 0). Over the whole characterisation the mission trips differ
-   from the reference run of the ``model`` bench by 1.3 mV on average and 4.7 mV at most
-   (comparator 14), and the trim scales by up to 0.13. Every comparator of a slice is now tripped in one deck on its real buffer load,
-   each with its own latch and servo, and ``run_servo_deck`` prints the edge that the deck saw.
-   The trim codes of comparator 3 run in a lone deck of their own with the lumped pins, because
-   carrying them in slice 0 would clock eight comparators through 156 more cycles, and the shifts
-   are differences within that one deck.
+   A comparator's deck carried its six or seven neighbours as 2.6 fF each on the buffer output. With
+   the real pins of slice 0 (seven comparators and the detector comparator) the buffered clock rises
+   in 25.7 ps (10 to 90 %) at tt against 16.1 ps with the lumped pins, 22.9 to 23.3 ps on the other
+   slices and 37.2 ps on slice 0 at ss. With both decks at a 2 ps step, slice 0 moved the mission
+   trips of the lone decks by up to 2.0 mV (comparator 6) and the calibration trips at ±16 by up to
+   10.9 mV (comparator 0). Over the whole characterisation the mission trips differ from the
+   reference run of the ``model`` bench by 1.3 mV on average and 4.7 mV at most (comparator 14), and
+   the trim scales by up to 0.13. Every comparator of a slice is now tripped in one deck on its real
+   buffer load, each with its own latch and servo, and ``run_servo_deck`` prints the edge that the
+   deck saw. The trim codes of comparator 3 run in a lone deck of their own with the lumped pins,
+   because carrying them in slice 0 would clock eight comparators through 156 more cycles, and the
+   shifts are differences within that one deck.
 
 Trip decks stalled above a 2 ps step
    With mismatch on, a deck stops with "Timestep too small" when the step exceeds about 2.5 ps
    during regeneration or about 5 ps in the reset after the falling edge. A 20 ps limit works only
-   where both are paced short. A pace window ending 70 ps after the source edge stopped the deck
-   at 87 ps, because near the trip the latches switch up to 97 ps after the source edge at tt
-   (slice 0) and 125 ps at ss. The windows are now 15 ps before to 135 ps after the source edge
-   and 240 to 340 ps after it, and slice 0 at ss ran through them. Gear integration added
-   points and moved the calibration trip at −16 of comparator 0 by 0.74 mV.
+   where both are paced short. A pace window ending 70 ps after the source edge stopped the deck at
+   87 ps, because near the trip the latches switch up to 97 ps after the source edge at tt (slice 0)
+   and 125 ps at ss. The windows are now 15 ps before to 135 ps after the source edge and 240 to 340
+   ps after it. Slice 0 at ss and ff ran through them (37.2 and 20.3 ps clock edges), as did the
+   lone trim deck and the detector comparator's lone deck at ss. Gear integration added points and
+   moved the calibration trip at −16 of comparator 0 by 0.74 mV.
 
 One pace sine threw away a quarter of the steps
-   An idle sine on 1 pF holds the step short where its window is open, but with one sine the
-   step grew near its zero crossings and 3 399 of 13 221 time points of comparator 0's deck were
-   rejected. Three sines 120° apart hold the charge error even, and rejections fell to about
-   1 100. Each breakpoint also cuts the next step to a tenth and costs about four short steps,
-   so the pace envelopes and the servo window are B-source functions of the cycle phase, and the
-   servo's step, reset and target change on the source clock's falling ramp, whose corners are
-   breakpoints already.
+   An idle sine on 1 pF holds the step short where its window is open, but with one sine the step
+   grew near its zero crossings and 3 399 of 13 221 time points of comparator 0's deck were
+   rejected. Three sines 120° apart hold the charge error even, and rejections fell to about 1 100.
+   Each breakpoint also cuts the next step to a tenth and costs about four short steps, so the pace
+   envelopes and the servo window are B-source functions of the cycle phase, and the servo's step,
+   reset and target change on the source clock's falling ramp, whose corners are breakpoints
+   already.
 
 A 2 ps step is not the reference it was taken for
-   Comparator 0 alone at a 1 ps step against 2 ps differed by up to 0.59 mV (calibration at −16)
-   and 0.39 mV in mission, and the trim deck's shift at −31 by 1.08 mV, so the earlier finding that
-   2 ps and 1 ps agree within 0.2 mV holds only for some segments. Against 1 ps the paced decks
-   agree within 0.15 mV on every segment of comparator 0 and within 0.22 mV on every shift of the
-   trim deck. On slice 0 the paced deck and the same deck at a 2 ps step agree within 0.2 mV on 44
-   of 46 trips, with 0.34 mV worst (the detector comparator's mission trip) and 0.10 mV rms.
+   Comparator 0 alone at a 1 ps step against 2 ps differed by up to 0.59 mV (calibration at −16) and
+   0.39 mV in mission, and the trim deck's shift at −31 by 1.08 mV, so the earlier finding that 2 ps
+   and 1 ps agree within 0.2 mV holds only for some segments. Against 1 ps the paced decks agree
+   within 0.15 mV on every segment of comparator 0 and within 0.22 mV on every shift of the trim
+   deck. On slice 0 the paced deck and the same deck at a 2 ps step agree within 0.2 mV on 44 of 46
+   trips, with 0.34 mV worst (the detector comparator's mission trip) and 0.10 mV rms. The trim
+   deck's shifts differ from the reference run of the ``model`` bench by 0.87 mV at −31 and by at
+   most 0.22 mV at the other codes, as the 2 ps deck's own error at −31 leads one to expect.
 
 First decision after the operating point on the wrong side
-   In the first ``offset`` run with slice decks (``signoff sim signoff/rx.toml offset --corner
-   tt``, schematic) the trained deck of slice 0 with seed 1 stopped on an overlap of 0.34 mV for
+   In the first ``offset`` run with slice decks (``signoff sim signoff/rx.toml offset --corner tt``,
+   schematic) the trained deck of slice 0 with seed 1 stopped on an overlap of 0.34 mV for
    comparator 1, above the 0.3 mV limit. Its first counted decision, the deck's second clock edge,
-   read 0 at 0.45 mV above a trip that every later decision put at −100.0 mV, and no other
-   segment of that run or of the tt characterisation showed an overlap. The ladder taps moved
-   less than 0.01 mV over those cycles, so the cause lies in the comparator's own start from the
-   operating point, and it was not found. The first segment of every plan now discards two
-   decisions, as the calibration segment already did.
+   read 0 at 0.45 mV above a trip that every later decision put at −100.0 mV, and no other segment
+   of that run or of the tt characterisation showed an overlap. The ladder taps moved less than 0.01
+   mV over those cycles, so the cause lies in the comparator's own start from the operating point,
+   and it was not found. The first segment of every plan now discards two decisions, as the
+   calibration segment already did.
 
 The CPU budget is not met
-   Device evaluation takes 90 % of a deck's time (141.6 of 157.5 s on slice 0), so the cost
-   follows solver iterations times comparators. Slice 0 took 44 354 iterations (154 CPU s) paced
-   against 54 831 (203 CPU s) at 2 ps, and windows cut to tt's needs (20 ps before to 90 ps after
-   the edge) took 38 590. The 29 comparators' trips of one characterisation cost 775 CPU s at tt
-   (four slice decks and the trim deck), against 830 CPU s for the lone decks of the reference
-   ``model`` run under a similar load, far from the aim of about 250 CPU s. The ``offset`` bench
-   at tt took 1 683 CPU s (``signoff sim signoff/rx.toml offset --corner tt``, commit 27e04d6,
-   schematic) against 1 976 CPU s in the CI run of commit 54fb868 and its budget of 900 CPU s. The
-   real clock load was wanted for its own sake, and it costs about what the seven lone decks cost.
-   Fewer decisions or settle cycles a segment were not tried.
+   Device evaluation takes 90 % of a deck's time (141.6 of 157.5 s on slice 0), so the cost follows
+   solver iterations times comparators. Slice 0 took 44 354 iterations (154 CPU s) paced against 54
+   831 (203 CPU s) at 2 ps, and windows cut to tt's needs (20 ps before to 90 ps after the edge)
+   took 38 590. The 29 comparators' trips of one characterisation cost 775 CPU s at tt (four slice
+   decks and the trim deck), against 830 CPU s for the lone decks of the reference ``model`` run
+   under a similar load, far from the aim of about 250 CPU s. The ``offset`` bench at tt took 1 683
+   CPU s (``signoff sim signoff/rx.toml offset --corner tt``, commit 27e04d6, schematic) against 1
+   976 CPU s in the CI run of commit 54fb868 and its budget of 900 CPU s. The real clock load was
+   wanted for its own sake, and it costs about what the seven lone decks cost. Fewer decisions or
+   settle cycles a segment were not tried.
 
 Common-mode threshold change grew with the real clock load
    In the same ``offset`` run the largest threshold change at ±15 mV of common-mode difference is
-   2.70 mV (comparator 20 of seed 1), against 1.6 mV in the CI run of commit 54fb868, and 2.4 to
-   2.5 mV on comparators 9, 10 and 23. The worst trimmed offset is 5.52 mV (comparator 0 of seed
-   1, code +5) against 5.6 mV, the trim reach 129.1 mV against 130.0 mV, and the largest trim gap
-   1.16 one-bit steps on seed 2 against 1.00. The slower clock edge of the real pins is the likely
-   cause of the first, and was not separated from the pace, whose error on slice 0 was within
-   0.2 mV on the common-mode segments. The model reads the common-mode trips of its own
-   characterisation, so its margin carries the change.
+   2.70 mV (comparator 20 of seed 1), against 1.6 mV in the CI run of commit 54fb868, and 2.4 to 2.5
+   mV on comparators 9, 10 and 23. The worst trimmed offset is 5.52 mV (comparator 0 of seed 1, code
+   +5) against 5.6 mV, the trim reach 129.1 mV against 130.0 mV, and the largest trim gap 1.16
+   one-bit steps on seed 2 against 1.00. The slower clock edge of the real pins is the likely cause
+   of the first, and was not separated from the pace, whose error on slice 0 was within 0.2 mV on
+   the common-mode segments. The model reads the common-mode trips of its own characterisation, so
+   its margin carries the change.
