@@ -29,7 +29,7 @@ WINDOW_RAMP = 10e-12
 WINDOW_AREA = WINDOW_FLAT + WINDOW_RAMP
 READ_DELAY = 330e-12
 # the servo's step, reset and target change on the source clock's falling ramp, whose corners are
-# breakpoints already; every other breakpoint costs about four short steps after it
+# breakpoints already, because every other breakpoint costs about four short steps after it
 MOVE_DELAY = 237.5e-12
 CLOCK_RAMP = 25e-12
 CONDITION_DELAY = 400e-12
@@ -39,12 +39,13 @@ MAX_STEP = "2p"
 # solver pace
 # a trip deck needs its short step only from the rising edge to the end of regeneration (the
 # latches switch up to 125 ps after the source edge at ss) and through the reset after the falling
-# edge; windows are (start, end, pace frequency) about the source edge
+# edge. Each window is (start, end, pace frequency) about the source edge.
 PACED_MAX_STEP = "20p"
 PACE_WINDOWS = [(-15e-12, 135e-12, 65e9), (240e-12, 340e-12, 65e9)]
 PACE_RAMP = 10e-12
 PACE_PHASES = 3
 PHASE_LEAD = 100e-12
+
 SOURCE_OHM = 280
 CLOCK_PIN_F = 2.6e-15
 UNDECIDED_MARGIN = 0.2
