@@ -35,9 +35,7 @@ WINDOW_RAMP = 10e-12
 STEP = CODE_RAMP + HOLD + 1e-9
 SEARCH = BITS * STEP
 SUPPLY_RAMP = 400e-12
-# A run that stops on "timestep too small" is run again with every pace doubled. Some decisions
-# and first code changes stopped at the same instant at every max step from 1 ns to 400 ps, and
-# passed with a faster pace.
+# a search that still stops on "timestep too small" is run again with every pace doubled
 PACE_SCALES = [1, 2, 4, 8]
 MAX_STEP = "1n"
 
@@ -172,15 +170,20 @@ def parse_model(text):
 
 
 def run_model(folder):
+    """The model's detector run; returns its figures and its CPU seconds."""
     binary = ROOT / "build" / "model" / "ilmora"
     if not binary.exists():
         raise DetectorError(f"{binary} is missing; run make first")
-    result = subprocess.run([str(binary), "detector", str(folder)], capture_output=True, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise DetectorError(f"the model's detector run failed (exit {result.returncode}): "
-                            f"{result.stderr.strip()[:400]}")
-    return parse_model(result.stdout)
+    output, errors = folder / "model.log", folder / "model_errors.log"
+    with open(output, "w") as out, open(errors, "w") as err:
+        process = subprocess.Popen([str(binary), "detector", str(folder)], stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise DetectorError(f"the model's detector run failed (exit {code}): "
+                            f"{errors.read_text(errors='replace').strip()[:400]}")
+    return parse_model(output.read_text()), usage.ru_utime + usage.ru_stime
 
 
 # transistors
@@ -197,8 +200,13 @@ def clock_edge(search, step):
     return code_change(search, step) + CODE_RAMP + HOLD
 
 
+def written(value):
+    """A level as the decks print it."""
+    return f"{value:.9g}"
+
+
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.9g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.6e} {written(v)}" for t, v in points) + ")"
 
 
 def pulses(intervals, ramp):
@@ -273,7 +281,10 @@ def search_deck(env, seed, trim, supplies, vdd, pace_scale=1):
                   f"bdrive{bit} drive{bit} 0 v = v(avdd) * (v(tried{bit}) + v(kept{bit}) * v(decided{bit}))",
                   f"rdrive{bit} drive{bit} c{bit} 1k"]
     lines += ["",
-              f".nodeset v(q)=0 v(xdet.det_outb)={vdd:g}",
+              # the latch is held with q low through the operating point. With a nodeset alone the
+              # operating point ended near the latch's balance point, and the latch drifted off it
+              # at an instant that moved with the supply, often inside a code change or clock edge
+              f".ic v(q)=0 v(xdet.det_outb)={written(supplies[0])}",
               # a shunt of 1 nS on every node stopped the first code change where 1 pS did not
               ".option klu rshunt=1e12 method=gear",
               f".tran 10p {stop:.6e} 0 {MAX_STEP}",
@@ -318,13 +329,39 @@ def read_searches(table, searches, tap0, tap_step):
     return codes, settling
 
 
+def search_key(supply, trim, seed, pace):
+    """What makes a search deck: the supply as written into it, the trim, the seed and the first pace."""
+    if isinstance(supply, bool) or not isinstance(supply, (int, float)) or not math.isfinite(supply) or supply <= 0:
+        raise DetectorError(f"supply value {supply!r} is not a positive number")
+    if trim != int(trim) or not -31 <= trim <= 31:
+        raise DetectorError(f"trim {trim!r} is not a code of -31..31")
+    return written(supply), int(trim), seed, pace
+
+
+def distinct_searches(readings, trim, seed, pace=PACE_SCALES[0]):
+    """The distinct search decks of every reading, in the order first needed, and the deck that
+    each (reading, phase) takes its code from."""
+    decks, needs = {}, {}
+    for name, supplies in readings:
+        if not supplies:
+            raise DetectorError(f"{name}: no supply values")
+        if any(reading == name for reading, _ in needs):
+            raise DetectorError(f"reading {name} given twice")
+        for phase, supply in enumerate(supplies):
+            key = search_key(supply, trim, seed, pace)
+            decks.setdefault(key, supply)
+            needs[(name, phase)] = key
+    return decks, needs
+
+
 def run_search(env, folder, seed, trim, supply, vdd, tap0, tap_step):
-    """Runs one search, at a shorter step after a stop; returns its code, the settling figure and the CPU seconds."""
+    """Runs one search, at a faster pace after a stop; returns its code, the settling figure, the CPU
+    seconds of the run that finished and the number of stops."""
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "search.sp"
     seconds, stops = 0.0, []
     for scale in PACE_SCALES:
         deck, stop = search_deck(env, seed, trim, [supply], vdd, scale)
+        path = folder / ("search.sp" if scale == 1 else f"search_x{scale}.sp")
         path.write_text(deck)
         try:
             _, used = run_ngspice(path, label=f"{folder.parent.name}/{folder.name}", quiet=True)
@@ -381,28 +418,53 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # characterise and train on the model
-    detector, trips, shifts, delay, _ = characterise(env, folder, vdd, SEED)
+    detector, trips, shifts, delay, characterisation_seconds = characterise(env, folder, vdd, SEED)
     write_model_inputs(folder, vdd, SEED, detector, trips, shifts, delay)
     tap0 = detector["tap0"]
     tap_step = (detector["tap63"] - detector["tap0"]) / 63
-    model = run_model(folder)
+    model, model_seconds = run_model(folder)
     say(f"# detector comparator trips {trips[0] * 1e3:.3f} mV mission, {trips[1] * 1e3:.3f} mV calibration; "
         f"trim {model['trim']:+d} from the model, baseline {model['baseline']:.3f} codes on the model")
 
-    # baseline and droops on transistors, one run a search
-    readings = [("baseline", supply_values(vdd, 0.0, ripple=False))]
-    readings += [(f"droop{d}", supply_values(vdd, d * 1e-3)) for d in DROOPS_MV]
-    jobs = {(name, k): (run_search, (env, folder / f"{name}_phase{k}", SEED, model["trim"], supply, vdd, tap0, tap_step))
-            for name, supplies in readings for k, supply in enumerate(supplies)}
+    # baseline and droops on transistors, each distinct search deck run once
+    decks, needs = distinct_searches(readings_plan(vdd), model["trim"], SEED)
+    folders = {key: folder / f"search{index:02d}" for index, key in enumerate(decks)}
+    for key, supply in decks.items():
+        users = ", ".join(f"{name} phase {phase}" for (name, phase), need in needs.items() if need == key)
+        say(f"# {folders[key].name}: AVDD {key[0]} V for {users}")
+    say(f"# {len(decks)} distinct search decks for {len(needs)} searches")
+    jobs = {key: (run_search, (env, folders[key], SEED, model["trim"], supply, vdd, tap0, tap_step))
+            for key, supply in decks.items()}
     results, errors = run_jobs(jobs)
-    searches = {}
-    for name, supplies in readings:
-        if all((name, k) in results for k in range(len(supplies))):
-            searches[name] = [results[(name, k)] for k in range(len(supplies))]
-            say(f"# {name}: codes {' '.join(str(code) for code, *_ in searches[name])}")
-    if "baseline" not in searches or not sensible_codes([code for code, *_ in searches["baseline"]]):
+    searches = reading_codes(needs, {key: result[0] for key, result in results.items()})
+    for name, codes in searches.items():
+        say(f"# {name}: codes {' '.join(str(code) for code in codes)}")
+    if "baseline" not in searches or not sensible_codes(searches["baseline"]):
         raise DetectorError("no baseline: " + "; ".join(errors or ["a baseline search ended at an end of the string"]))
-    return report(searches, errors, model, tap0, tap_step)
+    seconds = {"characterisation": characterisation_seconds, "model": model_seconds,
+               "searches": sum(result[2] for result in results.values())}
+    return report(searches, list(results.values()), errors, model, tap0, tap_step, seconds)
+
+
+def reading_codes(needs, codes):
+    """The codes of each reading, phase by phase, from the codes of the distinct decks; a reading
+    with a deck that gave no code is left out."""
+    phases = {}
+    for (name, phase), key in needs.items():
+        phases.setdefault(name, {})[phase] = key
+    readings = {}
+    for name, keys in phases.items():
+        if sorted(keys) != list(range(len(keys))):
+            raise DetectorError(f"{name}: phases {sorted(keys)}")
+        if all(keys[phase] in codes for phase in keys):
+            readings[name] = [codes[keys[phase]] for phase in range(len(keys))]
+    return readings
+
+
+def readings_plan(vdd):
+    """The quiet baseline and each droop, as the supply values of their searches."""
+    return [("baseline", supply_values(vdd, 0.0, ripple=False))] + \
+        [(f"droop{droop}", supply_values(vdd, droop * 1e-3)) for droop in DROOPS_MV]
 
 
 def sensible_codes(codes):
@@ -422,8 +484,8 @@ def run_jobs(jobs):
     return results, errors
 
 
-def report(searches, errors, model, tap0, tap_step):
-    baseline_codes = [code for code, *_ in searches["baseline"]]
+def report(searches, runs, errors, model, tap0, tap_step, seconds):
+    baseline_codes = searches["baseline"]
     baseline_half = half_supply(baseline_codes, tap0, tap_step)
     pairs, read = [], 0
     print(f"# baseline codes {' '.join(str(c) for c in baseline_codes)}, half supply {baseline_half * 1e3:.2f} mV")
@@ -433,7 +495,7 @@ def report(searches, errors, model, tap0, tap_step):
         if name not in searches:
             print(f"#   {droop:3d} not read")
             continue
-        codes = [code for code, *_ in searches[name]]
+        codes = searches[name]
         if not sensible_codes(codes):
             print(f"#   {droop:3d} codes {' '.join(str(c) for c in codes)} reach an end of the string, not counted")
             continue
@@ -448,20 +510,24 @@ def report(searches, errors, model, tap0, tap_step):
         raise DetectorError("no droop was read")
     worst, at = worst_error(pairs)
     model_worst, model_at = worst_error([(d * 1e-3, r) for d, r in model["readings"].items()])
-    runs = [search for name in searches for search in searches[name]]
-    settling = max(search[1] for search in runs)
-    reruns = sum(search[3] for search in runs)
+    settling = max(run[1] for run in runs)
+    reruns = sum(run[3] for run in runs)
+    # a stopped run returns no CPU figure, so its share is what the children used beyond the rest
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    finished = seconds["characterisation"] + seconds["searches"]
+    stopped = max(0.0, usage.ru_utime + usage.ru_stime - finished - seconds["model"])
     print(f"# worst transistor error at {at * 1e3:.0f} mV droop, worst model error at {model_at * 1e3:.0f} mV")
     print(f"# tap against its code's level at the clock edges, worst {settling * 1e3:.3f} mV")
     print(f"# search runs that stopped and were run again with faster paces: {reruns}")
+    print(f"# cpu: characterisation {seconds['characterisation']:.1f} s, {len(runs)} searches "
+          f"{seconds['searches']:.1f} s, stopped runs {stopped:.1f} s, model {seconds['model']:.1f} s")
     print(f"reading_error_mv = {abs(worst) * 1e3:.3f}")
     print(f"droops = {read}")
     print(f"baseline_code = {sum(baseline_codes) / len(baseline_codes):.3f}")
     print(f"model_reading_error_mv = {abs(model_worst) * 1e3:.3f}")
     print(f"model_baseline_code = {model['baseline']:.3f}")
     print(f"detector_trim = {model['trim']}")
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_seconds = {finished + stopped + seconds['model']:.0f}")
     return 1 if errors else 0
 
 

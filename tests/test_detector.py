@@ -157,4 +157,80 @@ def _():
     expect_raises(detector.DetectorError, detector.parse_model, "")
 
 
+ENV = {"header": "header.spice", "netlist": "cells.spice"}
+
+
+@case("today's droops and phases need 31 distinct search decks of 64")
+def _():
+    decks, needs = detector.distinct_searches(detector.readings_plan(0.7), 3, 1)
+    expect(len(needs) == 64 and len(decks) == 31, f"{len(decks)} decks for {len(needs)} searches")
+    quiet = needs[("droop0", 0)]
+    expect(quiet[0] == "0.7", f"quiet supply written as {quiet[0]}")
+    expect(all(needs[("baseline", phase)] == quiet for phase in range(8)) and needs[("droop0", 4)] == quiet,
+           "the baseline's eight phases and droop 0 at phases 0 and 4 are one deck")
+    for droop in detector.DROOPS_MV:
+        name = f"droop{droop}"
+        expect(needs[(name, 1)] == needs[(name, 3)] and needs[(name, 5)] == needs[(name, 7)],
+               f"{name}: phases 1 and 3, 5 and 7 share a deck")
+        expect(needs[(name, 1)] != needs[(name, 5)] and needs[(name, 2)] != needs[(name, 6)],
+               f"{name}: the ripple's sign is kept")
+        if droop + 30 in detector.DROOPS_MV:
+            expect(needs[(name, 6)] == needs[(f"droop{droop + 30}", 2)], f"{name} phase 6 is droop {droop + 30} phase 2")
+    expect(needs[("droop30", 2)][0] == "0.685" and needs[("droop60", 6)][0] == "0.625",
+           f"{needs[('droop30', 2)][0]} and {needs[('droop60', 6)][0]}")
+    expect(needs[("droop10", 1)][0] == "0.700606602", f"droop 10 phase 1 written as {needs[('droop10', 1)][0]}")
+
+
+@case("supplies closer than the deck's precision share a deck, in both orders")
+def _():
+    close, apart = (0.685, 0.685 + 3e-12), (0.685, 0.685 + 1e-9)
+    for pair in (close, tuple(reversed(close))):
+        decks, needs = detector.distinct_searches([("a", [pair[0]]), ("b", [pair[1]])], 3, 1)
+        expect(len(decks) == 1 and needs[("a", 0)] == needs[("b", 0)], f"{pair} gave {len(decks)} decks")
+    for pair in (apart, tuple(reversed(apart))):
+        decks, needs = detector.distinct_searches([("a", [pair[0]]), ("b", [pair[1]])], 3, 1)
+        expect(len(decks) == 2, f"{pair} gave {len(decks)} decks")
+    texts = [detector.search_deck(ENV, 1, 3, [value], 0.7)[0] for value in close]
+    expect(texts[0] == texts[1], "supplies with one key wrote different decks")
+    texts = [detector.search_deck(ENV, 1, 3, [value], 0.7)[0] for value in apart]
+    expect(texts[0] != texts[1], "supplies with two keys wrote one deck")
+    decks, _ = detector.distinct_searches([("a", [0.685]), ("b", [0.685])], 4, 1)
+    other, _ = detector.distinct_searches([("a", [0.685])], 3, 2)
+    expect(list(decks)[0] != list(other)[0], "trim and seed are part of the key")
+
+
+@case("a missing or garbled supply or reading fails")
+def _():
+    for value in (None, float("nan"), float("inf"), "0.7", -0.7, 0.0, True):
+        expect_raises(detector.DetectorError, detector.distinct_searches, [("a", [0.7, value])], 3, 1)
+    expect_raises(detector.DetectorError, detector.distinct_searches, [("a", [])], 3, 1)
+    expect_raises(detector.DetectorError, detector.distinct_searches, [("a", [0.7]), ("a", [0.69])], 3, 1)
+    expect_raises(detector.DetectorError, detector.distinct_searches, [("a", [0.7])], 32, 1)
+    expect_raises(detector.DetectorError, detector.distinct_searches, [("a", [0.7])], 2.5, 1)
+
+
+@case("each reading takes its codes from the decks it shares")
+def _():
+    decks, needs = detector.distinct_searches(detector.readings_plan(0.7), 3, 1)
+    codes = {key: 20 + index for index, key in enumerate(decks)}
+    readings = detector.reading_codes(needs, codes)
+    expect(len(readings) == 8 and readings["baseline"] == [20] * 8, f"baseline {readings.get('baseline')}")
+    expect(readings["droop30"][2] == readings["droop0"][6] and readings["droop30"][2] != readings["droop30"][6],
+           "droop 30 phase 2 has droop 0 phase 6's code")
+    expect(readings["droop0"][:5] == [20, codes[needs[("droop0", 1)]], codes[needs[("droop0", 2)]],
+                                      codes[needs[("droop0", 1)]], 20], f"droop 0 {readings['droop0']}")
+    del codes[needs[("droop60", 5)]]
+    readings = detector.reading_codes(needs, codes)
+    expect("droop60" not in readings and "droop30" in readings, "a reading without one of its codes is left out")
+    broken = {key: value for key, value in needs.items() if key != ("droop20", 3)}
+    expect_raises(detector.DetectorError, detector.reading_codes, broken, codes)
+
+
+@case("the search deck holds the latch through its operating point")
+def _():
+    text = detector.search_deck(ENV, 1, 3, [0.685 + 3e-12], 0.7)[0]
+    expect(".ic v(q)=0 v(xdet.det_outb)=0.685\n" in text, "latch held at q low and the supply")
+    expect(".nodeset" not in text, "no nodeset left")
+
+
 finish("detector")
