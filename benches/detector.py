@@ -37,13 +37,11 @@ SEARCH = BITS * STEP
 SUPPLY_RAMP = 400e-12
 # a search that still stops on "timestep too small" is run again with every pace doubled
 PACE_SCALES = [1, 2, 4, 8]
-MAX_STEP = "1n"
+MAX_STEP = "2n"
 
-# An idle sine on 1 pF paces the solver through each code change and each clock edge, because its
-# charge error holds the step to a few ps there. With trapezoidal integration the solver ended on
-# "timestep too small" wherever the root enables of the string switched or the comparator decided
-# or reset, at every step size. Gear integration with this pace runs through both, and without the
-# pace it failed at the first code change.
+# An idle sine on 1 pF holds the step to a few ps through each code change and clock edge, because
+# a step that grows through one of these events fails and no shorter step recovers it. At half these
+# rates some searches still stopped at a clock edge.
 CHANGE_PACE = (-20e-12, 300e-12, 12e9)
 RISE_PACE = (-20e-12, 130e-12, 50e9)
 FALL_PACE = (230e-12, 360e-12, 50e9)
@@ -512,7 +510,7 @@ def report(searches, runs, errors, model, tap0, tap_step, seconds):
     model_worst, model_at = worst_error([(d * 1e-3, r) for d, r in model["readings"].items()])
     settling = max(run[1] for run in runs)
     reruns = sum(run[3] for run in runs)
-    # a stopped run returns no CPU figure, so its share is what the children used beyond the rest
+    # a stopped run returns no CPU figure, so its share is what the children used beyond the others
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     finished = seconds["characterisation"] + seconds["searches"]
     stopped = max(0.0, usage.ru_utime + usage.ru_stime - finished - seconds["model"])
@@ -520,7 +518,7 @@ def report(searches, runs, errors, model, tap0, tap_step, seconds):
     print(f"# tap against its code's level at the clock edges, worst {settling * 1e3:.3f} mV")
     print(f"# search runs that stopped and were run again with faster paces: {reruns}")
     print(f"# cpu: characterisation {seconds['characterisation']:.1f} s, {len(runs)} searches "
-          f"{seconds['searches']:.1f} s, stopped runs {stopped:.1f} s, model {seconds['model']:.1f} s")
+          f"{seconds['searches']:.1f} s, stopped runs and rounding {stopped:.1f} s, model {seconds['model']:.1f} s")
     print(f"reading_error_mv = {abs(worst) * 1e3:.3f}")
     print(f"droops = {read}")
     print(f"baseline_code = {sum(baseline_codes) / len(baseline_codes):.3f}")
