@@ -410,3 +410,46 @@ Trim reach halved by doubled wire loads
    every cell's share of the node. The split between the two was not examined, and the weights
    were not changed, since layout on ASAP7 is only estimated. The reach at doubled load stays
    listed as open.
+
+Detector bench CPU
+------------------
+
+Search decks run more than once
+   The ``detector`` bench ran one deck for each reading and phase, 64 decks at a corner, although
+   33 of them were copies of another. The bench now keys each search by the supply value as written
+   into its deck, the trim, the seed and the pace, and runs the 31 distinct decks once. At tt every
+   one of the 64 codes is the same as in the run before the change, which took 1 621 CPU s with 17
+   searches run again, against 563 CPU s with none (``signoff sim signoff/rx.toml detector --corner
+   tt``, schematic, seed 1, trim +3, before and after).
+
+Latch left at its balance point by the operating point
+   The searches that stopped did so at instants that moved with the supply value. The deck set the
+   latch only by a nodeset, and after dynamic gmin stepping the operating point held q and its
+   complement at 0.345 and 0.334 V. The latch drifted off that point during the run, and where it
+   did so inside the first code change (AVDD 0.6806 V, droop 30 mV at phase 1) the run stopped at
+   5.052 ns. While the cause was open, ``itl4`` up to 1 000, ``trtol`` = 30 and a tighter ``chgtol``
+   did not remove that stop, and ``vntol`` = 10 µV, a looser ``chgtol`` and a 10 mΩ series
+   resistance on the reference pins each carried some supply values and stopped others.
+   The deck now holds the latch with ``.ic`` through the operating point. The two supply values that
+   had stopped in the bench run, one of them twice, then ran at the first try (hand runs of the
+   search deck at tt, schematic), and so did all 31 decks of the tt bench run above.
+
+Paces still needed at code changes and clock edges
+   With the latch held, a search without the pace stopped at the first code change (5.040 ns) at
+   every supply value tried, and with the change pace alone at the first clock edge, 46 ps after the
+   source edge. The step fell to about 1e-21 s, no shorter step recovered the run, and ngspice
+   reported a singular matrix at internal nodes of the string's switches on the way down. Neither
+   1 nF nor a 10 mΩ series resistance on the reference pins, the Sparse solver, backward Euler, a
+   node shunt of 1 nS nor a load on the bias pin removed the stop at the first code change. With the
+   change pace at 6 GHz over a 220 ps window all four supply values tried stopped at a code change,
+   and with the clock paces at 25 GHz four of six stopped 74 to 80 ps after a clock edge, so the
+   paces keep 12 and 50 GHz. A 2 ns step limit through the holds, in place of 1 ns, ran six supply
+   values, four of which had stopped with the clock paces at 25 GHz, with the same codes and 6 %
+   fewer time points. A 4 ns limit stopped one of three at a clock edge (hand runs at tt,
+   schematic, seed 1, trim +3). A search that stops is still run again with every pace doubled,
+   and the bench prints how often that happens.
+
+Comparator trip deck left as it is
+   The detector comparator's trip deck of 16 segments at a 2 ps step took 66 to 75 CPU s at tt in
+   the three bench runs of this section and was not changed. It keeps all 12 trim codes that the
+   model's trim steps use.
