@@ -35,16 +35,18 @@ WINDOW_RAMP = 10e-12
 STEP = CODE_RAMP + HOLD + 1e-9
 SEARCH = BITS * STEP
 SUPPLY_RAMP = 400e-12
-# a search that still stops on "timestep too small" is run again with every pace doubled
-PACE_SCALES = [1, 2, 4, 8]
 MAX_STEP = "2n"
 
-# An idle sine on 1 pF holds the step to a few ps through each code change and clock edge, because
-# a step that grows through one of these events fails and no shorter step recovers it. At half these
-# rates some searches still stopped at a clock edge.
-CHANGE_PACE = (-20e-12, 300e-12, 12e9)
-RISE_PACE = (-20e-12, 130e-12, 50e9)
-FALL_PACE = (230e-12, 360e-12, 50e9)
+# The charge tolerance lies below a wire load's charge (0.15 fF at 0.7 V is 1e-16 C), so every net's
+# own capacitance holds the step through code changes, clock edges and decisions. At the default of
+# 1e-14 C no net limited the step there, and a step that grew through one of these events failed and
+# no shorter step recovered it. The step marks are PWL corners around each event, where the solver
+# starts again from a short step. Neither the tolerance nor the marks alone carried every search.
+# A search that still stops is run again at the next tolerance.
+CHARGE_TOLERANCES = [1e-18, 2.5e-19, 6.25e-20]
+CHANGE_MARKS = (-20e-12, 300e-12)
+RISE_MARKS = (-20e-12, 130e-12)
+FALL_MARKS = (230e-12, 360e-12)
 LEVEL_MARGIN = 0.2
 WORKERS = int(os.environ.get("DETECTOR_WORKERS", "2"))
 
@@ -215,7 +217,7 @@ def pulses(intervals, ramp):
     return pwl(points)
 
 
-def search_deck(env, seed, trim, supplies, vdd, pace_scale=1):
+def search_deck(env, seed, trim, supplies, vdd, charge_tolerance=CHARGE_TOLERANCES[0]):
     """The detector with its clock buffer, one search per supply value, the search run by the bench.
 
     Each bit's pin is the logic level of the bit tried at its step and of the decision after it.
@@ -253,15 +255,11 @@ def search_deck(env, seed, trim, supplies, vdd, pace_scale=1):
               "rcal_en cal_en 0 1k",
               f"rtrs trs {'avdd' if sign else '0'} 1k"]
     lines += [f"rtr{bit} tr{bit} {'avdd' if (magnitude >> bit) & 1 else '0'} 1k" for bit in range(5)]
-    lines += ["", "* solver pace"]
-    paces = [("change", code_change, *CHANGE_PACE), ("rise", clock_edge, *RISE_PACE), ("fall", clock_edge, *FALL_PACE)]
-    for name, at, begin, end, frequency in paces:
-        frequency *= pace_scale
+    lines += ["", "* step marks"]
+    marks = [("change", code_change, *CHANGE_MARKS), ("rise", clock_edge, *RISE_MARKS), ("fall", clock_edge, *FALL_MARKS)]
+    for name, at, begin, end in marks:
         windows = [(at(search, step) + begin, at(search, step) + end) for search in range(searches) for step in range(BITS)]
-        lines += [f"v{name}window {name}window 0 {pulses(windows, WINDOW_RAMP)}",
-                  f"b{name}pace {name}pace 0 v = v({name}window) * sin({2 * math.pi * frequency:.6e} * time)",
-                  f"r{name}pace {name}pace {name}held 1",
-                  f"c{name}pace {name}held 0 1p"]
+        lines.append(f"v{name}mark {name}mark 0 {pulses(windows, WINDOW_RAMP)}")
     lines += ["", "* search"]
     for bit in range(BITS):
         step = BITS - 1 - bit
@@ -284,7 +282,7 @@ def search_deck(env, seed, trim, supplies, vdd, pace_scale=1):
               # at an instant that moved with the supply, often inside a code change or clock edge
               f".ic v(q)=0 v(xdet.det_outb)={written(supplies[0])}",
               # a shunt of 1 nS on every node stopped the first code change where 1 pS did not
-              ".option klu rshunt=1e12 method=gear",
+              f".option klu rshunt=1e12 method=gear chgtol={charge_tolerance:g}",
               f".tran 10p {stop:.6e} 0 {MAX_STEP}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
               "let q = v(q)", "let avdd = v(avdd)", "let tap = v(xdet.tap)", "let half = v(xdet.half)",
@@ -327,16 +325,17 @@ def read_searches(table, searches, tap0, tap_step):
     return codes, settling
 
 
-def search_key(supply, trim, seed, pace):
-    """What makes a search deck: the supply as written into it, the trim, the seed and the first pace."""
+def search_key(supply, trim, seed, charge_tolerance):
+    """What makes a search deck: the supply as written into it, the trim, the seed and the solver's
+    first charge tolerance."""
     if isinstance(supply, bool) or not isinstance(supply, (int, float)) or not math.isfinite(supply) or supply <= 0:
         raise DetectorError(f"supply value {supply!r} is not a positive number")
     if trim != int(trim) or not -31 <= trim <= 31:
         raise DetectorError(f"trim {trim!r} is not a code of -31..31")
-    return written(supply), int(trim), seed, pace
+    return written(supply), int(trim), seed, charge_tolerance
 
 
-def distinct_searches(readings, trim, seed, pace=PACE_SCALES[0]):
+def distinct_searches(readings, trim, seed, charge_tolerance=CHARGE_TOLERANCES[0]):
     """The distinct search decks of every reading, in the order first needed, and the deck that
     each (reading, phase) takes its code from."""
     decks, needs = {}, {}
@@ -346,26 +345,26 @@ def distinct_searches(readings, trim, seed, pace=PACE_SCALES[0]):
         if any(reading == name for reading, _ in needs):
             raise DetectorError(f"reading {name} given twice")
         for phase, supply in enumerate(supplies):
-            key = search_key(supply, trim, seed, pace)
+            key = search_key(supply, trim, seed, charge_tolerance)
             decks.setdefault(key, supply)
             needs[(name, phase)] = key
     return decks, needs
 
 
 def run_search(env, folder, seed, trim, supply, vdd, tap0, tap_step):
-    """Runs one search, at a faster pace after a stop; returns its code, the settling figure, the CPU
-    seconds of the run that finished and the number of stops."""
+    """Runs one search, at a tighter charge tolerance after a stop; returns its code, the settling
+    figure, the CPU seconds of the run that finished and the number of stops."""
     folder.mkdir(parents=True, exist_ok=True)
     seconds, stops = 0.0, []
-    for scale in PACE_SCALES:
-        deck, stop = search_deck(env, seed, trim, [supply], vdd, scale)
-        path = folder / ("search.sp" if scale == 1 else f"search_x{scale}.sp")
+    for attempt, tolerance in enumerate(CHARGE_TOLERANCES):
+        deck, stop = search_deck(env, seed, trim, [supply], vdd, tolerance)
+        path = folder / ("search.sp" if attempt == 0 else f"search_retry{attempt}.sp")
         path.write_text(deck)
         try:
             _, used = run_ngspice(path, label=f"{folder.parent.name}/{folder.name}", quiet=True)
         except SimulationError as error:
-            stops.append(f"paces x{scale}: {error}")
-            say(f"# {folder.name}: stopped with the paces x{scale}, run again")
+            stops.append(f"chgtol {tolerance:g}: {error}")
+            say(f"# {folder.name}: stopped at chgtol {tolerance:g}, run again")
             continue
         seconds += used
         table_path = folder / "search.txt"
@@ -516,7 +515,7 @@ def report(searches, runs, errors, model, tap0, tap_step, seconds):
     stopped = max(0.0, usage.ru_utime + usage.ru_stime - finished - seconds["model"])
     print(f"# worst transistor error at {at * 1e3:.0f} mV droop, worst model error at {model_at * 1e3:.0f} mV")
     print(f"# tap against its code's level at the clock edges, worst {settling * 1e3:.3f} mV")
-    print(f"# search runs that stopped and were run again with faster paces: {reruns}")
+    print(f"# search runs that stopped and were run again at a tighter charge tolerance: {reruns}")
     print(f"# cpu: characterisation {seconds['characterisation']:.1f} s, {len(runs)} searches "
           f"{seconds['searches']:.1f} s, stopped runs and rounding {stopped:.1f} s, model {seconds['model']:.1f} s")
     print(f"reading_error_mv = {abs(worst) * 1e3:.3f}")
