@@ -41,7 +41,7 @@ MAX_STEP = "2n"
 # own capacitance holds the step through code changes, clock edges and decisions. At the default of
 # 1e-14 C no net limited the step there, and a step that grew through one of these events failed and
 # no shorter step recovered it. The step marks are PWL corners around each event, where the solver
-# starts again from a short step. Neither the tolerance nor the marks alone carried every search.
+# starts again from a short step. With either alone every search stopped at the first code change.
 # A search that still stops is run again at the next tolerance.
 CHARGE_TOLERANCES = [1e-18, 2.5e-19, 6.25e-20]
 CHANGE_MARKS = (-20e-12, 300e-12)

@@ -136,11 +136,11 @@ the comparator's own instants and 1 mV rms of comparator noise, and the model's 
 DROOP register. The bench fails unless the sweep counter advances once per reading.
 
 A search is keyed by what makes its deck: the supply value as written into the deck (nine
-significant digits), the trim, the seed and the solver pace. The 64 searches need 31 decks, because
-phases 0 and 4 of a droop give one supply value, as do phases 1 and 3 and phases 5 and 7, the
-baseline's eight phases equal phase 0 of the 0 mV droop, and droop d at phase 6 equals droop
-d + 30 mV at phase 2. Each distinct deck runs once, and its code goes to every reading that needs
-it. The bench's ``cpu_seconds`` is the sum of the CPU of its ngspice runs and of the model run, each
+significant digits), the trim, the seed and the solver's charge tolerance. The 64 searches need
+31 decks, because phases 0 and 4 of a droop give one supply value, as do phases 1 and 3 and phases
+5 and 7, the baseline's eight phases equal phase 0 of the 0 mV droop, and droop d at phase 6 equals
+droop d + 30 mV at phase 2. Each distinct deck runs once, and its code goes to every reading that
+needs it. The bench's ``cpu_seconds`` is the sum of the CPU of its ngspice runs and of the model run, each
 taken from the process as it exits. A run that stops on the solver returns no figure, so its share
 is what the bench's children used beyond the others.
 
@@ -179,10 +179,12 @@ deck of its own.
      - 1514 s
      - 2728 s
 
-With each distinct deck run once, the tt bench gives the same 64 trip codes and the same figures
-in 563 CPU s, and no search is run again (``signoff sim signoff/rx.toml detector --corner tt``,
-schematic). Of that, 74 s is the detector comparator's trip deck and 488 s the 31 searches.
-The ss and ff corners were not rerun.
+With each distinct deck run once, the bench took 693 CPU s at tt and 735 CPU s at ff, with no
+search run again (``signoff sim signoff/rx.toml detector`` at each corner, schematic). The
+detector comparator's trip deck took 103 and 76 CPU s of that. The readings are those of the
+table except for one trip code at each corner. At tt the 0 mV droop reads 1.49 mV (code 43 at
+phase 2), and at ff the 20 mV droop reads 18.86 mV (code 41 at phases 5 and 7). The worst reading
+errors are unchanged. The ss corner was not rerun.
 
 .. list-table:: Droop readings at tt, schematic and model
    :header-rows: 1

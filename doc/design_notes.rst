@@ -417,10 +417,11 @@ Detector bench CPU
 Search decks run more than once
    The ``detector`` bench ran one deck for each reading and phase, 64 decks at a corner, although
    33 of them were copies of another. The bench now keys each search by the supply value as written
-   into its deck, the trim, the seed and the pace, and runs the 31 distinct decks once. At tt every
-   one of the 64 codes is the same as in the run before the change, which took 1 621 CPU s with 17
-   searches run again, against 563 CPU s with none (``signoff sim signoff/rx.toml detector --corner
-   tt``, schematic, seed 1, trim +3, before and after).
+   into its deck, the trim, the seed and the solver setting, and runs the 31 distinct decks once.
+   At tt every one of the 64 codes is the same as in the run before the change, which took
+   1 621 CPU s with 17 searches run again, against 563 CPU s with none (``signoff sim
+   signoff/rx.toml detector --corner tt``, schematic, seed 1, trim +3, before and after, both with
+   the solver paces of the next entries).
 
 Latch left at its balance point by the operating point
    The searches that stopped did so at instants that moved with the supply value. The deck set the
@@ -434,22 +435,38 @@ Latch left at its balance point by the operating point
    had stopped in the bench run, one of them twice, then ran at the first try (hand runs of the
    search deck at tt, schematic), and so did all 31 decks of the tt bench run above.
 
-Paces still needed at code changes and clock edges
-   With the latch held, a search without the pace stopped at the first code change (5.040 ns) at
-   every supply value tried, and with the change pace alone at the first clock edge, 46 ps after the
-   source edge. The step fell to about 1e-21 s, no shorter step recovered the run, and ngspice
-   reported a singular matrix at internal nodes of the string's switches on the way down. Neither
-   1 nF nor a 10 mΩ series resistance on the reference pins, the Sparse solver, backward Euler, a
-   node shunt of 1 nS nor a load on the bias pin removed the stop at the first code change. With the
-   change pace at 6 GHz over a 220 ps window all four supply values tried stopped at a code change,
-   and with the clock paces at 25 GHz four of six stopped 74 to 80 ps after a clock edge, so the
-   paces keep 12 and 50 GHz. A 2 ns step limit through the holds, in place of 1 ns, ran six supply
-   values, four of which had stopped with the clock paces at 25 GHz, with the same codes and 6 %
-   fewer time points. A 4 ns limit stopped one of three at a clock edge (hand runs at tt,
-   schematic, seed 1, trim +3). A search that stops is still run again with every pace doubled,
-   and the bench prints how often that happens.
+Step grew through code changes and clock edges
+   With the latch held, a search without the solver paces stopped at the first code change
+   (5.040 ns) at every supply value tried, and with the change pace alone at the first clock edge,
+   46 ps after the source edge. The step fell to about 1e-21 s, no shorter step recovered the run,
+   and ngspice reported a singular matrix at internal nodes of the string's switches on the way
+   down. Neither 1 nF nor a 10 mΩ series resistance on the reference pins, the Sparse solver,
+   backward Euler, a node shunt of 1 nS nor a load on the bias pin removed that stop. The paces held
+   with little to spare. With the change pace at 6 GHz over a 220 ps window all four supply values
+   tried stopped at a code change, with the clock paces at 25 GHz four of six stopped 74 to 80 ps
+   after a clock edge, and at ff the full rates stopped 25 of the 31 searches about 59 ps after a
+   clock edge or at the first code change. All 25 ran at twice the rates, and the bench took
+   1 011 CPU s (``signoff sim signoff/rx.toml detector --corner ff``, schematic, paces).
+
+   ngspice scales a capacitor's allowed charge error by the larger of its charge and ``chgtol``,
+   which is 1e-14 C by default, while a net's 0.15 fF wire load holds about 1e-16 C. No net of the
+   comparator, latch or string therefore limited the step through these events. The searches now
+   set ``chgtol`` = 1e-18 C and keep PWL corners at the edges of the old pace windows, from 20 ps
+   before each code change and clock edge, where the solver restarts from a short step. With
+   either alone every search stopped at the first code change, and 1e-17 C stopped there too. Both
+   together ran all 31 searches at the first try at tt and at ff, in 693 and 735 CPU s against 563
+   and 1 011 CPU s with the paces. One of the 31 codes moved at each corner. At tt the search at
+   AVDD = 0.715 V (0 mV droop, phase 2) decided 0 where it had decided 1 on a tap 0.35 mV above the
+   half supply, which ends on code 43 in place of 44 and moves that reading from 0.99 to 1.49 mV.
+   At ff phases 5 and 7 of the 20 mV droop end on 41 in place of 40, which moves that reading from
+   19.85 to 18.86 mV. The worst reading errors stay 1.863 and 1.927 mV (``signoff sim
+   signoff/rx.toml detector``, schematic, seed 1, at tt and ff). The limit of 2 ns on the step
+   through the holds, in place of 1 ns, ran six supply values at tt with the same codes and 6 %
+   fewer time points with the paces, and 4 ns stopped one of three at a clock edge. A search that
+   stops is run again at a quarter of the charge tolerance, and the bench prints how often that
+   happens.
 
 Comparator trip deck left as it is
-   The detector comparator's trip deck of 16 segments at a 2 ps step took 66 to 75 CPU s at tt in
-   the three bench runs of this section and was not changed. It keeps all 12 trim codes that the
-   model's trim steps use.
+   The detector comparator's trip deck of 16 segments at a 2 ps step took 66 to 103 CPU s at tt in
+   the four bench runs of this section and 59 and 76 CPU s at ff, on a machine shared with other
+   runs, and was not changed. It keeps all 12 trim codes that the model's trim steps use.
