@@ -40,10 +40,11 @@ MAX_STEP = "2n"
 # The charge tolerance lies below a wire load's charge (0.15 fF at 0.7 V is 1e-16 C), so every net's
 # own capacitance holds the step through code changes, clock edges and decisions. At the default of
 # 1e-14 C no net limited the step there, and a step that grew through one of these events failed and
-# no shorter step recovered it. The step marks are PWL corners around each event, where the solver
-# starts again from a short step. With either alone every search stopped at the first code change.
-# A search that still stops is run again at the next tolerance.
-CHARGE_TOLERANCES = [1e-18, 2.5e-19, 6.25e-20]
+# no shorter step recovered it. At 1e-17 C the first code change still stopped. The step marks are
+# PWL corners around each event, where the solver starts again from a short step. With either alone
+# every search stopped at the first code change. A search that still stops is run again at the
+# next tolerance.
+CHARGE_TOLERANCES = [3e-18, 7.5e-19, 1.875e-19]
 CHANGE_MARKS = (-20e-12, 300e-12)
 RISE_MARKS = (-20e-12, 130e-12)
 FALL_MARKS = (230e-12, 360e-12)

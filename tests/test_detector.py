@@ -231,11 +231,11 @@ def _():
     text = detector.search_deck(ENV, 1, 3, [0.685 + 3e-12], 0.7)[0]
     expect(".ic v(q)=0 v(xdet.det_outb)=0.685\n" in text, "latch held at q low and the supply")
     expect(".nodeset" not in text, "no nodeset left")
-    expect("method=gear chgtol=1e-18\n" in text, "first charge tolerance 1e-18 C")
-    text = detector.search_deck(ENV, 1, 3, [0.685], 0.7, 2.5e-19)[0]
-    expect("method=gear chgtol=2.5e-19\n" in text, "the retry's tolerance is written")
-    decks, _ = detector.distinct_searches([("a", [0.685])], 3, 1, 2.5e-19)
-    expect(list(decks)[0][3] == 2.5e-19, "the tolerance is part of the key")
+    expect("method=gear chgtol=3e-18\n" in text, "first charge tolerance 3e-18 C")
+    text = detector.search_deck(ENV, 1, 3, [0.685], 0.7, 7.5e-19)[0]
+    expect("method=gear chgtol=7.5e-19\n" in text, "the retry's tolerance is written")
+    decks, _ = detector.distinct_searches([("a", [0.685])], 3, 1, 7.5e-19)
+    expect(list(decks)[0][3] == 7.5e-19, "the tolerance is part of the key")
 
 
 finish("detector")
