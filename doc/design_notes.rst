@@ -451,22 +451,98 @@ Step grew through code changes and clock edges
    ngspice scales a capacitor's allowed charge error by the larger of its charge and ``chgtol``,
    which is 1e-14 C by default, while a net's 0.15 fF wire load holds about 1e-16 C. No net of the
    comparator, latch or string therefore limited the step through these events. The searches now
-   set ``chgtol`` = 1e-18 C and keep PWL corners at the edges of the old pace windows, from 20 ps
+   set ``chgtol`` = 3e-18 C and keep PWL corners at the edges of the old pace windows, from 20 ps
    before each code change and clock edge, where the solver restarts from a short step. With
-   either alone every search stopped at the first code change, and 1e-17 C stopped there too. Both
-   together ran all 31 searches at the first try at tt and at ff, in 693 and 735 CPU s against 563
-   and 1 011 CPU s with the paces. One of the 31 codes moved at each corner. At tt the search at
-   AVDD = 0.715 V (0 mV droop, phase 2) decided 0 where it had decided 1 on a tap 0.35 mV above the
-   half supply, which ends on code 43 in place of 44 and moves that reading from 0.99 to 1.49 mV.
-   At ff phases 5 and 7 of the 20 mV droop end on 41 in place of 40, which moves that reading from
-   19.85 to 18.86 mV. The worst reading errors stay 1.863 and 1.927 mV (``signoff sim
-   signoff/rx.toml detector``, schematic, seed 1, at tt and ff). The limit of 2 ns on the step
-   through the holds, in place of 1 ns, ran six supply values at tt with the same codes and 6 %
-   fewer time points with the paces, and 4 ns stopped one of three at a clock edge. A search that
-   stops is run again at a quarter of the charge tolerance, and the bench prints how often that
-   happens.
+   either alone every search stopped at the first code change, and at 1e-17 C as well. At 3e-18 C
+   all 31 searches ran at the first try at tt and at ff. At tt every code equals that of the paced
+   runs. At ff phases 5 and 7 of the 20 mV droop end on 41 in place of 40, which moves that reading
+   from 19.85 to 18.86 mV, and the worst reading error stays 1.927 mV (``signoff sim signoff/rx.toml
+   detector``, schematic, seed 1, at tt and ff). A first trial at 1e-18 C also ran every search at
+   the first try at both corners with the same ff code, but took 12 % more time points than
+   3e-18 C and moved one code at tt, where the search at AVDD = 0.715 V decided 0 on a tap
+   0.35 mV above the half supply. The paces took 3 % more time points than 3e-18 C at tt. The step
+   limit through the holds is 2 ns in place of 1 ns, which ran six supply values at tt with the same
+   codes and 6 % fewer time points with the paces, while 4 ns stopped one of three at a clock
+   edge. A search that stops is run again at a quarter of the charge tolerance, and the bench
+   prints how often that happens.
+
+CPU of the bench runs
+   The CPU that one deck took varied from run to run on this machine, which other runs shared. The
+   detector comparator's trip deck is the same deck in every run, so the table gives it beside
+   the searches (``signoff sim signoff/rx.toml detector``, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Corner
+        - cpu_seconds
+        - Trip deck
+        - Search decks
+        - Search CPU
+        - Run again
+      * - one deck a search, paces
+        - tt
+        - 1 621
+        - 74.8 s
+        - 64
+        - not printed
+        - 17
+      * - distinct decks, paces, 1 ns holds
+        - tt
+        - 602
+        - 66.1 s
+        - 31
+        - 535.4 s
+        - 0
+      * - distinct decks, paces
+        - tt
+        - 563
+        - 74.4 s
+        - 31
+        - 487.8 s
+        - 0
+      * - distinct decks, paces
+        - ff
+        - 1 011
+        - 58.6 s
+        - 31
+        - 784.3 s
+        - 25
+      * - distinct decks, 1e-18 C
+        - tt
+        - 693
+        - 103.4 s
+        - 31
+        - 587.8 s
+        - 0
+      * - distinct decks, 1e-18 C
+        - ff
+        - 735
+        - 75.8 s
+        - 31
+        - 657.6 s
+        - 0
+      * - distinct decks, 3e-18 C
+        - tt
+        - 723
+        - 111.9 s
+        - 31
+        - 609.4 s
+        - 0
+      * - distinct decks, 3e-18 C
+        - ff
+        - 860
+        - 87.2 s
+        - 31
+        - 771.3 s
+        - 0
+
+   Measured against its own trip deck, the searches of the 3e-18 C run at tt took 5.4 times the
+   deck's CPU, against 6.6 times with the paces and 5.7 times at 1e-18 C. The budget of 600 CPU s
+   a corner was met by the paced run at tt only.
 
 Comparator trip deck left as it is
-   The detector comparator's trip deck of 16 segments at a 2 ps step took 66 to 103 CPU s at tt in
-   the four bench runs of this section and 59 and 76 CPU s at ff, on a machine shared with other
-   runs, and was not changed. It keeps all 12 trim codes that the model's trim steps use.
+   The detector comparator's trip deck of 16 segments at a 2 ps step was not changed, so it keeps
+   all 12 trim codes that the model's trim steps use. It took 66 to 112 CPU s at tt in the runs
+   above.
