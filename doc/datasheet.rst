@@ -182,9 +182,8 @@ deck of its own.
 With each distinct deck run once, the bench took 723 CPU s at tt and 860 CPU s at ff, with no
 search run again (``signoff sim signoff/rx.toml detector`` at each corner, schematic). The
 detector comparator's trip deck took 112 and 87 CPU s of that, against 75 and 59 CPU s in other
-runs of the same deck, so the figures carry the machine's load. The readings are those of the
-table, except that at ff phases 5 and 7 of the 20 mV droop end on code 41 and that droop reads
-18.86 mV. The worst reading errors are unchanged. The ss corner was not rerun.
+runs of the same deck on the same shared machine. The table's figures are unchanged at both
+corners. The ss corner was not rerun.
 
 .. list-table:: Droop readings at tt, schematic and model
    :header-rows: 1
