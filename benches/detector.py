@@ -35,20 +35,19 @@ WINDOW_RAMP = 10e-12
 STEP = CODE_RAMP + HOLD + 1e-9
 SEARCH = BITS * STEP
 SUPPLY_RAMP = 400e-12
-# A run that stops on "timestep too small" is run again with every pace doubled. Some decisions
-# and first code changes stopped at the same instant at every max step from 1 ns to 400 ps, and
-# passed with a faster pace.
-PACE_SCALES = [1, 2, 4, 8]
-MAX_STEP = "1n"
+MAX_STEP = "2n"
 
-# An idle sine on 1 pF paces the solver through each code change and each clock edge, because its
-# charge error holds the step to a few ps there. With trapezoidal integration the solver ended on
-# "timestep too small" wherever the root enables of the string switched or the comparator decided
-# or reset, at every step size. Gear integration with this pace runs through both, and without the
-# pace it failed at the first code change.
-CHANGE_PACE = (-20e-12, 300e-12, 12e9)
-RISE_PACE = (-20e-12, 130e-12, 50e9)
-FALL_PACE = (230e-12, 360e-12, 50e9)
+# The charge tolerance lies below a wire load's charge (0.15 fF at 0.7 V is 1e-16 C), so every net's
+# own capacitance holds the step through code changes, clock edges and decisions. At the default of
+# 1e-14 C no net limited the step there, and a step that grew through one of these events failed and
+# no shorter step recovered it. At 1e-17 C the first code change still stopped. The step marks are
+# PWL corners around each event, where the solver starts again from a short step. With either alone
+# every search stopped at the first code change. A search that still stops is run again at the
+# next tolerance.
+CHARGE_TOLERANCES = [3e-18, 7.5e-19, 1.875e-19]
+CHANGE_MARKS = (-20e-12, 300e-12)
+RISE_MARKS = (-20e-12, 130e-12)
+FALL_MARKS = (230e-12, 360e-12)
 LEVEL_MARGIN = 0.2
 WORKERS = int(os.environ.get("DETECTOR_WORKERS", "2"))
 
@@ -172,15 +171,20 @@ def parse_model(text):
 
 
 def run_model(folder):
+    """The model's detector run; returns its figures and its CPU seconds."""
     binary = ROOT / "build" / "model" / "ilmora"
     if not binary.exists():
         raise DetectorError(f"{binary} is missing; run make first")
-    result = subprocess.run([str(binary), "detector", str(folder)], capture_output=True, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise DetectorError(f"the model's detector run failed (exit {result.returncode}): "
-                            f"{result.stderr.strip()[:400]}")
-    return parse_model(result.stdout)
+    output, errors = folder / "model.log", folder / "model_errors.log"
+    with open(output, "w") as out, open(errors, "w") as err:
+        process = subprocess.Popen([str(binary), "detector", str(folder)], stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise DetectorError(f"the model's detector run failed (exit {code}): "
+                            f"{errors.read_text(errors='replace').strip()[:400]}")
+    return parse_model(output.read_text()), usage.ru_utime + usage.ru_stime
 
 
 # transistors
@@ -197,8 +201,13 @@ def clock_edge(search, step):
     return code_change(search, step) + CODE_RAMP + HOLD
 
 
+def written(value):
+    """A level as the decks print it."""
+    return f"{value:.9g}"
+
+
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.9g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.6e} {written(v)}" for t, v in points) + ")"
 
 
 def pulses(intervals, ramp):
@@ -209,7 +218,7 @@ def pulses(intervals, ramp):
     return pwl(points)
 
 
-def search_deck(env, seed, trim, supplies, vdd, pace_scale=1):
+def search_deck(env, seed, trim, supplies, vdd, charge_tolerance=CHARGE_TOLERANCES[0]):
     """The detector with its clock buffer, one search per supply value, the search run by the bench.
 
     Each bit's pin is the logic level of the bit tried at its step and of the decision after it.
@@ -247,15 +256,11 @@ def search_deck(env, seed, trim, supplies, vdd, pace_scale=1):
               "rcal_en cal_en 0 1k",
               f"rtrs trs {'avdd' if sign else '0'} 1k"]
     lines += [f"rtr{bit} tr{bit} {'avdd' if (magnitude >> bit) & 1 else '0'} 1k" for bit in range(5)]
-    lines += ["", "* solver pace"]
-    paces = [("change", code_change, *CHANGE_PACE), ("rise", clock_edge, *RISE_PACE), ("fall", clock_edge, *FALL_PACE)]
-    for name, at, begin, end, frequency in paces:
-        frequency *= pace_scale
+    lines += ["", "* step marks"]
+    marks = [("change", code_change, *CHANGE_MARKS), ("rise", clock_edge, *RISE_MARKS), ("fall", clock_edge, *FALL_MARKS)]
+    for name, at, begin, end in marks:
         windows = [(at(search, step) + begin, at(search, step) + end) for search in range(searches) for step in range(BITS)]
-        lines += [f"v{name}window {name}window 0 {pulses(windows, WINDOW_RAMP)}",
-                  f"b{name}pace {name}pace 0 v = v({name}window) * sin({2 * math.pi * frequency:.6e} * time)",
-                  f"r{name}pace {name}pace {name}held 1",
-                  f"c{name}pace {name}held 0 1p"]
+        lines.append(f"v{name}mark {name}mark 0 {pulses(windows, WINDOW_RAMP)}")
     lines += ["", "* search"]
     for bit in range(BITS):
         step = BITS - 1 - bit
@@ -273,9 +278,12 @@ def search_deck(env, seed, trim, supplies, vdd, pace_scale=1):
                   f"bdrive{bit} drive{bit} 0 v = v(avdd) * (v(tried{bit}) + v(kept{bit}) * v(decided{bit}))",
                   f"rdrive{bit} drive{bit} c{bit} 1k"]
     lines += ["",
-              f".nodeset v(q)=0 v(xdet.det_outb)={vdd:g}",
+              # the latch is held with q low through the operating point. With a nodeset alone the
+              # operating point ended near the latch's balance point, and the latch drifted off it
+              # at an instant that moved with the supply, often inside a code change or clock edge
+              f".ic v(q)=0 v(xdet.det_outb)={written(supplies[0])}",
               # a shunt of 1 nS on every node stopped the first code change where 1 pS did not
-              ".option klu rshunt=1e12 method=gear",
+              f".option klu rshunt=1e12 method=gear chgtol={charge_tolerance:g}",
               f".tran 10p {stop:.6e} 0 {MAX_STEP}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
               "let q = v(q)", "let avdd = v(avdd)", "let tap = v(xdet.tap)", "let half = v(xdet.half)",
@@ -318,19 +326,46 @@ def read_searches(table, searches, tap0, tap_step):
     return codes, settling
 
 
+def search_key(supply, trim, seed, charge_tolerance):
+    """What makes a search deck: the supply as written into it, the trim, the seed and the solver's
+    first charge tolerance."""
+    if isinstance(supply, bool) or not isinstance(supply, (int, float)) or not math.isfinite(supply) or supply <= 0:
+        raise DetectorError(f"supply value {supply!r} is not a positive number")
+    if trim != int(trim) or not -31 <= trim <= 31:
+        raise DetectorError(f"trim {trim!r} is not a code of -31..31")
+    return written(supply), int(trim), seed, charge_tolerance
+
+
+def distinct_searches(readings, trim, seed, charge_tolerance=CHARGE_TOLERANCES[0]):
+    """The distinct search decks of every reading, in the order first needed, and the deck that
+    each (reading, phase) takes its code from."""
+    decks, needs = {}, {}
+    for name, supplies in readings:
+        if not supplies:
+            raise DetectorError(f"{name}: no supply values")
+        if any(reading == name for reading, _ in needs):
+            raise DetectorError(f"reading {name} given twice")
+        for phase, supply in enumerate(supplies):
+            key = search_key(supply, trim, seed, charge_tolerance)
+            decks.setdefault(key, supply)
+            needs[(name, phase)] = key
+    return decks, needs
+
+
 def run_search(env, folder, seed, trim, supply, vdd, tap0, tap_step):
-    """Runs one search, at a shorter step after a stop; returns its code, the settling figure and the CPU seconds."""
+    """Runs one search, at a tighter charge tolerance after a stop; returns its code, the settling
+    figure, the CPU seconds of the run that finished and the number of stops."""
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "search.sp"
     seconds, stops = 0.0, []
-    for scale in PACE_SCALES:
-        deck, stop = search_deck(env, seed, trim, [supply], vdd, scale)
+    for attempt, tolerance in enumerate(CHARGE_TOLERANCES):
+        deck, stop = search_deck(env, seed, trim, [supply], vdd, tolerance)
+        path = folder / ("search.sp" if attempt == 0 else f"search_retry{attempt}.sp")
         path.write_text(deck)
         try:
             _, used = run_ngspice(path, label=f"{folder.parent.name}/{folder.name}", quiet=True)
         except SimulationError as error:
-            stops.append(f"paces x{scale}: {error}")
-            say(f"# {folder.name}: stopped with the paces x{scale}, run again")
+            stops.append(f"chgtol {tolerance:g}: {error}")
+            say(f"# {folder.name}: stopped at chgtol {tolerance:g}, run again")
             continue
         seconds += used
         table_path = folder / "search.txt"
@@ -381,28 +416,53 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # characterise and train on the model
-    detector, trips, shifts, delay, _ = characterise(env, folder, vdd, SEED)
+    detector, trips, shifts, delay, characterisation_seconds = characterise(env, folder, vdd, SEED)
     write_model_inputs(folder, vdd, SEED, detector, trips, shifts, delay)
     tap0 = detector["tap0"]
     tap_step = (detector["tap63"] - detector["tap0"]) / 63
-    model = run_model(folder)
+    model, model_seconds = run_model(folder)
     say(f"# detector comparator trips {trips[0] * 1e3:.3f} mV mission, {trips[1] * 1e3:.3f} mV calibration; "
         f"trim {model['trim']:+d} from the model, baseline {model['baseline']:.3f} codes on the model")
 
-    # baseline and droops on transistors, one run a search
-    readings = [("baseline", supply_values(vdd, 0.0, ripple=False))]
-    readings += [(f"droop{d}", supply_values(vdd, d * 1e-3)) for d in DROOPS_MV]
-    jobs = {(name, k): (run_search, (env, folder / f"{name}_phase{k}", SEED, model["trim"], supply, vdd, tap0, tap_step))
-            for name, supplies in readings for k, supply in enumerate(supplies)}
+    # baseline and droops on transistors, each distinct search deck run once
+    decks, needs = distinct_searches(readings_plan(vdd), model["trim"], SEED)
+    folders = {key: folder / f"search{index:02d}" for index, key in enumerate(decks)}
+    for key, supply in decks.items():
+        users = ", ".join(f"{name} phase {phase}" for (name, phase), need in needs.items() if need == key)
+        say(f"# {folders[key].name}: AVDD {key[0]} V for {users}")
+    say(f"# {len(decks)} distinct search decks for {len(needs)} searches")
+    jobs = {key: (run_search, (env, folders[key], SEED, model["trim"], supply, vdd, tap0, tap_step))
+            for key, supply in decks.items()}
     results, errors = run_jobs(jobs)
-    searches = {}
-    for name, supplies in readings:
-        if all((name, k) in results for k in range(len(supplies))):
-            searches[name] = [results[(name, k)] for k in range(len(supplies))]
-            say(f"# {name}: codes {' '.join(str(code) for code, *_ in searches[name])}")
-    if "baseline" not in searches or not sensible_codes([code for code, *_ in searches["baseline"]]):
+    searches = reading_codes(needs, {key: result[0] for key, result in results.items()})
+    for name, codes in searches.items():
+        say(f"# {name}: codes {' '.join(str(code) for code in codes)}")
+    if "baseline" not in searches or not sensible_codes(searches["baseline"]):
         raise DetectorError("no baseline: " + "; ".join(errors or ["a baseline search ended at an end of the string"]))
-    return report(searches, errors, model, tap0, tap_step)
+    seconds = {"characterisation": characterisation_seconds, "model": model_seconds,
+               "searches": sum(result[2] for result in results.values())}
+    return report(searches, list(results.values()), errors, model, tap0, tap_step, seconds)
+
+
+def reading_codes(needs, codes):
+    """The codes of each reading, phase by phase, from the codes of the distinct decks; a reading
+    with a deck that gave no code is left out."""
+    phases = {}
+    for (name, phase), key in needs.items():
+        phases.setdefault(name, {})[phase] = key
+    readings = {}
+    for name, keys in phases.items():
+        if sorted(keys) != list(range(len(keys))):
+            raise DetectorError(f"{name}: phases {sorted(keys)}")
+        if all(keys[phase] in codes for phase in keys):
+            readings[name] = [codes[keys[phase]] for phase in range(len(keys))]
+    return readings
+
+
+def readings_plan(vdd):
+    """The quiet baseline and each droop, as the supply values of their searches."""
+    return [("baseline", supply_values(vdd, 0.0, ripple=False))] + \
+        [(f"droop{droop}", supply_values(vdd, droop * 1e-3)) for droop in DROOPS_MV]
 
 
 def sensible_codes(codes):
@@ -422,8 +482,8 @@ def run_jobs(jobs):
     return results, errors
 
 
-def report(searches, errors, model, tap0, tap_step):
-    baseline_codes = [code for code, *_ in searches["baseline"]]
+def report(searches, runs, errors, model, tap0, tap_step, seconds):
+    baseline_codes = searches["baseline"]
     baseline_half = half_supply(baseline_codes, tap0, tap_step)
     pairs, read = [], 0
     print(f"# baseline codes {' '.join(str(c) for c in baseline_codes)}, half supply {baseline_half * 1e3:.2f} mV")
@@ -433,7 +493,7 @@ def report(searches, errors, model, tap0, tap_step):
         if name not in searches:
             print(f"#   {droop:3d} not read")
             continue
-        codes = [code for code, *_ in searches[name]]
+        codes = searches[name]
         if not sensible_codes(codes):
             print(f"#   {droop:3d} codes {' '.join(str(c) for c in codes)} reach an end of the string, not counted")
             continue
@@ -448,20 +508,24 @@ def report(searches, errors, model, tap0, tap_step):
         raise DetectorError("no droop was read")
     worst, at = worst_error(pairs)
     model_worst, model_at = worst_error([(d * 1e-3, r) for d, r in model["readings"].items()])
-    runs = [search for name in searches for search in searches[name]]
-    settling = max(search[1] for search in runs)
-    reruns = sum(search[3] for search in runs)
+    settling = max(run[1] for run in runs)
+    reruns = sum(run[3] for run in runs)
+    # a stopped run returns no CPU figure, so its share is what the children used beyond the others
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    finished = seconds["characterisation"] + seconds["searches"]
+    stopped = max(0.0, usage.ru_utime + usage.ru_stime - finished - seconds["model"])
     print(f"# worst transistor error at {at * 1e3:.0f} mV droop, worst model error at {model_at * 1e3:.0f} mV")
     print(f"# tap against its code's level at the clock edges, worst {settling * 1e3:.3f} mV")
-    print(f"# search runs that stopped and were run again with faster paces: {reruns}")
+    print(f"# search runs that stopped and were run again at a tighter charge tolerance: {reruns}")
+    print(f"# cpu: characterisation {seconds['characterisation']:.1f} s, {len(runs)} searches "
+          f"{seconds['searches']:.1f} s, stopped runs and rounding {stopped:.1f} s, model {seconds['model']:.1f} s")
     print(f"reading_error_mv = {abs(worst) * 1e3:.3f}")
     print(f"droops = {read}")
     print(f"baseline_code = {sum(baseline_codes) / len(baseline_codes):.3f}")
     print(f"model_reading_error_mv = {abs(model_worst) * 1e3:.3f}")
     print(f"model_baseline_code = {model['baseline']:.3f}")
     print(f"detector_trim = {model['trim']}")
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_seconds = {finished + stopped + seconds['model']:.0f}")
     return 1 if errors else 0
 
 

@@ -135,6 +135,18 @@ The same droops go through the real logic's noise scan on the model, with the ri
 the comparator's own instants and 1 mV rms of comparator noise, and the model's reading is the
 DROOP register. The bench fails unless the sweep counter advances once per reading.
 
+A search is keyed by what makes its deck: the supply value as written into the deck (nine
+significant digits), the trim, the seed and the solver's charge tolerance. The 64 searches need
+31 decks, because phases 0 and 4 of a droop give one supply value, as do phases 1 and 3 and phases
+5 and 7, the baseline's eight phases equal phase 0 of the 0 mV droop, and droop d at phase 6 equals
+droop d + 30 mV at phase 2. Each distinct deck runs once, and its code goes to every reading that
+needs it. The bench's ``cpu_seconds`` is the sum of the CPU of its ngspice runs and of the model run, each
+taken from the process as it exits. A run that stops on the solver returns no figure, so its share
+is what the bench's children used beyond the others.
+
+The table below is from the clean-clone CI run of commit 54fb868, in which every search ran as a
+deck of its own.
+
 .. list-table::
    :header-rows: 1
 
@@ -166,6 +178,12 @@ DROOP register. The bench fails unless the sweep counter advances once per readi
      - 1646 s
      - 1514 s
      - 2728 s
+
+With each distinct deck run once, the bench took 723 CPU s at tt and 860 CPU s at ff, with no
+search run again (``signoff sim signoff/rx.toml detector`` at each corner, schematic). The
+detector comparator's trip deck took 112 and 87 CPU s of that, against 75 and 59 CPU s in other
+runs of the same deck on the same shared machine. The table's figures are unchanged at both
+corners. The ss corner was not rerun.
 
 .. list-table:: Droop readings at tt, schematic and model
    :header-rows: 1

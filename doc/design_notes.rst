@@ -574,3 +574,139 @@ Common-mode threshold change grew with the real clock load
    of the first, and was not separated from the pace, whose error on slice 0 was within 0.2 mV on
    the common-mode segments. The model reads the common-mode trips of its own characterisation, so
    its margin carries the change.
+
+Detector bench CPU
+------------------
+
+Search decks run more than once
+   The ``detector`` bench ran one deck for each reading and phase, 64 decks at a corner, although
+   33 of them were copies of another. The bench now keys each search by the supply value as written
+   into its deck, the trim, the seed and the solver setting, and runs the 31 distinct decks once.
+   At tt every one of the 64 codes is the same as in the run before the change, which took
+   1 621 CPU s with 17 searches run again, against 563 CPU s with none (``signoff sim
+   signoff/rx.toml detector --corner tt``, schematic, seed 1, trim +3, before and after, both with
+   the solver paces of the next entries).
+
+Latch left at its balance point by the operating point
+   The searches that stopped did so at instants that moved with the supply value. The deck set the
+   latch only by a nodeset, and after dynamic gmin stepping the operating point held q and its
+   complement at 0.345 and 0.334 V. The latch drifted off that point during the run, and where it
+   did so inside the first code change (AVDD 0.6806 V, droop 30 mV at phase 1) the run stopped at
+   5.052 ns. While the cause was open, ``itl4`` up to 1 000, ``trtol`` = 30 and a tighter ``chgtol``
+   did not remove that stop, and ``vntol`` = 10 µV, a looser ``chgtol`` and a 10 mΩ series
+   resistance on the reference pins each carried some supply values and stopped others.
+   The deck now holds the latch with ``.ic`` through the operating point. The two supply values that
+   had stopped in the bench run, one of them twice, then ran at the first try (hand runs of the
+   search deck at tt, schematic), and so did all 31 decks of the tt bench run above.
+
+Step grew through code changes and clock edges
+   With the latch held, a search without the solver paces stopped at the first code change
+   (5.040 ns) at every supply value tried, and with the change pace alone at the first clock edge,
+   46 ps after the source edge. The step fell to about 1e-21 s, no shorter step recovered the run,
+   and ngspice reported a singular matrix at internal nodes of the string's switches on the way
+   down. Neither 1 nF nor a 10 mΩ series resistance on the reference pins, the Sparse solver,
+   backward Euler, a node shunt of 1 nS nor a load on the bias pin removed that stop. The paces held
+   with little to spare. With the change pace at 6 GHz over a 220 ps window all four supply values
+   tried stopped at a code change, with the clock paces at 25 GHz four of six stopped 74 to 80 ps
+   after a clock edge, and at ff the full rates stopped 25 of the 31 searches about 59 ps after a
+   clock edge or at the first code change. All 25 ran at twice the rates, and the bench took
+   1 011 CPU s (``signoff sim signoff/rx.toml detector --corner ff``, schematic, paces).
+
+   ngspice scales a capacitor's allowed charge error by the larger of its charge and ``chgtol``,
+   which is 1e-14 C by default, while a net's 0.15 fF wire load holds about 1e-16 C. No net of the
+   comparator, latch or string therefore limited the step through these events. The searches now
+   set ``chgtol`` = 3e-18 C and keep PWL corners at the edges of the old pace windows, from 20 ps
+   before each code change and clock edge, where the solver restarts from a short step. With
+   either alone every search stopped at the first code change, and at 1e-17 C as well. At 3e-18 C
+   all 31 searches ran at the first try at tt and at ff. At tt every code equals that of the paced
+   runs. At ff phases 5 and 7 of the 20 mV droop end on 41 in place of 40, which moves that reading
+   from 19.85 to 18.86 mV, and the worst reading error stays 1.927 mV (``signoff sim signoff/rx.toml
+   detector``, schematic, seed 1, at tt and ff). A first trial at 1e-18 C also ran every search at
+   the first try at both corners with the same ff code, but took 12 % more time points than
+   3e-18 C and moved one code at tt, where the search at AVDD = 0.715 V decided 0 on a tap
+   0.35 mV above the half supply. The paces took 3 % more time points than 3e-18 C at tt. The step
+   limit through the holds is 2 ns in place of 1 ns, which ran six supply values at tt with the same
+   codes and 6 % fewer time points with the paces, while 4 ns stopped one of three at a clock
+   edge. A search that stops is run again at a quarter of the charge tolerance, and the bench
+   prints how often that happens.
+
+CPU of the bench runs
+   The CPU that one deck took varied from run to run on this machine, which other runs shared. The
+   detector comparator's trip deck is the same deck in every run, so the table gives it beside
+   the searches (``signoff sim signoff/rx.toml detector``, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Corner
+        - cpu_seconds
+        - Trip deck
+        - Search decks
+        - Search CPU
+        - Run again
+      * - one deck a search, paces
+        - tt
+        - 1 621
+        - 74.8 s
+        - 64
+        - not printed
+        - 17
+      * - distinct decks, paces, 1 ns holds
+        - tt
+        - 602
+        - 66.1 s
+        - 31
+        - 535.4 s
+        - 0
+      * - distinct decks, paces
+        - tt
+        - 563
+        - 74.4 s
+        - 31
+        - 487.8 s
+        - 0
+      * - distinct decks, paces
+        - ff
+        - 1 011
+        - 58.6 s
+        - 31
+        - 784.3 s
+        - 25
+      * - distinct decks, 1e-18 C
+        - tt
+        - 693
+        - 103.4 s
+        - 31
+        - 587.8 s
+        - 0
+      * - distinct decks, 1e-18 C
+        - ff
+        - 735
+        - 75.8 s
+        - 31
+        - 657.6 s
+        - 0
+      * - distinct decks, 3e-18 C
+        - tt
+        - 723
+        - 111.9 s
+        - 31
+        - 609.4 s
+        - 0
+      * - distinct decks, 3e-18 C
+        - ff
+        - 860
+        - 87.2 s
+        - 31
+        - 771.3 s
+        - 0
+
+   Measured against its own trip deck, the searches of the 3e-18 C run at tt took 5.4 times the
+   deck's CPU, against 6.6 times with the paces and 5.7 times at 1e-18 C. The budget of 600 CPU s
+   a corner was met by the paced run at tt only.
+
+Comparator trip deck left as it is
+   The detector comparator's trip deck of 16 segments at a 2 ps step was not changed, so it keeps
+   all 12 trim codes that the model's trim steps use. It took 66 to 112 CPU s at tt in the runs
+   above.
