@@ -454,10 +454,11 @@ Step grew through code changes and clock edges
    set ``chgtol`` = 3e-18 C and keep PWL corners at the edges of the old pace windows, from 20 ps
    before each code change and clock edge, where the solver restarts from a short step. With
    either alone every search stopped at the first code change, and at 1e-17 C as well. At 3e-18 C
-   all 31 searches ran at the first try at tt and at ff. At tt every code equals that of the paced
-   runs. At ff phases 5 and 7 of the 20 mV droop end on 41 in place of 40, which moves that reading
-   from 19.85 to 18.86 mV, and the worst reading error stays 1.927 mV (``signoff sim signoff/rx.toml
-   detector``, schematic, seed 1, at tt and ff). A first trial at 1e-18 C also ran every search at
+   all 31 searches ran at the first try at tt, ss and ff. At tt every code equals that of the paced
+   runs, and at ss the figures equal those of the clean-clone CI run of commit 54fb868. At ff
+   phases 5 and 7 of the 20 mV droop end on 41 in place of 40, which moves that reading from 19.85
+   to 18.86 mV, and the worst reading error stays 1.927 mV (``signoff sim signoff/rx.toml
+   detector``, schematic, seed 1, at tt, ss and ff). A first trial at 1e-18 C also ran every search at
    the first try at both corners with the same ff code, but took 12 % more time points than
    3e-18 C and moved one code at tt, where the search at AVDD = 0.715 V decided 0 on a tap
    0.35 mV above the half supply. The paces took 3 % more time points than 3e-18 C at tt. The step
@@ -536,6 +537,13 @@ CPU of the bench runs
         - 87.2 s
         - 31
         - 771.3 s
+        - 0
+      * - distinct decks, 3e-18 C
+        - ss
+        - 645
+        - 85.1 s
+        - 31
+        - 558.9 s
         - 0
 
    Measured against its own trip deck, the searches of the 3e-18 C run at tt took 5.4 times the
