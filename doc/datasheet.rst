@@ -179,11 +179,11 @@ deck of its own.
      - 1514 s
      - 2728 s
 
-With each distinct deck run once, the bench took 723, 645 and 860 CPU s at tt, ss and ff, with no
-search run again (``signoff sim signoff/rx.toml detector`` at each corner, schematic). The
-detector comparator's trip deck took 112, 85 and 87 CPU s of that, against 75 and 59 CPU s in
-other runs of the same deck at tt and ff on the same shared machine. The table's figures are
-unchanged at every corner.
+With each distinct deck run once, the bench took 723 and 627 CPU s in two runs at tt, 645 CPU s at
+ss and 860 CPU s at ff, with no search run again (``signoff sim signoff/rx.toml detector`` at
+each corner, schematic). The detector comparator's trip deck took 112, 88, 85 and 87 CPU s of
+that, against 75 and 59 CPU s in other runs of the same deck at tt and ff on the same shared
+machine. The table's figures are unchanged at every corner.
 
 .. list-table:: Droop readings at tt, schematic and model
    :header-rows: 1

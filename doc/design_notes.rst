@@ -531,6 +531,13 @@ CPU of the bench runs
         - 31
         - 609.4 s
         - 0
+      * - distinct decks, 3e-18 C, again
+        - tt
+        - 627
+        - 88.1 s
+        - 31
+        - 538.0 s
+        - 0
       * - distinct decks, 3e-18 C
         - ff
         - 860
@@ -546,9 +553,10 @@ CPU of the bench runs
         - 558.9 s
         - 0
 
-   Measured against its own trip deck, the searches of the 3e-18 C run at tt took 5.4 times the
-   deck's CPU, against 6.6 times with the paces and 5.7 times at 1e-18 C. The budget of 600 CPU s
-   a corner was met by the paced run at tt only.
+   Measured against their own trip deck, the searches of the two 3e-18 C runs at tt took 5.4 and
+   6.1 times the deck's CPU, against 6.6 times with the paces and 5.7 times at 1e-18 C. The budget
+   of 600 CPU s a corner was met by the paced run at tt only. The second 3e-18 C run at tt gave
+   every code of the first.
 
 Comparator trip deck left as it is
    The detector comparator's trip deck of 16 segments at a 2 ps step was not changed, so it keeps
