@@ -440,7 +440,7 @@ Step grew through code changes and clock edges
    (5.040 ns) at every supply value tried, and with the change pace alone at the first clock edge,
    46 ps after the source edge. The step fell to about 1e-21 s, no shorter step recovered the run,
    and ngspice reported a singular matrix at internal nodes of the string's switches on the way
-   down. Neither 1 nF nor a 10 mΩ series resistance on the reference pins, the Sparse solver,
+   down. Neither 1 nF nor a 100 mΩ series resistance on the reference pins, the Sparse solver,
    backward Euler, a node shunt of 1 nS nor a load on the bias pin removed that stop. The paces held
    with little to spare. With the change pace at 6 GHz over a 220 ps window all four supply values
    tried stopped at a code change, with the clock paces at 25 GHz four of six stopped 74 to 80 ps
