@@ -604,7 +604,7 @@ Step grew through code changes and clock edges
    (5.040 ns) at every supply value tried, and with the change pace alone at the first clock edge,
    46 ps after the source edge. The step fell to about 1e-21 s, no shorter step recovered the run,
    and ngspice reported a singular matrix at internal nodes of the string's switches on the way
-   down. Neither 1 nF nor a 10 mΩ series resistance on the reference pins, the Sparse solver,
+   down. Neither 1 nF nor a 100 mΩ series resistance on the reference pins, the Sparse solver,
    backward Euler, a node shunt of 1 nS nor a load on the bias pin removed that stop. The paces held
    with little to spare. With the change pace at 6 GHz over a 220 ps window all four supply values
    tried stopped at a code change, with the clock paces at 25 GHz four of six stopped 74 to 80 ps
@@ -618,10 +618,11 @@ Step grew through code changes and clock edges
    set ``chgtol`` = 3e-18 C and keep PWL corners at the edges of the old pace windows, from 20 ps
    before each code change and clock edge, where the solver restarts from a short step. With
    either alone every search stopped at the first code change, and at 1e-17 C as well. At 3e-18 C
-   all 31 searches ran at the first try at tt and at ff. At tt every code equals that of the paced
-   runs. At ff phases 5 and 7 of the 20 mV droop end on 41 in place of 40, which moves that reading
-   from 19.85 to 18.86 mV, and the worst reading error stays 1.927 mV (``signoff sim signoff/rx.toml
-   detector``, schematic, seed 1, at tt and ff). A first trial at 1e-18 C also ran every search at
+   all 31 searches ran at the first try at tt, ss and ff. At tt every code equals that of the paced
+   runs, and at ss the figures equal those of the clean-clone CI run of commit 54fb868. At ff
+   phases 5 and 7 of the 20 mV droop end on 41 in place of 40, which moves that reading from 19.85
+   to 18.86 mV, and the worst reading error stays 1.927 mV (``signoff sim signoff/rx.toml
+   detector``, schematic, seed 1, at tt, ss and ff). A first trial at 1e-18 C also ran every search at
    the first try at both corners with the same ff code, but took 12 % more time points than
    3e-18 C and moved one code at tt, where the search at AVDD = 0.715 V decided 0 on a tap
    0.35 mV above the half supply. The paces took 3 % more time points than 3e-18 C at tt. The step
@@ -694,6 +695,13 @@ CPU of the bench runs
         - 31
         - 609.4 s
         - 0
+      * - distinct decks, 3e-18 C, again
+        - tt
+        - 627
+        - 88.1 s
+        - 31
+        - 538.0 s
+        - 0
       * - distinct decks, 3e-18 C
         - ff
         - 860
@@ -701,10 +709,18 @@ CPU of the bench runs
         - 31
         - 771.3 s
         - 0
+      * - distinct decks, 3e-18 C
+        - ss
+        - 645
+        - 85.1 s
+        - 31
+        - 558.9 s
+        - 0
 
-   Measured against its own trip deck, the searches of the 3e-18 C run at tt took 5.4 times the
-   deck's CPU, against 6.6 times with the paces and 5.7 times at 1e-18 C. The budget of 600 CPU s
-   a corner was met by the paced run at tt only.
+   Measured against their own trip deck, the searches of the two 3e-18 C runs at tt took 5.4 and
+   6.1 times the deck's CPU, against 6.6 times with the paces and 5.7 times at 1e-18 C. The budget
+   of 600 CPU s a corner was met by the paced run at tt only. The second 3e-18 C run at tt gave
+   every code of the first.
 
 Comparator trip deck left as it is
    The detector comparator's trip deck of 16 segments at a 2 ps step was not changed, so it keeps
