@@ -6,6 +6,7 @@ import concurrent.futures
 import functools
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -35,14 +36,13 @@ TAIL_BITS = 16
 # and 10 ps stopped on "timestep too small"
 MAX_STEP = "5p"
 
-# above 2 ps the front end stopped on "timestep too small" at the board coupling node; the tighter charge
-# tolerance cured it in the clocked lane at 5 ps, and corners every 2 ps through the start-up of the
-# supply's logic load cured it in the first 50 ps
-SPICE_OPTIONS = "klu rshunt=1e9 chgtol=1e-16"
-# a run that still stops there is run once more at the step known to pass
+# At KLU's default pivot threshold (1e-3) every transient above a 2 ps step stopped on "timestep too
+# small" at the trace side of the board coupling (xch.tracep), with clocks on or off, and no start-up
+# corners or charge tolerance held it. A threshold of 0.5 holds the 5 ps step.
+SPICE_OPTIONS = "klu pivrel=0.5 rshunt=1e9 chgtol=1e-16"
+# a run that still stops is run once more at the step known to pass, and the bench counts it
 FALLBACK_STEP = "2p"
-STARTUP_BREAKPOINTS = 100
-STARTUP_BREAKPOINT_STEP = 2e-12
+step_reruns = []
 
 # the pulse runs at the fine step only over the cursors that the margin sees, and its slow tail comes
 # from a run of the whole span at the coarse step
@@ -54,11 +54,13 @@ PULSE_SPLICE_OVERLAP = 0.5e-9
 PULSE_SPLICE_LIMIT = 1e-3
 
 # A lone half-swing pulse from an idle line with the clocks off misses the CTLE's compression at full
-# swing and the comparators' kickback, so the trained gain code's pulse is then fitted by least squares
-# to a full-swing PRBS7 run with the clocks running at the lane's phase, and the model trains again.
-# 64 fitted bits left 4 mV rms against the lane and missed the coarse run by 1.6 mV before the joint,
-# 96 bits 3.1 mV and 0.9 mV. Every code would cost eight such runs, so only the trained code is fitted,
-# and a second code when the fitted pulse moves the training to it.
+# swing and the comparators' kickback, so the lane bench fits the trained gain code's pulse by least
+# squares to a full-swing run with the clocks running at the lane's phase, and the model trains again.
+# The fit run sends PRBS9, not PRBS7, so the lane's agreement on its PRBS7 bits is a prediction and not
+# the fit's own residual. No stretch of more than 13 of its bits is also a stretch of PRBS7.
+# Every code would cost one such run, so only the trained code is fitted, and a second code when the
+# fitted pulse moves the training to it.
+PULSE_FIT_SEED = 0x1FF
 PULSE_FIT_FIRST = 8
 PULSE_FIT_ROWS = 96
 PULSE_FIT_STEP = 1e-12
@@ -85,6 +87,18 @@ def prbs7(seed, count):
     for _ in range(count):
         bit = ((state >> 6) ^ (state >> 5)) & 1
         state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def prbs9(seed, count):
+    """x^9 + x^5 + 1, the stimulus of the pulse fit run."""
+    if not isinstance(seed, int) or not 0 < seed <= 0x1FF:
+        raise LaneError(f"PRBS9 seed {seed!r} is not a nonzero 9-bit state")
+    state, bits = seed, []
+    for _ in range(count):
+        bit = ((state >> 8) ^ (state >> 4)) & 1
+        state = ((state << 1) | bit) & 0x1FF
         bits.append(bit)
     return bits
 
@@ -289,14 +303,8 @@ def bench(pattern, phase_ps, clocks_running):
     return "\n".join(lines) + "\n"
 
 
-def startup_breakpoints():
-    """A source of no consequence whose corners hold the first steps short."""
-    corners = " ".join(f"{n * STARTUP_BREAKPOINT_STEP:.3e} {n % 2}" for n in range(STARTUP_BREAKPOINTS + 1))
-    return f"vstartup startup 0 pwl({corners})\nrstartup startup 0 1k\n"
-
-
 def transient(stop, max_step):
-    return (startup_breakpoints() + f".option {SPICE_OPTIONS}\n.tran 1p {stop:.6e} 0 {max_step}\n"
+    return (f".option {SPICE_OPTIONS}\n.tran 1p {stop:.6e} 0 {max_step}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\nlinearize\n")
 
 
@@ -306,14 +314,14 @@ def pulse_deck(env, gain_code, stop, max_step):
             "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata pulse_raw.txt vdiff\necho DONE\n.endc\n.end\n")
 
 
-def fit_bits(first=PULSE_FIT_FIRST, rows=PULSE_FIT_ROWS):
-    return prbs7(PRBS_SEED, first + rows)
+def fit_bits(first=PULSE_FIT_FIRST, rows=PULSE_FIT_ROWS, seed=PULSE_FIT_SEED):
+    return prbs9(seed, first + rows)
 
 
 def fit_deck(env, gain_code, phase_ps, max_step):
     bits = fit_bits()
     levels = [1.0 if bit else -1.0 for bit in bits]
-    return (f"* pulse fit run, gain code {gain_code}, full-swing PRBS7 with the clocks at phase {phase_ps:g} ps\n" +
+    return (f"* pulse fit run, gain code {gain_code}, full-swing PRBS9 with the clocks at phase {phase_ps:g} ps\n" +
             includes(env) + bench(levels, phase_ps, True) + front_end(static_codes(gain_code)) +
             transient(TX_START + len(bits) * UI, max_step) +
             "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata pulse_raw.txt vdiff\necho DONE\n.endc\n.end\n")
@@ -492,7 +500,8 @@ def write_deck(path, text):
 def run_deck(path, deck, step, label=None):
     """Writes deck(step) and runs it; a stop on "Timestep too small" reruns it at FALLBACK_STEP.
 
-    Returns the CPU seconds of the run that passed; the stopped run's time is not counted.
+    Returns the CPU seconds of the run that passed. The stopped run's time is left out of these
+    seconds but not out of cpu_seconds(), and the rerun is counted in step_reruns.
     """
     label = label or f"{path.parent.name}/{path.name}"
     write_deck(path, deck(step))
@@ -504,6 +513,7 @@ def run_deck(path, deck, step, label=None):
         if not stopped or step == FALLBACK_STEP:
             raise
     say(f"# note: {label} stopped on timestep too small at a {step} step and runs again at {FALLBACK_STEP}")
+    step_reruns.append(label)
     write_deck(path, deck(FALLBACK_STEP))
     return run_ngspice(path, label)[1]
 
@@ -612,7 +622,7 @@ def write_fitted_pulse(folder, code, fit_folder, coarse_folder):
         path.replace(folder / f"pulse_g{code}_half.txt")
     with open(path, "w") as out:
         out.write(f"# gain code {code}, time from pulse start, fitted over bits {PULSE_FIT_FIRST} to "
-                  f"{PULSE_FIT_FIRST + PULSE_FIT_ROWS - 1} of a full-swing PRBS7 run with the clocks running, "
+                  f"{PULSE_FIT_FIRST + PULSE_FIT_ROWS - 1} of a full-swing PRBS9 run with the clocks running, "
                   f"offset {offset * 1e3:.3f} mV removed, misfit {misfit * 1e3:.3f} mV rms\n")
         out.write(f"# half-swing run after {PULSE_FINE_SPAN * 1e9:g} ns, baseline {baseline * 1e3:.3f} mV removed, "
                   f"{joint * 1e3:.3f} mV rms apart before the joint\n")
@@ -628,7 +638,7 @@ def fit_gain_code(env, folder, phase_ps, code):
     seconds = run_deck(run_folder / "pulse.sp", functools.partial(fit_deck, env, code, phase_ps), MAX_STEP,
                        f"pulse_g{code}/fit")
     fit = write_fitted_pulse(folder, code, run_folder, folder / f"pulse_g{code}" / "coarse")
-    print(f"# pulse_g{code}: fitted to a full-swing PRBS7 run with the clocks at {phase_ps:g} ps in {seconds:.1f} CPU s, "
+    print(f"# pulse_g{code}: fitted to a full-swing PRBS9 run with the clocks at {phase_ps:g} ps in {seconds:.1f} CPU s, "
           f"misfit {fit['misfit'] * 1e3:.2f} mV rms, offset {fit['offset'] * 1e3:.2f} mV against "
           f"{fit['baseline'] * 1e3:.2f} mV on the idle line, {fit['joint'] * 1e3:.3f} mV rms from the coarse run "
           "before the joint", flush=True)
@@ -705,7 +715,7 @@ def model_stage(folder, corner, stage, phase_move_ps=0.0, fit=None):
     """Trains the model at the recorded phase moved by phase_move_ps, and prints its figures.
 
     fit(code), when given, replaces the pulse of the trained gain code by its fitted one, and the model
-    trains again, up to PULSE_FIT_CODES codes.
+    trains again, up to PULSE_FIT_CODES codes. Returns the codes and the fit of the code trained last.
     """
     binary = model_binary()
     recorded = recorded_phase()
@@ -721,24 +731,41 @@ def model_stage(folder, corner, stage, phase_move_ps=0.0, fit=None):
         print(f"# note: phase moved {phase_move_ps:+g} ps from the recorded {recorded:g} ps", flush=True)
     phase_ps = moved_phase(recorded, phase_move_ps)
     text = run_model(binary, folder, phase_ps)
-    fitted = []
+    fits = {}
     while fit:
         code = read_codes(folder / "codes.txt")["gain_code"]
-        if code in fitted:
+        if code in fits:
             break
-        if len(fitted) == PULSE_FIT_CODES:
+        if len(fits) == PULSE_FIT_CODES:
             print(f"# note: training ended on gain code {code} after the pulses of codes "
-                  f"{' '.join(map(str, fitted))} were fitted, and code {code} keeps its half-swing pulse")
+                  f"{' '.join(map(str, fits))} were fitted, and code {code} keeps its half-swing pulse")
             break
-        fit(code)
-        fitted.append(code)
+        fits[code] = fit(code)
         text = run_model(binary, folder, phase_ps)
+
     # the lane prints figures of the same names, so there the model's lines become comments
     if stage == "model":
         sys.stdout.write(text)
     else:
         sys.stdout.write("".join(f"# model: {line}\n" for line in text.split("\n") if line.strip()))
-    return read_codes(folder / "codes.txt")
+    codes = read_codes(folder / "codes.txt")
+    return codes, fits.get(codes["gain_code"])
+
+
+def trained_codes(codes):
+    """The lane runs only the codes of a training that ended trained; the error is the bench's figure."""
+    print(f"train_error = {codes['train_error']}", flush=True)
+    if codes["train_error"]:
+        raise LaneError(f"training ended with error {codes['train_error']}, so there are no trained codes "
+                        "for the lane to run")
+    return codes
+
+
+def cpu_seconds():
+    """The script's own CPU and that of every run it waited for: ngspice, the model and the comparison."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def segment_bits(segment):
@@ -811,12 +838,16 @@ def main():
           " ".join(f"{v:.4f}" for v in taps.values()), flush=True)
 
     # model
-    fit = functools.partial(fit_gain_code, env, folder, phase_ps)
-    codes = model_stage(folder, corner, args.stage, args.phase_move_ps, fit)
     if args.stage == "model":
+        model_stage(folder, corner, args.stage, args.phase_move_ps)
         return 0
-    if codes["train_error"]:
-        print(f"# note: training ended with error {codes['train_error']}, and the lane runs its codes as they are")
+    fit = functools.partial(fit_gain_code, env, folder, phase_ps)
+    codes, fitted = model_stage(folder, corner, args.stage, args.phase_move_ps, fit)
+    if fitted:
+        print(f"fit_residual_mv = {fitted['misfit'] * 1e3:.2f}")
+    else:
+        print(f"# note: gain code {codes['gain_code']} runs its half-swing pulse, so no fit residual is printed")
+    trained_codes(codes)
 
     # lane
     chars = {"vdd": vdd, "rscale": rscale, "clock_delay": clock_delay, "taps": taps,
@@ -840,7 +871,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except LaneError as error:
         print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    print(f"step_reruns = {len(step_reruns)}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
+    sys.exit(status)

@@ -2,10 +2,12 @@
 import contextlib
 import io
 import math
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from harness import case, expect, finish  # noqa: E402
 import lane  # noqa: E402
@@ -27,6 +29,84 @@ def _():
     expect(sum(bits[:127]) == 64, "64 ones a period")
     expect(lane.prbs7(0x7F, 7) != lane.prbs7(0x01, 7), "the seed matters")
     expect_raises(lane.prbs7, 0, 5)
+
+
+@case("prbs9 recurrence, period and seed")
+def _():
+    bits = lane.prbs9(0x1FF, 511 * 2 + 9)
+    expect(all(bits[n] == bits[n - 5] ^ bits[n - 9] for n in range(9, len(bits))), "recurrence b(n) = b(n-5) ^ b(n-9)")
+    expect(bits[:511] == bits[511:1022], "period 511")
+    expect(all(bits[:k] != bits[k:2 * k] for k in (127, 73, 7)), "no shorter period")
+    expect(sum(bits[:511]) == 256, "256 ones a period")
+    expect(bits[:16] == [0, 0, 0, 0, 0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1, 0], f"first bits from all ones: {bits[:16]}")
+    expect(lane.prbs9(0x001, 9) != lane.prbs9(0x1FF, 9), "the seed matters")
+    for seed in (0, 0x200, -1, "0x1ff", 1.0):
+        expect_raises(lane.prbs9, seed, 5)
+
+
+@case("fit stimulus is not the lane's PRBS7")
+def _():
+    bits = lane.fit_bits()
+    expect(bits == lane.prbs9(0x1FF, lane.PULSE_FIT_FIRST + lane.PULSE_FIT_ROWS), "PRBS9 from all ones")
+    expect(len(bits) == 104 and 40 < sum(bits) < 64, f"104 bits, near balanced: {sum(bits)} ones")
+    stream = lane.prbs7(0x7F, 127 + len(bits))
+    expect(all(stream[k:k + len(bits)] != bits for k in range(127)), "no PRBS7 window equals the stimulus")
+    longest = 0
+    for start in range(len(bits)):
+        end = start + 7
+        while end < len(bits) and bits[end] == bits[end - 6] ^ bits[end - 7]:
+            end += 1
+        longest = max(longest, min(end, len(bits)) - start)
+    span = int(round(lane.PULSE_FINE_SPAN / lane.UI)) + 1
+    expect(longest == 13 and longest < span, f"longest stretch that PRBS7 also sends: {longest} bits")
+    # a PRBS7 stimulus, as the fit had before, fails the same check
+    old = lane.prbs7(0x7F, len(bits))
+    expect(any(stream[k:k + len(old)] == old for k in range(127)), "the check sees a PRBS7 stimulus")
+    expect_raises(lane.fit_bits, 8, 96, 0)
+
+
+@case("failed training stops the lane with its error as the figure")
+def _():
+    codes = lane.read_codes(CASES / "lane_failed_codes.txt")
+    expect(codes["train_error"] == 14 and codes["gain_code"] == 5, "the failed training's codes read")
+    with contextlib.redirect_stdout(io.StringIO()) as printed:
+        expect_raises(lane.trained_codes, codes)
+    expect(printed.getvalue() == "train_error = 14\n", f"figure printed: {printed.getvalue()!r}")
+    good = dict(codes, train_error=0)
+    with contextlib.redirect_stdout(io.StringIO()) as printed:
+        expect(lane.trained_codes(good) is good, "a trained run passes its codes on")
+    expect(printed.getvalue() == "train_error = 0\n", "and prints its zero")
+
+    # the whole model stage on the model's output of a failed training, with its repeated gain trial
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        script = folder / "ilmora"
+        script.write_text(f"#!/bin/sh\ncp {CASES / 'lane_failed_codes.txt'} \"$2/codes.txt\"\n"
+                          f"cat {CASES / 'lane_failed_model.txt'}\n")
+        script.chmod(0o755)
+        phase = folder / "phase.txt"
+        phase.write_text("123\n")
+        fitted = []
+        saved = lane.model_binary, lane.RECORDED_PHASE
+        lane.model_binary = lambda: script
+        lane.recorded_phase.__defaults__ = (phase,)
+        try:
+            with contextlib.redirect_stdout(io.StringIO()) as printed:
+                codes, fit = lane.model_stage(folder, "ss", "lane", 0.0, lambda code: fitted.append(code) or {})
+                expect_raises(lane.trained_codes, codes)
+        finally:
+            lane.model_binary = saved[0]
+            lane.recorded_phase.__defaults__ = (saved[1],)
+        lines = printed.getvalue().split("\n")
+        expect("# model: h0_gain5_mv = 97.00" in lines and "train_error = 14" in lines, "model lines, then the figure")
+        expect(fitted == [5], f"the trained code fitted once: {fitted}")
+
+
+@case("cpu seconds count the runs waited for")
+def _():
+    before = lane.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "i = 0\nwhile i < 3000000:\n    i += 1\n"], check=True)
+    expect(lane.cpu_seconds() - before > 0.05, "a child's CPU is counted")
 
 
 @case("pattern edges centred on bit boundaries")
@@ -233,17 +313,6 @@ def _():
             expect_raises(lane.compare, script, folder)
 
 
-@case("start-up breakpoints")
-def _():
-    lines = lane.startup_breakpoints().split("\n")
-    corners = lines[0][lines[0].index("(") + 1:-1].split()
-    times, values = [float(x) for x in corners[0::2]], corners[1::2]
-    expect(len(times) == 101 and times[0] == 0.0 and abs(times[-1] - 200e-12) < 1e-18, "0 to 200 ps")
-    expect(all(abs(b - a - 2e-12) < 1e-18 for a, b in zip(times, times[1:])), "every 2 ps")
-    expect(values[:3] == ["0", "1", "0"], "a corner at every point")
-    expect(lines[1] == "rstartup startup 0 1k", "loaded, and tied to nothing of the lane")
-
-
 @case("a stop on timestep too small reruns at the fallback step")
 def _():
     calls = []
@@ -268,6 +337,7 @@ def _():
             expect(lane.run_deck(path, deck, "5p") == 12.5, "the rerun's seconds")
             expect(calls[1:] == ["* step 5p\n", f"* step {lane.FALLBACK_STEP}\n"], f"rerun at the fallback: {calls}")
             expect("runs again at 2p" in printed.getvalue(), "the rerun is printed")
+            expect(lane.step_reruns[-1] == "run/deck.sp", f"and counted: {lane.step_reruns}")
             expect_raises(lane.run_deck, path, deck, "7p")
             expect(len(calls) == 4, "any other failure is not rerun")
             path.with_suffix(".log").unlink()
