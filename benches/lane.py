@@ -36,10 +36,13 @@ TAIL_BITS = 16
 # and 10 ps stopped on "timestep too small"
 MAX_STEP = "5p"
 
-# At KLU's default pivot threshold (1e-3) every transient above a 2 ps step stopped on "timestep too
-# small" at the trace side of the board coupling (xch.tracep), with clocks on or off, and no start-up
-# corners or charge tolerance held it. A threshold of 0.5 holds the 5 ps step.
+# At KLU's default pivot threshold (1e-3) transients above a 2 ps step stopped on "timestep too small"
+# at the trace side of the board coupling (xch.tracep) in mid-run, and a threshold of 0.5 holds the
+# lane's 5 ps step there. The start-up of the supply's logic load still stops some pulse decks at
+# 20 ps, so a source of no consequence puts corners every 2 ps through its first 50 ps.
 SPICE_OPTIONS = "klu pivrel=0.5 rshunt=1e9 chgtol=1e-16"
+STARTUP_BREAKPOINTS = 25
+STARTUP_BREAKPOINT_STEP = 2e-12
 # a run that still stops is run once more at the step known to pass, and the bench counts it
 FALLBACK_STEP = "2p"
 step_reruns = []
@@ -303,8 +306,13 @@ def bench(pattern, phase_ps, clocks_running):
     return "\n".join(lines) + "\n"
 
 
+def startup_breakpoints():
+    corners = " ".join(f"{n * STARTUP_BREAKPOINT_STEP:.3e} {n % 2}" for n in range(STARTUP_BREAKPOINTS + 1))
+    return f"vstartup startup 0 pwl({corners})\nrstartup startup 0 1k\n"
+
+
 def transient(stop, max_step):
-    return (f".option {SPICE_OPTIONS}\n.tran 1p {stop:.6e} 0 {max_step}\n"
+    return (startup_breakpoints() + f".option {SPICE_OPTIONS}\n.tran 1p {stop:.6e} 0 {max_step}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\nlinearize\n")
 
 

@@ -313,6 +313,19 @@ def _():
             expect_raises(lane.compare, script, folder)
 
 
+@case("start-up breakpoints")
+def _():
+    lines = lane.startup_breakpoints().split("\n")
+    corners = lines[0][lines[0].index("(") + 1:-1].split()
+    times, values = [float(x) for x in corners[0::2]], corners[1::2]
+    expect(len(times) == 26 and times[0] == 0.0 and abs(times[-1] - 50e-12) < 1e-18, "0 to 50 ps")
+    expect(all(abs(b - a - 2e-12) < 1e-18 for a, b in zip(times, times[1:])), "every 2 ps")
+    expect(values[:3] == ["0", "1", "0"], "a corner at every point")
+    expect(lines[1] == "rstartup startup 0 1k", "loaded, and tied to nothing of the lane")
+    deck = lane.transient(1e-9, "5p")
+    expect(deck.startswith("vstartup ") and ".option klu pivrel=0.5 " in deck, "in every transient, with the pivots")
+
+
 @case("a stop on timestep too small reruns at the fallback step")
 def _():
     calls = []
