@@ -36,11 +36,9 @@ TAIL_BITS = 16
 # and 10 ps stopped on "timestep too small"
 MAX_STEP = "5p"
 
-# At KLU's default pivot threshold (1e-3) transients above a 2 ps step stopped on "timestep too small"
-# at the trace side of the board coupling (xch.tracep) in mid-run, and a threshold of 0.5 holds the
-# lane's 5 ps step there. The start-up of the supply's logic load still stops some pulse decks at
-# 20 ps, so a source of no consequence puts corners every 2 ps through its first 50 ps.
-SPICE_OPTIONS = "klu pivrel=0.5 rshunt=1e9 chgtol=1e-16"
+# a source of no consequence puts corners every 2 ps through the first 50 ps, to hold the steps short
+# while the supply's logic load starts
+SPICE_OPTIONS = "klu rshunt=1e9 chgtol=1e-16"
 STARTUP_BREAKPOINTS = 25
 STARTUP_BREAKPOINT_STEP = 2e-12
 # a run that still stops is run once more at the step known to pass, and the bench counts it

@@ -472,11 +472,14 @@ Link model
 
 The model is a bit-by-bit link simulator around the Verilated ``rx_logic``. Every parameter comes
 from ngspice runs that the same bench makes at the same corner and mismatch seed. The channel and
-CTLE enter as one pulse response per gain code. The logic trains first on pulses from a lone
-half-swing pulse with the clocks off, and the trained code's pulse is then fitted by least squares
-to a clocked, full-swing PRBS7 run of 104 bits at the lane's phase, because the CTLE's compression
-and the comparators' kickback change h1 and h2 by several mV. The logic trains again on the fitted
-pulse, and a second code is fitted if the training moves to it. The fit run holds every trim and
+CTLE enter as one pulse response per gain code, from a lone half-swing pulse with the clocks off,
+and the ``model`` bench trains on these alone. The ``lane`` bench then fits the trained code's
+pulse by least squares to a clocked, full-swing run of 104 PRBS9 bits (x^9 + x^5 + 1 from all ones)
+at the lane's phase, because the CTLE's compression and the comparators' kickback change h1 and h2
+by several mV, and the logic trains again on the fitted pulse. A second code is fitted if the
+training moves to it. No stretch of more than 13 bits of the fit's stimulus is also a stretch of
+PRBS7, so the lane's agreement on its PRBS7 bits is a prediction and not a residual of the fit.
+The fit's own residual is printed apart as ``fit_residual_mv``. The fit run holds every trim and
 the CTLE offset code at zero, and the offset that it fits is removed from the pulse.
 
 The supply ripple enters through a transient of the bench supply with its 250 MHz logic load
