@@ -482,6 +482,28 @@ PRBS7, so the lane's agreement on its PRBS7 bits is a prediction and not a resid
 The fit's own residual is printed apart as ``fit_residual_mv``. The fit run holds every trim and
 the CTLE offset code at zero, and the offset that it fits is removed from the pulse.
 
+The agreement rows of the results table come from the CI run of commit 54fb868, whose fit ran on
+the lane's own PRBS7, so there they equal the fit's residual. The tt lane run of commit 40c7669
+(``signoff sim signoff/rx.toml lane --corner tt``, schematic against model) gives the prediction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane bench at tt, PRBS9 fit
+     - Value
+   * - Fit residual over the 96 fitted bits, rms
+     - 3.82 mV
+   * - CTLE output against the model on the 384 counted PRBS7 bits, rms and worst
+     - 3.00 mV, 8.46 mV
+   * - Sample margin, transistors and model on the same bits
+     - 107.79 mV, 105.83 mV
+   * - Model against transistor margin
+     - 1.82 %
+   * - Bit errors in 384 bits compared
+     - 0
+   * - CPU, whole bench and the three lane segments
+     - 3 544 s, 1 821 s (3.16 s a simulated bit)
+
 The supply ripple enters through a transient of the bench supply with its 250 MHz logic load
 feeding copies of the termination, CTLE, bias loop, ladder and clock buffers. At each bit's
 sampling instant the model scales the CTLE output by its gain against AVDD, moves the sampling

@@ -410,3 +410,65 @@ Trim reach halved by doubled wire loads
    every cell's share of the node. The split between the two was not examined, and the weights
    were not changed, since layout on ASAP7 is only estimated. The reach at doubled load stays
    listed as open.
+
+Lane and model benches
+----------------------
+
+Pulse decks spent their time before the pulse
+   Each of the 16 pulse decks cost about 42 CPU s at tt whatever its span, the fine run over
+   3.3 ns as much as the coarse run over 8.3 ns (``model`` bench run of commit 7ab33f8 at tt). A
+   gain code 3 deck with ngspice's resource count showed why. The operating point takes 8 CPU s
+   (300 to 370 Newton iterations under dynamic gmin stepping), and the start-up source with corners
+   every 2 ps through 200 ps put 229 time points into the first 100 ps alone. The fine run took
+   821 time points and the coarse run 755, against 389 and 302 without the corners and 492 for a
+   fine run with corners through the first 50 ps only. With the corners cut to 50 ps and the board
+   coupling's ESR (below), the 16 decks took 406 CPU s against 683 in that run, and the clock and
+   tap deck 98 CPU s against 105 (``signoff sim signoff/rx.toml lane --corner tt``, commit
+   40c7669). Every pulse stays within 0.15 mV of that run's at every instant (0.012 mV rms or
+   less), the peak within 0.035 mV and h1 and h2 within 0.01 mV, and the splice joints read 0.22
+   to 0.43 mV as before. A linearised response for seven of the eight codes was not tried.
+
+Lane segments stopped at the trace side of the board coupling
+   With the earlier settings, segment decks of the tt lane at a 5 ps step stopped at 5.55 ns
+   (segment 0) and 10.55 ns (segment 1) on "timestep too small", with the step cut to 6e-24 s and
+   the trouble at ``xch.tracep``. Pulse decks without start-up corners stopped at 20 ps at the same
+   node. These were scratch decks on the header and netlist of that ``model`` run, with the gain,
+   CTLE offset and detector codes of its training and the trims at zero. A KLU pivot threshold of
+   0.5 carried segment 0 and the pulses of gain codes 3 and 7, but not those of codes 1 and 6, and
+   with ``trtol=14`` segment 0 stopped again at 9.05 ns. The 10 nF board coupling had no series
+   resistance, so once a slow Newton step had cut the time step its 2C/h swamped every other term
+   at the node and the step never recovered. Each coupling capacitor now carries 20 mΩ of ESR.
+   Segment 0 then ran through at 5 ps with and without the pivot threshold, with identical
+   results, and its CTLE output at the 144 sampling instants after the warm-up moved 0.028 mV rms
+   and 0.093 mV at worst against the run without ESR. With the ESR the fine pulse decks of codes 1
+   and 6 also ran without start-up corners. In the tt lane run below no deck stopped. The rerun at
+   2 ps stays as a last resort, and the bench prints the reruns as ``step_reruns``.
+
+Agreement taken on the fit's own stimulus
+   The trained code's pulse was fitted to a clocked full-swing run of PRBS7 from 0x7F, and the lane
+   then compared model and transistors on PRBS7, so the per-bit error (2.9 mV rms at tt in the CI
+   run of commit 54fb868) was the fit's own misfit (3.1 mV) on the same patterns. The fit run now
+   sends 104 bits of PRBS9 (x^9 + x^5 + 1 from all ones), of which no stretch longer than 13 bits
+   is also a stretch of PRBS7, and the lane bench prints the fit's residual apart. At tt the PRBS9
+   fit leaves 3.82 mV rms over its 96 fitted bits and 0.684 mV rms against the coarse run before
+   the joint. On the lane's 384 PRBS7 bits the CTLE output then differs from the model by 3.00 mV
+   rms and 8.46 mV at worst, and the model's margin is 105.83 mV against 107.79 mV on transistors
+   (1.82 %), with no bit errors (``signoff sim signoff/rx.toml lane --corner tt``, commit 40c7669,
+   schematic against model). Without the supply terms the superposed pulses differ by 3.42 mV rms
+   and 11.02 mV at worst. Training kept gain code 3, CTLE offset code 3 and both DFE codes at zero.
+
+Lane bench over its CPU budget
+   The same tt run cost 3 544 CPU s against the 2 800 s budget: the block characterisation
+   866 CPU s, the pulse and clock decks 504, the fit run 346 and the three segments 1 821
+   (3.16 CPU s a simulated bit, against 1 700 s and about three). A segment takes about 7 800
+   time points and 30 800 Newton iterations for 24.3 ns, near four a point, and loading the
+   matrix takes nine tenths of the time (scratch run of segment 0 with ``rusage``). With
+   ``trtol=14`` the same segment took about a tenth fewer time points but twice the Newton
+   iterations a point before it stopped (above), and Gear integration had not finished after
+   12 CPU minutes, longer than a whole trapezoidal run. Neither was kept.
+
+Failed training ran the lane
+   When training ended with an error the lane bench still ran its codes, and the comparison then
+   stopped on a key repeated in ``model.txt`` rather than on the training. The bench now prints
+   ``train_error`` as its figure and stops with a message before any lane deck is run, and a unit
+   test runs the model stage on the output of a failed training (``tests/cases``).
