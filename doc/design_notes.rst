@@ -442,7 +442,18 @@ Lane segments stopped at the trace side of the board coupling
    results, and its CTLE output at the 144 sampling instants after the warm-up moved 0.028 mV rms
    and 0.093 mV at worst against the run without ESR. With the ESR the fine pulse decks of codes 1
    and 6 also ran without start-up corners. In the tt lane run below no deck stopped. The rerun at
-   2 ps stays as a last resort, and the bench prints the reruns as ``step_reruns``.
+   2 ps stays as a last resort, and the bench prints the reruns as ``step_reruns``. The ``powerup``
+   deck, which shares the coupling, reads 80 416 UI at tt with the ESR against 80 411 UI in the CI
+   run of commit 54fb868.
+
+Model bench paid for the fit run
+   The ``model`` bench made the fit run as well, 337 CPU s of the 2 034 CPU s of ngspice in the
+   reference run of commit 7ab33f8 at tt. It now trains on the half-swing pulses alone, and only
+   the ``lane`` bench fits. At tt it took 1 412 CPU s (``signoff sim signoff/rx.toml model --corner
+   tt``, commit 40c7669): the blocks 878, the pulse decks 410 and the clock and tap deck 118.
+   Training ends after 867 568 UI with error 0 and every code equal to that run's, and the margin
+   reads 109.75 mV on the half-swing pulses against 106.24 mV on the fitted pulse there. The blocks
+   alone are above the 700 CPU s that the characterisation is given.
 
 Agreement taken on the fit's own stimulus
    The trained code's pulse was fitted to a clocked full-swing run of PRBS7 from 0x7F, and the lane
