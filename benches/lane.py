@@ -515,10 +515,14 @@ def run_deck(path, deck, step, label=None):
         return run_ngspice(path, label)[1]
     except SimulationError:
         log = path.with_suffix(".log")
-        stopped = log.exists() and "Timestep too small" in log.read_text(errors="replace")
-        if not stopped or step == FALLBACK_STEP:
+        lines = log.read_text(errors="replace").split("\n") if log.exists() else []
+        stops = [line.strip() for line in lines if "Timestep too small" in line]
+        if not stops or step == FALLBACK_STEP:
             raise
-    say(f"# note: {label} stopped on timestep too small at a {step} step and runs again at {FALLBACK_STEP}")
+    # the rerun writes over the log, so the stopped run's log is kept beside it
+    log.replace(path.with_name(path.stem + "_stopped.log"))
+    say(f"# note: {label} stopped on timestep too small at a {step} step and runs again at {FALLBACK_STEP} "
+        f"({stops[0]})")
     step_reruns.append(label)
     write_deck(path, deck(FALLBACK_STEP))
     return run_ngspice(path, label)[1]

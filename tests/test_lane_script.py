@@ -350,6 +350,8 @@ def _():
             expect(lane.run_deck(path, deck, "5p") == 12.5, "the rerun's seconds")
             expect(calls[1:] == ["* step 5p\n", f"* step {lane.FALLBACK_STEP}\n"], f"rerun at the fallback: {calls}")
             expect("runs again at 2p" in printed.getvalue(), "the rerun is printed")
+            expect("time = 1e-9" in printed.getvalue(), "with the instant of the stop")
+            expect("Timestep too small" in (path.parent / "deck_stopped.log").read_text(), "stopped log kept")
             expect(lane.step_reruns[-1] == "run/deck.sp", f"and counted: {lane.step_reruns}")
             expect_raises(lane.run_deck, path, deck, "7p")
             expect(len(calls) == 4, "any other failure is not rerun")
