@@ -561,11 +561,14 @@ Link model
 
 The model is a bit-by-bit link simulator around the Verilated ``rx_logic``. Every parameter comes
 from ngspice runs that the same bench makes at the same corner and mismatch seed. The channel and
-CTLE enter as one pulse response per gain code. The logic trains first on pulses from a lone
-half-swing pulse with the clocks off, and the trained code's pulse is then fitted by least squares
-to a clocked, full-swing PRBS7 run of 104 bits at the lane's phase, because the CTLE's compression
-and the comparators' kickback change h1 and h2 by several mV. The logic trains again on the fitted
-pulse, and a second code is fitted if the training moves to it. The fit run holds every trim and
+CTLE enter as one pulse response per gain code, from a lone half-swing pulse with the clocks off,
+and the ``model`` bench trains on these alone. The ``lane`` bench then fits the trained code's
+pulse by least squares to a clocked, full-swing run of 104 PRBS9 bits (x^9 + x^5 + 1 from all ones)
+at the lane's phase, because the CTLE's compression and the comparators' kickback change h1 and h2
+by several mV, and the logic trains again on the fitted pulse. A second code is fitted if the
+training moves to it. No stretch of more than 13 bits of the fit's stimulus is also a stretch of
+PRBS7, so the lane's agreement on its PRBS7 bits is a prediction and not a residual of the fit.
+The fit's own residual is printed apart as ``fit_residual_mv``. The fit run holds every trim and
 the CTLE offset code at zero, and the offset that it fits is removed from the pulse.
 
 Each comparator's trips (mission, calibration at codes 0 and ±16, and the threshold at ±15 mV of
@@ -576,6 +579,28 @@ that its real neighbours give it (10 to 90 % in 25.7 ps on slice 0, which also c
 comparator, and about 23 ps on the other slices at tt). The trim steps of comparator 3 come from a
 deck of their own. The solver holds a short step from 15 ps before to 135 ps after each rising
 source edge and from 240 to 340 ps after it, and takes up to 20 ps between.
+
+The agreement rows of the results table come from the CI run of commit 54fb868, whose fit ran on
+the lane's own PRBS7, so there they equal the fit's residual. The tt lane run of commit 40c7669
+(``signoff sim signoff/rx.toml lane --corner tt``, schematic against model) gives the prediction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane bench at tt, PRBS9 fit
+     - Value
+   * - Fit residual over the 96 fitted bits, rms
+     - 3.82 mV
+   * - CTLE output against the model on the 384 counted PRBS7 bits, rms and worst
+     - 3.00 mV, 8.46 mV
+   * - Sample margin, transistors and model on the same bits
+     - 107.79 mV, 105.83 mV
+   * - Model against transistor margin
+     - 1.82 %
+   * - Bit errors in 384 bits compared
+     - 0
+   * - CPU, whole bench and the three lane segments
+     - 3 544 s, 1 821 s (3.16 s a simulated bit)
 
 The supply ripple enters through a transient of the bench supply with its 250 MHz logic load
 feeding copies of the termination, CTLE, bias loop, ladder and clock buffers. At each bit's
