@@ -253,3 +253,150 @@ DR-14. No requirement was eased.
      - minor
      - A small ``powerup`` deck of the termination, drive, board coupling and trace DC path.
      - ``powerup`` CPU time in the CI log.
+
+Third review
+------------
+
+The landed detector cut was read and run (every leaf netlist, the bench scripts, the logic, the
+model, the tt eye and bathtub, the tt lane in a scratch clone, and single trip, pulse and detector
+decks timed one at a time), which found R-8 to R-20. One reviewer then read the plan as changed by
+them and added DR-15 to DR-19. No requirement was eased. R-15 to R-18 and DR-17 go with the
+circuits and are open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-8
+     - CI took 3 825, 4 130 and 6 502 s on three landings and 7 844 s in a recorded clean-clone run,
+       against a hard limit of 7 200 s. Trip decks were 43 % of the CPU, each at a 2 ps step for its
+       whole length, lane segments 17 %, pulse decks 13 %, detector searches 12 % (33 of 64 decks
+       exact copies) and fit runs 9 %. Faults ran with two cores each, and two of three tt lane
+       segments stopped at 5 ps and ran again at 2 ps.
+     - blocker
+     - Every command bench prints ``cpu_seconds``. Trip decks run by slice with the step held
+       short only about the clock edges, the detector runs each distinct search once, the
+       ``model`` bench makes no fit run, the pulse responses and the lane deck are cut as the
+       design notes describe, and ``signoff run -j 12`` runs every corner of every fault side by
+       side.
+     - ``cpu_seconds`` of every bench at every corner and the CI wall time, both in the README.
+   * - R-9
+     - The model's pulse was fitted to a clocked PRBS7 run on the same channel and phase as the
+       lane, so the lane's per-bit agreement (2.9 mV rms) was the fit's own residual (3.1 mV).
+     - major
+     - The trained code's pulse is fitted to a clocked full-swing PRBS9 run from state 0x1FF (96
+       fitted bits), which the lane never counts, and the fit's residual is printed apart as
+       fit_residual_mv. The ``model`` bench makes no fit run.
+     - ``lane`` model_margin_error_pct, y_error_rms_mv and fit_residual_mv at every corner.
+   * - R-10
+     - log10 = −290 at tt was Q(m/σ) at m/σ near 36 with comparator noise and 1 ps of jitter
+       alone.
+     - major
+     - The ``model`` bench prints m/σ beside the rate, each assumed term with its value and
+       source, and takes a stated budget of unmodelled terms (latch regeneration noise,
+       reference noise, ISI past the pulse span, offset drift over temperature) off every margin.
+       Documents quote a rate past 1e-12 as below 1e-12 at the printed m/σ.
+     - ``model`` printout at every corner; ``doc/ber_bathtub_tt.png``.
+   * - R-11
+     - With the mode at PRBS check from reset, the checker held 867 424 bits and 138 922 errors
+       when ``trained`` rose.
+     - major
+     - The checker counts only while ``trained`` is high and restarts when it rises and when the
+       mode is entered. CHK_CTRL bit 1 lets a bench count codes that it set by hand.
+     - ``logic`` case checker_from_reset; RTL test checker_trained.
+   * - R-12
+     - A partner that ignores ``idle_request`` left the CTLE offset SAR on code 26 and a margin of
+       44.9 mV with ``trained`` and error 0.
+     - major
+     - The CTLE offset step fails with error 2 unless the pooled fraction of ones falls by at least
+       40 points between c0 − 2 and c0 + 2. The span follows from the comparator noise and the
+       smallest DAC step (datasheet, sequencer).
+     - ``logic`` case data_during_calibration, which expects error 2; RTL test steepness.
+   * - R-13
+     - The gain step could not fail on its own, so error 6 was never raised.
+     - minor
+     - The gain step fails with error 6 when its scan ends with no usable code.
+     - ``logic`` cases gain_without_data and no_usable_gain; RTL test errors.
+   * - R-14
+     - ``rst_n`` was released asynchronously in both clock domains, and the reset test looked
+       only while reset was held.
+     - major
+     - A two-stage release synchroniser in each clock domain. The reset test checks every output
+       for 512 cycles after release as well.
+     - ``reset`` bench (128 232 outputs checked); RTL tests reset_release and reset_write.
+   * - R-15
+     - No instance has junction areas, so junction capacitance is zero.
+     - blocker
+     - Open, with the circuits.
+     - None yet (``signoff/pending``).
+   * - R-16
+     - Trip decks lumped the other comparators' clock pins as 2.6 fF and fed the signal from an
+       ideal source behind 280 Ω.
+     - major
+     - Partly built: the trip decks now run a slice on its own buffer with the real clock pins of
+       its comparators, and print the buffered edge rate. The CTLE's output impedance on the
+       signal nodes is open.
+     - Edge rate printed by every trip deck; the signal side is in ``signoff/pending``.
+   * - R-17
+     - The CTLE bias loop's own mismatch is about 18 mV sigma of output common mode.
+     - major
+     - Open, with the circuits.
+     - None yet (``signoff/pending``).
+   * - R-18
+     - At ss a long run of 0.4 V differential takes the CTLE tail out of saturation.
+     - major
+     - Open, with the circuits.
+     - None yet (``signoff/pending``).
+   * - R-19
+     - The calibration half step switches through its own strap and shrinks at 2× wire load.
+     - major
+     - Open, with the circuits.
+     - None yet (``signoff/pending``).
+   * - R-20
+     - On a channel with a reflection the adapted h0 peaked at 97.25 mV with h1 near 80 mV, and
+       training ended with error 14 although the DFE left about 70 mV. The lane bench then stopped
+       on a repeated key.
+     - major
+     - The gain step keeps the code nearest 130 mV inside its 30 mV window, or else the code with
+       the largest usable level (h0 less the worst rounding loss of h1 + h2 and h1 − h2) when that
+       level is at least 62 mV, and fails only when none is. The lane bench prints a failed
+       training's error as its figure and stops.
+     - ``logic`` cases low_h0_large_h1 and no_usable_gain; RTL test gain_usable; lane-script unit
+       test on a failed training.
+   * - DR-15
+     - The first budget did not hold (the fit run nearly filled the characterisation, one
+       comparator a trip deck with real neighbours costs seven times, the lane passed a 30-minute
+       default).
+     - blocker
+     - The fit runs only in ``lane``, a slice is one trip deck with a servo each, and every command
+       bench sets ``minutes``.
+     - ``cpu_seconds``; CI wall time.
+   * - DR-16
+     - Without dither sign-sign LMS against a 3-bit flash settles on a grid point.
+     - blocker
+     - Built in an earlier cut (a dither of one flash cell through the CTLE offset DAC).
+     - ``logic`` case adjacent_gain_codes (true h0 of 110 and 132 mV, keeps the second).
+   * - DR-17
+     - A replica loop cannot hold 20 mV at 3 sigma, and the common-mode table must reach ±80 mV.
+     - major
+     - Open, with the circuits.
+     - None yet (``signoff/pending``).
+   * - DR-18
+     - A large-h1 channel skips 25 to 50 % of the LMS updates, so a step counted in updates would
+       overrun its time-out.
+     - major
+     - The step is counted in words (10 240, one update a word).
+     - ``logic`` case dr12_channel (h1 = 45 mV, h2 = 20 mV, 25 % skipped, trained at 868 280 UI).
+   * - DR-19
+     - ``.noise`` of a StrongARM at a static clock has no integration window and can be wrong by
+       ten times.
+     - major
+     - The comparator noise comes from a deck held at the integration phase, weighted by the
+       window from a transient, and the bench fails if it differs from a hand estimate by more
+       than a factor of 2. The steepness span is set from that σ and the smallest DAC step.
+     - ``model`` prints the noise, its method and the hand estimate; RTL test steepness.
