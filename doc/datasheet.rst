@@ -605,7 +605,10 @@ with the phase at 48 ps), where the pulse's slope and pre-cursor are large. In t
 61.6 mV on the same bits (1.03 %). The CTLE output differed from the model by 7.8 mV rms and
 29.7 mV at worst, on the first bit after a run of six or more, where the CTLE's compression after
 long runs is not modelled. The training kept both DFE codes at zero there, so the ±50 mV
-comparators took no bit.
+comparators took no bit. With the PRBS9 fit (commit a8cefca, gain code 7, fit residual
+5.11 mV rms) the late run again made no errors in 384 bits, with a margin of 63.40 mV against the
+model's 65.92 mV (3.97 %), and the CTLE output differed from the model by 7.81 mV rms and
+18.71 mV at worst. Both DFE codes stayed at zero.
 
 Wire loads
 ----------
