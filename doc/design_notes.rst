@@ -435,17 +435,17 @@ Lane segments stopped at the trace side of the board coupling
    node. These were scratch decks on the header and netlist of that ``model`` run, with the gain,
    CTLE offset and detector codes of its training and the trims at zero. A KLU pivot threshold of
    0.5 carried segment 0 and the pulses of gain codes 3 and 7, but not those of codes 1 and 6, and
-   with ``trtol=14`` segment 0 stopped again at 9.05 ns. The node lies between the T line and the 10
-   nF board coupling, which had no series resistance, so a step cut that far makes 2C/h swamp every
-   other term there. Each coupling capacitor now carries 20 mΩ of ESR. Segment 0 then ran through at
-   5 ps with and without the pivot threshold, with identical results, and its CTLE output at the 144
-   sampling instants after the warm-up moved 0.028 mV rms and 0.093 mV at worst against the run
-   without ESR. With the ESR the fine pulse decks of codes 1 and 6 also ran without start-up
+   with ``trtol=14`` segment 0 stopped again at 9.05 ns. The node lies between the T line and the
+   10 nF board coupling, which had no series resistance, so a step cut that far makes 2C/h swamp
+   every other term there. Each coupling capacitor now carries 20 mΩ of ESR. Segment 0 then ran
+   through at 5 ps with and without the pivot threshold, with identical results, and its CTLE output
+   at the 144 sampling instants after the warm-up moved 0.028 mV rms and 0.093 mV at worst against
+   the run without ESR. With the ESR the fine pulse decks of codes 1 and 6 also ran without start-up
    corners. In the tt lane run below no deck stopped. The rerun at 2 ps stays as a last resort, and
    the bench prints the reruns as ``step_reruns``. The ESR does not hold every deck. In the
    late-phase run (``make lane-late``, commit a8cefca) segment 1 stopped at 1.61 ns at the same node
-   and ran again at 2 ps, for 1 100 CPU s against about 730 for each of the other two. Its deck at 5
-   ps passed that instant with the pivot threshold of 0.5, with Gear integration and with the T
+   and ran again at 2 ps, for 1 100 CPU s against about 730 for each of the other two. Its deck at
+   5 ps passed that instant with the pivot threshold of 0.5, with Gear integration and with the T
    line's ``rel`` at 1 (scratch runs to 4 ns), so the stop is numerical and its cause at the T
    line's output is not settled. With the ESR and the pivot threshold of 0.5 the whole segment ran
    at 5 ps in 626 CPU s, and its CTLE output at the 144 sampling instants after the warm-up lies
