@@ -486,7 +486,9 @@ Lane bench over its CPU budget
    matrix takes nine tenths of the time (scratch run of segment 0 with ``rusage``). With
    ``trtol=14`` the same segment took about a tenth fewer time points but twice the Newton
    iterations a point before it stopped (above), and Gear integration had not finished after
-   12 CPU minutes, longer than a whole trapezoidal run. Neither was kept.
+   12 CPU minutes, longer than a whole trapezoidal run. Neither was kept. With the pivot threshold
+   added (commit 900fa52) the tt lane gave the same figures for 3 252 CPU s, the segments
+   1 807 (3.14 CPU s a simulated bit), with no rerun.
 
 Failed training ran the lane
    When training ended with an error the lane bench still ran its codes, and the comparison then
