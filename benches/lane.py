@@ -38,9 +38,7 @@ MAX_STEP = "5p"
 
 # a source of no consequence puts corners every 2 ps through the first 50 ps, to hold the steps short
 # while the supply's logic load starts
-# KLU's pivot threshold is raised from 1e-3 to 0.5, since at the default a late-phase segment still
-# stopped on "timestep too small" at the T line's output, and at 0.5 it runs through at 5 ps
-SPICE_OPTIONS = "klu pivrel=0.5 rshunt=1e9 chgtol=1e-16"
+SPICE_OPTIONS = "klu rshunt=1e9 chgtol=1e-16"
 STARTUP_BREAKPOINTS = 25
 STARTUP_BREAKPOINT_STEP = 2e-12
 # a run that still stops is run once more at the step known to pass, and the bench counts it

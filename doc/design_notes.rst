@@ -765,7 +765,9 @@ Lane segments stopped at the trace side of the board coupling
    line's ``rel`` at 1 (scratch runs to 4 ns), so the stop is numerical and its cause at the T
    line's output is not settled. With the ESR and the pivot threshold of 0.5 the whole segment ran
    at 5 ps in 626 CPU s, and its CTLE output at the 144 sampling instants after the warm-up lies
-   within 0.245 mV rms and 0.642 mV at worst of the 2 ps rerun, so both are now set. The ``powerup``
+   within 0.245 mV rms and 0.642 mV at worst of the 2 ps rerun. The pivot threshold is not set in
+   this cut, because the clean-clone CI run had started without it, so such a segment still runs
+   again at 2 ps and the bench counts it. The ``powerup``
    deck, which shares the coupling, reads 80 416 UI at tt with the ESR against 80 411 UI in the CI
    run of commit 54fb868.
 
@@ -803,7 +805,7 @@ Lane bench over its CPU budget
    ``trtol=14`` the same segment took about a tenth fewer time points but twice the Newton
    iterations a point before it stopped (above), and Gear integration had not finished after
    12 CPU minutes, longer than a whole trapezoidal run. Neither was kept. With the pivot threshold
-   added (commit 900fa52) the tt lane gave the same figures for 3 252 CPU s, the segments
+   added (commit 900fa52, not kept in this cut) the tt lane gave the same figures for 3 252 CPU s, the segments
    1 807 (3.14 CPU s a simulated bit), with no rerun.
 
 Failed training ran the lane

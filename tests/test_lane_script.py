@@ -323,7 +323,7 @@ def _():
     expect(values[:3] == ["0", "1", "0"], "a corner at every point")
     expect(lines[1] == "rstartup startup 0 1k", "loaded, and tied to nothing of the lane")
     deck = lane.transient(1e-9, "5p")
-    expect(deck.startswith("vstartup ") and "\n.option klu pivrel=0.5 " in deck, "in every transient, with the pivots")
+    expect(deck.startswith("vstartup ") and "\n.option klu " in deck, "in every transient")
 
 
 @case("a stop on timestep too small reruns at the fallback step")
