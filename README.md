@@ -92,7 +92,7 @@ g++, Python 3 with NumPy, SciPy and Matplotlib, the ASAP7 kit under `$PDK_ROOT`,
 sign-off command `signoff`. `.ci/run` installs the packages and checks for the rest.
 
     make lane     # the lane at tt: follows the bench's log, prints its figures, writes doc/lane_eye_tt.png
-    make test     # what CI runs: unit tests, then signoff run signoff/rx.toml
+    make test     # what CI runs: unit tests, then signoff run -j 12 signoff/rx.toml
 
 `signoff` is the project's sign-off tool. It runs every bench at the corners of
 `signoff/rx.limits.toml` and holds each figure to the specification's limits. Only a run whose
@@ -113,7 +113,20 @@ The supply-noise detector reads seven static droops on transistors in the `detec
 model carries the supply ripple, each comparator's threshold against common-mode difference, the
 comparator and CTLE noise and a stated jitter. It sweeps all 4 064 combinations of PRBS7 pattern
 and ripple phase, and the lane's PRBS7 starts where its counted bits hold the least-margin one.
-The trained gain code's pulse is fitted to a clocked full-swing PRBS7 run.
+Its error-rate estimate takes a stated budget of the terms that it does not model off every
+margin and prints m/σ beside the rate. In the `lane` bench the trained gain code's pulse is
+fitted to a clocked full-swing PRBS9 run, which the lane never counts, so the model's agreement
+on the lane's PRBS7 bits is a prediction; the `model` bench trains on the half-swing pulses alone.
+
+The sequencer releases reset through a synchroniser in each clock domain, the PRBS checker counts
+only once `trained` has risen, the CTLE offset step fails with error 2 when the pooled fraction of
+ones does not fall steeply about its code (data present during calibration), and the gain step
+keeps a code outside its window when the level left after the DFE's rounding still holds the
+margin, and otherwise fails with error 6. The datasheet's sequencer section gives each rule.
+
+Every command bench prints its `cpu_seconds`. Comparators are tripped a slice to a deck, on their
+own clock buffer, with the short time step held only about the clock edges, and the detector runs
+each distinct search deck once.
 
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 
@@ -126,8 +139,10 @@ run by hand with `signoff sim sweeps/rx_crossed.toml BENCH --corner NAME`, and
 `doc/crossed_corners.rst` holds their results. The configurations under `sweeps/` include
 `signoff/rx.toml` and add corners or benches, so the locked corners stay as they are.
 
-Open items, each in `signoff/pending`: the CTLE bias loop leaves a large common-mode error with
-mismatch seed 2, and the flow and its layout fault are not built.
+Open items, each in `signoff/pending`: the flow and its layout fault are not built, no device has
+junction areas yet, the CTLE bias loop leaves a large common-mode error with mismatch seed 2, the
+trip decks' signal comes from an ideal source, the CTLE's headroom at ss over a long run is not
+checked, and the lane, model, offset and detector benches are over the plan's CPU budget.
 
 ## Layout of the repository
 
