@@ -53,6 +53,9 @@ UNDECIDED_MARGIN = 0.2
 # so the first segment of a plan discards two
 START_SETTLE = 2
 OVERLAP_LIMIT = 0.3e-3
+# A decision just after the servo input jumped carries the comparator's memory of the opposite
+# overdrive (0.82 mV after a 204 mV jump at ss), so it steers the servo but does not bound the trip.
+MEMORY_MOVE = 0.03
 SLICE_CM = 0.45
 NOMINAL_TAPS = [0.375 + 0.025 * k for k in range(7)]
 
@@ -309,6 +312,25 @@ def decisions(times, x, q, first_cycle, count, vdd):
     return pairs
 
 
+def settled_decisions(times, x, q, first_cycle, count, vdd, limit=MEMORY_MOVE):
+    """A segment's decisions less those taken just after the input moved by more than limit that a
+    decision taken after a smaller move contradicts by more than OVERLAP_LIMIT."""
+    settled, jumped = [], []
+    for offset, pair in enumerate(decisions(times, x, q, first_cycle, count, vdd)):
+        cycle = first_cycle + offset
+        before = sample(times, x, edge_time(cycle - 1)) if cycle > 0 else pair[0]
+        (settled if abs(pair[0] - before) <= limit else jumped).append(pair)
+    zeros = [value for value, decision in settled if decision == 0]
+    ones = [value for value, decision in settled if decision == 1]
+
+    def contradicted(value, decision):
+        if decision == 0:
+            return any(value - one > OVERLAP_LIMIT for one in ones)
+        return any(zero - value > OVERLAP_LIMIT for zero in zeros)
+
+    return settled + [pair for pair in jumped if not contradicted(*pair)]
+
+
 def trip_from_decisions(pairs):
     """Trip between the highest input decided 0 and the lowest decided 1.
 
@@ -335,7 +357,7 @@ def segment_trips(table, segments, firsts, vdd, c=None):
     if "x" + suffix not in table or "q" + suffix not in table:
         raise BlocksError(f"no columns x{suffix} and q{suffix} in the table")
     times, x, q = table["time"], table["x" + suffix], table["q" + suffix]
-    return [trip_from_decisions(decisions(times, x, q, first, part["decisions"], vdd))
+    return [trip_from_decisions(settled_decisions(times, x, q, first, part["decisions"], vdd))
             for first, part in zip(firsts, segments)]
 
 

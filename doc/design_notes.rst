@@ -813,3 +813,18 @@ Failed training ran the lane
    stopped on a key repeated in ``model.txt`` rather than on the training. The bench now prints
    ``train_error`` as its figure and stops with a message before any lane deck is run, and a unit
    test runs the model stage on the output of a failed training (``tests/cases``).
+
+Clean-clone CI run of the merged cut
+------------------------------------
+
+A trip taken just after a large jump carried the comparator's memory
+   In the first clean-clone CI run of the merged cut (commit 8bdf3ed) the slice 3 trip deck
+   stopped the ``model``, ``lane`` and ``offset`` benches at ss on a decision overlap of 0.82 mV
+   against the 0.3 mV limit. Comparator 21's calibration trip at code −16 carried on from its +16
+   trip, so the servo's first move was 204 mV, and the decision right after it, 0.8 mV above the
+   trip at −95.7 mV, came out 0. Decisions after smaller moves agreed with each other within
+   0.2 mV. A decision taken just after the servo input moved by more than 30 mV now steers the
+   servo but is dropped from the trip whenever a decision after a smaller move contradicts it by
+   more than the overlap limit. Read again from that run's tables, the other 1 030 trips of the
+   ``model`` and ``lane`` characterisations at tt, ss and ff are unchanged to the last digit, and
+   the failing one reads −95.703 mV.

@@ -46,6 +46,62 @@ def _():
     expect(abs(small - 0.01005) < 1e-9, "a 0.1 mV overlap is split in the middle")
 
 
+def cycle_table(sequence, vdd=0.7):
+    """Times, x and q of consecutive cycles from cycle 0, each (input at the edge, decision)."""
+    times, xs, qs = [], [], []
+    for n, (x, decision) in enumerate(sequence):
+        edge = blocks.edge_time(n)
+        times += [edge - 10e-12, edge + 50e-12, edge + 400e-12]
+        xs += [x, x, x]
+        qs += [qs[-1] if qs else 0.0, decision * vdd, decision * vdd]
+    return times, xs, qs
+
+
+# the cal -16 segment of comparator 21 at ss: the settle cycle at the +16 trip, then a 204 mV jump
+SS_MEMORY = [(0.109571, 1), (0.109571, 1), (-0.094783, 0), (0.003948, 1), (-0.04711, 1), (-0.072654, 1),
+             (-0.085426, 1), (-0.091811, 1), (-0.095004, 1), (-0.096601, 0), (-0.095802, 0), (-0.095403, 1),
+             (-0.095603, 1)]
+
+
+@case("a decision just after a large jump yields to the settled decisions")
+def _():
+    times, x, q = cycle_table(SS_MEMORY)
+    every = blocks.decisions(times, x, q, 1, 12, 0.7)
+    expect_raises(blocks.BlocksError, blocks.trip_from_decisions, every)
+    kept = blocks.settled_decisions(times, x, q, 1, 12, 0.7)
+    expect((-0.094783, 0) not in kept and len(kept) == 11, "the 0 at -94.783 mV after the jump is dropped")
+    found = blocks.trip_from_decisions(kept)
+    expect(abs(found + 0.0957025) < 1e-9, f"trip between -95.802 and -95.603 mV, found {found * 1e3:.4f} mV")
+
+
+@case("a jumped decision that nothing contradicts still bounds the trip")
+def _():
+    sequence = [(0.08442, 1), (0.08442, 1), (-0.11993, 0), (-0.02019, 1), (-0.07116, 0), (-0.04562, 1),
+                (-0.05839, 1), (-0.06477, 1), (-0.06797, 1), (-0.06956, 1), (-0.07036, 1), (-0.07076, 1),
+                (-0.07096, 1)]
+    times, x, q = cycle_table(sequence)
+    found = blocks.trip_from_decisions(blocks.settled_decisions(times, x, q, 1, 12, 0.7))
+    expect(abs(found + 0.07106) < 1e-9, f"the 0 at -71.16 mV taken after a 51 mV move is kept, found {found * 1e3:.4f} mV")
+
+
+@case("the jump limit and the overlap limit both hold")
+def _():
+    for move, dropped in ((0.029, False), (0.031, True)):
+        sequence = [(0.0, 0), (0.0005 + move, 1), (0.0005, 0), (0.0, 1), (-0.0002, 0), (0.0, 1)]
+        times, x, q = cycle_table(sequence)
+        kept = blocks.settled_decisions(times, x, q, 2, 4, 0.7)
+        expect(((0.0005, 0) not in kept) == dropped, f"a contradicted 0 after a {move * 1e3:.0f} mV move")
+        if not dropped:
+            expect_raises(blocks.BlocksError, blocks.trip_from_decisions, kept)
+    sequence = [(0.0, 0), (0.1, 1), (-0.0002, 0), (0.0002, 1), (-0.0001, 1), (-0.00015, 0)]
+    times, x, q = cycle_table(sequence)
+    kept = blocks.settled_decisions(times, x, q, 2, 4, 0.7)
+    expect((-0.0002, 0) in kept, "a 0 after a jump that lies within the overlap limit of the settled 1s is kept")
+    times, x, q = cycle_table([(0.0, 0), (0.0, 1), (0.002, 0), (0.001, 1)])
+    expect_raises(blocks.BlocksError, blocks.trip_from_decisions, blocks.settled_decisions(times, x, q, 1, 3, 0.7))
+    expect_raises(blocks.BlocksError, blocks.settled_decisions, times[:-3], x[:-3], q[:-3], 1, 3, 0.7)
+
+
 @case("decisions sampled at the edge and after it")
 def _():
     vdd = 0.7
