@@ -551,6 +551,12 @@ def nominal_threshold(c, taps):
     return taps[level] - taps[LEVELS - 1 - level]
 
 
+# The outer comparators' calibration shift at -16 grows toward ss (comparator 0 at 1.63, 1.46 and
+# 2.03 times the reference shift at tt, ff and ss with the real clock pins), so the plausible range
+# reaches 2.5.
+SCALE_RANGE = (0.5, 2.5)
+
+
 def trim_scales(trips, shifts):
     """Shift of one comparator in calibration at +-SCALE_CODE over the reference comparator's.
 
@@ -565,8 +571,9 @@ def trim_scales(trips, shifts):
         if not reference:
             raise BlocksError(f"no reference shift at code {code}")
         scale = (trips[index] - trips[1]) / reference
-        if not 0.5 < scale < 2.0:
-            raise BlocksError(f"trim scale {scale:.3f} at code {code} lies outside 0.5..2")
+        if not SCALE_RANGE[0] < scale < SCALE_RANGE[1]:
+            raise BlocksError(f"trim scale {scale:.3f} at code {code} lies outside "
+                              f"{SCALE_RANGE[0]:g}..{SCALE_RANGE[1]:g}")
         scales.append(scale)
     return tuple(scales)
 

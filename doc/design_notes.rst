@@ -828,3 +828,13 @@ A trip taken just after a large jump carried the comparator's memory
    more than the overlap limit. Read again from that run's tables, the other 1 030 trips of the
    ``model`` and ``lane`` characterisations at tt, ss and ff are unchanged to the last digit, and
    the failing one reads −95.703 mV.
+
+The plausible range of a trim scale was too narrow at ss
+   In the second clean-clone run (commit 565a40c) the ``model``, ``lane`` and ``offset`` benches
+   stopped at ss on comparator 0's trim scale at code −16, 2.031 against a plausible range of 0.5
+   to 2. The scale is the comparator's calibration shift over the reference comparator's mission
+   shift. Comparator 0 sits on the outer taps, and its calibration shift at −16 is 176 mV at ss
+   against the reference's 87 mV, 1.63 and 1.46 times the reference at tt and ff in the same run.
+   The slice decks give it the slower edge of its real neighbours, which the earlier lone decks
+   did not. The range now reaches 2.5, which still stops a shift of the wrong sign or a factor of
+   five, and was widened after that failure was seen.

@@ -430,6 +430,11 @@ def _():
     # a comparator whose trim moves the wrong way is not a scale
     expect_raises(blocks.BlocksError, blocks.trim_scales, [0.0, 0.0, -0.08, 0.07], shifts)
     expect_raises(blocks.BlocksError, blocks.trim_scales, [0.0, 0.0, 0.40, -0.07], shifts)
+    # comparator 0 at ss moves 2.03 times as far at -16, inside the range, and 2.6 times lies outside
+    plus, minus = blocks.trim_scales([0.0, 0.0, 0.08, -0.07 * 2.031], shifts)
+    expect(abs(minus - 2.031) < 1e-9, f"scale {minus} at ss")
+    expect_raises(blocks.BlocksError, blocks.trim_scales, [0.0, 0.0, 0.08, -0.07 * 2.6], shifts)
+    expect_raises(blocks.BlocksError, blocks.trim_scales, [0.0, 0.0, 0.08 * 0.45, -0.07], shifts)
 
 
 @case("operating-point decks set every code")
