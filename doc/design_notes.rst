@@ -837,4 +837,6 @@ The plausible range of a trim scale was too narrow at ss
    against the reference's 87 mV, 1.63 and 1.46 times the reference at tt and ff in the same run.
    The slice decks give it the slower edge of its real neighbours, which the earlier lone decks
    did not. The range now reaches 2.5, which still stops a shift of the wrong sign or a factor of
-   five, and was widened after that failure was seen.
+   five, and was widened after that failure was seen. The model read the same range when it took
+   the scales, and stopped there in the third clean-clone run (commit 3062216), so its reader takes the
+   same 0.5 to 2.5.

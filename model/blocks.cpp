@@ -43,10 +43,9 @@ ComparatorTrips read_comparators(const std::string& path)
         trips.cal[c] = table.columns[4][row];
         trips.scale_plus[c] = table.columns[5][row];
         trips.scale_minus[c] = table.columns[6][row];
-        // the outer thresholds move up to 30 % more a code than zero threshold does
         for (double scale : {trips.scale_plus[c], trips.scale_minus[c]})
-            if (!(scale > 0.5 && scale < 2.0))
-                throw InputError(where + ": trim scale " + std::to_string(scale) + " lies outside 0.5..2");
+            if (!(scale > trim_scale_low && scale < trim_scale_high))
+                throw InputError(where + ": trim scale " + std::to_string(scale) + " lies outside 0.5..2.5");
     }
     return trips;
 }

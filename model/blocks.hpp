@@ -15,6 +15,11 @@ constexpr int detector_comparator = 28;
 constexpr int trim_limit = 31;
 constexpr int trim_bits = 5;
 
+// a comparator's calibration shift over the reference comparator's mission shift; comparator 0's
+// at -16 reaches 2.03 at ss with its real clock neighbours
+constexpr double trim_scale_low = 0.5;
+constexpr double trim_scale_high = 2.5;
+
 // differential inputs at which each comparator turns from 0 to 1, trim code 0. In calibration the
 // signal gates take the comparator's own taps, so cal is the trip on those inputs.
 struct ComparatorTrips {

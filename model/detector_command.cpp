@@ -38,9 +38,9 @@ Blocks detector_blocks(const std::string& folder, double& clock_delay)
     blocks.trips.scale_plus[detector_comparator] = comparator.get("trim_scale_plus");
     blocks.trips.scale_minus[detector_comparator] = comparator.get("trim_scale_minus");
     for (double scale : {blocks.trips.scale_plus[detector_comparator], blocks.trips.scale_minus[detector_comparator]})
-        if (!(scale > 0.5 && scale < 2.0))
+        if (!(scale > trim_scale_low && scale < trim_scale_high))
             throw InputError(folder + "/detector_comparator.txt: trim scale " + std::to_string(scale) +
-                             " lies outside 0.5..2");
+                             " lies outside 0.5..2.5");
     blocks.steps = read_trim_steps(folder + "/trim_steps.txt");
     blocks.detector = read_detector(folder + "/detector.txt");
 

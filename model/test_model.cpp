@@ -357,6 +357,9 @@ void test_block_readers()
     check_fails([] { read_comparators(case_file("model_comparators_garbled.txt")); }, "garbled comparator row fails");
     check_fails([] { read_comparators(case_file("model_comparators_swapped.txt")); }, "comparator row of the wrong slice fails");
     check_fails([] { read_comparators(case_file("no_such_comparators.txt")); }, "missing comparators file fails");
+    check(read_comparators(case_file("model_comparators_scale_ss.txt")).scale_minus[0] == 2.031,
+          "comparator 0's trim scale of 2.031 at ss is read");
+    check_fails([] { read_comparators(case_file("model_comparators_scale_far.txt")); }, "a trim scale of 2.6 fails");
 
     TrimSteps steps = read_trim_steps(case_file("model_trim_steps_good.txt"));
     check_near(steps.shift(5), 1.9e-3 + 7.8e-3, 1e-12, "trim shift of +5 as the sum of bits 0 and 2");
