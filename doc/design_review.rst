@@ -212,11 +212,11 @@ DR-14. No requirement was eased.
        up to 44 mV on single bits, and by up to 19 mV on the project's own channel, hidden because
        the least margin falls on flat tops.
      - major
-     - After training, the trained code's pulse is fitted to a clocked full-swing PRBS7 run at the
-       lane's phase, and the model trains again on it.
+     - After training, the trained code's pulse is fitted to a clocked full-swing run at the
+       lane's phase (PRBS9 since R-9), and the model trains again on it.
      - ``lane`` y_error_rms_mv and y_error_worst_mv at every corner; ``make lane-late``, the tt
-       lane 50 ps late, recorded in the datasheet (62.2 mV transistor against 61.6 mV model
-       margin, 0 errors in 384 bits). The compression after long runs is not modelled, and the
+       lane 50 ps late, recorded in the datasheet (with the PRBS9 fit on commit a8cefca, 63.40 mV
+       transistor against 65.92 mV model margin, 0 errors in 384 bits). The compression after long runs is not modelled, and the
        late run trains both DFE codes to zero, so no transistor run yet shows the agreement where
        the ±50 mV comparators carry the margin.
    * - DR-10

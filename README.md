@@ -70,9 +70,10 @@ bathtub in `doc/ber_bathtub_tt.png` were drawn from the tt runs of the CI run.
 The margin of a bit is d·(y − T_sel) less the residual offset of the comparator that the DFE
 selected and its threshold change at the bit's common-mode difference, with y the differential
 CTLE output at the sampling instant. The sampling phase is 123 ps at every corner, picked at tt
-from the model's pulse response. With the trained code's pulse fitted to a clocked full-swing run,
-the DFE codes train to zero at every corner, and the model agrees with the transistors within a
-few percent.
+from the model's pulse response. In the `lane` bench the trained code's pulse is fitted to a
+clocked full-swing PRBS9 run, which the lane does not count, so the agreement on the PRBS7 bits is
+a prediction rather than the fit's residual, which is printed apart. The DFE codes train to zero
+at every corner.
 
 | CPU and time | value |
 |---|---|
