@@ -840,3 +840,12 @@ The plausible range of a trim scale was too narrow at ss
    five, and was widened after that failure was seen. The model read the same range when it took
    the scales, and stopped there in the third clean-clone run (commit 3062216), so its reader takes the
    same 0.5 to 2.5.
+
+Offset figures moved with the slice decks
+   In the clean-clone run of commit 3239562 the worst trimmed offset reads 5.5, 6.7 and 6.5 mV at
+   tt, ss and ff against 5.6, 4.8 and 3.6 mV in the CI run of commit 54fb868, and the threshold
+   change at ±15 mV of common-mode difference 2.7, 3.0 and 2.7 mV against 1.6, 2.1 and 1.4 mV
+   (offset bench, schematic). Both still meet their rows. The slice decks give each comparator
+   the clock edge of its real neighbours, 23 to 26 ps against 16 ps with the lumped pins, and the
+   trained codes now come from trips taken on that edge. The share of the slower edge and of the
+   pacing in the change was not separated.
