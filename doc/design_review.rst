@@ -260,7 +260,7 @@ Third review
 The landed detector cut was read and run (every leaf netlist, the bench scripts, the logic, the
 model, the tt eye and bathtub, the tt lane in a scratch clone, and single trip, pulse and detector
 decks timed one at a time), which found R-8 to R-20. One reviewer then read the plan as changed by
-them and added DR-15 to DR-19. No requirement was eased. R-15 to R-18 and DR-17 go with the
+them and added DR-15 to DR-19. No requirement was eased. R-15 to R-19 and DR-17 go with the
 circuits and are open in ``signoff/pending``.
 
 .. list-table::
