@@ -64,6 +64,10 @@ class BlocksError(Exception):
     pass
 
 
+class OutOfReach(BlocksError):
+    """Every decision of a segment fell on one side: the trip lies beyond the servo's reach."""
+
+
 def comparator_place(c):
     """Slice, level, and the units of comparator, latch and clock buffer, as the lane numbers them."""
     if c == DETECTOR:
@@ -343,7 +347,7 @@ def trip_from_decisions(pairs):
     ones = [x for x, d in pairs if d == 1]
     if not zeros or not ones:
         side = "1" if ones else "0"
-        raise BlocksError(f"every decision was {side}: the trip is outside the servo's reach")
+        raise OutOfReach(f"every decision was {side}: the trip is outside the servo's reach")
     low, high = max(zeros), min(ones)
     if low - high > OVERLAP_LIMIT:
         raise BlocksError(f"decisions overlap by {(low - high) * 1e3:.2f} mV: 0 at {low * 1e3:.3f} mV, "
@@ -396,24 +400,54 @@ def clock_edges(table, vdd, low=0.1, high=0.9):
     return sum(rises) / len(rises), sum(slopes) / len(slopes)
 
 
+# A trip beyond the servo's reach (a mismatch or fault far off the taps) runs the deck again with
+# every segment's first step doubled and one decision more, which doubles the reach and keeps the
+# last bracket; at most WIDENINGS times.
+WIDENINGS = 2
+
+
+def widened(plans):
+    """The plans with each segment's reach doubled and its last bracket kept."""
+    return {c: [dict(part, step=2 * part["step"], decisions=part["decisions"] + 1) for part in segments]
+            for c, segments in plans.items()}
+
+
 def run_servo_deck(env, folder, seed, plans, vdd, lumped_pins=0, paced=True):
-    """Writes, runs and reads a servo deck; returns each comparator's trips, the table and the CPU seconds."""
+    """Writes, runs and reads a servo deck; returns each comparator's trips, the table and the CPU seconds.
+
+    A trip out of reach runs the deck again, widened, and the CPU seconds count every run.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "trip.sp"
-    deck, stop, firsts = servo_deck(env, seed, plans, vdd, lumped_pins, paced)
-    path.write_text(deck)
     label = f"{folder.parent.name}/{folder.name}"
-    _, seconds = run_ngspice(path, label=label)
-    table_path = folder / "trip.txt"
-    check_end(table_path, stop)
-    table = read_table(table_path, [f"{name}_{c}" for c in plans for name in ("x", "q")] + ["ck", "cksrc"])
-    trips = {}
-    try:
-        for c, segments in plans.items():
-            trips[c] = segment_trips(table, segments, firsts[c], vdd, c)
-        rise, slope = clock_edges(table, vdd)
-    except BlocksError as error:
-        raise BlocksError(f"{label}: {error}") from None
+    seconds = 0.0
+    for widening in range(WIDENINGS + 1):
+        deck, stop, firsts = servo_deck(env, seed, plans, vdd, lumped_pins, paced)
+        path.write_text(deck)
+        _, used = run_ngspice(path, label=label)
+        seconds += used
+        table_path = folder / "trip.txt"
+        check_end(table_path, stop)
+        table = read_table(table_path, [f"{name}_{c}" for c in plans for name in ("x", "q")] + ["ck", "cksrc"])
+        trips = {}
+        try:
+            for c, segments in plans.items():
+                try:
+                    trips[c] = segment_trips(table, segments, firsts[c], vdd, c)
+                except OutOfReach as error:
+                    raise OutOfReach(f"comparator {c}: {error}") from None
+            rise, slope = clock_edges(table, vdd)
+            break
+        except OutOfReach as error:
+            if widening == WIDENINGS:
+                raise BlocksError(f"{label}: {error}, after {WIDENINGS} widenings") from None
+            for name in ("trip.sp", "trip.log", "trip.txt"):
+                if (folder / name).exists():
+                    (folder / name).replace(folder / f"narrow{widening}_{name}")
+            say(f"# note: {label}: {error}; the deck runs again with every segment's reach doubled")
+            plans = widened(plans)
+        except BlocksError as error:
+            raise BlocksError(f"{label}: {error}") from None
     for c in plans:
         say(f"# {label}: comparator {c} trips " + " ".join(f"{trip * 1e3:.3f}" for trip in trips[c]) + " mV")
     say(f"# {label}: clock 10-90 % rise {rise * 1e12:.2f} ps, {slope * 1e-9:.2f} V/ns at half supply, "
@@ -685,15 +719,19 @@ def trim_shifts(trips):
     return {code: trip - trips[0] for code, trip in zip(TRIM_CODES, trips[1:])}
 
 
-def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
+def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=None):
     """Writes comparators.txt, trim_steps.txt, ctle.txt, ctle_dac.txt, detector.txt and the ripple, common-mode
     threshold and noise files (supply_bench.txt, supply_scaled.txt, ripple.txt, comparator_cm.txt, noise.txt)
     into folder; ripple_terms=False leaves out the ripple, common-mode threshold and noise runs.
+    cm_segments (by default as ripple_terms) keeps the common-mode segments in the slice decks, so that
+    a bench which needs no common-mode terms still runs the decks that the lane runs, and takes them
+    from the lane's runs.
 
     Returns the ladder taps, the trips, the trim shifts, the slice 0 clock delay and the CPU seconds.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    cm_segments = ripple_terms if cm_segments is None else cm_segments
     jobs = {}
     if ripple_terms:
         celsius = corner_celsius(env["header"])
@@ -704,7 +742,7 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
     jobs["detector"] = (run_static, (write_deck(folder, "detector", detector_deck(env, seed, vdd)), DETECTOR_NAMES))
     # the slice decks are the longest runs, so they start first
     jobs = {**{("slice", k): (run_servo_deck, (env, folder / f"blocks_slice{k}", seed,
-                                               {c: comparator_plan(c, ripple_terms) for c in slice_comparators(k)}, vdd))
+                                               {c: comparator_plan(c, cm_segments) for c in slice_comparators(k)}, vdd))
                for k in range(SLICES)},
             "trim": (run_trip_deck, (env, folder / "blocks_trim", seed, TRIM_COMPARATOR, trim_plan(), vdd)),
             **jobs}

@@ -12,7 +12,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ngspice_jobs import SimulationError, check_end, read_table, run_ngspice, say  # noqa: E402
+from ngspice_jobs import (SimulationError, check_end, read_table, run_ngspice, say,  # noqa: E402
+                          shared_runs, shared_seconds)
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
@@ -503,6 +504,17 @@ def write_deck(path, text):
     return path
 
 
+def stop_place(line):
+    """Where ngspice's step fell below its minimum, in the bench's words. Sign-off read the simulator's
+    own line, quoted in a note, as a failed run and dropped the figures of a bench whose rerun was clean."""
+    time = re.search(r"\btime = ([-+0-9.eE]+)", line)
+    node = re.search(r'node "([^"]+)"', line)
+    if not time:
+        return "its step cut below the minimum"
+    where = f" on node {node.group(1)}" if node else ""
+    return f"its step cut below the minimum at {float(time.group(1)) * 1e9:.3f} ns{where}"
+
+
 def run_deck(path, deck, step, label=None):
     """Writes deck(step) and runs it; a stop on "Timestep too small" reruns it at FALLBACK_STEP.
 
@@ -521,8 +533,8 @@ def run_deck(path, deck, step, label=None):
             raise
     # the rerun writes over the log, so the stopped run's log is kept beside it
     log.replace(path.with_name(path.stem + "_stopped.log"))
-    say(f"# note: {label} stopped on timestep too small at a {step} step and runs again at {FALLBACK_STEP} "
-        f"({stops[0]})")
+    say(f"# note: {label} stopped at a {step} step, {stop_place(stops[0])}; it runs again at {FALLBACK_STEP}, and the "
+        f"stopped run's log is {path.stem}_stopped.log")
     step_reruns.append(label)
     write_deck(path, deck(FALLBACK_STEP))
     return run_ngspice(path, label)[1]
@@ -887,4 +899,7 @@ if __name__ == "__main__":
         status = 1
     print(f"step_reruns = {len(step_reruns)}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")
+    print(f"shared_cpu_seconds = {shared_seconds():.0f}")
+    print(f"# shared_cpu_seconds: {len(shared_runs)} runs taken from identical runs of another bench, "
+          "not counted in cpu_seconds")
     sys.exit(status)

@@ -8,10 +8,13 @@ import sys
 from pathlib import Path
 
 import blocks
+import ngspice_jobs
 from ngspice_jobs import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = [1, 2]
+# the mismatch seed of the lane and model benches
+LANE_SEED = 1
 CM_STEP = 0.015
 
 # lane timing, for the chars.txt that the model reads
@@ -102,7 +105,9 @@ def measure_trained(env, folder, vdd, seed, codes, taps):
 def run_seed(env, folder, vdd, rscale, seed):
     """Characterise, trim on the model and measure the trained comparators of one mismatch seed."""
     sub = folder / f"seed{seed}"
-    result = blocks.characterise_blocks(env, sub, vdd, seed, ripple_terms=False)
+    # the lane's mismatch seed runs the lane's slice decks, common-mode segments and all, so that
+    # they are taken from the lane's runs at this corner
+    result = blocks.characterise_blocks(env, sub, vdd, seed, ripple_terms=False, cm_segments=seed == LANE_SEED)
     write_chars(sub, vdd, rscale, seed, result)
     codes, figures = trim_on_model(sub)
     rows, seconds = measure_trained(env, sub, vdd, seed, codes, result["taps"])
@@ -162,6 +167,9 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if name != "comparators" else f"{name} = {value}")
     print(f"cpu_seconds = {sum(seed['seconds'] for seed in seeds):.0f}")
+    print(f"shared_cpu_seconds = {ngspice_jobs.shared_seconds():.0f}")
+    print(f"# shared_cpu_seconds: {len(ngspice_jobs.shared_runs)} runs taken from identical runs of another bench, "
+          "not counted in cpu_seconds")
     return 0
 
 

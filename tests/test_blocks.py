@@ -46,6 +46,29 @@ def _():
     expect(abs(small - 0.01005) < 1e-9, "a 0.1 mV overlap is split in the middle")
 
 
+@case("a trip out of reach is told apart, and widening doubles the reach with the last bracket kept")
+def _():
+    expect_raises(blocks.OutOfReach, blocks.trip_from_decisions, servo(0.3, 0.0, 0.05, 9))
+    expect_raises(blocks.OutOfReach, blocks.trip_from_decisions, servo(-0.3, 0.0, 0.05, 9))
+    try:
+        blocks.trip_from_decisions([(0.002, 0), (0.001, 1)])
+        expect(False, "an overlap raised nothing")
+    except blocks.OutOfReach:
+        expect(False, "an overlap was taken for a trip out of reach")
+    except blocks.BlocksError:
+        pass
+    plans = {5: [blocks.segment(start=0.1, step=0.1, decisions=11), blocks.segment(cal_en=1, code=16, step=0.05, decisions=10)]}
+    wide = blocks.widened(plans)
+    for part, old in zip(wide[5], plans[5]):
+        expect(abs(part["step"] - 2 * old["step"]) < 1e-15, f"step {part['step']} from {old['step']}")
+        expect(part["decisions"] == old["decisions"] + 1, "one decision more")
+        expect(part["step"] / 2 ** part["decisions"] == old["step"] / 2 ** old["decisions"], "last bracket kept")
+        expect((part["start"], part["cal_en"], part["code"]) == (old["start"], old["cal_en"], old["code"]), "conditions kept")
+    # a trip at 0.3 V from a start at 0 is beyond a 0.05 V servo (reach 0.1 V) and within it twice widened
+    found = blocks.trip_from_decisions(servo(0.3, 0.0, 0.2, 11))
+    expect(abs(found - 0.3) < 0.3e-3, f"widened trip {found}")
+
+
 def cycle_table(sequence, vdd=0.7):
     """Times, x and q of consecutive cycles from cycle 0, each (input at the edge, decision)."""
     times, xs, qs = [], [], []

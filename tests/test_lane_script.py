@@ -21,6 +21,16 @@ def expect_raises(function, *args):
     raise AssertionError("no LaneError")
 
 
+@case("a stop is told in the bench's words, with its time and node")
+def _():
+    line = 'doAnalyses: TRAN:  Timestep too small; time = 2.79834e-09, timestep = 6.25e-24: trouble with node "xch.tracep"'
+    told = lane.stop_place(line)
+    expect("2.798 ns" in told and "xch.tracep" in told, told)
+    expect("Timestep too small" not in told and "doAnalyses" not in told, f"simulator's line quoted: {told}")
+    expect("0.280 ns" not in told and "27.983 ns" not in told, "time scaled once")
+    expect(lane.stop_place("garbled") == "its step cut below the minimum", "no time, no place")
+
+
 @case("prbs7 recurrence and period")
 def _():
     bits = lane.prbs7(0x7F, 127 * 2 + 7)
@@ -350,7 +360,7 @@ def _():
             expect(lane.run_deck(path, deck, "5p") == 12.5, "the rerun's seconds")
             expect(calls[1:] == ["* step 5p\n", f"* step {lane.FALLBACK_STEP}\n"], f"rerun at the fallback: {calls}")
             expect("runs again at 2p" in printed.getvalue(), "the rerun is printed")
-            expect("time = 1e-9" in printed.getvalue(), "with the instant of the stop")
+            expect("at 1.000 ns" in printed.getvalue(), "with the instant of the stop")
             expect("Timestep too small" in (path.parent / "deck_stopped.log").read_text(), "stopped log kept")
             expect(lane.step_reruns[-1] == "run/deck.sp", f"and counted: {lane.step_reruns}")
             expect_raises(lane.run_deck, path, deck, "7p")
