@@ -132,9 +132,12 @@ def _file_hash(path, depth=0):
 
 
 def _resolved(text, folder, depth=0):
-    """Deck text with each included path replaced by the hash of the file's content."""
+    """Deck text with each included path replaced by the hash of the file's content, and without its
+    whole-line comments (sign-off heads each bench's netlist with the bench's name)."""
     lines = []
     for line in text.split("\n"):
+        if line.lstrip().startswith("*"):
+            continue
         match = INCLUDE.match(line)
         if match:
             name = match.group(2).strip("\"'")

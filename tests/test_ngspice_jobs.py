@@ -74,6 +74,10 @@ def _(root):
            "a changed part changes the key")
     expect(ngspice_jobs.deck_key(first) != ngspice_jobs.deck_key(setup(root, "d", extra=("codes.inc", "x"))),
            "another file in the run folder changes the key")
+    titled = setup(root, "f")
+    titled.write_text(titled.read_text().replace("* rc step for the shared-run tests", "* the same deck, titled for another bench"))
+    (root / "parts_f" / "part.sp").write_text("* part of another bench\n" + PART.format(ohm=1000))
+    expect(ngspice_jobs.deck_key(first) == ngspice_jobs.deck_key(titled), "whole-line comments are not content")
     changed = setup(root, "e")
     changed.write_text(changed.read_text().replace(".tran 10p 5n", ".tran 10p 6n"))
     expect(ngspice_jobs.deck_key(first) != ngspice_jobs.deck_key(changed), "a changed deck line changes the key")
