@@ -849,3 +849,51 @@ Offset figures moved with the slice decks
    the clock edge of its real neighbours, 23 to 26 ps against 16 ps with the lumped pins, and the
    trained codes now come from trips taken on that edge. The share of the slower edge and of the
    pacing in the change was not separated.
+
+Faults that stopped their bench instead of failing its row
+----------------------------------------------------------
+
+A trip beyond the servo's reach stopped the offset bench
+   In the clean-clone CI run of commit 3239562 the planted fault ``weak_calibration_switch``
+   was not caught: at tt the offset bench stopped on mismatch seed 2, where a comparator of
+   slice 2 decided 1 at every step of one segment, so ``offset_trimmed`` had no value at that
+   corner rather than a failing one. The calibration switches of the fault pass the calibration
+   input weakly, and the trip there lies beyond the ±0.1 V that the calibration segment's servo
+   reaches. A servo deck whose trip falls outside the reach now runs again with every segment's
+   first step doubled and one decision more, which doubles the reach and keeps the last bracket
+   (at most twice, so four times the reach); the first run's files stay beside the rerun. The
+   widening is tested on an ideal comparator. A trip still out of reach after both widenings
+   stops the bench as before.
+
+A rerun's note voided the model bench's figures
+   In the same run the planted fault ``trim_sign_swapped`` was not caught either: at tt the model
+   bench printed ``train_error = 3`` with exit 0, but sign-off gave the row no value and quoted the
+   bench's note that the ``chars`` deck had stopped at a 5 ps step and run again at 2 ps. The note
+   quoted the simulator's own error line from the stopped run. The rerun was clean, so the note
+   now tells where the step was cut in the bench's words (time and node) and names the stopped
+   run's log, which stays in the run folder. The stop itself is at ``xch.tracep``, the far end of
+   the trace's ideal delay line, whose only path to ground is the 20 mΩ ESR of the 10 nF board
+   coupling. In scratch runs of that deck (tt, the fault's netlist) a 10 fF or 100 fF pad at that
+   node let it run to the end at 5 ps and 2 fF did not; a pad there changes the channel that every
+   lane figure stands on, so it is not adopted in this cut.
+
+Each distinct deck once, across benches
+---------------------------------------
+
+The ``lane`` and ``model`` benches characterise the same blocks at a corner, with the same pulse,
+clock and slice decks, and the ``offset`` bench's first mismatch seed is the lane's. A run of a deck
+is now kept under ``build/deck-cache`` by the hash of its content: the deck with every included file
+replaced by the hash of that file's content (recursively, whole-line comments left out, since
+sign-off heads each bench's netlist with the bench's name), the other files of its run folder, the
+simulator's start-up file with its OSDI model, and the simulator. A bench that needs a deck that
+another bench of the same tree has run, or is running, waits on the deck's lock and copies its
+outputs; a failed run fails alike. The key and the copy are unit-tested with ngspice on an RC deck
+(same content in other folders, a changed part, line or folder file, a missing include, a failed
+run). The offset bench's seed 1 now keeps the common-mode segments in its slice decks, as the lane
+does, so that it takes them from the lane's runs; the segments come after the ones it reads, and its
+figures at tt are unchanged (5.517 mV trimmed offset and 2.704 mV common-mode threshold change, by
+``signoff sim`` at tt on commit a01b29d, against 5.5 and 2.7 mV in the clean-clone run of commit
+3239562). In that run the model and offset benches, run side by side, took 44 and 418 CPU s of runs
+from each other, and the model's training (868 280 UI, error 0, the same codes) was unchanged.
+Each bench prints ``cpu_seconds`` (its own runs) and ``shared_cpu_seconds`` (runs taken from
+another bench), so which bench carries a shared run depends on which reached it first.
