@@ -897,3 +897,16 @@ figures at tt are unchanged (5.517 mV trimmed offset and 2.704 mV common-mode th
 from each other, and the model's training (868 280 UI, error 0, the same codes) was unchanged.
 Each bench prints ``cpu_seconds`` (its own runs) and ``shared_cpu_seconds`` (runs taken from
 another bench), so which bench carries a shared run depends on which reached it first.
+
+CI time with the shared runs
+   The clean-clone CI run of commit fa51f00 (8 cores, empty HOME) took 54 minutes for the whole of
+   ``.ci/run``: the spec check 2 115 s against 2 896 s in the run of commit 3239562, and the fault
+   check 1 051 s with all four faults caught. Every figure of the spec check equals that earlier
+   run's. At each corner the lane, model, offset and detector benches took 4 684, 4 499 and
+   4 884 CPU s at tt, ss and ff against the plan's 5 000. The offset bench's seed 1 reached the
+   slice decks first at every corner, so it ran them (523 to 609 CPU s) and the lane and model took
+   them from it: the offset bench printed 1 569 to 1 603 CPU s against its 900, and 968 to 1 046
+   without those decks, its second seed's characterisation and the trained decks of both seeds. The
+   model bench printed 30 to 76 CPU s, the lane 2 342 to 2 692 and the detector 524 to 581. The
+   faults' benches took 8 050 CPU s against 6 000: each planted comparator fault changes every deck,
+   so the model and offset benches of the fault run characterise the blocks on their own.

@@ -282,9 +282,12 @@ circuits and are open in ``signoff/pending``.
      - Every command bench prints ``cpu_seconds``. Trip decks run by slice with the step held
        short only about the clock edges, the detector runs each distinct search once, the
        ``model`` bench makes no fit run, the pulse responses and the lane deck are cut as the
-       design notes describe, and ``signoff run -j 12`` runs every corner of every fault side by
-       side.
-     - ``cpu_seconds`` of every bench at every corner and the CI wall time, both in the README.
+       design notes describe, ``signoff run -j 12`` runs every corner of every fault side by
+       side, and a deck that another bench of the tree has run is taken from that run by the hash
+       of its content (unit-tested in ``tests/test_ngspice_jobs.py``).
+     - ``cpu_seconds`` and ``shared_cpu_seconds`` of every bench at every corner and the CI wall
+       time, both in the README: 54 minutes for the clean-clone run of commit fa51f00. The offset
+       bench and the faults stay over their budget (``cpu_budget`` in ``signoff/pending``).
    * - R-9
      - The model's pulse was fitted to a clocked PRBS7 run on the same channel and phase as the
        lane, so the lane's per-bit agreement (2.9 mV rms) was the fit's own residual (3.1 mV).

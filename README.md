@@ -27,12 +27,18 @@ phase. Devices are silent in transient, so zero errors in 384 bits says nothing 
 rate under noise, and the model's error rate is an estimate with its noise, jitter and margin
 budget printed beside it. Every rate past 1e-12 is quoted as below 1e-12 at the printed m/σ.
 
-The columns come from the clean-clone CI run of commit 3239562 (`.ci/run` with an empty HOME on
-8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 446 passed, 0 failed, and its spec check ended OPEN after 2 896 s with 21 of 27 rows met at every corner, the six open rows being the flow's, which are pending. Its fault phase was still running when this was written, so the run's total wall time and the faults' figures are not recorded here. The wire-load runs
-at doubled `cwire` (`make wire2x`) and the crossed corners were made on commit 868f469, before
-this cut changed the trip decks, the detector searches, the fit and the logic, and stay recorded
-in `doc/wire_loads.rst`, `doc/crossed_corners.rst` and the datasheet. They are not rerun on this
-cut. The bathtub in `doc/ber_bathtub_tt.png` was drawn from the tt `model` bench of that CI run.
+The columns come from the clean-clone CI run of commit fa51f00 (`.ci/run` with an empty HOME on
+8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 452 passed, 0
+failed; its spec check ended OPEN after 2 115 s with 21 of 27 rows met at every corner, the six
+open rows being the flow's, which are pending; its fault check caught all four planted faults in
+1 051 s; `make test` ended after 3 258 s, and the whole of `.ci/run` took 54 minutes. Every figure
+below equals the one of the clean-clone run of commit 3239562, the cut before the benches shared
+their runs. The wire-load runs at doubled `cwire` (`make wire2x`) and the crossed corners were
+made on commit 868f469, before the trip decks, the detector searches, the fit and the logic
+changed, and stay recorded in `doc/wire_loads.rst`, `doc/crossed_corners.rst` and the datasheet.
+They are not rerun on this cut. The bathtub in `doc/ber_bathtub_tt.png` and the eye in
+`doc/lane_eye_tt.png` were drawn from the tt `model` and `lane` benches of the run of commit
+3239562.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
@@ -76,21 +82,33 @@ clocked full-swing PRBS9 run, which the lane does not count, so the agreement on
 a prediction rather than the fit's residual, which is printed apart. The DFE codes train to zero
 at every corner.
 
-Each command bench prints its own `cpu_seconds` (its ngspice runs and its own CPU). The plan's
-budgets a corner are 2 800 CPU s for `lane`, 700 for `model`, 900 for `offset` and 600 for
-`detector`; the benches over them are listed in `signoff/pending` with the attempts in
-`doc/design_notes.rst`.
+Each command bench prints its own `cpu_seconds` (its ngspice runs and its own CPU) and
+`shared_cpu_seconds`, the runs that it took from an identical run of another bench of the same tree
+(the lane, model and offset benches share their block characterisation at a corner, so which of
+them carries a shared run depends on which reached it first). The plan's budgets a corner are
+2 800 CPU s for `lane`, 700 for `model`, 900 for `offset` and 600 for `detector`, 5 000 in all, and
+6 000 for the faults; what stays over them is listed in `signoff/pending` with the attempts in
+`doc/design_notes.rst`. The figures are from the clean-clone run of commit fa51f00.
 
-| bench, CPU s | tt | ss | ff |
+| bench, CPU s (shared) | tt | ss | ff |
 |---|---|---|---|
-| `lane` | 3 304 | 3 125 | 3 685 |
-| `model` | 1 240 | 1 344 | 1 189 |
-| `offset` | 1 511 | 1 419 | 1 513 |
-| `detector` | 538 | 506 | 578 |
-| `logic` (no corners) | 8.1 | | |
-| `reset` (no corners) | 0.5 | | |
+| `lane` | 2 451 (683) | 2 342 (631) | 2 692 (565) |
+| `model` | 76 (1 119) | 30 (1 174) | 42 (1 117) |
+| `offset` | 1 577 (40) | 1 603 (42) | 1 569 (42) |
+| `detector` | 580 | 524 | 581 |
+| all four | 4 684 | 4 499 | 4 884 |
+| `logic` (no corners) | 9.4 | | |
+| `reset` (no corners) | 0.6 | | |
 
-The faults' own CPU and the run's total wall time were not seen to end (see above).
+| fault | bench | CPU s at tt / ss / ff | caught by |
+|---|---|---|---|
+| `trim_sign_swapped` | `model` | 1 271 / 1 095 / 1 097 | training error 3 at every corner |
+| `weak_calibration_switch` | `offset` | 1 544 / 1 525 / 1 517 | trimmed offset 13.3 / 19.1 / 8.3 mV against 12 |
+| `coupling_switch_inverted` | `powerup` deck | not printed (a plain deck) | pad settle 1 085 476 / 1 232 115 / 934 501 UI against 131 072 |
+| `error_without_reset` | `reset` | 0.7 | 2 088 unknown outputs against 0 |
+
+The faults' command benches took 8 050 CPU s in all, over the 6 000 of the plan, since a planted
+comparator fault changes every deck and none can be shared.
 
 What is not met yet is listed in `signoff/pending`. The channel's loss and pulse response are in
 `doc/channel.png`.
@@ -136,7 +154,8 @@ margin, and otherwise fails with error 6. The datasheet's sequencer section give
 
 Every command bench prints its `cpu_seconds`. Comparators are tripped a slice to a deck, on their
 own clock buffer, with the short time step held only about the clock edges, and the detector runs
-each distinct search deck once.
+each distinct search deck once. A deck that another bench of the tree has already run, or is
+running, is taken from that run by the hash of its content (`benches/ngspice_jobs.py`).
 
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 
@@ -152,7 +171,7 @@ run by hand with `signoff sim sweeps/rx_crossed.toml BENCH --corner NAME`, and
 Open items, each in `signoff/pending`: the flow and its layout fault are not built, no device has
 junction areas yet, the CTLE bias loop leaves a large common-mode error with mismatch seed 2, the
 trip decks' signal comes from an ideal source, the CTLE's headroom at ss over a long run is not
-checked, and the lane, model, offset and detector benches are over the plan's CPU budget.
+checked, and the offset bench and the faults are over the plan's CPU budget.
 
 ## Layout of the repository
 
