@@ -107,15 +107,22 @@ def cache_folder():
     return Path(os.environ.get("ILMORA_DECK_CACHE", str(ROOT / "build" / "deck-cache")))
 
 
+# A file's time stamp moves in clock ticks of a few ms, so a file rewritten within one tick at the
+# same size keeps its stamp; only a file older than this is remembered by its stamp.
+SETTLED_SECONDS = 2.0
+
+
 def _file_hash(path, depth=0):
-    """Hash of a file's content with its own includes resolved, memoised by path, size and time."""
+    """Hash of a file's content with its own includes resolved, memoised by path, size and time once
+    the file is older than SETTLED_SECONDS."""
     path = Path(path).resolve()
     if not path.is_file():
         raise SimulationError(f"included file {path} is missing")
     stat = path.stat()
     memo = (str(path), stat.st_size, stat.st_mtime_ns)
+    settled = time.time() - stat.st_mtime > SETTLED_SECONDS
     with _hash_lock:
-        if memo in _file_hashes:
+        if settled and memo in _file_hashes:
             return _file_hashes[memo]
     if depth > 8:
         raise SimulationError(f"{path}: includes nested more than 8 deep")
@@ -126,8 +133,9 @@ def _file_hash(path, depth=0):
     else:
         digest.update(_resolved(data.decode(errors="replace"), path.parent, depth + 1).encode())
     value = digest.hexdigest()
-    with _hash_lock:
-        _file_hashes[memo] = value
+    if settled:
+        with _hash_lock:
+            _file_hashes[memo] = value
     return value
 
 

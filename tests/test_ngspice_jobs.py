@@ -83,6 +83,20 @@ def _(root):
     expect(ngspice_jobs.deck_key(first) != ngspice_jobs.deck_key(changed), "a changed deck line changes the key")
 
 
+@case("a file rewritten at once at the same size gives a new key")
+@with_cache
+def _(root):
+    deck = setup(root, "a", extra=("codes.inc", "code = 1\n"))
+    first = ngspice_jobs.deck_key(deck)
+    # the stamps are put back, as a rewrite within one clock tick leaves them
+    for path, text in ((deck.parent / "codes.inc", "code = 2\n"), (root / "parts_a" / "part.sp", None)):
+        stamp = path.stat()
+        path.write_text(text or path.read_text().replace("1p", "2p"))
+        os.utime(path, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
+        expect(ngspice_jobs.deck_key(deck) != first, f"a same-size rewrite of {path.name} was missed")
+        first = ngspice_jobs.deck_key(deck)
+
+
 @case("a missing include fails the key")
 @with_cache
 def _(root):
