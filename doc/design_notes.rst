@@ -873,7 +873,7 @@ A rerun's note voided the model bench's figures
    now tells where the step was cut in the bench's words (time and node) and names the stopped
    run's log, which stays in the run folder. The stop itself is at ``xch.tracep``, the far end of
    the trace's ideal delay line, whose only path to ground is the 20 mΩ ESR of the 10 nF board
-   coupling. In scratch runs of that deck (tt, the fault's netlist) a 10 fF or 100 fF pad at that
+   coupling. In scratch runs of that deck (schematic, tt, the fault's netlist) a 10 fF or 100 fF pad at that
    node let it run to the end at 5 ps and 2 fF did not; a pad there changes the channel that every
    lane figure stands on, so it is not adopted in this cut.
 
@@ -891,8 +891,8 @@ outputs; a failed run fails alike. The key and the copy are unit-tested with ngs
 (same content in other folders, a changed part, line or folder file, a missing include, a failed
 run). The offset bench's seed 1 now keeps the common-mode segments in its slice decks, as the lane
 does, so that it takes them from the lane's runs; the segments come after the ones it reads, and its
-figures at tt are unchanged (5.517 mV trimmed offset and 2.704 mV common-mode threshold change, by
-``signoff sim`` at tt on commit a01b29d, against 5.5 and 2.7 mV in the clean-clone run of commit
+figures at tt are unchanged (5.517 mV trimmed offset and 2.704 mV common-mode threshold change,
+schematic, by ``signoff sim`` at tt on commit a01b29d, against 5.5 and 2.7 mV in the clean-clone run of commit
 3239562). In that run the model and offset benches, run side by side, took 44 and 418 CPU s of runs
 from each other, and the model's training (868 280 UI, error 0, the same codes) was unchanged.
 Each bench prints ``cpu_seconds`` (its own runs) and ``shared_cpu_seconds`` (runs taken from
@@ -910,3 +910,13 @@ CI time with the shared runs
    model bench printed 30 to 76 CPU s, the lane 2 342 to 2 692 and the detector 524 to 581. The
    faults' benches took 8 050 CPU s against 6 000: each planted comparator fault changes every deck,
    so the model and offset benches of the fault run characterise the blocks on their own.
+
+The first shared key missed every shared deck
+   In the first side-by-side run of the model and offset benches at tt (commit 60e7d0e) no deck
+   was shared: the key hashed the netlist file that sign-off writes for each bench, and its first
+   line is a comment naming the bench. Whole-line comments are now left out of the key (commit
+   a01b29d, with a unit test of two decks that differ only in their comments), and the next run
+   shared every block deck. A review of the key then found that a file rewritten within one clock
+   tick at the same size keeps its time stamp, which the key remembered files by; a file is now
+   remembered by its stamp only once it is older than 2 s (commit d27416a, with a unit test that
+   puts the stamp back after a rewrite and fails on the old rule).

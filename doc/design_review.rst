@@ -49,7 +49,9 @@ First review
      - On transistors each reading is the trip code at eight supply values across the ripple,
        found by a 6-step search whose steps each hold their code for 60 ns.
      - ``detector`` reading_error_mv and droops at every corner, with its CPU seconds (1 514 to
-       2 728 CPU s a corner in the CI run of commit 54fb868, above the plan's 2 min).
+       2 728 CPU s a corner in the CI run of commit 54fb868; 524 to 581 CPU s in the clean-clone
+       run of commit fa51f00 with each distinct search deck run once, still above the plan's
+       2 min).
    * - DR-5
      - The training row could not fail: the time-outs sum below the limit, a dithering LMS
        never ends, a SAR ending on ±31 flags good comparators, and no bench printed the error.
@@ -91,7 +93,9 @@ First review
        aim at short benches.
      - CI wall time in the README. Four faults aim at the ``model``, ``powerup``, ``reset`` and
        ``offset`` rows; the layout fault is none yet. The offset fault reruns the longest of them,
-       about 30 CPU minutes a corner.
+       1 517 to 1 544 CPU s a corner, and the fault check took 1 051 s of the 54 minutes of the
+       clean-clone run of commit fa51f00, which is above the specification's 30-minute aim
+       (``ci_time`` in ``signoff/pending``).
 
 Second review
 -------------
@@ -378,7 +382,9 @@ circuits and are open in ``signoff/pending``.
      - blocker
      - The fit runs only in ``lane``, a slice is one trip deck with a servo each, and every command
        bench sets ``minutes``.
-     - ``cpu_seconds``; CI wall time.
+     - ``cpu_seconds`` and the CI wall time in the README (clean-clone run of commit fa51f00: the
+       four benches 4 499 to 4 884 CPU s a corner against 5 000, the offset bench and the faults
+       over their own budgets, listed as ``cpu_budget``).
    * - DR-16
      - Without dither sign-sign LMS against a 3-bit flash settles on a grid point.
      - blocker

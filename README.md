@@ -88,7 +88,8 @@ Each command bench prints its own `cpu_seconds` (its ngspice runs and its own CP
 them carries a shared run depends on which reached it first). The plan's budgets a corner are
 2 800 CPU s for `lane`, 700 for `model`, 900 for `offset` and 600 for `detector`, 5 000 in all, and
 6 000 for the faults; what stays over them is listed in `signoff/pending` with the attempts in
-`doc/design_notes.rst`. The figures are from the clean-clone run of commit fa51f00.
+`doc/design_notes.rst`. The figures are from the clean-clone run of commit fa51f00, whose whole `.ci/run` took 54
+minutes on 8 cores, against the specification's aim of 30 (`ci_time` in `signoff/pending`).
 
 | bench, CPU s (shared) | tt | ss | ff |
 |---|---|---|---|
@@ -100,7 +101,7 @@ them carries a shared run depends on which reached it first). The plan's budgets
 | `logic` (no corners) | 9.4 | | |
 | `reset` (no corners) | 0.6 | | |
 
-| fault | bench | CPU s at tt / ss / ff | caught by |
+| fault | bench | CPU s at tt / ss / ff | caught by (schematic) |
 |---|---|---|---|
 | `trim_sign_swapped` | `model` | 1 271 / 1 095 / 1 097 | training error 3 at every corner |
 | `weak_calibration_switch` | `offset` | 1 544 / 1 525 / 1 517 | trimmed offset 13.3 / 19.1 / 8.3 mV against 12 |
@@ -171,7 +172,8 @@ run by hand with `signoff sim sweeps/rx_crossed.toml BENCH --corner NAME`, and
 Open items, each in `signoff/pending`: the flow and its layout fault are not built, no device has
 junction areas yet, the CTLE bias loop leaves a large common-mode error with mismatch seed 2, the
 trip decks' signal comes from an ideal source, the CTLE's headroom at ss over a long run is not
-checked, and the offset bench and the faults are over the plan's CPU budget.
+checked, the offset bench and the faults are over the plan's CPU budget, and CI takes 54 minutes
+against the specification's aim of 30.
 
 ## Layout of the repository
 
