@@ -920,3 +920,11 @@ The first shared key missed every shared deck
    tick at the same size keeps its time stamp, which the key remembered files by; a file is now
    remembered by its stamp only once it is older than 2 s (commit d27416a, with a unit test that
    puts the stamp back after a rewrite and fails on the old rule).
+
+CPU seconds vary between runs of the same decks
+   A second clean-clone run, of commit ec23c36, gave every figure unchanged and took 59 minutes
+   against 54. Its decks were the same, but their CPU seconds were up to 15 % higher (the four
+   benches 5 073, 4 886 and 5 609 CPU s at tt, ss and ff against 4 684, 4 499 and 4 884), so the lane
+   at ff (3 016) and the detector at ss and ff (616, 651) went over their budgets there, where the
+   first run had them within. Against budgets this close, the margin is smaller than the spread
+   between runs on this machine; both runs are in the README and in ``cpu_budget``.

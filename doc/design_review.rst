@@ -94,7 +94,8 @@ First review
      - CI wall time in the README. Four faults aim at the ``model``, ``powerup``, ``reset`` and
        ``offset`` rows; the layout fault is none yet. The offset fault reruns the longest of them,
        1 517 to 1 544 CPU s a corner, and the fault check took 1 051 s of the 54 minutes of the
-       clean-clone run of commit fa51f00, which is above the specification's 30-minute aim
+       clean-clone run of commit fa51f00 (1 146 s of 59 minutes in the run of commit ec23c36),
+       above the specification's 30-minute aim
        (``ci_time`` in ``signoff/pending``).
 
 Second review
@@ -290,7 +291,8 @@ circuits and are open in ``signoff/pending``.
        side, and a deck that another bench of the tree has run is taken from that run by the hash
        of its content (unit-tested in ``tests/test_ngspice_jobs.py``).
      - ``cpu_seconds`` and ``shared_cpu_seconds`` of every bench at every corner and the CI wall
-       time, both in the README: 54 minutes for the clean-clone run of commit fa51f00. The offset
+       time, both in the README: 54 and 59 minutes for the clean-clone runs of commits fa51f00 and
+       ec23c36. The offset
        bench and the faults stay over their budget (``cpu_budget`` in ``signoff/pending``).
    * - R-9
      - The model's pulse was fitted to a clocked PRBS7 run on the same channel and phase as the
@@ -383,8 +385,9 @@ circuits and are open in ``signoff/pending``.
      - The fit runs only in ``lane``, a slice is one trip deck with a servo each, and every command
        bench sets ``minutes``.
      - ``cpu_seconds`` and the CI wall time in the README (clean-clone run of commit fa51f00: the
-       four benches 4 499 to 4 884 CPU s a corner against 5 000, the offset bench and the faults
-       over their own budgets, listed as ``cpu_budget``).
+       four benches 4 499 to 4 884 CPU s a corner against 5 000; run of commit ec23c36: 4 886 to
+       5 609; the offset bench and the faults over their own budgets in both, listed as
+       ``cpu_budget``).
    * - DR-16
      - Without dither sign-sign LMS against a 3-bit flash settles on a grid point.
      - blocker
