@@ -3,42 +3,42 @@
 * input select
 * in calibration the signal gates take the comparator's own taps, so the trim is found at its own
 * threshold. a trim found at zero threshold moved the +-150 mv trips by up to 27 % more than at zero.
-ncal_inv_n cal_bar cal_en vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 1, 1)} $ static control, minimum size
-ncal_inv_p cal_bar cal_en avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 2, 1)} $ static control, minimum size
-nsel_inp_n inp cal_bar gate_inp vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 57, 4)} $ in the signal path: a few kohm into 2 ff of gate, under 10 ps
-nsel_inp_p inp cal_en gate_inp avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 58, 4)} $ carries the 0.45 v common mode that the nmos half barely passes
-nsel_inn_n inn cal_bar gate_inn vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 59, 4)} $ matches nsel_inp_n
-nsel_inn_p inn cal_en gate_inn avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 60, 4)} $ matches nsel_inp_p
-nsel_calp_n calp cal_en gate_inp vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 61, 4)} $ as strong as the mission switch, so the clock kick on the gate recovers alike in both modes
-nsel_calp_p calp cal_bar gate_inp avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 62, 4)} $ as strong as the mission switch, so the clock kick on the gate recovers alike in both modes
-nsel_caln_n caln cal_en gate_inn vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 63, 4)} $ matches nsel_calp_n
-nsel_caln_p caln cal_bar gate_inn avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 64, 4)} $ matches nsel_calp_p
+ncal_inv_n cal_bar cal_en vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 1, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ncal_inv_p cal_bar cal_en avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 2, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+nsel_inp_n inp cal_bar gate_inp vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 57, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ in the signal path: a few kohm into 2 ff of gate, under 10 ps
+nsel_inp_p inp cal_en gate_inp avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 58, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ carries the 0.45 v common mode that the nmos half barely passes
+nsel_inn_n inn cal_bar gate_inn vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 59, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ matches nsel_inp_n
+nsel_inn_p inn cal_en gate_inn avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 60, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ matches nsel_inp_p
+nsel_calp_n calp cal_en gate_inp vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 61, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ as strong as the mission switch, so the clock kick on the gate recovers alike in both modes
+nsel_calp_p calp cal_bar gate_inp avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 62, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ as strong as the mission switch, so the clock kick on the gate recovers alike in both modes
+nsel_caln_n caln cal_en gate_inn vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 63, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ matches nsel_calp_n
+nsel_caln_p caln cal_bar gate_inn avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 64, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ matches nsel_calp_p
 
 * reference gates
-nref_refp_n refp avdd gate_refp vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 3, 2)} $ always on, with cgate_refp keeps the kickback off the ladder
-nref_refp_p refp vss gate_refp avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 4, 2)} $ carries the 0.45 v level that the nmos half barely passes
-nref_refn_n refn avdd gate_refn vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 7, 2)} $ matches nref_refp_n
-nref_refn_p refn vss gate_refn avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 8, 2)} $ matches nref_refp_p
+nref_refp_n refp avdd gate_refp vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 3, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ always on, with cgate_refp keeps the kickback off the ladder
+nref_refp_p refp vss gate_refp avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 4, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ carries the 0.45 v level that the nmos half barely passes
+nref_refn_n refn avdd gate_refn vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 7, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ matches nref_refp_n
+nref_refn_p refn vss gate_refn avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 8, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ matches nref_refp_p
 cgate_refp gate_refp vss {20f*cscale} $ holds the gate through kickback; 10 ff lost 3 % of a 150 mv threshold
 cgate_refn gate_refn vss {20f*cscale} $ matches cgate_refp
 
 * input pairs, each device on its own tail
 * the resistor between the sources keeps each pair linear well past 150 mv, so a trim made at
 * zero threshold still holds at the outer thresholds, where undegenerated pairs were fully steered.
-ntail_inp src_inp clk foot_inp vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 11, 6)} $ stacked with nfoot_inp: the current of one 3-fin device at half its mismatch; a single 3-fin tail left 8 to 10 mv of tracking error
-nfoot_inp foot_inp clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 12, 6)} $ lower half of the tail stack
-ntail_inn src_inn clk foot_inn vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 13, 6)} $ matches ntail_inp
-nfoot_inn foot_inn clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 14, 6)} $ matches nfoot_inp
+ntail_inp src_inp clk foot_inp vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 11, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ stacked with nfoot_inp: the current of one 3-fin device at half its mismatch; a single 3-fin tail left 8 to 10 mv of tracking error
+nfoot_inp foot_inp clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 12, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ lower half of the tail stack
+ntail_inn src_inn clk foot_inn vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 13, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ matches ntail_inp
+nfoot_inn foot_inn clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 14, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ matches nfoot_inp
 rdeg_sig src_inp src_inn {3000*rscale} $ cuts the pair gain to 0.4x; 5 kohm tracked no better and raised the offset
-ninp intp gate_inp src_inp vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 15, 24)} $ vt sigma 6.1 mv; slvt still works at 0.30 v common mode
-ninn intn gate_inn src_inn vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 16, 24)} $ matches ninp
-ntail_refn src_refn clk foot_refn vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 17, 6)} $ as ntail_inp, own tails so the signal common mode moves only its own pair
-nfoot_refn foot_refn clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 18, 6)} $ matches nfoot_inp
-ntail_refp src_refp clk foot_refp vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 19, 6)} $ matches ntail_refn
-nfoot_refp foot_refp clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 20, 6)} $ matches nfoot_inp
+ninp intp gate_inp src_inp vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 15, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ vt sigma 6.1 mv; slvt still works at 0.30 v common mode
+ninn intn gate_inn src_inn vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 16, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ matches ninp
+ntail_refn src_refn clk foot_refn vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 17, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ as ntail_inp, own tails so the signal common mode moves only its own pair
+nfoot_refn foot_refn clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 18, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ matches nfoot_inp
+ntail_refp src_refp clk foot_refp vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 19, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ matches ntail_refn
+nfoot_refp foot_refp clk vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 20, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ matches nfoot_inp
 rdeg_ref src_refn src_refp {3000*rscale} $ equal to rdeg_sig for a threshold gain of 1.00
-nrefn intp gate_refn src_refn vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 21, 24)} $ equal to the signal pair
-nrefp intn gate_refp src_refp vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 22, 24)} $ matches nrefn
+nrefn intp gate_refn src_refn vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 21, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ equal to the signal pair
+nrefp intn gate_refp src_refp vss nmos_slvt l=20n nfin=24 delvtrand={mm_vt(unit, 22, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ matches nrefn
 
 * kickback cancellation
 cneut_inp gate_inp intn {0.3f*cscale} $ about the gate-drain overlap of ninp, turns the differential kick into common mode
@@ -51,78 +51,78 @@ cclock_refp gate_refp clk {0.45f*cscale} $ same on the reference gates
 cclock_refn gate_refn clk {0.45f*cscale} $ matches cclock_refp
 
 * latch
-nlat_p latp latn intp vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 23, 8)} $ behind the degenerated pairs the largest part of the 21 mv zero-threshold offset sigma (tt); 12 fins gained nothing before
-nlat_n latn latp intn vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 24, 8)} $ matches nlat_p
-nlat_pp latp latn avdd avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 25, 4)} $ restores the high side, referred to the input at 0.04x
-nlat_pn latn latp avdd avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 26, 4)} $ matches nlat_pp
+nlat_p latp latn intp vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 23, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ behind the degenerated pairs the largest part of the 21 mv zero-threshold offset sigma (tt); 12 fins gained nothing before
+nlat_n latn latp intn vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 24, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ matches nlat_p
+nlat_pp latp latn avdd avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 25, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ restores the high side, referred to the input at 0.04x
+nlat_pn latn latp avdd avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 26, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ matches nlat_pp
 
 * reset
-nreset_intp intp clk avdd avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 27, 6)} $ recharges the trim units as well, 2 fins left 0.1 v on intp at code 31 (tt) with 0.85 ff units
-nreset_intn intn clk avdd avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 28, 6)} $ matches nreset_intp
-nreset_latp latp clk avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 29, 2)} $ same recovery as the integrating nodes
-nreset_latn latn clk avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 30, 2)} $ matches nreset_latp
+nreset_intp intp clk avdd avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 27, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ recharges the trim units as well, 2 fins left 0.1 v on intp at code 31 (tt) with 0.85 ff units
+nreset_intn intn clk avdd avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 28, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ matches nreset_intp
+nreset_latp latp clk avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 29, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ same recovery as the integrating nodes
+nreset_latn latn clk avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 30, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ matches nreset_latp
 
 * output buffers
-nbuf_outp_n outp latp vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 31, 2)} $ holds outp low through reset against the sr latch input
-nbuf_outp_p outp latp avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 32, 2)} $ 10 ps rise into the sr latch and wire
-nbuf_outn_n outn latn vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 33, 2)} $ matches nbuf_outp_n
-nbuf_outn_p outn latn avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 34, 2)} $ matches nbuf_outp_p
+nbuf_outp_n outp latp vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 31, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ holds outp low through reset against the sr latch input
+nbuf_outp_p outp latp avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 32, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ 10 ps rise into the sr latch and wire
+nbuf_outn_n outn latn vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 33, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ matches nbuf_outp_n
+nbuf_outn_p outn latn avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 34, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ matches nbuf_outp_p
 
 * trim sign
 * trs low loads intp and raises the threshold, trs high loads intn and lowers it.
 * each bit hangs capacitors on the integrating node through two series switches, so the
 * sign and magnitude need no decoding gates. bit k is 2^k unit cells of capacitor, switch
 * fins and plate strap, so every parasitic scales with the weight and the weights stay binary.
-ntrs_inv_n trs_bar trs vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 35, 1)} $ static control, minimum size
-ntrs_inv_p trs_bar trs avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 36, 1)} $ static control, minimum size
+ntrs_inv_n trs_bar trs vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 35, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ntrs_inv_p trs_bar trs avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 36, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
 
 * half step in calibration
 * the sar ends on the lowest code whose trip lies above its input, which left up to a whole step.
 * a trip raised by about half a step in calibration centres the mission trip on its threshold.
 ctrim_half intp plate_half {0.12f*cscale} $ 0.1 ff raised the calibration trip by 0.4 of a bit-0 step at ss and ff
-nhalf plate_half cal_en vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 65, 1)} $ on only in calibration
+nhalf plate_half cal_en vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 65, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ on only in calibration
 ctrim_half_dummy intn plate_half_dummy {0.12f*cscale} $ the same floating load on intn, so mission stays balanced
-nhalf_dummy plate_half_dummy vss vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 66, 1)} $ always off, matches nhalf
+nhalf_dummy plate_half_dummy vss vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 66, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ always off, matches nhalf
 
 * trim bit 0
 ctrim_p0 intp plate_p0 {0.4f*cscale} $ one unit of 0.4 ff, 3.9 mv at ff and 5.8 mv at ss; the degenerated pairs need less than half the old 0.85 ff
-nbit_p0 plate_p0 tr0 foot_p0 vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 37, 1)} $ one fin a unit cell
-nside_p0 foot_p0 trs_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 38, 1)} $ in series with the bit switch, selects the side by the sign
+nbit_p0 plate_p0 tr0 foot_p0 vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 37, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ one fin a unit cell
+nside_p0 foot_p0 trs_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 38, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ in series with the bit switch, selects the side by the sign
 ctrim_n0 intn plate_n0 {0.4f*cscale} $ one unit of 0.4 ff, 3.9 mv at ff and 5.8 mv at ss; the degenerated pairs need less than half the old 0.85 ff
-nbit_n0 plate_n0 tr0 foot_n0 vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 39, 1)} $ one fin a unit cell
-nside_n0 foot_n0 trs vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 40, 1)} $ in series with the bit switch, selects the side by the sign
+nbit_n0 plate_n0 tr0 foot_n0 vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 39, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ one fin a unit cell
+nside_n0 foot_n0 trs vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 40, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ in series with the bit switch, selects the side by the sign
 
 * trim bit 1
 ctrim_p1 intp plate_p1 {0.8f*cscale} $ two units, 7.8 mv at ff
-nbit_p1 plate_p1 tr1 foot_p1 vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 41, 2)} $ one fin a unit cell
-nside_p1 foot_p1 trs_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 42, 2)} $ in series with the bit switch, selects the side by the sign
+nbit_p1 plate_p1 tr1 foot_p1 vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 41, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ one fin a unit cell
+nside_p1 foot_p1 trs_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 42, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ in series with the bit switch, selects the side by the sign
 ctrim_n1 intn plate_n1 {0.8f*cscale} $ two units, 7.8 mv at ff
-nbit_n1 plate_n1 tr1 foot_n1 vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 43, 2)} $ one fin a unit cell
-nside_n1 foot_n1 trs vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 44, 2)} $ in series with the bit switch, selects the side by the sign
+nbit_n1 plate_n1 tr1 foot_n1 vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 43, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ one fin a unit cell
+nside_n1 foot_n1 trs vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 44, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ in series with the bit switch, selects the side by the sign
 
 * trim bit 2
 ctrim_p2 intp plate_p2 {1.6f*cscale} $ four units
-nbit_p2 plate_p2 tr2 foot_p2 vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 45, 4)} $ one fin a unit cell
-nside_p2 foot_p2 trs_bar vss vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 46, 4)} $ in series with the bit switch, selects the side by the sign
+nbit_p2 plate_p2 tr2 foot_p2 vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 45, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ one fin a unit cell
+nside_p2 foot_p2 trs_bar vss vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 46, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ in series with the bit switch, selects the side by the sign
 ctrim_n2 intn plate_n2 {1.6f*cscale} $ four units
-nbit_n2 plate_n2 tr2 foot_n2 vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 47, 4)} $ one fin a unit cell
-nside_n2 foot_n2 trs vss vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 48, 4)} $ in series with the bit switch, selects the side by the sign
+nbit_n2 plate_n2 tr2 foot_n2 vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 47, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ one fin a unit cell
+nside_n2 foot_n2 trs vss vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 48, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ in series with the bit switch, selects the side by the sign
 
 * trim bit 3
 ctrim_p3 intp plate_p3 {3.2f*cscale} $ eight units
-nbit_p3 plate_p3 tr3 foot_p3 vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 49, 8)} $ one fin a unit cell
-nside_p3 foot_p3 trs_bar vss vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 50, 8)} $ in series with the bit switch, selects the side by the sign
+nbit_p3 plate_p3 tr3 foot_p3 vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 49, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ one fin a unit cell
+nside_p3 foot_p3 trs_bar vss vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 50, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ in series with the bit switch, selects the side by the sign
 ctrim_n3 intn plate_n3 {3.2f*cscale} $ eight units
-nbit_n3 plate_n3 tr3 foot_n3 vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 51, 8)} $ one fin a unit cell
-nside_n3 foot_n3 trs vss vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 52, 8)} $ in series with the bit switch, selects the side by the sign
+nbit_n3 plate_n3 tr3 foot_n3 vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 51, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ one fin a unit cell
+nside_n3 foot_n3 trs vss vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 52, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ in series with the bit switch, selects the side by the sign
 
 * trim bit 4
 ctrim_p4 intp plate_p4 {6.4f*cscale} $ sixteen units, 58 mv at ff; code 31 reaches 102 mv at ff and 144 mv at ss
-nbit_p4 plate_p4 tr4 foot_p4 vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 53, 16)} $ one fin a unit cell
-nside_p4 foot_p4 trs_bar vss vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 54, 16)} $ in series with the bit switch, selects the side by the sign
+nbit_p4 plate_p4 tr4 foot_p4 vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 53, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ one fin a unit cell
+nside_p4 foot_p4 trs_bar vss vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 54, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ in series with the bit switch, selects the side by the sign
 ctrim_n4 intn plate_n4 {6.4f*cscale} $ sixteen units, 58 mv at ff; code 31 reaches 102 mv at ff and 144 mv at ss
-nbit_n4 plate_n4 tr4 foot_n4 vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 55, 16)} $ one fin a unit cell
-nside_n4 foot_n4 trs vss vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 56, 16)} $ in series with the bit switch, selects the side by the sign
+nbit_n4 plate_n4 tr4 foot_n4 vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 55, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ one fin a unit cell
+nside_n4 foot_n4 trs vss vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 56, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ in series with the bit switch, selects the side by the sign
 
 * wire load
 cw_inp inp vss {cwire}

@@ -3,12 +3,12 @@
 * loads and input pair
 rload_p avdd outp {278*rscale} $ 0.25 v drop at 0.9 ma puts the output cm at 0.45 v; pole near 10 ghz with the 56 ff of 28 comparators in evaluation
 rload_n avdd outn {278*rscale} $ as rload_p
-nin_p outn inp srcp vss nmos_slvt l=20n nfin=192 delvtrand={mm_vt(unit, 1, 192)} $ 4.7 ua/fin, gm/id 14.2, gm 12.9 ms; slvt holds the sources at 0.23 v for the tails
-nin_n outp inn srcn vss nmos_slvt l=20n nfin=192 delvtrand={mm_vt(unit, 2, 192)} $ as nin_p
+nin_p outn inp srcp vss nmos_slvt l=20n nfin=192 delvtrand={mm_vt(unit, 1, 192)} asej={jn_a(192, 1, 0)} adej={jn_a(192, 1, 1)} psej={jn_p(192, 1, 0)} pdej={jn_p(192, 1, 1)} $ 4.7 ua/fin, gm/id 14.2, gm 12.9 ms; slvt holds the sources at 0.23 v for the tails
+nin_n outp inn srcn vss nmos_slvt l=20n nfin=192 delvtrand={mm_vt(unit, 2, 192)} asej={jn_a(192, 1, 0)} adej={jn_a(192, 1, 1)} psej={jn_p(192, 1, 0)} pdej={jn_p(192, 1, 1)} $ as nin_p
 
 * split tails
-ntail_p srcp vbn vss vss nmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 3, 288)} $ 3.2 ua/fin at vgs 0.31 v, gm/id 17 between the 0.300 and 0.325 v table rows; vdsat 0.10 v under 0.23 v
-ntail_n srcn vbn vss vss nmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 4, 288)} $ as ntail_p
+ntail_p srcp vbn vss vss nmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 3, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ 3.2 ua/fin at vgs 0.31 v, gm/id 17 between the 0.300 and 0.325 v table rows; vdsat 0.10 v under 0.23 v
+ntail_n srcn vbn vss vss nmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 4, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ as ntail_p
 
 * degeneration always in, half of the mid-code admittance
 rdeg_hf srcp degmid {1725*rscale} $ with cdeg_hf: zero at 1.0 ghz, cancels the skin and dielectric slope at nyquist
@@ -21,7 +21,7 @@ rg0_hfp srcp br0a {3450*rscale} $ weight 1: four times rdeg_hf, halved
 cg0_hfp srcp br0a {46.7f*cscale} $ weight 1: a quarter of cdeg_hf, doubled
 rg0_lfp br0a br0b {2620*rscale} $ weight 1: four times rdeg_lf, halved
 cg0_lfp br0a br0b {355f*cscale} $ weight 1: a quarter of cdeg_lf, doubled
-nsw0 br0b g0 br0c vss nmos_lvt l=20n nfin=21 delvtrand={mm_vt(unit, 5, 21)} $ 350 ohm at vgs 0.47 v, the same fraction of its branch as nsw1 and nsw2
+nsw0 br0b g0 br0c vss nmos_lvt l=20n nfin=21 delvtrand={mm_vt(unit, 5, 21)} asej={jn_a(21, 1, 0)} adej={jn_a(21, 1, 1)} psej={jn_p(21, 1, 0)} pdej={jn_p(21, 1, 1)} $ 350 ohm at vgs 0.47 v, the same fraction of its branch as nsw1 and nsw2
 rg0_lfn br0c br0d {2620*rscale} $ as rg0_lfp
 cg0_lfn br0c br0d {355f*cscale} $ as cg0_lfp
 rg0_hfn br0d srcn {3450*rscale} $ as rg0_hfp
@@ -31,7 +31,7 @@ rg1_hfp srcp br1a {1725*rscale} $ weight 2
 cg1_hfp srcp br1a {93f*cscale} $ weight 2
 rg1_lfp br1a br1b {1310*rscale} $ weight 2
 cg1_lfp br1a br1b {710f*cscale} $ weight 2
-nsw1 br1b g1 br1c vss nmos_lvt l=20n nfin=42 delvtrand={mm_vt(unit, 6, 42)} $ 175 ohm, twice nsw0 for twice the weight
+nsw1 br1b g1 br1c vss nmos_lvt l=20n nfin=42 delvtrand={mm_vt(unit, 6, 42)} asej={jn_a(42, 1, 0)} adej={jn_a(42, 1, 1)} psej={jn_p(42, 1, 0)} pdej={jn_p(42, 1, 1)} $ 175 ohm, twice nsw0 for twice the weight
 rg1_lfn br1c br1d {1310*rscale} $ as rg1_lfp
 cg1_lfn br1c br1d {710f*cscale} $ as cg1_lfp
 rg1_hfn br1d srcn {1725*rscale} $ as rg1_hfp
@@ -41,87 +41,87 @@ rg2_hfp srcp br2a {862*rscale} $ weight 4
 cg2_hfp srcp br2a {187f*cscale} $ weight 4
 rg2_lfp br2a br2b {656*rscale} $ weight 4
 cg2_lfp br2a br2b {1.42p*cscale} $ weight 4
-nsw2 br2b g2 br2c vss nmos_lvt l=20n nfin=84 delvtrand={mm_vt(unit, 7, 84)} $ 90 ohm, four times nsw0 for four times the weight
+nsw2 br2b g2 br2c vss nmos_lvt l=20n nfin=84 delvtrand={mm_vt(unit, 7, 84)} asej={jn_a(84, 1, 0)} adej={jn_a(84, 1, 1)} psej={jn_p(84, 1, 0)} pdej={jn_p(84, 1, 1)} $ 90 ohm, four times nsw0 for four times the weight
 rg2_lfn br2c br2d {656*rscale} $ as rg2_lfp
 cg2_lfn br2c br2d {1.42p*cscale} $ as cg2_lfp
 rg2_hfn br2d srcn {862*rscale} $ as rg2_hfp
 cg2_hfn br2d srcn {187f*cscale} $ as cg2_hfp
 
 * calibration short
-ncal_n outp cal_input outn vss nmos_slvt l=20n nfin=96 delvtrand={mm_vt(unit, 8, 96)} $ with ncal_p 65 ohm at 0.45 v, a ninth of the load pair; 2.2 ff per side when off
-ncal_p outp cal_inputb outn avdd pmos_slvt l=20n nfin=96 delvtrand={mm_vt(unit, 9, 96)} $ carries most of the short because the nmos has only 0.25 v of drive
-ninv_n cal_inputb cal_input vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 10, 2)} $ drives the 4 ff gate of ncal_p in about 30 ps
-ninv_p cal_inputb cal_input avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 11, 2)} $ as ninv_n
+ncal_n outp cal_input outn vss nmos_slvt l=20n nfin=96 delvtrand={mm_vt(unit, 8, 96)} asej={jn_a(96, 1, 0)} adej={jn_a(96, 1, 1)} psej={jn_p(96, 1, 0)} pdej={jn_p(96, 1, 1)} $ with ncal_p 65 ohm at 0.45 v, a ninth of the load pair; 2.2 ff per side when off
+ncal_p outp cal_inputb outn avdd pmos_slvt l=20n nfin=96 delvtrand={mm_vt(unit, 9, 96)} asej={jn_a(96, 1, 0)} adej={jn_a(96, 1, 1)} psej={jn_p(96, 1, 0)} pdej={jn_p(96, 1, 1)} $ carries most of the short because the nmos has only 0.25 v of drive
+ninv_n cal_inputb cal_input vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 10, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ drives the 4 ff gate of ncal_p in about 30 ps
+ninv_p cal_inputb cal_input avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 11, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ as ninv_n
 
 * offset dac
 * a positive code sinks from outp and sources the same current into outn, so the output
 * common mode and the bias loop stay where they are and the step is twice the leg current
 * in one load.
-ninv_os5_n os5b os5 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 12, 1)} $ static control, minimum size
-ninv_os5_p os5b os5 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 13, 1)} $ static control, minimum size
-ninv_os0_n os0b os0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 14, 1)} $ static control, minimum size
-ninv_os0_p os0b os0 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 15, 1)} $ static control, minimum size
-ninv_os1_n os1b os1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 16, 1)} $ static control, minimum size
-ninv_os1_p os1b os1 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 17, 1)} $ static control, minimum size
-ninv_os2_n os2b os2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 18, 1)} $ static control, minimum size
-ninv_os2_p os2b os2 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 19, 1)} $ static control, minimum size
-ninv_os3_n os3b os3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 20, 1)} $ static control, minimum size
-ninv_os3_p os3b os3 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 21, 1)} $ static control, minimum size
-ninv_os4_n os4b os4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 22, 1)} $ static control, minimum size
-ninv_os4_p os4b os4 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 23, 1)} $ static control, minimum size
+ninv_os5_n os5b os5 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 12, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os5_p os5b os5 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 13, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os0_n os0b os0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 14, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os0_p os0b os0 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 15, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os1_n os1b os1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 16, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os1_p os1b os1 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 17, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os2_n os2b os2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 18, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os2_p os2b os2 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 19, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os3_n os3b os3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 20, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os3_p os3b os3 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 21, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os4_n os4b os4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 22, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
+ninv_os4_p os4b os4 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 23, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ static control, minimum size
 
 * unit current and its pmos copy
 * every current device is a stack of two, which halves the current of a fin and, for the same unit
 * current, halves the mismatch against a single device
-nref_na pref vbn refm vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 24, 3)} $ stack of two 3-fin devices, one unit of 4.8 ua at tt
-nref_nb refm vbn vss vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 25, 3)} $ lower half of the stack
-nref_pa prefm pref avdd avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 26, 3)} $ stacked diode, so a pmos leg carries the current of the nmos leg of its fins
-nref_pb pref pref prefm avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 27, 3)} $ upper half of the diode
+nref_na pref vbn refm vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 24, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ stack of two 3-fin devices, one unit of 4.8 ua at tt
+nref_nb refm vbn vss vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 25, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ lower half of the stack
+nref_pa prefm pref avdd avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 26, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ stacked diode, so a pmos leg carries the current of the nmos leg of its fins
+nref_pb pref pref prefm avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 27, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ upper half of the diode
 
 * dac bit 0
-nsink0a sink0 vbn sinkm0 vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 28, 3)} $ one unit, 4.8 ua each at tt
-nsink0b sinkm0 vbn vss vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 29, 3)} $ lower half of the stack
-nsink0_sw sink0 os0 bus_n vss nmos_slvt l=20n nfin=2 delvtrand={mm_vt(unit, 30, 2)} $ about 20 mv at the leg current
-nsource0a sourcem0 pref avdd avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 31, 3)} $ matches nsink0a
-nsource0b source0 pref sourcem0 avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 32, 3)} $ lower half of the stack
-nsource0_sw source0 os0b bus_p avdd pmos_slvt l=20n nfin=2 delvtrand={mm_vt(unit, 33, 2)} $ about 20 mv at the leg current
+nsink0a sink0 vbn sinkm0 vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 28, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ one unit, 4.8 ua each at tt
+nsink0b sinkm0 vbn vss vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 29, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ lower half of the stack
+nsink0_sw sink0 os0 bus_n vss nmos_slvt l=20n nfin=2 delvtrand={mm_vt(unit, 30, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ about 20 mv at the leg current
+nsource0a sourcem0 pref avdd avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 31, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ matches nsink0a
+nsource0b source0 pref sourcem0 avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 32, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ lower half of the stack
+nsource0_sw source0 os0b bus_p avdd pmos_slvt l=20n nfin=2 delvtrand={mm_vt(unit, 33, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 1
-nsink1a sink1 vbn sinkm1 vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 34, 6)} $ two units, 4.8 ua each at tt
-nsink1b sinkm1 vbn vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 35, 6)} $ lower half of the stack
-nsink1_sw sink1 os1 bus_n vss nmos_slvt l=20n nfin=4 delvtrand={mm_vt(unit, 36, 4)} $ about 20 mv at the leg current
-nsource1a sourcem1 pref avdd avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 37, 6)} $ matches nsink1a
-nsource1b source1 pref sourcem1 avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 38, 6)} $ lower half of the stack
-nsource1_sw source1 os1b bus_p avdd pmos_slvt l=20n nfin=4 delvtrand={mm_vt(unit, 39, 4)} $ about 20 mv at the leg current
+nsink1a sink1 vbn sinkm1 vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 34, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ two units, 4.8 ua each at tt
+nsink1b sinkm1 vbn vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 35, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ lower half of the stack
+nsink1_sw sink1 os1 bus_n vss nmos_slvt l=20n nfin=4 delvtrand={mm_vt(unit, 36, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ about 20 mv at the leg current
+nsource1a sourcem1 pref avdd avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 37, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ matches nsink1a
+nsource1b source1 pref sourcem1 avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 38, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ lower half of the stack
+nsource1_sw source1 os1b bus_p avdd pmos_slvt l=20n nfin=4 delvtrand={mm_vt(unit, 39, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 2
-nsink2a sink2 vbn sinkm2 vss nmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 40, 12)} $ four units, 4.8 ua each at tt
-nsink2b sinkm2 vbn vss vss nmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 41, 12)} $ lower half of the stack
-nsink2_sw sink2 os2 bus_n vss nmos_slvt l=20n nfin=8 delvtrand={mm_vt(unit, 42, 8)} $ about 20 mv at the leg current
-nsource2a sourcem2 pref avdd avdd pmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 43, 12)} $ matches nsink2a
-nsource2b source2 pref sourcem2 avdd pmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 44, 12)} $ lower half of the stack
-nsource2_sw source2 os2b bus_p avdd pmos_slvt l=20n nfin=8 delvtrand={mm_vt(unit, 45, 8)} $ about 20 mv at the leg current
+nsink2a sink2 vbn sinkm2 vss nmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 40, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ four units, 4.8 ua each at tt
+nsink2b sinkm2 vbn vss vss nmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 41, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ lower half of the stack
+nsink2_sw sink2 os2 bus_n vss nmos_slvt l=20n nfin=8 delvtrand={mm_vt(unit, 42, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ about 20 mv at the leg current
+nsource2a sourcem2 pref avdd avdd pmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 43, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ matches nsink2a
+nsource2b source2 pref sourcem2 avdd pmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 44, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ lower half of the stack
+nsource2_sw source2 os2b bus_p avdd pmos_slvt l=20n nfin=8 delvtrand={mm_vt(unit, 45, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 3
-nsink3a sink3 vbn sinkm3 vss nmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 46, 24)} $ eight units, 4.8 ua each at tt
-nsink3b sinkm3 vbn vss vss nmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 47, 24)} $ lower half of the stack
-nsink3_sw sink3 os3 bus_n vss nmos_slvt l=20n nfin=16 delvtrand={mm_vt(unit, 48, 16)} $ about 20 mv at the leg current
-nsource3a sourcem3 pref avdd avdd pmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 49, 24)} $ matches nsink3a
-nsource3b source3 pref sourcem3 avdd pmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 50, 24)} $ lower half of the stack
-nsource3_sw source3 os3b bus_p avdd pmos_slvt l=20n nfin=16 delvtrand={mm_vt(unit, 51, 16)} $ about 20 mv at the leg current
+nsink3a sink3 vbn sinkm3 vss nmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 46, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ eight units, 4.8 ua each at tt
+nsink3b sinkm3 vbn vss vss nmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 47, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ lower half of the stack
+nsink3_sw sink3 os3 bus_n vss nmos_slvt l=20n nfin=16 delvtrand={mm_vt(unit, 48, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ about 20 mv at the leg current
+nsource3a sourcem3 pref avdd avdd pmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 49, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ matches nsink3a
+nsource3b source3 pref sourcem3 avdd pmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 50, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ lower half of the stack
+nsource3_sw source3 os3b bus_p avdd pmos_slvt l=20n nfin=16 delvtrand={mm_vt(unit, 51, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 4
-nsink4a sink4 vbn sinkm4 vss nmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 52, 48)} $ sixteen units, 4.8 ua each at tt
-nsink4b sinkm4 vbn vss vss nmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 53, 48)} $ lower half of the stack
-nsink4_sw sink4 os4 bus_n vss nmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 54, 32)} $ about 20 mv at the leg current
-nsource4a sourcem4 pref avdd avdd pmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 55, 48)} $ matches nsink4a
-nsource4b source4 pref sourcem4 avdd pmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 56, 48)} $ lower half of the stack
-nsource4_sw source4 os4b bus_p avdd pmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 57, 32)} $ about 20 mv at the leg current
+nsink4a sink4 vbn sinkm4 vss nmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 52, 48)} asej={jn_a(48, 1, 0)} adej={jn_a(48, 1, 1)} psej={jn_p(48, 1, 0)} pdej={jn_p(48, 1, 1)} $ sixteen units, 4.8 ua each at tt
+nsink4b sinkm4 vbn vss vss nmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 53, 48)} asej={jn_a(48, 1, 0)} adej={jn_a(48, 1, 1)} psej={jn_p(48, 1, 0)} pdej={jn_p(48, 1, 1)} $ lower half of the stack
+nsink4_sw sink4 os4 bus_n vss nmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 54, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ about 20 mv at the leg current
+nsource4a sourcem4 pref avdd avdd pmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 55, 48)} asej={jn_a(48, 1, 0)} adej={jn_a(48, 1, 1)} psej={jn_p(48, 1, 0)} pdej={jn_p(48, 1, 1)} $ matches nsink4a
+nsource4b source4 pref sourcem4 avdd pmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 56, 48)} asej={jn_a(48, 1, 0)} adej={jn_a(48, 1, 1)} psej={jn_p(48, 1, 0)} pdej={jn_p(48, 1, 1)} $ lower half of the stack
+nsource4_sw source4 os4b bus_p avdd pmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 57, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ about 20 mv at the leg current
 * sign
-nsign_sink_p bus_n os5b outp vss nmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 58, 32)} $ 50 mv at the full 150 ua, the sink legs keep 0.34 v
-nsign_sink_n bus_n os5 outn vss nmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 59, 32)} $ as nsign_sink_p
-nsign_source_n bus_p os5 outn avdd pmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 60, 32)} $ as nsign_sink_p
-nsign_source_p bus_p os5b outp avdd pmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 61, 32)} $ as nsign_sink_p
+nsign_sink_p bus_n os5b outp vss nmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 58, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ 50 mv at the full 150 ua, the sink legs keep 0.34 v
+nsign_sink_n bus_n os5 outn vss nmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 59, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ as nsign_sink_p
+nsign_source_n bus_p os5 outn avdd pmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 60, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ as nsign_sink_p
+nsign_source_p bus_p os5b outp avdd pmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 61, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ as nsign_sink_p
 
 * wiring
 cw_inp inp vss {cwire}

@@ -13,6 +13,7 @@ suites=(
   "ngspice jobs|python3 tests/test_ngspice_jobs.py"
   "detector|python3 tests/test_detector.py"
   "wire table|python3 tests/test_wire_table.py"
+  "junctions|python3 tests/test_junctions.py"
 )
 
 passed=0

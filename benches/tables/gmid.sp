@@ -4,15 +4,16 @@ gm/ID table of one-fin nmos_lvt and pmos_lvt in saturation
 * corner's .param line, the same three lines as header_tt.sp. the bsim-cmg osdi model must
 * already be loaded by .spiceinit.
 .include build/tables/header.sp
+.include circuits/mismatch.sp
 
 * vds held at vdd/2, vgs swept
 vds_n dn 0 {vdd/2}
 vgs_n gn 0 0.35
-ndut_n dn gn 0 0 nmos_lvt l=20n nfin=1
+ndut_n dn gn 0 0 nmos_lvt l=20n nfin=1 asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)}
 
 vds_p dp 0 {-vdd/2}
 egs_p gp 0 gn 0 -1
-ndut_p dp gp 0 0 pmos_lvt l=20n nfin=1
+ndut_p dp gp 0 0 pmos_lvt l=20n nfin=1 asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)}
 
 .save v(gn) @ndut_n[gm] @ndut_n[ids] @ndut_n[gds] @ndut_n[cgg]
 + @ndut_p[gm] @ndut_p[ids] @ndut_p[gds] @ndut_p[cgg]
