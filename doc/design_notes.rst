@@ -928,3 +928,29 @@ CPU seconds vary between runs of the same decks
    at ff (3 016) and the detector at ss and ff (616, 651) went over their budgets there, where the
    first run had them within. Against budgets this close, the margin is smaller than the spread
    between runs on this machine; both runs are in the README and in ``cpu_budget``.
+
+Junction capacitance
+--------------------
+
+No device had junction capacitance
+   The ASAP7 cards set no junction parameters, and an instance with only ``l`` and ``nfin`` gets
+   none from BSIM-CMG, so every block had run without it. A 24-fin slvt drain at 0 V read 0.271 fF
+   bare. Every instance now passes ``asej``, ``adej``, ``psej`` and ``pdej`` from one rule of fins and
+   fingers beside the mismatch function (``circuits/mismatch.sp``), with the model's default CJS and
+   CJSWS, and the same drain reads 1.989 fF, 1.718 fF more, exactly the rule's zero-bias figure
+   (``tests/test_junctions.py``, which also checks the shared diffusion of two fingers and fails on
+   any instance without the four parameters). The rule counts each fin's own junction island, one
+   fin pitch by the diffusion length, about 0.07 fF a fin at an end diffusion.
+
+Junction capacitance alone at tt
+   With the rule added and no block resized (commit 88e96f6, ``signoff sim signoff/rx.toml BENCH
+   --corner tt``, schematic, seed 1), the lane still ran 384 bits with no error. Its margin fell
+   from 106.8 to 85.6 mV and the model's on the same bits from 105.5 to 87.3 mV (agreement 1.9 %),
+   and the energy rose from 0.36 to 0.421 pJ/bit. The worst trimmed offset of seeds 1 and 2 read
+   3.32 mV against 5.5 mV, but the trim reach fell from 129.1 to 63.4 mV, with the largest gap at
+   1.16 bit-0 steps as before. The detector read 1.86 mV of error over seven droops. The figures
+   before are from the clean-clone run of commit fa51f00, which equal those of commit 3239562. The
+   lane took 3 289 CPU s and the detector 1 032, against 2 451 and 580 in that run. Most of that
+   rise comes from the machine and not the junctions: one detector search deck took 33.3 CPU s
+   without the junction parameters and 35.6 s with them, run one after the other (7 746 and 7 604
+   solver iterations), against about 18 s a deck in the earlier run.
