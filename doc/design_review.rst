@@ -341,8 +341,13 @@ circuits and are open in ``signoff/pending``.
    * - R-15
      - No instance has junction areas, so junction capacitance is zero.
      - blocker
-     - Open, with the circuits.
-     - None yet (``signoff/pending``).
+     - Every transistor instance passes ``asej``, ``adej``, ``psej`` and ``pdej`` from one rule of
+       fins and fingers in ``circuits/mismatch.sp`` (fin pitch, gate pitch and gate length of the
+       kit's design-rule manual, a shared diffusion counted once).
+     - ``tests/test_junctions.py``: fails on any instance without the four parameters of the rule,
+       and measures a 24-fin drain with ngspice (0.271 fF bare, 1.989 fF with the rule, the added
+       1.718 fF equal to the rule's zero-bias figure) and both sides of a two-finger device. Every
+       bench of the clean-clone CI run runs with them.
    * - R-16
      - Trip decks lumped the other comparators' clock pins as 2.6 fF and fed the signal from an
        ideal source behind 280 Ω.
