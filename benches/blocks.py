@@ -47,6 +47,14 @@ PACE_PHASES = 3
 PHASE_LEAD = 100e-12
 
 SOURCE_OHM = 280
+# A comparator's signal inputs see the CTLE's load resistor (rload of rx_ctle, scaled with rscale) and
+# a lumped node: the CTLE output's own capacitance and the input pins of the other 27 comparators on
+# it, each from .ac at tt and 4 GHz (clock pins low and high averaged for a comparator).
+CTLE_LOAD_OHM = 278
+CTLE_OUTPUT_F = 52e-15
+COMPARATOR_INPUT_F = 3.9e-15
+SHARED_INPUTS = SLICES * LEVELS - 1
+SIGNAL_LOAD_F = CTLE_OUTPUT_F + SHARED_INPUTS * COMPARATOR_INPUT_F
 CLOCK_PIN_F = 2.6e-15
 UNDECIDED_MARGIN = 0.2
 # a deck's second decision after the operating point once fell 0.45 mV on the wrong side of a trip,
@@ -131,7 +139,7 @@ def servo_schedule(segments):
     return steps, resets, targets, firsts
 
 
-def comparator_servo(c, segments, vdd):
+def comparator_servo(c, segments, vdd, signal_load=SIGNAL_LOAD_F):
     """Comparator c with its latch, code drives and servo, on the deck's clock ck and ladder.
 
     The servo state x_c is the differential input behind the source resistors. In each segment it
@@ -170,14 +178,28 @@ def comparator_servo(c, segments, vdd):
               f"vreset_{c} {node('reset')} 0 {step_pwl(resets, on_cycle, CLOCK_RAMP)}",
               f"vtarget_{c} {node('target')} 0 {step_pwl(targets, on_cycle, CLOCK_RAMP)}",
               f"vcm_{c} {node('cm')} 0 {step_pwl([part['cm'] for part in segments], on_segment)}",
-              f"bservo_{c} 0 {x} i = 1e-12 * v(window) * (v({node('reset')}) * (v({node('target')}) - v({x})) * 1e11 + "
+              # rate_c is dx/dt in V/ps, so on 1 pF it is also the servo's current
+              f"brate_{c} {node('rate')} 0 v = 1e-12 * v(window) * (v({node('reset')}) * (v({node('target')}) - v({x})) * 1e11 + "
               f"(v({node('q')}) > {vdd / 2:.6g} ? -1 : 1) * v({node('step')}) / {WINDOW_AREA:.6e})",
+              f"bservo_{c} 0 {x} i = v({node('rate')})",
               f"cx_{c} {x} 0 1p",
-              f"rx_{c} {x} {node('target')} 1e15",
-              f"bsigp_{c} {node('sigp')} 0 v = {common} + v({node('cm')}) + v({x}) / 2",
-              f"bsign_{c} {node('sign')} 0 v = {common} + v({node('cm')}) - v({x}) / 2",
-              f"rsigp_{c} {node('sigp')} {node('inp')} {SOURCE_OHM}",
-              f"rsign_{c} {node('sign')} {negative} {SOURCE_OHM}",
+              f"rx_{c} {x} {node('target')} 1e15"]
+    if c == DETECTOR:
+        lines += [f"bsigp_{c} {node('sigp')} 0 v = {common} + v({node('cm')}) + v({x}) / 2",
+                  f"bsign_{c} {node('sign')} 0 v = {common} + v({node('cm')}) - v({x}) / 2",
+                  f"rsigp_{c} {node('sigp')} {node('inp')} {SOURCE_OHM}",
+                  f"rsign_{c} {node('sign')} {negative} {SOURCE_OHM}"]
+    else:
+        # The source leads x by the node's time constant, so the node follows x. Behind a plain source
+        # the node would still lag by several percent of the last move at the next clock edge.
+        lead = f"{{{CTLE_LOAD_OHM}*rscale*{SIGNAL_LOAD_F * 1e12:.6g}}}"
+        lines += [f"bsigp_{c} {node('sigp')} 0 v = {common} + v({node('cm')}) + (v({x}) + {lead} * v({node('rate')})) / 2",
+                  f"bsign_{c} {node('sign')} 0 v = {common} + v({node('cm')}) - (v({x}) + {lead} * v({node('rate')})) / 2",
+                  f"rsigp_{c} {node('sigp')} {node('inp')} {{{CTLE_LOAD_OHM}*rscale}}",
+                  f"rsign_{c} {node('sign')} {negative} {{{CTLE_LOAD_OHM}*rscale}}",
+                  f"csigp_{c} {node('inp')} 0 {signal_load:.6g}",
+                  f"csign_{c} {negative} 0 {signal_load:.6g}"]
+    lines += [
               # in calibration the signal gates sit on the calibration inputs, so the servo moves
               # those about the comparator's own taps, and x is then the trip less the tap difference
               f"bcalsp_{c} {node('calsp')} 0 v = v({cal_taps[0]}) + v({x}) / 2",
@@ -225,12 +247,13 @@ def pace_lines(windows=PACE_WINDOWS):
     return lines + [""]
 
 
-def servo_deck(env, seed, plans, vdd, lumped_pins=0, paced=True):
+def servo_deck(env, seed, plans, vdd, lumped_pins=0, paced=True, signal_loads=None):
     """Comparators of one clock buffer on the ladder, each with its own latch and servo.
 
     plans maps each comparator to its segments. The buffer drives their real clock pins and
-    lumped_pins more as capacitors. Returns the deck, the stop time and each comparator's first
-    decision cycles.
+    lumped_pins more as capacitors. signal_loads maps a comparator to the lumped capacitance of its
+    signal nodes where that differs from SIGNAL_LOAD_F. Returns the deck, the stop time and each
+    comparator's first decision cycles.
     """
     if not plans:
         raise BlocksError("a servo deck needs a comparator")
@@ -239,7 +262,7 @@ def servo_deck(env, seed, plans, vdd, lumped_pins=0, paced=True):
         raise BlocksError(f"comparators {sorted(plans)} sit on clock buffers {clock_units}, not on one")
     body, nodesets, stops, firsts = [], [], [], {}
     for c, segments in plans.items():
-        lines, sets, stop, firsts[c] = comparator_servo(c, segments, vdd)
+        lines, sets, stop, firsts[c] = comparator_servo(c, segments, vdd, (signal_loads or {}).get(c, SIGNAL_LOAD_F))
         body += lines
         nodesets += sets
         stops.append(stop)

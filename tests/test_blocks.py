@@ -347,8 +347,9 @@ def _():
         expect(len(comparator) == 1 and f" ck cal_en_{c} " in comparator[0] and comparator[0].endswith(f"unit={100 + c}"),
                f"comparator {c} on the buffer")
         servo = [line for line in lines if line.startswith(f"bservo_{c} ")]
-        expect(len(servo) == 1 and servo[0].startswith(f"bservo_{c} 0 x_{c} ") and f"v(q_{c})" in servo[0]
-               and f"v(step_{c})" in servo[0], f"servo {c} reads its own latch")
+        rate = [line for line in lines if line.startswith(f"brate_{c} ")]
+        expect(servo == [f"bservo_{c} 0 x_{c} i = v(rate_{c})"] and len(rate) == 1 and f"v(q_{c})" in rate[0]
+               and f"v(step_{c})" in rate[0], f"servo {c} reads its own latch")
         expect(f"xlatch{c} outp_{c} outn_{c} q_{c} qb_{c} avdd 0 rx_sr_latch unit={200 + c}" in lines, f"latch {c}")
     expect(firsts[3] == [1, 6] and firsts[0] == [1], f"first decisions {firsts}")
     expect(abs(stop - (blocks.edge_time(9) + blocks.READ_DELAY + 50e-12)) < 1e-15, "the longest schedule sets the stop")
@@ -364,6 +365,27 @@ def _():
     expect_raises(blocks.BlocksError, blocks.servo_deck, env, 1, {0: short, 7: short}, 0.7)
     expect_raises(blocks.BlocksError, blocks.servo_deck, env, 1, {}, 0.7)
     expect_raises(blocks.BlocksError, blocks.servo_deck, env, 1, {29: short}, 0.7)
+
+
+
+@case("signal inputs behind the CTLE load and the lumped node")
+def _():
+    env = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
+    short = [blocks.segment(start=0.0, decisions=3)]
+    plans = {c: short for c in blocks.slice_comparators(0)}
+    expect(abs(blocks.SIGNAL_LOAD_F - (52e-15 + 27 * 3.9e-15)) < 1e-18, f"lumped node {blocks.SIGNAL_LOAD_F:.4g} F")
+    lines = blocks.servo_deck(env, 1, plans, 0.7, signal_loads={3: 80e-15})[0].split("\n")
+    lead = "{278*rscale*0.1573}"
+    for c in range(7):
+        load = "8e-14" if c == 3 else "1.573e-13"
+        for side, sign, node in (("p", "+", f"inp_{c}"), ("n", "-", f"inn_{c}")):
+            expect(f"rsig{side}_{c} sig{side}_{c} {node} {{278*rscale}}" in lines, f"comparator {c} behind rload ({side})")
+            expect(f"csig{side}_{c} {node} 0 {load}" in lines, f"comparator {c} node load ({side})")
+            source = next(line for line in lines if line.startswith(f"bsig{side}_{c} "))
+            expect(source.endswith(f"{sign} (v(x_{c}) + {lead} * v(rate_{c})) / 2"), f"comparator {c} source leads x: {source}")
+    expect("rsigp_28 sigp_28 inp_28 280" in lines and not any(line.startswith("csigp_28") for line in lines),
+           "the detector comparator keeps its own source")
+    expect(not any("rscale" in line for line in lines if line.startswith(("rcals", "bcals"))), "calibration sources unchanged")
 
 
 def servo_table(comparators, segments, vdd=0.7):
