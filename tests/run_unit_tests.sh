@@ -10,6 +10,7 @@ suites=(
   "lane script|python3 tests/test_lane_script.py"
   "mismatch|python3 tests/test_mismatch.py"
   "blocks|python3 tests/test_blocks.py"
+  "signal load|python3 tests/test_signal_load.py"
   "ngspice jobs|python3 tests/test_ngspice_jobs.py"
   "detector|python3 tests/test_detector.py"
   "wire table|python3 tests/test_wire_table.py"
