@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import functools
+import math
 import os
 import re
 import resource
@@ -814,6 +815,40 @@ def run_segments(env, folder, plan, phase_ps, codes, chars):
     return seconds, sum(count for *_, count in runs)
 
 
+
+def rise_times(times, values, vdd, low=0.1, high=0.9):
+    """10-90 % time of every whole rising edge of a clock; an edge that falls back below low is dropped."""
+    rises, start = [], None
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if not (math.isfinite(before) and math.isfinite(after)):
+            raise LaneError(f"clock sample at {times[index] * 1e9:.4f} ns is not a number")
+        crossing = lambda level: times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
+        if before < low * vdd <= after:
+            start = crossing(low * vdd)
+        elif after < low * vdd <= before:
+            start = None
+        if start is not None and before < high * vdd <= after:
+            rises.append(crossing(high * vdd) - start)
+            start = None
+    return rises
+
+
+def clock_edge(tables, vdd):
+    """Mean 10-90 % rise of each slice's buffered clock over the tables, and the worst slice."""
+    means = {}
+    for s in range(SLICES):
+        column = f"cks{s}"
+        if any(column not in table or "time" not in table for table in tables) or not tables:
+            raise LaneError(f"no {column} waveform for the clock edge")
+        rises = [rise for table in tables for rise in rise_times(table["time"], table[column], vdd)]
+        if not rises:
+            raise LaneError(f"slice {s}: the buffered clock has no whole rising edge")
+        means[s] = sum(rises) / len(rises)
+    worst = max(means, key=lambda s: means[s])
+    return means[worst], worst, means
+
+
 def write_segments(folder, plan):
     """segments.txt, which has the lane command compare every segment in one call."""
     lines = ["# folder prbs_seed warmup_bits counted_bits"]
@@ -884,6 +919,12 @@ def main():
           flush=True)
     seconds, simulated = run_segments(env, folder, plan, phase_ps, codes, chars)
     write_segments(folder, plan)
+    tables = [read_table(folder / f"segment{segment['index']}" / "lane.dat", [f"cks{s}" for s in range(SLICES)])
+              for segment in plan]
+    edge, worst, means = clock_edge(tables, vdd)
+    print(f"clock_edge_ps = {edge * 1e12:.2f}")
+    print("# buffered clock 10-90 % rise by slice: " + " ".join(f"{means[s] * 1e12:.2f}" for s in range(SLICES)) +
+          f" ps, slice {worst} slowest", flush=True)
     figures = compare(model_binary(), folder)
     print(f"cpu_seconds_per_bit = {seconds / simulated:.3f}")
     print(f"# {seconds:.0f} CPU s over {len(plan)} segments of {simulated // len(plan)} simulated bits, "

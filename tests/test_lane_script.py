@@ -143,6 +143,49 @@ def _():
     expect_raises(lane.first_crossing, times, values, 0.35, 4.5e-12)
 
 
+
+def clock_wave(ramp, cycles=4, vdd=0.7, step=1e-12, delay=0.0):
+    """A 2 GHz clock with linear ramps of the given length, as a lane table column."""
+    times = [n * step for n in range(int(cycles * 500e-12 / step))]
+    def level(t):
+        phase = (t - delay) % 500e-12
+        if phase < ramp:
+            return vdd * phase / ramp
+        if phase < 250e-12:
+            return vdd
+        if phase < 250e-12 + ramp:
+            return vdd * (1 - (phase - 250e-12) / ramp)
+        return 0.0
+    return times, [level(t) for t in times]
+
+
+@case("clock edge: 10-90 % of each slice, worst slice whichever its place")
+def _():
+    ramps = [30e-12, 25e-12, 20e-12, 35e-12]
+    tables = []
+    for segment in range(2):
+        table = {}
+        for s, ramp in enumerate(ramps):
+            table["time"], table[f"cks{s}"] = clock_wave(ramp, delay=(10 + 125 * s) * 1e-12)
+        tables.append(table)
+    edge, worst, means = lane.clock_edge(tables, 0.7)
+    expect(worst == 3 and abs(edge - 28e-12) < 0.1e-12, f"worst slice {worst} at {edge * 1e12:.2f} ps, expected 3 at 28.00")
+    expect(all(abs(means[s] - 0.8 * ramp) < 0.1e-12 for s, ramp in enumerate(ramps)), f"means {means}")
+    for table in tables:
+        table["cks0"], table["cks3"] = table["cks3"], table["cks0"]
+    edge, worst, _ = lane.clock_edge(tables, 0.7)
+    expect(worst == 0 and abs(edge - 28e-12) < 0.1e-12, f"swapped: slice {worst} at {edge * 1e12:.2f} ps")
+    times, values = clock_wave(20e-12, cycles=1)
+    glitch = [0.3 if 100e-12 <= t < 110e-12 else v for t, v in zip(times, values)]
+    expect(len(lane.rise_times(times, glitch, 0.7)) == 1, "a pulse that never reaches 90 % is no edge")
+    expect_raises(lane.clock_edge, [{"time": tables[0]["time"], "cks0": tables[0]["cks0"]}], 0.7)
+    expect_raises(lane.clock_edge, [], 0.7)
+    flat = dict(tables[0], cks2=[0.35] * len(tables[0]["time"]))
+    expect_raises(lane.clock_edge, [flat], 0.7)
+    garbled = dict(tables[0], cks1=[float("nan")] * len(tables[0]["time"]))
+    expect_raises(lane.clock_edge, [garbled], 0.7)
+
+
 @case("table reader refuses a missing column and garbage")
 def _():
     with tempfile.TemporaryDirectory() as folder:
