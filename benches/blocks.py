@@ -47,7 +47,7 @@ PACE_PHASES = 3
 PHASE_LEAD = 100e-12
 
 SOURCE_OHM = 280
-# A comparator's signal inputs see the CTLE's load resistor (rload of rx_ctle, scaled with rscale) and
+# a comparator's signal inputs see the CTLE's load resistor (rload of rx_ctle, scaled with rscale) and
 # a lumped node: the CTLE output's own capacitance and the input pins of the other 27 comparators on
 # it, each from .ac at tt and 4 GHz (clock pins low and high averaged for a comparator).
 CTLE_LOAD_OHM = 278
@@ -190,8 +190,8 @@ def comparator_servo(c, segments, vdd, signal_load=SIGNAL_LOAD_F):
                   f"rsigp_{c} {node('sigp')} {node('inp')} {SOURCE_OHM}",
                   f"rsign_{c} {node('sign')} {negative} {SOURCE_OHM}"]
     else:
-        # The source leads x by the node's time constant, so the node follows x. Behind a plain source
-        # the node would still lag by several percent of the last move at the next clock edge.
+        # the source leads x by the node's time constant so that the node follows x; behind a plain
+        # source the node would still lag by several percent of the last move at the next clock edge
         lead = f"{{{CTLE_LOAD_OHM}*rscale*{SIGNAL_LOAD_F * 1e12:.6g}}}"
         lines += [f"bsigp_{c} {node('sigp')} 0 v = {common} + v({node('cm')}) + (v({x}) + {lead} * v({node('rate')})) / 2",
                   f"bsign_{c} {node('sign')} 0 v = {common} + v({node('cm')}) - (v({x}) + {lead} * v({node('rate')})) / 2",
