@@ -490,7 +490,7 @@ def ctle_deck(env, seed, vdd):
              "* pads left on the termination, transmitter idle",
              "xterm padp padn vtcm fast_charge avdd 0 rx_term unit=3",
              "xctle padp padn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1",
-             "xbias vtcm t3 ibias vbn avdd 0 rx_ctle_bias unit=2",
+             "xbias outp outn t3 ibias vbn avdd 0 rx_ctle_bias unit=2",
              "",
              "* codes as logic levels through 1 kohm"]
     lines += logic_pins(*[f"g{bit}" for bit in range(3)], *[f"os{bit}" for bit in range(6)], "cal_input", "fast_charge")
@@ -873,7 +873,7 @@ def supply_deck(env, seed, vdd, logic_current):
                   f"xterm_{name} pad_{name}p pad_{name}n vtcm_{name} fast_charge avdd 0 rx_term unit=3",
                   f"xctle_{name} pad_{name}p pad_{name}n out_{name}p out_{name}n vbn_{name} g0 g1 g2 cal_input "
                   f"os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1",
-                  f"xbias_{name} vtcm_{name} t3 {bias} vbn_{name} avdd 0 rx_ctle_bias unit=2",
+                  f"xbias_{name} out_{name}p out_{name}n t3 {bias} vbn_{name} avdd 0 rx_ctle_bias unit=2",
                   f"cload_{name}p out_{name}p 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}",
                   f"cload_{name}n out_{name}n 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}", ""]
     lines += [f"iprobe pad_proben pad_probep {PROBE_CURRENT:.6g}", ""]
@@ -1055,7 +1055,7 @@ def ctle_noise_deck(env, seed, vdd):
              "xterm padt padn vtcm fast_charge avdd 0 rx_term unit=3",
              "vin padp padt dc 0 ac 1",
              "xctle padp padn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1",
-             "xbias vtcm t3 ibias vbn avdd 0 rx_ctle_bias unit=2",
+             "xbias outp outn t3 ibias vbn avdd 0 rx_ctle_bias unit=2",
              f"cloadp outp 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}",
              f"cloadn outn 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}"]
     lines += [f"rg{bit} g{bit} {'avdd' if (SUPPLY_GAIN_CODE >> bit) & 1 else '0'} 1k" for bit in range(3)]

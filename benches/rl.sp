@@ -27,7 +27,7 @@ cpad_n padn 0 150f
 * receiver input, loaded by the four slices in reset as in the lane
 xterm padp padn vtcm fast_charge avdd 0 rx_term
 xctle padp padn ctlep ctlen vbn g0 g1 g2 cal_input offset offset offset offset offset offset avdd 0 rx_ctle
-xbias vtcm t3 ibias vbn avdd 0 rx_ctle_bias
+xbias ctlep ctlen t3 ibias vbn avdd 0 rx_ctle_bias
 xladder vrefl t1 t2 t3 t4 t5 vrefh 0 rx_ladder
 rck ck 0 50
 rtrim trim 0 1k

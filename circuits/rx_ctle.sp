@@ -1,54 +1,54 @@
 .subckt rx_ctle inp inn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd vss params: unit=1
 
 * loads and input pair
-rload_p avdd outp {278*rscale} $ 0.25 v drop at 0.9 ma puts the output cm at 0.45 v; pole near 10 ghz with the 56 ff of 28 comparators in evaluation
-rload_n avdd outn {278*rscale} $ as rload_p
-nin_p outn inp srcp vss nmos_slvt l=20n nfin=192 delvtrand={mm_vt(unit, 1, 192)} asej={jn_a(192, 1, 0)} adej={jn_a(192, 1, 1)} psej={jn_p(192, 1, 0)} pdej={jn_p(192, 1, 1)} $ 4.7 ua/fin, gm/id 14.2, gm 12.9 ms; slvt holds the sources at 0.23 v for the tails
-nin_n outp inn srcn vss nmos_slvt l=20n nfin=192 delvtrand={mm_vt(unit, 2, 192)} asej={jn_a(192, 1, 0)} adej={jn_a(192, 1, 1)} psej={jn_p(192, 1, 0)} pdej={jn_p(192, 1, 1)} $ as nin_p
+rload_p avdd outp {139*rscale} $ 0.25 v drop at 1.8 ma puts the output cm at 0.45 v; pole near 10 ghz on the 56 ff of 28 comparators and about 70 ff of junctions
+rload_n avdd outn {139*rscale} $ as rload_p
+nin_p outn inp srcp vss nmos_slvt l=20n nfin=720 delvtrand={mm_vt(unit, 1, 720)} asej={jn_a(720, 1, 0)} adej={jn_a(720, 1, 1)} psej={jn_p(720, 1, 0)} pdej={jn_p(720, 1, 1)} $ 2.5 ua/fin, gm/id near 17; the low density keeps the sources about 0.25 v up, which the tails need through a run of seven equal bits
+nin_n outp inn srcn vss nmos_slvt l=20n nfin=720 delvtrand={mm_vt(unit, 2, 720)} asej={jn_a(720, 1, 0)} adej={jn_a(720, 1, 1)} psej={jn_p(720, 1, 0)} pdej={jn_p(720, 1, 1)} $ as nin_p
 
 * split tails
-ntail_p srcp vbn vss vss nmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 3, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ 3.2 ua/fin at vgs 0.31 v, gm/id 17 between the 0.300 and 0.325 v table rows; vdsat 0.10 v under 0.23 v
-ntail_n srcn vbn vss vss nmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 4, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ as ntail_p
+ntail_p srcp vbn vss vss nmos_lvt l=20n nfin=2160 delvtrand={mm_vt(unit, 3, 2160)} asej={jn_a(2160, 1, 0)} adej={jn_a(2160, 1, 1)} psej={jn_p(2160, 1, 0)} pdej={jn_p(2160, 1, 1)} $ 0.83 ua/fin, weak inversion, so 2 i/gm is only 84 mv at ss and the tail stays saturated with the low source of a long run
+ntail_n srcn vbn vss vss nmos_lvt l=20n nfin=2160 delvtrand={mm_vt(unit, 4, 2160)} asej={jn_a(2160, 1, 0)} adej={jn_a(2160, 1, 1)} psej={jn_p(2160, 1, 0)} pdej={jn_p(2160, 1, 1)} $ as ntail_p
 
 * degeneration always in, half of the mid-code admittance
-rdeg_hf srcp degmid {1725*rscale} $ with cdeg_hf: zero at 1.0 ghz, cancels the skin and dielectric slope at nyquist
-cdeg_hf srcp degmid {93f*cscale} $ tau 160 ps with rdeg_hf
-rdeg_lf degmid srcn {1310*rscale} $ with cdeg_lf: shelf near 170 mhz, flattens the skin-effect tail past h3
-cdeg_lf degmid srcn {710f*cscale} $ tau 930 ps with rdeg_lf
+rdeg_hf srcp degmid {880*rscale} $ with cdeg_hf and about 0.2 pf of pair and tail junctions on each source: zero near 1 ghz, cancels the skin and dielectric slope at nyquist
+cdeg_hf srcp degmid {109f*cscale} $ 0.6 of tau 160 ps, because the source junctions supply the rest
+rdeg_lf degmid srcn {668*rscale} $ with cdeg_lf: shelf near 170 mhz, flattens the skin-effect tail past h3
+cdeg_lf degmid srcn {1.39p*cscale} $ tau 930 ps with rdeg_lf
 
 * gain code: copies of the network at weights 1, 2, 4, each split around its switch
-rg0_hfp srcp br0a {3450*rscale} $ weight 1: four times rdeg_hf, halved
-cg0_hfp srcp br0a {46.7f*cscale} $ weight 1: a quarter of cdeg_hf, doubled
-rg0_lfp br0a br0b {2620*rscale} $ weight 1: four times rdeg_lf, halved
-cg0_lfp br0a br0b {355f*cscale} $ weight 1: a quarter of cdeg_lf, doubled
-nsw0 br0b g0 br0c vss nmos_lvt l=20n nfin=21 delvtrand={mm_vt(unit, 5, 21)} asej={jn_a(21, 1, 0)} adej={jn_a(21, 1, 1)} psej={jn_p(21, 1, 0)} pdej={jn_p(21, 1, 1)} $ 350 ohm at vgs 0.47 v, the same fraction of its branch as nsw1 and nsw2
-rg0_lfn br0c br0d {2620*rscale} $ as rg0_lfp
-cg0_lfn br0c br0d {355f*cscale} $ as cg0_lfp
-rg0_hfn br0d srcn {3450*rscale} $ as rg0_hfp
-cg0_hfn br0d srcn {46.7f*cscale} $ as cg0_hfp
+rg0_hfp srcp br0a {1760*rscale} $ weight 1: four times rdeg_hf, halved
+cg0_hfp srcp br0a {54.9f*cscale} $ weight 1: a quarter of cdeg_hf, doubled
+rg0_lfp br0a br0b {1336*rscale} $ weight 1: four times rdeg_lf, halved
+cg0_lfp br0a br0b {697f*cscale} $ weight 1: a quarter of cdeg_lf, doubled
+nsw0 br0b g0 br0c vss nmos_lvt l=20n nfin=41 delvtrand={mm_vt(unit, 5, 41)} asej={jn_a(41, 1, 0)} adej={jn_a(41, 1, 1)} psej={jn_p(41, 1, 0)} pdej={jn_p(41, 1, 1)} $ 180 ohm at vgs 0.47 v, the same fraction of its branch as nsw1 and nsw2
+rg0_lfn br0c br0d {1336*rscale} $ as rg0_lfp
+cg0_lfn br0c br0d {697f*cscale} $ as cg0_lfp
+rg0_hfn br0d srcn {1760*rscale} $ as rg0_hfp
+cg0_hfn br0d srcn {54.9f*cscale} $ as cg0_hfp
 
-rg1_hfp srcp br1a {1725*rscale} $ weight 2
-cg1_hfp srcp br1a {93f*cscale} $ weight 2
-rg1_lfp br1a br1b {1310*rscale} $ weight 2
-cg1_lfp br1a br1b {710f*cscale} $ weight 2
-nsw1 br1b g1 br1c vss nmos_lvt l=20n nfin=42 delvtrand={mm_vt(unit, 6, 42)} asej={jn_a(42, 1, 0)} adej={jn_a(42, 1, 1)} psej={jn_p(42, 1, 0)} pdej={jn_p(42, 1, 1)} $ 175 ohm, twice nsw0 for twice the weight
-rg1_lfn br1c br1d {1310*rscale} $ as rg1_lfp
-cg1_lfn br1c br1d {710f*cscale} $ as cg1_lfp
-rg1_hfn br1d srcn {1725*rscale} $ as rg1_hfp
-cg1_hfn br1d srcn {93f*cscale} $ as cg1_hfp
+rg1_hfp srcp br1a {880*rscale} $ weight 2
+cg1_hfp srcp br1a {109f*cscale} $ weight 2
+rg1_lfp br1a br1b {668*rscale} $ weight 2
+cg1_lfp br1a br1b {1.39p*cscale} $ weight 2
+nsw1 br1b g1 br1c vss nmos_lvt l=20n nfin=82 delvtrand={mm_vt(unit, 6, 82)} asej={jn_a(82, 1, 0)} adej={jn_a(82, 1, 1)} psej={jn_p(82, 1, 0)} pdej={jn_p(82, 1, 1)} $ 90 ohm, twice nsw0 for twice the weight
+rg1_lfn br1c br1d {668*rscale} $ as rg1_lfp
+cg1_lfn br1c br1d {1.39p*cscale} $ as cg1_lfp
+rg1_hfn br1d srcn {880*rscale} $ as rg1_hfp
+cg1_hfn br1d srcn {109f*cscale} $ as cg1_hfp
 
-rg2_hfp srcp br2a {862*rscale} $ weight 4
-cg2_hfp srcp br2a {187f*cscale} $ weight 4
-rg2_lfp br2a br2b {656*rscale} $ weight 4
-cg2_lfp br2a br2b {1.42p*cscale} $ weight 4
-nsw2 br2b g2 br2c vss nmos_lvt l=20n nfin=84 delvtrand={mm_vt(unit, 7, 84)} asej={jn_a(84, 1, 0)} adej={jn_a(84, 1, 1)} psej={jn_p(84, 1, 0)} pdej={jn_p(84, 1, 1)} $ 90 ohm, four times nsw0 for four times the weight
-rg2_lfn br2c br2d {656*rscale} $ as rg2_lfp
-cg2_lfn br2c br2d {1.42p*cscale} $ as cg2_lfp
-rg2_hfn br2d srcn {862*rscale} $ as rg2_hfp
-cg2_hfn br2d srcn {187f*cscale} $ as cg2_hfp
+rg2_hfp srcp br2a {440*rscale} $ weight 4
+cg2_hfp srcp br2a {220f*cscale} $ weight 4
+rg2_lfp br2a br2b {334*rscale} $ weight 4
+cg2_lfp br2a br2b {2.79p*cscale} $ weight 4
+nsw2 br2b g2 br2c vss nmos_lvt l=20n nfin=165 delvtrand={mm_vt(unit, 7, 165)} asej={jn_a(165, 1, 0)} adej={jn_a(165, 1, 1)} psej={jn_p(165, 1, 0)} pdej={jn_p(165, 1, 1)} $ 45 ohm, four times nsw0 for four times the weight
+rg2_lfn br2c br2d {334*rscale} $ as rg2_lfp
+cg2_lfn br2c br2d {2.79p*cscale} $ as cg2_lfp
+rg2_hfn br2d srcn {440*rscale} $ as rg2_hfp
+cg2_hfn br2d srcn {220f*cscale} $ as cg2_hfp
 
 * calibration short
-ncal_n outp cal_input outn vss nmos_slvt l=20n nfin=96 delvtrand={mm_vt(unit, 8, 96)} asej={jn_a(96, 1, 0)} adej={jn_a(96, 1, 1)} psej={jn_p(96, 1, 0)} pdej={jn_p(96, 1, 1)} $ with ncal_p 65 ohm at 0.45 v, a ninth of the load pair; 2.2 ff per side when off
+ncal_n outp cal_input outn vss nmos_slvt l=20n nfin=96 delvtrand={mm_vt(unit, 8, 96)} asej={jn_a(96, 1, 0)} adej={jn_a(96, 1, 1)} psej={jn_p(96, 1, 0)} pdej={jn_p(96, 1, 1)} $ with ncal_p 65 ohm at 0.45 v, a quarter of the load pair; 2.2 ff per side when off
 ncal_p outp cal_inputb outn avdd pmos_slvt l=20n nfin=96 delvtrand={mm_vt(unit, 9, 96)} asej={jn_a(96, 1, 0)} adej={jn_a(96, 1, 1)} psej={jn_p(96, 1, 0)} pdej={jn_p(96, 1, 1)} $ carries most of the short because the nmos has only 0.25 v of drive
 ninv_n cal_inputb cal_input vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 10, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ drives the 4 ff gate of ncal_p in about 30 ps
 ninv_p cal_inputb cal_input avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 11, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ as ninv_n
@@ -73,55 +73,55 @@ ninv_os4_p os4b os4 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 23, 1
 * unit current and its pmos copy
 * every current device is a stack of two, which halves the current of a fin and, for the same unit
 * current, halves the mismatch against a single device
-nref_na pref vbn refm vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 24, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ stack of two 3-fin devices, one unit of 4.8 ua at tt
-nref_nb refm vbn vss vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 25, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ lower half of the stack
-nref_pa prefm pref avdd avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 26, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ stacked diode, so a pmos leg carries the current of the nmos leg of its fins
-nref_pb pref pref prefm avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 27, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ upper half of the diode
+nref_na pref vbn refm vss nmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 24, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ stack of two 18-fin devices at the tails' density, one unit of about 8 ua at tt
+nref_nb refm vbn vss vss nmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 25, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ lower half of the stack
+nref_pa prefm pref avdd avdd pmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 26, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ stacked diode, so a pmos leg carries the current of the nmos leg of its fins
+nref_pb pref pref prefm avdd pmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 27, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ upper half of the diode
 
 * dac bit 0
-nsink0a sink0 vbn sinkm0 vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 28, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ one unit, 4.8 ua each at tt
-nsink0b sinkm0 vbn vss vss nmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 29, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ lower half of the stack
-nsink0_sw sink0 os0 bus_n vss nmos_slvt l=20n nfin=2 delvtrand={mm_vt(unit, 30, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ about 20 mv at the leg current
-nsource0a sourcem0 pref avdd avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 31, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ matches nsink0a
-nsource0b source0 pref sourcem0 avdd pmos_lvt l=20n nfin=3 delvtrand={mm_vt(unit, 32, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ lower half of the stack
-nsource0_sw source0 os0b bus_p avdd pmos_slvt l=20n nfin=2 delvtrand={mm_vt(unit, 33, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ about 20 mv at the leg current
+nsink0a sink0 vbn sinkm0 vss nmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 28, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ one unit, about 8 ua each at tt
+nsink0b sinkm0 vbn vss vss nmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 29, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ lower half of the stack
+nsink0_sw sink0 os0 bus_n vss nmos_slvt l=20n nfin=3 delvtrand={mm_vt(unit, 30, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ about 20 mv at the leg current
+nsource0a sourcem0 pref avdd avdd pmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 31, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ matches nsink0a
+nsource0b source0 pref sourcem0 avdd pmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 32, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ lower half of the stack
+nsource0_sw source0 os0b bus_p avdd pmos_slvt l=20n nfin=3 delvtrand={mm_vt(unit, 33, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 1
-nsink1a sink1 vbn sinkm1 vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 34, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ two units, 4.8 ua each at tt
-nsink1b sinkm1 vbn vss vss nmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 35, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ lower half of the stack
-nsink1_sw sink1 os1 bus_n vss nmos_slvt l=20n nfin=4 delvtrand={mm_vt(unit, 36, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ about 20 mv at the leg current
-nsource1a sourcem1 pref avdd avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 37, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ matches nsink1a
-nsource1b source1 pref sourcem1 avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 38, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ lower half of the stack
-nsource1_sw source1 os1b bus_p avdd pmos_slvt l=20n nfin=4 delvtrand={mm_vt(unit, 39, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ about 20 mv at the leg current
+nsink1a sink1 vbn sinkm1 vss nmos_lvt l=20n nfin=36 delvtrand={mm_vt(unit, 34, 36)} asej={jn_a(36, 1, 0)} adej={jn_a(36, 1, 1)} psej={jn_p(36, 1, 0)} pdej={jn_p(36, 1, 1)} $ two units, about 8 ua each at tt
+nsink1b sinkm1 vbn vss vss nmos_lvt l=20n nfin=36 delvtrand={mm_vt(unit, 35, 36)} asej={jn_a(36, 1, 0)} adej={jn_a(36, 1, 1)} psej={jn_p(36, 1, 0)} pdej={jn_p(36, 1, 1)} $ lower half of the stack
+nsink1_sw sink1 os1 bus_n vss nmos_slvt l=20n nfin=7 delvtrand={mm_vt(unit, 36, 7)} asej={jn_a(7, 1, 0)} adej={jn_a(7, 1, 1)} psej={jn_p(7, 1, 0)} pdej={jn_p(7, 1, 1)} $ about 20 mv at the leg current
+nsource1a sourcem1 pref avdd avdd pmos_lvt l=20n nfin=36 delvtrand={mm_vt(unit, 37, 36)} asej={jn_a(36, 1, 0)} adej={jn_a(36, 1, 1)} psej={jn_p(36, 1, 0)} pdej={jn_p(36, 1, 1)} $ matches nsink1a
+nsource1b source1 pref sourcem1 avdd pmos_lvt l=20n nfin=36 delvtrand={mm_vt(unit, 38, 36)} asej={jn_a(36, 1, 0)} adej={jn_a(36, 1, 1)} psej={jn_p(36, 1, 0)} pdej={jn_p(36, 1, 1)} $ lower half of the stack
+nsource1_sw source1 os1b bus_p avdd pmos_slvt l=20n nfin=7 delvtrand={mm_vt(unit, 39, 7)} asej={jn_a(7, 1, 0)} adej={jn_a(7, 1, 1)} psej={jn_p(7, 1, 0)} pdej={jn_p(7, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 2
-nsink2a sink2 vbn sinkm2 vss nmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 40, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ four units, 4.8 ua each at tt
-nsink2b sinkm2 vbn vss vss nmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 41, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ lower half of the stack
-nsink2_sw sink2 os2 bus_n vss nmos_slvt l=20n nfin=8 delvtrand={mm_vt(unit, 42, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ about 20 mv at the leg current
-nsource2a sourcem2 pref avdd avdd pmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 43, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ matches nsink2a
-nsource2b source2 pref sourcem2 avdd pmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 44, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ lower half of the stack
-nsource2_sw source2 os2b bus_p avdd pmos_slvt l=20n nfin=8 delvtrand={mm_vt(unit, 45, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ about 20 mv at the leg current
+nsink2a sink2 vbn sinkm2 vss nmos_lvt l=20n nfin=72 delvtrand={mm_vt(unit, 40, 72)} asej={jn_a(72, 1, 0)} adej={jn_a(72, 1, 1)} psej={jn_p(72, 1, 0)} pdej={jn_p(72, 1, 1)} $ four units, about 8 ua each at tt
+nsink2b sinkm2 vbn vss vss nmos_lvt l=20n nfin=72 delvtrand={mm_vt(unit, 41, 72)} asej={jn_a(72, 1, 0)} adej={jn_a(72, 1, 1)} psej={jn_p(72, 1, 0)} pdej={jn_p(72, 1, 1)} $ lower half of the stack
+nsink2_sw sink2 os2 bus_n vss nmos_slvt l=20n nfin=13 delvtrand={mm_vt(unit, 42, 13)} asej={jn_a(13, 1, 0)} adej={jn_a(13, 1, 1)} psej={jn_p(13, 1, 0)} pdej={jn_p(13, 1, 1)} $ about 20 mv at the leg current
+nsource2a sourcem2 pref avdd avdd pmos_lvt l=20n nfin=72 delvtrand={mm_vt(unit, 43, 72)} asej={jn_a(72, 1, 0)} adej={jn_a(72, 1, 1)} psej={jn_p(72, 1, 0)} pdej={jn_p(72, 1, 1)} $ matches nsink2a
+nsource2b source2 pref sourcem2 avdd pmos_lvt l=20n nfin=72 delvtrand={mm_vt(unit, 44, 72)} asej={jn_a(72, 1, 0)} adej={jn_a(72, 1, 1)} psej={jn_p(72, 1, 0)} pdej={jn_p(72, 1, 1)} $ lower half of the stack
+nsource2_sw source2 os2b bus_p avdd pmos_slvt l=20n nfin=13 delvtrand={mm_vt(unit, 45, 13)} asej={jn_a(13, 1, 0)} adej={jn_a(13, 1, 1)} psej={jn_p(13, 1, 0)} pdej={jn_p(13, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 3
-nsink3a sink3 vbn sinkm3 vss nmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 46, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ eight units, 4.8 ua each at tt
-nsink3b sinkm3 vbn vss vss nmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 47, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ lower half of the stack
-nsink3_sw sink3 os3 bus_n vss nmos_slvt l=20n nfin=16 delvtrand={mm_vt(unit, 48, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ about 20 mv at the leg current
-nsource3a sourcem3 pref avdd avdd pmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 49, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ matches nsink3a
-nsource3b source3 pref sourcem3 avdd pmos_lvt l=20n nfin=24 delvtrand={mm_vt(unit, 50, 24)} asej={jn_a(24, 1, 0)} adej={jn_a(24, 1, 1)} psej={jn_p(24, 1, 0)} pdej={jn_p(24, 1, 1)} $ lower half of the stack
-nsource3_sw source3 os3b bus_p avdd pmos_slvt l=20n nfin=16 delvtrand={mm_vt(unit, 51, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ about 20 mv at the leg current
+nsink3a sink3 vbn sinkm3 vss nmos_lvt l=20n nfin=144 delvtrand={mm_vt(unit, 46, 144)} asej={jn_a(144, 1, 0)} adej={jn_a(144, 1, 1)} psej={jn_p(144, 1, 0)} pdej={jn_p(144, 1, 1)} $ eight units, about 8 ua each at tt
+nsink3b sinkm3 vbn vss vss nmos_lvt l=20n nfin=144 delvtrand={mm_vt(unit, 47, 144)} asej={jn_a(144, 1, 0)} adej={jn_a(144, 1, 1)} psej={jn_p(144, 1, 0)} pdej={jn_p(144, 1, 1)} $ lower half of the stack
+nsink3_sw sink3 os3 bus_n vss nmos_slvt l=20n nfin=27 delvtrand={mm_vt(unit, 48, 27)} asej={jn_a(27, 1, 0)} adej={jn_a(27, 1, 1)} psej={jn_p(27, 1, 0)} pdej={jn_p(27, 1, 1)} $ about 20 mv at the leg current
+nsource3a sourcem3 pref avdd avdd pmos_lvt l=20n nfin=144 delvtrand={mm_vt(unit, 49, 144)} asej={jn_a(144, 1, 0)} adej={jn_a(144, 1, 1)} psej={jn_p(144, 1, 0)} pdej={jn_p(144, 1, 1)} $ matches nsink3a
+nsource3b source3 pref sourcem3 avdd pmos_lvt l=20n nfin=144 delvtrand={mm_vt(unit, 50, 144)} asej={jn_a(144, 1, 0)} adej={jn_a(144, 1, 1)} psej={jn_p(144, 1, 0)} pdej={jn_p(144, 1, 1)} $ lower half of the stack
+nsource3_sw source3 os3b bus_p avdd pmos_slvt l=20n nfin=27 delvtrand={mm_vt(unit, 51, 27)} asej={jn_a(27, 1, 0)} adej={jn_a(27, 1, 1)} psej={jn_p(27, 1, 0)} pdej={jn_p(27, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 4
-nsink4a sink4 vbn sinkm4 vss nmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 52, 48)} asej={jn_a(48, 1, 0)} adej={jn_a(48, 1, 1)} psej={jn_p(48, 1, 0)} pdej={jn_p(48, 1, 1)} $ sixteen units, 4.8 ua each at tt
-nsink4b sinkm4 vbn vss vss nmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 53, 48)} asej={jn_a(48, 1, 0)} adej={jn_a(48, 1, 1)} psej={jn_p(48, 1, 0)} pdej={jn_p(48, 1, 1)} $ lower half of the stack
-nsink4_sw sink4 os4 bus_n vss nmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 54, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ about 20 mv at the leg current
-nsource4a sourcem4 pref avdd avdd pmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 55, 48)} asej={jn_a(48, 1, 0)} adej={jn_a(48, 1, 1)} psej={jn_p(48, 1, 0)} pdej={jn_p(48, 1, 1)} $ matches nsink4a
-nsource4b source4 pref sourcem4 avdd pmos_lvt l=20n nfin=48 delvtrand={mm_vt(unit, 56, 48)} asej={jn_a(48, 1, 0)} adej={jn_a(48, 1, 1)} psej={jn_p(48, 1, 0)} pdej={jn_p(48, 1, 1)} $ lower half of the stack
-nsource4_sw source4 os4b bus_p avdd pmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 57, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ about 20 mv at the leg current
+nsink4a sink4 vbn sinkm4 vss nmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 52, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ sixteen units, about 8 ua each at tt
+nsink4b sinkm4 vbn vss vss nmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 53, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ lower half of the stack
+nsink4_sw sink4 os4 bus_n vss nmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 54, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ about 20 mv at the leg current
+nsource4a sourcem4 pref avdd avdd pmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 55, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ matches nsink4a
+nsource4b source4 pref sourcem4 avdd pmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 56, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ lower half of the stack
+nsource4_sw source4 os4b bus_p avdd pmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 57, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ about 20 mv at the leg current
 * sign
-nsign_sink_p bus_n os5b outp vss nmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 58, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ 50 mv at the full 150 ua, the sink legs keep 0.34 v
-nsign_sink_n bus_n os5 outn vss nmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 59, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ as nsign_sink_p
-nsign_source_n bus_p os5 outn avdd pmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 60, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ as nsign_sink_p
-nsign_source_p bus_p os5b outp avdd pmos_slvt l=20n nfin=32 delvtrand={mm_vt(unit, 61, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ as nsign_sink_p
+nsign_sink_p bus_n os5b outp vss nmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 58, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ 50 mv at the full 250 ua, the sink legs keep 0.34 v
+nsign_sink_n bus_n os5 outn vss nmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 59, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ as nsign_sink_p
+nsign_source_n bus_p os5 outn avdd pmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 60, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ as nsign_sink_p
+nsign_source_p bus_p os5b outp avdd pmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 61, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ as nsign_sink_p
 
 * wiring
 cw_inp inp vss {cwire}

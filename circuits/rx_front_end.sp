@@ -19,7 +19,7 @@
 xterm padp padn vtcm fast_charge avdd vss rx_term unit=3
 xctle padp padn ctlep ctlen vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd vss rx_ctle
 + unit=1
-xbias vtcm t3 ibias vbn avdd vss rx_ctle_bias unit=2
+xbias ctlep ctlen t3 ibias vbn avdd vss rx_ctle_bias unit=2
 
 * thresholds
 xladder vrefl t1 t2 t3 t4 t5 vrefh vss rx_ladder

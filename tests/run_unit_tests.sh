@@ -14,6 +14,7 @@ suites=(
   "detector|python3 tests/test_detector.py"
   "wire table|python3 tests/test_wire_table.py"
   "junctions|python3 tests/test_junctions.py"
+  "ctle benches|python3 tests/test_ctle_benches.py"
 )
 
 passed=0

@@ -35,7 +35,7 @@ vfast_charge fast_charge 0 0
 
 xterm padp padn vtcm fast_charge avdd 0 rx_term
 xctle padp padn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle
-xbias vtcm t3 ibias vbn avdd 0 rx_ctle_bias
+xbias outp outn t3 ibias vbn avdd 0 rx_ctle_bias
 xladder vrefl t1 t2 t3 t4 t5 vrefh 0 rx_ladder
 """
 
