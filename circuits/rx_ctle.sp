@@ -7,8 +7,8 @@ nin_p outn inp srcp vss nmos_slvt l=20n nfin=720 delvtrand={mm_vt(unit, 1, 720)}
 nin_n outp inn srcn vss nmos_slvt l=20n nfin=720 delvtrand={mm_vt(unit, 2, 720)} asej={jn_a(720, 1, 0)} adej={jn_a(720, 1, 1)} psej={jn_p(720, 1, 0)} pdej={jn_p(720, 1, 1)} $ as nin_p
 
 * split tails
-ntail_p srcp vbn vss vss nmos_lvt l=20n nfin=2160 delvtrand={mm_vt(unit, 3, 2160)} asej={jn_a(2160, 1, 0)} adej={jn_a(2160, 1, 1)} psej={jn_p(2160, 1, 0)} pdej={jn_p(2160, 1, 1)} $ 0.83 ua/fin, weak inversion, so 2 i/gm is only 84 mv at ss and the tail stays saturated with the low source of a long run
-ntail_n srcn vbn vss vss nmos_lvt l=20n nfin=2160 delvtrand={mm_vt(unit, 4, 2160)} asej={jn_a(2160, 1, 0)} adej={jn_a(2160, 1, 1)} psej={jn_p(2160, 1, 0)} pdej={jn_p(2160, 1, 1)} $ as ntail_p
+ntail_p srcp vbn vss vss nmos_rvt l=20n nfin=2160 delvtrand={mm_vt(unit, 3, 2160)} asej={jn_a(2160, 1, 0)} adej={jn_a(2160, 1, 1)} psej={jn_p(2160, 1, 0)} pdej={jn_p(2160, 1, 1)} $ 0.83 ua/fin, weak inversion, so 2 i/gm is only 84 mv at ss and the tail stays saturated with the low source of a long run; rvt lifts vbn to 0.3 v for the bias ota
+ntail_n srcn vbn vss vss nmos_rvt l=20n nfin=2160 delvtrand={mm_vt(unit, 4, 2160)} asej={jn_a(2160, 1, 0)} adej={jn_a(2160, 1, 1)} psej={jn_p(2160, 1, 0)} pdej={jn_p(2160, 1, 1)} $ as ntail_p
 
 * degeneration always in, half of the mid-code admittance
 rdeg_hf srcp degmid {880*rscale} $ with cdeg_hf and about 0.2 pf of pair and tail junctions on each source: zero near 1 ghz, cancels the skin and dielectric slope at nyquist
@@ -73,55 +73,55 @@ ninv_os4_p os4b os4 avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 23, 1
 * unit current and its pmos copy
 * every current device is a stack of two, which halves the current of a fin and, for the same unit
 * current, halves the mismatch against a single device
-nref_na pref vbn refm vss nmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 24, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ stack of two 18-fin devices at the tails' density, one unit of about 8 ua at tt
-nref_nb refm vbn vss vss nmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 25, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ lower half of the stack
-nref_pa prefm pref avdd avdd pmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 26, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ stacked diode, so a pmos leg carries the current of the nmos leg of its fins
-nref_pb pref pref prefm avdd pmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 27, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ upper half of the diode
+nref_na pref vbn refm vss nmos_rvt l=20n nfin=22 delvtrand={mm_vt(unit, 24, 22)} asej={jn_a(22, 1, 0)} adej={jn_a(22, 1, 1)} psej={jn_p(22, 1, 0)} pdej={jn_p(22, 1, 1)} $ stack of two 22-fin devices, rvt like the tails, one unit of about 8.5 ua at tt
+nref_nb refm vbn vss vss nmos_rvt l=20n nfin=22 delvtrand={mm_vt(unit, 25, 22)} asej={jn_a(22, 1, 0)} adej={jn_a(22, 1, 1)} psej={jn_p(22, 1, 0)} pdej={jn_p(22, 1, 1)} $ lower half of the stack
+nref_pa prefm pref avdd avdd pmos_lvt l=20n nfin=22 delvtrand={mm_vt(unit, 26, 22)} asej={jn_a(22, 1, 0)} adej={jn_a(22, 1, 1)} psej={jn_p(22, 1, 0)} pdej={jn_p(22, 1, 1)} $ stacked diode, so a pmos leg carries the current of the nmos leg of its fins
+nref_pb pref pref prefm avdd pmos_lvt l=20n nfin=22 delvtrand={mm_vt(unit, 27, 22)} asej={jn_a(22, 1, 0)} adej={jn_a(22, 1, 1)} psej={jn_p(22, 1, 0)} pdej={jn_p(22, 1, 1)} $ upper half of the diode
 
 * dac bit 0
-nsink0a sink0 vbn sinkm0 vss nmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 28, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ one unit, about 8 ua each at tt
-nsink0b sinkm0 vbn vss vss nmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 29, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ lower half of the stack
-nsink0_sw sink0 os0 bus_n vss nmos_slvt l=20n nfin=3 delvtrand={mm_vt(unit, 30, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ about 20 mv at the leg current
-nsource0a sourcem0 pref avdd avdd pmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 31, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ matches nsink0a
-nsource0b source0 pref sourcem0 avdd pmos_lvt l=20n nfin=18 delvtrand={mm_vt(unit, 32, 18)} asej={jn_a(18, 1, 0)} adej={jn_a(18, 1, 1)} psej={jn_p(18, 1, 0)} pdej={jn_p(18, 1, 1)} $ lower half of the stack
-nsource0_sw source0 os0b bus_p avdd pmos_slvt l=20n nfin=3 delvtrand={mm_vt(unit, 33, 3)} asej={jn_a(3, 1, 0)} adej={jn_a(3, 1, 1)} psej={jn_p(3, 1, 0)} pdej={jn_p(3, 1, 1)} $ about 20 mv at the leg current
+nsink0a sink0 vbn sinkm0 vss nmos_rvt l=20n nfin=22 delvtrand={mm_vt(unit, 28, 22)} asej={jn_a(22, 1, 0)} adej={jn_a(22, 1, 1)} psej={jn_p(22, 1, 0)} pdej={jn_p(22, 1, 1)} $ one unit, about 8.5 ua each at tt
+nsink0b sinkm0 vbn vss vss nmos_rvt l=20n nfin=22 delvtrand={mm_vt(unit, 29, 22)} asej={jn_a(22, 1, 0)} adej={jn_a(22, 1, 1)} psej={jn_p(22, 1, 0)} pdej={jn_p(22, 1, 1)} $ lower half of the stack
+nsink0_sw sink0 os0 bus_n vss nmos_slvt l=20n nfin=4 delvtrand={mm_vt(unit, 30, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ about 20 mv at the leg current
+nsource0a sourcem0 pref avdd avdd pmos_lvt l=20n nfin=22 delvtrand={mm_vt(unit, 31, 22)} asej={jn_a(22, 1, 0)} adej={jn_a(22, 1, 1)} psej={jn_p(22, 1, 0)} pdej={jn_p(22, 1, 1)} $ matches nsink0a
+nsource0b source0 pref sourcem0 avdd pmos_lvt l=20n nfin=22 delvtrand={mm_vt(unit, 32, 22)} asej={jn_a(22, 1, 0)} adej={jn_a(22, 1, 1)} psej={jn_p(22, 1, 0)} pdej={jn_p(22, 1, 1)} $ lower half of the stack
+nsource0_sw source0 os0b bus_p avdd pmos_slvt l=20n nfin=4 delvtrand={mm_vt(unit, 33, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 1
-nsink1a sink1 vbn sinkm1 vss nmos_lvt l=20n nfin=36 delvtrand={mm_vt(unit, 34, 36)} asej={jn_a(36, 1, 0)} adej={jn_a(36, 1, 1)} psej={jn_p(36, 1, 0)} pdej={jn_p(36, 1, 1)} $ two units, about 8 ua each at tt
-nsink1b sinkm1 vbn vss vss nmos_lvt l=20n nfin=36 delvtrand={mm_vt(unit, 35, 36)} asej={jn_a(36, 1, 0)} adej={jn_a(36, 1, 1)} psej={jn_p(36, 1, 0)} pdej={jn_p(36, 1, 1)} $ lower half of the stack
-nsink1_sw sink1 os1 bus_n vss nmos_slvt l=20n nfin=7 delvtrand={mm_vt(unit, 36, 7)} asej={jn_a(7, 1, 0)} adej={jn_a(7, 1, 1)} psej={jn_p(7, 1, 0)} pdej={jn_p(7, 1, 1)} $ about 20 mv at the leg current
-nsource1a sourcem1 pref avdd avdd pmos_lvt l=20n nfin=36 delvtrand={mm_vt(unit, 37, 36)} asej={jn_a(36, 1, 0)} adej={jn_a(36, 1, 1)} psej={jn_p(36, 1, 0)} pdej={jn_p(36, 1, 1)} $ matches nsink1a
-nsource1b source1 pref sourcem1 avdd pmos_lvt l=20n nfin=36 delvtrand={mm_vt(unit, 38, 36)} asej={jn_a(36, 1, 0)} adej={jn_a(36, 1, 1)} psej={jn_p(36, 1, 0)} pdej={jn_p(36, 1, 1)} $ lower half of the stack
-nsource1_sw source1 os1b bus_p avdd pmos_slvt l=20n nfin=7 delvtrand={mm_vt(unit, 39, 7)} asej={jn_a(7, 1, 0)} adej={jn_a(7, 1, 1)} psej={jn_p(7, 1, 0)} pdej={jn_p(7, 1, 1)} $ about 20 mv at the leg current
+nsink1a sink1 vbn sinkm1 vss nmos_rvt l=20n nfin=45 delvtrand={mm_vt(unit, 34, 45)} asej={jn_a(45, 1, 0)} adej={jn_a(45, 1, 1)} psej={jn_p(45, 1, 0)} pdej={jn_p(45, 1, 1)} $ two units, about 8.5 ua each at tt
+nsink1b sinkm1 vbn vss vss nmos_rvt l=20n nfin=45 delvtrand={mm_vt(unit, 35, 45)} asej={jn_a(45, 1, 0)} adej={jn_a(45, 1, 1)} psej={jn_p(45, 1, 0)} pdej={jn_p(45, 1, 1)} $ lower half of the stack
+nsink1_sw sink1 os1 bus_n vss nmos_slvt l=20n nfin=9 delvtrand={mm_vt(unit, 36, 9)} asej={jn_a(9, 1, 0)} adej={jn_a(9, 1, 1)} psej={jn_p(9, 1, 0)} pdej={jn_p(9, 1, 1)} $ about 20 mv at the leg current
+nsource1a sourcem1 pref avdd avdd pmos_lvt l=20n nfin=45 delvtrand={mm_vt(unit, 37, 45)} asej={jn_a(45, 1, 0)} adej={jn_a(45, 1, 1)} psej={jn_p(45, 1, 0)} pdej={jn_p(45, 1, 1)} $ matches nsink1a
+nsource1b source1 pref sourcem1 avdd pmos_lvt l=20n nfin=45 delvtrand={mm_vt(unit, 38, 45)} asej={jn_a(45, 1, 0)} adej={jn_a(45, 1, 1)} psej={jn_p(45, 1, 0)} pdej={jn_p(45, 1, 1)} $ lower half of the stack
+nsource1_sw source1 os1b bus_p avdd pmos_slvt l=20n nfin=9 delvtrand={mm_vt(unit, 39, 9)} asej={jn_a(9, 1, 0)} adej={jn_a(9, 1, 1)} psej={jn_p(9, 1, 0)} pdej={jn_p(9, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 2
-nsink2a sink2 vbn sinkm2 vss nmos_lvt l=20n nfin=72 delvtrand={mm_vt(unit, 40, 72)} asej={jn_a(72, 1, 0)} adej={jn_a(72, 1, 1)} psej={jn_p(72, 1, 0)} pdej={jn_p(72, 1, 1)} $ four units, about 8 ua each at tt
-nsink2b sinkm2 vbn vss vss nmos_lvt l=20n nfin=72 delvtrand={mm_vt(unit, 41, 72)} asej={jn_a(72, 1, 0)} adej={jn_a(72, 1, 1)} psej={jn_p(72, 1, 0)} pdej={jn_p(72, 1, 1)} $ lower half of the stack
-nsink2_sw sink2 os2 bus_n vss nmos_slvt l=20n nfin=13 delvtrand={mm_vt(unit, 42, 13)} asej={jn_a(13, 1, 0)} adej={jn_a(13, 1, 1)} psej={jn_p(13, 1, 0)} pdej={jn_p(13, 1, 1)} $ about 20 mv at the leg current
-nsource2a sourcem2 pref avdd avdd pmos_lvt l=20n nfin=72 delvtrand={mm_vt(unit, 43, 72)} asej={jn_a(72, 1, 0)} adej={jn_a(72, 1, 1)} psej={jn_p(72, 1, 0)} pdej={jn_p(72, 1, 1)} $ matches nsink2a
-nsource2b source2 pref sourcem2 avdd pmos_lvt l=20n nfin=72 delvtrand={mm_vt(unit, 44, 72)} asej={jn_a(72, 1, 0)} adej={jn_a(72, 1, 1)} psej={jn_p(72, 1, 0)} pdej={jn_p(72, 1, 1)} $ lower half of the stack
-nsource2_sw source2 os2b bus_p avdd pmos_slvt l=20n nfin=13 delvtrand={mm_vt(unit, 45, 13)} asej={jn_a(13, 1, 0)} adej={jn_a(13, 1, 1)} psej={jn_p(13, 1, 0)} pdej={jn_p(13, 1, 1)} $ about 20 mv at the leg current
+nsink2a sink2 vbn sinkm2 vss nmos_rvt l=20n nfin=90 delvtrand={mm_vt(unit, 40, 90)} asej={jn_a(90, 1, 0)} adej={jn_a(90, 1, 1)} psej={jn_p(90, 1, 0)} pdej={jn_p(90, 1, 1)} $ four units, about 8.5 ua each at tt
+nsink2b sinkm2 vbn vss vss nmos_rvt l=20n nfin=90 delvtrand={mm_vt(unit, 41, 90)} asej={jn_a(90, 1, 0)} adej={jn_a(90, 1, 1)} psej={jn_p(90, 1, 0)} pdej={jn_p(90, 1, 1)} $ lower half of the stack
+nsink2_sw sink2 os2 bus_n vss nmos_slvt l=20n nfin=16 delvtrand={mm_vt(unit, 42, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ about 20 mv at the leg current
+nsource2a sourcem2 pref avdd avdd pmos_lvt l=20n nfin=90 delvtrand={mm_vt(unit, 43, 90)} asej={jn_a(90, 1, 0)} adej={jn_a(90, 1, 1)} psej={jn_p(90, 1, 0)} pdej={jn_p(90, 1, 1)} $ matches nsink2a
+nsource2b source2 pref sourcem2 avdd pmos_lvt l=20n nfin=90 delvtrand={mm_vt(unit, 44, 90)} asej={jn_a(90, 1, 0)} adej={jn_a(90, 1, 1)} psej={jn_p(90, 1, 0)} pdej={jn_p(90, 1, 1)} $ lower half of the stack
+nsource2_sw source2 os2b bus_p avdd pmos_slvt l=20n nfin=16 delvtrand={mm_vt(unit, 45, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 3
-nsink3a sink3 vbn sinkm3 vss nmos_lvt l=20n nfin=144 delvtrand={mm_vt(unit, 46, 144)} asej={jn_a(144, 1, 0)} adej={jn_a(144, 1, 1)} psej={jn_p(144, 1, 0)} pdej={jn_p(144, 1, 1)} $ eight units, about 8 ua each at tt
-nsink3b sinkm3 vbn vss vss nmos_lvt l=20n nfin=144 delvtrand={mm_vt(unit, 47, 144)} asej={jn_a(144, 1, 0)} adej={jn_a(144, 1, 1)} psej={jn_p(144, 1, 0)} pdej={jn_p(144, 1, 1)} $ lower half of the stack
-nsink3_sw sink3 os3 bus_n vss nmos_slvt l=20n nfin=27 delvtrand={mm_vt(unit, 48, 27)} asej={jn_a(27, 1, 0)} adej={jn_a(27, 1, 1)} psej={jn_p(27, 1, 0)} pdej={jn_p(27, 1, 1)} $ about 20 mv at the leg current
-nsource3a sourcem3 pref avdd avdd pmos_lvt l=20n nfin=144 delvtrand={mm_vt(unit, 49, 144)} asej={jn_a(144, 1, 0)} adej={jn_a(144, 1, 1)} psej={jn_p(144, 1, 0)} pdej={jn_p(144, 1, 1)} $ matches nsink3a
-nsource3b source3 pref sourcem3 avdd pmos_lvt l=20n nfin=144 delvtrand={mm_vt(unit, 50, 144)} asej={jn_a(144, 1, 0)} adej={jn_a(144, 1, 1)} psej={jn_p(144, 1, 0)} pdej={jn_p(144, 1, 1)} $ lower half of the stack
-nsource3_sw source3 os3b bus_p avdd pmos_slvt l=20n nfin=27 delvtrand={mm_vt(unit, 51, 27)} asej={jn_a(27, 1, 0)} adej={jn_a(27, 1, 1)} psej={jn_p(27, 1, 0)} pdej={jn_p(27, 1, 1)} $ about 20 mv at the leg current
+nsink3a sink3 vbn sinkm3 vss nmos_rvt l=20n nfin=180 delvtrand={mm_vt(unit, 46, 180)} asej={jn_a(180, 1, 0)} adej={jn_a(180, 1, 1)} psej={jn_p(180, 1, 0)} pdej={jn_p(180, 1, 1)} $ eight units, about 8.5 ua each at tt
+nsink3b sinkm3 vbn vss vss nmos_rvt l=20n nfin=180 delvtrand={mm_vt(unit, 47, 180)} asej={jn_a(180, 1, 0)} adej={jn_a(180, 1, 1)} psej={jn_p(180, 1, 0)} pdej={jn_p(180, 1, 1)} $ lower half of the stack
+nsink3_sw sink3 os3 bus_n vss nmos_slvt l=20n nfin=34 delvtrand={mm_vt(unit, 48, 34)} asej={jn_a(34, 1, 0)} adej={jn_a(34, 1, 1)} psej={jn_p(34, 1, 0)} pdej={jn_p(34, 1, 1)} $ about 20 mv at the leg current
+nsource3a sourcem3 pref avdd avdd pmos_lvt l=20n nfin=180 delvtrand={mm_vt(unit, 49, 180)} asej={jn_a(180, 1, 0)} adej={jn_a(180, 1, 1)} psej={jn_p(180, 1, 0)} pdej={jn_p(180, 1, 1)} $ matches nsink3a
+nsource3b source3 pref sourcem3 avdd pmos_lvt l=20n nfin=180 delvtrand={mm_vt(unit, 50, 180)} asej={jn_a(180, 1, 0)} adej={jn_a(180, 1, 1)} psej={jn_p(180, 1, 0)} pdej={jn_p(180, 1, 1)} $ lower half of the stack
+nsource3_sw source3 os3b bus_p avdd pmos_slvt l=20n nfin=34 delvtrand={mm_vt(unit, 51, 34)} asej={jn_a(34, 1, 0)} adej={jn_a(34, 1, 1)} psej={jn_p(34, 1, 0)} pdej={jn_p(34, 1, 1)} $ about 20 mv at the leg current
 
 * dac bit 4
-nsink4a sink4 vbn sinkm4 vss nmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 52, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ sixteen units, about 8 ua each at tt
-nsink4b sinkm4 vbn vss vss nmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 53, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ lower half of the stack
-nsink4_sw sink4 os4 bus_n vss nmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 54, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ about 20 mv at the leg current
-nsource4a sourcem4 pref avdd avdd pmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 55, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ matches nsink4a
-nsource4b source4 pref sourcem4 avdd pmos_lvt l=20n nfin=288 delvtrand={mm_vt(unit, 56, 288)} asej={jn_a(288, 1, 0)} adej={jn_a(288, 1, 1)} psej={jn_p(288, 1, 0)} pdej={jn_p(288, 1, 1)} $ lower half of the stack
-nsource4_sw source4 os4b bus_p avdd pmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 57, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ about 20 mv at the leg current
+nsink4a sink4 vbn sinkm4 vss nmos_rvt l=20n nfin=360 delvtrand={mm_vt(unit, 52, 360)} asej={jn_a(360, 1, 0)} adej={jn_a(360, 1, 1)} psej={jn_p(360, 1, 0)} pdej={jn_p(360, 1, 1)} $ sixteen units, about 8.5 ua each at tt
+nsink4b sinkm4 vbn vss vss nmos_rvt l=20n nfin=360 delvtrand={mm_vt(unit, 53, 360)} asej={jn_a(360, 1, 0)} adej={jn_a(360, 1, 1)} psej={jn_p(360, 1, 0)} pdej={jn_p(360, 1, 1)} $ lower half of the stack
+nsink4_sw sink4 os4 bus_n vss nmos_slvt l=20n nfin=66 delvtrand={mm_vt(unit, 54, 66)} asej={jn_a(66, 1, 0)} adej={jn_a(66, 1, 1)} psej={jn_p(66, 1, 0)} pdej={jn_p(66, 1, 1)} $ about 20 mv at the leg current
+nsource4a sourcem4 pref avdd avdd pmos_lvt l=20n nfin=360 delvtrand={mm_vt(unit, 55, 360)} asej={jn_a(360, 1, 0)} adej={jn_a(360, 1, 1)} psej={jn_p(360, 1, 0)} pdej={jn_p(360, 1, 1)} $ matches nsink4a
+nsource4b source4 pref sourcem4 avdd pmos_lvt l=20n nfin=360 delvtrand={mm_vt(unit, 56, 360)} asej={jn_a(360, 1, 0)} adej={jn_a(360, 1, 1)} psej={jn_p(360, 1, 0)} pdej={jn_p(360, 1, 1)} $ lower half of the stack
+nsource4_sw source4 os4b bus_p avdd pmos_slvt l=20n nfin=66 delvtrand={mm_vt(unit, 57, 66)} asej={jn_a(66, 1, 0)} adej={jn_a(66, 1, 1)} psej={jn_p(66, 1, 0)} pdej={jn_p(66, 1, 1)} $ about 20 mv at the leg current
 * sign
-nsign_sink_p bus_n os5b outp vss nmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 58, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ 50 mv at the full 250 ua, the sink legs keep 0.34 v
-nsign_sink_n bus_n os5 outn vss nmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 59, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ as nsign_sink_p
-nsign_source_n bus_p os5 outn avdd pmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 60, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ as nsign_sink_p
-nsign_source_p bus_p os5b outp avdd pmos_slvt l=20n nfin=53 delvtrand={mm_vt(unit, 61, 53)} asej={jn_a(53, 1, 0)} adej={jn_a(53, 1, 1)} psej={jn_p(53, 1, 0)} pdej={jn_p(53, 1, 1)} $ as nsign_sink_p
+nsign_sink_p bus_n os5b outp vss nmos_slvt l=20n nfin=66 delvtrand={mm_vt(unit, 58, 66)} asej={jn_a(66, 1, 0)} adej={jn_a(66, 1, 1)} psej={jn_p(66, 1, 0)} pdej={jn_p(66, 1, 1)} $ 50 mv at the full 260 ua, the sink legs keep 0.34 v
+nsign_sink_n bus_n os5 outn vss nmos_slvt l=20n nfin=66 delvtrand={mm_vt(unit, 59, 66)} asej={jn_a(66, 1, 0)} adej={jn_a(66, 1, 1)} psej={jn_p(66, 1, 0)} pdej={jn_p(66, 1, 1)} $ as nsign_sink_p
+nsign_source_n bus_p os5 outn avdd pmos_slvt l=20n nfin=66 delvtrand={mm_vt(unit, 60, 66)} asej={jn_a(66, 1, 0)} adej={jn_a(66, 1, 1)} psej={jn_p(66, 1, 0)} pdej={jn_p(66, 1, 1)} $ as nsign_sink_p
+nsign_source_p bus_p os5b outp avdd pmos_slvt l=20n nfin=66 delvtrand={mm_vt(unit, 61, 66)} asej={jn_a(66, 1, 0)} adej={jn_a(66, 1, 1)} psej={jn_p(66, 1, 0)} pdej={jn_p(66, 1, 1)} $ as nsign_sink_p
 
 * wiring
 cw_inp inp vss {cwire}

@@ -104,6 +104,21 @@ def long_run_bad_files_fail():
     expect(raises(ctle_long_run.headroom, without, [(2e-10, 3e-10)], 0.45), "missing common column")
 
 
+@case
+def long_run_probe_follows_the_tail():
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        netlist = Path(folder) / "rx_ctle.sp"
+        netlist.write_text("ntail_p srcp vbn vss vss nmos_rvt l=20n nfin=2160 delvtrand=0\n")
+        expect(ctle_long_run.tail_device(folder) == ("nmos_rvt", 2160), "tail model and fins not read")
+        netlist.write_text("ntail srcp vbn vss vss nmos_rvt l=20n\n")
+        try:
+            ctle_long_run.tail_device(folder)
+        except SystemExit:
+            return
+        raise AssertionError("a netlist without ntail_p must fail")
+
+
 def main():
     passed = failed = 0
     for function in cases:

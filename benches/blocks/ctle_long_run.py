@@ -22,13 +22,13 @@ GATE_STEP = 1e-3
 MAX_STEP = "2p"
 
 
-def tail_fins(circuits):
-    """Fin count of the CTLE tail, read from the netlist so the probe devices follow it."""
+def tail_device(circuits):
+    """Model and fin count of the CTLE tail, read from the netlist so the probe devices follow it."""
     text = (Path(circuits) / "rx_ctle.sp").read_text()
-    match = re.search(r"^ntail_p .*?nfin=(\d+)", text, re.M)
+    match = re.search(r"^ntail_p \S+ \S+ \S+ \S+ (\S+) .*?nfin=(\d+)", text, re.M)
     if not match:
         raise SystemExit("ctle_long_run: no ntail_p in rx_ctle.sp")
-    return int(match.group(1))
+    return match.group(1), int(match.group(2))
 
 
 def pattern_pwl(levels):
@@ -50,7 +50,8 @@ def run_windows():
     return windows
 
 
-def circuit(gain_code, fins, stop):
+def circuit(gain_code, tail, stop):
+    model, fins = tail
     gains = "\n".join(f"vg{bit} g{bit} 0 {{{'vdd' if (gain_code >> bit) & 1 else 0}}}" for bit in range(3))
     codes = "\n".join(f"vos{bit} os{bit} 0 0" for bit in range(6))
     parts = ROOT / "benches" / "parts"
@@ -90,8 +91,8 @@ vprobe_step probe_step probe_gate {GATE_STEP}
 eprobe_drain probe_drain 0 vol='v(xctle.srcp)*0.5 + v(xctle.srcn)*0.5'
 vprobe_a probe_drain drain_a 0
 vprobe_b probe_drain drain_b 0
-nprobe_a drain_a probe_gate 0 0 nmos_lvt l=20n nfin={fins} asej={{jn_a({fins}, 1, 0)}} adej={{jn_a({fins}, 1, 1)}} psej={{jn_p({fins}, 1, 0)}} pdej={{jn_p({fins}, 1, 1)}}
-nprobe_b drain_b probe_step 0 0 nmos_lvt l=20n nfin={fins} asej={{jn_a({fins}, 1, 0)}} adej={{jn_a({fins}, 1, 1)}} psej={{jn_p({fins}, 1, 0)}} pdej={{jn_p({fins}, 1, 1)}}
+nprobe_a drain_a probe_gate 0 0 {model} l=20n nfin={fins} asej={{jn_a({fins}, 1, 0)}} adej={{jn_a({fins}, 1, 1)}} psej={{jn_p({fins}, 1, 0)}} pdej={{jn_p({fins}, 1, 1)}}
+nprobe_b drain_b probe_step 0 0 {model} l=20n nfin={fins} asej={{jn_a({fins}, 1, 0)}} adej={{jn_a({fins}, 1, 1)}} psej={{jn_p({fins}, 1, 0)}} pdej={{jn_p({fins}, 1, 1)}}
 
 .option klu rshunt=1e9 chgtol=1e-16
 .control
@@ -173,7 +174,7 @@ def saturation_voltage(current, current_step, step=GATE_STEP):
 def run_code(corner_name, seed, gain_code, folder, circuits):
     stop = TX_START + CHANNEL_DELAY + (len(PATTERN) + 2) * UI
     deck = (f"* ctle through a run of seven equal bits, {corner_name}, gain code {gain_code}\n" +
-            header(corner_name, seed, circuits=circuits) + circuit(gain_code, tail_fins(circuits), stop))
+            header(corner_name, seed, circuits=circuits) + circuit(gain_code, tail_device(circuits), stop))
     place = Path(folder) / f"code{gain_code}"
     text, seconds = run(place, "long_run.sp", deck)
     return figures(text), read_waves(place / "waves.txt"), seconds
