@@ -1,9 +1,9 @@
 .subckt rx_ctle inp inn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd vss params: unit=1
 
 * loads and input pair
-rload_p avdd outp {139*rscale} $ 0.25 v drop at 1.8 ma puts the output cm at 0.45 v; pole near 10 ghz on the 56 ff of 28 comparators and about 70 ff of junctions
+rload_p avdd outp {139*rscale} $ 0.25 v drop at 1.8 ma puts the output cm at 0.45 v; half the earlier load, so the output pole stays near 6.5 ghz under the 56 ff of 28 comparators and about 70 ff of junctions
 rload_n avdd outn {139*rscale} $ as rload_p
-nin_p outn inp srcp vss nmos_slvt l=20n nfin=720 delvtrand={mm_vt(unit, 1, 720)} asej={jn_a(720, 1, 0)} adej={jn_a(720, 1, 1)} psej={jn_p(720, 1, 0)} pdej={jn_p(720, 1, 1)} $ 2.5 ua/fin, gm/id near 17; the low density keeps the sources about 0.25 v up, which the tails need through a run of seven equal bits
+nin_p outn inp srcp vss nmos_slvt l=20n nfin=720 delvtrand={mm_vt(unit, 1, 720)} asej={jn_a(720, 1, 0)} adej={jn_a(720, 1, 1)} psej={jn_p(720, 1, 0)} pdej={jn_p(720, 1, 1)} $ 2.5 ua/fin; the low density keeps the sources about 0.25 v up, which the tails need through a run of seven equal bits
 nin_n outp inn srcn vss nmos_slvt l=20n nfin=720 delvtrand={mm_vt(unit, 2, 720)} asej={jn_a(720, 1, 0)} adej={jn_a(720, 1, 1)} psej={jn_p(720, 1, 0)} pdej={jn_p(720, 1, 1)} $ as nin_p
 
 * split tails

@@ -3,7 +3,7 @@
 * output common mode sense
 * the loop senses the main outputs, so the tails of rx_ctle need no replica and their mismatch
 * against one drops out of the output common mode
-rsense_p outp sense {10k*rscale} $ 60 times rload of rx_ctle, 1.7 % of the differential gain
+rsense_p outp sense {10k*rscale} $ 72 times rload of rx_ctle, 1.4 % of the differential gain
 rsense_n outn sense {10k*rscale} $ as rsense_p
 
 * five-transistor ota
@@ -18,7 +18,7 @@ rld_d avdd ld_d {5k*rscale} $ 90 mv at 18 ua cuts the load's gm to a third and p
 rld_o avdd ld_o {5k*rscale} $ as rld_d
 nota_tail ota_tail ibias vss vss nmos_lvt l=20n nfin=32 delvtrand={mm_vt(unit, 7, 32)} asej={jn_a(32, 1, 0)} adej={jn_a(32, 1, 1)} psej={jn_p(32, 1, 0)} pdej={jn_p(32, 1, 1)} $ twice nbias, 37 ua at its lower vds; 1.15 ua/fin keeps vdsat near 0.08 v
 nbias ibias ibias vss vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 8, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ diode for the 20 ua bench current, same density as nota_tail
-cvbn vbn vss {1p*cscale} $ dominant pole of the loop; also holds vbn against tail gate-drain coupling
+cvbn vbn vss {1p*cscale} $ dominant pole: a 5 mv step of vcm settles in 0.2 to 0.5 ns with under 1 % overshoot at every corner; also holds vbn against tail gate-drain coupling
 
 * wiring
 cw_outp outp vss {cwire}

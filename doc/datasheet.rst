@@ -43,15 +43,20 @@ switch, so the uncharged 10 nF board capacitors bring the pad common mode within
 tap inside the step. When ``fast_charge`` falls the coupling switch opens first and the two legs
 follow about 10 ns later.
 
-``rx_ctle`` is one CML stage with a 192-fin slvt input pair, split 288-fin tails, 278 Ω loads
-and two degeneration sections between the sources. The first section (1.7 kΩ ∥ 93 fF) cancels
-the loss slope near Nyquist, and the second (1.3 kΩ ∥ 710 fF) flattens the skin-effect tail
-that the 2-tap DFE can't reach. The 3-bit gain code adds copies of the network at weights 1, 2
-and 4 through switches, and code 7 has the most gain. A 6-bit sign-magnitude offset DAC sinks a
-current from one output and sources the same current into the other, about 2.5 mV a code at tt,
-and a positive code lowers outp − outn. ``cal_input`` closes a 65 Ω switch across the outputs.
-``rx_ctle_bias`` holds the output common mode at the ladder midpoint with a replica half-stage
-and a five-transistor OTA fed by the 20 µA bias current.
+``rx_ctle`` is one CML stage with a 720-fin slvt input pair, split 2160-fin rvt tails, 139 Ω
+loads and two degeneration sections between the sources. The pair runs at 2.5 µA a fin and the
+tails at 0.83 µA a fin in weak inversion, so the tails stay saturated while a run of seven equal
+bits pulls one source about 0.15 V down. The first section (880 Ω ∥ 109 fF, with about 0.2 pF of
+pair and tail junctions on each source) cancels the loss slope near Nyquist, and the second
+(668 Ω ∥ 1.39 pF) flattens the skin-effect tail that the 2-tap DFE can't reach. The 3-bit gain
+code adds copies of the network at weights 1, 2 and 4 through switches, and code 7 has the most
+gain. A 6-bit sign-magnitude offset DAC sinks a current from one output and sources the same
+current into the other, about 2.4 mV a code at tt, and a positive code lowers outp − outn. Its
+legs mirror the tail gate voltage in the same rvt devices. ``cal_input`` closes a 65 Ω switch
+across the outputs. ``rx_ctle_bias`` holds the output common mode at the ladder midpoint. Two
+10 kΩ resistors sense the CTLE outputs themselves, so the tails' mismatch does not reach the
+common mode, and a five-transistor OTA with stacked 128-fin inputs and source-degenerated loads,
+fed by the 20 µA bias current, drives the tail gates against 1 pF.
 
 ``rx_ladder`` is six 1.5 kΩ segments between VREFL (0.375 V) and VREFH (0.525 V), with 8 pF on
 every tap. Comparator k of each slice takes REFP = t\ :sub:`k` and REFN = t\ :sub:`6−k`, so its
@@ -92,9 +97,13 @@ has the same devices as in the whole lane.
      - 5.8 / −8.1 mV
      - 3.9 / −4.7 mV
    * - CTLE offset DAC reach, nominal
-     - 77.4 mV
-     - 65.6 mV
-     - 87.9 mV
+     - 74.2 mV
+     - 63.9 mV
+     - 83.7 mV
+   * - CTLE offset DAC reach, mismatch seed 2
+     - 68.4 mV
+     - 60.4 mV
+     - 76.6 mV
    * - Clock to latch output at 2 mV
      - 47.5 ps
      - 65.9 ps
@@ -104,6 +113,39 @@ The trim figures come from ``benches/blocks/comparator_trim.py`` and the CTLE DA
 ``benches/blocks/ctle_offset.py``, each at the corner named. The trim figures were measured before
 the calibration switches were put in front of the signal gates and have not been rerun since. The
 reach and gap of this cut, from the ``offset`` bench, are under Results.
+
+The CTLE's output common mode and tail headroom come from two block benches. The common-mode bench
+(``benches/blocks/ctle_common_mode.py``) takes the operating point of the termination, CTLE, bias
+loop and ladder at mismatch seeds 1 to 20 with the pads idle and gain code 0. The long-run bench
+(``benches/blocks/ctle_long_run.py``) drives the pads from the bench transmitter through the bench
+channel with six alternating pairs, seven ones, seven zeros and four pairs at mismatch seed 1, and
+takes the least source voltage of either tail against 2 I/gm of a tail copy at the same gate voltage.
+The common-mode shift is the mean over the last bit of each run against the idle operating point.
+Both gain codes 0 and 7 are run, and code 0 is the worst at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CTLE common mode and headroom, schematic
+     - tt
+     - ss
+     - ff
+   * - Output common mode less t3, worst of 20 seeds
+     - −9.0 mV
+     - −9.7 mV
+     - −10.3 mV
+   * - Output common mode less t3, sigma of 20 seeds
+     - 3.4 mV
+     - 3.4 mV
+     - 3.5 mV
+   * - Least tail VDS through seven equal bits, against 2 I/gm
+     - 113.5 / 72.1 mV
+     - 100.4 / 84.5 mV
+     - 143.8 / 68.9 mV
+   * - Common-mode shift at the end of a seven-bit run
+     - +3.1 mV
+     - +6.6 mV
+     - +2.0 mV
 
 Supply-noise detector
 ---------------------
