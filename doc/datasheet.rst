@@ -52,8 +52,8 @@ pair and tail junctions on each source) cancels the loss slope near Nyquist, and
 code adds copies of the network at weights 1, 2 and 4 through switches, and code 7 has the most
 gain. A 6-bit sign-magnitude offset DAC sinks a current from one output and sources the same
 current into the other, about 2.4 mV a code at tt, and a positive code lowers outp − outn. Its
-legs mirror the tail gate voltage in the same rvt devices. ``cal_input`` closes a 65 Ω switch
-across the outputs. ``rx_ctle_bias`` holds the output common mode at the ladder midpoint. Two
+sink legs are rvt like the tails and mirror their gate voltage. ``cal_input`` closes a 65 Ω
+switch across the outputs. ``rx_ctle_bias`` holds the output common mode at the ladder midpoint. Two
 10 kΩ resistors sense the CTLE outputs themselves, so the tails' mismatch does not reach the
 common mode, and a five-transistor OTA with stacked 128-fin inputs and source-degenerated loads,
 fed by the 20 µA bias current, drives the tail gates against 1 pF.
