@@ -50,8 +50,8 @@ SOURCE_OHM = 280
 # a comparator's signal inputs see the CTLE's load resistor (rload of rx_ctle, scaled with rscale) and
 # a lumped node: the CTLE output's own capacitance and the input pins of the other 27 comparators on
 # it, each from .ac at tt and 4 GHz (clock pins low and high averaged for a comparator).
-CTLE_LOAD_OHM = 278
-CTLE_OUTPUT_F = 52e-15
+CTLE_LOAD_OHM = 139
+CTLE_OUTPUT_F = 117e-15
 COMPARATOR_INPUT_F = 3.9e-15
 SHARED_INPUTS = SLICES * LEVELS - 1
 SIGNAL_LOAD_F = CTLE_OUTPUT_F + SHARED_INPUTS * COMPARATOR_INPUT_F
@@ -854,7 +854,6 @@ SUPPLY_STEP = "5p"
 SUPPLY_GAIN_CODE = 3
 # 200 uA across the 100 ohm termination, a 20 mV differential input that keeps the CTLE linear
 PROBE_CURRENT = 200e-6
-COMPARATOR_PIN_LOAD_F = 2e-15
 CM_STEP = 0.015
 
 # the integrating nodes fall about 0.2 V from the supply before the latch devices conduct, and the
@@ -897,8 +896,8 @@ def supply_deck(env, seed, vdd, logic_current):
                   f"xctle_{name} pad_{name}p pad_{name}n out_{name}p out_{name}n vbn_{name} g0 g1 g2 cal_input "
                   f"os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1",
                   f"xbias_{name} out_{name}p out_{name}n t3 {bias} vbn_{name} avdd 0 rx_ctle_bias unit=2",
-                  f"cload_{name}p out_{name}p 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}",
-                  f"cload_{name}n out_{name}n 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}", ""]
+                  f"cload_{name}p out_{name}p 0 {SLICES * LEVELS * COMPARATOR_INPUT_F:.4g}",
+                  f"cload_{name}n out_{name}n 0 {SLICES * LEVELS * COMPARATOR_INPUT_F:.4g}", ""]
     lines += [f"iprobe pad_proben pad_probep {PROBE_CURRENT:.6g}", ""]
     lines += ["* codes tied as the lane ties them"]
     lines += [f"rg{bit} g{bit} {'avdd' if (SUPPLY_GAIN_CODE >> bit) & 1 else '0'} 1k" for bit in range(3)]
@@ -1079,8 +1078,8 @@ def ctle_noise_deck(env, seed, vdd):
              "vin padp padt dc 0 ac 1",
              "xctle padp padn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1",
              "xbias outp outn t3 ibias vbn avdd 0 rx_ctle_bias unit=2",
-             f"cloadp outp 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}",
-             f"cloadn outn 0 {SLICES * LEVELS * COMPARATOR_PIN_LOAD_F:.4g}"]
+             f"cloadp outp 0 {SLICES * LEVELS * COMPARATOR_INPUT_F:.4g}",
+             f"cloadn outn 0 {SLICES * LEVELS * COMPARATOR_INPUT_F:.4g}"]
     lines += [f"rg{bit} g{bit} {'avdd' if (SUPPLY_GAIN_CODE >> bit) & 1 else '0'} 1k" for bit in range(3)]
     lines += [f"r{pin} {pin} 0 1k" for pin in ("os5", "os4", "os3", "os2", "os1", "os0", "cal_input", "fast_charge")]
     lines += [".control", "option numdgt=9", "op", "let result = (v(outp) + v(outn)) / 2",

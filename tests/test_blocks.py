@@ -373,13 +373,13 @@ def _():
     env = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
     short = [blocks.segment(start=0.0, decisions=3)]
     plans = {c: short for c in blocks.slice_comparators(0)}
-    expect(abs(blocks.SIGNAL_LOAD_F - (52e-15 + 27 * 3.9e-15)) < 1e-18, f"lumped node {blocks.SIGNAL_LOAD_F:.4g} F")
+    expect(abs(blocks.SIGNAL_LOAD_F - (117e-15 + 27 * 3.9e-15)) < 1e-18, f"lumped node {blocks.SIGNAL_LOAD_F:.4g} F")
     lines = blocks.servo_deck(env, 1, plans, 0.7, signal_loads={3: 80e-15})[0].split("\n")
-    lead = "{278*rscale*0.1573}"
+    lead = "{139*rscale*0.2223}"
     for c in range(7):
-        load = "8e-14" if c == 3 else "1.573e-13"
+        load = "8e-14" if c == 3 else "2.223e-13"
         for side, sign, node in (("p", "+", f"inp_{c}"), ("n", "-", f"inn_{c}")):
-            expect(f"rsig{side}_{c} sig{side}_{c} {node} {{278*rscale}}" in lines, f"comparator {c} behind rload ({side})")
+            expect(f"rsig{side}_{c} sig{side}_{c} {node} {{139*rscale}}" in lines, f"comparator {c} behind rload ({side})")
             expect(f"csig{side}_{c} {node} 0 {load}" in lines, f"comparator {c} node load ({side})")
             source = next(line for line in lines if line.startswith(f"bsig{side}_{c} "))
             expect(source.endswith(f"{sign} (v(x_{c}) + {lead} * v(rate_{c})) / 2"), f"comparator {c} source leads x: {source}")

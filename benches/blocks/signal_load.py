@@ -99,7 +99,7 @@ def capacitance_decks(corner):
     ctle = common + "".join([
         "xterm padp padn vtcm fast_charge avdd 0 rx_term unit=3\n",
         "xctle padp padn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1\n",
-        "xbias vtcm t3 ibias vbn avdd 0 rx_ctle_bias unit=2\n",
+        "xbias outp outn t3 ibias vbn avdd 0 rx_ctle_bias unit=2\n",
         "* gain code 3, as the supply deck ties it\n",
         "rg0 g0 avdd 1k\nrg1 g1 avdd 1k\nrg2 g2 0 1k\n",
         "".join(f"r{pin} {pin} 0 1k\n" for pin in ("os5", "os4", "os3", "os2", "os1", "os0", "cal_input", "fast_charge")),
