@@ -352,20 +352,33 @@ circuits and are open in ``signoff/pending``.
      - Trip decks lumped the other comparators' clock pins as 2.6 fF and fed the signal from an
        ideal source behind 280 Ω.
      - major
-     - Partly built: the trip decks now run a slice on its own buffer with the real clock pins of
-       its comparators, and print the buffered edge rate. The CTLE's output impedance on the
-       signal nodes is open.
-     - Edge rate printed by every trip deck; the signal side is in ``signoff/pending``.
+     - The trip decks run a slice on its own buffer with the real clock pins of its comparators,
+       and a lone deck lumps each other pin at the charge of a real one. Each CTLE-fed comparator
+       sits behind the CTLE's load resistor on a lumped node of the CTLE output and the other 27
+       input pins, measured by ``.ac``. The clock buffer is resized for its real load with junction
+       capacitance.
+     - Edge rate printed by every trip deck and by the lane (``clock_edge_ps``);
+       ``benches/blocks/signal_load.py`` puts the slice's six other comparators on each
+       comparator's nodes as real devices and holds the mission trips within 1 mV of the
+       production deck (0.255, 0.353 and 0.255 mV at tt, ss and ff, seed 1, with the CTLE before its
+       resize).
    * - R-17
      - The CTLE bias loop's own mismatch is about 18 mV sigma of output common mode.
      - major
-     - Open, with the circuits.
-     - None yet (``signoff/pending``).
+     - The replica is gone: the loop senses the main outputs through two 10 kΩ resistors into an
+       OTA of stacked 2 × 128-fin rvt inputs and degenerated lvt loads.
+     - ``benches/blocks/ctle_common_mode.py`` (20 seeds, schematic): worst −9.0, −9.7 and
+       −10.3 mV from t3 at tt, ss and ff, sigma 3.4 to 3.5 mV, so about 12 mV at 3 sigma against
+       20; the lane at seed 1.
    * - R-18
      - At ss a long run of 0.4 V differential takes the CTLE tail out of saturation.
      - major
-     - Open, with the circuits.
-     - None yet (``signoff/pending``).
+     - Tails of 2 160 rvt fins in weak inversion at 0.83 µA a fin, under a 720-fin input pair and
+       139 Ω loads.
+     - ``benches/blocks/ctle_long_run.py`` (seven ones then seven zeros through the bench channel,
+       gain codes 0 and 7): least tail VDS 113.5, 100.4 and 143.8 mV against 2I/gm of 72.1, 84.5
+       and 68.9 mV at tt, ss and ff, and the output common mode 3.1, 6.6 and 2.0 mV off at the end
+       of the run. The same bench on the old CTLE at ss read −53.8 mV of headroom and 20.5 mV.
    * - R-19
      - The calibration half step switches through its own strap and shrinks at 2× wire load.
      - major
@@ -401,8 +414,9 @@ circuits and are open in ``signoff/pending``.
    * - DR-17
      - A replica loop cannot hold 20 mV at 3 sigma, and the common-mode table must reach ±80 mV.
      - major
-     - Open, with the circuits.
-     - None yet (``signoff/pending``).
+     - The loop senses the main outputs (R-17). The comparator's common-mode table is still taken
+       at ±15 mV, so the ±80 mV table and the model's range check are open.
+     - 20-seed block run (R-17); the table is in ``signoff/pending``.
    * - DR-18
      - A large-h1 channel skips 25 to 50 % of the LMS updates, so a step counted in updates would
        overrun its time-out.
