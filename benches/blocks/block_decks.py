@@ -15,11 +15,12 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/
 
 
 def corner(name):
-    limits = tomllib.loads((ROOT / "signoff" / "rx.limits.toml").read_text())
-    for entry in limits["corner"]:
-        if entry["name"] == name:
-            return entry
-    raise SystemExit(f"no corner {name} in signoff/rx.limits.toml")
+    """A locked corner, or one of the sweep configs' corners (tt_wire2x and the like)."""
+    for path in [ROOT / "signoff" / "rx.limits.toml", *sorted((ROOT / "sweeps").glob("*.toml"))]:
+        for entry in tomllib.loads(path.read_text()).get("corner", []):
+            if entry["name"] == name:
+                return entry
+    raise SystemExit(f"no corner {name} in signoff/rx.limits.toml or sweeps")
 
 
 def header(name, seed=1, mismatch=1, leaves=LEAVES, levels=(), circuits=None):

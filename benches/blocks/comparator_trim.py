@@ -11,8 +11,8 @@ CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, -1, -2, -3, -4, -7, -8, -15, -16, -31]
 PERIOD = 500e-12
 FIRST_EDGE = 200e-12
 CYCLES = 3
-SEARCH_STEPS = 11
-SPAN = 0.16
+SEARCH_STEPS = 12
+SPAN = 0.2
 
 
 def code_bits(code):
@@ -20,7 +20,8 @@ def code_bits(code):
     return [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def circuit(common_mode, unit, difference="vd d 0 0"):
+def circuit(common_mode, unit, difference="vd d 0 0", calibration=False):
+    calibration_inputs = "inp inn" if calibration else "tap tap"
     return f"""
 * supply, clock through a slice buffer loaded by six more comparators
 vavdd avdd 0 {{vdd}}
@@ -43,7 +44,7 @@ vcal cal_en 0 0
 {chr(10).join(f"v{pin} {pin} 0 0" for pin in ("trs", "tr4", "tr3", "tr2", "tr1", "tr0"))}
 
 vmeter avdd comparator_avdd 0
-xcomparator inp inn tap tap tap tap ck cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn comparator_avdd 0 rx_comparator unit={unit}
+xcomparator inp inn tap tap {calibration_inputs} ck cal_en trs tr4 tr3 tr2 tr1 tr0 outp outn comparator_avdd 0 rx_comparator unit={unit}
 xlatch outp outn q qb avdd 0 rx_sr_latch unit={unit + 100}
 """
 
@@ -55,17 +56,26 @@ def set_code(code, vdd):
     return "\n".join(lines)
 
 
-def trip_control(codes, step, vdd):
-    """Bisection on the differential input; the decision is the latch output after the last cycle."""
+def trip_control(codes, step, vdd, calibration=False):
+    """Bisection on the differential input; the decision is the latch output after the last cycle.
+
+    With calibration the trip at code 0 is searched once more with cal_en high, the signal then
+    reaching the gates through the calibration switches.
+    """
     stop = FIRST_EDGE + (CYCLES - 1) * PERIOD + 0.3 * PERIOD
+    searches = [(code, f"trip_code{code:+d}") for code in codes]
+    if calibration:
+        searches.append((0, "trip_cal"))
     lines = [".control", "set noaskquit"]
-    for code in codes:
+    for code, name in searches:
+        if name == "trip_cal":
+            lines.append(f"alter vcal dc = {vdd}")
         lines += [set_code(code, vdd), f"let lo = {-SPAN}", f"let hi = {SPAN}", f"repeat {SEARCH_STEPS}",
                   "let mid = (lo + hi) / 2", "alter vd dc = $&mid",
                   f"tran 1p {stop:.4e} 0 {step}", f"meas tran decision find v(q) at={stop:.4e}",
                   f"if decision > {vdd / 2}", "let hi = mid", "else", "let lo = mid", "end",
                   "destroy all", "end", "let trip = (lo + hi) / 2",
-                  f"echo trip_code{code:+d} = $&trip"]
+                  f"echo {name} = $&trip"]
     lines += ["echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -104,6 +114,8 @@ def main():
     parser.add_argument("--codes", default=",".join(str(code) for code in CODES))
     parser.add_argument("--delay", action="store_true",
                         help="measure clock to output at 2 mV and the power instead, at the first code given")
+    parser.add_argument("--calibration", action="store_true",
+                        help="also trip at code 0 in calibration and print the half step in bit-0 steps")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--circuits", default=None, help="folder of the circuits, for a trial copy")
     arguments = parser.parse_args()
@@ -114,14 +126,15 @@ def main():
     deck = (f"* comparator trip against trim code, {arguments.corner}\n" +
             header(arguments.corner, arguments.seed, arguments.mismatch, circuits=arguments.circuits) +
             circuit(arguments.common_mode, arguments.unit,
-                    "vd d 0 pulse(0 0 0 10p 10p 1n 2n)" if arguments.delay else "vd d 0 0"))
+                    "vd d 0 pulse(0 0 0 10p 10p 1n 2n)" if arguments.delay else "vd d 0 0",
+                    arguments.calibration and not arguments.delay))
     if arguments.delay:
         text, seconds = run(folder, "delay.sp", deck + delay_control(arguments.step, 0.002, vdd, codes[0]))
     else:
-        text, seconds = run(folder, "trip.sp", deck + trip_control(codes, arguments.step, vdd))
+        text, seconds = run(folder, "trip.sp", deck + trip_control(codes, arguments.step, vdd, arguments.calibration))
     values = figures(text)
     for name, value in values.items():
-        if name.startswith(("trip_code", "clock_to", "comparator_power")):
+        if name.startswith(("trip_c", "clock_to", "comparator_power")):
             print(f"{name} = {value * 1e3 if name.startswith('trip') else value:.3f}")
     trips = {code: values.get(f"trip_code{code:+d}") for code in codes}
     if not arguments.delay:
@@ -132,6 +145,14 @@ def main():
             for code in codes:
                 if code:
                     print(f"shift_code{code:+d}_mv = {(trips[code] - trips[0]) * 1e3:.3f}")
+        if arguments.calibration:
+            if "trip_cal" not in values or not {0, 1, -1} <= set(trips):
+                print("comparator_trim: the half step needs codes 0, +1 and -1 and the calibration trip",
+                      file=sys.stderr)
+                return 1
+            half_step = values["trip_cal"] - trips[0]
+            print(f"half_step_mv = {half_step * 1e3:.3f}")
+            print(f"half_step_over_bit0 = {half_step / ((trips[1] - trips[-1]) / 2):.3f}")
     print(f"cpu_s = {seconds:.1f}")
     return 0
 
