@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Offset bench: characterise, trim on the model, then measure every trimmed comparator on transistors."""
 
+import math
 import os
 import re
 import subprocess
@@ -102,6 +103,26 @@ def measure_trained(env, folder, vdd, seed, codes, taps):
     return trained_rows(trips, taps), sum(result[2] for result in results.values())
 
 
+def half_steps(trips, scales, shifts):
+    """Calibration trip less mission trip of each comparator, in its own bit-0 steps.
+
+    A comparator's bit-0 step is the mean of the reference comparator's steps at +1 and -1, each
+    times the comparator's trim scale on that side.
+    """
+    if not (shifts.get(1, 0.0) > 0.0 > shifts.get(-1, 0.0)):
+        raise OffsetError(f"reference bit-0 steps {shifts.get(1)} and {shifts.get(-1)} V do not raise and lower the trip")
+    ratios = {}
+    for c in range(blocks.DETECTOR + 1):
+        if c not in trips or c not in scales:
+            raise OffsetError(f"comparator {c} has no calibration trip or trim scale")
+        (mission, calibration), (plus, minus) = trips[c], scales[c]
+        bit0 = (plus * shifts[1] - minus * shifts[-1]) / 2
+        if not math.isfinite(calibration - mission) or not bit0 > 0.0:
+            raise OffsetError(f"comparator {c}: shift {calibration - mission} V over a bit-0 step of {bit0} V")
+        ratios[c] = (calibration - mission) / bit0
+    return ratios
+
+
 def run_seed(env, folder, vdd, rscale, seed):
     """Characterise, trim on the model and measure the trained comparators of one mismatch seed."""
     sub = folder / f"seed{seed}"
@@ -115,13 +136,14 @@ def run_seed(env, folder, vdd, rscale, seed):
     shifts = result["shifts"]
     gap, one_bit, side = blocks.largest_gap(shifts)
     print(f"# seed {seed}: model trim_error {figures.get('trim_error', '?')}, trim_ui {figures.get('trim_ui', '?')}")
-    print(f"# seed {seed}: c code trip_mission_mv residual_mv cm_plus15_mv cm_minus15_mv")
+    ratios = half_steps(result["trips"], result["scales"], shifts)
+    print(f"# seed {seed}: c code trip_mission_mv residual_mv cm_plus15_mv cm_minus15_mv half_step_over_bit0")
     for c in range(blocks.DETECTOR + 1):
         row = rows[c]
         print(f"#   {c:2d} {codes[c]:+3d} {result['trips'][c][0] * 1e3:8.3f} {row['residual'] * 1e3:7.3f} "
-              f"{row['up'] * 1e3:+7.3f} {row['down'] * 1e3:+7.3f}")
+              f"{row['up'] * 1e3:+7.3f} {row['down'] * 1e3:+7.3f} {ratios[c]:6.3f}")
     return {"rows": rows, "reach": blocks.trim_reach(shifts), "gap": (gap, one_bit, side, seed),
-            "seconds": result["cpu_seconds"] + seconds}
+            "half_steps": ratios, "seconds": result["cpu_seconds"] + seconds}
 
 
 def summarise(seeds):
@@ -133,12 +155,17 @@ def summarise(seeds):
     gap, one_bit, _, seed = max(seed["gap"] for seed in seeds)
     if one_bit <= 0:
         raise OffsetError(f"seed {seed}: the one-bit trim step is {one_bit * 1e3:.3f} mV")
+    half_steps = [ratio for seed in seeds for ratio in seed["half_steps"].values()]
+    if len(half_steps) != len(rows):
+        raise OffsetError(f"{len(half_steps)} calibration shifts for {len(rows)} comparators")
     return {"trimmed_offset_mv": max(abs(row["residual"]) for row in rows) * 1e3,
             "comparators": len(rows),
             "cm_threshold_error_mv": max(max(abs(row["up"]), abs(row["down"])) for row in slice_rows) * 1e3,
             "trim_reach_mv": min(seed["reach"] for seed in seeds) * 1e3,
             "trim_largest_gap_mv": gap * 1e3,
-            "trim_gap_over_step": gap / one_bit}
+            "trim_gap_over_step": gap / one_bit,
+            "half_step_over_bit0_min": min(half_steps),
+            "half_step_over_bit0_max": max(half_steps)}
 
 
 def main():

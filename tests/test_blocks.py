@@ -263,16 +263,17 @@ def _():
     expect_raises(FileNotFoundError, offset.read_codes, CASES / "blocks_codes_absent.txt")
 
 
-def seed_result(seed, residuals, cm, reach, gap):
+def seed_result(seed, residuals, cm, reach, gap, half_steps=None):
     rows = {c: {"residual": residuals.get(c, 0.001), "up": cm.get(c, 0.002), "down": -cm.get(c, 0.002)}
             for c in range(29)}
-    return {"rows": rows, "reach": reach, "gap": (gap, 0.004, 1, seed), "seconds": 10.0}
+    ratios = {c: (half_steps or {}).get(c, 0.5) for c in range(29)}
+    return {"rows": rows, "reach": reach, "gap": (gap, 0.004, 1, seed), "half_steps": ratios, "seconds": 10.0}
 
 
 @case("offset figures pick the worst seed, both orders")
 def _():
-    first = seed_result(1, {5: -0.0093}, {13: 0.0071, 28: 0.050}, 0.061, 0.0045)
-    second = seed_result(2, {20: 0.0042}, {6: 0.0125}, 0.055, 0.0092)
+    first = seed_result(1, {5: -0.0093}, {13: 0.0071, 28: 0.050}, 0.061, 0.0045, {7: 0.31, 28: 0.66})
+    second = seed_result(2, {20: 0.0042}, {6: 0.0125}, 0.055, 0.0092, {3: 0.72, 11: 0.28})
     for seeds in ([first, second], [second, first]):
         figures = offset.summarise(seeds)
         expect(abs(figures["trimmed_offset_mv"] - 9.3) < 1e-9, f"worst residual, magnitude: {figures}")
@@ -281,8 +282,45 @@ def _():
         expect(abs(figures["trim_reach_mv"] - 55.0) < 1e-9, "least reach")
         expect(abs(figures["trim_largest_gap_mv"] - 9.2) < 1e-9, "largest gap")
         expect(abs(figures["trim_gap_over_step"] - 2.3) < 1e-9, "gap over the one-bit step")
+        expect(abs(figures["half_step_over_bit0_min"] - 0.28) < 1e-9, f"least half step: {figures}")
+        expect(abs(figures["half_step_over_bit0_max"] - 0.72) < 1e-9, f"largest half step: {figures}")
     expect_raises(offset.OffsetError, offset.summarise, [])
+    short = seed_result(1, {}, {}, 0.06, 0.004)
+    del short["half_steps"][4]
+    expect_raises(offset.OffsetError, offset.summarise, [short, second])
     expect_raises(offset.OffsetError, offset.summarise, [seed_result(1, {}, {}, 0.06, 0.004) | {"gap": (0.004, 0.0, 1, 1)}])
+
+
+def half_step_inputs(shift, bit0_plus=0.004, bit0_minus=-0.006, scale=(1.5, 0.5)):
+    """Trips and scales of 29 comparators whose calibration trip lies shift above the mission trip."""
+    trips = {c: (0.05 * (c % 7 - 3), 0.05 * (c % 7 - 3) + shift) for c in range(29)}
+    return trips, {c: scale for c in range(29)}, {1: bit0_plus, -1: bit0_minus, 16: 0.064, -16: -0.096}
+
+
+@case("calibration shift in bit-0 steps: known answer, sign, garbled input")
+def _():
+    # bit 0 of each comparator: (1.5 * 4 + 0.5 * 6) / 2 = 4.5 mV, 6 mV up and 3 mV down
+    ratios = offset.half_steps(*half_step_inputs(0.00225))
+    expect(len(ratios) == 29 and all(abs(ratio - 0.5) < 1e-9 for ratio in ratios.values()), f"half a step: {ratios}")
+    ratios = offset.half_steps(*half_step_inputs(0.0045))
+    expect(all(abs(ratio - 1.0) < 1e-9 for ratio in ratios.values()), "a whole step reads twice as much")
+    ratios = offset.half_steps(*half_step_inputs(-0.00225))
+    expect(all(abs(ratio + 0.5) < 1e-9 for ratio in ratios.values()), "a calibration trip below the mission trip")
+    trips, scales, shifts = half_step_inputs(0.00225)
+    trips[9] = (trips[9][0], trips[9][0] + 0.0045)
+    ratios = offset.half_steps(trips, scales, shifts)
+    expect(abs(ratios[9] - 1.0) < 1e-9 and abs(ratios[8] - 0.5) < 1e-9, "each comparator on its own")
+    expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(0.00225, bit0_plus=-0.004, bit0_minus=0.006))
+    expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(0.00225, bit0_plus=0.0))
+    expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(float("nan")))
+    expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(0.00225, scale=(-1.5, -0.5)))
+    trips, scales, shifts = half_step_inputs(0.00225)
+    del trips[28]
+    expect_raises(offset.OffsetError, offset.half_steps, trips, scales, shifts)
+    trips, scales, shifts = half_step_inputs(0.00225)
+    del scales[0]
+    expect_raises(offset.OffsetError, offset.half_steps, trips, scales, shifts)
+    expect_raises(offset.OffsetError, offset.half_steps, trips, scales, {16: 0.064, -16: -0.096})
 
 
 @case("trip deck includes, seed and units")
