@@ -106,17 +106,18 @@ def measure_trained(env, folder, vdd, seed, codes, taps):
 def half_steps(trips, scales, shifts):
     """Calibration trip less mission trip of each comparator, in its own bit-0 steps.
 
-    A comparator's bit-0 step is the mean of the reference comparator's steps at +1 and -1, each
-    times the comparator's trim scale on that side.
+    A comparator's bit-0 step is the reference comparator's shift at code +1 times the comparator's
+    positive trim scale. Code 0 shares the positive sign select, and the step from it to -1 also
+    holds the difference between the two selects, so that side is not used.
     """
-    if not (shifts.get(1, 0.0) > 0.0 > shifts.get(-1, 0.0)):
-        raise OffsetError(f"reference bit-0 steps {shifts.get(1)} and {shifts.get(-1)} V do not raise and lower the trip")
+    if not shifts.get(1, 0.0) > 0.0:
+        raise OffsetError(f"the reference shift at code +1 is {shifts.get(1)} V, where it must raise the trip")
     ratios = {}
     for c in range(blocks.DETECTOR + 1):
         if c not in trips or c not in scales:
             raise OffsetError(f"comparator {c} has no calibration trip or trim scale")
-        (mission, calibration), (plus, minus) = trips[c], scales[c]
-        bit0 = (plus * shifts[1] - minus * shifts[-1]) / 2
+        (mission, calibration), (plus, _) = trips[c], scales[c]
+        bit0 = plus * shifts[1]
         if not math.isfinite(calibration - mission) or not bit0 > 0.0:
             raise OffsetError(f"comparator {c}: shift {calibration - mission} V over a bit-0 step of {bit0} V")
         ratios[c] = (calibration - mission) / bit0

@@ -291,7 +291,7 @@ def _():
     expect_raises(offset.OffsetError, offset.summarise, [seed_result(1, {}, {}, 0.06, 0.004) | {"gap": (0.004, 0.0, 1, 1)}])
 
 
-def half_step_inputs(shift, bit0_plus=0.004, bit0_minus=-0.006, scale=(1.5, 0.5)):
+def half_step_inputs(shift, bit0_plus=0.004, bit0_minus=-0.009, scale=(1.5, 0.5)):
     """Trips and scales of 29 comparators whose calibration trip lies shift above the mission trip."""
     trips = {c: (0.05 * (c % 7 - 3), 0.05 * (c % 7 - 3) + shift) for c in range(29)}
     return trips, {c: scale for c in range(29)}, {1: bit0_plus, -1: bit0_minus, 16: 0.064, -16: -0.096}
@@ -299,28 +299,30 @@ def half_step_inputs(shift, bit0_plus=0.004, bit0_minus=-0.006, scale=(1.5, 0.5)
 
 @case("calibration shift in bit-0 steps: known answer, sign, garbled input")
 def _():
-    # bit 0 of each comparator: (1.5 * 4 + 0.5 * 6) / 2 = 4.5 mV, 6 mV up and 3 mV down
-    ratios = offset.half_steps(*half_step_inputs(0.00225))
+    # bit 0 of each comparator is 1.5 * 4 = 6 mV; the step to -1 holds the sign select's own shift
+    ratios = offset.half_steps(*half_step_inputs(0.003))
     expect(len(ratios) == 29 and all(abs(ratio - 0.5) < 1e-9 for ratio in ratios.values()), f"half a step: {ratios}")
-    ratios = offset.half_steps(*half_step_inputs(0.0045))
+    ratios = offset.half_steps(*half_step_inputs(0.006))
     expect(all(abs(ratio - 1.0) < 1e-9 for ratio in ratios.values()), "a whole step reads twice as much")
-    ratios = offset.half_steps(*half_step_inputs(-0.00225))
+    ratios = offset.half_steps(*half_step_inputs(-0.003))
     expect(all(abs(ratio + 0.5) < 1e-9 for ratio in ratios.values()), "a calibration trip below the mission trip")
-    trips, scales, shifts = half_step_inputs(0.00225)
-    trips[9] = (trips[9][0], trips[9][0] + 0.0045)
+    ratios = offset.half_steps(*half_step_inputs(0.003, scale=(0.5, 1.5)))
+    expect(all(abs(ratio - 1.5) < 1e-9 for ratio in ratios.values()), "the positive scale, not the negative one")
+    trips, scales, shifts = half_step_inputs(0.003)
+    trips[9] = (trips[9][0], trips[9][0] + 0.006)
     ratios = offset.half_steps(trips, scales, shifts)
     expect(abs(ratios[9] - 1.0) < 1e-9 and abs(ratios[8] - 0.5) < 1e-9, "each comparator on its own")
-    expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(0.00225, bit0_plus=-0.004, bit0_minus=0.006))
-    expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(0.00225, bit0_plus=0.0))
+    expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(0.003, bit0_plus=-0.004))
+    expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(0.003, bit0_plus=0.0))
     expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(float("nan")))
-    expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(0.00225, scale=(-1.5, -0.5)))
-    trips, scales, shifts = half_step_inputs(0.00225)
+    expect_raises(offset.OffsetError, offset.half_steps, *half_step_inputs(0.003, scale=(-1.5, 0.5)))
+    trips, scales, shifts = half_step_inputs(0.003)
     del trips[28]
     expect_raises(offset.OffsetError, offset.half_steps, trips, scales, shifts)
-    trips, scales, shifts = half_step_inputs(0.00225)
+    trips, scales, shifts = half_step_inputs(0.003)
     del scales[0]
     expect_raises(offset.OffsetError, offset.half_steps, trips, scales, shifts)
-    expect_raises(offset.OffsetError, offset.half_steps, trips, scales, {16: 0.064, -16: -0.096})
+    expect_raises(offset.OffsetError, offset.half_steps, trips, scales, {-1: -0.009, 16: 0.064, -16: -0.096})
 
 
 @case("trip deck includes, seed and units")

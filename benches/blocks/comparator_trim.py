@@ -60,7 +60,8 @@ def trip_control(codes, step, vdd, calibration=False):
     """Bisection on the differential input; the decision is the latch output after the last cycle.
 
     With calibration the trip at code 0 is searched once more with cal_en high, the signal then
-    reaching the gates through the calibration switches.
+    reaching the gates through the calibration switches. The half step is taken over the step from
+    code 0 to +1, which shares its sign select, because code 0 lies off the middle of codes -1 and +1.
     """
     stop = FIRST_EDGE + (CYCLES - 1) * PERIOD + 0.3 * PERIOD
     searches = [(code, f"trip_code{code:+d}") for code in codes]
@@ -146,13 +147,13 @@ def main():
                 if code:
                     print(f"shift_code{code:+d}_mv = {(trips[code] - trips[0]) * 1e3:.3f}")
         if arguments.calibration:
-            if "trip_cal" not in values or not {0, 1, -1} <= set(trips):
-                print("comparator_trim: the half step needs codes 0, +1 and -1 and the calibration trip",
-                      file=sys.stderr)
+            if "trip_cal" not in values or not {0, 1} <= set(trips) or not trips[1] > trips[0]:
+                print("comparator_trim: the half step needs the calibration trip and codes 0 and +1, "
+                      "with +1 above 0", file=sys.stderr)
                 return 1
             half_step = values["trip_cal"] - trips[0]
             print(f"half_step_mv = {half_step * 1e3:.3f}")
-            print(f"half_step_over_bit0 = {half_step / ((trips[1] - trips[-1]) / 2):.3f}")
+            print(f"half_step_over_bit0 = {half_step / (trips[1] - trips[0]):.3f}")
     print(f"cpu_s = {seconds:.1f}")
     return 0
 
