@@ -57,8 +57,8 @@ nlat_pp latp latn avdd avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 25, 4)}
 nlat_pn latn latp avdd avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 26, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ matches nlat_pp
 
 * reset
-nreset_intp intp clk avdd avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 27, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ recharges the trim units as well, 2 fins left 0.1 v on intp at code 31 (tt) with 0.85 ff units
-nreset_intn intn clk avdd avdd pmos_lvt l=20n nfin=6 delvtrand={mm_vt(unit, 28, 6)} asej={jn_a(6, 1, 0)} adej={jn_a(6, 1, 1)} psej={jn_p(6, 1, 0)} pdej={jn_p(6, 1, 1)} $ matches nreset_intp
+nreset_intp intp clk avdd avdd pmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 27, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ recharges 31 units of 0.8 ff as well, within 12 mv of the supply at code 31 (ss, doubled wire load)
+nreset_intn intn clk avdd avdd pmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 28, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ matches nreset_intp
 nreset_latp latp clk avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 29, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ same recovery as the integrating nodes
 nreset_latn latn clk avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 30, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ matches nreset_latp
 
@@ -79,48 +79,53 @@ ntrs_inv_p trs_bar trs avdd avdd pmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 36
 * half step in calibration
 * the sar ends on the lowest code whose trip lies above its input, which left up to a whole step.
 * a trip raised by about half a step in calibration centres the mission trip on its threshold.
-ctrim_half intp plate_half {0.12f*cscale} $ 0.1 ff raised the calibration trip by 0.4 of a bit-0 step at ss and ff
-nhalf plate_half cal_en vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 65, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ on only in calibration
-ctrim_half_dummy intn plate_half_dummy {0.12f*cscale} $ the same floating load on intn, so mission stays balanced
-nhalf_dummy plate_half_dummy vss vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 66, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ always off, matches nhalf
+* the pair below is a half-size copy of the bit-0 pair that cal_en switches as tr0 does at a
+* positive code. the intn plate must join its floating foot too, because that takes back part
+* of every code's step.
+ctrim_half intp plate_half {0.36f*cscale} $ 0.45 of a unit, because one-fin switches charge it faster than half a unit cell; 0.50 of a bit-0 step at ff and 0.53 at ss, both with doubled wire load
+nhalf plate_half cal_en foot_half vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 65, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ one fin, as in a unit cell
+nhalf_side foot_half avdd vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 67, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ always on, as the sign switch of a positive code
+ctrim_half_dummy intn plate_half_dummy {0.36f*cscale} $ matches ctrim_half
+nhalf_dummy plate_half_dummy cal_en foot_half_dummy vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 66, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ matches nhalf
+nhalf_dummy_side foot_half_dummy vss vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 68, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ always off, as the sign switch of the unselected side
 
-* trim bit 0
-ctrim_p0 intp plate_p0 {0.4f*cscale} $ one unit of 0.4 ff, 3.9 mv at ff and 5.8 mv at ss; the degenerated pairs need less than half the old 0.85 ff
+* trim bit 0, one unit of 0.8 ff, 2.5 mv at ff with doubled wire load, where the steps are smallest
+ctrim_p0 intp plate_p0 {0.8f*cscale}
 nbit_p0 plate_p0 tr0 foot_p0 vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 37, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ one fin a unit cell
 nside_p0 foot_p0 trs_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 38, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ in series with the bit switch, selects the side by the sign
-ctrim_n0 intn plate_n0 {0.4f*cscale} $ one unit of 0.4 ff, 3.9 mv at ff and 5.8 mv at ss; the degenerated pairs need less than half the old 0.85 ff
+ctrim_n0 intn plate_n0 {0.8f*cscale}
 nbit_n0 plate_n0 tr0 foot_n0 vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 39, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ one fin a unit cell
 nside_n0 foot_n0 trs vss vss nmos_lvt l=20n nfin=1 delvtrand={mm_vt(unit, 40, 1)} asej={jn_a(1, 1, 0)} adej={jn_a(1, 1, 1)} psej={jn_p(1, 1, 0)} pdej={jn_p(1, 1, 1)} $ in series with the bit switch, selects the side by the sign
 
-* trim bit 1
-ctrim_p1 intp plate_p1 {0.8f*cscale} $ two units, 7.8 mv at ff
+* trim bit 1, two units
+ctrim_p1 intp plate_p1 {1.6f*cscale}
 nbit_p1 plate_p1 tr1 foot_p1 vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 41, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ one fin a unit cell
 nside_p1 foot_p1 trs_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 42, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ in series with the bit switch, selects the side by the sign
-ctrim_n1 intn plate_n1 {0.8f*cscale} $ two units, 7.8 mv at ff
+ctrim_n1 intn plate_n1 {1.6f*cscale}
 nbit_n1 plate_n1 tr1 foot_n1 vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 43, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ one fin a unit cell
 nside_n1 foot_n1 trs vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 44, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ in series with the bit switch, selects the side by the sign
 
-* trim bit 2
-ctrim_p2 intp plate_p2 {1.6f*cscale} $ four units
+* trim bit 2, four units
+ctrim_p2 intp plate_p2 {3.2f*cscale}
 nbit_p2 plate_p2 tr2 foot_p2 vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 45, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ one fin a unit cell
 nside_p2 foot_p2 trs_bar vss vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 46, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ in series with the bit switch, selects the side by the sign
-ctrim_n2 intn plate_n2 {1.6f*cscale} $ four units
+ctrim_n2 intn plate_n2 {3.2f*cscale}
 nbit_n2 plate_n2 tr2 foot_n2 vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 47, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ one fin a unit cell
 nside_n2 foot_n2 trs vss vss nmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 48, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ in series with the bit switch, selects the side by the sign
 
-* trim bit 3
-ctrim_p3 intp plate_p3 {3.2f*cscale} $ eight units
+* trim bit 3, eight units
+ctrim_p3 intp plate_p3 {6.4f*cscale}
 nbit_p3 plate_p3 tr3 foot_p3 vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 49, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ one fin a unit cell
 nside_p3 foot_p3 trs_bar vss vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 50, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ in series with the bit switch, selects the side by the sign
-ctrim_n3 intn plate_n3 {3.2f*cscale} $ eight units
+ctrim_n3 intn plate_n3 {6.4f*cscale}
 nbit_n3 plate_n3 tr3 foot_n3 vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 51, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ one fin a unit cell
 nside_n3 foot_n3 trs vss vss nmos_lvt l=20n nfin=8 delvtrand={mm_vt(unit, 52, 8)} asej={jn_a(8, 1, 0)} adej={jn_a(8, 1, 1)} psej={jn_p(8, 1, 0)} pdej={jn_p(8, 1, 1)} $ in series with the bit switch, selects the side by the sign
 
-* trim bit 4
-ctrim_p4 intp plate_p4 {6.4f*cscale} $ sixteen units, 58 mv at ff; code 31 reaches 102 mv at ff and 144 mv at ss
+* trim bit 4, sixteen units; code 31 reaches 73 mv at ff with doubled wire load, above the 61 mv of 4.5 sigma
+ctrim_p4 intp plate_p4 {12.8f*cscale}
 nbit_p4 plate_p4 tr4 foot_p4 vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 53, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ one fin a unit cell
 nside_p4 foot_p4 trs_bar vss vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 54, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ in series with the bit switch, selects the side by the sign
-ctrim_n4 intn plate_n4 {6.4f*cscale} $ sixteen units, 58 mv at ff; code 31 reaches 102 mv at ff and 144 mv at ss
+ctrim_n4 intn plate_n4 {12.8f*cscale}
 nbit_n4 plate_n4 tr4 foot_n4 vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 55, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ one fin a unit cell
 nside_n4 foot_n4 trs vss vss nmos_lvt l=20n nfin=16 delvtrand={mm_vt(unit, 56, 16)} asej={jn_a(16, 1, 0)} adej={jn_a(16, 1, 1)} psej={jn_p(16, 1, 0)} pdej={jn_p(16, 1, 1)} $ in series with the bit switch, selects the side by the sign
 
@@ -160,8 +165,10 @@ cw_intn intn vss {cwire}
 cw_latp latp vss {cwire}
 cw_latn latn vss {cwire}
 cw_trs_bar trs_bar vss {cwire}
-cw_plate_half plate_half vss {cwire}
-cw_plate_half_dummy plate_half_dummy vss {cwire}
+cw_plate_half plate_half vss {cwire/2}
+cw_foot_half foot_half vss {cwire/2}
+cw_plate_half_dummy plate_half_dummy vss {cwire/2}
+cw_foot_half_dummy foot_half_dummy vss {cwire/2}
 cw_plate_p0 plate_p0 vss {cwire}
 cw_foot_p0 foot_p0 vss {cwire}
 cw_plate_n0 plate_n0 vss {cwire}
