@@ -39,9 +39,10 @@ MAX_STEP = "2p"
 # solver pace
 # a trip deck needs its short step only from the rising edge to the end of regeneration (the
 # latches switch up to 125 ps after the source edge at ss) and through the reset after the falling
-# edge. Each window is (start, end, pace frequency) about the source edge.
+# edge. Each window is (start, end, pace frequency) about the source edge. With 0.8 fF trim units a
+# latch at code +-16 still switched 156 ps after the edge at tt, so the first window runs to 200 ps.
 PACED_MAX_STEP = "20p"
-PACE_WINDOWS = [(-15e-12, 135e-12, 65e9), (240e-12, 340e-12, 65e9)]
+PACE_WINDOWS = [(-15e-12, 200e-12, 65e9), (240e-12, 340e-12, 65e9)]
 PACE_RAMP = 10e-12
 PACE_PHASES = 3
 PHASE_LEAD = 100e-12
