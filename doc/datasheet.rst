@@ -60,17 +60,18 @@ differential threshold is (k − 3) × 50 mV.
 ``rx_comparator`` is a four-input StrongARM. Each of its four input devices has its own clocked
 tail, a stack of two 6-fin devices, and 3 kΩ joins the sources of each pair, so both pairs stay
 linear past ±175 mV. The outputs are buffered and both low in reset. A 6-bit sign-magnitude trim
-hangs binary unit cells of 0.4 fF on the integrating nodes, and a positive code raises the trip
-voltage. The signal gates sit behind 4-fin transmission gates, and ``cal_en`` hands them from the
-CTLE output to the comparator's own taps (CALP, CALN), so each comparator is trimmed at its own
-threshold. A code moves the trip at ±150 mV up to 30 % further than at zero threshold, so a trim
-found at zero threshold did not hold at the outer thresholds. In calibration 0.12 fF more on the
-positive integrating node raises the trip by roughly half a bit-0 step (0.1 fF gave 0.4 of a step at
-ss and ff in ``benches/blocks/comparator_levels.py``), so the SAR, which ends on the code just above
-the trip, leaves the mission trip within about half a step of its threshold. ``rx_sr_latch`` holds
-each decision for the whole 500 ps cycle. Each slice has one ``rx_clock_buffer``, and a fifth buffer
-on phase 270 gives the logic its ``clk_2g``, which puts both capture edges near the middle of the
-latch outputs' valid windows.
+hangs binary unit cells of 0.8 fF on the integrating nodes, and a positive code raises the trip
+voltage. The integrating-node reset has 12 fins, so that at code 31 it recharges the node to within
+12 mV of the supply at ss with doubled wire load. The signal gates sit behind 4-fin transmission
+gates, and ``cal_en`` hands them from the CTLE output to the comparator's own taps (CALP, CALN), so
+each comparator is trimmed at its own threshold. A code moves the trip at ±150 mV up to 30 % further
+than at zero threshold, so a trim found at zero threshold did not hold at the outer thresholds. In
+calibration a smaller copy of the bit-0 cell pair (0.36 fF, one-fin switches, half the plate strap)
+is switched as code +1 switches bit 0, which raises the trip by about half a bit-0 step, so the SAR,
+which ends on the code just above the trip, leaves the mission trip within about half a step of its
+threshold. ``rx_sr_latch`` holds each decision for the whole 500 ps cycle. Each slice has one
+``rx_clock_buffer``, and a fifth buffer on phase 270 gives the logic its ``clk_2g``, which puts both
+capture edges near the middle of the latch outputs' valid windows.
 
 Every transistor carries a threshold offset drawn from a fixed seed with sigma
 ``sigvt_fin``/√nfin, and each block instance has its own draws, so a block simulated on its own
@@ -84,13 +85,17 @@ has the same devices as in the whole lane.
      - ss
      - ff
    * - Comparator trim, code ±31 (comparator 3, nominal)
-     - 126.9 / −128.8 mV
-     - 144.2 / −147.0 mV
-     - 102.2 / −103.3 mV
+     - 128.7 / −130.2 mV
+     - 138.3 / −141.3 mV
+     - 106.3 / −107.3 mV
    * - Comparator trim, code ±1
-     - 5.0 / −6.4 mV
-     - 5.8 / −8.1 mV
-     - 3.9 / −4.7 mV
+     - 5.0 / −6.3 mV
+     - 5.6 / −8.3 mV
+     - 4.0 / −4.9 mV
+   * - Calibration half step, in steps from code 0 to +1
+     - 0.47
+     - 0.51
+     - 0.44
    * - CTLE offset DAC reach, nominal
      - 77.4 mV
      - 65.6 mV
@@ -101,9 +106,12 @@ has the same devices as in the whole lane.
      -
 
 The trim figures come from ``benches/blocks/comparator_trim.py`` and the CTLE DAC from
-``benches/blocks/ctle_offset.py``, each at the corner named. The trim figures were measured before
-the calibration switches were put in front of the signal gates and have not been rerun since. The
-reach and gap of this cut, from the ``offset`` bench, are under Results.
+``benches/blocks/ctle_offset.py``, each at the corner named. The trim figures are from
+``comparator_trim.py --calibration`` on the 0.8 fF cells with junction capacitance, and each shift
+is taken from the trip at code 0. Code 0 shares the positive sign select and lies off the middle of
+codes −1 and +1 (1.4 mV at ss), so the step to −1 is the larger. The clock-to-output figures
+predate the 0.8 fF cells and the 12-fin reset and were not rerun. The reach and gap of this cut, from the
+``offset`` bench, are under Results.
 
 Supply-noise detector
 ---------------------
