@@ -39,9 +39,10 @@ MAX_STEP = "2p"
 # solver pace
 # a trip deck needs its short step only from the rising edge to the end of regeneration (the
 # latches switch up to 125 ps after the source edge at ss) and through the reset after the falling
-# edge. Each window is (start, end, pace frequency) about the source edge.
+# edge. Each window is (start, end, pace frequency) about the source edge. With 0.8 fF trim units a
+# latch at code +-16 still switched 156 ps after the edge at tt, so the first window runs to 200 ps.
 PACED_MAX_STEP = "20p"
-PACE_WINDOWS = [(-15e-12, 135e-12, 65e9), (240e-12, 340e-12, 65e9)]
+PACE_WINDOWS = [(-15e-12, 200e-12, 65e9), (240e-12, 340e-12, 65e9)]
 PACE_RAMP = 10e-12
 PACE_PHASES = 3
 PHASE_LEAD = 100e-12
@@ -55,7 +56,9 @@ CTLE_OUTPUT_F = 117e-15
 COMPARATOR_INPUT_F = 3.9e-15
 SHARED_INPUTS = SLICES * LEVELS - 1
 SIGNAL_LOAD_F = CTLE_OUTPUT_F + SHARED_INPUTS * COMPARATOR_INPUT_F
-CLOCK_PIN_F = 2.6e-15
+# a lumped clock pin of 5.5 fF gives a lone deck's buffer the edge of its eight real pins (26.3 and
+# 29.7 ps at 5 and 6 fF against 28.0 ps real at tt, 38.4 and 43.4 against 40.3 ps at ss)
+CLOCK_PIN_F = 5.5e-15
 UNDECIDED_MARGIN = 0.2
 # a deck's second decision after the operating point once fell 0.45 mV on the wrong side of a trip,
 # so the first segment of a plan discards two
@@ -750,7 +753,8 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=N
     a bench which needs no common-mode terms still runs the decks that the lane runs, and takes them
     from the lane's runs.
 
-    Returns the ladder taps, the trips, the trim shifts, the slice 0 clock delay and the CPU seconds.
+    Returns the ladder taps, the trips, the trim shifts, the trim scales, the slice 0 clock delay and the
+    CPU seconds.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -825,7 +829,8 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=N
 
     # ripple, common-mode threshold, noise and jitter terms
     if not ripple_terms:
-        return {"taps": taps, "trips": trips, "shifts": shifts, "clock_delay": delay, "cpu_seconds": seconds}
+        return {"taps": taps, "trips": trips, "shifts": shifts, "scales": scales, "clock_delay": delay,
+                "cpu_seconds": seconds}
     bench, scaled = results["supply_bench"][0], results["supply_scaled"][0]
     write_supply(folder, "bench", bench, bench["logic_current"])
     write_supply(folder, "scaled", scaled, scaled["logic_current"])
@@ -839,7 +844,8 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=N
           f"noise {noise['comparator'] * 1e3:.3f} mV comparator, {noise['ctle'] * 1e3:.3f} mV CTLE over a "
           f"{noise['window'] * 1e12:.1f} ps window; buffer jitter {jitter_buffer * 1e15:.1f} fs", flush=True)
 
-    return {"taps": taps, "trips": trips, "shifts": shifts, "clock_delay": delay, "cpu_seconds": seconds}
+    return {"taps": taps, "trips": trips, "shifts": shifts, "scales": scales, "clock_delay": delay,
+            "cpu_seconds": seconds}
 
 
 # supply ripple, noise and jitter terms
