@@ -283,10 +283,58 @@ def _():
     expect(tail < 0.02, f"response has not settled, {tail * 100:.1f} % of the peak in the last 500 ps")
 
 
+def stub_deck(channel):
+    parts = ROOT / "benches" / "parts"
+    return (f"* passive channel {channel} into the termination\n"
+            f".include {parts / 'bench_tx.sp'}\n.include {parts / 'bench_channel.sp'}\n"
+            f".include {parts / 'bench_channel_stub.sp'}\n"
+            f"vpat pat 0 pwl(0 0 {PULSE_START:.4e} 0 {PULSE_START + PULSE_RAMP:.4e} 1 "
+            f"{PULSE_START + PULSE_WIDTH:.4e} 1 {PULSE_START + PULSE_WIDTH + PULSE_RAMP:.4e} 0)\n"
+            f"xtx pat txp txn bench_tx\nxch txp txn outp outn 0 {channel}\n"
+            "rp outp cm 50\nrn cm outn 50\nvcm cm 0 0.5\n"
+            f".control\nset wr_singlescale\nset wr_vecnames\ntran {TIME_STEP:g} {TRAN_STOP:g} 0 {TIME_STEP:g}\n"
+            f"let vout = v(outp) - v(outn)\nlinearize vout\nwrdata {channel}.txt vout\n.endc\n.end\n")
+
+
+def stub_echo(time, plain, stubbed):
+    """Where the stub's difference from the plain channel peaks after the plain peak, and how high."""
+    peak = int(plain.argmax())
+    difference = stubbed - plain
+    after = peak + int(np.argmax(difference[peak:]))
+    return {"delay": (after - peak) * TIME_STEP, "echo": difference[after] / plain[peak],
+            "dip": difference[peak] / plain[peak]}
+
+
+@case("stub echo one round trip after the main pulse", simulated=True)
+def _():
+    echo = simulation["stub_echo"]
+    print(f"# stub echo {echo['echo'] * 100:.1f} % of the peak {echo['delay'] * 1e12:.0f} ps after it, "
+          f"dip {echo['dip'] * 100:.1f} % at the peak")
+    # 200 ohm on 25 ohm takes 11 % at first and returns 2 x 25 / 225 of the pulse 140 ps later; the
+    # 11 % load on the falling main pulse moves the difference's peak about 13 ps later
+    expect(abs(echo["delay"] - 140e-12) <= 20e-12, f"echo {echo['delay'] * 1e12:.0f} ps after the peak")
+    expect(0.12 <= echo["echo"] <= 0.22, f"echo {echo['echo'] * 100:.1f} % of the peak")
+    expect(-0.16 <= echo["dip"] <= -0.06, f"dip {echo['dip'] * 100:.1f} % of the peak")
+
+
+def simulate_stub(folder):
+    waves = {}
+    for channel in ("bench_channel", "bench_channel_stub"):
+        deck = Path(folder) / f"{channel}.sp"
+        deck.write_text(stub_deck(channel))
+        run_ngspice(deck, folder)
+        samples = int(round(TRAN_STOP / TIME_STEP)) + 1
+        table = read_table(Path(folder) / f"{channel}.txt", ["time", "vout"], samples)
+        check_grid(table[:, 0], 0.0, TIME_STEP, "time")
+        waves[channel] = table[:, 1]
+    return {"stub_echo": stub_echo(table[:, 0], waves["bench_channel"], waves["bench_channel_stub"])}
+
+
 def main():
     with tempfile.TemporaryDirectory() as folder:
         try:
             simulation.update(simulate(folder))
+            simulation.update(simulate_stub(folder))
             failure = None
         except Exception as error:
             failure = f"{type(error).__name__}: {error}"
