@@ -443,12 +443,13 @@ LaneResult run_lane(const std::string& folder)
     std::vector<double> margins, model_margins, model_levels;
     std::vector<long> indices;
     double ctle_offset = context.blocks.ctle.output_offset(context.codes.gain_code, context.codes.ctle_offset);
-    for (const auto& bit : result.bits) {
+    for (auto& bit : result.bits) {
         margins.push_back(bit.margin);
         RippleState state = context.ripple.bench.at(bit.sample_time);
         double model_y = ctle_offset + state.gain_ratio * (bit.model_y - ctle_offset + state.delay_shift * bit.model_slope);
         double model_offset = bit.residual + context.common_mode.error(bit.comparator, state.cm_difference);
-        model_margins.push_back(offset_margin(bit.sent, model_y, bit.threshold, model_offset));
+        bit.model_margin = offset_margin(bit.sent, model_y, bit.threshold, model_offset);
+        model_margins.push_back(bit.model_margin);
         model_levels.push_back(model_y);
         indices.push_back(bit.index);
     }
@@ -529,13 +530,13 @@ void write_lane_bits(const std::string& folder, const LaneResult& result)
 {
     std::ofstream bits(folder + "/lane_bits.txt");
     std::ofstream levels(folder + "/lane_levels.txt");
-    bits << "# index sent decided y_mv t_sel_mv margin_mv sample_ps\n";
+    bits << "# index sent decided y_mv t_sel_mv margin_mv sample_ps level model_margin_mv\n";
     levels << "# index y_mv model_y_mv offset_mv, model_y from the superposed pulses and CTLE offset alone\n";
     char line[200];
     for (const auto& bit : result.bits) {
-        std::snprintf(line, sizeof line, "%ld %d %d %.3f %.3f %.3f %.3f\n", bit.index, bit.sent, bit.decided,
+        std::snprintf(line, sizeof line, "%ld %d %d %.3f %.3f %.3f %.3f %d %.3f\n", bit.index, bit.sent, bit.decided,
                       bit.y / millivolt, bit.threshold / millivolt, bit.margin / millivolt,
-                      bit.sample_time / picosecond);
+                      bit.sample_time / picosecond, bit.comparator % levels_per_slice, bit.model_margin / millivolt);
         bits << line;
         std::snprintf(line, sizeof line, "%ld %.3f %.3f %.3f\n", bit.index, bit.y / millivolt,
                       bit.model_y / millivolt, bit.offset / millivolt);

@@ -67,6 +67,7 @@ struct BitRecord {
     double model_slope = 0;
     double residual = 0;
     int comparator = 0;
+    double model_margin = 0;
 };
 
 // Sampling phase of the bench clocks that puts a comparator clock edge at tau after the start of

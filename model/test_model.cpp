@@ -1302,6 +1302,25 @@ void test_lane_end_to_end()
     check_near(lane.margin.value, analytic_margin(), 1e-3, "lane margin against the analytic one");
     check_near(lane.model_margin, lane.margin.value, 0.01e-3, "model margin on the same bits equals the lane's");
     check_near(lane.model_margin_error_pct, 0, 0.01, "lane model error near zero");
+    double least_model = lane.bits.front().model_margin;
+    for (const auto& bit : lane.bits)
+        least_model = std::min(least_model, bit.model_margin);
+    check_near(least_model, lane.model_margin, 1e-12, "each bit keeps the model margin that the least is taken from");
+    write_lane_bits(folder, lane);
+    {
+        std::ifstream written(folder + "/lane_bits.txt");
+        std::string line;
+        std::getline(written, line);
+        std::getline(written, line);
+        std::istringstream fields(line);
+        std::vector<double> values;
+        for (double value; fields >> value;)
+            values.push_back(value);
+        const BitRecord& first = lane.bits.front();
+        check(values.size() == 9 && values[7] == first.comparator % levels_per_slice &&
+                  std::fabs(values[8] - first.model_margin / millivolt) < 1e-3,
+              "lane_bits.txt gives each bit its comparator level and model margin");
+    }
     check(lane.y_error_rms < 0.01e-3 && std::fabs(lane.y_error_worst) < 0.02e-3, "lane y error near zero");
     check_near(lane.supply_ripple, 0.030, 0.01e-3, "lane supply ripple");
     check_near(lane.pad_mean, 0.100, 0.01e-3, "lane pad mean");
