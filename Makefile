@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 LANE_RUN = build/signoff/rx.sim.lane/spec/lane/tt
 
-.PHONY: all model lane lane-late test unit-tests tables clean wire2x wire2x-sims wire2x-table
+.PHONY: all model lane lane-late lane-dfe test unit-tests tables clean wire2x wire2x-sims wire2x-table
 
 all: model
 
@@ -24,6 +24,15 @@ lane-late: model
 	$(SIGNOFF) sim sweeps/rx_records.toml lane_late --corner tt --out $(LANE_LATE_OUT) > build/lane_late_tt.log 2>&1 & \
 	  sim=$$!; tail --pid=$$sim -n +1 -F $(LANE_LATE_OUT)/spec/lane_late/tt/command.log 2>/dev/null; \
 	  wait $$sim; status=$$?; cat build/lane_late_tt.log; exit $$status
+
+# recorded run of the lane at tt on a channel with a package stub, where the DFE's +-50 mV comparators
+# decide bits, outside CI
+LANE_DFE_OUT = build/lane_dfe
+lane-dfe: model
+	mkdir -p build
+	$(SIGNOFF) sim sweeps/rx_records.toml lane_dfe --corner tt --out $(LANE_DFE_OUT) > build/lane_dfe_tt.log 2>&1 & \
+	  sim=$$!; tail --pid=$$sim -n +1 -F $(LANE_DFE_OUT)/spec/lane_dfe/tt/command.log 2>/dev/null; \
+	  wait $$sim; status=$$?; cat build/lane_dfe_tt.log; exit $$status
 
 unit-tests: model
 	bash tests/run_unit_tests.sh

@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import functools
+import math
 import os
 import re
 import resource
@@ -72,6 +73,7 @@ GAIN_CODES = range(8)
 CHARACTERISATION_DETECTOR_CODE = 40
 RECORDED_PHASE = ROOT / "benches" / "lane_phase.txt"
 MISMATCH = "circuits/mismatch.sp"
+CHANNEL = "bench_channel"
 LEVELS = ["circuits/rx_slice.sp", "circuits/rx_detector.sp", "circuits/rx_front_end.sp"]
 PARTS = ["benches/parts/bench_tx.sp", "benches/parts/bench_channel.sp",
          "benches/parts/bench_supply.sp", "benches/parts/bench_clocks.sp", "benches/parts/bench_refs.sp"]
@@ -266,9 +268,22 @@ def read_codes(path):
             "train_ui": integer("train_ui", 0, 1 << 40), "train_error": integer("train_error", 0, 15)}
 
 
+def channel_part(name):
+    """The bench part of a channel other than the project's own, which may instantiate bench_channel."""
+    if name == CHANNEL:
+        return []
+    path = ROOT / "benches" / "parts" / f"{name}.sp"
+    if not re.fullmatch(r"bench_channel_\w+", name) or not path.is_file():
+        raise LaneError(f"channel {name} is not a bench part benches/parts/bench_channel_*.sp")
+    if not re.search(rf"^\.subckt\s+{name}\s", path.read_text(), re.MULTILINE | re.IGNORECASE):
+        raise LaneError(f"{path.name} defines no subcircuit {name}")
+    return [path]
+
+
 def includes(env):
     lines = [f".include {env['header']}", f".include {ROOT / MISMATCH}", f".include {env['netlist']}"]
     lines += [f".include {ROOT / path}" for path in LEVELS + PARTS]
+    lines += [f".include {path}" for path in channel_part(env.get("channel", CHANNEL))]
     lines += [f".param mismatch_seed={MISMATCH_SEED}"]
     return "\n".join(lines) + "\n"
 
@@ -292,10 +307,10 @@ def front_end(codes):
     return "\n".join(lines) + "\n"
 
 
-def bench(pattern, phase_ps, clocks_running):
+def bench(pattern, phase_ps, clocks_running, channel=None):
     lines = [pwl_source("vpat", "pat", pattern_pwl(pattern)),
              "xtx pat txp txn bench_tx",
-             "xch txp txn padp padn 0 bench_channel",
+             f"xch txp txn padp padn 0 {channel or CHANNEL}",
              "xsup avdd 0 bench_supply",
              "xref vrefh vrefl vdeth vdetl ibias 0 bench_refs"]
     if clocks_running:
@@ -317,7 +332,7 @@ def transient(stop, max_step):
 
 def pulse_deck(env, gain_code, stop, max_step):
     return (f"* pulse response, gain code {gain_code}, maximum step {max_step}\n" + includes(env) +
-            bench([1], 0, False) + front_end(static_codes(gain_code)) + transient(stop, max_step) +
+            bench([1], 0, False, env.get("channel")) + front_end(static_codes(gain_code)) + transient(stop, max_step) +
             "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata pulse_raw.txt vdiff\necho DONE\n.endc\n.end\n")
 
 
@@ -329,14 +344,14 @@ def fit_deck(env, gain_code, phase_ps, max_step):
     bits = fit_bits()
     levels = [1.0 if bit else -1.0 for bit in bits]
     return (f"* pulse fit run, gain code {gain_code}, full-swing PRBS9 with the clocks at phase {phase_ps:g} ps\n" +
-            includes(env) + bench(levels, phase_ps, True) + front_end(static_codes(gain_code)) +
+            includes(env) + bench(levels, phase_ps, True, env.get("channel")) + front_end(static_codes(gain_code)) +
             transient(TX_START + len(bits) * UI, max_step) +
             "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata pulse_raw.txt vdiff\necho DONE\n.endc\n.end\n")
 
 
 def chars_deck(env, max_step=MAX_STEP):
     stop = CLOCK_START + 4e-9
-    return ("* clock delay and ladder taps\n" + includes(env) + bench([], 0, True) +
+    return ("* clock delay and ladder taps\n" + includes(env) + bench([], 0, True, env.get("channel")) +
             front_end(static_codes(3)) + transient(stop, max_step) +
             "let src = v(xclk.source0)\nlet cks = v(xfe.cks0)\n"
             "let t0 = v(vrefl)\nlet t1 = v(xfe.t1)\nlet t2 = v(xfe.t2)\nlet t3 = v(xfe.t3)\n"
@@ -364,7 +379,7 @@ def lane_deck(env, bits, phase_ps, codes, max_step=MAX_STEP):
              "let ibias = v(ibias)"]
     levels = [1.0 if bit else -1.0 for bit in bits]
     return ("* ilmora lane, PRBS7 through channel and transistor front end\n" + includes(env) +
-            bench(levels, phase_ps, True) + front_end(codes) + transient(stop, max_step) +
+            bench(levels, phase_ps, True, env.get("channel")) + front_end(codes) + transient(stop, max_step) +
             "\n".join(lets) + "\n" + f"wrdata lane.dat {' '.join(LANE_COLUMNS)}\necho DONE\n.endc\n.end\n")
 
 
@@ -733,15 +748,33 @@ def run_model(binary, folder, phase_ps=None):
     return result.stdout
 
 
-def model_stage(folder, corner, stage, phase_move_ps=0.0, fit=None):
+def picked_phase(folder):
+    """The phase that the model picks at the peak of its pulses, where no phase is given to it."""
+    picked = read_figures(run_model(model_binary(), folder)).get("phase_ps")
+    if picked is None:
+        raise LaneError("the model printed no phase_ps")
+    try:
+        phase = float(picked)
+    except ValueError:
+        raise LaneError(f"the model printed phase_ps = {picked}") from None
+    if not 0 <= phase < round(UI * 1e12):
+        raise LaneError(f"the model picked phase {phase:g} ps, outside one UI")
+    return phase
+
+
+def model_stage(folder, corner, stage, phase_move_ps=0.0, fit=None, phase_ps=None):
     """Trains the model at the recorded phase moved by phase_move_ps, and prints its figures.
 
     fit(code), when given, replaces the pulse of the trained gain code by its fitted one, and the model
     trains again, up to PULSE_FIT_CODES codes. Returns the codes and the fit of the code trained last.
+    A phase_ps given takes the place of the recorded phase.
     """
     binary = model_binary()
     recorded = recorded_phase()
-    if corner == "tt":
+    if phase_ps is not None:
+        print(f"# note: sampled at phase {phase_ps:g} ps, which the model picks on this channel, "
+              f"not at the recorded {recorded:g} ps", flush=True)
+    elif corner == "tt":
         picked = read_figures(run_model(binary, folder)).get("phase_ps")
         if picked is None:
             raise LaneError("the model printed no phase_ps")
@@ -751,7 +784,8 @@ def model_stage(folder, corner, stage, phase_move_ps=0.0, fit=None):
                   f"{move:+g} ps away")
     if phase_move_ps:
         print(f"# note: phase moved {phase_move_ps:+g} ps from the recorded {recorded:g} ps", flush=True)
-    phase_ps = moved_phase(recorded, phase_move_ps)
+    if phase_ps is None:
+        phase_ps = moved_phase(recorded, phase_move_ps)
     text = run_model(binary, folder, phase_ps)
     fits = {}
     while fit:
@@ -821,6 +855,90 @@ def write_segments(folder, plan):
     (folder / "segments.txt").write_text("\n".join(lines) + "\n")
 
 
+LADDER_STEP_MV = 50.0
+BIT_COLUMNS = ["index", "sent", "decided", "y_mv", "t_sel_mv", "margin_mv", "sample_ps", "level", "model_margin_mv"]
+
+
+def dfe_steps(codes):
+    """Ladder steps from the centre comparator that the DFE codes select, over the four histories."""
+    return sorted({min(3, max(-3, step)) for step in (codes["dfe_sum"], -codes["dfe_sum"],
+                                                      codes["dfe_diff"], -codes["dfe_diff"])})
+
+
+def dfe_selects_first_step(codes):
+    """The run's DFE codes must put some bits on the +-50 mV comparators, or the run shows nothing."""
+    print(f"dfe_sum = {codes['dfe_sum']}\ndfe_diff = {codes['dfe_diff']}", flush=True)
+    steps = dfe_steps(codes)
+    if -1 not in steps:
+        raise LaneError(f"training left the DFE codes at sum {codes['dfe_sum']} and difference {codes['dfe_diff']}, "
+                        "so the +-50 mV comparators decide no bit and the lane is not run")
+    return steps
+
+
+def read_bits(path):
+    """Rows of lane_bits.txt as dicts, every column present and numeric, levels 0 to 6."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LaneError(f"{path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.split("\n"), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != len(BIT_COLUMNS):
+            raise LaneError(f"{path} line {number}: {len(words)} columns, not {len(BIT_COLUMNS)}")
+        try:
+            row = {name: float(word) for name, word in zip(BIT_COLUMNS, words)}
+        except ValueError:
+            raise LaneError(f"{path} line {number}: a column is not a number") from None
+        if not all(map(math.isfinite, row.values())):
+            raise LaneError(f"{path} line {number}: a column is not finite")
+        if row["level"] not in range(7):
+            raise LaneError(f"{path} line {number}: comparator level {words[7]} is not 0 to 6")
+        rows.append(row)
+    if not rows:
+        raise LaneError(f"{path}: no bits")
+    return rows
+
+
+def dfe_agreement(rows, step=1):
+    """Least transistor and model margins over the bits decided `step` ladder steps off centre.
+
+    Each least is taken on its own, so the two may fall on different bits, as in the lane's own
+    agreement. The threshold of every such bit must lie within a quarter step of +-step * 50 mV.
+    """
+    chosen = [row for row in rows if abs(row["level"] - 3) == step]
+    if not chosen:
+        raise LaneError(f"no bit was decided by the +-{step * LADDER_STEP_MV:g} mV comparators")
+    for row in chosen:
+        expected = (row["level"] - 3) * LADDER_STEP_MV
+        if abs(row["t_sel_mv"] - expected) > LADDER_STEP_MV / 4:
+            raise LaneError(f"bit {row['index']:.0f} on level {row['level']:.0f} has a threshold of "
+                            f"{row['t_sel_mv']:g} mV, not near {expected:g} mV")
+    least = min(chosen, key=lambda row: row["margin_mv"])
+    model = min(chosen, key=lambda row: row["model_margin_mv"])
+    if least["margin_mv"] == 0:
+        raise LaneError("the transistor margin is exactly zero, so the model's error in percent is undefined")
+    everywhere = min(rows, key=lambda row: row["margin_mv"])
+    return {"bits": len(chosen), "margin_mv": least["margin_mv"], "margin_bit": int(least["index"]),
+            "model_margin_mv": model["model_margin_mv"], "model_margin_bit": int(model["index"]),
+            "error_pct": 100 * abs(model["model_margin_mv"] - least["margin_mv"]) / abs(least["margin_mv"]),
+            "least_threshold_mv": (everywhere["level"] - 3) * LADDER_STEP_MV}
+
+
+def report_dfe_agreement(folder):
+    agreement = dfe_agreement(read_bits(folder / "lane_bits.txt"))
+    print(f"dfe_first_step_bits = {agreement['bits']}")
+    print(f"dfe_first_step_margin_mv = {agreement['margin_mv']:.2f}")
+    print(f"dfe_first_step_margin_bit = {agreement['margin_bit']}")
+    print(f"dfe_first_step_model_margin_mv = {agreement['model_margin_mv']:.2f}")
+    print(f"dfe_first_step_model_margin_bit = {agreement['model_margin_bit']}")
+    print(f"dfe_first_step_margin_error_pct = {agreement['error_pct']:.2f}")
+    print(f"least_margin_threshold_mv = {agreement['least_threshold_mv']:g}")
+    return agreement
+
+
 LANE_FIGURES = ["bit_errors", "bits_compared", "margin_mv", "model_margin_error_pct", "energy_pj_per_bit",
                 "supply_ripple_mvpp", "pad_mean_mv", "y_error_rms_mv", "y_error_worst_mv"]
 
@@ -843,8 +961,17 @@ def main():
     parser.add_argument("stage", choices=["model", "lane"])
     parser.add_argument("--phase-move-ps", type=float, default=0.0,
                         help="sampling phase moved from the recorded one, for recorded runs off the CI phase")
+    parser.add_argument("--channel", default=CHANNEL, help="bench part of the channel, for recorded runs")
+    parser.add_argument("--model-phase", action="store_true",
+                        help="sample at the phase that the model picks on this channel, not the recorded one")
+    parser.add_argument("--dfe", action="store_true",
+                        help="stop unless training puts bits on the +-50 mV comparators, and print their margins")
     args = parser.parse_args()
-    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST")}
+    if args.model_phase and args.phase_move_ps:
+        raise LaneError("--model-phase takes the model's phase, so --phase-move-ps has nothing to move")
+    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST"),
+           "channel": args.channel}
+    channel_part(args.channel)
     if not env["header"] or not env["netlist"]:
         raise LaneError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run through signoff sim or signoff run")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -858,18 +985,25 @@ def main():
     write_chars(folder, vdd, rscale, clock_delay, taps)
     print(f"# clock delay {clock_delay * 1e12:.2f} ps, ladder taps " +
           " ".join(f"{v:.4f}" for v in taps.values()), flush=True)
+    if args.channel != CHANNEL:
+        print(f"# channel {args.channel}, not the project's board trace alone", flush=True)
+    own_phase = picked_phase(folder) if args.model_phase else None
+    if own_phase is not None:
+        phase_ps = own_phase
 
     # model
     if args.stage == "model":
-        model_stage(folder, corner, args.stage, args.phase_move_ps)
+        model_stage(folder, corner, args.stage, args.phase_move_ps, phase_ps=own_phase)
         return 0
     fit = functools.partial(fit_gain_code, env, folder, phase_ps)
-    codes, fitted = model_stage(folder, corner, args.stage, args.phase_move_ps, fit)
+    codes, fitted = model_stage(folder, corner, args.stage, args.phase_move_ps, fit, own_phase)
     if fitted:
         print(f"fit_residual_mv = {fitted['misfit'] * 1e3:.2f}")
     else:
         print(f"# note: gain code {codes['gain_code']} runs its half-swing pulse, so no fit residual is printed")
     trained_codes(codes)
+    if args.dfe:
+        dfe_selects_first_step(codes)
 
     # lane
     chars = {"vdd": vdd, "rscale": rscale, "clock_delay": clock_delay, "taps": taps,
@@ -885,6 +1019,8 @@ def main():
     seconds, simulated = run_segments(env, folder, plan, phase_ps, codes, chars)
     write_segments(folder, plan)
     figures = compare(model_binary(), folder)
+    if args.dfe:
+        report_dfe_agreement(folder)
     print(f"cpu_seconds_per_bit = {seconds / simulated:.3f}")
     print(f"# {seconds:.0f} CPU s over {len(plan)} segments of {simulated // len(plan)} simulated bits, "
           f"{seconds / float(figures['bits_compared']):.3f} CPU s a counted bit")

@@ -512,4 +512,83 @@ def _():
     expect_raises(lane.moved_phase, 123, -70)
 
 
+def bit_row(index, level, margin, model_margin, threshold=None):
+    threshold = (level - 3) * 50.0 if threshold is None else threshold
+    return f"{index} 1 1 120.0 {threshold:.3f} {margin:.3f} {index * 125.0:.1f} {level} {model_margin:.3f}"
+
+
+def write_bits(folder, rows, name="lane_bits.txt"):
+    path = Path(folder) / name
+    path.write_text("# index sent decided y_mv t_sel_mv margin_mv sample_ps level model_margin_mv\n" +
+                    "\n".join(rows) + "\n")
+    return path
+
+
+@case("margins on the +-50 mV comparators, both orders")
+def _():
+    rows = [bit_row(48, 4, 80.0, 66.0), bit_row(49, 2, 60.0, 90.0), bit_row(50, 3, 40.0, 30.0),
+            bit_row(51, 5, 20.0, 10.0), bit_row(52, 4, 70.0, 50.0)]
+    with tempfile.TemporaryDirectory() as folder:
+        for order in (rows, rows[::-1]):
+            agreement = lane.dfe_agreement(lane.read_bits(write_bits(folder, order)))
+            expect(agreement["bits"] == 3, f"three bits on levels 2 and 4, not {agreement['bits']}")
+            expect(agreement["margin_mv"] == 60.0 and agreement["margin_bit"] == 49, f"transistor least {agreement}")
+            expect(agreement["model_margin_mv"] == 50.0 and agreement["model_margin_bit"] == 52, f"model least {agreement}")
+            expect(abs(agreement["error_pct"] - 100 * 10 / 60) < 1e-9, f"error {agreement['error_pct']}")
+            expect(agreement["least_threshold_mv"] == 100.0, "the lane's least margin sits on the +100 mV comparator")
+        second = lane.dfe_agreement(lane.read_bits(write_bits(folder, rows)), step=2)
+        expect(second["bits"] == 1 and second["margin_mv"] == 20.0, "the +-100 mV comparators apart")
+        above = lane.dfe_agreement(lane.read_bits(write_bits(folder, [bit_row(7, 4, 40.0, 50.0)])))
+        expect(abs(above["error_pct"] - 25.0) < 1e-9, "model above the transistors counts the same way")
+
+
+@case("margins on the +-50 mV comparators refuse a garbled table")
+def _():
+    good = [bit_row(48, 4, 80.0, 66.0), bit_row(49, 2, 60.0, 90.0)]
+    with tempfile.TemporaryDirectory() as folder:
+        expect_raises(lane.read_bits, Path(folder) / "missing.txt")
+        expect_raises(lane.read_bits, write_bits(folder, []))
+        expect_raises(lane.read_bits, write_bits(folder, good + ["50 1 1 120.0 0.0 40.0 6250.0 3"]))
+        expect_raises(lane.read_bits, write_bits(folder, good + ["50 1 1 120.0 0.0 40.0 6250.0 3 x"]))
+        expect_raises(lane.read_bits, write_bits(folder, good + ["50 1 1 120.0 0.0 40.0 6250.0 3 nan"]))
+        expect_raises(lane.read_bits, write_bits(folder, good + [bit_row(50, 7, 40.0, 30.0)]))
+        expect_raises(lane.read_bits, write_bits(folder, good + [bit_row(50, 2.5, 40.0, 30.0)]))
+        only_centre = lane.read_bits(write_bits(folder, [bit_row(50, 3, 40.0, 30.0), bit_row(51, 5, 40.0, 30.0)]))
+        expect_raises(lane.dfe_agreement, only_centre)
+        swapped = lane.read_bits(write_bits(folder, [bit_row(50, 4, 40.0, 30.0, threshold=-50.0)]))
+        expect_raises(lane.dfe_agreement, swapped)
+        doubled = lane.read_bits(write_bits(folder, [bit_row(50, 4, 40.0, 30.0, threshold=100.0)]))
+        expect_raises(lane.dfe_agreement, doubled)
+        zero = lane.read_bits(write_bits(folder, [bit_row(50, 4, 0.0, 30.0)]))
+        expect_raises(lane.dfe_agreement, zero)
+
+
+@case("DFE codes that put bits on the +-50 mV comparators")
+def _():
+    expect(lane.dfe_steps({"dfe_sum": 1, "dfe_diff": 2}) == [-2, -1, 1, 2], "four histories")
+    expect(lane.dfe_steps({"dfe_sum": 0, "dfe_diff": -1}) == [-1, 0, 1], "a negative difference code")
+    with contextlib.redirect_stdout(io.StringIO()) as printed:
+        lane.dfe_selects_first_step({"dfe_sum": 1, "dfe_diff": 0})
+    expect("dfe_sum = 1\ndfe_diff = 0\n" in printed.getvalue(), f"codes printed: {printed.getvalue()!r}")
+    with contextlib.redirect_stdout(io.StringIO()):
+        for codes in ({"dfe_sum": 0, "dfe_diff": 0}, {"dfe_sum": 2, "dfe_diff": 3}, {"dfe_sum": -2, "dfe_diff": 2}):
+            expect_raises(lane.dfe_selects_first_step, codes)
+
+
+@case("channel part of a recorded run")
+def _():
+    expect(lane.channel_part("bench_channel") == [], "the project's channel is a listed part already")
+    stub = lane.channel_part("bench_channel_stub")
+    expect(len(stub) == 1 and stub[0].name == "bench_channel_stub.sp", f"stub part {stub}")
+    for name in ("nokit", "bench_channel_missing", "bench_channel_../bench_tx", "bench_tx"):
+        expect_raises(lane.channel_part, name)
+    env = {"header": "header.spice", "netlist": "cells.spice", "channel": "bench_channel_stub"}
+    deck = lane.pulse_deck(env, 3, 1e-9, "10p")
+    expect(f".include {stub[0]}\n" in deck, "part included")
+    expect("xch txp txn padp padn 0 bench_channel_stub\n" in deck, "channel instance")
+    plain = lane.pulse_deck({"header": "header.spice", "netlist": "cells.spice"}, 3, 1e-9, "10p")
+    expect("bench_channel_stub" not in plain and "xch txp txn padp padn 0 bench_channel\n" in plain,
+           "the project's channel without the option")
+
+
 finish("lane script")
