@@ -166,6 +166,8 @@ running, is taken from that run by the hash of its content (`benches/ngspice_job
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 
     make lane-late   # the tt lane with the sampling phase 50 ps late
+    make lane-dfe    # the tt lane on a channel with open package stubs, trained onto the DFE's
+                     # +-50 mV comparators
     make wire2x      # every bench with cwire doubled at every corner, then doc/wire_loads.rst against
                      # the last signoff run
 
