@@ -1004,3 +1004,53 @@ The long-run probe read the wrong device
    ``benches/blocks/ctle_long_run.py`` first compared the tail's VDS with 2I/gm of an ``nmos_lvt``
    copy, 127 mV, after the tails had become rvt. It now takes the tail's model from the netlist,
    with a unit test.
+
+Trim reach lost to junction capacitance
+   With the 0.4 fF unit cell, code +31 reached only 48.7 mV at ff and 31.0 mV at ff with doubled
+   wire load (steps of 1.76 and 1.07 mV, ``benches/blocks/comparator_trim.py``, nominal devices),
+   because each integrating node carries about 4 fF more. The unit cell is now 0.8 fF, and bit k is
+   still 2^k cells. Code +31 then reaches 128.7, 138.3 and 106.3 mV at tt, ss and ff, and 73.0 mV at
+   ff with doubled wire load, above the 61 mV that the architecture asks.
+
+Reset too weak for the larger trim cells
+   At ss with doubled wire load code +31 first read 33.6 mV, below code +16 at 37.1 mV, and at ss it
+   reached only 75.5 mV. At code 31 the integrating node ended its reset 85 mV short of the supply
+   with 6-fin reset devices, and 21, 12 and 4.5 mV short with 10, 12 and 16 fins. The reset devices
+   are now 12 fins, which reach 93.9 mV at ss with doubled wire load. They also load the clock
+   buffer, whose edge slowed to 28.0 ps at tt and 40.3 ps at ss, so its output stage went from 36
+   and 45 fins to 42 and 52 (25.6 and 36.7 ps).
+
+Half cell with an idle twin gave a whole step
+   The first half step built as a copy of the bit-0 pair read 0.88 to 1.0 of a bit-0 step at ff and
+   ff with doubled wire load, with the signal path itself adding no offset (a run with the half cell
+   nearly zero). Code +1 also connects the intn bit-0 plate to its floating foot, which takes back
+   part of every step. The copy on intn now follows ``cal_en`` as well, with its sign switch held
+   off, and at 0.36 fF the half step reads 0.47, 0.51 and 0.44 bit-0 steps at tt, ss and ff and 0.50
+   and 0.53 at ff and ss with doubled wire load (nominal devices). With mismatch, the ``offset``
+   bench at tt reads 0.225 to 0.634 of each comparator's own step over both seeds, the least on the
+   detector comparator, because the calibration and mission paths of a comparator differ by about
+   ±2 mV.
+
+Trip decks stalled with the larger cells
+   In the ``offset`` bench at tt the trained deck of seed 2, slice 0, stopped on "Timestep too
+   small": comparator 6's latch switched 156 ps after the clock edge at codes ±16 in calibration,
+   past the 135 ps pace window. The window now runs to 200 ps after the edge.
+
+Sign change of the trim code leaves a wide step
+   Code 0 sets the positive sign select, which grounds the feet of the intp cells, so code 0 sits 0.4
+   to 2.1 mV above the middle of codes −1 and +1, and the step from −1 to 0 is 1.3 to 2.1 bit-0 steps
+   (block runs of the trim bench, worst at ss with doubled wire load). The 0.4 fF design had 2.2 to
+   3.6 steps there at ss. The ``offset`` bench's gap figure divides each side by its own first step,
+   so it does not show this step. Gating each bit switch with the sign would make the unselected
+   side look the same at every code, at about ten gates a comparator, and is not built.
+
+A stub channel for the DFE run
+   A lane in which the DFE carries the margin needs a channel with a first post-cursor that the CTLE
+   does not remove. An open 200 Ω, 70 ps stub at each receiver pad echoes onto the first post-cursor
+   (``benches/parts/bench_channel_stub.sp``). As a lossless T line it multiplied the board line's
+   breakpoints, and a 4 ns run of the passive channel reached only 0.88 ns in 20 CPU s. As eight
+   lossless LC sections it rang at about 3.6 GHz past the pulse decks' fine span, and the first
+   ``make lane-dfe`` stopped on the pulse splice (1.92 mV between the fine and coarse runs against
+   1 mV). 7.2 Ω of series loss a section takes a quarter off each round trip, and the splices then
+   agreed within 0.15 mV. A 1 kΩ resistor at the stub's far end was tried first, and it pulled the
+   termination's common mode down through its DC path.
