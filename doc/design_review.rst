@@ -382,8 +382,15 @@ circuits and are open in ``signoff/pending``.
    * - R-19
      - The calibration half step switches through its own strap and shrinks at 2× wire load.
      - major
-     - Open, with the circuits.
-     - None yet (``signoff/pending``).
+     - The half step is a smaller copy of the bit-0 pair (0.36 fF behind two one-fin switches, its
+       straps half a unit's), with a twin on intn that follows ``cal_en``. The unit cell is 0.8 fF
+       and the reset devices 12 fins, for the reach with junction capacitance.
+     - Trim bench (nominal devices): half step 0.47, 0.51 and 0.44 bit-0 steps at tt, ss and ff,
+       0.50 and 0.53 at ff and ss with doubled wire load; reach at code +31 73.0 mV at ff with doubled
+       wire load. ``offset`` prints ``half_step_over_bit0_min`` and ``_max`` (0.225 and 0.634 at tt
+       with mismatch, outside 0.4 to 0.6 where a comparator's calibration and mission paths differ),
+       the reach and the largest gap. The step where the code changes sign (1.3 to 2.1 bit-0 steps)
+       is in ``signoff/pending``.
    * - R-20
      - On a channel with a reflection the adapted h0 peaked at 97.25 mV with h1 near 80 mV, and
        training ended with error 14 although the DFE left about 70 mV. The lane bench then stopped
