@@ -971,7 +971,8 @@ The trip decks' signal node was far too light
    moved the mission trips by −0.6 to +0.2 mV. Against decks that put the slice's other six
    comparators on each comparator's nodes as real clocked devices, the mission trips differed by
    at most 0.255, 0.353 and 0.255 mV at tt, ss and ff (``benches/blocks/signal_load.py``, seed 1,
-   against the 1 mV that the review asks).
+   against the 1 mV that the review asks). With the resized CTLE (139 Ω and 117 fF of its own
+   output) the same check read 0.421 mV worst at tt (commit a19c67b).
 
 The CTLE pole sat far below its comment
    The load comment of ``rx_ctle`` put the output pole near 10 GHz under 56 fF of comparators. With

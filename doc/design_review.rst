@@ -360,8 +360,8 @@ circuits and are open in ``signoff/pending``.
      - Edge rate printed by every trip deck and by the lane (``clock_edge_ps``);
        ``benches/blocks/signal_load.py`` puts the slice's six other comparators on each
        comparator's nodes as real devices and holds the mission trips within 1 mV of the
-       production deck (0.255, 0.353 and 0.255 mV at tt, ss and ff, seed 1, with the CTLE before its
-       resize).
+       production deck: 0.421 mV worst at tt on the resized CTLE (commit a19c67b, seed 1), and 0.255,
+       0.353 and 0.255 mV at tt, ss and ff with the CTLE before its resize.
    * - R-17
      - The CTLE bias loop's own mismatch is about 18 mV sigma of output common mode.
      - major
