@@ -855,6 +855,8 @@ SUPPLY_GAIN_CODE = 3
 # 200 uA across the 100 ohm termination, a 20 mV differential input that keeps the CTLE linear
 PROBE_CURRENT = 200e-6
 CM_STEP = 0.015
+# static error, ripple and a long run together stay inside this common-mode difference
+CM_REACH = 0.080
 
 # the integrating nodes fall about 0.2 V from the supply before the latch devices conduct, and the
 # noise is taken with them held halfway down
@@ -1370,15 +1372,30 @@ def write_noise(folder, noise, jitter_buffer, slew):
 
 
 def cm_plan(c):
-    """Mission trips with the signal common mode CM_STEP above and below the taps."""
+    """Mission trips with the signal common mode CM_STEP above and below the taps, then CM_REACH above
+    and below.
+
+    The CM_REACH segments carry on from the last trip with twice the reach of the CM_STEP one and
+    one decision more, so they end in the same bracket.
+    """
     return [segment(cm=CM_STEP, start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=1),
-            segment(cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1)]
+            segment(cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1),
+            segment(cm=CM_REACH, start=None, step=0.064, decisions=10, settle=1),
+            segment(cm=-CM_REACH, start=None, step=0.064, decisions=10, settle=1)]
 
 
 def write_comparator_cm(folder, seed, trips):
+    """comparator_cm.txt from each slice comparator's trips of comparator_plan, the mission trip first
+    and the cm_plan trips last."""
+    count = len(cm_plan(0))
     with open(folder / "comparator_cm.txt", "w") as out:
         out.write(f"# mismatch seed {seed}, trim code 0, signal common mode moved against the taps; "
-                  f"c cm_step_v trip_minus_v trip_zero_v trip_plus_v\n")
+                  f"c cm_step_v cm_reach_v trip_minus_reach_v trip_minus_step_v trip_zero_v trip_plus_step_v "
+                  f"trip_plus_reach_v\n")
         for c in range(DETECTOR):
-            zero, plus, minus = trips[c][0], trips[c][-2], trips[c][-1]
-            out.write(f"{c} {CM_STEP:.6e} {minus:.6e} {zero:.6e} {plus:.6e}\n")
+            if len(trips[c]) != len(comparator_plan(c)):
+                raise BlocksError(f"comparator {c}: {len(trips[c])} trips, expected {len(comparator_plan(c))}")
+            zero = trips[c][0]
+            plus, minus, plus_reach, minus_reach = trips[c][-count:]
+            out.write(f"{c} {CM_STEP:.6e} {CM_REACH:.6e} {minus_reach:.6e} {minus:.6e} {zero:.6e} {plus:.6e} "
+                      f"{plus_reach:.6e}\n")

@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SEEDS = [1, 2]
 # the mismatch seed of the lane and model benches
 LANE_SEED = 1
-CM_STEP = 0.015
+CM_STEP = blocks.CM_STEP
+CM_REACH = blocks.CM_REACH
 
 # lane timing, for the chars.txt that the model reads
 UI = 125e-12
@@ -69,7 +70,8 @@ def trim_on_model(folder):
 
 
 def trained_plan(c, code, taps):
-    """The trained trip at the reference common mode, then 15 mV above and below it.
+    """The trained trip at the reference common mode, then CM_STEP above and below it, then CM_REACH
+    above and below it.
 
     The outer thresholds multiply offset and trim alike, so the first trip gets the reach of the
     untrimmed one.
@@ -77,14 +79,21 @@ def trained_plan(c, code, taps):
     nominal = blocks.nominal_threshold(c, taps)
     return [blocks.segment(code=code, cm=0.0, start=nominal, step=0.1, decisions=11, settle=blocks.START_SETTLE),
             blocks.segment(code=code, cm=CM_STEP, start=None, step=0.032, decisions=9, settle=1),
-            blocks.segment(code=code, cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1)]
+            blocks.segment(code=code, cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1),
+            blocks.segment(code=code, cm=CM_REACH, start=None, step=0.064, decisions=10, settle=1),
+            blocks.segment(code=code, cm=-CM_REACH, start=None, step=0.064, decisions=10, settle=1)]
 
 
 def trained_rows(trips, taps):
-    """Residual against the nominal threshold and the moves at +-CM_STEP of each comparator's trained trips."""
+    """Residual against the nominal threshold and the moves at +-CM_STEP and +-CM_REACH of each comparator's
+    trained trips."""
     rows = {}
-    for c, (trip, up, down) in trips.items():
-        rows[c] = {"residual": trip - blocks.nominal_threshold(c, taps), "up": up - trip, "down": down - trip}
+    for c, found in trips.items():
+        if len(found) != 5:
+            raise OffsetError(f"comparator {c}: {len(found)} trained trips, expected 5")
+        trip, up, down, up_reach, down_reach = found
+        rows[c] = {"residual": trip - blocks.nominal_threshold(c, taps), "up": up - trip, "down": down - trip,
+                   "up_reach": up_reach - trip, "down_reach": down_reach - trip}
     missing = [c for c in range(blocks.DETECTOR + 1) if c not in rows]
     if missing:
         raise OffsetError(f"comparators {missing} were not measured")
@@ -115,11 +124,12 @@ def run_seed(env, folder, vdd, rscale, seed):
     shifts = result["shifts"]
     gap, one_bit, side = blocks.largest_gap(shifts)
     print(f"# seed {seed}: model trim_error {figures.get('trim_error', '?')}, trim_ui {figures.get('trim_ui', '?')}")
-    print(f"# seed {seed}: c code trip_mission_mv residual_mv cm_plus15_mv cm_minus15_mv")
+    print(f"# seed {seed}: c code trip_mission_mv residual_mv cm_plus15_mv cm_minus15_mv cm_plus80_mv cm_minus80_mv")
     for c in range(blocks.DETECTOR + 1):
         row = rows[c]
         print(f"#   {c:2d} {codes[c]:+3d} {result['trips'][c][0] * 1e3:8.3f} {row['residual'] * 1e3:7.3f} "
-              f"{row['up'] * 1e3:+7.3f} {row['down'] * 1e3:+7.3f}")
+              f"{row['up'] * 1e3:+7.3f} {row['down'] * 1e3:+7.3f} {row['up_reach'] * 1e3:+8.3f} "
+              f"{row['down_reach'] * 1e3:+8.3f}")
     return {"rows": rows, "reach": blocks.trim_reach(shifts), "gap": (gap, one_bit, side, seed),
             "seconds": result["cpu_seconds"] + seconds}
 
@@ -136,6 +146,8 @@ def summarise(seeds):
     return {"trimmed_offset_mv": max(abs(row["residual"]) for row in rows) * 1e3,
             "comparators": len(rows),
             "cm_threshold_error_mv": max(max(abs(row["up"]), abs(row["down"])) for row in slice_rows) * 1e3,
+            "cm80_threshold_error_mv": max(max(abs(row["up_reach"]), abs(row["down_reach"]))
+                                           for row in slice_rows) * 1e3,
             "trim_reach_mv": min(seed["reach"] for seed in seeds) * 1e3,
             "trim_largest_gap_mv": gap * 1e3,
             "trim_gap_over_step": gap / one_bit}
@@ -162,7 +174,8 @@ def main():
 
     figures = summarise(seeds)
     worst_gap = max(seed["gap"] for seed in seeds)
-    print("# detector comparator: common mode of its whole input moved, not counted in cm_threshold_error_mv")
+    print("# detector comparator: common mode of its whole input moved, not counted in cm_threshold_error_mv "
+          "or cm80_threshold_error_mv")
     print(f"# largest trim gap on seed {worst_gap[3]}, one-bit step there {worst_gap[1] * 1e3:.3f} mV")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if name != "comparators" else f"{name} = {value}")

@@ -263,21 +263,23 @@ def _():
     expect_raises(FileNotFoundError, offset.read_codes, CASES / "blocks_codes_absent.txt")
 
 
-def seed_result(seed, residuals, cm, reach, gap):
-    rows = {c: {"residual": residuals.get(c, 0.001), "up": cm.get(c, 0.002), "down": -cm.get(c, 0.002)}
-            for c in range(29)}
+def seed_result(seed, residuals, cm, reach, gap, cm_far=None):
+    cm_far = cm_far or {}
+    rows = {c: {"residual": residuals.get(c, 0.001), "up": cm.get(c, 0.002), "down": -cm.get(c, 0.002),
+                "up_reach": -cm_far.get(c, 0.008), "down_reach": cm_far.get(c, 0.008)} for c in range(29)}
     return {"rows": rows, "reach": reach, "gap": (gap, 0.004, 1, seed), "seconds": 10.0}
 
 
 @case("offset figures pick the worst seed, both orders")
 def _():
-    first = seed_result(1, {5: -0.0093}, {13: 0.0071, 28: 0.050}, 0.061, 0.0045)
-    second = seed_result(2, {20: 0.0042}, {6: 0.0125}, 0.055, 0.0092)
+    first = seed_result(1, {5: -0.0093}, {13: 0.0071, 28: 0.050}, 0.061, 0.0045, {3: -0.0213, 28: 0.090})
+    second = seed_result(2, {20: 0.0042}, {6: 0.0125}, 0.055, 0.0092, {9: 0.0187})
     for seeds in ([first, second], [second, first]):
         figures = offset.summarise(seeds)
         expect(abs(figures["trimmed_offset_mv"] - 9.3) < 1e-9, f"worst residual, magnitude: {figures}")
         expect(figures["comparators"] == 58, "58 comparators")
         expect(abs(figures["cm_threshold_error_mv"] - 12.5) < 1e-9, f"slice comparators only: {figures}")
+        expect(abs(figures["cm80_threshold_error_mv"] - 21.3) < 1e-9, f"at 80 mV, slice comparators only: {figures}")
         expect(abs(figures["trim_reach_mv"] - 55.0) < 1e-9, "least reach")
         expect(abs(figures["trim_largest_gap_mv"] - 9.2) < 1e-9, "largest gap")
         expect(abs(figures["trim_gap_over_step"] - 2.3) < 1e-9, "gap over the one-bit step")
@@ -318,8 +320,8 @@ def _():
     expect_raises(blocks.BlocksError, blocks.slice_comparators, 4)
     expect_raises(blocks.BlocksError, blocks.slice_comparators, -1)
     plan = blocks.comparator_plan(20)
-    expect([part["cal_en"] for part in plan] == [0, 1, 1, 1, 0, 0] and abs(plan[0]["start"] - 0.15) < 1e-12, "comparator 20")
-    expect([part["code"] for part in plan] == [0, 0, 16, -16, 0, 0], "scale codes")
+    expect([part["cal_en"] for part in plan] == [0, 1, 1, 1, 0, 0, 0, 0] and abs(plan[0]["start"] - 0.15) < 1e-12, "comparator 20")
+    expect([part["code"] for part in plan] == [0, 0, 16, -16, 0, 0, 0, 0], "scale codes")
     expect(len(blocks.comparator_plan(20, ripple_terms=False)) == 4, "no common-mode trips without ripple terms")
     expect(len(blocks.comparator_plan(28)) == 4, "no common-mode trips for the detector comparator")
     expect([part["code"] for part in blocks.trim_plan()] == [0] + blocks.TRIM_CODES, "code 0, then the trim codes")
@@ -738,12 +740,19 @@ def _():
     import tempfile
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
-        trips = {c: [0.01 * c, 0.0, 0.0, 0.0, 0.01 * c + 0.002, 0.01 * c - 0.003] for c in range(blocks.DETECTOR)}
+        trips = {c: [0.01 * c, 0.0, 0.0, 0.0, 0.01 * c + 0.002, 0.01 * c - 0.003, 0.01 * c - 0.011,
+                     0.01 * c + 0.017] for c in range(blocks.DETECTOR)}
         blocks.write_comparator_cm(folder, 1, trips)
-        rows = [line.split() for line in (folder / "comparator_cm.txt").read_text().split("\n")
-                if line.strip() and not line.startswith("#")]
-        expect(len(rows) == 28 and rows[5] == ["5", "1.500000e-02", "4.700000e-02", "5.000000e-02", "5.200000e-02"],
+        text = (folder / "comparator_cm.txt").read_text()
+        rows = [line.split() for line in text.split("\n") if line.strip() and not line.startswith("#")]
+        expect(len(rows) == 28 and rows[5] == ["5", "1.500000e-02", "8.000000e-02", "6.700000e-02", "4.700000e-02",
+                                               "5.000000e-02", "5.200000e-02", "3.900000e-02"],
                f"row of comparator 5: {rows[5]}")
+        expect(text.split("\n")[0].endswith("; c cm_step_v cm_reach_v trip_minus_reach_v trip_minus_step_v "
+                                             "trip_zero_v trip_plus_step_v trip_plus_reach_v"),
+               f"columns named in the order the model reads them: {text.split(chr(10))[0]}")
+        expect_raises(blocks.BlocksError, blocks.write_comparator_cm, folder, 1,
+                      {c: trips[c][:6] if c == 3 else trips[c] for c in trips})
         blocks.write_noise(folder, {"window": 12e-12, "comparator": 3e-3, "ctle": 4e-3, "hand": 2.5e-3, "gain": 0.8,
                                     "latch_capacitance": 0.7e-15, "latch": 4e-3, "reference": 3e-5}, 0.0, 4e10)
         text = (folder / "noise.txt").read_text()
@@ -757,8 +766,18 @@ def _():
                values["latch_noise_v"] == 4e-3 and values["integration_gain"] == 0.8 and
                values["reference_noise_v"] == 3e-5, "hand estimates written")
         plan = blocks.cm_plan(5)
-        expect(plan[0]["cm"] == blocks.CM_STEP and plan[1]["cm"] == -blocks.CM_STEP and plan[1]["start"] is None,
-               "common-mode segments above then below the taps")
+        expect([part["cm"] for part in plan] == [0.015, -0.015, 0.080, -0.080] and
+               all(part["start"] is None for part in plan[1:]),
+               f"common-mode segments at 15 then 80 mV, above then below the taps: {plan}")
+        expect(plan[:2] == [blocks.segment(cm=0.015, start=blocks.nominal_threshold(5, blocks.NOMINAL_TAPS), step=0.1,
+                                           decisions=11, settle=1),
+                            blocks.segment(cm=-0.015, start=None, step=0.032, decisions=9, settle=1)],
+               "the 15 mV segments first and as before")
+        # the 80 mV segments reach 128 mV from the last trip and end in a 0.25 mV bracket, as the -15 mV one
+        for part in plan[2:]:
+            expect(abs(2 * part["step"] - 0.128) < 1e-12 and abs(part["step"] / 2 ** (part["decisions"] - 2) - 0.25e-3)
+                   < 1e-12, f"80 mV reach and bracket: {part}")
+        expect(blocks.comparator_plan(5)[-4:] == plan and blocks.cm_plan(5) == plan, "the plan ends on its cm segments")
 
 
 @case("trained trips become residuals and common-mode moves")
@@ -767,12 +786,18 @@ def _():
     trips = {}
     for c in range(29):
         trip = blocks.nominal_threshold(c, taps) + 0.001 * c
-        trips[c] = (trip, trip + 0.002 + 0.0001 * c, trip - 0.003)
+        trips[c] = (trip, trip + 0.002 + 0.0001 * c, trip - 0.003, trip - 0.011, trip + 0.017)
     rows = offset.trained_rows(trips, taps)
     expect(abs(rows[13]["residual"] - 0.013) < 1e-12, f"residual against the nominal threshold: {rows[13]}")
     expect(abs(rows[13]["up"] - 0.0033) < 1e-12 and abs(rows[13]["down"] + 0.003) < 1e-12, f"moves: {rows[13]}")
+    expect(abs(rows[13]["up_reach"] + 0.011) < 1e-12 and abs(rows[13]["down_reach"] - 0.017) < 1e-12,
+           f"moves at 80 mV: {rows[13]}")
     expect(abs(rows[0]["residual"]) < 1e-12 and abs(rows[0]["up"] - 0.002) < 1e-12, f"comparator 0: {rows[0]}")
     expect_raises(offset.OffsetError, offset.trained_rows, {c: trips[c] for c in range(28)}, taps)
+    expect_raises(offset.OffsetError, offset.trained_rows, {c: trips[c][:3] for c in range(29)}, taps)
+    plan = offset.trained_plan(13, 4, taps)
+    expect([part["cm"] for part in plan] == [0.0, 0.015, -0.015, 0.080, -0.080] and
+           all(part["code"] == 4 for part in plan), f"trained segments: {plan}")
 
 
 finish("blocks")
