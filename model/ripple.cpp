@@ -112,13 +112,23 @@ double ComparatorCommonMode::error(int c, double cm_difference) const
 {
     if (c < 0 || c >= slice_comparators)
         throw InputError("no common-mode trips for comparator " + std::to_string(c));
-    double x = cm_difference / step[c];
-    return x >= 0 ? x * (plus[c] - zero[c]) : -x * (minus[c] - zero[c]);
+    if (!(std::fabs(cm_difference) <= reach[c]))
+        throw InputError("a common-mode difference of " + std::to_string(cm_difference / millivolt) +
+                         " mV at comparator " + std::to_string(c) + " lies outside the characterised +-" +
+                         std::to_string(reach[c] / millivolt) + " mV");
+    double x = std::fabs(cm_difference);
+    double near = cm_difference >= 0 ? plus[c] : minus[c];
+    double far = cm_difference >= 0 ? plus_reach[c] : minus_reach[c];
+    if (x <= step[c])
+        return x / step[c] * (near - zero[c]);
+    return near - zero[c] + (x - step[c]) / (reach[c] - step[c]) * (far - near);
 }
 
 ComparatorCommonMode read_comparator_common_mode(const std::string& path)
 {
-    Table table = read_table_without_header(path, {"c", "cm_step_v", "trip_minus_v", "trip_zero_v", "trip_plus_v"});
+    Table table = read_table_without_header(path, {"c", "cm_step_v", "cm_reach_v", "trip_minus_reach_v",
+                                                   "trip_minus_step_v", "trip_zero_v", "trip_plus_step_v",
+                                                   "trip_plus_reach_v"});
     if (table.rows() != slice_comparators)
         throw InputError(path + " has " + std::to_string(table.rows()) + " rows, expected " +
                          std::to_string(slice_comparators));
@@ -132,11 +142,14 @@ ComparatorCommonMode read_comparator_common_mode(const std::string& path)
             throw InputError(where + ": comparator " + std::to_string(number) + " is out of range or repeated");
         seen[c] = true;
         trips.step[c] = table.columns[1][row];
-        trips.minus[c] = table.columns[2][row];
-        trips.zero[c] = table.columns[3][row];
-        trips.plus[c] = table.columns[4][row];
-        if (!(trips.step[c] > 0))
-            throw InputError(where + ": the common-mode step must be positive");
+        trips.reach[c] = table.columns[2][row];
+        trips.minus_reach[c] = table.columns[3][row];
+        trips.minus[c] = table.columns[4][row];
+        trips.zero[c] = table.columns[5][row];
+        trips.plus[c] = table.columns[6][row];
+        trips.plus_reach[c] = table.columns[7][row];
+        if (!(trips.step[c] > 0) || !(trips.reach[c] > trips.step[c]))
+            throw InputError(where + ": the common-mode step must be positive and the reach above it");
     }
     return trips;
 }

@@ -78,15 +78,19 @@ constexpr double stretch_ripple = 60 * millivolt;
 
 RippleModel read_ripple_model(const std::string& folder);
 
-// mission trips of each slice comparator with the signal common mode moved by -step, 0, +step
-// against the taps
+// mission trips of each slice comparator with the signal common mode moved by -reach, -step, 0,
+// +step and +reach against the taps
 struct ComparatorCommonMode {
     std::array<double, slice_comparators> step;
+    std::array<double, slice_comparators> reach;
+    std::array<double, slice_comparators> minus_reach;
     std::array<double, slice_comparators> minus;
     std::array<double, slice_comparators> zero;
     std::array<double, slice_comparators> plus;
+    std::array<double, slice_comparators> plus_reach;
 
-    // trip shift at a common-mode difference, linear between the three trips and beyond them
+    // Trip shift at a common-mode difference, piecewise linear through the five trips. Beyond
+    // +-reach it throws InputError rather than extrapolate.
     double error(int c, double cm_difference) const;
 };
 

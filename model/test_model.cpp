@@ -58,6 +58,18 @@ void check_fails(const std::function<void()>& action, const std::string& name)
     check(threw, name);
 }
 
+// fails with an InputError whose message holds text
+void check_fails_with(const std::function<void()>& action, const std::string& text, const std::string& name)
+{
+    std::string message;
+    try {
+        action();
+    } catch (const InputError& error) {
+        message = error.what();
+    }
+    check(message.find(text) != std::string::npos, name + " (" + (message.empty() ? "no error" : message) + ")");
+}
+
 std::string cases_folder;
 std::string runs_folder;
 
@@ -580,11 +592,14 @@ void write_synthetic_ripple(const std::string& folder, const SyntheticSupply& su
     std::ofstream ripple(folder + "/ripple.txt");
     ripple << "period_s = 4e-9\nfold_start_s = 8e-9\nfold_end_s = 24e-9\nt3_v = 0.45\nclock_delay_s = 2e-11\n"
               "clock_delay_slope_s_per_v = " << supply.delay_slope << "\n";
+    // the trips at +-80 mV carry on the line through the +-15 mV ones
     std::ofstream common_mode(folder + "/comparator_cm.txt");
+    common_mode.precision(17);
     for (int c = 0; c < 28; ++c) {
         double nominal = (c % 7 - 3) * 0.050;
-        common_mode << c << " 0.015 " << nominal + supply.cm_minus << " " << nominal << " " << nominal + supply.cm_plus
-                    << "\n";
+        double far = 0.080 / 0.015;
+        common_mode << c << " 0.015 0.080 " << nominal + far * supply.cm_minus << " " << nominal + supply.cm_minus << " "
+                    << nominal << " " << nominal + supply.cm_plus << " " << nominal + far * supply.cm_plus << "\n";
     }
     std::ofstream noise(folder + "/noise.txt");
     noise << synthetic_noise;
@@ -740,7 +755,7 @@ void test_ripple_terms()
     std::filesystem::remove(folder + "/supply_scaled.txt");
     check_fails([&] { read_ripple_model(folder); }, "missing supply_scaled.txt fails");
 
-    // common-mode threshold error: +2 mV at +15 mV, -3 mV at -15 mV, linear beyond
+    // common-mode threshold error: +2 mV at +15 mV, -3 mV at -15 mV, on the same lines to +-80 mV
     supply.cm_plus = 0.002;
     supply.cm_minus = -0.003;
     write_synthetic_ripple(folder, supply);
@@ -758,16 +773,50 @@ void test_ripple_terms()
         rest << in.rdbuf();
         rewrite("comparator_cm.txt", rest.str());
         check_fails([&] { read_comparator_common_mode(folder + "/comparator_cm.txt"); }, "27 common-mode rows fail");
-        rewrite("comparator_cm.txt", rest.str() + "1 0.015 -0.1 -0.1 -0.1\n");
+        rewrite("comparator_cm.txt", rest.str() + "1 0.015 0.08 -0.1 -0.1 -0.1 -0.1 -0.1\n");
         check_fails([&] { read_comparator_common_mode(folder + "/comparator_cm.txt"); }, "repeated comparator fails");
+        rewrite("comparator_cm.txt", "0 0.015 0.015 0 0 0 0 0\n" + rest.str());
+        check_fails([&] { read_comparator_common_mode(folder + "/comparator_cm.txt"); }, "reach not above the step fails");
         rewrite("comparator_cm.txt", first + "\n" + rest.str());
     }
+
+    // Comparator 5 moves +3 mV at -15 mV, +20 mV at -80 mV, -2 mV at +15 mV and -15 mV at +80 mV, so
+    // each piece has its own slope and a factor of two or a swapped side shows.
+    {
+        std::ofstream table(folder + "/shaped_cm.txt");
+        for (int c = 0; c < 28; ++c)
+            if (c == 5)
+                table << "5 0.015 0.080 0.120 0.103 0.100 0.098 0.085\n";
+            else
+                table << c << " 0.015 0.080 0 0 0 0 0\n";
+    }
+    ComparatorCommonMode shaped = read_comparator_common_mode(folder + "/shaped_cm.txt");
+    check_near(shaped.error(5, 0.0075), -0.001, 1e-12, "shaped table halfway to +15 mV");
+    check_near(shaped.error(5, 0.015), -0.002, 1e-12, "shaped table at +15 mV");
+    check_near(shaped.error(5, 0.0475), -0.0085, 1e-12, "shaped table halfway from +15 to +80 mV");
+    check_near(shaped.error(5, 0.080), -0.015, 1e-12, "shaped table at +80 mV");
+    check_near(shaped.error(5, -0.0075), 0.0015, 1e-12, "shaped table halfway to -15 mV");
+    check_near(shaped.error(5, -0.015), 0.003, 1e-12, "shaped table at -15 mV");
+    check_near(shaped.error(5, -0.0475), 0.0115, 1e-12, "shaped table halfway from -15 to -80 mV");
+    check_near(shaped.error(5, -0.080), 0.020, 1e-12, "shaped table at -80 mV");
+    check(shaped.error(5, 0) == 0 && shaped.error(4, 0.05) == 0, "no error at the taps' common mode or on a flat row");
+    check_fails_with([&] { shaped.error(5, 0.0801); }, "outside the characterised",
+                     "common-mode difference above +80 mV fails");
+    check_fails_with([&] { shaped.error(5, -0.0801); }, "outside the characterised",
+                     "common-mode difference below -80 mV fails");
+    check_fails([&] { shaped.error(5, std::nan("")); }, "common-mode difference that is not a number fails");
+
     ComparatorCommonMode cased = read_comparator_common_mode(case_file("model_comparator_cm_good.txt"));
     check(std::fabs(cased.error(0, 0.015) + 0.018) < 1e-12 && std::fabs(cased.error(0, -0.015) - 0.018) < 1e-12 &&
-              std::fabs(cased.error(6, 0.0075) - 0.009) < 1e-12 && cased.error(3, 0.015) == 0,
+              std::fabs(cased.error(6, 0.0075) - 0.009) < 1e-12 && cased.error(3, 0.015) == 0 &&
+              std::fabs(cased.error(0, 0.080) + 0.060) < 1e-12 && std::fabs(cased.error(0, -0.080) - 0.045) < 1e-12,
           "common-mode case: the -150 mV threshold moves out above the taps, +150 mV in between");
     check_fails([] { read_comparator_common_mode(case_file("model_comparator_cm_garbled.txt")); },
                 "garbled common-mode case fails");
+    check_fails([] { read_comparator_common_mode(case_file("model_comparator_cm_short.txt")); },
+                "common-mode case with a row short of a column fails");
+    check_fails([] { read_comparator_common_mode(case_file("model_comparator_cm_old.txt")); },
+                "common-mode case with the +-15 mV columns alone fails");
 
     // noise and jitter
     NoiseFigures cased_noise = read_noise(case_file("model_noise_good.txt"));
@@ -839,9 +888,12 @@ CoverageInputs flat_inputs()
     inputs.residual.fill(0.0);
     for (int c = 0; c < 28; ++c) {
         inputs.common_mode.step[c] = 0.015;
+        inputs.common_mode.reach[c] = 0.080;
         inputs.common_mode.zero[c] = 0;
         inputs.common_mode.plus[c] = 0.003;
         inputs.common_mode.minus[c] = -0.003;
+        inputs.common_mode.plus_reach[c] = 0.016;
+        inputs.common_mode.minus_reach[c] = -0.016;
     }
     inputs.timing = ClockTiming{200e-12, 100e-12, 40e-12, 125e-12};
     inputs.phase = 15e-12;
@@ -1130,6 +1182,12 @@ void test_model_end_to_end()
         check_fails([&] { run_model(folder, {}); }, std::string("model without ") + name + " fails");
         std::filesystem::rename(folder + "/kept.txt", folder + "/" + name);
     }
+    SyntheticSupply far_cm;
+    far_cm.cm_mean = 0.36;
+    write_synthetic_ripple(folder, far_cm);
+    check_fails_with([&] { run_model(folder, {}); }, "outside the characterised",
+                     "model with the common mode 90 mV under t3 fails");
+    write_synthetic_ripple(folder, rippled);
 
     std::filesystem::remove(folder + "/detector.txt");
     check_fails([&] { run_model(folder, {}); }, "model without detector.txt fails");
@@ -1340,6 +1398,14 @@ void test_lane_end_to_end()
     LaneResult model_only = run_lane(folder);
     check_near(model_only.margin.value, plain, 0.01e-3, "lane margin back on the taps' common mode");
     check_near(model_only.model_margin, plain - 2e-3, 0.01e-3, "model margin keeps its own common-mode error");
+
+    // 90 mV under t3 lies outside the table, so both stop
+    synthetic_lane_common_mode = 0.36;
+    write_synthetic_lane(folder, 128, cursors);
+    check_fails_with([&] { run_lane(folder); }, "outside the characterised",
+                     "lane with the common mode 90 mV under t3 fails");
+    synthetic_lane_common_mode = 0.45;
+    write_synthetic_lane(folder, 128, cursors);
 
     // CTLE gain ripple of +-5 % in the model alone
     SyntheticSupply gain_ripple;
