@@ -1055,3 +1055,23 @@ A stub channel for the DFE run
    1 mV). 7.2 Ω of series loss a section takes a quarter off each round trip, and the splices then
    agreed within 0.15 mV. A 1 kΩ resistor at the stub's far end was tried first, and it pulled the
    termination's common mode down through its DC path.
+
+Linear extrapolation understated the common-mode error
+   The model extended each comparator's threshold change at ±15 mV of common-mode difference in a
+   straight line. Measured at ±80 mV as well, comparator 5 moved 13.6 mV at +80 mV where the line
+   gave about 7.4 mV, comparators 12 and 27 moved about +10 mV at −80 mV against the sign of their
+   ±15 mV slope, and the worst change was 14.93 mV against 1.48 mV at ±15 mV (``signoff sim
+   signoff/rx.toml model --corner tt``, commit 2cc1383, seed 1). The table now holds five points and
+   the model stops outside ±80 mV. In that run the common-mode difference over the fold window
+   spanned −21 to +24 mV before the 60 mVpp scaling, well inside the table. The two segments
+   lengthen every slice deck from about 36 to 47 ns, and the ``model`` bench took 2 807 CPU s with
+   nothing shared.
+
+The DFE carries the margin on a stub channel
+   On the stub channel the logic trained gain code 6 with DFE sum and difference codes 1 and 1, so
+   every one of the 384 counted bits was decided on the ±50 mV comparators, with no error. The
+   least margin was 94.45 mV on transistors and 92.11 mV in the model on the same bits (2.48 %).
+   Read again from the same waveforms with both codes at zero, the margin falls to 70.49 mV on
+   transistors and 70.18 mV in the model, so the DFE adds about 24 mV (``make lane-dfe`` at tt,
+   commit efce707, schematic, seed 1, 5 092 CPU s). The fitted pulse gave h0 128 mV, h1 35.75 mV and
+   h2 −2.3 mV. That run predates the resized CTLE, trim DAC and clock buffer.

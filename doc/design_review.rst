@@ -421,9 +421,11 @@ circuits and are open in ``signoff/pending``.
    * - DR-17
      - A replica loop cannot hold 20 mV at 3 sigma, and the common-mode table must reach ±80 mV.
      - major
-     - The loop senses the main outputs (R-17). The comparator's common-mode table is still taken
-       at ±15 mV, so the ±80 mV table and the model's range check are open.
-     - 20-seed block run (R-17); the table is in ``signoff/pending``.
+     - The loop senses the main outputs (R-17). Each comparator's threshold is measured at ±15 and
+       ±80 mV of common-mode difference, the model interpolates through the five points and stops
+       with an error beyond ±80 mV.
+     - 20-seed block run (R-17); model unit tests (known answers in every piece, a value beyond the
+       table and an old or garbled table fail); ``offset`` prints ``cm80_threshold_error_mv``.
    * - DR-18
      - A large-h1 channel skips 25 to 50 % of the LMS updates, so a step counted in updates would
        overrun its time-out.
