@@ -1071,7 +1071,7 @@ The DFE carries the margin on a stub channel
    On the stub channel the logic trained gain code 6 with DFE sum and difference codes 1 and 1, so
    every one of the 384 counted bits was decided on the ±50 mV comparators, with no error. The
    least margin was 94.45 mV on transistors and 92.11 mV in the model on the same bits (2.48 %).
-   Read again from the same waveforms with both codes at zero, the margin falls to 70.49 mV on
+   Read again from the same waveforms with both codes at zero (a scratch script, not kept), the margin falls to 70.49 mV on
    transistors and 70.18 mV in the model, so the DFE adds about 24 mV (``make lane-dfe`` at tt,
    commit efce707, schematic, seed 1, 5 092 CPU s). The fitted pulse gave h0 128 mV, h1 35.75 mV and
    h2 −2.3 mV. That run predates the resized CTLE, trim DAC and clock buffer.
