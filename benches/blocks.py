@@ -753,7 +753,7 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=N
     a bench which needs no common-mode terms still runs the decks that the lane runs, and takes them
     from the lane's runs.
 
-    Returns the ladder taps, the trips, the trim shifts, the trim scales, the slice 0 clock delay and the
+    Returns the ladder taps, the trips, every segment's trips (measured), the trim shifts, the trim scales, the slice 0 clock delay and the
     CPU seconds.
     """
     folder = Path(folder)
@@ -829,8 +829,8 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=N
 
     # ripple, common-mode threshold, noise and jitter terms
     if not ripple_terms:
-        return {"taps": taps, "trips": trips, "shifts": shifts, "scales": scales, "clock_delay": delay,
-                "cpu_seconds": seconds}
+        return {"taps": taps, "trips": trips, "measured": measured, "shifts": shifts, "scales": scales,
+                "clock_delay": delay, "cpu_seconds": seconds}
     bench, scaled = results["supply_bench"][0], results["supply_scaled"][0]
     write_supply(folder, "bench", bench, bench["logic_current"])
     write_supply(folder, "scaled", scaled, scaled["logic_current"])
@@ -844,8 +844,8 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=N
           f"noise {noise['comparator'] * 1e3:.3f} mV comparator, {noise['ctle'] * 1e3:.3f} mV CTLE over a "
           f"{noise['window'] * 1e12:.1f} ps window; buffer jitter {jitter_buffer * 1e15:.1f} fs", flush=True)
 
-    return {"taps": taps, "trips": trips, "shifts": shifts, "scales": scales, "clock_delay": delay,
-            "cpu_seconds": seconds}
+    return {"taps": taps, "trips": trips, "measured": measured, "shifts": shifts, "scales": scales,
+            "clock_delay": delay, "cpu_seconds": seconds}
 
 
 # supply ripple, noise and jitter terms

@@ -71,30 +71,27 @@ def trim_on_model(folder):
 
 
 def trained_plan(c, code, taps):
-    """The trained trip at the reference common mode, then CM_STEP above and below it, then CM_REACH
-    above and below it.
+    """The trained trip at the reference common mode, then CM_STEP above and below it.
 
     The outer thresholds multiply offset and trim alike, so the first trip gets the reach of the
-    untrimmed one.
+    untrimmed one. The moves at CM_REACH come from the characterisation of seed 1 at code 0, the
+    table that the model reads, because two more segments in every trained deck cost about a
+    fifth of the bench.
     """
     nominal = blocks.nominal_threshold(c, taps)
     return [blocks.segment(code=code, cm=0.0, start=nominal, step=0.1, decisions=11, settle=blocks.START_SETTLE),
             blocks.segment(code=code, cm=CM_STEP, start=None, step=0.032, decisions=9, settle=1),
-            blocks.segment(code=code, cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1),
-            blocks.segment(code=code, cm=CM_REACH, start=None, step=0.064, decisions=10, settle=1),
-            blocks.segment(code=code, cm=-CM_REACH, start=None, step=0.064, decisions=10, settle=1)]
+            blocks.segment(code=code, cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1)]
 
 
 def trained_rows(trips, taps):
-    """Residual against the nominal threshold and the moves at +-CM_STEP and +-CM_REACH of each comparator's
-    trained trips."""
+    """Residual against the nominal threshold and the moves at +-CM_STEP of each comparator's trained trips."""
     rows = {}
     for c, found in trips.items():
-        if len(found) != 5:
-            raise OffsetError(f"comparator {c}: {len(found)} trained trips, expected 5")
-        trip, up, down, up_reach, down_reach = found
-        rows[c] = {"residual": trip - blocks.nominal_threshold(c, taps), "up": up - trip, "down": down - trip,
-                   "up_reach": up_reach - trip, "down_reach": down_reach - trip}
+        if len(found) != 3:
+            raise OffsetError(f"comparator {c}: {len(found)} trained trips, expected 3")
+        trip, up, down = found
+        rows[c] = {"residual": trip - blocks.nominal_threshold(c, taps), "up": up - trip, "down": down - trip}
     missing = [c for c in range(blocks.DETECTOR + 1) if c not in rows]
     if missing:
         raise OffsetError(f"comparators {missing} were not measured")
@@ -147,15 +144,32 @@ def run_seed(env, folder, vdd, rscale, seed):
     gap, one_bit, side = blocks.largest_gap(shifts)
     print(f"# seed {seed}: model trim_error {figures.get('trim_error', '?')}, trim_ui {figures.get('trim_ui', '?')}")
     ratios = half_steps(result["trips"], result["scales"], shifts)
-    print(f"# seed {seed}: c code trip_mission_mv residual_mv cm_plus15_mv cm_minus15_mv cm_plus80_mv cm_minus80_mv "
-          f"half_step_over_bit0")
+    far = reach_moves(result["measured"]) if seed == LANE_SEED else {}
+    print(f"# seed {seed}: c code trip_mission_mv residual_mv cm_plus15_mv cm_minus15_mv half_step_over_bit0"
+          + (" cm_plus80_mv cm_minus80_mv (code 0)" if far else ""))
     for c in range(blocks.DETECTOR + 1):
         row = rows[c]
-        print(f"#   {c:2d} {codes[c]:+3d} {result['trips'][c][0] * 1e3:8.3f} {row['residual'] * 1e3:7.3f} "
-              f"{row['up'] * 1e3:+7.3f} {row['down'] * 1e3:+7.3f} {row['up_reach'] * 1e3:+8.3f} "
-              f"{row['down_reach'] * 1e3:+8.3f} {ratios[c]:6.3f}")
+        line = (f"#   {c:2d} {codes[c]:+3d} {result['trips'][c][0] * 1e3:8.3f} {row['residual'] * 1e3:7.3f} "
+                f"{row['up'] * 1e3:+7.3f} {row['down'] * 1e3:+7.3f} {ratios[c]:6.3f}")
+        if c in far:
+            line += f" {far[c][0] * 1e3:+8.3f} {far[c][1] * 1e3:+8.3f}"
+        print(line)
     return {"rows": rows, "reach": blocks.trim_reach(shifts), "gap": (gap, one_bit, side, seed),
-            "half_steps": ratios, "seconds": result["cpu_seconds"] + seconds}
+            "half_steps": ratios, "far": far, "seconds": result["cpu_seconds"] + seconds}
+
+
+def reach_moves(trips):
+    """Moves at +CM_REACH and -CM_REACH against the mission trip of every slice comparator, from the
+    characterisation at code 0, whose plan ends on those two segments."""
+    moves = {}
+    for c in range(blocks.DETECTOR):
+        found = trips.get(c)
+        if found is None or len(found) != len(blocks.comparator_plan(c)):
+            raise OffsetError(f"comparator {c}: no common-mode trips in the characterisation")
+        moves[c] = (found[-2] - found[0], found[-1] - found[0])
+        if not all(math.isfinite(move) for move in moves[c]):
+            raise OffsetError(f"comparator {c}: common-mode moves {moves[c]}")
+    return moves
 
 
 def summarise(seeds):
@@ -168,13 +182,15 @@ def summarise(seeds):
     if one_bit <= 0:
         raise OffsetError(f"seed {seed}: the one-bit trim step is {one_bit * 1e3:.3f} mV")
     half_steps = [ratio for seed in seeds for ratio in seed["half_steps"].values()]
+    if not any(seed["far"] for seed in seeds):
+        raise OffsetError("no seed carries the common-mode trips at CM_REACH")
     if len(half_steps) != len(rows):
         raise OffsetError(f"{len(half_steps)} calibration shifts for {len(rows)} comparators")
     return {"trimmed_offset_mv": max(abs(row["residual"]) for row in rows) * 1e3,
             "comparators": len(rows),
             "cm_threshold_error_mv": max(max(abs(row["up"]), abs(row["down"])) for row in slice_rows) * 1e3,
-            "cm80_threshold_error_mv": max(max(abs(row["up_reach"]), abs(row["down_reach"]))
-                                           for row in slice_rows) * 1e3,
+            "cm80_threshold_error_mv": max(abs(move) for seed in seeds for moves in seed["far"].values()
+                                           for move in moves) * 1e3,
             "trim_reach_mv": min(seed["reach"] for seed in seeds) * 1e3,
             "trim_largest_gap_mv": gap * 1e3,
             "trim_gap_over_step": gap / one_bit,

@@ -263,19 +263,20 @@ def _():
     expect_raises(FileNotFoundError, offset.read_codes, CASES / "blocks_codes_absent.txt")
 
 
-def seed_result(seed, residuals, cm, reach, gap, half_steps=None, cm_far=None):
-    cm_far = cm_far or {}
-    rows = {c: {"residual": residuals.get(c, 0.001), "up": cm.get(c, 0.002), "down": -cm.get(c, 0.002),
-                "up_reach": -cm_far.get(c, 0.008), "down_reach": cm_far.get(c, 0.008)} for c in range(29)}
+def seed_result(seed, residuals, cm, reach, gap, half_steps=None, cm_far={}):
+    rows = {c: {"residual": residuals.get(c, 0.001), "up": cm.get(c, 0.002), "down": -cm.get(c, 0.002)}
+            for c in range(29)}
+    far = {c: (-cm_far.get(c, 0.008), cm_far.get(c, 0.008)) for c in range(28)} if cm_far is not None else {}
     ratios = {c: (half_steps or {}).get(c, 0.5) for c in range(29)}
-    return {"rows": rows, "reach": reach, "gap": (gap, 0.004, 1, seed), "half_steps": ratios, "seconds": 10.0}
+    return {"rows": rows, "reach": reach, "gap": (gap, 0.004, 1, seed), "half_steps": ratios, "far": far,
+            "seconds": 10.0}
 
 
 @case("offset figures pick the worst seed, both orders")
 def _():
     first = seed_result(1, {5: -0.0093}, {13: 0.0071, 28: 0.050}, 0.061, 0.0045, {7: 0.31, 28: 0.66},
                         {3: -0.0213, 28: 0.090})
-    second = seed_result(2, {20: 0.0042}, {6: 0.0125}, 0.055, 0.0092, {3: 0.72, 11: 0.28}, {9: 0.0187})
+    second = seed_result(2, {20: 0.0042}, {6: 0.0125}, 0.055, 0.0092, {3: 0.72, 11: 0.28}, None)
     for seeds in ([first, second], [second, first]):
         figures = offset.summarise(seeds)
         expect(abs(figures["trimmed_offset_mv"] - 9.3) < 1e-9, f"worst residual, magnitude: {figures}")
@@ -292,6 +293,7 @@ def _():
     del short["half_steps"][4]
     expect_raises(offset.OffsetError, offset.summarise, [short, second])
     expect_raises(offset.OffsetError, offset.summarise, [seed_result(1, {}, {}, 0.06, 0.004) | {"gap": (0.004, 0.0, 1, 1)}])
+    expect_raises(offset.OffsetError, offset.summarise, [seed_result(1, {}, {}, 0.06, 0.004, cm_far=None), second])
 
 
 def half_step_inputs(shift, bit0_plus=0.004, bit0_minus=-0.009, scale=(1.5, 0.5)):
@@ -827,18 +829,28 @@ def _():
     trips = {}
     for c in range(29):
         trip = blocks.nominal_threshold(c, taps) + 0.001 * c
-        trips[c] = (trip, trip + 0.002 + 0.0001 * c, trip - 0.003, trip - 0.011, trip + 0.017)
+        trips[c] = (trip, trip + 0.002 + 0.0001 * c, trip - 0.003)
     rows = offset.trained_rows(trips, taps)
     expect(abs(rows[13]["residual"] - 0.013) < 1e-12, f"residual against the nominal threshold: {rows[13]}")
     expect(abs(rows[13]["up"] - 0.0033) < 1e-12 and abs(rows[13]["down"] + 0.003) < 1e-12, f"moves: {rows[13]}")
-    expect(abs(rows[13]["up_reach"] + 0.011) < 1e-12 and abs(rows[13]["down_reach"] - 0.017) < 1e-12,
-           f"moves at 80 mV: {rows[13]}")
     expect(abs(rows[0]["residual"]) < 1e-12 and abs(rows[0]["up"] - 0.002) < 1e-12, f"comparator 0: {rows[0]}")
     expect_raises(offset.OffsetError, offset.trained_rows, {c: trips[c] for c in range(28)}, taps)
-    expect_raises(offset.OffsetError, offset.trained_rows, {c: trips[c][:3] for c in range(29)}, taps)
+    expect_raises(offset.OffsetError, offset.trained_rows, {c: trips[c][:2] for c in range(29)}, taps)
     plan = offset.trained_plan(13, 4, taps)
-    expect([part["cm"] for part in plan] == [0.0, 0.015, -0.015, 0.080, -0.080] and
+    expect([part["cm"] for part in plan] == [0.0, 0.015, -0.015] and
            all(part["code"] == 4 for part in plan), f"trained segments: {plan}")
+
+
+@case("moves at 80 mV come from the characterisation's last two segments")
+def _():
+    count = len(blocks.comparator_plan(0))
+    trips = {c: tuple([0.1 * c] + [0.0] * (count - 3) + [0.1 * c - 0.011, 0.1 * c + 0.017]) for c in range(28)}
+    moves = offset.reach_moves(trips)
+    expect(len(moves) == 28 and abs(moves[13][0] + 0.011) < 1e-12 and abs(moves[13][1] - 0.017) < 1e-12,
+           f"moves at +80 and -80 mV: {moves.get(13)}")
+    expect_raises(offset.OffsetError, offset.reach_moves, {c: trips[c] for c in range(27)})
+    expect_raises(offset.OffsetError, offset.reach_moves, trips | {5: trips[5][:-1]})
+    expect_raises(offset.OffsetError, offset.reach_moves, trips | {5: trips[5][:-1] + (float("nan"),)})
 
 
 finish("blocks")
