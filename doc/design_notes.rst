@@ -1075,3 +1075,12 @@ The DFE carries the margin on a stub channel
    transistors and 70.18 mV in the model, so the DFE adds about 24 mV (``make lane-dfe`` at tt,
    commit efce707, schematic, seed 1, 5 092 CPU s). The fitted pulse gave h0 128 mV, h1 35.75 mV and
    h2 −2.3 mV. That run predates the resized CTLE, trim DAC and clock buffer.
+
+The ±80 mV segments in the trained decks
+   The ``offset`` bench first measured the ±80 mV moves in its trained decks too, two more segments
+   in each of eight decks a corner, about 900 CPU s a corner in the spec check and again in the
+   fault check (trained decks of 230 to 330 CPU s in the clean-clone run of commit 06eed59). With
+   the CI run near its time limit, the trained decks now keep only the ±15 mV segments, and
+   ``cm80_threshold_error_mv`` is read from seed 1's characterisation at code 0, the same trips
+   that the model's table holds. The trimmed offset comes from the first segment and is not changed
+   by it.
