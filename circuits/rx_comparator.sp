@@ -59,8 +59,8 @@ nlat_pn latn latp avdd avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 26, 4)}
 * reset
 nreset_intp intp clk avdd avdd pmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 27, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ recharges 31 units of 0.8 ff as well, within 12 mv of the supply at code 31 (ss, doubled wire load)
 nreset_intn intn clk avdd avdd pmos_lvt l=20n nfin=12 delvtrand={mm_vt(unit, 28, 12)} asej={jn_a(12, 1, 0)} adej={jn_a(12, 1, 1)} psej={jn_p(12, 1, 0)} pdej={jn_p(12, 1, 1)} $ matches nreset_intp
-nreset_latp latp clk avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 29, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ same recovery as the integrating nodes
-nreset_latn latn clk avdd avdd pmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 30, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ matches nreset_latp
+nreset_latp latp clk avdd avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 29, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ clears the latch nodes within the reset at ss, with the trim cells and junctions on them
+nreset_latn latn clk avdd avdd pmos_lvt l=20n nfin=4 delvtrand={mm_vt(unit, 30, 4)} asej={jn_a(4, 1, 0)} adej={jn_a(4, 1, 1)} psej={jn_p(4, 1, 0)} pdej={jn_p(4, 1, 1)} $ matches nreset_latp
 
 * output buffers
 nbuf_outp_n outp latp vss vss nmos_lvt l=20n nfin=2 delvtrand={mm_vt(unit, 31, 2)} asej={jn_a(2, 1, 0)} adej={jn_a(2, 1, 1)} psej={jn_p(2, 1, 0)} pdej={jn_p(2, 1, 1)} $ holds outp low through reset against the sr latch input

@@ -43,17 +43,12 @@ Every corner keeps the locked wire load (``cwire`` 0.15 fF) and mismatch (``sigv
 Results
 -------
 
-Every figure below is from the schematic with mismatch, drawn from seed 1 (the offset bench draws
-seeds 1 and 2). A model figure comes from the model trained on the block parameters that the same
-run characterised on the schematic. Each bench ran once at each corner with
-
-.. code-block:: sh
-
-   signoff sim sweeps/rx_crossed.toml BENCH --corner CORNER --out /tmp/crossed/BENCH_CORNER
-
-at commit 729f92a. The runs table below says which runs found uncommitted changes of other work in
-``benches/`` or ``model/`` of the working tree. No file in ``circuits/`` differed from the commit
-during any run.
+Every figure below is from the schematic, drawn from mismatch seed 1 unless a row gives its seeds,
+on the circuits of commit 06eed59, which the clean-clone CI run signed. Each block's shortest bench
+ran once at each crossed corner. Those with a command bench ran through ``signoff sim
+sweeps/rx_crossed.toml BENCH --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low``, and the block
+benches under ``benches/blocks/`` ran with ``--corner NAME``. The runs table below gives each run's
+commit; no file under ``circuits/`` differs between those commits and 06eed59.
 
 .. list-table::
    :header-rows: 1
@@ -66,10 +61,10 @@ during any run.
      - ss_rc_low
    * - Differential return loss, worst to 8 GHz (``rl``)
      - at least 10 dB
-     - 13.15 dB
-     - 14.13 dB
-     - 13.05 dB
-     - 14.17 dB
+     - 12.23 dB
+     - 13.33 dB
+     - 12.04 dB
+     - 13.46 dB
    * - Top of the return-loss sweep (``rl``)
      - at least 8 GHz
      - 8 GHz
@@ -78,132 +73,115 @@ during any run.
      - 8 GHz
    * - Pad common mode within 5 mV after power-up (``powerup``)
      - at most 131 072 UI
-     - 94 065 UI
-     - 70 725 UI
-     - 82 740 UI
-     - 83 810 UI
-   * - Training, UI from reset to trained, model (``model``)
-     - at most 1 048 576 UI
-     - 867 568 UI
-     - 867 568 UI
-     - 867 568 UI
-     - 867 568 UI
-   * - Training error code, model (``model``)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Gain code, and the h0 that it gives, model
+     - 94 071 UI
+     - 70 729 UI
+     - 82 745 UI
+     - 83 815 UI
+   * - Detector reading error, worst of seven droops (``detector``)
+     - at most 10 mV
+     - 2.81 mV
+     - 1.49 mV
+     - 1.82 mV
+     - 1.93 mV
+   * - Detector droops read (``detector``)
+     - at least 7
+     - 7
+     - 7
+     - 7
+     - 7
+   * - Detector baseline code, transistors
+     - 8 to 56
+     - 31
+     - 30
+     - 47
+     - 31
+   * - CTLE output common mode less t3, worst of seeds 1 to 20 (``ctle_common_mode.py``)
+     - within ±20 mV at 3 sigma
+     - −6.9 mV
+     - −15.9 mV
+     - −9.2 mV
+     - −10.4 mV
+   * - Same, mean and sigma of the 20 seeds
      -
-     - 1, 131.6 mV
-     - 7, 121.7 mV
-     - 1, 119.3 mV
-     - 7, 126.8 mV
-   * - h0 at gain code 0 and at code 7, model
+     - +0.2, 3.3 mV
+     - −7.7, 3.5 mV
+     - −2.0, 3.2 mV
+     - −2.7, 3.5 mV
+   * - CTLE tail VDS above 2I/gm through a seven-bit run, worst gain code (``ctle_long_run.py``)
+     - above 0
+     - 4.7 mV
+     - 56.1 mV
+     - 68.9 mV
+     - 15.8 mV
+   * - CTLE output common-mode shift at the end of the run (``ctle_long_run.py``)
      -
-     - 116.0, 187.5 mV
-     - 70.5, 123.3 mV
-     - 107.8, 182.3 mV
-     - 73.3, 126.8 mV
-   * - Sample margin on the model's 384 bits, model
-     -
-     - 118.9 mV
-     - 85.4 mV
-     - 105.6 mV
-     - 86.3 mV
-   * - Estimated error rate at 60 mVpp ripple, log10, model (stretch)
-     - at most −12
-     - not printed
-     - −145.2
-     - −291.9
-     - −167.0
-   * - Worst trimmed comparator offset, seeds 1 and 2 (``offset``)
-     - at most 12 mV
-     - 8.50 mV
-     - 6.74 mV
-     - not run
-     - 6.36 mV
-   * - Comparators trimmed and measured (``offset``)
-     - at least 58
-     - 58
-     - 58
-     - not run
-     - 58
-   * - Threshold change at ±15 mV of common-mode difference (``offset``)
-     -
-     - 1.62 mV
-     - 2.12 mV
-     - not run
-     - 1.25 mV
-   * - Trim reach at code ±31, least of both signs and seeds (``offset``)
-     -
-     - 146.1 mV
-     - 109.6 mV
-     - not run
-     - 100.5 mV
+     - 5.5 mV
+     - 3.2 mV
+     - 4.1 mV
+     - 4.2 mV
+   * - Trim reach at code +31 and −31, nominal devices (``comparator_trim.py --calibration``)
+     - at least 61 mV
+     - 142.9, −144.8 mV
+     - 107.3, −109.0 mV
+     - 157.5, −158.7 mV
+     - 96.7, −99.2 mV
+   * - Bit-0 step, code 0 to +1 (``comparator_trim.py``)
+     - 
+     - 5.86 mV
+     - 4.00 mV
+     - 5.86 mV
+     - 3.71 mV
+   * - Step from code −1 to 0, in bit-0 steps (``comparator_trim.py``)
+     - at most 1
+     - 1.30
+     - 1.37
+     - 1.18
+     - 1.63
+   * - Calibration half step, bit-0 steps (``comparator_trim.py``)
+     - 0.4 to 0.6 (review)
+     - 0.48
+     - 0.49
+     - 0.50
+     - 0.45
 
-The sample-margin row of the specification (50 mV) belongs to the ``lane`` bench, which was not run
-at these corners, so the model's margin is printed without a limit. The worst trimmed comparator
-sits on a −150 mV threshold at ss_cold (comparator 21 of seed 2) and ss_rc_low (comparator 0 of
-seed 2), and on the −100 mV threshold of comparator 1, seed 2, at ff_hot_low.
+Findings
+~~~~~~~~
+
+No row that these benches judge was missed at a crossed corner, and no block stopped working. Two
+figures sit closer to their edge than at the locked corners. At ss_cold the CTLE's tail keeps only
+4.7 mV of VDS above 2I/gm through a run of seven equal bits (gain code 0), against 16 mV at ss.
+Cold slow devices need more gate drive for the same current, which is the likely cause, and no run
+separated it. The common mode then moves 5.5 mV, well inside the range that the comparators are
+characterised for. At ff_hot_low the worst of the 20 mismatch seeds sits 15.9 mV
+below t3 (mean −7.7 mV, sigma 3.5 mV), inside the 20 mV at 3 sigma. Where the trim code changes
+sign the step is wider than one bit-0 step at every crossed corner that was run, as at the locked
+corners (listed in ``signoff/pending``).
 
 Runs
 ~~~~
-
-Every run was at commit 729f92a. Other work was changing the benches and the model in the same
-working tree at the time, so the runs fall into three groups by what they found there. Those
-changes were committed later as 868f469, which may differ in detail from what a run loaded.
 
 .. list-table::
    :header-rows: 1
 
    * - Runs
-     - Working tree at the start of the run
-   * - ``rl`` and ``powerup`` at every corner, ``model`` and ``offset`` at ss_cold
-     - ``circuits/`` and ``benches/`` as committed. The model binary was built from the
-       working tree, and it was rebuilt from other work's uncommitted model sources while the
-       ``offset`` run at ss_cold was going, so that run's trims of seed 2 may come from the rebuilt binary
-   * - ``model`` at ss_rc_low
-     - uncommitted changes to ``benches/blocks.py`` and ``benches/lane.py`` that add the
-       characterisation of supply ripple, noise and jitter for the model. The model binary was also
-       rebuilt from uncommitted sources before the run's training
-   * - ``offset`` at ss_rc_low and ff_hot_low, ``model`` at ff_rc_high and ff_hot_low, ``detector``
-     - as the row above, and ``benches/lane.py`` also refits the trained gain code's pulse to a
-       full-swing PRBS7 run with the clocks running. ``benches/detector.py`` was not yet committed
-
-Findings
-~~~~~~~~
-
-No row that these benches judge was missed at a crossed corner. Two points stand out.
-
-The gain code runs out at low supply with low passives. At ss_rc_low the highest gain code gives h0
-of 126.8 mV, 3.2 mV short of the 130 mV target, and the training ends on code 7. That run's bench
-revision had no refit, so the figure is from the half-swing pulse. At ff_hot_low training also ends
-on code 7, where the pulse refitted to the full-swing run gives 121.7 mV, 8.3 mV short (127.5 mV on
-the half-swing pulse). The bias loop holds the CTLE load drop at AVDD − 0.45 V, only 215 mV at 0.665
-V, and 15 % less load resistance then lowers the gain, which the top code no longer restores. That
-cause is read from the design and was not separated by a run of its own. The gain step fails only
-when no code comes within 30 mV of 130 mV, so the training still passes with 23 to 27 mV in hand,
-but the data level falls below the 130 mV that the margin budget assumes. The model's margin is
-still 85 to 86 mV at both corners. At ff_rc_high the opposite end is not reached, since code 0 still
-gives 107.8 mV and code 1 is chosen.
-
-The first ``model`` run at ff_hot_low stopped after its characterisation. Training on the
-half-swing pulses ended without error on gain code 7, and the refit of that code's pulse to the
-full-swing PRBS7 run then missed the coarse run by 1.127 mV peak over the 0.5 ns before the splice,
-against a 1 mV limit. The same fit of that run's tables, repeated by hand with the later bench
-revision, differs from the coarse run by 1.127 mV at the peak, 0.62 mV rms and −0.38 mV on average
-over the 501 points, so the miss is the scatter of the fitted cursors and not a pulse that differs.
-The later revision holds the rms difference to the same 1 mV, and the ``model`` run at ff_hot_low
-was repeated with it.
+     - Commit
+   * - ``powerup``
+     - 25185d4 (``rx_term`` and the mismatch and junction rules as at 06eed59)
+   * - ``detector``
+     - 222ec94 (its decks as at 06eed59; the later commits change only the slice decks'
+       common-mode segments, which the detector comparator does not run)
+   * - ``rl`` and the block benches
+     - f44e890 (documents only after 06eed59)
 
 Not run
 -------
 
-The ``lane`` bench was not run at any crossed corner, so the rows for PRBS7 errors and bits, the
-sample margin on transistors, the model's agreement, the supply ripple and the energy have no
-figure here. The ``offset`` bench was not run at ff_rc_high. The ``detector`` bench came into
-``signoff/rx.toml`` while these runs went on, and its run at ss_cold was stopped unfinished for
-CPU time, so it has no figure at any crossed corner. These runs stay open in ``signoff/pending``. The ``logic``, ``reset`` and
-``flow`` benches take no corner. No run doubled the wire load.
+The ``lane``, ``model`` and ``offset`` benches were not run at the crossed corners on these
+circuits, so the rows for PRBS7 errors and bits, the sample margin, the model's agreement, the
+training, the supply ripple, the energy and the trimmed offset have no figure here, and stay open
+in ``signoff/pending``. The comparator's trim bench stands in for the comparator on nominal
+devices. An earlier set of runs on commit 729f92a, before junction capacitance, found no row missed
+and showed the gain code running out at low supply with low passives (h0 of 126.8 mV at code 7 at
+ss_rc_low and 121.7 mV at ff_hot_low, against the 130 mV that the gain step aims at), because the
+bias loop then held the CTLE load drop at AVDD − 0.45 V. The ``logic``, ``reset`` and ``flow``
+benches take no corner.

@@ -1027,8 +1027,10 @@ Results
 
 Every transistor carries its mismatch draw of seed 1, and the lane runs the codes that the logic
 found when it trained from reset on the model at the same corner. Every figure comes from the
-clean-clone CI run of commit 54fb868 (``signoff run signoff/rx.toml``) on the schematic, unless it
-says model. The lane counted 384 PRBS7 bits in three segments of 128, each after its own 48 UI of
+clean-clone CI run of commit 06eed59 (``signoff run signoff/rx.toml``) on the schematic, with
+junction capacitance on every device, unless it says model. The offset bench stopped at ss in that
+run (a memory of the last decision in three trained decks, since met by a stronger latch reset that
+CI has not yet run), so its rows have no figure there. The lane counted 384 PRBS7 bits in three segments of 128, each after its own 48 UI of
 warm-up, and the offset bench measured 58 comparators of mismatch seeds 1 and 2. The same rows
 with ``cwire`` doubled are in the wire-load table, and the crossed corners in their own table.
 
@@ -1041,9 +1043,9 @@ with ``cwire`` doubled are in the wire-load table, and the crossed corners in th
      - ff
      - Source
    * - Training, UI from reset to trained
-     - 867 568
-     - 867 568
-     - 867 568
+     - 868 280
+     - 868 280
+     - 868 280
      - model
    * - Training error code
      - 0
@@ -1056,39 +1058,54 @@ with ``cwire`` doubled are in the wire-load table, and the crossed corners in th
      - 6
      - model
    * - CTLE offset code
-     - 3
-     - 4
-     - 3
+     - 2
+     - 1
+     - 2
      - model
    * - Detector baseline code
-     - 40
+     - 39
      - 32
      - 49
      - model
    * - Dither span, CTLE offset codes for one 50 mV flash cell
-     - 18
+     - 21
      - 23
-     - 17
+     - 18
      - model
    * - DFE sum and difference codes
-     - 0
-     - 0
-     - 0
+     - 0, 0
+     - 0, 0
+     - 1, 0
      - model
    * - Least margin over the 4 064 pattern and ripple-phase combinations
-     - 106.2 mV
-     - 107.9 mV
-     - 91.6 mV
+     - 105.9 mV
+     - 104.8 mV
+     - 93.3 mV
      - model
-   * - Estimated error rate at 60 mVpp ripple, no margin budget
-     - below 1e-12 at m/σ = 36
-     - below 1e-12 at m/σ = 35
-     - below 1e-12 at m/σ = 31
+   * - Least margin at 60 mVpp ripple, less the budget of unmodelled terms
+     - 74.7 mV
+     - 71.0 mV
+     - 63.4 mV
+     - model
+   * - Budget of unmodelled terms
+     - 30.1 mV
+     - 32.5 mV
+     - 29.1 mV
+     - model, hand estimates
+   * - M/σ at 60 mVpp ripple after the budget
+     - 36.7
+     - 31.8
+     - 31.1
+     - model, estimate
+   * - Estimated error rate at 60 mVpp ripple, log10
+     - -297.5
+     - -224.9
+     - -215.6
      - model, estimate
    * - Assumed noise, rms
-     - 2.80 mV
-     - 3.03 mV
-     - 2.75 mV
+     - 2.04 mV
+     - 2.20 mV
+     - 2.00 mV
      - model, from .noise
    * - Bit errors in 384 bits compared
      - 0
@@ -1096,68 +1113,88 @@ with ``cwire`` doubled are in the wire-load table, and the crossed corners in th
      - 0
      - lane, schematic
    * - Sample margin, least over the counted bits
-     - 106.4 mV
-     - 110.0 mV
-     - 89.1 mV
+     - 106.9 mV
+     - 105.9 mV
+     - 85.0 mV
      - lane, schematic
    * - Sample margin on the same bits
-     - 106.2 mV
-     - 107.8 mV
-     - 91.5 mV
+     - 105.1 mV
+     - 106.1 mV
+     - 91.8 mV
      - lane, model
    * - Model against transistor margin
+     - 1.7 %
      - 0.2 %
-     - 2.0 %
-     - 2.8 %
+     - 8.0 %
      - lane
-   * - CTLE output against the model, rms
-     - 2.9 mV
-     - 3.9 mV
+   * - Fit residual, PRBS9 fit run
+     - 4.10 mV
+     - 3.93 mV
+     - 5.25 mV
+     - lane
+   * - CTLE output against the model on the PRBS7 bits, rms
      - 3.4 mV
+     - 3.4 mV
+     - 4.9 mV
      - lane
-   * - CTLE output against the model, worst
-     - 9.6 mV
-     - 12.2 mV
-     - 11.7 mV
+   * - CTLE output against the model on the PRBS7 bits, worst
+     - 11.3 mV
+     - 10.2 mV
+     - 16.8 mV
      - lane
    * - Front-end energy
-     - 0.35 pJ/bit
-     - 0.28 pJ/bit
-     - 0.46 pJ/bit
+     - 0.551 pJ/bit
+     - 0.440 pJ/bit
+     - 0.709 pJ/bit
      - lane, schematic
    * - Supply ripple during the counted bits
+     - 41.0 mVpp
      - 40.7 mVpp
-     - 40.6 mVpp
-     - 40.9 mVpp
+     - 41.4 mVpp
      - lane, schematic
    * - Least capture window of the logic
-     - 187.2 ps
-     - 161.9 ps
-     - 200.1 ps
+     - 128.7 ps
+     - 100.9 ps
+     - 166.8 ps
+     - lane, schematic
+   * - Slowest slice clock edge, 10 to 90 %
+     - 25.8 ps
+     - 37.0 ps
+     - 20.4 ps
      - lane, schematic
    * - Worst trimmed offset, seeds 1 and 2
-     - 5.6 mV
-     - 4.8 mV
-     - 3.6 mV
+     - 5.3 mV
+     - not measured (stopped)
+     - 4.7 mV
      - offset, schematic
    * - Threshold change at ±15 mV of common-mode difference
-     - 1.6 mV
-     - 2.1 mV
      - 1.4 mV
+     - not measured (stopped)
+     - 1.1 mV
+     - offset, schematic
+   * - Threshold change at ±80 mV of common-mode difference
+     - 11.9 mV
+     - not measured (stopped)
+     - 14.2 mV
      - offset, schematic
    * - Trim reach, least of ±31 over both seeds
-     - 130.0 mV
-     - 147.5 mV
-     - 106.9 mV
+     - 131.9 mV
+     - not measured (stopped)
+     - 109.8 mV
      - offset, schematic
    * - Largest trim gap, one-bit steps
-     - 1.00
-     - 1.00
-     - 1.14
+     - 1.07
+     - not measured (stopped)
+     - 1.03
+     - offset, schematic
+   * - Calibration half step, least and largest, bit-0 steps
+     - 0.22 to 0.67
+     - not measured (stopped)
+     - 0.19 to 0.82
      - offset, schematic
    * - Detector reading error, worst of seven droops
      - 1.9 mV
-     - 1.8 mV
+     - 2.8 mV
      - 1.9 mV
      - detector, schematic
    * - Detector droops read
@@ -1166,24 +1203,24 @@ with ``cwire`` doubled are in the wire-load table, and the crossed corners in th
      - 7
      - detector, schematic
    * - Detector reading error on the model
-     - 0.25 mV
-     - 0.25 mV
-     - 0.75 mV
+     - 0.50 mV
+     - 0.50 mV
+     - 0.50 mV
      - detector, model
    * - Pad common mode within 5 mV of the centre tap after power-up
-     - 80 411 UI
-     - 103 160 UI
-     - 66 511 UI
+     - 80 415 UI
+     - 103 165 UI
+     - 66 515 UI
      - powerup deck, schematic
    * - Differential return loss, worst to 8 GHz
-     - 14.1 dB
-     - 13.2 dB
-     - 14.1 dB
+     - 13.1 dB
+     - 12.3 dB
+     - 13.3 dB
      - rl deck, schematic
 
 The CTLE equalises the channel almost fully, so h1 is a few mV at tt and ss and both DFE
-thresholds round to zero there. At ff, gain code 6, the fitted pulse gives h1 + h2 = 19 mV, which
-also rounds to zero. The half-swing pulse of the earlier cut had put it past 25 mV, so the DFE
+thresholds round to zero there. At ff, gain code 6, the sum code trains to 1, so the DFE selects
+the ±50 mV comparators after a pair of equal bits. The half-swing pulse of the earlier cut had put it past 25 mV, so the DFE
 then selected the ±50 mV comparators after a pair of equal bits.
 
 The error count covers only the bits counted. Devices are silent in transient, so the run says

@@ -1084,3 +1084,30 @@ The ±80 mV segments in the trained decks
    ``cm80_threshold_error_mv`` is read from seed 1's characterisation at code 0, the same trips
    that the model's table holds. The trimmed offset comes from the first segment and is not changed
    by it.
+
+Clean-clone CI run with junction capacitance
+   The clean-clone CI run of commit 06eed59 (8 cores, empty HOME) passed its 496 unit tests and
+   met 19 of the 27 rows at every corner, the six flow rows pending. The lane ran 384 bits with no
+   error at every corner, with margins of 106.9, 105.9 and 85.0 mV at tt, ss and ff and the model
+   within 1.7, 0.2 and 8.0 %. Its spec check took 5 198 s, of which the first 35 minutes shared the
+   machine with detector runs at doubled wire load and at the crossed corners. The lane took 4 483
+   to 7 497 CPU s a corner and the offset bench 3 568 and 5 237, so CI as it stands comes near the
+   120 minutes at which it is cut. The fault check had not ended when these notes were written.
+
+The comparator remembered its last decision at ss
+   In that run the ``offset`` bench stopped at ss. In the trained decks of seed 1 on slices 0, 1 and
+   2 two decisions 0.40 mV apart lay in the wrong order (for example 0 at 49.808 mV and 1 at 49.405
+   mV), above the 0.3 mV that a trip may overlap, in the first segment near the trained trip. The
+   same decks at tt and ff, and the characterisation decks at code 0 at ss, read cleanly. The
+   larger trim cells and the junction capacitance load the latch nodes, whose 2-fin reset devices
+   were sized without them. The trained deck of slice 1 at ss, rerun with the latch reset at 4 fins
+   and again with the integrating-node reset at 16 fins (scratch runs of that deck through
+   ``run_servo_deck``, 227 and 242 CPU s), read every trip without an overlap.
+
+Detector at doubled wire load with junction capacitance
+   With ``cwire`` doubled the detector read 2.86, 1.82 and 1.93 mV of error over seven droops at
+   tt, ss and ff, baseline codes 39, 31 and 48 (``signoff sim sweeps/rx_wire2x.toml detector``,
+   commit 222ec94, schematic, seed 1), against 1.86, 2.81 and 1.93 mV at 1x in the clean-clone run of
+   commit 06eed59. ``doc/wire_loads.rst`` is generated against a finished sign-off run and still
+   holds the runs before junction capacitance, because the run of 06eed59 had not finished its
+   fault check when this was written.

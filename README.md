@@ -27,52 +27,56 @@ phase. Devices are silent in transient, so zero errors in 384 bits says nothing 
 rate under noise, and the model's error rate is an estimate with its noise, jitter and margin
 budget printed beside it. Every rate past 1e-12 is quoted as below 1e-12 at the printed m/σ.
 
-The columns come from the clean-clone CI run of commit fa51f00 (`.ci/run` with an empty HOME on
-8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 452 passed, 0
-failed; its spec check ended OPEN after 2 115 s with 21 of 27 rows met at every corner, the six
-open rows being the flow's, which are pending; its fault check caught all four planted faults in
-1 051 s; `make test` ended after 3 258 s, and the whole of `.ci/run` took 54 minutes. Every figure
-below equals the one of the clean-clone run of commit 3239562, the cut before the benches shared
-their runs. The wire-load runs at doubled `cwire` (`make wire2x`) and the crossed corners were
-made on commit 868f469, before the trip decks, the detector searches, the fit and the logic
-changed, and stay recorded in `doc/wire_loads.rst`, `doc/crossed_corners.rst` and the datasheet.
-They are not rerun on this cut. The bathtub in `doc/ber_bathtub_tt.png` and the eye in
-`doc/lane_eye_tt.png` were drawn from the tt `model` and `lane` benches of the run of commit
-3239562.
+The columns come from the clean-clone CI run of commit 06eed59 (`.ci/run` with an empty HOME on
+8 cores, which runs `signoff run -j 12 signoff/rx.toml`), the first with junction capacitance on
+every device. Its unit tests ended 496 passed, 0 failed. Its spec check ended after 5 198 s with 19
+of 27 rows met at every corner: the six flow rows are pending, and the offset bench stopped at ss,
+so `offset_trimmed` and `offset_count` have no figure there and the run failed. Three trained decks
+of seed 1 at ss read two decisions 0.40 mV apart in the wrong order, a memory of the last decision
+that the comparator's reset leaves at ss with the trained codes (see the design notes). Its first 35
+minutes shared the machine with runs of the detector bench at doubled wire load and at the crossed
+corners, so its times are longer than CI's own. The offset bench's trained decks and the
+comparator's latch reset changed after that run and are not yet run in CI. The bathtub in
+`doc/ber_bathtub_tt.png` and the eye in `doc/lane_eye_tt.png` were drawn from the tt `model` and
+`lane` benches of the run of commit 3239562, before junction capacitance, and are not redrawn.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | training, UI from reset to trained | 868 280 | 868 280 | 868 280 | model |
 | training error code | 0 | 0 | 0 | model |
 | gain code | 3 | 2 | 6 | model |
-| CTLE offset code | 3 | 2 | 3 | model |
+| CTLE offset code | 2 | 1 | 2 | model |
 | detector baseline code | 39 | 32 | 49 | model |
-| dither span, CTLE offset codes for one 50 mV flash cell | 18 | 22 | 17 | model |
-| DFE sum and difference codes | 0, 0 | 0, 0 | 0, 0 | model |
-| least margin over the 4 064 pattern and ripple-phase combinations | 109.4 mV | 111.0 mV | 89.6 mV | model |
-| least margin at 60 mVpp ripple, less the budget of unmodelled terms | 65.3 mV | 61.3 mV | 48.6 mV | model |
-| budget of unmodelled terms | 42.9 mV | 48.2 mV | 40.0 mV | model, hand estimates |
-| m/σ at 60 mVpp ripple after the budget | 23.4 | 20.4 | 17.6 | model, estimate |
-| assumed noise, rms | 2.78 mV | 3.01 mV | 2.72 mV | model, from .noise |
+| dither span, CTLE offset codes for one 50 mV flash cell | 21 | 23 | 18 | model |
+| DFE sum and difference codes | 0, 0 | 0, 0 | 1, 0 | model |
+| least margin over the 4 064 pattern and ripple-phase combinations | 105.9 mV | 104.8 mV | 93.3 mV | model |
+| least margin at 60 mVpp ripple, less the budget of unmodelled terms | 74.7 mV | 71.0 mV | 63.4 mV | model |
+| budget of unmodelled terms | 30.1 mV | 32.5 mV | 29.1 mV | model, hand estimates |
+| m/σ at 60 mVpp ripple after the budget | 36.7 | 31.8 | 31.1 | model, estimate |
+| estimated error rate at 60 mVpp ripple, log10 | −297.5 | −224.9 | −215.6 | model, estimate |
+| assumed noise, rms | 2.04 mV | 2.20 mV | 2.00 mV | model, from .noise |
 | bit errors in 384 bits compared | 0 | 0 | 0 | lane, schematic |
-| sample margin, least over the counted bits | 106.8 mV | 111.1 mV | 87.9 mV | lane, schematic |
-| sample margin on the same bits | 105.5 mV | 111.3 mV | 90.5 mV | lane, model |
-| model against transistor margin | 1.2 % | 0.2 % | 3.0 % | lane |
-| fit residual, PRBS9 fit run | 3.82 mV | 4.03 mV | 4.20 mV | lane |
-| CTLE output against the model on the PRBS7 bits, rms | 3.0 mV | 3.5 mV | 3.2 mV | lane |
-| CTLE output against the model on the PRBS7 bits, worst | −8.3 mV | −11.0 mV | −8.7 mV | lane |
-| front-end energy | 0.36 pJ/bit | 0.28 pJ/bit | 0.46 pJ/bit | lane, schematic |
-| supply ripple during the counted bits | 40.7 mVpp | 40.5 mVpp | 40.9 mVpp | lane, schematic |
-| least capture window of the logic | 185.9 ps | 162.9 ps | 198.3 ps | lane, schematic |
-| worst trimmed offset, seeds 1 and 2 | 5.5 mV | 6.7 mV | 6.5 mV | offset, schematic |
-| threshold change at ±15 mV of common-mode difference | 2.7 mV | 3.0 mV | 2.7 mV | offset, schematic |
-| trim reach, least of ±31 over both seeds | 129.1 mV | 145.2 mV | 106.1 mV | offset, schematic |
-| largest trim gap, one-bit steps | 1.16 | 1.00 | 1.08 | offset, schematic |
-| detector reading error, worst of seven droops | 1.9 mV | 1.8 mV | 1.9 mV | detector, schematic |
+| sample margin, least over the counted bits | 106.9 mV | 105.9 mV | 85.0 mV | lane, schematic |
+| sample margin on the same bits | 105.1 mV | 106.1 mV | 91.8 mV | lane, model |
+| model against transistor margin | 1.7 % | 0.2 % | 8.0 % | lane |
+| fit residual, PRBS9 fit run | 4.10 mV | 3.93 mV | 5.25 mV | lane |
+| CTLE output against the model on the PRBS7 bits, rms | 3.4 mV | 3.4 mV | 4.9 mV | lane |
+| CTLE output against the model on the PRBS7 bits, worst | 11.3 mV | 10.2 mV | 16.8 mV | lane |
+| front-end energy | 0.551 pJ/bit | 0.440 pJ/bit | 0.709 pJ/bit | lane, schematic |
+| supply ripple during the counted bits | 41.0 mVpp | 40.7 mVpp | 41.4 mVpp | lane, schematic |
+| least capture window of the logic | 128.7 ps | 100.9 ps | 166.8 ps | lane, schematic |
+| slowest slice clock edge, 10 to 90 % | 25.8 ps | 37.0 ps | 20.4 ps | lane, schematic |
+| worst trimmed offset, seeds 1 and 2 | 5.3 mV | stopped | 4.7 mV | offset, schematic |
+| threshold change at ±15 mV of common-mode difference | 1.4 mV | stopped | 1.1 mV | offset, schematic |
+| threshold change at ±80 mV of common-mode difference | 11.9 mV | stopped | 14.2 mV | offset, schematic |
+| trim reach, least of ±31 over both seeds | 131.9 mV | stopped | 109.8 mV | offset, schematic |
+| largest trim gap, one-bit steps | 1.07 | stopped | 1.03 | offset, schematic |
+| calibration half step, least and largest, bit-0 steps | 0.22 to 0.67 | stopped | 0.19 to 0.82 | offset, schematic |
+| detector reading error, worst of seven droops | 1.9 mV | 2.8 mV | 1.9 mV | detector, schematic |
 | detector droops read | 7 | 7 | 7 | detector, schematic |
 | detector reading error on the model | 0.50 mV | 0.50 mV | 0.50 mV | detector, model |
-| pad common mode within 5 mV of the centre tap after power-up | 80 416 UI | 103 166 UI | 66 516 UI | powerup deck, schematic |
-| differential return loss, worst to 8 GHz | 14.1 dB | 13.2 dB | 14.1 dB | rl deck, schematic |
+| pad common mode within 5 mV of the centre tap after power-up | 80 415 UI | 103 165 UI | 66 515 UI | powerup deck, schematic |
+| differential return loss, worst to 8 GHz | 13.1 dB | 12.3 dB | 13.3 dB | rl deck, schematic |
 
 The margin of a bit is d·(y − T_sel) less the residual offset of the comparator that the DFE
 selected and its threshold change at the bit's common-mode difference, with y the differential
@@ -80,7 +84,7 @@ CTLE output at the sampling instant. The sampling phase is 123 ps at every corne
 from the model's pulse response. In the `lane` bench the trained code's pulse is fitted to a
 clocked full-swing PRBS9 run, which the lane does not count, so the agreement on the PRBS7 bits is
 a prediction rather than the fit's residual, which is printed apart. The DFE codes train to zero
-at every corner.
+at tt and ss, and the sum code to 1 at ff.
 
 Each command bench prints its own `cpu_seconds` (its ngspice runs and its own CPU) and
 `shared_cpu_seconds`, the runs that it took from an identical run of another bench of the same tree
@@ -88,23 +92,22 @@ Each command bench prints its own `cpu_seconds` (its ngspice runs and its own CP
 them carries a shared run depends on which reached it first). The plan's budgets a corner are
 2 800 CPU s for `lane`, 700 for `model`, 900 for `offset` and 600 for `detector`, 5 000 in all, and
 6 000 for the faults; what stays over them is listed in `signoff/pending` with the attempts in
-`doc/design_notes.rst`. The figures are from the clean-clone run of commit fa51f00, whose whole `.ci/run` took 54
-minutes on 8 cores, against the specification's aim of 30 (`ci_time` in `signoff/pending`).
+`doc/design_notes.rst`. The figures are from the clean-clone run of commit 06eed59. Its offset
+bench at ss stopped before it printed its CPU seconds.
 
-| bench, CPU s (shared), run of fa51f00 / of ec23c36 | tt | ss | ff |
+| bench, CPU s (shared), run of 06eed59 | tt | ss | ff |
 |---|---|---|---|
-| `lane` | 2 451 (683) / 2 629 (752) | 2 342 (631) / 2 636 (580) | 2 692 (565) / 3 016 (846) |
-| `model` | 76 (1 119) / 51 (1 196) | 30 (1 174) / 3 (1 234) | 42 (1 117) / 88 (1 369) |
-| `offset` | 1 577 (40) / 1 800 (2) | 1 603 (42) / 1 631 (43) | 1 569 (42) / 1 854 (48) |
-| `detector` | 580 / 593 | 524 / 616 | 581 / 651 |
-| all four | 4 684 / 5 073 | 4 499 / 4 886 | 4 884 / 5 609 |
-| `logic` (no corners) | 9.4 / 9.4 | | |
-| `reset` (no corners) | 0.6 / 0.6 | | |
+| `lane` | 4 587 (2 588) | 4 483 (1 570) | 7 497 (134) |
+| `model` | 662 (2 958) | 98 (2 812) | 9 (3 064) |
+| `offset` | 5 237 (646) | stopped | 3 568 (1 803) |
+| `detector` | 1 291 | 1 117 | 1 344 |
+| all four | 11 777 (6 192) | not known | 12 418 (5 001) |
+| `logic` (no corners) | 20.2 | | |
+| `reset` (no corners) | 1.2 | | |
 
-A second clean-clone run, of commit ec23c36 (a key fix of the shared runs and documents), gave every
-figure of the results table unchanged and took 59 minutes (`make test` 3 549 s: spec check 2 307 s,
-fault check 1 146 s). The same decks took up to 15 % more CPU seconds in it than in the first run, so
-the lane at ff and the detector at ss and ff went over their budgets there.
+The fault check of the run of commit 06eed59 was still running when this table was written, so
+the faults below are as caught in the clean-clone runs of commits fa51f00 and ec23c36, before
+junction capacitance, and the fault patches have since been rewritten against the resized devices.
 
 | fault | bench | CPU s at tt / ss / ff | caught by (schematic) |
 |---|---|---|---|
@@ -158,6 +161,14 @@ ones does not fall steeply about its code (data present during calibration), and
 keeps a code outside its window when the level left after the DFE's rounding still holds the
 margin, and otherwise fails with error 6. The datasheet's sequencer section gives each rule.
 
+Every transistor instance carries junction areas and perimeters from one rule of fins and fingers
+(`circuits/mismatch.sp`), and `tests/test_junctions.py` fails on any instance without them. The
+CTLE's bias loop senses the main outputs, and its tails keep their headroom through a run of seven
+equal bits. The trip decks load each comparator as the lane does: its slice's real clock pins on
+the buffer, and the CTLE's load resistor with a lumped node of the CTLE output and the other 27
+input pins on its signal inputs. Each comparator's threshold is measured at ±15 and ±80 mV of
+common-mode difference, and the model stops outside that table.
+
 Every command bench prints its `cpu_seconds`. Comparators are tripped a slice to a deck, on their
 own clock buffer, with the short time step held only about the clock edges, and the detector runs
 each distinct search deck once. A deck that another bench of the tree has already run, or is
@@ -172,15 +183,18 @@ Longer runs are make targets outside CI, and their results are recorded in `doc/
                      # the last signoff run
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are
-run by hand with `signoff sim sweeps/rx_crossed.toml BENCH --corner NAME`, and
-`doc/crossed_corners.rst` holds their results. The configurations under `sweeps/` include
-`signoff/rx.toml` and add corners or benches, so the locked corners stay as they are.
+run by hand, each block's shortest bench once: `signoff sim sweeps/rx_crossed.toml BENCH --corner
+NAME` for the `rl`, `powerup` and `detector` benches, and the block benches under `benches/blocks/`
+with `--corner NAME` for the CTLE and the comparator trim. `doc/crossed_corners.rst` holds their
+results. The configurations under `sweeps/` include `signoff/rx.toml` and add corners or benches,
+so the locked corners stay as they are.
 
-Open items, each in `signoff/pending`: the flow and its layout fault are not built, no device has
-junction areas yet, the CTLE bias loop leaves a large common-mode error with mismatch seed 2, the
-trip decks' signal comes from an ideal source, the CTLE's headroom at ss over a long run is not
-checked, the offset bench and the faults are over the plan's CPU budget, and CI takes 54 to 59 minutes
-against the specification's aim of 30.
+Open items, each in `signoff/pending`: the flow and its layout fault are not built; the lane,
+model and offset benches are not rerun at doubled wire load or at the crossed corners on these
+circuits, nor the stub-channel DFE run; the trim DAC's step where the code changes sign is wider
+than one step, and the calibration half step spreads past 0.4 to 0.6 of a step with mismatch; the
+logic bench has no time-out case; and the benches, the faults and CI are over the plan's CPU
+budget and the specification's 30-minute aim.
 
 ## Layout of the repository
 
