@@ -1102,7 +1102,9 @@ The comparator remembered its last decision at ss
    larger trim cells and the junction capacitance load the latch nodes, whose 2-fin reset devices
    were sized without them. The trained deck of slice 1 at ss, rerun with the latch reset at 4 fins
    and again with the integrating-node reset at 16 fins (scratch runs of that deck through
-   ``run_servo_deck``, 227 and 242 CPU s), read every trip without an overlap.
+   ``run_servo_deck``, 227 and 242 CPU s), read every trip without an overlap, and so did the decks
+   of slices 0 and 2 with the 4-fin latch reset (323 and 276 CPU s). The latch reset is now 4 fins.
+   No bench has run on it yet, and its two extra fins a side also load the clock buffer.
 
 Detector at doubled wire load with junction capacitance
    With ``cwire`` doubled the detector read 2.86, 1.82 and 1.93 mV of error over seven droops at
