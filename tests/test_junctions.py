@@ -11,7 +11,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 from ngspice_jobs import core_slot  # noqa: E402
+from harness import case, expect, finish  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 # BSIM-CMG's defaults, which the ASAP7 cards leave in place (CJS, CJSWS; CJSWGS and CJSWGD are 0)
@@ -21,24 +23,11 @@ PITCH, END, MID = 27e-9, 44e-9, 34e-9
 FREQUENCY = 1e9
 TOLERANCE = 0.05
 
-cases = []
 runs = {}
 
 
 class JunctionError(Exception):
     pass
-
-
-def case(name):
-    def wrap(function):
-        cases.append((name, function))
-        return function
-    return wrap
-
-
-def expect(condition, message):
-    if not condition:
-        raise AssertionError(message)
 
 
 PARAMS = {"asej": ("jn_a", 0), "adej": ("jn_a", 1), "psej": ("jn_p", 0), "pdej": ("jn_p", 1)}
@@ -157,6 +146,13 @@ def measured(key):
     return runs["caps"][key]
 
 
+with tempfile.TemporaryDirectory() as scratch:
+    try:
+        runs["caps"] = run_ngspice(capacitance_deck(), scratch, "caps")
+    except Exception as error:
+        runs["caps"] = JunctionError(f"{type(error).__name__}: {error}")
+
+
 @case("every transistor instance in circuits/ and benches/ carries the junction rule")
 def _():
     files = spice_files()
@@ -205,24 +201,4 @@ def _():
     expect(zero_bias(1, 2, 0) > 2 * zero_bias(1, 2, 1), "the rule's two sides are too close to tell apart")
 
 
-def main():
-    with tempfile.TemporaryDirectory() as folder:
-        try:
-            runs["caps"] = run_ngspice(capacitance_deck(), folder, "caps")
-        except Exception as error:
-            runs["caps"] = JunctionError(f"{type(error).__name__}: {error}")
-    passed = failed = 0
-    for name, function in cases:
-        try:
-            function()
-            print(f"ok {name}")
-            passed += 1
-        except Exception as error:
-            print(f"FAIL {name}: {error}")
-            failed += 1
-    print(f"junctions: {passed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+finish("junctions")

@@ -189,12 +189,13 @@ with `--corner NAME` for the CTLE and the comparator trim. `doc/crossed_corners.
 results. The configurations under `sweeps/` include `signoff/rx.toml` and add corners or benches,
 so the locked corners stay as they are.
 
-Open items, each in `signoff/pending`: the flow and its layout fault are not built; the lane,
-model and offset benches are not rerun at doubled wire load or at the crossed corners on these
-circuits, nor the stub-channel DFE run; the trim DAC's step where the code changes sign is wider
-than one step, and the calibration half step spreads past 0.4 to 0.6 of a step with mismatch; the
-logic bench has no time-out case; and the benches, the faults and CI are over the plan's CPU
-budget and the specification's 30-minute aim.
+Open items, each in `signoff/pending`: the offset bench stopped at ss in the last clean-clone run
+and the stronger latch reset that clears it has not run in CI; the flow and its layout fault are not
+built; the lane, model and offset benches are not rerun at doubled wire load or at the crossed
+corners on these circuits, nor the stub-channel DFE run; the trim DAC's step where the code changes
+sign is wider than one step, and the calibration half step spreads past 0.4 to 0.6 of a step with
+mismatch; the logic bench has no time-out case; and the benches, the faults and CI are over the
+plan's CPU budget and the specification's 30-minute aim.
 
 ## Layout of the repository
 
