@@ -1092,7 +1092,8 @@ Clean-clone CI run with junction capacitance
    within 1.7, 0.2 and 8.0 %. Its spec check took 5 198 s, of which the first 35 minutes shared the
    machine with detector runs at doubled wire load and at the crossed corners. The lane took 4 483
    to 7 497 CPU s a corner and the offset bench 3 568 and 5 237, so CI as it stands comes near the
-   120 minutes at which it is cut. The fault check had not ended when these notes were written.
+   120 minutes at which it is cut. Its fault check was stopped unfinished after 118 minutes in all,
+   so no fault was judged on these circuits.
 
 The comparator remembered its last decision at ss
    In that run the ``offset`` bench stopped at ss. In the trained decks of seed 1 on slices 0, 1 and

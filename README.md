@@ -105,7 +105,7 @@ bench at ss stopped before it printed its CPU seconds.
 | `logic` (no corners) | 20.2 | | |
 | `reset` (no corners) | 1.2 | | |
 
-The fault check of the run of commit 06eed59 was still running when this table was written, so
+The fault check of the run of commit 06eed59 was stopped unfinished after 118 minutes in all, so
 the faults below are as caught in the clean-clone runs of commits fa51f00 and ec23c36, before
 junction capacitance, and the fault patches have since been rewritten against the resized devices.
 
