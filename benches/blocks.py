@@ -713,20 +713,17 @@ def slice_comparators(slice_index):
     return members + [DETECTOR] if slice_index == 0 else members
 
 
-def comparator_plan(c, ripple_terms=True):
-    """Mission trip, calibration trips at codes 0 and +-SCALE_CODE, then the common-mode trips.
+def comparator_plan(c):
+    """Mission trip, calibration trips at codes 0 and +-SCALE_CODE.
 
     Mismatch can move the outer thresholds far from the taps, so the mission trip gets the wider
     reach. A code moves the outer thresholds up to 30 % further than the zero threshold, so the
     scale is taken in calibration on the comparator's own taps.
     """
-    plan = [segment(start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=START_SETTLE),
+    return [segment(start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=START_SETTLE),
             segment(cal_en=1, start=0.0, step=0.05, decisions=10, settle=2),
             segment(cal_en=1, code=SCALE_CODE, start=None, step=0.1, decisions=11, settle=1),
             segment(cal_en=1, code=-SCALE_CODE, start=None, step=0.2, decisions=12, settle=1)]
-    if ripple_terms and c != DETECTOR:
-        plan += cm_plan(c)
-    return plan
 
 
 def trim_plan():
@@ -745,20 +742,19 @@ def trim_shifts(trips):
     return {code: trip - trips[0] for code, trip in zip(TRIM_CODES, trips[1:])}
 
 
-def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=None):
+def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
     """Writes comparators.txt, trim_steps.txt, ctle.txt, ctle_dac.txt, detector.txt and the ripple, common-mode
     threshold and noise files (supply_bench.txt, supply_scaled.txt, ripple.txt, comparator_cm.txt, noise.txt)
     into folder; ripple_terms=False leaves out the ripple, common-mode threshold and noise runs.
-    cm_segments (by default as ripple_terms) keeps the common-mode segments in the slice decks, so that
-    a bench which needs no common-mode terms still runs the decks that the lane runs, and takes them
-    from the lane's runs.
 
-    Returns the ladder taps, the trips, every segment's trips (measured), the trim shifts, the trim scales, the slice 0 clock delay and the
-    CPU seconds.
+    The common-mode trips run in decks of their own, so that the slice decks are the same for every
+    bench and are taken from one run at a corner.
+
+    Returns the ladder taps, the trips, every segment's trips (measured), the trim shifts, the trim scales,
+    the slice 0 clock delay, the worst common-mode moves (ripple terms only) and the CPU seconds.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cm_segments = ripple_terms if cm_segments is None else cm_segments
     jobs = {}
     if ripple_terms:
         celsius = corner_celsius(env["header"])
@@ -769,8 +765,10 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=N
     jobs["detector"] = (run_static, (write_deck(folder, "detector", detector_deck(env, seed, vdd)), DETECTOR_NAMES))
     # the slice decks are the longest runs, so they start first
     jobs = {**{("slice", k): (run_servo_deck, (env, folder / f"blocks_slice{k}", seed,
-                                               {c: comparator_plan(c, cm_segments) for c in slice_comparators(k)}, vdd))
+                                               {c: comparator_plan(c) for c in slice_comparators(k)}, vdd))
                for k in range(SLICES)},
+            **({("cm", k): (run_servo_deck, (env, folder / f"blocks_cm{k}", seed, cm_plans(k), vdd, 1 if k == 0 else 0))
+                for k in range(SLICES)} if ripple_terms else {}),
             "trim": (run_trip_deck, (env, folder / "blocks_trim", seed, TRIM_COMPARATOR, trim_plan(), vdd)),
             **jobs}
     results, errors = run_all(jobs, worker_count())
@@ -835,7 +833,9 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=N
     write_supply(folder, "bench", bench, bench["logic_current"])
     write_supply(folder, "scaled", scaled, scaled["logic_current"])
     write_ripple(folder, bench, scaled)
-    write_comparator_cm(folder, seed, {c: measured[c] for c in range(DETECTOR)})
+    cm_trips = {c: trips for k in range(SLICES) for c, trips in results[("cm", k)][0].items()}
+    cm_moves = write_comparator_cm(folder, seed, cm_trips)
+    print(f"cm_threshold_error_mv = {cm_moves[0] * 1e3:.3f}\ncm80_threshold_error_mv = {cm_moves[1] * 1e3:.3f}", flush=True)
     jitter_buffer, slew = buffer_jitter(bench["table"], vdd, celsius, (LEVELS + 1) * CLOCK_PIN_F)
     noise = results["noise"][0]
     write_noise(folder, noise, jitter_buffer, slew)
@@ -845,7 +845,7 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True, cm_segments=N
           f"{noise['window'] * 1e12:.1f} ps window; buffer jitter {jitter_buffer * 1e15:.1f} fs", flush=True)
 
     return {"taps": taps, "trips": trips, "measured": measured, "shifts": shifts, "scales": scales,
-            "clock_delay": delay, "cpu_seconds": seconds}
+            "clock_delay": delay, "cm_moves": cm_moves, "cpu_seconds": seconds}
 
 
 # supply ripple, noise and jitter terms
@@ -1378,30 +1378,41 @@ def write_noise(folder, noise, jitter_buffer, slew):
 
 
 def cm_plan(c):
-    """Mission trips with the signal common mode CM_STEP above and below the taps, then CM_REACH above
-    and below.
+    """Mission trip, then the signal common mode CM_STEP above and below the taps, then CM_REACH above
+    and below, each carrying on from the last trip.
 
-    The CM_REACH segments carry on from the last trip with twice the reach of the CM_STEP one and
-    one decision more, so they end in the same bracket.
+    The CM_REACH segments have twice the reach of the CM_STEP ones and one decision more, so they
+    end in the same bracket.
     """
-    return [segment(cm=CM_STEP, start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=1),
+    return [segment(start=nominal_threshold(c, NOMINAL_TAPS), step=0.1, decisions=11, settle=START_SETTLE),
+            segment(cm=CM_STEP, start=None, step=0.032, decisions=9, settle=1),
             segment(cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1),
             segment(cm=CM_REACH, start=None, step=0.064, decisions=10, settle=1),
             segment(cm=-CM_REACH, start=None, step=0.064, decisions=10, settle=1)]
 
 
+def cm_plans(slice_index):
+    """The common-mode plans of a slice's comparators; the detector comparator's clock pin is lumped."""
+    return {c: cm_plan(c) for c in slice_comparators(slice_index) if c != DETECTOR}
+
+
 def write_comparator_cm(folder, seed, trips):
-    """comparator_cm.txt from each slice comparator's trips of comparator_plan, the mission trip first
-    and the cm_plan trips last."""
+    """comparator_cm.txt from each slice comparator's trips of cm_plan; returns the worst move at CM_STEP
+    and at CM_REACH against the mission trip."""
     count = len(cm_plan(0))
+    worst = [0.0, 0.0]
     with open(folder / "comparator_cm.txt", "w") as out:
         out.write(f"# mismatch seed {seed}, trim code 0, signal common mode moved against the taps; "
                   f"c cm_step_v cm_reach_v trip_minus_reach_v trip_minus_step_v trip_zero_v trip_plus_step_v "
                   f"trip_plus_reach_v\n")
         for c in range(DETECTOR):
-            if len(trips[c]) != len(comparator_plan(c)):
-                raise BlocksError(f"comparator {c}: {len(trips[c])} trips, expected {len(comparator_plan(c))}")
-            zero = trips[c][0]
-            plus, minus, plus_reach, minus_reach = trips[c][-count:]
+            if len(trips.get(c, ())) != count:
+                raise BlocksError(f"comparator {c}: {len(trips.get(c, ()))} common-mode trips, expected {count}")
+            zero, plus, minus, plus_reach, minus_reach = trips[c]
+            moves = [plus - zero, minus - zero, plus_reach - zero, minus_reach - zero]
+            if not all(math.isfinite(move) for move in moves):
+                raise BlocksError(f"comparator {c}: common-mode moves {moves}")
+            worst = [max(worst[0], abs(moves[0]), abs(moves[1])), max(worst[1], abs(moves[2]), abs(moves[3]))]
             out.write(f"{c} {CM_STEP:.6e} {CM_REACH:.6e} {minus_reach:.6e} {minus:.6e} {zero:.6e} {plus:.6e} "
                       f"{plus_reach:.6e}\n")
+    return worst

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Offset bench: characterise, trim on the model, then measure every trimmed comparator on transistors."""
 
+import concurrent.futures
 import math
 import os
 import re
@@ -10,14 +11,10 @@ from pathlib import Path
 
 import blocks
 import ngspice_jobs
-from ngspice_jobs import SimulationError
+from ngspice_jobs import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = [1, 2]
-# the mismatch seed of the lane and model benches
-LANE_SEED = 1
-CM_STEP = blocks.CM_STEP
-CM_REACH = blocks.CM_REACH
 
 # lane timing, for the chars.txt that the model reads
 UI = 125e-12
@@ -71,31 +68,26 @@ def trim_on_model(folder):
 
 
 def trained_plan(c, code, taps):
-    """The trained trip at the reference common mode, then CM_STEP above and below it.
+    """The trained trip at the reference common mode.
 
-    The outer thresholds multiply offset and trim alike, so the first trip gets the reach of the
-    untrimmed one. The moves at CM_REACH come from the characterisation of seed 1 at code 0, the
-    table that the model reads, because two more segments in every trained deck cost about a
-    fifth of the bench.
+    A trained comparator lies within a few mV of its threshold, so the servo reaches 50 mV about it;
+    a trip beyond that widens the deck.
     """
-    nominal = blocks.nominal_threshold(c, taps)
-    return [blocks.segment(code=code, cm=0.0, start=nominal, step=0.1, decisions=11, settle=blocks.START_SETTLE),
-            blocks.segment(code=code, cm=CM_STEP, start=None, step=0.032, decisions=9, settle=1),
-            blocks.segment(code=code, cm=-CM_STEP, start=None, step=0.032, decisions=9, settle=1)]
+    return [blocks.segment(code=code, cm=0.0, start=blocks.nominal_threshold(c, taps), step=0.025, decisions=9,
+                           settle=blocks.START_SETTLE)]
 
 
-def trained_rows(trips, taps):
-    """Residual against the nominal threshold and the moves at +-CM_STEP of each comparator's trained trips."""
-    rows = {}
+def trained_residuals(trips, taps):
+    """Each comparator's trained trip against its nominal threshold."""
+    residuals = {}
     for c, found in trips.items():
-        if len(found) != 3:
-            raise OffsetError(f"comparator {c}: {len(found)} trained trips, expected 3")
-        trip, up, down = found
-        rows[c] = {"residual": trip - blocks.nominal_threshold(c, taps), "up": up - trip, "down": down - trip}
-    missing = [c for c in range(blocks.DETECTOR + 1) if c not in rows]
+        if len(found) != 1:
+            raise OffsetError(f"comparator {c}: {len(found)} trained trips, expected 1")
+        residuals[c] = found[0] - blocks.nominal_threshold(c, taps)
+    missing = [c for c in range(blocks.DETECTOR + 1) if c not in residuals]
     if missing:
         raise OffsetError(f"comparators {missing} were not measured")
-    return rows
+    return residuals
 
 
 def measure_trained(env, folder, vdd, seed, codes, taps):
@@ -106,7 +98,7 @@ def measure_trained(env, folder, vdd, seed, codes, taps):
     if errors:
         raise OffsetError("; ".join(errors))
     trips = {c: found for result in results.values() for c, found in result[0].items()}
-    return trained_rows(trips, taps), sum(result[2] for result in results.values())
+    return trained_residuals(trips, taps), sum(result[2] for result in results.values())
 
 
 def half_steps(trips, scales, shifts):
@@ -133,64 +125,36 @@ def half_steps(trips, scales, shifts):
 def run_seed(env, folder, vdd, rscale, seed):
     """Characterise, trim on the model and measure the trained comparators of one mismatch seed."""
     sub = folder / f"seed{seed}"
-    # the lane's mismatch seed runs the lane's slice decks, common-mode segments and all, so that
-    # they are taken from the lane's runs at this corner
-    result = blocks.characterise_blocks(env, sub, vdd, seed, ripple_terms=False, cm_segments=seed == LANE_SEED)
+    result = blocks.characterise_blocks(env, sub, vdd, seed, ripple_terms=False)
     write_chars(sub, vdd, rscale, seed, result)
     codes, figures = trim_on_model(sub)
-    rows, seconds = measure_trained(env, sub, vdd, seed, codes, result["taps"])
+    residuals, seconds = measure_trained(env, sub, vdd, seed, codes, result["taps"])
 
     shifts = result["shifts"]
     gap, one_bit, side = blocks.largest_gap(shifts)
-    print(f"# seed {seed}: model trim_error {figures.get('trim_error', '?')}, trim_ui {figures.get('trim_ui', '?')}")
     ratios = half_steps(result["trips"], result["scales"], shifts)
-    far = reach_moves(result["measured"]) if seed == LANE_SEED else {}
-    print(f"# seed {seed}: c code trip_mission_mv residual_mv cm_plus15_mv cm_minus15_mv half_step_over_bit0"
-          + (" cm_plus80_mv cm_minus80_mv (code 0)" if far else ""))
-    for c in range(blocks.DETECTOR + 1):
-        row = rows[c]
-        line = (f"#   {c:2d} {codes[c]:+3d} {result['trips'][c][0] * 1e3:8.3f} {row['residual'] * 1e3:7.3f} "
-                f"{row['up'] * 1e3:+7.3f} {row['down'] * 1e3:+7.3f} {ratios[c]:6.3f}")
-        if c in far:
-            line += f" {far[c][0] * 1e3:+8.3f} {far[c][1] * 1e3:+8.3f}"
-        print(line)
-    return {"rows": rows, "reach": blocks.trim_reach(shifts), "gap": (gap, one_bit, side, seed),
-            "half_steps": ratios, "far": far, "seconds": result["cpu_seconds"] + seconds}
-
-
-def reach_moves(trips):
-    """Moves at +CM_REACH and -CM_REACH against the mission trip of every slice comparator, from the
-    characterisation at code 0, whose plan ends on those two segments."""
-    moves = {}
-    for c in range(blocks.DETECTOR):
-        found = trips.get(c)
-        if found is None or len(found) != len(blocks.comparator_plan(c)):
-            raise OffsetError(f"comparator {c}: no common-mode trips in the characterisation")
-        moves[c] = (found[-2] - found[0], found[-1] - found[0])
-        if not all(math.isfinite(move) for move in moves[c]):
-            raise OffsetError(f"comparator {c}: common-mode moves {moves[c]}")
-    return moves
+    lines = [f"# seed {seed}: model trim_error {figures.get('trim_error', '?')}, trim_ui {figures.get('trim_ui', '?')}",
+             f"# seed {seed}: c code trip_mission_mv residual_mv half_step_over_bit0"]
+    lines += [f"#   {c:2d} {codes[c]:+3d} {result['trips'][c][0] * 1e3:8.3f} {residuals[c] * 1e3:7.3f} {ratios[c]:6.3f}"
+              for c in range(blocks.DETECTOR + 1)]
+    say("\n".join(lines))
+    return {"residuals": residuals, "reach": blocks.trim_reach(shifts), "gap": (gap, one_bit, side, seed),
+            "half_steps": ratios, "seconds": result["cpu_seconds"] + seconds}
 
 
 def summarise(seeds):
     """The bench figures over all seeds, in mV."""
-    rows = [row for seed in seeds for row in seed["rows"].values()]
-    slice_rows = [row for seed in seeds for c, row in seed["rows"].items() if c != blocks.DETECTOR]
-    if not rows or not slice_rows:
+    residuals = [residual for seed in seeds for residual in seed["residuals"].values()]
+    if not residuals:
         raise OffsetError("no comparator measured")
     gap, one_bit, _, seed = max(seed["gap"] for seed in seeds)
     if one_bit <= 0:
         raise OffsetError(f"seed {seed}: the one-bit trim step is {one_bit * 1e3:.3f} mV")
     half_steps = [ratio for seed in seeds for ratio in seed["half_steps"].values()]
-    if not any(seed["far"] for seed in seeds):
-        raise OffsetError("no seed carries the common-mode trips at CM_REACH")
-    if len(half_steps) != len(rows):
-        raise OffsetError(f"{len(half_steps)} calibration shifts for {len(rows)} comparators")
-    return {"trimmed_offset_mv": max(abs(row["residual"]) for row in rows) * 1e3,
-            "comparators": len(rows),
-            "cm_threshold_error_mv": max(max(abs(row["up"]), abs(row["down"])) for row in slice_rows) * 1e3,
-            "cm80_threshold_error_mv": max(abs(move) for seed in seeds for moves in seed["far"].values()
-                                           for move in moves) * 1e3,
+    if len(half_steps) != len(residuals):
+        raise OffsetError(f"{len(half_steps)} calibration shifts for {len(residuals)} comparators")
+    return {"trimmed_offset_mv": max(abs(residual) for residual in residuals) * 1e3,
+            "comparators": len(residuals),
             "trim_reach_mv": min(seed["reach"] for seed in seeds) * 1e3,
             "trim_largest_gap_mv": gap * 1e3,
             "trim_gap_over_step": gap / one_bit,
@@ -206,21 +170,21 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     rscale = float(os.environ.get("SIGNOFF_RSCALE", "1"))
 
-    # a seed that fails does not stop the other, so one run shows every failure
+    # the seeds run side by side, and one that fails does not stop the other, so one run shows every failure
     seeds, failures = [], []
-    for seed in SEEDS:
-        try:
-            seeds.append(run_seed(env, folder, vdd, rscale, seed))
-        except (OffsetError, blocks.BlocksError, SimulationError) as error:
-            print(f"# seed {seed} stopped: {error}", flush=True)
-            failures.append(f"seed {seed}: {error}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SEEDS)) as pool:
+        futures = {seed: pool.submit(run_seed, env, folder, vdd, rscale, seed) for seed in SEEDS}
+        for seed, future in futures.items():
+            try:
+                seeds.append(future.result())
+            except (OffsetError, blocks.BlocksError, SimulationError) as error:
+                say(f"# seed {seed} stopped: {error}")
+                failures.append(f"seed {seed}: {error}")
     if failures:
         raise OffsetError("; ".join(failures))
 
     figures = summarise(seeds)
     worst_gap = max(seed["gap"] for seed in seeds)
-    print("# detector comparator: common mode of its whole input moved, not counted in cm_threshold_error_mv "
-          "or cm80_threshold_error_mv")
     print(f"# largest trim gap on seed {worst_gap[3]}, one-bit step there {worst_gap[1] * 1e3:.3f} mV")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if name != "comparators" else f"{name} = {value}")

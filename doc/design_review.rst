@@ -81,9 +81,10 @@ First review
      - AVDD ripple moves the CTLE output common mode against the fixed taps, and a four-input
        StrongARM turns that into a threshold error of about ±15 %.
      - major
-     - The offset bench measures each threshold at ±15 mV of common-mode difference, and the
+     - The characterisation measures each threshold at ±15 mV of common-mode difference, and the
        margin and the model subtract it.
-     - ``offset`` cm_threshold_error_mv at every corner. The model takes each comparator's trip at
+     - ``model`` and ``lane`` cm_threshold_error_mv at every corner, from common-mode decks of
+       their own characterisation at trim code 0. The model takes each comparator's trip at
        ±15 mV of common-mode difference, and ``lane`` and ``model`` subtract it at each bit's
        common mode under the ripple.
    * - DR-9
@@ -427,7 +428,7 @@ circuits and are open in ``signoff/pending``.
        ±80 mV of common-mode difference, the model interpolates through the five points and stops
        with an error beyond ±80 mV.
      - 20-seed block run (R-17); model unit tests (known answers in every piece, a value beyond the
-       table and an old or garbled table fail); ``offset`` prints ``cm80_threshold_error_mv``.
+       table and an old or garbled table fail); ``model`` and ``lane`` print ``cm80_threshold_error_mv``.
    * - DR-18
      - A large-h1 channel skips 25 to 50 % of the LMS updates, so a step counted in updates would
        overrun its time-out.

@@ -263,37 +263,30 @@ def _():
     expect_raises(FileNotFoundError, offset.read_codes, CASES / "blocks_codes_absent.txt")
 
 
-def seed_result(seed, residuals, cm, reach, gap, half_steps=None, cm_far={}):
-    rows = {c: {"residual": residuals.get(c, 0.001), "up": cm.get(c, 0.002), "down": -cm.get(c, 0.002)}
-            for c in range(29)}
-    far = {c: (-cm_far.get(c, 0.008), cm_far.get(c, 0.008)) for c in range(28)} if cm_far is not None else {}
+def seed_result(seed, residuals, reach, gap, half_steps=None):
     ratios = {c: (half_steps or {}).get(c, 0.5) for c in range(29)}
-    return {"rows": rows, "reach": reach, "gap": (gap, 0.004, 1, seed), "half_steps": ratios, "far": far,
-            "seconds": 10.0}
+    return {"residuals": {c: residuals.get(c, 0.001) for c in range(29)}, "reach": reach,
+            "gap": (gap, 0.004, 1, seed), "half_steps": ratios, "seconds": 10.0}
 
 
 @case("offset figures pick the worst seed, both orders")
 def _():
-    first = seed_result(1, {5: -0.0093}, {13: 0.0071, 28: 0.050}, 0.061, 0.0045, {7: 0.31, 28: 0.66},
-                        {3: -0.0213, 28: 0.090})
-    second = seed_result(2, {20: 0.0042}, {6: 0.0125}, 0.055, 0.0092, {3: 0.72, 11: 0.28}, None)
+    first = seed_result(1, {5: -0.0093, 28: 0.0051}, 0.061, 0.0045, {7: 0.31, 28: 0.66})
+    second = seed_result(2, {20: 0.0042}, 0.055, 0.0092, {3: 0.72, 11: 0.28})
     for seeds in ([first, second], [second, first]):
         figures = offset.summarise(seeds)
         expect(abs(figures["trimmed_offset_mv"] - 9.3) < 1e-9, f"worst residual, magnitude: {figures}")
         expect(figures["comparators"] == 58, "58 comparators")
-        expect(abs(figures["cm_threshold_error_mv"] - 12.5) < 1e-9, f"slice comparators only: {figures}")
-        expect(abs(figures["cm80_threshold_error_mv"] - 21.3) < 1e-9, f"at 80 mV, slice comparators only: {figures}")
         expect(abs(figures["trim_reach_mv"] - 55.0) < 1e-9, "least reach")
         expect(abs(figures["trim_largest_gap_mv"] - 9.2) < 1e-9, "largest gap")
         expect(abs(figures["trim_gap_over_step"] - 2.3) < 1e-9, "gap over the one-bit step")
         expect(abs(figures["half_step_over_bit0_min"] - 0.28) < 1e-9, f"least half step: {figures}")
         expect(abs(figures["half_step_over_bit0_max"] - 0.72) < 1e-9, f"largest half step: {figures}")
     expect_raises(offset.OffsetError, offset.summarise, [])
-    short = seed_result(1, {}, {}, 0.06, 0.004)
+    short = seed_result(1, {}, 0.06, 0.004)
     del short["half_steps"][4]
     expect_raises(offset.OffsetError, offset.summarise, [short, second])
-    expect_raises(offset.OffsetError, offset.summarise, [seed_result(1, {}, {}, 0.06, 0.004) | {"gap": (0.004, 0.0, 1, 1)}])
-    expect_raises(offset.OffsetError, offset.summarise, [seed_result(1, {}, {}, 0.06, 0.004, cm_far=None), second])
+    expect_raises(offset.OffsetError, offset.summarise, [seed_result(1, {}, 0.06, 0.004) | {"gap": (0.004, 0.0, 1, 1)}])
 
 
 def half_step_inputs(shift, bit0_plus=0.004, bit0_minus=-0.009, scale=(1.5, 0.5)):
@@ -363,13 +356,15 @@ def _():
     expect_raises(blocks.BlocksError, blocks.slice_comparators, 4)
     expect_raises(blocks.BlocksError, blocks.slice_comparators, -1)
     plan = blocks.comparator_plan(20)
-    expect([part["cal_en"] for part in plan] == [0, 1, 1, 1, 0, 0, 0, 0] and abs(plan[0]["start"] - 0.15) < 1e-12, "comparator 20")
-    expect([part["code"] for part in plan] == [0, 0, 16, -16, 0, 0, 0, 0], "scale codes")
-    expect(len(blocks.comparator_plan(20, ripple_terms=False)) == 4, "no common-mode trips without ripple terms")
-    expect(len(blocks.comparator_plan(28)) == 4, "no common-mode trips for the detector comparator")
+    expect([part["cal_en"] for part in plan] == [0, 1, 1, 1] and abs(plan[0]["start"] - 0.15) < 1e-12, "comparator 20")
+    expect([part["code"] for part in plan] == [0, 0, 16, -16], "scale codes")
+    expect(all(part["cm"] == 0.0 for part in plan + blocks.comparator_plan(28)), "no common-mode trips in the slice decks")
+    expect(sorted(blocks.cm_plans(0)) == [0, 1, 2, 3, 4, 5, 6] and sorted(blocks.cm_plans(2)) == list(range(14, 21)),
+           "common-mode decks carry the slice comparators, not the detector comparator")
     expect([part["code"] for part in blocks.trim_plan()] == [0] + blocks.TRIM_CODES, "code 0, then the trim codes")
     taps = [0.375 + 0.025 * k for k in range(7)]
-    firsts = [blocks.comparator_plan(20)[0], blocks.trim_plan()[0], offset.trained_plan(20, -4, taps)[0]]
+    firsts = [blocks.comparator_plan(20)[0], blocks.trim_plan()[0], offset.trained_plan(20, -4, taps)[0],
+              blocks.cm_plan(20)[0]]
     expect(all(part["settle"] == 2 for part in firsts), "every plan discards two decisions after the operating point")
     shifts = blocks.trim_shifts([0.002] + [0.002 + 0.001 * code for code in blocks.TRIM_CODES])
     expect(abs(shifts[-31] + 0.031) < 1e-12 and abs(shifts[4] - 0.004) < 1e-12, f"shifts {shifts}")
@@ -783,9 +778,12 @@ def _():
     import tempfile
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
-        trips = {c: [0.01 * c, 0.0, 0.0, 0.0, 0.01 * c + 0.002, 0.01 * c - 0.003, 0.01 * c - 0.011,
-                     0.01 * c + 0.017] for c in range(blocks.DETECTOR)}
-        blocks.write_comparator_cm(folder, 1, trips)
+        trips = {c: [0.01 * c, 0.01 * c + 0.002, 0.01 * c - 0.003, 0.01 * c - 0.011, 0.01 * c + 0.017]
+                 for c in range(blocks.DETECTOR)}
+        trips[9] = [0.09, 0.09 - 0.004, 0.09 + 0.001, 0.09 + 0.006, 0.09 - 0.023]
+        worst = blocks.write_comparator_cm(folder, 1, trips)
+        expect(abs(worst[0] - 0.004) < 1e-12 and abs(worst[1] - 0.023) < 1e-12,
+               f"worst moves at 15 and 80 mV, either sign: {worst}")
         text = (folder / "comparator_cm.txt").read_text()
         rows = [line.split() for line in text.split("\n") if line.strip() and not line.startswith("#")]
         expect(len(rows) == 28 and rows[5] == ["5", "1.500000e-02", "8.000000e-02", "6.700000e-02", "4.700000e-02",
@@ -795,7 +793,10 @@ def _():
                                              "trip_zero_v trip_plus_step_v trip_plus_reach_v"),
                f"columns named in the order the model reads them: {text.split(chr(10))[0]}")
         expect_raises(blocks.BlocksError, blocks.write_comparator_cm, folder, 1,
-                      {c: trips[c][:6] if c == 3 else trips[c] for c in trips})
+                      {c: trips[c][:4] if c == 3 else trips[c] for c in trips})
+        expect_raises(blocks.BlocksError, blocks.write_comparator_cm, folder, 1, {c: trips[c] for c in range(27)})
+        expect_raises(blocks.BlocksError, blocks.write_comparator_cm, folder, 1,
+                      trips | {4: trips[4][:4] + [float("nan")]})
         blocks.write_noise(folder, {"window": 12e-12, "comparator": 3e-3, "ctle": 4e-3, "hand": 2.5e-3, "gain": 0.8,
                                     "latch_capacitance": 0.7e-15, "latch": 4e-3, "reference": 3e-5}, 0.0, 4e10)
         text = (folder / "noise.txt").read_text()
@@ -809,48 +810,29 @@ def _():
                values["latch_noise_v"] == 4e-3 and values["integration_gain"] == 0.8 and
                values["reference_noise_v"] == 3e-5, "hand estimates written")
         plan = blocks.cm_plan(5)
-        expect([part["cm"] for part in plan] == [0.015, -0.015, 0.080, -0.080] and
+        expect([part["cm"] for part in plan] == [0.0, 0.015, -0.015, 0.080, -0.080] and
                all(part["start"] is None for part in plan[1:]),
-               f"common-mode segments at 15 then 80 mV, above then below the taps: {plan}")
-        expect(plan[:2] == [blocks.segment(cm=0.015, start=blocks.nominal_threshold(5, blocks.NOMINAL_TAPS), step=0.1,
-                                           decisions=11, settle=1),
-                            blocks.segment(cm=-0.015, start=None, step=0.032, decisions=9, settle=1)],
-               "the 15 mV segments first and as before")
-        # the 80 mV segments reach 128 mV from the last trip and end in a 0.25 mV bracket, as the -15 mV one
-        for part in plan[2:]:
-            expect(abs(2 * part["step"] - 0.128) < 1e-12 and abs(part["step"] / 2 ** (part["decisions"] - 2) - 0.25e-3)
-                   < 1e-12, f"80 mV reach and bracket: {part}")
-        expect(blocks.comparator_plan(5)[-4:] == plan and blocks.cm_plan(5) == plan, "the plan ends on its cm segments")
+               f"mission trip, then 15 and 80 mV, above then below the taps: {plan}")
+        expect(plan[0] == blocks.comparator_plan(5)[0], "the mission trip as in the slice deck")
+        # each move reaches twice its step from the last trip and ends in a 0.25 mV bracket
+        for part, reach in zip(plan[1:], (0.064, 0.064, 0.128, 0.128)):
+            expect(abs(2 * part["step"] - reach) < 1e-12 and abs(part["step"] / 2 ** (part["decisions"] - 2) - 0.25e-3)
+                   < 1e-12, f"reach and bracket: {part}")
 
 
-@case("trained trips become residuals and common-mode moves")
+@case("trained trips become residuals")
 def _():
     taps = [0.375 + 0.025 * k for k in range(7)]
-    trips = {}
-    for c in range(29):
-        trip = blocks.nominal_threshold(c, taps) + 0.001 * c
-        trips[c] = (trip, trip + 0.002 + 0.0001 * c, trip - 0.003)
-    rows = offset.trained_rows(trips, taps)
-    expect(abs(rows[13]["residual"] - 0.013) < 1e-12, f"residual against the nominal threshold: {rows[13]}")
-    expect(abs(rows[13]["up"] - 0.0033) < 1e-12 and abs(rows[13]["down"] + 0.003) < 1e-12, f"moves: {rows[13]}")
-    expect(abs(rows[0]["residual"]) < 1e-12 and abs(rows[0]["up"] - 0.002) < 1e-12, f"comparator 0: {rows[0]}")
-    expect_raises(offset.OffsetError, offset.trained_rows, {c: trips[c] for c in range(28)}, taps)
-    expect_raises(offset.OffsetError, offset.trained_rows, {c: trips[c][:2] for c in range(29)}, taps)
+    trips = {c: (blocks.nominal_threshold(c, taps) + 0.001 * c - 0.004,) for c in range(29)}
+    residuals = offset.trained_residuals(trips, taps)
+    expect(abs(residuals[13] - 0.009) < 1e-12 and abs(residuals[0] + 0.004) < 1e-12,
+           f"residual against the nominal threshold, with its sign: {residuals[13]}, {residuals[0]}")
+    expect_raises(offset.OffsetError, offset.trained_residuals, {c: trips[c] for c in range(28)}, taps)
+    expect_raises(offset.OffsetError, offset.trained_residuals, trips | {4: trips[4] * 2}, taps)
     plan = offset.trained_plan(13, 4, taps)
-    expect([part["cm"] for part in plan] == [0.0, 0.015, -0.015] and
-           all(part["code"] == 4 for part in plan), f"trained segments: {plan}")
-
-
-@case("moves at 80 mV come from the characterisation's last two segments")
-def _():
-    count = len(blocks.comparator_plan(0))
-    trips = {c: tuple([0.1 * c] + [0.0] * (count - 3) + [0.1 * c - 0.011, 0.1 * c + 0.017]) for c in range(28)}
-    moves = offset.reach_moves(trips)
-    expect(len(moves) == 28 and abs(moves[13][0] + 0.011) < 1e-12 and abs(moves[13][1] - 0.017) < 1e-12,
-           f"moves at +80 and -80 mV: {moves.get(13)}")
-    expect_raises(offset.OffsetError, offset.reach_moves, {c: trips[c] for c in range(27)})
-    expect_raises(offset.OffsetError, offset.reach_moves, trips | {5: trips[5][:-1]})
-    expect_raises(offset.OffsetError, offset.reach_moves, trips | {5: trips[5][:-1] + (float("nan"),)})
+    expect(len(plan) == 1 and plan[0]["cm"] == 0.0 and plan[0]["code"] == 4 and
+           abs(plan[0]["start"] - blocks.nominal_threshold(13, taps)) < 1e-12 and abs(2 * plan[0]["step"] - 0.05) < 1e-12,
+           f"trained segment: {plan}")
 
 
 finish("blocks")

@@ -20,7 +20,7 @@ CHECKED_LOAD_F = blocks.SIGNAL_LOAD_F - (blocks.LEVELS - 1) * blocks.COMPARATOR_
 
 
 def mission(c):
-    return [blocks.comparator_plan(c, ripple_terms=False)[0]]
+    return [blocks.comparator_plan(c)[0]]
 
 
 def neighbour_lines(c, vdd):
