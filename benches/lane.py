@@ -45,6 +45,9 @@ STARTUP_BREAKPOINTS = 25
 STARTUP_BREAKPOINT_STEP = 2e-12
 # a run that still stops is run once more at the step known to pass, and the bench counts it
 FALLBACK_STEP = "2p"
+# the fit and segment runs end the spec check, and nothing waits for the other benches' last runs,
+# so they take free cores first
+LANE_RANK = 1
 step_reruns = []
 
 # the pulse runs at the fine step only over the cursors that the margin sees, and its slow tail comes
@@ -530,8 +533,9 @@ def stop_place(line):
     return f"its step cut below the minimum at {float(time.group(1)) * 1e9:.3f} ns{where}"
 
 
-def run_deck(path, deck, step, label=None):
-    """Writes deck(step) and runs it; a stop on "Timestep too small" reruns it at FALLBACK_STEP.
+def run_deck(path, deck, step, label=None, rank=0):
+    """Writes deck(step) and runs it at the given slot rank; a stop on "Timestep too small" reruns it at
+    FALLBACK_STEP.
 
     Returns the CPU seconds of the run that passed. The stopped run's time is left out of these
     seconds but not out of cpu_seconds(), and the rerun is counted in step_reruns.
@@ -539,7 +543,7 @@ def run_deck(path, deck, step, label=None):
     label = label or f"{path.parent.name}/{path.name}"
     write_deck(path, deck(step))
     try:
-        return run_ngspice(path, label)[1]
+        return run_ngspice(path, label, rank=rank)[1]
     except SimulationError:
         log = path.with_suffix(".log")
         lines = log.read_text(errors="replace").split("\n") if log.exists() else []
@@ -552,7 +556,7 @@ def run_deck(path, deck, step, label=None):
         f"stopped run's log is {path.stem}_stopped.log")
     step_reruns.append(label)
     write_deck(path, deck(FALLBACK_STEP))
-    return run_ngspice(path, label)[1]
+    return run_ngspice(path, label, rank=rank)[1]
 
 
 def blocks_module():
@@ -673,7 +677,7 @@ def fit_gain_code(env, folder, phase_ps, code):
     """Runs the clocked full-swing fit run of one gain code and writes its fitted pulse."""
     run_folder = folder / f"pulse_g{code}" / "fit"
     seconds = run_deck(run_folder / "pulse.sp", functools.partial(fit_deck, env, code, phase_ps), MAX_STEP,
-                       f"pulse_g{code}/fit")
+                       f"pulse_g{code}/fit", rank=LANE_RANK)
     fit = write_fitted_pulse(folder, code, run_folder, folder / f"pulse_g{code}" / "coarse")
     print(f"# pulse_g{code}: fitted to a full-swing PRBS9 run with the clocks at {phase_ps:g} ps in {seconds:.1f} CPU s, "
           f"misfit {fit['misfit'] * 1e3:.2f} mV rms, offset {fit['offset'] * 1e3:.2f} mV against "
@@ -841,7 +845,7 @@ def run_segments(env, folder, plan, phase_ps, codes, chars):
               f"{segment['first'] + segment['count'] - 1} counted, PRBS state 0x{segment['state']:02x} "
               f"at stream bit {segment['start']}", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = [pool.submit(run_deck, path, deck, step) for path, deck, step, _ in runs]
+        jobs = [pool.submit(run_deck, path, deck, step, None, LANE_RANK) for path, deck, step, _ in runs]
         seconds = sum(job.result() for job in jobs)
     for path, _, _, count in runs:
         check_end(path.parent / "lane.dat", TX_START + count * UI)

@@ -36,42 +36,75 @@ def slot_folder():
     return Path(os.environ.get("ILMORA_SLOT_DIR", f"/tmp/ilmora-slots-{os.getuid()}"))
 
 
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _outranked(folder, rank):
+    """Whether a live run of a higher rank than rank waits for a slot; markers of dead runs are removed."""
+    for marker in folder.glob("wait-*"):
+        parts = marker.name.split("-")
+        try:
+            other, pid = int(parts[1]), int(parts[2])
+        except (IndexError, ValueError):
+            continue
+        if other <= rank:
+            continue
+        if _alive(pid):
+            return True
+        marker.unlink(missing_ok=True)
+    return False
+
+
 @contextlib.contextmanager
-def core_slot():
+def core_slot(rank=0):
     """Holds one of the machine's cores for one ngspice run.
 
     Sign-off starts benches and corners side by side and each bench starts runs of its own, so every
     run of every bench takes a lock on one of slot_count() files in one folder and the total stays at
-    the core count.
+    the core count. A run of a higher rank takes the next free slot before any run of a lower rank,
+    so the lane's last runs do not wait behind runs that nothing waits for.
     """
     folder = slot_folder()
     folder.mkdir(parents=True, exist_ok=True)
     count = slot_count()
     handles = [open(folder / f"slot{index}", "a") for index in range(count)]
+    marker = folder / f"wait-{rank}-{os.getpid()}-{threading.get_ident()}"
     held = None
     try:
+        if rank > 0:
+            marker.touch()
         while held is None:
-            for handle in handles:
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                    held = handle
-                    break
-                except BlockingIOError:
-                    continue
+            if not _outranked(folder, rank):
+                for handle in handles:
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        held = handle
+                        break
+                    except BlockingIOError:
+                        continue
             if held is None:
                 time.sleep(0.2)
+        marker.unlink(missing_ok=True)
         yield
     finally:
+        marker.unlink(missing_ok=True)
         if held is not None:
             fcntl.flock(held, fcntl.LOCK_UN)
         for handle in handles:
             handle.close()
 
 
-def _simulate(deck_path, label, quiet):
+def _simulate(deck_path, label, quiet, rank=0):
     """One ngspice run under a core slot; returns the log text, the CPU seconds and the failure, if any."""
     log_path = deck_path.with_suffix(".log")
-    with core_slot():
+    with core_slot(rank):
         if not quiet:
             say(f"# started {label}")
         with open(log_path, "w") as log:
@@ -183,8 +216,9 @@ def _snapshot(folder):
     return {entry.name: (entry.stat().st_size, entry.stat().st_mtime_ns) for entry in folder.iterdir() if entry.is_file()}
 
 
-def run_ngspice(deck_path, label=None, quiet=False):
-    """Runs one deck in its own folder under a core slot; returns the log text and the CPU seconds used.
+def run_ngspice(deck_path, label=None, quiet=False, rank=0):
+    """Runs one deck in its own folder under a core slot of the given rank; returns the log text and the
+    CPU seconds used.
 
     A deck already run by another bench of this tree is taken from that run, and its seconds are
     then 0 here and listed in shared_runs.
@@ -213,7 +247,7 @@ def run_ngspice(deck_path, label=None, quiet=False):
                     raise SimulationError(f"{label}: {meta['failure']} (the identical run in {meta['folder']})")
                 return text, 0.0
             before = _snapshot(folder)
-            text, seconds, failure = _simulate(deck_path, label, quiet)
+            text, seconds, failure = _simulate(deck_path, label, quiet, rank)
             after = _snapshot(folder)
             outputs = sorted(name for name, mark in after.items() if before.get(name) != mark)
             staging = cache / f"{key}.part{os.getpid()}"

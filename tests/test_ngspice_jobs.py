@@ -143,4 +143,54 @@ def _(root):
     expect(paths[1].with_suffix(".log").exists(), "with the failed run's log")
 
 
+@case("a waiting run of a higher rank takes the freed slot first, whichever waited longer")
+@with_cache
+def _(root):
+    import subprocess
+    import threading
+    import time
+    saved = os.environ.get("ILMORA_SLOTS")
+    os.environ["ILMORA_SLOTS"] = "1"
+    try:
+        for first_rank, second_rank in ((0, 1), (1, 0)):
+            order, release = [], threading.Event()
+
+            def hold():
+                with ngspice_jobs.core_slot():
+                    release.wait(10)
+
+            def wait(rank):
+                with ngspice_jobs.core_slot(rank):
+                    order.append(rank)
+
+            holder = threading.Thread(target=hold)
+            holder.start()
+            time.sleep(0.3)
+            waiters = []
+            for rank in (first_rank, second_rank):
+                waiters.append(threading.Thread(target=wait, args=(rank,)))
+                waiters[-1].start()
+                time.sleep(0.5)
+            release.set()
+            for thread in [holder] + waiters:
+                thread.join(10)
+            expect(order == [1, 0], f"rank 0 waiting {'first' if first_rank == 0 else 'second'}: order {order}")
+
+        # the marker of a run that died waiting holds nobody back
+        dead = subprocess.Popen(["true"])
+        dead.wait()
+        (root / "slots" / f"wait-1-{dead.pid}-1").touch()
+        done = []
+        thread = threading.Thread(target=lambda: done.append(ngspice_jobs.core_slot(0).__enter__() is None))
+        thread.start()
+        thread.join(5)
+        expect(done == [True] and not (root / "slots" / f"wait-1-{dead.pid}-1").exists(),
+               "a dead waiter's marker is removed and the slot taken")
+    finally:
+        if saved is None:
+            os.environ.pop("ILMORA_SLOTS", None)
+        else:
+            os.environ["ILMORA_SLOTS"] = saved
+
+
 finish("ngspice jobs")
