@@ -381,10 +381,11 @@ def _():
 
 @case("a stop on timestep too small reruns at the fallback step")
 def _():
-    calls = []
+    calls, ranks = [], []
 
-    def fake_run(path, label):
+    def fake_run(path, label, rank=0):
         calls.append(path.read_text())
+        ranks.append(rank)
         if "step 5p" in calls[-1]:
             path.with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
             raise lane.LaneError("ngspice failed")
@@ -400,7 +401,8 @@ def _():
             path = Path(folder) / "run" / "deck.sp"
             deck = lambda step: f"* step {step}\n"  # noqa: E731
             expect(lane.run_deck(path, deck, "10p") == 12.5 and calls == ["* step 10p\n"], "a run that passes")
-            expect(lane.run_deck(path, deck, "5p") == 12.5, "the rerun's seconds")
+            expect(lane.run_deck(path, deck, "5p", rank=1) == 12.5, "the rerun's seconds")
+            expect(ranks[:3] == [0, 1, 1], f"the rerun keeps its slot rank: {ranks}")
             expect(calls[1:] == ["* step 5p\n", f"* step {lane.FALLBACK_STEP}\n"], f"rerun at the fallback: {calls}")
             expect("runs again at 2p" in printed.getvalue(), "the rerun is printed")
             expect("at 1.000 ns" in printed.getvalue(), "with the instant of the stop")
