@@ -1114,3 +1114,55 @@ Detector at doubled wire load with junction capacitance
    commit 06eed59. ``doc/wire_loads.rst`` is generated against a finished sign-off run and still
    holds the runs before junction capacitance, because the run of 06eed59 had not finished its
    fault check when this was written.
+
+The offset bench measured more than its rows
+   After the run of commit 06eed59 the ``offset`` bench still cost 2 600 to 3 000 CPU s a corner, and
+   the offset fault runs it again at every corner. Its trained decks now take the trained trip
+   alone, from the nominal threshold with a 50 mV reach and a 0.2 mV bracket, where they also took
+   the trips at ±15 mV of common mode (51 to 57 CPU s a deck at tt, against 230 to 330). The
+   common-mode trips at ±15 and ±80 mV are taken only where the model reads them, in four decks of
+   the ``lane`` and ``model`` characterisation that start with their own mission trip, and those
+   benches print ``cm_threshold_error_mv`` and ``cm80_threshold_error_mv``. The slice decks are then
+   the same for the two mismatch seeds' plans and for every bench, so the offset bench's seed 1
+   takes them from the lane's runs. The two seeds run side by side. At tt the offset bench read
+   5.287 mV of trimmed offset over 58 comparators in 2 625 CPU s with nothing shared (``signoff sim
+   signoff/rx.toml offset --corner tt``, commit 311e430, schematic), and the model bench then trained
+   in 868 280 UI with error 0, common-mode threshold moves of at most 1.659 mV at ±15 mV and
+   13.908 mV at ±80 mV, in 1 889 CPU s of its own and 1 227 taken from the offset run (commit
+   311e430, schematic, seed 1). Its common-mode decks took 230 to 241 CPU s each.
+
+Pace trials on the slice decks
+   The slice decks of seed 2 ran at tt, ss and ff with the paces changed, to cut their CPU (scratch
+   runs through ``run_servo_deck`` on commit 6f10f38, schematic, plans without common-mode
+   segments). Without the second window slice 0 stopped 306 ps after a clock edge at tt. The second
+   window at 30 GHz ran at every corner tried for 6 to 23 % less CPU, and the settings that saved
+   more moved trips by up to 2.6 mV. Even a 40 ps step limit outside the windows moved trips by up
+   to 0.24 mV at tt and 0.89 mV at ss. The servo moves its input by integrating a current on the
+   solver's grid, so a move comes out 2 to 11 % off its nominal step and the servo then tests other
+   inputs, which the comparator's memory of its last decision turns into other trips. The paces are
+   unchanged.
+
+A one-sided servo hides a wide bracket
+   In two of those trials a decision just after a 200 mV jump was right and nothing contradicted it,
+   so the servo approached the trip from one side, never crossed back because each move fell short,
+   and ``trip_from_decisions`` returned the middle of a bracket 4.6 and 7.2 mV wide without a word.
+   The trips of today's settings were not searched for such brackets, and no check of the final
+   bracket's width is built yet.
+
+Pulse decks at their floor
+   At tt the 16 pulse decks cost about 600 CPU s, 20 600 Newton iterations at 24 to 31 ms each on
+   about 2 450 transistors, and about two fifths of their time points fall in the first 0.5 ns, where
+   the forced corners hold the step short while the supply starts. Without those corners the code 7
+   deck stopped at ff at 20 ps on ``xch.tracep``. A 20 ps fine step moved the peak by 1.41 mV, a
+   coarse tail at codes 0 and 7 alone, interpolated in code, missed by 0.48 mV at ff, and a shorter
+   fine span missed the coarse run by 0.55 mV after its start. Starting each code's operating point
+   from code 0's solution changed the pulses by at most 0.003 mV and would save about a fifth, and
+   is not built. The coarse run itself rings by about ±0.5 mV at twice its step after the supply's
+   logic-load edge at 3 ns (scratch runs on commit 6f10f38, schematic, seed 1).
+
+The lane's last runs waited for cores
+   In the run of commit 06eed59 the lane at ff ended about ten minutes after every other bench of
+   the spec check, with few cores busy, because its fit and segment runs waited for slots among the
+   other benches' runs. Core slots now have a rank. A waiting run of a higher rank takes the next
+   free slot first, and the lane's fit and segment runs have rank 1 (a unit test with one slot and
+   waiters in both orders, and a waiter that died, which holds nobody back).
