@@ -1116,8 +1116,8 @@ Detector at doubled wire load with junction capacitance
    fault check when this was written.
 
 The offset bench measured more than its rows
-   After the run of commit 06eed59 the ``offset`` bench still cost 2 600 to 3 000 CPU s a corner, and
-   the offset fault runs it again at every corner. Its trained decks now take the trained trip
+   In the run of commit 06eed59 the ``offset`` bench took 5 883 and 5 371 CPU s at tt and ff with the
+   runs it shared, and the offset fault runs it again at every corner. Its trained decks now take the trained trip
    alone, from the nominal threshold with a 50 mV reach and a 0.2 mV bracket, where they also took
    the trips at ±15 mV of common mode (51 to 57 CPU s a deck at tt, against 230 to 330). The
    common-mode trips at ±15 and ±80 mV are taken only where the model reads them, in four decks of
