@@ -621,14 +621,16 @@ PRBS7, so the lane's agreement on its PRBS7 bits is a prediction and not a resid
 The fit's own residual is printed apart as ``fit_residual_mv``. The fit run holds every trim and
 the CTLE offset code at zero, and the offset that it fits is removed from the pulse.
 
-Each comparator's trips (mission, calibration at codes 0 and ±16, and the threshold at ±15 mV of
-common-mode difference) are found by a servo that moves its input by halving steps against its
-latched decisions, and a trip lies between the nearest inputs decided 0 and 1. The comparators of
-a slice are tripped together in one deck with their own clock buffer, so each sees the clock edge
-that its real neighbours give it (10 to 90 % in 25.7 ps on slice 0, which also clocks the detector
-comparator, and about 23 ps on the other slices at tt). The trim steps of comparator 3 come from a
-deck of their own. The solver holds a short step from 15 ps before to 135 ps after each rising
-source edge and from 240 to 340 ps after it, and takes up to 20 ps between.
+Each comparator's trips (mission, and calibration at codes 0 and ±16) are found by a servo that
+moves its input by halving steps against its latched decisions, and a trip lies between the nearest
+inputs decided 0 and 1. The comparators of a slice are tripped together in one deck with their own
+clock buffer, so each sees the clock edge that its real neighbours give it (10 to 90 % in 25.7 ps
+on slice 0, which also clocks the detector comparator, and about 23 ps on the other slices at tt).
+The thresholds at ±15 and ±80 mV of common-mode difference come from a second deck a slice, which
+starts with its own mission trip, in the ``lane`` and ``model`` characterisation only. The trim
+steps of comparator 3 come from a deck of their own, and the ``offset`` bench's trained decks take
+each trained trip alone. The solver holds a short step from 15 ps before to 200 ps after each
+rising source edge and from 240 to 340 ps after it, and takes up to 20 ps between.
 
 The agreement rows of the results table come from the CI run of commit 54fb868, whose fit ran on
 the lane's own PRBS7, so there they equal the fit's residual. The tt lane run of commit 40c7669

@@ -167,11 +167,13 @@ CTLE's bias loop senses the main outputs, and its tails keep their headroom thro
 equal bits. The trip decks load each comparator as the lane does: its slice's real clock pins on
 the buffer, and the CTLE's load resistor with a lumped node of the CTLE output and the other 27
 input pins on its signal inputs. Each comparator's threshold is measured at ±15 and ±80 mV of
-common-mode difference, and the model stops outside that table.
+common-mode difference in the lane and model characterisation, and the model stops outside that
+table.
 
 Every command bench prints its `cpu_seconds`. Comparators are tripped a slice to a deck, on their
 own clock buffer, with the short time step held only about the clock edges, and the detector runs
-each distinct search deck once. A deck that another bench of the tree has already run, or is
+each distinct search deck once. Every ngspice run holds one of the machine's cores through a lock
+file, and the lane's fit and segment runs, which end the spec check, take free cores first. A deck that another bench of the tree has already run, or is
 running, is taken from that run by the hash of its content (`benches/ngspice_jobs.py`).
 
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
