@@ -1076,6 +1076,16 @@ The DFE carries the margin on a stub channel
    commit efce707, schematic, seed 1, 5 092 CPU s). The fitted pulse gave h0 128 mV, h1 35.75 mV and
    h2 −2.3 mV. That run predates the resized CTLE, trim DAC and clock buffer.
 
+The DFE run on the present circuits
+   On the circuits with the resized CTLE, trim DAC, clock buffer and latch reset, the same run
+   trained gain code 5 (after fits at codes 5 and 4), DFE sum code 0 and difference code 1, so 192
+   of the 384 counted bits were decided on the ±50 mV comparators, with no error and 288 checker
+   bits clean. The least margin of those bits was 91.00 mV on transistors against 85.98 mV in the
+   model (5.52 %), and the least margin of all bits 83.51 mV against 85.98 mV (2.96 %), on the
+   0 mV comparators. The CTLE output differed from the model by 4.68 mV rms and 14.44 mV at worst,
+   3.93 and 10.10 mV on the bits of the outer comparators (``make lane-dfe`` at tt, commit 29c8fe1,
+   schematic, seed 1, 5 359 CPU s of its own and 2 278 taken from earlier runs).
+
 The ±80 mV segments in the trained decks
    The ``offset`` bench first measured the ±80 mV moves in its trained decks too, two more segments
    in each of eight decks a corner, about 900 CPU s a corner in the spec check and again in the

@@ -200,8 +200,9 @@ DR-14. No requirement was eased.
      - A logic case on a channel whose h1 is large.
      - ``logic`` case large_h1, which prints the margin with the trained taps and with the
        thresholds held at zero; on transistors the recorded ``lane_dfe`` run (``make lane-dfe``, a
-       channel with open package stubs, commit efce707, before the CTLE, trim and clock-buffer
-       resizing), where DFE codes 1 and 1 put every counted bit on the ±50 mV comparators.
+       channel with open package stubs, commit 29c8fe1), where DFE codes 0 and 1 put 192 of the 384
+       counted bits on the ±50 mV comparators, whose least margin agreed with the model within
+       5.52 %.
    * - R-5
      - The lane's decks are strings inside the bench script, so no designer can open and rerun one.
      - minor
