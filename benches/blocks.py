@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from ngspice_jobs import SimulationError, check_end, read_table, run_ngspice, say
+from ngspice_jobs import SimulationError, check_end, read_table, run_ngspice, say, submit
 
 ROOT = Path(__file__).resolve().parent.parent
 MISMATCH = ROOT / "circuits" / "mismatch.sp"
@@ -692,7 +692,7 @@ def run_all(jobs, workers):
     """Runs (function, arguments) jobs on a few workers; returns the results and every failure."""
     results, errors = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in jobs.items()}
+        futures = {key: submit(pool, function, *arguments) for key, (function, arguments) in jobs.items()}
         for key, future in futures.items():
             try:
                 results[key] = future.result()

@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ngspice_jobs import (SimulationError, check_end, read_table, run_ngspice, say,  # noqa: E402
-                          shared_runs, shared_seconds)
+                          shared_runs, shared_seconds, slot_rank, submit)
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
@@ -45,9 +45,10 @@ STARTUP_BREAKPOINTS = 25
 STARTUP_BREAKPOINT_STEP = 2e-12
 # a run that still stops is run once more at the step known to pass, and the bench counts it
 FALLBACK_STEP = "2p"
-# the fit and segment runs end the spec check, and nothing waits for the other benches' last runs,
-# so they take free cores first
-LANE_RANK = 1
+# The lane's chain of runs ends the spec check, so its characterisation takes free cores before the
+# runs that nothing waits for, and its fit and segment runs before the characterisation.
+CHARACTERISATION_RANK = 1
+LANE_RANK = 2
 step_reruns = []
 
 # the pulse runs at the fine step only over the cursors that the margin sees, and its slow tail comes
@@ -533,7 +534,7 @@ def stop_place(line):
     return f"its step cut below the minimum at {float(time.group(1)) * 1e9:.3f} ns{where}"
 
 
-def run_deck(path, deck, step, label=None, rank=0):
+def run_deck(path, deck, step, label=None, rank=None):
     """Writes deck(step) and runs it at the given slot rank; a stop on "Timestep too small" reruns it at
     FALLBACK_STEP.
 
@@ -578,8 +579,8 @@ def characterise(env, folder, vdd):
     blocks = blocks_module()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs) + 1) as pool:
-        block_job = pool.submit(blocks.characterise_blocks, env, folder, vdd, MISMATCH_SEED)
-        jobs = [pool.submit(run_deck, *run) for run in runs]
+        block_job = submit(pool, blocks.characterise_blocks, env, folder, vdd, MISMATCH_SEED)
+        jobs = [submit(pool, run_deck, *run) for run in runs]
         seconds = sum(job.result() for job in jobs)
         try:
             block_seconds = block_job.result()["cpu_seconds"]
@@ -845,7 +846,7 @@ def run_segments(env, folder, plan, phase_ps, codes, chars):
               f"{segment['first'] + segment['count'] - 1} counted, PRBS state 0x{segment['state']:02x} "
               f"at stream bit {segment['start']}", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = [pool.submit(run_deck, path, deck, step, None, LANE_RANK) for path, deck, step, _ in runs]
+        jobs = [submit(pool, run_deck, path, deck, step, None, LANE_RANK) for path, deck, step, _ in runs]
         seconds = sum(job.result() for job in jobs)
     for path, _, _, count in runs:
         check_end(path.parent / "lane.dat", TX_START + count * UI)
@@ -1005,6 +1006,7 @@ def main():
     parser.add_argument("--dfe", action="store_true",
                         help="stop unless training puts bits on the +-50 mV comparators, and print their margins")
     args = parser.parse_args()
+    slot_rank.set(CHARACTERISATION_RANK)
     if args.model_phase and args.phase_move_ps:
         raise LaneError("--model-phase takes the model's phase, so --phase-move-ps has nothing to move")
     env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST"),

@@ -1,6 +1,7 @@
 """ngspice runs shared by the command benches: core slots, run folders, end checks and tables."""
 
 import contextlib
+import contextvars
 import fcntl
 import hashlib
 import json
@@ -60,6 +61,19 @@ def _outranked(folder, rank):
             return True
         marker.unlink(missing_ok=True)
     return False
+
+
+# the slot rank of the runs that a thread starts; submit() carries it into worker threads
+slot_rank = contextvars.ContextVar("slot_rank", default=0)
+
+
+def submit(pool, function, *arguments, rank=None):
+    """pool.submit in a copy of the caller's context, so the worker's runs keep the caller's slot rank,
+    or take rank when it is given."""
+    context = contextvars.copy_context()
+    if rank is not None:
+        context.run(slot_rank.set, rank)
+    return pool.submit(context.run, function, *arguments)
 
 
 @contextlib.contextmanager
@@ -216,15 +230,16 @@ def _snapshot(folder):
     return {entry.name: (entry.stat().st_size, entry.stat().st_mtime_ns) for entry in folder.iterdir() if entry.is_file()}
 
 
-def run_ngspice(deck_path, label=None, quiet=False, rank=0):
-    """Runs one deck in its own folder under a core slot of the given rank; returns the log text and the
-    CPU seconds used.
+def run_ngspice(deck_path, label=None, quiet=False, rank=None):
+    """Runs one deck in its own folder under a core slot of the given rank (by default the thread's
+    slot_rank); returns the log text and the CPU seconds used.
 
     A deck already run by another bench of this tree is taken from that run, and its seconds are
     then 0 here and listed in shared_runs.
     """
     deck_path = Path(deck_path)
     label = label or deck_path.parent.name + "/" + deck_path.name
+    rank = slot_rank.get() if rank is None else rank
     folder = deck_path.parent
     key = deck_key(deck_path)
     cache = cache_folder()

@@ -11,10 +11,17 @@ from pathlib import Path
 
 import blocks
 import ngspice_jobs
-from ngspice_jobs import SimulationError, say
+from ngspice_jobs import SimulationError, say, submit
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = [1, 2]
+# the lane's mismatch seed, whose slice decks the lane waits for
+LANE_SEED = 1
+
+
+def seed_rank(seed):
+    """Slot rank of a seed's runs: the lane's seed shares its slice decks with the lane's characterisation."""
+    return 1 if seed == LANE_SEED else 0
 
 # lane timing, for the chars.txt that the model reads
 UI = 125e-12
@@ -173,7 +180,8 @@ def main():
     # the seeds run side by side, and one that fails does not stop the other, so one run shows every failure
     seeds, failures = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(SEEDS)) as pool:
-        futures = {seed: pool.submit(run_seed, env, folder, vdd, rscale, seed) for seed in SEEDS}
+        futures = {seed: submit(pool, run_seed, env, folder, vdd, rscale, seed, rank=seed_rank(seed))
+                   for seed in SEEDS}
         for seed, future in futures.items():
             try:
                 seeds.append(future.result())

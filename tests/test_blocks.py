@@ -820,6 +820,12 @@ def _():
                    < 1e-12, f"reach and bracket: {part}")
 
 
+@case("the lane's seed takes the characterisation's slot rank, the other seed none")
+def _():
+    expect(offset.seed_rank(offset.LANE_SEED) == 1 and offset.LANE_SEED == 1 and offset.seed_rank(2) == 0,
+           f"ranks {offset.seed_rank(1)}, {offset.seed_rank(2)}")
+
+
 @case("trained trips become residuals")
 def _():
     taps = [0.375 + 0.025 * k for k in range(7)]

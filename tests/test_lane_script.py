@@ -402,7 +402,7 @@ def _():
             deck = lambda step: f"* step {step}\n"  # noqa: E731
             expect(lane.run_deck(path, deck, "10p") == 12.5 and calls == ["* step 10p\n"], "a run that passes")
             expect(lane.run_deck(path, deck, "5p", rank=1) == 12.5, "the rerun's seconds")
-            expect(ranks[:3] == [0, 1, 1], f"the rerun keeps its slot rank: {ranks}")
+            expect(ranks[:3] == [None, 1, 1], f"the thread's rank unless given, and the rerun keeps its rank: {ranks}")
             expect(calls[1:] == ["* step 5p\n", f"* step {lane.FALLBACK_STEP}\n"], f"rerun at the fallback: {calls}")
             expect("runs again at 2p" in printed.getvalue(), "the rerun is printed")
             expect("at 1.000 ns" in printed.getvalue(), "with the instant of the stop")

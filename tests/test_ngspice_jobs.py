@@ -193,4 +193,40 @@ def _(root):
             os.environ["ILMORA_SLOTS"] = saved
 
 
+@case("a worker's runs keep the rank of the thread that submitted them, or the rank given")
+@with_cache
+def _(root):
+    import concurrent.futures
+    import contextlib
+    import contextvars
+    seen = []
+    real_slot = ngspice_jobs.core_slot
+
+    @contextlib.contextmanager
+    def recording_slot(rank=0):
+        seen.append(rank)
+        with real_slot(rank):
+            yield
+
+    def ranked_here():
+        ngspice_jobs.slot_rank.set(1)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            carried = ngspice_jobs.submit(pool, ngspice_jobs.slot_rank.get).result()
+            given = ngspice_jobs.submit(pool, ngspice_jobs.slot_rank.get, rank=2).result()
+            plain = pool.submit(ngspice_jobs.slot_rank.get).result()
+            ngspice_jobs.submit(pool, ngspice_jobs.run_ngspice, setup(root, "ranked"), None, True).result()
+            ngspice_jobs.submit(pool, ngspice_jobs.run_ngspice, setup(root, "given", ohm=1500), None, True,
+                                rank=0).result()
+        return carried, given, plain, ngspice_jobs.slot_rank.get()
+
+    ngspice_jobs.core_slot = recording_slot
+    try:
+        carried, given, plain, after = contextvars.copy_context().run(ranked_here)
+    finally:
+        ngspice_jobs.core_slot = real_slot
+    expect((carried, given, plain) == (1, 2, 0), f"carried, given and plain: {(carried, given, plain)}")
+    expect(seen == [1, 0], f"ngspice runs at the submitting thread's rank, then at the rank given: {seen}")
+    expect(after == 1 and ngspice_jobs.slot_rank.get() == 0, "the rank stays in the context that set it")
+
+
 finish("ngspice jobs")
