@@ -1173,6 +1173,11 @@ Pulse decks at their floor
 The lane's last runs waited for cores
    In the run of commit 06eed59 the lane at ff ended about ten minutes after every other bench of
    the spec check, with few cores busy, because its fit and segment runs waited for slots among the
-   other benches' runs. Core slots now have a rank. A waiting run of a higher rank takes the next
-   free slot first, and the lane's fit and segment runs have rank 1 (a unit test with one slot and
-   waiters in both orders, and a waiter that died, which holds nobody back).
+   other benches' runs. Core slots now have a rank, and a waiting run of a higher rank takes the next
+   free slot first (a unit test with one slot and waiters in both orders, and a waiter that died,
+   which holds nobody back). Ranking the fit and segment runs alone was not enough. In a clean-clone
+   run of commit 0f2184d, stopped after 50 minutes, the lane at ff had only then started its fit,
+   because its pulse and slice decks had waited among the first wave of every bench's runs. The rank
+   is now carried into each bench's worker threads. The lane's and model's characterisation and the
+   offset bench's first seed, whose slice decks the lane shares, run at rank 1, the lane's fit and
+   segments at rank 2, and the offset bench's second seed and the detector at rank 0.
