@@ -27,18 +27,12 @@ phase. Devices are silent in transient, so zero errors in 384 bits says nothing 
 rate under noise, and the model's error rate is an estimate with its noise, jitter and margin
 budget printed beside it. Every rate past 1e-12 is quoted as below 1e-12 at the printed m/σ.
 
-The columns come from the clean-clone CI run of commit 06eed59 (`.ci/run` with an empty HOME on
-8 cores, which runs `signoff run -j 12 signoff/rx.toml`), the first with junction capacitance on
-every device. Its unit tests ended 496 passed, 0 failed. Its spec check ended after 5 198 s with 19
-of 27 rows met at every corner: the six flow rows are pending, and the offset bench stopped at ss,
-so `offset_trimmed` and `offset_count` have no figure there and the run failed. Three trained decks
-of seed 1 at ss read two decisions 0.40 mV apart in the wrong order, a memory of the last decision
-that the comparator's reset leaves at ss with the trained codes (see the design notes). Its first 35
-minutes shared the machine with runs of the detector bench at doubled wire load and at the crossed
-corners, so its times are longer than CI's own. The offset bench's trained decks and the
-comparator's latch reset changed after that run and are not yet run in CI. The bathtub in
-`doc/ber_bathtub_tt.png` and the eye in `doc/lane_eye_tt.png` were drawn from the tt `model` and
-`lane` benches of the run of commit 3239562, before junction capacitance, and are not redrawn.
+The columns come from the clean-clone CI run of commit 1b55e08 (`.ci/run` with an empty HOME on
+8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 497 passed, 0 failed,
+and its spec check ended after 4 020 s with 21 of 27 rows met at every corner and the six flow rows
+pending. Nothing else ran on the machine during that run. The eye in `doc/lane_eye_tt.png` and
+the bathtub in `doc/ber_bathtub_tt.png` are drawn from its tt `lane` and `model` benches by
+`benches/eye_plot.py` and `benches/ber_plot.py`.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
@@ -47,31 +41,31 @@ comparator's latch reset changed after that run and are not yet run in CI. The b
 | gain code | 3 | 2 | 6 | model |
 | CTLE offset code | 2 | 1 | 2 | model |
 | detector baseline code | 39 | 32 | 49 | model |
-| dither span, CTLE offset codes for one 50 mV flash cell | 21 | 23 | 18 | model |
+| dither span, CTLE offset codes for one 50 mV flash cell | 21 | 24 | 18 | model |
 | DFE sum and difference codes | 0, 0 | 0, 0 | 1, 0 | model |
-| least margin over the 4 064 pattern and ripple-phase combinations | 105.9 mV | 104.8 mV | 93.3 mV | model |
-| least margin at 60 mVpp ripple, less the budget of unmodelled terms | 74.7 mV | 71.0 mV | 63.4 mV | model |
-| budget of unmodelled terms | 30.1 mV | 32.5 mV | 29.1 mV | model, hand estimates |
-| m/σ at 60 mVpp ripple after the budget | 36.7 | 31.8 | 31.1 | model, estimate |
-| estimated error rate at 60 mVpp ripple, log10 | −297.5 | −224.9 | −215.6 | model, estimate |
-| assumed noise, rms | 2.04 mV | 2.20 mV | 2.00 mV | model, from .noise |
+| least margin over the 4 064 pattern and ripple-phase combinations | 106.5 mV | 104.8 mV | 93.5 mV | model |
+| least margin at 60 mVpp ripple, less the budget of unmodelled terms | 76.0 mV | 72.0 mV | 64.1 mV | model |
+| budget of unmodelled terms | 29.3 mV | 31.6 mV | 28.4 mV | model, hand estimates |
+| m/σ at 60 mVpp ripple after the budget | 37.3 | 32.0 | 31.2 | model, estimate |
+| estimated error rate at 60 mVpp ripple, log10 | −308.3 | −228.0 | −216.4 | model, estimate |
+| assumed noise, rms | 2.03 mV | 2.19 mV | 1.99 mV | model, from .noise |
 | bit errors in 384 bits compared | 0 | 0 | 0 | lane, schematic |
-| sample margin, least over the counted bits | 106.9 mV | 105.9 mV | 85.0 mV | lane, schematic |
-| sample margin on the same bits | 105.1 mV | 106.1 mV | 91.8 mV | lane, model |
-| model against transistor margin | 1.7 % | 0.2 % | 8.0 % | lane |
+| sample margin, least over the counted bits | 108.1 mV | 105.8 mV | 84.9 mV | lane, schematic |
+| sample margin on the same bits | 105.8 mV | 105.8 mV | 92.0 mV | lane, model |
+| model against transistor margin | 2.1 % | 0.0 % | 8.3 % | lane |
 | fit residual, PRBS9 fit run | 4.10 mV | 3.93 mV | 5.25 mV | lane |
 | CTLE output against the model on the PRBS7 bits, rms | 3.4 mV | 3.4 mV | 4.9 mV | lane |
-| CTLE output against the model on the PRBS7 bits, worst | 11.3 mV | 10.2 mV | 16.8 mV | lane |
-| front-end energy | 0.551 pJ/bit | 0.440 pJ/bit | 0.709 pJ/bit | lane, schematic |
-| supply ripple during the counted bits | 41.0 mVpp | 40.7 mVpp | 41.4 mVpp | lane, schematic |
-| least capture window of the logic | 128.7 ps | 100.9 ps | 166.8 ps | lane, schematic |
-| slowest slice clock edge, 10 to 90 % | 25.8 ps | 37.0 ps | 20.4 ps | lane, schematic |
-| worst trimmed offset, seeds 1 and 2 | 5.3 mV | stopped | 4.7 mV | offset, schematic |
-| threshold change at ±15 mV of common-mode difference | 1.4 mV | stopped | 1.1 mV | offset, schematic |
-| threshold change at ±80 mV of common-mode difference | 11.9 mV | stopped | 14.2 mV | offset, schematic |
-| trim reach, least of ±31 over both seeds | 131.9 mV | stopped | 109.8 mV | offset, schematic |
-| largest trim gap, one-bit steps | 1.07 | stopped | 1.03 | offset, schematic |
-| calibration half step, least and largest, bit-0 steps | 0.22 to 0.67 | stopped | 0.19 to 0.82 | offset, schematic |
+| CTLE output against the model on the PRBS7 bits, worst | 11.1 mV | 10.2 mV | 16.7 mV | lane |
+| front-end energy | 0.553 pJ/bit | 0.441 pJ/bit | 0.711 pJ/bit | lane, schematic |
+| supply ripple during the counted bits | 41.1 mVpp | 40.7 mVpp | 41.6 mVpp | lane, schematic |
+| least capture window of the logic | 135.9 ps | 100.0 ps | 164.9 ps | lane, schematic |
+| slowest slice clock edge, 10 to 90 % | 26.4 ps | 37.7 ps | 20.9 ps | lane, schematic |
+| worst trimmed offset, seeds 1 and 2 | 5.3 mV | 6.5 mV | 4.5 mV | offset, schematic |
+| threshold change at ±15 mV of common-mode difference, trim code 0 | 1.7 mV | 2.4 mV | 1.4 mV | model characterisation, schematic |
+| threshold change at ±80 mV of common-mode difference, trim code 0 | 13.9 mV | 19.5 mV | 13.0 mV | model characterisation, schematic |
+| trim reach, least of ±31 over both seeds | 131.1 mV | 142.8 mV | 108.7 mV | offset, schematic |
+| largest trim gap, one-bit steps | 1.14 | 1.27 | 1.03 | offset, schematic |
+| calibration half step, least and largest, bit-0 steps | 0.31 to 0.71 | 0.25 to 0.81 | 0.13 to 0.82 | offset, schematic |
 | detector reading error, worst of seven droops | 1.9 mV | 2.8 mV | 1.9 mV | detector, schematic |
 | detector droops read | 7 | 7 | 7 | detector, schematic |
 | detector reading error on the model | 0.50 mV | 0.50 mV | 0.50 mV | detector, model |
@@ -92,18 +86,19 @@ Each command bench prints its own `cpu_seconds` (its ngspice runs and its own CP
 them carries a shared run depends on which reached it first). The plan's budgets a corner are
 2 800 CPU s for `lane`, 700 for `model`, 900 for `offset` and 600 for `detector`, 5 000 in all, and
 6 000 for the faults; what stays over them is listed in `signoff/pending` with the attempts in
-`doc/design_notes.rst`. The figures are from the clean-clone run of commit 06eed59. Its offset
-bench at ss stopped before it printed its CPU seconds.
+`doc/design_notes.rst`. The figures are from the clean-clone run of commit 1b55e08. Every ngspice run
+holds one of the machine's eight cores, and the lane's chain of runs takes free cores first, so its
+characterisation often runs in the lane's own folder and the others take it from there.
 
-| bench, CPU s (shared), run of 06eed59 | tt | ss | ff |
+| bench, CPU s (shared), run of 1b55e08 | tt | ss | ff |
 |---|---|---|---|
-| `lane` | 4 587 (2 588) | 4 483 (1 570) | 7 497 (134) |
-| `model` | 662 (2 958) | 98 (2 812) | 9 (3 064) |
-| `offset` | 5 237 (646) | stopped | 3 568 (1 803) |
-| `detector` | 1 291 | 1 117 | 1 344 |
-| all four | 11 777 (6 192) | not known | 12 418 (5 001) |
-| `logic` (no corners) | 20.2 | | |
-| `reset` (no corners) | 1.2 | | |
+| `lane` | 5 258 (1 531) | 4 222 (1 818) | 6 071 (1 920) |
+| `model` | 538 (2 657) | 786 (2 121) | 875 (2 231) |
+| `offset` | 2 475 (279) | 2 537 (2) | 2 568 (3) |
+| `detector` | 1 221 | 1 148 | 1 321 |
+| all four | 9 492 (4 467) | 8 693 (3 941) | 10 835 (4 154) |
+| `logic` (no corners) | 17.7 | | |
+| `reset` (no corners) | 1.0 | | |
 
 The fault check of the run of commit 06eed59 was stopped unfinished after 118 minutes in all, so
 the faults below are as caught in the clean-clone runs of commits fa51f00 and ec23c36, before
