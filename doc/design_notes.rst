@@ -1114,8 +1114,11 @@ The comparator remembered its last decision at ss
    were sized without them. The trained deck of slice 1 at ss, rerun with the latch reset at 4 fins
    and again with the integrating-node reset at 16 fins (scratch runs of that deck through
    ``run_servo_deck``, 227 and 242 CPU s), read every trip without an overlap, and so did the decks
-   of slices 0 and 2 with the 4-fin latch reset (323 and 276 CPU s). The latch reset is now 4 fins.
-   No bench has run on it yet, and its two extra fins a side also load the clock buffer.
+   of slices 0 and 2 with the 4-fin latch reset (323 and 276 CPU s). The latch reset is now 4 fins,
+   and its two extra fins a side also load the clock buffer. In the clean-clone CI run of commit
+   1b55e08 the offset bench read every trip at every corner without an overlap, 6.483 mV of trimmed
+   offset at ss, and the slowest slice clock edge in the lane was 37.7 ps at ss against 37.0 ps
+   before.
 
 Detector at doubled wire load with junction capacitance
    With ``cwire`` doubled the detector read 2.86, 1.82 and 1.93 mV of error over seven droops at
