@@ -1184,3 +1184,14 @@ The lane's last runs waited for cores
    is now carried into each bench's worker threads. The lane's and model's characterisation and the
    offset bench's first seed, whose slice decks the lane shares, run at rank 1, the lane's fit and
    segments at rank 2, and the offset bench's second seed and the detector at rank 0.
+
+Clean-clone CI run with the benches cut back
+   The clean-clone CI run of commit 1b55e08 (8 cores, empty HOME, nothing else on the machine)
+   passed its 497 unit tests, met 21 of the 27 rows at every corner with the six flow rows pending,
+   and caught all four planted faults. Its spec check took 4 020 s and its fault check 2 507 s, and
+   the whole of ``.ci/run`` about 113.5 minutes, against the 120 at which CI is cut. The four benches
+   took 9 492, 8 693 and 10 835 CPU s at tt, ss and ff, and the faults' benches 17 741. The lane at ff
+   was still the last bench of the spec check, because its training moved the gain code after the
+   first fit (6 to 7) and it fitted a second code. A run of the same tree stopped after 50 minutes
+   (commit 0f2184d, with the lane's fit and segment runs ranked alone) had the ff lane only at its
+   first fit by then.

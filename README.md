@@ -100,19 +100,18 @@ characterisation often runs in the lane's own folder and the others take it from
 | `logic` (no corners) | 17.7 | | |
 | `reset` (no corners) | 1.0 | | |
 
-The fault check of the run of commit 06eed59 was stopped unfinished after 118 minutes in all, so
-the faults below are as caught in the clean-clone runs of commits fa51f00 and ec23c36, before
-junction capacitance, and the fault patches have since been rewritten against the resized devices.
+The fault check of the same run took 2 507 s, and each planted fault failed its row.
 
 | fault | bench | CPU s at tt / ss / ff | caught by (schematic) |
 |---|---|---|---|
-| `trim_sign_swapped` | `model` | 1 271 / 1 095 / 1 097 (ec23c36: 1 189 / 1 128 / 1 158) | training error 3 at every corner |
-| `weak_calibration_switch` | `offset` | 1 544 / 1 525 / 1 517 (ec23c36: 1 834 / 1 648 / 1 723) | trimmed offset 13.3 / 19.1 / 8.3 mV against 12 |
-| `coupling_switch_inverted` | `powerup` deck | not printed (a plain deck) | pad settle 1 085 476 / 1 232 115 / 934 501 UI against 131 072 |
-| `error_without_reset` | `reset` | 0.7 | 2 088 unknown outputs against 0 |
+| `trim_sign_swapped` | `model` | 2 981 / 2 943 / 3 182 | training error 3 at every corner |
+| `weak_calibration_switch` | `offset` | 2 955 / 2 954 / 2 726 | trimmed offset 15.5 / 20.8 / 9.1 mV against 12 |
+| `coupling_switch_inverted` | `powerup` deck | not printed (a plain deck) | pad settle 1 085 486 / 1 232 144 / 934 502 UI against 131 072 |
+| `error_without_reset` | `reset` | 1.4 | 2 088 unknown outputs against 0 |
 
-The faults' command benches took 8 050 CPU s in all (8 681 in the run of ec23c36), over the 6 000 of the plan, since a planted
-comparator fault changes every deck and none can be shared.
+The faults' command benches took 17 741 CPU s in all, about three times the plan's 6 000, since a
+planted comparator fault changes every deck and none can be shared. The whole of `.ci/run` took
+about 113.5 minutes against the 120 at which CI is cut: `make test` ended after 6 708 s.
 
 What is not met yet is listed in `signoff/pending`. The channel's loss and pulse response are in
 `doc/channel.png`.
