@@ -93,11 +93,10 @@ First review
      - One flow run at two corners, layout fault reruns only later flow steps, circuit faults
        aim at short benches.
      - CI wall time in the README. Four faults aim at the ``model``, ``powerup``, ``reset`` and
-       ``offset`` rows; the layout fault is none yet. The offset fault reruns the longest of them,
-       1 517 to 1 544 CPU s a corner, and the fault check took 1 051 s of the 54 minutes of the
-       clean-clone run of commit fa51f00 (1 146 s of 59 minutes in the run of commit ec23c36),
-       above the specification's 30-minute aim
-       (``ci_time`` in ``signoff/pending``).
+       ``offset`` rows; the layout fault is none yet. With junction capacitance on every device
+       the model and offset faults rerun 2 726 to 3 182 CPU s a corner, and the fault check took
+       2 507 s of the 113.5 minutes of the clean-clone run of commit 1b55e08, far above the
+       specification's 30-minute aim (``ci_time`` in ``signoff/pending``).
 
 Second review
 -------------
