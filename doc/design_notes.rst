@@ -1187,7 +1187,7 @@ The lane's last runs waited for cores
 
 Clean-clone CI run with the benches cut back
    The clean-clone CI run of commit 1b55e08 (8 cores, empty HOME, nothing else on the machine)
-   passed its 497 unit tests, met 21 of the 27 rows at every corner with the six flow rows pending,
+   passed its 499 unit tests, met 21 of the 27 rows at every corner with the six flow rows pending,
    and caught all four planted faults. Its spec check took 4 020 s and its fault check 2 507 s, and
    the whole of ``.ci/run`` about 113.5 minutes, against the 120 at which CI is cut. The four benches
    took 9 492, 8 693 and 10 835 CPU s at tt, ss and ff, and the faults' benches 17 741. The lane at ff

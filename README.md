@@ -28,7 +28,7 @@ rate under noise, and the model's error rate is an estimate with its noise, jitt
 budget printed beside it. Every rate past 1e-12 is quoted as below 1e-12 at the printed m/σ.
 
 The columns come from the clean-clone CI run of commit 1b55e08 (`.ci/run` with an empty HOME on
-8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 497 passed, 0 failed,
+8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 499 passed, 0 failed,
 and its spec check ended after 4 020 s with 21 of 27 rows met at every corner and the six flow rows
 pending. Nothing else ran on the machine during that run. The eye in `doc/lane_eye_tt.png` and
 the bathtub in `doc/ber_bathtub_tt.png` are drawn from its tt `lane` and `model` benches by
