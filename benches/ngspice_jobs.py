@@ -47,17 +47,24 @@ def _alive(pid):
     return True
 
 
+# a waiting run touches its marker at every poll, so a marker left this long belongs to nobody, even
+# where its process number has since been given to another process
+MARKER_STALE_SECONDS = 30.0
+
+
 def _outranked(folder, rank):
-    """Whether a live run of a higher rank than rank waits for a slot; markers of dead runs are removed."""
+    """Whether a live run of a higher rank than rank waits for a slot; stale markers are removed."""
+    now = time.time()
     for marker in folder.glob("wait-*"):
         parts = marker.name.split("-")
         try:
             other, pid = int(parts[1]), int(parts[2])
-        except (IndexError, ValueError):
+            touched = marker.stat().st_mtime
+        except (IndexError, ValueError, FileNotFoundError):
             continue
         if other <= rank:
             continue
-        if _alive(pid):
+        if _alive(pid) and now - touched < MARKER_STALE_SECONDS:
             return True
         marker.unlink(missing_ok=True)
     return False
@@ -92,9 +99,9 @@ def core_slot(rank=0):
     marker = folder / f"wait-{rank}-{os.getpid()}-{threading.get_ident()}"
     held = None
     try:
-        if rank > 0:
-            marker.touch()
         while held is None:
+            if rank > 0:
+                marker.touch()
             if not _outranked(folder, rank):
                 for handle in handles:
                     try:

@@ -186,6 +186,18 @@ def _(root):
         thread.join(5)
         expect(done == [True] and not (root / "slots" / f"wait-1-{dead.pid}-1").exists(),
                "a dead waiter's marker is removed and the slot taken")
+
+        # a marker that nobody has touched for a while holds nobody back, whatever its process number
+        old = root / "slots" / f"wait-1-{os.getpid()}-2"
+        old.touch()
+        stale = time.time() - 2 * ngspice_jobs.MARKER_STALE_SECONDS
+        os.utime(old, (stale, stale))
+        fresh = root / "slots" / f"wait-1-{os.getpid()}-3"
+        fresh.touch()
+        expect(ngspice_jobs._outranked(root / "slots", 0) and not old.exists() and fresh.exists(),
+               "a fresh marker of a live process outranks, a stale one is removed")
+        fresh.unlink()
+        expect(not ngspice_jobs._outranked(root / "slots", 0), "nothing left to outrank rank 0")
     finally:
         if saved is None:
             os.environ.pop("ILMORA_SLOTS", None)
