@@ -1173,6 +1173,19 @@ Pulse decks at their floor
    is not built. The coarse run itself rings by about ±0.5 mV at twice its step after the supply's
    logic-load edge at 3 ns (scratch runs on commit 6f10f38, schematic, seed 1).
 
+Detector search decks at looser tolerances
+   A search deck at tt spends 86 % of its time loading the matrix over about 7 400 Newton
+   iterations, and its six 60 ns holds take only about a tenth of its time points, since at tt the
+   tap needs 30 to 53 ns to settle within 0.05 mV and at ss still moves 0.2 mV late in the first
+   holds. With Gear at ``trtol=30`` and the step marks thinned the bench took 737, 698 and 876 CPU s
+   at tt, ss and ff against about 1 100, but one search at ff ended on code 46 against 45 with the
+   tap 0.40 mV from its level, and 1 and 3 of 31 decks stopped and ran again at ss and ff. The
+   trapezoidal rule at ``trtol=30`` stopped the first three decks at tt on "timestep too small" at
+   ``ckin`` and ``vdeth``, Gear above ``trtol=30`` stopped 100 to 147 ps after a clock edge as the
+   latch regenerates, and ``trtol=60`` or ``reltol=3e-3`` moved one code at tt (scratch runs of
+   ``signoff sim signoff/rx.toml detector`` and single decks on commit 6f10f38, schematic, seed 1).
+   The solver settings are unchanged.
+
 The lane's last runs waited for cores
    In the run of commit 06eed59 the lane at ff ended about ten minutes after every other bench of
    the spec check, with few cores busy, because its fit and segment runs waited for slots among the
