@@ -192,12 +192,12 @@ def _(root):
         old.touch()
         stale = time.time() - 2 * ngspice_jobs.MARKER_STALE_SECONDS
         os.utime(old, (stale, stale))
+        expect(not ngspice_jobs._outranked(root / "slots", 0) and not old.exists(),
+               "a stale marker of a live process is removed and outranks nobody")
         fresh = root / "slots" / f"wait-1-{os.getpid()}-3"
         fresh.touch()
-        expect(ngspice_jobs._outranked(root / "slots", 0) and not old.exists() and fresh.exists(),
-               "a fresh marker of a live process outranks, a stale one is removed")
+        expect(ngspice_jobs._outranked(root / "slots", 0) and fresh.exists(), "a fresh marker of a live process outranks")
         fresh.unlink()
-        expect(not ngspice_jobs._outranked(root / "slots", 0), "nothing left to outrank rank 0")
     finally:
         if saved is None:
             os.environ.pop("ILMORA_SLOTS", None)
