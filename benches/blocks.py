@@ -367,6 +367,12 @@ def trip_from_decisions(pairs):
     A small overlap (the comparator's memory of its last decision) is split in the middle, a larger
     one means the decisions are not from one threshold.
     """
+    low, high = decision_bracket(pairs)
+    return (low + high) / 2
+
+
+def decision_bracket(pairs):
+    """The highest input decided 0 and the lowest decided 1, which hold the trip between them."""
     if not pairs:
         raise BlocksError("no decisions")
     zeros = [x for x, d in pairs if d == 0]
@@ -378,17 +384,55 @@ def trip_from_decisions(pairs):
     if low - high > OVERLAP_LIMIT:
         raise BlocksError(f"decisions overlap by {(low - high) * 1e3:.2f} mV: 0 at {low * 1e3:.3f} mV, "
                           f"1 at {high * 1e3:.3f} mV")
-    return (low + high) / 2
+    return low, high
 
 
-def segment_trips(table, segments, firsts, vdd, c=None):
-    """Trips of one servo's segments, read from its own columns x_c and q_c (x and q for c None)."""
+def designed_bracket(part):
+    """The widest last bracket that a segment's halving steps leave, step / 2**(decisions - 2)."""
+    return part["step"] / 2 ** (part["decisions"] - 2)
+
+
+def segment_brackets(table, segments, firsts, vdd, c=None):
+    """Last brackets (low, high) of one servo's segments, read from its own columns x_c and q_c (x and q
+    for c None)."""
     suffix = "" if c is None else f"_{c}"
     if "x" + suffix not in table or "q" + suffix not in table:
         raise BlocksError(f"no columns x{suffix} and q{suffix} in the table")
     times, x, q = table["time"], table["x" + suffix], table["q" + suffix]
-    return [trip_from_decisions(settled_decisions(times, x, q, first, part["decisions"], vdd))
+    return [decision_bracket(settled_decisions(times, x, q, first, part["decisions"], vdd))
             for first, part in zip(firsts, segments)]
+
+
+def segment_trips(table, segments, firsts, vdd, c=None):
+    """Trips of one servo's segments, each the middle of its last bracket."""
+    return [(low + high) / 2 for low, high in segment_brackets(table, segments, firsts, vdd, c)]
+
+
+# Every servo trip's last bracket against its design, as (label, comparator, segment, width, design),
+# for the benches' bracket_ratio_worst. A decision dropped as taken on a jump, or a servo that met the
+# trip only at its last steps, can leave a bracket wider than the halving steps design.
+brackets = []
+
+
+def bracket_ratio_worst(records=None):
+    """The widest last bracket over its design, and the record that holds it; fails with no records."""
+    records = brackets if records is None else records
+    if not records:
+        raise BlocksError("no servo brackets were read")
+    worst = max(records, key=lambda record: max(record[3], 0.0) / record[4])
+    return max(worst[3], 0.0) / worst[4], worst
+
+
+def print_bracket_ratio():
+    """Prints bracket_ratio_worst and where it fell, or a note when the bench read no servo trip."""
+    try:
+        ratio, (label, c, index, width, design) = bracket_ratio_worst()
+    except BlocksError as error:
+        print(f"# bracket_ratio_worst: {error}")
+        return
+    print(f"bracket_ratio_worst = {ratio:.3f}")
+    print(f"# bracket_ratio_worst: widest last servo bracket over its design, of {len(brackets)} trips: "
+          f"{width * 1e3:.3f} mV against {design * 1e3:.3f} mV in {label}, comparator {c}, segment {index}")
 
 
 def clock_delay(table, vdd):
@@ -455,11 +499,12 @@ def run_servo_deck(env, folder, seed, plans, vdd, lumped_pins=0, paced=True):
         table_path = folder / "trip.txt"
         check_end(table_path, stop)
         table = read_table(table_path, [f"{name}_{c}" for c in plans for name in ("x", "q")] + ["ck", "cksrc"])
-        trips = {}
+        trips, found = {}, {}
         try:
             for c, segments in plans.items():
                 try:
-                    trips[c] = segment_trips(table, segments, firsts[c], vdd, c)
+                    found[c] = segment_brackets(table, segments, firsts[c], vdd, c)
+                    trips[c] = [(low + high) / 2 for low, high in found[c]]
                 except OutOfReach as error:
                     raise OutOfReach(f"comparator {c}: {error}") from None
             rise, slope = clock_edges(table, vdd)
@@ -476,6 +521,11 @@ def run_servo_deck(env, folder, seed, plans, vdd, lumped_pins=0, paced=True):
             raise BlocksError(f"{label}: {error}") from None
     for c in plans:
         say(f"# {label}: comparator {c} trips " + " ".join(f"{trip * 1e3:.3f}" for trip in trips[c]) + " mV")
+        for index, ((low, high), part) in enumerate(zip(found[c], plans[c])):
+            brackets.append((label, c, index, high - low, designed_bracket(part)))
+            if high - low > designed_bracket(part):
+                say(f"# note: {label}: comparator {c} segment {index}: last bracket {(high - low) * 1e3:.3f} mV, "
+                    f"wider than the {designed_bracket(part) * 1e3:.3f} mV that its steps design")
     say(f"# {label}: clock 10-90 % rise {rise * 1e12:.2f} ps, {slope * 1e-9:.2f} V/ns at half supply, "
         f"{len(plans)} comparators and {lumped_pins} lumped pins on the buffer")
     return trips, table, seconds

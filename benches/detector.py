@@ -525,6 +525,7 @@ def report(searches, runs, errors, model, tap0, tap_step, seconds):
     print(f"model_reading_error_mv = {abs(model_worst) * 1e3:.3f}")
     print(f"model_baseline_code = {model['baseline']:.3f}")
     print(f"detector_trim = {model['trim']}")
+    blocks.print_bracket_ratio()
     print(f"cpu_seconds = {finished + stopped + seconds['model']:.0f}")
     return 1 if errors else 0
 

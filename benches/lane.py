@@ -1080,6 +1080,8 @@ if __name__ == "__main__":
         print(f"lane: {error}", file=sys.stderr)
         status = 1
     print(f"step_reruns = {len(step_reruns)}")
+    if "blocks" in sys.modules:
+        sys.modules["blocks"].print_bracket_ratio()
     print(f"cpu_seconds = {cpu_seconds():.0f}")
     print(f"shared_cpu_seconds = {shared_seconds():.0f}")
     print(f"# shared_cpu_seconds: {len(shared_runs)} runs taken from identical runs of another bench, "

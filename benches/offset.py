@@ -196,6 +196,7 @@ def main():
     print(f"# largest trim gap on seed {worst_gap[3]}, one-bit step there {worst_gap[1] * 1e3:.3f} mV")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if name != "comparators" else f"{name} = {value}")
+    blocks.print_bracket_ratio()
     print(f"cpu_seconds = {sum(seed['seconds'] for seed in seeds):.0f}")
     print(f"shared_cpu_seconds = {ngspice_jobs.shared_seconds():.0f}")
     print(f"# shared_cpu_seconds: {len(ngspice_jobs.shared_runs)} runs taken from identical runs of another bench, "

@@ -841,4 +841,38 @@ def _():
            f"trained segment: {plan}")
 
 
+@case("the last bracket holds the trip within its design, and a dropped decision widens it")
+def _():
+    part = blocks.segment(start=0.0, step=0.05, decisions=10)
+    expect(abs(blocks.designed_bracket(part) - 0.05 / 256) < 1e-15, f"design {blocks.designed_bracket(part)}")
+    for trip in (12.345e-3, -41.2e-3):
+        pairs = servo(trip, 0.0, 0.05, 10)
+        low, high = blocks.decision_bracket(pairs)
+        expect(low < trip < high and 0 < high - low <= blocks.designed_bracket(part) * (1 + 1e-9),
+               f"trip {trip * 1e3:.3f} mV in {low * 1e3:.3f} to {high * 1e3:.3f} mV")
+        expect(blocks.decision_bracket(list(reversed(pairs))) == (low, high), "order does not matter")
+        # without the decision nearest the trip on the 1 side, the bracket opens past its design
+        ones = [pair for pair in pairs if pair[1] == 1]
+        kept = [pair for pair in pairs if pair != min(ones)]
+        wide_low, wide_high = blocks.decision_bracket(kept)
+        expect(wide_low == low and wide_high > high and wide_high - wide_low > blocks.designed_bracket(part),
+               f"dropped decision: {wide_low * 1e3:.3f} to {wide_high * 1e3:.3f} mV")
+    expect_raises(blocks.OutOfReach, blocks.decision_bracket, servo(0.3, 0.0, 0.05, 9))
+    expect_raises(blocks.BlocksError, blocks.decision_bracket, [])
+
+
+@case("the worst bracket ratio picks the widest over its design, in either order, and fails with none")
+def _():
+    narrow = ("deck_a", 3, 0, 0.2e-3, 0.25e-3)
+    wide = ("deck_b", 17, 1, 0.6e-3, 0.25e-3)
+    small_design = ("deck_c", 5, 2, 0.5e-3, 1.0e-3)
+    for records in ([narrow, wide, small_design], [small_design, wide, narrow]):
+        ratio, worst = blocks.bracket_ratio_worst(records)
+        expect(worst == wide and abs(ratio - 2.4) < 1e-12, f"worst {worst} at {ratio}")
+    overlap = ("deck_d", 2, 0, -0.1e-3, 0.25e-3)
+    ratio, worst = blocks.bracket_ratio_worst([overlap, narrow])
+    expect(worst == narrow and abs(ratio - 0.8) < 1e-12, f"an overlap counts as no width: {worst} at {ratio}")
+    expect_raises(blocks.BlocksError, blocks.bracket_ratio_worst, [])
+
+
 finish("blocks")
