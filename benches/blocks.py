@@ -413,6 +413,10 @@ def segment_trips(table, segments, firsts, vdd, c=None):
 # trip only at its last steps, can leave a bracket wider than the halving steps design.
 brackets = []
 
+# A move comes out a few percent off its nominal step on the solver's grid, so brackets up to a
+# quarter over their design are ordinary and only wider ones are noted.
+BRACKET_NOTE_RATIO = 1.25
+
 
 def bracket_ratio_worst(records=None):
     """The widest last bracket over its design, and the record that holds it; fails with no records."""
@@ -523,7 +527,7 @@ def run_servo_deck(env, folder, seed, plans, vdd, lumped_pins=0, paced=True):
         say(f"# {label}: comparator {c} trips " + " ".join(f"{trip * 1e3:.3f}" for trip in trips[c]) + " mV")
         for index, ((low, high), part) in enumerate(zip(found[c], plans[c])):
             brackets.append((label, c, index, high - low, designed_bracket(part)))
-            if high - low > designed_bracket(part):
+            if high - low > BRACKET_NOTE_RATIO * designed_bracket(part):
                 say(f"# note: {label}: comparator {c} segment {index}: last bracket {(high - low) * 1e3:.3f} mV, "
                     f"wider than the {designed_bracket(part) * 1e3:.3f} mV that its steps design")
     say(f"# {label}: clock 10-90 % rise {rise * 1e12:.2f} ps, {slope * 1e-9:.2f} V/ns at half supply, "
