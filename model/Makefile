@@ -3,6 +3,7 @@ BUILD := ../build/model
 RTL_LIST ?= rtl/files.f
 RTL_SOURCES := ../$(RTL_LIST) $(wildcard $(addprefix ../,$(shell cat ../$(RTL_LIST) 2>/dev/null)))
 VERILATED := $(BUILD)/verilated
+SEQUENCER := $(BUILD)/verilated_sequencer
 VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
 
 CXX := g++
@@ -11,9 +12,9 @@ CPPFLAGS := -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILAT
             -DVM_COVERAGE=0 -DVM_SC=0 -DVM_TRACE=0 -DVM_TRACE_FST=0 -DVM_TRACE_VCD=0 -DVM_TRACE_SAIF=0
 LDLIBS := -pthread -latomic
 
-COMMON := prbs text_input measure link blocks ripple coverage logic_driver link_bench settings model_command lane_command logic_command detector_command
+COMMON := prbs text_input measure link blocks ripple coverage logic_driver sequencer_driver link_bench settings model_command lane_command logic_command detector_command
 COMMON_OBJECTS := $(COMMON:%=$(BUILD)/obj/%.o)
-LOGIC_LIBRARIES := $(VERILATED)/libVrx_logic.a $(VERILATED)/libverilated.a
+LOGIC_LIBRARIES := $(VERILATED)/libVrx_logic.a $(SEQUENCER)/libVrx_sequencer.a $(VERILATED)/libverilated.a
 
 .PHONY: all test clean
 all: $(BUILD)/ilmora $(BUILD)/test_model
@@ -34,11 +35,21 @@ $(VERILATED)/libVrx_logic.a: $(RTL_SOURCES)
 
 $(VERILATED)/libverilated.a: $(VERILATED)/libVrx_logic.a
 
+# The logic bench reads the training time-outs from the package, hence the public parameters.
+# libverilated.a comes from the rx_logic build alone.
+$(SEQUENCER)/libVrx_sequencer.a: $(RTL_SOURCES)
+	mkdir -p $(SEQUENCER)
+	cd .. && verilator --cc -O3 -Wno-fatal --public-params --top-module rx_sequencer --Mdir build/model/verilated_sequencer -f $(RTL_LIST)
+	$(MAKE) -C $(SEQUENCER) -f Vrx_sequencer.mk OPT_FAST=-O2 CXX=$(CXX) libVrx_sequencer.a
+
 $(BUILD)/obj/%.o: %.cpp
 	mkdir -p $(BUILD)/obj
 	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -MMD -MP -c -o $@ $<
 
 $(BUILD)/obj/logic_driver.o: $(VERILATED)/libVrx_logic.a
+
+$(BUILD)/obj/sequencer_driver.o: private CPPFLAGS += -I$(SEQUENCER)
+$(BUILD)/obj/sequencer_driver.o: $(SEQUENCER)/libVrx_sequencer.a
 
 clean:
 	rm -rf $(BUILD)
