@@ -8,6 +8,7 @@
 #include "text_input.hpp"
 
 #include <array>
+#include <functional>
 #include <optional>
 #include <ostream>
 #include <string>
@@ -156,6 +157,10 @@ struct LogicCase {
     bool passed;
     std::string detail;
 };
+
+// With withhold false every done is given, and the case must then miss.
+using StepTimeOuts = std::function<long(int step)>;
+LogicCase step_time_outs(const StepTimeOuts& expected, bool withhold = true);
 
 std::vector<LogicCase> run_logic_bench(const std::string& folder, std::ostream& log);
 void report_logic(const std::vector<LogicCase>& cases, std::ostream& out);

@@ -1,10 +1,12 @@
 #include "commands.hpp"
+#include "sequencer_driver.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <set>
 #include <sstream>
 
 #include <sys/resource.h>
@@ -76,10 +78,6 @@ Blocks synthetic_blocks(const Channel& channel)
     blocks.detector_noise = 1.0 * mv;
     return blocks;
 }
-
-// gain step of 8 codes of 1 280 words, and its time-out
-constexpr long gain_step_ui = 8 * 1280 * 32;
-constexpr long gain_timeout_ui = gain_step_ui + 56 + 1024;
 
 // data level given at each gain code, the other cursors scaled with it
 Blocks blocks_with_levels(const Channel& channel, const std::array<double, 8>& h0)
@@ -333,6 +331,7 @@ LogicCase gain_without_data(std::ostream& log)
     TrainingRun run = bench.train(training_limit_ui);
     log_gain_trace(log, "gain_without_data", run);
     long gain_ui = run.ui - before.ui;
+    long gain_timeout_ui = SequencerDriver::time_out_ui(steps::gain);
     checks.note(training_note(run) + ", gain step ended after " + std::to_string(gain_ui) + " UI");
     checks.expect(!run.trained && run.error == steps::gain, "error 6 with the transmitter idle throughout");
     expect_codes_once(checks, run);
@@ -517,6 +516,153 @@ LogicCase saturated_flash(std::ostream& log)
     checks.expect(std::fabs(codes.h2 - cursors.at(2)) <= 8 * mv, "h2 estimate within 8 mV");
     return checks.result("saturated_flash");
 }
+
+// sequencer alone, each step's done withheld in turn
+
+constexpr int timed_steps[] = {steps::comparator_trim, steps::ctle_trim, steps::detector_baseline, steps::gain,
+                               steps::adaptation};
+
+// words from a step's start, or from an lms start, to the done of a step that is not withheld
+constexpr long done_after_words = 8;
+
+std::string step_name(int step)
+{
+    switch (step) {
+    case steps::comparator_trim: return "trim";
+    case steps::ctle_trim: return "CTLE offset";
+    case steps::detector_baseline: return "baseline";
+    case steps::gain: return "gain";
+    case steps::adaptation: return "adaptation";
+    default: return "step " + std::to_string(step);
+    }
+}
+
+struct TimeOut {
+    int step;
+    long ui;
+};
+
+struct SequenceRun {
+    std::vector<TimeOut> time_outs;
+    long wrong_words = 0;
+    std::string first_wrong;
+    int last_step = 0;
+    int error = 0;
+    bool trained = false;
+};
+
+// The bench keeps the step's UI count as the RTL does, and a withheld step must move on, with
+// error 8 + step unless an error is already held, on exactly the word on which that count has
+// reached the expected time-out. The gain codes all see h0 at its target, so the scan passes.
+SequenceRun run_sequence(const std::set<int>& withheld, const StepTimeOuts& expected, bool withhold)
+{
+    TrainingConstants constants = SequencerDriver::constants();
+    SequencerDriver sequencer;
+    sequencer.reset();
+    SequenceRun run;
+    auto wrong = [&run](const std::string& what) {
+        if (run.wrong_words++ == 0)
+            run.first_wrong = what;
+    };
+
+    SequencerOutputs before = sequencer.outputs();
+    if (before.step != steps::settle || before.error != 0 || before.trained)
+        wrong("settle step, no error and not trained after reset");
+
+    long word_limit = constants.timeout_sum_ui / constants.word_ui + 1000;
+    long ui = 0;
+    long lms_words = -1;
+    int expected_error = 0;
+    long done_words = 0;
+    for (long word = 0; word < word_limit && done_words < 4; ++word) {
+        int step = before.step;
+        bool held = withheld.count(step) != 0;
+        bool due = held && ui >= expected(step);
+
+        SequencerInputs inputs;
+        inputs.h0 = static_cast<int>(constants.h0_target);
+        bool finishing = !(held && withhold) && ui >= done_after_words * constants.word_ui;
+        inputs.comparators_done = step == steps::comparator_trim && finishing;
+        inputs.offset_done = step == steps::ctle_trim && finishing;
+        inputs.baseline_done = step == steps::detector_baseline && finishing;
+        if (before.lms_start)
+            lms_words = 0;
+        else if (lms_words >= 0)
+            ++lms_words;
+        inputs.lms_finished = lms_words == done_after_words && !(held && withhold);
+        if (inputs.lms_finished)
+            lms_words = -1;
+
+        sequencer.word(inputs);
+        SequencerOutputs after = sequencer.outputs();
+        std::string at = " (" + step_name(step) + " at " + std::to_string(ui) + " UI)";
+        if (held && after.step != step)
+            run.time_outs.push_back(TimeOut{step, ui});
+        if (due) {
+            if (expected_error == 0)
+                expected_error = 8 + step;
+            if (after.step != step + 1)
+                wrong("step " + std::to_string(after.step) + " on the time-out word" + at);
+        } else if (held && after.step != step) {
+            wrong("step " + std::to_string(after.step) + " before the time-out" + at);
+        } else if (after.step != step && after.step != step + 1) {
+            wrong("step " + std::to_string(after.step) + " after step " + std::to_string(step) + at);
+        }
+        if (after.error != expected_error)
+            wrong("error " + std::to_string(after.error) + " where " + std::to_string(expected_error) + " is due" + at);
+        if (after.trained && !withheld.empty())
+            wrong("trained with a done withheld" + at);
+
+        ui = after.step != step ? 0 : ui + constants.word_ui;
+        done_words += after.step == steps::done;
+        before = after;
+    }
+    run.last_step = before.step;
+    run.error = before.error;
+    run.trained = before.trained;
+    return run;
+}
+
+}
+
+LogicCase step_time_outs(const StepTimeOuts& expected, bool withhold)
+{
+    Checks checks;
+    for (int step : timed_steps)
+        checks.expect(expected(step) > 0, "a time-out for the " + step_name(step) + " step");
+    if (!checks.misses.empty())
+        return checks.result("step_time_outs");
+
+    SequenceRun clean = run_sequence({}, expected, withhold);
+    std::string notes = "no done withheld: trained " + std::to_string(clean.trained) + ", error " +
+                        std::to_string(clean.error);
+    checks.expect(clean.wrong_words == 0 && clean.last_step == steps::done && clean.trained && clean.error == 0,
+                  "with every done given the sequence ends trained with error 0" +
+                      (clean.first_wrong.empty() ? "" : ", " + clean.first_wrong));
+
+    // the step after the withheld one is withheld too, so that a second error is due
+    for (int step : timed_steps) {
+        std::set<int> withheld = {step};
+        if (step < steps::adaptation)
+            withheld.insert(step + 1);
+        SequenceRun run = run_sequence(withheld, expected, withhold);
+        std::string name = step_name(step);
+        notes += "; " + name + ": error " + std::to_string(run.error);
+        for (const TimeOut& time_out : run.time_outs)
+            notes += (time_out.step == step ? " at " : ", " + step_name(time_out.step) + " out at ") +
+                     std::to_string(time_out.ui) + (time_out.step == step ? " UI against " : " against ") +
+                     std::to_string(expected(time_out.step));
+        notes += run.trained ? ", trained" : ", untrained";
+        checks.expect(run.wrong_words == 0, name + " withheld: " + run.first_wrong);
+        checks.expect(run.time_outs.size() == withheld.size(), name + " withheld: every withheld step timed out");
+        checks.expect(run.last_step == steps::done && run.error == 8 + step && !run.trained,
+                      name + " withheld: sequence ends untrained with error " + std::to_string(8 + step));
+    }
+    checks.note(notes);
+    return checks.result("step_time_outs");
+}
+
+namespace {
 
 struct Snapshot {
     LogicOutputs ports;
@@ -774,6 +920,7 @@ std::vector<LogicCase> run_logic_bench(const std::string& folder, std::ostream& 
         {"ctle_offset_out_of_range", ctle_offset_out_of_range},
         {"baseline_out_of_range", baseline_out_of_range},
         {"gain_without_data", gain_without_data},
+        {"step_time_outs", [](std::ostream&) { return step_time_outs(SequencerDriver::time_out_ui); }},
         {"data_during_calibration", data_during_calibration},
         {"large_h1", large_h1},
         {"rounding_edge_below", [](std::ostream& out) {

@@ -1,6 +1,7 @@
 #include "commands.hpp"
 #include "measure.hpp"
 #include "prbs.hpp"
+#include "sequencer_driver.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -1539,6 +1540,29 @@ void test_lane_end_to_end()
     check_fails([&] { run_lane(folder); }, "lane without lane.dat fails");
 }
 
+// the time-out case against the package, against each time-out a word early and late, and
+// with every done given
+void test_step_time_outs()
+{
+    StepTimeOuts package = SequencerDriver::time_out_ui;
+    LogicCase exact = step_time_outs(package);
+    check(exact.passed, "step_time_outs passes at the package's time-outs (" + exact.detail + ")");
+
+    long word_ui = SequencerDriver::constants().word_ui;
+    check(word_ui == 32, "a word of 32 UI read from the package");
+    for (int moved : {steps::comparator_trim, steps::ctle_trim, steps::detector_baseline, steps::gain,
+                      steps::adaptation}) {
+        for (long shift : {-word_ui, word_ui}) {
+            StepTimeOuts expected = [&](int step) { return package(step) + (step == moved ? shift : 0); };
+            check(!step_time_outs(expected).passed, "step_time_outs misses with step " + std::to_string(moved) +
+                                                        "'s time-out moved by " + std::to_string(shift) + " UI");
+        }
+    }
+
+    check(!step_time_outs(package, false).passed, "step_time_outs misses when no done is withheld");
+    check(!step_time_outs([](int) { return -1L; }).passed, "step_time_outs misses without time-outs");
+}
+
 // noise scan of the detector through the real logic, droops in the bench's order
 void test_detector_droops()
 {
@@ -1595,6 +1619,7 @@ int main(int argc, char** argv)
         {"trim end to end", test_trim_end_to_end},
         {"lane end to end", test_lane_end_to_end},
         {"detector droops", test_detector_droops},
+        {"step time-outs", test_step_time_outs},
     };
     for (const auto& [name, group] : groups) {
         try {
