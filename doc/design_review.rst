@@ -254,8 +254,10 @@ DR-14. No requirement was eased.
      - major
      - 256 pooled decisions over 64 cycles a step, two words discarded after every code change,
        and every time-out is its step plus the latency and a margin. The time-outs sum to
-       874 440 UI.
-     - ``model`` train_ui; the RTL test's time-out cases at their exact UI.
+       875 080 UI.
+     - ``model`` train_ui; the RTL test's time-out cases at their exact UI; the ``logic`` case
+       step_time_outs, which withholds each step's done in turn and reads its error on the word of
+       its time-out.
    * - DR-14
      - The power-up row would have needed about 100 000 UI of the whole lane deck.
      - minor
