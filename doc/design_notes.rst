@@ -1208,3 +1208,17 @@ Clean-clone CI run with the benches cut back
    first fit (6 to 7) and it fitted a second code. A run of the same tree stopped after 50 minutes
    (commit 0f2184d, with the lane's fit and segment runs ranked alone) had the ff lane only at its
    first fit by then.
+
+Servo brackets read
+   Every servo trip now keeps its last bracket beside the width that its halving steps design, and
+   the offset, detector, lane and model benches print the widest over its design as
+   ``bracket_ratio_worst``. In the runs at doubled wire load (``make wire2x-sims`` on commit b7b39aa,
+   schematic, seeds 1 and 2) nearly every bracket came out 2 to 3 % over its design, because a move
+   lands a few percent off its step. One was 7.3 times its design. At ff the mission trip of
+   comparator 4 (seed 1, code 0) started on its nominal 50 mV threshold and was decided 1 there, and
+   every later decision was 0 while the servo climbed back to 48.58 mV. Its first move came out
+   102.1 mV against 100, and halving moves can only sum back to their start, so the servo never
+   crossed back. The trip is taken as the middle of 48.58 to 50.00 mV and may be off by up to
+   0.71 mV. A servo whose steps shrink by less than half, so that the later moves overlap the first,
+   would cross back at the cost of about three more decisions a trip. It changes every trip of every
+   bench and is not built.
