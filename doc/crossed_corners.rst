@@ -43,12 +43,14 @@ Every corner keeps the locked wire load (``cwire`` 0.15 fF) and mismatch (``sigv
 Results
 -------
 
-Every figure below is from the schematic, drawn from mismatch seed 1 unless a row gives its seeds,
-on the circuits of commit 06eed59, which the clean-clone CI run signed. Each block's shortest bench
-ran once at each crossed corner. Those with a command bench ran through ``signoff sim
-sweeps/rx_crossed.toml BENCH --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low``, and the block
-benches under ``benches/blocks/`` ran with ``--corner NAME``. The runs table below gives each run's
-commit; no file under ``circuits/`` differs between those commits and 06eed59.
+Every figure below is from the schematic, except those of the ``model`` bench, which come from the
+model on that corner's block characterisation (schematic). Each is drawn from mismatch seed 1 unless
+its row gives its seeds, on the circuits of the present cut (no file under ``circuits/`` has changed
+since commit e3140e0). Each block's shortest bench ran once at each crossed corner. The command
+benches ran through ``signoff sim sweeps/rx_crossed.toml BENCH --corner
+ss_cold,ff_hot_low,ff_rc_high,ss_rc_low -j 4``, side by side on the machine's eight cores, and the
+block benches under ``benches/blocks/`` ran with ``--corner NAME``. The runs table below gives each
+run's commit.
 
 .. list-table::
    :header-rows: 1
@@ -77,10 +79,94 @@ commit; no file under ``circuits/`` differs between those commits and 06eed59.
      - 70 729 UI
      - 82 745 UI
      - 83 815 UI
+   * - Worst trimmed offset, seeds 1 and 2 (``offset``)
+     - at most 12 mV
+     - 7.28 mV
+     - 5.89 mV
+     - 4.49 mV
+     - 5.29 mV
+   * - Comparators trimmed, seeds 1 and 2 (``offset``)
+     - at least 58
+     - 58
+     - 58
+     - 58
+     - 58
+   * - Trim reach, least of ±31 over both seeds (``offset``)
+     - at least 61 mV (review)
+     - 143.8 mV
+     - 111.2 mV
+     - 161.2 mV
+     - 99.4 mV
+   * - Largest trim gap, one-bit steps (``offset``)
+     -
+     - 1.00
+     - 1.18
+     - 1.11
+     - 1.00
+   * - Calibration half step, least and largest, bit-0 steps (``offset``)
+     - 0.4 to 0.6 (review)
+     - 0.10 to 0.79
+     - 0.14 to 0.82
+     - 0.31 to 0.76
+     - 0.14 to 0.70
+   * - Training, UI from reset to trained (``model``)
+     - at most 1 048 576 UI
+     - 868 280
+     - 868 280
+     - 868 280
+     - 868 280
+   * - Training error code (``model``)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Gain code and adapted h0 (``model``)
+     -
+     - 1, 135.0 mV
+     - 7, 123.0 mV
+     - 2, 136.6 mV
+     - 7, 124.0 mV
+   * - DFE sum and difference codes (``model``)
+     -
+     - 0, 0
+     - 1, 0
+     - 0, 0
+     - 1, 0
+   * - Least margin over the 4 064 pattern and ripple-phase combinations (``model``)
+     -
+     - 110.3 mV
+     - 88.6 mV
+     - 109.1 mV
+     - 85.0 mV
+   * - Same at 60 mVpp ripple, less the budget of unmodelled terms (``model``)
+     -
+     - 80.1 mV
+     - 55.4 mV
+     - 78.6 mV
+     - 52.7 mV
+   * - Estimated error rate at 60 mVpp ripple, log10, with m/σ (``model``, estimate)
+     - at most −12
+     - −287.7 (36.1)
+     - −121.8 (23.2)
+     - −308.2 (37.3)
+     - −114.1 (22.4)
+   * - Assumed noise, rms (``model``, from ``.noise``)
+     -
+     - 1.88 mV
+     - 2.32 mV
+     - 2.05 mV
+     - 2.13 mV
+   * - Threshold change at ±80 mV of common-mode difference, trim code 0 (``model`` characterisation)
+     -
+     - 17.5 mV
+     - 22.6 mV
+     - 16.5 mV
+     - 15.5 mV
    * - Detector reading error, worst of seven droops (``detector``)
      - at most 10 mV
      - 2.81 mV
-     - 1.49 mV
+     - 0.99 mV
      - 1.82 mV
      - 1.93 mV
    * - Detector droops read (``detector``)
@@ -89,12 +175,18 @@ commit; no file under ``circuits/`` differs between those commits and 06eed59.
      - 7
      - 7
      - 7
-   * - Detector baseline code, transistors
+   * - Detector baseline code, transistors (``detector``)
      - 8 to 56
      - 31
      - 30
      - 47
      - 31
+   * - Widest servo bracket over its design (``offset``, ``model`` and ``detector``)
+     -
+     - 1.03
+     - 1.04
+     - 1.03
+     - 1.03
    * - CTLE output common mode less t3, worst of seeds 1 to 20 (``ctle_common_mode.py``)
      - within ±20 mV at 3 sigma
      - −6.9 mV
@@ -119,43 +211,46 @@ commit; no file under ``circuits/`` differs between those commits and 06eed59.
      - 3.2 mV
      - 4.1 mV
      - 4.2 mV
-   * - Trim reach at code +31 and −31, nominal devices (``comparator_trim.py --calibration``)
-     - at least 61 mV
-     - 142.9, −144.8 mV
-     - 107.3, −109.0 mV
-     - 157.5, −158.7 mV
-     - 96.7, −99.2 mV
+   * - Trim shift at code +31 and −31, nominal devices (``comparator_trim.py --calibration``)
+     - at least 61 mV (review)
+     - 141.8, −143.8 mV
+     - 106.2, −108.0 mV
+     - 155.8, −156.7 mV
+     - 96.0, −98.5 mV
    * - Bit-0 step, code 0 to +1 (``comparator_trim.py``)
-     - 
-     - 5.86 mV
-     - 4.00 mV
-     - 5.86 mV
+     -
+     - 5.76 mV
+     - 3.91 mV
+     - 5.96 mV
      - 3.71 mV
    * - Step from code −1 to 0, in bit-0 steps (``comparator_trim.py``)
      - at most 1
-     - 1.30
-     - 1.37
-     - 1.18
+     - 1.31
+     - 1.43
+     - 1.15
      - 1.63
    * - Calibration half step, bit-0 steps (``comparator_trim.py``)
      - 0.4 to 0.6 (review)
      - 0.48
-     - 0.49
-     - 0.50
+     - 0.48
+     - 0.51
      - 0.45
 
 Findings
 ~~~~~~~~
 
-No row that these benches judge was missed at a crossed corner, and no block stopped working. Two
-figures sit closer to their edge than at the locked corners. At ss_cold the CTLE's tail keeps only
-4.7 mV of VDS above 2I/gm through a run of seven equal bits (gain code 0), against 16 mV at ss.
-Cold slow devices need more gate drive for the same current, which is the likely cause, and no run
-separated it. The common mode then moves 5.5 mV, well inside the range that the comparators are
-characterised for. At ff_hot_low the worst of the 20 mismatch seeds sits 15.9 mV
-below t3 (mean −7.7 mV, sigma 3.5 mV), inside the 20 mV at 3 sigma. Where the trim code changes
-sign the step is wider than one bit-0 step at every crossed corner that was run, as at the locked
-corners (listed in ``signoff/pending``).
+No row that these benches judge was missed at a crossed corner, and no block stopped working. The
+lowest figures fall where the supply is low and the passives are low (ss_rc_low) or the devices are
+fast and hot at low supply (ff_hot_low). There the gain step runs out at code 7 with h0 about 123 mV
+against the 130 mV that it aims at, the DFE sum code trains to 1, and the model's least margin falls
+to 85 to 89 mV, 53 to 55 mV after the budget of unmodelled terms, with the error rate still
+estimated far below 1e-12. At ss_cold the worst trimmed offset is 7.3 mV against the 12 mV limit,
+and the CTLE's tail keeps only 4.7 mV of VDS above 2I/gm through a run of seven equal bits (gain
+code 0), against 16 mV at ss. Cold slow devices need more gate drive for the same current, which is
+the likely cause, and no run separated it. The calibration half step spreads from 0.10 to 0.82 of
+a comparator's own bit-0 step with mismatch, as at the locked corners, and the step where the trim
+code changes sign is wider than one bit-0 step at every crossed corner (both listed in
+``signoff/pending``). Every servo bracket stayed within 4.3 % of its design.
 
 Runs
 ~~~~
@@ -165,23 +260,25 @@ Runs
 
    * - Runs
      - Commit
+     - Wall time
+   * - ``model``, ``offset`` and ``detector``, all four corners side by side
+     - 706712a
+     - 1 711, 2 633 and 2 692 s
+   * - ``comparator_trim.py --calibration`` at each corner
+     - 706712a (circuits as at e3140e0)
+     - 270 to 355 CPU s each
    * - ``powerup``
-     - 25185d4 (``rx_term`` and the mismatch and junction rules as at 06eed59)
-   * - ``detector``
-     - 222ec94 (its decks as at 06eed59; the later commits change only the slice decks'
-       common-mode segments, which the detector comparator does not run)
-   * - ``rl`` and the block benches
-     - f44e890 (documents only after 06eed59)
+     - 25185d4 (``rx_term`` and the mismatch and junction rules as at the present cut)
+     -
+   * - ``rl`` and the CTLE block benches
+     - f44e890 (``rx_term``, ``rx_ctle`` and ``rx_ctle_bias`` as at the present cut)
+     -
 
 Not run
 -------
 
-The ``lane``, ``model`` and ``offset`` benches were not run at the crossed corners on these
-circuits, so the rows for PRBS7 errors and bits, the sample margin, the model's agreement, the
-training, the supply ripple, the energy and the trimmed offset have no figure here, and stay open
-in ``signoff/pending``. The comparator's trim bench stands in for the comparator on nominal
-devices. An earlier set of runs on commit 729f92a, before junction capacitance, found no row missed
-and showed the gain code running out at low supply with low passives (h0 of 126.8 mV at code 7 at
-ss_rc_low and 121.7 mV at ff_hot_low, against the 130 mV that the gain step aims at), because the
-bias loop then held the CTLE load drop at AVDD − 0.45 V. The ``logic``, ``reset`` and ``flow``
-benches take no corner.
+The ``lane`` bench was not run at the crossed corners on these circuits, so the PRBS7 errors and
+bits on transistors, the transistor margin and its agreement with the model, the energy, the
+capture window and the supply ripple on transistors have no figure here, and the row stays open in
+``signoff/pending``. The divider and the clocked full-swing front end are exercised only by the
+lane. The ``logic``, ``reset`` and ``flow`` benches take no corner.

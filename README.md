@@ -180,18 +180,18 @@ Longer runs are make targets outside CI, and their results are recorded in `doc/
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are
 run by hand, each block's shortest bench once: `signoff sim sweeps/rx_crossed.toml BENCH --corner
-NAME` for the `rl`, `powerup` and `detector` benches, and the block benches under `benches/blocks/`
-with `--corner NAME` for the CTLE and the comparator trim. `doc/crossed_corners.rst` holds their
-results. The configurations under `sweeps/` include `signoff/rx.toml` and add corners or benches,
-so the locked corners stay as they are.
+NAME` for the `rl`, `powerup`, `offset`, `detector` and `model` benches, and the block benches under
+`benches/blocks/` with `--corner NAME` for the CTLE and the comparator trim. `doc/crossed_corners.rst`
+holds their results, and no row was missed there. The configurations under `sweeps/` include
+`signoff/rx.toml` and add corners or benches, so the locked corners stay as they are.
 
-Open items, each in `signoff/pending`: the offset bench stopped at ss in the last clean-clone run
-and the stronger latch reset that clears it has not run in CI; the flow and its layout fault are not
-built; the lane, model and offset benches are not rerun at doubled wire load or at the crossed
-corners on these circuits, nor the stub-channel DFE run; the trim DAC's step where the code changes
-sign is wider than one step, and the calibration half step spreads past 0.4 to 0.6 of a step with
-mismatch; the logic bench has no time-out case; and the benches, the faults and CI are over the
-plan's CPU budget and the specification's 30-minute aim.
+Open items, each in `signoff/pending`: the flow and its layout fault are not built; the lane has
+not run at the crossed corners; the trim DAC's step where the code changes sign is wider than one
+step, and the calibration half step spreads past 0.4 to 0.6 of a step with mismatch; one servo
+trip at ff with doubled wire load kept a bracket seven times its design; the CTLE with its bias
+loop sits at the architecture's 2.5 mW; the decks are still assembled inside the lane script; and
+the benches, the faults and CI are over the plan's CPU budget and the specification's 30-minute
+aim.
 
 ## Layout of the repository
 
