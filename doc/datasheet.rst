@@ -811,14 +811,16 @@ Wire loads
 ----------
 
 Nothing analog is drawn on ASAP7, so every bench is run again with ``cwire`` doubled to 0.30 fF at
-each locked corner (``make wire2x``, corners ``tt_wire2x``, ``ss_wire2x`` and ``ff_wire2x`` of
-``sweeps/rx_wire2x.toml``). The 1x columns come from the clean-clone CI run of commit 54fb868 and
-the 2x columns from ``make wire2x`` on commit 868f469, whose bench code differs only in the
-detector's last solver fallback. The lane ran at tt_wire2x only, and its runs at ss_wire2x and
-ff_wire2x are still open. Every row that was run holds at 2x. The trim reach falls to 56.9 mV at
-ff, below the design review's 4.5-sigma reach, while the trimmed offset still meets its row.
+each locked corner (``make wire2x-sims``, corners ``tt_wire2x``, ``ss_wire2x`` and ``ff_wire2x`` of
+``sweeps/rx_wire2x.toml``). The 1x columns come from the clean-clone CI run of commit ad83493 and
+the 2x columns from ``make wire2x-sims`` on commit b7b39aa, whose circuits and decks equal those of
+ad83493. Every row holds at 2x at every corner, and the lane again made no error in 384 bits. The
+trim reach at 2x is 75.3 mV at ff, above the design review's 4.5-sigma reach of about 61 mV. The
+trim gap and the calibration half step spread further at 2x (both listed in ``signoff/pending``),
+and at ff one servo trip kept a bracket 7.3 times its design (the
+mission trip of comparator 4 on seed 1), so that trip may be off by up to 0.71 mV.
 
-.. list-table:: Figures at 1x and 2x wire load, schematic unless model
+.. list-table:: Figures at 1x and 2x wire load
    :header-rows: 1
 
    * - Figure
@@ -829,12 +831,12 @@ ff, below the design review's 4.5-sigma reach, while the trimmed offset still me
      - ss 2x
      - ff 2x
    * - Training, UI from reset to trained (model)
-     - 867 568
-     - 867 568
-     - 867 568
-     - 867 568
-     - 867 568
-     - 867 568
+     - 868 280
+     - 868 280
+     - 868 280
+     - 868 280
+     - 868 280
+     - 868 280
    * - Training error code (model)
      - 0
      - 0
@@ -850,152 +852,180 @@ ff, below the design review's 4.5-sigma reach, while the trimmed offset still me
      - 2
      - 6
    * - CTLE offset code (model)
-     - 3
-     - 4
-     - 3
-     - 3
      - 2
-     - 3
+     - 1
+     - 2
+     - 2
+     - 1
+     - 2
    * - Detector baseline code (model)
-     - 40
+     - 39
      - 32
      - 49
      - 40
-     - 31
-     - 48
+     - 32
+     - 49
    * - Dither span, CTLE offset codes for one 50 mV flash cell (model)
-     - 18
-     - 23
-     - 17
-     - 19
      - 21
-     - 17
+     - 24
+     - 18
+     - 20
+     - 23
+     - 18
    * - DFE sum and difference codes (model)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0, 0
+     - 0, 0
+     - 1, 0
+     - 0, 0
+     - 0, 0
+     - 1, 0
    * - Least margin over the 4 064 pattern and ripple-phase combinations (model)
-     - 106.2 mV
-     - 107.9 mV
-     - 91.6 mV
-     - 103.0 mV
-     - 105.5 mV
-     - 89.5 mV
-   * - Estimated error rate at 60 mVpp ripple, no margin budget (model, estimate)
-     - below 1e-12 at m/σ = 36
-     - below 1e-12 at m/σ = 35
-     - below 1e-12 at m/σ = 31
-     - below 1e-12 at m/σ = 38
-     - below 1e-12 at m/σ = 38
-     - below 1e-12 at m/σ = 32
+     - 106.5 mV
+     - 104.8 mV
+     - 93.5 mV
+     - 103.9 mV
+     - 102.3 mV
+     - 93.8 mV
+   * - Least margin at 60 mVpp ripple, less the budget of unmodelled terms (model)
+     - 76.0 mV
+     - 72.0 mV
+     - 64.1 mV
+     - 73.2 mV
+     - 69.2 mV
+     - 64.4 mV
+   * - Estimated error rate at 60 mVpp ripple, log10, and m/σ (model, estimate)
+     - −308.3 at 37.3
+     - −228.0 at 32.0
+     - −216.4 at 31.2
+     - −319.2 at 38.0
+     - −237.0 at 32.6
+     - −240.8 at 32.9
    * - Assumed noise, rms (model, from .noise)
-     - 2.80 mV
-     - 3.03 mV
-     - 2.75 mV
-     - 2.57 mV
-     - 2.77 mV
-     - 2.54 mV
+     - 2.03 mV
+     - 2.19 mV
+     - 1.99 mV
+     - 1.93 mV
+     - 2.08 mV
+     - 1.89 mV
    * - Bit errors in 384 bits compared (lane, schematic)
-     - 0
-     - 0
-     - 0
-     - 0
-     - not run
-     - not run
+     - 0 in 384
+     - 0 in 384
+     - 0 in 384
+     - 0 in 384
+     - 0 in 384
+     - 0 in 384
    * - Sample margin, least over the counted bits (lane, schematic)
-     - 106.4 mV
-     - 110.0 mV
-     - 89.1 mV
-     - 101.2 mV
-     - not run
-     - not run
+     - 108.1 mV
+     - 105.8 mV
+     - 84.9 mV
+     - 109.5 mV
+     - 104.5 mV
+     - 85.3 mV
    * - Sample margin on the same bits (lane, model)
-     - 106.2 mV
-     - 107.8 mV
-     - 91.5 mV
-     - 102.9 mV
-     - not run
-     - not run
+     - 105.8 mV
+     - 105.8 mV
+     - 92.0 mV
+     - 108.1 mV
+     - 104.7 mV
+     - 91.8 mV
    * - Model against transistor margin (lane)
-     - 0.2 %
-     - 2.0 %
-     - 2.8 %
-     - 1.7 %
-     - not run
-     - not run
+     - 2.1 %
+     - 0.0 %
+     - 8.3 %
+     - 1.3 %
+     - 0.3 %
+     - 7.6 %
    * - CTLE output against the model, rms (lane)
-     - 2.9 mV
-     - 3.9 mV
      - 3.4 mV
+     - 3.4 mV
+     - 4.9 mV
+     - 3.8 mV
      - 3.3 mV
-     - not run
-     - not run
+     - 4.9 mV
    * - CTLE output against the model, worst (lane)
-     - 9.6 mV
-     - 12.2 mV
-     - 11.7 mV
-     - 9.2 mV
-     - not run
-     - not run
+     - 11.1 mV
+     - 10.2 mV
+     - 16.7 mV
+     - 12.5 mV
+     - 10.4 mV
+     - 16.6 mV
    * - Front-end energy (lane, schematic)
-     - 0.35 pJ/bit
-     - 0.28 pJ/bit
-     - 0.46 pJ/bit
-     - 0.38 pJ/bit
-     - not run
-     - not run
+     - 0.553 pJ/bit
+     - 0.441 pJ/bit
+     - 0.711 pJ/bit
+     - 0.579 pJ/bit
+     - 0.465 pJ/bit
+     - 0.737 pJ/bit
    * - Supply ripple during the counted bits (lane, schematic)
+     - 41.1 mVpp
      - 40.7 mVpp
-     - 40.6 mVpp
-     - 40.9 mVpp
-     - 40.6 mVpp
-     - not run
-     - not run
+     - 41.6 mVpp
+     - 41.1 mVpp
+     - 40.8 mVpp
+     - 41.6 mVpp
    * - Least capture window of the logic (lane, schematic)
-     - 187.2 ps
-     - 161.9 ps
-     - 200.1 ps
-     - 172.9 ps
-     - not run
-     - not run
+     - 135.9 ps
+     - 100.0 ps
+     - 164.9 ps
+     - 124.7 ps
+     - 80.2 ps
+     - 149.0 ps
+   * - Slowest slice clock edge, 10 to 90 % (lane, schematic)
+     - 26.4 ps
+     - 37.7 ps
+     - 20.9 ps
+     - 26.9 ps
+     - 38.5 ps
+     - 21.3 ps
    * - Worst trimmed offset, seeds 1 and 2 (offset, schematic)
-     - 5.6 mV
-     - 4.8 mV
-     - 3.6 mV
-     - 3.6 mV
-     - 4.0 mV
-     - 3.0 mV
-   * - Threshold change at ±15 mV of common-mode difference (offset, schematic)
-     - 1.6 mV
-     - 2.1 mV
-     - 1.4 mV
-     - 1.6 mV
-     - 2.5 mV
-     - 1.2 mV
+     - 5.3 mV
+     - 6.5 mV
+     - 4.5 mV
+     - 2.7 mV
+     - 4.3 mV
+     - 2.9 mV
    * - Trim reach, least of ±31 over both seeds (offset, schematic)
-     - 130.0 mV
-     - 147.5 mV
-     - 106.9 mV
-     - 71.2 mV
-     - 80.1 mV
-     - 56.9 mV
+     - 131.1 mV
+     - 142.8 mV
+     - 108.7 mV
+     - 92.0 mV
+     - 99.6 mV
+     - 75.3 mV
    * - Largest trim gap, one-bit steps (offset, schematic)
-     - 1.00
-     - 1.00
      - 1.14
-     - 1.64
-     - 1.76
-     - 1.71
+     - 1.27
+     - 1.03
+     - 1.17
+     - 1.74
+     - 1.29
+   * - Calibration half step, least and largest, bit-0 steps (offset, schematic)
+     - 0.31 to 0.71
+     - 0.25 to 0.81
+     - 0.13 to 0.82
+     - 0.17 to 0.76
+     - 0.10 to 1.09
+     - 0.00 to 1.06
+   * - Threshold change at ±80 mV of common-mode difference, trim code 0 (model characterisation)
+     - 13.9 mV
+     - 19.5 mV
+     - 13.0 mV
+     - 13.7 mV
+     - 18.5 mV
+     - 12.5 mV
+   * - Widest servo bracket over its design (lane, model, offset, detector)
+     - 1.03
+     - 1.03
+     - 1.03
+     - 1.03
+     - 1.03
+     - 7.27
    * - Detector reading error, worst of seven droops (detector, schematic)
      - 1.9 mV
+     - 2.8 mV
+     - 1.9 mV
+     - 3.8 mV
      - 1.8 mV
      - 1.9 mV
-     - 1.9 mV
-     - 1.8 mV
-     - 2.4 mV
    * - Detector droops read (detector, schematic)
      - 7
      - 7
@@ -1004,26 +1034,26 @@ ff, below the design review's 4.5-sigma reach, while the trimmed offset still me
      - 7
      - 7
    * - Detector reading error on the model (detector, model)
-     - 0.25 mV
-     - 0.25 mV
-     - 0.75 mV
      - 0.50 mV
      - 0.50 mV
-     - 0.75 mV
+     - 0.50 mV
+     - 0.50 mV
+     - 0.25 mV
+     - 0.50 mV
    * - Pad common mode within 5 mV of the centre tap after power-up (powerup deck)
-     - 80 411 UI
-     - 103 160 UI
-     - 66 511 UI
-     - 80 411 UI
-     - 103 160 UI
-     - 66 511 UI
+     - 80 415 UI
+     - 103 165 UI
+     - 66 515 UI
+     - 80 415 UI
+     - 103 165 UI
+     - 66 515 UI
    * - Differential return loss, worst to 8 GHz (rl deck)
-     - 14.1 dB
-     - 13.2 dB
-     - 14.1 dB
-     - 14.1 dB
-     - 13.2 dB
-     - 14.1 dB
+     - 13.1 dB
+     - 12.3 dB
+     - 13.3 dB
+     - 13.1 dB
+     - 12.3 dB
+     - 13.3 dB
 
 Results
 -------
@@ -1031,10 +1061,11 @@ Results
 Every transistor carries its mismatch draw of seed 1, and the lane runs the codes that the logic
 found when it trained from reset on the model at the same corner. Every figure comes from the
 clean-clone CI run of commit 1b55e08 (``signoff run signoff/rx.toml``) on the schematic, with
-junction capacitance on every device, unless it says model. The lane counted 384 PRBS7 bits in
-three segments of 128, each after its own 48 UI of warm-up, and the offset bench measured 58
-comparators of mismatch seeds 1 and 2. The wire-load table still holds runs made before junction
-capacitance, and the crossed corners are in their own table.
+junction capacitance on every device, unless it says model, and the clean-clone run of commit
+ad83493 gave every figure again. The lane counted 384 PRBS7 bits in three segments of 128, each
+after its own 48 UI of warm-up, and the offset bench measured 58 comparators of mismatch seeds 1
+and 2. The figures at doubled wire load are in the wire-load table above, and the crossed corners
+are in their own table.
 
 .. list-table::
    :header-rows: 1

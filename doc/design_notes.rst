@@ -1222,3 +1222,12 @@ Servo brackets read
    0.71 mV. A servo whose steps shrink by less than half, so that the later moves overlap the first,
    would cross back at the cost of about three more decisions a trip. It changes every trip of every
    bench and is not built.
+
+Clean-clone CI run with the slot ranks
+   The clean-clone CI run of commit ad83493 (8 cores, empty HOME, nothing else on the machine)
+   passed its 515 unit tests, met 21 of the 27 rows at every corner with the six flow rows pending,
+   and caught all four planted faults. Its spec check took 3 492 s and its fault check 2 175 s, and
+   the whole of ``.ci/run`` 5 805 s. Every figure equalled that of the run of commit 1b55e08, whose
+   decks were the same, but the benches took 5 to 26 % fewer CPU seconds (7 657, 7 071 and 8 785 at
+   tt, ss and ff against 9 492, 8 693 and 10 835, and the faults 15 747 against 17 741). No run
+   separated the cause, so a bench's CPU figure is taken to carry that spread.

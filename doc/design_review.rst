@@ -394,8 +394,10 @@ circuits and are open in ``signoff/pending``.
        0.50 and 0.53 at ff and ss with doubled wire load; reach at code +31 73.0 mV at ff with doubled
        wire load. ``offset`` prints ``half_step_over_bit0_min`` and ``_max`` (0.225 and 0.634 at tt
        with mismatch, outside 0.4 to 0.6 where a comparator's calibration and mission paths differ),
-       the reach and the largest gap. The step where the code changes sign (1.3 to 2.1 bit-0 steps)
-       is in ``signoff/pending``.
+       the reach and the largest gap. At doubled wire load with mismatch (``make wire2x-sims`` on
+       commit b7b39aa) the offset bench read a reach of 92.0, 99.6 and 75.3 mV at tt, ss and ff and
+       half steps from 0.00 to 1.09. The step where the code changes sign (1.3 to 2.1 bit-0 steps)
+       and the half step's spread are in ``signoff/pending``.
    * - R-20
      - On a channel with a reflection the adapted h0 peaked at 97.25 mV with h1 near 80 mV, and
        training ended with error 14 although the DFE left about 70 mV. The lane bench then stopped

@@ -27,10 +27,11 @@ phase. Devices are silent in transient, so zero errors in 384 bits says nothing 
 rate under noise, and the model's error rate is an estimate with its noise, jitter and margin
 budget printed beside it. Every rate past 1e-12 is quoted as below 1e-12 at the printed m/σ.
 
-The columns come from the clean-clone CI run of commit 1b55e08 (`.ci/run` with an empty HOME on
-8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 499 passed, 0 failed,
-and its spec check ended after 4 020 s with 21 of 27 rows met at every corner and the six flow rows
-pending. Nothing else ran on the machine during that run. The eye in `doc/lane_eye_tt.png` and
+The columns come from the clean-clone CI run of commit ad83493 (`.ci/run` with an empty HOME on
+8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 515 passed, 0 failed,
+and its spec check ended after 3 492 s with 21 of 27 rows met at every corner and the six flow rows
+pending. Every figure of the table equals that of the earlier run of commit 1b55e08, since no circuit
+or deck has changed between them. Nothing else ran on the machine during that run. The eye in `doc/lane_eye_tt.png` and
 the bathtub in `doc/ber_bathtub_tt.png` are drawn from its tt `lane` and `model` benches by
 `benches/eye_plot.py` and `benches/ber_plot.py`.
 
@@ -72,6 +73,31 @@ the bathtub in `doc/ber_bathtub_tt.png` are drawn from its tt `lane` and `model`
 | pad common mode within 5 mV of the centre tap after power-up | 80 415 UI | 103 165 UI | 66 515 UI | powerup deck, schematic |
 | differential return loss, worst to 8 GHz | 13.1 dB | 12.3 dB | 13.3 dB | rl deck, schematic |
 
+With every wire load doubled (`cwire` 0.30 fF, `make wire2x-sims` on commit b7b39aa, whose decks
+and circuits equal those of ad83493) every row still holds at every corner. `doc/wire_loads.rst`
+sets each figure beside its 1x value from the run above.
+
+| figure at doubled wire load (cwire 0.30 fF) | tt | ss | ff | source |
+|---|---|---|---|---|
+| PRBS7 bit errors at 8 GBd, transistors, typical corner | 0 bits |  |  | lane, schematic |
+| PRBS7 bits compared with those sent, transistors, typical corner | 384 bits |  |  | lane, schematic |
+| PRBS7 bit errors at 8 GBd with supply ripple, transistors | 0 bits | 0 bits | 0 bits | lane, schematic |
+| PRBS7 bits compared with those sent, transistors | 384 bits | 384 bits | 384 bits | lane, schematic |
+| ripple measured on the receiver supply during the PRBS7 run | 41.1 mV | 40.78 mV | 41.58 mV | lane, schematic |
+| equalised sample margin after the DFE, differential, transistors | 109.55 mV | 104.45 mV | 85.3 mV | lane, schematic |
+| model margin against the transistor margin, same bits and corner | 1.34 % | 0.26 % | 7.57 % | lane, model against schematic |
+| front-end energy, termination to comparator outputs with clock buffers, ladders and detector | 0.5786 pJ/bit |  |  | lane, schematic |
+| comparator offset after trim, worst comparator, transistors with mismatch | 2.694 mV | 4.289 mV | 2.893 mV | offset, schematic |
+| comparators trimmed and measured: two mismatch draws of all 29 | 58 comparators | 58 comparators | 58 comparators | offset, schematic |
+| detector reading against injected static droop of 0 to 60 mV, referred to the supply | 3.789 mV | 1.817 mV | 1.927 mV | detector, schematic |
+| static droops read: 0 to 60 mV in 10 mV steps | 7 droops | 7 droops | 7 droops | detector, schematic |
+| differential return loss at the pads, worst point up to 8 GHz | 13.15 dB | 12.299 dB | 13.312 dB | rl, schematic |
+| highest frequency of the return-loss sweep | 8 GHz | 8 GHz | 8 GHz | rl, schematic |
+| training from reset to mission mode, model with this corner's block parameters | 868280 UI | 868280 UI | 868280 UI | model, model |
+| sequencer error code when training ends, model; 0 with trained raised | 0 code | 0 code | 0 code | model, model |
+| estimated error rate with 60 mVpp supply ripple, model, with its stated noise and jitter | -319.2 log10 | -237 log10 | -240.8 log10 | model, model |
+| pad common mode within 5 mV of the centre tap after power-up, board coupling uncharged | 80415 UI | 103165 UI | 66515 UI | powerup, schematic |
+
 The margin of a bit is d·(y − T_sel) less the residual offset of the comparator that the DFE
 selected and its threshold change at the bit's common-mode difference, with y the differential
 CTLE output at the sampling instant. The sampling phase is 123 ps at every corner, picked at tt
@@ -86,32 +112,35 @@ Each command bench prints its own `cpu_seconds` (its ngspice runs and its own CP
 them carries a shared run depends on which reached it first). The plan's budgets a corner are
 2 800 CPU s for `lane`, 700 for `model`, 900 for `offset` and 600 for `detector`, 5 000 in all, and
 6 000 for the faults; what stays over them is listed in `signoff/pending` with the attempts in
-`doc/design_notes.rst`. The figures are from the clean-clone run of commit 1b55e08. Every ngspice run
+`doc/design_notes.rst`. The figures are from the clean-clone run of commit ad83493. Every ngspice run
 holds one of the machine's eight cores, and the lane's chain of runs takes free cores first, so its
 characterisation often runs in the lane's own folder and the others take it from there.
 
-| bench, CPU s (shared), run of 1b55e08 | tt | ss | ff |
+| bench, CPU s (shared), run of ad83493 | tt | ss | ff |
 |---|---|---|---|
-| `lane` | 5 258 (1 531) | 4 222 (1 818) | 6 071 (1 920) |
-| `model` | 538 (2 657) | 786 (2 121) | 875 (2 231) |
-| `offset` | 2 475 (279) | 2 537 (2) | 2 568 (3) |
-| `detector` | 1 221 | 1 148 | 1 321 |
-| all four | 9 492 (4 467) | 8 693 (3 941) | 10 835 (4 154) |
-| `logic` (no corners) | 17.7 | | |
+| `lane` | 4 212 (1 331) | 3 393 (1 580) | 5 788 (785) |
+| `model` | 492 (2 300) | 607 (1 907) | 500 (2 163) |
+| `offset` | 2 048 (242) | 2 195 (2) | 1 557 (634) |
+| `detector` | 905 | 876 | 940 |
+| all four | 7 657 (3 873) | 7 071 (3 489) | 8 785 (3 582) |
+| `logic` (no corners) | 19.4 | | |
 | `reset` (no corners) | 1.0 | | |
 
-The fault check of the same run took 2 507 s, and each planted fault failed its row.
+The fault check of the same run took 2 175 s, and each planted fault failed its row.
 
 | fault | bench | CPU s at tt / ss / ff | caught by (schematic) |
 |---|---|---|---|
-| `trim_sign_swapped` | `model` | 2 981 / 2 943 / 3 182 | training error 3 at every corner |
-| `weak_calibration_switch` | `offset` | 2 955 / 2 954 / 2 726 | trimmed offset 15.5 / 20.8 / 9.1 mV against 12 |
+| `trim_sign_swapped` | `model` | 2 771 / 2 528 / 2 878 | training error 3 at every corner |
+| `weak_calibration_switch` | `offset` | 2 688 / 2 453 / 2 429 | trimmed offset 15.5 / 20.8 / 9.1 mV against 12 |
 | `coupling_switch_inverted` | `powerup` deck | not printed (a plain deck) | pad settle 1 085 486 / 1 232 144 / 934 502 UI against 131 072 |
-| `error_without_reset` | `reset` | 1.4 | 2 088 unknown outputs against 0 |
+| `error_without_reset` | `reset` | 0.9 | 2 088 unknown outputs against 0 |
 
-The faults' command benches took 17 741 CPU s in all, about three times the plan's 6 000, since a
-planted comparator fault changes every deck and none can be shared. The whole of `.ci/run` took
-about 113.5 minutes against the 120 at which CI is cut: `make test` ended after 6 708 s.
+The faults' command benches took 15 747 CPU s in all, about two and a half times the plan's 6 000,
+since a planted comparator fault changes every deck and none can be shared. The whole of `.ci/run`
+took 5 805 s (about 97 minutes) against the 120 minutes at which CI is cut, with `make test` ending
+after 5 798 s. The CPU seconds of this run are 5 to 26 % below those of the run of commit 1b55e08
+for the same decks, which had the same machine to itself, so a bench's CPU figure carries about
+that much spread from run to run.
 
 What is not met yet is listed in `signoff/pending`. The channel's loss and pulse response are in
 `doc/channel.png`.
