@@ -30,10 +30,10 @@ budget printed beside it. Every rate past 1e-12 is quoted as below 1e-12 at the 
 The columns come from the clean-clone CI run of commit ad83493 (`.ci/run` with an empty HOME on
 8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 515 passed, 0 failed,
 and its spec check ended after 3 492 s with 21 of 27 rows met at every corner and the six flow rows
-pending. Every figure of the table equals that of the earlier run of commit 1b55e08, since no circuit
-or deck has changed between them. Nothing else ran on the machine during that run. The eye in `doc/lane_eye_tt.png` and
-the bathtub in `doc/ber_bathtub_tt.png` are drawn from its tt `lane` and `model` benches by
-`benches/eye_plot.py` and `benches/ber_plot.py`.
+pending. Nothing else ran on the machine during that run. Every figure of the table equals that
+of the earlier clean-clone run of commit 1b55e08, since no circuit or deck has changed between them.
+The eye in `doc/lane_eye_tt.png` and the bathtub in `doc/ber_bathtub_tt.png` are drawn from the tt
+`lane` and `model` benches of that earlier run by `benches/eye_plot.py` and `benches/ber_plot.py`.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
