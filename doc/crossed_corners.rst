@@ -48,7 +48,7 @@ model on that corner's block characterisation (schematic). Each is drawn from mi
 its row gives its seeds, on the circuits of the present cut (no file under ``circuits/`` has changed
 since commit e3140e0). Each block's shortest bench ran once at each crossed corner. The command
 benches ran through ``signoff sim sweeps/rx_crossed.toml BENCH --corner
-ss_cold,ff_hot_low,ff_rc_high,ss_rc_low -j 4``, side by side on the machine's eight cores, and the
+ss_cold,ff_hot_low,ff_rc_high,ss_rc_low -j 4``, and the
 block benches under ``benches/blocks/`` ran with ``--corner NAME``. The runs table below gives each
 run's commit.
 
@@ -79,6 +79,60 @@ run's commit.
      - 70 729 UI
      - 82 745 UI
      - 83 815 UI
+   * - PRBS7 bit errors in 384 bits compared (``lane``)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Sample margin, least over the counted bits (``lane``)
+     - at least 50 mV
+     - 113.7 mV
+     - 78.1 mV
+     - 110.6 mV
+     - 85.0 mV
+   * - Sample margin on the same bits (``lane``, model)
+     -
+     - 110.0 mV
+     - 82.8 mV
+     - 112.0 mV
+     - 85.4 mV
+   * - Model against transistor margin (``lane``)
+     - at most 20 %
+     - 3.31 %
+     - 6.03 %
+     - 1.20 %
+     - 0.51 %
+   * - CTLE output against the model on the PRBS7 bits, rms and worst (``lane``)
+     -
+     - 3.1, 8.8 mV
+     - 3.9, 10.8 mV
+     - 5.1, 21.6 mV
+     - 3.0, 8.2 mV
+   * - Front-end energy (``lane``)
+     - at most 1.2 pJ/bit
+     - 0.434 pJ/bit
+     - 0.543 pJ/bit
+     - 0.592 pJ/bit
+     - 0.522 pJ/bit
+   * - Supply ripple during the counted bits (``lane``)
+     - at least 30 mVpp
+     - 40.8 mVpp
+     - 41.2 mVpp
+     - 41.6 mVpp
+     - 40.7 mVpp
+   * - Least capture window of the logic (``lane``)
+     -
+     - 100.6 ps
+     - 146.0 ps
+     - 167.8 ps
+     - 93.0 ps
+   * - Slowest slice clock edge, 10 to 90 % (``lane``)
+     -
+     - 31.7 ps
+     - 25.7 ps
+     - 22.3 ps
+     - 35.0 ps
    * - Worst trimmed offset, seeds 1 and 2 (``offset``)
      - at most 12 mV
      - 7.28 mV
@@ -247,8 +301,11 @@ to 85 to 89 mV, 53 to 55 mV after the budget of unmodelled terms, with the error
 estimated far below 1e-12. At ss_cold the worst trimmed offset is 7.3 mV against the 12 mV limit,
 and the CTLE's tail keeps only 4.7 mV of VDS above 2I/gm through a run of seven equal bits (gain
 code 0), against 16 mV at ss. Cold slow devices need more gate drive for the same current, which is
-the likely cause, and no run separated it. The calibration half step spreads from 0.10 to 0.82 of
-a comparator's own bit-0 step with mismatch, as at the locked corners, and the step where the trim
+the likely cause, and no run separated it. On transistors the lane made no error in 384 bits at
+any crossed corner. Its least margin, 78.1 mV at ff_hot_low, is the lowest transistor margin of
+any corner run on these circuits, and the model's margin on the same bits agreed within 6.03 %. At
+ss_rc_low the logic's least capture window narrows to 93.0 ps. The calibration half step spreads
+from 0.10 to 0.82 of a comparator's own bit-0 step with mismatch, as at the locked corners, and the step where the trim
 code changes sign is wider than one bit-0 step at every crossed corner (both listed in
 ``signoff/pending``). Every servo bracket stayed within 4.3 % of its design.
 
@@ -264,6 +321,9 @@ Runs
    * - ``model``, ``offset`` and ``detector``, all four corners side by side
      - 706712a
      - 1 711, 2 633 and 2 692 s
+   * - ``lane``, all four corners side by side, its block decks taken from the runs above
+     - 6444eb8 (documents changed only)
+     - 2 528 s
    * - ``comparator_trim.py --calibration`` at each corner
      - 706712a (circuits as at e3140e0)
      - 270 to 355 CPU s each
@@ -277,8 +337,4 @@ Runs
 Not run
 -------
 
-The ``lane`` bench was not run at the crossed corners on these circuits, so the PRBS7 errors and
-bits on transistors, the transistor margin and its agreement with the model, the energy, the
-capture window and the supply ripple on transistors have no figure here, and the row stays open in
-``signoff/pending``. The divider and the clocked full-swing front end are exercised only by the
-lane. The ``logic``, ``reset`` and ``flow`` benches take no corner.
+The ``logic``, ``reset`` and ``flow`` benches take no corner.

@@ -209,13 +209,12 @@ Longer runs are make targets outside CI, and their results are recorded in `doc/
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are
 run by hand, each block's shortest bench once: `signoff sim sweeps/rx_crossed.toml BENCH --corner
-NAME` for the `rl`, `powerup`, `offset`, `detector` and `model` benches, and the block benches under
+NAME` for the `rl`, `powerup`, `offset`, `detector`, `model` and `lane` benches, and the block benches under
 `benches/blocks/` with `--corner NAME` for the CTLE and the comparator trim. `doc/crossed_corners.rst`
 holds their results, and no row was missed there. The configurations under `sweeps/` include
 `signoff/rx.toml` and add corners or benches, so the locked corners stay as they are.
 
-Open items, each in `signoff/pending`: the flow and its layout fault are not built; the lane has
-not run at the crossed corners; the trim DAC's step where the code changes sign is wider than one
+Open items, each in `signoff/pending`: the flow and its layout fault are not built; the trim DAC's step where the code changes sign is wider than one
 step, and the calibration half step spreads past 0.4 to 0.6 of a step with mismatch; one servo
 trip at ff with doubled wire load kept a bracket seven times its design; the CTLE with its bias
 loop sits at the architecture's 2.5 mW; the decks are still assembled inside the lane script; and
