@@ -1221,7 +1221,9 @@ Servo brackets read
    crossed back. The trip is taken as the middle of 48.58 to 50.00 mV and may be off by up to
    0.71 mV. A servo whose steps shrink by less than half, so that the later moves overlap the first,
    would cross back at the cost of about three more decisions a trip. It changes every trip of every
-   bench and is not built.
+   bench and is not built. The first cut of the check noted every bracket past its design and put
+   about 315 notes in each offset log for those 2 to 3 % overshoots, so a note now needs a bracket a
+   quarter over its design, while the figure still reports the worst.
 
 Clean-clone CI run with the slot ranks
    The clean-clone CI run of commit ad83493 (8 cores, empty HOME, nothing else on the machine)
