@@ -6,6 +6,7 @@ import os
 import re
 from pathlib import Path
 
+import loads
 from ngspice_jobs import SimulationError, check_end, read_table, run_ngspice, say, submit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +17,8 @@ DETECTOR = SLICES * LEVELS
 TRIM_CODES = [-31, -16, -8, -4, -2, -1, 1, 2, 4, 8, 16, 31]
 TRIM_COMPARATOR = 3
 SCALE_CODE = 16
+# the common-mode table is systematic, so one slice gives it for every slice
+TABLE_SLICE = 0
 DAC_CODES = range(-31, 32)
 GAIN_CODES = range(8)
 
@@ -50,12 +53,15 @@ PHASE_LEAD = 100e-12
 SOURCE_OHM = 280
 # a comparator's signal inputs see the CTLE's load resistor (rload of rx_ctle, scaled with rscale) and
 # a lumped node: the CTLE output's own capacitance and the input pins of the other 27 comparators on
-# it, each from .ac at tt and 4 GHz (clock pins low and high averaged for a comparator).
-CTLE_LOAD_OHM = 139
-CTLE_OUTPUT_F = 117e-15
-COMPARATOR_INPUT_F = 3.9e-15
+# it, from the design constants of benches/parts/bench_loads.sp
+LOADS = loads.read()
+CTLE_OUTPUT_F = LOADS["load_ctle_output"]
+COMPARATOR_INPUT_F = LOADS["load_comparator_input"]
 SHARED_INPUTS = SLICES * LEVELS - 1
 SIGNAL_LOAD_F = CTLE_OUTPUT_F + SHARED_INPUTS * COMPARATOR_INPUT_F
+# The load resistor and the fitted clock pin below differ from their design constants by more than
+# 2 %, so they keep the values that every characterisation was made with until it is rerun.
+CTLE_LOAD_OHM = 139
 # a lumped clock pin of 5.5 fF gives a lone deck's buffer the edge of its eight real pins (26.3 and
 # 29.7 ps at 5 and 6 fF against 28.0 ps real at tt, 38.4 and 43.4 against 40.3 ps at ss)
 CLOCK_PIN_F = 5.5e-15
@@ -801,8 +807,8 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
     threshold and noise files (supply_bench.txt, supply_scaled.txt, ripple.txt, comparator_cm.txt, noise.txt)
     into folder; ripple_terms=False leaves out the ripple, common-mode threshold and noise runs.
 
-    The common-mode trips run in decks of their own, so that the slice decks are the same for every
-    bench and are taken from one run at a corner.
+    Every comparator keeps its own trips and trim scale. The common-mode table comes from TABLE_SLICE
+    alone and stands for each level in every slice.
 
     Returns the ladder taps, the trips, every segment's trips (measured), the trim shifts, the trim scales,
     the slice 0 clock delay, the worst common-mode moves (ripple terms only) and the CPU seconds.
@@ -821,8 +827,8 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
     jobs = {**{("slice", k): (run_servo_deck, (env, folder / f"blocks_slice{k}", seed,
                                                {c: comparator_plan(c) for c in slice_comparators(k)}, vdd))
                for k in range(SLICES)},
-            **({("cm", k): (run_servo_deck, (env, folder / f"blocks_cm{k}", seed, cm_plans(k), vdd, 1 if k == 0 else 0))
-                for k in range(SLICES)} if ripple_terms else {}),
+            **({"cm": (run_servo_deck, (env, folder / f"blocks_cm{TABLE_SLICE}", seed, cm_plans(TABLE_SLICE), vdd,
+                                        1 if TABLE_SLICE == 0 else 0))} if ripple_terms else {}),
             "trim": (run_trip_deck, (env, folder / "blocks_trim", seed, TRIM_COMPARATOR, trim_plan(), vdd)),
             **jobs}
     results, errors = run_all(jobs, worker_count())
@@ -887,8 +893,7 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
     write_supply(folder, "bench", bench, bench["logic_current"])
     write_supply(folder, "scaled", scaled, scaled["logic_current"])
     write_ripple(folder, bench, scaled)
-    cm_trips = {c: trips for k in range(SLICES) for c, trips in results[("cm", k)][0].items()}
-    cm_moves = write_comparator_cm(folder, seed, cm_trips)
+    cm_moves = write_comparator_cm(folder, seed, results["cm"][0])
     print(f"cm_threshold_error_mv = {cm_moves[0] * 1e3:.3f}\ncm80_threshold_error_mv = {cm_moves[1] * 1e3:.3f}", flush=True)
     jitter_buffer, slew = buffer_jitter(bench["table"], vdd, celsius, (LEVELS + 1) * CLOCK_PIN_F)
     noise = results["noise"][0]
@@ -1451,21 +1456,22 @@ def cm_plans(slice_index):
 
 
 def write_comparator_cm(folder, seed, trips):
-    """comparator_cm.txt from each slice comparator's trips of cm_plan; returns the worst move at CM_STEP
-    and at CM_REACH against the mission trip."""
+    """comparator_cm.txt from TABLE_SLICE's trips of cm_plan, each level's row standing for that level in
+    every slice; returns the worst move at CM_STEP and at CM_REACH against the mission trip."""
     count = len(cm_plan(0))
     worst = [0.0, 0.0]
     with open(folder / "comparator_cm.txt", "w") as out:
-        out.write(f"# mismatch seed {seed}, trim code 0, signal common mode moved against the taps; "
-                  f"c cm_step_v cm_reach_v trip_minus_reach_v trip_minus_step_v trip_zero_v trip_plus_step_v "
-                  f"trip_plus_reach_v\n")
+        out.write(f"# mismatch seed {seed}, trim code 0, signal common mode moved against the taps, measured on "
+                  f"slice {TABLE_SLICE} and given to each level in every slice; c cm_step_v cm_reach_v "
+                  f"trip_minus_reach_v trip_minus_step_v trip_zero_v trip_plus_step_v trip_plus_reach_v\n")
         for c in range(DETECTOR):
-            if len(trips.get(c, ())) != count:
-                raise BlocksError(f"comparator {c}: {len(trips.get(c, ()))} common-mode trips, expected {count}")
-            zero, plus, minus, plus_reach, minus_reach = trips[c]
+            source = TABLE_SLICE * LEVELS + c % LEVELS
+            if len(trips.get(source, ())) != count:
+                raise BlocksError(f"comparator {source}: {len(trips.get(source, ()))} common-mode trips, expected {count}")
+            zero, plus, minus, plus_reach, minus_reach = trips[source]
             moves = [plus - zero, minus - zero, plus_reach - zero, minus_reach - zero]
             if not all(math.isfinite(move) for move in moves):
-                raise BlocksError(f"comparator {c}: common-mode moves {moves}")
+                raise BlocksError(f"comparator {source}: common-mode moves {moves}")
             worst = [max(worst[0], abs(moves[0]), abs(moves[1])), max(worst[1], abs(moves[2]), abs(moves[3]))]
             out.write(f"{c} {CM_STEP:.6e} {CM_REACH:.6e} {minus_reach:.6e} {minus:.6e} {zero:.6e} {plus:.6e} "
                       f"{plus_reach:.6e}\n")

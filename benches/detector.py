@@ -21,9 +21,11 @@ PHASES = 8
 BITS = 6
 CODES = 1 << BITS
 
-# A code is held 60 ns from the end of its ramp to the clock edge, because the string settles in
-# 11 to 46 ns. The clock stays low meanwhile, so the solver takes long steps through the settling.
-FIRST_SEARCH = 5e-9
+# A code is held 60 ns from the end of its ramp to the clock edge. The tap settles with a time
+# constant of 8 to 10 ns at tt, and a move of one code is within 0.01 mV at the edge. The clock
+# stays low meanwhile, so the solver takes long steps through the settling. The first search's
+# first code is in place from the operating point, and its clock edge comes at FIRST_EDGE.
+FIRST_EDGE = 1e-9
 CODE_RAMP = 100e-12
 HOLD = 60e-9
 CLOCK_RAMP = 25e-12
@@ -31,7 +33,7 @@ CLOCK_HIGH = 225e-12
 READ_DELAY = 600e-12
 WINDOW_START = 450e-12
 WINDOW_END = 850e-12
-WINDOW_RAMP = 10e-12
+WINDOW_RAMP = 50e-12
 STEP = CODE_RAMP + HOLD + 1e-9
 SEARCH = BITS * STEP
 SUPPLY_RAMP = 400e-12
@@ -48,6 +50,7 @@ CHARGE_TOLERANCES = [3e-18, 7.5e-19, 1.875e-19]
 CHANGE_MARKS = (-20e-12, 300e-12)
 RISE_MARKS = (-20e-12, 130e-12)
 FALL_MARKS = (230e-12, 360e-12)
+MARK_RAMP = 10e-12
 LEVEL_MARGIN = 0.2
 WORKERS = int(os.environ.get("DETECTOR_WORKERS", "2"))
 
@@ -190,7 +193,8 @@ def run_model(folder):
 # transistors
 
 def search_start(search):
-    return FIRST_SEARCH + search * SEARCH
+    """The first code change of a search; the first search's lies before time 0."""
+    return FIRST_EDGE - CODE_RAMP - HOLD + search * SEARCH
 
 
 def code_change(search, step):
@@ -211,11 +215,37 @@ def pwl(points):
 
 
 def pulses(intervals, ramp):
-    """PWL of 0 with a 1 over each (start, end), ramps inside the interval."""
+    """PWL of 0 with a 1 over each (start, end), ramps inside the interval. A first interval that
+    starts before time 0 is at 1 from the operating point."""
     points = [(0.0, 0.0)]
-    for start, end in intervals:
-        points += [(start, 0.0), (start + ramp, 1.0), (end, 1.0), (end + ramp, 0.0)]
+    for index, (start, end) in enumerate(intervals):
+        if start > 0:
+            points += [(start, 0.0), (start + ramp, 1.0), (end, 1.0), (end + ramp, 0.0)]
+        elif index == 0 and end > 0:
+            points = [(0.0, 1.0), (end, 1.0), (end + ramp, 0.0)]
+        else:
+            raise DetectorError(f"pulse {index} from {start:.4e} to {end:.4e} s starts before time 0")
     return pwl(points)
+
+
+def step_clock():
+    """B-source expressions of the time within a search step in ps and of the step's place 0..BITS-1
+    in its search, counted from the first code change."""
+    count = f"(time * 1e12 - {search_start(0) * 1e12:.6g}) / {STEP * 1e12:.6g}"
+    return (f"{STEP * 1e12:.6g} * ({count} - floor({count}))",
+            f"floor({count}) - {BITS} * floor(floor({count}) / {BITS})")
+
+
+def step_window(step):
+    """A B-source expression of v(stepphase) and v(stepindex) that is 1 over the copy window after
+    the clock edge of one search step, with smooth ramps, and 0 elsewhere."""
+    if step not in range(BITS):
+        raise DetectorError(f"no search step {step!r}")
+    edge = (CODE_RAMP + HOLD) * 1e12
+    first, last, ramp = edge + WINDOW_START * 1e12, edge + WINDOW_END * 1e12, WINDOW_RAMP * 1e12
+    share = (f"max(0, min(1, min((v(stepphase) - {first:.6g}) / {ramp:.6g}, "
+             f"({last:.6g} - v(stepphase)) / {ramp:.6g})))")
+    return f"(abs(v(stepindex) - {step}) < 0.5 ? 1 : 0) * {share} * {share} * (3 - 2 * {share})"
 
 
 def search_deck(env, seed, trim, supplies, vdd, charge_tolerance=CHARGE_TOLERANCES[0]):
@@ -259,18 +289,24 @@ def search_deck(env, seed, trim, supplies, vdd, charge_tolerance=CHARGE_TOLERANC
     lines += ["", "* step marks"]
     marks = [("change", code_change, *CHANGE_MARKS), ("rise", clock_edge, *RISE_MARKS), ("fall", clock_edge, *FALL_MARKS)]
     for name, at, begin, end in marks:
-        windows = [(at(search, step) + begin, at(search, step) + end) for search in range(searches) for step in range(BITS)]
-        lines.append(f"v{name}mark {name}mark 0 {pulses(windows, WINDOW_RAMP)}")
-    lines += ["", "* search"]
+        windows = [(at(search, step) + begin, at(search, step) + end) for search in range(searches)
+                   for step in range(BITS) if at(search, step) + begin > 0]
+        lines.append(f"v{name}mark {name}mark 0 {pulses(windows, MARK_RAMP)}")
+    # The copy windows are B-sources of the step's phase and not PWL sources, because each PWL
+    # corner restarts the solver from a short step, which cost about 20 time points a step.
+    phase, index = step_clock()
+    lines += ["", "* time within a step and the step's place in its search",
+              f"bstepphase stepphase 0 v = {phase}",
+              f"bstepindex stepindex 0 v = {index}",
+              "", "* search"]
     for bit in range(BITS):
         step = BITS - 1 - bit
         tried = [(code_change(s, step), code_change(s, step + 1)) for s in range(searches)]
         kept = [(code_change(s, step + 1), search_start(s + 1)) for s in range(searches)] \
             if step < BITS - 1 else []
-        windows = [(clock_edge(s, step) + WINDOW_START, clock_edge(s, step) + WINDOW_END) for s in range(searches)]
         lines += [f"vtried{bit} tried{bit} 0 {pulses(tried, CODE_RAMP)}"]
         lines += [f"vkept{bit} kept{bit} 0 {pulses(kept, CODE_RAMP)}"] if kept else [f"vkept{bit} kept{bit} 0 0"]
-        lines += [f"vwindow{bit} window{bit} 0 {pulses(windows, WINDOW_RAMP)}",
+        lines += [f"bwindow{bit} window{bit} 0 v = {step_window(step)}",
                   # the copy pulls with a 10 ps time constant, so it equals the latch well inside a window
                   f"bcopy{bit} 0 decided{bit} i = 1e-12 * v(window{bit}) * (v(q) / v(avdd) - v(decided{bit})) * 1e11",
                   f"cdecided{bit} decided{bit} 0 1p",
@@ -311,7 +347,7 @@ def read_searches(table, searches, tap0, tap_step):
     for search in range(searches):
         steps = []
         for step in range(BITS):
-            settled = code_change(search, step) + CODE_RAMP + 50e-12
+            settled = max(0.0, code_change(search, step) + CODE_RAMP + 50e-12)
             edge = clock_edge(search, step)
             code = applied_code(table, settled)
             if applied_code(table, edge) != code:

@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ngspice_jobs import (SimulationError, check_end, read_table, run_ngspice, say,  # noqa: E402
-                          shared_runs, shared_seconds, slot_rank, submit)
+                          slot_rank, submit)
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
@@ -41,6 +41,9 @@ MAX_STEP = "5p"
 # a source of no consequence puts corners every 2 ps through the first 50 ps, to hold the steps short
 # while the supply's logic load starts
 SPICE_OPTIONS = "klu rshunt=1e9 chgtol=1e-16"
+# The segments run at ngspice's default charge tolerance: a tt segment took 395 against 466 CPU s, with
+# the CTLE output within 0.05 mV rms and 0.35 mV worst and every decision the same.
+SEGMENT_OPTIONS = "klu rshunt=1e9"
 STARTUP_BREAKPOINTS = 25
 STARTUP_BREAKPOINT_STEP = 2e-12
 # a run that still stops is run once more at the step known to pass, and the bench counts it
@@ -329,8 +332,8 @@ def startup_breakpoints():
     return f"vstartup startup 0 pwl({corners})\nrstartup startup 0 1k\n"
 
 
-def transient(stop, max_step):
-    return (startup_breakpoints() + f".option {SPICE_OPTIONS}\n.tran 1p {stop:.6e} 0 {max_step}\n"
+def transient(stop, max_step, options=SPICE_OPTIONS):
+    return (startup_breakpoints() + f".option {options}\n.tran 1p {stop:.6e} 0 {max_step}\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\nlinearize\n")
 
 
@@ -383,7 +386,8 @@ def lane_deck(env, bits, phase_ps, codes, max_step=MAX_STEP):
              "let ibias = v(ibias)"]
     levels = [1.0 if bit else -1.0 for bit in bits]
     return ("* ilmora lane, PRBS7 through channel and transistor front end\n" + includes(env) +
-            bench(levels, phase_ps, True, env.get("channel")) + front_end(codes) + transient(stop, max_step) +
+            bench(levels, phase_ps, True, env.get("channel")) + front_end(codes) +
+            transient(stop, max_step, SEGMENT_OPTIONS) +
             "\n".join(lets) + "\n" + f"wrdata lane.dat {' '.join(LANE_COLUMNS)}\necho DONE\n.endc\n.end\n")
 
 
@@ -1083,7 +1087,4 @@ if __name__ == "__main__":
     if "blocks" in sys.modules:
         sys.modules["blocks"].print_bracket_ratio()
     print(f"cpu_seconds = {cpu_seconds():.0f}")
-    print(f"shared_cpu_seconds = {shared_seconds():.0f}")
-    print(f"# shared_cpu_seconds: {len(shared_runs)} runs taken from identical runs of another bench, "
-          "not counted in cpu_seconds")
     sys.exit(status)

@@ -10,7 +10,6 @@ import sys
 from pathlib import Path
 
 import blocks
-import ngspice_jobs
 from ngspice_jobs import SimulationError, say, submit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -198,9 +197,6 @@ def main():
         print(f"{name} = {value:.3f}" if name != "comparators" else f"{name} = {value}")
     blocks.print_bracket_ratio()
     print(f"cpu_seconds = {sum(seed['seconds'] for seed in seeds):.0f}")
-    print(f"shared_cpu_seconds = {ngspice_jobs.shared_seconds():.0f}")
-    print(f"# shared_cpu_seconds: {len(ngspice_jobs.shared_runs)} runs taken from identical runs of another bench, "
-          "not counted in cpu_seconds")
     return 0
 
 

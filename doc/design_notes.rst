@@ -1233,3 +1233,57 @@ Clean-clone CI run with the slot ranks
    decks were the same, but the benches took 5 to 26 % fewer CPU seconds (7 657, 7 071 and 8 785 at
    tt, ss and ff against 9 492, 8 693 and 10 835, and the faults 15 747 against 17 741). No run
    separated the cause, so a bench's CPU figure is taken to carry that spread.
+
+Benches without shared runs
+---------------------------
+
+No bench takes a run from another bench or keeps one between runs. ``benches/ngspice_jobs.py``
+runs every deck in the folder that the bench wrote it to, and its unit test runs one deck three
+times (twice in one folder, once in another) and checks that each run costs its own CPU and
+writes nothing outside its folder. Every command bench's ``cpu_seconds`` is therefore all of its
+runs.
+
+The common-mode table of the comparators is taken from slice 0 alone, and each level's row
+stands for that level in every slice, since the model uses only the moves against the mission
+trip. That removes three of the four common-mode decks from each characterisation.
+
+Code-0 trips with level scales
+   Slice decks carrying only the code-0 mission and calibration trips, with each level's trim
+   scale taken from slice 0, cut the tt ``offset`` bench to 686 CPU s (two-segment slice decks
+   35 to 37 CPU s against 82 CPU s with the ±16 calibration segments, on a lightly loaded
+   machine). The trimmed offset rose to 7.082 mV against 5.3 mV in the clean-clone CI run of
+   commit ad83493. Comparator 21 (slice 3, level 0) trained to code −1 and kept +7.08 mV: slice
+   0's level-0 scale on the negative side was 1.59, where comparator 21's own mission shift at
+   code −1 was 7.8 mV against comparator 3's 5.5 mV (about 1.41), so the model's SAR saw code −2
+   overshoot by 0.75 mV and kept −1. The scale is not systematic enough, so every comparator keeps
+   its own ±16 calibration trips. With them the tt bench read 5.287 mV, a reach of 131.078 mV, a
+   largest gap of 1.137 one-bit steps and half steps of 0.306 to 0.707, each equal to the run of
+   ad83493 within the bench's accuracy, in 906 CPU s (schematic, seeds 1 and 2).
+
+Calibration fault on one slice
+   The calibration-switch fault now fails the project's ``calibration_shift`` row, the worst
+   code-0 calibration-to-mission shift of slice 0 and the detector comparator (seed 1), at most
+   4.7 mV: the 12 mV trimmed-offset limit less one trim step away from the sign change (5.6 mV at
+   ss, 30 % more at the outer thresholds). The good design read 2.920, 3.374 and 2.738 mV at tt,
+   ss and ff and the fault 11.459, 14.143 and 6.589 mV, about 40 CPU s a corner (``signoff sim``
+   of the ``calibration`` bench, schematic). The ``offset`` row had let the fault pass at ff
+   (9.1 mV).
+
+Block loads
+   The loads deck (``benches/loads.sp``) measured at tt the CTLE output node at 116.82 fF, a
+   comparator signal pin at 3.937 fF (3.529 clock low, 4.345 clock high), a clock pin at 5.329 fF
+   (3.730 fC on a 25 ps edge) and the CTLE output resistance at 131.9 Ω (schematic, commit
+   f8dabc4). The first two are now the trip decks' constants. The trim block bench with the real
+   pin loads and the CTLE's node read a 25.0 ps clock edge against 16.1 ps before, a code-0 trip of
+   0.830 mV against 0.732 mV and shifts of +4.883 and −6.543 mV at ±1 against +4.883 and −6.348 mV.
+
+Detector search windows
+   Each copy window of the detector's search was a PWL pulse, and every corner of a PWL source
+   restarts the solver from a short step, about 20 time points a search step. The windows are now
+   B-sources of the time within a step and of the step's place in its search, with 50 ps ramps,
+   and the first search's first code stands from the operating point, so its first clock edge
+   comes 1 ns after time 0 instead of after a 60 ns hold. The tt ``detector`` bench took 405 CPU s
+   (31 distinct search decks, 356 CPU s of searches) against 905 in the clean-clone CI run of
+   commit ad83493, and read 1.863 mV of error over seven droops against 1.86 mV (schematic, run
+   on a machine shared with one other bench). The time within a step and the windows are
+   unit-tested at known instants.

@@ -447,3 +447,265 @@ circuits and are open in ``signoff/pending``.
        window from a transient, and the bench fails if it differs from a hand estimate by more
        than a factor of 2. The steepness span is set from that σ and the smallest DAC step.
      - ``model`` prints the noise, its method and the hand estimate; RTL test steepness.
+
+Fourth review
+-------------
+
+The cut with junction capacitance and the CI budget work was read and run once it had landed. The
+review covered every leaf netlist and block bench, trim and clock decks of one comparator and of
+one slice at tt, a static CTLE operating point at ss, the logic bench with cases of the reviewer's
+own on the model, Yosys on the RTL, and the tt lane on the project's channel and on a held-out
+channel, each lane in a scratch clone. It found R-21 to R-34. One reviewer then read the plan as
+changed by them and added DR-20 to DR-24. R-29 withdraws the reuse of the flow's early steps by
+the layout fault (DR-9), so the fault's copy of the tree runs the whole flow and the plan budgets a
+second flow. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-21
+     - The off plates of the trim DAC and the feet of its unselected side have no DC path. At code
+       0 (tt, nominal devices) ``plate_p0`` climbs from 0.31 to 0.43 V over 29 cycles while the
+       feet rest between −0.15 and −0.09 V. After 3 cycles codes +1, +0, −0 and −1 trip at 5.605,
+       0.723, −0.645 and −5.605 mV, a sign step of 1.30 bit-0 steps, which shrinks to 1.09 steps
+       after 12 cycles and to about 1.00 after 30. Every trim figure is read 3 to 25 cycles after
+       the operating point, and each 64-sample SAR step in silicon sees the same drift. The
+       pending row for the sign step gives a different cause.
+     - major
+     - Each node of the trim DAC is to get a DC path in every code (an off plate held at a fixed
+       level), and each trim figure is to be read once the trip has settled. Not built yet; open
+       in the pending list. The sign step itself is listed as ``trim_sign_step``, whose text does
+       not name the missing DC path.
+     - None yet. The plan asks for a trim block run that prints the code-0 trip after 3, 12 and
+       30 cycles, equal within 0.1 mV, and the step at the sign change.
+   * - R-22
+     - The trim block bench lumped six clock pins at 2.6 fF, which gave a 16.1 ps edge against
+       23.7 ps with seven real pins and 26.4 ps in the lane. It fed the signal through 278 Ω with
+       no capacitance on the node and ran three cycles, and the trim table of the datasheet came
+       from it. The CTLE long-run and common-mode benches hung 56 fF a side on a node of about
+       226 fF (117 fF of its own and 28 comparator pins at 3.5 to 4.3 fF).
+     - major
+     - The load figures (clock-pin charge, comparator input and CTLE output node) are design
+       constants in ``benches/parts/bench_loads.sp``, measured by the ``loads`` deck
+       (``benches/loads.sp`` with ``benches/loads_post.py``). CI reruns that deck at tt, and its
+       row load_constants fails if any figure has moved by more than 5 %. ``benches/blocks.py``
+       takes CTLE_OUTPUT_F (116.8 fF) and COMPARATOR_INPUT_F (3.937 fF) from the same file, and
+       the trim, CTLE long-run and CTLE common-mode block benches use the constants. The trip decks
+       of the command benches keep their old CTLE output resistance and clock pin until their
+       characterisation is rerun (``plain_decks`` in the pending list).
+     - The ``loads`` bench and its unit tests (``tests/test_loads.py``). Each block bench prints
+       the clock edge or the load beside the node that it measures.
+   * - R-23
+     - The CTLE long-run bench judges the tail against 2I/gm of a probe (84.5 mV at ss), while
+       BSIM-CMG gives a vdssat of 95 mV for the same device. At ss with 0.4 V differential on the
+       pads the low-side tail sits at 79 mV, in triode, and the two tails carry 1.146 and
+       1.536 mA. The bench runs one seed and codes 0 and 7, so R-18 is not closed.
+     - major
+     - Tail headroom is to be judged against vdssat plus 3kT/q at ss over seeds and gain codes.
+       Not built yet; open in the pending list.
+     - None yet. The plan asks for a CTLE long-run block run at ss over five seeds and all eight
+       codes that prints VDS − vdssat.
+   * - R-24
+     - Some sizing reasons are false or stale. ``rload_p`` claims a pole near 6.5 GHz under
+       56 + 70 fF, but the node is about 226 fF and the pole about 5.1 GHz. The comment at the
+       clock buffer's output quotes 36 and 45 fins for devices of 52 and 42, and ``CLOCK_PIN_F``
+       is fitted to the old buffer.
+     - minor
+     - Each reason is to be recomputed from the block runs whenever a size or a load changes. Not
+       built yet; open in the pending list.
+     - None yet. The plan asks for the block table of the datasheet to be checked against the
+       comments.
+   * - R-25
+     - Every instance is a single finger, the 720-fin CTLE pair, the 2 160-fin tails and the
+       900-fin termination PMOS among them. No such device can be drawn, and the shared-diffusion
+       branch of the junction rule is never used. By the rule the pair's drain is 45.5 fF as it
+       stands and 19.6 fF as 36 fingers of 20 fins, and the CTLE's 2.5 mW pays for the excess.
+     - major
+     - Each device is to be given fins a finger and a finger count that it could be drawn with,
+       stated beside the rule, and resized with them. Not built yet; open in the pending list.
+       The CTLE's power is listed as ``ctle_power``.
+     - None yet. The plan asks for a unit test on fins a finger and for the pair's drain
+       capacitance in a block run.
+   * - R-26
+     - The CTLE offset steepness check counts c0 − 2 over one slot and then c0 + 2 over the next.
+       A partner that goes idle during the check (140 008 to 140 136 UI) passes it. The SAR then
+       keeps code 24 where the true code is 4 (about 46 mV), the dither span reads 42 instead of
+       22, and training ends trained with 49.5 mV of margin against 95.5 mV nominal.
+     - major
+     - The two codes are to be interleaved word by word (in blocks since DR-20) and judged on
+       their absolute levels as well as their difference. Not built yet; open in the pending
+       list.
+     - None yet. The plan asks for a ``logic`` case of a partner that goes idle at each point of
+       a window across the check.
+   * - R-27
+     - The gain rule keeps a code that leaves 62 mV (50 mV and 12 mV of trimmed offset), omits
+       the plan's pre-cursor and ripple terms, and works on estimates that scatter by 1 to 2 mV.
+       Four channels with h1 + h2 near 75 mV and h0 of 86 to 92 mV at code 7 train with error 0
+       and margins of 43.7 to 48.6 mV (model, no ripple).
+     - major
+     - The threshold is to come from the whole margin budget and be applied again after the
+       final adaptation with an error code of its own, with hysteresis for the scatter. Not
+       built yet; open in the pending list.
+     - None yet. The plan asks for those four channels as ``logic`` cases.
+   * - R-28
+     - The adaptation step cannot fail, because ``balanced`` is computed and then ignored. With
+       the partner idle from the end of the gain step, training ends trained with error 0 on h0
+       of 104, h1 of 78.75 and h2 of −24.5 mV (true 130, 30 and 12 mV), and the margin is
+       32.2 mV once data returns.
+     - major
+     - Adaptation is to fail unless balanced. A last step measures the margin on live data (the
+       samples whose flash code lies within one cell of the selected threshold, over a fixed
+       window) with an error code of its own, so that ``trained`` means one LSB of margin at the
+       flash's resolution. Not built yet; open in the pending list.
+     - None yet. The plan asks for ``logic`` cases with the partner idle during adaptation and on
+       the channels of R-27.
+   * - R-29
+     - ``benches/ngspice_jobs.py`` kept ngspice runs under ``build/deck-cache``, shared by the
+       benches of a tree and kept from run to run until ``make clean``. A block deck's own OSDI
+       was keyed by the text of its line and ngspice by path, size and time, and failed runs were
+       kept. Benches must share no results and nothing may write a cache. Without the store the
+       four benches cost 11 530, 10 560 and 12 367 CPU s at tt, ss and ff. In a working tree,
+       ``signoff sim`` of ``model`` at ff after a ``lane`` run took all 33 of its decks from the
+       earlier run and printed ``cpu_seconds = 4``.
+     - blocker
+     - The run store is removed from ``benches/ngspice_jobs.py``. Every run is made by the bench
+       that asks for it, in its own run folder, and the cost is to be cut by the structure of
+       R-31 and DR-22.
+     - ``tests/test_ngspice_jobs.py``: every run of an identical deck is the bench's own, costs
+       its own CPU and writes only in its folder, and a failed run fails each time it runs.
+   * - R-30
+     - The README and the datasheet still print log10 rates (−308.3, −228.0, −216.4 and −319.2).
+       The datasheet's budget (42.9 mV, 3.86 mV of latch noise and m/σ of 23.4, from an older
+       run) differs from the README's (29.3 mV, 2.03 mV and 37.3), and the budget constants of
+       4.5, 9.0 and 2.1 mV come from runs that no target reproduces.
+     - minor
+     - Documents are to say only "below 1e-12 at m/σ = N", and each budget term is to come from
+       a recorded run. Not built yet; open in the pending list.
+     - None yet. The plan asks for the ``model`` printout at every corner and for document tables
+       taken from the run that they name.
+   * - R-31
+     - CI took 5 805 s in a clean-clone run and 6 539 and 5 928 s at the last two landings, and
+       would take about 7 175 s once R-29 is fixed, with the flow and the layout fault still to
+       be added. A 2-core machine would need about six hours. The faults took 15 747 CPU s,
+       because the model-row and offset faults rerun the two most expensive benches at every
+       corner.
+     - blocker
+     - The plan builds the budget from counted decks at measured CPU, about 25 000 CPU s and
+       60 minutes on 8 cores with the flow and its fault. Circuit faults other than the model-row
+       fault aim at block rows of one slice or less, each comparator keeps its code-0 trips with
+       the systematic tables taken from one comparator and one slice, and the decks are plain.
+       Partly built. The common-mode table now comes from slice 0 alone, and the lane's segments
+       run at ngspice's default charge tolerance. The weak-calibration-switch fault now aims at
+       ``calibration_shift``, a block row of one slice that is the project's own. Its
+       ``calibration`` bench runs slice 0's code-0 mission and calibration trips in about 40 CPU s
+       a corner. The row's limit is 4.7 mV, the 12 mV trimmed-offset limit less a 7.3 mV trim
+       step. The good design reads 2.920, 3.374 and 2.738 mV and the planted fault 11.459, 14.143
+       and 6.589 mV at tt, ss and ff (schematic). Rows still over budget are listed as
+       ``cpu_budget`` in the pending list.
+     - Each bench's ``cpu_seconds``, and the CPU table of the README with the wall time of both
+       phases and the CPU sum of one clean-clone run.
+   * - R-32
+     - The logic is not ready for the flow. ``read_verilog -sv`` stops at line 97 of
+       ``rx_training_pkg.sv``, so the flow needs the slang front end. Every flop maps to a
+       set/reset flop (DFFASRHQNx1, with 1 904 tie cells), the reset net fans out from one
+       inverter to 1 389 loads, and ``clk_word`` leaves an inverter after the divider flop with no
+       named pin for the generated clock. Synthesis gives about 16 000 cells and 2 050 µm² (RVT,
+       ss).
+     - major
+     - Asynchronous reset is to be kept only where a flop must clear without a clock, ``clk_word``
+       is to get a named clock pin, and the flow is to be set up for the slang front end. Not
+       built yet; open in the pending list with the rows of the flow bench
+       (``rx:spec:setup_slack_slow`` and the other ``rx:spec`` flow rows).
+     - None yet. The plan asks for the ``flow`` bench, which is not built.
+   * - R-33
+     - On a channel that the project does not have (its own trace followed by a 42 Ω, 300 ps
+       package trace, 0.3 nH and 250 fF), training now succeeds (R-20), and the transistor lane
+       makes 0 errors in 384 bits, also read apart from the project, with 51.8 mV of margin. The
+       fit, however, chased the trained code. Training picked code 7, then 6 once 7 was fitted,
+       then 2 once 6 was fitted, and the lane ran code 2 on its unfitted half-swing pulse. The
+       model therefore gave 73.3 mV, 41.5 % above the transistors, with 14.4 mV rms of per-bit
+       error (3.4 mV on the project's channel). The gain step compared h0 of fitted and unfitted
+       pulses (98.0 mV at code 5 against 84.5 and 88.3 mV at the fitted codes 6 and 7). On the
+       project's channel at ff the ``model`` bench trains to gain code 6 and the ``lane`` to 7
+       (fitted at 6, then at 7), so the model rows and the transistor rows stand on different
+       codes.
+     - major
+     - Every gain code is to be modelled alike (linear pulses and a measured full-swing
+       compression), and the PRBS9 run becomes a check of the model at the trained code instead
+       of a patch. Open, listed in the pending list as ``model_every_gain_code``.
+     - None yet. The plan asks for a recorded lane run on a channel with a reflection
+       (``make lane-dfe``) with the model within 20 %.
+   * - R-34
+     - A trial of the stock flow on the present ``rx_logic`` (slang front end, ``CORNERS = slow
+       fast``, NUM_CORES 4) routed with zero DRC violations in 19 minutes and 3 385 CPU s
+       (detailed routing 2 571 s, 6.9 GB peak). From clock-tree synthesis on it lost
+       ``clk_word``. The clock-inverter repair cloned the one inverter that drives both the word
+       clock and the counter's data into 1 393 copies, the clock's definition followed a data
+       copy, and 1 391 of 1 889 registers were never timed. Without a multicycle path the word
+       crossing read −1 560 ps at floorplan.
+     - major
+     - ``clk_word`` is to come from a gate that drives clock pins only, with the crossing as a
+       multicycle path, and the flow is to be budgeted at its measured cost. Not built yet; open
+       in the pending list with the rows of the flow bench and ``fault_layout``.
+     - None yet. The plan asks for the ``flow`` bench's count of untimed registers, which must be
+       zero, and its slack figures.
+   * - DR-20
+     - Alternating the steepness check's two codes every word cannot be counted. Each step
+       discards 56 UI after a code change, which is longer than a word, so nothing is counted,
+       and crediting words to codes splits each word about 20 to 12.
+     - blocker
+     - The codes are to alternate in blocks long enough for the latency (three words, two of
+       them discarded), or each decision is tagged with its code. The check takes about
+       1 536 UI, and the sum of the time-outs stays under 2\ :sup:`20`. Not built yet; open in
+       the pending list.
+     - None yet. The plan asks for a ``logic`` case with a noiseless idle model that must read
+       100 % and 0 %.
+   * - DR-21
+     - Fixed levels of 80 % and 20 % at c0 ± 2 fail good parts at ss, where two codes are about
+       one noise sigma (84.1 % for a centred c0 and 77.3 % half a step off). About a third of
+       parts fail.
+     - major
+     - The two fractions are to lie on opposite sides of one half and 40 points apart. Not built
+       yet; open in the pending list.
+     - None yet. The plan asks for a ``logic`` case at ss with c0 half a step off and the seed's
+       residual offsets.
+   * - DR-22
+     - A characterisation of 450 CPU s is less than the sum of its own decks at present costs
+       (about 1 130 s after the plan's savings). An ``offset`` bench of 650 s cannot hold the
+       characterisation and trained trips of both seeds once nothing is shared (about 2 000 s,
+       and 2 625 s in the one run with nothing shared).
+     - blocker
+     - Each comparator keeps only its code-0 trips, the trim transfer and the common-mode table
+       come from one comparator and one slice, and the budget is built from counted decks with
+       its mechanism. Partly built. The common-mode table comes from slice 0 alone. A trial with
+       slice 0's trim scales standing for every slice raised the tt trimmed offset to 7.082 mV,
+       so every comparator keeps its own trim transfer (the design notes' section Benches without
+       shared runs). Rows still over budget are listed as ``cpu_budget`` in the pending list.
+     - Each bench's ``cpu_seconds``.
+   * - DR-23
+     - The CI total of 14 000 CPU s did not close. It left 1.8 % of headroom, priced a fault at a
+       third of its deck, put the detector at 350 s against 905 s measured and left out the
+       warm-up bits, and would come to about 28 000 CPU s with the present decks. The fault phase
+       alone needs about 38 minutes on 8 cores once the flow's layout fault is in it.
+     - major
+     - The plan sets about 25 000 CPU s and 60 minutes from counted decks, with the flow at its
+       measured cost (R-34), and makes no claim for a 2-core machine. Partly built. Rows still
+       over budget are listed as ``cpu_budget`` in the pending list, and the specification's
+       30-minute aim as ``ci_time`` until a run meets it.
+     - The CPU table of the README with the wall time of both phases and the CPU sum of one
+       clean-clone run.
+   * - DR-24
+     - The new failure codes and the time-out of step 8 do not fit the 4-bit ``error`` field,
+       which has only 1, 7 and 8 free. A margin check that takes one symbol a word would see one
+       of the 32 ripple phases.
+     - major
+     - ``error`` is to be five bits wide, and the margin check counts every symbol position. Not
+       built yet; open in the pending list.
+     - None yet. The plan asks for ``logic`` cases for each new code and for the check's count per
+       symbol position in ``model``.

@@ -413,11 +413,13 @@ def _():
     env = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
     short = [blocks.segment(start=0.0, decisions=3)]
     plans = {c: short for c in blocks.slice_comparators(0)}
-    expect(abs(blocks.SIGNAL_LOAD_F - (117e-15 + 27 * 3.9e-15)) < 1e-18, f"lumped node {blocks.SIGNAL_LOAD_F:.4g} F")
+    constants = blocks.loads.read()
+    lumped = constants["load_ctle_output"] + 27 * constants["load_comparator_input"]
+    expect(abs(blocks.SIGNAL_LOAD_F - lumped) < 1e-18, f"lumped node {blocks.SIGNAL_LOAD_F:.4g} F")
     lines = blocks.servo_deck(env, 1, plans, 0.7, signal_loads={3: 80e-15})[0].split("\n")
-    lead = "{139*rscale*0.2223}"
+    lead = f"{{139*rscale*{lumped * 1e12:.6g}}}"
     for c in range(7):
-        load = "8e-14" if c == 3 else "2.223e-13"
+        load = "8e-14" if c == 3 else f"{lumped:.6g}"
         for side, sign, node in (("p", "+", f"inp_{c}"), ("n", "-", f"inn_{c}")):
             expect(f"rsig{side}_{c} sig{side}_{c} {node} {{139*rscale}}" in lines, f"comparator {c} behind rload ({side})")
             expect(f"csig{side}_{c} {node} 0 {load}" in lines, f"comparator {c} node load ({side})")
@@ -779,22 +781,25 @@ def _():
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         trips = {c: [0.01 * c, 0.01 * c + 0.002, 0.01 * c - 0.003, 0.01 * c - 0.011, 0.01 * c + 0.017]
-                 for c in range(blocks.DETECTOR)}
-        trips[9] = [0.09, 0.09 - 0.004, 0.09 + 0.001, 0.09 + 0.006, 0.09 - 0.023]
+                 for c in range(blocks.LEVELS)}
+        trips[5] = [0.05, 0.05 - 0.004, 0.05 + 0.001, 0.05 + 0.006, 0.05 - 0.023]
+        # a trip of another slice is not the table's and must not enter it
+        trips[9] = [0.09, 0.09 + 0.050, 0.09, 0.09, 0.09]
         worst = blocks.write_comparator_cm(folder, 1, trips)
         expect(abs(worst[0] - 0.004) < 1e-12 and abs(worst[1] - 0.023) < 1e-12,
                f"worst moves at 15 and 80 mV, either sign: {worst}")
         text = (folder / "comparator_cm.txt").read_text()
         rows = [line.split() for line in text.split("\n") if line.strip() and not line.startswith("#")]
-        expect(len(rows) == 28 and rows[5] == ["5", "1.500000e-02", "8.000000e-02", "6.700000e-02", "4.700000e-02",
-                                               "5.000000e-02", "5.200000e-02", "3.900000e-02"],
-               f"row of comparator 5: {rows[5]}")
+        level5 = ["1.500000e-02", "8.000000e-02", "2.700000e-02", "5.100000e-02", "5.000000e-02", "4.600000e-02",
+                  "5.600000e-02"]
+        expect(len(rows) == 28 and rows[5] == ["5"] + level5 and rows[19] == ["19"] + level5,
+               f"rows of comparators 5 and 19 from slice 0's level 5: {rows[5]}, {rows[19]}")
         expect(text.split("\n")[0].endswith("; c cm_step_v cm_reach_v trip_minus_reach_v trip_minus_step_v "
                                              "trip_zero_v trip_plus_step_v trip_plus_reach_v"),
                f"columns named in the order the model reads them: {text.split(chr(10))[0]}")
         expect_raises(blocks.BlocksError, blocks.write_comparator_cm, folder, 1,
                       {c: trips[c][:4] if c == 3 else trips[c] for c in trips})
-        expect_raises(blocks.BlocksError, blocks.write_comparator_cm, folder, 1, {c: trips[c] for c in range(27)})
+        expect_raises(blocks.BlocksError, blocks.write_comparator_cm, folder, 1, {c: trips[c] for c in range(6)})
         expect_raises(blocks.BlocksError, blocks.write_comparator_cm, folder, 1,
                       trips | {4: trips[4][:4] + [float("nan")]})
         blocks.write_noise(folder, {"window": 12e-12, "comparator": 3e-3, "ctle": 4e-3, "hand": 2.5e-3, "gain": 0.8,

@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -96,14 +98,15 @@ def _():
 
 def synthetic_table(codes_of_steps, decisions, tap0, tap_step, vdd=0.7, moved=None):
     """Search waveforms as the deck writes them, piecewise flat between the instants read."""
-    rows = [(0.0, 0, 0)]
+    rows, before = [], 0
     for index, (code, above) in enumerate(zip(codes_of_steps, decisions)):
         search, step = divmod(index, detector.BITS)
-        start = detector.code_change(search, step) + detector.CODE_RAMP
+        start = max(0.0, detector.code_change(search, step) + detector.CODE_RAMP)
         edge = detector.clock_edge(search, step)
         late = code if moved != index else code ^ 1
-        rows += [(start, code, rows[-1][2]), (edge - 1e-9, code, rows[-1][2]), (edge, late, rows[-1][2]),
+        rows += [(start, code, before), (edge - 1e-9, code, before), (edge, late, before),
                  (edge + 300e-12, late, above), (edge + 900e-12, late, above)]
+        before = above
     table = {"time": [], "q": [], "avdd": [], "tap": [], "half": []}
     for bit in range(detector.BITS):
         table[f"c{bit}"] = []
@@ -236,6 +239,66 @@ def _():
     expect("method=gear chgtol=7.5e-19\n" in text, "the retry's tolerance is written")
     decks, _ = detector.distinct_searches([("a", [0.685])], 3, 1, 7.5e-19)
     expect(list(decks)[0][3] == 7.5e-19, "the tolerance is part of the key")
+
+
+def evaluate(expression, values):
+    """A B-source expression of this bench's form, evaluated in Python."""
+    text = expression
+    for name, value in values.items():
+        text = text.replace(name, repr(value))
+    text = re.sub(r"\((abs\([^()]*\) < [0-9.]+) \? 1 : 0\)", r"(1 if \1 else 0)", text)
+    if "?" in text or "v(" in text:
+        raise ValueError(f"unread expression {text}")
+    return eval(text, {"floor": math.floor, "abs": abs, "max": max, "min": min})
+
+
+def step_sources(moment):
+    phase, index = detector.step_clock()
+    return {"v(stepphase)": evaluate(phase, {"time": moment}), "v(stepindex)": evaluate(index, {"time": moment})}
+
+
+@case("step clock and copy windows at known instants")
+def _():
+    for search in (0, 1, 2):
+        for step in range(detector.BITS):
+            edge = detector.clock_edge(search, step)
+            values = step_sources(edge + 650e-12)
+            expect(abs(values["v(stepindex)"] - step) < 1e-6, f"search {search} step {step}: index {values}")
+            expect(abs(values["v(stepphase)"] - (detector.CODE_RAMP + detector.HOLD + 650e-12) * 1e12) < 1e-3,
+                   f"search {search} step {step}: phase {values}")
+            windows = [evaluate(detector.step_window(other), values) for other in range(detector.BITS)]
+            expect(windows == [1.0 if other == step else 0.0 for other in range(detector.BITS)],
+                   f"search {search} step {step}: windows {windows}")
+            for offset, expected in ((300e-12, 0.0), (detector.WINDOW_START + detector.WINDOW_RAMP / 2, 0.5),
+                                     (detector.WINDOW_END + 1e-12, 0.0), (-5e-9, 0.0), (2e-9, 0.0)):
+                share = evaluate(detector.step_window(step), step_sources(edge + offset))
+                expect(abs(share - expected) < 1e-6, f"step {step} at {offset * 1e12:g} ps: window {share}")
+
+
+@case("the first code stands from the operating point, later searches change to it")
+def _():
+    text = detector.search_deck(ENV, 1, 3, [0.7, 0.69], 0.7)[0]
+    tried = next(line for line in text.split("\n") if line.startswith("vtried5 "))
+    expect(tried.startswith("vtried5 tried5 0 pwl(0.000000e+00 1 "), f"first code at time 0: {tried[:60]}")
+    second = detector.search_start(1)
+    expect(f"{second:.6e} 0 {second + detector.CODE_RAMP:.6e} 1" in tried, "the second search changes to code 32")
+    expect(detector.search_start(0) < 0 and abs(detector.clock_edge(0, 0) - detector.FIRST_EDGE) < 1e-18,
+           f"first edge at {detector.clock_edge(0, 0)}")
+    change = next(line for line in text.split("\n") if line.startswith("vchangemark "))
+    first = float(change.split("pwl(")[1].split()[2])
+    expect(abs(first - (detector.code_change(0, 1) + detector.CHANGE_MARKS[0])) < 1e-15,
+           f"the first change mark is at the second code change, not {first}")
+    expect("vwindow" not in text and "bwindow0 window0 0 v = " in text, "copy windows are B-sources")
+
+
+@case("a garbled step or pulse fails")
+def _():
+    for step in (-1, detector.BITS, 2.5, "1", None):
+        expect_raises(detector.DetectorError, detector.step_window, step)
+    expect_raises(detector.DetectorError, detector.pulses, [(1e-9, 2e-9), (-1e-9, 3e-9)], 1e-10)
+    expect_raises(detector.DetectorError, detector.pulses, [(-2e-9, -1e-9)], 1e-10)
+    expect(detector.pulses([(-1e-9, 2e-9)], 1e-10) == "pwl(0.000000e+00 1 2.000000e-09 1 2.100000e-09 0)",
+           "a pulse from before time 0")
 
 
 finish("detector")

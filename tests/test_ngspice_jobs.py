@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs shared between benches: the content key of a deck and the copy of an identical run."""
+"""ngspice runs of the benches: each run its own, core slots and their ranks."""
 import os
 import sys
 import tempfile
@@ -9,11 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from harness import case, expect, expect_raises, finish  # noqa: E402
 import ngspice_jobs  # noqa: E402
 
-DECK = """* rc step for the shared-run tests
+DECK = """* rc step for the run tests
 .include {part}
 v1 in 0 pwl(0 0 1n 1)
 xrc in out rc_part
-.tran 10p 5n
+.tran 1p 5n
 .control
 set wr_singlescale
 set wr_vecnames
@@ -27,17 +27,15 @@ PART = ".subckt rc_part a b\nr1 a b {ohm}\nc1 b 0 1p\n.ends\n"
 BROKEN = "* a deck that never reaches its end\nv1 in 0 1\n.tran 10p 1n\n.control\nrun\n.endc\n.end\n"
 
 
-def setup(root, name, ohm=1000, part_name="part.sp", extra=None):
+def setup(root, name, ohm=1000):
     """A run folder with its deck, and the included part in a folder of its own."""
     parts = root / f"parts_{name}"
     parts.mkdir(parents=True, exist_ok=True)
-    (parts / part_name).write_text(PART.format(ohm=ohm))
+    (parts / "part.sp").write_text(PART.format(ohm=ohm))
     folder = root / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "rc.sp"
-    deck.write_text(DECK.format(part=parts / part_name))
-    if extra:
-        (folder / extra[0]).write_text(extra[1])
+    deck.write_text(DECK.format(part=parts / "part.sp"))
     return deck
 
 
@@ -45,15 +43,13 @@ def last_value(path):
     return float(path.read_text().strip().split("\n")[-1].split()[1])
 
 
-def with_cache(test):
+def in_scratch(test):
     def run():
         with tempfile.TemporaryDirectory() as folder:
             root = Path(folder)
-            saved = {name: os.environ.get(name) for name in ("ILMORA_DECK_CACHE", "ILMORA_SLOT_DIR", "SPICE_USERINIT_DIR")}
-            os.environ["ILMORA_DECK_CACHE"] = str(root / "cache")
+            saved = {name: os.environ.get(name) for name in ("ILMORA_SLOT_DIR", "SPICE_USERINIT_DIR")}
             os.environ["ILMORA_SLOT_DIR"] = str(root / "slots")
             os.environ.pop("SPICE_USERINIT_DIR", None)
-            ngspice_jobs.shared_runs.clear()
             try:
                 test(root)
             finally:
@@ -65,68 +61,37 @@ def with_cache(test):
     return run
 
 
-@case("the key follows included content, not its path")
-@with_cache
+def files_under(root):
+    return {path for path in root.rglob("*") if path.is_file() and "slots" not in path.relative_to(root).parts}
+
+
+@case("every run of an identical deck is the bench's own, costs its own CPU and writes only in its folder")
+@in_scratch
 def _(root):
     first, second = setup(root, "a"), setup(root, "b")
-    expect(ngspice_jobs.deck_key(first) == ngspice_jobs.deck_key(second), "same content in other folders")
-    expect(ngspice_jobs.deck_key(first) != ngspice_jobs.deck_key(setup(root, "c", ohm=2000)),
-           "a changed part changes the key")
-    expect(ngspice_jobs.deck_key(first) != ngspice_jobs.deck_key(setup(root, "d", extra=("codes.inc", "x"))),
-           "another file in the run folder changes the key")
-    titled = setup(root, "f")
-    titled.write_text(titled.read_text().replace("* rc step for the shared-run tests", "* the same deck, titled for another bench"))
-    (root / "parts_f" / "part.sp").write_text("* part of another bench\n" + PART.format(ohm=1000))
-    expect(ngspice_jobs.deck_key(first) == ngspice_jobs.deck_key(titled), "whole-line comments are not content")
-    changed = setup(root, "e")
-    changed.write_text(changed.read_text().replace(".tran 10p 5n", ".tran 10p 6n"))
-    expect(ngspice_jobs.deck_key(first) != ngspice_jobs.deck_key(changed), "a changed deck line changes the key")
-
-
-@case("a file rewritten at once at the same size gives a new key")
-@with_cache
-def _(root):
-    deck = setup(root, "a", extra=("codes.inc", "code = 1\n"))
-    first = ngspice_jobs.deck_key(deck)
-    # the stamps are put back, as a rewrite within one clock tick leaves them
-    for path, text in ((deck.parent / "codes.inc", "code = 2\n"), (root / "parts_a" / "part.sp", None)):
-        stamp = path.stat()
-        path.write_text(text or path.read_text().replace("1p", "2p"))
-        os.utime(path, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
-        expect(ngspice_jobs.deck_key(deck) != first, f"a same-size rewrite of {path.name} was missed")
-        first = ngspice_jobs.deck_key(deck)
-
-
-@case("a missing include fails the key")
-@with_cache
-def _(root):
-    deck = setup(root, "a")
-    (root / "parts_a" / "part.sp").unlink()
-    expect_raises(ngspice_jobs.SimulationError, ngspice_jobs.deck_key, deck)
-
-
-@case("an identical deck is taken from the first run, with its outputs and without its seconds")
-@with_cache
-def _(root):
-    first, second = setup(root, "a"), setup(root, "b")
+    before = files_under(root)
     _, seconds = ngspice_jobs.run_ngspice(first, quiet=True)
-    expect(seconds >= 0 and not ngspice_jobs.shared_runs, "the first run is the bench's own")
-    text, taken = ngspice_jobs.run_ngspice(second, quiet=True)
-    expect(taken == 0.0 and len(ngspice_jobs.shared_runs) == 1, f"taken {taken}, shared {ngspice_jobs.shared_runs}")
-    expect(abs(ngspice_jobs.shared_seconds() - seconds) < 1e-9, "the shared seconds are the first run's")
-    expect("DONE" in text.split(), "the first run's log comes with it")
-    expect(last_value(second.parent / "out.txt") == last_value(first.parent / "out.txt"), "the table is the same")
+    text, again = ngspice_jobs.run_ngspice(second, quiet=True)
+    _, rerun = ngspice_jobs.run_ngspice(first, quiet=True)
+    expect(seconds > 0 and again > 0 and rerun > 0, f"CPU seconds {seconds}, {again}, {rerun}")
+    expect(0.3 < again / seconds < 3 and 0.3 < rerun / seconds < 3,
+           f"the same deck costs alike each time: {seconds:.3f}, {again:.3f}, {rerun:.3f} CPU s")
+    expect("DONE" in text.split(), "each run has its own log")
+    new = files_under(root) - before
+    outside = [path for path in new if path.parent not in (first.parent, second.parent)]
+    expect(not outside, f"written outside the run folders: {sorted(map(str, outside))}")
+    expect(not any((root / name).exists() for name in ("build", "cache")), "no store of runs")
     # an RC of 1 ns reaches 1 - e^-4 of the step 4 ns after the ramp's end; 2 ns would stop at 1 - e^-2
-    expect(abs(last_value(first.parent / "out.txt") - (1 - 2.718281828 ** -4)) < 0.03,
-           f"the run itself is right: {last_value(first.parent / 'out.txt')}")
+    for deck in (first, second):
+        expect(abs(last_value(deck.parent / "out.txt") - (1 - 2.718281828 ** -4)) < 0.03,
+               f"the run itself is right: {last_value(deck.parent / 'out.txt')}")
     other = setup(root, "c", ohm=2000)
-    _, own = ngspice_jobs.run_ngspice(other, quiet=True)
-    expect(len(ngspice_jobs.shared_runs) == 1, "a changed part runs on its own")
-    expect(last_value(other.parent / "out.txt") < last_value(first.parent / "out.txt") - 0.05, "and slower")
+    ngspice_jobs.run_ngspice(other, quiet=True)
+    expect(last_value(other.parent / "out.txt") < last_value(first.parent / "out.txt") - 0.05, "a slower RC is slower")
 
 
-@case("a failed run fails alike for the bench that takes it")
-@with_cache
+@case("a failed run fails each time it runs")
+@in_scratch
 def _(root):
     paths = []
     for name in ("a", "b"):
@@ -134,17 +99,17 @@ def _(root):
         folder.mkdir()
         paths.append(folder / "broken.sp")
         paths[-1].write_text(BROKEN)
-    expect_raises(ngspice_jobs.SimulationError, ngspice_jobs.run_ngspice, paths[0], None, True)
-    try:
-        ngspice_jobs.run_ngspice(paths[1], None, True)
-        expect(False, "the copy passed")
-    except ngspice_jobs.SimulationError as error:
-        expect("never reached its end" in str(error) and "identical run" in str(error), str(error))
-    expect(paths[1].with_suffix(".log").exists(), "with the failed run's log")
+    for path in paths + paths[:1]:
+        try:
+            ngspice_jobs.run_ngspice(path, None, True)
+            expect(False, f"{path.parent.name} passed")
+        except ngspice_jobs.SimulationError as error:
+            expect("never reached its end" in str(error), str(error))
+        expect(path.with_suffix(".log").exists(), "with the failed run's own log")
 
 
 @case("a waiting run of a higher rank takes the freed slot first, whichever waited longer")
-@with_cache
+@in_scratch
 def _(root):
     import subprocess
     import threading
@@ -206,7 +171,7 @@ def _(root):
 
 
 @case("a worker's runs keep the rank of the thread that submitted them, or the rank given")
-@with_cache
+@in_scratch
 def _(root):
     import concurrent.futures
     import contextlib

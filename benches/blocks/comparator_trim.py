@@ -5,7 +5,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from block_decks import corner, figures, header, run
+from block_decks import ROOT, corner, figures, header, run
+
+import loads
 
 CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, -1, -2, -3, -4, -7, -8, -15, -16, -31]
 PERIOD = 500e-12
@@ -13,6 +15,9 @@ FIRST_EDGE = 200e-12
 CYCLES = 3
 SEARCH_STEPS = 12
 SPAN = 0.2
+LOADS = loads.read()
+# the comparator under test brings its own signal pin, so the node carries the other 27
+SIGNAL_NODE = "{load_ctle_output + 27*load_comparator_input}"
 
 
 def code_bits(code):
@@ -20,23 +25,34 @@ def code_bits(code):
     return [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
+def other_clock_pins(unit):
+    """Clock pins beside the comparator's own on its slice buffer in the lane."""
+    slice_index = (unit - 100) // 7
+    # the detector comparator is clocked from slice 0's buffer
+    return 6 + (1 if slice_index == 0 else 0)
+
+
 def circuit(common_mode, unit, difference="vd d 0 0", calibration=False):
     calibration_inputs = "inp inn" if calibration else "tap tap"
     return f"""
-* supply, clock through a slice buffer loaded by six more comparators
+.include {ROOT / "benches" / "parts" / "bench_loads.sp"}
+
+* supply, clock through the slice buffer with the other clock pins on it
 vavdd avdd 0 {{vdd}}
 vck source 0 pulse(0 {{vdd}} {FIRST_EDGE - 12.5e-12:.4e} 25p 25p 225p {PERIOD:.4e})
 rck source ckin 50
 xbuffer ckin ck avdd 0 rx_clock_buffer unit={10 + (unit - 100) // 7}
-cclock_pins ck 0 {{6*2.6f*cscale}}
+cclock_pins ck 0 {{{other_clock_pins(unit)}*load_clock_pin}}
 
-* signal from the ctle output resistance, references from a decoupled ladder tap
+* signal from the ctle output resistance onto its node, references from a decoupled ladder tap
 vcm cm 0 {common_mode}
 {difference}
 einp sp cm d 0 0.5
 einn sn cm d 0 -0.5
-rsp sp inp 278
-rsn sn inn 278
+rsp sp inp {{load_ctle_ohm*rscale}}
+rsn sn inn {{load_ctle_ohm*rscale}}
+csp inp 0 {SIGNAL_NODE}
+csn inn 0 {SIGNAL_NODE}
 vtap tapsrc 0 0.45
 rtap tapsrc tap 750
 ctap tap 0 8p
@@ -56,6 +72,13 @@ def set_code(code, vdd):
     return "\n".join(lines)
 
 
+def edge_lines(vdd):
+    """10-90 % rise of the buffered clock at the last edge of a transient."""
+    return [f"meas tran clock_low_at when v(ck)={0.1 * vdd:.6g} rise={CYCLES}",
+            f"meas tran clock_high_at when v(ck)={0.9 * vdd:.6g} rise={CYCLES}",
+            "let clock_edge = (clock_high_at - clock_low_at) * 1e12", "echo clock_edge_ps = $&clock_edge"]
+
+
 def trip_control(codes, step, vdd, calibration=False):
     """Bisection on the differential input; the decision is the latch output after the last cycle.
 
@@ -67,7 +90,7 @@ def trip_control(codes, step, vdd, calibration=False):
     searches = [(code, f"trip_code{code:+d}") for code in codes]
     if calibration:
         searches.append((0, "trip_cal"))
-    lines = [".control", "set noaskquit"]
+    lines = [".control", "set noaskquit", set_code(0, vdd), f"tran 1p {stop:.4e} 0 {step}", *edge_lines(vdd), "destroy all"]
     for code, name in searches:
         if name == "trip_cal":
             lines.append(f"alter vcal dc = {vdd}")
@@ -91,6 +114,7 @@ def delay_control(step, overdrive, vdd, code):
     for sign, name, out, q in ((1, "rise", "outp", "q"), (-1, "fall", "outn", "qb")):
         lines += [f"alter vd pulse = [ {-sign * overdrive} {sign * overdrive} {edge - PERIOD / 2:.4e} 10p 10p 1n 2n ]",
                   f"tran 1p {stop:.4e} 0 {step}",
+                  *(edge_lines(vdd) if sign > 0 else []),
                   f"meas tran clock_at when v(ck)={vdd / 2} rise=1 from={edge - 0.1 * PERIOD:.4e}",
                   f"meas tran out_at when v({out})={vdd / 2} rise=1 from={edge - 0.1 * PERIOD:.4e}",
                   f"meas tran q_at when v({q})={vdd / 2} rise=1 from={edge - 0.1 * PERIOD:.4e}",
@@ -134,8 +158,16 @@ def main():
     else:
         text, seconds = run(folder, "trip.sp", deck + trip_control(codes, arguments.step, vdd, arguments.calibration))
     values = figures(text)
+    pins = other_clock_pins(arguments.unit)
+    print(f"lumped_clock_pins = {pins}")
+    print(f"clock_pin_ff = {LOADS['load_clock_pin'] * 1e15:.3f}")
+    print(f"signal_source_ohm = {LOADS['load_ctle_ohm']:.1f}")
+    print(f"signal_node_ff = {(LOADS['load_ctle_output'] + 27 * LOADS['load_comparator_input']) * 1e15:.1f}")
+    if "clock_edge_ps" not in values:
+        print("comparator_trim: the clock edge was not measured", file=sys.stderr)
+        return 1
     for name, value in values.items():
-        if name.startswith(("trip_c", "clock_to", "comparator_power")):
+        if name.startswith(("trip_c", "clock_to", "clock_edge", "comparator_power")):
             print(f"{name} = {value * 1e3 if name.startswith('trip') else value:.3f}")
     trips = {code: values.get(f"trip_code{code:+d}") for code in codes}
     if not arguments.delay:

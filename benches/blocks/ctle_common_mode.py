@@ -7,15 +7,20 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from block_decks import corner, figures, header, run
+from block_decks import ROOT, corner, figures, header, run
 
-LOAD_F = 56e-15
+import loads
+
+LOADS = loads.read()
+PINS = 28
 
 
 def circuit(gain_code):
     gains = "\n".join(f"vg{bit} g{bit} 0 {{{'vdd' if (gain_code >> bit) & 1 else 0}}}" for bit in range(3))
     codes = "\n".join(f"vos{bit} os{bit} 0 0" for bit in range(6))
     return f"""
+.include {ROOT / "benches" / "parts" / "bench_loads.sp"}
+
 * supply, ladder references and bias current
 vavdd avdd 0 {{vdd}}
 vvrefh srefh 0 0.525
@@ -34,8 +39,8 @@ xterm padp padn vtcm fast_charge avdd 0 rx_term
 xctle padp padn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle
 xbias outp outn t3 ibias vbn avdd 0 rx_ctle_bias
 xladder vrefl t1 t2 t3 t4 t5 vrefh 0 rx_ladder
-cloadp outp 0 {LOAD_F}
-cloadn outn 0 {LOAD_F}
+cloadp outp 0 {{{PINS}*load_comparator_input}}
+cloadn outn 0 {{{PINS}*load_comparator_input}}
 
 .control
 set noaskquit
@@ -93,6 +98,9 @@ def main():
     vdd = corner(arguments.corner)["vdd"]
     folder = arguments.folder or f"/tmp/ilmora-blocks/ctle_common_mode_{arguments.corner}"
     seeds = list(range(1, arguments.seeds + 1))
+    load = PINS * LOADS["load_comparator_input"]
+    print(f"load_ff = {load * 1e15:.1f}")
+    print(f"measured_node_ff = {(LOADS['load_ctle_output'] + load) * 1e15:.1f}")
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda seed: run_seed(arguments.corner, seed, arguments.gain_code, folder,
                                                       arguments.circuits), seeds))

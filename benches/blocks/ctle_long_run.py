@@ -10,11 +10,14 @@ from pathlib import Path
 
 from block_decks import ROOT, corner, figures, header, run
 
+import loads
+
 UI = 125e-12
 EDGE = 15e-12 / 0.8
 TX_START = 300e-12
 CHANNEL_DELAY = 1.0e-9
-LOAD_F = 56e-15
+LOADS = loads.read()
+PINS = 28
 LEAD_BITS = [1, -1] * 6
 RUN_BITS = 7
 PATTERN = LEAD_BITS + [1] * RUN_BITS + [-1] * RUN_BITS + [1, -1] * 4
@@ -58,6 +61,7 @@ def circuit(gain_code, tail, stop):
     return f"""
 .include {parts}/bench_tx.sp
 .include {parts}/bench_channel.sp
+.include {parts}/bench_loads.sp
 
 * supply, ladder references and bias current
 vavdd avdd 0 {{vdd}}
@@ -82,8 +86,8 @@ xterm padp padn vtcm fast_charge avdd 0 rx_term
 xctle padp padn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle
 xbias outp outn t3 ibias vbn avdd 0 rx_ctle_bias
 xladder vrefl t1 t2 t3 t4 t5 vrefh 0 rx_ladder
-cloadp outp 0 {LOAD_F}
-cloadn outn 0 {LOAD_F}
+cloadp outp 0 {{{PINS}*load_comparator_input}}
+cloadn outn 0 {{{PINS}*load_comparator_input}}
 
 * tail probes without mismatch at the tail's gate and idle drain voltage, for gm/id
 eprobe_gate probe_gate 0 vbn 0 1
@@ -193,6 +197,9 @@ def main():
     codes = [int(code) for code in arguments.gain_codes.split(",")]
     folder = arguments.folder or f"/tmp/ilmora-blocks/ctle_long_run_{arguments.corner}_s{arguments.seed}"
     corner(arguments.corner)
+    load = PINS * LOADS["load_comparator_input"]
+    print(f"load_ff = {load * 1e15:.1f}")
+    print(f"measured_node_ff = {(LOADS['load_ctle_output'] + load) * 1e15:.1f}")
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda code: run_code(arguments.corner, arguments.seed, code, folder, circuits),
                                 codes))

@@ -189,15 +189,20 @@ Every transistor instance carries junction areas and perimeters from one rule of
 CTLE's bias loop senses the main outputs, and its tails keep their headroom through a run of seven
 equal bits. The trip decks load each comparator as the lane does: its slice's real clock pins on
 the buffer, and the CTLE's load resistor with a lumped node of the CTLE output and the other 27
-input pins on its signal inputs. Each comparator's threshold is measured at ±15 and ±80 mV of
-common-mode difference in the lane and model characterisation, and the model stops outside that
-table.
+input pins on its signal inputs. The block benches take these loads from design constants in
+`benches/parts/bench_loads.sp`, which the `loads` deck measures and holds within 5 % in CI. The
+threshold against common-mode difference is systematic, so slice 0's seven comparators are measured
+at ±15 and ±80 mV in the lane and model characterisation and their table stands for every slice,
+and the model stops outside it. The calibration switch's effect is held by the `calibration` bench,
+which trips slice 0 and the detector comparator at code 0 in mission and calibration and bounds
+their worst shift (`calibration_shift`).
 
 Every command bench prints its `cpu_seconds`. Comparators are tripped a slice to a deck, on their
 own clock buffer, with the short time step held only about the clock edges, and the detector runs
 each distinct search deck once. Every ngspice run holds one of the machine's cores through a lock
-file, and the lane's fit and segment runs, which end the spec check, take free cores first. A deck that another bench of the tree has already run, or is
-running, is taken from that run by the hash of its content (`benches/ngspice_jobs.py`).
+file, and the lane's fit and segment runs, which end the spec check, take free cores first. No
+bench takes a run from another or keeps one: each bench makes every run that it reads in its own
+run folder (`benches/ngspice_jobs.py`), so a second run of the same tree costs what the first did.
 
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 
