@@ -2,13 +2,11 @@
 """Calibration bench: how far each comparator of one slice trips in mission from where it trips in calibration."""
 
 import math
-import os
 import resource
 import sys
-from pathlib import Path
 
 import blocks
-from ngspice_jobs import SimulationError, say
+from ngspice_jobs import SimulationError, say, signoff_env
 
 SEED = 1
 SLICE = 0
@@ -78,12 +76,7 @@ def cpu_seconds():
 
 
 def main():
-    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST")}
-    if not env["header"] or not env["netlist"]:
-        raise CalibrationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run through signoff sim or signoff run")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    env, folder, vdd = signoff_env(CalibrationError)
 
     comparators = blocks.slice_comparators(SLICE)
     jobs = {"taps": (blocks.run_static, (blocks.write_deck(folder, "taps", taps_deck(env, SEED)),

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 import blocks
-from ngspice_jobs import SimulationError, check_end, read_table, run_ngspice, say
+from ngspice_jobs import SimulationError, check_end, read_table, run_ngspice, say, signoff_env
 
 ROOT = Path(__file__).resolve().parent.parent
 SEED = 1
@@ -444,12 +444,7 @@ def characterise(env, folder, vdd, seed):
 
 
 def main():
-    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST")}
-    if not env["header"] or not env["netlist"]:
-        raise DetectorError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run through signoff sim or signoff run")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    env, folder, vdd = signoff_env(DetectorError)
 
     # characterise and train on the model
     detector, trips, shifts, delay, characterisation_seconds = characterise(env, folder, vdd, SEED)

@@ -6,11 +6,14 @@ import concurrent.futures
 import functools
 import math
 import os
+import random
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ngspice_jobs import (SimulationError, check_end, read_table, run_ngspice, say,  # noqa: E402
@@ -54,29 +57,53 @@ CHARACTERISATION_RANK = 1
 LANE_RANK = 2
 step_reruns = []
 
-# the pulse runs at the fine step only over the cursors that the margin sees, and its slow tail comes
-# from a run of the whole span at the coarse step
+# Every gain code is modelled alike, as its linear pulse response followed by the CTLE's compression at
+# full swing. The pulses come from one .ac of channel, termination and CTLE, with the comparators' signal
+# pins lumped on the CTLE outputs, times the spectrum of the transmit pattern's one-UI pulse. The inverse
+# transform repeats every 1/PULSE_DF, and 128 ns keeps the channel's slow tail out of the 8 ns that the
+# model takes.
 PULSE_SPAN = 8e-9
-PULSE_FINE_SPAN = 3e-9
-PULSE_FINE_STEP = "10p"
-PULSE_COARSE_STEP = "40p"
-PULSE_SPLICE_OVERLAP = 0.5e-9
-PULSE_SPLICE_LIMIT = 1e-3
+PULSE_DF = 7.8125e6
+PULSE_BINS = 10240
+PULSE_STEP = 1e-12
+# KLU failed the CTLE path's operating point at gain code 5 at tt, which ngspice's default solver finds
+PATH_OPTIONS = "rshunt=1e9 chgtol=1e-16"
+PATH_PARTS = ["benches/parts/bench_tx.sp", "benches/parts/bench_channel.sp", "benches/parts/bench_refs.sp",
+              "benches/parts/bench_loads.sp", "benches/parts/bench_ctle_path.sp"]
 
-# A lone half-swing pulse from an idle line with the clocks off misses the CTLE's compression at full
-# swing and the comparators' kickback, so the lane bench fits the trained gain code's pulse by least
-# squares to a full-swing run with the clocks running at the lane's phase, and the model trains again.
-# The fit run sends PRBS9, not PRBS7, so the lane's agreement on its PRBS7 bits is a prediction and not
-# the fit's own residual. No stretch of more than 13 of its bits is also a stretch of PRBS7.
-# Every code would cost one such run, so only the trained code is fitted, and a second code when the
-# fitted pulse moves the training to it.
-PULSE_FIT_SEED = 0x1FF
-PULSE_FIT_FIRST = 8
-PULSE_FIT_ROWS = 96
-PULSE_FIT_STEP = 1e-12
-PULSE_FIT_CODES = 2
+# The whole front end's transient pulse at the trained code checks the linear pulse, clocks off. Pulses of
+# +-0.1 of a symbol keep the CTLE linear, and half their difference drops the supply's wander of the CTLE
+# output. A cursor may differ by 2 % of the main cursor. The CTLE path's own transient at a 2 ps step
+# meets the linear pulse within 0.1 %, but with the clocks off the 28 comparators load the CTLE as they
+# do at clock low, not as the lumped mean of clock low and high, and that moved the main cursor by 1.3 %
+# at ss and the pre-cursor on the rising edge by 0.7 % of the main cursor at tt.
+PULSE_CHECK_LEVEL = 0.1
+PULSE_CHECK_SPAN = 3e-9
+PULSE_CHECK_STEP = "10p"
+PULSE_CHECK_FRACTION = 0.02
+
+# The compression y = y_lin - k y_lin^3 of each code is fitted to a full-swing run of the same blocks, clocks
+# off, on a seeded random sequence, at the instants within COMPRESSION_WINDOW of the code's pulse peak,
+# where the model samples. The model stops where a level lies 10 % past the largest that was fitted. The
+# run goes on 2 ns past the last fitted bit, because the pulse peaks 1.1 ns after its start.
+COMPRESSION_SEED = 5
+COMPRESSION_FIRST = 16
+COMPRESSION_BITS = 160
+COMPRESSION_TAIL = 16
+COMPRESSION_WINDOW = 16e-12
+COMPRESSION_STEP = "5p"
+
+# The trained code's full-swing PRBS9 run with the clocks at the lane's phase checks the model, compression
+# and all, and its residual is printed apart. PRBS9 keeps the lane's agreement on its PRBS7 bits a
+# prediction: no stretch of more than 13 of its bits is also a stretch of PRBS7.
+PRBS9_SEED = 0x1FF
+PRBS9_FIRST = 8
+PRBS9_ROWS = 96
 
 GAIN_CODES = range(8)
+# 2 ns of clocks read the clock delay and the ladder taps within 0.05 mV of a 4 ns run at tt, in
+# 42 against 68 CPU s
+CHARS_SPAN = 2e-9
 CHARACTERISATION_DETECTOR_CODE = 40
 RECORDED_PHASE = ROOT / "benches" / "lane_phase.txt"
 MISMATCH = "circuits/mismatch.sp"
@@ -103,7 +130,7 @@ def prbs7(seed, count):
 
 
 def prbs9(seed, count):
-    """x^9 + x^5 + 1, the stimulus of the pulse fit run."""
+    """x^9 + x^5 + 1, the stimulus of the model's check run."""
     if not isinstance(seed, int) or not 0 < seed <= 0x1FF:
         raise LaneError(f"PRBS9 seed {seed!r} is not a nonzero 9-bit state")
     state, bits = seed, []
@@ -154,18 +181,24 @@ def pattern_of_bit(seed, n, reference=PRBS_SEED):
     raise LaneError(f"PRBS7 state 0x{target:02x} is not on the sequence of 0x{reference:02x}")
 
 
+def named_number(values, path, name, kind):
+    """One value of a named file as kind (int or float); a missing or garbled one fails."""
+    if name not in values:
+        raise LaneError(f"{path}: {name} is missing")
+    try:
+        return kind(values[name])
+    except ValueError:
+        word = "an integer" if kind is int else "a number"
+        raise LaneError(f"{path}: {name} = {values[name]} is not {word}") from None
+
+
 def chosen_state(path):
     """The PRBS state and least-margin combination that the model chose, from its codes.txt."""
     values = read_named(path)
     chosen = {}
     for name, low, high in (("prbs_seed", 1, 0x7F), ("coverage_pattern", 0, PRBS_PERIOD - 1),
                             ("coverage_ripple_ui", 0, RIPPLE_UI - 1), ("coverage_bit", 0, 1 << 20)):
-        if name not in values:
-            raise LaneError(f"{path}: {name} is missing")
-        try:
-            chosen[name] = int(values[name])
-        except ValueError:
-            raise LaneError(f"{path}: {name} = {values[name]} is not an integer") from None
+        chosen[name] = named_number(values, path, name, int)
         if not low <= chosen[name] <= high:
             raise LaneError(f"{path}: {name} = {chosen[name]} lies outside {low}..{high}")
     return chosen
@@ -337,27 +370,72 @@ def transient(stop, max_step, options=SPICE_OPTIONS):
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\nlinearize\n")
 
 
-def pulse_deck(env, gain_code, stop, max_step):
-    return (f"* pulse response, gain code {gain_code}, maximum step {max_step}\n" + includes(env) +
-            bench([1], 0, False, env.get("channel")) + front_end(static_codes(gain_code)) + transient(stop, max_step) +
+def pulse_deck(env, gain_code, stop, max_step, level=1.0):
+    return (f"* pulse response, gain code {gain_code}, symbol level {level:g}, maximum step {max_step}\n" +
+            includes(env) + bench([level], 0, False, env.get("channel")) + front_end(static_codes(gain_code)) +
+            transient(stop, max_step) +
             "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata pulse_raw.txt vdiff\necho DONE\n.endc\n.end\n")
 
 
-def fit_bits(first=PULSE_FIT_FIRST, rows=PULSE_FIT_ROWS, seed=PULSE_FIT_SEED):
+def check_bits(first=PRBS9_FIRST, rows=PRBS9_ROWS, seed=PRBS9_SEED):
     return prbs9(seed, first + rows)
 
 
-def fit_deck(env, gain_code, phase_ps, max_step):
-    bits = fit_bits()
+def prbs9_deck(env, gain_code, phase_ps, max_step):
+    bits = check_bits()
     levels = [1.0 if bit else -1.0 for bit in bits]
-    return (f"* pulse fit run, gain code {gain_code}, full-swing PRBS9 with the clocks at phase {phase_ps:g} ps\n" +
+    return (f"* model check run, gain code {gain_code}, full-swing PRBS9 with the clocks at phase {phase_ps:g} ps\n" +
             includes(env) + bench(levels, phase_ps, True, env.get("channel")) + front_end(static_codes(gain_code)) +
             transient(TX_START + len(bits) * UI, max_step) +
-            "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata pulse_raw.txt vdiff\necho DONE\n.endc\n.end\n")
+            "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata prbs9_raw.txt vdiff\necho DONE\n.endc\n.end\n")
+
+
+def path_deck(env, vdd, title, source, analysis, codes=GAIN_CODES):
+    """Transmitter, channel and the CTLE path of bench_ctle_path on an ideal supply, with analysis(code)
+    run at each of the gain codes in one ngspice process."""
+    lines = [title, f".include {env['header']}", f".include {ROOT / MISMATCH}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / path}" for path in PATH_PARTS]
+    lines += [f".include {path}" for path in channel_part(env.get("channel", CHANNEL))]
+    lines += [f".param mismatch_seed={MISMATCH_SEED}", "vavdd avdd 0 {vdd}", source.rstrip("\n"),
+              "xtx pat txp txn bench_tx", f"xch txp txn padp padn 0 {env.get('channel') or CHANNEL}",
+              "xpath padp padn ctlep ctlen g0 g1 g2 avdd 0 bench_ctle_path"]
+    lines += [f"vg{bit} dg{bit} 0 0\nrg{bit} dg{bit} g{bit} 1k" for bit in range(3)]
+    lines += [f".option {PATH_OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for code in codes:
+        lines += [f"alter vg{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(3)]
+        lines += analysis(code)
+    return "\n".join(lines + ["echo DONE", ".endc", ".end", ""])
+
+
+def pulses_deck(env, vdd):
+    def analysis(code):
+        return [f"ac lin {PULSE_BINS} {PULSE_DF:.6e} {PULSE_BINS * PULSE_DF:.6e}",
+                "let hr = real(v(ctlep) - v(ctlen))", "let hi = imag(v(ctlep) - v(ctlen))",
+                f"wrdata ac_g{code}.txt hr hi", "destroy all"]
+    return path_deck(env, vdd, "* linear pulse responses: ctle output over transmit pattern at every gain code",
+                     "vpat pat 0 dc 0 ac 1", analysis)
+
+
+def compression_bits(seed=COMPRESSION_SEED, count=COMPRESSION_FIRST + COMPRESSION_BITS + COMPRESSION_TAIL):
+    draw = random.Random(seed)
+    return [draw.getrandbits(1) for _ in range(count)]
+
+
+def compression_deck(env, vdd, code, max_step):
+    """One code a deck, so that the codes run side by side."""
+    bits = compression_bits()
+    stop = TX_START + len(bits) * UI
+
+    def analysis(code):
+        return [f"tran 1p {stop:.6e} 0 {max_step}", "linearize", "let vdiff = v(ctlep) - v(ctlen)",
+                f"wrdata compression_g{code}.txt vdiff"]
+    levels = [1.0 if bit else -1.0 for bit in bits]
+    return path_deck(env, vdd, f"* ctle compression: full-swing random sequence at gain code {code}, clocks off",
+                     pwl_source("vpat", "pat", pattern_pwl(levels)), analysis, [code])
 
 
 def chars_deck(env, max_step=MAX_STEP):
-    stop = CLOCK_START + 4e-9
+    stop = CLOCK_START + CHARS_SPAN
     return ("* clock delay and ladder taps\n" + includes(env) + bench([], 0, True, env.get("channel")) +
             front_end(static_codes(3)) + transient(stop, max_step) +
             "let src = v(xclk.source0)\nlet cks = v(xfe.cks0)\n"
@@ -387,8 +465,7 @@ def lane_deck(env, bits, phase_ps, codes, max_step=MAX_STEP):
     levels = [1.0 if bit else -1.0 for bit in bits]
     return ("* ilmora lane, PRBS7 through channel and transistor front end\n" + includes(env) +
             bench(levels, phase_ps, True, env.get("channel")) + front_end(codes) +
-            transient(stop, max_step, SEGMENT_OPTIONS) +
-            "\n".join(lets) + "\n" + f"wrdata lane.dat {' '.join(LANE_COLUMNS)}\necho DONE\n.endc\n.end\n")
+            transient(stop, max_step, SEGMENT_OPTIONS) + "\n".join(lets) + "\n" + f"wrdata lane.dat {' '.join(LANE_COLUMNS)}\necho DONE\n.endc\n.end\n")
 
 
 def first_crossing(times, values, level, after):
@@ -399,126 +476,6 @@ def first_crossing(times, values, level, after):
             fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
             return times[index - 1] + fraction * (times[index] - times[index - 1])
     raise LaneError(f"no rising crossing of {level:g} V after {after:g} s")
-
-
-def interpolate(times, values, t):
-    """Linear interpolation inside a table with increasing times."""
-    low, high = 0, len(times) - 1
-    if not times[0] <= t <= times[high]:
-        raise LaneError(f"{t:.4e} s lies outside the table's {times[0]:.4e} to {times[high]:.4e} s")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= t:
-            low = middle
-        else:
-            high = middle
-    if times[high] == times[low]:
-        return values[low]
-    return values[low] + (values[high] - values[low]) * (t - times[low]) / (times[high] - times[low])
-
-
-def splice_pulse(fine, coarse, at, overlap=PULSE_SPLICE_OVERLAP, limit=PULSE_SPLICE_LIMIT, rms=False):
-    """Fine samples up to at, coarse samples after it; both (times, values) from the same start.
-
-    Fails when the two runs differ by more than limit anywhere over the overlap before the joint,
-    so a coarse tail that has not caught up with the fine run never enters the model. With rms the
-    rms difference over the overlap is held to limit instead, for a fine pulse that scatters.
-    """
-    fine_times, fine_values = fine
-    coarse_times, coarse_values = coarse
-    if fine_times[-1] < at or coarse_times[-1] <= at:
-        raise LaneError(f"the splice at {at:.4e} s lies past the end of a run")
-    differences = [v - interpolate(coarse_times, coarse_values, t)
-                   for t, v in zip(fine_times, fine_values) if at - overlap <= t <= at]
-    if not differences:
-        raise LaneError(f"no fine samples over the overlap before the splice at {at:.4e} s")
-    if rms:
-        worst = (sum(d * d for d in differences) / len(differences)) ** 0.5
-    else:
-        worst = max(abs(d) for d in differences)
-    if worst > limit:
-        raise LaneError(f"fine and coarse pulse runs differ by {worst * 1e3:.3f} mV{' rms' if rms else ''} before "
-                        f"the splice at {at * 1e9:.3f} ns, against {limit * 1e3:.3f} mV")
-    # the two time axes can put one instant a rounding apart on either side of the joint
-    joint = max(t for t in fine_times if t <= at)
-    after = [(t, v) for t, v in zip(coarse_times, coarse_values) if t > at and t > joint + 0.1e-12]
-    times = [t for t in fine_times if t <= at] + [t for t, _ in after]
-    values = [v for t, v in zip(fine_times, fine_values) if t <= at] + [v for _, v in after]
-    return times, values, worst
-
-
-def solve(matrix, vectors):
-    """x with matrix x = v for every v in vectors, by Gauss-Jordan elimination with partial pivoting."""
-    size = len(matrix)
-    rows = [list(map(float, matrix[i])) + [float(v[i]) for v in vectors] for i in range(size)]
-    scale = max((abs(x) for row in matrix for x in row), default=0.0)
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
-        if abs(rows[pivot][column]) <= 1e-12 * scale:
-            raise LaneError("the pulse fit's equations are singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        lead = rows[column][column]
-        rows[column] = [x / lead for x in rows[column]]
-        for r in range(size):
-            if r != column and rows[r][column] != 0.0:
-                factor = rows[r][column]
-                rows[r] = [x - factor * y for x, y in zip(rows[r], rows[column])]
-    return [[rows[i][size + k] for i in range(size)] for k in range(len(vectors))]
-
-
-def fit_pulse(times, values, symbols, first, count, span, known=None, lead=0, step=PULSE_FIT_STEP):
-    """Pulse on [lead*UI, span*UI) fitted by least squares to the response of a symbol stream from TX_START.
-
-    Bit n's level at TX_START + n*UI + tau is taken as c(tau) + sum over j of p(tau + j*UI)*a(n-j), over
-    the bits first .. first+count-1, at every tau on a grid of step within one UI; c takes the offset.
-    known(t), when given, is the pulse outside the fitted span, and its part of each level is taken off
-    first. Returns times, pulse values, the offset c averaged over the UI and the rms misfit over all
-    levels fitted.
-    """
-    fitted = span - lead
-    if lead < 0 or fitted < 1:
-        raise LaneError(f"no cursors to fit from {lead} to {span}")
-    if count < 2 * (fitted + 1):
-        raise LaneError(f"{count} bits are too few to fit {fitted} cursors and an offset")
-    if first < 0 or first + count > len(symbols):
-        raise LaneError(f"bits {first} to {first + count - 1} lie outside the {len(symbols)} sent")
-    if times[-1] < TX_START + (first + count) * UI - step:
-        raise LaneError(f"the fit run ends at {times[-1]:.4e} s, before its last bit")
-    steps = int(round(UI / step))
-    matrix = [[(symbols[n - j] if 0 <= n - j else 0) for j in range(lead, span)] + [1]
-              for n in range(first, first + count)]
-    gram = [[sum(row[a] * row[b] for row in matrix) for b in range(fitted + 1)] for a in range(fitted + 1)]
-    levels = []
-    for k in range(steps):
-        tau = k * step
-        level = []
-        for n in range(first, first + count):
-            y = interpolate(times, values, min(TX_START + n * UI + tau, times[-1]))
-            if known:
-                y -= sum(symbols[n - j] * known(tau + j * UI) for j in range(n + 1) if not lead <= j < span)
-            level.append(y)
-        levels.append(level)
-    projections = [[sum(row[a] * y for row, y in zip(matrix, level)) for a in range(fitted + 1)] for level in levels]
-    solutions = solve(gram, projections)
-
-    misfit = 0.0
-    for level, solution in zip(levels, solutions):
-        for row, y in zip(matrix, level):
-            misfit += (y - sum(a * x for a, x in zip(row, solution))) ** 2
-    pulse = {}
-    for k, solution in enumerate(solutions):
-        for j in range(fitted):
-            pulse[(lead + j) * steps + k] = solution[j]
-    fitted_times = [i * step for i in sorted(pulse)]
-    offset = sum(solution[fitted] for solution in solutions) / steps
-    return fitted_times, [pulse[i] for i in sorted(pulse)], offset, (misfit / (steps * count)) ** 0.5
-
-
-def pulse_baseline(times, values, code):
-    baseline = [v for t, v in zip(times, values) if t < TX_START]
-    if not baseline:
-        raise LaneError(f"pulse_g{code}: no samples before the pulse")
-    return sum(baseline) / len(baseline)
 
 
 def write_deck(path, text):
@@ -573,31 +530,48 @@ def blocks_module():
 
 
 def characterise(env, folder, vdd):
-    """Pulse responses, clock delay and taps here, the blocks through blocks.py, all side by side."""
-    runs = []
+    """Pulses, compression, clock delay and taps here, the blocks through blocks.py, all side by side."""
+    runs = [(folder / "pulses" / "pulses.sp", lambda step: pulses_deck(env, vdd), MAX_STEP, "pulses"),
+            (folder / "chars" / "chars.sp", functools.partial(chars_deck, env), MAX_STEP, "chars")]
     for code in GAIN_CODES:
-        for name, span, step in (("fine", PULSE_FINE_SPAN, PULSE_FINE_STEP), ("coarse", PULSE_SPAN, PULSE_COARSE_STEP)):
-            deck = functools.partial(pulse_deck, env, code, TX_START + span)
-            runs.append((folder / f"pulse_g{code}" / name / "pulse.sp", deck, step, f"pulse_g{code}/{name}"))
-    runs.append((folder / "chars" / "chars.sp", functools.partial(chars_deck, env), MAX_STEP, "chars"))
+        runs.append((folder / f"compression_g{code}" / "compression.sp", functools.partial(compression_deck, env, vdd, code),
+                     COMPRESSION_STEP, f"compression_g{code}"))
     blocks = blocks_module()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs) + 1) as pool:
         block_job = submit(pool, blocks.characterise_blocks, env, folder, vdd, MISMATCH_SEED)
         jobs = [submit(pool, run_deck, *run) for run in runs]
-        seconds = sum(job.result() for job in jobs)
+        seconds = [job.result() for job in jobs]
         try:
             block_seconds = block_job.result()["cpu_seconds"]
         except blocks.BlocksError as error:
             raise LaneError(f"block characterisation: {error}") from None
-    print(f"# pulse and chars decks took {seconds:.1f} CPU s together, the blocks {block_seconds:.1f} CPU s",
-          flush=True)
+    print(f"# pulses {seconds[0]:.1f} CPU s, chars {seconds[1]:.1f} CPU s, compression {sum(seconds[2:]):.1f} CPU s, "
+          f"the blocks {block_seconds:.1f} CPU s", flush=True)
 
+    pulses = {}
     for code in GAIN_CODES:
-        joint = write_pulse(folder, code, folder / f"pulse_g{code}" / "fine", folder / f"pulse_g{code}" / "coarse")
-        print(f"# pulse_g{code}: fine and coarse runs within {joint * 1e3:.3f} mV before the splice", flush=True)
+        frequencies, response = read_response(folder / "pulses" / f"ac_g{code}.txt")
+        times, pulses[code] = linear_pulse(frequencies, response)
+        write_linear_pulse(folder / f"pulse_g{code}.txt", code, times, pulses[code])
+    bits = compression_bits()
+    symbols = [1 if bit else -1 for bit in bits]
+    fits = {}
+    for code in GAIN_CODES:
+        path = folder / f"compression_g{code}" / f"compression_g{code}.txt"
+        check_end(path, TX_START + len(bits) * UI)
+        table = read_table(path, ["vdiff"])
+        fits[code] = fit_compression(table["time"], table["vdiff"], pulses[code], symbols, COMPRESSION_FIRST,
+                                     COMPRESSION_BITS)
+        reach = prbs7_reach(pulses[code])
+        peak = int(np.argmax(pulses[code]))
+        print(f"# pulse_g{code}: linear peak {pulses[code][peak] * 1e3:.2f} mV at {peak * PULSE_STEP * 1e12:.0f} ps; "
+              f"compression k = {fits[code]['k']:.3f} /V^2 up to {fits[code]['y_max'] * 1e3:.1f} mV, where PRBS7 "
+              f"reaches {reach * 1e3:.1f} mV, fit {fits[code]['rms'] * 1e3:.2f} mV rms against "
+              f"{fits[code]['linear_rms'] * 1e3:.2f} mV rms without it", flush=True)
+    write_compression(folder / "compression.txt", fits)
 
-    check_end(folder / "chars" / "chars_raw.txt", CLOCK_START + 4e-9)
+    check_end(folder / "chars" / "chars_raw.txt", CLOCK_START + CHARS_SPAN)
     table = read_table(folder / "chars" / "chars_raw.txt", ["src", "cks"] + [f"t{k}" for k in range(7)])
     times = table["time"]
     after = CLOCK_START + 1e-9
@@ -607,88 +581,239 @@ def characterise(env, folder, vdd):
     return buffered_edge - source_edge, taps
 
 
-def pulse_run(run_folder, stop):
+def read_response(path, bins=PULSE_BINS):
+    """Frequencies and complex response of one code's .ac table, on the grid k * PULSE_DF."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise LaneError(f"{path}: {error.strerror}") from None
+    if lines[0].split() != ["frequency", "hr", "hi"]:
+        raise LaneError(f"{path}: expected columns frequency hr hi, found {lines[0].strip()!r}")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise LaneError(f"{path}: a row is not numbers") from None
+    if rows.ndim != 2 or rows.shape != (bins, 3) or not np.all(np.isfinite(rows)):
+        raise LaneError(f"{path}: expected {bins} finite rows of three columns")
+    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
+
+
+def linear_pulse(frequencies, response, ui=UI, edge=EDGE, step=PULSE_STEP, span=PULSE_SPAN):
+    """Response to the transmit pattern's one-UI pulse of one symbol, on a grid of step from its start.
+
+    The pulse is the trapezoid that pattern_pwl draws, its edges centred on 0 and ui. The response is
+    sampled at k * df, k = 1, 2, ..., and transformed back over a period of 1/df.
+    """
+    df = frequencies[0]
+    if not df > 0 or not np.allclose(frequencies, df * np.arange(1, len(frequencies) + 1), rtol=1e-6, atol=0):
+        raise LaneError("the response is not on an even frequency grid from its first step")
+    count = int(round(1 / (df * step)))
+    if count // 2 + 1 <= len(frequencies) or span >= count * step / 2:
+        raise LaneError(f"a {step * 1e12:g} ps step over {1 / df * 1e9:g} ns cannot hold the response or the span")
+    grid = np.concatenate([[0.0], frequencies])
+    # the coupling capacitors put zero at DC, but they hold their charge over a pulse, so the DC bin
+    # takes the lowest frequency's real part, or the transform would shift the pulse by its area over 1/df
+    spectrum = np.concatenate([[response[0].real], response])
+    pattern = ui * np.sinc(grid * ui) * np.sinc(grid * edge) * np.exp(-1j * np.pi * grid * ui)
+    bins = np.zeros(count // 2 + 1, dtype=complex)
+    bins[:len(grid)] = spectrum * pattern
+    values = np.fft.irfft(bins, count) * count * df
+    points = int(round(span / step)) + 1
+    return np.arange(points) * step, values[:points]
+
+
+def write_linear_pulse(path, code, times, values):
+    lines = [f"# gain code {code}, generated by benches/lane.py from one .ac of channel, termination and CTLE, "
+             "time from the pulse start"]
+    lines += [f"{t:.6e} {v:.6e}" for t, v in zip(times, values)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def superposed(pulse, symbols, step=PULSE_STEP, ui=UI):
+    """Linear level on the pulse's grid of a symbol stream whose first symbol starts at time 0."""
+    per_ui = int(round(ui / step))
+    if abs(per_ui * step - ui) > 1e-6 * ui:
+        raise LaneError(f"a UI of {ui * 1e12:g} ps is not a whole number of {step * 1e12:g} ps steps")
+    pulse = np.asarray(pulse, dtype=float)
+    level = np.zeros(len(symbols) * per_ui + len(pulse))
+    for index, symbol in enumerate(symbols):
+        level[index * per_ui:index * per_ui + len(pulse)] += symbol * pulse
+    return level
+
+
+def prbs7_reach(pulse, window=COMPRESSION_WINDOW, step=PULSE_STEP, ui=UI):
+    """Largest linear level of the repeating PRBS7 within window of the pulse peak."""
+    periods = len(pulse) // (PRBS_PERIOD * int(round(ui / step))) + 2
+    symbols = [1 if bit else -1 for bit in prbs7(PRBS_SEED, periods * PRBS_PERIOD)]
+    level = superposed(pulse, symbols, step, ui)
+    per_ui, peak, half = int(round(ui / step)), int(np.argmax(pulse)), int(round(window / step))
+    indices = [(n * per_ui + peak + shift) for n in range((periods - 1) * PRBS_PERIOD, periods * PRBS_PERIOD)
+               for shift in range(-half, half + 1)]
+    return float(np.max(np.abs(level[indices])))
+
+
+def fit_compression(times, values, pulse, symbols, first, count, window=COMPRESSION_WINDOW, step=PULSE_STEP,
+                    start=TX_START):
+    """k and offset c of y = c + y_lin - k y_lin^3 by least squares over bits first .. first+count-1.
+
+    values(times) is the CTLE output of a symbol stream from start, y_lin the pulse's superposition. The
+    instants lie within window of the pulse peak of each bit. Returns k, c, the largest |y_lin| fitted
+    and the rms misfit, with and without k.
+    """
+    if first < 0 or count < 8 or first + count > len(symbols):
+        raise LaneError(f"bits {first} to {first + count - 1} lie outside the {len(symbols)} sent")
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    per_ui, peak, half = int(round(UI / step)), int(np.argmax(pulse)), int(round(window / step))
+    indices = np.array([n * per_ui + peak + shift for n in range(first, first + count)
+                        for shift in range(-half, half + 1)])
+    instants = start + indices * step
+    if times[0] > instants[0] or times[-1] < instants[-1]:
+        raise LaneError(f"the run from {times[0]:.4e} to {times[-1]:.4e} s misses the fitted instants")
+    linear = superposed(pulse, symbols, step)[indices]
+    measured = np.interp(instants, times, values)
+    matrix = np.column_stack([np.ones_like(linear), -linear ** 3])
+    if np.linalg.matrix_rank(matrix) < 2:
+        raise LaneError("the fitted levels cannot separate an offset from a compression")
+    (offset, k), *_ = np.linalg.lstsq(matrix, measured - linear, rcond=None)
+    misfit = measured - linear - offset + k * linear ** 3
+    plain = measured - linear - np.mean(measured - linear)
+    return {"k": float(k), "offset": float(offset), "y_max": float(np.max(np.abs(linear))),
+            "rms": float(np.sqrt(np.mean(misfit ** 2))), "linear_rms": float(np.sqrt(np.mean(plain ** 2)))}
+
+
+def write_compression(path, fits):
+    lines = ["# generated by benches/lane.py: y = y_lin - k y_lin^3 of each gain code, fitted to a full-swing run "
+             "up to |y_lin| = y_max"]
+    for code in sorted(fits):
+        lines += [f"k_g{code}_per_v2 = {fits[code]['k']:.6g}", f"y_max_g{code}_v = {fits[code]['y_max']:.6g}",
+                  f"fit_rms_g{code}_mv = {fits[code]['rms'] * 1e3:.4f}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_compression(path):
+    """k and y_max of every gain code from compression.txt; a missing or garbled one fails."""
+    values = read_named(path)
+    fits = {}
+    for code in GAIN_CODES:
+        fit = {}
+        for key, name in (("k", f"k_g{code}_per_v2"), ("y_max", f"y_max_g{code}_v")):
+            fit[key] = named_number(values, path, name, float)
+            if not math.isfinite(fit[key]):
+                raise LaneError(f"{path}: {name} is not finite")
+        fits[code] = fit
+    return fits
+
+
+def transient_pulse(run_folder, stop):
     check_end(run_folder / "pulse_raw.txt", stop)
     table = read_table(run_folder / "pulse_raw.txt", ["vdiff"])
-    return table["time"], table["vdiff"]
+    return np.array(table["time"]) - TX_START, np.array(table["vdiff"])
 
 
-def write_pulse(folder, code, fine_folder, coarse_folder):
-    """Splices the two runs of one gain code into pulse_g{code}.txt, baseline removed, time from the pulse start."""
-    fine = pulse_run(fine_folder, TX_START + PULSE_FINE_SPAN)
-    coarse = pulse_run(coarse_folder, TX_START + PULSE_SPAN)
-    fine_offset = pulse_baseline(*fine, code)
-    coarse_offset = pulse_baseline(*coarse, code)
-    if abs(fine_offset - coarse_offset) > PULSE_SPLICE_LIMIT:
-        raise LaneError(f"pulse_g{code}: the fine and coarse runs start {abs(fine_offset - coarse_offset) * 1e3:.3f} mV "
-                        "apart before the pulse")
-    times, values, joint = splice_pulse(fine, coarse, TX_START + PULSE_FINE_SPAN)
-    with open(folder / f"pulse_g{code}.txt", "w") as out:
-        out.write(f"# gain code {code}, baseline {fine_offset * 1e3:.3f} mV removed, time from pulse start\n")
-        out.write(f"# fine run to {PULSE_FINE_SPAN * 1e9:g} ns after the pulse start, coarse run after it, "
-                  f"{joint * 1e3:.3f} mV apart before the joint\n")
-        for t, v in zip(times, values):
-            if t >= TX_START:
-                out.write(f"{t - TX_START:.6e} {v - fine_offset:.6e}\n")
-    return joint
+def pulse_differences(linear, plus, minus, level, tau, span=PULSE_CHECK_SPAN, step=PULSE_STEP):
+    """Cursors j, linear and transient, at tau + j UI over the span.
 
-
-def tail_of(times, values, start, baseline):
-    """p(t) of a run whose pulse starts at start, baseline removed, zero outside the run."""
-    def tail(t):
-        at = start + t
-        return interpolate(times, values, at) - baseline if times[0] <= at <= times[-1] else 0.0
-    return tail
-
-
-def write_fitted_pulse(folder, code, fit_folder, coarse_folder):
-    """Fitted pulse up to PULSE_FINE_SPAN and the coarse run's tail after it into pulse_g{code}.txt.
-
-    The half-swing pulse moves to pulse_g{code}_half.txt. Time runs from the pulse start and the offset
-    is removed. Returns the fit's misfit and offset, the idle line's baseline and the largest difference
-    of fit and coarse run before the joint.
+    The transient pulse is half the difference of the runs of +level and -level, each (times, values)
+    with time from the pulse start, divided by level.
     """
-    span = int(round(PULSE_FINE_SPAN / UI)) + 1
-    bits = fit_bits()
-    coarse = pulse_run(coarse_folder, TX_START + PULSE_SPAN)
-    baseline = pulse_baseline(*coarse, code)
-    fit_times, fit_values = pulse_run(fit_folder, TX_START + len(bits) * UI)
+    if not level > 0:
+        raise LaneError(f"a check level of {level:g} is not positive")
+    (plus_times, plus_values), (minus_times, minus_values) = plus, minus
+    first, last = math.ceil(-tau / UI), math.floor((span - tau) / UI)
+    if last < first or min(plus_times[-1], minus_times[-1]) < tau + last * UI:
+        raise LaneError("the transient pulses do not reach the cursors of the span")
+    grid = np.arange(len(linear)) * step
+    rows = []
+    for j in range(first, last + 1):
+        t = tau + j * UI
+        transient = (np.interp(t, plus_times, plus_values) - np.interp(t, minus_times, minus_values)) / (2 * level)
+        rows.append((j, float(np.interp(t, grid, linear)), float(transient)))
+    return rows
+
+
+def check_pulse(folder, code, tau, runs):
+    """Worst cursor difference of the linear pulse from the transient one; past PULSE_CHECK_FRACTION of the
+    linear main cursor it fails."""
+    stop = TX_START + PULSE_CHECK_SPAN
+    linear = [float(line.split()[1]) for line in (folder / f"pulse_g{code}.txt").read_text().split("\n")
+              if line.strip() and not line.startswith("#")]
+    rows = pulse_differences(linear, transient_pulse(runs[0], stop), transient_pulse(runs[1], stop),
+                             PULSE_CHECK_LEVEL, tau)
+    j, lin, tran = max(rows, key=lambda row: abs(row[1] - row[2]))
+    main = [row for row in rows if row[0] == 0]
+    if not main:
+        raise LaneError(f"the check's span holds no main cursor at tau {tau * 1e12:.1f} ps")
+    limit = PULSE_CHECK_FRACTION * abs(main[0][1])
+    print(f"pulse_check_mv = {abs(lin - tran) * 1e3:.2f}")
+    print(f"# pulse check at gain code {code}: cursor {j} differs most, {lin * 1e3:.2f} mV linear against "
+          f"{tran * 1e3:.2f} mV transient, limit {limit * 1e3:.2f} mV; main cursor {main[0][1] * 1e3:.2f} against "
+          f"{main[0][2] * 1e3:.2f} mV", flush=True)
+    if abs(lin - tran) > limit:
+        raise LaneError(f"the linear pulse of gain code {code} misses the transient one by {abs(lin - tran) * 1e3:.2f} mV "
+                        f"at cursor {j}, against {limit * 1e3:.2f} mV")
+    return abs(lin - tran)
+
+
+def pulse_check_runs(env, folder, code):
+    """The two transient pulses of the check, +-PULSE_CHECK_LEVEL, as (path, deck, step, label) runs."""
+    runs = []
+    for name, level in (("plus", PULSE_CHECK_LEVEL), ("minus", -PULSE_CHECK_LEVEL)):
+        deck = functools.partial(pulse_deck, env, code, TX_START + PULSE_CHECK_SPAN, level=level)
+        runs.append((folder / "pulse_check" / name / "pulse.sp", deck, PULSE_CHECK_STEP, f"pulse_check/{name}"))
+    return runs
+
+
+def prbs9_residual(times, values, pulse, k, tau, first=PRBS9_FIRST, rows=PRBS9_ROWS, step=PULSE_STEP):
+    """Transient level less the model's, c + f(y_lin), at the sampling instants of the PRBS9 run.
+
+    The run ends with its last bit, so the bits sampled after its end are left out, and fewer than half
+    the rows fail. c, the mean difference, takes the CTLE output offset. Returns rms and worst of the
+    residual with and without the compression, c and the bits compared.
+    """
+    bits = check_bits(first, rows)
     symbols = [1 if bit else -1 for bit in bits]
-    times, values, offset, misfit = fit_pulse(fit_times, fit_values, symbols, PULSE_FIT_FIRST, PULSE_FIT_ROWS, span,
-                                              tail_of(*coarse, TX_START, baseline))
-    fitted = ([TX_START + t for t in times], [v + baseline for v in values])
-    # the fitted cursors scatter by about misfit / sqrt(rows), 0.5 mV a point, so their peak
-    # difference from the coarse run over 500 points would fail on the scatter alone
-    try:
-        times, values, joint = splice_pulse(fitted, coarse, TX_START + PULSE_FINE_SPAN, rms=True)
-    except LaneError as error:
-        raise LaneError(f"pulse_g{code}: {error}") from None
-    path = folder / f"pulse_g{code}.txt"
-    if path.exists():
-        path.replace(folder / f"pulse_g{code}_half.txt")
-    with open(path, "w") as out:
-        out.write(f"# gain code {code}, time from pulse start, fitted over bits {PULSE_FIT_FIRST} to "
-                  f"{PULSE_FIT_FIRST + PULSE_FIT_ROWS - 1} of a full-swing PRBS9 run with the clocks running, "
-                  f"offset {offset * 1e3:.3f} mV removed, misfit {misfit * 1e3:.3f} mV rms\n")
-        out.write(f"# half-swing run after {PULSE_FINE_SPAN * 1e9:g} ns, baseline {baseline * 1e3:.3f} mV removed, "
-                  f"{joint * 1e3:.3f} mV rms apart before the joint\n")
-        for t, v in zip(times, values):
-            if t >= TX_START:
-                out.write(f"{t - TX_START:.6e} {v - baseline:.6e}\n")
-    return {"misfit": misfit, "offset": offset, "baseline": baseline, "joint": joint}
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    end = min(first + rows, math.floor((times[-1] - TX_START - tau) / UI + 1e-9) + 1)
+    if end - first < rows / 2 or times[0] > TX_START + first * UI + tau:
+        raise LaneError(f"the PRBS9 run from {times[0]:.4e} to {times[-1]:.4e} s samples fewer than half its "
+                        f"{rows} bits at tau {tau * 1e12:.1f} ps")
+    instants = TX_START + np.arange(first, end) * UI + tau
+    level = superposed(pulse, symbols, step)
+    linear = np.interp(instants - TX_START, np.arange(len(level)) * step, level)
+    measured = np.interp(instants, times, values)
+    figures = {}
+    for name, model in (("compressed", linear - k * linear ** 3), ("linear", linear)):
+        difference = measured - model
+        residual = difference - np.mean(difference)
+        figures[name] = {"rms": float(np.sqrt(np.mean(residual ** 2))), "worst": float(np.max(np.abs(residual))),
+                         "offset": float(np.mean(difference))}
+    figures["bits"] = (first, end - 1)
+    return figures
 
 
-def fit_gain_code(env, folder, phase_ps, code):
-    """Runs the clocked full-swing fit run of one gain code and writes its fitted pulse."""
-    run_folder = folder / f"pulse_g{code}" / "fit"
-    seconds = run_deck(run_folder / "pulse.sp", functools.partial(fit_deck, env, code, phase_ps), MAX_STEP,
-                       f"pulse_g{code}/fit", rank=LANE_RANK)
-    fit = write_fitted_pulse(folder, code, run_folder, folder / f"pulse_g{code}" / "coarse")
-    print(f"# pulse_g{code}: fitted to a full-swing PRBS9 run with the clocks at {phase_ps:g} ps in {seconds:.1f} CPU s, "
-          f"misfit {fit['misfit'] * 1e3:.2f} mV rms, offset {fit['offset'] * 1e3:.2f} mV against "
-          f"{fit['baseline'] * 1e3:.2f} mV on the idle line, {fit['joint'] * 1e3:.3f} mV rms from the coarse run "
-          "before the joint", flush=True)
-    return fit
+def run_checks(runs):
+    """Every check deck side by side; returns their CPU seconds."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = [submit(pool, run_deck, *run) for run in runs]
+        return sum(job.result() for job in jobs)
+
+
+def check_model(folder, code, tau, run_folder):
+    """Residual of the model at the trained code against the full-swing PRBS9 run."""
+    bits = check_bits()
+    check_end(run_folder / "prbs9_raw.txt", TX_START + len(bits) * UI)
+    table = read_table(run_folder / "prbs9_raw.txt", ["vdiff"])
+    pulse = [float(line.split()[1]) for line in (folder / f"pulse_g{code}.txt").read_text().split("\n")
+             if line.strip() and not line.startswith("#")]
+    k = read_compression(folder / "compression.txt")[code]["k"]
+    figures = prbs9_residual(table["time"], table["vdiff"], pulse, k, tau)
+    compressed, linear = figures["compressed"], figures["linear"]
+    print(f"prbs9_residual_mv = {compressed['rms'] * 1e3:.2f}")
+    print(f"# PRBS9 check at gain code {code}, bits {figures['bits'][0]} to {figures['bits'][1]} at tau "
+          f"{tau * 1e12:.1f} ps: {compressed['rms'] * 1e3:.2f} mV rms and {compressed['worst'] * 1e3:.2f} mV worst, "
+          f"{linear['rms'] * 1e3:.2f} mV rms without the compression, offset {compressed['offset'] * 1e3:.2f} mV",
+          flush=True)
+    return figures
 
 
 def write_chars(folder, vdd, rscale, clock_delay, taps, phase_ps=None, gain_code=None,
@@ -771,12 +896,10 @@ def picked_phase(folder):
     return phase
 
 
-def model_stage(folder, corner, stage, phase_move_ps=0.0, fit=None, phase_ps=None):
+def model_stage(folder, corner, stage, phase_move_ps=0.0, phase_ps=None):
     """Trains the model at the recorded phase moved by phase_move_ps, and prints its figures.
 
-    fit(code), when given, replaces the pulse of the trained gain code by its fitted one, and the model
-    trains again, up to PULSE_FIT_CODES codes. Returns the codes and the fit of the code trained last.
-    A phase_ps given takes the place of the recorded phase.
+    Returns the codes and the model's tau in seconds. A phase_ps given takes the place of the recorded phase.
     """
     binary = model_binary()
     recorded = recorded_phase()
@@ -796,25 +919,18 @@ def model_stage(folder, corner, stage, phase_move_ps=0.0, fit=None, phase_ps=Non
     if phase_ps is None:
         phase_ps = moved_phase(recorded, phase_move_ps)
     text = run_model(binary, folder, phase_ps)
-    fits = {}
-    while fit:
-        code = read_codes(folder / "codes.txt")["gain_code"]
-        if code in fits:
-            break
-        if len(fits) == PULSE_FIT_CODES:
-            print(f"# note: training ended on gain code {code} after the pulses of codes "
-                  f"{' '.join(map(str, fits))} were fitted, and code {code} keeps its half-swing pulse")
-            break
-        fits[code] = fit(code)
-        text = run_model(binary, folder, phase_ps)
+    tau = read_figures(text).get("tau_ps")
+    try:
+        tau = float(tau) * 1e-12
+    except (TypeError, ValueError):
+        raise LaneError(f"the model printed tau_ps = {tau}") from None
 
     # the lane prints figures of the same names, so there the model's lines become comments
     if stage == "model":
         sys.stdout.write(text)
     else:
         sys.stdout.write("".join(f"# model: {line}\n" for line in text.split("\n") if line.strip()))
-    codes = read_codes(folder / "codes.txt")
-    return codes, fits.get(codes["gain_code"])
+    return read_codes(folder / "codes.txt"), tau
 
 
 def trained_codes(codes):
@@ -1035,16 +1151,15 @@ def main():
     if own_phase is not None:
         phase_ps = own_phase
 
-    # model
+    # model, then the transient pulse at its trained code
+    codes, tau = model_stage(folder, corner, args.stage, args.phase_move_ps, own_phase)
+    code = codes["gain_code"]
+    rank = LANE_RANK if args.stage == "lane" else None
+    checks = [(path, deck, step, label, rank) for path, deck, step, label in pulse_check_runs(env, folder, code)]
     if args.stage == "model":
-        model_stage(folder, corner, args.stage, args.phase_move_ps, phase_ps=own_phase)
+        run_checks(checks)
+        check_pulse(folder, code, tau, [path.parent for path, *_ in checks])
         return 0
-    fit = functools.partial(fit_gain_code, env, folder, phase_ps)
-    codes, fitted = model_stage(folder, corner, args.stage, args.phase_move_ps, fit, own_phase)
-    if fitted:
-        print(f"fit_residual_mv = {fitted['misfit'] * 1e3:.2f}")
-    else:
-        print(f"# note: gain code {codes['gain_code']} runs its half-swing pulse, so no fit residual is printed")
     trained_codes(codes)
     if args.dfe:
         dfe_selects_first_step(codes)
@@ -1060,7 +1175,16 @@ def main():
     print(f"# PRBS state 0x{chosen['prbs_seed']:02x}: stream bit {carrier} carries the model's least-margin "
           f"combination, PRBS7 bit {chosen['coverage_pattern']} at ripple phase {chosen['coverage_ripple_ui']} UI",
           flush=True)
-    seconds, simulated = run_segments(env, folder, plan, phase_ps, codes, chars)
+    # the model's checks run beside the segments, which do not wait for them
+    prbs9_folder = folder / "prbs9"
+    checks.append((prbs9_folder / "prbs9.sp", functools.partial(prbs9_deck, env, code, phase_ps), MAX_STEP,
+                   "prbs9", LANE_RANK))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        checked = submit(pool, run_checks, checks)
+        seconds, simulated = run_segments(env, folder, plan, phase_ps, codes, chars)
+        checked.result()
+    check_pulse(folder, code, tau, [path.parent for path, *_ in checks[:2]])
+    check_model(folder, code, tau, prbs9_folder)
     write_segments(folder, plan)
     tables = [read_table(folder / f"segment{segment['index']}" / "lane.dat", [f"cks{s}" for s in range(SLICES)])
               for segment in plan]

@@ -23,6 +23,20 @@ def say(text):
         print(text, flush=True)
 
 
+def signoff_env(error=SimulationError):
+    """Kit header and netlist, run folder and supply of a bench that signoff started."""
+    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST")}
+    if not env["header"] or not env["netlist"] or "SIGNOFF_VDD" not in os.environ:
+        raise error("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set; run through signoff sim or signoff run")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise error(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']} is not a number") from None
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder.mkdir(parents=True, exist_ok=True)
+    return env, folder, vdd
+
+
 def slot_count():
     return int(os.environ.get("ILMORA_SLOTS", str(len(os.sched_getaffinity(0)))))
 

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 import blocks
-from ngspice_jobs import SimulationError, say, submit
+from ngspice_jobs import SimulationError, say, signoff_env, submit
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = [1, 2]
@@ -169,11 +169,7 @@ def summarise(seeds):
 
 
 def main():
-    env = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST")}
-    if not env["header"] or not env["netlist"]:
-        raise OffsetError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run through signoff sim or signoff run")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    env, folder, vdd = signoff_env(OffsetError)
     rscale = float(os.environ.get("SIGNOFF_RSCALE", "1"))
 
     # the seeds run side by side, and one that fails does not stop the other, so one run shows every failure

@@ -611,23 +611,28 @@ Link model
 
 The model is a bit-by-bit link simulator around the Verilated ``rx_logic``. Every parameter comes
 from ngspice runs that the same bench makes at the same corner and mismatch seed. The channel and
-CTLE enter as one pulse response per gain code, from a lone half-swing pulse with the clocks off,
-and the ``model`` bench trains on these alone. The ``lane`` bench then fits the trained code's
-pulse by least squares to a clocked, full-swing run of 104 PRBS9 bits (x^9 + x^5 + 1 from all ones)
-at the lane's phase, because the CTLE's compression and the comparators' kickback change h1 and h2
-by several mV, and the logic trains again on the fitted pulse. A second code is fitted if the
-training moves to it. No stretch of more than 13 bits of the fit's stimulus is also a stretch of
-PRBS7, so the lane's agreement on its PRBS7 bits is a prediction and not a residual of the fit.
-The fit's own residual is printed apart as ``fit_residual_mv``. The fit run holds every trim and
-the CTLE offset code at zero, and the offset that it fits is removed from the pulse.
+CTLE enter as one linear pulse response per gain code followed by that code's compression at full
+swing, so every code is modelled alike. The pulses come from one ``.ac`` run of transmitter,
+channel, termination, CTLE, bias loop and ladder, with the 28 comparators' signal pins lumped on
+the CTLE outputs at the measured pin load, transformed to the response to one UI of the transmit
+pattern. A transient of the whole front end at the trained code, clocks off and with pulses of
+±0.1 of a symbol, checks them, and no cursor may differ by more than 2 % of the main cursor
+(``pulse_check_mv``). Each code's compression y = y_lin − k·y_lin³ is fitted to a full-swing run of
+the same blocks on a seeded random sequence at the instants near the pulse peak, and the model
+stops where a level lies more than 10 % past the largest that was fitted. The ``lane`` bench runs
+the trained code on a clocked, full-swing sequence of 104 PRBS9 bits (x^9 + x^5 + 1 from all ones)
+at the lane's phase beside its segments, and prints the model's residual there as
+``prbs9_residual_mv``. No stretch of more than 13 bits of PRBS9 is also a stretch of PRBS7, so the
+lane's agreement on its PRBS7 bits is a prediction.
 
 Each comparator's trips (mission, and calibration at codes 0 and ±16) are found by a servo that
 moves its input by halving steps against its latched decisions, and a trip lies between the nearest
 inputs decided 0 and 1. The comparators of a slice are tripped together in one deck with their own
 clock buffer, so each sees the clock edge that its real neighbours give it (10 to 90 % in 25.7 ps
 on slice 0, which also clocks the detector comparator, and about 23 ps on the other slices at tt).
-The thresholds at ±15 and ±80 mV of common-mode difference come from a second deck a slice, which
-starts with its own mission trip, in the ``lane`` and ``model`` characterisation only. The trim
+The thresholds at ±15 and ±80 mV of common-mode difference come from one more deck on slice 0,
+which starts with its own mission trip, in the ``lane`` and ``model`` characterisation only, and
+each level's row stands for that level in every slice. The trim
 steps of comparator 3 come from a deck of their own, and the ``offset`` bench's trained decks take
 each trained trip alone. The solver holds a short step from 15 ps before to 200 ps after each
 rising source edge and from 240 to 340 ps after it, and takes up to 20 ps between.

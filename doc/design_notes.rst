@@ -1287,3 +1287,53 @@ Detector search windows
    commit ad83493, and read 1.863 mV of error over seven droops against 1.86 mV (schematic, run
    on a machine shared with one other bench). The time within a step and the windows are
    unit-tested at known instants.
+
+Every gain code modelled alike
+   The model trained on sixteen transient half-swing pulses a corner, and the ``lane`` bench then
+   fitted the trained code's pulse to its full-swing PRBS9 run and trained again. A fitted code
+   then had a smaller h0 than its unfitted neighbours, so training could move to a code that was
+   never fitted, and at ff the ``model`` bench trained code 6 and the ``lane`` code 7. The pulses
+   now come from one ``.ac`` run of the CTLE path at every code and each code has its own fitted
+   compression, so both benches train the same code. The CTLE path's decks run on ngspice's
+   default solver, because KLU did not find the operating point at gain code 5 at tt. The
+   compression decks run 16 bits past the last fitted instant, since the first ss run with 8 ended
+   before the last pulse peaks. At tt the fitted k fell from 5.22 to 3.84 /V² over codes 0 to 7
+   (ss 4.60 to 3.59, ff 9.29 to 5.50), and the fits left 2.5 to 3.8 mV rms against 6.9 to 22.5 mV
+   without a compression.
+
+   With the new pulses the ``model`` bench trained gain codes 3, 2 and 7 at tt, ss and ff, with
+   least margins of 111.29, 111.31 and 98.65 mV and a pulse check of 1.02, 1.78 and 0.81 mV. The
+   ``lane`` bench at tt made no error in 384 bits with 107.01 mV on transistors against 111.26 mV in
+   the model (3.97 %, 2.12 % before), and 3.80 mV rms of residual on the PRBS9 check (15.55 mV
+   without the compression). At ff it trained code 7, made no error in 384 bits, and read 87.66 mV
+   against 98.61 mV (12.49 %, 8.3 % in the run of commit ad83493 at code 6 in the model). These are
+   ``signoff sim`` runs of the working tree on a shared machine, schematic. The pulse check can't
+   meet 0.5 mV, because with the clocks off the comparators load the CTLE as at clock low, not as
+   the lumped mean of low and high. That moved the main cursor by 1.3 % at ss, so the check allows
+   2 % of the main cursor, well below the tens of mV that a factor of 2 or a shift of one UI give.
+
+   On the stub channel (``make lane-dfe`` at tt, schematic, working tree of this cut) training
+   chose gain code 5 with DFE codes 0 and 1, and 192 of the 384 counted bits were decided on the
+   ±50 mV comparators with no error. The least margin was 84.15 mV on transistors against 93.67 mV
+   in the model (11.32 %), 91.09 against 93.67 mV on the outer comparators' bits (2.84 %), and the
+   PRBS9 check left 4.94 mV rms (20.87 mV without the compression). The earlier run of commit
+   29c8fe1 read 2.96 % after fitting codes 5 and 4, so the agreement is now a prediction that
+   misses by more, inside the 20 % row.
+
+Segment step and the chars deck
+   Solver trials on tt segment decks of the lane (scratch copies of the decks, schematic, one
+   setting at a time against a rerun of the unchanged deck) found that about 90 % of a segment's
+   CPU is device evaluation, which follows the Newton iteration count, and that about 1 000 clock
+   and pattern corners set most time points. A larger tolerance (reltol 2e-3) saved 1.7 %, trtol
+   and itl4 nothing, the startup corners 0.5 %, and gear cost 3 % more and moved the CTLE output by
+   up to 1.17 mV. The step limit moves the cost: 6, 7, 8 and 9 ps took 9.0, 15.4, 19.8 and 22.8 %
+   fewer iterations than 5 ps, with the CTLE output at the sampling instants within 0.22, 0.28,
+   0.54 and 0.78 mV. No data comparator changed a decision in any trial, but an outer comparator
+   whose input sat on its threshold flipped once at 6, 8 and 9 ps, and at 7 ps in one of three
+   segments. With a 7 ps limit the ss lane made no error in 384 bits (104.27 mV, model 111.27 mV,
+   1 836 CPU s, segments 290 to 308 CPU s), but at ff segment 1 stopped on "timestep too small" at
+   9.825 ns on a channel node and ran again at 2 ps, which costs more than the limit saves
+   (``signoff sim`` of the ``lane`` bench at ss and ff, working tree of this cut, schematic). The
+   segments stay at 5 ps.
+   The chars deck runs 2 ns of clocks instead of 4 ns: the clock delay stayed at 28.459 ps and the
+   ladder taps moved by 0.043 mV at most at tt, in 42 against 68 CPU s.

@@ -636,11 +636,15 @@ second flow. No requirement was eased.
        (fitted at 6, then at 7), so the model rows and the transistor rows stand on different
        codes.
      - major
-     - Every gain code is to be modelled alike (linear pulses and a measured full-swing
-       compression), and the PRBS9 run becomes a check of the model at the trained code instead
-       of a patch. Open, listed in the pending list as ``model_every_gain_code``.
-     - None yet. The plan asks for a recorded lane run on a channel with a reflection
-       (``make lane-dfe``) with the model within 20 %.
+     - Every gain code is modelled alike, as its linear pulse from one ``.ac`` run followed by
+       its own compression fitted to a full-swing run of the CTLE path. A transient pulse of the
+       whole front end at the trained code checks the linear pulses within 2 % of the main
+       cursor, and the PRBS9 run only checks the model at the trained code (``prbs9_residual_mv``).
+     - ``make lane-dfe`` on the stub channel at tt: gain code 5, DFE codes 0 and 1, no error in 384
+       bits, 84.15 mV on transistors against 93.67 mV in the model (11.32 %), PRBS9 residual
+       4.94 mV rms (schematic, working tree of this cut, 2 472 CPU s). ``model_margin_error_pct``
+       at every corner in CI, and unit tests of the transform, the compression fit and its
+       reader.
    * - R-34
      - A trial of the stock flow on the present ``rx_logic`` (slang front end, ``CORNERS = slow
        fast``, NUM_CORES 4) routed with zero DRC violations in 19 minutes and 3 385 CPU s

@@ -87,6 +87,7 @@ struct Blocks {
     CtleModel ctle;
     std::optional<DetectorModel> detector;
     std::vector<Cursors> cursors;
+    std::vector<Compression> compression;
     double vdd;
     double short_leak = 0;
     double slice_noise = 0;

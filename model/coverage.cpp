@@ -77,8 +77,9 @@ Combination combination_margin(const CoverageInputs& inputs, const SupplyRipple&
     int k = selected_comparator(inputs.dfe_sum, inputs.dfe_diff, bit_at(-1), bit_at(-2));
     result.comparator = levels_per_slice * slice + k;
 
-    double isi = periodic_level(inputs.cursors, pattern);
-    double slope = periodic_level(inputs.slopes, pattern);
+    double linear = periodic_level(inputs.cursors, pattern);
+    double isi = inputs.compression.output(linear);
+    double slope = inputs.compression.slope(linear) * periodic_level(inputs.slopes, pattern);
     result.gain_term = (state.gain_ratio - 1) * isi;
     result.delay_term = state.gain_ratio * state.delay_shift * slope;
     result.cm_error = inputs.common_mode.error(result.comparator, state.cm_difference);

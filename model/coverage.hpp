@@ -20,6 +20,7 @@ Cursors slope_cursors(const Pulse& pulse, double tau, double ui, double step = 1
 struct CoverageInputs {
     Cursors cursors;
     Cursors slopes;
+    Compression compression;
     double ctle_offset;
     Thresholds ladder;
     std::array<double, slice_comparators> residual;

@@ -53,6 +53,7 @@ Blocks detector_blocks(const std::string& folder, double& clock_delay)
             cursors.value.push_back(value * mv * scale);
         blocks.cursors.push_back(cursors);
     }
+    blocks.compression.assign(gain_codes, linear_ctle);
     blocks.slice_noise = slice_noise;
     blocks.detector_noise = detector_noise;
     return blocks;

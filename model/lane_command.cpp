@@ -242,6 +242,7 @@ struct LaneContext {
     LaneCodes codes;
     Blocks blocks;
     Cursors cursors;
+    Compression compression;
     double phase;
     double tau;
     Cursors slopes;
@@ -355,10 +356,11 @@ SegmentResult run_segment(const LaneContext& context, const Segment& segment)
         double threshold = columns.wave(*columns.taps[k]).at(t) - columns.wave(*columns.taps[6 - k]).at(t);
         uint8_t bit = sent[static_cast<std::size_t>(n)];
         double margin = offset_margin(bit, y, threshold, offset);
-        double model_y = model_offset + received_level(context.cursors, symbols, n);
+        double linear = received_level(context.cursors, symbols, n);
+        double model_y = model_offset + context.compression.output(linear);
         result.bits.push_back({n, bit, decision(n), y, threshold, offset, margin, model_y, t});
         BitRecord& record = result.bits.back();
-        record.model_slope = received_level(context.slopes, symbols, n);
+        record.model_slope = context.compression.slope(linear) * received_level(context.slopes, symbols, n);
         record.residual = residual;
         record.comparator = c;
     }
@@ -403,6 +405,8 @@ LaneResult run_lane(const std::string& folder)
     Pulse pulse = read_pulse(shared + "/pulse_g" + std::to_string(context.codes.gain_code) + ".txt");
     context.cursors = cursors_of(pulse, context.tau, context.settings.timing.ui);
     context.slopes = slope_cursors(pulse, context.tau, context.settings.timing.ui);
+    context.compression = read_compression(shared + "/compression.txt", gain_codes)
+                              .at(static_cast<std::size_t>(context.codes.gain_code));
     context.ripple = read_ripple_model(shared);
     context.common_mode = read_comparator_common_mode(shared + "/comparator_cm.txt");
     if (chars.has("phase_ps") && chars.get("phase_ps") != model.get("phase_ps"))
@@ -521,7 +525,7 @@ void report_lane(const LaneResult& result, std::ostream& out)
     std::snprintf(line, sizeof line, "# least hold after a capturing edge %.1f ps\n", result.hold_window / picosecond);
     out << line;
     out << "# margins subtract each selected comparator's residual offset for its trim in codes.txt\n";
-    std::snprintf(line, sizeof line, "# y error of the superposed pulses and CTLE offset alone, without the supply: "
+    std::snprintf(line, sizeof line, "# y error of the compressed superposed pulses and CTLE offset alone, without the supply: "
                   "%.2f mV rms, %.2f mV worst\n", result.pulse_error_rms / millivolt, result.pulse_error_worst / millivolt);
     out << line;
 }
@@ -531,7 +535,7 @@ void write_lane_bits(const std::string& folder, const LaneResult& result)
     std::ofstream bits(folder + "/lane_bits.txt");
     std::ofstream levels(folder + "/lane_levels.txt");
     bits << "# index sent decided y_mv t_sel_mv margin_mv sample_ps level model_margin_mv\n";
-    levels << "# index y_mv model_y_mv offset_mv, model_y from the superposed pulses and CTLE offset alone\n";
+    levels << "# index y_mv model_y_mv offset_mv, model_y from the compressed superposed pulses and CTLE offset alone\n";
     char line[200];
     for (const auto& bit : result.bits) {
         std::snprintf(line, sizeof line, "%ld %d %d %.3f %.3f %.3f %.3f %d %.3f\n", bit.index, bit.sent, bit.decided,

@@ -45,6 +45,44 @@ int gain_code_nearest(const std::vector<Pulse>& pulses, double target)
     return best;
 }
 
+static void require_reach(const Compression& compression, double linear)
+{
+    if (!(std::fabs(linear) <= compression_reach * compression.y_max))
+        throw InputError("a linear CTLE level of " + std::to_string(linear / millivolt) +
+                         " mV lies outside the compression's fitted reach of " +
+                         std::to_string(compression_reach * compression.y_max / millivolt) + " mV");
+}
+
+double Compression::output(double linear) const
+{
+    require_reach(*this, linear);
+    return linear - k * linear * linear * linear;
+}
+
+double Compression::slope(double linear) const
+{
+    require_reach(*this, linear);
+    return 1 - 3 * k * linear * linear;
+}
+
+std::vector<Compression> read_compression(const std::string& path, int codes)
+{
+    NamedValues named = read_named_values(path);
+    std::vector<Compression> compression;
+    for (int g = 0; g < codes; ++g) {
+        std::string code = std::to_string(g);
+        Compression fitted{named.get("k_g" + code + "_per_v2"), named.get("y_max_g" + code + "_v")};
+        if (!(fitted.y_max > 0))
+            throw InputError(path + ": y_max_g" + code + "_v must be positive");
+        // past the turning point of the cubic the output would fall as the input rises
+        if (fitted.k > 0 && 3 * fitted.k * std::pow(compression_reach * fitted.y_max, 2) >= 1)
+            throw InputError(path + ": gain code " + code + " compresses so hard that the output turns back "
+                             "inside its reach");
+        compression.push_back(fitted);
+    }
+    return compression;
+}
+
 static double wrap(double x, double period)
 {
     double wrapped = x - period * std::floor(x / period);

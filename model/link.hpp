@@ -31,6 +31,25 @@ Peak pulse_peak(const Pulse& pulse);
 
 int gain_code_nearest(const std::vector<Pulse>& pulses, double target);
 
+// CTLE output at one gain code against the superposed linear pulses, y = y_lin - k y_lin^3, fitted
+// up to |y_lin| = y_max by a full-swing run. The model stops rather than extrapolate past
+// compression_reach times that level.
+struct Compression {
+    double k = 0;
+    double y_max = 0;
+
+    double output(double linear) const;
+    double slope(double linear) const;
+};
+
+constexpr double compression_reach = 1.1;
+
+// no compression up to 1 V, for links written in code
+constexpr Compression linear_ctle{0, 1.0};
+
+// k_g{g}_per_v2 and y_max_g{g}_v of every gain code
+std::vector<Compression> read_compression(const std::string& path, int codes);
+
 struct ClockTiming {
     double tx_start;
     double clock_start;

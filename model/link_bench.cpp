@@ -75,13 +75,16 @@ void LinkBench::run_until_sent()
         step();
 }
 
-// y(n) = CTLE offset + sum over j of c_j a(n - j) at the gain code in force, and the output
-// short passes only short_leak of the data
+// y(n) = CTLE offset + f(sum over j of c_j a(n - j)) at the gain code in force, f its compression,
+// and the output short passes only short_leak of the data, linearly
 double LinkBench::level(long n, const LogicOutputs& codes)
 {
     const Cursors* cursors = nullptr;
-    if (!blocks.cursors.empty())
+    if (!blocks.cursors.empty()) {
+        if (blocks.compression.size() != blocks.cursors.size())
+            throw InputError("the pulse responses need a compression for every gain code");
         cursors = &blocks.cursors[static_cast<std::size_t>(codes.gain_code)];
+    }
     send_through(n - (cursors ? cursors->first : 0), codes.idle_request);
 
     double isi = 0;
@@ -95,8 +98,11 @@ double LinkBench::level(long n, const LogicOutputs& codes)
         throw InputError("the transmitter sends data, but no pulse responses were read");
     }
 
+    linear_level = isi;
     if (codes.cal_input)
         return blocks.ctle.shorted_offset + blocks.short_leak * isi;
+    if (cursors)
+        isi = blocks.compression[static_cast<std::size_t>(codes.gain_code)].output(isi);
     return blocks.ctle.output_offset(codes.gain_code, codes.ctle_offset) + isi;
 }
 
@@ -133,7 +139,10 @@ void LinkBench::step()
         RippleState state = ripple_state(n);
         if (ripple_on && !codes.cal_input) {
             double offset = blocks.ctle.output_offset(codes.gain_code, codes.ctle_offset);
-            y = offset + state.gain_ratio * (y - offset + state.delay_shift * slope_level(n));
+            double slope = slope_level(n);
+            if (slope != 0)
+                slope *= blocks.compression[static_cast<std::size_t>(codes.gain_code)].slope(linear_level);
+            y = offset + state.gain_ratio * (y - offset + state.delay_shift * slope);
         }
         level_of_symbol.push_back(y);
         for (int k = 0; k < levels_per_slice; ++k) {

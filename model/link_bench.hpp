@@ -102,6 +102,7 @@ private:
     LogicDriver driver;
     std::vector<int8_t> sent;
     std::vector<double> level_of_symbol;
+    double linear_level = 0;
     std::deque<int> queued;
     unsigned prbs_state;
     std::mt19937_64 random;

@@ -74,6 +74,7 @@ Blocks synthetic_blocks(const Channel& channel)
     blocks.detector = DetectorModel{0.5, 0.270, 0.002};
     for (int g = 0; g < 8; ++g)
         blocks.cursors.push_back(channel_cursors(channel, g));
+    blocks.compression.assign(8, linear_ctle);
     blocks.slice_noise = 0.5 * mv;
     blocks.detector_noise = 1.0 * mv;
     return blocks;

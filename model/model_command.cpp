@@ -43,6 +43,7 @@ CoverageInputs coverage_inputs(const Blocks& blocks, const ModelResult& result, 
     CoverageInputs inputs{};
     inputs.cursors = cursors_of(pulse, result.tau + shift, settings.timing.ui);
     inputs.slopes = slope_cursors(pulse, result.tau + shift, settings.timing.ui);
+    inputs.compression = blocks.compression.at(static_cast<std::size_t>(result.codes.gain_code));
     inputs.ctle_offset = blocks.ctle.output_offset(result.codes.gain_code, result.codes.ctle_offset);
     inputs.ladder = blocks.ladder;
     for (int c = 0; c < slice_comparators; ++c)
@@ -115,6 +116,7 @@ ModelResult run_model(const std::string& folder, const ModelOptions& options)
     LinkSettings settings = read_link_settings(read_named_values(folder + "/chars.txt"));
     Blocks blocks = read_blocks(folder, settings, {true, true, true});
     std::vector<Pulse> pulses = read_pulses(folder);
+    blocks.compression = read_compression(folder + "/compression.txt", gain_codes);
 
     // the phase is fixed before training, at the peak of the pulse nearest the target data level
     ModelResult result{};

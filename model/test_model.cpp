@@ -352,6 +352,22 @@ void test_inputs()
 
     check(read_pulse(case_file("pulse_good.txt")).value.size() == 3, "pulse read");
     check_fails([] { read_pulse(case_file("pulse_garbled.txt")); }, "garbled pulse fails");
+    std::vector<Compression> compression = read_compression(case_file("compression_good.txt"), 8);
+    check(compression.size() == 8 && compression[2].k == 2 && compression[0].k == 0 &&
+              std::fabs(compression[6].y_max - 0.16) < 1e-12,
+          "compression read for every gain code");
+    check_near(compression[2].output(0.1), 0.098, 1e-12, "compression output at 100 mV, k = 2 /V^2");
+    check_near(compression[2].output(-0.1), -0.098, 1e-12, "compression is odd");
+    check_near(compression[2].slope(0.1), 0.94, 1e-12, "compression slope at 100 mV");
+    check_near(compression[1].output(1.1 * 0.11), 0.121 - 0.121 * 0.121 * 0.121, 1e-12,
+               "compression holds at 1.1 times its fitted reach");
+    check_fails([&] { compression[1].output(1.1 * 0.11 + 1e-6); }, "compression past 1.1 times its reach fails");
+    check_fails([] { read_compression(case_file("compression_garbled.txt"), 8); }, "garbled compression fails");
+    check_fails([] { read_compression(case_file("compression_missing.txt"), 8); },
+                "compression without one code's reach fails");
+    check_fails([] { read_compression(case_file("compression_turning.txt"), 8); },
+                "compression that turns back inside its reach fails");
+    check_fails([] { read_compression(case_file("compression_absent.txt"), 8); }, "absent compression file fails");
 }
 
 
@@ -484,6 +500,7 @@ void test_bench_levels()
     blocks.ctle = read_ctle(case_folder("model_ctle_good"), true);
     for (int g = 0; g < 8; ++g)
         blocks.cursors.push_back(Cursors{-1, {-0.005, 0.1 + 0.01 * g, 0.03, 0.01}});
+    blocks.compression.assign(8, linear_ctle);
 
     // the settle step drives no calibration switch, so y is the offset and the queued symbols' ISI
     LinkBench bench(blocks, 0x45);
@@ -499,6 +516,30 @@ void test_bench_levels()
                             received_level(blocks.cursors[codes.gain_code], symbols, n)) < 1e-12;
     check(follows, "bench level is the CTLE offset plus the queued symbols' ISI");
     check(bench.ui() == 8, "bench counts four UI a cycle from the reset");
+
+    // 5 /V^2 of compression takes 5 y^3 off the ISI of each code, and nothing off the offset
+    Blocks compressed = blocks;
+    compressed.compression.assign(8, Compression{5.0, 0.2});
+    LinkBench squeezed(compressed, 0x45);
+    squeezed.queue(symbols);
+    for (int cycle = 0; cycle < 2; ++cycle)
+        squeezed.step();
+    bool compresses = squeezed.levels().size() == 8;
+    for (long n = 0; n < 8 && compresses; ++n) {
+        double isi = received_level(blocks.cursors[codes.gain_code], symbols, n);
+        compresses = std::fabs(squeezed.levels()[static_cast<std::size_t>(n)] - offset - (isi - 5.0 * isi * isi * isi)) < 1e-12;
+    }
+    check(compresses, "bench level compresses the ISI at the code in force");
+    Blocks short_of_codes = blocks;
+    short_of_codes.compression.resize(7);
+    LinkBench uncompressed(short_of_codes, 0x45);
+    uncompressed.queue(symbols);
+    check_fails([&] { uncompressed.step(); }, "pulse responses without a compression for every code fail");
+    Blocks narrow = blocks;
+    narrow.compression.assign(8, Compression{0, 0.1});
+    LinkBench beyond(narrow, 0x45);
+    beyond.queue({1, 1, 1, 1});
+    check_fails([&] { beyond.step(); }, "a level past 1.1 times the compression's fitted reach fails");
 
     // idle symbols without pulse responses are allowed, data is not
     Blocks without_pulses = blocks;
@@ -606,6 +647,14 @@ void write_synthetic_ripple(const std::string& folder, const SyntheticSupply& su
     noise << synthetic_noise;
 }
 
+void write_compression(const std::string& folder, double k, double y_max = 0.5)
+{
+    std::ofstream compression(folder + "/compression.txt");
+    for (int code = 0; code < 8; ++code)
+        compression << "k_g" << code << "_per_v2 = " << k << "\ny_max_g" << code << "_v = " << y_max << "\nfit_rms_g"
+                    << code << "_mv = 0.1\n";
+}
+
 void write_synthetic_folder(const std::string& folder, long counted_bits, double offset_scale = 1,
                             double common_offset = 0, double ctle_offset = 2e-3)
 {
@@ -637,6 +686,7 @@ void write_synthetic_folder(const std::string& folder, long counted_bits, double
     std::ofstream detector(folder + "/detector.txt");
     detector << "divider_ratio = 0.5\ntap0_v = 0.27\ntap_step_v = 0.002\n";
     write_synthetic_ripple(folder, synthetic_supply);
+    write_compression(folder, 0);
 }
 
 unsigned long whole_word_bits(long first, long last)
@@ -884,6 +934,7 @@ CoverageInputs flat_inputs()
     CoverageInputs inputs{};
     inputs.cursors = Cursors{0, {0.100}};
     inputs.slopes = Cursors{0, {0.002 / 1e-12}};
+    inputs.compression = linear_ctle;
     inputs.ctle_offset = 0;
     inputs.ladder = ladder_thresholds({0.375, 0.400, 0.425, 0.450, 0.475, 0.500, 0.525});
     inputs.residual.fill(0.0);
@@ -944,6 +995,19 @@ void test_coverage()
     check(high.comparator == 7 * slice_of_bit(30, inputs.timing, inputs.phase, inputs.tau) + 3 &&
               low.comparator == high.comparator,
           "zero DFE codes select the zero-threshold comparator of the bit's slice");
+
+    // 4 /V^2 takes 4 mV off the 100 mV level and 12 % off its slope, before the gain ripple
+    CoverageInputs squeezed = inputs;
+    squeezed.compression = Compression{4.0, 0.1};
+    Combination squeezed_high = combination_margin(squeezed, supply, one, 30, phases);
+    Combination squeezed_low = combination_margin(squeezed, supply, zero, 30, phases);
+    double squeezed_y = gain * (0.096 + delay * 0.88 * 0.002 / 1e-12);
+    check_near(squeezed_high.margin, squeezed_y - cm_error, 2e-6, "margin of a one on a compressed level");
+    check_near(squeezed_low.margin, squeezed_y + cm_error, 2e-6, "margin of a zero on a compressed level");
+    check_near(squeezed_high.slope, gain * 0.88 * 0.002 / 1e-12, 1, "slope of a compressed level");
+    squeezed.compression = Compression{0, 0.09};
+    check_fails([&] { combination_margin(squeezed, supply, one, 30, phases); },
+                "a level past the compression's reach fails in the sweep");
 
     Combination least = least_margin(all);
     bool least_found = true;
@@ -1190,6 +1254,13 @@ void test_model_end_to_end()
                      "model with the common mode 90 mV under t3 fails");
     write_synthetic_ripple(folder, rippled);
 
+    write_compression(folder, 0, 0.01);
+    check_fails_with([&] { run_model(folder, {}); }, "compression's fitted reach",
+                     "model with levels past the compression's reach fails");
+    std::filesystem::remove(folder + "/compression.txt");
+    check_fails([&] { run_model(folder, {}); }, "model without compression.txt fails");
+    write_compression(folder, 0);
+
     std::filesystem::remove(folder + "/detector.txt");
     check_fails([&] { run_model(folder, {}); }, "model without detector.txt fails");
     std::filesystem::remove(folder + "/pulse_g7.txt");
@@ -1391,6 +1462,20 @@ void test_lane_end_to_end()
     long latency = lane.latency.front();
     check(lane.checker.bits == whole_word_bits(48 + latency, 175 + latency) && lane.checker.errors == 0,
           "lane checker counts the whole words of the counted bits without errors");
+
+    // the model's level of every bit compresses at the trained code, the transistor level does not
+    write_compression(folder, 1.0, 0.3);
+    LaneResult squeezed = run_lane(folder);
+    bool compressed = squeezed.bits.size() == lane.bits.size();
+    for (std::size_t i = 0; i < lane.bits.size() && compressed; ++i) {
+        double linear = lane.bits[i].model_y, y = squeezed.bits[i].model_y;
+        compressed = std::fabs(y - (linear - linear * linear * linear)) < 1e-9 &&
+                     squeezed.bits[i].y == lane.bits[i].y;
+    }
+    check(compressed, "lane model levels compressed by 1 /V^2 at the trained code");
+    check(squeezed.model_margin < lane.model_margin - 0.1e-3 && squeezed.margin.value == lane.margin.value,
+          "compression lowers the model margin and leaves the transistor margin");
+    write_compression(folder, 0);
 
     // a common offset of +3 mV on every comparator moves the least margin by at most 3 mV
     double plain = lane.margin.value;

@@ -54,10 +54,10 @@ def _():
         expect_raises(lane.prbs9, seed, 5)
 
 
-@case("fit stimulus is not the lane's PRBS7")
+@case("check stimulus is not the lane's PRBS7")
 def _():
-    bits = lane.fit_bits()
-    expect(bits == lane.prbs9(0x1FF, lane.PULSE_FIT_FIRST + lane.PULSE_FIT_ROWS), "PRBS9 from all ones")
+    bits = lane.check_bits()
+    expect(bits == lane.prbs9(0x1FF, lane.PRBS9_FIRST + lane.PRBS9_ROWS), "PRBS9 from all ones")
     expect(len(bits) == 104 and 40 < sum(bits) < 64, f"104 bits, near balanced: {sum(bits)} ones")
     stream = lane.prbs7(0x7F, 127 + len(bits))
     expect(all(stream[k:k + len(bits)] != bits for k in range(127)), "no PRBS7 window equals the stimulus")
@@ -67,12 +67,21 @@ def _():
         while end < len(bits) and bits[end] == bits[end - 6] ^ bits[end - 7]:
             end += 1
         longest = max(longest, min(end, len(bits)) - start)
-    span = int(round(lane.PULSE_FINE_SPAN / lane.UI)) + 1
+    span = int(round(lane.PULSE_CHECK_SPAN / lane.UI)) + 1
     expect(longest == 13 and longest < span, f"longest stretch that PRBS7 also sends: {longest} bits")
-    # a PRBS7 stimulus, as the fit had before, fails the same check
+    # a PRBS7 stimulus fails the same check
     old = lane.prbs7(0x7F, len(bits))
     expect(any(stream[k:k + len(old)] == old for k in range(127)), "the check sees a PRBS7 stimulus")
-    expect_raises(lane.fit_bits, 8, 96, 0)
+    expect_raises(lane.check_bits, 8, 96, 0)
+
+    # the compression's random sequence is neither
+    random_bits = lane.compression_bits()
+    expect(random_bits == lane.compression_bits() and len(random_bits) == 192, "the same 192 bits every run")
+    expect(all(stream[k:k + 24] != random_bits[i:i + 24] for k in range(127) for i in range(0, 160, 8)),
+           "no 24 bits of PRBS7 in the random sequence")
+    nine = lane.prbs9(0x1FF, 511 + 24)
+    expect(all(nine[k:k + 24] != random_bits[i:i + 24] for k in range(511) for i in range(0, 160, 8)),
+           "no 24 bits of the check's PRBS9 in it")
 
 
 @case("failed training stops the lane with its error as the figure")
@@ -96,20 +105,19 @@ def _():
         script.chmod(0o755)
         phase = folder / "phase.txt"
         phase.write_text("123\n")
-        fitted = []
         saved = lane.model_binary, lane.RECORDED_PHASE
         lane.model_binary = lambda: script
         lane.recorded_phase.__defaults__ = (phase,)
         try:
             with contextlib.redirect_stdout(io.StringIO()) as printed:
-                codes, fit = lane.model_stage(folder, "ss", "lane", 0.0, lambda code: fitted.append(code) or {})
+                codes, tau = lane.model_stage(folder, "ss", "lane", 0.0)
                 expect_raises(lane.trained_codes, codes)
         finally:
             lane.model_binary = saved[0]
             lane.recorded_phase.__defaults__ = (saved[1],)
         lines = printed.getvalue().split("\n")
         expect("# model: h0_gain5_mv = 97.00" in lines and "train_error = 14" in lines, "model lines, then the figure")
-        expect(fitted == [5], f"the trained code fitted once: {fitted}")
+        expect(abs(tau - 1095.9e-12) < 1e-18, f"the model's tau in seconds: {tau}")
 
 
 @case("cpu seconds count the runs waited for")
@@ -302,42 +310,6 @@ def _():
         expect_raises(lane.read_codes, Path(folder) / "missing.txt")
 
 
-@case("pulse splice")
-def _():
-    fine = ([n * 1e-12 for n in range(3001)], [0.1 * (n % 7) for n in range(3001)])
-    coarse = ([n * 10e-12 for n in range(801)], [0.1 * (n * 10 % 7) + 0.0002 for n in range(801)])
-    coarse_flat = ([n * 10e-12 for n in range(801)], [0.05] * 801)
-    fine_flat = ([n * 1e-12 for n in range(3001)], [0.0502] * 3001)
-    times, values, joint = lane.splice_pulse(fine_flat, coarse_flat, 3e-9, 0.5e-9, 0.5e-3)
-    expect(abs(joint - 0.2e-3) < 1e-9, f"0.2 mV apart: {joint}")
-    expect(times[3000] == 3e-9 and values[3000] == 0.0502, "fine up to and at the joint")
-    expect(abs(times[3001] - 3.01e-9) < 1e-18 and values[3001] == 0.05, "coarse after the joint")
-    expect(len(times) == 3001 + 500 and all(b > a for a, b in zip(times, times[1:])), "one increasing time axis")
-    expect_raises(lane.splice_pulse, fine_flat, ([t for t in coarse_flat[0]], [0.0496] * 801), 3e-9, 0.5e-9, 0.5e-3)
-    expect_raises(lane.splice_pulse, fine_flat, coarse_flat, 3.5e-9, 0.5e-9, 0.5e-3)
-    expect_raises(lane.splice_pulse, fine, coarse, 3e-9, 0.5e-9, 0.5e-3)
-    below = ([n * 1e-12 if n != 3000 else math.nextafter(3e-9, 0.0) for n in range(3101)], [0.05] * 3101)
-    above = ([n * 10e-12 if n != 300 else math.nextafter(3e-9, 1.0) for n in range(801)], [0.05] * 801)
-    times, _, _ = lane.splice_pulse(below, above, 3e-9, 0.5e-9, 0.5e-3)
-    expect(all(b - a > 0.5e-12 for a, b in zip(times, times[1:])), "one instant a rounding apart kept once")
-    scattered = ([n * 1e-12 for n in range(3101)], [0.05 + (0.0008 if n % 100 == 0 else 0.0) for n in range(3101)])
-    expect_raises(lane.splice_pulse, scattered, coarse_flat, 3e-9, 0.5e-9, 0.5e-3)
-    _, _, rms = lane.splice_pulse(scattered, coarse_flat, 3e-9, 0.5e-9, 0.5e-3, True)
-    expect(abs(rms - 0.0008 * (6 / 501) ** 0.5) < 1e-9, f"rms over the overlap: {rms}")
-    offset = ([n * 1e-12 for n in range(3101)], [0.0506] * 3101)
-    expect_raises(lane.splice_pulse, offset, coarse_flat, 3e-9, 0.5e-9, 0.5e-3, True)
-    expect(abs(lane.pulse_baseline([0, 1e-10, 2e-10, 4e-10], [0.01, 0.03, 0.02, 0.5], 3) - 0.02) < 1e-12,
-           "baseline over the samples before the pulse")
-    expect_raises(lane.pulse_baseline, [4e-10, 5e-10], [0.0, 0.0], 3)
-
-
-@case("interpolation inside a table")
-def _():
-    expect(abs(lane.interpolate([0.0, 1.0, 3.0], [0.0, 2.0, 0.0], 2.0) - 1.0) < 1e-12, "falling segment")
-    expect(abs(lane.interpolate([0.0, 1.0, 3.0], [0.0, 2.0, 0.0], 0.25) - 0.5) < 1e-12, "rising segment")
-    expect_raises(lane.interpolate, [0.0, 1.0], [0.0, 1.0], 1.5)
-
-
 @case("segments file for one lane comparison")
 def _():
     with tempfile.TemporaryDirectory() as folder:
@@ -460,92 +432,220 @@ def _():
         expect_raises(lane.chosen_state, Path(folder) / "missing.txt")
 
 
-def synthetic_run(pulse, symbols, offset, step=1e-12):
-    """Differential level of a symbol stream from TX_START through pulse(t), on a grid of step."""
-    times = [n * step for n in range(int(round((lane.TX_START + len(symbols) * lane.UI) / step)) + 1)]
-    values = []
-    for t in times:
-        level = offset
-        for k, a in enumerate(symbols):
-            level += a * pulse(t - lane.TX_START - k * lane.UI)
-        values.append(level)
-    return times, values
+def rc_pulse(t, tau, ui=lane.UI, edge=lane.EDGE):
+    """The transmit pattern's trapezoid of one UI through a first-order RC of time constant tau."""
+    def ramp(x):
+        return (x - tau * (1 - math.exp(-x / tau))) / edge if x > 0 else 0.0
+    return ramp(t + edge / 2) - ramp(t - edge / 2) - ramp(t - ui + edge / 2) + ramp(t - ui - edge / 2)
 
 
-def test_pulse(t):
-    # 60 mV peak at 400 ps, a negative post-cursor near 650 ps, then a slow 2 mV tail from 0.8 to 2 ns
-    return (0.060 * max(0.0, 1 - abs(t - 400e-12) / 150e-12) - 0.010 * max(0.0, 1 - abs(t - 650e-12) / 100e-12) +
-            0.002 * max(0.0, 1 - abs(t - 1.4e-9) / 0.6e-9))
+def rc_response(corner, bins=lane.PULSE_BINS, df=lane.PULSE_DF):
+    frequencies = lane.np.arange(1, bins + 1) * df
+    return frequencies, 1 / (1 + 1j * frequencies / corner)
 
 
-@case("pulse fit from a full-swing PRBS run")
+@case("linear pulse of a first-order RC")
 def _():
-    symbols = [1 if bit else -1 for bit in lane.prbs7(0x7F, 40)]
-    times, values = synthetic_run(test_pulse, symbols, 0.006)
-    fitted = lane.fit_pulse(times, values, symbols, 4, 36, 16, lambda t: test_pulse(t) if t >= 2e-9 else 0.0)
-    pulse_times, pulse, offset, misfit = fitted
-    expect(len(pulse_times) == 16 * 125 and abs(pulse_times[-1] - (2e-9 - 1e-12)) < 1e-18, "16 UI on a 1 ps grid")
-    worst = max(abs(v - test_pulse(t)) for t, v in zip(pulse_times, pulse))
-    expect(worst < 1e-9, f"pulse recovered within 1 nV, {worst:.3e} V off")
-    expect(abs(pulse[400] - 0.060) < 1e-9 and abs(pulse[650] + 0.010) < 1e-9, "peak and post-cursor with sign")
-    expect(abs(offset - 0.006) < 1e-9 and misfit < 1e-9, f"offset {offset} taken out, misfit {misfit}")
+    corner = 4e9
+    tau = 1 / (2 * math.pi * corner)
+    times, values = lane.linear_pulse(*rc_response(corner))
+    expect(len(times) == 8001 and abs(times[-1] - 8e-9) < 1e-18, "8 ns on a 1 ps grid")
+    expected = [rc_pulse(t, tau) for t in times[:2000]]
+    worst = max(abs(v - e) for v, e in zip(values[:2000], expected))
+    expect(worst < 1e-3, f"within 1 mV of the analytic pulse, {worst * 1e3:.3f} mV off")
+    peak = int(lane.np.argmax(values))
+    expect(abs(values[peak] - max(expected)) < 1e-3 and abs(peak - expected.index(max(expected))) <= 1,
+           "peak and its instant")
+    # the tolerance sees a factor of 2 and a pulse one UI late
+    doubled = max(abs(2 * v - e) for v, e in zip(values[:2000], expected))
+    late = max(abs(v - rc_pulse(t - lane.UI, tau)) for t, v in zip(times[:2000], values[:2000]))
+    expect(doubled > 0.3 and late > 0.3, f"a factor of 2 ({doubled:.3f} V) and a UI ({late:.3f} V) show")
+    expect(max(abs(v) for v in values[4000:]) < 1e-3, "settled long after the pulse")
 
-    # the symbols of the other sign give the pulse of the other sign
-    flipped = lane.fit_pulse(times, values, [-a for a in symbols], 4, 36, 16,
-                             lambda t: -test_pulse(t) if t >= 2e-9 else 0.0)[1]
-    expect(abs(flipped[400] + 0.060) < 1e-9, "sign follows the symbols")
-
-    # the slow tail left out of the fit shows in the misfit and the cursors
-    _, short, _, short_misfit = lane.fit_pulse(times, values, symbols, 4, 36, 8)
-    expect(short_misfit > 1e-4 and abs(short[400] - 0.060) > 1e-5, "a tail beyond the span left unmodelled shows")
+    # a delay of 200 ps moves the pulse by 200 steps, the pattern's edges still centred on 0 and a UI
+    frequencies, response = rc_response(corner)
+    _, delayed = lane.linear_pulse(frequencies, response * lane.np.exp(-2j * math.pi * frequencies * 200e-12))
+    expect(max(abs(a - b) for a, b in zip(delayed[200:2200], values[:2000])) < 1e-6, "a delay moves it whole")
 
 
-@case("fitted pulse file of a gain code")
+@case("linear pulse refuses an uneven grid and a span it cannot hold")
 def _():
-    def write_run(path, times, values):
-        path.mkdir(parents=True)
-        (path / "pulse_raw.txt").write_text("time vdiff\n" + "".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(times, values)))
+    frequencies, response = rc_response(4e9)
+    uneven = frequencies.copy()
+    uneven[10] += 1e6
+    expect_raises(lane.linear_pulse, uneven, response)
+    expect_raises(lane.linear_pulse, frequencies, response, lane.UI, lane.EDGE, 1e-12, 70e-9)
+    expect_raises(lane.linear_pulse, frequencies, response, lane.UI, lane.EDGE, 10e-12)
+
+
+@case(".ac table read and refused")
+def _():
+    with tempfile.TemporaryDirectory() as name:
+        path = Path(name) / "ac_g3.txt"
+        good = "frequency hr hi\n" + "".join(f"{k * 1e6:.6e} {0.1 * k:.6e} {-0.01 * k:.6e}\n" for k in range(1, 5))
+        path.write_text(good)
+        frequencies, response = lane.read_response(path, 4)
+        expect(list(frequencies) == [1e6, 2e6, 3e6, 4e6] and abs(response[1] - (0.2 - 0.02j)) < 1e-12,
+               "frequencies and complex response")
+        for text in (good.replace("hi", "im"), good.replace("3.000000e-01", "3.0x"), good + "5e6 0.5 0\n",
+                     good.replace("-4.000000e-02", "nan")):
+            path.write_text(text)
+            expect_raises(lane.read_response, path, 4)
+        expect_raises(lane.read_response, Path(name) / "missing.txt", 4)
+
+
+@case("symbols superposed on the pulse grid")
+def _():
+    level = lane.superposed([1.0, 2.0, 3.0], [1, -1], 1e-12, 2e-12)
+    expect(list(level) == [1.0, 2.0, 2.0, -2.0, -3.0, 0.0, 0.0], f"two symbols two steps apart: {list(level)}")
+    expect_raises(lane.superposed, [1.0], [1], 1e-12, 2.5e-12)
+
+
+def synthetic_pulse():
+    # 130 mV peak at 400 ps, 25 mV of first post-cursor and a negative second one, on a 1 ps grid
+    times = lane.np.arange(3001) * 1e-12
+    values = (0.130 * lane.np.maximum(0, 1 - abs(times - 400e-12) / 160e-12) +
+              0.025 * lane.np.maximum(0, 1 - abs(times - 525e-12) / 100e-12) -
+              0.010 * lane.np.maximum(0, 1 - abs(times - 700e-12) / 100e-12))
+    return values
+
+
+def compressed_run(pulse, symbols, k, offset, start=lane.TX_START, step=1e-12):
+    linear = lane.superposed(pulse, symbols, step)
+    times = start + lane.np.arange(len(linear)) * step
+    return lane.np.concatenate([[0.0], times]), lane.np.concatenate([[offset], offset + linear - k * linear ** 3])
+
+
+@case("compression fitted to a full-swing run")
+def _():
+    pulse = synthetic_pulse()
+    symbols = [1 if bit else -1 for bit in lane.compression_bits()]
+    times, values = compressed_run(pulse, symbols, 3.0, 0.004)
+    fit = lane.fit_compression(times, values, pulse, symbols, 16, 160)
+    expect(abs(fit["k"] - 3.0) < 1e-6 and abs(fit["offset"] - 0.004) < 1e-9, f"k and offset recovered: {fit}")
+    expect(fit["rms"] < 1e-9 and fit["linear_rms"] > 1e-3, f"misfit {fit['rms']}, {fit['linear_rms']} without k")
+    expect(abs(fit["y_max"] - lane.prbs7_reach(pulse)) < 5e-3, f"largest level fitted {fit['y_max']}")
+
+    # symbols of the wrong sign, or a pulse of twice the size, fit badly
+    swapped = lane.fit_compression(times, values, pulse, [-a for a in symbols], 16, 160)
+    doubled = lane.fit_compression(times, values, 2 * pulse, symbols, 16, 160)
+    expect(swapped["rms"] > 0.05 and doubled["rms"] > 0.01, f"misfits {swapped['rms']} and {doubled['rms']}")
+    expect_raises(lane.fit_compression, times, values, pulse, symbols, 16, 200)
+    expect_raises(lane.fit_compression, times[:20000], values[:20000], pulse, symbols, 16, 160)
+    expect_raises(lane.fit_compression, times, values, pulse, symbols, 16, 4)
+
+
+@case("compression file written, read and refused")
+def _():
+    fits = {code: {"k": 0.5 * code, "y_max": 0.1 + 0.01 * code, "rms": 1e-4} for code in lane.GAIN_CODES}
+    with tempfile.TemporaryDirectory() as name:
+        path = Path(name) / "compression.txt"
+        lane.write_compression(path, fits)
+        text = path.read_text()
+        expect(text.startswith("# generated by benches/lane.py") and "fit_rms_g7_mv = 0.1000\n" in text,
+               "generated, with each code's misfit")
+        read = lane.read_compression(path)
+        expect(read[6] == {"k": 3.0, "y_max": 0.16} and len(read) == 8, f"every code read back: {read[6]}")
+        for broken in (text.replace("k_g5_per_v2 = 2.5", "k_g5_per_v2 = 2.5x"), text.replace("y_max_g7_v = 0.17\n", ""),
+                       text.replace("k_g0_per_v2 = 0", "k_g0_per_v2 = inf"), text + "garbled\n"):
+            path.write_text(broken)
+            expect_raises(lane.read_compression, path)
+        expect_raises(lane.read_compression, Path(name) / "missing.txt")
+
+
+@case("reach of the PRBS7 levels")
+def _():
+    pulse = synthetic_pulse()
+    reach = lane.prbs7_reach(pulse)
+    # PRBS7 sends every pattern of the pulse's five cursors, so the reach is the sum of their sizes
+    best = max(sum(abs(pulse[400 + shift + 125 * j]) for j in range(-3, 20) if 0 <= 400 + shift + 125 * j < len(pulse))
+               for shift in range(-16, 17))
+    expect(abs(reach - best) < 1e-12 and abs(best - 0.2194) < 1e-3, f"sum of the cursors' sizes {best}: {reach}")
+    expect(abs(lane.prbs7_reach(2 * pulse) - 2 * reach) < 1e-12, "twice the pulse, twice the reach")
+
+
+def write_raw(folder, times, values, name="pulse_raw.txt"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text("time vdiff\n" + "".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(times, values)))
+
+
+@case("transient pulse check against the linear pulse")
+def _():
+    pulse = synthetic_pulse()
+    times = lane.np.arange(4000) * 1e-12
+    linear = lane.np.concatenate([pulse, lane.np.zeros(5001)])
+    wander = 0.003 * lane.np.sin(times / 0.7e-9)
+    level = lane.PULSE_CHECK_LEVEL
+    rows = lane.pulse_differences(linear, (times, wander + level * linear[:4000]),
+                                  (times, wander - level * linear[:4000]), level, 400e-12)
+    expect([row[0] for row in rows] == list(range(-3, 21)), f"cursors -3 to 20: {[row[0] for row in rows]}")
+    expect(all(abs(a - b) < 1e-12 for _, a, b in rows) and abs(rows[3][2] - 0.130) < 1e-12,
+           "the supply's wander drops out of the half difference")
+    expect_raises(lane.pulse_differences, linear, (times, linear[:4000]), (times, -linear[:4000]), 0, 400e-12)
+    expect_raises(lane.pulse_differences, linear, (times[:2000], linear[:2000]), (times, -linear[:4000]), level, 400e-12)
 
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
-        symbols = [1 if bit else -1 for bit in lane.fit_bits()]
-        times, values = synthetic_run(test_pulse, symbols, 0.005, 5e-12)
-        write_run(folder / "fit", times, values)
-        coarse_times = [n * 40e-12 for n in range(int(round((lane.TX_START + lane.PULSE_SPAN) / 40e-12)) + 1)]
-        write_run(folder / "coarse", coarse_times, [0.006 + test_pulse(t - lane.TX_START) for t in coarse_times])
-        (folder / "pulse_g3.txt").write_text("half-swing pulse\n")
+        lane.write_linear_pulse(folder / "pulse_g3.txt", 3, lane.np.arange(8001) * 1e-12, linear[:8001])
+        deck_times = lane.TX_START + times
+        runs = [folder / "plus", folder / "minus"]
+        write_raw(runs[1], deck_times, 0.002 - level * linear[:4000])
 
-        fit = lane.write_fitted_pulse(folder, 3, folder / "fit", folder / "coarse")
-        expect(abs(fit["offset"] - 0.005) < 1e-4 and abs(fit["baseline"] - 0.006) < 1e-9, f"offsets {fit}")
-        expect((folder / "pulse_g3_half.txt").read_text() == "half-swing pulse\n", "half-swing pulse kept")
-        rows = [line.split() for line in (folder / "pulse_g3.txt").read_text().split("\n")
-                if line.strip() and not line.startswith("#")]
-        pulse = {round(float(t) * 1e12): float(v) for t, v in rows}
-        expect(abs(pulse[400] - 0.060) < 2e-4 and abs(pulse[650] + 0.010) < 2e-4, "peak and post-cursor from the fit")
-        expect(abs(pulse[1400] - 0.002) < 2e-4 and max(pulse) >= 7999, "tail from the coarse run after the joint")
+        def at_cursor(j):
+            return abs(times - (400e-12 + j * lane.UI)) < 30e-12
 
-        write_run(folder / "short", times[:2000], values[:2000])
-        expect_raises(lane.write_fitted_pulse, folder, 3, folder / "short", folder / "coarse")
+        # the worst of two cursors in either order; 2 % of the 130 mV main cursor is 2.6 mV
+        for first, second, worst_cursor in ((2.0e-3, 1.0e-3, 2), (1.0e-3, 2.0e-3, 5)):
+            write_raw(runs[0], deck_times, 0.002 + level * (linear[:4000] + first * at_cursor(2) + second * at_cursor(5)))
+            with contextlib.redirect_stdout(io.StringIO()) as printed:
+                worst = lane.check_pulse(folder, 3, 400e-12, runs)
+            expect(abs(worst - 1.0e-3) < 1e-9 and f"cursor {worst_cursor} differs most" in printed.getvalue(),
+                   f"half of the plus run's 2 mV at cursor {worst_cursor}: {worst}")
+            expect("pulse_check_mv = 1.00\n" in printed.getvalue() and "limit 2.60 mV" in printed.getvalue(),
+                   printed.getvalue())
+        write_raw(runs[0], deck_times, 0.002 + level * (linear[:4000] + 5.4e-3 * at_cursor(2)))
+        with contextlib.redirect_stdout(io.StringIO()):
+            expect_raises(lane.check_pulse, folder, 3, 400e-12, runs)
+        write_raw(runs[0], deck_times[:1000], level * linear[:1000])
+        expect_raises(lane.check_pulse, folder, 3, 400e-12, runs)
 
 
-@case("pulse fit refuses what it cannot fit")
+@case("PRBS9 run checks the compressed model")
 def _():
-    symbols = [1 if bit else -1 for bit in lane.prbs7(0x7F, 40)]
-    times, values = synthetic_run(test_pulse, symbols, 0.0)
-    expect_raises(lane.fit_pulse, times, values, symbols, 4, 20, 16)
-    expect_raises(lane.fit_pulse, times, values, symbols, 4, 40, 8)
-    expect_raises(lane.fit_pulse, times[:3000], values[:3000], symbols, 4, 36, 8)
-    expect_raises(lane.fit_pulse, times, values, [1] * 40, 4, 36, 8)
-    expect_raises(lane.solve, [[1.0, 2.0], [2.0, 4.0]], [[1.0, 2.0]])
-    expect(lane.solve([[2.0, 1.0], [1.0, 3.0]], [[3.0, 5.0], [1.0, -2.0]]) == [[0.8, 1.4], [1.0, -1.0]],
-           "two right-hand sides")
+    pulse = synthetic_pulse()
+    symbols = [1 if bit else -1 for bit in lane.check_bits()]
+    times, values = compressed_run(pulse, symbols, 2.0, -0.003)
+    figures = lane.prbs9_residual(times, values, pulse, 2.0, 400e-12)
+    compressed, linear = figures["compressed"], figures["linear"]
+    expect(compressed["rms"] < 1e-9 and abs(compressed["offset"] + 0.003) < 1e-9, f"model exact: {compressed}")
+    expect(figures["bits"] == (8, 103), f"every bit sampled inside the run: {figures['bits']}")
+    expect(linear["rms"] > 1e-3 and linear["worst"] >= linear["rms"], f"the compression shows: {linear}")
+    late = lane.prbs9_residual(*compressed_run(pulse, symbols, 2.0, -0.003, lane.TX_START + lane.UI), pulse, 2.0,
+                               400e-12)
+    expect(late["compressed"]["rms"] > 0.02, f"a run one UI late is far off: {late['compressed']}")
+    # at a tau of 1.1 ns the last bits are sampled after the run's end
+    ended = lane.np.asarray(times) <= lane.TX_START + 104 * lane.UI
+    short = lane.prbs9_residual(times[ended], values[ended], pulse, 2.0, 1100e-12)
+    expect(short["bits"] == (8, 95) and short["compressed"]["rms"] < 1e-9, f"bits inside the run: {short['bits']}")
+    expect_raises(lane.prbs9_residual, times[:6000], values[:6000], pulse, 2.0, 400e-12)
 
 
-@case("tail of a run")
+@case("decks of the CTLE path at every gain code")
 def _():
-    tail = lane.tail_of([0.0, 1e-9, 2e-9], [0.010, 0.030, 0.010], 0.5e-9, 0.010)
-    expect(abs(tail(0.5e-9) - 0.020) < 1e-12 and abs(tail(1e-9) - 0.010) < 1e-12, "baseline removed, time shifted")
-    expect(tail(2e-9) == 0.0 and tail(-0.6e-9) == 0.0, "zero outside the run")
+    env = {"header": "header.spice", "netlist": "cells.spice", "channel": "bench_channel_stub"}
+    deck = lane.pulses_deck(env, 0.7)
+    expect(deck.count("\nac lin 10240 7.812500e+06 8.000000e+10\n") == 8, "one .ac a code")
+    expect("alter vg0 dc = 0.7\nalter vg1 dc = 0\nalter vg2 dc = 0.7\nac lin" in deck, "code 5 on the tie sources")
+    expect("wrdata ac_g7.txt hr hi" in deck and "bench_ctle_path.sp\n" in deck and "bench_loads.sp\n" in deck,
+           "tables, path and load constants")
+    expect("xch txp txn padp padn 0 bench_channel_stub\n" in deck and "vpat pat 0 dc 0 ac 1\n" in deck,
+           "channel of the option and the pattern's source")
+    compression = lane.compression_deck(env, 0.7, 6, "5p")
+    expect(compression.count("\ntran 1p 2.430000e-08 0 5p\n") == 1, "one transient to the last bit")
+    expect("alter vg0 dc = 0\nalter vg1 dc = 0.7\nalter vg2 dc = 0.7\ntran" in compression, "code 6 alone")
+    expect("wrdata compression_g6.txt vdiff" in compression and "vpat pat 0 pwl(" in compression, "table and pattern")
+    check = lane.pulse_deck(env, 3, 3.3e-9, "10p", level=-0.1)
+    expect("3.093750e-10 -0.1 4.156250e-10 -0.1" in check, "a pulse of -0.1 of a symbol")
 
 
 @case("phase moved from the recorded one")

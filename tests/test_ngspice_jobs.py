@@ -206,4 +206,35 @@ def _(root):
     expect(after == 1 and ngspice_jobs.slot_rank.get() == 0, "the rank stays in the context that set it")
 
 
+@case("a bench's header, netlist, folder and supply come from signoff, and a missing or garbled one fails")
+def _():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR")
+    saved = {name: os.environ.get(name) for name in names}
+
+    class BenchError(Exception):
+        pass
+    try:
+        with tempfile.TemporaryDirectory() as scratch:
+            good = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "0.665",
+                    "SIGNOFF_DIR": str(Path(scratch) / "run")}
+            os.environ.update(good)
+            env, folder, vdd = ngspice_jobs.signoff_env(BenchError)
+            expect(env == {"header": "h.spice", "netlist": "n.spice"} and vdd == 0.665, f"read {env} {vdd}")
+            expect(folder == Path(scratch) / "run" and folder.is_dir(), f"run folder {folder}")
+            for name, value in (("SIGNOFF_HEADER", None), ("SIGNOFF_NETLIST", ""), ("SIGNOFF_VDD", None),
+                                ("SIGNOFF_VDD", "0.7V")):
+                os.environ.update(good)
+                if value is None:
+                    del os.environ[name]
+                else:
+                    os.environ[name] = value
+                expect_raises(BenchError, ngspice_jobs.signoff_env, BenchError)
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+
 finish("ngspice jobs")

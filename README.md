@@ -101,10 +101,10 @@ sets each figure beside its 1x value from the run above.
 The margin of a bit is d·(y − T_sel) less the residual offset of the comparator that the DFE
 selected and its threshold change at the bit's common-mode difference, with y the differential
 CTLE output at the sampling instant. The sampling phase is 123 ps at every corner, picked at tt
-from the model's pulse response. In the `lane` bench the trained code's pulse is fitted to a
-clocked full-swing PRBS9 run, which the lane does not count, so the agreement on the PRBS7 bits is
-a prediction rather than the fit's residual, which is printed apart. The DFE codes train to zero
-at tt and ss, and the sum code to 1 at ff.
+from the model's pulse response. Every gain code is modelled alike, as its linear pulse followed
+by the CTLE's compression at full swing, so the model's agreement with the transistors on the
+PRBS7 bits is a prediction. The PRBS9 run of the `lane` bench only checks the model, and its
+residual is printed apart.
 
 Each command bench prints its own `cpu_seconds` (its ngspice runs and its own CPU) and
 `shared_cpu_seconds`, the runs that it took from an identical run of another bench of the same tree
@@ -174,9 +174,18 @@ model carries the supply ripple, each comparator's threshold against common-mode
 comparator and CTLE noise and a stated jitter. It sweeps all 4 064 combinations of PRBS7 pattern
 and ripple phase, and the lane's PRBS7 starts where its counted bits hold the least-margin one.
 Its error-rate estimate takes a stated budget of the terms that it does not model off every
-margin and prints m/σ beside the rate. In the `lane` bench the trained gain code's pulse is
-fitted to a clocked full-swing PRBS9 run, which the lane never counts, so the model's agreement
-on the lane's PRBS7 bits is a prediction; the `model` bench trains on the half-swing pulses alone.
+margin and prints m/σ beside the rate.
+
+The pulse responses of the eight gain codes come from one `.ac` run of transmitter, channel,
+termination and CTLE with the comparators' signal pins lumped on its outputs
+(`benches/parts/bench_ctle_path.sp`), transformed to the pulse of one UI. A transient pulse of the
+whole front end at the trained code, clocks off, checks them, and a cursor may differ by 2 % of the
+main cursor (`pulse_check_mv`). Each code's compression y = y_lin − k·y_lin³ is fitted to a
+full-swing run of the same blocks on a seeded random sequence, and the model stops where a level
+lies more than 10 % past the largest that was fitted. The `lane` bench then runs the trained code on
+a clocked full-swing PRBS9 sequence beside its segments and prints the model's residual there
+(`prbs9_residual_mv`). PRBS9 shares no stretch of more than 13 bits with PRBS7, and the lane never
+counts it.
 
 The sequencer releases reset through a synchroniser in each clock domain, the PRBS checker counts
 only once `trained` has risen, the CTLE offset step fails with error 2 when the pooled fraction of
