@@ -637,27 +637,28 @@ steps of comparator 3 come from a deck of their own, and the ``offset`` bench's 
 each trained trip alone. The solver holds a short step from 15 ps before to 200 ps after each
 rising source edge and from 240 to 340 ps after it, and takes up to 20 ps between.
 
-The agreement rows of the results table come from the CI run of commit 54fb868, whose fit ran on
-the lane's own PRBS7, so there they equal the fit's residual. The tt lane run of commit 40c7669
-(``signoff sim signoff/rx.toml lane --corner tt``, schematic against model) gives the prediction.
+The figures below are from the tt ``lane`` bench of the clean-clone CI run of commit b40b321
+(schematic against model).
 
 .. list-table::
    :header-rows: 1
 
-   * - Lane bench at tt, PRBS9 fit
+   * - Lane bench at tt, gain code 3
      - Value
-   * - Fit residual over the 96 fitted bits, rms
-     - 3.82 mV
+   * - Pulse check, worst cursor of the linear pulse against the transient one
+     - 1.02 mV
+   * - Model residual on the PRBS9 check run, 88 bits, rms and worst
+     - 3.80 mV, 9.46 mV (15.55 mV rms without the compression)
    * - CTLE output against the model on the 384 counted PRBS7 bits, rms and worst
-     - 3.00 mV, 8.46 mV
+     - 4.24 mV, 14.01 mV
    * - Sample margin, transistors and model on the same bits
-     - 107.79 mV, 105.83 mV
+     - 107.01 mV, 111.26 mV
    * - Model against transistor margin
-     - 1.82 %
+     - 3.97 %
    * - Bit errors in 384 bits compared
      - 0
    * - CPU, whole bench and the three lane segments
-     - 3 544 s, 1 821 s (3.16 s a simulated bit)
+     - 2 499 s, 1 285 s (2.23 s a simulated bit)
 
 The supply ripple enters through a transient of the bench supply with its 250 MHz logic load
 feeding copies of the termination, CTLE, bias loop, ladder and clock buffers. At each bit's
@@ -1065,9 +1066,8 @@ Results
 
 Every transistor carries its mismatch draw of seed 1, and the lane runs the codes that the logic
 found when it trained from reset on the model at the same corner. Every figure comes from the
-clean-clone CI run of commit 1b55e08 (``signoff run signoff/rx.toml``) on the schematic, with
-junction capacitance on every device, unless it says model, and the clean-clone run of commit
-ad83493 gave every figure again. The lane counted 384 PRBS7 bits in three segments of 128, each
+clean-clone CI run of commit b40b321 (``signoff run signoff/rx.toml``) on the schematic, with
+junction capacitance on every device, unless it says model. The lane counted 384 PRBS7 bits in three segments of 128, each
 after its own 48 UI of warm-up, and the offset bench measured 58 comparators of mismatch seeds 1
 and 2. The figures at doubled wire load are in the wire-load table above, and the crossed corners
 are in their own table.
@@ -1093,7 +1093,7 @@ are in their own table.
    * - Gain code
      - 3
      - 2
-     - 6
+     - 7
      - model
    * - CTLE offset code
      - 2
@@ -1113,17 +1113,17 @@ are in their own table.
    * - DFE sum and difference codes
      - 0, 0
      - 0, 0
-     - 1, 0
+     - 0, 0
      - model
    * - Least margin over the 4 064 pattern and ripple-phase combinations
-     - 106.5 mV
-     - 104.8 mV
-     - 93.5 mV
+     - 111.3 mV
+     - 111.3 mV
+     - 98.7 mV
      - model
    * - Least margin at 60 mVpp ripple, less the budget of unmodelled terms
-     - 76.0 mV
-     - 72.0 mV
-     - 64.1 mV
+     - 80.7 mV
+     - 78.5 mV
+     - 69.3 mV
      - model
    * - Budget of unmodelled terms
      - 29.3 mV
@@ -1131,54 +1131,59 @@ are in their own table.
      - 28.4 mV
      - model, hand estimates
    * - M/σ at 60 mVpp ripple after the budget
-     - 37.3
-     - 32.0
-     - 31.2
+     - 39.5
+     - 34.0
+     - 32.6
      - model, estimate
-   * - Estimated error rate at 60 mVpp ripple, log10
-     - -308.3
-     - -228.0
-     - -216.4
-     - model, estimate
+   * - Estimated error rate at 60 mVpp ripple
+     - below 1e-12
+     - below 1e-12
+     - below 1e-12
+     - model, estimate at the m/σ above
    * - Assumed noise, rms
      - 2.03 mV
-     - 2.19 mV
+     - 2.20 mV
      - 1.99 mV
      - model, from .noise
+   * - Linear pulse against the transient pulse at the trained code, worst cursor
+     - 1.02 mV
+     - 1.78 mV
+     - 0.81 mV
+     - model characterisation, schematic
    * - Bit errors in 384 bits compared
      - 0
      - 0
      - 0
      - lane, schematic
    * - Sample margin, least over the counted bits
-     - 108.1 mV
-     - 105.8 mV
-     - 84.9 mV
+     - 107.0 mV
+     - 104.5 mV
+     - 87.7 mV
      - lane, schematic
    * - Sample margin on the same bits
-     - 105.8 mV
-     - 105.8 mV
-     - 92.0 mV
+     - 111.3 mV
+     - 111.3 mV
+     - 98.6 mV
      - lane, model
    * - Model against transistor margin
-     - 2.1 %
-     - 0.0 %
-     - 8.3 %
+     - 4.0 %
+     - 6.5 %
+     - 12.5 %
      - lane
-   * - Fit residual, PRBS9 fit run
-     - 4.10 mV
-     - 3.93 mV
-     - 5.25 mV
+   * - Model residual on the PRBS9 check run, rms
+     - 3.80 mV
+     - 4.76 mV
+     - 4.14 mV
      - lane
    * - CTLE output against the model on the PRBS7 bits, rms
-     - 3.4 mV
-     - 3.4 mV
+     - 4.2 mV
+     - 4.7 mV
      - 4.9 mV
      - lane
    * - CTLE output against the model on the PRBS7 bits, worst
-     - 11.1 mV
-     - 10.2 mV
-     - 16.7 mV
+     - 14.0 mV
+     - 11.6 mV
+     - 18.4 mV
      - lane
    * - Front-end energy
      - 0.553 pJ/bit
@@ -1187,18 +1192,18 @@ are in their own table.
      - lane, schematic
    * - Supply ripple during the counted bits
      - 41.1 mVpp
-     - 40.7 mVpp
-     - 41.6 mVpp
+     - 40.8 mVpp
+     - 41.5 mVpp
      - lane, schematic
    * - Least capture window of the logic
-     - 135.9 ps
-     - 100.0 ps
-     - 164.9 ps
+     - 132.1 ps
+     - 99.3 ps
+     - 166.9 ps
      - lane, schematic
    * - Slowest slice clock edge, 10 to 90 %
-     - 26.4 ps
-     - 37.7 ps
-     - 20.9 ps
+     - 26.6 ps
+     - 37.8 ps
+     - 21.2 ps
      - lane, schematic
    * - Worst trimmed offset, seeds 1 and 2
      - 5.3 mV
@@ -1206,9 +1211,9 @@ are in their own table.
      - 4.5 mV
      - offset, schematic
    * - Threshold change at ±15 mV of common-mode difference, trim code 0
-     - 1.7 mV
-     - 2.4 mV
      - 1.4 mV
+     - 2.4 mV
+     - 0.8 mV
      - model characterisation, schematic
    * - Threshold change at ±80 mV of common-mode difference, trim code 0
      - 13.9 mV
@@ -1230,6 +1235,11 @@ are in their own table.
      - 0.25 to 0.81
      - 0.13 to 0.82
      - offset, schematic
+   * - Worst code-0 calibration-to-mission shift, slice 0 and the detector comparator
+     - 2.92 mV
+     - 3.37 mV
+     - 2.74 mV
+     - calibration, schematic
    * - Detector reading error, worst of seven droops
      - 1.9 mV
      - 2.8 mV

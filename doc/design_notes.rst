@@ -1337,3 +1337,90 @@ Segment step and the chars deck
    segments stay at 5 ps.
    The chars deck runs 2 ns of clocks instead of 4 ns: the clock delay stayed at 28.459 ps and the
    ladder taps moved by 0.043 mV at most at tt, in 42 against 68 CPU s.
+
+Figures before and after
+   The clean-clone CI runs of commit ad83493 (with the run store) and of commit b40b321 (nothing
+   shared, linear pulses with a compression, the calibration bench) read, schematic, at tt, ss and
+   ff:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (bench)
+        - ad83493
+        - b40b321
+        - Cause of a move past the bench's accuracy
+      * - Bit errors in 384 bits (``lane``)
+        - 0, 0, 0
+        - 0, 0, 0
+        -
+      * - Sample margin, mV (``lane``)
+        - 108.1, 105.8, 84.9
+        - 107.0, 104.5, 87.7
+        - ff: training now ends with DFE sum code 0 instead of 1 on the new pulses
+      * - Model margin on the same bits, mV (``lane``)
+        - 105.8, 105.8, 92.0
+        - 111.3, 111.3, 98.6
+        - every gain code modelled alike, no fit to the lane's code
+      * - Model against transistor margin, % (``lane``)
+        - 2.1, 0.0, 8.3
+        - 4.0, 6.5, 12.5
+        - as above
+      * - CTLE output against the model, rms and worst, mV (``lane``)
+        - 3.4 and 11.1, 3.4 and 10.2, 4.9 and 16.7
+        - 4.2 and 14.0, 4.7 and 11.6, 4.9 and 18.4
+        - as above
+      * - Energy, pJ/bit (``lane``)
+        - 0.553, 0.441, 0.711
+        - 0.553, 0.441, 0.711
+        -
+      * - Least capture window, ps (``lane``)
+        - 135.9, 100.0, 164.9
+        - 132.1, 99.3, 166.9
+        - the least-margin combination moved, so the lane starts from another PRBS7 state and
+          counts other bits
+      * - Slowest slice clock edge, ps (``lane``)
+        - 26.4, 37.7, 20.9
+        - 26.6, 37.8, 21.2
+        -
+      * - Gain code (``model``)
+        - 3, 2, 6
+        - 3, 2, 7
+        - ff: the ``model`` bench now trains the code that the ``lane`` trained
+      * - Least margin over 4 064 combinations, mV (``model``)
+        - 106.5, 104.8, 93.5
+        - 111.3, 111.3, 98.7
+        - every gain code modelled alike
+      * - m/σ at 60 mVpp after the budget (``model``)
+        - 37.3, 32.0, 31.2
+        - 39.5, 34.0, 32.6
+        - as above
+      * - Threshold change at ±15 mV of common mode, mV (characterisation)
+        - 1.7, 2.4, 1.4
+        - 1.4, 2.4, 0.8
+        - the table now comes from slice 0, so its worst is over 7 comparators instead of 28
+      * - Threshold change at ±80 mV of common mode, mV (characterisation)
+        - 13.9, 19.5, 13.0
+        - 13.9, 19.5, 13.0
+        -
+      * - Worst trimmed offset, mV (``offset``)
+        - 5.3, 6.5, 4.5
+        - 5.287, 6.483, 4.489
+        -
+      * - Trim reach, mV, and largest gap, one-bit steps (``offset``)
+        - 131.1, 142.8, 108.7 and 1.14, 1.27, 1.03
+        - 131.1, 142.8, 108.7 and 1.14, 1.27, 1.03
+        -
+      * - Detector reading error, mV (``detector``)
+        - 1.9, 2.8, 1.9
+        - 1.863, 2.812, 1.927
+        -
+      * - Pad settle, UI (``powerup``), and return loss, dB (``rl``)
+        - 80 415, 103 165, 66 515 and 13.1, 12.3, 13.3
+        - the same
+        -
+
+   Training time, offset, detector and DFE difference codes, the dither span, the assumed noise
+   and the half steps are the same in both runs. No trip moved by more than the servo's 0.3 mV,
+   and the trim decks still take each trip 3 to 25 cycles after the operating point (R-21 is
+   open).

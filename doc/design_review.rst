@@ -224,7 +224,8 @@ DR-14. No requirement was eased.
        lane's phase (PRBS9 since R-9), and the model trains again on it.
      - ``lane`` y_error_rms_mv and y_error_worst_mv at every corner; ``make lane-late``, the tt
        lane 50 ps late, recorded in the datasheet (with the PRBS9 fit on commit a8cefca, 63.40 mV
-       transistor against 65.92 mV model margin, 0 errors in 384 bits). The compression after long runs is not modelled, and the
+       transistor against 65.92 mV model margin, 0 errors in 384 bits). The compression after long
+       runs is not modelled, and the
        late run trains both DFE codes to zero, so no transistor run yet shows the agreement where
        the ±50 mV comparators carry the margin.
    * - DR-10
@@ -365,7 +366,8 @@ circuits and are open in ``signoff/pending``.
      - Edge rate printed by every trip deck and by the lane (``clock_edge_ps``);
        ``benches/blocks/signal_load.py`` puts the slice's six other comparators on each
        comparator's nodes as real devices and holds the mission trips within 1 mV of the
-       production deck: 0.421 mV worst at tt on the resized CTLE (commit a19c67b, seed 1), and 0.255,
+       production deck: 0.421 mV worst at tt on the resized CTLE (commit a19c67b, seed 1), and
+       0.255,
        0.353 and 0.255 mV at tt, ss and ff with the CTLE before its resize.
    * - R-17
      - The CTLE bias loop's own mismatch is about 18 mV sigma of output common mode.
@@ -391,7 +393,8 @@ circuits and are open in ``signoff/pending``.
        straps half a unit's), with a twin on intn that follows ``cal_en``. The unit cell is 0.8 fF
        and the reset devices 12 fins, for the reach with junction capacitance.
      - Trim bench (nominal devices): half step 0.47, 0.51 and 0.44 bit-0 steps at tt, ss and ff,
-       0.50 and 0.53 at ff and ss with doubled wire load; reach at code +31 73.0 mV at ff with doubled
+       0.50 and 0.53 at ff and ss with doubled wire load; reach at code +31 73.0 mV at ff with
+       doubled
        wire load. ``offset`` prints ``half_step_over_bit0_min`` and ``_max`` (0.225 and 0.634 at tt
        with mismatch, outside 0.4 to 0.6 where a comparator's calibration and mission paths differ),
        the reach and the largest gap. At doubled wire load with mismatch (``make wire2x-sims`` on
@@ -432,7 +435,8 @@ circuits and are open in ``signoff/pending``.
        ±80 mV of common-mode difference, the model interpolates through the five points and stops
        with an error beyond ±80 mV.
      - 20-seed block run (R-17); model unit tests (known answers in every piece, a value beyond the
-       table and an old or garbled table fail); ``model`` and ``lane`` print ``cm80_threshold_error_mv``.
+       table and an old or garbled table fail); ``model`` and ``lane`` print
+       ``cm80_threshold_error_mv``.
    * - DR-18
      - A large-h1 channel skips 25 to 50 % of the LMS updates, so a step counted in updates would
        overrun its time-out.
@@ -479,8 +483,9 @@ second flow. No requirement was eased.
        pending row for the sign step gives a different cause.
      - major
      - Each node of the trim DAC is to get a DC path in every code (an off plate held at a fixed
-       level), and each trim figure is to be read once the trip has settled. Not built yet; open
-       in the pending list. The sign step itself is listed as ``trim_sign_step``, whose text does
+       level), and each trim figure is to be read once the trip has settled. Not built yet; open in
+       the pending list as ``trim_dac_dc_path``. The sign step itself is listed as
+       ``trim_sign_step``, whose text does
        not name the missing DC path.
      - None yet. The plan asks for a trim block run that prints the code-0 trip after 3, 12 and
        30 cycles, equal within 0.1 mV, and the step at the sign change.
@@ -508,7 +513,7 @@ second flow. No requirement was eased.
        1.536 mA. The bench runs one seed and codes 0 and 7, so R-18 is not closed.
      - major
      - Tail headroom is to be judged against vdssat plus 3kT/q at ss over seeds and gain codes.
-       Not built yet; open in the pending list.
+       Not built yet; open in the pending list as ``ctle_tail_headroom``.
      - None yet. The plan asks for a CTLE long-run block run at ss over five seeds and all eight
        codes that prints VDS − vdssat.
    * - R-24
@@ -518,7 +523,7 @@ second flow. No requirement was eased.
        is fitted to the old buffer.
      - minor
      - Each reason is to be recomputed from the block runs whenever a size or a load changes. Not
-       built yet; open in the pending list.
+       built yet; open in the pending list as ``size_reasons``.
      - None yet. The plan asks for the block table of the datasheet to be checked against the
        comments.
    * - R-25
@@ -528,7 +533,8 @@ second flow. No requirement was eased.
        stands and 19.6 fF as 36 fingers of 20 fins, and the CTLE's 2.5 mW pays for the excess.
      - major
      - Each device is to be given fins a finger and a finger count that it could be drawn with,
-       stated beside the rule, and resized with them. Not built yet; open in the pending list.
+       stated beside the rule, and resized with them. Not built yet; open in the pending list as
+       ``drawable_devices``.
        The CTLE's power is listed as ``ctle_power``.
      - None yet. The plan asks for a unit test on fins a finger and for the pair's drain
        capacitance in a block run.
@@ -539,8 +545,8 @@ second flow. No requirement was eased.
        22, and training ends trained with 49.5 mV of margin against 95.5 mV nominal.
      - major
      - The two codes are to be interleaved word by word (in blocks since DR-20) and judged on
-       their absolute levels as well as their difference. Not built yet; open in the pending
-       list.
+       their absolute levels as well as their difference. Not built yet; open in the pending list as
+       ``steepness_check``.
      - None yet. The plan asks for a ``logic`` case of a partner that goes idle at each point of
        a window across the check.
    * - R-27
@@ -551,7 +557,7 @@ second flow. No requirement was eased.
      - major
      - The threshold is to come from the whole margin budget and be applied again after the
        final adaptation with an error code of its own, with hysteresis for the scatter. Not
-       built yet; open in the pending list.
+       built yet; open in the pending list as ``gain_rule``.
      - None yet. The plan asks for those four channels as ``logic`` cases.
    * - R-28
      - The adaptation step cannot fail, because ``balanced`` is computed and then ignored. With
@@ -562,7 +568,7 @@ second flow. No requirement was eased.
      - Adaptation is to fail unless balanced. A last step measures the margin on live data (the
        samples whose flash code lies within one cell of the selected threshold, over a fixed
        window) with an error code of its own, so that ``trained`` means one LSB of margin at the
-       flash's resolution. Not built yet; open in the pending list.
+       flash's resolution. Not built yet; open in the pending list as ``adaptation_margin_check``.
      - None yet. The plan asks for ``logic`` cases with the partner idle during adaptation and on
        the channels of R-27.
    * - R-29
@@ -586,7 +592,7 @@ second flow. No requirement was eased.
        4.5, 9.0 and 2.1 mV come from runs that no target reproduces.
      - minor
      - Documents are to say only "below 1e-12 at m/σ = N", and each budget term is to come from
-       a recorded run. Not built yet; open in the pending list.
+       a recorded run. Not built yet; open in the pending list as ``rate_documents``.
      - None yet. The plan asks for the ``model`` printout at every corner and for document tables
        taken from the run that they name.
    * - R-31
@@ -600,16 +606,20 @@ second flow. No requirement was eased.
        60 minutes on 8 cores with the flow and its fault. Circuit faults other than the model-row
        fault aim at block rows of one slice or less, each comparator keeps its code-0 trips with
        the systematic tables taken from one comparator and one slice, and the decks are plain.
-       Partly built. The common-mode table now comes from slice 0 alone, and the lane's segments
-       run at ngspice's default charge tolerance. The weak-calibration-switch fault now aims at
+       Built. The common-mode table comes from slice 0 alone, the lane's segments run at
+       ngspice's default charge tolerance, the pulses come from one ``.ac`` run (R-33), the chars
+       deck runs 2 ns, and the detector's copy windows are B-sources. The weak-calibration-switch
+       fault now aims at
        ``calibration_shift``, a block row of one slice that is the project's own. Its
        ``calibration`` bench runs slice 0's code-0 mission and calibration trips in about 40 CPU s
        a corner. The row's limit is 4.7 mV, the 12 mV trimmed-offset limit less a 7.3 mV trim
        step. The good design reads 2.920, 3.374 and 2.738 mV and the planted fault 11.459, 14.143
-       and 6.589 mV at tt, ss and ff (schematic). Rows still over budget are listed as
-       ``cpu_budget`` in the pending list.
-     - Each bench's ``cpu_seconds``, and the CPU table of the README with the wall time of both
-       phases and the CPU sum of one clean-clone run.
+       and 6.589 mV at tt, ss and ff (schematic). The tt ``model``, ``lane`` and ``offset``
+       benches stay 30 to 120 CPU s over their lines, listed as ``cpu_budget`` in the pending
+       list.
+     - Each bench's ``cpu_seconds``, and the CPU table of the README: the clean-clone CI run of
+       commit b40b321 took 2 341 s (spec check 1 943 s, faults 313 s) and 16 908 CPU s in its
+       command benches.
    * - R-32
      - The logic is not ready for the flow. ``read_verilog -sv`` stops at line 97 of
        ``rx_training_pkg.sv``, so the flow needs the slang front end. Every flop maps to a
@@ -620,8 +630,8 @@ second flow. No requirement was eased.
      - major
      - Asynchronous reset is to be kept only where a flop must clear without a clock, ``clk_word``
        is to get a named clock pin, and the flow is to be set up for the slang front end. Not
-       built yet; open in the pending list with the rows of the flow bench
-       (``rx:spec:setup_slack_slow`` and the other ``rx:spec`` flow rows).
+       built yet; open in the pending list as ``logic_for_flow`` and with the rows of the flow
+       bench (``rx:spec:setup_slack_slow`` and the other ``rx:spec`` flow rows).
      - None yet. The plan asks for the ``flow`` bench, which is not built.
    * - R-33
      - On a channel that the project does not have (its own trace followed by a 42 Ω, 300 ps
@@ -656,7 +666,7 @@ second flow. No requirement was eased.
      - major
      - ``clk_word`` is to come from a gate that drives clock pins only, with the crossing as a
        multicycle path, and the flow is to be budgeted at its measured cost. Not built yet; open
-       in the pending list with the rows of the flow bench and ``fault_layout``.
+       in the pending list as ``logic_for_flow`` with the rows of the flow bench and ``fault_layout``.
      - None yet. The plan asks for the ``flow`` bench's count of untimed registers, which must be
        zero, and its slack figures.
    * - DR-20
@@ -666,8 +676,8 @@ second flow. No requirement was eased.
      - blocker
      - The codes are to alternate in blocks long enough for the latency (three words, two of
        them discarded), or each decision is tagged with its code. The check takes about
-       1 536 UI, and the sum of the time-outs stays under 2\ :sup:`20`. Not built yet; open in
-       the pending list.
+       1 536 UI, and the sum of the time-outs stays under 2\ :sup:`20`. Not built yet; open in the
+       pending list as ``steepness_check``.
      - None yet. The plan asks for a ``logic`` case with a noiseless idle model that must read
        100 % and 0 %.
    * - DR-21
@@ -676,7 +686,7 @@ second flow. No requirement was eased.
        parts fail.
      - major
      - The two fractions are to lie on opposite sides of one half and 40 points apart. Not built
-       yet; open in the pending list.
+       yet; open in the pending list as ``steepness_check``.
      - None yet. The plan asks for a ``logic`` case at ss with c0 half a step off and the seed's
        residual offsets.
    * - DR-22
@@ -687,10 +697,12 @@ second flow. No requirement was eased.
      - blocker
      - Each comparator keeps only its code-0 trips, the trim transfer and the common-mode table
        come from one comparator and one slice, and the budget is built from counted decks with
-       its mechanism. Partly built. The common-mode table comes from slice 0 alone. A trial with
+       its mechanism. Built. The common-mode table comes from slice 0 alone. A trial with
        slice 0's trim scales standing for every slice raised the tt trimmed offset to 7.082 mV,
        so every comparator keeps its own trim transfer (the design notes' section Benches without
-       shared runs). Rows still over budget are listed as ``cpu_budget`` in the pending list.
+       shared runs). The characterisation of the tt ``model`` bench took 920 CPU s against 800 in
+       the CI run of commit b40b321, and ``offset`` 1 230 against 1 200 (``cpu_budget`` in the
+       pending list).
      - Each bench's ``cpu_seconds``.
    * - DR-23
      - The CI total of 14 000 CPU s did not close. It left 1.8 % of headroom, priced a fault at a
@@ -699,9 +711,10 @@ second flow. No requirement was eased.
        alone needs about 38 minutes on 8 cores once the flow's layout fault is in it.
      - major
      - The plan sets about 25 000 CPU s and 60 minutes from counted decks, with the flow at its
-       measured cost (R-34), and makes no claim for a 2-core machine. Partly built. Rows still
-       over budget are listed as ``cpu_budget`` in the pending list, and the specification's
-       30-minute aim as ``ci_time`` until a run meets it.
+       measured cost (R-34), and makes no claim for a 2-core machine. Built for the benches
+       without the flow: 16 908 CPU s and 39 minutes in the clean-clone CI run of commit b40b321.
+       The lines still over budget are listed as ``cpu_budget`` in the pending list, and the
+       specification's 30-minute aim as ``ci_time`` until a run meets it.
      - The CPU table of the README with the wall time of both phases and the CPU sum of one
        clean-clone run.
    * - DR-24
@@ -710,6 +723,6 @@ second flow. No requirement was eased.
        of the 32 ripple phases.
      - major
      - ``error`` is to be five bits wide, and the margin check counts every symbol position. Not
-       built yet; open in the pending list.
+       built yet; open in the pending list as ``error_field_width``.
      - None yet. The plan asks for ``logic`` cases for each new code and for the check's count per
        symbol position in ``model``.

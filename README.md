@@ -27,46 +27,49 @@ phase. Devices are silent in transient, so zero errors in 384 bits says nothing 
 rate under noise, and the model's error rate is an estimate with its noise, jitter and margin
 budget printed beside it. Every rate past 1e-12 is quoted as below 1e-12 at the printed m/σ.
 
-The columns come from the clean-clone CI run of commit ad83493 (`.ci/run` with an empty HOME on
-8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 515 passed, 0 failed,
-and its spec check ended after 3 492 s with 21 of 27 rows met at every corner and the six flow rows
-pending. Nothing else ran on the machine during that run. Every figure of the table equals that
-of the earlier clean-clone run of commit 1b55e08, since no circuit or deck has changed between them.
-The eye in `doc/lane_eye_tt.png` and the bathtub in `doc/ber_bathtub_tt.png` are drawn from the tt
-`lane` and `model` benches of that earlier run by `benches/eye_plot.py` and `benches/ber_plot.py`.
+The columns come from the clean-clone CI run of commit b40b321 (`.ci/run` with an empty HOME on
+8 cores, which runs `signoff run -j 12 signoff/rx.toml`). Its unit tests ended 553 passed, 0 failed,
+and its spec check ended after 1 943 s with 23 of 29 rows met at every corner and the six flow rows
+pending. Nothing else ran on the machine during that run. The eye in `doc/lane_eye_tt.png` and the
+bathtub in `doc/ber_bathtub_tt.png` are drawn from the tt `lane` and `model` benches of the same run
+by `benches/eye_plot.py` and `benches/ber_plot.py`. The load constants of the block benches moved
+by 0.02 % at most in its `loads` deck. The largest moves against the previous clean-clone run
+(commit ad83493) are listed in `doc/design_notes.rst`.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | training, UI from reset to trained | 868 280 | 868 280 | 868 280 | model |
 | training error code | 0 | 0 | 0 | model |
-| gain code | 3 | 2 | 6 | model |
+| gain code | 3 | 2 | 7 | model |
 | CTLE offset code | 2 | 1 | 2 | model |
 | detector baseline code | 39 | 32 | 49 | model |
 | dither span, CTLE offset codes for one 50 mV flash cell | 21 | 24 | 18 | model |
-| DFE sum and difference codes | 0, 0 | 0, 0 | 1, 0 | model |
-| least margin over the 4 064 pattern and ripple-phase combinations | 106.5 mV | 104.8 mV | 93.5 mV | model |
-| least margin at 60 mVpp ripple, less the budget of unmodelled terms | 76.0 mV | 72.0 mV | 64.1 mV | model |
+| DFE sum and difference codes | 0, 0 | 0, 0 | 0, 0 | model |
+| least margin over the 4 064 pattern and ripple-phase combinations | 111.3 mV | 111.3 mV | 98.7 mV | model |
+| least margin at 60 mVpp ripple, less the budget of unmodelled terms | 80.7 mV | 78.5 mV | 69.3 mV | model |
 | budget of unmodelled terms | 29.3 mV | 31.6 mV | 28.4 mV | model, hand estimates |
-| m/σ at 60 mVpp ripple after the budget | 37.3 | 32.0 | 31.2 | model, estimate |
-| estimated error rate at 60 mVpp ripple, log10 | −308.3 | −228.0 | −216.4 | model, estimate |
-| assumed noise, rms | 2.03 mV | 2.19 mV | 1.99 mV | model, from .noise |
+| m/σ at 60 mVpp ripple after the budget | 39.5 | 34.0 | 32.6 | model, estimate |
+| estimated error rate at 60 mVpp ripple | below 1e-12 | below 1e-12 | below 1e-12 | model, estimate at the m/σ above |
+| assumed noise, rms | 2.03 mV | 2.20 mV | 1.99 mV | model, from .noise |
+| linear pulse against the transient pulse at the trained code, worst cursor | 1.02 mV | 1.78 mV | 0.81 mV | model characterisation, schematic |
 | bit errors in 384 bits compared | 0 | 0 | 0 | lane, schematic |
-| sample margin, least over the counted bits | 108.1 mV | 105.8 mV | 84.9 mV | lane, schematic |
-| sample margin on the same bits | 105.8 mV | 105.8 mV | 92.0 mV | lane, model |
-| model against transistor margin | 2.1 % | 0.0 % | 8.3 % | lane |
-| fit residual, PRBS9 fit run | 4.10 mV | 3.93 mV | 5.25 mV | lane |
-| CTLE output against the model on the PRBS7 bits, rms | 3.4 mV | 3.4 mV | 4.9 mV | lane |
-| CTLE output against the model on the PRBS7 bits, worst | 11.1 mV | 10.2 mV | 16.7 mV | lane |
+| sample margin, least over the counted bits | 107.0 mV | 104.5 mV | 87.7 mV | lane, schematic |
+| sample margin on the same bits | 111.3 mV | 111.3 mV | 98.6 mV | lane, model |
+| model against transistor margin | 4.0 % | 6.5 % | 12.5 % | lane |
+| model residual on the PRBS9 check run, rms | 3.80 mV | 4.76 mV | 4.14 mV | lane |
+| CTLE output against the model on the PRBS7 bits, rms | 4.2 mV | 4.7 mV | 4.9 mV | lane |
+| CTLE output against the model on the PRBS7 bits, worst | 14.0 mV | 11.6 mV | 18.4 mV | lane |
 | front-end energy | 0.553 pJ/bit | 0.441 pJ/bit | 0.711 pJ/bit | lane, schematic |
-| supply ripple during the counted bits | 41.1 mVpp | 40.7 mVpp | 41.6 mVpp | lane, schematic |
-| least capture window of the logic | 135.9 ps | 100.0 ps | 164.9 ps | lane, schematic |
-| slowest slice clock edge, 10 to 90 % | 26.4 ps | 37.7 ps | 20.9 ps | lane, schematic |
+| supply ripple during the counted bits | 41.1 mVpp | 40.8 mVpp | 41.5 mVpp | lane, schematic |
+| least capture window of the logic | 132.1 ps | 99.3 ps | 166.9 ps | lane, schematic |
+| slowest slice clock edge, 10 to 90 % | 26.6 ps | 37.8 ps | 21.2 ps | lane, schematic |
 | worst trimmed offset, seeds 1 and 2 | 5.3 mV | 6.5 mV | 4.5 mV | offset, schematic |
-| threshold change at ±15 mV of common-mode difference, trim code 0 | 1.7 mV | 2.4 mV | 1.4 mV | model characterisation, schematic |
+| threshold change at ±15 mV of common-mode difference, trim code 0 | 1.4 mV | 2.4 mV | 0.8 mV | model characterisation, schematic |
 | threshold change at ±80 mV of common-mode difference, trim code 0 | 13.9 mV | 19.5 mV | 13.0 mV | model characterisation, schematic |
 | trim reach, least of ±31 over both seeds | 131.1 mV | 142.8 mV | 108.7 mV | offset, schematic |
 | largest trim gap, one-bit steps | 1.14 | 1.27 | 1.03 | offset, schematic |
 | calibration half step, least and largest, bit-0 steps | 0.31 to 0.71 | 0.25 to 0.81 | 0.13 to 0.82 | offset, schematic |
+| worst code-0 calibration-to-mission shift, slice 0 and the detector comparator | 2.92 mV | 3.37 mV | 2.74 mV | calibration, schematic |
 | detector reading error, worst of seven droops | 1.9 mV | 2.8 mV | 1.9 mV | detector, schematic |
 | detector droops read | 7 | 7 | 7 | detector, schematic |
 | detector reading error on the model | 0.50 mV | 0.50 mV | 0.50 mV | detector, model |
@@ -106,41 +109,40 @@ by the CTLE's compression at full swing, so the model's agreement with the trans
 PRBS7 bits is a prediction. The PRBS9 run of the `lane` bench only checks the model, and its
 residual is printed apart.
 
-Each command bench prints its own `cpu_seconds` (its ngspice runs and its own CPU) and
-`shared_cpu_seconds`, the runs that it took from an identical run of another bench of the same tree
-(the lane, model and offset benches share their block characterisation at a corner, so which of
-them carries a shared run depends on which reached it first). The plan's budgets a corner are
-2 800 CPU s for `lane`, 700 for `model`, 900 for `offset` and 600 for `detector`, 5 000 in all, and
-6 000 for the faults; what stays over them is listed in `signoff/pending` with the attempts in
-`doc/design_notes.rst`. The figures are from the clean-clone run of commit ad83493. Every ngspice run
-holds one of the machine's eight cores, and the lane's chain of runs takes free cores first, so its
-characterisation often runs in the lane's own folder and the others take it from there.
+Each command bench prints its own `cpu_seconds`: every ngspice run that it made, in its own run
+folder, and its own CPU. No bench takes a run from another or keeps one between runs. The plan's
+budget a corner is 2 400 CPU s for `lane`, 800 for `model`, 1 200 for `offset` and 700 for
+`detector`, and the faults take 6 100 CPU s with the flow's layout fault, 2 700 without it. The
+figures are from the clean-clone CI run of commit b40b321, with nothing else on the machine. The
+deck benches (`powerup`, `rl`, `loads`) print no CPU figure.
 
-| bench, CPU s (shared), run of ad83493 | tt | ss | ff |
+| bench, CPU s, run of b40b321 | tt | ss | ff |
 |---|---|---|---|
-| `lane` | 4 212 (1 331) | 3 393 (1 580) | 5 788 (785) |
-| `model` | 492 (2 300) | 607 (1 907) | 500 (2 163) |
-| `offset` | 2 048 (242) | 2 195 (2) | 1 557 (634) |
-| `detector` | 905 | 876 | 940 |
-| all four | 7 657 (3 873) | 7 071 (3 489) | 8 785 (3 582) |
-| `logic` (no corners) | 19.4 | | |
-| `reset` (no corners) | 1.0 | | |
+| `lane` | 2 499 | 2 321 | 2 394 |
+| `model` | 920 | 758 | 809 |
+| `offset` | 1 230 | 1 084 | 1 122 |
+| `detector` | 427 | 394 | 469 |
+| `calibration` | 57 | 56 | 62 |
+| all five | 5 133 | 4 613 | 4 856 |
+| `logic` (no corners) | 7.4 | | |
+| `reset` (no corners) | 0.4 | | |
 
-The fault check of the same run took 2 175 s, and each planted fault failed its row.
+The command benches of the spec check took 14 610 CPU s and its wall time was 1 943 s. The fault
+check took 313 s, and each planted fault failed its row.
 
 | fault | bench | CPU s at tt / ss / ff | caught by (schematic) |
 |---|---|---|---|
-| `trim_sign_swapped` | `model` | 2 771 / 2 528 / 2 878 | training error 3 at every corner |
-| `weak_calibration_switch` | `offset` | 2 688 / 2 453 / 2 429 | trimmed offset 15.5 / 20.8 / 9.1 mV against 12 |
+| `trim_sign_swapped` | `model` | 706 / 685 / 740 | training error 3 at every corner |
+| `weak_calibration_switch` | `calibration` | 56 / 51 / 59 | calibration-to-mission shift 11.46 / 14.14 / 6.59 mV against 4.7 |
 | `coupling_switch_inverted` | `powerup` deck | not printed (a plain deck) | pad settle 1 085 486 / 1 232 144 / 934 502 UI against 131 072 |
-| `error_without_reset` | `reset` | 0.9 | 2 088 unknown outputs against 0 |
+| `error_without_reset` | `reset` | 0.5 | 2 088 unknown outputs against 0 |
 
-The faults' command benches took 15 747 CPU s in all, about two and a half times the plan's 6 000,
-since a planted comparator fault changes every deck and none can be shared. The whole of `.ci/run`
-took 5 805 s (about 97 minutes) against the 120 minutes at which CI is cut, with `make test` ending
-after 5 798 s. The CPU seconds of this run are 5 to 26 % below those of the run of commit 1b55e08
-for the same decks, which had the same machine to itself, so a bench's CPU figure carries about
-that much spread from run to run.
+The faults' command benches took 2 298 CPU s, so the command benches of the whole run took
+16 908 CPU s. The whole of `.ci/run` took 2 341 s (39 minutes), with `make test` ending after
+2 338 s, inside the plan's 45 minutes for this CI before the flow and its fault land. The
+specification's aim of 30 minutes is not met yet (`ci_time` in `signoff/pending`). With every core
+busy a deck costs up to 1.8 times its CPU on a quiet machine, so a bench's CPU figure carries that
+spread from run to run.
 
 What is not met yet is listed in `signoff/pending`. The channel's loss and pulse response are in
 `doc/channel.png`.
@@ -209,7 +211,7 @@ their worst shift (`calibration_shift`).
 Every command bench prints its `cpu_seconds`. Comparators are tripped a slice to a deck, on their
 own clock buffer, with the short time step held only about the clock edges, and the detector runs
 each distinct search deck once. Every ngspice run holds one of the machine's cores through a lock
-file, and the lane's fit and segment runs, which end the spec check, take free cores first. No
+file, and the lane's PRBS9 check and segment runs, which end the spec check, take free cores first. No
 bench takes a run from another or keeps one: each bench makes every run that it reads in its own
 run folder (`benches/ngspice_jobs.py`), so a second run of the same tree costs what the first did.
 
