@@ -1242,6 +1242,9 @@ runs every deck in the folder that the bench wrote it to, and its unit test runs
 times (twice in one folder, once in another) and checks that each run costs its own CPU and
 writes nothing outside its folder. Every command bench's ``cpu_seconds`` is therefore all of its
 runs.
+Two ``signoff sim`` runs of the tt ``calibration`` bench one after the other in the same tree
+(commit 8accaa5, separate ``--out`` folders) took 49 and 44 CPU s with equal figures, and no file
+of the tree outside the two run folders changed between them.
 
 The common-mode table of the comparators is taken from slice 0 alone, and each level's row
 stands for that level in every slice, since the model uses only the moves against the mission

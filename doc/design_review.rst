@@ -585,6 +585,8 @@ second flow. No requirement was eased.
        R-31 and DR-22.
      - ``tests/test_ngspice_jobs.py``: every run of an identical deck is the bench's own, costs
        its own CPU and writes only in its folder, and a failed run fails each time it runs.
+       Two runs of the tt ``calibration`` bench in the same tree took 49 and 44 CPU s with equal
+       figures and changed no file outside their run folders (design notes).
    * - R-30
      - The README and the datasheet still print log10 rates (−308.3, −228.0, −216.4 and −319.2).
        The datasheet's budget (42.9 mV, 3.86 mV of latch noise and m/σ of 23.4, from an older
