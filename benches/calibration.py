@@ -2,11 +2,10 @@
 """Calibration bench: how far each comparator of one slice trips in mission from where it trips in calibration."""
 
 import math
-import resource
 import sys
 
 import blocks
-from ngspice_jobs import SimulationError, say, signoff_env
+from ngspice_jobs import SimulationError, cpu_seconds, say, signoff_env
 
 SEED = 1
 SLICE = 0
@@ -67,12 +66,6 @@ def worst_shift(shift):
         raise CalibrationError("no comparator shift")
     c = max(shift, key=lambda key: abs(shift[key]))
     return c, shift[c]
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

@@ -8,7 +8,6 @@ import math
 import os
 import random
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ngspice_jobs import (SimulationError, check_end, read_table, run_ngspice, say,  # noqa: E402
-                          slot_rank, submit)
+from ngspice_jobs import (SimulationError, check_end, cpu_seconds, read_table, run_ngspice,  # noqa: E402
+                          say, slot_rank, submit)
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
@@ -940,13 +939,6 @@ def trained_codes(codes):
         raise LaneError(f"training ended with error {codes['train_error']}, so there are no trained codes "
                         "for the lane to run")
     return codes
-
-
-def cpu_seconds():
-    """The script's own CPU and that of every run it waited for: ngspice, the model and the comparison."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def segment_bits(segment):

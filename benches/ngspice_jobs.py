@@ -4,6 +4,7 @@ import contextlib
 import contextvars
 import fcntl
 import os
+import resource
 import subprocess
 import threading
 import time
@@ -21,6 +22,13 @@ def say(text):
     """One whole line at a time, since runs report from several threads."""
     with _printing:
         print(text, flush=True)
+
+
+def cpu_seconds():
+    """The script's own CPU and that of every process it waited for: ngspice, the model and the rest."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def signoff_env(error=SimulationError):

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """ngspice runs of the benches: each run its own, core slots and their ranks."""
+import contextlib
 import os
 import sys
 import tempfile
@@ -43,21 +44,28 @@ def last_value(path):
     return float(path.read_text().strip().split("\n")[-1].split()[1])
 
 
+@contextlib.contextmanager
+def kept_environment(*names):
+    """Puts the named environment variables back as they were."""
+    saved = {name: os.environ.get(name) for name in names}
+    try:
+        yield
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+
 def in_scratch(test):
     def run():
         with tempfile.TemporaryDirectory() as folder:
             root = Path(folder)
-            saved = {name: os.environ.get(name) for name in ("ILMORA_SLOT_DIR", "SPICE_USERINIT_DIR")}
-            os.environ["ILMORA_SLOT_DIR"] = str(root / "slots")
-            os.environ.pop("SPICE_USERINIT_DIR", None)
-            try:
+            with kept_environment("ILMORA_SLOT_DIR", "SPICE_USERINIT_DIR"):
+                os.environ["ILMORA_SLOT_DIR"] = str(root / "slots")
+                os.environ.pop("SPICE_USERINIT_DIR", None)
                 test(root)
-            finally:
-                for name, value in saved.items():
-                    if value is None:
-                        os.environ.pop(name, None)
-                    else:
-                        os.environ[name] = value
     return run
 
 
@@ -208,33 +216,23 @@ def _(root):
 
 @case("a bench's header, netlist, folder and supply come from signoff, and a missing or garbled one fails")
 def _():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR")
-    saved = {name: os.environ.get(name) for name in names}
-
     class BenchError(Exception):
         pass
-    try:
-        with tempfile.TemporaryDirectory() as scratch:
-            good = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "0.665",
-                    "SIGNOFF_DIR": str(Path(scratch) / "run")}
+    with kept_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"), \
+            tempfile.TemporaryDirectory() as scratch:
+        good = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "0.665",
+                "SIGNOFF_DIR": str(Path(scratch) / "run")}
+        os.environ.update(good)
+        env, folder, vdd = ngspice_jobs.signoff_env(BenchError)
+        expect(env == {"header": "h.spice", "netlist": "n.spice"} and vdd == 0.665, f"read {env} {vdd}")
+        expect(folder == Path(scratch) / "run" and folder.is_dir(), f"run folder {folder}")
+        for name, value in (("SIGNOFF_HEADER", None), ("SIGNOFF_NETLIST", ""), ("SIGNOFF_VDD", None),
+                            ("SIGNOFF_VDD", "0.7V")):
             os.environ.update(good)
-            env, folder, vdd = ngspice_jobs.signoff_env(BenchError)
-            expect(env == {"header": "h.spice", "netlist": "n.spice"} and vdd == 0.665, f"read {env} {vdd}")
-            expect(folder == Path(scratch) / "run" and folder.is_dir(), f"run folder {folder}")
-            for name, value in (("SIGNOFF_HEADER", None), ("SIGNOFF_NETLIST", ""), ("SIGNOFF_VDD", None),
-                                ("SIGNOFF_VDD", "0.7V")):
-                os.environ.update(good)
-                if value is None:
-                    del os.environ[name]
-                else:
-                    os.environ[name] = value
-                expect_raises(BenchError, ngspice_jobs.signoff_env, BenchError)
-    finally:
-        for name, value in saved.items():
             if value is None:
-                os.environ.pop(name, None)
+                del os.environ[name]
             else:
                 os.environ[name] = value
-
+            expect_raises(BenchError, ngspice_jobs.signoff_env, BenchError)
 
 finish("ngspice jobs")
