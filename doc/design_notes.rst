@@ -1253,8 +1253,8 @@ trip. That removes three of the four common-mode decks from each characterisatio
 Code-0 trips with level scales
    Slice decks carrying only the code-0 mission and calibration trips, with each level's trim
    scale taken from slice 0, cut the tt ``offset`` bench to 686 CPU s (two-segment slice decks
-   35 to 37 CPU s against 82 CPU s with the ±16 calibration segments, on a lightly loaded
-   machine). The trimmed offset rose to 7.082 mV against 5.3 mV in the clean-clone CI run of
+   35 to 37 CPU s against 82 CPU s with the ±16 calibration segments, ``signoff sim`` on a
+   lightly loaded machine, working tree before commit fa1ef5d, schematic). The trimmed offset rose to 7.082 mV against 5.3 mV in the clean-clone CI run of
    commit ad83493. Comparator 21 (slice 3, level 0) trained to code −1 and kept +7.08 mV: slice
    0's level-0 scale on the negative side was 1.59, where comparator 21's own mission shift at
    code −1 was 7.8 mV against comparator 3's 5.5 mV (about 1.41), so the model's SAR saw code −2
@@ -1269,8 +1269,9 @@ Calibration fault on one slice
    4.7 mV: the 12 mV trimmed-offset limit less one trim step away from the sign change (5.6 mV at
    ss, 30 % more at the outer thresholds). The good design read 2.920, 3.374 and 2.738 mV at tt,
    ss and ff and the fault 11.459, 14.143 and 6.589 mV, about 40 CPU s a corner (``signoff sim``
-   of the ``calibration`` bench, schematic). The ``offset`` row had let the fault pass at ff
-   (9.1 mV).
+   of the ``calibration`` bench, working tree before commit fa1ef5d, schematic), and the same in
+   the clean-clone CI run of commit b40b321 at 51 to 62 CPU s. The ``offset`` row had let the
+   fault pass at ff (9.1 mV).
 
 Block loads
    The loads deck (``benches/loads.sp``) measured at tt the CTLE output node at 116.82 fF, a
@@ -1287,8 +1288,10 @@ Detector search windows
    and the first search's first code stands from the operating point, so its first clock edge
    comes 1 ns after time 0 instead of after a 60 ns hold. The tt ``detector`` bench took 405 CPU s
    (31 distinct search decks, 356 CPU s of searches) against 905 in the clean-clone CI run of
-   commit ad83493, and read 1.863 mV of error over seven droops against 1.86 mV (schematic, run
-   on a machine shared with one other bench). The time within a step and the windows are
+   commit ad83493, and read 1.863 mV of error over seven droops against 1.86 mV (``signoff sim``
+   of the working tree before commit fa1ef5d on a machine shared with one other bench,
+   schematic). In the clean-clone CI run of commit b40b321 it took 427, 394 and 469 CPU s at tt,
+   ss and ff. The time within a step and the windows are
    unit-tested at known instants.
 
 Every gain code modelled alike
@@ -1310,12 +1313,12 @@ Every gain code modelled alike
    the model (3.97 %, 2.12 % before), and 3.80 mV rms of residual on the PRBS9 check (15.55 mV
    without the compression). At ff it trained code 7, made no error in 384 bits, and read 87.66 mV
    against 98.61 mV (12.49 %, 8.3 % in the run of commit ad83493 at code 6 in the model). These are
-   ``signoff sim`` runs of the working tree on a shared machine, schematic. The pulse check can't
+   ``signoff sim`` runs of the working tree before commit b40b321 on a shared machine, schematic. The pulse check can't
    meet 0.5 mV, because with the clocks off the comparators load the CTLE as at clock low, not as
    the lumped mean of low and high. That moved the main cursor by 1.3 % at ss, so the check allows
    2 % of the main cursor, well below the tens of mV that a factor of 2 or a shift of one UI give.
 
-   On the stub channel (``make lane-dfe`` at tt, schematic, working tree of this cut) training
+   On the stub channel (``make lane-dfe`` at tt, schematic, working tree before commit b40b321) training
    chose gain code 5 with DFE codes 0 and 1, and 192 of the 384 counted bits were decided on the
    ±50 mV comparators with no error. The least margin was 84.15 mV on transistors against 93.67 mV
    in the model (11.32 %), 91.09 against 93.67 mV on the outer comparators' bits (2.84 %), and the
@@ -1336,7 +1339,7 @@ Segment step and the chars deck
    segments. With a 7 ps limit the ss lane made no error in 384 bits (104.27 mV, model 111.27 mV,
    1 836 CPU s, segments 290 to 308 CPU s), but at ff segment 1 stopped on "timestep too small" at
    9.825 ns on a channel node and ran again at 2 ps, which costs more than the limit saves
-   (``signoff sim`` of the ``lane`` bench at ss and ff, working tree of this cut, schematic). The
+   (``signoff sim`` of the ``lane`` bench at ss and ff, working tree before commit b40b321, schematic). The
    segments stay at 5 ps.
    The chars deck runs 2 ns of clocks instead of 4 ns: the clock delay stayed at 28.459 ps and the
    ladder taps moved by 0.043 mV at most at tt, in 42 against 68 CPU s.

@@ -654,7 +654,7 @@ second flow. No requirement was eased.
        cursor, and the PRBS9 run only checks the model at the trained code (``prbs9_residual_mv``).
      - ``make lane-dfe`` on the stub channel at tt: gain code 5, DFE codes 0 and 1, no error in 384
        bits, 84.15 mV on transistors against 93.67 mV in the model (11.32 %), PRBS9 residual
-       4.94 mV rms (schematic, working tree of this cut, 2 472 CPU s). ``model_margin_error_pct``
+       4.94 mV rms (schematic, working tree before commit b40b321, 2 472 CPU s). ``model_margin_error_pct``
        at every corner in CI, and unit tests of the transform, the compression fit and its
        reader.
    * - R-34
