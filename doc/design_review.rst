@@ -616,12 +616,12 @@ second flow. No requirement was eased.
        ``calibration`` bench runs slice 0's code-0 mission and calibration trips in about 40 CPU s
        a corner. The row's limit is 4.7 mV, the 12 mV trimmed-offset limit less a 7.3 mV trim
        step. The good design reads 2.920, 3.374 and 2.738 mV and the planted fault 11.459, 14.143
-       and 6.589 mV at tt, ss and ff (schematic). The tt ``model``, ``lane`` and ``offset``
-       benches stay 30 to 120 CPU s over their lines, listed as ``cpu_budget`` in the pending
-       list.
+       and 6.589 mV at tt, ss and ff (schematic). Every bench met its line in the CI run of
+       commit 1bd520d, but the tt ``model``, ``lane`` and ``offset`` benches went 30 to 120 CPU s
+       over in the run of b40b321 on the same decks, so ``cpu_budget`` stays in the pending list.
      - Each bench's ``cpu_seconds``, and the CPU table of the README: the clean-clone CI run of
-       commit b40b321 took 2 341 s (spec check 1 943 s, faults 313 s) and 16 908 CPU s in its
-       command benches.
+       commit 1bd520d took 2 254 s (spec check 1 813 s, faults 353 s) and 15 843 CPU s in its
+       command benches, and that of b40b321 2 341 s and 16 908 CPU s.
    * - R-32
      - The logic is not ready for the flow. ``read_verilog -sv`` stops at line 97 of
        ``rx_training_pkg.sv``, so the flow needs the slang front end. Every flop maps to a
@@ -702,9 +702,9 @@ second flow. No requirement was eased.
        its mechanism. Built. The common-mode table comes from slice 0 alone. A trial with
        slice 0's trim scales standing for every slice raised the tt trimmed offset to 7.082 mV,
        so every comparator keeps its own trim transfer (the design notes' section Benches without
-       shared runs). The characterisation of the tt ``model`` bench took 920 CPU s against 800 in
-       the CI run of commit b40b321, and ``offset`` 1 230 against 1 200 (``cpu_budget`` in the
-       pending list).
+       shared runs). The tt ``model`` bench took 791 CPU s against 800 in the CI run of commit
+       1bd520d and 920 in that of b40b321, and ``offset`` 1 136 and 1 230 against 1 200
+       (``cpu_budget`` in the pending list).
      - Each bench's ``cpu_seconds``.
    * - DR-23
      - The CI total of 14 000 CPU s did not close. It left 1.8 % of headroom, priced a fault at a
@@ -714,7 +714,8 @@ second flow. No requirement was eased.
      - major
      - The plan sets about 25 000 CPU s and 60 minutes from counted decks, with the flow at its
        measured cost (R-34), and makes no claim for a 2-core machine. Built for the benches
-       without the flow: 16 908 CPU s and 39 minutes in the clean-clone CI run of commit b40b321.
+       without the flow: 15 843 CPU s and 38 minutes in the clean-clone CI run of commit 1bd520d
+       (16 908 CPU s and 39 minutes in that of b40b321).
        The lines still over budget are listed as ``cpu_budget`` in the pending list, and the
        specification's 30-minute aim as ``ci_time`` until a run meets it.
      - The CPU table of the README with the wall time of both phases and the CPU sum of one

@@ -113,36 +113,38 @@ Each command bench prints its own `cpu_seconds`: every ngspice run that it made,
 folder, and its own CPU. No bench takes a run from another or keeps one between runs. The plan's
 budget a corner is 2 400 CPU s for `lane`, 800 for `model`, 1 200 for `offset` and 700 for
 `detector`, and the faults take 6 100 CPU s with the flow's layout fault, 2 700 without it. The
-figures are from the clean-clone CI run of commit b40b321, with nothing else on the machine. The
-deck benches (`powerup`, `rl`, `loads`) print no CPU figure.
+figures are from the clean-clone CI run of commit 1bd520d, with nothing else on the machine; its
+decks and circuits equal those of b40b321, and every figure of the results table came out the same.
+The deck benches (`powerup`, `rl`, `loads`) print no CPU figure.
 
-| bench, CPU s, run of b40b321 | tt | ss | ff |
+| bench, CPU s, run of 1bd520d (run of b40b321) | tt | ss | ff |
 |---|---|---|---|
-| `lane` | 2 499 | 2 321 | 2 394 |
-| `model` | 920 | 758 | 809 |
-| `offset` | 1 230 | 1 084 | 1 122 |
-| `detector` | 427 | 394 | 469 |
-| `calibration` | 57 | 56 | 62 |
-| all five | 5 133 | 4 613 | 4 856 |
-| `logic` (no corners) | 7.4 | | |
-| `reset` (no corners) | 0.4 | | |
+| `lane` | 2 162 (2 499) | 2 099 (2 321) | 2 066 (2 394) |
+| `model` | 791 (920) | 670 (758) | 717 (809) |
+| `offset` | 1 136 (1 230) | 1 059 (1 084) | 1 106 (1 122) |
+| `detector` | 464 (427) | 415 (394) | 494 (469) |
+| `calibration` | 55 (57) | 55 (56) | 68 (62) |
+| all five | 4 608 (5 133) | 4 298 (4 613) | 4 451 (4 856) |
+| `logic` (no corners) | 8.8 (7.4) | | |
+| `reset` (no corners) | 0.4 (0.4) | | |
 
-The command benches of the spec check took 14 610 CPU s and its wall time was 1 943 s. The fault
-check took 313 s, and each planted fault failed its row.
+In the run of 1bd520d the command benches of the spec check took 13 366 CPU s and the spec check's
+wall time was 1 813 s. The fault check took 353 s, and each planted fault failed its row.
 
 | fault | bench | CPU s at tt / ss / ff | caught by (schematic) |
 |---|---|---|---|
-| `trim_sign_swapped` | `model` | 706 / 685 / 740 | training error 3 at every corner |
-| `weak_calibration_switch` | `calibration` | 56 / 51 / 59 | calibration-to-mission shift 11.46 / 14.14 / 6.59 mV against 4.7 |
+| `trim_sign_swapped` | `model` | 795 / 733 / 792 | training error 3 at every corner |
+| `weak_calibration_switch` | `calibration` | 49 / 54 / 53 | calibration-to-mission shift 11.46 / 14.14 / 6.59 mV against 4.7 |
 | `coupling_switch_inverted` | `powerup` deck | not printed (a plain deck) | pad settle 1 085 486 / 1 232 144 / 934 502 UI against 131 072 |
-| `error_without_reset` | `reset` | 0.5 | 2 088 unknown outputs against 0 |
+| `error_without_reset` | `reset` | 0.7 | 2 088 unknown outputs against 0 |
 
-The faults' command benches took 2 298 CPU s, so the command benches of the whole run took
-16 908 CPU s. The whole of `.ci/run` took 2 341 s (39 minutes), with `make test` ending after
-2 338 s, inside the plan's 45 minutes for this CI before the flow and its fault land. The
-specification's aim of 30 minutes is not met yet (`ci_time` in `signoff/pending`). With every core
-busy a deck costs up to 1.8 times its CPU on a quiet machine, so a bench's CPU figure carries that
-spread from run to run.
+The faults' command benches took 2 477 CPU s, so the command benches of the whole run took
+15 843 CPU s. The whole of `.ci/run` took 2 254 s (about 38 minutes), with `make test` ending
+after 2 250 s, inside the plan's 45 minutes for this CI before the flow and its fault land. The
+run of b40b321 took 2 341 s (spec check 1 943 s, faults 313 s, 16 908 CPU s). The specification's
+aim of 30 minutes is not met yet (`ci_time` in `signoff/pending`). With every core busy a deck costs
+up to 1.8 times its CPU on a quiet machine, and the two runs of the same decks differ by up to 15 %
+a bench, so a bench's CPU figure carries that spread.
 
 What is not met yet is listed in `signoff/pending`. The channel's loss and pulse response are in
 `doc/channel.png`.
