@@ -4,11 +4,18 @@ import contextlib
 import contextvars
 import fcntl
 import os
+import re
 import resource
 import subprocess
 import threading
 import time
 from pathlib import Path
+
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "decks"
+KIT = "kit.sp"
+INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(Exception):
@@ -43,6 +50,32 @@ def signoff_env(error=SimulationError):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     folder.mkdir(parents=True, exist_ok=True)
     return env, folder, vdd
+
+
+def place_deck(deck, folder, env, data=None, name=None, decks=DECKS):
+    """Writes the plain deck decks/DECK.sp into folder, as name where given, with $ROOT made the
+    project's root, beside kit.sp (the run's kit header and netlist) and the data files {file name: text}
+    that it includes. Every include without a folder must be kit.sp or a data file, every data file must
+    be included, and a file already in the folder with other text fails; returns the deck's path."""
+    source = Path(decks) / f"{deck}.sp"
+    try:
+        text = source.read_text().replace("$ROOT", str(ROOT))
+    except OSError as error:
+        raise SimulationError(f"no plain deck {deck}: {error}") from None
+    files = {KIT: f".include {env['header']}\n.include {env['netlist']}\n", **(data or {})}
+    local = {path for path in INCLUDE.findall(text) if "/" not in path}
+    if local != set(files):
+        raise SimulationError(f"{source.name} includes {', '.join(sorted(local)) or 'nothing'} beside its "
+                              f"folder's files, which are {', '.join(sorted(files))}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / (name or source.name)
+    for file_name, content in [*files.items(), (path.name, text)]:
+        target = folder / file_name
+        if target.exists() and target.read_text() != content:
+            raise SimulationError(f"{target} holds another run's {file_name}; each deck needs its own folder")
+        target.write_text(content)
+    return path
 
 
 def slot_count():

@@ -235,4 +235,40 @@ def _():
                 os.environ[name] = value
             expect_raises(BenchError, ngspice_jobs.signoff_env, BenchError)
 
+PLAIN = """* plain deck for the placing tests
+.include kit.sp
+.include $ROOT/benches/parts/bench_refs.sp
+.include stimulus.sp
+.end
+"""
+
+
+@case("a plain deck is placed with its root, kit and data files, and a missing, extra or clashing file fails")
+def _():
+    with tempfile.TemporaryDirectory() as scratch:
+        decks = Path(scratch) / "decks"
+        decks.mkdir()
+        (decks / "plain.sp").write_text(PLAIN)
+        env = {"header": "/kit/h.spice", "netlist": "/kit/n.spice"}
+        path = ngspice_jobs.place_deck("plain", Path(scratch) / "run", env, {"stimulus.sp": "v1 a 0 1\n"},
+                                       decks=decks)
+        text = path.read_text()
+        expect(path.name == "plain.sp" and f".include {ngspice_jobs.ROOT}/benches/parts/bench_refs.sp" in text
+               and "$ROOT" not in text, f"placed deck:\n{text}")
+        expect((path.parent / "kit.sp").read_text() == ".include /kit/h.spice\n.include /kit/n.spice\n",
+               "kit.sp includes the header, then the netlist")
+        expect((path.parent / "stimulus.sp").read_text() == "v1 a 0 1\n", "data file written as given")
+        again = ngspice_jobs.place_deck("plain", Path(scratch) / "run", env, {"stimulus.sp": "v1 a 0 1\n"},
+                                        decks=decks)
+        expect(again == path, "the same deck placed again in its folder")
+        expect_raises(ngspice_jobs.SimulationError, ngspice_jobs.place_deck, "plain", Path(scratch) / "run", env,
+                      {"stimulus.sp": "v1 a 0 2\n"}, None, decks)
+        expect_raises(ngspice_jobs.SimulationError, ngspice_jobs.place_deck, "plain", Path(scratch) / "other", env,
+                      {}, None, decks)
+        expect_raises(ngspice_jobs.SimulationError, ngspice_jobs.place_deck, "plain", Path(scratch) / "third", env,
+                      {"stimulus.sp": "", "spare.sp": ""}, None, decks)
+        expect_raises(ngspice_jobs.SimulationError, ngspice_jobs.place_deck, "absent", Path(scratch) / "fourth", env,
+                      {}, None, decks)
+
+
 finish("ngspice jobs")
