@@ -34,6 +34,18 @@ lane-dfe: model
 	  sim=$$!; tail --pid=$$sim -n +1 -F $(LANE_DFE_OUT)/spec/lane_dfe/tt/command.log 2>/dev/null; \
 	  wait $$sim; status=$$?; cat build/lane_dfe_tt.log; exit $$status
 
+# block benches of the comparator and the CTLE at one corner, one after the other, outside CI
+BLOCKS_CONFIG = sweeps/rx_blocks.toml
+BLOCKS_CORNER ?= tt
+BLOCKS_BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(BLOCKS_CONFIG)", "rb"))["bench"]))')
+
+.PHONY: blocks
+blocks:
+	@test -n "$(BLOCKS_BENCHES)" || { echo "blocks: no bench in $(BLOCKS_CONFIG)"; exit 1; }
+	status=0; for bench in $(BLOCKS_BENCHES); do \
+	  $(SIGNOFF) sim $(BLOCKS_CONFIG) $$bench --corner $(BLOCKS_CORNER) --out build/blocks/$(BLOCKS_CORNER)/$$bench || status=1; \
+	done; exit $$status
+
 unit-tests: model
 	bash tests/run_unit_tests.sh
 

@@ -7,11 +7,9 @@ import re
 from pathlib import Path
 
 import loads
-from ngspice_jobs import SimulationError, check_end, read_table, run_ngspice, say, submit
+from ngspice_jobs import SimulationError, check_end, place_deck, read_table, run_ngspice, say, submit
 
 ROOT = Path(__file__).resolve().parent.parent
-MISMATCH = ROOT / "circuits" / "mismatch.sp"
-PARTS = [ROOT / "benches" / "parts" / "bench_refs.sp"]
 SLICES, LEVELS = 4, 7
 DETECTOR = SLICES * LEVELS
 TRIM_CODES = [-31, -16, -8, -4, -2, -1, 1, 2, 4, 8, 16, 31]
@@ -27,9 +25,7 @@ GAIN_CODES = range(8)
 CYCLE = 500e-12
 FIRST_EDGE = 500e-12
 WINDOW_START = 280e-12
-WINDOW_FLAT = 90e-12
 WINDOW_RAMP = 10e-12
-WINDOW_AREA = WINDOW_FLAT + WINDOW_RAMP
 READ_DELAY = 330e-12
 # the servo's step, reset and target change on the source clock's falling ramp, whose corners are
 # breakpoints already, because every other breakpoint costs about four short steps after it
@@ -39,18 +35,11 @@ CONDITION_DELAY = 400e-12
 # 5 ps and 3 ps stalled on most comparators with mismatch
 MAX_STEP = "2p"
 
-# solver pace
-# a trip deck needs its short step only from the rising edge to the end of regeneration (the
-# latches switch up to 125 ps after the source edge at ss) and through the reset after the falling
-# edge. Each window is (start, end, pace frequency) about the source edge. With 0.8 fF trim units a
-# latch at code +-16 still switched 156 ps after the edge at tt, so the first window runs to 200 ps.
-PACED_MAX_STEP = "20p"
-PACE_WINDOWS = [(-15e-12, 200e-12, 65e9), (240e-12, 340e-12, 65e9)]
-PACE_RAMP = 10e-12
-PACE_PHASES = 3
-PHASE_LEAD = 100e-12
+# the servo decks: benches/decks/blocks_servo.sp with the comparators of benches/parts/bench_servo.sp
+SERVO_DECK = "blocks_servo"
+SERVO_FILES = ("trip.sp", "trip.log", "trip.txt", "comparators.sp", "columns.sp")
+SERVO_PINS = ("dcal_en", "dtrs", "dtr4", "dtr3", "dtr2", "dtr1", "dtr0", "step", "reset", "target", "cm", "x", "q", "qb")
 
-SOURCE_OHM = 280
 # a comparator's signal inputs see the CTLE's load resistor (rload of rx_ctle, scaled with rscale) and
 # a lumped node: the CTLE output's own capacitance and the input pins of the other 27 comparators on
 # it, from the design constants of benches/parts/bench_loads.sp
@@ -59,9 +48,8 @@ CTLE_OUTPUT_F = LOADS["load_ctle_output"]
 COMPARATOR_INPUT_F = LOADS["load_comparator_input"]
 SHARED_INPUTS = SLICES * LEVELS - 1
 SIGNAL_LOAD_F = CTLE_OUTPUT_F + SHARED_INPUTS * COMPARATOR_INPUT_F
-# The load resistor and the fitted clock pin below differ from their design constants by more than
-# 2 %, so they keep the values that every characterisation was made with until it is rerun.
-CTLE_LOAD_OHM = 139
+# The fitted clock pin below differs from its design constant by more than 2 %, so it keeps the value
+# that every characterisation was made with until it is rerun.
 # a lumped clock pin of 5.5 fF gives a lone deck's buffer the edge of its eight real pins (26.3 and
 # 29.7 ps at 5 and 6 fF against 28.0 ps real at tt, 38.4 and 43.4 against 40.3 ps at ss)
 CLOCK_PIN_F = 5.5e-15
@@ -98,13 +86,6 @@ def sign_magnitude(code):
     if not -31 <= code <= 31 or code != int(code):
         raise BlocksError(f"code {code} outside -31..31")
     return (1 if code < 0 else 0), abs(int(code))
-
-
-def includes(env, seed):
-    lines = [f".include {env['header']}", f".include {MISMATCH}", f".include {env['netlist']}"]
-    lines += [f".include {path}" for path in PARTS]
-    lines.append(f".param mismatch_seed={seed}")
-    return "\n".join(lines) + "\n"
 
 
 def edge_time(cycle):
@@ -149,7 +130,9 @@ def servo_schedule(segments):
 
 
 def comparator_servo(c, segments, vdd, signal_load=SIGNAL_LOAD_F):
-    """Comparator c with its latch, code drives and servo, on the deck's clock ck and ladder.
+    """Comparator c with its latch, code drives and servo, as lines of the servo deck's data: the PWL
+    drives and one instance of the servo part of benches/parts/bench_servo.sp on the deck's clock ck
+    and ladder. signal_load is the capacitance on its signal nodes.
 
     The servo state x_c is the differential input behind the source resistors. In each segment it
     is held at the start while the conditions settle, then moves by halving steps against each
@@ -160,18 +143,7 @@ def comparator_servo(c, segments, vdd, signal_load=SIGNAL_LOAD_F):
     starts = [first - part["settle"] for first, part in zip(firsts, segments)]
     on_cycle = lambda slot: edge_time(slot) + MOVE_DELAY
     on_segment = lambda slot: edge_time(starts[slot] - 1) + CONDITION_DELAY
-    node = lambda name: f"{name}_{c}"
-    if c == DETECTOR:
-        common, negative = "{vdd/2}", node("tap")
-        references = cal_taps = (negative, negative)
-    else:
-        common, negative = f"{SLICE_CM}", node("inn")
-        references = cal_taps = (f"t{level}", f"t{6 - level}")
-    trims = " ".join(node(pin) for pin in ("trs", "tr4", "tr3", "tr2", "tr1", "tr0"))
-    lines = [f"* comparator {c}",
-             f"xcomp{c} {node('inp')} {negative} {references[0]} {references[1]} {node('calp')} {node('caln')} ck "
-             f"{node('cal_en')} {trims} {node('outp')} {node('outn')} avdd 0 rx_comparator unit={unit}",
-             f"xlatch{c} {node('outp')} {node('outn')} {node('q')} {node('qb')} avdd 0 rx_sr_latch unit={latch_unit}"]
+    lines = [f"* comparator {c}"]
 
     drives = {"cal_en": [part["cal_en"] for part in segments]}
     bits = [sign_magnitude(part["code"]) for part in segments]
@@ -180,89 +152,34 @@ def comparator_servo(c, segments, vdd, signal_load=SIGNAL_LOAD_F):
         drives[f"tr{bit}"] = [(magnitude >> bit) & 1 for _, magnitude in bits]
     for pin, levels in drives.items():
         lines.append(f"v{pin}_{c} d{pin}_{c} 0 {step_pwl([level * vdd for level in levels], on_segment)}")
-        lines.append(f"r{pin}_{c} d{pin}_{c} {node(pin)} 1k")
+    lines += [f"vstep_{c} step_{c} 0 {step_pwl(steps, on_cycle, CLOCK_RAMP)}",
+              f"vreset_{c} reset_{c} 0 {step_pwl(resets, on_cycle, CLOCK_RAMP)}",
+              f"vtarget_{c} target_{c} 0 {step_pwl(targets, on_cycle, CLOCK_RAMP)}",
+              f"vcm_{c} cm_{c} 0 {step_pwl([part['cm'] for part in segments], on_segment)}"]
 
-    x = node("x")
-    lines += [f"vstep_{c} {node('step')} 0 {step_pwl(steps, on_cycle, CLOCK_RAMP)}",
-              f"vreset_{c} {node('reset')} 0 {step_pwl(resets, on_cycle, CLOCK_RAMP)}",
-              f"vtarget_{c} {node('target')} 0 {step_pwl(targets, on_cycle, CLOCK_RAMP)}",
-              f"vcm_{c} {node('cm')} 0 {step_pwl([part['cm'] for part in segments], on_segment)}",
-              # rate_c is dx/dt in V/ps, so on 1 pF it is also the servo's current
-              f"brate_{c} {node('rate')} 0 v = 1e-12 * v(window) * (v({node('reset')}) * (v({node('target')}) - v({x})) * 1e11 + "
-              f"(v({node('q')}) > {vdd / 2:.6g} ? -1 : 1) * v({node('step')}) / {WINDOW_AREA:.6e})",
-              f"bservo_{c} 0 {x} i = v({node('rate')})",
-              f"cx_{c} {x} 0 1p",
-              f"rx_{c} {x} {node('target')} 1e15"]
+    pins = " ".join(f"{pin}_{c}" for pin in SERVO_PINS)
     if c == DETECTOR:
-        lines += [f"bsigp_{c} {node('sigp')} 0 v = {common} + v({node('cm')}) + v({x}) / 2",
-                  f"bsign_{c} {node('sign')} 0 v = {common} + v({node('cm')}) - v({x}) / 2",
-                  f"rsigp_{c} {node('sigp')} {node('inp')} {SOURCE_OHM}",
-                  f"rsign_{c} {node('sign')} {negative} {SOURCE_OHM}"]
+        lines.append(f"xservo{c} inp_{c} tap_{c} ck window {pins} avdd 0 bench_servo_detector "
+                     f"unit={unit} latch_unit={latch_unit}")
     else:
-        # the source leads x by the node's time constant so that the node follows x; behind a plain
-        # source the node would still lag by several percent of the last move at the next clock edge
-        lead = f"{{{CTLE_LOAD_OHM}*rscale*{SIGNAL_LOAD_F * 1e12:.6g}}}"
-        lines += [f"bsigp_{c} {node('sigp')} 0 v = {common} + v({node('cm')}) + (v({x}) + {lead} * v({node('rate')})) / 2",
-                  f"bsign_{c} {node('sign')} 0 v = {common} + v({node('cm')}) - (v({x}) + {lead} * v({node('rate')})) / 2",
-                  f"rsigp_{c} {node('sigp')} {node('inp')} {{{CTLE_LOAD_OHM}*rscale}}",
-                  f"rsign_{c} {node('sign')} {negative} {{{CTLE_LOAD_OHM}*rscale}}",
-                  f"csigp_{c} {node('inp')} 0 {signal_load:.6g}",
-                  f"csign_{c} {negative} 0 {signal_load:.6g}"]
-    lines += [
-              # in calibration the signal gates sit on the calibration inputs, so the servo moves
-              # those about the comparator's own taps, and x is then the trip less the tap difference
-              f"bcalsp_{c} {node('calsp')} 0 v = v({cal_taps[0]}) + v({x}) / 2",
-              f"bcalsn_{c} {node('calsn')} 0 v = v({cal_taps[1]}) - v({x}) / 2",
-              f"rcalsp_{c} {node('calsp')} {node('calp')} {SOURCE_OHM}",
-              f"rcalsn_{c} {node('calsn')} {node('caln')} {SOURCE_OHM}", ""]
+        lines.append(f"xservo{c} inp_{c} inn_{c} t{level} t{6 - level} ck window {pins} avdd 0 bench_servo "
+                     f"unit={unit} latch_unit={latch_unit} common={SLICE_CM} load={signal_load:.6g} "
+                     f"lead_load={SIGNAL_LOAD_F:.6g}")
     # the latch holds its state through the reset phase, so the operating point has two answers and
     # the solver can wander between them
-    nodesets = [f"v({node('q')})=0", f"v({node('qb')})={vdd:g}"]
+    nodesets = [f"v(q_{c})=0", f"v(qb_{c})={vdd:g}"]
     stop = edge_time(len(steps) - 1) + READ_DELAY + 50e-12
-    return lines, nodesets, stop, firsts
+    return lines + [""], nodesets, stop, firsts
 
 
-def cycle_phase():
-    """A B-source expression of the time within the cycle in ps, with the clock edges at PHASE_LEAD."""
-    lead = FIRST_EDGE - PHASE_LEAD
-    return f"(time - {lead:.6e}) * 1e12 - {CYCLE * 1e12:g} * floor((time - {lead:.6e}) / {CYCLE:.6e})"
-
-
-def smooth_window(start, end, ramp=WINDOW_RAMP):
-    """A B-source expression of v(phase), 1 from start to end about the clock edge with smooth ramps and 0
-    elsewhere; its area is end - start - ramp. It sets no breakpoints."""
-    first, last = (start + PHASE_LEAD) * 1e12, (end + PHASE_LEAD) * 1e12
-    if not 0 <= first < last <= CYCLE * 1e12 or not last - first >= 2 * ramp * 1e12:
-        raise BlocksError(f"window {start * 1e12:g} to {end * 1e12:g} ps does not fit in one cycle")
-    rise = f"(v(phase) - {first:g}) / {ramp * 1e12:g}"
-    fall = f"({last:g} - v(phase)) / {ramp * 1e12:g}"
-    share = f"max(0, min(1, min({rise}, {fall})))"
-    return f"{share} * {share} * (3 - 2 * {share})"
-
-
-def pace_lines(windows=PACE_WINDOWS):
-    """Idle sines on 1 pF, switched on in each (start, end, frequency) window, whose charge error holds the
-    step short there. Three phases keep the error even over a period, because one sine let the step
-    grow at its zero crossings and threw the next step away."""
-    lines = ["* solver pace"]
-    for index, (start, end, frequency) in enumerate(windows):
-        lines.append(f"benvelope{index} envelope{index} 0 v = {smooth_window(start, end, PACE_RAMP)}")
-        for phase in range(PACE_PHASES):
-            name = f"{index}_{phase}"
-            shift = 2 * math.pi * phase / PACE_PHASES
-            lines += [f"bpace{name} pace{name} 0 v = v(envelope{index}) * sin({2 * math.pi * frequency:.6e} * time + {shift:.6f})",
-                      f"rpace{name} pace{name} paceheld{name} 1",
-                      f"cpace{name} paceheld{name} 0 1p"]
-    return lines + [""]
-
-
-def servo_deck(env, seed, plans, vdd, lumped_pins=0, paced=True, signal_loads=None):
-    """Comparators of one clock buffer on the ladder, each with its own latch and servo.
+def servo_deck(seed, plans, vdd, lumped_pins=0, paced=True, signal_loads=None):
+    """Data files of the servo deck (benches/decks/blocks_servo.sp) for comparators of one clock buffer
+    on the ladder, each with its own latch and servo.
 
     plans maps each comparator to its segments. The buffer drives their real clock pins and
     lumped_pins more as capacitors. signal_loads maps a comparator to the lumped capacitance of its
-    signal nodes where that differs from SIGNAL_LOAD_F. Returns the deck, the stop time and each
-    comparator's first decision cycles.
+    signal nodes where that differs from SIGNAL_LOAD_F. paced=False gives the fixed-step reference.
+    Returns the data files {name: text}, the stop time and each comparator's first decision cycles.
     """
     if not plans:
         raise BlocksError("a servo deck needs a comparator")
@@ -277,46 +194,35 @@ def servo_deck(env, seed, plans, vdd, lumped_pins=0, paced=True, signal_loads=No
         stops.append(stop)
     stop = max(stops)
     names = " ".join(str(c) for c in plans)
-    lines = [f"* comparator{'s' if len(plans) > 1 else ''} {names} trip servo, mismatch seed {seed}",
-             includes(env, seed).rstrip(),
-             "vavdd avdd 0 {vdd}",
-             "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
-             "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder",
-             "",
-             "* clock through the slice buffer",
-             f"vck cksrc 0 pulse(0 {{vdd}} {FIRST_EDGE - 12.5e-12:.6e} 25p 25p 225p 500p)",
-             "rck cksrc ckin 50",
-             f"xclock ckin ck avdd 0 rx_clock_buffer unit={clock_units[0]}"]
-    if lumped_pins:
-        lines.append(f"cpins ck 0 {lumped_pins * CLOCK_PIN_F:.4g} $ clock pins of the other comparators on the buffer")
-    lines += ["", "* time within the cycle in ps, the clock edge at the lead", f"bphase phase 0 v = {cycle_phase()}",
-              "", "* servo window"]
-    if paced:
-        lines.append(f"bwindow window 0 v = {smooth_window(WINDOW_START - WINDOW_RAMP / 2, WINDOW_START + WINDOW_FLAT + 1.5 * WINDOW_RAMP)}")
-    else:
-        lines.append(f"vwindow window 0 pulse(0 1 {FIRST_EDGE + WINDOW_START - WINDOW_RAMP / 2:.6e} {WINDOW_RAMP:.3g} "
-                     f"{WINDOW_RAMP:.3g} {WINDOW_FLAT:.3g} {CYCLE:.3g})")
-    lines.append("")
-    if paced:
-        lines += pace_lines()
-    columns = [f"{name}_{c}" for c in plans for name in ("x", "q")] + ["ck", "cksrc"]
-    lines += body
-    lines += [f".nodeset {' '.join(nodesets)}",
-              # the signal gates sit behind switches, and without a shunt on every node the solver
-              # stalled where calibration hands the gates from one input to the other
-              ".option klu rshunt=1e9",
-              f".tran 1p {stop:.6e} 0 {PACED_MAX_STEP if paced else MAX_STEP}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run"]
-    lines += [f"let {name} = v({name})" for name in columns]
-    lines += [f"wrdata trip.txt {' '.join(columns)}", "echo DONE", ".endc", ".end", ""]
-    return "\n".join(lines), stop, firsts
+    head = [f"* generated by benches/blocks.py: comparator{'s' if len(plans) > 1 else ''} {names} "
+            f"trip servo, mismatch seed {seed}",
+            f".param mismatch_seed={seed} clock_unit={clock_units[0]} clock_load={lumped_pins * CLOCK_PIN_F:.4g} "
+            f"paced={1 if paced else 0} stop={stop:.6e}", ""]
+    comparators = "\n".join(head + body + [f".nodeset {' '.join(nodesets)}", ""])
+    columns = (f"* generated by benches/blocks.py: servo columns of trip.txt\n"
+               f"set servos = ( {' '.join(servo_columns(plans)[:-2])} )\n")
+    return {"comparators.sp": comparators, "columns.sp": columns}, stop, firsts
 
 
-def trip_deck(env, seed, c, segments, vdd, paced=True):
+def servo_columns(plans):
+    """The columns of a servo deck's trip.txt beside time: x_c and q_c of each comparator, then ck and cksrc."""
+    return [f"{name}_{c}" for c in plans for name in ("x", "q")] + ["ck", "cksrc"]
+
+
+def place_servo(folder, env, data):
+    """The servo deck in its run folder as trip.sp, beside its kit and data files; returns its path."""
+    return place_deck(SERVO_DECK, folder, env, data, "trip.sp")
+
+
+def lone_pins(c):
+    """Clock pins of the other comparators on c's buffer: slice 0's carries the detector comparator too."""
+    return LEVELS if comparator_place(c)[0] in (0, 4) else LEVELS - 1
+
+
+def trip_deck(seed, c, segments, vdd, paced=True):
     """One comparator alone on its clock buffer, the other comparators' clock pins lumped."""
-    lumped = LEVELS if comparator_place(c)[0] in (0, 4) else LEVELS - 1
-    deck, stop, firsts = servo_deck(env, seed, {c: segments}, vdd, lumped_pins=lumped, paced=paced)
-    return deck, stop, firsts[c]
+    data, stop, firsts = servo_deck(seed, {c: segments}, vdd, lumped_pins=lone_pins(c), paced=paced)
+    return data, stop, firsts[c]
 
 
 def sample(times, values, moment):
@@ -493,22 +399,20 @@ def widened(plans):
 
 
 def run_servo_deck(env, folder, seed, plans, vdd, lumped_pins=0, paced=True):
-    """Writes, runs and reads a servo deck; returns each comparator's trips, the table and the CPU seconds.
+    """Places, runs and reads a servo deck; returns each comparator's trips, the table and the CPU seconds.
 
     A trip out of reach runs the deck again, widened, and the CPU seconds count every run.
     """
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "trip.sp"
+    folder = Path(folder)
     label = f"{folder.parent.name}/{folder.name}"
     seconds = 0.0
     for widening in range(WIDENINGS + 1):
-        deck, stop, firsts = servo_deck(env, seed, plans, vdd, lumped_pins, paced)
-        path.write_text(deck)
-        _, used = run_ngspice(path, label=label)
+        data, stop, firsts = servo_deck(seed, plans, vdd, lumped_pins, paced)
+        _, used = run_ngspice(place_servo(folder, env, data), label=label)
         seconds += used
         table_path = folder / "trip.txt"
         check_end(table_path, stop)
-        table = read_table(table_path, [f"{name}_{c}" for c in plans for name in ("x", "q")] + ["ck", "cksrc"])
+        table = read_table(table_path, servo_columns(plans))
         trips, found = {}, {}
         try:
             for c, segments in plans.items():
@@ -522,7 +426,7 @@ def run_servo_deck(env, folder, seed, plans, vdd, lumped_pins=0, paced=True):
         except OutOfReach as error:
             if widening == WIDENINGS:
                 raise BlocksError(f"{label}: {error}, after {WIDENINGS} widenings") from None
-            for name in ("trip.sp", "trip.log", "trip.txt"):
+            for name in SERVO_FILES:
                 if (folder / name).exists():
                     (folder / name).replace(folder / f"narrow{widening}_{name}")
             say(f"# note: {label}: {error}; the deck runs again with every segment's reach doubled")
@@ -543,69 +447,27 @@ def run_servo_deck(env, folder, seed, plans, vdd, lumped_pins=0, paced=True):
 
 def run_trip_deck(env, folder, seed, c, segments, vdd):
     """One comparator's servo deck; returns the trip of each segment, the table and the CPU seconds."""
-    lumped = LEVELS if comparator_place(c)[0] in (0, 4) else LEVELS - 1
-    trips, table, seconds = run_servo_deck(env, folder, seed, {c: segments}, vdd, lumped_pins=lumped)
+    trips, table, seconds = run_servo_deck(env, folder, seed, {c: segments}, vdd, lumped_pins=lone_pins(c))
     table["x"], table["q"] = table[f"x_{c}"], table[f"q_{c}"]
     return trips[c], table, seconds
 
 
-def logic_pins(*pins):
-    return [f"v{pin} d{pin} 0 0\nr{pin} d{pin} {pin} 1k" for pin in pins]
+def run_parameters(seed, **values):
+    """The run.sp data file of a plain block deck: the mismatch seed and the deck's other .params."""
+    lines = [f".param mismatch_seed={seed}"] + [f".param {name}={value}" for name, value in values.items()]
+    return {"run.sp": "\n".join(lines) + "\n"}
 
 
-def set_code(prefix, value, width, vdd):
-    return [f"alter v{prefix}{bit} dc = {vdd if (value >> bit) & 1 else 0:g}" for bit in range(width)]
+def ctle_deck(env, folder, seed):
+    """CTLE, bias, termination and ladder at their operating points, one op per code, placed in
+    folder/blocks_ctle; returns the deck's path."""
+    return place_deck("blocks_ctle", Path(folder) / "blocks_ctle", env, run_parameters(seed), "ctle.sp")
 
 
-def control_block(steps):
-    """An ngspice control section of op runs, each printing 'result NAME VALUE'."""
-    lines = [".control", "option numdgt=9"]
-    for settings, name, expression in steps:
-        lines += settings + ["op", f"let result = {expression}", f'echo "result {name} $&result"']
-    return lines + ["echo DONE", ".endc", ".end", ""]
-
-
-def ctle_deck(env, seed, vdd):
-    """CTLE, bias, termination and ladder at their operating points, one op per code."""
-    lines = [f"* ctle offsets and offset dac, mismatch seed {seed}",
-             includes(env, seed).rstrip(),
-             "vavdd avdd 0 {vdd}",
-             "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
-             "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder",
-             "",
-             "* pads left on the termination, transmitter idle",
-             "xterm padp padn vtcm fast_charge avdd 0 rx_term unit=3",
-             "xctle padp padn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1",
-             "xbias outp outn t3 ibias vbn avdd 0 rx_ctle_bias unit=2",
-             "",
-             "* codes as logic levels through 1 kohm"]
-    lines += logic_pins(*[f"g{bit}" for bit in range(3)], *[f"os{bit}" for bit in range(6)], "cal_input", "fast_charge")
-    steps = [([], "vdd", "v(avdd)")] + [([], f"t{k}", f"v(t{k})") for k in range(LEVELS)]
-    steps.append(([], "output_cm", "(v(outp) + v(outn)) / 2"))
-    for gain in GAIN_CODES:
-        steps.append((set_code("g", gain, 3, vdd), f"offset_g{gain}", "v(outp) - v(outn)"))
-    steps.append((set_code("g", 0, 3, vdd) + [f"alter vcal_input dc = {vdd:g}"], "shorted", "v(outp) - v(outn)"))
-    for index, code in enumerate(DAC_CODES):
-        sign, magnitude = sign_magnitude(code)
-        settings = ["alter vcal_input dc = 0"] if index == 0 else []
-        steps.append((settings + set_code("os", sign << 5 | magnitude, 6, vdd), f"dac{code}", "v(outp) - v(outn)"))
-    return "\n".join(lines + [""] + control_block(steps))
-
-
-def detector_deck(env, seed, vdd):
-    """Divider and detector string at codes 0 and 63."""
-    lines = [f"* detector divider and string, mismatch seed {seed}",
-             includes(env, seed).rstrip(),
-             "vavdd avdd 0 {vdd}",
-             "xref vrefh vrefl vdeth vdetl ibias 0 bench_refs",
-             "xdivider avdd half 0 rx_divider",
-             "xstring vdeth vdetl c5 c4 c3 c2 c1 c0 half det_cal tap avdd 0 rx_detector_string unit=4",
-             "",
-             "* codes as logic levels through 1 kohm"]
-    lines += logic_pins(*[f"c{bit}" for bit in range(6)], "det_cal")
-    steps = [([], "vdd", "v(avdd)"), ([], "half", "v(half)"), ([], "tap0", "v(tap)"),
-             (set_code("c", 63, 6, vdd), "tap63", "v(tap)")]
-    return "\n".join(lines + [""] + control_block(steps))
+def detector_deck(env, folder, seed):
+    """Divider and detector string at codes 0 and 63, placed in folder/blocks_detector; returns the
+    deck's path."""
+    return place_deck("blocks_detector", Path(folder) / "blocks_detector", env, run_parameters(seed), "detector.sp")
 
 
 def read_results(text, names):
@@ -733,13 +595,6 @@ def trim_reach(shifts):
     return min(abs(shifts[31]), abs(shifts[-31]))
 
 
-def write_deck(folder, name, text):
-    path = folder / f"blocks_{name}" / f"{name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
-
-
 def run_static(path, names):
     text, seconds = run_ngspice(path, label=f"{path.parent.parent.name}/{path.parent.name}")
     try:
@@ -821,8 +676,8 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
         jobs["supply_bench"] = (run_supply, (env, folder, seed, vdd, "bench", LOGIC_CURRENT))
         jobs["supply_scaled"] = (run_supply, (env, folder, seed, vdd, "scaled", LOGIC_CURRENT * RIPPLE_TARGET / NOMINAL_RIPPLE))
         jobs["noise"] = (run_noise, (env, folder, seed, vdd))
-    jobs["ctle"] = (run_static, (write_deck(folder, "ctle", ctle_deck(env, seed, vdd)), ctle_names()))
-    jobs["detector"] = (run_static, (write_deck(folder, "detector", detector_deck(env, seed, vdd)), DETECTOR_NAMES))
+    jobs["ctle"] = (run_static, (ctle_deck(env, folder, seed), ctle_names()))
+    jobs["detector"] = (run_static, (detector_deck(env, folder, seed), DETECTOR_NAMES))
     # the slice decks are the longest runs, so they start first
     jobs = {**{("slice", k): (run_servo_deck, (env, folder / f"blocks_slice{k}", seed,
                                                {c: comparator_plan(c) for c in slice_comparators(k)}, vdd))
@@ -908,15 +763,19 @@ def characterise_blocks(env, folder, vdd, seed, ripple_terms=True):
 
 
 # supply ripple, noise and jitter terms
-SUPPLY_PARTS = [ROOT / "benches" / "parts" / name for name in ("bench_supply.sp", "bench_clocks.sp")]
 RIPPLE_PERIOD = 4e-9
 LOGIC_CURRENT = 80e-3
 RIPPLE_TARGET = 60e-3
 SUPPLY_STOP = 28e-9
 SUPPLY_FOLD = (8e-9, 24e-9)
 SUPPLY_GRID = 5e-12
-SUPPLY_STEP = "5p"
+# the gain code that blocks_supply.sp and blocks_noise_ctle.sp tie
 SUPPLY_GAIN_CODE = 3
+SUPPLY_COLUMNS = ["avdd", "t3", "cm", "idle", "probe", "input"] + [f"src{k}" for k in range(SLICES)] + \
+                 [f"cks{k}" for k in range(SLICES)]
+# the CTLE outputs carry the signal pins of every comparator, to four digits as every
+# characterisation was made with
+CTLE_LOAD_F = float(f"{SLICES * LEVELS * COMPARATOR_INPUT_F:.4g}")
 # 200 uA across the 100 ohm termination, a 20 mV differential input that keeps the CTLE linear
 PROBE_CURRENT = 200e-6
 CM_STEP = 0.015
@@ -926,7 +785,6 @@ CM_REACH = 0.080
 # the integrating nodes fall about 0.2 V from the supply before the latch devices conduct, and the
 # noise is taken with them held halfway down
 REGENERATION_DROP = 0.2
-NOISE_FREQUENCIES = (1e6, 1e12)
 BOLTZMANN = 1.380649e-23
 # The hand estimate counts only the four input devices and the two degeneration resistors, so a
 # .noise result outside this factor of it means the deck or its window is wrong.
@@ -944,53 +802,16 @@ COMPARATOR_METHOD = (".noise at the integration phase (clock high, integrating n
 SOURCE_JITTER = 1.0e-12
 
 
-def supply_deck(env, seed, vdd, logic_current):
-    """Two CTLEs, the ladder and the four clock buffers on the bench supply with its logic load.
+def supply_deck(env, folder, seed, logic_current, stop=SUPPLY_STOP):
+    """Two CTLEs, the ladder and the four clock buffers on the bench supply with its logic load,
+    placed in folder; returns the deck's path.
 
     Both CTLEs carry the same units, so the same mismatch draws; one sits idle and one has a
     differential current across its termination, so their difference is the gain at each instant.
     """
-    lines = [f"* ctle and clock buffers on the bench supply, logic load {logic_current * 1e3:g} mA",
-             includes(env, seed).rstrip()]
-    lines += [f".include {path}" for path in SUPPLY_PARTS]
-    lines += [f"xsup avdd 0 bench_supply logic_current={logic_current:.6g}",
-              "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
-              "xrefb t6b t0b vdethb vdetlb ibiasb 0 bench_refs",
-              "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder", ""]
-    for name, bias in (("idle", "ibias"), ("probe", "ibiasb")):
-        lines += [f"* {name} ctle",
-                  f"xterm_{name} pad_{name}p pad_{name}n vtcm_{name} fast_charge avdd 0 rx_term unit=3",
-                  f"xctle_{name} pad_{name}p pad_{name}n out_{name}p out_{name}n vbn_{name} g0 g1 g2 cal_input "
-                  f"os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1",
-                  f"xbias_{name} out_{name}p out_{name}n t3 {bias} vbn_{name} avdd 0 rx_ctle_bias unit=2",
-                  f"cload_{name}p out_{name}p 0 {SLICES * LEVELS * COMPARATOR_INPUT_F:.4g}",
-                  f"cload_{name}n out_{name}n 0 {SLICES * LEVELS * COMPARATOR_INPUT_F:.4g}", ""]
-    lines += [f"iprobe pad_proben pad_probep {PROBE_CURRENT:.6g}", ""]
-    lines += ["* codes tied as the lane ties them"]
-    lines += [f"rg{bit} g{bit} {'avdd' if (SUPPLY_GAIN_CODE >> bit) & 1 else '0'} 1k" for bit in range(3)]
-    lines += [f"r{pin} {pin} 0 1k" for pin in ("os5", "os4", "os3", "os2", "os1", "os0", "cal_input", "fast_charge")]
-    lines += ["", "* clocks through the slice buffers, phase 0",
-              "xclk ck0 ck1 ck2 ck3 0 bench_clocks phase_ps=0"]
-    for k in range(SLICES):
-        pins = LEVELS + 1 if k == 0 else LEVELS
-        lines += [f"xbuffer{k} ck{k} cks{k} avdd 0 rx_clock_buffer unit={10 + k}",
-                  f"cpins{k} cks{k} 0 {pins * CLOCK_PIN_F:.4g}"]
-    # corners every 2 ps hold the first steps short through the start of the logic load, as in the lane
-    corners = " ".join(f"{n * 2e-12:.3e} {n % 2}" for n in range(101))
-    lines += ["", f"vstartup startup 0 pwl({corners})", "rstartup startup 0 1k",
-              ".option klu rshunt=1e9 chgtol=1e-16",
-              f".tran 1p {SUPPLY_STOP:.6e} 0 {SUPPLY_STEP}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run", "linearize",
-              "let avdd = v(avdd)", "let t3 = v(t3)",
-              "let cm = (v(out_idlep) + v(out_idlen)) / 2",
-              "let idle = v(out_idlep) - v(out_idlen)", "let probe = v(out_probep) - v(out_proben)",
-              "let input = v(pad_probep) - v(pad_proben)"]
-    lines += [f"let src{k} = v(xclk.source{k})" for k in range(SLICES)]
-    lines += [f"let cks{k} = v(cks{k})" for k in range(SLICES)]
-    columns = ["avdd", "t3", "cm", "idle", "probe", "input"] + [f"src{k}" for k in range(SLICES)] + \
-              [f"cks{k}" for k in range(SLICES)]
-    lines += [f"wrdata supply.txt {' '.join(columns)}", "echo DONE", ".endc", ".end", ""]
-    return "\n".join(lines), columns
+    data = run_parameters(seed, logic_load=f"{logic_current:.6g}", ctle_load=f"{CTLE_LOAD_F:.6g}",
+                          clock_pin=f"{CLOCK_PIN_F:.6g}", probe_current=f"{PROBE_CURRENT:.6g}", stop=f"{stop:.6e}")
+    return place_deck("blocks_supply", folder, env, data, f"{Path(folder).name.removeprefix('blocks_')}.sp")
 
 
 def rising_crossings(times, values, level):
@@ -1074,121 +895,45 @@ def write_supply(folder, name, terms, logic_current):
             out.write(f"{t:.6e} {avdd:.7e} {cm:.7e} {gain:.7e}\n")
 
 
-def held_comparator(netlist_text):
-    """rx_comparator with its integrating and latch nodes brought out as ports, for the noise run."""
-    match = re.search(r"^\.subckt\s+rx_comparator\s.*?^\.ends[^\n]*", netlist_text, re.S | re.M | re.I)
-    if not match:
-        raise BlocksError("no rx_comparator subcircuit in the netlist")
-    lines = match.group(0).split("\n")
-    words = lines[0].split()
-    cut = next((i for i, w in enumerate(words) if "=" in w or w.lower() == "params:"), len(words))
-    for node in ("intp", "intn", "latp", "latn"):
-        if node in words[2:cut]:
-            raise BlocksError(f"rx_comparator already has a port {node}")
-    if not any(re.search(rf"\s{node}\s", " " + line + " ") for line in lines[1:] for node in ("intp", "intn")):
-        raise BlocksError("rx_comparator has no nodes intp and intn")
-    words = words[:1] + ["rx_comparator_held"] + words[2:cut] + ["intp", "intn", "latp", "latn"] + words[cut:]
-    return "\n".join([" ".join(words)] + lines[1:-1] + [".ends rx_comparator_held"]) + "\n"
-
-
 def operating_point_names():
     return ([f"gm_{name}" for name in INPUT_DEVICES] + [f"r_{name}" for name in DEGENERATION] +
             [f"cdd_{name}" for name in LATCH_DRAINS] + [f"cjdt_{name}" for name in LATCH_DRAINS] +
             [f"cgg_{name}" for name in LATCH_GATES] + ["c_wire_latp", "current_p", "current_n"])
 
 
-def operating_point_lines():
-    lines = [f"let result = @n.xcomp.{name}[gm]\necho \"result gm_{name} $&result\"" for name in INPUT_DEVICES]
-    lines += [f"let result = @r.xcomp.{name}[resistance]\necho \"result r_{name} $&result\"" for name in DEGENERATION]
-    lines += [f"let result = @n.xcomp.{name}[cdd]\necho \"result cdd_{name} $&result\"" for name in LATCH_DRAINS]
-    lines += [f"let result = @n.xcomp.{name}[cjdt]\necho \"result cjdt_{name} $&result\"" for name in LATCH_DRAINS]
-    lines += ["let result = @c.xcomp.cw_latp[capacitance]", 'echo "result c_wire_latp $&result"']
-    lines += [f"let result = @n.xcomp.{name}[cgg]\necho \"result cgg_{name} $&result\"" for name in LATCH_GATES]
-    lines += ["let result = i(vholdp)", 'echo "result current_p $&result"',
-              "let result = i(vholdn)", 'echo "result current_n $&result"']
-    return lines
+def comparator_noise_deck(env, folder, seed):
+    """.noise of one comparator in evaluation, its integrating nodes held halfway to regeneration,
+    placed in folder/blocks_noise_comparator; returns the deck's path.
 
-
-def comparator_noise_deck(env, seed, vdd):
-    """.noise of one comparator in evaluation, its integrating nodes held halfway to regeneration.
-
-    The output is the difference of the currents into the held nodes, which the integrating nodes
-    would integrate. ngspice's .noise fails under KLU, so this deck runs without it. The operating
-    point prints what the hand estimates need.
+    The deck holds the inner nodes by their hierarchical names, and its output is the difference of
+    the currents into the held integrating nodes. The operating point prints what the hand estimates
+    need.
     """
-    held = Path(env["netlist"]).read_text(errors="replace")
-    return "\n".join([f"* comparator noise in evaluation, mismatch seed {seed}",
-                      includes(env, seed).rstrip(),
-                      held_comparator(held).rstrip(),
-                      "vavdd avdd 0 {vdd}", "vclock clock 0 {vdd}",
-                      f"vcm cm 0 {SLICE_CM}", "vinn inn cm 0", "vin inp inn dc 0 ac 1",
-                      f"vref ref 0 {SLICE_CM}",
-                      f"vholdp holdp 0 {{vdd - {REGENERATION_DROP / 2:g}}}",
-                      f"vholdn holdn 0 {{vdd - {REGENERATION_DROP / 2:g}}}",
-                      "vlatp latp 0 {vdd}", "vlatn latn 0 {vdd}",
-                      "xcomp inp inn ref ref ref ref clock 0 0 0 0 0 0 0 outp outn avdd 0 holdp holdn latp latn "
-                      "rx_comparator_held unit=100",
-                      "bcurrent current 0 v = i(vholdp) - i(vholdn)", "rcurrent current 0 1",
-                      ".control", "option numdgt=9", "op", *operating_point_lines(),
-                      f"noise v(current) vin dec 20 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g}",
-                      "setplot noise1", "set wr_singlescale", "set wr_vecnames",
-                      "wrdata noise.txt inoise_spectrum onoise_spectrum", "echo DONE", ".endc", ".end", ""])
+    data = run_parameters(seed, slice_cm=f"{SLICE_CM:g}", regeneration_drop=f"{REGENERATION_DROP:g}")
+    return place_deck("blocks_noise_comparator", Path(folder) / "blocks_noise_comparator", env, data,
+                      "noise_comparator.sp")
 
 
-def ctle_noise_deck(env, seed, vdd):
-    """.noise of the CTLE's differential output at the operating point, gain code as the supply run."""
-    lines = [f"* ctle output noise, mismatch seed {seed}", includes(env, seed).rstrip(),
-             "vavdd avdd 0 {vdd}",
-             "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
-             "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder",
-             "xterm padt padn vtcm fast_charge avdd 0 rx_term unit=3",
-             "vin padp padt dc 0 ac 1",
-             "xctle padp padn outp outn vbn g0 g1 g2 cal_input os5 os4 os3 os2 os1 os0 avdd 0 rx_ctle unit=1",
-             "xbias outp outn t3 ibias vbn avdd 0 rx_ctle_bias unit=2",
-             f"cloadp outp 0 {SLICES * LEVELS * COMPARATOR_INPUT_F:.4g}",
-             f"cloadn outn 0 {SLICES * LEVELS * COMPARATOR_INPUT_F:.4g}"]
-    lines += [f"rg{bit} g{bit} {'avdd' if (SUPPLY_GAIN_CODE >> bit) & 1 else '0'} 1k" for bit in range(3)]
-    lines += [f"r{pin} {pin} 0 1k" for pin in ("os5", "os4", "os3", "os2", "os1", "os0", "cal_input", "fast_charge")]
-    lines += [".control", "option numdgt=9", "op", "let result = (v(outp) + v(outn)) / 2",
-              'echo "result output_cm $&result"',
-              f"noise v(outp,outn) vin dec 20 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g}",
-              "setplot noise1", "set wr_singlescale", "set wr_vecnames",
-              "wrdata noise.txt onoise_spectrum", "echo DONE", ".endc", ".end", ""]
-    return "\n".join(lines)
+def ctle_noise_deck(env, folder, seed):
+    """.noise of the CTLE's differential output at the operating point, gain code as the supply run,
+    placed in folder/blocks_noise_ctle; returns the deck's path."""
+    return place_deck("blocks_noise_ctle", Path(folder) / "blocks_noise_ctle", env,
+                      run_parameters(seed, ctle_load=f"{CTLE_LOAD_F:.6g}"), "noise_ctle.sp")
 
 
 INTEGRATION_COLUMNS = ["ck", "intp", "intn", "probep", "proben"]
 
 
-def integration_deck(env, seed, vdd):
-    """Two equal comparators on one clock buffer, one at zero input and one at GAIN_PROBE, over two cycles.
+def integration_deck(env, folder, seed, stop=FIRST_EDGE + 2 * CYCLE):
+    """Two equal comparators on one clock buffer, one at zero input and one at GAIN_PROBE, over two
+    cycles, placed in folder/blocks_integration; returns the deck's path and its stop time.
 
     Both carry the same unit, so the same mismatch draws, and their difference at the end of the
     window is the gain from the input to the integrating nodes.
     """
-    stop = FIRST_EDGE + 2 * CYCLE
-    return "\n".join([f"* comparator integration time and gain, mismatch seed {seed}", includes(env, seed).rstrip(),
-                      "vavdd avdd 0 {vdd}",
-                      "xref t6 t0 vdeth vdetl ibias 0 bench_refs",
-                      "xladder t0 t1 t2 t3 t4 t5 t6 0 rx_ladder",
-                      f"vck cksrc 0 pulse(0 {{vdd}} {FIRST_EDGE - 12.5e-12:.6e} 25p 25p 225p 500p)",
-                      "rck cksrc ckin 50",
-                      "xclock ckin ck avdd 0 rx_clock_buffer unit=13",
-                      f"cpins ck 0 {(LEVELS - 2) * CLOCK_PIN_F:.4g}",
-                      "xcomp t3 t3 t3 t3 t3 t3 ck 0 0 0 0 0 0 0 outp outn avdd 0 rx_comparator unit=103",
-                      "xlatch outp outn q qb avdd 0 rx_sr_latch unit=203",
-                      f"vprobep probe_inp t3 dc {GAIN_PROBE / 2:g}",
-                      f"vproben probe_inn t3 dc {-GAIN_PROBE / 2:g}",
-                      "xprobe probe_inp probe_inn t3 t3 t3 t3 ck 0 0 0 0 0 0 0 probe_outp probe_outn avdd 0 "
-                      "rx_comparator unit=103",
-                      "xprobe_latch probe_outp probe_outn probe_q probe_qb avdd 0 rx_sr_latch unit=203",
-                      f".nodeset v(q)=0 v(qb)={vdd:g} v(probe_q)={vdd:g} v(probe_qb)=0",
-                      ".option klu rshunt=1e9", f".tran 1p {stop:.6e} 0 {MAX_STEP}",
-                      ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
-                      "let ck = v(ck)", "let intp = v(xcomp.intp)", "let intn = v(xcomp.intn)",
-                      "let probep = v(xprobe.intp)", "let proben = v(xprobe.intn)",
-                      f"wrdata integration.txt {' '.join(INTEGRATION_COLUMNS)}", "echo DONE", ".endc", ".end",
-                      ""]), stop
+    data = run_parameters(seed, first_edge=f"{FIRST_EDGE:.6e}", stop=f"{stop:.6e}", clock_pin=f"{CLOCK_PIN_F:.6g}",
+                          gain_probe=f"{GAIN_PROBE:g}")
+    return place_deck("blocks_integration", Path(folder) / "blocks_integration", env, data, "integration.sp"), stop
 
 
 def integration_time(table, vdd, drop=REGENERATION_DROP):
@@ -1354,11 +1099,10 @@ def corner_celsius(header):
 
 
 def run_supply(env, folder, seed, vdd, name, logic_current):
-    text, columns = supply_deck(env, seed, vdd, logic_current)
-    path = write_deck(folder, f"supply_{name}", text)
+    path = supply_deck(env, Path(folder) / f"blocks_supply_{name}", seed, logic_current)
     _, seconds = run_ngspice(path, label=f"{folder.name}/blocks_supply_{name}")
     check_end(path.parent / "supply.txt", SUPPLY_STOP)
-    table = read_table(path.parent / "supply.txt", columns)
+    table = read_table(path.parent / "supply.txt", SUPPLY_COLUMNS)
     try:
         terms = supply_terms(table, vdd)
     except BlocksError as error:
@@ -1370,10 +1114,8 @@ def run_supply(env, folder, seed, vdd, name, logic_current):
 def run_noise(env, folder, seed, vdd):
     """Comparator and CTLE noise through the comparator's integration window, with the hand estimates."""
     kelvin = corner_celsius(env["header"]) + 273.15
-    integration_text, stop = integration_deck(env, seed, vdd)
-    paths = [write_deck(folder, "integration", integration_text),
-             write_deck(folder, "noise_comparator", comparator_noise_deck(env, seed, vdd)),
-             write_deck(folder, "noise_ctle", ctle_noise_deck(env, seed, vdd))]
+    integration_path, stop = integration_deck(env, folder, seed)
+    paths = [integration_path, comparator_noise_deck(env, folder, seed), ctle_noise_deck(env, folder, seed)]
     seconds = 0.0
     logs = []
     for path in paths:

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 import blocks
-from ngspice_jobs import SimulationError, check_end, read_table, run_ngspice, say, signoff_env
+from ngspice_jobs import SimulationError, check_end, place_deck, read_table, run_ngspice, say, signoff_env
 
 ROOT = Path(__file__).resolve().parent.parent
 SEED = 1
@@ -228,105 +228,51 @@ def pulses(intervals, ramp):
     return pwl(points)
 
 
-def step_clock():
-    """B-source expressions of the time within a search step in ps and of the step's place 0..BITS-1
-    in its search, counted from the first code change."""
-    count = f"(time * 1e12 - {search_start(0) * 1e12:.6g}) / {STEP * 1e12:.6g}"
-    return (f"{STEP * 1e12:.6g} * ({count} - floor({count}))",
-            f"floor({count}) - {BITS} * floor(floor({count}) / {BITS})")
-
-
-def step_window(step):
-    """A B-source expression of v(stepphase) and v(stepindex) that is 1 over the copy window after
-    the clock edge of one search step, with smooth ramps, and 0 elsewhere."""
-    if step not in range(BITS):
-        raise DetectorError(f"no search step {step!r}")
+def timing_parameters():
+    """The step clock and copy windows of the search deck in ps: a step's length, the first code
+    change, and the copy window after the clock edge with its ramps."""
     edge = (CODE_RAMP + HOLD) * 1e12
-    first, last, ramp = edge + WINDOW_START * 1e12, edge + WINDOW_END * 1e12, WINDOW_RAMP * 1e12
-    share = (f"max(0, min(1, min((v(stepphase) - {first:.6g}) / {ramp:.6g}, "
-             f"({last:.6g} - v(stepphase)) / {ramp:.6g})))")
-    return f"(abs(v(stepindex) - {step}) < 0.5 ? 1 : 0) * {share} * {share} * (3 - 2 * {share})"
+    return {"step_ps": f"{STEP * 1e12:.6g}", "start_ps": f"{search_start(0) * 1e12:.6g}",
+            "copy_from_ps": f"{edge + WINDOW_START * 1e12:.6g}", "copy_to_ps": f"{edge + WINDOW_END * 1e12:.6g}",
+            "copy_ramp_ps": f"{WINDOW_RAMP * 1e12:.6g}"}
 
 
-def search_deck(env, seed, trim, supplies, vdd, charge_tolerance=CHARGE_TOLERANCES[0]):
-    """The detector with its clock buffer, one search per supply value, the search run by the bench.
-
-    Each bit's pin is the logic level of the bit tried at its step and of the decision after it.
-    The decision is copied from the latch in a window after the clock edge and held on a capacitor.
-    """
+def search_deck(seed, trim, supplies, vdd, charge_tolerance=CHARGE_TOLERANCES[0]):
+    """Data files of the plain deck detector_search, one search per supply value: the run's parameters
+    and the supply, clock, step mark and code sources. Returns them and the stop time."""
     searches = len(supplies)
     stop = search_start(searches)
-    sign, magnitude = blocks.sign_magnitude(trim)
-    lines = [f"* detector searches, mismatch seed {seed}, trim {trim}",
-             blocks.includes(env, seed).rstrip(),
-             f".include {ROOT / 'circuits' / 'rx_detector.sp'}",
-             "xref vrefh vrefl vdeth vdetl ibias 0 bench_refs",
-             "",
-             "* supply, one value a search"]
+    blocks.sign_magnitude(trim)
+    parameters = {"mismatch_seed": seed, "trim": int(trim), "chgtol": f"{charge_tolerance:g}", "stop": f"{stop:.6e}",
+                  "first_supply": written(supplies[0]), "clock_pin": f"{blocks.CLOCK_PIN_F:.6g}",
+                  **timing_parameters()}
     points = [(0.0, supplies[0])]
     for search in range(1, searches):
         moment = search_start(search)
         points += [(moment, supplies[search - 1]), (moment + SUPPLY_RAMP, supplies[search])]
-    lines += [f"vavdd avdd 0 {pwl(points)}", "",
-              "* one clock pulse a step through the slice 0 buffer"]
+    lines = [f"vavdd avdd 0 {pwl(points)}"]
     points = [(0.0, 0.0)]
     for search in range(searches):
         for step in range(BITS):
             edge = clock_edge(search, step)
             points += [(edge, 0.0), (edge + CLOCK_RAMP, vdd), (edge + CLOCK_RAMP + CLOCK_HIGH, vdd),
                        (edge + 2 * CLOCK_RAMP + CLOCK_HIGH, 0.0)]
-    lines += [f"vck cksrc 0 {pwl(points)}", "rck cksrc ckin 50",
-              f"xclock ckin ck avdd 0 rx_clock_buffer unit=10",
-              f"cpins ck 0 {(blocks.LEVELS) * blocks.CLOCK_PIN_F:.4g} $ clock pins of slice 0 on the buffer",
-              "",
-              "xdet avdd vdeth vdetl c5 c4 c3 c2 c1 c0 ck cal_en trs tr4 tr3 tr2 tr1 tr0 q 0 rx_detector",
-              "cq q 0 1f",
-              "",
-              "* trim and calibration as logic levels through 1 kohm",
-              "rcal_en cal_en 0 1k",
-              f"rtrs trs {'avdd' if sign else '0'} 1k"]
-    lines += [f"rtr{bit} tr{bit} {'avdd' if (magnitude >> bit) & 1 else '0'} 1k" for bit in range(5)]
-    lines += ["", "* step marks"]
+    lines.append(f"vck cksrc 0 {pwl(points)}")
     marks = [("change", code_change, *CHANGE_MARKS), ("rise", clock_edge, *RISE_MARKS), ("fall", clock_edge, *FALL_MARKS)]
     for name, at, begin, end in marks:
         windows = [(at(search, step) + begin, at(search, step) + end) for search in range(searches)
                    for step in range(BITS) if at(search, step) + begin > 0]
         lines.append(f"v{name}mark {name}mark 0 {pulses(windows, MARK_RAMP)}")
-    # The copy windows are B-sources of the step's phase and not PWL sources, because each PWL
-    # corner restarts the solver from a short step, which cost about 20 time points a step.
-    phase, index = step_clock()
-    lines += ["", "* time within a step and the step's place in its search",
-              f"bstepphase stepphase 0 v = {phase}",
-              f"bstepindex stepindex 0 v = {index}",
-              "", "* search"]
     for bit in range(BITS):
         step = BITS - 1 - bit
         tried = [(code_change(s, step), code_change(s, step + 1)) for s in range(searches)]
-        kept = [(code_change(s, step + 1), search_start(s + 1)) for s in range(searches)] \
-            if step < BITS - 1 else []
-        lines += [f"vtried{bit} tried{bit} 0 {pulses(tried, CODE_RAMP)}"]
-        lines += [f"vkept{bit} kept{bit} 0 {pulses(kept, CODE_RAMP)}"] if kept else [f"vkept{bit} kept{bit} 0 0"]
-        lines += [f"bwindow{bit} window{bit} 0 v = {step_window(step)}",
-                  # the copy pulls with a 10 ps time constant, so it equals the latch well inside a window
-                  f"bcopy{bit} 0 decided{bit} i = 1e-12 * v(window{bit}) * (v(q) / v(avdd) - v(decided{bit})) * 1e11",
-                  f"cdecided{bit} decided{bit} 0 1p",
-                  f"rdecided{bit} decided{bit} 0 1e15",
-                  f"bdrive{bit} drive{bit} 0 v = v(avdd) * (v(tried{bit}) + v(kept{bit}) * v(decided{bit}))",
-                  f"rdrive{bit} drive{bit} c{bit} 1k"]
-    lines += ["",
-              # the latch is held with q low through the operating point. With a nodeset alone the
-              # operating point ended near the latch's balance point, and the latch drifted off it
-              # at an instant that moved with the supply, often inside a code change or clock edge
-              f".ic v(q)=0 v(xdet.det_outb)={written(supplies[0])}",
-              # a shunt of 1 nS on every node stopped the first code change where 1 pS did not
-              f".option klu rshunt=1e12 method=gear chgtol={charge_tolerance:g}",
-              f".tran 10p {stop:.6e} 0 {MAX_STEP}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
-              "let q = v(q)", "let avdd = v(avdd)", "let tap = v(xdet.tap)", "let half = v(xdet.half)",
-              *[f"let c{bit} = v(c{bit})" for bit in range(BITS)],
-              "wrdata search.txt q avdd tap half " + " ".join(f"c{bit}" for bit in range(BITS)),
-              "echo DONE", ".endc", ".end", ""]
-    return "\n".join(lines), stop
+        lines.append(f"vtried{bit} tried{bit} 0 {pulses(tried, CODE_RAMP)}")
+        # bit 0 is tried at the last step and kept by no later one, so the deck ties its kept level
+        if step < BITS - 1:
+            kept = [(code_change(s, step + 1), search_start(s + 1)) for s in range(searches)]
+            lines.append(f"vkept{bit} kept{bit} 0 {pulses(kept, CODE_RAMP)}")
+    run = "".join(f".param {name}={value}\n" for name, value in parameters.items())
+    return {"run.sp": run, "stimulus.sp": "\n".join(lines) + "\n"}, stop
 
 
 def level(table, name, moment):
@@ -389,22 +335,22 @@ def distinct_searches(readings, trim, seed, charge_tolerance=CHARGE_TOLERANCES[0
 
 
 def run_search(env, folder, seed, trim, supply, vdd, tap0, tap_step):
-    """Runs one search, at a tighter charge tolerance after a stop; returns its code, the settling
-    figure, the CPU seconds of the run that finished and the number of stops."""
-    folder.mkdir(parents=True, exist_ok=True)
+    """Runs one search, at a tighter charge tolerance after a stop, each run in its own folder;
+    returns its code, the settling figure, the CPU seconds of the run that finished and the number
+    of stops."""
     seconds, stops = 0.0, []
     for attempt, tolerance in enumerate(CHARGE_TOLERANCES):
-        deck, stop = search_deck(env, seed, trim, [supply], vdd, tolerance)
-        path = folder / ("search.sp" if attempt == 0 else f"search_retry{attempt}.sp")
-        path.write_text(deck)
+        data, stop = search_deck(seed, trim, [supply], vdd, tolerance)
+        run_folder = folder if attempt == 0 else folder / f"retry{attempt}"
+        path = place_deck("detector_search", run_folder, env, data, "search.sp")
         try:
-            _, used = run_ngspice(path, label=f"{folder.parent.name}/{folder.name}", quiet=True)
+            _, used = run_ngspice(path, label=f"{folder.parent.name}/{run_folder.relative_to(folder.parent)}", quiet=True)
         except SimulationError as error:
             stops.append(f"chgtol {tolerance:g}: {error}")
             say(f"# {folder.name}: stopped at chgtol {tolerance:g}, run again")
             continue
         seconds += used
-        table_path = folder / "search.txt"
+        table_path = run_folder / "search.txt"
         check_end(table_path, stop)
         table = read_table(table_path, ["q", "avdd", "tap", "half", *[f"c{bit}" for bit in range(BITS)]])
         try:
@@ -428,8 +374,7 @@ def characterisation_plan():
 
 
 def characterise(env, folder, vdd, seed):
-    jobs = {"detector": (blocks.run_static, (blocks.write_deck(folder, "detector", blocks.detector_deck(env, seed, vdd)),
-                                             blocks.DETECTOR_NAMES)),
+    jobs = {"detector": (blocks.run_static, (blocks.detector_deck(env, folder, seed), blocks.DETECTOR_NAMES)),
             "comparator": (blocks.run_trip_deck, (env, folder / "blocks_comparator28", seed, blocks.DETECTOR,
                                                   characterisation_plan(), vdd))}
     results, errors = blocks.run_all(jobs, WORKERS)

@@ -2,6 +2,7 @@
 """Lane bench: characterise the front end at the corner, run the model, then the whole transistor lane."""
 
 import argparse
+import collections
 import concurrent.futures
 import functools
 import math
@@ -15,8 +16,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ngspice_jobs import (SimulationError, check_end, cpu_seconds, read_table, run_ngspice,  # noqa: E402
-                          say, slot_rank, submit)
+from ngspice_jobs import (SimulationError, check_end, cpu_seconds, place_deck, read_table,  # noqa: E402
+                          run_ngspice, say, slot_rank, submit)
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
@@ -40,14 +41,6 @@ TAIL_BITS = 16
 # and 10 ps stopped on "timestep too small"
 MAX_STEP = "5p"
 
-# a source of no consequence puts corners every 2 ps through the first 50 ps, to hold the steps short
-# while the supply's logic load starts
-SPICE_OPTIONS = "klu rshunt=1e9 chgtol=1e-16"
-# The segments run at ngspice's default charge tolerance: a tt segment took 395 against 466 CPU s, with
-# the CTLE output within 0.05 mV rms and 0.35 mV worst and every decision the same.
-SEGMENT_OPTIONS = "klu rshunt=1e9"
-STARTUP_BREAKPOINTS = 25
-STARTUP_BREAKPOINT_STEP = 2e-12
 # a run that still stops is run once more at the step known to pass, and the bench counts it
 FALLBACK_STEP = "2p"
 # The lane's chain of runs ends the spec check, so its characterisation takes free cores before the
@@ -65,10 +58,6 @@ PULSE_SPAN = 8e-9
 PULSE_DF = 7.8125e6
 PULSE_BINS = 10240
 PULSE_STEP = 1e-12
-# KLU failed the CTLE path's operating point at gain code 5 at tt, which ngspice's default solver finds
-PATH_OPTIONS = "rshunt=1e9 chgtol=1e-16"
-PATH_PARTS = ["benches/parts/bench_tx.sp", "benches/parts/bench_channel.sp", "benches/parts/bench_refs.sp",
-              "benches/parts/bench_loads.sp", "benches/parts/bench_ctle_path.sp"]
 
 # The whole front end's transient pulse at the trained code checks the linear pulse, clocks off. Pulses of
 # +-0.1 of a symbol keep the CTLE linear, and half their difference drops the supply's wander of the CTLE
@@ -105,11 +94,7 @@ GAIN_CODES = range(8)
 CHARS_SPAN = 2e-9
 CHARACTERISATION_DETECTOR_CODE = 40
 RECORDED_PHASE = ROOT / "benches" / "lane_phase.txt"
-MISMATCH = "circuits/mismatch.sp"
 CHANNEL = "bench_channel"
-LEVELS = ["circuits/rx_slice.sp", "circuits/rx_detector.sp", "circuits/rx_front_end.sp"]
-PARTS = ["benches/parts/bench_tx.sp", "benches/parts/bench_channel.sp",
-         "benches/parts/bench_supply.sp", "benches/parts/bench_clocks.sp", "benches/parts/bench_refs.sp"]
 SLICES, COMPARATORS = 4, 7
 TRIMS = SLICES * COMPARATORS + 1
 CODE_LIMIT = 31
@@ -231,35 +216,28 @@ def pwl_source(name, node, points):
     return f"{name} {node} 0 pwl({body})\n"
 
 
-def code_ties(prefix, value, width, supply="avdd"):
-    """Static logic levels through 1 kohm, standing in for the logic's output drivers."""
-    if not 0 <= value < 1 << width:
-        raise LaneError(f"code {value} does not fit {width} bits of {prefix}")
-    lines = []
-    for bit in range(width):
-        rail = supply if (value >> bit) & 1 else "0"
-        lines.append(f"r{prefix}{bit} {prefix}{bit} {rail} 1k")
-    return lines
+def code_number(name, value, low, high):
+    """A code as the integer it must be; a bool, a fraction or a value outside low..high fails."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise LaneError(f"{name} = {value!r} is not an integer code")
+    if not low <= value <= high:
+        raise LaneError(f"{name} = {value} lies outside {low}..{high}")
+    return value
 
 
-def sign_magnitude_ties(names, value, supply="avdd"):
-    """Ties of a signed code on its pins {sign, m4 .. m0}; the sign pin is high for a negative value."""
-    if not -CODE_LIMIT <= value <= CODE_LIMIT:
-        raise LaneError(f"signed code {value} lies outside -{CODE_LIMIT}..{CODE_LIMIT}")
-    word = (32 if value < 0 else 0) | abs(value)
-    return [f"r{name} {name} {supply if (word >> (5 - place)) & 1 else '0'} 1k" for place, name in enumerate(names)]
-
-
-def trim_pins(comparator):
-    bits = ("s", "4", "3", "2", "1", "0")
-    if comparator == SLICES * COMPARATORS:
-        return [f"trd{b}" for b in bits]
-    slice_, level = divmod(comparator, COMPARATORS)
-    return [f"tr{slice_}_{level}{b}" for b in bits]
-
-
-def trim_ports():
-    return [pin for c in range(TRIMS) for pin in trim_pins(c)]
+def code_parameters(codes):
+    """codes.sp, the codes that bench_lane_receiver ties to the front end's pins."""
+    try:
+        trims = list(codes["trims"])
+        values = [("gain_code", codes["gain_code"], 0, 7), ("det_code", codes["det_code"], 0, 63),
+                  ("ctle_offset", codes["ctle_offset"], -CODE_LIMIT, CODE_LIMIT)]
+    except (KeyError, TypeError) as error:
+        raise LaneError(f"the codes lack {error}") from None
+    if len(trims) != TRIMS:
+        raise LaneError(f"{len(trims)} comparator trims, not {TRIMS}")
+    values += [(f"trim_{index}", trim, -CODE_LIMIT, CODE_LIMIT) for index, trim in enumerate(trims)]
+    lines = [f".param {name}={code_number(name, value, low, high)}" for name, value, low, high in values]
+    return generated(lines)
 
 
 def static_codes(gain_code, detector_code=CHARACTERISATION_DETECTOR_CODE):
@@ -319,61 +297,51 @@ def channel_part(name):
     return [path]
 
 
-def includes(env):
-    lines = [f".include {env['header']}", f".include {ROOT / MISMATCH}", f".include {env['netlist']}"]
-    lines += [f".include {ROOT / path}" for path in LEVELS + PARTS]
-    lines += [f".include {path}" for path in channel_part(env.get("channel", CHANNEL))]
-    lines += [f".param mismatch_seed={MISMATCH_SEED}"]
-    return "\n".join(lines) + "\n"
+# a plain deck of benches/decks by name, its run's kit and its data files {file name: text}
+PlainDeck = collections.namedtuple("PlainDeck", "name env data")
 
 
-def front_end(codes):
-    """The receiver between pads and latch outputs, with the logic's codes tied off and calibration off."""
-    outputs = [f"q{s}_{k}" for s in range(SLICES) for k in range(COMPARATORS)]
-    offset_pins = ["os5", "os4", "os3", "os2", "os1", "os0"]
-    ports = ["padp", "padn", "vrefh", "vrefl", "vdeth", "vdetl", "ibias", "ck0", "ck1", "ck2", "ck3",
-             "g2", "g1", "g0", "cal_en", "cal_input", *offset_pins, "fast_charge",
-             "dc5", "dc4", "dc3", "dc2", "dc1", "dc0", *trim_ports(), *outputs, "det_out", "clk2g", "avdd", "0"]
-    lines = ["xfe " + " ".join(ports) + " rx_front_end"]
-    lines += code_ties("g", codes["gain_code"], 3)
-    lines += code_ties("dc", codes["det_code"], 6)
-    lines += sign_magnitude_ties(offset_pins, codes["ctle_offset"])
-    for comparator, trim in enumerate(codes["trims"]):
-        lines += sign_magnitude_ties(trim_pins(comparator), trim)
-    lines += [f"r{name} {name} 0 1k" for name in ("cal_en", "cal_input", "fast_charge")]
-    lines += [f"cl{name} {name} 0 1f" for name in outputs + ["det_out"]]
-    lines += ["clclk2g clk2g 0 5f"]
-    return "\n".join(lines) + "\n"
+def generated(lines):
+    return "\n".join(["* generated by benches/lane.py", *lines]) + "\n"
 
 
-def bench(pattern, phase_ps, clocks_running, channel=None):
-    lines = [pwl_source("vpat", "pat", pattern_pwl(pattern)),
-             "xtx pat txp txn bench_tx",
-             f"xch txp txn padp padn 0 {channel or CHANNEL}",
-             "xsup avdd 0 bench_supply",
-             "xref vrefh vrefl vdeth vdetl ibias 0 bench_refs"]
-    if clocks_running:
-        lines.append(f"xclk ck0 ck1 ck2 ck3 0 bench_clocks phase_ps={phase_ps:g}")
-    else:
-        lines += [f"rck{k} ck{k} 0 50" for k in range(4)]
-    return "\n".join(lines) + "\n"
+def step_text(step):
+    if not isinstance(step, str) or not re.fullmatch(r"[0-9]+(\.[0-9]+)?p", step):
+        raise LaneError(f"a maximum step of {step!r} is not a number of ps such as 5p")
+    return step
 
 
-def startup_breakpoints():
-    corners = " ".join(f"{n * STARTUP_BREAKPOINT_STEP:.3e} {n % 2}" for n in range(STARTUP_BREAKPOINTS + 1))
-    return f"vstartup startup 0 pwl({corners})\nrstartup startup 0 1k\n"
+def run_parameters(stop=None, max_step=None, **values):
+    """run.sp: the mismatch seed, the transient's stop and maximum step, and any other numbers of the run."""
+    lines = [f".param mismatch_seed={MISMATCH_SEED}"]
+    if stop is not None:
+        if not (isinstance(stop, float) and math.isfinite(stop) and stop > 0):
+            raise LaneError(f"a stop time of {stop!r} s is not a positive number")
+        lines.append(f".param stop={stop:.6e} max_step={step_text(max_step)}")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LaneError(f"{name} = {value!r} is not a number")
+        lines.append(f".param {name}={value:g}")
+    return generated(lines)
 
 
-def transient(stop, max_step, options=SPICE_OPTIONS):
-    return (startup_breakpoints() + f".option {options}\n.tran 1p {stop:.6e} 0 {max_step}\n"
-            ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\nlinearize\n")
+def pattern_source(levels):
+    """pattern.sp, the transmit pattern's PWL source."""
+    return generated([pwl_source("vpat", "pat", pattern_pwl(levels)).rstrip("\n")])
+
+
+def channel_instance(env):
+    """channel.sp, the channel between transmitter and pads that --channel names."""
+    name = env.get("channel") or CHANNEL
+    lines = [f".include {path}" for path in channel_part(name)]
+    return generated(lines + [f"xch txp txn padp padn 0 {name}"])
 
 
 def pulse_deck(env, gain_code, stop, max_step, level=1.0):
-    return (f"* pulse response, gain code {gain_code}, symbol level {level:g}, maximum step {max_step}\n" +
-            includes(env) + bench([level], 0, False, env.get("channel")) + front_end(static_codes(gain_code)) +
-            transient(stop, max_step) +
-            "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata pulse_raw.txt vdiff\necho DONE\n.endc\n.end\n")
+    """Pulse of one symbol of the given level through the whole front end, clocks held low."""
+    return PlainDeck("lane_pulse", env, {"run.sp": run_parameters(stop, max_step),
+                                         "codes.sp": code_parameters(static_codes(gain_code)),
+                                         "pattern.sp": pattern_source([level]), "channel.sp": channel_instance(env)})
 
 
 def check_bits(first=PRBS9_FIRST, rows=PRBS9_ROWS, seed=PRBS9_SEED):
@@ -383,36 +351,14 @@ def check_bits(first=PRBS9_FIRST, rows=PRBS9_ROWS, seed=PRBS9_SEED):
 def prbs9_deck(env, gain_code, phase_ps, max_step):
     bits = check_bits()
     levels = [1.0 if bit else -1.0 for bit in bits]
-    return (f"* model check run, gain code {gain_code}, full-swing PRBS9 with the clocks at phase {phase_ps:g} ps\n" +
-            includes(env) + bench(levels, phase_ps, True, env.get("channel")) + front_end(static_codes(gain_code)) +
-            transient(TX_START + len(bits) * UI, max_step) +
-            "let vdiff = v(xfe.ctlep) - v(xfe.ctlen)\nwrdata prbs9_raw.txt vdiff\necho DONE\n.endc\n.end\n")
+    run = run_parameters(TX_START + len(bits) * UI, max_step, phase_ps=phase_ps)
+    return PlainDeck("lane_prbs9", env, {"run.sp": run, "codes.sp": code_parameters(static_codes(gain_code)),
+                                         "pattern.sp": pattern_source(levels), "channel.sp": channel_instance(env)})
 
 
-def path_deck(env, vdd, title, source, analysis, codes=GAIN_CODES):
-    """Transmitter, channel and the CTLE path of bench_ctle_path on an ideal supply, with analysis(code)
-    run at each of the gain codes in one ngspice process."""
-    lines = [title, f".include {env['header']}", f".include {ROOT / MISMATCH}", f".include {env['netlist']}"]
-    lines += [f".include {ROOT / path}" for path in PATH_PARTS]
-    lines += [f".include {path}" for path in channel_part(env.get("channel", CHANNEL))]
-    lines += [f".param mismatch_seed={MISMATCH_SEED}", "vavdd avdd 0 {vdd}", source.rstrip("\n"),
-              "xtx pat txp txn bench_tx", f"xch txp txn padp padn 0 {env.get('channel') or CHANNEL}",
-              "xpath padp padn ctlep ctlen g0 g1 g2 avdd 0 bench_ctle_path"]
-    lines += [f"vg{bit} dg{bit} 0 0\nrg{bit} dg{bit} g{bit} 1k" for bit in range(3)]
-    lines += [f".option {PATH_OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for code in codes:
-        lines += [f"alter vg{bit} dc = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(3)]
-        lines += analysis(code)
-    return "\n".join(lines + ["echo DONE", ".endc", ".end", ""])
-
-
-def pulses_deck(env, vdd):
-    def analysis(code):
-        return [f"ac lin {PULSE_BINS} {PULSE_DF:.6e} {PULSE_BINS * PULSE_DF:.6e}",
-                "let hr = real(v(ctlep) - v(ctlen))", "let hi = imag(v(ctlep) - v(ctlen))",
-                f"wrdata ac_g{code}.txt hr hi", "destroy all"]
-    return path_deck(env, vdd, "* linear pulse responses: ctle output over transmit pattern at every gain code",
-                     "vpat pat 0 dc 0 ac 1", analysis)
+def pulses_deck(env):
+    """The .ac of every gain code in one ngspice run."""
+    return PlainDeck("ctle_path_ac", env, {"run.sp": run_parameters(), "channel.sp": channel_instance(env)})
 
 
 def compression_bits(seed=COMPRESSION_SEED, count=COMPRESSION_FIRST + COMPRESSION_BITS + COMPRESSION_TAIL):
@@ -420,29 +366,22 @@ def compression_bits(seed=COMPRESSION_SEED, count=COMPRESSION_FIRST + COMPRESSIO
     return [draw.getrandbits(1) for _ in range(count)]
 
 
-def compression_deck(env, vdd, code, max_step):
+def compression_deck(env, code, max_step):
     """One code a deck, so that the codes run side by side."""
     bits = compression_bits()
-    stop = TX_START + len(bits) * UI
-
-    def analysis(code):
-        return [f"tran 1p {stop:.6e} 0 {max_step}", "linearize", "let vdiff = v(ctlep) - v(ctlen)",
-                f"wrdata compression_g{code}.txt vdiff"]
     levels = [1.0 if bit else -1.0 for bit in bits]
-    return path_deck(env, vdd, f"* ctle compression: full-swing random sequence at gain code {code}, clocks off",
-                     pwl_source("vpat", "pat", pattern_pwl(levels)), analysis, [code])
+    run = run_parameters(TX_START + len(bits) * UI, max_step, gain_code=code_number("gain_code", code, 0, 7))
+    return PlainDeck("ctle_path_compression", env, {"run.sp": run, "pattern.sp": pattern_source(levels),
+                                                    "channel.sp": channel_instance(env)})
 
 
 def chars_deck(env, max_step=MAX_STEP):
-    stop = CLOCK_START + CHARS_SPAN
-    return ("* clock delay and ladder taps\n" + includes(env) + bench([], 0, True, env.get("channel")) +
-            front_end(static_codes(3)) + transient(stop, max_step) +
-            "let src = v(xclk.source0)\nlet cks = v(xfe.cks0)\n"
-            "let t0 = v(vrefl)\nlet t1 = v(xfe.t1)\nlet t2 = v(xfe.t2)\nlet t3 = v(xfe.t3)\n"
-            "let t4 = v(xfe.t4)\nlet t5 = v(xfe.t5)\nlet t6 = v(vrefh)\n"
-            "wrdata chars_raw.txt src cks t0 t1 t2 t3 t4 t5 t6\necho DONE\n.endc\n.end\n")
+    run = run_parameters(CLOCK_START + CHARS_SPAN, max_step, phase_ps=0)
+    return PlainDeck("lane_chars", env, {"run.sp": run, "codes.sp": code_parameters(static_codes(3)),
+                                         "channel.sp": channel_instance(env)})
 
 
+# the columns of lane.dat that the model reads, in the order that benches/decks/lane_segment.sp writes them
 LANE_COLUMNS = ["clk2g", *[f"q{s}_{k}" for s in range(SLICES) for k in range(COMPARATORS)], "ctlep", "ctlen",
                 "cks0", "cks1", "cks2", "cks3", "t0", "t1", "t2", "t3", "t4", "t5", "t6", "padp", "padn", "vtcm",
                 "avdd", "i_avdd", "i_vrefh", "i_vrefl", "i_vdeth", "i_vdetl", "i_bias",
@@ -450,21 +389,10 @@ LANE_COLUMNS = ["clk2g", *[f"q{s}_{k}" for s in range(SLICES) for k in range(COM
 
 
 def lane_deck(env, bits, phase_ps, codes, max_step=MAX_STEP):
-    stop = TX_START + len(bits) * UI
-    lets = ["let clk2g = v(clk2g)"]
-    lets += [f"let q{s}_{k} = v(q{s}_{k})" for s in range(SLICES) for k in range(COMPARATORS)]
-    lets += ["let ctlep = v(xfe.ctlep)", "let ctlen = v(xfe.ctlen)"]
-    lets += [f"let cks{s} = v(xfe.cks{s})" for s in range(SLICES)]
-    lets += ["let t0 = v(vrefl)"] + [f"let t{k} = v(xfe.t{k})" for k in range(1, 6)] + ["let t6 = v(vrefh)"]
-    lets += ["let padp = v(padp)", "let padn = v(padn)", "let vtcm = v(xfe.vtcm)", "let avdd = v(avdd)",
-             "let i_avdd = i(v.xsup.vmeter)", "let i_vrefh = -i(v.xref.vvrefh)", "let i_vrefl = -i(v.xref.vvrefl)",
-             "let i_vdeth = -i(v.xref.vvdeth)", "let i_vdetl = -i(v.xref.vvdetl)", "let i_bias = i(v.xref.vmibias)",
-             "let vrefh = v(vrefh)", "let vrefl = v(vrefl)", "let vdeth = v(vdeth)", "let vdetl = v(vdetl)",
-             "let ibias = v(ibias)"]
     levels = [1.0 if bit else -1.0 for bit in bits]
-    return ("* ilmora lane, PRBS7 through channel and transistor front end\n" + includes(env) +
-            bench(levels, phase_ps, True, env.get("channel")) + front_end(codes) +
-            transient(stop, max_step, SEGMENT_OPTIONS) + "\n".join(lets) + "\n" + f"wrdata lane.dat {' '.join(LANE_COLUMNS)}\necho DONE\n.endc\n.end\n")
+    run = run_parameters(TX_START + len(bits) * UI, max_step, phase_ps=phase_ps)
+    return PlainDeck("lane_segment", env, {"run.sp": run, "codes.sp": code_parameters(codes),
+                                           "pattern.sp": pattern_source(levels), "channel.sp": channel_instance(env)})
 
 
 def first_crossing(times, values, level, after):
@@ -477,10 +405,9 @@ def first_crossing(times, values, level, after):
     raise LaneError(f"no rising crossing of {level:g} V after {after:g} s")
 
 
-def write_deck(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+def place(path, deck):
+    """The plain deck into its run folder as path, beside its kit and data files."""
+    return place_deck(deck.name, path.parent, deck.env, deck.data, path.name)
 
 
 def stop_place(line):
@@ -495,14 +422,15 @@ def stop_place(line):
 
 
 def run_deck(path, deck, step, label=None, rank=None):
-    """Writes deck(step) and runs it at the given slot rank; a stop on "Timestep too small" reruns it at
+    """Places deck(step) and runs it at the given slot rank; a stop on "Timestep too small" reruns it at
     FALLBACK_STEP.
 
     Returns the CPU seconds of the run that passed. The stopped run's time is left out of these
     seconds but not out of cpu_seconds(), and the rerun is counted in step_reruns.
     """
     label = label or f"{path.parent.name}/{path.name}"
-    write_deck(path, deck(step))
+    placed = deck(step)
+    place(path, placed)
     try:
         return run_ngspice(path, label, rank=rank)[1]
     except SimulationError:
@@ -516,7 +444,10 @@ def run_deck(path, deck, step, label=None, rank=None):
     say(f"# note: {label} stopped at a {step} step, {stop_place(stops[0])}; it runs again at {FALLBACK_STEP}, and the "
         f"stopped run's log is {path.stem}_stopped.log")
     step_reruns.append(label)
-    write_deck(path, deck(FALLBACK_STEP))
+    # the folder keeps its deck and kit, and the data files take the fallback step
+    for name in placed.data:
+        (path.parent / name).unlink()
+    place(path, deck(FALLBACK_STEP))
     return run_ngspice(path, label, rank=rank)[1]
 
 
@@ -530,10 +461,10 @@ def blocks_module():
 
 def characterise(env, folder, vdd):
     """Pulses, compression, clock delay and taps here, the blocks through blocks.py, all side by side."""
-    runs = [(folder / "pulses" / "pulses.sp", lambda step: pulses_deck(env, vdd), MAX_STEP, "pulses"),
+    runs = [(folder / "pulses" / "pulses.sp", lambda step: pulses_deck(env), MAX_STEP, "pulses"),
             (folder / "chars" / "chars.sp", functools.partial(chars_deck, env), MAX_STEP, "chars")]
     for code in GAIN_CODES:
-        runs.append((folder / f"compression_g{code}" / "compression.sp", functools.partial(compression_deck, env, vdd, code),
+        runs.append((folder / f"compression_g{code}" / "compression.sp", functools.partial(compression_deck, env, code),
                      COMPRESSION_STEP, f"compression_g{code}"))
     blocks = blocks_module()
 
@@ -580,8 +511,8 @@ def characterise(env, folder, vdd):
     return buffered_edge - source_edge, taps
 
 
-def read_response(path, bins=PULSE_BINS):
-    """Frequencies and complex response of one code's .ac table, on the grid k * PULSE_DF."""
+def read_response(path, bins=PULSE_BINS, df=PULSE_DF):
+    """Frequencies and complex response of one code's .ac table, which must start at df."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
@@ -594,6 +525,8 @@ def read_response(path, bins=PULSE_BINS):
         raise LaneError(f"{path}: a row is not numbers") from None
     if rows.ndim != 2 or rows.shape != (bins, 3) or not np.all(np.isfinite(rows)):
         raise LaneError(f"{path}: expected {bins} finite rows of three columns")
+    if not math.isclose(rows[0, 0], df, rel_tol=1e-9):
+        raise LaneError(f"{path}: the first frequency is {rows[0, 0]:g} Hz, not {df:g} Hz")
     return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
 
 
@@ -1178,7 +1111,7 @@ def main():
     check_pulse(folder, code, tau, [path.parent for path, *_ in checks[:2]])
     check_model(folder, code, tau, prbs9_folder)
     write_segments(folder, plan)
-    tables = [read_table(folder / f"segment{segment['index']}" / "lane.dat", [f"cks{s}" for s in range(SLICES)])
+    tables = [read_table(folder / f"segment{segment['index']}" / "lane.dat", LANE_COLUMNS)
               for segment in plan]
     edge, worst, means = clock_edge(tables, vdd)
     print(f"clock_edge_ps = {edge * 1e12:.2f}")

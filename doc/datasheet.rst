@@ -114,20 +114,24 @@ has the same devices as in the whole lane.
      - 65.9 ps
      -
 
-The trim figures come from ``benches/blocks/comparator_trim.py`` and the CTLE DAC from
-``benches/blocks/ctle_offset.py``, each at the corner named. The trim figures are from
-``comparator_trim.py --calibration`` on the 0.8 fF cells with junction capacitance, and each shift
-is taken from the trip at code 0. Code 0 shares the positive sign select and lies off the middle of
-codes −1 and +1 (1.4 mV at ss), so the step to −1 is the larger. The clock-to-output figures
-predate the 0.8 fF cells and the 12-fin reset and were not rerun. The reach and gap of this cut, from the
-``offset`` bench, are under Results.
+The trim and DAC figures come from block benches of ``sweeps/rx_blocks.toml``, each at the corner
+named, and ``make blocks`` runs every one of them at ``BLOCKS_CORNER`` (tt unless set). The trim
+figures are from the ``comparator_trim`` bench (``benches/blocks/comparator_trim.sp``) on the 0.8 fF
+cells with junction capacitance, with the comparator's calibration inputs on the signal, and each
+shift is taken from the trip at code 0. Code 0 shares the positive sign select and lies off the
+middle of codes −1 and +1 (1.4 mV at ss), so the step to −1 is the larger. The clock-to-output
+figures predate the 0.8 fF cells and the 12-fin reset and were not rerun with the
+``comparator_delay`` bench. The CTLE DAC figures are from the ``ctle_offset`` bench with nominal
+devices and the ``ctle_offset_seed2`` bench. The reach and gap of this cut, from the ``offset``
+bench, are under Results.
 
-The CTLE's output common mode and tail headroom come from two block benches. The common-mode bench
-(``benches/blocks/ctle_common_mode.py``) takes the operating point of the termination, CTLE, bias
-loop and ladder at mismatch seeds 1 to 20 with the pads idle and gain code 0. The long-run bench
-(``benches/blocks/ctle_long_run.py``) drives the pads from the bench transmitter through the bench
-channel with six alternating pairs, seven ones, seven zeros and four pairs at mismatch seed 1, and
-takes the least source voltage of either tail against 2 I/gm of a tail copy at the same gate voltage.
+The CTLE's output common mode and tail headroom come from two block benches of
+``sweeps/rx_blocks.toml``. The ``ctle_common_mode`` bench (``benches/blocks/ctle_common_mode.sp``)
+takes the operating point of the termination, CTLE, bias loop and ladder at mismatch seeds 1 to 20
+with the pads idle and gain code 0. The ``ctle_long_run`` bench (``benches/blocks/ctle_long_run.sp``)
+drives the pads from the bench transmitter through the bench channel with six alternating pairs,
+seven ones, seven zeros and four pairs at mismatch seed 1, and takes the least source voltage of
+either tail against 2 I/gm of a tail copy at the same gate voltage.
 The common-mode shift is the mean over the last bit of each run against the idle operating point.
 Both gain codes 0 and 7 are run, and code 0 is the worst at every corner.
 

@@ -18,6 +18,7 @@ suites=(
   "wire table|python3 tests/test_wire_table.py"
   "junctions|python3 tests/test_junctions.py"
   "ctle benches|python3 tests/test_ctle_benches.py"
+  "block posts|python3 tests/test_block_posts.py"
 )
 
 passed=0

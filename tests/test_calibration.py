@@ -63,4 +63,22 @@ def _():
     expect([part["cal_en"] for part in calibration.plan(5)] == [0, 1], "mission first, then calibration")
 
 
+@case("the taps deck places with its seed and prints every tap once")
+def _():
+    import tempfile
+    from ngspice_jobs import SimulationError, place_deck
+    data = calibration.taps_deck(3)
+    expect(sorted(data) == ["seed.sp"] and data["seed.sp"].split("\n")[1] == ".param mismatch_seed=3", f"data {data}")
+    env = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
+    with tempfile.TemporaryDirectory() as folder:
+        path = place_deck("calibration_taps", Path(folder) / "blocks_taps", env, data, "taps.sp")
+        deck = path.read_text()
+        includes = [line.split()[1] for line in deck.split("\n") if line.startswith(".include")]
+        expect(includes[0].endswith("/circuits/mismatch.sp") and includes.index("kit.sp") < includes.index("seed.sp"),
+               f"mismatch defaults, the kit, then the seed: {includes}")
+        expect("foreach tap t0 t1 t2 t3 t4 t5 t6\n" in deck and 'echo "result $tap $&result"' in deck, "every tap")
+        expect_raises(SimulationError, place_deck, "calibration_taps", Path(folder) / "blocks_taps", env,
+                      calibration.taps_deck(4), "taps.sp")
+
+
 finish("calibration")

@@ -193,10 +193,10 @@ def _():
     for pair in (apart, tuple(reversed(apart))):
         decks, needs = detector.distinct_searches([("a", [pair[0]]), ("b", [pair[1]])], 3, 1)
         expect(len(decks) == 2, f"{pair} gave {len(decks)} decks")
-    texts = [detector.search_deck(ENV, 1, 3, [value], 0.7)[0] for value in close]
-    expect(texts[0] == texts[1], "supplies with one key wrote different decks")
-    texts = [detector.search_deck(ENV, 1, 3, [value], 0.7)[0] for value in apart]
-    expect(texts[0] != texts[1], "supplies with two keys wrote one deck")
+    texts = [detector.search_deck(1, 3, [value], 0.7)[0] for value in close]
+    expect(texts[0] == texts[1], "supplies with one key wrote different data")
+    texts = [detector.search_deck(1, 3, [value], 0.7)[0] for value in apart]
+    expect(texts[0] != texts[1], "supplies with two keys wrote the same data")
     decks, _ = detector.distinct_searches([("a", [0.685]), ("b", [0.685])], 4, 1)
     other, _ = detector.distinct_searches([("a", [0.685])], 3, 2)
     expect(list(decks)[0] != list(other)[0], "trim and seed are part of the key")
@@ -229,72 +229,142 @@ def _():
     expect_raises(detector.DetectorError, detector.reading_codes, broken, codes)
 
 
+DECK = ngspice_jobs.DECKS / "detector_search.sp"
+
+
+def parameters(data):
+    """The .param values of a run.sp data file."""
+    values = {}
+    for line in data["run.sp"].split("\n"):
+        match = re.match(r"\.param (\w+)=(\S+)$", line)
+        if line and not match:
+            raise ValueError(f"not a .param line: {line}")
+        if match:
+            values[match.group(1)] = match.group(2)
+    return values
+
+
 @case("the search deck holds the latch through its operating point and sets its charge tolerance")
 def _():
-    text = detector.search_deck(ENV, 1, 3, [0.685 + 3e-12], 0.7)[0]
-    expect(".ic v(q)=0 v(xdet.det_outb)=0.685\n" in text, "latch held at q low and the supply")
-    expect(".nodeset" not in text, "no nodeset left")
-    expect("method=gear chgtol=3e-18\n" in text, "first charge tolerance 3e-18 C")
-    text = detector.search_deck(ENV, 1, 3, [0.685], 0.7, 7.5e-19)[0]
-    expect("method=gear chgtol=7.5e-19\n" in text, "the retry's tolerance is written")
+    deck = DECK.read_text()
+    expect(".ic v(q)=0 v(xdet.det_outb)={first_supply}\n" in deck and ".nodeset" not in deck,
+           "latch held at q low and the first supply")
+    expect("method=gear chgtol={chgtol}\n" in deck, "charge tolerance from the run's parameters")
+    values = parameters(detector.search_deck(1, 3, [0.685 + 3e-12], 0.7)[0])
+    expect(values["first_supply"] == "0.685" and values["chgtol"] == "3e-18", f"first search: {values}")
+    values = parameters(detector.search_deck(1, 3, [0.685], 0.7, 7.5e-19)[0])
+    expect(values["chgtol"] == "7.5e-19", "the retry's tolerance is written")
     decks, _ = detector.distinct_searches([("a", [0.685])], 3, 1, 7.5e-19)
     expect(list(decks)[0][3] == 7.5e-19, "the tolerance is part of the key")
 
 
-def evaluate(expression, values):
-    """A B-source expression of this bench's form, evaluated in Python."""
-    text = expression
-    for name, value in values.items():
-        text = text.replace(name, repr(value))
-    text = re.sub(r"\((abs\([^()]*\) < [0-9.]+) \? 1 : 0\)", r"(1 if \1 else 0)", text)
-    if "?" in text or "v(" in text:
-        raise ValueError(f"unread expression {text}")
-    return eval(text, {"floor": math.floor, "abs": abs, "max": max, "min": min})
+@case("the search deck's data files are the ones it includes")
+def _():
+    import tempfile
+    data, stop = detector.search_deck(2, -5, [0.7, 0.69], 0.7)
+    with tempfile.TemporaryDirectory() as folder:
+        path = ngspice_jobs.place_deck("detector_search", Path(folder), ENV, data, "search.sp")
+        expect(path.name == "search.sp" and (path.parent / "stimulus.sp").exists(), "placed beside its data")
+    values = parameters(data)
+    expect(values["mismatch_seed"] == "2" and values["trim"] == "-5", f"seed and trim {values}")
+    expect(abs(float(values["stop"]) - detector.search_start(2)) < 1e-15 and stop == detector.search_start(2),
+           "two searches end at the third search's start")
+    expect_raises(detector.blocks.BlocksError, detector.search_deck, 1, 32, [0.7], 0.7)
 
 
-def step_sources(moment):
-    phase, index = detector.step_clock()
-    return {"v(stepphase)": evaluate(phase, {"time": moment}), "v(stepindex)": evaluate(index, {"time": moment})}
+def trim_levels(trim):
+    """The trim pins' levels as fractions of AVDD, from the deck's controlled sources."""
+    levels = {}
+    for line in DECK.read_text().split("\n"):
+        match = re.match(r"e(tr\w+) d\w+ 0 avdd 0 \{(.*)\}$", line)
+        if match:
+            expression = match.group(2).replace("trim", repr(trim))
+            expression = re.sub(r"^(.*) \? 1 : 0$", r"(1 if \1 else 0)", expression)
+            levels[match.group(1)] = eval(expression, {"floor": math.floor, "abs": abs})
+    return levels
+
+
+@case("trim pins as sign and magnitude, both signs")
+def _():
+    expect(trim_levels(-5) == {"trs": 1, "tr0": 1, "tr1": 0, "tr2": 1, "tr3": 0, "tr4": 0}, f"-5: {trim_levels(-5)}")
+    expect(trim_levels(18) == {"trs": 0, "tr0": 0, "tr1": 1, "tr2": 0, "tr3": 0, "tr4": 1}, f"+18: {trim_levels(18)}")
+    expect(trim_levels(0) == {"trs": 0, "tr0": 0, "tr1": 0, "tr2": 0, "tr3": 0, "tr4": 0}, "0")
+    expect(trim_levels(-31) == {"trs": 1, "tr0": 1, "tr1": 1, "tr2": 1, "tr3": 1, "tr4": 1}, "-31")
+
+
+def step_sources():
+    """The deck's step clock and copy windows as Python functions of time, with the run's timing."""
+    values = {name: float(value) for name, value in parameters(detector.search_deck(1, 3, [0.7], 0.7)[0]).items()}
+    deck = DECK.read_text()
+
+    def python(expression):
+        for name, value in values.items():
+            expression = re.sub(rf"\{{?\b{name}\b\}}?", repr(value), expression)
+        return re.sub(r"\((abs\([^()]*\) < [0-9.]+) \? 1 : 0\)", r"(1 if \1 else 0)", expression)
+
+    sources = {}
+    for name in ("stepphase", "stepindex"):
+        line = next(line for line in deck.split("\n") if line.startswith(f"b{name} {name} 0 v = "))
+        sources[name] = python(line.split(" v = ", 1)[1])
+    functions = {"floor": math.floor, "abs": abs, "max": max, "min": min}
+    for line in deck.split("\n"):
+        match = re.match(r"\.func (\w+)\(([\w, ]*)\) \{(.*)\}$", line)
+        if match:
+            functions[match.group(1)] = eval(f"lambda {match.group(2)}: {python(match.group(3))}", functions)
+    windows = {}
+    for line in deck.split("\n"):
+        match = re.match(r"bwindow(\d) window\d 0 v = copy_window\(v\(stepphase\), v\(stepindex\), (\d)\)$", line)
+        if match:
+            windows[int(match.group(1))] = int(match.group(2))
+
+    def at(moment):
+        phase = eval(sources["stepphase"], functions, {"time": moment})
+        index = eval(sources["stepindex"], functions, {"time": moment})
+        return phase, index, {bit: functions["copy_window"](phase, index, step) for bit, step in windows.items()}
+
+    return at, windows
 
 
 @case("step clock and copy windows at known instants")
 def _():
+    at, windows = step_sources()
+    expect(windows == {bit: detector.BITS - 1 - bit for bit in range(detector.BITS)}, f"bit of each window {windows}")
     for search in (0, 1, 2):
         for step in range(detector.BITS):
             edge = detector.clock_edge(search, step)
-            values = step_sources(edge + 650e-12)
-            expect(abs(values["v(stepindex)"] - step) < 1e-6, f"search {search} step {step}: index {values}")
-            expect(abs(values["v(stepphase)"] - (detector.CODE_RAMP + detector.HOLD + 650e-12) * 1e12) < 1e-3,
-                   f"search {search} step {step}: phase {values}")
-            windows = [evaluate(detector.step_window(other), values) for other in range(detector.BITS)]
-            expect(windows == [1.0 if other == step else 0.0 for other in range(detector.BITS)],
-                   f"search {search} step {step}: windows {windows}")
+            phase, index, shares = at(edge + 650e-12)
+            expect(abs(index - step) < 1e-6, f"search {search} step {step}: index {index}")
+            expect(abs(phase - (detector.CODE_RAMP + detector.HOLD + 650e-12) * 1e12) < 1e-3,
+                   f"search {search} step {step}: phase {phase}")
+            expect([shares[bit] for bit in range(detector.BITS)] ==
+                   [1.0 if detector.BITS - 1 - bit == step else 0.0 for bit in range(detector.BITS)],
+                   f"search {search} step {step}: windows {shares}")
+            bit = detector.BITS - 1 - step
             for offset, expected in ((300e-12, 0.0), (detector.WINDOW_START + detector.WINDOW_RAMP / 2, 0.5),
                                      (detector.WINDOW_END + 1e-12, 0.0), (-5e-9, 0.0), (2e-9, 0.0)):
-                share = evaluate(detector.step_window(step), step_sources(edge + offset))
+                share = at(edge + offset)[2][bit]
                 expect(abs(share - expected) < 1e-6, f"step {step} at {offset * 1e12:g} ps: window {share}")
 
 
 @case("the first code stands from the operating point, later searches change to it")
 def _():
-    text = detector.search_deck(ENV, 1, 3, [0.7, 0.69], 0.7)[0]
-    tried = next(line for line in text.split("\n") if line.startswith("vtried5 "))
+    stimulus = detector.search_deck(1, 3, [0.7, 0.69], 0.7)[0]["stimulus.sp"]
+    tried = next(line for line in stimulus.split("\n") if line.startswith("vtried5 "))
     expect(tried.startswith("vtried5 tried5 0 pwl(0.000000e+00 1 "), f"first code at time 0: {tried[:60]}")
     second = detector.search_start(1)
     expect(f"{second:.6e} 0 {second + detector.CODE_RAMP:.6e} 1" in tried, "the second search changes to code 32")
     expect(detector.search_start(0) < 0 and abs(detector.clock_edge(0, 0) - detector.FIRST_EDGE) < 1e-18,
            f"first edge at {detector.clock_edge(0, 0)}")
-    change = next(line for line in text.split("\n") if line.startswith("vchangemark "))
+    change = next(line for line in stimulus.split("\n") if line.startswith("vchangemark "))
     first = float(change.split("pwl(")[1].split()[2])
     expect(abs(first - (detector.code_change(0, 1) + detector.CHANGE_MARKS[0])) < 1e-15,
            f"the first change mark is at the second code change, not {first}")
-    expect("vwindow" not in text and "bwindow0 window0 0 v = " in text, "copy windows are B-sources")
+    expect("vkept0 " not in stimulus and "vkept0 kept0 0 0\n" in DECK.read_text(), "bit 0 is never kept")
+    expect("vwindow" not in stimulus and "bwindow0 window0 0 v = " in DECK.read_text(), "copy windows are B-sources")
 
 
 @case("a garbled step or pulse fails")
 def _():
-    for step in (-1, detector.BITS, 2.5, "1", None):
-        expect_raises(detector.DetectorError, detector.step_window, step)
     expect_raises(detector.DetectorError, detector.pulses, [(1e-9, 2e-9), (-1e-9, 3e-9)], 1e-10)
     expect_raises(detector.DetectorError, detector.pulses, [(-2e-9, -1e-9)], 1e-10)
     expect(detector.pulses([(-1e-9, 2e-9)], 1e-10) == "pwl(0.000000e+00 1 2.000000e-09 1 2.100000e-09 0)",

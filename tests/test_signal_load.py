@@ -8,9 +8,6 @@ from harness import case, expect, expect_raises, finish  # noqa: E402
 import blocks  # noqa: E402
 import signal_load  # noqa: E402
 
-ENV = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
-
-
 @case("largest trip move, whichever comparator holds it")
 def _():
     reference = {0: -0.1750, 3: -0.0100, 6: 0.1360}
@@ -28,17 +25,25 @@ def _():
 
 @case("checked deck: six real neighbours on the node, the rest lumped")
 def _():
-    deck = signal_load.checked_deck(ENV, 1, 2, 0.7)[0].split("\n")
-    neighbours = [line for line in deck if line.startswith("xcomp_nb")]
-    expect(len(neighbours) == 6 and all(line.startswith(f"xcomp_nb{k} inp_2 inn_2 t{k} t{6 - k} t{k} t{6 - k} ck ")
-                                        for k, line in zip((0, 1, 3, 4, 5, 6), neighbours)), "neighbours on the node")
-    expect(all(line.endswith(f"unit={100 + k}") for k, line in zip((0, 1, 3, 4, 5, 6), neighbours)), "the lane's draws")
-    expect(sum(line.startswith("xlatch_nb") for line in deck) == 6, "a latch each")
-    expect(sum(line.startswith("xcomp") for line in deck) == 8, "eight clock pins on the buffer, as in the slice")
+    data, stop, firsts, plans = signal_load.checked_deck(1, 2, 0.7)
+    deck = [line for line in data["comparators.sp"].split("\n") if line.strip() and not line.startswith("*")]
+    others = (0, 1, 3, 4, 5, 6)
+    neighbours = [line for line in deck if line.startswith("xnb")]
+    expect(neighbours == [f"xnb{k} inp_2 inn_2 t{k} t{6 - k} ck nb{k}_q nb{k}_qb avdd 0 bench_neighbour unit={100 + k} "
+                          f"latch_unit={200 + k}" for k in others], f"neighbours on the node with the lane's draws: {neighbours}")
+    expect(sum(line.startswith("xservo") for line in deck) + len(neighbours) == 8, "eight clock pins on the buffer, as in the slice")
     lumped = blocks.SIGNAL_LOAD_F - 6 * blocks.COMPARATOR_INPUT_F
-    expect(f"csigp_2 inp_2 0 {lumped:.6g}" in deck and f"csigp_28 inp_28 0" not in " ".join(deck), "node load less six pins")
-    expect(deck.index(next(line for line in deck if line.startswith("xcomp_nb"))) <
-           deck.index(next(line for line in deck if line.startswith(".nodeset v(q_2)"))), "neighbours before the servo nodesets")
+    servo = next(line for line in deck if line.startswith("xservo2 "))
+    expect(servo.endswith(f" load={lumped:.6g} lead_load={blocks.SIGNAL_LOAD_F:.6g}"), f"node load less six pins: {servo}")
+    expect(sorted(plans) == [2, 28] and "load=" not in next(line for line in deck if line.startswith("xservo28 ")),
+           "the detector comparator as in the reference deck")
+    sets = " ".join(line for line in deck if line.startswith(".nodeset"))
+    expect(all(f"v(nb{k}_q)=0 v(nb{k}_qb)=0.7" in sets for k in others) and "v(q_2)=0" in sets, "every latch node set")
+    expect(data["columns.sp"].split("\n")[1] == "set servos = ( x_2 q_2 x_28 q_28 )", f"columns {data['columns.sp']}")
+    part = (blocks.ROOT / "benches" / "parts" / "bench_servo.sp").read_text()
+    expect(".subckt bench_neighbour inp inn refp refn ck q qb avdd vss " in part
+           and "xcomp inp inn refp refn refp refn ck vss vss vss vss vss vss vss outp outn avdd vss rx_comparator unit={unit}"
+           in part, "a neighbour at code 0 with its calibration inputs on its taps")
     expect_raises(blocks.BlocksError, signal_load.neighbour_lines, blocks.DETECTOR, 0.7)
 
 

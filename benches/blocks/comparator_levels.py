@@ -22,7 +22,7 @@ def threshold(level):
 
 
 def write_environment(folder, corner_name, mismatch, circuits):
-    """Corner header and leaf netlist as the signoff bench includes them, for blocks.trip_deck."""
+    """Corner header and leaf netlist as the signoff bench includes them, for the servo decks of blocks."""
     entry = corner(corner_name)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     params = " ".join(f"{key}={value}" for key, value in entry["params"].items())
@@ -44,6 +44,9 @@ def measure(env, folder, seed, c, level, code, vdd):
     run_folder = folder / f"seed{seed}_c{c}_code{code:+d}"
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
+    # a rerun replaces the last run's deck in its own folder
+    for name in blocks.SERVO_FILES:
+        (run_folder / name).unlink(missing_ok=True)
     try:
         trips, _, seconds = blocks.run_trip_deck(env, run_folder, seed, c, segments, vdd)
     except (BlocksError, SimulationError) as error:

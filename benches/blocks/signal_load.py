@@ -24,7 +24,8 @@ def mission(c):
 
 
 def neighbour_lines(c, vdd):
-    """The other comparators of c's slice on c's signal nodes, clocked with it, code 0, each with its latch."""
+    """The other comparators of c's slice on c's signal nodes, clocked with it, code 0, each with its
+    latch: instance lines of bench_neighbour in benches/parts/bench_servo.sp and their node sets."""
     slice_index, level = blocks.comparator_place(c)[:2]
     if c == blocks.DETECTOR:
         raise BlocksError("the detector comparator has no slice neighbours on its signal nodes")
@@ -34,43 +35,39 @@ def neighbour_lines(c, vdd):
             continue
         unit = 100 + blocks.LEVELS * slice_index + other
         name = f"nb{other}"
-        taps = f"t{other} t{blocks.LEVELS - 1 - other}"
-        lines += [f"xcomp_{name} inp_{c} inn_{c} {taps} {taps} ck 0 0 0 0 0 0 0 {name}_outp {name}_outn avdd 0 "
-                  f"rx_comparator unit={unit}",
-                  f"xlatch_{name} {name}_outp {name}_outn {name}_q {name}_qb avdd 0 rx_sr_latch unit={unit + 100}"]
+        lines.append(f"x{name} inp_{c} inn_{c} t{other} t{blocks.LEVELS - 1 - other} ck {name}_q {name}_qb avdd 0 "
+                     f"bench_neighbour unit={unit} latch_unit={unit + 100}")
         nodesets += [f"v({name}_q)=0", f"v({name}_qb)={vdd:g}"]
     return lines + [f".nodeset {' '.join(nodesets)}", ""]
 
 
-def checked_deck(env, seed, c, vdd):
-    """Comparator c and the detector comparator on their servos, c's node carrying its neighbours."""
+def checked_deck(seed, c, vdd):
+    """Data of the servo deck for comparator c and the detector comparator, c's node carrying its neighbours."""
     plans = {c: mission(c)}
     if blocks.comparator_place(c)[0] == 0:
         plans[blocks.DETECTOR] = mission(blocks.DETECTOR)
-    deck, stop, firsts = blocks.servo_deck(env, seed, plans, vdd, signal_loads={c: CHECKED_LOAD_F})
-    marker = "\n.nodeset "
-    if deck.count(marker) != 1:
-        raise BlocksError("the servo deck has no single .nodeset line to put the neighbours before")
-    deck = deck.replace(marker, "\n" + "\n".join(neighbour_lines(c, vdd)) + marker, 1)
-    return deck, stop, firsts, plans
+    data, stop, firsts = blocks.servo_deck(seed, plans, vdd, signal_loads={c: CHECKED_LOAD_F})
+    data["comparators.sp"] += "\n".join(neighbour_lines(c, vdd))
+    return data, stop, firsts, plans
 
 
-def reference_deck(env, seed, slice_index, vdd):
+def reference_deck(seed, slice_index, vdd):
     plans = {c: mission(c) for c in blocks.slice_comparators(slice_index)}
-    deck, stop, firsts = blocks.servo_deck(env, seed, plans, vdd)
-    return deck, stop, firsts, plans
+    data, stop, firsts = blocks.servo_deck(seed, plans, vdd)
+    return data, stop, firsts, plans
 
 
-def run_trips(folder, built, vdd):
-    """Runs one deck; returns each servo's mission trip, the clock's 10-90 % rise and the CPU seconds."""
-    deck, stop, firsts, plans = built
+def run_trips(folder, env, built, vdd):
+    """Runs one servo deck; returns each servo's mission trip, the clock's 10-90 % rise and the CPU seconds."""
+    data, stop, firsts, plans = built
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
-    path = folder / "trip.sp"
-    path.write_text(deck)
-    _, seconds = run_ngspice(path, label=folder.name)
+    # a rerun replaces the last run's deck in its own folder
+    for name in blocks.SERVO_FILES:
+        (folder / name).unlink(missing_ok=True)
+    _, seconds = run_ngspice(blocks.place_servo(folder, env, data), label=folder.name)
     check_end(folder / "trip.txt", stop)
-    table = read_table(folder / "trip.txt", [f"{name}_{c}" for c in plans for name in ("x", "q")] + ["ck"])
+    table = read_table(folder / "trip.txt", blocks.servo_columns(plans))
     trips = {c: blocks.segment_trips(table, plans[c], firsts[c], vdd, c)[0] for c in plans}
     return trips, blocks.clock_edges(table, vdd)[0], seconds
 
@@ -144,12 +141,12 @@ def main():
           f"(lumped {blocks.COMPARATOR_INPUT_F * 1e15:.2f})")
     print(f"# lumped node {blocks.SIGNAL_LOAD_F * 1e15:.1f} fF, {CHECKED_LOAD_F * 1e15:.1f} fF beside the six real neighbours")
 
-    jobs = {"reference": (folder / "reference", reference_deck(env, arguments.seed, 0, vdd))}
+    jobs = {"reference": (folder / "reference", reference_deck(arguments.seed, 0, vdd))}
     for level in levels:
-        jobs[level] = (folder / f"neighbours_c{level}", checked_deck(env, arguments.seed, level, vdd))
+        jobs[level] = (folder / f"neighbours_c{level}", checked_deck(arguments.seed, level, vdd))
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=min(arguments.jobs, 2)) as pool:
-            futures = {key: pool.submit(run_trips, path, built, vdd) for key, (path, built) in jobs.items()}
+            futures = {key: pool.submit(run_trips, path, env, built, vdd) for key, (path, built) in jobs.items()}
             results = {key: future.result() for key, future in futures.items()}
     except (BlocksError, SimulationError) as error:
         print(f"signal_load: {error}", file=sys.stderr)
