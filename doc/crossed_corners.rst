@@ -9,6 +9,11 @@ the transistors. They are defined in ``sweeps/rx_crossed.toml``, which includes
 ``signoff/rx.toml`` and so holds its corners, benches and rows, and they are run by hand with
 ``signoff sim`` outside CI.
 
+The block figures below came from the block scripts of their commits (``comparator_trim.py``,
+``ctle_common_mode.py`` and ``ctle_long_run.py`` under ``benches/blocks/``). Since commit 186b4fa
+these are the deck benches of the same names in ``sweeps/rx_blocks.toml``, which gave the scripts'
+figures at tt on that commit.
+
 .. list-table::
    :header-rows: 1
 

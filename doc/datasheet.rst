@@ -90,17 +90,17 @@ has the same devices as in the whole lane.
      - ss
      - ff
    * - Comparator trim, code ±31 (comparator 3, nominal)
-     - 128.7 / −130.2 mV
-     - 138.3 / −141.3 mV
+     - 127.9 / −129.3 mV
+     - 137.4 / −140.5 mV
      - 106.3 / −107.3 mV
    * - Comparator trim, code ±1
-     - 5.0 / −6.3 mV
-     - 5.6 / −8.3 mV
-     - 4.0 / −4.9 mV
+     - 4.9 / −6.5 mV
+     - 5.6 / −8.5 mV
+     - 4.1 / −5.0 mV
    * - Calibration half step, in steps from code 0 to +1
-     - 0.47
-     - 0.51
-     - 0.44
+     - 0.48
+     - 0.49
+     - 0.45
    * - CTLE offset DAC reach, nominal
      - 74.2 mV
      - 63.9 mV
@@ -109,10 +109,10 @@ has the same devices as in the whole lane.
      - 68.4 mV
      - 60.4 mV
      - 76.6 mV
-   * - Clock to latch output at 2 mV
-     - 47.5 ps
-     - 65.9 ps
-     -
+   * - Clock to latch output at 2 mV, slower of rise and fall
+     - 89.4 ps
+     - 127.4 ps
+     - 67.9 ps
 
 The trim and DAC figures come from block benches of ``sweeps/rx_blocks.toml``, each at the corner
 named, and ``make blocks`` runs every one of them at ``BLOCKS_CORNER`` (tt unless set). The trim
@@ -120,8 +120,9 @@ figures are from the ``comparator_trim`` bench (``benches/blocks/comparator_trim
 cells with junction capacitance, with the comparator's calibration inputs on the signal, and each
 shift is taken from the trip at code 0. Code 0 shares the positive sign select and lies off the
 middle of codes −1 and +1 (1.4 mV at ss), so the step to −1 is the larger. The clock-to-output
-figures predate the 0.8 fF cells and the 12-fin reset and were not rerun with the
-``comparator_delay`` bench. The CTLE DAC figures are from the ``ctle_offset`` bench with nominal
+figures are from the ``comparator_delay`` bench, which takes the buffered clock at half supply to
+the comparator and latch outputs at ±2 mV and code 0. Every figure of this table and the next comes
+from ``make blocks`` at each corner on commit 186b4fa (schematic). The CTLE DAC figures are from the ``ctle_offset`` bench with nominal
 devices and the ``ctle_offset_seed2`` bench. The reach and gap of this cut, from the ``offset``
 bench, are under Results.
 
@@ -133,7 +134,7 @@ drives the pads from the bench transmitter through the bench channel with six al
 seven ones, seven zeros and four pairs at mismatch seed 1, and takes the least source voltage of
 either tail against 2 I/gm of a tail copy at the same gate voltage.
 The common-mode shift is the mean over the last bit of each run against the idle operating point.
-Both gain codes 0 and 7 are run, and code 0 is the worst at every corner.
+Both gain codes 0 and 7 are run. Code 0 leaves the least tail headroom at every corner, and the shift is the larger of the two codes.
 
 .. list-table::
    :header-rows: 1
@@ -155,9 +156,9 @@ Both gain codes 0 and 7 are run, and code 0 is the worst at every corner.
      - 100.4 / 84.5 mV
      - 143.8 / 68.9 mV
    * - Common-mode shift at the end of a seven-bit run
-     - +3.1 mV
-     - +6.6 mV
-     - +2.0 mV
+     - +3.6 mV
+     - +6.9 mV
+     - +2.3 mV
 
 Supply-noise detector
 ---------------------

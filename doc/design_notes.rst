@@ -153,8 +153,8 @@ Trim DAC weights and reach
    on the small bits. Each bit is now 2\ :sup:`k` unit cells of capacitor, switch fins and plate
    strap, so every parasitic scales with the weight. Units of 0.3 and 0.4 fF first reached only 28
    and 38 mV at ff because of the series plate capacitance, and code 31 fell below code 16 at tt
-   until the integrating-node reset grew from 2 to 6 fins (``benches/blocks/comparator_trim.py``,
-   nominal devices).
+   until the integrating-node reset grew from 2 to 6 fins (the ``comparator_trim``
+   block bench, nominal devices).
 
 Outer thresholds lost after a trim at zero
    With both input pairs at gm/ID near 22, a pair is almost fully steered at 150 mV, so an offset
@@ -210,7 +210,7 @@ Trimmed residual all on one side
 Bias loop common mode with mismatch
    With mismatch seed 2 the CTLE output common mode sits 35 to 48 mV below the ladder midpoint
    (406.6 mV against 450 mV at tt), about 20 mV of it from the bias OTA and 14 mV from the replica
-   tail (``benches/blocks/ctle_offset.py --seed 2``). An OTA four times larger moved it only to
+   tail (the ``ctle_offset_seed2`` block bench). An OTA four times larger moved it only to
    413.2 mV. Seed 1, which the lane runs, is 9 mV low at tt. A bias loop that senses the real
    outputs through two 20 kΩ resistors, with stacked 256-fin OTA inputs and degenerated loads, held
    both seeds within 6 mV of t3 at tt, ss and ff with at least 75 degrees of phase margin (block
@@ -221,7 +221,7 @@ Bias loop common mode with mismatch
 CTLE offset DAC
    The first DAC of single 1-fin legs reached 43.8 mV at ss, and 2-fin legs then gave steps up to
    11.5 mV with seed 1. Legs that are stacks of two devices at 4.8 µA a unit reach 65.6 mV at ss,
-   the weakest corner, with steps under 5.4 mV (``benches/blocks/ctle_offset.py``).
+   the weakest corner, with steps under 5.4 mV (the ``ctle_offset`` block bench).
 
 Centre tap with the fast charge
    Leakage of lvt switches into the 14 kΩ centre-tap divider lifted the centre tap by up to 15 mV at
@@ -234,7 +234,7 @@ Centre tap with the fast charge
 Operating point outside the rails
    Twice in about 400 operating points of the termination, ngspice returned a solution with an
    inner node of an OSDI device near −11 kV and no warning, once showing as a centre tap of
-   5.9·10\ :sup:`18` V. ``benches/blocks/ctle_offset.py`` now rejects a point whose centre tap is off.
+   5.9·10\ :sup:`18` V. The ``ctle_offset`` block bench now rejects a point whose centre tap is off.
 
 Two answers for the SR latch
    A comparator deck with its SR latch spent over 10 minutes in the transient operating point,
@@ -1002,13 +1002,13 @@ Wide tails starved the OTA
    the dither must span, and larger units restored it.
 
 The long-run probe read the wrong device
-   ``benches/blocks/ctle_long_run.py`` first compared the tail's VDS with 2I/gm of an ``nmos_lvt``
+   The ``ctle_long_run`` block bench first compared the tail's VDS with 2I/gm of an ``nmos_lvt``
    copy, 127 mV, after the tails had become rvt. It now takes the tail's model from the netlist,
    with a unit test.
 
 Trim reach lost to junction capacitance
    With the 0.4 fF unit cell, code +31 reached only 48.7 mV at ff and 31.0 mV at ff with doubled
-   wire load (steps of 1.76 and 1.07 mV, ``benches/blocks/comparator_trim.py``, nominal devices),
+   wire load (steps of 1.76 and 1.07 mV, the ``comparator_trim`` block bench, nominal devices),
    because each integrating node carries about 4 fF more. The unit cell is now 0.8 fF, and bit k is
    still 2^k cells. Code +31 then reaches 128.7, 138.3 and 106.3 mV at tt, ss and ff, and 73.0 mV at
    ff with doubled wire load, above the 61 mV that the architecture asks.
@@ -1430,3 +1430,49 @@ Figures before and after
    and the half steps are the same in both runs. No trip moved by more than the servo's 0.3 mV,
    and the trim decks still take each trip 3 to 25 cycles after the operating point (R-21 is
    open).
+
+Plain decks
+-----------
+
+Every deck of the command benches is now a file under ``benches/decks/``, and each run folder
+holds that file, ``kit.sp`` and the run's data files. Each deck was run beside the string deck of
+commit 4a05982 on the same inputs before the benches were rerun.
+
+Latch start in the servo deck
+   With the comparators inside the ``bench_servo`` part the SR latches start from another
+   operating point. An old deck settled the latch output at 0.32 V and the new one near 0 V, with
+   the same ``.nodeset``, so the first decision of a deck differed. That cycle is one of the
+   settle cycles that every first segment discards, and from the second cycle on the latch
+   outputs agreed within 20 µV and the servo inputs within 10 pV.
+
+Parameters pasted into B-sources
+   ngspice pastes a brace expression into a B-source expression as text, so a compound value
+   such as ``first_edge - 100p`` put the servo's phase 200 ps off in the first servo deck. Each
+   compound value now has a ``.param`` of its own, and the phase test evaluates the deck's own
+   expressions. ``.param`` lines take no notice of ``.if``, so the deck's longest step is a
+   conditional expression.
+
+Supply written into the integration deck
+   The integration deck's ``.nodeset`` takes ``{vdd}``, which ngspice writes as
+   7.000000000000000e-01 at tt, one bit away from the 0.7 that the string deck held. The latch's
+   regeneration carries that to 28 µV on the integrating nodes and to the seventh digit of the
+   integration gain, so the ``model`` bench's margin after the budget read 80.74 mV against
+   80.73 mV in the clean-clone CI run of commit 1bd520d (``signoff sim`` at tt of the working
+   tree before commit 186b4fa, schematic). Every other figure of the ``lane``, ``model``,
+   ``offset``, ``calibration`` and ``detector`` benches was the same at tt, and the ``lane`` took
+   1 998 CPU s, ``model`` 736, ``offset`` 1 032 and ``detector`` 442 on a machine shared with the
+   other benches.
+
+Block benches run by signoff
+   The trim, clock-to-output, CTLE offset, common-mode and long-run benches are deck benches of
+   ``sweeps/rx_blocks.toml`` and print the figures of their old scripts at tt (working tree before
+   commit 186b4fa, schematic). Their searches and code loops run in the control language, and
+   signoff names a figure only with letters, digits and underscores, so ``trip_code+1`` is now
+   ``trip_code_plus1_mv``. The datasheet's trim, delay and CTLE tables had not been rerun since
+   the 0.8 fF cells, and ``make blocks`` at tt, ss and ff on commit 186b4fa replaced them. The
+   clock to latch output is 89.4 ps at tt, against the 47.5 ps that the datasheet held from the
+   earlier cells.
+   The comparator-levels and signal-load scripts are command benches of the same configuration
+   that take the kit from signoff, and they gave their old trip tables bit for bit at tt (worst
+   tracking −3.99 mV, worst move of the lumped node 0.421 mV).
+

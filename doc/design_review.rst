@@ -205,8 +205,23 @@ DR-14. No requirement was eased.
    * - R-5
      - The lane's decks are strings inside the bench script, so no designer can open and rerun one.
      - minor
-     - Not taken up in this cut.
-     - None yet.
+     - Every deck that the ``lane``, ``model``, ``offset``, ``calibration`` and ``detector``
+       benches run is a plain ngspice file under ``benches/decks/``. A bench places it in its own
+       run folder beside ``kit.sp`` (the run's kit header and netlist) and data files that hold
+       only parameters, PWL points and one instance line of a bench part a comparator. The trim,
+       clock-to-output, CTLE offset, CTLE common-mode and long-run block benches are deck benches
+       of ``sweeps/rx_blocks.toml`` with short post scripts, and the comparator-levels and
+       signal-load benches are command benches there. ``make blocks`` runs them all at one corner.
+     - Each converted deck ran beside the string deck of commit 4a05982 on the same inputs. The
+       tables agreed within 0.1 µV (lane segment, a latch output) and the servo columns within
+       10 pV with equal trips. The operating-point and noise decks agreed exactly, and the
+       detector searches read the same codes. The integration deck moved its integrating nodes by
+       up to 28 µV and its gain in the seventh digit, because ngspice now writes the supply in its
+       ``.nodeset``. At tt the ``lane``, ``model``, ``offset``, ``calibration`` and ``detector``
+       benches then gave every figure of the clean-clone CI run of commit 1bd520d, except the
+       model's margin after the budget at 80.74 against 80.73 mV (``signoff sim`` of the working
+       tree before commit 186b4fa, schematic). Every block bench gave the figures of its old
+       script at tt. ``place_deck`` and every post script have unit tests.
    * - R-6
      - Three corners of four ngspice workers each ran 14 simulations on 8 cores, and the pulse decks
        cost more than the lane.
@@ -374,7 +389,7 @@ circuits and are open in ``signoff/pending``.
      - major
      - The replica is gone: the loop senses the main outputs through two 10 kΩ resistors into an
        OTA of stacked 2 × 128-fin rvt inputs and degenerated lvt loads.
-     - ``benches/blocks/ctle_common_mode.py`` (20 seeds, schematic): worst −9.0, −9.7 and
+     - The ``ctle_common_mode`` block bench (20 seeds, schematic): worst −9.0, −9.7 and
        −10.3 mV from t3 at tt, ss and ff, sigma 3.4 to 3.5 mV, so about 12 mV at 3 sigma against
        20; the lane at seed 1.
    * - R-18
@@ -382,10 +397,10 @@ circuits and are open in ``signoff/pending``.
      - major
      - Tails of 2 160 rvt fins in weak inversion at 0.83 µA a fin, under a 720-fin input pair and
        139 Ω loads.
-     - ``benches/blocks/ctle_long_run.py`` (seven ones then seven zeros through the bench channel,
+     - The ``ctle_long_run`` block bench (seven ones then seven zeros through the bench channel,
        gain codes 0 and 7): least tail VDS 113.5, 100.4 and 143.8 mV against 2I/gm of 72.1, 84.5
-       and 68.9 mV at tt, ss and ff, and the output common mode 3.1, 6.6 and 2.0 mV off at the end
-       of the run. The same bench on the old CTLE at ss read −53.8 mV of headroom and 20.5 mV.
+       and 68.9 mV at tt, ss and ff, and the output common mode 3.6, 6.9 and 2.3 mV off at the end
+       of the run (``make blocks`` on commit 186b4fa). The same bench on the old CTLE at ss read −53.8 mV of headroom and 20.5 mV.
    * - R-19
      - The calibration half step switches through its own strap and shrinks at 2× wire load.
      - major
@@ -503,7 +518,7 @@ second flow. No requirement was eased.
        takes CTLE_OUTPUT_F (116.8 fF) and COMPARATOR_INPUT_F (3.937 fF) from the same file, and
        the trim, CTLE long-run and CTLE common-mode block benches use the constants. The trip decks
        of the command benches keep their old CTLE output resistance and clock pin until their
-       characterisation is rerun (``plain_decks`` in the pending list).
+       characterisation is rerun (``trip_deck_loads`` in the pending list).
      - The ``loads`` bench and its unit tests (``tests/test_loads.py``). Each block bench prints
        the clock edge or the load beside the node that it measures.
    * - R-23

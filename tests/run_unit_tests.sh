@@ -12,6 +12,7 @@ suites=(
   "blocks|python3 tests/test_blocks.py"
   "calibration|python3 tests/test_calibration.py"
   "signal load|python3 tests/test_signal_load.py"
+  "comparator levels|python3 tests/test_comparator_levels.py"
   "loads|python3 tests/test_loads.py"
   "ngspice jobs|python3 tests/test_ngspice_jobs.py"
   "detector|python3 tests/test_detector.py"

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
@@ -7,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from harness import case, expect, expect_raises, finish  # noqa: E402
 import blocks  # noqa: E402
 import signal_load  # noqa: E402
+from ngspice_jobs import SimulationError, place_deck  # noqa: E402
 
 @case("largest trip move, whichever comparator holds it")
 def _():
@@ -47,16 +49,38 @@ def _():
     expect_raises(blocks.BlocksError, signal_load.neighbour_lines, blocks.DETECTOR, 0.7)
 
 
-@case("capacitance decks drive the node and read the admittance")
+@case("capacitance decks drive the node and read the admittance, nominal devices at 4 GHz")
 def _():
-    decks = signal_load.capacitance_decks("tt")
-    expect(sorted(decks) == ["ctle_output", "pin_clock_high", "pin_clock_low"], f"decks {sorted(decks)}")
-    ctle = decks["ctle_output"].split("\n")
+    runs = signal_load.capacitance_data()
+    expect(sorted(runs) == ["ctle_output", "pin_clock_high", "pin_clock_low"], f"runs {sorted(runs)}")
+    clocks = {name: [line for line in data["run.sp"].split("\n") if line.startswith(".param clock_high")]
+              for name, (_, data) in runs.items()}
+    expect(clocks == {"ctle_output": [], "pin_clock_low": [".param clock_high=0"],
+                      "pin_clock_high": [".param clock_high=1"]}, f"clock low and high: {clocks}")
+    for name, (deck, data) in runs.items():
+        lines = data["run.sp"].split("\n")
+        expect(".param mismatch=0" in lines and ".csparam probe_hz=4e+09" in lines, f"{name}: {lines}")
+    ctle = (blocks.ROOT / "benches" / "decks" / "signal_load_ctle.sp").read_text().split("\n")
     expect("iacp 0 outp dc 0 ac 1" in ctle and "iacn 0 outn dc 0 ac -1" in ctle, "differential drive of the CTLE output")
     expect("let y = 1 / v(outp)" in ctle, "admittance of one side")
-    expect("vck ck 0 0" in decks["pin_clock_low"] and "vck ck 0 {vdd}" in decks["pin_clock_high"], "clock low and high")
-    for deck in decks.values():
-        expect("ac lin 1 4e+09 4e+09" in deck and "let cap = imag(y) / (2 * pi * frequency)" in deck, "capacitance at 4 GHz")
+    pin = (blocks.ROOT / "benches" / "decks" / "signal_load_pin.sp").read_text().split("\n")
+    expect("vck ck 0 {clock_high * vdd}" in pin and "let y = -i(vinp) / v(sinp)" in pin, "held clock, pin admittance")
+    for deck in (ctle, pin):
+        expect("ac lin 1 $&probe_hz $&probe_hz" in deck and "let cap = imag(y) / (2 * pi * frequency)" in deck,
+               "capacitance at the probe frequency")
+        expect(deck.index(".include $ROOT/circuits/mismatch.sp") < deck.index(".include kit.sp") < deck.index(".include run.sp"),
+               "the run's mismatch scale after the kit and the default")
+
+
+@case("capacitance decks place beside their kit and data")
+def _():
+    with tempfile.TemporaryDirectory() as folder:
+        env = {"header": "/kit/header.spice", "netlist": "/kit/cells.spice"}
+        for name, (deck, data) in signal_load.capacitance_data().items():
+            path = place_deck(deck, Path(folder) / name, env, data, f"{name}.sp")
+            expect(sorted(item.name for item in path.parent.iterdir()) == sorted(["kit.sp", "run.sp", f"{name}.sp"]),
+                   f"{name}: files {sorted(item.name for item in path.parent.iterdir())}")
+        expect_raises(SimulationError, place_deck, "signal_load_pin", Path(folder) / "wrong", env, {"seed.sp": ""})
 
 
 finish("signal load")

@@ -216,6 +216,9 @@ each distinct search deck once. Every ngspice run holds one of the machine's cor
 file, and the lane's PRBS9 check and segment runs, which end the spec check, take free cores first. No
 bench takes a run from another or keeps one: each bench makes every run that it reads in its own
 run folder (`benches/ngspice_jobs.py`), so a second run of the same tree costs what the first did.
+Every deck that a command bench runs is a plain ngspice file under `benches/decks/`, placed in its
+run folder beside `kit.sp` (the run's kit header and netlist) and data files of parameters, PWL
+points and bench-part instances.
 
 Longer runs are make targets outside CI, and their results are recorded in `doc/`:
 
@@ -224,19 +227,22 @@ Longer runs are make targets outside CI, and their results are recorded in `doc/
                      # +-50 mV comparators
     make wire2x      # every bench with cwire doubled at every corner, then doc/wire_loads.rst against
                      # the last signoff run
+    make blocks      # the block benches of sweeps/rx_blocks.toml at BLOCKS_CORNER (tt unless set):
+                     # comparator trim and delay, CTLE offset, common mode and long run, comparator
+                     # levels and the signal load
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are
 run by hand, each block's shortest bench once: `signoff sim sweeps/rx_crossed.toml BENCH --corner
-NAME` for the `rl`, `powerup`, `offset`, `detector`, `model` and `lane` benches, and the block benches under
-`benches/blocks/` with `--corner NAME` for the CTLE and the comparator trim. `doc/crossed_corners.rst`
+NAME` for the `rl`, `powerup`, `offset`, `detector`, `model` and `lane` benches, and the CTLE and comparator-trim block
+benches, then scripts under `benches/blocks/`, with `--corner NAME`. `doc/crossed_corners.rst`
 holds their results, and no row was missed there. The configurations under `sweeps/` include
 `signoff/rx.toml` and add corners or benches, so the locked corners stay as they are.
 
 Open items, each in `signoff/pending`: the flow and its layout fault are not built; the trim DAC's step where the code changes sign is wider than one
 step, and the calibration half step spreads past 0.4 to 0.6 of a step with mismatch; one servo
 trip at ff with doubled wire load kept a bracket seven times its design; the CTLE with its bias
-loop sits at the architecture's 2.5 mW; the decks are still assembled inside the lane script; and
-the benches, the faults and CI are over the plan's CPU budget and the specification's 30-minute
+loop sits at the architecture's 2.5 mW; the trip decks keep their earlier CTLE load and clock pin
+until the characterisation is rerun; and the benches, the faults and CI are over the plan's CPU budget and the specification's 30-minute
 aim.
 
 ## Layout of the repository
@@ -244,10 +250,10 @@ aim.
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, and the levels `rx_slice`, `rx_detector`, `rx_front_end` |
-| `benches/` | the lane script, bench-only parts (`parts/`), the channel fit, plots and tables |
+| `benches/` | the command bench scripts, their plain decks (`decks/`), the block benches (`blocks/`), bench-only parts (`parts/`), the channel fit, plots and tables |
 | `rtl/` | `rx_logic` and its modules |
 | `model/` | the C++ model and lane comparison, with their tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `sweeps/` | configurations of the runs outside CI: crossed corners, doubled wire loads, late phase |
+| `sweeps/` | configurations of the runs outside CI: crossed corners, doubled wire loads, late phase, block benches |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | unit tests; `tests/cases/` holds inputs written for them |
