@@ -178,7 +178,9 @@ def _simulate(deck_path, label, quiet, rank=0):
         if not quiet:
             say(f"# started {label}")
         with open(log_path, "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
+            # ngspice writes notes to stderr at once and its own lines through a block buffer, so
+            # without line buffering a note could land inside a printed result in the shared log
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
             _, status, usage = os.wait4(process.pid, 0)
     seconds = usage.ru_utime + usage.ru_stime

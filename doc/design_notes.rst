@@ -1463,6 +1463,16 @@ Supply written into the integration deck
    1 998 CPU s, ``model`` 736, ``offset`` 1 032 and ``detector`` 442 on a machine shared with the
    other benches.
 
+A note inside a printed result
+   The first clean-clone CI run of commit 16c8176 stopped the ss ``offset`` bench at seed 2,
+   because its CTLE deck's log read ``result dac-15 0.026`` followed by ngspice's gmin stepping
+   notes and the rest of the number on a later line. ngspice writes its notes to stderr at once
+   and its printed lines through a 4 kB block buffer, and both go to one log, so a note lands
+   wherever a block ends. The string deck of the same operating points had only had its block
+   ends elsewhere. Every ngspice run of the benches now goes through ``stdbuf -oL``, and a unit
+   test prints 200 results between 200 stderr messages and finds every result whole (199 of 200
+   without the line buffer).
+
 Block benches run by signoff
    The trim, clock-to-output, CTLE offset, common-mode and long-run benches are deck benches of
    ``sweeps/rx_blocks.toml`` and print the figures of their old scripts at tt (working tree before

@@ -235,6 +235,33 @@ def _():
                 os.environ[name] = value
             expect_raises(BenchError, ngspice_jobs.signoff_env, BenchError)
 
+INTERLEAVED = """* results printed between messages on stderr
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+foreach index {indices}
+  echo "result line$index 0.0123456789"
+  let nothing = missing_vector_$index
+end
+echo DONE
+.endc
+.end
+"""
+
+
+@case("printed results stay whole between the messages that ngspice writes to stderr")
+def _():
+    with tempfile.TemporaryDirectory() as scratch:
+        deck = Path(scratch) / "run" / "interleaved.sp"
+        deck.parent.mkdir()
+        deck.write_text(INTERLEAVED.format(indices=" ".join(str(index) for index in range(1, 201))))
+        text, _ = ngspice_jobs.run_ngspice(deck, quiet=True)
+        lines = [line for line in text.split("\n") if "result line" in line]
+        whole = [line for line in lines if line.startswith("result line") and line.endswith(" 0.0123456789")]
+        expect(len(whole) == 200 and len(lines) == 200, f"{len(whole)} whole result lines of {len(lines)}")
+
+
 PLAIN = """* plain deck for the placing tests
 .include kit.sp
 .include $ROOT/benches/parts/bench_refs.sp
