@@ -1486,3 +1486,16 @@ Block benches run by signoff
    that take the kit from signoff, and they gave their old trip tables bit for bit at tt (worst
    tracking −3.99 mV, worst move of the lumped node 0.421 mV).
 
+Figures before and after the plain decks
+   The clean-clone CI run of commit 166ac84 (plain decks) gave every figure of the ``lane``,
+   ``model``, ``offset``, ``detector``, ``calibration``, ``loads``, ``powerup`` and ``rl`` benches at
+   tt, ss and ff exactly as the clean-clone CI run of commit 1bd520d (string decks), apart from
+   each bench's CPU and the model's margin after the budget at tt, 80.74 against 80.73 mV (the
+   integration deck's supply, above). Among them are 0 errors in 384 bits at every corner, lane
+   margins of 107.01, 104.45 and 87.66 mV, model agreement within 3.97, 6.53 and 12.49 %, a worst
+   trimmed offset of 5.287, 6.483 and 4.489 mV and a detector reading error of 1.863, 2.812 and
+   1.927 mV (schematic). The planted faults read the same: training error 3, calibration shifts of
+   11.459, 14.143 and 6.589 mV, pad settles of 1 085 486, 1 232 144 and 934 502 UI, and 2 088
+   unknown outputs. The command benches took 14 921 CPU s against 15 843, and ``.ci/run`` 2 077 s
+   against 2 254 s.
+

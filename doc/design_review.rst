@@ -220,8 +220,9 @@ DR-14. No requirement was eased.
        ``.nodeset``. At tt the ``lane``, ``model``, ``offset``, ``calibration`` and ``detector``
        benches then gave every figure of the clean-clone CI run of commit 1bd520d, except the
        model's margin after the budget at 80.74 against 80.73 mV (``signoff sim`` of the working
-       tree before commit 186b4fa, schematic). Every block bench gave the figures of its old
-       script at tt. ``place_deck`` and every post script have unit tests.
+       tree before commit 186b4fa, schematic), and so did every bench at ss and ff in the
+       clean-clone CI run of commit 166ac84, with the same fault figures. Every block bench gave
+       the figures of its old script at tt. ``place_deck`` and every post script have unit tests.
    * - R-6
      - Three corners of four ngspice workers each ran 14 simulations on 8 cores, and the pulse decks
        cost more than the lane.
@@ -633,10 +634,12 @@ second flow. No requirement was eased.
        step. The good design reads 2.920, 3.374 and 2.738 mV and the planted fault 11.459, 14.143
        and 6.589 mV at tt, ss and ff (schematic). Every bench met its line in the CI run of
        commit 1bd520d, but the tt ``model``, ``lane`` and ``offset`` benches went 30 to 120 CPU s
-       over in the run of b40b321 on the same decks, so ``cpu_budget`` stays in the pending list.
+       over in the run of b40b321 on the same decks, and the tt ``model`` bench 41 CPU s over in
+       the run of 166ac84 on the plain decks, so ``cpu_budget`` stays in the pending list.
      - Each bench's ``cpu_seconds``, and the CPU table of the README: the clean-clone CI run of
-       commit 1bd520d took 2 254 s (spec check 1 813 s, faults 353 s) and 15 843 CPU s in its
-       command benches, and that of b40b321 2 341 s and 16 908 CPU s.
+       commit 166ac84 took 2 077 s (spec check 1 667 s, faults 315 s) and 14 921 CPU s in its
+       command benches, that of 1bd520d 2 254 s and 15 843 CPU s, and that of b40b321 2 341 s and
+       16 908 CPU s.
    * - R-32
      - The logic is not ready for the flow. ``read_verilog -sv`` stops at line 97 of
        ``rx_training_pkg.sv``, so the flow needs the slang front end. Every flop maps to a

@@ -113,38 +113,40 @@ Each command bench prints its own `cpu_seconds`: every ngspice run that it made,
 folder, and its own CPU. No bench takes a run from another or keeps one between runs. The plan's
 budget a corner is 2 400 CPU s for `lane`, 800 for `model`, 1 200 for `offset` and 700 for
 `detector`, and the faults take 6 100 CPU s with the flow's layout fault, 2 700 without it. The
-figures are from the clean-clone CI run of commit 1bd520d, with nothing else on the machine; its
-decks and circuits equal those of b40b321, and every figure of the results table came out the same.
-The deck benches (`powerup`, `rl`, `loads`) print no CPU figure.
+figures are from the clean-clone CI run of commit 166ac84, with nothing else on the machine, beside
+those of the run of 1bd520d, whose circuits are the same and whose decks were still strings. Every
+figure of the results table came out the same in both runs, except the model's margin after the
+budget at tt (80.74 against 80.73 mV, `doc/design_notes.rst`). The deck benches (`powerup`, `rl`,
+`loads`) print no CPU figure.
 
-| bench, CPU s, run of 1bd520d (run of b40b321) | tt | ss | ff |
+| bench, CPU s, run of 166ac84 (run of 1bd520d) | tt | ss | ff |
 |---|---|---|---|
-| `lane` | 2 162 (2 499) | 2 099 (2 321) | 2 066 (2 394) |
-| `model` | 791 (920) | 670 (758) | 717 (809) |
-| `offset` | 1 136 (1 230) | 1 059 (1 084) | 1 106 (1 122) |
-| `detector` | 464 (427) | 415 (394) | 494 (469) |
-| `calibration` | 55 (57) | 55 (56) | 68 (62) |
-| all five | 4 608 (5 133) | 4 298 (4 613) | 4 451 (4 856) |
-| `logic` (no corners) | 8.8 (7.4) | | |
+| `lane` | 1 976 (2 162) | 1 956 (2 099) | 2 099 (2 066) |
+| `model` | 841 (791) | 742 (670) | 715 (717) |
+| `offset` | 1 026 (1 136) | 975 (1 059) | 962 (1 106) |
+| `detector` | 470 (464) | 433 (415) | 467 (494) |
+| `calibration` | 49 (55) | 50 (55) | 46 (68) |
+| all five | 4 362 (4 608) | 4 156 (4 298) | 4 289 (4 451) |
+| `logic` (no corners) | 7.5 (8.8) | | |
 | `reset` (no corners) | 0.4 (0.4) | | |
 
-In the run of 1bd520d the command benches of the spec check took 13 366 CPU s and the spec check's
-wall time was 1 813 s. The fault check took 353 s, and each planted fault failed its row.
+In the run of 166ac84 the command benches of the spec check took 12 815 CPU s and the spec check's
+wall time was 1 667 s. The fault check took 315 s, and each planted fault failed its row.
 
 | fault | bench | CPU s at tt / ss / ff | caught by (schematic) |
 |---|---|---|---|
-| `trim_sign_swapped` | `model` | 795 / 733 / 792 | training error 3 at every corner |
-| `weak_calibration_switch` | `calibration` | 49 / 54 / 53 | calibration-to-mission shift 11.46 / 14.14 / 6.59 mV against 4.7 |
+| `trim_sign_swapped` | `model` | 651 / 628 / 665 | training error 3 at every corner |
+| `weak_calibration_switch` | `calibration` | 54 / 53 / 54 | calibration-to-mission shift 11.46 / 14.14 / 6.59 mV against 4.7 |
 | `coupling_switch_inverted` | `powerup` deck | not printed (a plain deck) | pad settle 1 085 486 / 1 232 144 / 934 502 UI against 131 072 |
-| `error_without_reset` | `reset` | 0.7 | 2 088 unknown outputs against 0 |
+| `error_without_reset` | `reset` | 0.8 | 2 088 unknown outputs against 0 |
 
-The faults' command benches took 2 477 CPU s, so the command benches of the whole run took
-15 843 CPU s. The whole of `.ci/run` took 2 254 s (about 38 minutes), with `make test` ending
-after 2 250 s, inside the plan's 45 minutes for this CI before the flow and its fault land. The
-run of b40b321 took 2 341 s (spec check 1 943 s, faults 313 s, 16 908 CPU s). The specification's
+The faults' command benches took 2 106 CPU s, so the command benches of the whole run took
+14 921 CPU s. The whole of `.ci/run` took 2 077 s (about 35 minutes), with `make test` ending
+after 2 072 s, inside the plan's 45 minutes for this CI before the flow and its fault land. The
+run of 1bd520d took 2 254 s (spec check 1 813 s, faults 353 s, 15 843 CPU s). The specification's
 aim of 30 minutes is not met yet (`ci_time` in `signoff/pending`). With every core busy a deck costs
-up to 1.8 times its CPU on a quiet machine, and the two runs of the same decks differ by up to 15 %
-a bench, so a bench's CPU figure carries that spread.
+up to 1.8 times its CPU on a quiet machine, and runs of the same decks differ by up to 15 % a
+bench, so a bench's CPU figure carries that spread.
 
 What is not met yet is listed in `signoff/pending`. The channel's loss and pulse response are in
 `doc/channel.png`.
@@ -242,8 +244,8 @@ Open items, each in `signoff/pending`: the flow and its layout fault are not bui
 step, and the calibration half step spreads past 0.4 to 0.6 of a step with mismatch; one servo
 trip at ff with doubled wire load kept a bracket seven times its design; the CTLE with its bias
 loop sits at the architecture's 2.5 mW; the trip decks keep their earlier CTLE load and clock pin
-until the characterisation is rerun; and the benches, the faults and CI are over the plan's CPU budget and the specification's 30-minute
-aim.
+until the characterisation is rerun; the `model` bench's CPU at tt falls either side of its line
+in the plan's budget from run to run; and CI is over the specification's 30-minute aim.
 
 ## Layout of the repository
 
