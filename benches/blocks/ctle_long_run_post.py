@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from post_figures import PostError, numbered_points, require, run
+from post_figures import PostError, number as checked_number, numbered_points, require, run
 
 # bit timing, pattern and probe step of ctle_long_run.sp
 UI = 125e-12
@@ -56,13 +56,7 @@ def read_waves(path):
         if len(fields) != len(names):
             raise PostError(f"{path}: line {number} has {len(fields)} fields, not {len(names)}")
         for name, field in zip(names, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise PostError(f"{path}: line {number} is not numeric") from None
-            if not math.isfinite(value):
-                raise PostError(f"{path}: line {number} is not finite")
-            columns[name].append(value)
+            columns[name].append(checked_number(f"{path}: line {number}, {name}", field))
     if len(columns["time"]) < 5:
         raise PostError(f"{path}: too few points")
     return columns
