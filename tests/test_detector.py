@@ -371,4 +371,27 @@ def _():
            "a pulse from before time 0")
 
 
+@case("a stopped search runs again in a folder of its own at each tighter charge tolerance, and fails once all stop")
+def _():
+    import tempfile
+    seen = []
+
+    def stopping(path, label=None, quiet=False):
+        run = (path.parent / "run.sp").read_text()
+        seen.append((path.parent.name, re.search(r"chgtol\S*\s*=\s*(\S+)", run)[1]))
+        raise ngspice_jobs.SimulationError(f"{label}: ngspice failed (exit 1)")
+
+    real = detector.run_ngspice
+    detector.run_ngspice = stopping
+    try:
+        with tempfile.TemporaryDirectory() as scratch:
+            folder = Path(scratch) / "search_a"
+            env = {"header": "/kit/header.spice", "netlist": "/kit/cells.spice"}
+            expect_raises(detector.DetectorError, detector.run_search, env, folder, 1, 0, 0.7, 0.7, 0.27, 0.002)
+            expect([name for name, _ in seen] == ["search_a", "retry1", "retry2"], f"run folders {seen}")
+            expect([float(value) for _, value in seen] == detector.CHARGE_TOLERANCES, f"tolerances {seen}")
+    finally:
+        detector.run_ngspice = real
+
+
 finish("detector")
