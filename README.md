@@ -34,7 +34,8 @@ pending. Nothing else ran on the machine during that run. The eye in `doc/lane_e
 bathtub in `doc/ber_bathtub_tt.png` are drawn from the tt `lane` and `model` benches of the same run
 by `benches/eye_plot.py` and `benches/ber_plot.py`. The load constants of the block benches moved
 by 0.02 % at most in its `loads` deck. The largest moves against the previous clean-clone run
-(commit ad83493) are listed in `doc/design_notes.rst`.
+(commit ad83493) are listed in `doc/design_notes.rst`. The clean-clone CI run of commit 166ac84, whose
+decks are plain files, passed its 575 unit tests and gave every figure of these columns again.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
